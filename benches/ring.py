@@ -1,0 +1,64 @@
+"""Ring bench: tuning curves of every band, the picked band's margin, overlap and speed-up."""
+
+import csv
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from pllsim import measure, ring
+from pllsim.corner import from_environment, report
+
+TARGET = 4.0e9
+
+
+def main():
+    corner = from_environment()
+    folder = corner.folder
+    low, mid, high = ring.window(corner.vdd)
+
+    # three control voltages side by side, one ngspice thread each
+    settings = (("low", low), ("mid", mid), ("high", high))
+    with ThreadPoolExecutor(len(settings)) as pool:
+        runs = {tag: pool.submit(ring.sweep, corner, folder / tag, "ring",
+                                 [(code, vctrl) for code in ring.CODES], tag)
+                for tag, vctrl in settings}
+        results = {tag: run.result() for tag, run in runs.items()}
+    curves = {tag: points for tag, (points, _) in results.items()}
+    cpu = sum(seconds for _, seconds in results.values())
+    for tag, vctrl in settings:
+        for point in curves[tag]:
+            if abs(point.lag - ring.INTENDED_LAG) > 0.05:
+                raise SystemExit(f"code {point.code} at {vctrl} V runs in the wrong mode (lag {point.lag:.3f})")
+
+    bands = [(code, curves["low"][code].freq, curves["mid"][code].freq, curves["high"][code].freq)
+             for code in ring.CODES]
+    with open(folder / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "f_low_hz", "f_mid_hz", "f_high_hz", "power_mid_w"])
+        for code, f_low, f_mid, f_high in bands:
+            writer.writerow([code, f_low, f_mid, f_high, curves["mid"][code].power])
+
+    picked = measure.picked_band(bands, TARGET)
+    code = picked[0]
+    report("picked_code", code)
+    report("f_mid_ghz", picked[2] / 1e9)
+    report("band_margin_pct", measure.band_margin_pct(bands, TARGET))
+    report("band_overlap_pct", measure.band_overlap_pct(bands))
+    report("kvco_ghz_per_v", (picked[3] - picked[1]) / (high - low) / 1e9)
+    report("power_mw", curves["mid"][code].power * 1e3)
+
+    # feed-forward speed-up at equal code
+    nsd, seconds = ring.sweep(corner, folder / "nsd", "ring_nsd", [(16, mid)], "nsd")
+    cpu += seconds
+    report("speedup", curves["mid"][16].freq / nsd[0].freq)
+
+    # start in the slower mode at the fastest band, where it would do most harm
+    other, seconds = ring.sweep(corner, folder / "mode", "ring", [(0, mid)], "mode",
+                                start_step=ring.OTHER_STEP)
+    cpu += seconds
+    report("mode_ok", 1 if abs(other[0].lag - ring.INTENDED_LAG) < 0.05 else 0)
+    report("cpu_s", cpu)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

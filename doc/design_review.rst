@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers with no part in it, who worked concrete
+cases through it (headroom, range, stability and start-up at the worst corner, the logic's
+sequences, the CPU time of the longest run). Nothing was simulated in that review. Each fault
+below was found that way, except where the table says a bench found it. The last column names the
+bench or test that now covers the case, or the part that will bring it while that part is not
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The lock window sampled up OR dn on a delayed reference. With the divider leading, the
+       reference edge ends the pulse inside the reset delay, so phase_ok stayed high for any lead.
+       The band search leaves the ring fast, so every acquisition starts with the divider leading
+       and locked rose whatever the phase.
+     - False lock flag
+     - The ORed pulse is sampled on its own rising edge, delayed by a replica of the PFD reset
+       path plus 25 ps, so a lead and a lag are both seen.
+     - lock_window bench, divider leading and lagging by 10 and 50 ps. The logic bench case
+       starting from a fast ring comes with the logic.
+   * - 2
+     - A stopped reference froze the reference-clocked logic with locked still high.
+     - Wrong status
+     - A watchdog in the div4 domain drops locked (see case 13 for what it must clear).
+     - Logic bench, reference stopped and restarted (not built yet).
+   * - 3
+     - The output frequency error counted whole clk_out cycles against 320. One cycle is
+       3125 ppm, so any error under it read 0 and an edge on the window boundary read 3125 ppm.
+     - Random lock_frequency failures
+     - Frequency from interpolated crossings, (n - 1) / (t_last - t_first).
+     - tests/test_measure.py: sources at +100 ppm, -100 ppm and twice the frequency.
+   * - 4
+     - cal_error was taken from the final code. Code 00000 was never counted, so a ring whose
+       band 0 holds 4.0 GHz at ss was flagged, and a right 11111 at ff likewise.
+     - Lock fails at ss or ff
+     - cal_error comes from the lock voltage projected from the two gain counts. The end codes
+       are legal bands.
+     - Logic bench cases locking at 00000 and 11111 and one beyond each end (not built yet).
+   * - 5
+     - The search kept the last code faster than the target, so the lock point sat up to one band
+       step below mid, and the gain was read between mid and mid + 0.1 V, where the loop never sits.
+     - Band margin, bandwidth
+     - A 5-bit bank, a neighbour count keeping the nearer of c and c + 1, and the gain read at
+       mid - 0.05 V and mid + 0.05 V.
+     - ring bench margin on the band nearest 4.0 GHz at mid, and the loop bench, which picks the
+       band the same way and reads the gain at mid +/- 0.05 V. The model's lock-voltage offset
+       comes with the model.
+   * - 6
+     - The preset drove vctrl alone, so C1 charged through R (145 ns at tt, 209 ns at ss) and was
+       at 71% when the search began. The gain then read up to 37% low.
+     - Bandwidth at ss
+     - The filter has a c1 port and the preset forces both nodes through switches with a time
+       constant of 10 ns or less.
+     - preset bench: a 0.1 V step settles to 0.2% in 16 reference cycles at ss.
+   * - 7
+     - With a strong-inversion beta multiplier the loop gain after trim goes as 1/(mu Cox R). At
+       the crossings (ff hot with low R, ss cold with high R) the bandwidth spread 3.35 times,
+       against the 2.5 times that 4 to 10 MHz allows.
+     - Bandwidth at crossings
+     - A weak-inversion beta multiplier, so the unit current times R is n VT ln K and R cancels.
+     - bias bench: start-up from a supply ramp and current times R at every corner. The model's
+       bandwidth rows come with the model.
+   * - 8
+     - The transistor loop's CPU time was estimated at 5 ps steps for 250 devices. The kit needs
+       1 ps and the loop holds about 290 FinFETs, so the run is 3 to 7 times longer, and the old
+       fallback left too few cycles for the 20-cycle rows.
+     - CI time
+     - Budget at 1 ps and 300 ns. The loop bench records its CPU time at every corner. The
+       fallback uses 25-cycle transistor runs.
+     - loop bench cpu_s, recorded in the README.
+   * - 9
+     - A 0.1% frequency difference between the model's oscillator and the transistor ring grows to
+       24 to 36 ps of phase-error difference, over the 20 ps that model agreement allows.
+     - Model agreement
+     - The loop deck's first four cycles run with the preset on and the pump off, and measure the
+       transistor ring's frequency there. The model starts from it, aligned to the first divider edge.
+     - loop bench preset_freq_ghz. model_error_pct comes with the model.
+   * - 10
+     - The jitter budget counted the ring only above the loop bandwidth, as a brick wall. Through
+       the real 1 - H the ring gives 3.5 ps and the sum passes 4 ps.
+     - Jitter
+     - Every source through its own transfer, with the ring line at 2.5 ps.
+     - Noise budget and model.jitter_ps (not built yet).
+   * - 11
+     - The ring has a second mode, through the node k-3 devices alone, in which node k+1 leads
+       node k by a seventh of a period and which runs about 0.7 times as fast. The ring bench found
+       it real: with the footer under Mn and Mf, the starved pull-down at vctrl = 0.2 V left Mp in
+       charge and the ring ran in the slow mode even when started in the intended one.
+     - No band reaches 4.0 GHz at ss
+     - Mn's source goes straight to vss, so Mn stays strong at any vctrl, and the footer starves
+       only the feed-forward device. vctrl now sets how much the feed-forward path speeds the
+       edge, from the NSD ring at 0.2 V upwards.
+     - ring bench: every tuning point's node phase is checked, and a run at code 0 started in
+       the slow mode must end in the intended one (mode_ok).
+   * - 12
+     - Bias and pump mismatch: 10 mV on each beta-multiplier device moves n VT ln K by about 30%
+       at -40 C, and 10 mV on a weak-inversion mirror unbalances up and down currents by about
+       35%, which leaves a static phase offset near 35 ps, outside the lock window.
+     - Bandwidth at ff, lock flag
+     - Fixed mismatch seeds on the bias and pump, with bandwidth held to its limits and the static
+       phase offset well inside 25 ps. Matched devices are built from repeated fingers.
+     - Not simulated yet; listed in signoff/pending.
+   * - 13
+     - A stopped reference returns after 2 us with vctrl at ground. If the watchdog only masks
+       locked, the flag rises on a wrong clock. If it clears the lock state, a loss detector
+       active only while locked never sets the sticky bit.
+     - Wrong status
+     - The watchdog clears the lock state and its cycle count asynchronously and sets the sticky
+       loss bit. locked returns only after 32 new good cycles.
+     - Logic bench stopped-reference case, checking both (not built yet).

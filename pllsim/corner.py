@@ -1,0 +1,61 @@
+"""The corner that signoff hands a command bench, read from its environment."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class CornerError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+    cwire: float
+    seed: str
+    header: Path
+    netlist: Path
+    folder: Path
+
+    def includes(self):
+        """The kit models, corner parameters and leaf cells, as deck lines."""
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def _need(name):
+    value = os.environ.get(name)
+    if value is None or value == "":
+        raise CornerError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def from_environment():
+    header = Path(_need("SIGNOFF_HEADER"))
+    netlist = Path(_need("SIGNOFF_NETLIST"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise CornerError(f"{path} does not exist")
+    return Corner(
+        name=_need("SIGNOFF_CORNER"),
+        process=_need("SIGNOFF_PROCESS"),
+        vdd=float(_need("SIGNOFF_VDD")),
+        temp=float(_need("SIGNOFF_TEMP")),
+        rscale=float(_need("SIGNOFF_RSCALE")),
+        cscale=float(_need("SIGNOFF_CSCALE")),
+        cwire=float(_need("SIGNOFF_CWIRE")),
+        seed=os.environ.get("SIGNOFF_SEED", ""),
+        header=header,
+        netlist=netlist,
+        folder=Path(_need("SIGNOFF_DIR")),
+    )
+
+
+def report(name, value):
+    """Print one figure the way signoff reads it."""
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,102 @@
+"""Ring oscillator decks: tuning curves over band codes and control voltages."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .spice import SimulationError, read_wrdata, run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+CODES = range(32)
+SETTLE = 2.0e-9
+STOP = 5.0e-9
+STEP = 1e-12
+
+# Node k+1 lags node k by 4/7 of a period in the intended mode (about 154 degrees). Through the
+# node k-3 devices alone the ring has a second mode in which node k+1 leads by 1/7 instead.
+INTENDED_LAG = 4 / 7
+OTHER_STEP = 1 / 7
+
+
+@dataclass
+class Point:
+    code: int
+    vctrl: float
+    freq: float
+    power: float
+    lag: float
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def initial_pattern(vdd, step):
+    """Node voltages that start the ring in a mode with `step` periods of phase a node."""
+    nodes = ["tap_div", "n2", "n3", "tap_out", "n5", "n6", "n7"]
+    return " ".join(
+        f"v(xring.{node})={vdd / 2 + 0.3 * vdd * np.cos(2 * np.pi * step * index):.4f}"
+        for index, node in enumerate(nodes))
+
+
+def deck(corner, cell, points, tag, start_step=-INTENDED_LAG, loaded=False):
+    """One deck that runs every (code, vctrl) point in turn and writes one file a point."""
+    vdd = corner.vdd
+    lines = [f"* ring tuning, {cell}, {tag}", corner.includes(),
+             f".include {ROOT}/spice/ring.spice",
+             f".include {ROOT}/spice/ring_nsd.spice",
+             f"vsupply vdd 0 {vdd}",
+             f"vcontrol vctrl 0 {vdd / 2}"]
+    for bit in range(5):
+        lines.append(f"vband{bit} band{bit} 0 0")
+    lines.append(f"xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 {cell}")
+    if loaded:
+        # the divider and output buffer that load the taps in the loop
+        lines += [f".include {ROOT}/spice/divider.spice",
+                  "xdivider tap_div div2 div4 div8 div16 vdd 0 divider",
+                  "xbuffer tap_out clk_out vdd 0 out_buffer",
+                  "cload clk_out 0 50f", "cdiv4 div4 0 1f"]
+    lines.append(f".ic {initial_pattern(vdd, start_step)}")
+    lines.append(".control")
+    for index, (code, vctrl) in enumerate(points):
+        for bit, value in enumerate(bits(code)):
+            lines.append(f"alter vband{bit} dc={value * vdd}")
+        lines.append(f"alter vcontrol dc={vctrl}")
+        lines.append(f"tran {STEP} {STOP} uic")
+        lines.append(f"wrdata {tag}_{index}.txt v(tap_div) v(xring.n2) i(vsupply)")
+        lines.append("destroy all")
+    lines.append("echo DECK-END")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def analyse(path, vdd):
+    data = read_wrdata(path, ["v(tap_div)", "v(xring.n2)", "i(vsupply)"], tstop=STOP)
+    time = data[next(iter(data))]
+    window = time >= SETTLE
+    rises = measure.crossings(time[window], data["v(tap_div)"][window], vdd / 2, "rise")
+    later = measure.crossings(time[window], data["v(xring.n2)"][window], vdd / 2, "rise")
+    if len(rises) < 3 or len(later) < 2:
+        raise SimulationError(f"{path}: the ring is not oscillating")
+    freq = measure.frequency(rises)
+    lag = ((later[0] - rises[0]) * freq) % 1.0
+    current = -np.trapezoid(data["i(vsupply)"][window], time[window]) / (time[window][-1] - time[window][0])
+    return freq, current * vdd, lag
+
+
+def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=False):
+    folder = Path(folder)
+    run = run_deck(deck(corner, cell, points, tag, start_step, loaded), folder, tag)
+    results = []
+    for index, (code, vctrl) in enumerate(points):
+        freq, power, lag = analyse(folder / f"{tag}_{index}.txt", corner.vdd)
+        results.append(Point(code, vctrl, freq, power, lag))
+    return results, run.cpu_s
+
+
+def window(vdd):
+    """The control window: 0.2 V from each rail, and its middle."""
+    return 0.2, vdd / 2, vdd - 0.2

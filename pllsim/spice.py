@@ -1,0 +1,140 @@
+"""Run ngspice decks in a folder of their own and read back what they wrote."""
+
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    """A simulation that failed, aborted or left output that cannot be read."""
+
+
+# A run that reports any of these has not produced a usable result, whatever its exit code.
+FATAL_PATTERNS = [
+    r"^\s*Error[: ]",
+    r"\berror:",
+    r"Timestep too small",
+    r"simulation\(s\) aborted",
+    r"doAnalyses:",
+    r"run simulation\(s\) aborted",
+    r"Unknown model type",
+    r"unknown subckt",
+    r"Could not find",
+    r"singular matrix",
+    r"no such vector",
+    r"measure .* failed",
+    r"is not a valid",
+]
+
+
+def osdi_path():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(root) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.is_file():
+        raise SimulationError(f"BSIM-CMG OSDI library not found at {path}")
+    return path
+
+
+def write_spiceinit(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        "set ng_nomodcheck\n"
+        "set wr_singlescale\n"
+        "set wr_vecnames\n"
+        f"osdi {osdi_path()}\n")
+
+
+@dataclass
+class Run:
+    folder: Path
+    log: str
+    cpu_s: float
+    measures: dict = field(default_factory=dict)
+
+
+def run_deck(text, folder, name="deck", timeout_s=None):
+    """Write and run one deck; fail on any sign of a bad run. Returns the log and CPU time."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log_path = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck} did not finish in {timeout_s} s") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = proc.stdout + proc.stderr
+    log_path.write_text(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if proc.returncode != 0:
+        raise SimulationError(f"{deck} exited {proc.returncode}; see {log_path}")
+    for pattern in FATAL_PATTERNS:
+        match = re.search(pattern, log, re.MULTILINE | re.IGNORECASE)
+        if match:
+            start = log.rfind("\n", 0, match.start()) + 1
+            end = log.find("\n", match.end())
+            line = log[start:end if end >= 0 else len(log)]
+            raise SimulationError(f"{deck}: '{line.strip()}'; see {log_path}")
+    if "DECK-END" not in log:
+        raise SimulationError(f"{deck} stopped before its control block ended; see {log_path}")
+    # ngspice's own count is per process, which stays right when runs go side by side
+    counted = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
+    if counted:
+        cpu = float(counted[-1])
+    return Run(folder, log, cpu, parse_measures(log))
+
+
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)\b", re.MULTILINE)
+
+
+def parse_measures(log):
+    """name = value lines of .meas and print; a failed measure raises."""
+    values = {}
+    for name, value in MEASURE_LINE.findall(log):
+        if value == "failed":
+            raise SimulationError(f"measure {name} failed")
+        values[name.lower()] = float(value)
+    return values
+
+
+def read_wrdata(path, names=None, tstop=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as a dict of arrays.
+
+    With tstop, the data must reach it, which catches a transient that ended early.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no simulator output at {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds no data")
+    header = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SimulationError(f"{path} has a garbled line: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise SimulationError(f"{path} has rows that do not match its header")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds values that are not finite")
+    columns = {key.lower(): data[:, index] for index, key in enumerate(header)}
+    for wanted in names or []:
+        if wanted.lower() not in columns:
+            raise SimulationError(f"{path} has no column {wanted}")
+    if tstop is not None:
+        scale = data[:, 0]
+        if scale[-1] < tstop * (1 - 1e-6):
+            raise SimulationError(f"{path} ends at {scale[-1]:.4g} s, before {tstop:.4g} s")
+    return columns
