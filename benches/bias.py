@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Bias start-up from a supply ramp, loaded by the pump and its dummy-branch buffer."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pllsim.corner import from_environment, report  # noqa: E402
+from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
+
+RAMP_S = 100e-9
+SETTLE_BY_S = 1e-6
+STOP_S = 3e-6
+FINAL_WINDOW_S = 200e-9
+SETTLE_TOLERANCE = 0.10
+
+# A bias stuck at zero current also "settles", so the final value must be a running one.
+LEAST_RUNNING_A = 0.3e-6
+
+NOMINAL_CODE = 20
+
+
+def deck(corner):
+    code = " ".join("vdd" if NOMINAL_CODE >> bit & 1 else "vss" for bit in range(6))
+    return f"""* bias start-up from a supply ramp
+{corner.includes()}
+vsupply vdd 0 pwl(0 0 {RAMP_S} {corner.vdd})
+vground vss 0 0
+xbias vdd nbias pbias vdd vss bias
+
+* pump at the nominal code, both currents idle into the buffer
+xpump vss vdd vss vdd {code} vctrl dummy nbias pbias vdd vss cp
+xbuffer vctrl dummy nbias vdd vss cp_amp
+vctrl vctrl 0 pwl(0 0 {RAMP_S} {corner.vdd / 2})
+
+.control
+tran 0.1n {STOP_S}
+wrdata startup.txt v(xbias.tail)
+let rref = @r.xbias.rref[resistance]
+print rref
+echo DECK-END
+.endc
+.end
+"""
+
+
+def settling(time, current, settle_by=SETTLE_BY_S, final_window=FINAL_WINDOW_S,
+             tolerance=SETTLE_TOLERANCE, least=LEAST_RUNNING_A):
+    """Final current, and whether it stays within tolerance of it from settle_by to the end."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size < 2 or time.size != current.size:
+        raise SimulationError("start-up trace is empty or ragged")
+    if time[-1] < settle_by + final_window:
+        raise SimulationError(f"start-up trace ends at {time[-1]:.3g} s, before the settling window")
+    final = float(np.mean(current[time >= time[-1] - final_window]))
+    late = current[time >= settle_by]
+    settled = final >= least and bool(np.all(np.abs(late - final) <= tolerance * final))
+    return final, settled
+
+
+def main():
+    corner = from_environment()
+    folder = corner.folder / "startup"
+    run = run_deck(deck(corner), folder)
+    if run.measures.get("rref", 0) <= 0:
+        raise SimulationError("the deck did not report the value of Rref")
+    data = read_wrdata(folder / "startup.txt", ["v(xbias.tail)"], tstop=STOP_S)
+    time = data["time"]
+    # Rref returns to vss, so the voltage across it is the unit current times its value
+    drop = data["v(xbias.tail)"]
+    final, settled = settling(time, drop / run.measures["rref"])
+
+    report("start_ok", 1 if settled else 0)
+    report("unit_current_ua", final * 1e6)
+    report("current_r_mv", final * run.measures["rref"] * 1e3)
+    if not settled:
+        print(f"bias did not settle to {final * 1e6:.3g} uA within {SETTLE_TOLERANCE:.0%} by "
+              f"{SETTLE_BY_S * 1e6:.3g} us", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Pump current, compliance and up/down mismatch over the control window."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pllsim.corner import from_environment, report  # noqa: E402
+from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
+
+CODES = (1, 20, 63)
+NOMINAL_CODE = 20
+WINDOW_MARGIN_V = 0.2
+POINTS = 7
+
+
+def window(vdd):
+    return np.linspace(WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V, POINTS)
+
+
+def deck(corner):
+    low, high = window(corner.vdd)[[0, -1]]
+    step = (high - low) / (POINTS - 1)
+    lines = [
+        "* pump current over the control window",
+        corner.includes(),
+        f"vsupply vdd 0 {corner.vdd}",
+        "vground vss 0 0",
+        "xbias vdd nbias pbias vdd vss bias",
+        "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0",
+        *(f"vicp{bit} icp{bit} 0 0" for bit in range(6)),
+        "xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vctrl dummy nbias pbias vdd vss cp",
+        "xbuffer vctrl dummy nbias vdd vss cp_amp",
+        f"vctrl vctrl 0 {low}",
+        "* the bias also has a zero-current state, so DC starts near the running one",
+        ".nodeset v(nbias)=0.22 v(pbias)=0.48 v(xbias.enb)=0 v(xbias.kick)=0 v(xpump.pref)=0.4 v(xpump.nref)=0.27",
+        ".control",
+    ]
+    for code in CODES:
+        lines += [f"alter vicp{bit} dc = {corner.vdd if code >> bit & 1 else 0}" for bit in range(6)]
+        for direction in ("up", "down"):
+            up = direction == "up"
+            lines += [f"alter vup dc = {corner.vdd if up else 0}", f"alter vupb dc = {0 if up else corner.vdd}",
+                      f"alter vdn dc = {0 if up else corner.vdd}", f"alter vdnb dc = {corner.vdd if up else 0}"]
+            # the stop is nudged past the last point so the sweep always ends on it
+            lines.append(f"dc vctrl {low:.6f} {high + step / 100:.6f} {step:.6f}")
+            lines.append(f"wrdata {direction}{code}.txt i(vctrl) v(dummy)")
+    lines += ["echo DECK-END", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_case(path, vdd):
+    data = read_wrdata(path, ["v-sweep", "i(vctrl)", "v(dummy)"])
+    sweep = data["v-sweep"]
+    if sweep.size != POINTS or not np.allclose(sweep, window(vdd), atol=1e-4):
+        raise SimulationError(f"{path} does not hold the {POINTS} window points")
+    return data
+
+
+def mismatch_pct(up, down):
+    """Worst |up - down| over the window, as a share of their mean at each point."""
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.shape != down.shape or up.size == 0:
+        raise SimulationError("up and down currents do not cover the same points")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise SimulationError("a pump current is zero or flows the wrong way")
+    return float(np.max(200 * np.abs(up - down) / (up + down)))
+
+
+def droop_pct(current):
+    """Worst departure of the window ends from the mid-window current."""
+    current = np.asarray(current, dtype=float)
+    middle = current[current.size // 2]
+    if middle <= 0:
+        raise SimulationError("a pump current is zero or flows the wrong way")
+    return float(np.max(np.abs(current[[0, -1]] - middle)) / middle * 100)
+
+
+def main():
+    corner = from_environment()
+    folder = corner.folder / "window"
+    run_deck(deck(corner), folder)
+
+    middle = POINTS // 2
+    droop = 0.0
+    offset = 0.0
+    currents = {}
+    for code in CODES:
+        up = read_case(folder / f"up{code}.txt", corner.vdd)
+        down = read_case(folder / f"down{code}.txt", corner.vdd)
+        # vctrl takes the up current into its positive node; the down current leaves it
+        currents[code] = (up["i(vctrl)"], -down["i(vctrl)"])
+        mismatch_pct(*currents[code])
+        droop = max(droop, droop_pct(currents[code][0]), droop_pct(currents[code][1]))
+        for case in (up, down):
+            offset = max(offset, float(np.max(np.abs(case["v(dummy)"] - case["v-sweep"]))))
+        for label, index in (("low", 0), ("mid", middle), ("high", POINTS - 1)):
+            report(f"icp{code}_up_{label}_ua", currents[code][0][index] * 1e6)
+            report(f"icp{code}_down_{label}_ua", currents[code][1][index] * 1e6)
+
+    up, down = currents[NOMINAL_CODE]
+    report("icp20_ua", (up[middle] + down[middle]) / 2 * 1e6)
+    report("mismatch_pct", mismatch_pct(up, down))
+    report("droop_pct", droop)
+    report("buffer_offset_mv", offset * 1e3)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,98 @@
+"""Loop bench: the whole PLL on transistors, from the preset through a 100 ps reference step."""
+
+import csv
+import sys
+
+import numpy as np
+
+from pllsim import loop, measure, ring
+from pllsim.corner import from_environment, report
+
+NOMINAL_ICP_UA = 20
+NOMINAL_KVCO = 4e9
+STOP = 300e-9
+
+
+def main():
+    corner = from_environment()
+    folder = corner.folder
+    vdd = corner.vdd
+    mid = vdd / 2
+
+    # band and pump code, as calibration would set them
+    band, f_mid, cpu = ring.pick_band(corner, folder, loop.TARGET)
+    f_low, seconds = ring.frequency(corner, folder, band, mid - 0.05, "gain_low")
+    cpu += seconds
+    f_high, seconds = ring.frequency(corner, folder, band, mid + 0.05, "gain_high")
+    cpu += seconds
+    gain = (f_high - f_low) / 0.1
+    icp = int(np.clip(round(NOMINAL_ICP_UA * NOMINAL_KVCO / gain), 1, 63))
+    report("band", band)
+    report("icp_code", icp)
+    report("kvco_ghz_per_v", gain / 1e9)
+
+    # alignment run: preset held, pump off
+    settle = (loop.PRESET_CYCLES + 1) * loop.PERIOD
+    probe_edges = [2e-9 + cycle * loop.PERIOD for cycle in range(8)]
+    setting = loop.Setting(band, icp, settle + loop.PERIOD)
+    data, result = loop.run(corner, setting, probe_edges, 10.0, folder / "align", "align")
+    cpu += result.cpu_s
+    divider = loop.rising_edges(data, "v(xpll.div16)", vdd)
+    aligned = divider[divider > loop.PRESET_CYCLES * loop.PERIOD - loop.PERIOD / 2]
+    if len(aligned) == 0:
+        raise SystemExit("no divider edge in the alignment run")
+    anchor = aligned[0]
+    output = loop.rising_edges(data, "v(clk_out)", vdd)
+    free_running = measure.frequency(output[output > anchor - 2 * loop.PERIOD])
+    report("preset_freq_ghz", free_running / 1e9)
+
+    # closed loop with the reference step
+    release = anchor + loop.PERIOD / 2
+    edges = [anchor - cycle * loop.PERIOD for cycle in range(loop.PRESET_CYCLES, -1, -1)]
+    edges += [anchor + cycle * loop.PERIOD + loop.PHASE_STEP
+              for cycle in range(1, int(STOP / loop.PERIOD) + 1)]
+    edges = [edge for edge in edges if edge > loop.EDGE]
+    setting = loop.Setting(band, icp, STOP)
+    data, result = loop.run(corner, setting, edges, release, folder / "closed", "closed")
+    cpu += result.cpu_s
+    report("cpu_s", result.cpu_s)
+    report("step_ps", loop.STEP * 1e12)
+
+    time = data["time"]
+    reference = loop.rising_edges(data, "v(xpll.ref)", vdd)
+    divider = loop.rising_edges(data, "v(xpll.div16)", vdd)
+    reference = reference[reference > release]
+    errors = measure.edge_errors(reference, divider)
+    start = reference[-loop.WINDOW_CYCLES - 1]
+    stop = reference[-1]
+    last = errors[-loop.WINDOW_CYCLES:]
+    report("lock_phase_ps", float(np.max(np.abs(last))) * 1e12)
+    report("freq_error_ppm", measure.frequency_error_ppm(time, data["v(clk_out)"], vdd / 2,
+                                                              start, stop, loop.TARGET))
+
+    vctrl = data["v(xpll.vctrl)"]
+    inside = (time >= start) & (time <= stop)
+    lock_voltage = float(np.mean(vctrl[inside]))
+    report("lock_vctrl_mv", lock_voltage * 1e3)
+    f_below, seconds = ring.frequency(corner, folder, band, lock_voltage - 0.01, "spur_low")
+    cpu += seconds
+    f_above, seconds = ring.frequency(corner, folder, band, lock_voltage + 0.01, "spur_high")
+    cpu += seconds
+    kvco_lock = (f_above - f_below) / 0.02
+    ripple = measure.tone_amplitude(time, vctrl, loop.FREF, start, stop)
+    report("spur_dbc", measure.spur_dbc(kvco_lock, ripple, loop.FREF))
+    current = -np.mean(data["i(vsupply)"][inside])
+    report("power_mw", current * vdd * 1e3)
+    report("total_cpu_s", cpu)
+
+    with open(folder / "lock.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["reference_edge_s", "phase_error_s"])
+        for edge, error in zip(reference, errors):
+            writer.writerow([edge, error])
+    np.savez_compressed(folder / "vctrl.npz", time=time[::20], vctrl=vctrl[::20], release=release)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

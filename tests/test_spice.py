@@ -1,0 +1,110 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pllsim.spice import SimulationError, parse_measures, read_wrdata, run_deck
+
+CASES = Path(__file__).parent / "cases"
+
+DIVIDER = """resistor divider
+vin in 0 pulse(0 0.7 0.1n 20p 20p 1n 2n)
+r1 in out 3k
+r2 out 0 1k
+c1 out 0 10f
+.control
+tran 1p 2n
+meas tran vmax max v(out)
+meas tran tcross when v(out)=0.0875 rise=1
+wrdata out.txt v(out) v(in)
+{ending}
+.endc
+.end
+"""
+
+
+# wrdata files
+
+def test_good_wrdata_reads_every_column():
+    columns = read_wrdata(CASES / "wrdata_good.txt", names=["v(out)", "V(IN)"], tstop=2e-9)
+    assert sorted(columns) == ["time", "v(in)", "v(out)"]
+    assert columns["time"].size == 9
+    assert columns["time"][-1] == pytest.approx(2e-9)
+    assert columns["v(in)"] == pytest.approx(2 * columns["v(out)"])
+    assert columns["v(out)"].max() == pytest.approx(0.35)
+
+
+def test_missing_wrdata_raises(tmp_path):
+    with pytest.raises(SimulationError, match="no simulator output"):
+        read_wrdata(tmp_path / "out.txt")
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled_token.txt", "wrdata_truncated_row.txt",
+                                  "wrdata_not_finite.txt", "wrdata_header_only.txt"])
+def test_garbled_wrdata_raises(name):
+    with pytest.raises(SimulationError):
+        read_wrdata(CASES / name)
+
+
+def test_wrdata_short_of_tstop_raises():
+    path = CASES / "wrdata_short_tail.txt"
+    assert read_wrdata(path)["time"][-1] == pytest.approx(1.21734e-9)
+    with pytest.raises(SimulationError, match="before"):
+        read_wrdata(path, tstop=2e-9)
+
+
+def test_wrdata_without_a_wanted_column_raises():
+    with pytest.raises(SimulationError, match="no column"):
+        read_wrdata(CASES / "wrdata_good.txt", names=["v(vctrl)"])
+
+
+# logs
+
+def test_measures_are_read_and_a_failed_one_raises():
+    log = "vmax                =  5.250000e-01 at=  1.100000e-09\ntcross = -2.5e-10\n"
+    assert parse_measures(log) == {"vmax": pytest.approx(0.525), "tcross": pytest.approx(-2.5e-10)}
+    with pytest.raises(SimulationError, match="tcross"):
+        parse_measures(log + "tcross              =  failed\n")
+
+
+# ngspice runs
+
+def test_divider_deck_runs(tmp_path):
+    run = run_deck(DIVIDER.format(ending="echo DECK-END"), tmp_path, name="divider")
+    assert run.measures["vmax"] == pytest.approx(0.175, rel=1e-3)
+    assert 0.1e-9 < run.measures["tcross"] < 0.15e-9
+    columns = read_wrdata(tmp_path / "out.txt", names=["v(out)", "v(in)"], tstop=2e-9)
+    settled = (columns["time"] > 0.2e-9) & (columns["time"] < 1.1e-9)
+    assert np.abs(columns["v(out)"][settled] - 0.175).max() < 1e-4
+    assert (tmp_path / "divider.log").is_file()
+    assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
+
+
+@pytest.mark.parametrize("change", [
+    ("r2 out 0 1k", "d2 out 0 nosuchdiode"),
+    ("max v(out)", "max v(nosuchnode)"),
+    ("v(out)=0.0875", "v(out)=2.0"),
+    ("wrdata out.txt v(out) v(in)", "wrdata out.txt v(out) v(nosuchnode)"),
+    ("tran 1p 2n", "tran 1p 2n 3n"),
+], ids=["unknown model", "unknown node", "failed measure", "unknown vector", "bad analysis"])
+def test_deck_with_an_error_raises(tmp_path, change):
+    deck = DIVIDER.format(ending="echo DECK-END")
+    assert deck.count(change[0]) == 1
+    with pytest.raises(SimulationError, match=r"see .*deck\.log"):
+        run_deck(deck.replace(*change), tmp_path)
+
+
+def test_error_names_the_offending_line(tmp_path):
+    deck = DIVIDER.format(ending="echo DECK-END").replace("max v(out)", "max v(nosuchnode)")
+    with pytest.raises(SimulationError, match=r"no such vector as 'v\(nosuchnode\)'"):
+        run_deck(deck, tmp_path)
+
+
+def test_deck_without_its_end_marker_raises(tmp_path):
+    with pytest.raises(SimulationError, match="before its control block ended"):
+        run_deck(DIVIDER.format(ending=""), tmp_path)
+
+
+def test_deck_that_quits_early_raises(tmp_path):
+    with pytest.raises(SimulationError, match="before its control block ended"):
+        run_deck(DIVIDER.format(ending="quit\necho DECK-END"), tmp_path)
