@@ -19,7 +19,7 @@ def main():
     settings = (("low", low), ("mid", mid), ("high", high))
     with ThreadPoolExecutor(len(settings)) as pool:
         runs = {tag: pool.submit(ring.sweep, corner, folder / tag, "ring",
-                                 [(code, vctrl) for code in ring.CODES], tag)
+                                 [(code, vctrl) for code in ring.CODES], tag, loaded=True)
                 for tag, vctrl in settings}
         results = {tag: run.result() for tag, run in runs.items()}
     curves = {tag: points for tag, (points, _) in results.items()}
@@ -47,13 +47,13 @@ def main():
     report("power_mw", curves["mid"][code].power * 1e3)
 
     # feed-forward speed-up at equal code
-    nsd, seconds = ring.sweep(corner, folder / "nsd", "ring_nsd", [(16, mid)], "nsd")
+    nsd, seconds = ring.sweep(corner, folder / "nsd", "ring_nsd", [(16, mid)], "nsd", loaded=True)
     cpu += seconds
     report("speedup", curves["mid"][16].freq / nsd[0].freq)
 
     # start in the slower mode at the fastest band, where it would do most harm
     other, seconds = ring.sweep(corner, folder / "mode", "ring", [(0, mid)], "mode",
-                                start_step=ring.OTHER_STEP)
+                                start_step=ring.OTHER_STEP, loaded=True)
     cpu += seconds
     report("mode_ok", 1 if abs(other[0].lag - ring.INTENDED_LAG) < 0.05 else 0)
     report("cpu_s", cpu)

@@ -10,8 +10,8 @@ from .spice import SimulationError, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = range(32)
-SETTLE = 2.0e-9
-STOP = 5.0e-9
+SETTLE = 1.5e-9
+STOP = 4.0e-9
 STEP = 1e-12
 
 # Node k+1 lags node k by 4/7 of a period in the intended mode (about 154 degrees). Through the
@@ -53,11 +53,10 @@ def deck(corner, cell, points, tag, start_step=-INTENDED_LAG, loaded=False):
         lines.append(f"vband{bit} band{bit} 0 0")
     lines.append(f"xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 {cell}")
     if loaded:
-        # the divider and output buffer that load the taps in the loop
-        lines += [f".include {ROOT}/spice/divider.spice",
-                  "xdivider tap_div div2 div4 div8 div16 vdd 0 divider",
+        # the first divider stage and the output buffer, which load the taps in the loop
+        lines += ["xdivider tap_div div2 div2b vdd 0 tspc_div2",
                   "xbuffer tap_out clk_out vdd 0 out_buffer",
-                  "cload clk_out 0 50f", "cdiv4 div4 0 1f"]
+                  "cload clk_out 0 50f"]
     lines.append(f".ic {initial_pattern(vdd, start_step)}")
     lines.append(".control")
     for index, (code, vctrl) in enumerate(points):
@@ -100,3 +99,32 @@ def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=Fa
 def window(vdd):
     """The control window: 0.2 V from each rail, and its middle."""
     return 0.2, vdd / 2, vdd - 0.2
+
+
+def frequency(corner, folder, code, vctrl, tag):
+    points, seconds = sweep(corner, Path(folder) / tag, "ring", [(code, vctrl)], tag, loaded=True)
+    return points[0].freq, seconds
+
+
+def pick_band(corner, folder, target):
+    """The code whose loaded ring runs nearest the target at mid control, by bisection."""
+    mid = corner.vdd / 2
+    cpu = 0.0
+    seen = {}
+
+    def freq(code):
+        nonlocal cpu
+        if code not in seen:
+            seen[code], seconds = frequency(corner, folder, code, mid, f"band{code:02d}")
+            cpu += seconds
+        return seen[code]
+
+    low, high = 0, 31
+    while high - low > 1:
+        middle = (low + high) // 2
+        if freq(middle) > target:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda code: abs(freq(code) - target))
+    return best, seen[best], cpu

@@ -1,0 +1,22 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"}
+V {}
+S {}
+E {}
+L 4 -40 -40 40 -40 {}
+L 4 40 -40 40 40 {}
+L 4 40 40 -40 40 {}
+L 4 -40 40 -40 -40 {}
+L 4 -60 -20 -40 -20 {}
+L 4 40 -20 60 -20 {}
+L 4 0 40 0 60 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=vctrl dir=inout}
+B 5 57.5 -22.5 62.5 -17.5 {name=c1 dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+T {@symname} -35 -35 0 0 0.2 0.2 {}
+T {@name} -35 25 0 0 0.2 0.2 {}
+T {vctrl} -37 -26 0 0 0.15 0.15 {}
+T {c1} 20 -26 0 0 0.15 0.15 {}
