@@ -1,12 +1,13 @@
 """The closed transistor loop: deck, reference timing and the figures taken from it."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
-from .spice import read_wrdata, run_deck
+from . import measure, ring
+from .spice import SimulationError, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 250e6
@@ -51,7 +52,42 @@ def logic_source(name, node, level, vdd, at=None, falls=False):
     return f"v{name} {name}_drive 0 {wave}\nr{name} {name}_drive {node} {SOURCE_OHMS}"
 
 
-def deck(corner, setting, edges, release, tag):
+ANALOG = """
+.subckt pll_analog bias_en icp0 icp1 icp2 icp3 icp4 icp5 vdd vss
+xbias bias_en nbias pbias vdd vss bias
+xcp vss vdd vss vdd icp0 icp1 icp2 icp3 icp4 icp5 vctrl dummy nbias pbias vdd vss cp
+xcp_amp vctrl dummy nbias vdd vss cp_amp
+xfilter vctrl c1 vss loop_filter
+xpreset vctrl c1 vss vdd vss vdd vss vctrl_preset
+.ends pll_analog
+"""
+
+# The bias and pump nodes of the loop start from this operating point. The whole loop has none
+# that ngspice can find, because the divider's and PFD's dynamic nodes have no DC path.
+ANALOG_NODESETS = ("v(xpll.nbias)=0.22 v(xpll.pbias)=0.48 v(xpll.xbias.enb)=0 v(xpll.xbias.kick)=0 "
+                   "v(xpll.xcp.pref)=0.4 v(xpll.xcp.nref)=0.27")
+OP_LINE = re.compile(r"^\s*(xpll\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def analog_operating_point(corner, icp, folder):
+    """Node voltages of bias, pump, filter and preset with the pump off and the preset at mid."""
+    vdd = corner.vdd
+    icp_levels = " ".join(str(((icp >> bit) & 1) * vdd) for bit in range(6))
+    lines = [f"* analog operating point", corner.includes(), ANALOG,
+             f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}"]
+    for bit, level in enumerate(icp_levels.split()):
+        lines.append(f"vicp{bit} icp{bit} 0 {level}")
+    lines += ["xpll bias_en icp0 icp1 icp2 icp3 icp4 icp5 vdd 0 pll_analog",
+              f".nodeset {ANALOG_NODESETS}",
+              ".control", "op", "print all", "echo DECK-END", ".endc", ".end"]
+    result = run_deck("\n".join(lines) + "\n", folder, "analog_op")
+    voltages = {name.lower(): float(value) for name, value in OP_LINE.findall(result.log)}
+    if "xpll.vctrl" not in voltages or "xpll.nbias" not in voltages:
+        raise SimulationError("the analog operating point printed no node voltages")
+    return voltages
+
+
+def deck(corner, setting, edges, release, tag, start):
     vdd = corner.vdd
     band_bits = [(setting.band >> bit) & 1 for bit in range(5)]
     icp_bits = [(setting.icp >> bit) & 1 for bit in range(6)]
@@ -75,10 +111,10 @@ def deck(corner, setting, edges, release, tag):
               "cphase phase_ok 0 1f",
               "xpll ref_in clk_out div4 phase_ok band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5",
               "+ bias_en pump_en hold_low hold_mid hold_high vdd 0 pll",
-              f".ic v(xpll.vctrl)={vdd / 2} v(xpll.c1)={vdd / 2} "
-              + ring_kick(vdd),
+              ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in start.items()),
+              ".ic " + ring_kick(vdd),
               ".control",
-              f"tran {STEP} {setting.stop} 0 {STEP}",
+              f"tran {STEP} {setting.stop} 0 {STEP} uic",
               f"wrdata {tag}.txt " + " ".join(SIGNALS),
               "echo DECK-END",
               ".endc", ".end"]
@@ -87,13 +123,12 @@ def deck(corner, setting, edges, release, tag):
 
 def ring_kick(vdd):
     """Start the ring in its intended mode; its mid-rail point would otherwise hold in simulation."""
-    nodes = ["tap_div", "n2", "n3", "tap_out", "n5", "n6", "n7"]
-    return " ".join(f"v(xpll.xring.{node})={vdd / 2 + 0.3 * vdd * np.cos(-2 * np.pi * 4 / 7 * index):.4f}"
-                    for index, node in enumerate(nodes))
+    return " ".join(f"v({node})={vdd / 2 + 0.3 * vdd * np.cos(-2 * np.pi * ring.INTENDED_LAG * index):.4f}"
+                    for index, node in enumerate(ring.ring_nodes("xpll.")))
 
 
-def run(corner, setting, edges, release, folder, tag):
-    result = run_deck(deck(corner, setting, edges, release, tag), folder, tag)
+def run(corner, setting, edges, release, folder, tag, start):
+    result = run_deck(deck(corner, setting, edges, release, tag, start), folder, tag)
     data = read_wrdata(Path(folder) / f"{tag}.txt", SIGNALS, tstop=setting.stop)
     return data, result
 

@@ -35,10 +35,14 @@ def bits(code):
 
 def initial_pattern(vdd, step):
     """Node voltages that start the ring in a mode with `step` periods of phase a node."""
-    nodes = ["tap_div", "n2", "n3", "tap_out", "n5", "n6", "n7"]
-    return " ".join(
-        f"v(xring.{node})={vdd / 2 + 0.3 * vdd * np.cos(2 * np.pi * step * index):.4f}"
-        for index, node in enumerate(nodes))
+    return " ".join(f"v({node})={vdd / 2 + 0.3 * vdd * np.cos(2 * np.pi * step * index):.4f}"
+                    for index, node in enumerate(ring_nodes("")))
+
+
+def ring_nodes(prefix):
+    """The seven ring nodes in order; the two taps are nets of the level above the ring."""
+    inner = [f"{prefix}xring.{node}" for node in ("n2", "n3", "n5", "n6", "n7")]
+    return [f"{prefix}tap_div", inner[0], inner[1], f"{prefix}tap_out", inner[2], inner[3], inner[4]]
 
 
 def deck(corner, cell, points, tag, start_step=-INTENDED_LAG, loaded=False):
@@ -76,8 +80,11 @@ def analyse(path, vdd):
     data = read_wrdata(path, ["v(tap_div)", "v(xring.n2)", "i(vsupply)"], tstop=STOP)
     time = data[next(iter(data))]
     window = time >= SETTLE
-    rises = measure.crossings(time[window], data["v(tap_div)"][window], vdd / 2, "rise")
-    later = measure.crossings(time[window], data["v(xring.n2)"][window], vdd / 2, "rise")
+    try:
+        rises = measure.crossings(time[window], data["v(tap_div)"][window], vdd / 2, "rise")
+        later = measure.crossings(time[window], data["v(xring.n2)"][window], vdd / 2, "rise")
+    except measure.MeasureError as error:
+        raise SimulationError(f"{path}: the ring is not oscillating ({error})") from error
     if len(rises) < 3 or len(later) < 2:
         raise SimulationError(f"{path}: the ring is not oscillating")
     freq = measure.frequency(rises)

@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -59,27 +58,27 @@ class Run:
     measures: dict = field(default_factory=dict)
 
 
-def run_deck(text, folder, name="deck", timeout_s=None):
+def run_deck(text, folder, name="deck"):
     """Write and run one deck; fail on any sign of a bad run. Returns the log and CPU time."""
     folder = Path(folder)
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log_path = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout_s)
+        with open(log_path, "w") as log_file:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            # this child's own usage, which stays right when several runs go side by side
+            _, status, usage = os.wait4(process.pid, 0)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck} did not finish in {timeout_s} s") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = proc.stdout + proc.stderr
-    log_path.write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if proc.returncode != 0:
-        raise SimulationError(f"{deck} exited {proc.returncode}; see {log_path}")
+    returncode = os.waitstatus_to_exitcode(status)
+    process.returncode = returncode
+    log = log_path.read_text(errors="replace")
+    cpu = usage.ru_utime + usage.ru_stime
+    if returncode != 0:
+        raise SimulationError(f"{deck} exited {returncode}; see {log_path}")
     for pattern in FATAL_PATTERNS:
         match = re.search(pattern, log, re.MULTILINE | re.IGNORECASE)
         if match:
@@ -89,10 +88,6 @@ def run_deck(text, folder, name="deck", timeout_s=None):
             raise SimulationError(f"{deck}: '{line.strip()}'; see {log_path}")
     if "DECK-END" not in log:
         raise SimulationError(f"{deck} stopped before its control block ended; see {log_path}")
-    # ngspice's own count is per process, which stays right when runs go side by side
-    counted = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
-    if counted:
-        cpu = float(counted[-1])
     return Run(folder, log, cpu, parse_measures(log))
 
 

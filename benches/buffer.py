@@ -1,0 +1,212 @@
+"""Buffer bench: clk_out duty cycle over mismatch seeds, and the buffer's power."""
+
+import csv
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from pllsim import measure, ring
+from pllsim.corner import from_environment, report
+from pllsim.spice import SimulationError, read_wrdata, run_deck
+
+TARGET = 4.0e9
+
+# At ff even the slowest band runs about 11% fast at mid control, so this bound only catches
+# a ring with no band anywhere near the target.
+BAND_TOLERANCE = 0.15
+SEEDS = range(1, 31)
+SEEDS_PER_DECK = 8
+SIGMA_V = 0.010
+LOAD_F = 50e-15
+STOP = 4.0e-9
+SETTLE = 2.0e-9
+STEP = 1e-12
+SETTLED_PCT = 0.5
+MODE_TOLERANCE = 0.10
+LEAST_SPREAD = 0.001
+COLUMNS = ["v(clk_out)", "v(tap_out)", "i(vbuffer)"]
+
+
+# device instances
+
+def subcircuits(*texts):
+    """Words of each element line, by subcircuit, with continuations joined and quoted values dropped."""
+    table = {}
+    current = None
+    for text in texts:
+        joined = re.sub(r"\n\+", " ", text)
+        for line in joined.splitlines():
+            words = re.sub(r"'[^']*'", "''", line).split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                table[current] = []
+            elif keyword == ".ends":
+                current = None
+            elif current is not None:
+                table[current].append([word.lower() for word in words])
+    return table
+
+
+def device_paths(table, cell, path):
+    """ngspice names of every N device below one instance, in netlist order."""
+    if cell not in table:
+        raise SimulationError(f"subcircuit {cell} is not defined in the netlists")
+    paths = []
+    for words in table[cell]:
+        name = words[0]
+        if name.startswith("x"):
+            child = [word for word in words[1:] if "=" not in word][-1]
+            paths += device_paths(table, child, path + [name])
+        elif name.startswith("n"):
+            paths.append("n." + ".".join(path + [name]))
+    return paths
+
+
+def offsets(seed, count):
+    """One threshold offset a device, in volts; seed 0 is the run without mismatch."""
+    if seed == 0:
+        return np.zeros(count)
+    return np.random.default_rng(seed).normal(0.0, SIGMA_V, count)
+
+
+# decks
+
+def deck(corner, code, paths, seeds):
+    vdd = corner.vdd
+    lines = [f"* buffer duty, band {code}, seeds {seeds[0]} to {seeds[-1]}", corner.includes(),
+             f".include {ring.ROOT / 'spice' / 'ring.spice'}",
+             f".include {ring.ROOT / 'spice' / 'divider.spice'}",
+             ".option method=trap",
+             f"vsupply vdd 0 {vdd}",
+             f"vbuffer vdd_buffer 0 {vdd}",
+             f"vcontrol vctrl 0 {vdd / 2}"]
+    for bit, value in enumerate(ring.bits(code)):
+        lines.append(f"vband{bit} band{bit} 0 {value * vdd}")
+    lines += ["xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring",
+              "xdivider tap_div div2 div4 div8 div16 vdd 0 divider",
+              "xbuffer tap_out clk_out vdd_buffer 0 out_buffer",
+              f"cload clk_out 0 {LOAD_F}",
+              "cdiv4 div4 0 1f"]
+
+    # The ring's start pattern names its two taps inside xring, where ngspice ignores them, so they
+    # are set at the top level here. The bias node starts at mid-rail, so Cc needs no charging from zero.
+    pattern = ring.initial_pattern(vdd, -ring.INTENDED_LAG)
+    pattern = pattern.replace("v(xring.tap_div)", "v(tap_div)").replace("v(xring.tap_out)", "v(tap_out)")
+    lines.append(f".ic {pattern} v(xbuffer.bias)={vdd / 2:.4f}")
+
+    lines.append(".control")
+    for seed in seeds:
+        for path, value in zip(paths, offsets(seed, len(paths))):
+            lines.append(f"alter @{path}[delvtrand]={value:.6e}")
+        lines += [f"print @{path}[delvtrand]" for path in paths]
+        lines.append(f"tran {STEP} {STOP} uic")
+        lines.append(f"wrdata seed_{seed:02d}.txt {' '.join(COLUMNS)}")
+        lines.append("destroy all")
+    lines.append("echo DECK-END")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+READBACK = re.compile(r"^@(\S+)\[delvtrand\]\s*=\s*(\S+)", re.MULTILINE)
+
+
+def check_readback(log, paths, seeds):
+    """Every device must report the offset drawn for it, seed after seed."""
+    found = READBACK.findall(log)
+    if len(found) != len(paths) * len(seeds):
+        raise SimulationError(f"{len(found)} offsets read back, not {len(paths) * len(seeds)}")
+    for index, seed in enumerate(seeds):
+        block = found[index * len(paths):(index + 1) * len(paths)]
+        for path, value, (name, text) in zip(paths, offsets(seed, len(paths)), block):
+            if name.lower() != path or not np.isclose(float(text), value, rtol=1e-5, atol=1e-12):
+                raise SimulationError(f"seed {seed}: read back {name} = {text} V where {path} should hold "
+                                      f"{value:.6e} V")
+
+
+def analyse(path, vdd):
+    data = read_wrdata(path, COLUMNS, tstop=STOP)
+    time = data["time"]
+    duty = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, SETTLE, STOP)
+
+    # the two halves of the window must agree, or the bias has not settled
+    middle = (SETTLE + STOP) / 2
+    early = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, SETTLE, middle)
+    late = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, middle, STOP)
+    if abs(early - late) > SETTLED_PCT:
+        raise SimulationError(f"{path}: duty moves from {early:.2f}% to {late:.2f}% inside the window")
+
+    rises = measure.crossings(time, data["v(clk_out)"], vdd / 2, "rise")
+    rises = rises[(rises >= SETTLE) & (rises <= STOP)]
+    inside = (time >= rises[0]) & (time <= rises[-1])
+    current = -np.trapezoid(data["i(vbuffer)"][inside], time[inside]) / (rises[-1] - rises[0])
+    tap = measure.duty_cycle(time, data["v(tap_out)"], vdd / 2, SETTLE, STOP)
+    return {"duty": duty, "tap": tap, "frequency": measure.frequency(rises), "power": current * vdd}
+
+
+def run_group(corner, code, paths, seeds):
+    folder = corner.folder / f"seeds_{seeds[0]:02d}"
+    run = run_deck(deck(corner, code, paths, seeds), folder, "buffer")
+    check_readback(run.log, paths, seeds)
+    return {seed: analyse(folder / f"seed_{seed:02d}.txt", corner.vdd) for seed in seeds}
+
+
+def main():
+    corner = from_environment()
+
+    code, freq, _ = ring.pick_band(corner, corner.folder / "band", TARGET)
+    if abs(freq - TARGET) > BAND_TOLERANCE * TARGET:
+        raise SystemExit(f"band {code} runs at {freq / 1e9:.3f} GHz, more than {BAND_TOLERANCE:.0%} from 4 GHz")
+
+    netlists = [corner.netlist, ring.ROOT / "spice" / "ring.spice", ring.ROOT / "spice" / "divider.spice"]
+    table = subcircuits(*(path.read_text() for path in netlists))
+    paths = device_paths(table, "ring", ["xring"]) + device_paths(table, "out_buffer", ["xbuffer"])
+
+    # seed 0 rides with the first group as the run without mismatch
+    seeds = [0, *SEEDS]
+    groups = [seeds[start:start + SEEDS_PER_DECK] for start in range(0, len(seeds), SEEDS_PER_DECK)]
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(run_group, corner, code, paths, group) for group in groups]
+        results = {}
+        for run in runs:
+            results.update(run.result())
+
+    # a ring that started in its other mode runs far from the picked band
+    for seed, result in results.items():
+        if abs(result["frequency"] - freq) > MODE_TOLERANCE * freq:
+            raise SystemExit(f"seed {seed}: the ring runs at {result['frequency'] / 1e9:.3f} GHz, "
+                             f"not near the band's {freq / 1e9:.3f} GHz")
+
+    # offsets that never reach the transient leave every seed at the nominal frequency
+    spread = np.std([results[seed]["frequency"] for seed in SEEDS]) / freq
+    if spread < LEAST_SPREAD:
+        raise SystemExit(f"the seeds' frequencies spread by {spread:.2%}, so the offsets had no effect")
+
+    with open(corner.folder / "duty.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["seed", "duty_pct", "tap_duty_pct", "frequency_hz", "buffer_power_w"])
+        for seed in seeds:
+            result = results[seed]
+            writer.writerow([seed, result["duty"], result["tap"], result["frequency"], result["power"]])
+
+    duties = [results[seed]["duty"] for seed in SEEDS]
+    report("picked_code", code)
+    report("f_mid_ghz", freq / 1e9)
+    report("mismatch_devices", len(paths))
+    report("duty_nominal_pct", results[0]["duty"])
+    report("duty_min_pct", min(duties))
+    report("duty_max_pct", max(duties))
+    report("power_mw", results[0]["power"] * 1e3)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report("cpu_s", usage.ru_utime + usage.ru_stime)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from pllsim import loop, measure, ring
+from pllsim.spice import SimulationError
+
+VDD = 0.7
+
+
+def write_ring_output(path, freq, lag, stop=ring.STOP, current=-1e-3, columns=None):
+    time = np.arange(0, stop + 0.25e-12, 0.5e-12)
+    first = VDD / 2 * (1 + np.sin(2 * np.pi * freq * time))
+    second = VDD / 2 * (1 + np.sin(2 * np.pi * freq * (time - lag / freq)))
+    names = columns or ["time", "v(tap_div)", "v(xring.n2)", "i(vsupply)"]
+    values = [time, first, second, np.full_like(time, current)][:len(names)]
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*values))
+    path.write_text(" ".join(names) + "\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("freq, lag", [(4.0e9, 4 / 7), (2.5e9, 6 / 7)])
+def test_ring_analysis_reads_frequency_power_and_node_phase(tmp_path, freq, lag):
+    path = tmp_path / "ring.txt"
+    write_ring_output(path, freq, lag)
+    measured, power, phase = ring.analyse(path, VDD)
+    assert measured == pytest.approx(freq, rel=1e-4)
+    assert power == pytest.approx(1e-3 * VDD, rel=1e-6)
+    assert phase == pytest.approx(lag, abs=2e-3)
+
+
+def test_ring_analysis_fails_on_a_run_cut_short(tmp_path):
+    path = tmp_path / "ring.txt"
+    write_ring_output(path, 4e9, 4 / 7, stop=ring.STOP / 2)
+    with pytest.raises(SimulationError):
+        ring.analyse(path, VDD)
+
+
+def test_ring_analysis_fails_without_a_node(tmp_path):
+    path = tmp_path / "ring.txt"
+    write_ring_output(path, 4e9, 4 / 7, columns=["time", "v(tap_div)", "i(vsupply)"])
+    with pytest.raises(SimulationError):
+        ring.analyse(path, VDD)
+
+
+def test_ring_analysis_fails_on_a_stopped_ring(tmp_path):
+    path = tmp_path / "ring.txt"
+    write_ring_output(path, 0.2e9, 4 / 7)
+    with pytest.raises(SimulationError):
+        ring.analyse(path, VDD)
+
+
+def test_initial_pattern_steps_the_phase_by_the_mode():
+    text = ring.initial_pattern(VDD, ring.OTHER_STEP)
+    values = [float(item.split("=")[1]) for item in text.split()]
+    expected = [VDD / 2 + 0.3 * VDD * np.cos(2 * np.pi * index / 7) for index in range(7)]
+    assert values == pytest.approx(expected, abs=1e-4)
+    assert text.split()[0].startswith("v(tap_div)=")
+    assert text.split()[1].startswith("v(xring.n2)=")
+
+
+def pwl_points(text):
+    numbers = [float(item) for item in text.split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_reference_rises_at_the_given_edges():
+    edges = [2e-9, 6e-9, 10.1e-9]
+    time, value = pwl_points(loop.reference_pwl(VDD, edges, 14e-9))
+    rises = measure.crossings(time, value, VDD / 2, "rise")
+    falls = measure.crossings(time, value, VDD / 2, "fall")
+    assert rises == pytest.approx(edges, abs=1e-15)
+    assert falls == pytest.approx(np.array(edges) + loop.PERIOD / 2, abs=1e-15)
+    assert np.all(np.diff(time) > 0)
+
+
+def test_reference_stops_at_the_end_of_the_run():
+    time, _ = pwl_points(loop.reference_pwl(VDD, [2e-9, 6e-9], 5e-9))
+    assert time[-1] < 5e-9
+
+
+def test_logic_source_steps_once_through_its_resistance():
+    text = loop.logic_source("pump_en", "pump_en", 0, VDD, at=18e-9)
+    source, resistor = text.splitlines()
+    assert "pwl(0 0.0 1.8e-08 0.0" in source and f"{18e-9 + loop.EDGE} {VDD})" in source
+    assert resistor.split()[1:] == ["pump_en_drive", "pump_en", str(loop.SOURCE_OHMS)]
+    falling = loop.logic_source("hold_mid", "hold_mid", 1, VDD, at=18e-9, falls=True)
+    assert f"pwl(0 {VDD} 1.8e-08 {VDD}" in falling
