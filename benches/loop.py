@@ -10,7 +10,7 @@ from pllsim.corner import from_environment, report
 
 NOMINAL_ICP_UA = 20
 NOMINAL_KVCO = 4e9
-STOP = 300e-9
+STOP = 400e-9
 
 
 def main():
@@ -31,11 +31,13 @@ def main():
     report("icp_code", icp)
     report("kvco_ghz_per_v", gain / 1e9)
 
+    operating_point = loop.analog_operating_point(corner, icp, folder / "operating_point")
+
     # alignment run: preset held, pump off
     settle = (loop.PRESET_CYCLES + 1) * loop.PERIOD
     probe_edges = [2e-9 + cycle * loop.PERIOD for cycle in range(8)]
     setting = loop.Setting(band, icp, settle + loop.PERIOD)
-    data, result = loop.run(corner, setting, probe_edges, 10.0, folder / "align", "align")
+    data, result = loop.run(corner, setting, probe_edges, 10.0, folder / "align", "align", operating_point)
     cpu += result.cpu_s
     divider = loop.rising_edges(data, "v(xpll.div16)", vdd)
     aligned = divider[divider > loop.PRESET_CYCLES * loop.PERIOD - loop.PERIOD / 2]
@@ -53,7 +55,7 @@ def main():
               for cycle in range(1, int(STOP / loop.PERIOD) + 1)]
     edges = [edge for edge in edges if edge > loop.EDGE]
     setting = loop.Setting(band, icp, STOP)
-    data, result = loop.run(corner, setting, edges, release, folder / "closed", "closed")
+    data, result = loop.run(corner, setting, edges, release, folder / "closed", "closed", operating_point)
     cpu += result.cpu_s
     report("cpu_s", result.cpu_s)
     report("step_ps", loop.STEP * 1e12)
@@ -62,10 +64,9 @@ def main():
     reference = loop.rising_edges(data, "v(xpll.ref)", vdd)
     divider = loop.rising_edges(data, "v(xpll.div16)", vdd)
     reference = reference[reference > release]
-    errors = measure.edge_errors(reference, divider)
     start = reference[-loop.WINDOW_CYCLES - 1]
     stop = reference[-1]
-    last = errors[-loop.WINDOW_CYCLES:]
+    last = measure.edge_errors(reference[-loop.WINDOW_CYCLES:], divider)
     report("lock_phase_ps", float(np.max(np.abs(last))) * 1e12)
     report("freq_error_ppm", measure.frequency_error_ppm(time, data["v(clk_out)"], vdd / 2,
                                                               start, stop, loop.TARGET))
@@ -81,10 +82,15 @@ def main():
     kvco_lock = (f_above - f_below) / 0.02
     ripple = measure.tone_amplitude(time, vctrl, loop.FREF, start, stop)
     report("spur_dbc", measure.spur_dbc(kvco_lock, ripple, loop.FREF))
-    current = -np.mean(data["i(vsupply)"][inside])
+    current = -np.trapezoid(data["i(vsupply)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
     report("power_mw", current * vdd * 1e3)
     report("total_cpu_s", cpu)
 
+    # for the plot only: the nearest divider edge, which may be a cycle away while the loop slips
+    index = np.searchsorted(divider, reference)
+    before = divider[np.clip(index - 1, 0, len(divider) - 1)] - reference
+    after = divider[np.clip(index, 0, len(divider) - 1)] - reference
+    errors = np.where(np.abs(after) < np.abs(before), after, before)
     with open(folder / "lock.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["reference_edge_s", "phase_error_s"])
