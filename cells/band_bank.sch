@@ -6,7 +6,7 @@ S {}
 E {}
 T {Band bank, one per ring node} -300 -330 0 0 0.4 0.4 {}
 T {binary-weighted bank} -260 -260 0 0 0.2 0.2 {}
-T {9.5 fF unit: 31 units span about 3:1 with the
+T {11 fF unit: 31 units span about 3:1 with the
 fixed part, which covers the corner spread} -260 -240 0 0 0.15 0.15 {}
 T {12 fins a unit: the on-resistance must stay well
 below the unit's reactance, or the lossy node stops the ring} -260 -200 0 0 0.15 0.15 {}
@@ -22,7 +22,7 @@ C {lab_pin.sym} -220 0 0 0 {name=l1 sig_type=std_logic lab=b0}
 C {lab_pin.sym} -180 -30 0 1 {name=l2 sig_type=std_logic lab=node}
 C {lab_pin.sym} -180 0 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 30 0 1 {name=l4 sig_type=std_logic lab=c0}
-C {devices/cap.sym} -180 100 0 0 {name=C0 value=9.5f}
+C {devices/cap.sym} -180 100 0 0 {name=C0 value=11f}
 C {lab_pin.sym} -180 70 0 1 {name=l5 sig_type=std_logic lab=c0}
 C {lab_pin.sym} -180 130 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/wire.sym} -140 100 0 0 {name=Cw0}
@@ -33,7 +33,7 @@ C {lab_pin.sym} -100 0 0 0 {name=l9 sig_type=std_logic lab=b1}
 C {lab_pin.sym} -60 -30 0 1 {name=l10 sig_type=std_logic lab=node}
 C {lab_pin.sym} -60 0 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -60 30 0 1 {name=l12 sig_type=std_logic lab=c1}
-C {devices/cap.sym} -60 100 0 0 {name=C1 value=19f}
+C {devices/cap.sym} -60 100 0 0 {name=C1 value=22f}
 C {lab_pin.sym} -60 70 0 1 {name=l13 sig_type=std_logic lab=c1}
 C {lab_pin.sym} -60 130 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {devices/wire.sym} -20 100 0 0 {name=Cw1}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l17 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 60 -30 0 1 {name=l18 sig_type=std_logic lab=node}
 C {lab_pin.sym} 60 0 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 30 0 1 {name=l20 sig_type=std_logic lab=c2}
-C {devices/cap.sym} 60 100 0 0 {name=C2 value=38f}
+C {devices/cap.sym} 60 100 0 0 {name=C2 value=44f}
 C {lab_pin.sym} 60 70 0 1 {name=l21 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 60 130 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/wire.sym} 100 100 0 0 {name=Cw2}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 140 0 0 0 {name=l25 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 180 -30 0 1 {name=l26 sig_type=std_logic lab=node}
 C {lab_pin.sym} 180 0 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 30 0 1 {name=l28 sig_type=std_logic lab=c3}
-C {devices/cap.sym} 180 100 0 0 {name=C3 value=76f}
+C {devices/cap.sym} 180 100 0 0 {name=C3 value=88f}
 C {lab_pin.sym} 180 70 0 1 {name=l29 sig_type=std_logic lab=c3}
 C {lab_pin.sym} 180 130 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/wire.sym} 220 100 0 0 {name=Cw3}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 260 0 0 0 {name=l33 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 300 -30 0 1 {name=l34 sig_type=std_logic lab=node}
 C {lab_pin.sym} 300 0 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 30 0 1 {name=l36 sig_type=std_logic lab=c4}
-C {devices/cap.sym} 300 100 0 0 {name=C4 value=152f}
+C {devices/cap.sym} 300 100 0 0 {name=C4 value=176f}
 C {lab_pin.sym} 300 70 0 1 {name=l37 sig_type=std_logic lab=c4}
 C {lab_pin.sym} 300 130 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/wire.sym} 340 100 0 0 {name=Cw4}

@@ -29,3 +29,10 @@ the spread of the devices. A 9.5 fF unit with an 80 fF fixed part gives about 3:
 that the search picks then holds 4.0 GHz with more than 14% margin at all three corners. The step
 between bands is up to 7% at the fast end, against the 5% that the plan aimed for, and the margin
 rows absorb it.
+
+## The slowest band ran 11% fast at the fast corner
+
+With the 9.5 fF unit, code 31 at the fast corner still ran at 4.43 GHz at mid control (loop and buffer
+benches, ff), so the loop had to pull vctrl far below mid to lock, and the band search had no band
+near 4.0 GHz there. An 11 fF unit brings code 31 at ff to 4.10 GHz at mid while code 0 at ss stays
+at 4.46 GHz (prototype runs of the loaded ring at those two points and at tt code 16, 3.67 GHz).
