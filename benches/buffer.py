@@ -94,11 +94,8 @@ def deck(corner, code, paths, seeds):
               f"cload clk_out 0 {LOAD_F}",
               "cdiv4 div4 0 1f"]
 
-    # The ring's start pattern names its two taps inside xring, where ngspice ignores them, so they
-    # are set at the top level here. The bias node starts at mid-rail, so Cc needs no charging from zero.
-    pattern = ring.initial_pattern(vdd, -ring.INTENDED_LAG)
-    pattern = pattern.replace("v(xring.tap_div)", "v(tap_div)").replace("v(xring.tap_out)", "v(tap_out)")
-    lines.append(f".ic {pattern} v(xbuffer.bias)={vdd / 2:.4f}")
+    # The bias node starts at mid-rail, so Cc needs no charging from zero.
+    lines.append(f".ic {ring.initial_pattern(vdd, -ring.INTENDED_LAG)} v(xbuffer.bias)={vdd / 2:.4f}")
 
     lines.append(".control")
     for seed in seeds:

@@ -117,3 +117,11 @@ built.
      - The watchdog clears the lock state and its cycle count asynchronously and sets the sticky
        loss bit. locked returns only after 32 new good cycles.
      - Logic bench stopped-reference case, checking both (not built yet).
+   * - 14
+     - To cover the corner spread the bank spans about 3:1 rather than 2.2:1, so a band step is up
+       to 8% at the fast end against the 5% planned. The band nearest 4.0 GHz at mid then holds the
+       lock point up to about 4% from mid frequency, about 20 mV of vctrl at 7.7 GHz/V.
+     - Band margin, lock-voltage offset
+     - None needed for the rows: the picked band's margin is above 13% at every corner, because
+       vctrl tunes about 45% over the window. Found by the ring bench.
+     - ring bench band_margin_pct and band_overlap_pct; loop bench lock_vctrl_mv.
