@@ -31,9 +31,18 @@ def main():
     report("icp_code", icp)
     report("kvco_ghz_per_v", gain / 1e9)
 
-    operating_point = loop.analog_operating_point(corner, icp, folder / "operating_point")
+    # start voltage: calibration's projection from the two gain points, then one secant step on
+    # the loaded ring, so the loop starts with almost no frequency error to pull in
+    low, _, high = ring.window(vdd)
+    projected = mid + 0.1 * (loop.TARGET - (f_low + f_high) / 2) / (f_high - f_low)
+    f_projected, seconds = ring.frequency(corner, folder, band, projected, "start_projected")
+    cpu += seconds
+    vstart = float(np.clip(projected + (loop.TARGET - f_projected) / gain, low, high))
+    report("projected_vctrl_mv", projected * 1e3)
+    report("start_vctrl_mv", vstart * 1e3)
+    operating_point = loop.analog_operating_point(corner, icp, vstart, folder / "operating_point")
 
-    # alignment run: preset held, pump off
+    # alignment run: pump off, filter holding the start voltage
     settle = (loop.PRESET_CYCLES + 1) * loop.PERIOD
     probe_edges = [2e-9 + cycle * loop.PERIOD for cycle in range(8)]
     setting = loop.Setting(band, icp, settle + loop.PERIOD)

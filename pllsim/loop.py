@@ -53,12 +53,12 @@ def logic_source(name, node, level, vdd, at=None, falls=False):
 
 
 ANALOG = """
-.subckt pll_analog bias_en icp0 icp1 icp2 icp3 icp4 icp5 vdd vss
+.subckt pll_analog bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd vss
 xbias bias_en nbias pbias vdd vss bias
 xcp vss vdd vss vdd icp0 icp1 icp2 icp3 icp4 icp5 vctrl dummy nbias pbias vdd vss cp
 xcp_amp vctrl dummy nbias vdd vss cp_amp
 xfilter vctrl c1 vss loop_filter
-xpreset vctrl c1 vss vdd vss vdd vss vctrl_preset
+xpreset vctrl c1 vss vss vss vdd vss vctrl_preset
 .ends pll_analog
 """
 
@@ -69,20 +69,24 @@ ANALOG_NODESETS = ("v(xpll.nbias)=0.22 v(xpll.pbias)=0.48 v(xpll.xbias.enb)=0 v(
 OP_LINE = re.compile(r"^\s*(xpll\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
-def analog_operating_point(corner, icp, folder):
-    """Node voltages of bias, pump, filter and preset with the pump off and the preset at mid."""
+def analog_operating_point(corner, icp, vstart, folder):
+    """Node voltages of bias, pump, filter and preset with the pump off and vctrl at its start.
+
+    vctrl is forced by a source in this deck alone, since with the preset open the filter has no DC path.
+    """
     vdd = corner.vdd
     icp_levels = " ".join(str(((icp >> bit) & 1) * vdd) for bit in range(6))
     lines = [f"* analog operating point", corner.includes(), ANALOG,
-             f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}"]
+             f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}", f"vstart vctrl 0 {vstart}"]
     for bit, level in enumerate(icp_levels.split()):
         lines.append(f"vicp{bit} icp{bit} 0 {level}")
-    lines += ["xpll bias_en icp0 icp1 icp2 icp3 icp4 icp5 vdd 0 pll_analog",
+    lines += ["xpll bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 pll_analog",
               f".nodeset {ANALOG_NODESETS}",
               ".control", "op", "print all", "echo DECK-END", ".endc", ".end"]
     result = run_deck("\n".join(lines) + "\n", folder, "analog_op")
     voltages = {name.lower(): float(value) for name, value in OP_LINE.findall(result.log)}
-    if "xpll.vctrl" not in voltages or "xpll.nbias" not in voltages:
+    voltages["xpll.vctrl"] = vstart
+    if "xpll.c1" not in voltages or "xpll.nbias" not in voltages:
         raise SimulationError("the analog operating point printed no node voltages")
     return voltages
 
@@ -104,7 +108,7 @@ def deck(corner, setting, edges, release, tag, start):
     lines += [logic_source("bias_en", "bias_en", 1, vdd),
               logic_source("hold_low", "hold_low", 0, vdd),
               logic_source("hold_high", "hold_high", 0, vdd),
-              logic_source("hold_mid", "hold_mid", 1, vdd, at=release, falls=True),
+              logic_source("hold_mid", "hold_mid", 0, vdd),
               logic_source("pump_en", "pump_en", 0, vdd, at=release),
               "cload clk_out 0 50f",
               "cdiv4 div4 0 1f",

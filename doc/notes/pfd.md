@@ -1,22 +1,44 @@
 # PFD, reference receiver and lock window: failures met
 
-Each flip-flop of the PFD is an arming latch (set while its clock is low) and a state latch (set on the rising clock edge while armed), both static complex gates cleared by one reset net. The reset is detected from the two state_b nodes and en, then delayed by a stacked inverter and a minimum inverter. The lock window ORs up and dn in a NOR, delays that pulse by a copy of the reset delay plus a margin, and samples the pulse with a static master-slave flip-flop on the delayed edge.
+Each flip-flop of the PFD has an arm node, which is charged while its clock is low and cleared by the reset, and a state node, which a two-high stack of the clock and the arm node pulls low on the rising edge. The state node is pseudo-static. A minimum inverter drives a weak rvt keeper and the upb (or dnb) driver, and up (or dn) is driven straight from the state node. The reset gate takes both state nodes and en, drives a PMOS gate load on clear, and a single inverter gives clear_b to the state pull-ups. The reset ends as soon as one state node is high again. The PFD has 35 devices and the earlier one had 64.
 
-## Reset pulse too long
+The lock window ORs up and dn in a NOR. A reset path replica (a detect stage that holds until the sample has risen, a clear inverter and a state pull-up stage with a PMOS gate load for the margin) drives the sample clock. A dynamic stage holds the pulse level from the sample edge on, and a clocked inverter writes it into a static latch on phase_ok. The lock window has 28 devices and the earlier one had 48.
 
-The first cut had two stacked inverters in the reset delay and the up/dn overlap in lock was 66 ps at tt. The detect gate (minimum width) driving a stacked stage and the set path through the state latch were already slower than expected. Replacing the second stacked stage by a plain inverter and widening the detect gate's series PMOS brought it to 45 ps at tt. With a stacked stage of two fins driving the clear net the overlap was 55 ps, and with a two-fin inverter there it was 40 ps, so the minimum inverter was kept.
+| Corner | reset_pulse_ps | Window threshold, divider leading | Window threshold, divider lagging |
+|---|---|---|---|
+| tt | 44.2 | 25 to 30 ps | 25 to 30 ps |
+| ss | 58.0 | 30 to 35 ps | 35 to 40 ps |
+| ff | 34.2 | 20 to 25 ps | 20 to 25 ps |
 
-## phase_ok low in lock
+The thresholds were found by stepping the divider offset in 5 ps steps, one reference cycle per step, with the bench deck.
 
-With four stacked stages and an inverter, the sample clock rose 63 ps after up while the ORed pulse lasted 66 ps, so phase_ok was low at zero phase error. The delay must cover the whole reset loop plus the window, not the window alone. The chain now starts with a copy of the two reset-delay stages and adds four stacked stages and three inverters for the margin.
+## Reset ended before the outputs had risen
 
-## Window threshold spread over corners
+In the first cut the reset came from a plain inverter after the detect gate. The loop was shorter than the rise of up into 2 fF, so up reached only 0.43 V before it was cleared and the overlap at vdd/2 was a few picoseconds. The side set first also lost its keeper fight and dropped back low, because clear ends with the first state node that rises. Wider output drivers and a longer reset path fixed both.
 
-The threshold is the difference of two delays of 60 to 90 ps, so it moves more than either delay. Measured with the divider stepped in 5 ps steps, it is about 25 to 30 ps at tt, 37 to 44 ps at ss and 15 to 20 ps at ff. The tt value was set so that 10 ps still reads as in lock at ff and 50 ps as out of lock at ss. A tighter window would need a threshold that does not subtract the reset loop.
+## Reset pulse spread over corners
 
-## Wide-gate loads add little delay
+With a stacked NMOS pair in the clear inverter the overlap was 31 ps at ff, 41 ps at tt and 55 ps at ss. The whole loop moves by about 1.8 times between ff and ss. A PMOS gate load of nine fins on clear in place of the stack moves less, so the overlap is 34 to 58 ps from ff to ss. The ff value is still slightly below that of the earlier cell (35.5 ps).
 
-Stages of one fin driving an inverter of 2 or 4 fins by 4 fingers were tried to save devices in the lock window chain. The gate load of ASAP7 devices is small against the wire and junction load, so a pair added only a few picoseconds and the stacked stages were kept.
+## upb lagging up
+
+With upb driven by an inverter from up, upb fell 16 ps after up rose, and the pair crossed at 77% and 16% of the supply. upb is now driven from the keeper inverter, and the up driver has one fin less than the upb driver, so the pairs cross at 41% to 61% of the supply at all three corners.
+
+## Sample edge swallowed
+
+Stacked stages with a slow leading edge and a capacitor on the margin node made the delayed pulse shorter at every stage, and in lock it never reached a full sample edge. The first replica stage now holds until the sample has risen (a series NMOS on sample in its pull-down), so the later stages can be as slow as needed.
+
+## Window threshold spread with a capacitor load
+
+A capacitor carries cscale, so the margin stage moved 1.7 times from tt to ss while the PFD overlap moved 1.4 times. The threshold was about 20 ps at tt and 40 to over 45 ps at ss. A PMOS gate load in its place moves about as much as the PFD, which gives the thresholds in the table.
+
+## Held pulse level lost by charge sharing
+
+The held node first had the pulse_b device at the top of its stack. When the pulse ended during the sample, the held node shared charge with the empty stack node and fell from 0.7 V to 0.45 V. The sample_b device is now at the top, so the held node stays isolated while sample_b is low.
+
+## Latch not written high
+
+The one-fin PMOS pair of the write stage could not overcome the rvt NMOS keeper within the sample, and phase_ok stopped at 0.11 V. The write PMOS devices have three fins and the NMOS devices two.
 
 ## Operating point fails at ff
 
@@ -24,4 +46,4 @@ At ff and -40 °C the operating point of the bench did not converge (gmin and so
 
 ## Static offset from the input edges
 
-With the inputs aligned at vdd/2, dn rises about 2 ps after up because the divider input has the 20 ps source edge while the reference input comes through the receiver with a sharper one. The loop will settle with that offset at the PFD inputs. The overlap is read as the time both outputs are above vdd/2.
+With the inputs aligned at vdd/2, dn rises about 3.5 ps after up at tt. The divider input has the 20 ps source edge while the reference input comes through the receiver with a sharper one. The loop will settle with that offset at the PFD inputs. The overlap is read as the time both outputs are above vdd/2.
