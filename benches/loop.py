@@ -31,14 +31,21 @@ def main():
     report("icp_code", icp)
     report("kvco_ghz_per_v", gain / 1e9)
 
-    # start voltage: calibration's projection from the two gain points, then one secant step on
-    # the loaded ring, so the loop starts with almost no frequency error to pull in
+    # Start voltage: calibration's projection from the two gain points, then two secant steps on
+    # the loaded ring. A frequency error left at the start decays only with R C1 (175 ns at tt),
+    # far slower than the phase step, so the loop must start within about 0.01% of 4.0 GHz.
     low, _, high = ring.window(vdd)
     projected = mid + 0.1 * (loop.TARGET - (f_low + f_high) / 2) / (f_high - f_low)
-    f_projected, seconds = ring.frequency(corner, folder, band, projected, "start_projected")
-    cpu += seconds
-    vstart = float(np.clip(projected + (loop.TARGET - f_projected) / gain, low, high))
     report("projected_vctrl_mv", projected * 1e3)
+    points = [(mid - 0.05, f_low), (mid + 0.05, f_high)]
+    vstart = projected
+    for step in range(2):
+        f_start, seconds = ring.frequency(corner, folder, band, vstart, f"start_{step}")
+        cpu += seconds
+        points.append((vstart, f_start))
+        (v_a, f_a), (v_b, f_b) = sorted(points[-2:], key=lambda point: point[0])
+        slope = (f_b - f_a) / (v_b - v_a) if v_b - v_a > 1e-4 else gain
+        vstart = float(np.clip(vstart + (loop.TARGET - f_start) / slope, low, high))
     report("start_vctrl_mv", vstart * 1e3)
     operating_point = loop.analog_operating_point(corner, icp, vstart, folder / "operating_point")
 

@@ -81,8 +81,11 @@ built.
      - A 0.1% frequency difference between the model's oscillator and the transistor ring grows to
        24 to 36 ps of phase-error difference, over the 20 ps that model agreement allows.
      - Model agreement
-     - The loop deck's first four cycles run with the preset on and the pump off, and measure the
-       transistor ring's frequency there. The model starts from it, aligned to the first divider edge.
+     - The loop deck's first four cycles run with the pump off and measure the transistor ring's
+       frequency there. The model starts from it, aligned to the first divider edge. The deck starts
+       at the lock voltage rather than at the preset's mid level, because a frequency error at release
+       settles only with R C1 (see doc/notes/loop.md), so the preset stays open in that deck and is
+       held to its own bench.
      - loop bench preset_freq_ghz. model_error_pct comes with the model.
    * - 10
      - The jitter budget counted the ring only above the loop bandwidth, as a brick wall. Through

@@ -11,7 +11,7 @@ from .spice import SimulationError, read_wrdata, run_deck
 ROOT = Path(__file__).resolve().parents[1]
 CODES = range(32)
 SETTLE = 1.5e-9
-STOP = 4.0e-9
+STOP = 5.0e-9
 STEP = 1e-12
 
 # Node k+1 lags node k by 4/7 of a period in the intended mode (about 154 degrees). Through the
