@@ -1,0 +1,118 @@
+# 4.0 GHz FFNSD ring PLL on ASAP7
+
+This is the forwarded-clock PLL of a chiplet die-to-die link. It multiplies a 250 MHz reference by 16 in
+an integer-N charge-pump loop and drives a 4.0 GHz clock into 50 fF, from 0.7 V ±5% over -40 to 125 °C,
+on the ASAP7 predictive FinFET models. It is a pre-layout design: every figure below comes from
+schematic netlists.
+
+The oscillator is a ring of seven feed-forward negative-skewed-delay (FFNSD) stages. In stage k the
+main pull-down Mn takes node k-1, as in an inverter ring, while the pull-up Mp and a feed-forward
+pull-down Mf take node k-3, which has the same polarity two stages earlier. Both edges start early, so
+the ring runs about 1.3 times faster than the same ring without Mf. Each node carries a 5-bit
+binary-weighted capacitor bank for the band, and vctrl tunes the ring through a footer under Mf alone,
+so it sets how much the feed-forward path speeds each edge.
+
+```
+ ref_in ─► ref_rx ─► PFD ──► CP (+ unity-gain dummy buffer) ──► vctrl ──► FFNSD ring ──► out_buffer ─► clk_out, 50 fF
+                      ▲   │                              filter │   ▲ band[4:0]   │
+                      │   └► lock_window ► phase_ok  preset ────┘   │             ▼
+                      └──────────────── div16 ◄── TSPC ÷2 ×4 ◄──────┼──────── ring tap
+                                          div4 │                    │
+   bias (weak-inversion beta multiplier) ─► CP, amp                 │
+```
+
+## Results
+
+Every figure is from the schematic netlists, through `signoff sim signoff/pll.toml BENCH` runs of the
+named bench made for this table (the ring figures at tt and ff came from a run with a 4 ns ring window,
+those at ss from the present 5 ns window). No random jitter or phase noise is quoted yet: the noise
+budget is not built.
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Band margin (%) | at least 5 | 11.5 | 13.6 | 15.9 | ring |
+| Band overlap (%) | at least 5 | 41.4 | 36.7 | 43.8 | ring |
+| FFNSD speed-up over NSD, code 16 (stretch) | at least 1.3 | 1.31 | 1.33 | 1.30 | ring |
+| Band picked, f at mid control (GHz) | | 14, 3.94 | 2, 4.05 | 31, 4.10 | ring |
+| Duty cycle, 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.5 | 49.2 to 51.4 | buffer |
+| Lock phase error, last 20 cycles (ps) | at most 10 | **15.3** | 4.9 | **30.9** | loop |
+| Output frequency error (ppm) | at most 100 | 27.3 | 13.6 | 86.7 | loop |
+| Reference spur (dBc) | at most -33 at ss | -80.5 | -82.2 | -79.4 | loop |
+| Supply power in lock (mW) | at most 20 at tt | 3.71 | 2.39 | 5.56 | loop |
+| Pump code, gain at mid (GHz/V) | | 11, 7.6 | 11, 7.4 | 10, 7.7 | loop |
+| CPU of the 400 ns transistor run (s) | | 2,134 | 2,085 | 2,109 | loop |
+
+The loop locks at every corner, but at tt and ff the phase error settles towards a static offset
+(about 11 ps at tt) that exceeds the 10 ps limit, so lock_typical and lock stand in
+`signoff/pending` with these figures. The transistor run takes about 35 minutes of CPU a corner, over
+the 30 minutes after which the specification asks for a shorter two-run scheme, which is not built.
+The rows of the model (bandwidth, phase margin, lock time, jitter, model agreement), the logic and
+its flow are not built yet.
+
+![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png)
+
+The tuning plot is the ring bench at tt. The lock plot is the loop bench at tt: vctrl, and the
+divider-to-reference edge error at the PFD inputs after the release at 18 ns and the 100 ps step.
+
+## How the loop is closed on transistors
+
+The loop bench first does what calibration will do at that corner. It finds the band whose loaded
+ring runs nearest 4.0 GHz at mid control by bisection, reads the gain between mid - 0.05 V and
+mid + 0.05 V, and sets the pump code so that code times gain stays at 20 µA times 4 GHz/V. It then
+solves the operating point of the bias, pump, filter and preset, because the whole loop has none that
+ngspice can find (the divider's and PFD's dynamic nodes have no DC path), and starts the transient
+from it with the ring kicked into its intended mode.
+
+An alignment run holds the preset at mid with the pump off for five reference cycles and finds the
+divider edge near the fourth. The closed run repeats those cycles exactly, with the reference placed
+on that edge, measures the ring's frequency there (preset_freq_ghz), then releases the preset, turns
+the pump on and moves every later reference edge 100 ps late. It runs 400 ns at a 1 ps maximum step.
+The figures come from the last 20 reference cycles: the largest divider-to-reference edge error at the
+PFD inputs, the output frequency from interpolated clk_out crossings, the reference-frequency ripple
+of vctrl with the ring's gain measured again at the lock voltage, and the mean supply power.
+
+The reference enters through ref_rx with 20 ps edges from a 200 Ω source, every control input comes
+through 200 Ω, and clk_out drives 50 fF. No ideal source, switch or amplifier sits inside the loop.
+
+The loop was closed first on behavioural stand-ins with the same ports (model/blocks/,
+model/behavioural_loop.py), which lock the 100 ps step to 3.1 ps in 500 ns at tt.
+model/swap.py runs that loop with chosen blocks swapped for their transistor cells.
+
+## Running it
+
+Two commands on a fresh machine of the chip image (ngspice 45 with OSDI, xschem, the ASAP7 kit under
+`$PDK_ROOT`, and the `signoff` command):
+
+```
+make loop-tt        # the typical-corner transistor loop; writes doc/plots/lock_tt.png
+make check          # unit tests, then the whole sign-off (the CI job)
+```
+
+`make check` installs nothing. `.ci/run` installs the Python packages of `requirements.txt` (numpy,
+scipy, matplotlib, pytest) and then calls it.
+
+The sign-off is the machine's `signoff` command, which the project needs and does not ship. It runs
+every bench of `signoff/pll.toml` at the typical, slow and fast corners and holds each figure to the
+specification's limits in `signoff/pll.limits.toml`, a locked copy that is never edited. Its last line
+rules: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which CI prints.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells (one block a file) and the device symbols in cells/devices/ |
+| spice/ | hand-written levels above the cells: ring, NSD ring, divider, top |
+| benches/ | command benches that signoff runs at each corner |
+| pllsim/ | ngspice runner, measurements, ring and loop decks, plots |
+| model/blocks/ | behavioural stand-ins with the same ports, used to close the loop first |
+| tests/ | unit tests of the measurements and runners, with their inputs in tests/cases/ |
+| doc/ | design review table, design notes, plots |
+
+## Not built yet
+
+The control logic (pll_ctrl in SystemVerilog with its self-checking bench and Icarus reset test), the
+behavioural model with its Verilog-A oscillator, d_cosim logic and block fits, the noise budget, the
+logic's OpenROAD flow, the four planted faults, the crossings runs, the wire-load study, mismatch runs
+on the bias and pump, and the datasheet are not built yet. Every row that waits on them is listed in
+`signoff/pending`, with its reason, and CI prints that list.
