@@ -23,10 +23,9 @@ so it sets how much the feed-forward path speeds each edge.
 
 ## Results
 
-Every figure is from the schematic netlists, through `signoff sim signoff/pll.toml BENCH` runs of the
-named bench made for this table (the ring figures at tt and ff came from a run with a 4 ns ring window,
-those at ss from the present 5 ns window). No random jitter or phase noise is quoted yet: the noise
-budget is not built.
+Every figure is from the schematic netlists, in the whole sign-off that `.ci/run` made on a clean
+clone of this project (`signoff run signoff/pll.toml`, verdict SIGNOFF OPEN). No random jitter or
+phase noise is quoted yet, because the noise budget is not built.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -35,23 +34,23 @@ budget is not built.
 | FFNSD speed-up over NSD, code 16 (stretch) | at least 1.3 | 1.31 | 1.33 | 1.30 | ring |
 | Band picked, f at mid control (GHz) | | 14, 3.94 | 2, 4.05 | 31, 4.10 | ring |
 | Duty cycle, 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.5 | 49.2 to 51.4 | buffer |
-| Lock phase error, last 20 cycles (ps) | at most 10 | **15.3** | 4.9 | **30.9** | loop |
-| Output frequency error (ppm) | at most 100 | 27.3 | 13.6 | 86.7 | loop |
+| Lock phase error, last 20 cycles (ps) | at most 10 | **15.3** | 4.8 | **30.9** | loop |
+| Output frequency error (ppm) | at most 100 | 27.2 | 13.5 | 86.6 | loop |
 | Reference spur (dBc) | at most -33 at ss | -80.5 | -82.2 | -79.4 | loop |
 | Supply power in lock (mW) | at most 20 at tt | 3.71 | 2.39 | 5.56 | loop |
 | Pump code, gain at mid (GHz/V) | | 11, 7.6 | 11, 7.4 | 10, 7.7 | loop |
-| CPU of the 400 ns transistor run (s) | | 2,134 | 2,085 | 2,109 | loop |
+| CPU of the 400 ns transistor run (s) | | 2,074 | 2,066 | 2,085 | loop |
 
 The loop locks at every corner, but at tt and ff the phase error settles towards a static offset
 (about 11 ps at tt) that exceeds the 10 ps limit, so lock_typical and lock stand in
-`signoff/pending` with these figures. The transistor run takes about 35 minutes of CPU a corner, over
+`signoff/pending` with these figures. The transistor run takes about 35 minutes of CPU a corner (the whole CI run took 42 minutes on 8 cores), over
 the 30 minutes after which the specification asks for a shorter two-run scheme, which is not built.
 The rows of the model (bandwidth, phase margin, lock time, jitter, model agreement), the logic and
 its flow are not built yet.
 
 ![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png)
 
-The tuning plot is the ring bench at tt. The lock plot is the loop bench at tt: vctrl, and the
+The tuning plot is the ring bench at tt of that run, and the lock plot its loop bench at tt: vctrl, and the
 divider-to-reference edge error at the PFD inputs after the release at 18 ns and the 100 ps step.
 
 ## How the loop is closed on transistors
@@ -76,7 +75,8 @@ through 200 Ω, and clk_out drives 50 fF. No ideal source, switch or amplifier s
 
 The loop was closed first on behavioural stand-ins with the same ports (model/blocks/,
 model/behavioural_loop.py), which lock the 100 ps step to 3.1 ps in 500 ns at tt.
-model/swap.py runs that loop with chosen blocks swapped for their transistor cells.
+model/swap.py runs that loop with chosen blocks swapped for their transistor cells, although no
+swap run has completed yet (doc/notes/behavioural_loop.md).
 
 ## Running it
 

@@ -31,3 +31,13 @@ We chose a 1 ps maximum step. In a run of the same blocks with the release at 16
 | Run of 400 ns, no other change | 3.7 | 63° | 6.7 |
 
 These phase margins leave out the reference sampling delay.
+
+## Swapping blocks one at a time
+
+model/swap.py runs this loop with chosen blocks replaced by their transistor cells (starting with
+`uic`, since the transistor divider and PFD have no operating point that ngspice finds). Two groups
+were tried at tt with a 400 ns run. The pump group (bias, cp, cp_amp, loop_filter, vctrl_preset)
+aborted at 366 ns with a time step too small at the behavioural PFD's B source. The digital group
+(ref_rx, pfd, lock_window, divider) was stopped before it finished, to free the machine for the
+transistor loop. No swap run has completed yet. The transistor loop itself was then closed with every
+block on transistors (loop bench).

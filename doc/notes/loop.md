@@ -27,3 +27,20 @@ The digital nodes start at zero and settle in the first reference cycles, while 
 The loop holds 267 FinFETs and every step is 1 ps, so 400 ns is 400,000 steps at several
 milliseconds each. The first runs took 2,570 s of CPU at tt and ss with the earlier 112-device PFD and
 lock window, on a loaded machine. The leaner PFD and lock window (63 devices) came in for that reason.
+
+## A static phase offset of about 11 ps
+
+Started at the lock voltage, the loop at tt overshoots to +25 ps about 150 ns after the step and
+then settles towards a static offset near 11 ps, with the divider lagging (loop bench, tt, 15.3 ps
+over the last 20 cycles at 400 ns). At ff the offset is larger (30.9 ps at 400 ns). A short probe
+of ref_rx, PFD, pump and buffer alone, with vctrl held at 0.357 V by a source and both inputs
+switching together, shows where it comes from: the pump delivers a net -0.08 fC a cycle at zero phase
+error, and +0.10 fC with the divider 10 ps late, so its charge balances about 4.5 ps late at code 22
+(scratch run at tt, pump code 22, outside the benches). With the inputs aligned at the PFD pins, dn
+rises 2.5 ps before up and falls 1.3 ps after it, so the dn pulse is 3.8 ps longer (49.4 against
+45.6 ps), which accounts for the whole net charge. Being a pulse-width difference, it scales with the
+pump current, so it costs about 4 ps of offset at any code. In the loop the divider's TSPC output drives the PFD's div input while
+ref_rx drives its ref input, so the two inputs also see different edges, which we take to be the
+rest of the 11 ps. The next step is to balance the PFD's up and dn paths, drive the div input
+through a copy of the reference receiver, and measure the remaining offset with that probe at every
+corner before the loop runs again.
