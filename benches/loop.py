@@ -1,4 +1,4 @@
-"""Loop bench: the whole PLL on transistors, from the preset through a 100 ps reference step."""
+"""Loop bench: the whole PLL on transistors, from the lock voltage through a 100 ps reference step."""
 
 import csv
 import sys
