@@ -127,8 +127,7 @@ def deck(corner, setting, edges, release, tag, start):
 
 def ring_kick(vdd):
     """Start the ring in its intended mode; its mid-rail point would otherwise hold in simulation."""
-    return " ".join(f"v({node})={vdd / 2 + 0.3 * vdd * np.cos(-2 * np.pi * ring.INTENDED_LAG * index):.4f}"
-                    for index, node in enumerate(ring.ring_nodes("xpll.")))
+    return ring.initial_pattern(vdd, -ring.INTENDED_LAG, prefix="xpll.")
 
 
 def run(corner, setting, edges, release, folder, tag, start):

@@ -33,10 +33,10 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def initial_pattern(vdd, step):
+def initial_pattern(vdd, step, prefix=""):
     """Node voltages that start the ring in a mode with `step` periods of phase a node."""
     return " ".join(f"v({node})={vdd / 2 + 0.3 * vdd * np.cos(2 * np.pi * step * index):.4f}"
-                    for index, node in enumerate(ring_nodes("")))
+                    for index, node in enumerate(ring_nodes(prefix)))
 
 
 def ring_nodes(prefix):
