@@ -134,25 +134,22 @@ echo DECK-END
     return _deck(corner, f"preset level {level}", _hold_sources(corner, level, pulse=False), body)
 
 
-def step_deck(corner, level, start_voltage):
-    stop = HOLD_EDGE_TIME + HOLD_WIDTH + RELEASE_WAIT
-    body = f""".ic v(vctrl)={start_voltage:.6f} v(c1)={start_voltage:.6f}
+def _transient_body(start_voltage, step, stop):
+    return f""".ic v(vctrl)={start_voltage:.6f} v(c1)={start_voltage:.6f}
 .control
-tran 1p {stop:.4g} 0 1p
+tran {step} {stop:.4g} 0 {step}
 wrdata wave.txt v(c1) v(vctrl)
 echo DECK-END
 .endc"""
+
+
+def step_deck(corner, level, start_voltage):
+    body = _transient_body(start_voltage, "1p", HOLD_EDGE_TIME + HOLD_WIDTH + RELEASE_WAIT)
     return _deck(corner, f"preset step to {level}", _hold_sources(corner, level, pulse=True), body)
 
 
 def leak_deck(corner):
-    mid = corner.vdd / 2
-    body = f""".ic v(vctrl)={mid:.6f} v(c1)={mid:.6f}
-.control
-tran 10p {LEAK_TIME:.4g} 0 10p
-wrdata wave.txt v(c1) v(vctrl)
-echo DECK-END
-.endc"""
+    body = _transient_body(corner.vdd / 2, "10p", LEAK_TIME)
     return _deck(corner, "preset off, leakage", _hold_sources(corner, None, pulse=False), body)
 
 
