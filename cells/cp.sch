@@ -142,24 +142,24 @@ C {lab_pin.sym} -180 1530 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 1560 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 1590 0 1 {name=l76 sig_type=std_logic lab=sum_mid}
 T {32 units, rvt: sums the legs, little leakage hot} -220 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 220 1560 0 0 {name=Nsum_cascode model=pmos_slvt nfin=4 nf=64}
+C {devices/pfet.sym} 220 1560 0 0 {name=Nsum_cascode model=pmos_slvt nfin=4 nf=16}
 C {lab_pin.sym} 200 1560 0 0 {name=l77 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 240 1530 0 1 {name=l78 sig_type=std_logic lab=sum_mid}
 C {lab_pin.sym} 240 1560 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 1590 0 1 {name=l80 sig_type=std_logic lab=pref}
-T {slvt, twice the width: holds the lower drain flat} 200 1605 0 0 0.15 0.15 {}
+T {slvt, equal to Nsource_cascode} 200 1605 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 640 1560 0 0 {name=Nsource model=pmos_rvt nfin=4 nf=32}
 C {lab_pin.sym} 620 1560 0 0 {name=l81 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 660 1530 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1560 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1590 0 1 {name=l84 sig_type=std_logic lab=source_mid}
 T {equal to Nsum} 620 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1060 1560 0 0 {name=Nsource_cascode model=pmos_slvt nfin=4 nf=64}
+C {devices/pfet.sym} 1060 1560 0 0 {name=Nsource_cascode model=pmos_slvt nfin=4 nf=16}
 C {lab_pin.sym} 1040 1560 0 0 {name=l85 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1080 1530 0 1 {name=l86 sig_type=std_logic lab=source_mid}
 C {lab_pin.sym} 1080 1560 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 1590 0 1 {name=l88 sig_type=std_logic lab=psource}
-T {slvt, twice the width: holds the lower drain flat} 1040 1605 0 0 0.15 0.15 {}
+T {slvt, half the width: a few fF on the switch node} 1040 1605 0 0 0.15 0.15 {}
 T {sink mirror} -300 1710 0 0 0.2 0.2 {}
 C {devices/pfet.sym} -200 1820 0 0 {name=Ntransfer model=pmos_rvt nfin=4 nf=32}
 C {lab_pin.sym} -220 1820 0 0 {name=l89 sig_type=std_logic lab=pref}
@@ -167,24 +167,24 @@ C {lab_pin.sym} -180 1790 0 1 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 1820 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 1850 0 1 {name=l92 sig_type=std_logic lab=transfer_mid}
 T {equal to Nsum} -220 1865 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 220 1820 0 0 {name=Ntransfer_cascode model=pmos_slvt nfin=4 nf=64}
+C {devices/pfet.sym} 220 1820 0 0 {name=Ntransfer_cascode model=pmos_slvt nfin=4 nf=16}
 C {lab_pin.sym} 200 1820 0 0 {name=l93 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 240 1790 0 1 {name=l94 sig_type=std_logic lab=transfer_mid}
 C {lab_pin.sym} 240 1820 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 1850 0 1 {name=l96 sig_type=std_logic lab=nref}
-T {slvt, twice the width: holds the lower drain flat} 200 1865 0 0 0.15 0.15 {}
+T {slvt, equal to Nsource_cascode} 200 1865 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 640 1820 0 0 {name=Nsinkref model=nmos_rvt nfin=4 nf=32}
 C {lab_pin.sym} 620 1820 0 0 {name=l97 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 660 1790 0 1 {name=l98 sig_type=std_logic lab=sinkref_mid}
 C {lab_pin.sym} 660 1820 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 1850 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {32 units, rvt: weak inversion up to 75 uA} 620 1865 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1060 1820 0 0 {name=Nsinkref_cascode model=nmos_slvt nfin=4 nf=64}
+C {devices/nfet.sym} 1060 1820 0 0 {name=Nsinkref_cascode model=nmos_slvt nfin=4 nf=16}
 C {lab_pin.sym} 1040 1820 0 0 {name=l101 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1080 1790 0 1 {name=l102 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1080 1820 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 1850 0 1 {name=l104 sig_type=std_logic lab=sinkref_mid}
-T {slvt, twice the width: holds the lower drain flat} 1040 1865 0 0 0.15 0.15 {}
+T {slvt, equal to Nsink_cascode} 1040 1865 0 0 0.15 0.15 {}
 T {sink} -300 1970 0 0 0.2 0.2 {}
 C {devices/nfet.sym} -200 2080 0 0 {name=Nsink model=nmos_rvt nfin=4 nf=32}
 C {lab_pin.sym} -220 2080 0 0 {name=l105 sig_type=std_logic lab=nref}
@@ -192,37 +192,64 @@ C {lab_pin.sym} -180 2050 0 1 {name=l106 sig_type=std_logic lab=sink_mid}
 C {lab_pin.sym} -180 2080 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 2110 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {equal to Nsinkref} -220 2125 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 220 2080 0 0 {name=Nsink_cascode model=nmos_slvt nfin=4 nf=64}
+C {devices/nfet.sym} 220 2080 0 0 {name=Nsink_cascode model=nmos_slvt nfin=4 nf=16}
 C {lab_pin.sym} 200 2080 0 0 {name=l109 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 240 2050 0 1 {name=l110 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 240 2080 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 2110 0 1 {name=l112 sig_type=std_logic lab=sink_mid}
-T {slvt, twice the width: holds the lower drain flat} 200 2125 0 0 0.15 0.15 {}
+T {slvt, half the width: a few fF on the switch node} 200 2125 0 0 0.15 0.15 {}
 T {steering} -300 2230 0 0 0.2 0.2 {}
-C {devices/pfet.sym} -200 2340 0 0 {name=Nup model=pmos_lvt nfin=4 nf=12}
+C {devices/pfet.sym} -200 2340 0 0 {name=Nup model=pmos_slvt nfin=4 nf=4}
 C {lab_pin.sym} -220 2340 0 0 {name=l113 sig_type=std_logic lab=upb}
 C {lab_pin.sym} -180 2310 0 1 {name=l114 sig_type=std_logic lab=psource}
 C {lab_pin.sym} -180 2340 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 2370 0 1 {name=l116 sig_type=std_logic lab=out}
-T {drop about 25 mV at 75 uA, ss} -220 2385 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 220 2340 0 0 {name=Nupidle model=pmos_lvt nfin=4 nf=12}
-C {lab_pin.sym} 200 2340 0 0 {name=l117 sig_type=std_logic lab=up}
+T {slvt, 16 fins: conducts early in the gate swing, small switch node} -220 2385 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 220 2340 0 0 {name=Nupidle model=pmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 200 2340 0 0 {name=l117 sig_type=std_logic lab=up_late}
 C {lab_pin.sym} 240 2310 0 1 {name=l118 sig_type=std_logic lab=psource}
 C {lab_pin.sym} 240 2340 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 2370 0 1 {name=l120 sig_type=std_logic lab=dummy}
 T {equal to Nup} 200 2385 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 640 2340 0 0 {name=Ndown model=nmos_lvt nfin=4 nf=12}
+C {devices/nfet.sym} 640 2340 0 0 {name=Ndown model=nmos_slvt nfin=4 nf=4}
 C {lab_pin.sym} 620 2340 0 0 {name=l121 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 660 2310 0 1 {name=l122 sig_type=std_logic lab=out}
 C {lab_pin.sym} 660 2340 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 2370 0 1 {name=l124 sig_type=std_logic lab=nsink}
-T {drop about 25 mV at 75 uA, ss} 620 2385 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1060 2340 0 0 {name=Ndownidle model=nmos_lvt nfin=4 nf=12}
+T {slvt, 16 fins: conducts early in the gate swing, small switch node} 620 2385 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1060 2340 0 0 {name=Ndownidle model=nmos_slvt nfin=4 nf=4}
 C {lab_pin.sym} 1040 2340 0 0 {name=l125 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 1080 2310 0 1 {name=l126 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 1080 2340 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 2370 0 1 {name=l128 sig_type=std_logic lab=nsink}
 T {equal to Ndown} 1040 2385 0 0 0.15 0.15 {}
+T {idle delay} -300 2440 0 0 0.2 0.2 {}
+T {The up idle switch turns off two inverters after up, so Nup is on first and psource never floats.
+dnb already lags dn by one stage on the down side.} -300 2460 0 0 0.15 0.15 {}
+C {devices/pfet.sym} -200 2520 0 0 {name=Nup_delay_p model=pmos_lvt nfin=2 nf=1}
+C {lab_pin.sym} -220 2520 0 0 {name=l201 sig_type=std_logic lab=up}
+C {lab_pin.sym} -180 2490 0 1 {name=l202 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 2520 0 1 {name=l203 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 2550 0 1 {name=l204 sig_type=std_logic lab=up_delay}
+T {as the PFD's up driver} -220 2565 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 220 2520 0 0 {name=Nup_delay_n model=nmos_lvt nfin=2 nf=1}
+C {lab_pin.sym} 200 2520 0 0 {name=l205 sig_type=std_logic lab=up}
+C {lab_pin.sym} 240 2490 0 1 {name=l206 sig_type=std_logic lab=up_delay}
+C {lab_pin.sym} 240 2520 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 2550 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {as the PFD's up driver} 200 2565 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 640 2520 0 0 {name=Nup_late_p model=pmos_lvt nfin=2 nf=1}
+C {lab_pin.sym} 620 2520 0 0 {name=l209 sig_type=std_logic lab=up_delay}
+C {lab_pin.sym} 660 2490 0 1 {name=l210 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 2520 0 1 {name=l211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 2550 0 1 {name=l212 sig_type=std_logic lab=up_late}
+T {drives the 16-fin idle gate} 620 2565 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1060 2520 0 0 {name=Nup_late_n model=nmos_lvt nfin=2 nf=1}
+C {lab_pin.sym} 1040 2520 0 0 {name=l213 sig_type=std_logic lab=up_delay}
+C {lab_pin.sym} 1080 2490 0 1 {name=l214 sig_type=std_logic lab=up_late}
+C {lab_pin.sym} 1080 2520 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 2550 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {drives the 16-fin idle gate} 1040 2565 0 0 0.15 0.15 {}
 C {devices/wire.sym} -200 2600 0 0 {name=Cw1}
 C {lab_pin.sym} -200 2580 0 1 {name=l129 sig_type=std_logic lab=leg0_mid}
 C {lab_pin.sym} -200 2610 0 1 {name=l130 sig_type=std_logic lab=vss}
@@ -289,3 +316,9 @@ C {lab_pin.sym} 120 2910 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {devices/wire.sym} 280 2900 0 0 {name=Cw22}
 C {lab_pin.sym} 280 2880 0 1 {name=l171 sig_type=std_logic lab=out}
 C {lab_pin.sym} 280 2910 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {devices/wire.sym} 440 2900 0 0 {name=Cw23}
+C {lab_pin.sym} 440 2880 0 1 {name=l217 sig_type=std_logic lab=up_delay}
+C {lab_pin.sym} 440 2910 0 1 {name=l218 sig_type=std_logic lab=vss}
+C {devices/wire.sym} 600 2900 0 0 {name=Cw24}
+C {lab_pin.sym} 600 2880 0 1 {name=l219 sig_type=std_logic lab=up_late}
+C {lab_pin.sym} 600 2910 0 1 {name=l220 sig_type=std_logic lab=vss}
