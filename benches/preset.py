@@ -33,8 +33,12 @@ RELEASE_MAX_MV = 2.0
 # before any switch drop; the limit leaves room for that.
 LEVEL_MAX_MV = 5.0
 
-# 5 nA against the 20 uA pump is 1 ps of static phase offset at lock.
+# 5 nA against the 22 uA pump at the trimmed code is 0.9 ps of static phase offset at lock.
 LEAK_MAX_NA = 5.0
+
+# The leakage is taken from the charge on the filter capacitors, so these must follow loop_filter.
+C1_FARADS = 70e-12
+C2_FARADS = 4.4e-12
 
 
 class MeasurementError(RuntimeError):
@@ -203,7 +207,7 @@ def main():
     wave = read_wrdata(run.folder / "wave.txt", ["time", "v(c1)", "v(vctrl)"], tstop=LEAK_TIME)
     vctrl_drift = drift(wave["time"], wave["v(vctrl)"], 0.0, LEAK_TIME)
     c1_drift = drift(wave["time"], wave["v(c1)"], 0.0, LEAK_TIME)
-    charge = corner.cscale * (2.2e-12 * vctrl_drift + 35e-12 * c1_drift)
+    charge = corner.cscale * (C2_FARADS * vctrl_drift + C1_FARADS * c1_drift)
     leak_na = 1e9 * abs(charge) / LEAK_TIME
     report("leak_drift_mv", 1e3 * abs(vctrl_drift))
     report("leak_na", leak_na)

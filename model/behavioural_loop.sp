@@ -35,13 +35,13 @@ vband2 band2 0 0
 vband3 band3 0 0
 vband4 band4 0 {vdd}
 
-* pump code 20
+* pump code 40
 vicp0 icp0 0 0
 vicp1 icp1 0 0
-vicp2 icp2 0 {vdd}
-vicp3 icp3 0 0
-vicp4 icp4 0 {vdd}
-vicp5 icp5 0 0
+vicp2 icp2 0 0
+vicp3 icp3 0 {vdd}
+vicp4 icp4 0 0
+vicp5 icp5 0 {vdd}
 
 * preset at mid, then release with the pump on
 vbias_en bias_en 0 {vdd}

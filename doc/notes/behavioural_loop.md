@@ -9,7 +9,7 @@ model/behavioural_loop.sp runs the typical corner, and model/behavioural_loop.py
 | 300 ns (the deck) | 1 ps | 13.6 | 13.7 | 55 to 74 |
 | 500 ns (`--stop-ns 500`) | 1 ps | 3.1 | 2.9 | 141 |
 
-The CPU time of the 300 ns run moved between 55 and 74 s with the load on the machine.
+The CPU time of the 300 ns run moved between 55 and 74 s with the load on the machine. These runs had the first filter (5 kΩ, 35 pF, 2.2 pF) and pump code 20. The filter was later scaled for twice the current (2.5 kΩ, 70 pF, 4.4 pF) and the deck's pump code doubled to 40, which leaves the loop's response unchanged. The 300 ns run then gave 13.58 ps in 93 s of CPU (`python3 model/behavioural_loop.py` at tt).
 
 We chose a 1 ps maximum step. In a run of the same blocks with the release at 16 ns, a 1 ps step stayed within 0.5 ps of a 0.5 ps step on every cycle's phase error, and within 0.3 ps on lock_phase_ps. Against the same 0.5 ps run, a 2 ps step moved a cycle's phase error by up to 2.4 ps and a 5 ps step by up to 7.3 ps, because the 3 ps latch edges are then no longer resolved.
 
