@@ -4,7 +4,6 @@ import csv
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -168,11 +167,10 @@ def main():
     # seed 0 rides with the first group as the run without mismatch
     seeds = [0, *SEEDS]
     groups = [seeds[start:start + SEEDS_PER_DECK] for start in range(0, len(seeds), SEEDS_PER_DECK)]
-    with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(run_group, corner, code, paths, group) for group in groups]
-        results = {}
-        for run in runs:
-            results.update(run.result())
+    # One deck at a time, since signoff already runs eight bench-corners side by side.
+    results = {}
+    for group in groups:
+        results.update(run_group(corner, code, paths, group))
 
     # a ring that started in its other mode runs far from the picked band
     for seed, result in results.items():

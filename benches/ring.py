@@ -2,7 +2,6 @@
 
 import csv
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from pllsim import measure, ring
 from pllsim.corner import from_environment, report
@@ -15,13 +14,11 @@ def main():
     folder = corner.folder
     low, mid, high = ring.window(corner.vdd)
 
-    # three control voltages side by side, one ngspice thread each
+    # One run at a time, since signoff already runs eight bench-corners side by side.
     settings = (("low", low), ("mid", mid), ("high", high))
-    with ThreadPoolExecutor(len(settings)) as pool:
-        runs = {tag: pool.submit(ring.sweep, corner, folder / tag, "ring",
-                                 [(code, vctrl) for code in ring.CODES], tag, loaded=True)
-                for tag, vctrl in settings}
-        results = {tag: run.result() for tag, run in runs.items()}
+    results = {tag: ring.sweep(corner, folder / tag, "ring", [(code, vctrl) for code in ring.CODES], tag,
+                               loaded=True)
+               for tag, vctrl in settings}
     curves = {tag: points for tag, (points, _) in results.items()}
     cpu = sum(seconds for _, seconds in results.values())
     for tag, vctrl in settings:
