@@ -8,44 +8,20 @@ import numpy as np
 from pllsim import loop, measure, ring
 from pllsim.corner import from_environment, report
 
-NOMINAL_ICP_UA = 20
-NOMINAL_KVCO = 4e9
-STOP = 400e-9
+STOP = 500e-9
 
 
 def main():
     corner = from_environment()
     folder = corner.folder
     vdd = corner.vdd
-    mid = vdd / 2
 
-    # band and pump code, as calibration would set them
-    band, f_mid, cpu = ring.pick_band(corner, folder, loop.TARGET)
-    f_low, seconds = ring.frequency(corner, folder, band, mid - 0.05, "gain_low")
-    cpu += seconds
-    f_high, seconds = ring.frequency(corner, folder, band, mid + 0.05, "gain_high")
-    cpu += seconds
-    gain = (f_high - f_low) / 0.1
-    icp = int(np.clip(round(NOMINAL_ICP_UA * NOMINAL_KVCO / gain), 1, 63))
+    calibration, cpu = loop.calibrate(corner, folder)
+    band, icp, vstart = calibration.band, calibration.icp, calibration.vstart
     report("band", band)
     report("icp_code", icp)
-    report("kvco_ghz_per_v", gain / 1e9)
-
-    # Start voltage: calibration's projection from the two gain points, then two secant steps on
-    # the loaded ring. A frequency error left at the start decays only with R C1 (175 ns at tt),
-    # far slower than the phase step, so the loop must start within about 0.01% of 4.0 GHz.
-    low, _, high = ring.window(vdd)
-    projected = mid + 0.1 * (loop.TARGET - (f_low + f_high) / 2) / (f_high - f_low)
-    report("projected_vctrl_mv", projected * 1e3)
-    points = [(mid - 0.05, f_low), (mid + 0.05, f_high)]
-    vstart = projected
-    for step in range(2):
-        f_start, seconds = ring.frequency(corner, folder, band, vstart, f"start_{step}")
-        cpu += seconds
-        points.append((vstart, f_start))
-        (v_a, f_a), (v_b, f_b) = sorted(points[-2:], key=lambda point: point[0])
-        slope = (f_b - f_a) / (v_b - v_a) if v_b - v_a > 1e-4 else gain
-        vstart = float(np.clip(vstart + (loop.TARGET - f_start) / slope, low, high))
+    report("kvco_ghz_per_v", calibration.gain / 1e9)
+    report("projected_vctrl_mv", calibration.projected * 1e3)
     report("start_vctrl_mv", vstart * 1e3)
     operating_point = loop.analog_operating_point(corner, icp, vstart, folder / "operating_point")
 
@@ -55,7 +31,7 @@ def main():
     setting = loop.Setting(band, icp, settle + loop.PERIOD)
     data, result = loop.run(corner, setting, probe_edges, 10.0, folder / "align", "align", operating_point)
     cpu += result.cpu_s
-    divider = loop.rising_edges(data, "v(xpll.div16)", vdd)
+    divider = loop.rising_edges(data, "v(xpll.div)", vdd)
     aligned = divider[divider > loop.PRESET_CYCLES * loop.PERIOD - loop.PERIOD / 2]
     if len(aligned) == 0:
         raise SystemExit("no divider edge in the alignment run")
@@ -74,16 +50,17 @@ def main():
     data, result = loop.run(corner, setting, edges, release, folder / "closed", "closed", operating_point)
     cpu += result.cpu_s
     report("cpu_s", result.cpu_s)
-    report("step_ps", loop.STEP * 1e12)
+    report("step_ps", loop.largest_step(data["time"]) * 1e12)
 
     time = data["time"]
     reference = loop.rising_edges(data, "v(xpll.ref)", vdd)
-    divider = loop.rising_edges(data, "v(xpll.div16)", vdd)
+    divider = loop.rising_edges(data, "v(xpll.div)", vdd)
     reference = reference[reference > release]
     start = reference[-loop.WINDOW_CYCLES - 1]
     stop = reference[-1]
     last = measure.edge_errors(reference[-loop.WINDOW_CYCLES:], divider)
     report("lock_phase_ps", float(np.max(np.abs(last))) * 1e12)
+    report("phase_ok_min", loop.least_level(time, data["v(phase_ok)"], start, stop) / vdd)
     report("freq_error_ppm", measure.frequency_error_ppm(time, data["v(clk_out)"], vdd / 2,
                                                               start, stop, loop.TARGET))
 

@@ -20,7 +20,20 @@ STEP = 1e-12
 PRESET_CYCLES = 4
 PHASE_STEP = 100e-12
 WINDOW_CYCLES = 20
-SIGNALS = ["v(xpll.vctrl)", "v(xpll.ref)", "v(xpll.div16)", "v(clk_out)", "v(phase_ok)", "i(vsupply)"]
+
+# The trim holds code times gain at 40 uA times 4 GHz/V, the product that the filter is scaled for.
+NOMINAL_ICP_UA = 40
+NOMINAL_KVCO = 4e9
+SIGNALS = ["v(xpll.vctrl)", "v(xpll.ref)", "v(xpll.div)", "v(clk_out)", "v(phase_ok)", "i(vsupply)"]
+
+
+@dataclass
+class Calibration:
+    band: int
+    icp: int
+    gain: float
+    projected: float
+    vstart: float
 
 
 @dataclass
@@ -28,6 +41,41 @@ class Setting:
     band: int
     icp: int
     stop: float
+
+
+def calibrate(corner, folder):
+    """Band, pump code and start voltage as calibration sets them, on the loaded ring.
+
+    The band nearest the target at mid, the gain between mid - 0.05 V and mid + 0.05 V, the code
+    that holds code times gain, and the lock voltage: calibration's projection from the two gain
+    points refined by two secant steps. A frequency error left at the start decays only with R C1
+    (175 ns at tt), far slower than the phase step, so the loop must start within about 0.01% of
+    the target.
+    """
+    vdd = corner.vdd
+    mid = vdd / 2
+    band, _, cpu = ring.pick_band(corner, folder, TARGET)
+    f_low, seconds = ring.frequency(corner, folder, band, mid - 0.05, "gain_low")
+    cpu += seconds
+    f_high, seconds = ring.frequency(corner, folder, band, mid + 0.05, "gain_high")
+    cpu += seconds
+    gain = (f_high - f_low) / 0.1
+    if gain <= 0:
+        raise SimulationError(f"band {band} does not speed up with vctrl")
+    icp = int(np.clip(round(NOMINAL_ICP_UA * NOMINAL_KVCO / gain), 1, 63))
+
+    low, _, high = ring.window(vdd)
+    projected = mid + 0.1 * (TARGET - (f_low + f_high) / 2) / (f_high - f_low)
+    points = [(mid - 0.05, f_low), (mid + 0.05, f_high)]
+    vstart = projected
+    for step in range(2):
+        f_start, seconds = ring.frequency(corner, folder, band, vstart, f"start_{step}")
+        cpu += seconds
+        points.append((vstart, f_start))
+        (v_a, f_a), (v_b, f_b) = sorted(points[-2:], key=lambda point: point[0])
+        slope = (f_b - f_a) / (v_b - v_a) if v_b - v_a > 1e-4 else gain
+        vstart = float(np.clip(vstart + (TARGET - f_start) / slope, low, high))
+    return Calibration(band, icp, gain, projected, vstart), cpu
 
 
 def reference_pwl(vdd, edges, stop):
@@ -69,14 +117,15 @@ ANALOG_NODESETS = ("v(xpll.nbias)=0.22 v(xpll.pbias)=0.48 v(xpll.xbias.enb)=0 v(
 OP_LINE = re.compile(r"^\s*(xpll\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
-def analog_operating_point(corner, icp, vstart, folder):
+def analog_operating_point(corner, icp, vstart, folder, analog=ANALOG):
     """Node voltages of bias, pump, filter and preset with the pump off and vctrl at its start.
 
     vctrl is forced by a source in this deck alone, since with the preset open the filter has no DC path.
+    `analog` may hold another pll_analog with the same ports and instance names.
     """
     vdd = corner.vdd
     icp_levels = " ".join(str(((icp >> bit) & 1) * vdd) for bit in range(6))
-    lines = [f"* analog operating point", corner.includes(), ANALOG,
+    lines = [f"* analog operating point", corner.includes(), analog,
              f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}", f"vstart vctrl 0 {vstart}"]
     for bit, level in enumerate(icp_levels.split()):
         lines.append(f"vicp{bit} icp{bit} 0 {level}")
@@ -86,7 +135,7 @@ def analog_operating_point(corner, icp, vstart, folder):
     result = run_deck("\n".join(lines) + "\n", folder, "analog_op")
     voltages = {name.lower(): float(value) for name, value in OP_LINE.findall(result.log)}
     voltages["xpll.vctrl"] = vstart
-    if "xpll.c1" not in voltages or "xpll.nbias" not in voltages:
+    if "xpll.nbias" not in voltages or "xpll.dummy" not in voltages:
         raise SimulationError("the analog operating point printed no node voltages")
     return voltages
 
@@ -139,3 +188,19 @@ def run(corner, setting, edges, release, folder, tag, start):
 def rising_edges(data, name, vdd):
     time = data["time"]
     return measure.crossings(time, data[name], vdd / 2, "rise")
+
+
+def largest_step(time):
+    """The longest interval between the time points that the simulator accepted."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise SimulationError("the time points are too few or out of order")
+    return float(np.max(np.diff(time)))
+
+
+def least_level(time, value, start, stop):
+    """Lowest value of a trace between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise SimulationError(f"no samples between {start:.4g} s and {stop:.4g} s")
+    return float(np.min(value[inside]))

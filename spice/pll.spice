@@ -4,8 +4,10 @@
 + bias_en pump_en hold_low hold_mid hold_high vdd vss
 
 * reference path and detector
+* div16 passes a copy of the reference receiver, so both PFD pins see the same edge
 xref_rx ref_in ref vdd vss ref_rx
-xpfd ref div16 pump_en up upb dn dnb vdd vss pfd
+xdiv_rx div16 div vdd vss ref_rx
+xpfd ref div pump_en up upb dn dnb vdd vss pfd
 xlock up dn phase_ok vdd vss lock_window
 
 * pump, filter and preset
