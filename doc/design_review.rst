@@ -128,3 +128,82 @@ built.
      - None needed for the rows: the picked band's margin is above 13% at every corner, because
        vctrl tunes about 45% over the window. Found by the ring bench.
      - ring bench band_margin_pct and band_overlap_pct; loop bench lock_vctrl_mv.
+
+Review of the first closed loop
+-------------------------------
+
+The first loop that closed on transistors was read the same way, with a clean-clone CI run, a
+linear model of the loop as built and short probe decks of the project's own cells. The probes
+drive two ref_rx cells from one source, so both PFD pins see identical edges, into the PFD, lock
+window, bias, pump and amplifier, with vctrl held at the lock voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With identical edges at the PFD pins the pump delivered -0.163 fC a cycle at tt and code
+       11 (14 ps of offset) and -0.262 fC at ff and code 10 (26 ps). At ff that reaches the lock
+       window's threshold.
+     - lock_typical, lock
+     - 16-fin slvt steering devices, 64-fin cascodes, an up idle switch that turns off two
+       inverters after up, and the filter scaled for twice the current, so the trim picks codes
+       21 and 22. The offset is now 0.1 ps (tt), -1.5 ps (ss) and 2.6 ps (ff) at the trimmed code
+       (doc/notes/charge_pump.md).
+     - offset bench at every corner, trimmed code and three codes either side.
+   * - 2
+     - 10 mV of threshold offset on the amplifier's input device moved the net charge by
+       0.26 fC, about 23 ps at code 11. Four first-stage devices in weak inversion give about
+       45 ps of offset sigma (estimate).
+     - lock rows, lock flag
+     - Twice the current halves the picoseconds a millivolt. The amplifier's pair and mirror as
+       repeated instances is still to come.
+     - Offset bench over fixed seeds (not built yet; listed in signoff/pending).
+   * - 3
+     - Every mirror is one instance with nf, so each takes the whole 10 mV sigma. The bias moves
+       the trimmed bandwidth to 3.1 MHz at ff with -20 mV and to 10.4 MHz at ss with +20 mV.
+     - bandwidth, phase margin, lock
+     - Repeated instances for matched devices, a larger drop across Rref, more overdrive in the
+       pump mirrors. Not done yet.
+     - Offset bench over seeds and the model's bandwidth over the same seeds (not built yet).
+   * - 4
+     - The 100 ps step leaves 5.6 ps (tt), 4.1 ps (ss) and 7.2 ps (ff) of tail over the last 20
+       cycles at 400 ns, by the linear model of the loop as built.
+     - lock rows, CI time
+     - The transistor loop runs 500 ns. The two-run scheme (behavioural ring and divider for the
+       settling run, short transistor runs) is still to come.
+     - loop bench lock_phase_ps and cpu_s.
+   * - 5
+     - At 11.5 µA, 7.6 GHz/V and 5 kΩ the filter resistor alone gives about 1.65 ps rms from 1 to
+       100 MHz (estimate), and the ring at half its power budget about 3.3 ps.
+     - jitter
+     - The scaled filter halves the resistor, which brings its share to about 1.2 ps (estimate).
+       The ring's share waits for the noise budget.
+     - Noise budget (not built yet).
+   * - 6
+     - The loop bench wrote phase_ok but reported nothing from it.
+     - lock flag
+     - The loop bench prints the least phase_ok level over the last 20 cycles (phase_ok_min, as a
+       share of vdd).
+     - loop bench.
+   * - 7
+     - The loop bench printed step_ps from its setting, not from the run.
+     - CPU record
+     - step_ps is the largest interval between the time points that the run accepted.
+     - loop bench, tests/test_offset_bench.py.
+   * - 8
+     - The ring and buffer benches start their own thread pools while signoff runs eight
+       bench-corners at once, which loaded 8 cores to 16.
+     - CI time
+     - The ring and buffer benches run one ngspice process at a time.
+     - benches/ring.py and benches/buffer.py.
+   * - 9
+     - The plan's neighbour count reads code c + 1, which wraps from 31 to 0 in five bits.
+     - band at ff
+     - The neighbour step saturates at 31.
+     - Logic bench (not built yet).
