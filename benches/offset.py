@@ -10,7 +10,6 @@ from pllsim.corner import from_environment, report
 from pllsim.spice import SimulationError, read_wrdata, run_deck
 
 PERIOD = loop.PERIOD
-EDGE = loop.EDGE
 START = 1e-9
 WARM_CYCLES = 3
 CYCLES = 3
@@ -28,14 +27,6 @@ class Offset:
     charge_fc: float
     slope_fc_per_ps: float
     offset_ps: float
-
-
-def clock_pwl(rises, vdd):
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        fall = rise + PERIOD / 2
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
 def reference_rises():
@@ -61,6 +52,7 @@ xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vctrl dummy nbias pbias vdd vss 
 xcp_amp vctrl dummy nbias vdd vss cp_amp
 .ends pump
 """
+
 # the same blocks with the switches idle, for the operating point
 PUMP_IDLE = """
 .subckt pll_analog bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd vss
@@ -78,9 +70,9 @@ def deck(corner, code, vhold, start):
     lines = [f"* static phase offset, pump code {code}", corner.includes(),
              ".options method=trap",
              f"vsupply vdd 0 {vdd}",
-             f"vreference reference_source 0 {clock_pwl(reference_rises(), vdd)}",
+             f"vreference reference_source 0 pwl({loop.reference_pwl(vdd, reference_rises(), stop_time())})",
              f"rreference reference_source ref_in {{{loop.SOURCE_OHMS}*rscale}}",
-             f"vdivider divider_source 0 {clock_pwl(divider_rises(), vdd)}",
+             f"vdivider divider_source 0 pwl({loop.reference_pwl(vdd, divider_rises(), stop_time())})",
              f"rdivider divider_source div_in {{{loop.SOURCE_OHMS}*rscale}}",
              loop.logic_source("en", "en", 0, vdd, at=START - PERIOD / 2),
              loop.logic_source("bias_en", "bias_en", 1, vdd)]

@@ -57,21 +57,34 @@ divider-to-reference edge error at the PFD inputs after the release at 18 ns and
 
 The loop bench first does what calibration will do at that corner. It finds the band whose loaded
 ring runs nearest 4.0 GHz at mid control by bisection, reads the gain between mid - 0.05 V and
-mid + 0.05 V, and sets the pump code so that code times gain stays at 20 µA times 4 GHz/V. It then
-solves the operating point of the bias, pump, filter and preset, because the whole loop has none that
-ngspice can find (the divider's and PFD's dynamic nodes have no DC path), and starts the transient
-from it with the ring kicked into its intended mode.
+mid + 0.05 V, and sets the pump code so that code times gain stays at 40 µA times 4 GHz/V, the
+product the filter (2.5 kΩ, 70 pF, 4.4 pF) is scaled for. It finds the lock voltage from the two gain
+points and two secant steps on the loaded ring. It then solves the operating point of the bias, pump,
+filter and preset with vctrl at that voltage, because the whole loop has none that ngspice can find
+(the divider's and PFD's dynamic nodes have no DC path), and starts the transient from it with the
+ring kicked into its intended mode.
 
-An alignment run holds the preset at mid with the pump off for five reference cycles and finds the
-divider edge near the fourth. The closed run repeats those cycles exactly, with the reference placed
-on that edge, measures the ring's frequency there (preset_freq_ghz), then releases the preset, turns
-the pump on and moves every later reference edge 100 ps late. It runs 400 ns at a 1 ps maximum step.
-The figures come from the last 20 reference cycles: the largest divider-to-reference edge error at the
-PFD inputs, the output frequency from interpolated clk_out crossings, the reference-frequency ripple
-of vctrl with the ring's gain measured again at the lock voltage, and the mean supply power.
+An alignment run holds vctrl at the start voltage with the pump off for five reference cycles and
+finds the divider edge near the fourth. The closed run repeats those cycles exactly, with the
+reference placed on that edge, measures the ring's frequency there (preset_freq_ghz), then turns the
+pump on and moves every later reference edge 100 ps late. It runs 500 ns at a 1 ps maximum step. The
+figures come from the last 20 reference cycles: the largest divider-to-reference edge error at the
+PFD pins, the least phase_ok level, the output frequency from interpolated clk_out crossings, the
+reference-frequency ripple of vctrl with the ring's gain measured again at the lock voltage, and the
+mean supply power. step_ps is the largest step that the run took.
 
-The reference enters through ref_rx with 20 ps edges from a 200 Ω source, every control input comes
-through 200 Ω, and clk_out drives 50 fF. No ideal source, switch or amplifier sits inside the loop.
+The reference enters through ref_rx with 20 ps edges from a 200 Ω source, and the divider's output
+passes a copy of ref_rx, so both PFD pins see the same edge. Every control input comes through 200 Ω,
+and clk_out drives 50 fF. No ideal source, switch or amplifier sits inside the loop.
+
+## Static phase offset
+
+The offset bench drives two ref_rx cells from one source into the PFD, lock window, bias, pump and
+amplifier, with vctrl held at the lock voltage by a source. It runs the divider input aligned, 10 ps
+late and 10 ps early, and reports the divider delay at which the pump's net charge a cycle is zero,
+at the trimmed code and three codes either side. The first pump left 13 ps at tt and 24 ps at ff. The
+steering devices now have small switch nodes and the up idle switch turns off two inverters after
+up, so the main switch is always on first (doc/notes/charge_pump.md).
 
 The loop was closed first on behavioural stand-ins with the same ports (model/blocks/,
 model/behavioural_loop.py), which lock the 100 ps step to 3.1 ps in 500 ns at tt.
