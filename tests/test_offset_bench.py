@@ -1,22 +1,9 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from benches import offset
 from pllsim import loop
 from pllsim.spice import SimulationError
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(
-        f"{name}_bench", Path(__file__).resolve().parents[1] / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-offset = load("offset")
 
 PERIOD = offset.PERIOD
 CURRENT = 20e-6
