@@ -122,7 +122,8 @@ def offset_from_charges(charge_aligned, charge_late, charge_early, skew):
 
 def measure_code(corner, code, vhold, folder):
     tag = f"code{code:02d}"
-    voltages = loop.analog_operating_point(corner, code, vhold, folder / tag / "operating_point", PUMP_IDLE)
+    voltages = loop.analog_operating_point(corner, code, vhold, folder / tag / "operating_point", PUMP_IDLE,
+                                            needed=("xpll.nbias", "xpll.dummy"))
     start = {name: value for name, value in voltages.items() if name.startswith(PUMP_NODES)}
     run = run_deck(deck(corner, code, vhold, start), folder / tag, tag)
     data = read_wrdata(folder / tag / f"offset_{code}.txt", SIGNALS, tstop=stop_time())

@@ -117,11 +117,12 @@ ANALOG_NODESETS = ("v(xpll.nbias)=0.22 v(xpll.pbias)=0.48 v(xpll.xbias.enb)=0 v(
 OP_LINE = re.compile(r"^\s*(xpll\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
-def analog_operating_point(corner, icp, vstart, folder, analog=ANALOG):
+def analog_operating_point(corner, icp, vstart, folder, analog=ANALOG, needed=("xpll.c1", "xpll.nbias")):
     """Node voltages of bias, pump, filter and preset with the pump off and vctrl at its start.
 
     vctrl is forced by a source in this deck alone, since with the preset open the filter has no DC path.
-    `analog` may hold another pll_analog with the same ports and instance names.
+    `analog` may hold another pll_analog with the same ports and instance names, and `needed` the
+    nodes that it must print.
     """
     vdd = corner.vdd
     icp_levels = " ".join(str(((icp >> bit) & 1) * vdd) for bit in range(6))
@@ -135,8 +136,9 @@ def analog_operating_point(corner, icp, vstart, folder, analog=ANALOG):
     result = run_deck("\n".join(lines) + "\n", folder, "analog_op")
     voltages = {name.lower(): float(value) for name, value in OP_LINE.findall(result.log)}
     voltages["xpll.vctrl"] = vstart
-    if "xpll.nbias" not in voltages or "xpll.dummy" not in voltages:
-        raise SimulationError("the analog operating point printed no node voltages")
+    missing = [name for name in needed if name not in voltages]
+    if missing:
+        raise SimulationError(f"the analog operating point printed no voltage for {', '.join(missing)}")
     return voltages
 
 
