@@ -44,3 +44,15 @@ ref_rx drives its ref input, so the two inputs also see different edges, which w
 rest of the 11 ps. The next step is to balance the PFD's up and dn paths, drive the div input
 through a copy of the reference receiver, and measure the remaining offset with that probe at every
 corner before the loop runs again.
+
+The probe showed more than the PFD's pulse widths. With identical edges at both pins the pump itself
+delivered a charge a cycle that moved with its code, because the up idle switch turned off before the
+up switch turned on and the source current piled up on the switch node (doc/notes/charge_pump.md).
+The divider's output now passes a copy of ref_rx, the pump steers with small switch nodes and a
+delayed up idle switch, and the filter is scaled for twice the current. The offset bench gives 0.1 ps
+at tt at the trimmed code 21. The loop bench at tt then settles the 100 ps step to 2.28 ps over the
+last 20 cycles of a 500 ns run, with phase_ok at 0.95 of vdd or more over those cycles
+(`signoff sim signoff/pll.toml loop --corner tt`, schematic, 3,003 s of CPU for the closed run). The
+same run read at earlier windows gives 10.2 ps at 300 ns, 4.8 ps at 400 ns and 3.4 ps at 450 ns, so
+the remaining error is the settling tail of the step and not an offset. The run at ff gave 2.37 ps
+with an earlier netlist of the preset (50 kΩ keeper), in 2,930 s.
