@@ -155,7 +155,8 @@ window, bias, pump and amplifier, with vctrl held at the lock voltage.
        inverters after up, and the filter scaled for twice the current, so the trim picks codes
        21 and 22. The offset is now 0.1 ps (tt), -1.5 ps (ss) and 2.6 ps (ff) at the trimmed code
        (doc/notes/charge_pump.md).
-     - offset bench at every corner, trimmed code and three codes either side.
+     - offset bench at every corner, trimmed code and three codes either side (row static_offset,
+       at most 3 ps, missed at ff at code 18 and listed in signoff/pending).
    * - 2
      - 10 mV of threshold offset on the amplifier's input device moved the net charge by
        0.26 fC, about 23 ps at code 11. Four first-stage devices in weak inversion give about
