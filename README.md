@@ -24,34 +24,40 @@ so it sets how much the feed-forward path speeds each edge.
 ## Results
 
 Every figure is from the schematic netlists, in the whole sign-off that `.ci/run` made on a clean
-clone of this project (`signoff run signoff/pll.toml`, verdict SIGNOFF OPEN). No random jitter or
-phase noise is quoted yet, because the noise budget is not built.
+clone of this project (`signoff run signoff/pll.toml`, verdict SIGNOFF OPEN, 4,423 s on 8 cores).
+No random jitter or phase noise is quoted yet, because the noise budget is not built.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Band margin (%) | at least 5 | 11.5 | 13.6 | 15.9 | ring |
-| Band overlap (%) | at least 5 | 41.4 | 36.7 | 43.8 | ring |
+| Band overlap (%) | at least 5 | 41.3 | 36.7 | 43.8 | ring |
 | FFNSD speed-up over NSD, code 16 (stretch) | at least 1.3 | 1.31 | 1.33 | 1.30 | ring |
 | Band picked, f at mid control (GHz) | | 14, 3.94 | 2, 4.05 | 31, 4.10 | ring |
 | Duty cycle, 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.5 | 49.2 to 51.4 | buffer |
-| Lock phase error, last 20 cycles (ps) | at most 10 | **15.3** | 4.8 | **30.9** | loop |
-| Output frequency error (ppm) | at most 100 | 27.2 | 13.5 | 86.6 | loop |
-| Reference spur (dBc) | at most -33 at ss | -80.5 | -82.2 | -79.4 | loop |
-| Supply power in lock (mW) | at most 20 at tt | 3.71 | 2.39 | 5.56 | loop |
-| Pump code, gain at mid (GHz/V) | | 11, 7.6 | 11, 7.4 | 10, 7.7 | loop |
-| CPU of the 400 ns transistor run (s) | | 2,074 | 2,066 | 2,085 | loop |
+| Lock phase error, last 20 cycles (ps) | at most 10 | 2.28 | 0.68 | 2.37 | loop |
+| Least phase_ok level, last 20 cycles (share of vdd) | | 0.946 | 0.945 | 0.946 | loop |
+| Output frequency error (ppm) | at most 100 | 12.4 | 9.4 | 3.8 | loop |
+| Reference spur (dBc) | at most -33 at ss | -87.4 | -86.3 | -98.6 | loop |
+| Supply power in lock (mW) | at most 20 at tt | 3.74 | 2.42 | 5.59 | loop |
+| Pump code, gain at mid (GHz/V) | | 21, 7.6 | 22, 7.4 | 21, 7.7 | loop |
+| Static offset at the trimmed code (ps) | | 0.12 | -1.47 | 2.59 | offset |
+| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 0.85 | 1.79 | **3.56** | offset |
+| Pump up/down mismatch, code 20 (%) | at most 5 (own row) | 2.04 | 4.03 | 1.84 | cp |
+| Preset settling error after 16 cycles (%) | at most 0.2 (own row) | 0.0014 | 0.065 | 0.00004 | preset |
+| CPU of the 500 ns transistor run (s) | | 4,080 | 4,075 | 4,115 | loop |
 
-The loop locks at every corner, but at tt and ff the phase error settles towards a static offset
-(about 11 ps at tt) that exceeds the 10 ps limit, so lock_typical and lock stand in
-`signoff/pending` with these figures. The transistor run takes about 35 minutes of CPU a corner (the whole CI run took 42 minutes on 8 cores), over
-the 30 minutes after which the specification asks for a shorter two-run scheme, which is not built.
-The rows of the model (bandwidth, phase margin, lock time, jitter, model agreement), the logic and
-its flow are not built yet.
+The loop locks at every corner and settles the 100 ps reference step to within 2.4 ps over the last
+20 reference cycles of a 500 ns run. The static offset stays under 3 ps at the trimmed code at every
+corner, but at ff it reaches 3.56 ps three codes below it, so that row stands in `signoff/pending`.
+The transistor run took about 68 minutes of CPU a corner with eight bench-corners running side by
+side (3,003 s at tt when run alone), over the 30 minutes after which the specification asks for a
+shorter two-run scheme, which is not built. The rows of the model (bandwidth, phase margin, lock
+time, jitter, model agreement), the logic and its flow are not built yet.
 
 ![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png)
 
 The tuning plot is the ring bench at tt of that run, and the lock plot its loop bench at tt: vctrl, and the
-divider-to-reference edge error at the PFD inputs after the release at 18 ns and the 100 ps step.
+divider-to-reference edge error at the PFD pins after the release at 16 ns and the 100 ps step.
 
 ## How the loop is closed on transistors
 

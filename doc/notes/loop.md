@@ -54,5 +54,7 @@ at tt at the trimmed code 21. The loop bench at tt then settles the 100 ps step 
 last 20 cycles of a 500 ns run, with phase_ok at 0.95 of vdd or more over those cycles
 (`signoff sim signoff/pll.toml loop --corner tt`, schematic, 3,003 s of CPU for the closed run). The
 same run read at earlier windows gives 10.2 ps at 300 ns, 4.8 ps at 400 ns and 3.4 ps at 450 ns, so
-the remaining error is the settling tail of the step and not an offset. The run at ff gave 2.37 ps
-with an earlier netlist of the preset (50 kΩ keeper), in 2,930 s.
+the remaining error is the settling tail of the step and not an offset. That run had an earlier
+netlist of the preset (50 kΩ keeper). The clean-clone CI run with the final preset gave 2.28 ps (tt),
+0.68 ps (ss) and 2.37 ps (ff), with 4,080 to 4,115 s of CPU for each closed run while eight
+bench-corners ran side by side.
