@@ -10,7 +10,7 @@ With identical edges at both PFD pins (two ref_rx cells driven from the same sou
 
 The charge had two parts that nearly cancelled at tt and code 22. The first was fixed, about -0.3 fC, from the switch nodes, which each carried a 256-fin cascode drain and two 48-fin switches. The second grew with the current, as if up conducted about 14 ps longer than down. The waveforms showed why. The steering pairs have a dead zone, because a switch whose source sits near vctrl has only 0.35 V of gate drive and conducts only near the end of its gate swing. On the up side the idle switch (gate up, one inverter from the state node) turned off before the main switch (gate upb, two inverters) turned on. During that gap the source current charged psource by about 80 mV, and the charge then ran into vctrl with a 50 µA peak. On the down side dn leads dnb, so the main switch came on first and nothing was dumped.
 
-We made four changes, measured one at a time with the offset bench at tt and ff. The steering devices went from 48 to 16 fins and the five pump-mirror cascodes from 256 to 64 fins, which removed most of the fixed charge. The steering devices are slvt, so they conduct earlier in the gate swing and the dead zone is shorter. The up idle switch now takes up through two inverters (up_late), so on both sides the main switch turns on before the idle one turns off. A transmission gate on dn, to put both main switches at the same logic depth, made the offset larger and was left out, because a delay common to both edges of a pulse moves no charge. The filter was scaled for twice the current (2.5 kΩ, 70 pF, 4.4 pF) and the trim now aims at 40 µA times 4 GHz/V, so the trimmed code is near 21 and a fixed charge costs half as many picoseconds.
+We tried the changes as netlist variants, each run through the offset bench at tt and ff at codes 11 and 22, and kept four. The steering devices went from 48 to 16 fins and the five pump-mirror cascodes from 256 to 64 fins, which took the fixed part from about -0.32 fC to about -0.10 fC. The steering devices are slvt, so they conduct earlier in the gate swing and the dead zone is shorter. The up idle switch now takes up through two inverters (up_late), so on both sides the main switch turns on before the idle one turns off, which took the part that grows with the current from 11 to 16 ps to about 5 ps at tt. A transmission gate on dn, with dnb delayed to match, so that both main switches sit at the same logic depth, gave -6.7 ps (tt) and -11.3 ps (ss) at code 22 against -0.7 and -3.0 ps without it, and was left out. A delay common to both edges of a pulse moves no charge. The filter was scaled for twice the current (2.5 kΩ, 70 pF, 4.4 pF) and the trim now aims at 40 µA times 4 GHz/V, so the trimmed code is near 21 and a fixed charge costs half as many picoseconds.
 
 | Corner | Trimmed code | Current (µA) | Offset at the trimmed code (ps) | Worst over the code and three either side (ps) |
 |---|---|---|---|---|
@@ -18,7 +18,7 @@ We made four changes, measured one at a time with the offset bench at tt and ff.
 | ss | 22 | 27.4 | -1.47 | 1.79 |
 | ff | 21 | 21.9 | 2.59 | 3.56 |
 
-These come from `signoff sim signoff/pll.toml offset` at each corner on the schematic netlists. A positive offset means the loop settles with the divider late. No mismatch seeds were run.
+These come from the offset bench in the clean-clone CI run (`signoff run signoff/pll.toml`) on the schematic netlists, and match the `signoff sim` runs made while designing. A positive offset means the loop settles with the divider late. The row static_offset holds the worst of the seven codes to 3 ps and is missed at ff. No mismatch seeds were run.
 
 The smaller cascodes cost compliance at the top of the window. The cp bench gives a code-20 mismatch of 2.04% (tt), 4.03% (ss) and 1.84% (ff) against 1.57%, 2.57% and 1.64% before, and code 63 at ss loses 9% of its up current at vdd - 0.2 V.
 
