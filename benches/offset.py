@@ -45,22 +45,10 @@ def stop_time():
 
 
 # the instance names of the loop's analog blocks, so their operating point applies here
-PUMP = """
-.subckt pump up upb dn dnb bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd vss
-xbias bias_en nbias pbias vdd vss bias
-xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vctrl dummy nbias pbias vdd vss cp
-xcp_amp vctrl dummy nbias vdd vss cp_amp
-.ends pump
-"""
+PUMP = f"\n.subckt pump up upb dn dnb {loop.ANALOG_PORTS}\n{loop.pump_blocks('up upb dn dnb')}.ends pump\n"
 
 # the same blocks with the switches idle, for the operating point
-PUMP_IDLE = """
-.subckt pll_analog bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd vss
-xbias bias_en nbias pbias vdd vss bias
-xcp vss vdd vss vdd icp0 icp1 icp2 icp3 icp4 icp5 vctrl dummy nbias pbias vdd vss cp
-xcp_amp vctrl dummy nbias vdd vss cp_amp
-.ends pll_analog
-"""
+PUMP_IDLE = loop.analog_subckt()
 PUMP_NODES = ("xpll.nbias", "xpll.pbias", "xpll.dummy", "xpll.xbias.", "xpll.xcp.", "xpll.xcp_amp.")
 
 

@@ -100,15 +100,23 @@ def logic_source(name, node, level, vdd, at=None, falls=False):
     return f"v{name} {name}_drive 0 {wave}\nr{name} {name}_drive {node} {SOURCE_OHMS}"
 
 
-ANALOG = """
-.subckt pll_analog bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd vss
-xbias bias_en nbias pbias vdd vss bias
-xcp vss vdd vss vdd icp0 icp1 icp2 icp3 icp4 icp5 vctrl dummy nbias pbias vdd vss cp
-xcp_amp vctrl dummy nbias vdd vss cp_amp
-xfilter vctrl c1 vss loop_filter
-xpreset vctrl c1 vss vss vss vdd vss vctrl_preset
-.ends pll_analog
-"""
+ANALOG_PORTS = "bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd vss"
+IDLE_SWITCHES = "vss vdd vss vdd"
+
+
+def pump_blocks(switches):
+    """Bias, pump and amplifier under the top level's instance names, the pump's switches on `switches`."""
+    return ("xbias bias_en nbias pbias vdd vss bias\n"
+            f"xcp {switches} icp0 icp1 icp2 icp3 icp4 icp5 vctrl dummy nbias pbias vdd vss cp\n"
+            "xcp_amp vctrl dummy nbias vdd vss cp_amp\n")
+
+
+def analog_subckt(more=""):
+    """pll_analog: the pump blocks with their switches idle, and any further instances."""
+    return f"\n.subckt pll_analog {ANALOG_PORTS}\n{pump_blocks(IDLE_SWITCHES)}{more}.ends pll_analog\n"
+
+
+ANALOG = analog_subckt("xfilter vctrl c1 vss loop_filter\nxpreset vctrl c1 vss vss vss vdd vss vctrl_preset\n")
 
 # The bias and pump nodes of the loop start from this operating point. The whole loop has none
 # that ngspice can find, because the divider's and PFD's dynamic nodes have no DC path.
