@@ -1,0 +1,255 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import noise_budget as budget
+from model.linear_loop import LinearLoop
+from pllsim.measure import MeasureError
+from pllsim.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+OFFSETS = np.logspace(5, 9, 41)
+
+
+def typical_loop():
+    return LinearLoop(kvco_hz_per_v=7.6e9, icp_a=21e-6, r_ohm=2.5e3, c1_f=70e-12, c2_f=4.4e-12)
+
+
+# integration
+
+def test_flat_phase_noise_gives_its_jitter():
+    # sqrt(2 * 1e-12 * 99e6) / (2 pi 4 GHz)
+    level = np.full(OFFSETS.size, 1e-12)
+    assert budget.integrated_jitter_ps(OFFSETS, level) == pytest.approx(0.559877, rel=1e-5)
+
+
+def test_one_over_f_squared_is_exact_on_a_coarse_grid():
+    # sqrt(2 * (1/1e6 - 1/1e8)) / (2 pi 4 GHz), with -120 dBc/Hz at 1 MHz
+    offsets = np.logspace(5, 9, 5)
+    assert budget.integrated_jitter_ps(offsets, 1.0 / offsets ** 2) == pytest.approx(0.0559877, rel=1e-5)
+
+
+def test_jitter_scales_as_the_root_of_the_level():
+    low = budget.integrated_jitter_ps(OFFSETS, np.full(OFFSETS.size, 1e-13))
+    high = budget.integrated_jitter_ps(OFFSETS, np.full(OFFSETS.size, 4e-13))
+    assert high == pytest.approx(2 * low, rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets, level", [
+    (np.logspace(6.5, 9, 10), np.full(10, 1e-12)),
+    (OFFSETS[::-1], np.full(OFFSETS.size, 1e-12)),
+    (OFFSETS, np.concatenate([[-1e-12], np.full(OFFSETS.size - 1, 1e-12)])),
+    (OFFSETS, np.full(OFFSETS.size - 1, 1e-12)),
+])
+def test_bad_phase_noise_input_raises(offsets, level):
+    with pytest.raises(MeasureError):
+        budget.integrated_jitter_ps(offsets, level)
+
+
+# impulse sensitivity
+
+def isf_shape(phase):
+    return 5e12 * np.sin(2 * np.pi * phase) + 1e12
+
+
+def synthetic_ring(period, gain=None):
+    """Edges of a seven-node ring whose kicks shift it by a known sensitivity, and those shifts."""
+    kicks = budget.kick_plan(0.0)
+    delays = (np.arange(7) * budget.ring.INTENDED_LAG) % 1.0
+    rises = 10e-12 + delays * period
+    gain = gain or {}
+    shift, steps, phases = 0.0, [], []
+    for index, kick in enumerate(kicks):
+        phase = ((kick.time - rises[kick.node] - shift) / period) % 1.0
+        step = -isf_shape(phase) * kick.charge * period / (2 * np.pi) * gain.get(index, 1.0)
+        phases.append(phase)
+        steps.append(step)
+        shift += step
+    kick_times = np.array([kick.time for kick in kicks])
+    cumulative = np.concatenate([[0.0], np.cumsum(steps)])
+    cycles = int(kick_times[-1] / period) + 8
+    edges = []
+    for node in range(7):
+        for half in (0.0, 0.5):
+            base = rises[node] + (half + np.arange(cycles)) * period
+            edges.append(base + cumulative[np.searchsorted(kick_times, base)])
+    return kicks, edges, np.array(steps), np.array(phases), rises
+
+
+def test_phase_steps_recover_known_shifts():
+    period = 249.9e-12
+    kicks, edges, steps, _, rises = synthetic_ring(period)
+    found, fitted, firsts, _, residual = budget.phase_steps(
+        edges, [kick.time for kick in kicks], 2 * period, 0.1 * period)
+    assert fitted == pytest.approx(period, rel=1e-9)
+    assert found == pytest.approx(steps, abs=1e-17)
+    assert firsts[0::2] == pytest.approx(rises, abs=1e-17)
+    assert residual < 1e-17
+
+
+def test_isf_samples_have_the_known_value_and_sign():
+    period = 249.9e-12
+    kicks, edges, _, phases, _ = synthetic_ring(period)
+    found, fitted, firsts, shifts, _ = budget.phase_steps(
+        edges, [kick.time for kick in kicks], 2 * period, 0.1 * period)
+    isf = budget.isf_from_steps(kicks, found, fitted, firsts[0::2], shifts)
+    single = [kick.charge == budget.KICK_CHARGE for kick in kicks]
+    assert isf.phase == pytest.approx(phases[single], abs=1e-6)
+    assert isf.value == pytest.approx(isf_shape(isf.phase), rel=1e-4, abs=1e8)
+    # the repeats fall between samples, where the sine is interpolated
+    assert isf.linearity == pytest.approx(1.0, abs=1e-2)
+
+    # sqrt(a^2 / 2 + b^2) and b of a sin + b
+    assert isf.rms() == pytest.approx(np.sqrt(5e12 ** 2 / 2 + 1e12 ** 2), rel=1e-2)
+    assert isf.mean() == pytest.approx(1e12, rel=2e-2)
+
+
+@pytest.mark.parametrize("first, second", [(1.3, 0.9), (0.9, 1.3)])
+def test_linearity_reports_the_repeat_farthest_from_one(first, second):
+    period = budget.PERIOD
+    repeats = [index for index, kick in enumerate(budget.kick_plan(0.0)) if kick.charge > budget.KICK_CHARGE]
+    gain = {index: 1.0 for index in repeats}
+    kicks, _, _, phases, _ = synthetic_ring(period)
+    large = [index for index in repeats if abs(isf_shape(phases[index])) > 0.3 * 6e12]
+    gain[large[0]], gain[large[1]] = first, second
+    kicks, edges, _, _, _ = synthetic_ring(period, gain)
+    found, fitted, firsts, shifts, _ = budget.phase_steps(
+        edges, [kick.time for kick in kicks], 2 * period, 0.1 * period)
+    isf = budget.isf_from_steps(kicks, found, fitted, firsts[0::2], shifts)
+    assert isf.linearity == pytest.approx(1.3, rel=1e-2)
+
+
+def test_a_window_without_settled_edges_raises():
+    period = 249.9e-12
+    kicks, edges, _, _, _ = synthetic_ring(period)
+    times = [kick.time for kick in kicks]
+    with pytest.raises(SimulationError, match="windows"):
+        budget.phase_steps(edges, times, 4 * period, 0.1 * period)
+
+
+def test_ring_noise_combines_white_through_the_rms_and_flicker_through_the_mean():
+    points = 24
+    phase = np.linspace(0, 1, 42, endpoint=False)
+    flat = budget.Isf(phase, np.full(42, 2e12), budget.PERIOD, 1.0)
+    flat.delays = (np.arange(7) * budget.ring.INTENDED_LAG) % 1.0
+    white = np.full((points, 7), 4e-22)
+    flicker = np.full((points, 7, 3, OFFSETS.size), 1e-22)
+    white_part, flicker_part = budget.ring_phase_noise(flat, white, flicker)
+    omega = 2 * np.pi * OFFSETS
+    assert white_part == pytest.approx(7 * 4e24 * 4e-22 / (2 * omega ** 2), rel=1e-9)
+    assert flicker_part == pytest.approx(7 * 3 * 4e24 * 1e-22 / (2 * omega ** 2), rel=1e-9)
+
+    # a sensitivity with no mean turns a flicker level that holds over the cycle into nothing
+    odd = budget.Isf(phase, 2e12 * np.sin(2 * np.pi * phase), budget.PERIOD, 1.0)
+    odd.delays = flat.delays
+    _, flicker_part = budget.ring_phase_noise(odd, white, flicker)
+    assert np.all(flicker_part < 1e-6 * 7 * 3 * 4e24 * 1e-22 / (2 * omega ** 2))
+
+
+# transfers
+
+def test_one_minus_h_takes_the_ring_down_below_the_bandwidth():
+    loop = typical_loop()
+    free = 1e2 / OFFSETS ** 2
+    shaped = free * np.abs(loop.error_transfer(OFFSETS)) ** 2
+    assert shaped[0] < 1e-3 * free[0]
+    assert 0.8 < shaped[-1] / free[-1] < 1.25
+    assert budget.integrated_jitter_ps(OFFSETS, shaped) < budget.integrated_jitter_ps(OFFSETS, free)
+
+
+def test_pump_noise_reaches_the_output_as_n_over_icp_in_band():
+    loop = typical_loop()
+    noise = np.full(OFFSETS.size, 1e-23)
+    level = budget.through_pump(noise, loop)
+    in_band = (2 * np.pi) ** 2 * 1e-23 / 21e-6 ** 2 * 16 ** 2 / 2
+    assert level[0] == pytest.approx(in_band, rel=1e-2)
+    assert level[-1] < 1e-3 * in_band
+
+
+def test_resistor_noise_far_above_the_bandwidth_matches_the_hand_formula():
+    loop = typical_loop()
+    level = budget.resistor_phase_noise(loop, 25.0)
+    f = OFFSETS[-1]
+    kt = 1.380649e-23 * 298.15
+    hand = 4 * kt * 2.5e3 / (2 * np.pi * f * 2.5e3 * 4.4e-12) ** 2 * (7.6e9 / f) ** 2 / 2
+    assert level[-1] == pytest.approx(hand, rel=0.05)
+
+    # well below the filter zero 1 - H goes as f^2, so L rises as f^2
+    assert level[1] / level[0] == pytest.approx((OFFSETS[1] / OFFSETS[0]) ** 2, rel=0.05)
+
+
+def test_switched_pump_noise_takes_the_duty_for_white_and_its_square_for_flicker():
+    white = np.array([4e-24, 4e-24])
+    flicker = np.array([1e-22, 1e-23])
+    assert budget.switched(white, flicker, 0.02) == pytest.approx(0.02 * white + 0.0004 * flicker)
+
+
+def test_reference_path_is_flat_in_band_and_grows_with_n_squared():
+    loop = typical_loop()
+    sigma = budget.reference_edge_jitter(25.0)
+    level = budget.reference_phase_noise(loop, 25.0)
+    assert level[0] == pytest.approx((2 * np.pi) ** 2 * 250e6 * sigma ** 2 * 256, rel=1e-2)
+    assert level[-1] < 1e-3 * level[0]
+
+
+# simulator output
+
+def test_noise_file_reads_squared_densities():
+    frequency, squared = budget.read_noise(CASES / "noise_spectrum_good.txt",
+                                           ["onoise_spectrum", "onoise_n.xpll.xcp.nsink_1overf"])
+    assert frequency == pytest.approx([1e5, 1e6, 1e7, 1e8])
+    assert squared["onoise_spectrum"][-1] == pytest.approx(1e-22)
+    assert squared["onoise_n.xpll.xcp.nsink_1overf"][0] == pytest.approx(4e-22)
+
+
+@pytest.mark.parametrize("name", ["noise_spectrum_garbled.txt", "noise_spectrum_unordered.txt",
+                                  "no_such_noise_file.txt"])
+def test_bad_noise_file_raises(name):
+    with pytest.raises(SimulationError):
+        budget.read_noise(CASES / name, ["onoise_spectrum"])
+
+
+def test_noise_file_without_a_device_raises():
+    with pytest.raises(SimulationError, match="no column"):
+        budget.read_noise(CASES / "noise_spectrum_good.txt", ["onoise_spectrum", "onoise_n.xpll.xcp.nup_1overf"])
+
+
+def test_frequency_outside_the_sweep_raises():
+    with pytest.raises(SimulationError, match="outside"):
+        budget.log_interp([1e4], np.array([1e5, 1e6]), np.array([1.0, 2.0]))
+
+
+def test_cell_devices_reads_mos_and_resistors_and_misses_raise():
+    devices = budget.cell_devices(CASES / "noise_cells.spice", ["ffnsd_stage", "bias"])
+    assert devices == {"ffnsd_stage": ["nmp", "nmn"], "bias": ["nref", "rref"]}
+    with pytest.raises(SimulationError, match="cp_amp"):
+        budget.cell_devices(CASES / "noise_cells.spice", ["bias", "cp_amp"])
+    with pytest.raises(SimulationError):
+        budget.cell_devices(CASES / "no_such_cells.spice", ["bias"])
+
+
+def test_pulse_width_and_a_missing_pulse():
+    time = np.linspace(0, 1e-9, 1001)
+    wave = np.where((time > 0.3e-9) & (time < 0.35e-9), 0.7, 0.0)
+    assert budget.pulse_width(time, wave, 0.35, 0.1e-9) == pytest.approx(50e-12, abs=2e-12)
+    with pytest.raises(SimulationError, match="no pump pulse"):
+        budget.pulse_width(time, wave, 0.35, 0.5e-9)
+
+
+def test_phase_noise_table_round_trip_and_bad_tables(tmp_path):
+    header, offsets, levels = budget.read_csv(CASES / "phase_noise_good.csv")
+    assert header[0].startswith("phase noise estimate at tt")
+    assert list(levels) == ["ring", "resistor", "total"]
+    # two sources at -130 dBc/Hz, flat: 0.559877 ps times sqrt(0.2)
+    assert budget.integrated_jitter_ps(offsets, levels["total"]) == pytest.approx(0.250385, rel=1e-4)
+    with pytest.raises(SimulationError):
+        budget.read_csv(CASES / "phase_noise_garbled.csv")
+    with pytest.raises(SimulationError):
+        budget.read_csv(tmp_path / "missing.csv")
+
+    path = tmp_path / "table.csv"
+    budget.write_csv(path, ["a run"], OFFSETS, {"ring": np.full(OFFSETS.size, 1e-13)})
+    _, again, levels = budget.read_csv(path)
+    assert again == pytest.approx(OFFSETS)
+    assert levels["total"] == pytest.approx(np.full(OFFSETS.size, 1e-13), rel=1e-3)
