@@ -1,13 +1,12 @@
 """Buffer bench: clk_out duty cycle over mismatch seeds, and the buffer's power."""
 
 import csv
-import re
 import resource
 import sys
 
 import numpy as np
 
-from pllsim import measure, ring
+from pllsim import measure, mismatch, ring
 from pllsim.corner import from_environment, report
 from pllsim.spice import SimulationError, read_wrdata, run_deck
 
@@ -18,7 +17,6 @@ TARGET = 4.0e9
 BAND_TOLERANCE = 0.15
 SEEDS = range(1, 31)
 SEEDS_PER_DECK = 8
-SIGMA_V = 0.010
 LOAD_F = 50e-15
 STOP = 4.0e-9
 SETTLE = 2.0e-9
@@ -27,51 +25,6 @@ SETTLED_PCT = 0.5
 MODE_TOLERANCE = 0.10
 LEAST_SPREAD = 0.001
 COLUMNS = ["v(clk_out)", "v(tap_out)", "i(vbuffer)"]
-
-
-# device instances
-
-def subcircuits(*texts):
-    """Words of each element line, by subcircuit, with continuations joined and quoted values dropped."""
-    table = {}
-    current = None
-    for text in texts:
-        joined = re.sub(r"\n\+", " ", text)
-        for line in joined.splitlines():
-            words = re.sub(r"'[^']*'", "''", line).split()
-            if not words or words[0].startswith("*"):
-                continue
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                current = words[1].lower()
-                table[current] = []
-            elif keyword == ".ends":
-                current = None
-            elif current is not None:
-                table[current].append([word.lower() for word in words])
-    return table
-
-
-def device_paths(table, cell, path):
-    """ngspice names of every N device below one instance, in netlist order."""
-    if cell not in table:
-        raise SimulationError(f"subcircuit {cell} is not defined in the netlists")
-    paths = []
-    for words in table[cell]:
-        name = words[0]
-        if name.startswith("x"):
-            child = [word for word in words[1:] if "=" not in word][-1]
-            paths += device_paths(table, child, path + [name])
-        elif name.startswith("n"):
-            paths.append("n." + ".".join(path + [name]))
-    return paths
-
-
-def offsets(seed, count):
-    """One threshold offset a device, in volts; seed 0 is the run without mismatch."""
-    if seed == 0:
-        return np.zeros(count)
-    return np.random.default_rng(seed).normal(0.0, SIGMA_V, count)
 
 
 # decks
@@ -98,9 +51,7 @@ def deck(corner, code, paths, seeds):
 
     lines.append(".control")
     for seed in seeds:
-        for path, value in zip(paths, offsets(seed, len(paths))):
-            lines.append(f"alter @{path}[delvtrand]={value:.6e}")
-        lines += [f"print @{path}[delvtrand]" for path in paths]
+        lines += mismatch.alter_lines(paths, seed)
         lines.append(f"tran {STEP} {STOP} uic")
         lines.append(f"wrdata seed_{seed:02d}.txt {' '.join(COLUMNS)}")
         lines.append("destroy all")
@@ -108,22 +59,6 @@ def deck(corner, code, paths, seeds):
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
-
-
-READBACK = re.compile(r"^@(\S+)\[delvtrand\]\s*=\s*(\S+)", re.MULTILINE)
-
-
-def check_readback(log, paths, seeds):
-    """Every device must report the offset drawn for it, seed after seed."""
-    found = READBACK.findall(log)
-    if len(found) != len(paths) * len(seeds):
-        raise SimulationError(f"{len(found)} offsets read back, not {len(paths) * len(seeds)}")
-    for index, seed in enumerate(seeds):
-        block = found[index * len(paths):(index + 1) * len(paths)]
-        for path, value, (name, text) in zip(paths, offsets(seed, len(paths)), block):
-            if name.lower() != path or not np.isclose(float(text), value, rtol=1e-5, atol=1e-12):
-                raise SimulationError(f"seed {seed}: read back {name} = {text} V where {path} should hold "
-                                      f"{value:.6e} V")
 
 
 def analyse(path, vdd):
@@ -149,7 +84,7 @@ def analyse(path, vdd):
 def run_group(corner, code, paths, seeds):
     folder = corner.folder / f"seeds_{seeds[0]:02d}"
     run = run_deck(deck(corner, code, paths, seeds), folder, "buffer")
-    check_readback(run.log, paths, seeds)
+    mismatch.check_readback(run.log, paths, seeds)
     return {seed: analyse(folder / f"seed_{seed:02d}.txt", corner.vdd) for seed in seeds}
 
 
@@ -161,8 +96,7 @@ def main():
         raise SystemExit(f"band {code} runs at {freq / 1e9:.3f} GHz, more than {BAND_TOLERANCE:.0%} from 4 GHz")
 
     netlists = [corner.netlist, ring.ROOT / "spice" / "ring.spice", ring.ROOT / "spice" / "divider.spice"]
-    table = subcircuits(*(path.read_text() for path in netlists))
-    paths = device_paths(table, "ring", ["xring"]) + device_paths(table, "out_buffer", ["xbuffer"])
+    paths = mismatch.paths([path.read_text() for path in netlists], [("xring", "ring"), ("xbuffer", "out_buffer")])
 
     # seed 0 rides with the first group as the run without mismatch
     seeds = [0, *SEEDS]

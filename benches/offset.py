@@ -1,24 +1,46 @@
 """Static phase offset of receiver, PFD, pump and amplifier with identical edges at both PFD pins."""
 
+import csv
+import re
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from pllsim import loop
+from pllsim import loop, measure, mismatch
 from pllsim.corner import from_environment, report
 from pllsim.spice import SimulationError, read_wrdata, run_deck
 
 PERIOD = loop.PERIOD
 START = 1e-9
-WARM_CYCLES = 3
-CYCLES = 3
+WARM_CYCLES = 6
+SEED_WARM_CYCLES = 10
+CYCLES = 1
 SKEW = 10e-12
 SPAN = 3
-SIGNALS = ["i(vhold)", "v(ref)", "v(div)"]
+SEEDS = range(1, 21)
+SIGNALS = ["i(vhold)", "v(ref)", "v(div)", "v(phase_ok)"]
+
+# A charge tolerance far below the default lets the step control follow the pump pulses, so the
+# quiet part of each cycle can take 10 ps steps. Against a 1 ps fixed step this moved the charge a
+# cycle by less than 0.001 fC at ff and cut the CPU seven times.
+MAX_STEP = 10e-12
+CHARGE_TOLERANCE = 1e-18
+
+# From the idle operating point the charge of a cycle settles by about a third a cycle at ss,
+# and by only a half with some seeds, so the last two warm-up cycles must agree this closely.
+SETTLED_FC = 0.01
 
 # divider edge minus reference edge at the sources, one segment each
 SEGMENTS = (0.0, SKEW, -SKEW)
+
+# lock window sweep: a coarse pass, then a fine one inside the bracket it finds
+COARSE_SKEWS = np.arange(6e-12, 60.1e-12, 6e-12)
+FINE_STEP = 1e-12
+WINDOW_WARM_CYCLES = 1
+
+# offsets that never reach the simulation leave every seed at the nominal offset
+LEAST_SPREAD_PS = 0.05
 
 
 @dataclass
@@ -27,21 +49,31 @@ class Offset:
     charge_fc: float
     slope_fc_per_ps: float
     offset_ps: float
+    input_skew_ps: float = 0.0
+
+
+# stimulus
+
+def schedule(shifts):
+    """Reference and divider rising edges for one divider shift a cycle."""
+    reference = [START + cycle * PERIOD for cycle in range(len(shifts))]
+    return reference, [rise + shift for rise, shift in zip(reference, shifts)]
+
+
+def offset_shifts(warm=WARM_CYCLES):
+    return [0.0] * warm + [skew for skew in SEGMENTS for _ in range(CYCLES)]
 
 
 def reference_rises():
-    count = WARM_CYCLES + CYCLES * len(SEGMENTS)
-    return [START + cycle * PERIOD for cycle in range(count)]
+    return schedule(offset_shifts())[0]
 
 
 def divider_rises():
-    rises = reference_rises()
-    shifts = [0.0] * WARM_CYCLES + [skew for skew in SEGMENTS for _ in range(CYCLES)]
-    return [rise + shift for rise, shift in zip(rises, shifts)]
+    return schedule(offset_shifts())[1]
 
 
-def stop_time():
-    return reference_rises()[-1] + PERIOD * 3 / 4
+def stop_time(rises):
+    return rises[-1] + PERIOD * 3 / 4
 
 
 # the instance names of the loop's analog blocks, so their operating point applies here
@@ -51,18 +83,25 @@ PUMP = f"\n.subckt pump up upb dn dnb {loop.ANALOG_PORTS}\n{loop.pump_blocks('up
 PUMP_IDLE = loop.analog_subckt()
 PUMP_NODES = ("xpll.nbias", "xpll.pbias", "xpll.dummy", "xpll.xbias.", "xpll.xcp.", "xpll.xcp_amp.")
 
+# (instance, cell) of every device that takes an offset
+DETECTOR_CELLS = [("xref_rx", "ref_rx"), ("xdiv_rx", "ref_rx"), ("xpfd", "pfd"), ("xlock", "lock_window")]
+PUMP_CELLS = [("xpll.xbias", "bias"), ("xpll.xcp", "cp"), ("xpll.xcp_amp", "cp_amp")]
 
-def deck(corner, code, vhold, start):
+
+def deck(corner, code, vhold, start, shifts, tag, control=()):
     vdd = corner.vdd
+    reference, divider = schedule(shifts)
+    stop = stop_time(reference)
     icp = [(code >> bit) & 1 for bit in range(6)]
-    lines = [f"* static phase offset, pump code {code}", corner.includes(),
-             ".options method=trap",
+    lines = [f"* static phase offset, pump code {code}, {tag}", corner.includes(),
+             f".options method=trap chgtol={CHARGE_TOLERANCE}",
              f"vsupply vdd 0 {vdd}",
-             f"vreference reference_source 0 pwl({loop.reference_pwl(vdd, reference_rises(), stop_time())})",
+             f"vreference reference_source 0 pwl({loop.reference_pwl(vdd, reference, stop)})",
              f"rreference reference_source ref_in {{{loop.SOURCE_OHMS}*rscale}}",
-             f"vdivider divider_source 0 pwl({loop.reference_pwl(vdd, divider_rises(), stop_time())})",
+             f"vdivider divider_source 0 pwl({loop.reference_pwl(vdd, divider, stop)})",
              f"rdivider divider_source div_in {{{loop.SOURCE_OHMS}*rscale}}",
-             loop.logic_source("en", "en", 0, vdd, at=START - PERIOD / 2),
+             # en rises before the first edge, so both flip-flops start cleared
+             loop.logic_source("en", "en", 0, vdd, at=START / 2),
              loop.logic_source("bias_en", "bias_en", 1, vdd)]
     for bit, value in enumerate(icp):
         lines.append(loop.logic_source(f"icp{bit}", f"icp{bit}", value, vdd))
@@ -76,11 +115,14 @@ def deck(corner, code, vhold, start):
               f"vhold vctrl 0 {vhold}",
               ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in start.items()),
               ".control",
-              f"tran {loop.STEP} {stop_time():.6e} 0 {loop.STEP} uic",
-              f"wrdata offset_{code}.txt " + " ".join(SIGNALS),
+              *control,
+              f"tran 1e-12 {stop:.6e} 0 {MAX_STEP} uic",
+              f"wrdata {tag}.txt " + " ".join(SIGNALS),
               "echo DECK-END", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
+
+# charge and offset
 
 def charge_per_cycle(time, current, rises):
     """Charge into vctrl in each reference cycle, from a quarter period before each edge."""
@@ -91,6 +133,17 @@ def charge_per_cycle(time, current, rises):
             raise SimulationError(f"no samples in the cycle at {rise:.4g} s")
         charges.append(np.trapezoid(current[inside], time[inside]))
     return np.array(charges)
+
+
+def segment_means(charges, warm=WARM_CYCLES):
+    """Mean charge of each segment, after the warm-up cycles."""
+    if len(charges) != warm + CYCLES * len(SEGMENTS):
+        raise SimulationError(f"{len(charges)} cycles of charge, not {warm + CYCLES * len(SEGMENTS)}")
+    if abs(charges[warm - 1] - charges[warm - 2]) > SETTLED_FC * 1e-15:
+        raise SimulationError(f"the charge a cycle is still settling: {charges[warm - 2] * 1e15:.4f} fC, "
+                              f"then {charges[warm - 1] * 1e15:.4f} fC")
+    return [float(np.mean(charges[warm + index * CYCLES:warm + (index + 1) * CYCLES]))
+            for index in range(len(SEGMENTS))]
 
 
 def worst_offset(results):
@@ -108,22 +161,180 @@ def offset_from_charges(charge_aligned, charge_late, charge_early, skew):
     return -charge_aligned / slope, slope
 
 
-def measure_code(corner, code, vhold, folder):
-    tag = f"code{code:02d}"
-    voltages = loop.analog_operating_point(corner, code, vhold, folder / tag / "operating_point", PUMP_IDLE,
-                                            needed=("xpll.nbias", "xpll.dummy"))
-    start = {name: value for name, value in voltages.items() if name.startswith(PUMP_NODES)}
-    run = run_deck(deck(corner, code, vhold, start), folder / tag, tag)
-    data = read_wrdata(folder / tag / f"offset_{code}.txt", SIGNALS, tstop=stop_time())
+def input_skew(time, reference, divider, level, rise):
+    """Divider minus reference edge at the PFD pins, for the source edges at `rise`."""
+    window = (rise - PERIOD / 4, rise + PERIOD / 4)
+    edges = []
+    for trace in (reference, divider):
+        crossings = measure.crossings(time, trace, level, "rise")
+        inside = crossings[(crossings >= window[0]) & (crossings <= window[1])]
+        if inside.size != 1:
+            raise SimulationError(f"{inside.size} PFD input edges near {rise:.4g} s, not one")
+        edges.append(inside[0])
+    return float(edges[1] - edges[0])
+
+
+def analyse_offset(path, code, vdd, warm=WARM_CYCLES):
+    reference, _ = schedule(offset_shifts(warm))
+    data = read_wrdata(path, SIGNALS, tstop=stop_time(reference))
     time = data["time"]
     # vhold takes the up current into its positive node
-    charges = charge_per_cycle(time, data["i(vhold)"], reference_rises())
-    means = []
-    for index in range(len(SEGMENTS)):
-        first = WARM_CYCLES + index * CYCLES
-        means.append(float(np.mean(charges[first + 1:first + CYCLES])))
+    means = segment_means(charge_per_cycle(time, data["i(vhold)"], reference), warm)
     offset, slope = offset_from_charges(*means, SKEW)
-    return Offset(code, means[0] * 1e15, slope * 1e15 * 1e-12, offset * 1e12), run.cpu_s
+    skew = input_skew(time, data["v(ref)"], data["v(div)"], vdd / 2, reference[warm])
+    return Offset(code, means[0] * 1e15, slope * 1e15 * 1e-12, offset * 1e12, skew * 1e12)
+
+
+def start_voltages(voltages):
+    return {name: value for name, value in voltages.items() if name.startswith(PUMP_NODES)}
+
+
+def measure_code(corner, code, vhold, start, folder):
+    tag = f"code{code:02d}"
+    run = run_deck(deck(corner, code, vhold, start, offset_shifts(), tag), folder / tag, tag)
+    return analyse_offset(folder / tag / f"{tag}.txt", code, corner.vdd), run.cpu_s
+
+
+# mismatch seeds
+
+OP_BLOCK = re.compile(r"^CASE (\w+) START$(.*?)^CASE \1 END$", re.MULTILINE | re.DOTALL)
+OP_LINE = re.compile(r"^\s*(xpll\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def operating_points(corner, vhold, folder, cases, paths, nominal):
+    """Operating points of the idle pump blocks for (tag, code, seed) cases, from one deck.
+
+    The nominal operating point at the trimmed code is the nodeset, because from the loop's few
+    nodesets gmin stepping warns of a singular matrix for some codes and seeds.
+    """
+    vdd = corner.vdd
+    lines = ["* analog operating points over codes and mismatch seeds", corner.includes(), PUMP_IDLE,
+             f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}", f"vstart vctrl 0 {vhold}"]
+    lines += [f"vicp{bit} icp{bit} 0 0" for bit in range(6)]
+    lines += ["xpll bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 pll_analog",
+              ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nominal.items()), ".control"]
+    seeds = []
+    for tag, code, seed in cases:
+        lines += [f"alter vicp{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(6)]
+        lines += mismatch.alter_lines(paths, seed)
+        seeds.append(seed)
+        lines += [f"echo CASE {tag} START", "op", "print all", f"echo CASE {tag} END", "destroy all"]
+    lines += ["echo DECK-END", ".endc", ".end"]
+    run = run_deck("\n".join(lines) + "\n", folder, "analog_op")
+    mismatch.check_readback(run.log, paths, seeds)
+    return case_points(run.log, [tag for tag, _, _ in cases]), run.cpu_s
+
+
+def case_points(log, tags):
+    """Start voltages of each case from the blocks that the operating point deck printed."""
+    blocks = dict(OP_BLOCK.findall(mismatch.NOTE.sub("", log)))
+    points = {}
+    for tag in tags:
+        if tag not in blocks:
+            raise SimulationError(f"{tag}: the operating point printed nothing")
+        voltages = {name.lower(): float(value) for name, value in OP_LINE.findall(blocks[tag])}
+        for needed in ("xpll.nbias", "xpll.dummy"):
+            if needed not in voltages:
+                raise SimulationError(f"{tag}: the operating point printed no voltage for {needed}")
+        points[tag] = start_voltages(voltages)
+    return points
+
+
+def measure_seeds(corner, code, vhold, starts, paths, folder):
+    # One deck a seed, because each starts from its own operating point.
+    results = {}
+    cpu = 0.0
+    for seed in SEEDS:
+        tag = f"seed{seed:02d}"
+        run = run_deck(deck(corner, code, vhold, starts[tag], offset_shifts(SEED_WARM_CYCLES), tag,
+                            mismatch.alter_lines(paths, seed)), folder / tag, tag)
+        mismatch.check_readback(run.log, paths, [seed])
+        results[seed] = analyse_offset(folder / tag / f"{tag}.txt", code, corner.vdd, SEED_WARM_CYCLES)
+        cpu += run.cpu_s
+    return results, cpu
+
+
+def pin_offset(result):
+    """Offset at the PFD pins: the delay at the sources plus what the receivers add."""
+    return result.offset_ps + result.input_skew_ps
+
+
+def seed_margin(results, lead_ps, lag_ps):
+    """Least distance from a seed's offset at the PFD pins to the lock window edge on its side."""
+    if not results:
+        raise SimulationError("no seed was measured")
+    margins = [(lag_ps if offset >= 0 else lead_ps) - abs(offset) for offset in map(pin_offset, results)]
+    return min(margins)
+
+
+# lock window
+
+def held_levels(time, phase_ok, rises, vdd):
+    """phase_ok of each cycle: 1 held high, 0 held low; a level between the two fails."""
+    levels = []
+    for rise in rises:
+        held = (time > rise + PERIOD / 8) & (time < rise + PERIOD * 3 / 4)
+        if np.count_nonzero(held) < 2:
+            raise SimulationError(f"no samples of phase_ok after the edge at {rise:.4g} s")
+        if np.min(phase_ok[held]) > 0.9 * vdd:
+            levels.append(1)
+        elif np.max(phase_ok[held]) < 0.1 * vdd:
+            levels.append(0)
+        else:
+            raise SimulationError(f"phase_ok is not a held logic level after the edge at {rise:.4g} s")
+    return levels
+
+
+def window_edge(skews, levels):
+    """Largest skew still read in lock, and the least read out of lock, for skews in rising order."""
+    skews = np.asarray(skews, dtype=float)
+    levels = np.asarray(levels)
+    if skews.size != levels.size or skews.size < 2 or np.any(np.diff(skews) <= 0):
+        raise SimulationError("the window sweep needs rising skews, one level each")
+    if levels[0] != 1:
+        raise SimulationError(f"phase_ok is out of lock already at {skews[0] * 1e12:.1f} ps")
+    if levels[-1] != 0:
+        raise SimulationError(f"phase_ok is still in lock at {skews[-1] * 1e12:.1f} ps")
+    change = int(np.flatnonzero(levels == 0)[0])
+    if np.any(levels[change:] != 0):
+        raise SimulationError("phase_ok returns to lock at a larger skew")
+    return float(skews[change - 1]), float(skews[change])
+
+
+def window_sweep(corner, code, vhold, start, folder, tag, lead_skews, lag_skews):
+    """phase_ok against the skew at the PFD pins for a leading and a lagging divider, one cycle a skew.
+
+    Returns the (in lock, out of lock) bracket on each side, in magnitudes of skew. phase_ok holds
+    out of lock down to a smaller skew than the one that took it out, so each side is swept upwards
+    from aligned edges.
+    """
+    shifts = ([0.0] * WINDOW_WARM_CYCLES + [-skew for skew in lead_skews]
+              + [0.0] * WINDOW_WARM_CYCLES + list(lag_skews))
+    run = run_deck(deck(corner, code, vhold, start, shifts, tag), folder / tag, tag)
+    reference, _ = schedule(shifts)
+    data = read_wrdata(folder / tag / f"{tag}.txt", SIGNALS, tstop=stop_time(reference))
+    time = data["time"]
+    levels = held_levels(time, data["v(phase_ok)"], reference, corner.vdd)
+    pins = [input_skew(time, data["v(ref)"], data["v(div)"], corner.vdd / 2, rise) for rise in reference]
+    lead_cycles = slice(WINDOW_WARM_CYCLES, WINDOW_WARM_CYCLES + len(lead_skews))
+    lag_cycles = slice(lead_cycles.stop + WINDOW_WARM_CYCLES, len(shifts))
+    if levels[lag_cycles.start - 1] != 1:
+        raise SimulationError("phase_ok does not return to lock with aligned edges")
+    lead = window_edge([-skew for skew in pins[lead_cycles]], levels[lead_cycles])
+    lag = window_edge(pins[lag_cycles], levels[lag_cycles])
+    return lead, lag, run.cpu_s
+
+
+def lock_window(corner, code, vhold, start, folder):
+    """Largest skew at the PFD pins still read in lock, for a leading and a lagging divider."""
+    lead, lag, cpu = window_sweep(corner, code, vhold, start, folder, "window_coarse", COARSE_SKEWS, COARSE_SKEWS)
+
+    # the fine pass repeats each bracket's ends, so it must find the change again inside it
+    def fine(bracket):
+        return np.arange(bracket[0], bracket[1] + FINE_STEP / 2, FINE_STEP)
+
+    lead, lag, seconds = window_sweep(corner, code, vhold, start, folder, "window_fine", fine(lead), fine(lag))
+    return lead[0], lag[0], cpu + seconds
 
 
 def main():
@@ -134,18 +345,56 @@ def main():
     report("vctrl_mv", calibration.vstart * 1e3)
 
     # the trimmed code and three codes either side, at the lock voltage
+    trim, vhold = calibration.icp, calibration.vstart
+    voltages = loop.analog_operating_point(corner, trim, vhold, folder / "trim_op", PUMP_IDLE,
+                                            needed=("xpll.nbias", "xpll.dummy"))
+    nominal = start_voltages(voltages)
+    codes = [code for code in range(trim - SPAN, trim + SPAN + 1) if 1 <= code <= 63]
+
+    # The pump blocks come first, so the operating point deck draws the same offsets for them.
+    texts = [corner.netlist.read_text(), PUMP, PUMP_IDLE]
+    pump_paths = mismatch.paths(texts, PUMP_CELLS)
+    paths = pump_paths + mismatch.paths(texts, DETECTOR_CELLS)
+    cases = [(f"code{code:02d}", code, 0) for code in codes] + [(f"seed{seed:02d}", trim, seed) for seed in SEEDS]
+    starts, seconds = operating_points(corner, vhold, folder / "operating_points", cases, pump_paths, nominal)
+    cpu += seconds
+
     results = []
-    for code in range(calibration.icp - SPAN, calibration.icp + SPAN + 1):
-        if 1 <= code <= 63:
-            result, seconds = measure_code(corner, code, calibration.vstart, folder)
-            cpu += seconds
-            results.append(result)
-            report(f"charge_code{code}_fc", result.charge_fc)
-            report(f"offset_code{code}_ps", result.offset_ps)
-    trimmed = next(result for result in results if result.code == calibration.icp)
+    for code in codes:
+        result, seconds = measure_code(corner, code, vhold, starts[f"code{code:02d}"], folder)
+        cpu += seconds
+        results.append(result)
+        report(f"charge_code{code}_fc", result.charge_fc)
+        report(f"offset_code{code}_ps", result.offset_ps)
+    trimmed = next(result for result in results if result.code == trim)
     report("current_ua", trimmed.slope_fc_per_ps * 1e3)
     report("offset_trim_ps", abs(trimmed.offset_ps))
     report("offset_ps", worst_offset(results))
+
+    lead, lag, seconds = lock_window(corner, trim, vhold, nominal, folder)
+    cpu += seconds
+    report("window_lead_ps", lead * 1e12)
+    report("window_lag_ps", lag * 1e12)
+
+    seeds, seconds = measure_seeds(corner, trim, vhold, starts, paths, folder)
+    cpu += seconds
+    devices = len(paths)
+    pins = {seed: pin_offset(result) for seed, result in seeds.items()}
+    if np.ptp(list(pins.values())) < LEAST_SPREAD_PS:
+        raise SimulationError("the seeds' offsets spread by less than "
+                              f"{LEAST_SPREAD_PS} ps, so the device offsets had no effect")
+    with open(folder / "seeds.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["seed", "offset_pins_ps", "offset_sources_ps", "input_skew_ps", "current_ua"])
+        for seed, result in seeds.items():
+            writer.writerow([seed, pins[seed], result.offset_ps, result.input_skew_ps,
+                             result.slope_fc_per_ps * 1e3])
+    for seed, value in pins.items():
+        report(f"offset_seed{seed:02d}_ps", value)
+    report("mismatch_devices", devices)
+    report("offset_seed_sigma_ps", float(np.std(list(pins.values()))))
+    report("offset_seed_max_ps", max(abs(value) for value in pins.values()))
+    report("offset_seed_margin_ps", seed_margin(list(seeds.values()), lead * 1e12, lag * 1e12))
     report("cpu_s", cpu)
     return 0
 

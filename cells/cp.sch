@@ -136,68 +136,248 @@ C {lab_pin.sym} 660 1300 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 1330 0 1 {name=l72 sig_type=std_logic lab=leg5}
 T {rvt: low leakage when off at 125 C} 620 1345 0 0 0.15 0.15 {}
 T {source mirror} -300 1450 0 0 0.2 0.2 {}
-C {devices/pfet.sym} -200 1560 0 0 {name=Nsum model=pmos_rvt nfin=4 nf=32}
-C {lab_pin.sym} -220 1560 0 0 {name=l73 sig_type=std_logic lab=pref}
-C {lab_pin.sym} -180 1530 0 1 {name=l74 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -180 1560 0 1 {name=l75 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -180 1590 0 1 {name=l76 sig_type=std_logic lab=sum_mid}
-T {32 units, rvt: sums the legs, little leakage hot} -220 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 220 1560 0 0 {name=Nsum_cascode model=pmos_slvt nfin=4 nf=16}
-C {lab_pin.sym} 200 1560 0 0 {name=l77 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 240 1530 0 1 {name=l78 sig_type=std_logic lab=sum_mid}
-C {lab_pin.sym} 240 1560 0 1 {name=l79 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 1590 0 1 {name=l80 sig_type=std_logic lab=pref}
-T {slvt, equal to Nsource_cascode} 200 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 640 1560 0 0 {name=Nsource model=pmos_rvt nfin=4 nf=32}
-C {lab_pin.sym} 620 1560 0 0 {name=l81 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 660 1530 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 1560 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 1590 0 1 {name=l84 sig_type=std_logic lab=source_mid}
-T {equal to Nsum} 620 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1060 1560 0 0 {name=Nsource_cascode model=pmos_slvt nfin=4 nf=16}
-C {lab_pin.sym} 1040 1560 0 0 {name=l85 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1080 1530 0 1 {name=l86 sig_type=std_logic lab=source_mid}
-C {lab_pin.sym} 1080 1560 0 1 {name=l87 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1080 1590 0 1 {name=l88 sig_type=std_logic lab=psource}
-T {slvt, half the width: a few fF on the switch node} 1040 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} -200 1560 0 0 {name=Nsum1 model=pmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} -220 1560 0 0 {name=l5000 sig_type=std_logic lab=pref}
+C {lab_pin.sym} -180 1530 0 1 {name=l5001 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 1560 0 1 {name=l5002 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 1590 0 1 {name=l5003 sig_type=std_logic lab=sum_mid}
+T {four of 8 units, each its own offset; rvt: sums the legs, little leakage hot} -220 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1900 1560 0 0 {name=Nsum2 model=pmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 1880 1560 0 0 {name=l5004 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1920 1530 0 1 {name=l5005 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 1560 0 1 {name=l5006 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 1590 0 1 {name=l5007 sig_type=std_logic lab=sum_mid}
+T {as Nsum1} 1880 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2320 1560 0 0 {name=Nsum3 model=pmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 2300 1560 0 0 {name=l5008 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 2340 1530 0 1 {name=l5009 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2340 1560 0 1 {name=l5010 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2340 1590 0 1 {name=l5011 sig_type=std_logic lab=sum_mid}
+T {as Nsum1} 2300 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2740 1560 0 0 {name=Nsum4 model=pmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 2720 1560 0 0 {name=l5012 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 2760 1530 0 1 {name=l5013 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2760 1560 0 1 {name=l5014 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2760 1590 0 1 {name=l5015 sig_type=std_logic lab=sum_mid}
+T {as Nsum1} 2720 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 220 1560 0 0 {name=Nsum_cascode1 model=pmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 200 1560 0 0 {name=l5016 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 240 1530 0 1 {name=l5017 sig_type=std_logic lab=sum_mid}
+C {lab_pin.sym} 240 1560 0 1 {name=l5018 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 1590 0 1 {name=l5019 sig_type=std_logic lab=pref}
+T {four of 4 units, slvt; half the width of Nsum} 200 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 3160 1560 0 0 {name=Nsum_cascode2 model=pmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 3140 1560 0 0 {name=l5020 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 3180 1530 0 1 {name=l5021 sig_type=std_logic lab=sum_mid}
+C {lab_pin.sym} 3180 1560 0 1 {name=l5022 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3180 1590 0 1 {name=l5023 sig_type=std_logic lab=pref}
+T {as Nsum_cascode1} 3140 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 3580 1560 0 0 {name=Nsum_cascode3 model=pmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 3560 1560 0 0 {name=l5024 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 3600 1530 0 1 {name=l5025 sig_type=std_logic lab=sum_mid}
+C {lab_pin.sym} 3600 1560 0 1 {name=l5026 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3600 1590 0 1 {name=l5027 sig_type=std_logic lab=pref}
+T {as Nsum_cascode1} 3560 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 4000 1560 0 0 {name=Nsum_cascode4 model=pmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 3980 1560 0 0 {name=l5028 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 4020 1530 0 1 {name=l5029 sig_type=std_logic lab=sum_mid}
+C {lab_pin.sym} 4020 1560 0 1 {name=l5030 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4020 1590 0 1 {name=l5031 sig_type=std_logic lab=pref}
+T {as Nsum_cascode1} 3980 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 640 1560 0 0 {name=Nsource1 model=pmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 620 1560 0 0 {name=l5032 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 660 1530 0 1 {name=l5033 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1560 0 1 {name=l5034 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1590 0 1 {name=l5035 sig_type=std_logic lab=source_mid}
+T {four of 8 units, each its own offset; equal to Nsum} 620 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 4420 1560 0 0 {name=Nsource2 model=pmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 4400 1560 0 0 {name=l5036 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 4440 1530 0 1 {name=l5037 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4440 1560 0 1 {name=l5038 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4440 1590 0 1 {name=l5039 sig_type=std_logic lab=source_mid}
+T {as Nsource1} 4400 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 4840 1560 0 0 {name=Nsource3 model=pmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 4820 1560 0 0 {name=l5040 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 4860 1530 0 1 {name=l5041 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4860 1560 0 1 {name=l5042 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4860 1590 0 1 {name=l5043 sig_type=std_logic lab=source_mid}
+T {as Nsource1} 4820 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 5260 1560 0 0 {name=Nsource4 model=pmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 5240 1560 0 0 {name=l5044 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 5280 1530 0 1 {name=l5045 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5280 1560 0 1 {name=l5046 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5280 1590 0 1 {name=l5047 sig_type=std_logic lab=source_mid}
+T {as Nsource1} 5240 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1060 1560 0 0 {name=Nsource_cascode1 model=pmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 1040 1560 0 0 {name=l5048 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1080 1530 0 1 {name=l5049 sig_type=std_logic lab=source_mid}
+C {lab_pin.sym} 1080 1560 0 1 {name=l5050 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 1590 0 1 {name=l5051 sig_type=std_logic lab=psource}
+T {four of 4 units, slvt; half the width of Nsource} 1040 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 5680 1560 0 0 {name=Nsource_cascode2 model=pmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 5660 1560 0 0 {name=l5052 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 5700 1530 0 1 {name=l5053 sig_type=std_logic lab=source_mid}
+C {lab_pin.sym} 5700 1560 0 1 {name=l5054 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5700 1590 0 1 {name=l5055 sig_type=std_logic lab=psource}
+T {as Nsource_cascode1} 5660 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 6100 1560 0 0 {name=Nsource_cascode3 model=pmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 6080 1560 0 0 {name=l5056 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 6120 1530 0 1 {name=l5057 sig_type=std_logic lab=source_mid}
+C {lab_pin.sym} 6120 1560 0 1 {name=l5058 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6120 1590 0 1 {name=l5059 sig_type=std_logic lab=psource}
+T {as Nsource_cascode1} 6080 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 6520 1560 0 0 {name=Nsource_cascode4 model=pmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 6500 1560 0 0 {name=l5060 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 6540 1530 0 1 {name=l5061 sig_type=std_logic lab=source_mid}
+C {lab_pin.sym} 6540 1560 0 1 {name=l5062 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6540 1590 0 1 {name=l5063 sig_type=std_logic lab=psource}
+T {as Nsource_cascode1} 6500 1605 0 0 0.15 0.15 {}
 T {sink mirror} -300 1710 0 0 0.2 0.2 {}
-C {devices/pfet.sym} -200 1820 0 0 {name=Ntransfer model=pmos_rvt nfin=4 nf=32}
-C {lab_pin.sym} -220 1820 0 0 {name=l89 sig_type=std_logic lab=pref}
-C {lab_pin.sym} -180 1790 0 1 {name=l90 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -180 1820 0 1 {name=l91 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -180 1850 0 1 {name=l92 sig_type=std_logic lab=transfer_mid}
-T {equal to Nsum} -220 1865 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 220 1820 0 0 {name=Ntransfer_cascode model=pmos_slvt nfin=4 nf=16}
-C {lab_pin.sym} 200 1820 0 0 {name=l93 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 240 1790 0 1 {name=l94 sig_type=std_logic lab=transfer_mid}
-C {lab_pin.sym} 240 1820 0 1 {name=l95 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 1850 0 1 {name=l96 sig_type=std_logic lab=nref}
-T {slvt, equal to Nsource_cascode} 200 1865 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 640 1820 0 0 {name=Nsinkref model=nmos_rvt nfin=4 nf=32}
-C {lab_pin.sym} 620 1820 0 0 {name=l97 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 660 1790 0 1 {name=l98 sig_type=std_logic lab=sinkref_mid}
-C {lab_pin.sym} 660 1820 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 1850 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {32 units, rvt: weak inversion up to 75 uA} 620 1865 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1060 1820 0 0 {name=Nsinkref_cascode model=nmos_slvt nfin=4 nf=16}
-C {lab_pin.sym} 1040 1820 0 0 {name=l101 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1080 1790 0 1 {name=l102 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1080 1820 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1080 1850 0 1 {name=l104 sig_type=std_logic lab=sinkref_mid}
-T {slvt, equal to Nsink_cascode} 1040 1865 0 0 0.15 0.15 {}
+C {devices/pfet.sym} -200 1820 0 0 {name=Ntransfer1 model=pmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} -220 1820 0 0 {name=l5064 sig_type=std_logic lab=pref}
+C {lab_pin.sym} -180 1790 0 1 {name=l5065 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 1820 0 1 {name=l5066 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 1850 0 1 {name=l5067 sig_type=std_logic lab=transfer_mid}
+T {four of 8 units, each its own offset; equal to Nsum} -220 1865 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1900 1820 0 0 {name=Ntransfer2 model=pmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 1880 1820 0 0 {name=l5068 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1920 1790 0 1 {name=l5069 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 1820 0 1 {name=l5070 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 1850 0 1 {name=l5071 sig_type=std_logic lab=transfer_mid}
+T {as Ntransfer1} 1880 1865 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2320 1820 0 0 {name=Ntransfer3 model=pmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 2300 1820 0 0 {name=l5072 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 2340 1790 0 1 {name=l5073 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2340 1820 0 1 {name=l5074 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2340 1850 0 1 {name=l5075 sig_type=std_logic lab=transfer_mid}
+T {as Ntransfer1} 2300 1865 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 2740 1820 0 0 {name=Ntransfer4 model=pmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 2720 1820 0 0 {name=l5076 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 2760 1790 0 1 {name=l5077 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2760 1820 0 1 {name=l5078 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2760 1850 0 1 {name=l5079 sig_type=std_logic lab=transfer_mid}
+T {as Ntransfer1} 2720 1865 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 220 1820 0 0 {name=Ntransfer_cascode1 model=pmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 200 1820 0 0 {name=l5080 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 240 1790 0 1 {name=l5081 sig_type=std_logic lab=transfer_mid}
+C {lab_pin.sym} 240 1820 0 1 {name=l5082 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 1850 0 1 {name=l5083 sig_type=std_logic lab=nref}
+T {four of 4 units, slvt; half the width of Ntransfer} 200 1865 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 3160 1820 0 0 {name=Ntransfer_cascode2 model=pmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 3140 1820 0 0 {name=l5084 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 3180 1790 0 1 {name=l5085 sig_type=std_logic lab=transfer_mid}
+C {lab_pin.sym} 3180 1820 0 1 {name=l5086 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3180 1850 0 1 {name=l5087 sig_type=std_logic lab=nref}
+T {as Ntransfer_cascode1} 3140 1865 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 3580 1820 0 0 {name=Ntransfer_cascode3 model=pmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 3560 1820 0 0 {name=l5088 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 3600 1790 0 1 {name=l5089 sig_type=std_logic lab=transfer_mid}
+C {lab_pin.sym} 3600 1820 0 1 {name=l5090 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3600 1850 0 1 {name=l5091 sig_type=std_logic lab=nref}
+T {as Ntransfer_cascode1} 3560 1865 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 4000 1820 0 0 {name=Ntransfer_cascode4 model=pmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 3980 1820 0 0 {name=l5092 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 4020 1790 0 1 {name=l5093 sig_type=std_logic lab=transfer_mid}
+C {lab_pin.sym} 4020 1820 0 1 {name=l5094 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4020 1850 0 1 {name=l5095 sig_type=std_logic lab=nref}
+T {as Ntransfer_cascode1} 3980 1865 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 640 1820 0 0 {name=Nsinkref1 model=nmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 620 1820 0 0 {name=l5096 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 660 1790 0 1 {name=l5097 sig_type=std_logic lab=sinkref_mid}
+C {lab_pin.sym} 660 1820 0 1 {name=l5098 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 1850 0 1 {name=l5099 sig_type=std_logic lab=vss}
+T {four of 8 units, each its own offset; rvt: weak inversion up to 75 uA} 620 1865 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 4420 1820 0 0 {name=Nsinkref2 model=nmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 4400 1820 0 0 {name=l5100 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 4440 1790 0 1 {name=l5101 sig_type=std_logic lab=sinkref_mid}
+C {lab_pin.sym} 4440 1820 0 1 {name=l5102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4440 1850 0 1 {name=l5103 sig_type=std_logic lab=vss}
+T {as Nsinkref1} 4400 1865 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 4840 1820 0 0 {name=Nsinkref3 model=nmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 4820 1820 0 0 {name=l5104 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 4860 1790 0 1 {name=l5105 sig_type=std_logic lab=sinkref_mid}
+C {lab_pin.sym} 4860 1820 0 1 {name=l5106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4860 1850 0 1 {name=l5107 sig_type=std_logic lab=vss}
+T {as Nsinkref1} 4820 1865 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 5260 1820 0 0 {name=Nsinkref4 model=nmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 5240 1820 0 0 {name=l5108 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 5280 1790 0 1 {name=l5109 sig_type=std_logic lab=sinkref_mid}
+C {lab_pin.sym} 5280 1820 0 1 {name=l5110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5280 1850 0 1 {name=l5111 sig_type=std_logic lab=vss}
+T {as Nsinkref1} 5240 1865 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1060 1820 0 0 {name=Nsinkref_cascode1 model=nmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 1040 1820 0 0 {name=l5112 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1080 1790 0 1 {name=l5113 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1080 1820 0 1 {name=l5114 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 1850 0 1 {name=l5115 sig_type=std_logic lab=sinkref_mid}
+T {four of 4 units, slvt; half the width of Nsinkref} 1040 1865 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 5680 1820 0 0 {name=Nsinkref_cascode2 model=nmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 5660 1820 0 0 {name=l5116 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 5700 1790 0 1 {name=l5117 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 5700 1820 0 1 {name=l5118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5700 1850 0 1 {name=l5119 sig_type=std_logic lab=sinkref_mid}
+T {as Nsinkref_cascode1} 5660 1865 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 6100 1820 0 0 {name=Nsinkref_cascode3 model=nmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 6080 1820 0 0 {name=l5120 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 6120 1790 0 1 {name=l5121 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 6120 1820 0 1 {name=l5122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6120 1850 0 1 {name=l5123 sig_type=std_logic lab=sinkref_mid}
+T {as Nsinkref_cascode1} 6080 1865 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 6520 1820 0 0 {name=Nsinkref_cascode4 model=nmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 6500 1820 0 0 {name=l5124 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 6540 1790 0 1 {name=l5125 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 6540 1820 0 1 {name=l5126 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6540 1850 0 1 {name=l5127 sig_type=std_logic lab=sinkref_mid}
+T {as Nsinkref_cascode1} 6500 1865 0 0 0.15 0.15 {}
 T {sink} -300 1970 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -200 2080 0 0 {name=Nsink model=nmos_rvt nfin=4 nf=32}
-C {lab_pin.sym} -220 2080 0 0 {name=l105 sig_type=std_logic lab=nref}
-C {lab_pin.sym} -180 2050 0 1 {name=l106 sig_type=std_logic lab=sink_mid}
-C {lab_pin.sym} -180 2080 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -180 2110 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {equal to Nsinkref} -220 2125 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 220 2080 0 0 {name=Nsink_cascode model=nmos_slvt nfin=4 nf=16}
-C {lab_pin.sym} 200 2080 0 0 {name=l109 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 240 2050 0 1 {name=l110 sig_type=std_logic lab=nsink}
-C {lab_pin.sym} 240 2080 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 240 2110 0 1 {name=l112 sig_type=std_logic lab=sink_mid}
-T {slvt, half the width: a few fF on the switch node} 200 2125 0 0 0.15 0.15 {}
+C {devices/nfet.sym} -200 2080 0 0 {name=Nsink1 model=nmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} -220 2080 0 0 {name=l5128 sig_type=std_logic lab=nref}
+C {lab_pin.sym} -180 2050 0 1 {name=l5129 sig_type=std_logic lab=sink_mid}
+C {lab_pin.sym} -180 2080 0 1 {name=l5130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 2110 0 1 {name=l5131 sig_type=std_logic lab=vss}
+T {four of 8 units, each its own offset; equal to Nsinkref} -220 2125 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1900 2080 0 0 {name=Nsink2 model=nmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 1880 2080 0 0 {name=l5132 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1920 2050 0 1 {name=l5133 sig_type=std_logic lab=sink_mid}
+C {lab_pin.sym} 1920 2080 0 1 {name=l5134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 2110 0 1 {name=l5135 sig_type=std_logic lab=vss}
+T {as Nsink1} 1880 2125 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 2320 2080 0 0 {name=Nsink3 model=nmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 2300 2080 0 0 {name=l5136 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 2340 2050 0 1 {name=l5137 sig_type=std_logic lab=sink_mid}
+C {lab_pin.sym} 2340 2080 0 1 {name=l5138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2340 2110 0 1 {name=l5139 sig_type=std_logic lab=vss}
+T {as Nsink1} 2300 2125 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 2740 2080 0 0 {name=Nsink4 model=nmos_rvt nfin=4 nf=8}
+C {lab_pin.sym} 2720 2080 0 0 {name=l5140 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 2760 2050 0 1 {name=l5141 sig_type=std_logic lab=sink_mid}
+C {lab_pin.sym} 2760 2080 0 1 {name=l5142 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2760 2110 0 1 {name=l5143 sig_type=std_logic lab=vss}
+T {as Nsink1} 2720 2125 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 220 2080 0 0 {name=Nsink_cascode1 model=nmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 200 2080 0 0 {name=l5144 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 240 2050 0 1 {name=l5145 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 240 2080 0 1 {name=l5146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 2110 0 1 {name=l5147 sig_type=std_logic lab=sink_mid}
+T {four of 4 units, slvt; half the width of Nsink} 200 2125 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 3160 2080 0 0 {name=Nsink_cascode2 model=nmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 3140 2080 0 0 {name=l5148 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 3180 2050 0 1 {name=l5149 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 3180 2080 0 1 {name=l5150 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3180 2110 0 1 {name=l5151 sig_type=std_logic lab=sink_mid}
+T {as Nsink_cascode1} 3140 2125 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 3580 2080 0 0 {name=Nsink_cascode3 model=nmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 3560 2080 0 0 {name=l5152 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 3600 2050 0 1 {name=l5153 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 3600 2080 0 1 {name=l5154 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3600 2110 0 1 {name=l5155 sig_type=std_logic lab=sink_mid}
+T {as Nsink_cascode1} 3560 2125 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 4000 2080 0 0 {name=Nsink_cascode4 model=nmos_slvt nfin=4 nf=4}
+C {lab_pin.sym} 3980 2080 0 0 {name=l5156 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 4020 2050 0 1 {name=l5157 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 4020 2080 0 1 {name=l5158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4020 2110 0 1 {name=l5159 sig_type=std_logic lab=sink_mid}
+T {as Nsink_cascode1} 3980 2125 0 0 0.15 0.15 {}
 T {steering} -300 2230 0 0 0.2 0.2 {}
 C {devices/pfet.sym} -200 2340 0 0 {name=Nup model=pmos_slvt nfin=4 nf=4}
 C {lab_pin.sym} -220 2340 0 0 {name=l113 sig_type=std_logic lab=upb}

@@ -11,30 +11,90 @@ C {ipin.sym} -500 -260 0 0 {name=p3 lab=nbias}
 C {iopin.sym} -500 -240 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -500 -220 0 0 {name=p5 lab=vss}
 T {input stage} -300 -110 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -200 0 0 0 {name=Nfeedback model=nmos_slvt nfin=4 nf=4}
-C {lab_pin.sym} -220 0 0 0 {name=l1 sig_type=std_logic lab=out}
-C {lab_pin.sym} -180 -30 0 1 {name=l2 sig_type=std_logic lab=left}
-C {lab_pin.sym} -180 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -180 30 0 1 {name=l4 sig_type=std_logic lab=common}
-T {slvt in deep weak inversion: works down to 0.2 V} -220 45 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 220 0 0 0 {name=Ninput model=nmos_slvt nfin=4 nf=4}
-C {lab_pin.sym} 200 0 0 0 {name=l5 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 240 -30 0 1 {name=l6 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 240 0 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 240 30 0 1 {name=l8 sig_type=std_logic lab=common}
+C {devices/nfet.sym} -200 0 0 0 {name=Nfeedback1 model=nmos_slvt nfin=4 nf=1}
+C {lab_pin.sym} -220 0 0 0 {name=l5000 sig_type=std_logic lab=out}
+C {lab_pin.sym} -180 -30 0 1 {name=l5001 sig_type=std_logic lab=left}
+C {lab_pin.sym} -180 0 0 1 {name=l5002 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 30 0 1 {name=l5003 sig_type=std_logic lab=common}
+T {four of 4 fins, slvt in deep weak inversion: works down to 0.2 V} -220 45 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1900 0 0 0 {name=Nfeedback2 model=nmos_slvt nfin=4 nf=1}
+C {lab_pin.sym} 1880 0 0 0 {name=l5004 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1920 -30 0 1 {name=l5005 sig_type=std_logic lab=left}
+C {lab_pin.sym} 1920 0 0 1 {name=l5006 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 30 0 1 {name=l5007 sig_type=std_logic lab=common}
+T {as Nfeedback1} 1880 45 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 2320 0 0 0 {name=Nfeedback3 model=nmos_slvt nfin=4 nf=1}
+C {lab_pin.sym} 2300 0 0 0 {name=l5008 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2340 -30 0 1 {name=l5009 sig_type=std_logic lab=left}
+C {lab_pin.sym} 2340 0 0 1 {name=l5010 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2340 30 0 1 {name=l5011 sig_type=std_logic lab=common}
+T {as Nfeedback1} 2300 45 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 2740 0 0 0 {name=Nfeedback4 model=nmos_slvt nfin=4 nf=1}
+C {lab_pin.sym} 2720 0 0 0 {name=l5012 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2760 -30 0 1 {name=l5013 sig_type=std_logic lab=left}
+C {lab_pin.sym} 2760 0 0 1 {name=l5014 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2760 30 0 1 {name=l5015 sig_type=std_logic lab=common}
+T {as Nfeedback1} 2720 45 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 220 0 0 0 {name=Ninput1 model=nmos_slvt nfin=4 nf=1}
+C {lab_pin.sym} 200 0 0 0 {name=l5016 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 240 -30 0 1 {name=l5017 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 240 0 0 1 {name=l5018 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 30 0 1 {name=l5019 sig_type=std_logic lab=common}
 T {equal to Nfeedback} 200 45 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 640 0 0 0 {name=Nmirror model=pmos_slvt nfin=3 nf=1}
-C {lab_pin.sym} 620 0 0 0 {name=l9 sig_type=std_logic lab=left}
-C {lab_pin.sym} 660 -30 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 0 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 30 0 1 {name=l12 sig_type=std_logic lab=left}
-T {slvt at the density of Npull: pair headroom at the top} 620 45 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1060 0 0 0 {name=Nload model=pmos_slvt nfin=3 nf=1}
-C {lab_pin.sym} 1040 0 0 0 {name=l13 sig_type=std_logic lab=left}
-C {lab_pin.sym} 1080 -30 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1080 0 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1080 30 0 1 {name=l16 sig_type=std_logic lab=drive}
+C {devices/nfet.sym} 3160 0 0 0 {name=Ninput2 model=nmos_slvt nfin=4 nf=1}
+C {lab_pin.sym} 3140 0 0 0 {name=l5020 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 3180 -30 0 1 {name=l5021 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 3180 0 0 1 {name=l5022 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3180 30 0 1 {name=l5023 sig_type=std_logic lab=common}
+T {as Ninput1} 3140 45 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 3580 0 0 0 {name=Ninput3 model=nmos_slvt nfin=4 nf=1}
+C {lab_pin.sym} 3560 0 0 0 {name=l5024 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 3600 -30 0 1 {name=l5025 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 3600 0 0 1 {name=l5026 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3600 30 0 1 {name=l5027 sig_type=std_logic lab=common}
+T {as Ninput1} 3560 45 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 4000 0 0 0 {name=Ninput4 model=nmos_slvt nfin=4 nf=1}
+C {lab_pin.sym} 3980 0 0 0 {name=l5028 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 4020 -30 0 1 {name=l5029 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 4020 0 0 1 {name=l5030 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4020 30 0 1 {name=l5031 sig_type=std_logic lab=common}
+T {as Ninput1} 3980 45 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 640 0 0 0 {name=Nmirror1 model=pmos_slvt nfin=1 nf=1}
+C {lab_pin.sym} 620 0 0 0 {name=l5032 sig_type=std_logic lab=left}
+C {lab_pin.sym} 660 -30 0 1 {name=l5033 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 0 0 1 {name=l5034 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 30 0 1 {name=l5035 sig_type=std_logic lab=left}
+T {three single fins, slvt at the density of Npull: pair headroom at the top} 620 45 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 4420 0 0 0 {name=Nmirror2 model=pmos_slvt nfin=1 nf=1}
+C {lab_pin.sym} 4400 0 0 0 {name=l5036 sig_type=std_logic lab=left}
+C {lab_pin.sym} 4440 -30 0 1 {name=l5037 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4440 0 0 1 {name=l5038 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4440 30 0 1 {name=l5039 sig_type=std_logic lab=left}
+T {as Nmirror1} 4400 45 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 4840 0 0 0 {name=Nmirror3 model=pmos_slvt nfin=1 nf=1}
+C {lab_pin.sym} 4820 0 0 0 {name=l5040 sig_type=std_logic lab=left}
+C {lab_pin.sym} 4860 -30 0 1 {name=l5041 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4860 0 0 1 {name=l5042 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4860 30 0 1 {name=l5043 sig_type=std_logic lab=left}
+T {as Nmirror1} 4820 45 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1060 0 0 0 {name=Nload1 model=pmos_slvt nfin=1 nf=1}
+C {lab_pin.sym} 1040 0 0 0 {name=l5044 sig_type=std_logic lab=left}
+C {lab_pin.sym} 1080 -30 0 1 {name=l5045 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 0 0 1 {name=l5046 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 30 0 1 {name=l5047 sig_type=std_logic lab=drive}
 T {equal to Nmirror} 1040 45 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 5260 0 0 0 {name=Nload2 model=pmos_slvt nfin=1 nf=1}
+C {lab_pin.sym} 5240 0 0 0 {name=l5048 sig_type=std_logic lab=left}
+C {lab_pin.sym} 5280 -30 0 1 {name=l5049 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5280 0 0 1 {name=l5050 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5280 30 0 1 {name=l5051 sig_type=std_logic lab=drive}
+T {as Nload1} 5240 45 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 5680 0 0 0 {name=Nload3 model=pmos_slvt nfin=1 nf=1}
+C {lab_pin.sym} 5660 0 0 0 {name=l5052 sig_type=std_logic lab=left}
+C {lab_pin.sym} 5700 -30 0 1 {name=l5053 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5700 0 0 1 {name=l5054 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5700 30 0 1 {name=l5055 sig_type=std_logic lab=drive}
+T {as Nload1} 5660 45 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1480 0 0 0 {name=Ntail model=nmos_lvt nfin=4 nf=4}
 C {lab_pin.sym} 1460 0 0 0 {name=l17 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1500 -30 0 1 {name=l18 sig_type=std_logic lab=common}

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -7,6 +9,7 @@ from pllsim.spice import SimulationError
 
 PERIOD = offset.PERIOD
 CURRENT = 20e-6
+CASES = Path(__file__).parent / "cases"
 
 
 def pump_trace(rises, widths_up, widths_down, step=0.5e-12):
@@ -90,6 +93,117 @@ def test_divider_follows_the_segments():
     assert shifts[warm + 2 * cycles:] == pytest.approx([-offset.SKEW] * cycles)
 
 
+# segments
+
+def test_segment_means_skip_the_warm_cycles():
+    charges = [9e-15] * offset.WARM_CYCLES + [1.0, 3.0, -2.0]
+    assert offset.segment_means(charges) == pytest.approx([1.0, 3.0, -2.0])
+
+
+def test_segment_means_fail_while_the_charge_settles():
+    charges = [0.0] * (offset.WARM_CYCLES - 1) + [0.05e-15, 1.0, 3.0, -2.0]
+    with pytest.raises(SimulationError):
+        offset.segment_means(charges)
+
+
+def test_segment_means_fail_on_a_short_run():
+    with pytest.raises(SimulationError):
+        offset.segment_means([0.0] * (offset.WARM_CYCLES + 2))
+
+
+# edges at the PFD pins
+
+def clock(time, rises, vdd=0.7, edge=20e-12):
+    value = np.zeros_like(time)
+    for rise in rises:
+        value = np.maximum(value, np.clip((time - rise) / edge + 0.5, 0, 1) * vdd
+                           * (time < rise + PERIOD / 2))
+    return value
+
+
+@pytest.mark.parametrize("skew", [7e-12, -12e-12])
+def test_input_skew_is_divider_minus_reference(skew):
+    time = np.arange(0.0, 3 * PERIOD, 0.25e-12)
+    rise = 1e-9 + PERIOD
+    measured = offset.input_skew(time, clock(time, [1e-9, rise]), clock(time, [1e-9 + skew, rise + skew]),
+                                 0.35, rise)
+    assert measured == pytest.approx(skew, abs=0.05e-12)
+
+
+def test_input_skew_fails_without_a_divider_edge():
+    time = np.arange(0.0, 3 * PERIOD, 0.25e-12)
+    with pytest.raises(SimulationError):
+        offset.input_skew(time, clock(time, [1e-9, 1e-9 + PERIOD]), clock(time, [1e-9]), 0.35, 1e-9 + PERIOD)
+
+
+# seeds
+
+def result(offset_ps, skew_ps=0.0):
+    return offset.Offset(21, 0.0, 0.022, offset_ps, skew_ps)
+
+
+def test_pin_offset_adds_the_receiver_skew():
+    assert offset.pin_offset(result(3.0, -1.5)) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_seed_margin_takes_each_seed_against_its_own_side(order):
+    # lagging seed 12 ps against a 30 ps lag edge, leading seed -15 ps against a 20 ps lead edge
+    seeds = [result(12.0), result(-15.0), result(2.0)][::order]
+    assert offset.seed_margin(seeds, lead_ps=20.0, lag_ps=30.0) == pytest.approx(5.0)
+    assert offset.seed_margin(seeds, lead_ps=30.0, lag_ps=20.0) == pytest.approx(8.0)
+
+
+def test_seed_margin_fails_without_seeds():
+    with pytest.raises(SimulationError):
+        offset.seed_margin([], 20.0, 20.0)
+
+
+def test_case_points_read_each_block():
+    points = offset.case_points((CASES / "offset_seed_op.log").read_text(), ["seed01", "seed02"])
+    assert points["seed01"]["xpll.dummy"] == pytest.approx(0.355977)
+    assert points["seed02"]["xpll.dummy"] == pytest.approx(0.35712)
+    assert "vctrl" not in points["seed01"]
+
+
+@pytest.mark.parametrize("tags", [["seed01", "seed02"], ["seed03"]])
+def test_case_points_fail_on_a_garbled_or_missing_block(tags):
+    with pytest.raises(SimulationError):
+        offset.case_points((CASES / "offset_seed_op_garbled.log").read_text(), tags)
+
+
+# lock window
+
+def test_held_levels_read_high_and_low():
+    time = np.linspace(0.0, 3 * PERIOD, 3001)
+    rises = [0.0, PERIOD, 2 * PERIOD]
+    phase_ok = np.where(time < PERIOD * 1.1, 0.7, 0.0)
+    assert offset.held_levels(time, phase_ok, rises[:2], 0.7) == [1, 0]
+
+
+def test_held_levels_fail_on_a_level_between():
+    time = np.linspace(0.0, 2 * PERIOD, 2001)
+    with pytest.raises(SimulationError):
+        offset.held_levels(time, np.full_like(time, 0.35), [0.0], 0.7)
+
+
+def test_window_edge_brackets_the_change():
+    skews = np.array([6, 12, 18, 24, 30, 36]) * 1e-12
+    assert offset.window_edge(skews, [1, 1, 1, 1, 0, 0]) == pytest.approx((24e-12, 30e-12))
+    assert offset.window_edge(skews, [1, 0, 0, 0, 0, 0]) == pytest.approx((6e-12, 12e-12))
+
+
+@pytest.mark.parametrize("levels", [[0, 0, 0, 0], [1, 1, 1, 1], [1, 0, 1, 0]])
+def test_window_edge_fails_when_undecided(levels):
+    with pytest.raises(SimulationError):
+        offset.window_edge(np.array([6, 12, 18, 24]) * 1e-12, levels)
+
+
+def test_window_edge_fails_on_unsorted_skews():
+    with pytest.raises(SimulationError):
+        offset.window_edge(np.array([12, 6, 18]) * 1e-12, [1, 1, 0])
+
+
 # loop run figures
 
 def test_largest_step_is_the_longest_interval():
@@ -116,3 +230,10 @@ def test_least_level_fails_on_an_empty_window():
     time = np.linspace(0.0, 10e-9, 101)
     with pytest.raises(SimulationError):
         loop.least_level(time, np.ones_like(time), 20e-9, 30e-9)
+
+
+def test_segment_means_take_their_own_warm_up():
+    charges = [0.0] * offset.SEED_WARM_CYCLES + [1.0, 3.0, -2.0]
+    assert offset.segment_means(charges, offset.SEED_WARM_CYCLES) == pytest.approx([1.0, 3.0, -2.0])
+    with pytest.raises(SimulationError):
+        offset.segment_means(charges)

@@ -2,7 +2,22 @@
 
 The bias is a beta multiplier in weak inversion. Its unit branch (Nref) and the eight-unit branch (Nwide, over Rref = 58 kΩ) run at 1 µA, so the drop across Rref is n VT ln 8 and follows absolute temperature. The pump sums six binary-weighted copies of the unit device into one PMOS diode (Nsum), which feeds the source and, through Ntransfer and Nsinkref, the sink. Four steering devices send the source and sink currents either to out or to dummy, and cp_amp holds dummy at out. Every mirror device is a self-cascode, an lvt or rvt device at the rail under an slvt device of twice the width with the gates tied, because a single 20 nm device moves its weak-inversion current by about 15% between 0.2 V and 0.45 V of drain voltage.
 
-A third device in series in each of the five pump mirrors lowers the code-20 mismatch to 0.9%, 1.9% and 0.8% (tt, ss, ff) in scratch runs. We left it out because it costs five transistors, and the cells then held 53 in all (bias 14, cp 32, cp_amp 7). The cp now has 36 with the idle delay.
+A third device in series in each of the five pump mirrors lowers the code-20 mismatch to 0.9%, 1.9% and 0.8% (tt, ss, ff) in scratch runs. We left it out because it costs five transistors, and the cells then held 53 in all (bias 14, cp 32, cp_amp 7). With the idle delay and the repeated instances below, the cells now hold 121 (bias 38, cp 66, cp_amp 17).
+
+## Matched devices
+
+Every device instance takes its own threshold offset in the mismatch runs, so a matched device drawn as one instance with many fingers would take a whole 10 mV sigma. Each matched device is now several identical instances with the same total fins, which brings the composite device to 5 mV sigma for four instances:
+
+| Cell | Devices, size of one instance | Instances |
+|---|---|---|
+| bias | Nref, Nmirror, Ncopy (1 fin each), their cascodes (2 fins each) | 4 |
+| bias | Nwide (4 fins, 2 fingers), its cascode (4 fins, 4 fingers) | 4 |
+| cp | Nsum, Nsource, Ntransfer, Nsinkref, Nsink (4 fins, 8 fingers each) | 4 |
+| cp | their cascodes (4 fins, 4 fingers each) | 4 |
+| cp_amp | Ninput, Nfeedback (4 fins each) | 4 |
+| cp_amp | Nmirror, Nload (1 fin each) | 3 |
+
+The code legs were left as one instance a bit. They set the absolute current of each code but not the ratio of up to down. The nominal figures did not move: a scratch run of the cp and bias benches at tt with the split cells gave 2.04% of code-20 mismatch, 20.94 µA and 1.015 µA, as before, and the offset bench at ff gave 2.56 ps at code 21 against 2.59 ps before (the difference is the bench's new step control, below).
 
 ## Static phase offset
 
@@ -18,13 +33,51 @@ We tried the changes as netlist variants, each run through the offset bench at t
 | ss | 22 | 27.4 | -1.47 | 1.79 |
 | ff | 21 | 21.9 | 2.59 | 3.56 |
 
-These come from the offset bench in the clean-clone CI run (`signoff run signoff/pll.toml`) on the schematic netlists, and match the `signoff sim` runs made while designing. A positive offset means the loop settles with the divider late. The row static_offset holds the worst of the seven codes to 3 ps and is missed at ff. No mismatch seeds were run.
+These come from the offset bench in the clean-clone CI run (`signoff run signoff/pll.toml`) on the schematic netlists, and match the `signoff sim` runs made while designing. A positive offset means the loop settles with the divider late. The row static_offset holds the worst of the seven codes to 3 ps and is missed at ff. The present bench and its figures follow below.
+
+### The fixed charge at ff
+
+Over the seven codes of each corner the charge a cycle fits Q = Q0 + I Δt, a fixed part and a part that scales with the current. The clean-clone CI run gives Q0 = -0.099 fC and Δt = 4.3 ps at tt, -0.078 fC and 4.3 ps at ss, and -0.128 fC and 3.3 ps at ff. At every corner a fixed negative charge is nearly cancelled by up conducting a little longer than down. At ff the fixed part is the largest and the timing part the smallest, so the offset reaches 3.5 ps at code 18, where the current is lowest.
+
+We traced it at ff and code 21 in a scratch deck with zero-volt sources in series with the four steering devices and the amplifier's input. All of the net charge arrives within 100 ps of the edge and none in the quiet part of the cycle, so leakage and the amplifier's input play no part. Nup passes 0.740 fC into vctrl and Ndown takes 0.797 fC. Ndown turns on 7.4 ps before Nup (dn rises 27.6 ps after the source edge, upb falls at 35.0 ps) and turns off 2.6 ps before it. The up idle switch turns on 3.2 ps after Nup turns off, which lifts psource by about 50 mV, and that charge goes to dummy. The gate edges alone move no net charge, because vctrl is held and every gate returns to its level within the cycle. That leaves the channel charge of the main switches, which is taken from vctrl at turn-on and shared with the switch nodes at turn-off, as the likely source of the fixed part. This was not confirmed.
+
+Two variants of the steering devices were run at ff (offset bench's code runs on the split cells, scratch netlists), against 3.53 ps at code 18 and 1.84 ps at code 24 for the present pump:
+
+| Attempt | Code 18 (ps) | Code 24 (ps) | Result |
+|---|---|---|---|
+| Nup and Nupidle at 12 fins | 3.75 | 1.98 | worse |
+| Nup and Nupidle at 20 fins | 3.27 | not run | 0.26 ps better; the operating point of code 24 warned of a singular matrix at up_delay during gmin stepping |
+
+Neither was kept, because 0.26 ps does not bring code 18 under 3 ps with margin and the 20-fin variant did not run at every code. The row static_offset stays missed at ff.
+
+### Offset bench
+
+Each run now has warm-up cycles and then one cycle at each skew, because a settled cycle repeats to within 0.0002 fC. From the idle operating point the charge settles by about a third a cycle at ss and faster at ff, so a code's run has six warm-up cycles. With some seeds it settles only by half a cycle (seed 1 at tt and ss was still moving by 0.02 fC a cycle after six), so a seed's run has ten. The bench fails if the last two warm-up cycles differ by more than 0.01 fC. It sets chgtol to 1e-18 with a 10 ps largest step. The default charge tolerance (1e-14 C) is far above the 0.05 fC that matters here, so without it only a 1 ps step limit kept the pulses accurate. A 5 ps or 10 ps limit with the default tolerance moved the charge by 0.05 fC, and 20 ps stopped with "Timestep too small" on the receiver input. With chgtol at 1e-18, code 21 at ff gave -0.0558 fC against -0.0566 fC with the 1 ps step, and took 20 s of CPU instead of 147 s. At ss, code 22 gave -2.437 ps against -2.441 ps with the 1 ps step (both with three warm-up cycles, so neither had settled). The enable of the PFD now rises 0.5 ns before the first edge. Its old PWL had times out of order.
+
+### Mismatch seeds
+
+The offset bench also runs 20 fixed seeds at the trimmed code. Each seed sets a 10 mV sigma delvtrand on every device of both receivers, the PFD, the lock window, the bias, the pump and the amplifier (192 devices), and each value is read back from ngspice. Each seed starts from its own operating point of the bias, pump and amplifier, and its offset is taken at the PFD pins, so it includes what the two receivers add. The lock window's threshold is measured in the same bench with nominal devices, by sweeping the skew one cycle a step (6 ps steps, then 1 ps steps inside the bracket) with a leading and a lagging divider. Note that phase_ok holds out of lock down to a smaller skew than the one that took it out (at ff it read out of lock at 24 ps after 24 ps of lead, and in lock at 24 ps when the skew rose from 20 ps), so the sweep starts each side from aligned edges. The margin is the least distance, over the seeds, from a seed's offset to the window edge on its own side.
+
+Only one seed run has completed, at ff (`signoff sim signoff/pll.toml offset --corner ff`, schematic), and it ran an earlier state of the bench with three warm-up cycles for every run. At ff the nominal codes had settled by then, but several seeds had not (seed 12 moved by 0.04 fC from the last warm-up cycle to the aligned one, which is about 10 ps at its 4.2 µA), so its seed figures are approximate:
+
+| Figure | ff |
+|---|---|
+| window_lead_ps, window_lag_ps (nominal devices) | 23.0, 24.0 |
+| offset_seed_max_ps | 39.4 (seed 12) |
+| offset_seed_sigma_ps | 14.4 |
+| offset_seed_margin_ps | -15.4 |
+| pump current at code 21 over the seeds (µA) | 4.2 to 59.1 |
+| CPU of the whole bench (s) | 692 |
+
+At tt and ss the same state of the bench gave window thresholds of 33.0 ps on both sides at ss, and the nominal codes (6 warm-up cycles) gave 0.84 ps at tt and 1.68 ps at ss as the worst of the seven codes. Both runs then stopped at seed 1, which was still settling after six warm-up cycles. The present bench, with ten warm-up cycles a seed, has not been run at any corner.
+
+The seeds fail the 5 ps margin by far. At ff the pump current at the trimmed code spreads from 4.2 µA to 59 µA over the 20 seeds (21.9 µA nominal), and the net charge a cycle with aligned edges from -0.80 fC to +0.32 fC. The receivers add less than 1 ps and the amplifier's offset stays within 12 mV, so the spread comes from the weak-inversion mirrors. In weak inversion a mirror's current moves by about 30% for 10 mV, and four instances only halve that. The up/down ratio passes four such pairs, and the absolute current passes the bias pair, the leg and the mirrors. The repair needs more overdrive or source degeneration in the bias and the pump mirrors, and a larger ratio K in the bias. None of that was tried yet.
 
 The smaller cascodes cost compliance at the top of the window. The cp bench gives a code-20 mismatch of 2.04% (tt), 4.03% (ss) and 1.84% (ff) against 1.57%, 2.57% and 1.64% before, and code 63 at ss loses 9% of its up current at vdd - 0.2 V.
 
 ## Measured figures
 
-The bias rows come from `signoff sim ... bias` at each corner with the first pump. The cp rows come from `signoff sim signoff/pll.toml cp` at each corner with the present pump (16-fin slvt steering, 64-fin cascodes, delayed up idle switch). All are on the schematic netlists. Out was held by a source at seven points from 0.2 V to vdd - 0.2 V, and the pump drove cp_amp on dummy.
+The bias and cp rows come from `signoff sim signoff/pll.toml bias` and `... cp` at each corner with the present cells (matched devices as repeated instances, 16-fin slvt steering, 64-fin cascodes, delayed up idle switch). Every figure is the same as with the single instances, to the digits shown. All are on the schematic netlists. Out was held by a source at seven points from 0.2 V to vdd - 0.2 V, and the pump drove cp_amp on dummy.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
