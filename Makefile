@@ -5,9 +5,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists test check signoff loop-tt plots clean
+.PHONY: all netlists osdi test check signoff loop-tt plots clean
 
-all: netlists
+all: netlists osdi
 
 netlists: $(NETLISTS)
 
@@ -17,6 +17,19 @@ build/%.spice: cells/%.sch cells/%.sym $(wildcard cells/devices/*.sym) xschemrc
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@grep -qi '^[nrc]' $@ || { echo "netlist of $* has no devices"; rm -f $@; exit 1; }
+
+osdi: build/oscillator.osdi
+
+build/oscillator.osdi: model/oscillator.va
+	@mkdir -p build
+	openvaf $< -o $@
+
+# lint and synthesis read of the control logic
+.PHONY: rtl
+rtl:
+	verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -p "read_slang rtl/*.sv --top pll_ctrl; hierarchy -check -top pll_ctrl; synth -top pll_ctrl; check -assert"
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +43,14 @@ check: test signoff
 loop-tt: netlists
 	signoff sim signoff/pll.toml loop --corner tt
 	$(PYTHON) -m pllsim.plots lock build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+# the whole transistor loop for 600 ns at every corner, outside CI (about 3,100 s of CPU a corner)
+.PHONY: loop-full
+loop-full: netlists
+	signoff sim signoff/pll.toml loop_full --corner tt --out build/loop_full_tt
+	signoff sim signoff/pll.toml loop_full --corner ss --out build/loop_full_ss
+	signoff sim signoff/pll.toml loop_full --corner ff --out build/loop_full_ff
+	$(PYTHON) -m pllsim.plots lock build/loop_full_tt/spec/loop_full/tt doc/plots/lock_full_tt.png
 
 plots: netlists
 	signoff sim signoff/pll.toml ring --corner tt

@@ -1,0 +1,1 @@
+"""Behavioural model of the PLL: linear loop, phase-domain oscillator and the ngspice loop."""

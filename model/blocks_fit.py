@@ -1,0 +1,550 @@
+"""Block parameters of the behavioural model, measured on the transistor cells at the bench's corner."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from pllsim import loop, measure, ring
+from pllsim.spice import read_wrdata, run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+CODES = 64
+BANDS = 32
+
+
+class FitError(ValueError):
+    pass
+
+
+def band_frequency(points, frequencies, v):
+    """The oscillator model's curve: the quadratic through three points, straight past the ends.
+
+    Outside the points it follows the end slopes, so the curve and its slope stay continuous.
+    This must match model/oscillator.va.
+    """
+    (v_low, v_mid, v_high), (f_low, f_mid, f_high) = points, frequencies
+    d_low = (f_mid - f_low) / (v_mid - v_low)
+    d_high = (f_high - f_mid) / (v_high - v_mid)
+    d_span = (f_high - f_low) / (v_high - v_low)
+    v = np.asarray(v, dtype=float)
+    quadratic = (f_low * (v - v_mid) * (v - v_high) / ((v_low - v_mid) * (v_low - v_high))
+                 + f_mid * (v - v_low) * (v - v_high) / ((v_mid - v_low) * (v_mid - v_high))
+                 + f_high * (v - v_low) * (v - v_mid) / ((v_high - v_low) * (v_high - v_mid)))
+    below = f_low + (d_low - d_high + d_span) * (v - v_low)
+    above = f_high + (d_high + d_span - d_low) * (v - v_high)
+    return np.where(v < v_low, below, np.where(v > v_high, above, quadratic))
+
+
+def band_gain(points, frequencies, v, step=1e-4):
+    """d f / d vctrl of the curve (Hz/V)."""
+    return float((band_frequency(points, frequencies, v + step) - band_frequency(points, frequencies, v - step))
+                 / (2 * step))
+
+
+@dataclass
+class Blocks:
+    vdd: float
+    rscale: float
+    cscale: float
+    v_points: tuple
+    frequencies: list
+    pump_up: list
+    pump_down: list
+    reset_pulse: float
+    divider_delay: float
+    threshold: float = 25e-12
+    cpu_s: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if len(self.frequencies) != BANDS or any(len(row) != 3 for row in self.frequencies):
+            raise FitError(f"the oscillator needs three frequencies for each of {BANDS} bands")
+        if len(self.pump_up) != CODES or len(self.pump_down) != CODES:
+            raise FitError(f"the pump needs an up and a down current for each of {CODES} codes")
+        low, mid, high = self.v_points
+        if not low < mid < high:
+            raise FitError(f"control points {self.v_points} are not in order")
+        values = np.array(self.frequencies, dtype=float)
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise FitError("a band frequency is not a positive number")
+        for name in ("reset_pulse", "divider_delay", "threshold"):
+            value = getattr(self, name)
+            if not np.isfinite(value) or value < 0 or value > 1e-9:
+                raise FitError(f"{name} of {value!r} s is not a delay of the blocks")
+        if self.reset_pulse < 2e-12:
+            raise FitError(f"a reset pulse of {self.reset_pulse!r} s is shorter than the PFD model allows")
+
+    def frequency(self, band, v):
+        return float(band_frequency(self.v_points, self.frequencies[band], v))
+
+    def gain(self, band, v):
+        return band_gain(self.v_points, self.frequencies[band], v)
+
+    def pump_current(self, code):
+        """Mean of the up and down currents at a code (A)."""
+        return (self.pump_up[code] + self.pump_down[code]) / 2
+
+
+# oscillator
+
+# Each point is held for RING_HOLD times a factor that follows the ring's period, which grows about
+# threefold from code 0 to code 31 and by a third from mid to low control, and the frequency is
+# timed over the last RING_TIMED of the hold.
+RING_HOLD = 0.8e-9
+RING_TIMED = 0.6
+RING_STEP = 3e-12
+CONTROL_FACTORS = (1.35, 1.0, 0.9)
+
+
+def ring_schedule(v_points):
+    """(code, point index, start, stop) of every point. The codes go up while the control runs low to
+    high and back, so vctrl never jumps across the window."""
+    schedule = []
+    time = 0.0
+    for code in range(BANDS):
+        order = range(3) if code % 2 == 0 else range(2, -1, -1)
+        for index in order:
+            hold = RING_HOLD * (1 + 2.1 * code / (BANDS - 1)) * CONTROL_FACTORS[index]
+            schedule.append((code, index, time, time + hold))
+            time += hold
+    return schedule
+
+
+def ring_deck(corner, points, max_step):
+    """One transient of the loaded ring that holds each (code, vctrl, start, stop) point in turn.
+
+    The ring is kicked into its intended mode once and then keeps running, so each point needs only
+    the few cycles that the ring takes to follow a new load or control voltage.
+    """
+    vdd = corner.vdd
+    stop = points[-1][3]
+    starts = [start for _, _, start, _ in points]
+    lines = [f"* loaded ring, {len(points)} points of band and control", corner.includes(),
+             f".include {ROOT}/spice/ring.spice",
+             ".options method=trap",
+             f"vsupply vdd 0 {vdd}"]
+    for bit in range(5):
+        levels = [vdd * ((code >> bit) & 1) for code, *_ in points]
+        lines.append(f"vband{bit} band{bit} 0 pwl({_steps(levels, starts, stop)})")
+    lines.append(f"vcontrol vctrl 0 pwl({_steps([v for _, v, _, _ in points], starts, stop)})")
+    lines += ["xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring",
+              "xdivider tap_div div2 div2b vdd 0 tspc_div2",
+              "xbuffer tap_out clk_out vdd 0 out_buffer",
+              "cload clk_out 0 50f",
+              f".ic {ring.initial_pattern(vdd, -ring.INTENDED_LAG)}",
+              ".control",
+              f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g} uic",
+              "wrdata ring.txt v(tap_div) v(xring.n2)",
+              "echo DECK-END",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def _steps(levels, starts, stop, edge=20e-12):
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        points += [(starts[index], levels[index - 1]), (starts[index] + edge, levels[index])]
+    points.append((stop, levels[-1]))
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def segment_frequencies(time, tap, later, vdd, windows, timed=RING_TIMED):
+    """Frequency and node lag of each (start, stop) window, from the rising crossings in its last
+    `timed` share."""
+    rises = measure.crossings(time, tap, vdd / 2, "rise")
+    later_rises = measure.crossings(time, later, vdd / 2, "rise")
+    results = []
+    for index, (start, stop) in enumerate(windows):
+        inside = rises[(rises >= stop - timed * (stop - start)) & (rises <= stop)]
+        if inside.size < 2:
+            raise FitError(f"segment {index} holds no whole ring cycle to time")
+        freq = (inside.size - 1) / (inside[-1] - inside[0])
+        following = later_rises[later_rises > inside[0]]
+        if following.size == 0:
+            raise FitError(f"segment {index} has no edge on the second node")
+        results.append((freq, ((following[0] - inside[0]) * freq) % 1.0))
+    return results
+
+
+def fit_oscillator(corner, folder):
+    """Every band at the three control points, in one run: v_points, [(f_low, f_mid, f_high)], cpu."""
+    v_points = tuple(ring.window(corner.vdd))
+    schedule = ring_schedule(v_points)
+    points = [(code, v_points[index], start, stop) for code, index, start, stop in schedule]
+    text, stop = ring_deck(corner, points, RING_STEP)
+    run = run_deck(text, folder, "ring")
+    data = read_wrdata(Path(folder) / "ring.txt", ["v(tap_div)", "v(xring.n2)"], tstop=stop)
+    results = segment_frequencies(data["time"], data["v(tap_div)"], data["v(xring.n2)"], corner.vdd,
+                                  [(start, stop) for *_, start, stop in schedule])
+    frequencies = [[0.0, 0.0, 0.0] for _ in range(BANDS)]
+    for (code, index, _, _), (freq, lag) in zip(schedule, results):
+        if abs(lag - ring.INTENDED_LAG) > 0.05:
+            raise FitError(f"band {code} at {v_points[index]:.3f} V runs in the wrong mode (lag {lag:.3f})")
+        frequencies[code][index] = float(freq)
+    return v_points, [tuple(row) for row in frequencies], run.cpu_s
+
+
+# pump
+
+PUMP_PORTS = "bias_en up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd vss"
+# Every code is held for PUMP_SETTLE with the pump steering up, then for PUMP_UP up and PUMP_DOWN
+# down. A DC sweep over the codes loses the bias cell's solution at some codes, a unit that turns
+# on needs a few nanoseconds to charge its nodes, and the down current settles slowest after the
+# switches change over.
+PUMP_SETTLE = 3e-9
+PUMP_UP = 1e-9
+PUMP_DOWN = 3e-9
+PUMP_AVERAGE = 0.3e-9
+PUMP_EDGE = 20e-12
+
+
+def pump_schedule():
+    """(start, stop, code, up) of every held case."""
+    cases = []
+    time = 0.0
+    for code in range(CODES):
+        cases.append((time, time + PUMP_SETTLE + PUMP_UP, code, True))
+        cases.append((time + PUMP_SETTLE + PUMP_UP, time + PUMP_SETTLE + PUMP_UP + PUMP_DOWN, code, False))
+        time += PUMP_SETTLE + PUMP_UP + PUMP_DOWN
+    return cases
+
+
+def pump_deck(corner, extra=""):
+    """Bias, pump and amplifier with vctrl held at mid, every code with up on and then down on.
+
+    The instances sit in a pll_analog wrapper so that the loop's own nodesets apply. `extra` holds
+    further deck lines, such as mismatch parameters.
+    """
+    vdd = corner.vdd
+    cases = pump_schedule()
+    stop = cases[-1][1]
+
+    def wave(levels):
+        points = [(0.0, levels[0])]
+        for (start, _, _, _), before, after in zip(cases[1:], levels, levels[1:]):
+            points += [(start, before), (start + PUMP_EDGE, after)]
+        points.append((stop, levels[-1]))
+        return "pwl(" + " ".join(f"{time:.6e} {vdd * level:.4g}" for time, level in points) + ")"
+
+    lines = ["* pump currents at every code, vctrl at mid", corner.includes(), extra,
+             f".subckt pll_analog {PUMP_PORTS}", loop.pump_blocks("up upb dn dnb").rstrip(), ".ends pll_analog",
+             f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}", f"vctrl vctrl 0 {vdd / 2}",
+             f"vup up 0 {wave([int(up) for *_, up in cases])}",
+             f"vupb upb 0 {wave([int(not up) for *_, up in cases])}",
+             f"vdn dn 0 {wave([int(not up) for *_, up in cases])}",
+             f"vdnb dnb 0 {wave([int(up) for *_, up in cases])}",
+             *(f"vicp{bit} icp{bit} 0 {wave([(code >> bit) & 1 for _, _, code, _ in cases])}" for bit in range(6)),
+             f"xpll {PUMP_PORTS.replace('vss', '0')} pll_analog",
+             f".nodeset {loop.ANALOG_NODESETS}",
+             ".options method=trap",
+             ".control",
+             f"tran 1p {stop:.6g} 0 20p",
+             "wrdata pump.txt i(vctrl)",
+             "echo DECK-END", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def pump_currents(time, current):
+    """Up and down currents by code, each the mean over the end of its case (A, positive when the
+    pump works)."""
+    up, down = [], []
+    for _, end, code, is_up in pump_schedule():
+        inside = (time >= end - PUMP_AVERAGE) & (time <= end - PUMP_EDGE / 2)
+        if np.count_nonzero(inside) < 2:
+            raise FitError(f"no samples at the end of pump code {code}")
+        mean = float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        # vctrl takes the up current into its positive node; the down current leaves it
+        if is_up:
+            up.append(mean)
+        else:
+            down.append(-mean)
+    if len(up) != CODES or len(down) != CODES:
+        raise FitError("the pump schedule does not cover every code")
+    for code in range(1, CODES):
+        if up[code] <= 0 or down[code] <= 0:
+            raise FitError(f"the pump current at code {code} is zero or flows the wrong way")
+    return up, down
+
+
+def fit_pump(corner, folder, extra=""):
+    text, stop = pump_deck(corner, extra)
+    run = run_deck(text, folder, "pump")
+    data = read_wrdata(Path(folder) / "pump.txt", ["i(vctrl)"], tstop=stop)
+    up, down = pump_currents(data["time"], data["i(vctrl)"])
+    return up, down, run.cpu_s
+
+
+# PFD and lock window
+
+# The PFD and lock window settle well within a nanosecond, so they are clocked at 1 GHz to save time.
+PFD_PERIOD = 1e-9
+PFD_START = 1e-9
+PFD_EDGE = 20e-12
+ALIGNED_CYCLES = 3
+# the window is near 30 ps at tt and past 36 ps at ss
+WINDOW_OFFSETS = [sign * step * 6e-12 for step in range(2, 11) for sign in (-1, 1)]
+
+
+def clock_pwl(rises, vdd, edge=PFD_EDGE, period=PFD_PERIOD):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + period / 2
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
+
+
+def pfd_schedule():
+    """Reference rises and divider offsets: aligned cycles, then the divider leading and lagging."""
+    offsets = [0.0] * ALIGNED_CYCLES + WINDOW_OFFSETS
+    rises = [PFD_START + PFD_PERIOD * (cycle + 1) for cycle in range(len(offsets))]
+    return rises, offsets
+
+
+def pfd_deck(corner):
+    """Two reference receivers from sources 200 ohm away, into the PFD and lock window, loaded by the
+    pump's switch gates."""
+    vdd = corner.vdd
+    rises, offsets = pfd_schedule()
+    stop = rises[-1] + PFD_PERIOD
+    lines = ["* PFD reset pulse and lock window threshold", corner.includes(),
+             ".options method=trap",
+             f"vsupply vdd 0 {vdd}",
+             f"vreference reference_source 0 {clock_pwl(rises, vdd)}",
+             "rreference reference_source ref_in {200*rscale}",
+             f"vdivider divider_source 0 {clock_pwl([r + o for r, o in zip(rises, offsets)], vdd)}",
+             "rdivider divider_source div_in {200*rscale}",
+             f"venable en 0 pwl(0 0 {PFD_START:.6e} 0 {PFD_START + PFD_EDGE:.6e} {vdd})",
+             "xreference ref_in ref vdd 0 ref_rx",
+             "xdivider div_in div vdd 0 ref_rx",
+             "xdetector ref div en up upb dn dnb vdd 0 pfd",
+             "xwindow up dn phase_ok vdd 0 lock_window",
+             *(f"c{name} {name} 0 {{2f*cscale}}" for name in ("up", "upb", "dn", "dnb")),
+             "cphase phase_ok 0 {0.5f*cscale}",
+             ".control",
+             f"tran 1p {stop:.6e} 0 1p uic",
+             "wrdata pfd.txt v(ref) v(div) v(up) v(dn) v(phase_ok)",
+             "echo DECK-END", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def pulse_after(time, value, level, start, stop):
+    """(rise, fall) of the first pulse that rises in [start, stop)."""
+    rises = measure.crossings(time, value, level, "rise")
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size == 0:
+        raise FitError(f"no pulse between {start:.4g} and {stop:.4g} s")
+    falls = measure.crossings(time, value, level, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise FitError(f"the pulse at {rises[0]:.4g} s never ends")
+    return float(rises[0]), float(falls[0])
+
+
+def window_threshold(offsets, in_lock):
+    """Threshold of the lock window from (offset, phase_ok) pairs: on each side the midpoint between
+    the largest offset read in lock and the smallest read out of it, then the mean of both sides."""
+    sides = []
+    for sign in (-1, 1):
+        cases = sorted((abs(offset), ok) for offset, ok in zip(offsets, in_lock) if offset * sign > 0)
+        inside = [size for size, ok in cases if ok]
+        outside = [size for size, ok in cases if not ok]
+        if not inside or not outside:
+            raise FitError(f"the lock window reads {'all in lock' if not outside else 'all out of lock'} "
+                           f"on the {'leading' if sign < 0 else 'lagging'} side")
+        if max(inside) > min(outside):
+            raise FitError("the lock window reads in lock past an offset that it reads out of lock")
+        sides.append((max(inside) + min(outside)) / 2)
+    return sum(sides) / 2
+
+
+def pfd_figures(data, vdd):
+    """Reset pulse (mean up and dn width with aligned inputs, s) and lock window threshold (s)."""
+    time = data["time"]
+    level = vdd / 2
+    rises, offsets = pfd_schedule()
+    reference = measure.crossings(time, data["v(ref)"], level, "rise")
+    divider = measure.crossings(time, data["v(div)"], level, "rise")
+    widths, measured, in_lock = [], [], []
+    for cycle, (rise, offset) in enumerate(zip(rises, offsets)):
+        start, stop = rise - PFD_PERIOD / 4, rise + PFD_PERIOD / 4
+        ref_edge = reference[(reference >= start) & (reference < stop)]
+        div_edge = divider[(divider >= start) & (divider < stop)]
+        if ref_edge.size != 1 or div_edge.size != 1:
+            raise FitError(f"cycle {cycle}: the PFD pins do not show one edge each")
+        first = min(ref_edge[0], div_edge[0])
+        up = pulse_after(time, data["v(up)"], level, first - 20e-12, first + PFD_PERIOD / 2)
+        dn = pulse_after(time, data["v(dn)"], level, first - 20e-12, first + PFD_PERIOD / 2)
+        if offset == 0:
+            # the first cycle after enable starts from the cleared state
+            if cycle > 0:
+                widths += [up[1] - up[0], dn[1] - dn[0]]
+            continue
+        held = data["v(phase_ok)"][np.searchsorted(time, first + PFD_PERIOD * 0.9)]
+        if 0.1 * vdd < held < 0.9 * vdd:
+            raise FitError(f"cycle {cycle}: phase_ok is not a logic level")
+        measured.append(div_edge[0] - ref_edge[0])
+        in_lock.append(bool(held > vdd / 2))
+    if not widths:
+        raise FitError("no aligned cycle to time the reset pulse")
+    return float(np.mean(widths)), window_threshold(measured, in_lock)
+
+
+def fit_pfd(corner, folder):
+    text, stop = pfd_deck(corner)
+    run = run_deck(text, folder, "pfd")
+    data = read_wrdata(Path(folder) / "pfd.txt", ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(phase_ok)"],
+                       tstop=stop)
+    reset_pulse, threshold = pfd_figures(data, corner.vdd)
+    return reset_pulse, threshold, run.cpu_s
+
+
+# divider
+
+DIVIDER_CLOCK = 4e9
+DIVIDER_EDGES = 3
+
+
+def divider_deck(corner):
+    """The divider clocked at 4 GHz through 200 ohm, its output through a copy of the reference
+    receiver, as in the loop."""
+    vdd = corner.vdd
+    period = 1 / DIVIDER_CLOCK
+    stop = (DIVIDER_EDGES + 1.5) * 16 * period
+    lines = ["* divider delay to the PFD pin", corner.includes(),
+             f".include {ROOT}/spice/divider.spice",
+             ".options method=trap",
+             f"vsupply vdd 0 {vdd}",
+             f"vclock source 0 pulse(0 {vdd} {period / 4:.6e} {PFD_EDGE:.6e} {PFD_EDGE:.6e} "
+             f"{period / 2 - PFD_EDGE:.6e} {period:.6e})",
+             "rsource source clk {200*rscale}",
+             "xdivider clk div2 div4 div8 div16 vdd 0 divider",
+             "xreceiver div16 div vdd 0 ref_rx",
+             "cdiv4 div4 0 {1f*cscale}",
+             "cdiv div 0 {1f*cscale}",
+             ".control",
+             f"tran 1p {stop:.6e} 0 2p uic",
+             "wrdata divider.txt v(source) v(div)",
+             "echo DECK-END", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def divider_delay(time, clock, divided, vdd, edges=2):
+    """Mean time from the last clock rise before each of the last divider rises to that rise (s)."""
+    clock_rises = measure.crossings(time, clock, vdd / 2, "rise")
+    divider_rises = measure.crossings(time, divided, vdd / 2, "rise")
+    if divider_rises.size < edges + 1:
+        raise FitError(f"the divider rose {divider_rises.size} times, fewer than {edges + 1}")
+    if divider_rises.size > 1:
+        ratio = np.diff(divider_rises) * DIVIDER_CLOCK
+        if np.any(np.abs(ratio[-edges:] - 16) > 0.5):
+            raise FitError(f"the divider does not divide by 16 (periods of {np.round(ratio, 2)} clocks)")
+    delays = []
+    for rise in divider_rises[-edges:]:
+        before = clock_rises[clock_rises < rise]
+        if before.size == 0:
+            raise FitError("no clock edge before a divider edge")
+        delays.append(rise - before[-1])
+    return float(np.mean(delays))
+
+
+def fit_divider(corner, folder):
+    text, stop = divider_deck(corner)
+    run = run_deck(text, folder, "divider")
+    data = read_wrdata(Path(folder) / "divider.txt", ["v(source)", "v(div)"], tstop=stop)
+    return divider_delay(data["time"], data["v(source)"], data["v(div)"], corner.vdd), run.cpu_s
+
+
+# all blocks
+
+def measure_blocks(corner, folder):
+    """Every block of the model at the corner, each from its own deck."""
+    folder = Path(folder)
+    v_points, frequencies, ring_cpu = fit_oscillator(corner, folder / "ring")
+    pump_up, pump_down, pump_cpu = fit_pump(corner, folder / "pump")
+    reset_pulse, threshold, pfd_cpu = fit_pfd(corner, folder / "pfd")
+    delay, divider_cpu = fit_divider(corner, folder / "divider")
+    return Blocks(corner.vdd, corner.rscale, corner.cscale, v_points, frequencies, pump_up, pump_down,
+                  reset_pulse, delay, threshold,
+                  cpu_s={"ring": ring_cpu, "pump": pump_cpu, "pfd": pfd_cpu, "divider": divider_cpu})
+
+
+# pump over mismatch seeds
+
+PUMP_CELLS = [("xpll.xbias", "bias"), ("xpll.xcp", "cp"), ("xpll.xcp_amp", "cp_amp")]
+CASE_BLOCK = re.compile(r"^CASE (\w+) START$(.*?)^CASE \1 END$", re.MULTILINE | re.DOTALL)
+NODE_LINE = re.compile(r"^\s*(xpll\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+CURRENT_LINE = re.compile(r"^\s*current\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def pump_wrapper():
+    return f".subckt pll_analog {PUMP_PORTS}\n{loop.pump_blocks('up upb dn dnb').rstrip()}\n.ends pll_analog"
+
+
+def pump_op_deck(corner, code, up, nodeset, cases):
+    """Operating points of the pump at one code and switch state, one for each (tag, control lines)."""
+    vdd = corner.vdd
+    lines = ["* pump current at one code over mismatch seeds", corner.includes(), pump_wrapper(),
+             f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}", f"vctrl vctrl 0 {vdd / 2}",
+             f"vup up 0 {vdd * up}", f"vupb upb 0 {vdd * (not up)}",
+             f"vdn dn 0 {vdd * (not up)}", f"vdnb dnb 0 {vdd * up}",
+             *(f"vicp{bit} icp{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6)),
+             f"xpll {PUMP_PORTS.replace('vss', '0')} pll_analog",
+             ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodeset.items()),
+             ".control"]
+    for tag, control in cases:
+        lines += [*control, f"echo CASE {tag} START", "op", "print all", "let current = i(vctrl)",
+                  "print current", f"echo CASE {tag} END", "destroy all"]
+    lines += ["echo DECK-END", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def case_results(log, tags):
+    """Node voltages and the vctrl source current of each case that the deck printed."""
+    from pllsim.mismatch import NOTE
+    blocks = dict(CASE_BLOCK.findall(NOTE.sub("", log)))
+    results = {}
+    for tag in tags:
+        if tag not in blocks:
+            raise FitError(f"{tag}: the operating point printed nothing")
+        currents = CURRENT_LINE.findall(blocks[tag])
+        if len(currents) != 1:
+            raise FitError(f"{tag}: the operating point printed no pump current")
+        voltages = {name.lower(): float(value) for name, value in NODE_LINE.findall(blocks[tag])}
+        if "xpll.nbias" not in voltages:
+            raise FitError(f"{tag}: the operating point printed no voltage for xpll.nbias")
+        results[tag] = (voltages, float(currents[0]))
+    return results
+
+
+def pump_seeds(corner, folder, code, seeds):
+    """Up and down current at one code for each mismatch seed: {seed: (up, down)} and the CPU time.
+
+    Each switch state first gets its nominal operating point from the loop's nodesets, which then
+    serves as the nodeset of every seed, since gmin stepping from the few loop nodesets can warn of
+    a singular matrix for some seeds.
+    """
+    from pllsim import mismatch
+    folder = Path(folder)
+    texts = [corner.netlist.read_text(), pump_wrapper()]
+    paths = mismatch.paths(texts, PUMP_CELLS)
+    loop_nodeset = dict(item.split("=") for item in loop.ANALOG_NODESETS.replace("v(", "").replace(")", "").split())
+    currents = {seed: [None, None] for seed in seeds}
+    cpu = 0.0
+    for index, (name, up) in enumerate((("up", True), ("down", False))):
+        run = run_deck(pump_op_deck(corner, code, up, {key: float(value) for key, value in loop_nodeset.items()},
+                                    [("nominal", [])]), folder / f"{name}_nominal", "nominal")
+        cpu += run.cpu_s
+        voltages, _ = case_results(run.log, ["nominal"])["nominal"]
+        cases = [(f"seed{seed:02d}", mismatch.alter_lines(paths, seed)) for seed in seeds]
+        run = run_deck(pump_op_deck(corner, code, up, voltages, cases), folder / name, "seeds")
+        cpu += run.cpu_s
+        mismatch.check_readback(run.log, paths, list(seeds))
+        results = case_results(run.log, [tag for tag, _ in cases])
+        for seed in seeds:
+            # vctrl takes the up current into its positive node; the down current leaves it
+            current = results[f"seed{seed:02d}"][1] * (1 if up else -1)
+            if current <= 0:
+                raise FitError(f"seed {seed}: the {name} current at code {code} is zero or flows the wrong way")
+            currents[seed][index] = current
+    return {seed: tuple(pair) for seed, pair in currents.items()}, len(paths), cpu

@@ -1,0 +1,156 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import loop_model  # noqa: E402
+from model.blocks_fit import Blocks  # noqa: E402
+from pllsim.spice import read_wrdata, run_deck  # noqa: E402
+
+CASES = Path(__file__).with_name("cases")
+
+
+def blocks(**changes):
+    frequencies = [(3.5e9 + 2e7 * code, 4.0e9 + 2e7 * code, 4.4e9 + 2e7 * code) for code in range(32)]
+    values = dict(vdd=0.7, rscale=1.0, cscale=1.0, v_points=(0.2, 0.35, 0.5), frequencies=frequencies,
+                  pump_up=[1e-6 * code for code in range(64)], pump_down=[1.02e-6 * code for code in range(64)],
+                  reset_pulse=40e-12, divider_delay=80e-12, threshold=25e-12)
+    values.update(changes)
+    return Blocks(**values)
+
+
+# status dump
+
+def test_vcd_changes_and_times():
+    changes = loop_model.read_vcd(CASES / "model_status.vcd")
+    assert changes["d_band1"] == [(0.0, "0"), (pytest.approx(13.006e-9), "1")]
+    assert loop_model.first_rise(changes, "d_locked", 10e-9) == pytest.approx(3.10700313e-6)
+    assert loop_model.first_rise(changes, "d_cal_error") is None
+
+
+def test_word_is_read_most_significant_bit_first():
+    changes = loop_model.read_vcd(CASES / "model_status.vcd")
+    assert loop_model.word_at(changes, ["d_band1", "d_band0"], 100e-9) == 2
+    assert loop_model.word_at(changes, ["d_band1", "d_band0"], 1e-6) == 3
+    assert loop_model.word_at(changes, ["d_band0", "d_band1"], 100e-9) == 1
+
+
+def test_unknown_bit_fails():
+    changes = loop_model.read_vcd(CASES / "model_status.vcd")
+    with pytest.raises(loop_model.ModelError, match="unknown"):
+        loop_model.word_at(changes, ["d_band1", "d_band0"], 3.3e-6)
+
+
+def test_garbled_or_missing_vcd_fails(tmp_path):
+    with pytest.raises(loop_model.ModelError):
+        loop_model.read_vcd(CASES / "model_status_garbled.vcd")
+    with pytest.raises(loop_model.ModelError):
+        loop_model.read_vcd(tmp_path / "none.vcd")
+    header_only = tmp_path / "header.vcd"
+    header_only.write_text("$timescale 1 fs $end\n")
+    with pytest.raises(loop_model.ModelError):
+        loop_model.read_vcd(header_only)
+
+
+def test_missing_signal_fails():
+    changes = loop_model.read_vcd(CASES / "model_status.vcd")
+    with pytest.raises(loop_model.ModelError):
+        loop_model.first_rise(changes, "d_busy")
+
+
+# deck text
+
+def test_pump_tables_hold_every_code():
+    text = loop_model.pump_functions(blocks())
+    up, down = text.splitlines()
+    assert up.startswith(".func pump_up(code) {pwl(code, 0, 0, 1, 1e-06,")
+    assert "63, 6.426e-05)}" in down
+
+
+def test_linear_loop_takes_gain_at_the_lock_voltage_and_mean_current():
+    loop = loop_model.linear_loop(blocks(), 10, 40, 0.35)
+    assert loop.kvco == pytest.approx((4.4e9 - 3.5e9) / 0.3, rel=1e-3)
+    assert loop.icp == pytest.approx(40.4e-6)
+    assert loop.r == pytest.approx(2.5e3) and loop.c1 == pytest.approx(70e-12)
+    spread = loop_model.linear_loop(blocks(rscale=1.2, cscale=0.8), 10, 40, 0.35)
+    assert spread.r == pytest.approx(3e3) and spread.c2 == pytest.approx(3.52e-12)
+
+
+# the oscillator and the d_cosim path in ngspice
+
+def test_oscillator_runs_at_its_fitted_frequency_with_aligned_edge(tmp_path):
+    fitted = blocks()
+    osdi = loop_model.compile_oscillator(tmp_path)
+    band, vctrl, first_edge = 5, 0.42, 6e-9
+    expected = fitted.frequency(band, vctrl) + 3e6
+    phase = float(np.mod(-expected * (first_edge - fitted.divider_delay), 16))
+    lines = ["* oscillator check", f"vsupply vdd 0 0.7", f"vctrl vctrl 0 {vctrl}",
+             *(f"vband{bit} band{bit} 0 {0.7 * ((band >> bit) & 1)}" for bit in range(5)),
+             "nosc vctrl band0 band1 band2 band3 band4 div4 div16 phase model_oscillator",
+             loop_model.oscillator_card(fitted, offset=3e6, phase_start=phase),
+             ".control", f"pre_osdi {osdi}", "tran 1p 30n 0 2p", "wrdata osc.txt v(div16) v(div4)",
+             "echo DECK-END", ".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", tmp_path, "osc")
+    data = read_wrdata(tmp_path / "osc.txt", ["v(div16)", "v(div4)"], tstop=30e-9)
+    from pllsim import measure
+    div16 = measure.crossings(data["time"], data["v(div16)"], 0.35, "rise")
+    div4 = measure.crossings(data["time"], data["v(div4)"], 0.35, "rise")
+    assert np.min(np.abs(div16 - first_edge)) < 0.5e-12
+    assert 16 / np.mean(np.diff(div16)) == pytest.approx(expected, rel=2e-5)
+    assert 4 / np.mean(np.diff(div4)) == pytest.approx(expected, rel=2e-5)
+
+
+def test_cosim_vectors_map_the_ports_in_order(tmp_path):
+    vvp = loop_model.compile_controller(tmp_path, [CASES / "model_fake_ctrl.sv"])
+    digital_in = " ".join(f"d_{name}" for name in loop_model.CONTROL)
+    digital_out = " ".join(f"d_{name}" for name in loop_model.STATUS)
+    lines = ["* d_cosim order", "vclk clk_ref 0 0.7", "vreset rst_n 0 0.7", "vdiv div4 0 pwl(0 0 100p 0 101p 0.7)",
+             "vok phase_ok 0 0",
+             f"aadc [clk_ref rst_n div4 phase_ok] [{digital_in}] adc",
+             ".model adc adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p",
+             f"actrl [{digital_in}] [{digital_out}] ctrl",
+             f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
+             ".control", "tran 1p 300p", f"eprvcd {digital_out} > out.vcd", "echo DECK-END", ".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", tmp_path, "order")
+    changes = {name.removeprefix("d_"): value for name, value in loop_model.read_vcd(tmp_path / "out.vcd").items()}
+    assert loop_model.word_at(changes, loop_model.STATUS[0:5], 50e-12) == 0b11001
+    assert loop_model.word_at(changes, loop_model.STATUS[0:5], 250e-12) == 0b11101
+    assert [loop_model.value_at(changes, name, 250e-12) for name in
+            ("bias_en", "pump_en", "hold_low", "hold_mid", "hold_high", "locked", "busy")] == list("1010001")
+
+
+def test_fixed_run_aligns_its_divider_and_holds_lock(tmp_path):
+    fitted = blocks()
+    band, vstart = 8, 0.35
+    anchor = 14e-9
+    edges = [anchor + 4e-9 * cycle for cycle in range(-3, 8)]
+    divider, reference, _ = loop_model.fixed_run(fitted, tmp_path, band, 30, vstart, vstart, edges, anchor + 2e-9,
+                                                 40e-9, anchor, frequency_hz=4.0e9, max_step=5e-12)
+    assert reference == pytest.approx([edge for edge in edges if 0 < edge < 40e-9], abs=0.5e-12)
+    assert np.min(np.abs(divider - anchor)) < 0.5e-12
+    # at exactly 4 GHz and in phase, the divider stays on the reference after the pump turns on
+    after = divider[divider > anchor + 2e-9]
+    assert np.max(np.abs(after - anchor - 4e-9 * np.round((after - anchor) / 4e-9))) < 2e-12
+
+
+def test_fixed_run_refuses_codes_out_of_range(tmp_path):
+    with pytest.raises(loop_model.ModelError):
+        loop_model.fixed_run(blocks(), tmp_path, 32, 30, 0.35, 0.35, [4e-9], 2e-9, 10e-9, 5e-9)
+    with pytest.raises(loop_model.ModelError):
+        loop_model.fixed_run(blocks(), tmp_path, 3, 0, 0.35, 0.35, [4e-9], 2e-9, 10e-9, 5e-9)
+
+
+def test_calibration_without_its_logic_fails(tmp_path):
+    with pytest.raises(loop_model.ModelError, match="no compiled logic"):
+        loop_model.calibrate(blocks(), tmp_path, vvp=tmp_path / "missing.vvp", stop=40e-9)
+
+
+def test_cosim_warnings_fail():
+    log = (CASES / "model_cosim_mismatch.log").read_text()
+    with pytest.raises(loop_model.ModelError, match="co-simulator"):
+        loop_model.check_cosim(log)
+    loop_model.check_cosim("Initial Transient Solution\nDECK-END\n")

@@ -1,0 +1,53 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pllsim import measure  # noqa: E402
+from pllsim.spice import read_wrdata, run_deck  # noqa: E402
+
+BLOCKS = ROOT / "model" / "blocks_model"
+
+
+def detector_run(folder, skew, reset_pulse=40e-12, threshold=25e-12):
+    """The model PFD and lock window with the divider `skew` after the reference, three cycles."""
+    lines = ["* model PFD and lock window",
+             f".include {BLOCKS / 'pfd.spice'}", f".include {BLOCKS / 'lock_window.spice'}",
+             "vdd vdd 0 0.7", "ven en 0 0.7",
+             "vref ref 0 pulse(0 0.7 1n 20p 20p 1.98n 4n)",
+             f"vdiv div 0 pulse(0 0.7 {1e-9 + skew:.6g} 20p 20p 1.98n 4n)",
+             f"xpfd ref div en up dn vdd 0 model_pfd reset_pulse={reset_pulse:.6g}",
+             f"xlock up dn ok vdd 0 model_lock_window reset_pulse={reset_pulse:.6g} threshold={threshold:.6g}",
+             ".control", "tran 0.2p 12.5n 0 0.5p", "wrdata detector.txt v(up) v(dn) v(ok)", "echo DECK-END",
+             ".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", folder, "detector")
+    data = read_wrdata(folder / "detector.txt", ["v(up)", "v(dn)", "v(ok)"], tstop=12.5e-9)
+    time = data["time"]
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rises = measure.crossings(time, data[name], 0.5, "rise")
+        falls = measure.crossings(time, data[name], 0.5, "fall")
+        widths.append(falls[-1] - rises[-1])
+    return widths, bool(data["v(ok)"][-1] > 0.35)
+
+
+@pytest.mark.parametrize("reset_pulse", [30e-12, 60e-12])
+def test_aligned_pulses_last_the_reset_pulse(tmp_path, reset_pulse):
+    widths, in_lock = detector_run(tmp_path, 0.0, reset_pulse)
+    assert widths == pytest.approx([reset_pulse] * 2, abs=1e-12)
+    assert in_lock
+
+
+def test_leading_divider_widens_dn_by_the_skew(tmp_path):
+    up, dn = detector_run(tmp_path, -15e-12)[0]
+    assert dn - up == pytest.approx(15e-12, abs=0.5e-12)
+    up, dn = detector_run(tmp_path, 15e-12)[0]
+    assert up - dn == pytest.approx(15e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("skew, expected", [(-22e-12, True), (22e-12, True), (-28e-12, False), (28e-12, False)])
+def test_lock_window_threshold_on_both_sides(tmp_path, skew, expected):
+    assert detector_run(tmp_path, skew, threshold=25e-12)[1] is expected

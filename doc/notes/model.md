@@ -1,0 +1,194 @@
+# Behavioural model
+
+The model is an ngspice loop in which every analog block is replaced by a few equations fitted at the
+bench's corner, while pll_ctrl itself runs in Icarus through d_cosim. It exists for what the
+transistor loop cannot afford: calibration from reset (about 3.1 µs), the lock flag, and the linear
+loop that gives bandwidth and phase margin at the point where calibration lands. The model bench
+(`benches/model.py`) measures the blocks, runs the model from reset release to locked and prints the
+figures. The loop bench can repeat a fixed-code run of the same model for its comparison with the
+transistors (`model.loop_model.fixed_run`).
+
+## Oscillator
+
+`model/oscillator.va` keeps the ring's phase φ, in ring cycles, as the voltage of an internal
+integrator node:
+
+    dφ/dt = f(band, vctrl) + offset
+
+OpenVAF gives wrong results for `idtmod`, `cross`, `timer`, `transition` and `absdelay`, so the
+clocks are continuous functions of the phase, delayed by the divider's delay as a phase shift:
+
+    φd    = φ - f · divider_delay
+    div4  = vdd/2 · (1 + tanh(18 · sin(2π φd / 4)))
+    div16 = vdd/2 · (1 + tanh(70 · sin(2π φd / 16)))
+
+Both rise where φd crosses a multiple of 4 or 16, with edges of about 20 ps (10% to 90%). The band
+code is read from the five band inputs at vdd/2. Each band has its frequency at three control
+voltages (0.2 V, vdd/2 and vdd - 0.2 V) as model parameters `f_low_N`, `f_mid_N` and `f_high_N`. Between
+the points the frequency is the quadratic through them, and outside it continues in a straight line
+with the end slope, so the curve and the gain stay continuous. `model.blocks_fit.band_frequency` is
+the same curve in Python, and `tests/test_loop_model.py` checks the compiled model against it.
+
+The integrator is a 1 nF equivalent with a 1 pS leak. The leak gives the operating point a solution
+(φ = phase_start, while the drive is held off at time zero) and moves the frequency by a few parts in
+1e9 over a run. `make osdi` compiles the model into build/oscillator.osdi. The benches compile their
+own copy into their run folder, so a run never uses a stale library.
+
+## Other blocks
+
+The blocks are in `model/blocks_model/`, one a file.
+
+| Block | Model | Parameters |
+|---|---|---|
+| PFD (`model_pfd`) | two master-slave latches of B sources on 3 fF, cleared through a lossless line | reset_pulse |
+| Lock window (`model_lock_window`) | the ORed PFD outputs sampled by their own rising edge, delayed by reset_pulse + threshold | reset_pulse, threshold |
+| Pump (`model_pump`) | up and down currents by code, `pump_up(code)` and `pump_down(code)` as pwl tables | 64 + 64 currents |
+| Filter (`model_loop_filter`) | 2.5 kΩ × rscale, 70 pF × cscale, 4.4 pF × cscale | |
+| Preset (`model_preset`) | vctrl and C1 through 100 Ω to mid - s, mid or mid + s, with s = 16.05 / 220.1 · vdd (the ladder's tap) | |
+
+With aligned inputs the model PFD gives up and dn pulses of exactly reset_pulse. The line in its
+reset path is 0.9 ps shorter than reset_pulse, which is the latches' own delay. The lock window
+reads in lock when the pulses differ by less than threshold on either side. Its line is 1.5 ps
+longer than reset_pulse + threshold, the time that its latch needs to see the pulse end
+(`tests/test_model_blocks.py` holds both to ±1 ps). The pump's current falls off in the last 100 mV
+to either rail. Open preset switches leak 1 nS to mid, so the operating point never sees a floating
+filter.
+
+## Block fits
+
+`model/blocks_fit.py` measures every parameter on the schematic netlists at the bench's corner,
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Nothing is cached or shared with another bench.
+
+| Parameter | Deck | CPU at tt (s) |
+|---|---|---|
+| Band frequencies | the loaded ring (first divider stage, output buffer into 50 fF) held at each of the 96 points in one transient at 3 ps, timed over the last 60% of each hold | 195 |
+| Pump currents | bias, cp and cp_amp with vctrl at mid and static switches, each code held 3 ns steering up, then 1 ns up and 3 ns down, the mean of the last 0.3 ns | 76 |
+| Reset pulse, window threshold | two ref_rx from sources 200 Ω away into pfd and lock_window, at 1 GHz, aligned cycles and then the divider leading and lagging by 12 to 60 ps in 6 ps steps | 43 |
+| Divider delay | the divider clocked at 4 GHz through 200 Ω, then a copy of ref_rx, from the clock's rise to the output's, at 2 ps | 24 |
+
+The ring is kicked into its intended mode once and then keeps running, so each point needs only the
+few cycles in which the ring follows a new load. The codes go up one at a time while vctrl runs low
+to high and back, so the control never jumps across the window. A hold is 0.8 ns times a factor
+that follows the period: 1 + 2.1 code / 31, times 1.35 at low control, 1 at mid and 0.9 at high.
+That gives 0.72 ns at code 0 and high control, 3.35 ns at code 31 and low control (about four
+periods at ss), and 171 ns for the whole sweep. An earlier sweep with 1.5 ns at every point, timed
+over its last 1 ns at a 2 ps step, came within 0.03% of the ring bench's own 5 ns runs at 1 ps at
+tt. On six points a 2 ps step read 0.01% to 0.04% low against 1 ps, and 4 ps read 0.07% to 0.2%
+low. The sweep runs at 3 ps to save CPU, so its frequencies read a few hundredths of a percent low.
+At ss the first sweep's slowest points held a single period and had not settled after a 0.3 V step
+of vctrl, which is why the holds now follow the period and vctrl no longer jumps.
+
+A DC sweep of the pump over the codes lost the bias cell's solution at some codes, and a fresh
+operating point for every code warned of a singular matrix in gmin stepping, so the pump is
+measured in a transient. At tt, against a run that holds each code four times longer, the currents at codes
+4 to 63 agree within 0.7% (up) and 3.3% (down, growing with the code); at codes 1 to 3 the short run
+is off by up to 8% (up) and 72% (down, code 1). The loop's codes lie far above that range.
+
+For the mismatch figures the pump is measured at the trimmed code only, as operating points. A
+nominal operating point for each switch state serves as the nodeset of every seed, as in the offset
+bench, and every device of bias, cp and cp_amp takes its own 10 mV sigma delvtrand from
+pllsim.mismatch (seeds 1 to 20).
+
+The lock window's threshold is the mean of its leading and lagging sides, each the midpoint between
+the largest offset read in lock and the smallest read out of it, so it is known to ±3 ps.
+
+## Calibration run
+
+The model deck drives the reference at 250 MHz with 20 ps edges straight into the PFD and the
+logic, and releases rst_n at 10 ns. pll_ctrl sits inside `model/pll_ctrl_cosim.sv`, whose one
+input and one output vector d_cosim maps most significant bit first:
+
+| Vector | Bits, first to last |
+|---|---|
+| control[3:0] | clk_ref, rst_n, div4, phase_ok |
+| status[19:0] | band[4:0], icp[5:0], bias_en, pump_en, hold_low, hold_mid, hold_high, locked, loss, cal_error, busy |
+
+The register bus is tied off. adc_bridge and dac_bridge have explicit 1 ps and 20 ps delays, and
+d_cosim's output delay is 1 ps. The run goes to 5 µs after the release at a 40 ps maximum step.
+The latches' edges limit the step near every PFD edge, where it falls to about 1 ps. eprvcd dumps
+the logic's outputs, and the bench reads them back: it fails when cal_error rises, when locked never
+rises, when an output is unknown at lock, or when d_cosim never reported a change.
+
+lock_time_us runs from the release to locked. lock_vctrl_mv is the mean of vctrl over the eight
+reference cycles before locked. LinearLoop (`model/linear_loop.py`) then takes the band's gain at
+that voltage from the fit, the mean of the up and down currents at the code, and the filter at the
+corner, with half a reference period of sampling delay.
+
+## Fixed-code runs
+
+`model.loop_model.fixed_run` holds the band and pump code, starts vctrl and C1 at given voltages
+with the preset open, releases the pump at a given time and places the reference edges where the
+caller wants them. The oscillator's offset sets its frequency at the start voltage to a measured
+value, and its starting phase puts a divider edge exactly on a given time. In a 300 ns run of a
+100 ps step at tt (fitted ring of the ring bench, pump 1 µA a code, code 33), a 5 ps maximum step
+stayed within 1.1 ps of a 1 ps step on every cycle's phase error, for 10 s of CPU against 43 s.
+
+## Results
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time_us | 3.107 | 3.107 | 3.107 |
+| band | 14 | 2 | 31 |
+| icp_code | 32 | 30 | 34 |
+| lock_vctrl_mv | 362.0 | 324.7 | 346.3 |
+| Gain at the lock voltage (GHz/V) | 4.64 | 5.78 | 4.75 |
+| Pump current at the code (µA) | 33.6 | 36.4 | 34.7 |
+| bandwidth_mhz | 5.87 | 9.19 | 5.15 |
+| phase_margin_deg | 60.0 | 52.9 | 56.6 |
+| Reset pulse (ps) | 46.3 | 59.7 | 36.4 |
+| Lock window threshold (ps) | 27 | 39 | 27 |
+| Divider delay to the PFD pin (ps) | 84.7 | 114.4 | 64.7 |
+| Bandwidth over 20 seeds (MHz) | 1.66 to 15.2 | 3.39 to 13.8 | 1.28 to 18.3 |
+| Least phase margin over 20 seeds | 45.2 | 42.7 | 27.7 |
+| Pump current over 20 seeds (µA) | 7.7 to 90.7 | 13.2 to 61.9 | 4.7 to 122.6 |
+| CPU of the bench without the noise budget (s) | 410 | 325 | 441 |
+
+Each column is one run of the model bench (`signoff sim signoff/pll.toml model --corner tt`, and
+likewise at ss and ff) on the schematic netlists of that time. At tt the noise budget then gave
+jitter_ps = 1.09, and the bench took 801 s of CPU in all. Calibration takes 774 reference cycles at
+every corner, because pll_ctrl counts fixed windows and the loop was inside its lock window from the
+first cycle of the lock step.
+
+At tt the band search sits near a tie. Band 13 runs near 4.09 GHz at mid and band 14 near
+3.94 GHz, so over 16 reference cycles they give 65 or 66 and 63 div4 counts against the target of
+64, and the choice between them turns on where the count windows fall against the div4 edges. A run
+with the ring fitted at a 2 ps step, whose frequencies were a few hundredths of a percent higher,
+picked band 13 with code 31 and locked at 331.9 mV with 6.74 MHz and 59.6°. Both bands hold the loop
+well inside its limits.
+
+The mismatch figures hold the trimmed code and change only the pump current, which moves the
+bandwidth far outside 4 to 10 MHz. The pump current at code 32 at tt ranges from 7.7 to 90.7 µA over
+the 20 seeds. The bias and the pump mirrors run in weak inversion, where 10 mV moves a device's
+current by about 30%.
+
+## Design failures
+
+**d_cosim outputs arrived a nanosecond late.** The first wrapper test saw no output change in a
+100 ps run. d_cosim delays its outputs by its `delay` parameter, 1 ns by default. The model sets it
+to 1 ps.
+
+**The pump sweep lost the bias.** Stepping the code in a DC sweep sent every point into gmin
+stepping and then failed at code 2 in the bias cell, and a fresh operating point for every code
+warned of a singular matrix for some codes, even with 1 pS from every node to ground. A transient
+with each code held in turn replaced both.
+
+**The ring fit stopped on a control step.** With 5 ps edges between points, the step of vctrl from
+0.5 V to 0.2 V at a band change ended the transient with a time step too small at 16.5 ns. The
+steps now take 20 ps.
+
+**The early stop at lock read as an error.** A `stop when` on locked pauses the run with a
+"doAnalyses: pause requested" line, which the shared runner rightly treats as a failed analysis. The
+calibration run goes to its fixed end instead, which costs about 30 s of CPU.
+
+**The lock window fit ran out of offsets at ss.** The first fit stepped the divider to 36 ps either
+side. At ss the window (39 ps) read in lock at every one of them, and the fit rightly failed. It now
+steps to 60 ps.
+
+**A test hung in ngspice.** A test that handed d_cosim a logic file that did not exist ran in 2 s
+alone, but in a full test run the ngspice process sat idle for 11 minutes until it was stopped. The
+model now refuses a missing logic file before ngspice starts, and the test checks that refusal
+without a simulation.
+
+**The first PFD pulse was 8 ps short.** The reset line was first shortened by a guessed latch
+delay of 8.6 ps. Aligned inputs then gave 22 ps for a 30 ps reset pulse. The measured latch delay is
+0.9 ps.
