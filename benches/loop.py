@@ -1,6 +1,7 @@
-"""Loop bench: the whole PLL on transistors, from the lock voltage through a 100 ps reference step."""
+"""Loop bench: a settling run with the ring and divider fitted, then two short runs on transistors alone."""
 
 import csv
+import json
 import sys
 
 import numpy as np
@@ -8,88 +9,206 @@ import numpy as np
 from pllsim import loop, measure, ring
 from pllsim.corner import from_environment, report
 
-STOP = 500e-9
+
+def write_errors(path, reference, errors):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["reference_edge_s", "phase_error_s"])
+        for edge, error in zip(reference, errors):
+            writer.writerow([edge, error])
+
+
+def settling(corner, calibration, operating_point, fit, folder):
+    """Ring and divider fitted at this corner, every other block on transistors, through the 100 ps step."""
+    vdd = corner.vdd
+    delay, rise, cpu = loop.divider_timing(corner, folder / "divider", loop.TARGET)
+    oscillator = loop.Oscillator(fit, delay, rise)
+    report("divider_delay_ps", delay * 1e12)
+    report("divider_rise_ps", rise * 1e12)
+    report("fit_cpu_s", cpu)
+
+    setting = loop.Setting(calibration.band, calibration.icp, loop.SETTLING_STOP, loop.SETTLING_STEP,
+                           loop.settling_pace(loop.SETTLING_STOP))
+    probes = oscillator.divider_edges(calibration.vstart, loop.PRESET_CYCLES)
+    alignment, result = loop.align(corner, setting, folder / "settling_align", operating_point, oscillator,
+                                   probes=probes)
+    cpu += result.cpu_s
+    anchor = alignment.anchor(loop.PRESET_CYCLES)
+    release = anchor + loop.PERIOD / 2
+    edges = loop.reference_edges(anchor - alignment.reference_delay, loop.PRESET_CYCLES, setting.stop,
+                                 step=loop.PHASE_STEP)
+    data, result = loop.run(corner, setting, edges, release, folder / "settling", "settling", operating_point,
+                            oscillator)
+    cpu += result.cpu_s
+
+    time = data["time"]
+    reference = loop.rising_edges(data, "v(xpll.ref)", vdd)
+    divider = loop.rising_edges(data, "v(xpll.div)", vdd)
+
+    # Every divider edge and phase_ok change must fall where the steps were short.
+    windows = setting.pace.windows(edges)
+    for name in ("v(xpll.div)", "v(phase_ok)"):
+        changes = measure._crossings(time, data[name], vdd / 2, "both")
+        late = loop.outside(changes[changes > edges[0]], windows)
+        if late.size:
+            raise SystemExit(f"{name} switched at {late[0] * 1e9:.4f} ns, outside the short-step windows")
+
+    reference = reference[reference > release]
+    if reference.size < loop.WINDOW_CYCLES + 1:
+        raise SystemExit(f"the settling run holds {reference.size} reference edges after the release")
+    start = reference[-loop.WINDOW_CYCLES - 1]
+    stop = reference[-1]
+    last = measure.edge_errors(reference[-loop.WINDOW_CYCLES:], divider)
+    inside = (time >= start) & (time <= stop)
+    report("settling_preset_freq_ghz", alignment.frequency / 1e9)
+    report("lock_phase_ps", float(np.max(np.abs(last))) * 1e12)
+    report("phase_ok_min", loop.least_level(time, data["v(phase_ok)"], start, stop) / vdd)
+    report("settling_vctrl_mv", float(np.mean(data["v(xpll.vctrl)"][inside])) * 1e3)
+    report("settling_c1_mv", float(np.mean(data["v(xpll.c1)"][inside])) * 1e3)
+    report("settling_cpu_s", result.cpu_s)
+    report("settling_step_ps", loop.largest_step(time) * 1e12)
+
+    write_errors(folder / "lock.csv", reference, loop.nearest_errors(reference, divider))
+    keep = slice(None, None, 4)
+    np.savez_compressed(folder / "vctrl.npz", time=time[keep], vctrl=data["v(xpll.vctrl)"][keep], release=release)
+    return cpu
+
+
+def step_run(corner, calibration, operating_point, alignment, folder):
+    """All transistors, from the calibrated start through the 100 ps step, for 25 reference cycles."""
+    vdd = corner.vdd
+    anchor = alignment.anchor(loop.PRESET_CYCLES)
+    release = anchor + loop.PERIOD / 2
+    stop = anchor + (loop.RUN_CYCLES + 0.5) * loop.PERIOD
+    edges = loop.reference_edges(anchor - alignment.reference_delay, loop.PRESET_CYCLES, stop,
+                                 step=loop.PHASE_STEP)
+    setting = loop.Setting(calibration.band, calibration.icp, stop, loop.TRANSISTOR_STEP)
+    data, result = loop.run(corner, setting, edges, release, folder / "step", "step", operating_point)
+
+    reference = loop.rising_edges(data, "v(xpll.ref)", vdd)
+    reference = reference[reference > release]
+    if reference.size != loop.RUN_CYCLES:
+        raise SystemExit(f"the step run holds {reference.size} reference edges after the release, "
+                         f"not {loop.RUN_CYCLES}")
+    errors = measure.edge_errors(reference, loop.rising_edges(data, "v(xpll.div)", vdd))
+    report("step_first_error_ps", errors[0] * 1e12)
+    report("step_last_error_ps", errors[-1] * 1e12)
+    report("step_cpu_s", result.cpu_s)
+    report("step_step_ps", loop.largest_step(data["time"]) * 1e12)
+
+    # the per-cycle record that the model repeats from the same start
+    write_errors(folder / "step.csv", reference, errors)
+    start = {"band": calibration.band, "icp": calibration.icp,
+             "vctrl_start_v": operating_point["xpll.vctrl"] + alignment.jumps["xpll.vctrl"],
+             "c1_start_v": operating_point["xpll.c1"] + alignment.jumps["xpll.c1"], "start_s": loop.JUMP_TIME,
+             "preset_freq_hz": alignment.frequency, "preset_vctrl_v": alignment.vctrl,
+             "first_divider_edge_s": anchor, "release_s": release, "stop_s": stop,
+             "reference_edges_at_pin_s": [edge + alignment.reference_delay for edge in edges],
+             "phase_step_s": loop.PHASE_STEP, "cycles": loop.RUN_CYCLES}
+    (folder / "step_start.json").write_text(json.dumps(start, indent=1) + "\n")
+    return result.cpu_s
+
+
+def lock_run(corner, calibration, start, alignment, kvco_lock, folder):
+    """All transistors, started in lock: 25 reference cycles, then a 20 ps reference offset."""
+    vdd = corner.vdd
+    anchor = alignment.anchor(loop.LOCK_PRESET_CYCLES)
+    release = anchor + loop.PERIOD / 2
+    stop = anchor + (loop.RUN_CYCLES + loop.OFFSET_CYCLES + 0.5) * loop.PERIOD
+    edges = loop.reference_edges(anchor - alignment.reference_delay, loop.LOCK_PRESET_CYCLES, stop,
+                                 offset=loop.OFFSET, offset_cycle=loop.RUN_CYCLES + 1)
+    setting = loop.Setting(calibration.band, calibration.icp, stop, loop.TRANSISTOR_STEP)
+    data, result = loop.run(corner, setting, edges, release, folder / "lock", "lock", start)
+
+    time = data["time"]
+    reference = loop.rising_edges(data, "v(xpll.ref)", vdd)
+    reference = reference[reference > release]
+    if reference.size != loop.RUN_CYCLES + loop.OFFSET_CYCLES:
+        raise SystemExit(f"the lock run holds {reference.size} reference edges after the release, "
+                         f"not {loop.RUN_CYCLES + loop.OFFSET_CYCLES}")
+    divider = loop.rising_edges(data, "v(xpll.div)", vdd)
+    output = loop.rising_edges(data, "v(clk_out)", vdd)
+    errors = measure.edge_errors(reference, divider)
+    window = reference[loop.RUN_CYCLES - loop.WINDOW_CYCLES - 1:loop.RUN_CYCLES]
+    start, stop = window[0], window[-1]
+    inside = (time >= start) & (time <= stop)
+
+    report("lock_first_error_ps", errors[0] * 1e12)
+    report("lock_phase_window_ps", float(np.max(np.abs(errors[loop.RUN_CYCLES - loop.WINDOW_CYCLES:
+                                                              loop.RUN_CYCLES]))) * 1e12)
+    report("freq_error_ppm", measure.frequency_error_ppm(time, data["v(clk_out)"], vdd / 2, start, stop,
+                                                              loop.TARGET))
+    counts = loop.cycle_counts(output, reference[:loop.RUN_CYCLES + 1])
+    report("divide_count", loop.worst_count(counts))
+    vctrl = data["v(xpll.vctrl)"]
+    report("lock_vctrl_mv", float(np.mean(vctrl[inside])) * 1e3)
+    ripple = measure.tone_amplitude(time, vctrl, loop.FREF, start, stop)
+    report("spur_dbc", measure.spur_dbc(kvco_lock, ripple, loop.FREF))
+    current = -np.trapezoid(data["i(vsupply)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    report("power_mw", current * vdd * 1e3)
+
+    # the reference 20 ps late from cycle 26 on: the divider must follow it
+    response = loop.correction(errors[loop.RUN_CYCLES:], loop.OFFSET)
+    report("correction_ps", response * 1e12)
+    report("correction_ok", int(response >= loop.CORRECTION_SHARE * loop.OFFSET))
+    report("lock_cpu_s", result.cpu_s)
+    report("lock_step_ps", loop.largest_step(time) * 1e12)
+    write_errors(folder / "lock_run.csv", reference, errors)
+    return result.cpu_s
 
 
 def main():
     corner = from_environment()
     folder = corner.folder
-    vdd = corner.vdd
 
     calibration, cpu = loop.calibrate(corner, folder)
-    band, icp, vstart = calibration.band, calibration.icp, calibration.vstart
-    report("band", band)
-    report("icp_code", icp)
+    report("band", calibration.band)
+    report("icp_code", calibration.icp)
     report("kvco_ghz_per_v", calibration.gain / 1e9)
     report("projected_vctrl_mv", calibration.projected * 1e3)
-    report("start_vctrl_mv", vstart * 1e3)
-    operating_point = loop.analog_operating_point(corner, icp, vstart, folder / "operating_point")
+    report("start_vctrl_mv", calibration.vstart * 1e3)
+    report("calibration_cpu_s", cpu)
+    operating_point = loop.analog_operating_point(corner, calibration.icp, calibration.vstart,
+                                                  folder / "operating_point")
 
-    # alignment run: pump off, filter holding the start voltage
-    settle = (loop.PRESET_CYCLES + 1) * loop.PERIOD
-    probe_edges = [2e-9 + cycle * loop.PERIOD for cycle in range(8)]
-    setting = loop.Setting(band, icp, settle + loop.PERIOD)
-    data, result = loop.run(corner, setting, probe_edges, 10.0, folder / "align", "align", operating_point)
+    print("run align: all transistors, pump off, vctrl at the calibrated start", flush=True)
+    setting = loop.Setting(calibration.band, calibration.icp, loop.ALIGN_STOP, loop.TRANSISTOR_STEP)
+    alignment, result = loop.align(corner, setting, folder / "align", operating_point)
     cpu += result.cpu_s
-    divider = loop.rising_edges(data, "v(xpll.div)", vdd)
-    aligned = divider[divider > loop.PRESET_CYCLES * loop.PERIOD - loop.PERIOD / 2]
-    if len(aligned) == 0:
-        raise SystemExit("no divider edge in the alignment run")
-    anchor = aligned[0]
-    output = loop.rising_edges(data, "v(clk_out)", vdd)
-    free_running = measure.frequency(output[output > anchor - 2 * loop.PERIOD])
-    report("preset_freq_ghz", free_running / 1e9)
+    report("preset_freq_ghz", alignment.frequency / 1e9)
+    report("reference_delay_ps", alignment.reference_delay * 1e12)
+    report("align_cpu_s", result.cpu_s)
 
-    # closed loop with the reference step
-    release = anchor + loop.PERIOD / 2
-    edges = [anchor - cycle * loop.PERIOD for cycle in range(loop.PRESET_CYCLES, -1, -1)]
-    edges += [anchor + cycle * loop.PERIOD + loop.PHASE_STEP
-              for cycle in range(1, int(STOP / loop.PERIOD) + 1)]
-    edges = [edge for edge in edges if edge > loop.EDGE]
-    setting = loop.Setting(band, icp, STOP)
-    data, result = loop.run(corner, setting, edges, release, folder / "closed", "closed", operating_point)
-    cpu += result.cpu_s
-    report("cpu_s", result.cpu_s)
-    report("step_ps", loop.largest_step(data["time"]) * 1e12)
+    # The ring deck's gain at the lock voltage serves the spur and, with the calibration points, the
+    # settling run's fit.
+    lock, vlock = loop.lock_start(operating_point, alignment, calibration.slope)
+    points = list(calibration.points)
+    for tag, vctrl in (("spur_low", vlock - 0.01), ("spur_high", vlock + 0.01)):
+        freq, seconds = ring.frequency(corner, folder, calibration.band, vctrl, tag)
+        cpu += seconds
+        points.append((vctrl, freq))
+    kvco_lock = (points[-1][1] - points[-2][1]) / 0.02
+    fit, residual = loop.fit_ring(loop.nearest_points(points, vlock), vlock)
+    report("lock_start_vctrl_mv", vlock * 1e3)
+    report("kvco_lock_ghz_per_v", kvco_lock / 1e9)
+    report("fit_kvco_ghz_per_v", fit.slope(vlock) / 1e9)
+    report("fit_residual_ppm", residual * 1e6)
 
-    time = data["time"]
-    reference = loop.rising_edges(data, "v(xpll.ref)", vdd)
-    divider = loop.rising_edges(data, "v(xpll.div)", vdd)
-    reference = reference[reference > release]
-    start = reference[-loop.WINDOW_CYCLES - 1]
-    stop = reference[-1]
-    last = measure.edge_errors(reference[-loop.WINDOW_CYCLES:], divider)
-    report("lock_phase_ps", float(np.max(np.abs(last))) * 1e12)
-    report("phase_ok_min", loop.least_level(time, data["v(phase_ok)"], start, stop) / vdd)
-    report("freq_error_ppm", measure.frequency_error_ppm(time, data["v(clk_out)"], vdd / 2,
-                                                              start, stop, loop.TARGET))
+    print("run settling: ring and divider fitted at this corner, every other block on transistors, "
+          "100 ps step after four cycles with the pump off", flush=True)
+    cpu += settling(corner, calibration, operating_point, fit, folder)
 
-    vctrl = data["v(xpll.vctrl)"]
-    inside = (time >= start) & (time <= stop)
-    lock_voltage = float(np.mean(vctrl[inside]))
-    report("lock_vctrl_mv", lock_voltage * 1e3)
-    f_below, seconds = ring.frequency(corner, folder, band, lock_voltage - 0.01, "spur_low")
-    cpu += seconds
-    f_above, seconds = ring.frequency(corner, folder, band, lock_voltage + 0.01, "spur_high")
-    cpu += seconds
-    kvco_lock = (f_above - f_below) / 0.02
-    ripple = measure.tone_amplitude(time, vctrl, loop.FREF, start, stop)
-    report("spur_dbc", measure.spur_dbc(kvco_lock, ripple, loop.FREF))
-    current = -np.trapezoid(data["i(vsupply)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    report("power_mw", current * vdd * 1e3)
+    print("run step: all transistors, 100 ps step after four cycles with the pump off, 25 cycles", flush=True)
+    cpu += step_run(corner, calibration, operating_point, alignment, folder)
+
+    print("run lock: all transistors, started in lock, 25 cycles, then the reference 20 ps late", flush=True)
+    setting = loop.Setting(calibration.band, calibration.icp, 0.0, loop.TRANSISTOR_STEP)
+    lock_alignment, result = loop.align(corner, setting, folder / "lock_align", lock,
+                                        stop=(loop.LOCK_PRESET_CYCLES + 0.75) * loop.PERIOD)
+    report("lock_preset_freq_ghz", lock_alignment.frequency / 1e9)
+    report("lock_align_cpu_s", result.cpu_s)
+    cpu += result.cpu_s + lock_run(corner, calibration, lock, lock_alignment, kvco_lock, folder)
     report("total_cpu_s", cpu)
-
-    # for the plot only: the nearest divider edge, which may be a cycle away while the loop slips
-    index = np.searchsorted(divider, reference)
-    before = divider[np.clip(index - 1, 0, len(divider) - 1)] - reference
-    after = divider[np.clip(index, 0, len(divider) - 1)] - reference
-    errors = np.where(np.abs(after) < np.abs(before), after, before)
-    with open(folder / "lock.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["reference_edge_s", "phase_error_s"])
-        for edge, error in zip(reference, errors):
-            writer.writerow([edge, error])
-    np.savez_compressed(folder / "vctrl.npz", time=time[::20], vctrl=vctrl[::20], release=release)
     return 0
 
 

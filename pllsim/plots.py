@@ -5,6 +5,7 @@ Usage: python3 -m pllsim.plots tuning RUN_FOLDER OUT.png
 """
 
 import csv
+import json
 import sys
 from pathlib import Path
 
@@ -34,22 +35,39 @@ def tuning(folder, out):
     figure.savefig(out)
 
 
-def lock(folder, out):
-    folder = Path(folder)
-    rows = list(csv.DictReader(open(folder / "lock.csv")))
+def read_errors(path):
+    rows = list(csv.DictReader(open(path)))
     if not rows:
-        raise SystemExit(f"{folder}/lock.csv holds no cycles")
-    wave = np.load(folder / "vctrl.npz")
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(wave["time"] * 1e9, wave["vctrl"] * 1e3, linewidth=0.8)
-    top.axvline(float(wave["release"]) * 1e9, color="grey", linestyle="--", linewidth=0.8)
-    top.set_ylabel("vctrl (mV)")
-    top.set_title(f"Transistor loop, schematic, {folder.name} corner")
-    top.grid(alpha=0.3)
+        raise SystemExit(f"{path} holds no cycles")
     edges = np.array([float(row["reference_edge_s"]) for row in rows])
     errors = np.array([float(row["phase_error_s"]) for row in rows])
-    bottom.plot(edges * 1e9, errors * 1e12, marker=".", linewidth=0.8)
-    bottom.set_xlabel("time (ns)")
+    return edges, errors
+
+
+def lock(folder, out):
+    """vctrl and the per-cycle edge error after the release. A loop bench folder holds the settling
+    run (lock.csv) and the transistor step run (step.csv); a loop_full folder holds its one run."""
+    folder = Path(folder)
+    wave = np.load(folder / "vctrl.npz")
+    release = float(wave["release"])
+    edges, errors = read_errors(folder / "lock.csv")
+    step_file = folder / "step.csv"
+    two_runs = step_file.is_file()
+    label = "settling run, ring and divider fitted" if two_runs else "transistors"
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    top.plot((wave["time"] - release) * 1e9, wave["vctrl"] * 1e3, linewidth=0.8)
+    top.set_ylabel("vctrl (mV)")
+    top.set_title(f"Loop after the 100 ps step, schematic, {folder.name} corner")
+    top.grid(alpha=0.3)
+    bottom.plot((edges - release) * 1e9, errors * 1e12, marker=".", markersize=3, linewidth=0.8, label=label)
+    if two_runs:
+        start = json.loads((folder / "step_start.json").read_text())
+        step_edges, step_errors = read_errors(step_file)
+        bottom.plot((step_edges - start["release_s"]) * 1e9, step_errors * 1e12, marker="o", markersize=3,
+                    linestyle="none", label="step run, transistors")
+        bottom.legend()
+    bottom.set_xlabel("time after the release (ns)")
     bottom.set_ylabel("divider - reference (ps)")
     bottom.grid(alpha=0.3)
     figure.tight_layout()

@@ -1,6 +1,161 @@
 # Transistor loop notes
 
-## A frequency error at release settles with R C1
+The whole transistor loop needs about 600 ns to settle the 100 ps reference step within 2 ps, which is
+about 3,100 s of CPU a corner, so the loop bench splits the work into runs that each show part of
+it. A settling run with the ring and divider fitted carries the step to its end, and two short runs
+on transistors alone show the loop in lock and its first response to the step. Every figure names
+its run in the bench's log (a line `run settling: ...`, `run step: ...` or `run lock: ...` before its
+figures). The whole transistor run of 600 ns stays outside CI as `make loop-full`.
+
+## Calibration and start
+
+The bench first does what calibration will do at that corner, on the loaded ring (first divider
+stage and output buffer into 50 fF) at a 1 ps step. It picks the band nearest 4.0 GHz at mid by
+bisection, reads the gain between mid - 0.05 V and mid + 0.05 V, sets the pump code so that code
+times gain stays at 40 µA times 4 GHz/V, and finds the start voltage from the two gain points and
+two secant steps. It then solves the operating point of bias, pump, filter and preset with vctrl
+held at that voltage, because the whole loop has none (the divider's and PFD's dynamic nodes have no
+DC path). Every run starts from that point with `uic`.
+
+Each run follows an alignment run of the same deck with the pump off, for four and three quarter
+reference cycles (two and three quarter for the lock run). It gives the divider edges at the PFD pin, the delay of the reference from its
+source to the other pin (10.7 ps at tt), the ring's frequency over the last two cycles and vctrl
+meanwhile. The run itself repeats those cycles exactly and places every reference edge so that it
+reaches the PFD pin on the divider's edge. The pump turns on half a cycle before the next edge.
+
+| Run | Blocks | Start | Length | Steps | Figures |
+|---|---|---|---|---|---|
+| settling | ring and divider fitted at the corner, the rest on transistors (no output buffer) | calibrated start, four cycles pump off, then the reference 100 ps late | 1 µs | paced, see below | lock_phase_ps, phase_ok_min |
+| step | all transistors | as the settling run | 25 cycles after the release | 3 ps at most | per-cycle error for model_error_pct (step.csv) |
+| lock | all transistors | in lock, two cycles pump off | 25 cycles, then 5 with the reference 20 ps late | 3 ps at most | freq_error_ppm, spur_dbc, power_mw, divide_count, correction_ok |
+
+The bench prints each run's CPU (settling_cpu_s, step_cpu_s, lock_cpu_s and so on) and the largest
+step that it took, read from the run's own time points (settling_step_ps, step_step_ps,
+lock_step_ps).
+
+## Settling run
+
+The ring and the divider are one behavioural block, spice/oscillator_fit.spice. It integrates the
+ring's frequency less 4.0 GHz, so the state stays near zero over the microsecond, and makes div16 as
+a tanh of the divided phase, one divider delay after every sixteenth ring cycle. The frequency is a
+quadratic in vctrl through the four loaded-ring points nearest the lock voltage, out of the two gain
+points, the two secant points and two points 10 mV either side of the lock voltage that also give
+the spur's gain. At tt the fit passes within 3 ppm of its points and its gain at the lock voltage
+is 7.76 GHz/V. The divider delay (72 ps at tt, from a clock rise at its input to div16) and the rise
+time of div16 (11.8 ps) come from a 14 ns deck of the transistor divider at 4.0 GHz, loaded by its
+copy of ref_rx. The ring's output tap has no behavioural counterpart, so the output buffer is left
+out of this run, which is why it gives no power figure.
+
+Everything else is on transistors: both copies of ref_rx, pfd, lock_window, bias, cp, cp_amp,
+loop_filter and vctrl_preset. Between edges nothing switches and the steps may reach 50 ps, but the
+PFD, pump and lock window need short steps. ngspice has no maximum step that varies with time, so
+the reference source carries extra flat points (its waveform is unchanged), and ngspice stops at
+each and goes on with a tenth of its last step. The points are 12 ps apart from 150 ps before to
+300 ps after every rising edge and 150 ps either side of every falling edge, and 5 ps apart over the
+first nanosecond and the last 30 cycles, which hold the figures. The settling run's alignment run
+places its reference where the fitted div16 will rise, so its divider edges fall in the windows
+too. The bench fails if a divider edge or a phase_ok change of the settling run falls outside them.
+
+We checked the pacing against a 1 ps maximum step on 60 ns of the same deck at tt (15 cycles after
+the release, same start and reference, windows to 250 ps after the rising edge, scratch runs on the
+netlists of the clean-clone CI run):
+
+| Case | Spacing | Worst difference of the per-cycle error | Time points a ns |
+|---|---|---|---|
+| from the 100 ps step | 12 ps | 0.67 ps | 88 |
+| started in lock | 12 ps | 0.50 ps | 88 |
+| started in lock | 5 ps | 0.16 ps | 174 |
+| started in lock, no pacing | 3 ps uniform | 0.53 ps | 333 |
+
+A 1 ps step takes 1,000 points a ns. So the settling run gives up about 0.7 ps during the transient
+and about 0.2 ps in its last 30 cycles.
+
+The coarse points also move the static offset a little, which shows where the spacing changes. In
+the bench runs below the error moved from 0.7 to 0.2 ps at tt, from -0.9 to -1.9 ps at ss and from
+1.4 to 3.0 ps at ff when the last 30 cycles began. At tt and ss it was flat again within a few
+cycles, but at ff it was still rising over the window (2.0, 2.4, 2.6, 2.8 and 3.0 ps every fourth
+cycle), so lock_phase_ps at ff may read up to about 1 ps low. A longer fine tail would close that,
+at about 2 s of CPU a cycle.
+
+## Step run
+
+This is the first 25 cycles of the old closed run: the same start and four cycles with the pump
+off, then every reference edge 100 ps late. The per-cycle divider-to-reference error at the PFD pins
+is written to step.csv, and everything the model needs to repeat the run (band, code, filter
+voltages after the start, the ring's measured frequency and the vctrl it was measured at, the first
+divider edge, the release and the reference edges at the pin) to step_start.json. model_error_pct
+is the largest difference between the model's per-cycle error and the transistors', as a share of
+the step (pllsim.loop.model_error_pct).
+
+The transistor runs take at most 3 ps a step, against 1 ps in the old closed run. A coarser step
+slows the ring itself: at tt the loaded ring gives 4.0016 GHz at 1 ps, 4.0009 GHz at 2 ps and
+3.9997 GHz at 3 ps at the same vctrl. The runs measure that frequency in their own alignment run and
+the model takes it from there, so it does not show in the figures. With vctrl moved so that the 2 ps
+and 3 ps runs started at the 1 ps run's frequency, the first 12 cycles after the step stayed within
+0.34 ps (2 ps) and 0.45 ps (3 ps) of the 1 ps run (scratch runs at tt on the netlists of the
+clean-clone CI run).
+
+The lock plot shows the step run against the settling run. They part in the first 25 cycles by up to
+about 10 ps, because at tt the transistor ring at a 3 ps step starts 305 ppm slower than the fitted
+ring from the same state (3.99946 against 4.00068 GHz), and the loop takes several cycles to answer
+a frequency error. The settled figures do not depend on it, since the
+loop settles C1 wherever the ring needs it.
+
+## Lock run
+
+The lock run starts in lock and counts 25 cycles from the release, the last 20 of which are the
+window for freq_error_ppm, spur_dbc and power_mw. A frequency error at the start decays only with
+R C1 (175 ns), so the start voltage takes one more secant step, on the ring inside the loop: from
+the alignment run's frequency and the vctrl it was measured at, with the gain of the last two
+calibration points. A short alignment run at that voltage then places the reference. divide_count is
+the count of clk_out rising edges in each of the 25 reference cycles farthest from 16. The cycle
+boundaries are the reference edges at the pin, all moved by one shift that puts them half an output
+period from the output edges, so an output edge that happens to sit on a reference edge cannot be
+counted twice.
+
+After the 25 cycles the reference moves 20 ps late. The divider then leads by 20 ps, the pump
+pulls vctrl down, and the divider's edge moves later towards the reference. correction_ps is how
+far the divider-to-reference error moved the way of the offset from the first edge after it to the
+fifth, and correction_ok is 1 when that is at least a tenth of the offset. A pump wired backwards
+moves the error the other way and reads 0, and so does a pump that does nothing.
+
+## Results and CPU
+
+Each corner ran once through `signoff sim signoff/pll.toml loop --corner X --out build/loop_sim_X`
+on the schematic netlists, the three corners side by side while other work loaded the machine
+(load about 4 on 8 cores).
+
+| Figure | Run | tt | ss | ff |
+|---|---|---|---|---|
+| Band, pump code | calibration | 14, 21 | 2, 22 | 31, 21 |
+| lock_phase_ps | settling | 0.42 | 1.92 | 3.05 |
+| phase_ok_min (share of vdd) | settling | 0.946 | 0.945 | 0.947 |
+| freq_error_ppm | lock | 9.3 | 15.8 | 23.6 |
+| spur_dbc | lock | -100.4 | -88.6 | -87.9 |
+| power_mw | lock | 3.74 | 2.42 | 5.59 |
+| divide_count | lock | 16 | 16 | 16 |
+| correction_ps, correction_ok | lock | 4.84, 1 | 5.66, 1 | 5.51, 1 |
+| Error at the 25th cycle after the step (ps) | step | 21.6 | 20.8 | 43.8 |
+
+| CPU at tt (s) | |
+|---|---|
+| calibration (nine loaded-ring decks at 1 ps) | 135 |
+| alignment, all transistors, 19 ns | 82 |
+| spur ring decks, settling alignment, divider deck | 45 |
+| settling run, 1 µs | 534 |
+| step run, 116 ns | 372 |
+| lock alignment and lock run, 11 ns and 128 ns | 384 |
+| total | 1,552 |
+
+That is 26 minutes, against about 68 minutes for the single 500 ns transistor run in the last
+clean-clone CI run. ss took 1,557 s and ff 1,451 s. The step run at ff ends 43.8 ps from the
+reference after 25 cycles because its ring started 740 ppm slow (3.99703 GHz at the calibrated
+start), so the phase step comes with a frequency step. In the settling runs the step had settled
+by 1 µs at every corner, apart from the shift at ff described above.
+
+## Design failures
+
+### A frequency error at release settles with R C1
 
 The first closed runs held the preset at mid for four cycles and released with the 100 ps step. At tt
 the ring at mid ran 0.19% fast, which needs vctrl about 1 mV lower. The proportional path turns a
@@ -15,20 +170,20 @@ gives, and at the lock voltage, with the pump off for the first cycles. The benc
 calibration's projection from the two gain points and refines it with two secant steps on the
 loaded ring, forces that voltage on vctrl and C1 as the initial state, and leaves the preset open.
 
-## The whole loop has no operating point
+### The whole loop has no operating point
 
 ngspice found no DC solution for the loop because the TSPC divider and the PFD's dynamic nodes have
 no DC path. The bench solves the operating point of the bias, pump, filter and preset alone, with
 vctrl forced to its start voltage, and starts the transient from those node voltages with `uic`.
 The digital nodes start at zero and settle in the first reference cycles, while the pump is off.
 
-## CPU time
+### CPU time
 
 The loop holds 267 FinFETs and every step is 1 ps, so 400 ns is 400,000 steps at several
 milliseconds each. The first runs took 2,570 s of CPU at tt and ss with the earlier 112-device PFD and
 lock window, on a loaded machine. The leaner PFD and lock window (63 devices) came in for that reason.
 
-## A static phase offset of about 11 ps
+### A static phase offset of about 11 ps
 
 Started at the lock voltage, the loop at tt overshoots to +25 ps about 150 ns after the step and
 then settles towards a static offset near 11 ps, with the divider lagging (loop bench, tt, 15.3 ps
@@ -58,3 +213,33 @@ the remaining error is the settling tail of the step and not an offset. That run
 netlist of the preset (50 kΩ keeper). The clean-clone CI run with the final preset gave 2.28 ps (tt),
 0.68 ps (ss) and 2.37 ps (ff), with 4,080 to 4,115 s of CPU for each closed run while eight
 bench-corners ran side by side.
+
+### Long steps stop the settling run
+
+The first settling runs took a uniform maximum step. At 5 ps they ran, but at 10, 15, 20 and 50 ps
+ngspice stopped with "Timestep too small" within a few cycles of the release, always where the PFD
+reset or the lock window sampled, 50 to 160 ps after a reference edge. Neither gear integration,
+a lower xmu, trtol 1 nor 100 Newton iterations a step helped, and a PWL source in place of the
+fitted div16 failed at the same instant, so the fitted oscillator was not the cause. A uniform 5 ps
+step would have cost about 200,000 steps a microsecond. The reference now carries the flat points
+that keep the steps short around every edge (see Settling run), and 50 ps steps are taken only
+between them.
+
+The first settling runs through signoff on the current netlists stopped the same way in their
+alignment runs, at ss 0.10 ns and at ff 0.06 ns after the start, and at tt at 18.04 ns. The start
+had no points, and the alignment's reference probes sat 2 ns after time zero on the 4 ns grid, so
+the fitted divider's edges could fall between windows. The first nanosecond now carries points,
+and the alignment run takes its probes where div16 is expected. The next run at ff stopped at
+2.02 ns, where div16 first fell, because the probes began with its second rising edge. They now
+begin with the first.
+
+### The filter nodes move at the start
+
+Started with vctrl and C1 at the same voltage, the transistor runs showed C1 0.13 mV lower and vctrl
+0.11 mV higher within 100 ps, after which vctrl relaxed into C1 with R C2 (11 ns). The operating
+point solves only the analog blocks, and the charges of the devices that it leaves out settle in
+that first 100 ps. The first lock run took its start voltage from the alignment run's frequency as
+if vctrl had stayed put, began 60 µV short of the lock voltage and read 55.7 ppm over its window
+(scratch run at tt, 21 cycles). The move is the same in every run from the same point, so the
+alignment run now records it at 0.5 ns and the lock run starts that far the other way, with the
+secant step taken from the vctrl at which the frequency was measured.
