@@ -6,8 +6,12 @@ import sys
 
 import numpy as np
 
+from model import blocks_fit, loop_model
 from pllsim import loop, measure, ring
 from pllsim.corner import from_environment, report
+
+# The model's comparison run keeps within about 1 ps of a 1 ps step at 5 ps (doc/notes/model.md).
+MODEL_STEP = 5e-12
 
 
 def write_errors(path, reference, errors):
@@ -106,7 +110,33 @@ def step_run(corner, calibration, operating_point, alignment, folder):
              "reference_edges_at_pin_s": [edge + alignment.reference_delay for edge in edges],
              "phase_step_s": loop.PHASE_STEP, "cycles": loop.RUN_CYCLES}
     (folder / "step_start.json").write_text(json.dumps(start, indent=1) + "\n")
-    return result.cpu_s
+    return result.cpu_s, errors
+
+
+def model_step(corner, folder, transistor_errors):
+    """The behavioural model repeats the step run from its start, for model_error_pct."""
+    start = json.loads((folder / "step_start.json").read_text())
+    blocks = blocks_fit.measure_blocks(corner, folder / "model_blocks", bands=[start["band"]], codes=[start["icp"]])
+    for name, seconds in blocks.cpu_s.items():
+        report(f"model_{name}_cpu_s", seconds)
+
+    # oscillator offset from the transistor ring's frequency during the alignment cycles
+    offset = start["preset_freq_hz"] - blocks.frequency(start["band"], start["preset_vctrl_v"])
+    report("model_offset_ppm", offset / loop.TARGET * 1e6)
+    divider, reference, cpu = loop_model.fixed_run(
+        blocks, folder / "model_step", start["band"], start["icp"], start["vctrl_start_v"], start["c1_start_v"],
+        start["reference_edges_at_pin_s"], start["release_s"], start["stop_s"], start["first_divider_edge_s"],
+        offset_hz=offset, max_step=MODEL_STEP)
+    reference = reference[reference > start["release_s"]]
+    if reference.size != start["cycles"]:
+        raise SystemExit(f"the model's step run holds {reference.size} reference edges after the release, "
+                         f"not {start['cycles']}")
+    errors = measure.edge_errors(reference, divider)
+    write_errors(folder / "model_step.csv", reference, errors)
+
+    report("model_error_pct", loop.model_error_pct(errors, transistor_errors, start["phase_step_s"]))
+    report("model_step_cpu_s", cpu)
+    return cpu + sum(blocks.cpu_s.values())
 
 
 def lock_run(corner, calibration, start, alignment, kvco_lock, folder):
@@ -199,7 +229,11 @@ def main():
     cpu += settling(corner, calibration, operating_point, fit, folder)
 
     print("run step: all transistors, 100 ps step after four cycles with the pump off, 25 cycles", flush=True)
-    cpu += step_run(corner, calibration, operating_point, alignment, folder)
+    seconds, step_errors = step_run(corner, calibration, operating_point, alignment, folder)
+    cpu += seconds
+
+    print("run model: the behavioural model from the step run's start, same band, code and reference", flush=True)
+    cpu += model_step(corner, folder, step_errors)
 
     print("run lock: all transistors, started in lock, 25 cycles, then the reference 20 ps late", flush=True)
     setting = loop.Setting(calibration.band, calibration.icp, 0.0, loop.TRANSISTOR_STEP)

@@ -18,23 +18,74 @@ class FitError(ValueError):
     pass
 
 
+# The preset's ladder puts its outer taps this share of vdd from mid, where the logic counts the gain.
+PRESET_STEP = 16.05 / 220.1
+
+
+def control_points(vdd):
+    """The control voltages at which every band is measured: the window's ends, mid, the preset's two
+    gain taps, the points halfway between mid and each tap, where the loop locks, and the point
+    halfway between the low end and the low tap, where the curve bends most."""
+    low, mid, high = ring.window(vdd)
+    step = PRESET_STEP * vdd
+    return (low, (low + mid - step) / 2, mid - step, mid - step / 2, mid, mid + step / 2, mid + step, high)
+
+
+def curve_slopes(points, frequencies):
+    """Slopes of the monotone cubic at its points (Hz/V), by the Fritsch-Carlson rule.
+
+    Each inner point starts from the slope of the parabola through it and its neighbours, or zero
+    where the secants on either side differ in sign, and each end from its secant. Then, interval by
+    interval from the low end, a pair of slopes whose ratios (a, b) to the secant lie outside
+    a^2 + b^2 = 9 is scaled back onto that circle, which keeps the cubic monotone.
+    This must match model/oscillator.va.
+    """
+    v = np.asarray(points, dtype=float)
+    f = np.asarray(frequencies, dtype=float)
+    widths = np.diff(v)
+    secants = np.diff(f) / widths
+    slopes = np.empty_like(f)
+    slopes[0], slopes[-1] = secants[0], secants[-1]
+    for k in range(1, len(f) - 1):
+        if secants[k - 1] * secants[k] > 0:
+            slopes[k] = ((widths[k] * secants[k - 1] + widths[k - 1] * secants[k])
+                         / (widths[k - 1] + widths[k]))
+        else:
+            slopes[k] = 0.0
+
+    for k, secant in enumerate(secants):
+        if secant == 0:
+            slopes[k] = slopes[k + 1] = 0.0
+            continue
+        a, b = slopes[k] / secant, slopes[k + 1] / secant
+        radius = a * a + b * b
+        if radius > 9:
+            scale = 3 / np.sqrt(radius)
+            slopes[k], slopes[k + 1] = scale * a * secant, scale * b * secant
+    return slopes
+
+
 def band_frequency(points, frequencies, v):
-    """The oscillator model's curve: the quadratic through three points, straight past the ends.
+    """The oscillator model's curve: a monotone cubic through the points, straight past the ends.
 
     Outside the points it follows the end slopes, so the curve and its slope stay continuous.
     This must match model/oscillator.va.
     """
-    (v_low, v_mid, v_high), (f_low, f_mid, f_high) = points, frequencies
-    d_low = (f_mid - f_low) / (v_mid - v_low)
-    d_high = (f_high - f_mid) / (v_high - v_mid)
-    d_span = (f_high - f_low) / (v_high - v_low)
+    v_points = np.asarray(points, dtype=float)
+    f_points = np.asarray(frequencies, dtype=float)
+    if v_points.size < 2 or v_points.size != f_points.size or np.any(np.diff(v_points) <= 0):
+        raise FitError(f"a band curve needs rising control points, each with a frequency, not {points}")
+    slopes = curve_slopes(v_points, f_points)
     v = np.asarray(v, dtype=float)
-    quadratic = (f_low * (v - v_mid) * (v - v_high) / ((v_low - v_mid) * (v_low - v_high))
-                 + f_mid * (v - v_low) * (v - v_high) / ((v_mid - v_low) * (v_mid - v_high))
-                 + f_high * (v - v_low) * (v - v_mid) / ((v_high - v_low) * (v_high - v_mid)))
-    below = f_low + (d_low - d_high + d_span) * (v - v_low)
-    above = f_high + (d_high + d_span - d_low) * (v - v_high)
-    return np.where(v < v_low, below, np.where(v > v_high, above, quadratic))
+
+    k = np.clip(np.searchsorted(v_points, v, side="right") - 1, 0, v_points.size - 2)
+    width = v_points[k + 1] - v_points[k]
+    t = (v - v_points[k]) / width
+    cubic = ((2 * t ** 3 - 3 * t ** 2 + 1) * f_points[k] + (t ** 3 - 2 * t ** 2 + t) * width * slopes[k]
+             + (3 * t ** 2 - 2 * t ** 3) * f_points[k + 1] + (t ** 3 - t ** 2) * width * slopes[k + 1])
+    below = f_points[0] + slopes[0] * (v - v_points[0])
+    above = f_points[-1] + slopes[-1] * (v - v_points[-1])
+    return np.where(v < v_points[0], below, np.where(v > v_points[-1], above, cubic))
 
 
 def band_gain(points, frequencies, v, step=1e-4):
@@ -58,16 +109,23 @@ class Blocks:
     cpu_s: dict = field(default_factory=dict)
 
     def __post_init__(self):
-        if len(self.frequencies) != BANDS or any(len(row) != 3 for row in self.frequencies):
-            raise FitError(f"the oscillator needs three frequencies for each of {BANDS} bands")
-        if len(self.pump_up) != CODES or len(self.pump_down) != CODES:
-            raise FitError(f"the pump needs an up and a down current for each of {CODES} codes")
-        low, mid, high = self.v_points
-        if not low < mid < high:
+        count = len(self.v_points)
+        if count < 2 or np.any(np.diff(np.asarray(self.v_points, dtype=float)) <= 0):
             raise FitError(f"control points {self.v_points} are not in order")
-        values = np.array(self.frequencies, dtype=float)
+        if len(self.frequencies) != BANDS or any(row is not None and len(row) != count
+                                                 for row in self.frequencies):
+            raise FitError(f"the oscillator needs {count} frequencies, or none, for each of {BANDS} bands")
+        if not self.bands:
+            raise FitError("no band of the oscillator is measured")
+        values = np.array([self.frequencies[band] for band in self.bands], dtype=float)
         if not np.all(np.isfinite(values)) or np.any(values <= 0):
             raise FitError("a band frequency is not a positive number")
+        if len(self.pump_up) != CODES or len(self.pump_down) != CODES:
+            raise FitError(f"the pump needs an up and a down current, or neither, for each of {CODES} codes")
+        if any((up is None) != (down is None) for up, down in zip(self.pump_up, self.pump_down)):
+            raise FitError("a pump code has its up current without its down current, or the reverse")
+        if not self.codes:
+            raise FitError("no pump code is measured")
         for name in ("reset_pulse", "divider_delay", "threshold"):
             value = getattr(self, name)
             if not np.isfinite(value) or value < 0 or value > 1e-9:
@@ -75,14 +133,35 @@ class Blocks:
         if self.reset_pulse < 2e-12:
             raise FitError(f"a reset pulse of {self.reset_pulse!r} s is shorter than the PFD model allows")
 
+    @property
+    def bands(self):
+        """The band codes whose curves were measured."""
+        return [band for band, row in enumerate(self.frequencies) if row is not None]
+
+    @property
+    def codes(self):
+        """The pump codes whose currents were measured."""
+        return [code for code, current in enumerate(self.pump_up) if current is not None]
+
+    @property
+    def complete(self):
+        return len(self.bands) == BANDS and len(self.codes) == CODES
+
+    def curve(self, band):
+        if not 0 <= band < BANDS or self.frequencies[band] is None:
+            raise FitError(f"band {band} was not measured")
+        return self.frequencies[band]
+
     def frequency(self, band, v):
-        return float(band_frequency(self.v_points, self.frequencies[band], v))
+        return float(band_frequency(self.v_points, self.curve(band), v))
 
     def gain(self, band, v):
-        return band_gain(self.v_points, self.frequencies[band], v)
+        return band_gain(self.v_points, self.curve(band), v)
 
     def pump_current(self, code):
         """Mean of the up and down currents at a code (A)."""
+        if not 0 <= code < CODES or self.pump_up[code] is None:
+            raise FitError(f"pump code {code} was not measured")
         return (self.pump_up[code] + self.pump_down[code]) / 2
 
 
@@ -90,22 +169,33 @@ class Blocks:
 
 # Each point is held for RING_HOLD times a factor that follows the ring's period, which grows about
 # threefold from code 0 to code 31 and by a third from mid to low control, and the frequency is
-# timed over the last RING_TIMED of the hold.
-RING_HOLD = 0.8e-9
-RING_TIMED = 0.6
+# timed over the last RING_TIMED of the hold. At ss the slowest points then hold three periods, and
+# the ring reads within 0.03% of its final frequency from 0.9 periods after a change.
+RING_HOLD = 0.72e-9
+RING_TIMED = 0.69
 RING_STEP = 3e-12
+# Control and band steps take 50 ps, since with 20 ps the eight-point sweep stopped on a time step
+# too small at tt and at ss.
+RING_EDGE = 50e-12
 CONTROL_FACTORS = (1.35, 1.0, 0.9)
 
 
-def ring_schedule(v_points):
+def hold_factor(code, v, v_points):
+    """The share of RING_HOLD that a point gets, from the code and the control's place in the window."""
+    low, high = v_points[0], v_points[-1]
+    control = np.interp(v, (low, (low + high) / 2, high), CONTROL_FACTORS)
+    return (1 + 2.1 * code / (BANDS - 1)) * float(control)
+
+
+def ring_schedule(v_points, bands=range(BANDS)):
     """(code, point index, start, stop) of every point. The codes go up while the control runs low to
-    high and back, so vctrl never jumps across the window."""
+    high and back, so vctrl never steps further than to the next point."""
     schedule = []
     time = 0.0
-    for code in range(BANDS):
-        order = range(3) if code % 2 == 0 else range(2, -1, -1)
-        for index in order:
-            hold = RING_HOLD * (1 + 2.1 * code / (BANDS - 1)) * CONTROL_FACTORS[index]
+    indices = range(len(v_points))
+    for position, code in enumerate(bands):
+        for index in (indices if position % 2 == 0 else reversed(indices)):
+            hold = RING_HOLD * hold_factor(code, v_points[index], v_points)
             schedule.append((code, index, time, time + hold))
             time += hold
     return schedule
@@ -124,10 +214,15 @@ def ring_deck(corner, points, max_step):
              f".include {ROOT}/spice/ring.spice",
              ".options method=trap",
              f"vsupply vdd 0 {vdd}"]
+    # The sources drive through 10 ohm and vctrl holds 1 pF, because with ideal sources on the gates
+    # the sweep stopped on a time step too small at a source's branch.
     for bit in range(5):
         levels = [vdd * ((code >> bit) & 1) for code, *_ in points]
-        lines.append(f"vband{bit} band{bit} 0 pwl({_steps(levels, starts, stop)})")
-    lines.append(f"vcontrol vctrl 0 pwl({_steps([v for _, v, _, _ in points], starts, stop)})")
+        lines += [f"vband{bit} band{bit}_source 0 pwl({_steps(levels, starts, stop)})",
+                  f"rband{bit} band{bit}_source band{bit} 10"]
+    lines += [f"vcontrol control_source 0 pwl({_steps([v for _, v, _, _ in points], starts, stop)})",
+              "rcontrol control_source vctrl 10",
+              "ccontrol vctrl 0 1p"]
     lines += ["xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring",
               "xdivider tap_div div2 div2b vdd 0 tspc_div2",
               "xbuffer tap_out clk_out vdd 0 out_buffer",
@@ -141,10 +236,13 @@ def ring_deck(corner, points, max_step):
     return "\n".join(lines) + "\n", stop
 
 
-def _steps(levels, starts, stop, edge=20e-12):
+def _steps(levels, starts, stop, edge=RING_EDGE):
+    # A source gets corners only where its level changes, because every corner is a breakpoint and
+    # the sweep once stopped on a time step too small at one where nothing changed.
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
-        points += [(starts[index], levels[index - 1]), (starts[index] + edge, levels[index])]
+        if levels[index] != levels[index - 1]:
+            points += [(starts[index], levels[index - 1]), (starts[index] + edge, levels[index])]
     points.append((stop, levels[-1]))
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
@@ -167,22 +265,33 @@ def segment_frequencies(time, tap, later, vdd, windows, timed=RING_TIMED):
     return results
 
 
-def fit_oscillator(corner, folder):
-    """Every band at the three control points, in one run: v_points, [(f_low, f_mid, f_high)], cpu."""
-    v_points = tuple(ring.window(corner.vdd))
-    schedule = ring_schedule(v_points)
+def fit_oscillator(corner, folder, bands=range(BANDS)):
+    """The bands at every control point, in one run: v_points, frequencies by band (None where a band
+    was not measured) and the CPU time."""
+    v_points = control_points(corner.vdd)
+    schedule = ring_schedule(v_points, bands)
+    if not schedule:
+        raise FitError("no band to measure")
     points = [(code, v_points[index], start, stop) for code, index, start, stop in schedule]
-    text, stop = ring_deck(corner, points, RING_STEP)
+    text, _ = ring_deck(corner, points, RING_STEP)
     run = run_deck(text, folder, "ring")
-    data = read_wrdata(Path(folder) / "ring.txt", ["v(tap_div)", "v(xring.n2)"], tstop=stop)
-    results = segment_frequencies(data["time"], data["v(tap_div)"], data["v(xring.n2)"], corner.vdd,
+    return v_points, ring_frequencies(Path(folder) / "ring.txt", schedule, v_points, corner.vdd), run.cpu_s
+
+
+def ring_frequencies(path, schedule, v_points, vdd):
+    """Frequencies by band at every control point from the ring deck's output, None where a band was
+    not measured."""
+    data = read_wrdata(path, ["v(tap_div)", "v(xring.n2)"], tstop=schedule[-1][3])
+    results = segment_frequencies(data["time"], data["v(tap_div)"], data["v(xring.n2)"], vdd,
                                   [(start, stop) for *_, start, stop in schedule])
-    frequencies = [[0.0, 0.0, 0.0] for _ in range(BANDS)]
+    frequencies = [None] * BANDS
     for (code, index, _, _), (freq, lag) in zip(schedule, results):
         if abs(lag - ring.INTENDED_LAG) > 0.05:
             raise FitError(f"band {code} at {v_points[index]:.3f} V runs in the wrong mode (lag {lag:.3f})")
+        if frequencies[code] is None:
+            frequencies[code] = [0.0] * len(v_points)
         frequencies[code][index] = float(freq)
-    return v_points, [tuple(row) for row in frequencies], run.cpu_s
+    return [None if row is None else tuple(row) for row in frequencies]
 
 
 # pump
@@ -199,25 +308,25 @@ PUMP_AVERAGE = 0.3e-9
 PUMP_EDGE = 20e-12
 
 
-def pump_schedule():
+def pump_schedule(codes=range(CODES)):
     """(start, stop, code, up) of every held case."""
     cases = []
     time = 0.0
-    for code in range(CODES):
+    for code in codes:
         cases.append((time, time + PUMP_SETTLE + PUMP_UP, code, True))
         cases.append((time + PUMP_SETTLE + PUMP_UP, time + PUMP_SETTLE + PUMP_UP + PUMP_DOWN, code, False))
         time += PUMP_SETTLE + PUMP_UP + PUMP_DOWN
     return cases
 
 
-def pump_deck(corner, extra=""):
+def pump_deck(corner, extra="", codes=range(CODES)):
     """Bias, pump and amplifier with vctrl held at mid, every code with up on and then down on.
 
     The instances sit in a pll_analog wrapper so that the loop's own nodesets apply. `extra` holds
     further deck lines, such as mismatch parameters.
     """
     vdd = corner.vdd
-    cases = pump_schedule()
+    cases = pump_schedule(codes)
     stop = cases[-1][1]
 
     def wave(levels):
@@ -245,33 +354,35 @@ def pump_deck(corner, extra=""):
     return "\n".join(lines) + "\n", stop
 
 
-def pump_currents(time, current):
+def pump_currents(time, current, codes=range(CODES)):
     """Up and down currents by code, each the mean over the end of its case (A, positive when the
-    pump works)."""
-    up, down = [], []
-    for _, end, code, is_up in pump_schedule():
+    pump works), None at a code that was not measured."""
+    up, down = [None] * CODES, [None] * CODES
+    for _, end, code, is_up in pump_schedule(codes):
         inside = (time >= end - PUMP_AVERAGE) & (time <= end - PUMP_EDGE / 2)
         if np.count_nonzero(inside) < 2:
             raise FitError(f"no samples at the end of pump code {code}")
         mean = float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
         # vctrl takes the up current into its positive node; the down current leaves it
         if is_up:
-            up.append(mean)
+            up[code] = mean
         else:
-            down.append(-mean)
-    if len(up) != CODES or len(down) != CODES:
+            down[code] = -mean
+    if any(up[code] is None or down[code] is None for code in codes):
         raise FitError("the pump schedule does not cover every code")
-    for code in range(1, CODES):
-        if up[code] <= 0 or down[code] <= 0:
+    for code in codes:
+        if code > 0 and (up[code] <= 0 or down[code] <= 0):
             raise FitError(f"the pump current at code {code} is zero or flows the wrong way")
     return up, down
 
 
-def fit_pump(corner, folder, extra=""):
-    text, stop = pump_deck(corner, extra)
+def fit_pump(corner, folder, extra="", codes=range(CODES)):
+    if not codes:
+        raise FitError("no pump code to measure")
+    text, stop = pump_deck(corner, extra, codes)
     run = run_deck(text, folder, "pump")
     data = read_wrdata(Path(folder) / "pump.txt", ["i(vctrl)"], tstop=stop)
-    up, down = pump_currents(data["time"], data["i(vctrl)"])
+    up, down = pump_currents(data["time"], data["i(vctrl)"], codes)
     return up, down, run.cpu_s
 
 
@@ -457,11 +568,27 @@ def fit_divider(corner, folder):
 
 # all blocks
 
-def measure_blocks(corner, folder):
-    """Every block of the model at the corner, each from its own deck."""
+def measure_blocks(corner, folder, bands=None, codes=None):
+    """Every block of the model at the corner, each from its own deck.
+
+    bands: band codes at which the ring is measured, every band when None.
+    codes: pump codes at which the pump is measured, every code when None.
+    A run restricted to one band and one code costs a small share of the whole ring and pump sweeps.
+    Each point and code keeps the hold of the whole sweep, but starts from another history, so the
+    figures can differ slightly from the whole sweep's. The Blocks holds None at the bands and codes
+    that were not measured. It serves model.loop_model.fixed_run at a measured band and code, while
+    calibrate refuses it, because the logic visits other bands and codes.
+
+    For example, measure_blocks(corner, folder, bands=[14], codes=[21]) measures band 14 at every
+    control point and pump code 21 alone, with the PFD, lock window and divider as always.
+    """
     folder = Path(folder)
-    v_points, frequencies, ring_cpu = fit_oscillator(corner, folder / "ring")
-    pump_up, pump_down, pump_cpu = fit_pump(corner, folder / "pump")
+    bands = range(BANDS) if bands is None else sorted(set(bands))
+    codes = range(CODES) if codes is None else sorted(set(codes))
+    if any(not 0 <= band < BANDS for band in bands) or any(not 0 <= code < CODES for code in codes):
+        raise FitError(f"bands {list(bands)} or pump codes {list(codes)} are out of range")
+    v_points, frequencies, ring_cpu = fit_oscillator(corner, folder / "ring", bands)
+    pump_up, pump_down, pump_cpu = fit_pump(corner, folder / "pump", codes=codes)
     reset_pulse, threshold, pfd_cpu = fit_pfd(corner, folder / "pfd")
     delay, divider_cpu = fit_divider(corner, folder / "divider")
     return Blocks(corner.vdd, corner.rscale, corner.cscale, v_points, frequencies, pump_up, pump_down,

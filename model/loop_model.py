@@ -27,6 +27,8 @@ RELEASE = 10e-9
 # 774 cycles of calibration and lock, with room for a slow acquisition, but inside the 5 us limit
 CALIBRATION_STOP = RELEASE + 5.0e-6
 MAX_STEP = 40e-12
+# control points of model/oscillator.va
+OSCILLATOR_POINTS = 8
 
 # d_cosim vectors, most significant bit first
 CONTROL = ["clk_ref", "rst_n", "div4", "phase_ok"]
@@ -76,19 +78,29 @@ def _tool(command, folder, name):
 # deck
 
 def oscillator_card(blocks, offset=0.0, phase_start=0.0):
-    low, mid, high = blocks.v_points
-    values = [f"vdd={blocks.vdd:.6g}", f"v_low={low:.6g}", f"v_mid={mid:.6g}", f"v_high={high:.6g}",
+    """The oscillator's model card. A band that was not measured keeps the model's default curve, so
+    the runs must never select it."""
+    if len(blocks.v_points) != OSCILLATOR_POINTS:
+        raise ModelError(f"the oscillator model takes {OSCILLATOR_POINTS} control points, "
+                         f"not {len(blocks.v_points)}")
+    values = [f"vdd={blocks.vdd:.6g}",
+              " ".join(f"v_{index}={v:.9g}" for index, v in enumerate(blocks.v_points)),
               f"offset={offset:.9g}", f"divider_delay={blocks.divider_delay:.6g}",
               f"phase_start={phase_start:.12g}"]
-    for code, (f_low, f_mid, f_high) in enumerate(blocks.frequencies):
-        values.append(f"f_low_{code}={f_low:.9g} f_mid_{code}={f_mid:.9g} f_high_{code}={f_high:.9g}")
+    for code in blocks.bands:
+        values.append(" ".join(f"f_{index}_{code}={freq:.9g}" for index, freq in enumerate(blocks.frequencies[code])))
     return ".model model_oscillator pll_oscillator\n" + "\n".join(f"+ {value}" for value in values)
 
 
 def pump_functions(blocks):
     lines = []
     for name, table in (("pump_up", blocks.pump_up), ("pump_down", blocks.pump_down)):
-        pairs = ", ".join(f"{code}, {current:.6g}" for code, current in enumerate(table))
+        measured = [(code, current) for code, current in enumerate(table) if current is not None]
+        if len(measured) == 1:
+            # pwl needs two points; a single code holds its current either side
+            code, current = measured[0]
+            measured = [(code - 0.5, current), (code + 0.5, current)]
+        pairs = ", ".join(f"{code:g}, {current:.6g}" for code, current in measured)
         lines.append(f".func {name}(code) {{pwl(code, {pairs})}}")
     return "\n".join(lines)
 
@@ -252,6 +264,8 @@ class Calibration:
 def calibrate(blocks, folder, vvp=None, stop=CALIBRATION_STOP):
     """Run the model from reset release to locked with the logic deciding every step."""
     folder = Path(folder)
+    if not blocks.complete:
+        raise ModelError("calibration needs every band and pump code measured")
     vvp = compile_controller(folder) if vvp is None else Path(vvp)
     # ngspice can hang when d_cosim is given a file that vvp cannot open
     if not vvp.is_file():
@@ -288,7 +302,8 @@ def fixed_run(blocks, folder, band, icp, vctrl_start, c1_start, reference_edges,
               first_divider_edge, frequency_hz=None, offset_hz=0.0, max_step=1e-12):
     """Repeat a run of the loop at a fixed band and pump code, as the loop bench runs its transistors.
 
-    blocks: the Blocks fitted at the corner (model.blocks_fit.measure_blocks).
+    blocks: the Blocks fitted at the corner (model.blocks_fit.measure_blocks), which may be restricted
+        to this band and pump code.
     band, icp: band code (0 to 31) and pump code (1 to 63), held for the whole run.
     vctrl_start, c1_start: filter node voltages at t = 0 (V); the preset stays open.
     reference_edges: rising-edge times of the reference at the PFD pin (s), each a 20 ps ramp.
@@ -307,6 +322,8 @@ def fixed_run(blocks, folder, band, icp, vctrl_start, c1_start, reference_edges,
     folder = Path(folder)
     if not 0 <= band <= 31 or not 1 <= icp <= 63:
         raise ModelError(f"band {band} or pump code {icp} is out of range")
+    if band not in blocks.bands or icp not in blocks.codes:
+        raise ModelError(f"band {band} or pump code {icp} was not measured")
     if not 0 < first_divider_edge < stop or not 0 < release < stop:
         raise ModelError("the aligned divider edge and the release must fall inside the run")
     if frequency_hz is not None:

@@ -8,15 +8,19 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import loop_model  # noqa: E402
-from model.blocks_fit import Blocks  # noqa: E402
+from model.blocks_fit import Blocks, control_points  # noqa: E402
 from pllsim.spice import read_wrdata, run_deck  # noqa: E402
 
 CASES = Path(__file__).with_name("cases")
 
 
+# a ring band's shape at the eight control points, steepest just below mid
+SHAPE = (3.0e9, 3.14e9, 3.48e9, 3.715e9, 3.94e9, 4.13e9, 4.25e9, 4.46e9)
+
+
 def blocks(**changes):
-    frequencies = [(3.5e9 + 2e7 * code, 4.0e9 + 2e7 * code, 4.4e9 + 2e7 * code) for code in range(32)]
-    values = dict(vdd=0.7, rscale=1.0, cscale=1.0, v_points=(0.2, 0.35, 0.5), frequencies=frequencies,
+    frequencies = [tuple(freq * (1 + 0.01 * code) for freq in SHAPE) for code in range(32)]
+    values = dict(vdd=0.7, rscale=1.0, cscale=1.0, v_points=control_points(0.7), frequencies=frequencies,
                   pump_up=[1e-6 * code for code in range(64)], pump_down=[1.02e-6 * code for code in range(64)],
                   reset_pulse=40e-12, divider_delay=80e-12, threshold=25e-12)
     values.update(changes)
@@ -73,7 +77,8 @@ def test_pump_tables_hold_every_code():
 
 def test_linear_loop_takes_gain_at_the_lock_voltage_and_mean_current():
     loop = loop_model.linear_loop(blocks(), 10, 40, 0.35)
-    assert loop.kvco == pytest.approx((4.4e9 - 3.5e9) / 0.3, rel=1e-3)
+    # the points either side of mid lie equally far from it, so the slope there is the chord between them
+    assert loop.kvco == pytest.approx((4.13e9 - 3.715e9) * 1.1 / (16.05 / 220.1 * 0.7), rel=1e-3)
     assert loop.icp == pytest.approx(40.4e-6)
     assert loop.r == pytest.approx(2.5e3) and loop.c1 == pytest.approx(70e-12)
     spread = loop_model.linear_loop(blocks(rscale=1.2, cscale=0.8), 10, 40, 0.35)
@@ -82,10 +87,35 @@ def test_linear_loop_takes_gain_at_the_lock_voltage_and_mean_current():
 
 # the oscillator and the d_cosim path in ngspice
 
-def test_oscillator_runs_at_its_fitted_frequency_with_aligned_edge(tmp_path):
+def test_restricted_blocks_give_their_band_and_code_alone(tmp_path):
+    frequencies = [None] * 32
+    frequencies[14] = SHAPE
+    pump = [None] * 64
+    pump[21] = 21e-6
+    fitted = blocks(frequencies=frequencies, pump_up=pump, pump_down=pump)
+    card = loop_model.oscillator_card(fitted)
+    assert "f_4_14=3.94e+09" in card and "f_4_13" not in card
+    assert loop_model.pump_functions(fitted).splitlines()[0] == ".func pump_up(code) {pwl(code, 20.5, 2.1e-05, 21.5, 2.1e-05)}"
+    with pytest.raises(loop_model.ModelError, match="every band"):
+        loop_model.calibrate(fitted, tmp_path)
+    with pytest.raises(loop_model.ModelError, match="not measured"):
+        loop_model.fixed_run(fitted, tmp_path, 13, 21, 0.35, 0.35, [4e-9], 2e-9, 10e-9, 5e-9)
+    with pytest.raises(loop_model.ModelError, match="not measured"):
+        loop_model.fixed_run(fitted, tmp_path, 14, 22, 0.35, 0.35, [4e-9], 2e-9, 10e-9, 5e-9)
+
+
+def test_oscillator_card_needs_eight_points():
+    with pytest.raises(loop_model.ModelError):
+        loop_model.oscillator_card(blocks(v_points=(0.2, 0.35, 0.5), frequencies=[(3e9, 4e9, 4.5e9)] * 32))
+
+
+# The compiled curve must equal model.blocks_fit.band_frequency: below the window, in the second and
+# two middle intervals, on a point, in the last interval and above the window.
+@pytest.mark.parametrize("vctrl", [0.15, 0.27, 0.33, 0.35, 0.36, 0.42, 0.56])
+def test_oscillator_runs_at_its_fitted_frequency_with_aligned_edge(tmp_path, vctrl):
     fitted = blocks()
     osdi = loop_model.compile_oscillator(tmp_path)
-    band, vctrl, first_edge = 5, 0.42, 6e-9
+    band, first_edge = 5, 6e-9
     expected = fitted.frequency(band, vctrl) + 3e6
     phase = float(np.mod(-expected * (first_edge - fitted.divider_delay), 16))
     lines = ["* oscillator check", f"vsupply vdd 0 0.7", f"vctrl vctrl 0 {vctrl}",

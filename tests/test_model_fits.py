@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import blocks_fit  # noqa: E402
 from model.blocks_fit import Blocks, FitError  # noqa: E402
+from pllsim.spice import SimulationError  # noqa: E402
 
 CASES = Path(__file__).with_name("cases")
 POINTS = (0.2, 0.35, 0.5)
@@ -15,29 +16,98 @@ POINTS = (0.2, 0.35, 0.5)
 
 # band curves
 
-def test_curve_passes_its_three_points():
-    frequencies = (3.0e9, 4.0e9, 4.6e9)
-    assert np.allclose(blocks_fit.band_frequency(POINTS, frequencies, np.array(POINTS)), frequencies)
+CURVE = (0.2, 0.25, 0.3, 0.35, 0.4, 0.5)
+# band 14 of the loaded ring at tt, measured every 25 mV: the slope peaks near mid
+RING_V = (0.2, 0.225, 0.25, 0.275, 0.3, 0.325, 0.35, 0.375, 0.4, 0.425, 0.45, 0.475, 0.5)
+RING_F = (2.999e9, 3.048e9, 3.140e9, 3.289e9, 3.490e9, 3.719e9, 3.943e9, 4.125e9, 4.250e9, 4.332e9,
+          4.388e9, 4.429e9, 4.459e9)
 
 
-def test_curve_between_points_is_the_quadratic():
-    # f = 4e9 + 8e9 (v - 0.35) - 20e9 (v - 0.35)^2 through the three points
+def test_curve_passes_its_points():
+    frequencies = (3.0e9, 3.14e9, 3.49e9, 3.94e9, 4.25e9, 4.46e9)
+    assert np.allclose(blocks_fit.band_frequency(CURVE, frequencies, np.array(CURVE)), frequencies,
+                       rtol=1e-14, atol=0)
+
+
+def test_quadratic_gives_its_own_slope_at_inner_points():
+    # f = 4e9 + 8e9 (v - 0.35) - 20e9 (v - 0.35)^2, whose parabolas through three points are exact
     def exact(v):
         return 4e9 + 8e9 * (v - 0.35) - 20e9 * (v - 0.35) ** 2
-    frequencies = tuple(exact(v) for v in POINTS)
-    assert blocks_fit.band_frequency(POINTS, frequencies, 0.3) == pytest.approx(exact(0.3), rel=1e-12)
-    assert blocks_fit.band_gain(POINTS, frequencies, 0.3) == pytest.approx(8e9 - 40e9 * (-0.05), rel=1e-6)
-    assert blocks_fit.band_gain(POINTS, frequencies, 0.45) == pytest.approx(8e9 - 40e9 * 0.1, rel=1e-6)
+    frequencies = [exact(v) for v in CURVE]
+    assert blocks_fit.curve_slopes(CURVE, frequencies)[2:5] == pytest.approx([10e9, 8e9, 6e9], rel=1e-9)
+    # band_gain takes a central difference, which straddles the change of interval at a point
+    assert blocks_fit.band_gain(CURVE, frequencies, 0.35) == pytest.approx(8e9, rel=1e-3)
+    assert blocks_fit.band_gain(CURVE, frequencies, 0.4) == pytest.approx(6e9, rel=1e-3)
+
+
+def test_flat_ends_give_a_smooth_step():
+    # zero slopes on both sides of the step, so the middle interval is 3 t^2 - 2 t^3
+    points, frequencies = (0.0, 1.0, 2.0, 3.0), (1e9, 1e9, 2e9, 2e9)
+    assert blocks_fit.band_frequency(points, frequencies, 1.5) == pytest.approx(1.5e9)
+    assert blocks_fit.band_gain(points, frequencies, 1.5) == pytest.approx(1.5e9, rel=1e-6)
+    assert blocks_fit.band_gain(points, frequencies, 1.25) == pytest.approx(1.125e9, rel=1e-6)
+
+
+def test_steep_slope_is_held_to_the_circle():
+    # secants 0.1 and 9.9 GHz/V: the middle point's slope of 5 GHz/V lies at a, b = 1, 50 on the
+    # first interval and is scaled by 3 / sqrt(2501)
+    slopes = blocks_fit.curve_slopes((0.0, 1.0, 2.0), (0.0, 0.1e9, 10e9))
+    scale = 3 / np.sqrt(2501)
+    assert slopes == pytest.approx([scale * 0.1e9, scale * 5e9, 9.9e9], rel=1e-12)
+    assert blocks_fit.band_gain((0.0, 1.0, 2.0), (0.0, 0.1e9, 10e9), 1.0, step=1e-7) == pytest.approx(
+        scale * 5e9, rel=1e-4)
+
+
+def test_curve_is_monotone_and_stays_between_its_points():
+    picked = [RING_V.index(v) for v in CURVE]
+    frequencies = [RING_F[index] for index in picked]
+    grid = np.linspace(0.2, 0.5, 3001)
+    curve = blocks_fit.band_frequency(CURVE, frequencies, grid)
+    assert np.all(np.diff(curve) > 0)
+    # a step in the data: a plain cubic spline would overshoot both flat parts
+    points, steps = (0.0, 1.0, 2.0, 3.0, 4.0), (1e9, 1e9, 1.01e9, 2e9, 2e9)
+    curve = blocks_fit.band_frequency(points, steps, np.linspace(0, 4, 4001))
+    assert np.all(np.diff(curve) >= -1e-6)
+    assert curve.min() == pytest.approx(1e9) and curve.max() == pytest.approx(2e9)
+
+
+def test_curve_slope_is_continuous():
+    frequencies = [RING_F[RING_V.index(v)] for v in CURVE]
+    for v in CURVE:
+        below = blocks_fit.band_gain(CURVE, frequencies, v - 2e-5, step=1e-5)
+        above = blocks_fit.band_gain(CURVE, frequencies, v + 2e-5, step=1e-5)
+        assert above == pytest.approx(below, rel=2e-3)
+
+
+def test_curve_follows_the_ring_between_its_points():
+    frequencies = [RING_F[RING_V.index(v)] for v in CURVE]
+    curve = blocks_fit.band_frequency(CURVE, frequencies, np.array(RING_V))
+    assert np.max(np.abs(curve / np.array(RING_F) - 1)) < 0.004
+    # the slope at mid against the 50 mV chord about it
+    assert blocks_fit.band_gain(CURVE, frequencies, 0.35) == pytest.approx((4.125e9 - 3.719e9) / 0.05, rel=0.08)
 
 
 def test_curve_continues_straight_with_the_end_slopes():
-    def exact(v):
-        return 4e9 + 8e9 * (v - 0.35) - 20e9 * (v - 0.35) ** 2
-    frequencies = tuple(exact(v) for v in POINTS)
-    slope_low, slope_high = 8e9 + 40e9 * 0.15, 8e9 - 40e9 * 0.15
-    assert blocks_fit.band_frequency(POINTS, frequencies, 0.1) == pytest.approx(exact(0.2) - 0.1 * slope_low)
-    assert blocks_fit.band_frequency(POINTS, frequencies, 0.6) == pytest.approx(exact(0.5) + 0.1 * slope_high)
-    assert blocks_fit.band_gain(POINTS, frequencies, 0.6) == pytest.approx(slope_high, rel=1e-6)
+    frequencies = (3.0e9, 3.14e9, 3.49e9, 3.94e9, 4.25e9, 4.46e9)
+    slopes = blocks_fit.curve_slopes(CURVE, frequencies)
+    assert slopes[0] == pytest.approx(0.14e9 / 0.05) and slopes[-1] == pytest.approx(0.21e9 / 0.1)
+    assert blocks_fit.band_frequency(CURVE, frequencies, 0.1) == pytest.approx(3.0e9 - 0.1 * slopes[0])
+    assert blocks_fit.band_frequency(CURVE, frequencies, 0.6) == pytest.approx(4.46e9 + 0.1 * slopes[-1])
+    assert blocks_fit.band_gain(CURVE, frequencies, 0.6) == pytest.approx(slopes[-1], rel=1e-6)
+
+
+def test_curve_refuses_points_out_of_order():
+    with pytest.raises(FitError):
+        blocks_fit.band_frequency((0.2, 0.35, 0.3), (3e9, 4e9, 4.5e9), 0.3)
+    with pytest.raises(FitError):
+        blocks_fit.band_frequency((0.2, 0.35, 0.5), (3e9, 4e9), 0.3)
+
+
+def test_control_points_hold_the_preset_taps():
+    points = blocks_fit.control_points(0.7)
+    assert points == pytest.approx((0.2, 0.249478, 0.298956, 0.324478, 0.35, 0.375522, 0.401044, 0.5), abs=1e-6)
+    points = blocks_fit.control_points(0.665)
+    assert (points[2], points[6]) == pytest.approx((0.3325 - 0.048493, 0.3325 + 0.048493), abs=1e-6)
 
 
 def blocks(**changes):
@@ -46,6 +116,25 @@ def blocks(**changes):
                   pump_down=[1e-6 * code for code in range(64)], reset_pulse=40e-12, divider_delay=80e-12)
     values.update(changes)
     return Blocks(**values)
+
+
+def test_restricted_blocks_refuse_what_they_did_not_measure():
+    frequencies = [None] * 32
+    frequencies[14] = (3e9, 4e9, 4.6e9)
+    pump_up = [None] * 64
+    pump_up[21] = 21e-6
+    fitted = blocks(frequencies=frequencies, pump_up=pump_up, pump_down=list(pump_up))
+    assert fitted.bands == [14] and fitted.codes == [21] and not fitted.complete
+    assert fitted.frequency(14, 0.35) == pytest.approx(4e9)
+    assert fitted.pump_current(21) == pytest.approx(21e-6)
+    with pytest.raises(FitError):
+        fitted.frequency(13, 0.35)
+    with pytest.raises(FitError):
+        fitted.pump_current(20)
+    with pytest.raises(FitError):
+        blocks(frequencies=[None] * 32)
+    with pytest.raises(FitError):
+        blocks(pump_up=pump_up)
 
 
 def test_blocks_give_gain_and_mean_current():
@@ -112,7 +201,69 @@ def test_schedule_covers_every_point_once_and_never_jumps_the_control():
     assert holds[(31, 0)] > 2.5 * holds[(0, 1)]
 
 
+def test_restricted_schedule_runs_its_bands_alone():
+    points = blocks_fit.control_points(0.7)
+    schedule = blocks_fit.ring_schedule(points, [14, 20])
+    count = len(points)
+    assert [(code, index) for code, index, _, _ in schedule] == ([(14, i) for i in range(count)]
+                                                                 + [(20, i) for i in reversed(range(count))])
+    whole = {(code, index): stop - start for code, index, start, stop in blocks_fit.ring_schedule(points)}
+    for code, index, start, stop in schedule:
+        assert stop - start == pytest.approx(whole[(code, index)])
+
+
+def write_ring_output(path, schedule, frequencies, lag=4 / 7, step=1e-12, stop=None):
+    """A ring deck's output in wrdata form, each point running at its own frequency."""
+    stop = schedule[-1][3] if stop is None else stop
+    time = np.append(np.arange(0, stop, step), stop)
+    rate = np.zeros_like(time)
+    for (_, _, start, end), freq in zip(schedule, frequencies):
+        rate[(time >= start) & (time < end + step / 2)] = freq
+    phase = np.concatenate(([0.0], np.cumsum(rate[1:] * step)))
+    tap = 0.35 * (1 + np.sin(2 * np.pi * phase))
+    later = 0.35 * (1 + np.sin(2 * np.pi * (phase - lag)))
+    rows = "\n".join(f" {t:.9e} {a:.9e} {b:.9e}" for t, a, b in zip(time, tap, later))
+    path.write_text(" time v(tap_div) v(xring.n2)\n" + rows + "\n")
+
+
+def test_ring_output_gives_each_band_at_each_point(tmp_path):
+    points = blocks_fit.control_points(0.7)
+    schedule = blocks_fit.ring_schedule(points, [14])
+    truth = [3.0e9 + 0.2e9 * index for _, index, _, _ in schedule]
+    write_ring_output(tmp_path / "ring.txt", schedule, truth)
+    frequencies = blocks_fit.ring_frequencies(tmp_path / "ring.txt", schedule, points, 0.7)
+    assert frequencies[14] == pytest.approx([3.0e9 + 0.2e9 * index for index in range(len(points))], rel=2e-4)
+    assert all(row is None for band, row in enumerate(frequencies) if band != 14)
+
+
+def test_ring_output_missing_garbled_short_or_in_the_wrong_mode_fails(tmp_path):
+    points = blocks_fit.control_points(0.7)
+    schedule = blocks_fit.ring_schedule(points, [14])
+    with pytest.raises(SimulationError):
+        blocks_fit.ring_frequencies(tmp_path / "none.txt", schedule, points, 0.7)
+    with pytest.raises(SimulationError):
+        blocks_fit.ring_frequencies(CASES / "model_ring_garbled.txt", schedule, points, 0.7)
+    write_ring_output(tmp_path / "short.txt", schedule, [4e9] * len(schedule), stop=schedule[-1][3] * 0.8)
+    with pytest.raises(SimulationError):
+        blocks_fit.ring_frequencies(tmp_path / "short.txt", schedule, points, 0.7)
+    write_ring_output(tmp_path / "mode.txt", schedule, [4e9] * len(schedule), lag=1 / 7)
+    with pytest.raises(FitError, match="wrong mode"):
+        blocks_fit.ring_frequencies(tmp_path / "mode.txt", schedule, points, 0.7)
+
+
 # pump
+
+def test_restricted_pump_schedule_holds_each_code_as_the_whole_sweep():
+    whole = blocks_fit.pump_schedule()
+    alone = blocks_fit.pump_schedule([21])
+    assert [(code, up) for *_, code, up in alone] == [(21, True), (21, False)]
+    assert [stop - start for start, stop, *_ in alone] == pytest.approx([stop - start for start, stop, *_ in whole[:2]])
+    up = [1e-6 * code for code in range(64)]
+    time, current = pump_trace(up, up)
+    keep = time <= alone[-1][1]
+    measured_up, measured_down = blocks_fit.pump_currents(time[keep], current[keep], [0])
+    assert measured_up[0] == pytest.approx(0.0, abs=1e-15) and measured_up[1] is None
+
 
 def pump_trace(up, down):
     """A current trace holding each case's value over its schedule slot, as the sweep deck writes it."""

@@ -23,11 +23,38 @@ clocks are continuous functions of the phase, delayed by the divider's delay as 
     div16 = vdd/2 · (1 + tanh(70 · sin(2π φd / 16)))
 
 Both rise where φd crosses a multiple of 4 or 16, with edges of about 20 ps (10% to 90%). The band
-code is read from the five band inputs at vdd/2. Each band has its frequency at three control
-voltages (0.2 V, vdd/2 and vdd - 0.2 V) as model parameters `f_low_N`, `f_mid_N` and `f_high_N`. Between
-the points the frequency is the quadratic through them, and outside it continues in a straight line
-with the end slope, so the curve and the gain stay continuous. `model.blocks_fit.band_frequency` is
-the same curve in Python, and `tests/test_loop_model.py` checks the compiled model against it.
+code is read from the five band inputs at vdd/2. Each band has its frequency at eight control voltages
+`v_0` to `v_7` as model parameters `f_0_N` to `f_7_N`. Between the points the frequency is a monotone
+piecewise cubic (cubic Hermite), with its slopes set by the Fritsch-Carlson rule. Each inner point
+starts from the slope of the parabola through it and its two neighbours, and each end from the
+secant of its interval. A slope is then set to zero where the secants on either side differ in sign,
+and, interval by interval from the low end, a pair of slopes whose ratios a and b to the interval's
+secant lie outside a² + b² = 9 is scaled back onto that circle. The curve therefore never overshoots
+its points. Outside the points it continues in a straight line with the end slope, so the curve and
+the gain stay continuous. `model.blocks_fit.band_frequency` is the same curve in Python, and
+`tests/test_loop_model.py` checks the compiled model against it at seven control voltages, from below
+the window to above it.
+
+The points are the window's ends (0.2 V and vdd - 0.2 V), mid, the preset's two taps
+(mid ± s with s = 16.05 / 220.1 · vdd, 51 mV at 0.7 V), where the logic counts the gain, mid ± s/2,
+between which the loop locks, and the point halfway between 0.2 V and the low tap, where the curve
+bends most. The ring's curve is far from a quadratic. Its slope peaks just below mid and falls off
+towards both ends, so a quadratic through 0.2 V, mid and vdd - 0.2 V puts the gain near lock far
+too low. We measured bands 13 and 14 at tt every 25 mV (and at the taps) in one transient of the fit's
+ring deck, 2 ns a point, and passed each curve through the measured voltages nearest its points:
+
+| Curve | Largest frequency error | Band 14 gain at 4 GHz (0.357 V), GHz/V |
+|---|---|---|
+| Quadratic through 0.2 V, mid and 0.5 V | 6.4% | 4.60 |
+| Monotone cubic through 0.2 V, the taps, mid and 0.5 V | 2.2% | 7.14 |
+| The same with the point between 0.2 V and the low tap | 0.29% | 7.14 |
+| The eight points | 0.29% | 7.73 |
+| Monotone cubic through all 13 measured voltages | | 7.73 |
+
+The loop bench measured 7.76 GHz/V on the transistor ring at 0.36 V (±10 mV). For band 13 the eight
+points give 9.45 GHz/V at its 4 GHz voltage, as do all 13 voltages. At ss, band 2 measured every 25 mV
+from 0.2 V to 0.45 V stayed within 0.41% of the cubic through the measured voltages nearest six of the
+points (all but mid ± s/2), against 3.7% for the quadratic.
 
 The integrator is a 1 nF equivalent with a 1 pS leak. The leak gives the operating point a solution
 (φ = phase_start, while the drive is held off at time zero) and moves the frequency by a few parts in
@@ -61,22 +88,42 @@ through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Nothing is cached or shared with a
 
 | Parameter | Deck | CPU at tt (s) |
 |---|---|---|
-| Band frequencies | the loaded ring (first divider stage, output buffer into 50 fF) held at each of the 96 points in one transient at 3 ps, timed over the last 60% of each hold | 195 |
-| Pump currents | bias, cp and cp_amp with vctrl at mid and static switches, each code held 3 ns steering up, then 1 ns up and 3 ns down, the mean of the last 0.3 ns | 76 |
-| Reset pulse, window threshold | two ref_rx from sources 200 Ω away into pfd and lock_window, at 1 GHz, aligned cycles and then the divider leading and lagging by 12 to 60 ps in 6 ps steps | 43 |
-| Divider delay | the divider clocked at 4 GHz through 200 Ω, then a copy of ref_rx, from the clock's rise to the output's, at 2 ps | 24 |
+| Band frequencies | the loaded ring (first divider stage, output buffer into 50 fF) held at each of the 256 points in one transient at 3 ps, timed over the last 69% of each hold | 306 |
+| Pump currents | bias, cp and cp_amp with vctrl at mid and static switches, each code held 3 ns steering up, then 1 ns up and 3 ns down, the mean of the last 0.3 ns | 83 |
+| Reset pulse, window threshold | two ref_rx from sources 200 Ω away into pfd and lock_window, at 1 GHz, aligned cycles and then the divider leading and lagging by 12 to 60 ps in 6 ps steps | 40 |
+| Divider delay | the divider clocked at 4 GHz through 200 Ω, then a copy of ref_rx, from the clock's rise to the output's, at 2 ps | 15 |
 
 The ring is kicked into its intended mode once and then keeps running, so each point needs only the
 few cycles in which the ring follows a new load. The codes go up one at a time while vctrl runs low
-to high and back, so the control never jumps across the window. A hold is 0.8 ns times a factor
-that follows the period: 1 + 2.1 code / 31, times 1.35 at low control, 1 at mid and 0.9 at high.
-That gives 0.72 ns at code 0 and high control, 3.35 ns at code 31 and low control (about four
-periods at ss), and 171 ns for the whole sweep. An earlier sweep with 1.5 ns at every point, timed
-over its last 1 ns at a 2 ps step, came within 0.03% of the ring bench's own 5 ns runs at 1 ps at
-tt. On six points a 2 ps step read 0.01% to 0.04% low against 1 ps, and 4 ps read 0.07% to 0.2%
-low. The sweep runs at 3 ps to save CPU, so its frequencies read a few hundredths of a percent low.
-At ss the first sweep's slowest points held a single period and had not settled after a 0.3 V step
-of vctrl, which is why the holds now follow the period and vctrl no longer jumps.
+to high and back, so the control never steps further than to the next point. The band and control
+sources step in 50 ps and drive the ring through 10 Ω, with 1 pF on vctrl. A hold is 0.72 ns
+times a factor that follows the period: 1 + 2.1 code / 31, times 1.35 at 0.2 V, 1 at mid and 0.9 at
+vdd - 0.2 V, interpolated in a straight line between them. At ss the ring's period is 208 to 240 ps
+times that factor, so the slowest points hold three periods. In the sweep with three points at ss,
+every cycle that began 0.9 periods or more after a change read within 0.03% of the point's final
+frequency, and every one from 1.1 periods on within 0.01%. The first 31% of a hold (0.93 periods at
+worst) is therefore skipped and the rest, at least two periods, is timed. The whole sweep is 407 ns,
+against 171 ns for three points at 0.8 ns, and its CPU went from 137 to 216 s (ss to ff) to
+306 to 386 s (tt, ss and ff) in the runs below. At tt the holds are about 1.5 times and at ff about
+three times longer than ss needs, because the schedule is fixed and must cover the slowest corner.
+
+An earlier sweep with 1.5 ns at every point, timed over its last 1 ns at a 2 ps step, came within
+0.03% of the ring bench's own 5 ns runs at 1 ps at tt. On six points a 2 ps step read 0.01% to 0.04%
+low against 1 ps, and 4 ps read 0.07% to 0.2% low. The sweep runs at 3 ps to save CPU, so its
+frequencies read a few hundredths of a percent low. Both points of a gain read low by nearly the same
+share, so the gain itself is good to about 0.3%. At ss the first sweep's slowest points held a single
+period and had not settled after a 0.3 V step of vctrl, which is why the holds follow the period and
+vctrl moves by one point at a time.
+
+`measure_blocks` takes two optional lists, `bands` and `codes`. With them the ring is measured at
+those bands alone and the pump at those codes alone, with the same holds and cases as in the whole
+sweeps, while the PFD, lock window and divider are measured as always. The other bands and codes are
+left as None. Such a Blocks serves `fixed_run` at a measured band and code, which is how the loop
+bench repeats its transistor step run on the model, and `calibrate` refuses it. For band 14 and code
+20 at tt the ring deck ran 12 ns in 10 s of CPU (against 407 ns and 306 s) and the pump deck 7 ns in
+3 s (against 448 ns and 83 s). Its band 14 frequencies came within 0.005% of the whole sweep's, and
+its pump currents at code 20 within 0.44% (up) and 0.64% (down), because the code starts from the
+operating point in place of the previous code.
 
 A DC sweep of the pump over the codes lost the bias cell's solution at some codes, and a fresh
 operating point for every code warned of a singular matrix in gmin stepping, so the pump is
@@ -129,37 +176,43 @@ stayed within 1.1 ps of a 1 ps step on every cycle's phase error, for 10 s of CP
 |---|---|---|---|
 | lock_time_us | 3.107 | 3.107 | 3.107 |
 | band | 14 | 2 | 31 |
-| icp_code | 32 | 30 | 34 |
-| lock_vctrl_mv | 362.0 | 324.7 | 346.3 |
-| Gain at the lock voltage (GHz/V) | 4.64 | 5.78 | 4.75 |
-| Pump current at the code (µA) | 33.6 | 36.4 | 34.7 |
-| bandwidth_mhz | 5.87 | 9.19 | 5.15 |
-| phase_margin_deg | 60.0 | 52.9 | 56.6 |
+| icp_code | 20 | 22 | 20 |
+| lock_vctrl_mv | 357.2 | 327.1 | 356.3 |
+| Gain at the lock voltage (GHz/V) | 7.73 | 8.34 | 9.06 |
+| Pump current at the code (µA) | 21.1 | 26.5 | 20.8 |
+| bandwidth_mhz | 6.14 | 9.58 | 5.82 |
+| phase_margin_deg | 59.9 | 52.1 | 57.6 |
 | Reset pulse (ps) | 46.3 | 59.7 | 36.4 |
 | Lock window threshold (ps) | 27 | 39 | 27 |
 | Divider delay to the PFD pin (ps) | 84.7 | 114.4 | 64.7 |
-| Bandwidth over 20 seeds (MHz) | 1.66 to 15.2 | 3.39 to 13.8 | 1.28 to 18.3 |
-| Least phase margin over 20 seeds | 45.2 | 42.7 | 27.7 |
-| Pump current over 20 seeds (µA) | 7.7 to 90.7 | 13.2 to 61.9 | 4.7 to 122.6 |
-| CPU of the bench without the noise budget (s) | 410 | 325 | 441 |
+| Bandwidth over 20 seeds (MHz) | 2.96 to 11.4 | 5.91 to 12.9 | 2.72 to 13.2 |
+| Least phase margin over 20 seeds | 54.3 | 44.8 | 45.8 |
+| Pump current over 20 seeds (µA) | 9.8 to 38.9 | 15.8 to 38.8 | 8.2 to 45.8 |
+| CPU of the ring fit (s) | 306 | 314 | 386 |
+| CPU of the bench without the noise budget (s) | 518 | 487 | 579 |
 
 Each column is one run of the model bench (`signoff sim signoff/pll.toml model --corner tt`, and
-likewise at ss and ff) on the schematic netlists of that time. At tt the noise budget then gave
-jitter_ps = 1.09, and the bench took 801 s of CPU in all. Calibration takes 774 reference cycles at
-every corner, because pll_ctrl counts fixed windows and the loop was inside its lock window from the
-first cycle of the lock step.
+likewise at ss and ff) on the schematic netlists of that time, with the eight-point ring fit.
+At tt the noise budget then gave jitter_ps = 1.46, and the bench took 818 s of CPU in all.
+Calibration takes 774 reference cycles at every corner, because pll_ctrl counts fixed windows and
+the loop was inside its lock window from the first cycle of the lock step.
+
+The trimmed codes now come within one code of the transistor loop bench's (21, 22 and 21 at tt, ss
+and ff, from gains of about 7.6, 7.4 and 7.7 GHz/V between mid ± 0.05 V). With the quadratic fit the
+model had trimmed codes 32, 30 and 34 from gains of 4.64, 5.78 and 4.75 GHz/V at lock. At tt the
+model's gain at lock, 7.73 GHz/V at 357 mV, matches the loop bench's 7.76 GHz/V at 0.36 V. The gain
+at lock is higher than the gain between the taps at ss, because the loop locks below mid there,
+where the ring is steepest, so the bandwidth at ss sits near the top of its range.
 
 At tt the band search sits near a tie. Band 13 runs near 4.09 GHz at mid and band 14 near
 3.94 GHz, so over 16 reference cycles they give 65 or 66 and 63 div4 counts against the target of
-64, and the choice between them turns on where the count windows fall against the div4 edges. A run
-with the ring fitted at a 2 ps step, whose frequencies were a few hundredths of a percent higher,
-picked band 13 with code 31 and locked at 331.9 mV with 6.74 MHz and 59.6°. Both bands hold the loop
-well inside its limits.
+64, and the choice between them turns on where the count windows fall against the div4 edges. An
+earlier run with the quadratic fit at a 2 ps step, whose frequencies were a few hundredths of a
+percent higher, picked band 13.
 
 The mismatch figures hold the trimmed code and change only the pump current, which moves the
-bandwidth far outside 4 to 10 MHz. The pump current at code 32 at tt ranges from 7.7 to 90.7 µA over
-the 20 seeds. The bias and the pump mirrors run in weak inversion, where 10 mV moves a device's
-current by about 30%.
+bandwidth outside 4 to 10 MHz. The bias and the pump mirrors run in weak inversion, where 10 mV
+moves a device's current by about 30%.
 
 ## Design failures
 
@@ -174,7 +227,7 @@ with each code held in turn replaced both.
 
 **The ring fit stopped on a control step.** With 5 ps edges between points, the step of vctrl from
 0.5 V to 0.2 V at a band change ended the transient with a time step too small at 16.5 ns. The
-steps now take 20 ps.
+steps then took 20 ps.
 
 **The early stop at lock read as an error.** A `stop when` on locked pauses the run with a
 "doAnalyses: pause requested" line, which the shared runner rightly treats as a failed analysis. The
@@ -188,6 +241,23 @@ steps to 60 ps.
 alone, but in a full test run the ngspice process sat idle for 11 minutes until it was stopped. The
 model now refuses a missing logic file before ngspice starts, and the test checks that refusal
 without a simulation.
+
+**The quadratic band curve undercounted the gain.** The first model passed a quadratic through each
+band's frequencies at 0.2 V, mid and vdd - 0.2 V. The ring's slope peaks just below mid, so at tt the
+fit gave 4.64 GHz/V at band 14's lock voltage, where the loop bench measured 7.76 GHz/V on the
+transistor ring. The model's logic then trimmed pump code 32 against the transistor loop's 21, and a
+model run at the loop's code would have responded about 40% too slowly. Each band is now measured at
+eight control voltages and passed through a monotone cubic. A first try with six points, without
+mid ± s/2, trimmed codes 20 and 22 at tt and ss but still put the gain at lock 8% low (7.10 GHz/V at tt).
+
+**The eight-point ring sweep stopped on a control step.** With 20 ps edges the sweep ended with a
+time step too small on the control source's branch, at tt at 281 ns (a band step, where vctrl did
+not change) and at ss at 48 ns (a 24 mV step of vctrl). The three-point sweep had passed with the
+same edges at every corner. At ss, 50 ps edges alone ran through, but 50 ps edges with corners only
+where a source's level changes stopped at the same 48 ns, now on a band source's branch. The sources
+now drive the ring through 10 Ω, vctrl holds 1 pF, and the steps take 50 ps with corners only where
+the level changes.
+Against the run at ss with 50 ps edges and ideal sources, the frequencies moved by 0.009% at most.
 
 **The first PFD pulse was 8 ps short.** The reset line was first shortened by a guessed latch
 delay of 8.6 ps. Aligned inputs then gave 22 ps for a 30 ps reset pulse. The measured latch delay is
