@@ -13,7 +13,7 @@ from pllsim.spice import SimulationError, read_wrdata, run_deck
 
 PERIOD = loop.PERIOD
 START = 1e-9
-WARM_CYCLES = 6
+WARM_CYCLES = 10
 SEED_WARM_CYCLES = 10
 CYCLES = 1
 SKEW = 10e-12
@@ -27,8 +27,8 @@ SIGNALS = ["i(vhold)", "v(ref)", "v(div)", "v(phase_ok)"]
 MAX_STEP = 10e-12
 CHARGE_TOLERANCE = 1e-18
 
-# From the idle operating point the charge of a cycle settles by about a third a cycle at ss,
-# and by only a half with some seeds, so the last two warm-up cycles must agree this closely.
+# From the idle operating point the charge of a cycle settles by a third to a half a cycle at ss,
+# with nominal devices as with some seeds, so the last two warm-up cycles must agree this closely.
 SETTLED_FC = 0.01
 
 # divider edge minus reference edge at the sources, one segment each

@@ -233,7 +233,8 @@ def test_least_level_fails_on_an_empty_window():
 
 
 def test_segment_means_take_their_own_warm_up():
-    charges = [0.0] * offset.SEED_WARM_CYCLES + [1.0, 3.0, -2.0]
-    assert offset.segment_means(charges, offset.SEED_WARM_CYCLES) == pytest.approx([1.0, 3.0, -2.0])
+    warm = offset.WARM_CYCLES + 2
+    charges = [0.0] * warm + [1.0, 3.0, -2.0]
+    assert offset.segment_means(charges, warm) == pytest.approx([1.0, 3.0, -2.0])
     with pytest.raises(SimulationError):
         offset.segment_means(charges)

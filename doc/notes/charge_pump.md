@@ -1,8 +1,8 @@
 # Charge pump, dummy-branch buffer and bias
 
-The bias is a beta multiplier in weak inversion. Its unit branch (Nref) and the eight-unit branch (Nwide, over Rref = 58 kΩ) run at 1 µA, so the drop across Rref is n VT ln 8 and follows absolute temperature. The pump sums six binary-weighted copies of the unit device into one PMOS diode (Nsum), which feeds the source and, through Ntransfer and Nsinkref, the sink. Four steering devices send the source and sink currents either to out or to dummy, and cp_amp holds dummy at out. Every mirror device is a self-cascode, an lvt or rvt device at the rail under an slvt device of twice the width with the gates tied, because a single 20 nm device moves its weak-inversion current by about 15% between 0.2 V and 0.45 V of drain voltage.
+The bias is a beta multiplier in weak inversion. Its unit branch (Nref) and the 64-unit branch (Nwide, over Rref = 108 kΩ) run at about 1 µA, so the drop across Rref is n VT ln 64 and follows absolute temperature. The pump sums six binary-weighted copies of the unit device into one PMOS diode (Nsum), which feeds the source and, through Ntransfer and Nsinkref, the sink. Four steering devices send the source and sink currents either to out or to dummy, and cp_amp holds dummy at out. Every mirror device is a self-cascode, an lvt or rvt device at the rail under an slvt device of twice the width with the gates tied, because a single 20 nm device moves its weak-inversion current by about 15% between 0.2 V and 0.45 V of drain voltage.
 
-A third device in series in each of the five pump mirrors lowers the code-20 mismatch to 0.9%, 1.9% and 0.8% (tt, ss, ff) in scratch runs. We left it out because it costs five transistors, and the cells then held 53 in all (bias 14, cp 32, cp_amp 7). With the idle delay and the repeated instances below, the cells now hold 121 (bias 38, cp 66, cp_amp 17).
+A third device in series in each of the five pump mirrors lowers the code-20 mismatch to 0.9%, 1.9% and 0.8% (tt, ss, ff) in scratch runs. We left it out because it costs five transistors, and the cells then held 53 in all (bias 14, cp 32, cp_amp 7). With the idle delay and the repeated instances below, the cells held 121 (bias 38, cp 66, cp_amp 17), and with the matching changes of the section on seeds below they hold 157 (bias 54, cp 86, cp_amp 17).
 
 ## Matched devices
 
@@ -10,14 +10,16 @@ Every device instance takes its own threshold offset in the mismatch runs, so a 
 
 | Cell | Devices, size of one instance | Instances |
 |---|---|---|
-| bias | Nref, Nmirror, Ncopy (1 fin each), their cascodes (2 fins each) | 4 |
-| bias | Nwide (4 fins, 2 fingers), its cascode (4 fins, 4 fingers) | 4 |
-| cp | Nsum, Nsource, Ntransfer, Nsinkref, Nsink (4 fins, 8 fingers each) | 4 |
+| bias | Nref, Nmirror, Ncopy (1 fin each) | 8 |
+| bias | their cascodes (2 fins each) | 4 |
+| bias | Nwide (4 fins, 16 fingers) | 8 |
+| bias | its cascode (4 fins, 4 fingers) | 4 |
+| cp | Nsum, Nsource, Ntransfer, Nsinkref, Nsink (4 fins, 4 fingers each) | 8 |
 | cp | their cascodes (4 fins, 4 fingers each) | 4 |
 | cp_amp | Ninput, Nfeedback (4 fins each) | 4 |
 | cp_amp | Nmirror, Nload (1 fin each) | 3 |
 
-The code legs were left as one instance a bit. They set the absolute current of each code but not the ratio of up to down. The nominal figures did not move: a scratch run of the cp and bias benches at tt with the split cells gave 2.04% of code-20 mismatch, 20.94 µA and 1.015 µA, as before, and the offset bench at ff gave 2.56 ps at code 21 against 2.59 ps before (the difference is the bench's new step control, below).
+The code legs were left as one instance a bit. They set the absolute current of each code but not the ratio of up to down. The unit is now eight fins (Nref), so the legs, Ntail and Nsink of cp_amp are twice as wide as before for the same currents. The nominal figures did not move: a scratch run of the cp and bias benches at tt with the split cells gave 2.04% of code-20 mismatch, 20.94 µA and 1.015 µA, as before, and the offset bench at ff gave 2.56 ps at code 21 against 2.59 ps before (the difference is the bench's new step control, below).
 
 ## Static phase offset
 
@@ -52,7 +54,7 @@ Neither was kept, because 0.26 ps does not bring code 18 under 3 ps with margin 
 
 ### Offset bench
 
-Each run now has warm-up cycles and then one cycle at each skew, because a settled cycle repeats to within 0.0002 fC. From the idle operating point the charge settles by about a third a cycle at ss and faster at ff, so a code's run has six warm-up cycles. With some seeds it settles only by half a cycle (seed 1 at tt and ss was still moving by 0.02 fC a cycle after six), so a seed's run has ten. The bench fails if the last two warm-up cycles differ by more than 0.01 fC. It sets chgtol to 1e-18 with a 10 ps largest step. The default charge tolerance (1e-14 C) is far above the 0.05 fC that matters here, so without it only a 1 ps step limit kept the pulses accurate. A 5 ps or 10 ps limit with the default tolerance moved the charge by 0.05 fC, and 20 ps stopped with "Timestep too small" on the receiver input. With chgtol at 1e-18, code 21 at ff gave -0.0558 fC against -0.0566 fC with the 1 ps step, and took 20 s of CPU instead of 147 s. At ss, code 22 gave -2.437 ps against -2.441 ps with the 1 ps step (both with three warm-up cycles, so neither had settled). The enable of the PFD now rises 0.5 ns before the first edge. Its old PWL had times out of order.
+Each run now has warm-up cycles and then one cycle at each skew, because a settled cycle repeats to within 0.0002 fC. From the idle operating point the charge settles by about a third a cycle at ss and faster at ff. With some seeds it settles only by half a cycle (seed 1 at tt and ss was still moving by 0.02 fC a cycle after six), and after the matching change so does code 19 at ss with nominal devices (0.039 fC, then 0.023 fC in the fifth and sixth cycles), so every run now has ten warm-up cycles. The bench fails if the last two warm-up cycles differ by more than 0.01 fC. It sets chgtol to 1e-18 with a 10 ps largest step. The default charge tolerance (1e-14 C) is far above the 0.05 fC that matters here, so without it only a 1 ps step limit kept the pulses accurate. A 5 ps or 10 ps limit with the default tolerance moved the charge by 0.05 fC, and 20 ps stopped with "Timestep too small" on the receiver input. With chgtol at 1e-18, code 21 at ff gave -0.0558 fC against -0.0566 fC with the 1 ps step, and took 20 s of CPU instead of 147 s. At ss, code 22 gave -2.437 ps against -2.441 ps with the 1 ps step (both with three warm-up cycles, so neither had settled). The enable of the PFD now rises 0.5 ns before the first edge. Its old PWL had times out of order.
 
 ### Mismatch seeds
 
@@ -69,27 +71,71 @@ Only one seed run has completed, at ff (`signoff sim signoff/pll.toml offset --c
 | pump current at code 21 over the seeds (µA) | 4.2 to 59.1 |
 | CPU of the whole bench (s) | 692 |
 
-At tt and ss the same state of the bench gave window thresholds of 33.0 ps on both sides at ss, and the nominal codes (6 warm-up cycles) gave 0.84 ps at tt and 1.68 ps at ss as the worst of the seven codes. Both runs then stopped at seed 1, which was still settling after six warm-up cycles. The present bench, with ten warm-up cycles a seed, has not been run at any corner.
+At tt and ss the same state of the bench gave window thresholds of 33.0 ps on both sides at ss, and the nominal codes (6 warm-up cycles) gave 0.84 ps at tt and 1.68 ps at ss as the worst of the seven codes. Both runs then stopped at seed 1, which was still settling after six warm-up cycles. The seed runs of the present cells are given below, after the matching changes.
 
-The seeds fail the 5 ps margin by far. At ff the pump current at the trimmed code spreads from 4.2 µA to 59 µA over the 20 seeds (21.9 µA nominal), and the net charge a cycle with aligned edges from -0.80 fC to +0.32 fC. The receivers add less than 1 ps and the amplifier's offset stays within 12 mV, so the spread comes from the weak-inversion mirrors. In weak inversion a mirror's current moves by about 30% for 10 mV, and four instances only halve that. The up/down ratio passes four such pairs, and the absolute current passes the bias pair, the leg and the mirrors. The repair needs more overdrive or source degeneration in the bias and the pump mirrors, and a larger ratio K in the bias. None of that was tried yet.
+The seeds fail the 5 ps margin by far. At ff the pump current at the trimmed code spreads from 4.2 µA to 59 µA over the 20 seeds (21.9 µA nominal), and the net charge a cycle with aligned edges from -0.80 fC to +0.32 fC. The receivers add less than 1 ps and the amplifier's offset stays within 12 mV, so the spread comes from the weak-inversion mirrors. In weak inversion a mirror's current moves by about 30% for 10 mV, and four instances only halve that. The up/down ratio passes four such pairs, and the absolute current passes the bias pair, the leg and the mirrors. The changes made since are described in the next section.
 
 The smaller cascodes cost compliance at the top of the window. The cp bench gives a code-20 mismatch of 2.04% (tt), 4.03% (ss) and 1.84% (ff) against 1.57%, 2.57% and 1.64% before, and code 63 at ss loses 9% of its up current at vdd - 0.2 V.
 
-## Measured figures
+### Matching of the bias and the pump mirrors
 
-The bias and cp rows come from `signoff sim signoff/pll.toml bias` and `... cp` at each corner with the present cells (matched devices as repeated instances, 16-fin slvt steering, 64-fin cascodes, delayed up idle switch). Every figure is the same as with the single instances, to the digits shown. All are on the schematic netlists. Out was held by a source at seven points from 0.2 V to vdd - 0.2 V, and the pump drove cp_amp on dummy.
+We sized the matching with a scratch DC deck before running the offset bench. One ngspice process sets the offsets of each seed on every device of bias, cp and cp_amp (the same draws as in the offset bench, which lists these cells first), finds the operating point at code 21 with vctrl held at vdd/2 and up or down steered to out, and reads the current into vctrl and the drop across Rref. All 20 seeds take 15 to 40 s of CPU at a corner. With offsets on one group of devices at a time (cells before the change, tt) the spread splits as follows:
+
+| Offsets on | Sigma of the pump current | Sigma of up against down |
+|---|---|---|
+| bias only | 45.9% | 0.1% |
+| code legs only | 18.2% | 0.0% |
+| pump mirrors only | 27.2% | 33.3% |
+| all devices | 48.3% | 33.9% |
+
+Note that an offset of Nref reaches the pump twice, through the unit current and through nbias, which the legs mirror. The offset of Nsum is common to up and down, so the ratio depends only on Nsource against Ntransfer and Nsink against Nsinkref. The source and sink resistors are limited by compliance, because their drop grows with the code and must fit below the window edge at code 63.
+
+We made three attempts. The figures are the sigma over seeds 1 to 20 of the mean of up and down, then the sigma and the worst seed of their difference as a share of the mean, all from the scratch DC deck on schematic netlists:
+
+| Attempt | Change | tt | ss | ff | Result |
+|---|---|---|---|---|---|
+| before | four instances, K = 8 | 48.3%, 33.9% (80%) | 33.5%, 24.5% (56%) | 62.2%, 43.2% (103%) | |
+| 1 | source resistors of 60 mV at 1 µA under Nref and each code leg (scaled by its weight), 100 mV under Nmirror and Ncopy, 60 mV at code 21 under the five pump mirrors, K = 32 | 19.9%, 11.9% (30%) | 13.9%, 8.7% (21%) | 26.0%, 15.5% (40%) | not kept, code 63 lost 29% at the window ends at ss, and at ff its operating point warned of a singular matrix |
+| 2 | eight instances of Nref, Nwide, Nmirror, Ncopy and the five lower pump devices, K = 64, 40 mV under Nref and the legs, 100 mV under Nmirror and Ncopy, 1 kΩ under the pump mirrors | 16.7%, 14.5% (28%) | 12.0%, 10.2% (21%) | 21.3%, 18.7% (35%) | not kept, see below |
+| 3 | attempt 2 without the resistors in the bias, the legs and cp_amp | 31.8%, 14.4% (30%) | 22.3%, 9.8% (22%) | 40.9%, 18.7% (38%) | kept |
+
+The unit current (drop across Rref) spreads by 6.8%, 5.0% and 8.6% in attempt 3, against 20.5%, 14.2% and 27.1% before. A pump resistor of 2 kΩ instead of 1 kΩ lost 21% of the code-63 current at the window ends at ss, which is why the kept pump has 1 kΩ (20 mV at code 20).
+
+Attempt 2 is the better design, but it does not start reliably from the nodesets of the cp bench and the loop (nbias 0.22 V, pbias 0.48 V). A source resistor leaves the node between the rail and Nref, Nmirror or Ncopy at 0 V at the start of the operating-point search, so every device on it is off. The first Newton step then warned of a singular matrix at xbias.copy_mid in the offset bench's trim point at tt, and at the thermal node of Nref or Nmirror in the cp bench at tt and ff with other instance orders. Gmin stepping found the operating point each time, but the benches fail on the warning. Nodesets for the new nodes, tried in scratch copies of those decks, did not remove it at tt and ff. Attempt 2 therefore waits for a sturdier start of the operating point in the benches and the loop.
+
+### Offset bench with the kept cells
+
+The offset bench ran on the kept cells at tt, ss and ff. The tt run is the bench script run directly on the same schematic netlists with the corner's settings, before the warm-up change above (six warm-up cycles for a code, ten for a seed). The ss and ff runs are `signoff sim signoff/pll.toml offset` (build/mirrors_offset_ss2 and build/mirrors_offset_ff) with ten warm-up cycles for both.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bias.start_ok | 1 | 1 | 1 |
-| bias.unit_current_ua | 1.015 | 1.141 | 0.991 |
-| bias.current_r_mv | 58.87 | 79.41 | 45.98 |
-| cp.icp20_ua (mid window, mean of up and down) | 20.94 | 24.14 | 20.38 |
-| cp.mismatch_pct (code 20, worst over the window) | 2.04 | 4.03 | 1.84 |
-| cp.droop_pct (codes 1, 20, 63, window ends against mid) | 2.43 | 8.87 | 1.23 |
-| cp.buffer_offset_mv (dummy against out, every case) | 1.82 | 4.20 | 1.23 |
+| trimmed code, current (µA) | 21, 22.40 | 22, 26.94 | 21, 22.13 |
+| offset at the trimmed code (ps) | -0.02 | -1.68 | 2.42 |
+| worst over the code and three either side (ps) | 0.71 | 2.04 | 3.40 |
+| window_lead_ps, window_lag_ps | 27.0, 27.0 | 33.0, 33.0 | 23.0, 24.0 |
+| offset_seed_sigma_ps | 5.92 | 5.29 | 6.75 |
+| offset_seed_max_ps | 17.27 (seed 6) | 11.12 (seed 4) | 26.01 (seed 6) |
+| offset_seed_margin_ps | 9.71 | 21.90 | -2.01 |
 
-The ratio of current_r_mv between corners is 1.349 (ss against tt) and 0.781 (ff against tt), against 1.336 and 0.782 for absolute temperature. Scratch runs at the crossings (ss at -40 °C and ff at 125 °C, both at 0.665 V with the passive spread reversed) gave 47.1 mV and 78.6 mV, so the drop follows temperature and not the process or the resistor.
+Before the change the ff seed run gave a margin of -15.4 ps. The row offset_seed_margin is now met at tt and ss and still missed at ff, by seed 6 alone (26.0 ps against a 24.0 ps lag threshold, the next is seed 18 at 12.0 ps). Seed 6 is the seed whose pump current is lowest at every corner (8.5 µA at ff in the DC deck, mean of up and down), so its fixed charge costs the most time. Attempt 2 would raise it to 13.5 µA, but was not run in the offset bench. The row static_offset is still missed at ff, at code 18 (3.40 ps against 3.53 ps before), because the fixed charge of the steering switches did not change.
+
+## Measured figures
+
+The bias and cp rows come from `signoff sim signoff/pll.toml bias` and `... cp` at each corner with the present cells (attempt 3 of the matching, build/mirrors_bias_CORNER and build/mirrors_cp_CORNER), on the schematic netlists. Out was held by a source at seven points from 0.2 V to vdd - 0.2 V, and the pump drove cp_amp on dummy. The column before gives tt from the cells before the matching change.
+
+| Figure | before (tt) | tt | ss | ff |
+|---|---|---|---|---|
+| bias.start_ok | 1 | 1 | 1 | 1 |
+| bias.unit_current_ua | 1.015 | 0.947 | 1.007 | 0.960 |
+| bias.current_r_mv | 58.87 | 102.25 | 130.49 | 82.98 |
+| cp.icp20_ua (mid window, mean of up and down) | 20.94 | 20.86 | 23.78 | 20.62 |
+| cp.mismatch_pct (code 20, worst over the window) | 2.04 | 1.30 | 3.19 | 1.07 |
+| cp.droop_pct (codes 1, 20, 63, window ends against mid) | 2.43 | 4.00 | 16.02 | 1.19 |
+| cp.buffer_offset_mv (dummy against out, every case) | 1.82 | 1.82 | 4.10 | 1.25 |
+
+Before the change ss and ff gave 24.14 µA, 4.03% and 8.87% droop, and 20.38 µA, 1.84% and 1.23% droop. The droop at ss now comes from code 63, whose up current falls from about 70 µA to 60.4 µA at vdd - 0.2 V, because the pump resistors take part of the headroom. At code 20 the up current at ss falls only from 23.70 µA (mid window) to 23.17 µA (vdd - 0.2 V), 2.2%.
+
+The bias branch runs at 0.95 µA at tt, and a code carries 1.04 µA (1.03 µA before). The ratio of current_r_mv between corners is 1.276 (ss against tt) and 0.812 (ff against tt), against 1.336 and 0.782 for absolute temperature. With K = 8 it was 1.349 and 0.781, and scratch runs at the crossings then (ss at -40 °C and ff at 125 °C, both at 0.665 V with the passive spread reversed) gave 47.1 mV and 78.6 mV, so the drop followed temperature and not the process or the resistor. The crossings were not rerun with K = 64.
 
 ## Failures met
 
