@@ -5,9 +5,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists osdi test check signoff loop-tt plots clean
+.PHONY: all netlists osdi rtl test check signoff loop-tt loop-full logic-tables plots clean
 
-all: netlists osdi
+all: netlists osdi rtl
 
 netlists: $(NETLISTS)
 
@@ -25,32 +25,36 @@ build/oscillator.osdi: model/oscillator.va
 	openvaf $< -o $@
 
 # lint and synthesis read of the control logic
-.PHONY: rtl
 rtl:
 	verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/yosys.log -p "read_slang rtl/*.sv --top pll_ctrl; hierarchy -check -top pll_ctrl; synth -top pll_ctrl; check -assert"
 
-test: netlists
+test: netlists osdi
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
 	signoff run signoff/pll.toml
 
-# the CI job: unit tests, then the whole sign-off
-check: test signoff
+# the CI job: build, unit tests, then the whole sign-off
+check: all test signoff
 
 loop-tt: netlists
 	signoff sim signoff/pll.toml loop --corner tt
 	$(PYTHON) -m pllsim.plots lock build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
 # the whole transistor loop for 600 ns at every corner, outside CI (about 3,100 s of CPU a corner)
-.PHONY: loop-full
 loop-full: netlists
 	signoff sim signoff/pll.toml loop_full --corner tt --out build/loop_full_tt
 	signoff sim signoff/pll.toml loop_full --corner ss --out build/loop_full_ss
 	signoff sim signoff/pll.toml loop_full --corner ff --out build/loop_full_ff
 	$(PYTHON) -m pllsim.plots lock build/loop_full_tt/spec/loop_full/tt doc/plots/lock_full_tt.png
+
+# the logic bench's tuning tables, from the ring bench of a sign-off run
+RUN ?= build/signoff/pll
+SOURCE ?= a sign-off run in $(RUN)
+logic-tables:
+	$(PYTHON) benches/logic/tables.py $(RUN) --source "$(SOURCE)"
 
 plots: netlists
 	signoff sim signoff/pll.toml ring --corner tt

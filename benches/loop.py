@@ -1,6 +1,7 @@
 """Loop bench: a settling run with the ring and divider fitted, then two short runs on transistors alone."""
 
 import csv
+import dataclasses
 import json
 import sys
 
@@ -9,6 +10,7 @@ import numpy as np
 from model import blocks_fit, loop_model
 from pllsim import loop, measure, ring
 from pllsim.corner import from_environment, report
+from pllsim.spice import SimulationError
 
 # The model's comparison run keeps within about 1 ps of a 1 ps step at 5 ps (doc/notes/model.md).
 MODEL_STEP = 5e-12
@@ -41,8 +43,20 @@ def settling(corner, calibration, operating_point, fit, folder):
     release = anchor + loop.PERIOD / 2
     edges = loop.reference_edges(anchor - alignment.reference_delay, loop.PRESET_CYCLES, setting.stop,
                                  step=loop.PHASE_STEP)
-    data, result = loop.run(corner, setting, edges, release, folder / "settling", "settling", operating_point,
-                            oscillator)
+    try:
+        data, result = loop.run(corner, setting, edges, release, folder / "settling", "settling", operating_point,
+                                oscillator)
+        report("settling_gear", 0)
+    except SimulationError:
+        # ngspice can stop on "timestep too small" at a PFD edge; gear integration gets past it
+        log = folder / "settling" / "settling.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
+            raise
+        print("run settling: ngspice stopped on a short time step, repeated with gear integration", flush=True)
+        setting = dataclasses.replace(setting, method="gear")
+        data, result = loop.run(corner, setting, edges, release, folder / "settling_gear", "settling",
+                                operating_point, oscillator)
+        report("settling_gear", 1)
     cpu += result.cpu_s
 
     time = data["time"]

@@ -31,7 +31,7 @@ built.
      - A stopped reference froze the reference-clocked logic with locked still high.
      - Wrong status
      - A watchdog in the div4 domain drops locked (see case 13 for what it must clear).
-     - Logic bench, reference stopped and restarted (not built yet).
+     - Logic bench case reference_stopped (reference stopped for 2 µs in lock, then restarted).
    * - 3
      - The output frequency error counted whole clk_out cycles against 320. One cycle is
        3125 ppm, so any error under it read 0 and an edge on the window boundary read 3125 ppm.
@@ -44,7 +44,7 @@ built.
      - Lock fails at ss or ff
      - cal_error comes from the lock voltage projected from the two gain counts. The end codes
        are legal bands.
-     - Logic bench cases locking at 00000 and 11111 and one beyond each end (not built yet).
+     - Logic bench cases band_00000, band_11111, beyond_00000 and beyond_11111.
    * - 5
      - The search kept the last code faster than the target, so the lock point sat up to one band
        step below mid, and the gain was read between mid and mid + 0.1 V, where the loop never sits.
@@ -52,8 +52,8 @@ built.
      - A 5-bit bank, a neighbour count keeping the nearer of c and c + 1, and the gain read at
        mid - 0.05 V and mid + 0.05 V.
      - ring bench margin on the band nearest 4.0 GHz at mid, and the loop bench, which picks the
-       band the same way and reads the gain at mid +/- 0.05 V. The model's lock-voltage offset
-       comes with the model.
+       band the same way and reads the gain at mid +/- 0.05 V. The model bench prints the lock
+       voltage that its logic reaches (lock_vctrl_mv).
    * - 6
      - The preset drove vctrl alone, so C1 charged through R (145 ns at tt, 209 ns at ss) and was
        at 71% when the search began. The gain then read up to 37% low.
@@ -67,8 +67,8 @@ built.
        against the 2.5 times that 4 to 10 MHz allows.
      - Bandwidth at crossings
      - A weak-inversion beta multiplier, so the unit current times R is n VT ln K and R cancels.
-     - bias bench: start-up from a supply ramp and current times R at every corner. The model's
-       bandwidth rows come with the model.
+     - bias bench: start-up from a supply ramp and current times R at every corner. The model
+       bench's bandwidth and phase margin at every corner.
    * - 8
      - The transistor loop's CPU time was estimated at 5 ps steps for 250 devices. The kit needs
        1 ps and the loop holds about 290 FinFETs, so the run is 3 to 7 times longer, and the old
@@ -86,13 +86,14 @@ built.
        at the lock voltage rather than at the preset's mid level, because a frequency error at release
        settles only with R C1 (see doc/notes/loop.md), so the preset stays open in that deck and is
        held to its own bench.
-     - loop bench preset_freq_ghz. model_error_pct comes with the model.
+     - loop bench: the model repeats the transistor step run from its start, with its oscillator
+       offset to the frequency measured there (model_error_pct).
    * - 10
      - The jitter budget counted the ring only above the loop bandwidth, as a brick wall. Through
        the real 1 - H the ring gives 3.5 ps and the sum passes 4 ps.
      - Jitter
      - Every source through its own transfer, with the ring line at 2.5 ps.
-     - Noise budget and model.jitter_ps (not built yet).
+     - Noise budget (model/noise_budget.py) and model.jitter_ps at tt.
    * - 11
      - The ring has a second mode, through the node k-3 devices alone, in which node k+1 leads
        node k by a seventh of a period and which runs about 0.7 times as fast. The ring bench found
@@ -111,7 +112,9 @@ built.
      - Bandwidth at ff, lock flag
      - Fixed mismatch seeds on the bias and pump, with bandwidth held to its limits and the static
        phase offset well inside 25 ps. Matched devices are built from repeated fingers.
-     - Not simulated yet; listed in signoff/pending.
+     - Offset bench over 20 fixed seeds (offset_seed_margin) and the model bench's bandwidth and
+       phase margin over the same seeds (bandwidth_seeds_low, bandwidth_seeds_high,
+       phase_margin_seeds). See finding 3 of the review of the first loop.
    * - 13
      - A stopped reference returns after 2 us with vctrl at ground. If the watchdog only masks
        locked, the flag rises on a wrong clock. If it clears the lock state, a loss detector
@@ -119,7 +122,7 @@ built.
      - Wrong status
      - The watchdog clears the lock state and its cycle count asynchronously and sets the sticky
        loss bit. locked returns only after 32 new good cycles.
-     - Logic bench stopped-reference case, checking both (not built yet).
+     - Logic bench case reference_stopped, which checks both.
    * - 14
      - To cover the corner spread the bank spans about 3:1 rather than 2.2:1, so a band step is up
        to 8% at the fast end against the 5% planned. The band nearest 4.0 GHz at mid then holds the
@@ -135,7 +138,8 @@ Review of the first closed loop
 The first loop that closed on transistors was read the same way, with a clean-clone CI run, a
 linear model of the loop as built and short probe decks of the project's own cells. The probes
 drive two ref_rx cells from one source, so both PFD pins see identical edges, into the PFD, lock
-window, bias, pump and amplifier, with vctrl held at the lock voltage.
+window, bias, pump and amplifier, with vctrl held at the lock voltage. The last column gives the
+bench that now covers each case. Figures are from the clean-clone CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -151,60 +155,69 @@ window, bias, pump and amplifier, with vctrl held at the lock voltage.
        11 (14 ps of offset) and -0.262 fC at ff and code 10 (26 ps). At ff that reaches the lock
        window's threshold.
      - lock_typical, lock
-     - 16-fin slvt steering devices, 64-fin cascodes, an up idle switch that turns off two
-       inverters after up, and the filter scaled for twice the current, so the trim picks codes
-       21 and 22. The offset is now 0.1 ps (tt), -1.5 ps (ss) and 2.6 ps (ff) at the trimmed code
-       (doc/notes/charge_pump.md).
+     - 16-fin slvt steering devices, smaller cascodes, an up idle switch that turns off two
+       inverters after up, a copy of ref_rx on the divider's PFD input, and the filter scaled for
+       twice the current, so the trim picks codes near 21 and the pump runs near 20 µA. The fixed
+       charge that is left (about -0.1 fC a cycle) is traced to the first 100 ps of the pulse but
+       not removed (doc/notes/charge_pump.md).
      - offset bench at every corner, trimmed code and three codes either side (row static_offset,
-       at most 3 ps, missed at ff at code 18 and listed in signoff/pending).
+       at most 3 ps). Met at tt and ss, missed at ff at code 18 after three recorded attempts,
+       listed in signoff/pending.
    * - 2
      - 10 mV of threshold offset on the amplifier's input device moved the net charge by
-       0.26 fC, about 23 ps at code 11. Four first-stage devices in weak inversion give about
-       45 ps of offset sigma (estimate).
+       0.26 fC, about 23 ps at code 11 (estimate of about 45 ps of offset sigma).
      - lock rows, lock flag
-     - Twice the current halves the picoseconds a millivolt. The amplifier's pair and mirror as
-       repeated instances is still to come.
-     - Offset bench over fixed seeds (not built yet; listed in signoff/pending).
+     - Twice the current halves the picoseconds a millivolt, and the amplifier's pair is four
+       repeated instances a side.
+     - offset bench over 20 fixed seeds (row offset_seed_margin: the worst seed at least 5 ps
+       inside the lock window's threshold on its side). The amplifier's share is under 12 mV of
+       dummy offset over the seeds.
    * - 3
-     - Every mirror is one instance with nf, so each takes the whole 10 mV sigma. The bias moves
-       the trimmed bandwidth to 3.1 MHz at ff with -20 mV and to 10.4 MHz at ss with +20 mV.
+     - Every mirror was one instance with nf, so each took the whole 10 mV sigma. The pump current
+       at the trimmed code spread from 4 to 59 µA over 20 seeds at ff, and the bandwidth from 1.3
+       to 18 MHz.
      - bandwidth, phase margin, lock
-     - Repeated instances for matched devices, a larger drop across Rref, more overdrive in the
-       pump mirrors. Not done yet.
-     - Offset bench over seeds and the model's bandwidth over the same seeds (not built yet).
+     - The bias's ratio K went from 8 to 64 (Rref 108 kΩ, 102 mV across it at tt), its pair and
+       mirrors and the pump's five lower mirror devices are eight repeated instances each, and the
+       pump mirrors have 1 kΩ source resistors. That roughly halved the spread. A design with
+       source resistors in the bias as well measured better but lost its operating point in the
+       benches' decks, so it was not kept (three attempts in doc/notes/charge_pump.md).
+     - model bench over the same 20 seeds (rows bandwidth_seeds_low, bandwidth_seeds_high,
+       phase_margin_seeds) and the offset bench over seeds. Missed and listed in signoff/pending.
    * - 4
      - The 100 ps step leaves 5.6 ps (tt), 4.1 ps (ss) and 7.2 ps (ff) of tail over the last 20
-       cycles at 400 ns, by the linear model of the loop as built.
+       cycles at 400 ns, and 600 ns on transistors costs about 3,100 s of CPU a corner.
      - lock rows, CI time
-     - The transistor loop runs 500 ns. The two-run scheme (behavioural ring and divider for the
-       settling run, short transistor runs) is still to come.
-     - loop bench lock_phase_ps and cpu_s.
+     - The two-run scheme: a 1 µs settling run with the ring and divider fitted at the corner and
+       every other block on transistors, and 25-cycle transistor runs in lock and from the step.
+       The whole 600 ns transistor run stays as make loop-full.
+     - loop bench: lock_phase_ps from the settling run, freq_error_ppm, spur_dbc, power_mw,
+       divide_count and correction_ok from the lock run, model_error_pct from the step run.
    * - 5
      - At 11.5 µA, 7.6 GHz/V and 5 kΩ the filter resistor alone gives about 1.65 ps rms from 1 to
        100 MHz (estimate), and the ring at half its power budget about 3.3 ps.
      - jitter
-     - The scaled filter halves the resistor, which brings its share to about 1.2 ps (estimate).
-       The ring's share waits for the noise budget.
-     - Noise budget (not built yet).
+     - The scaled filter halves the resistor. The noise budget now puts the resistor at 1.23 ps,
+       the ring at 0.74 ps and the total at about 1.5 ps (estimates).
+     - model bench jitter_ps at tt through model/noise_budget.py.
    * - 6
      - The loop bench wrote phase_ok but reported nothing from it.
      - lock flag
-     - The loop bench prints the least phase_ok level over the last 20 cycles (phase_ok_min, as a
-       share of vdd).
-     - loop bench.
+     - The loop bench prints the least phase_ok level over the last 20 cycles of the settling run.
+     - loop bench, row lock_flag (at least 0.9 of vdd).
    * - 7
      - The loop bench printed step_ps from its setting, not from the run.
      - CPU record
-     - step_ps is the largest interval between the time points that the run accepted.
-     - loop bench, tests/test_offset_bench.py.
+     - Every run prints the largest interval between the time points that it accepted.
+     - loop bench settling_step_ps, step_step_ps and lock_step_ps.
    * - 8
      - The ring and buffer benches start their own thread pools while signoff runs eight
        bench-corners at once, which loaded 8 cores to 16.
      - CI time
-     - The ring and buffer benches run one ngspice process at a time.
-     - benches/ring.py and benches/buffer.py.
+     - Every bench runs one ngspice process at a time.
+     - benches/ring.py, buffer.py, loop.py, model.py and offset.py.
    * - 9
      - The plan's neighbour count reads code c + 1, which wraps from 31 to 0 in five bits.
      - band at ff
      - The neighbour step saturates at 31.
-     - Logic bench (not built yet).
+     - logic bench case search_ends_at_31.

@@ -31,7 +31,7 @@ TRANSISTOR_STEP = 3e-12
 
 # the settling run, long enough for the step to settle within a picosecond
 SETTLING_STOP = 1e-6
-SETTLING_STEP = 50e-12
+SETTLING_STEP = 20e-12
 SETTLING_FINE_CYCLES = 30
 
 # The trim holds code times gain at 40 uA times 4 GHz/V, the product that the filter is scaled for.
@@ -65,6 +65,7 @@ class Setting:
     stop: float
     step: float = STEP
     pace: object = None
+    method: str = "trap"
 
 
 def calibrate(corner, folder):
@@ -269,7 +270,8 @@ def deck(corner, setting, edges, release, tag, start, oscillator=None):
     if oscillator is None:
         lines.append(".ic " + ring_kick(vdd))
     signals = SIGNALS if oscillator is None else SETTLING_SIGNALS
-    lines += [".control",
+    lines += [f".options method={setting.method}",
+              ".control",
               f"tran {setting.step} {setting.stop} 0 {setting.step} uic",
               f"wrdata {tag}.txt " + " ".join(signals),
               "echo DECK-END",
