@@ -233,6 +233,14 @@ and the alignment run takes its probes where div16 is expected. The next run at 
 2.02 ns, where div16 first fell, because the probes began with its second rising edge. They now
 begin with the first.
 
+With the bias and pump mirrors rebuilt from eight instances and 1 kOhm source resistors, the settling
+run at ff stopped once more, at 224 ns, 30 ps after a reference edge, with steps of up to 50 ps
+between the windows. Rerun to 300 ns from the same deck, both a 20 ps largest step (trapezoidal) and
+gear integration at 50 ps got past it, and their per-cycle errors over the last 12 cycles differed by
+at most 2.4 ps while the step was still settling (scratch runs at ff). The settling run now takes at
+most 20 ps, and if ngspice still stops on a short step it is repeated once with gear integration,
+which the bench reports as settling_gear = 1.
+
 ### The filter nodes move at the start
 
 Started with vctrl and C1 at the same voltage, the transistor runs showed C1 0.13 mV lower and vctrl
