@@ -201,10 +201,8 @@ def lock_run(corner, calibration, start, alignment, kvco_lock, folder):
     return result.cpu_s
 
 
-def main():
-    corner = from_environment()
-    folder = corner.folder
-
+def calibrated_start(corner, folder):
+    """Calibration at this corner, and the operating point of the analog blocks at its start voltage."""
     calibration, cpu = loop.calibrate(corner, folder)
     report("band", calibration.band)
     report("icp_code", calibration.icp)
@@ -214,6 +212,14 @@ def main():
     report("calibration_cpu_s", cpu)
     operating_point = loop.analog_operating_point(corner, calibration.icp, calibration.vstart,
                                                   folder / "operating_point")
+    return calibration, operating_point, cpu
+
+
+def main():
+    corner = from_environment()
+    folder = corner.folder
+
+    calibration, operating_point, cpu = calibrated_start(corner, folder)
 
     print("run align: all transistors, pump off, vctrl at the calibrated start", flush=True)
     setting = loop.Setting(calibration.band, calibration.icp, loop.ALIGN_STOP, loop.TRANSISTOR_STEP)

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from benches.loop import write_errors
+from benches.loop import calibrated_start, write_errors
 from pllsim import loop, measure, ring
 from pllsim.corner import from_environment, report
 
@@ -16,13 +16,7 @@ def main():
     folder = corner.folder
     vdd = corner.vdd
 
-    calibration, cpu = loop.calibrate(corner, folder)
-    report("band", calibration.band)
-    report("icp_code", calibration.icp)
-    report("kvco_ghz_per_v", calibration.gain / 1e9)
-    report("start_vctrl_mv", calibration.vstart * 1e3)
-    operating_point = loop.analog_operating_point(corner, calibration.icp, calibration.vstart,
-                                                  folder / "operating_point")
+    calibration, operating_point, cpu = calibrated_start(corner, folder)
 
     setting = loop.Setting(calibration.band, calibration.icp, loop.ALIGN_STOP)
     alignment, result = loop.align(corner, setting, folder / "align", operating_point)
