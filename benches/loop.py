@@ -46,17 +46,17 @@ def settling(corner, calibration, operating_point, fit, folder):
     try:
         data, result = loop.run(corner, setting, edges, release, folder / "settling", "settling", operating_point,
                                 oscillator)
-        report("settling_gear", 0)
+        report("settling_retry", 0)
     except SimulationError:
-        # ngspice can stop on "timestep too small" at a PFD edge; gear integration gets past it
+        # ngspice can stop on "timestep too small" shortly after a PFD edge; a short step throughout gets past it
         log = folder / "settling" / "settling.log"
         if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
             raise
-        print("run settling: ngspice stopped on a short time step, repeated with gear integration", flush=True)
-        setting = dataclasses.replace(setting, method="gear")
-        data, result = loop.run(corner, setting, edges, release, folder / "settling_gear", "settling",
+        print("run settling: ngspice stopped on a short time step, repeated at a 5 ps largest step", flush=True)
+        setting = dataclasses.replace(setting, step=loop.SETTLING_RETRY_STEP)
+        data, result = loop.run(corner, setting, edges, release, folder / "settling_retry", "settling",
                                 operating_point, oscillator)
-        report("settling_gear", 1)
+        report("settling_retry", 1)
     cpu += result.cpu_s
 
     time = data["time"]
@@ -130,7 +130,8 @@ def step_run(corner, calibration, operating_point, alignment, folder):
 def model_step(corner, folder, transistor_errors):
     """The behavioural model repeats the step run from its start, for model_error_pct."""
     start = json.loads((folder / "step_start.json").read_text())
-    blocks = blocks_fit.measure_blocks(corner, folder / "model_blocks", bands=[start["band"]], codes=[start["icp"]])
+    # Every pump code, because a lone code started from the operating point can lose the bias's solution.
+    blocks = blocks_fit.measure_blocks(corner, folder / "model_blocks", bands=[start["band"]])
     for name, seconds in blocks.cpu_s.items():
         report(f"model_{name}_cpu_s", seconds)
 

@@ -16,7 +16,7 @@ C {lab_pin.sym} -220 0 0 0 {name=l5000 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -180 -30 0 1 {name=l5001 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} -180 0 0 1 {name=l5002 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 30 0 1 {name=l5003 sig_type=std_logic lab=vss}
-T {eight single fins: 1 uA unit, each its own offset} -220 45 0 0 0.15 0.15 {}
+T {four single fins: 1 uA unit in weak inversion} -220 45 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1900 0 0 0 {name=Nref2 model=nmos_lvt nfin=1 nf=1}
 C {lab_pin.sym} 1880 0 0 0 {name=l5004 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1920 -30 0 1 {name=l5005 sig_type=std_logic lab=ref_mid}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 200 0 0 0 {name=l5016 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 240 -30 0 1 {name=l5017 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 240 0 0 1 {name=l5018 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 30 0 1 {name=l5019 sig_type=std_logic lab=ref_mid}
-T {slvt, as wide as Nref in all: holds the lower drain flat} 200 45 0 0 0.15 0.15 {}
+T {slvt, twice the width of Nref: holds the lower drain flat} 200 45 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 3160 0 0 0 {name=Nref_cascode2 model=nmos_slvt nfin=2 nf=1}
 C {lab_pin.sym} 3140 0 0 0 {name=l5020 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 3180 -30 0 1 {name=l5021 sig_type=std_logic lab=nbias}
@@ -59,25 +59,25 @@ C {lab_pin.sym} 4020 -30 0 1 {name=l5029 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 4020 0 0 1 {name=l5030 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 30 0 1 {name=l5031 sig_type=std_logic lab=ref_mid}
 T {as Nref_cascode1} 3980 45 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 640 0 0 0 {name=Nwide1 model=nmos_lvt nfin=4 nf=16}
+C {devices/nfet.sym} 640 0 0 0 {name=Nwide1 model=nmos_lvt nfin=4 nf=2}
 C {lab_pin.sym} 620 0 0 0 {name=l5032 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 660 -30 0 1 {name=l5033 sig_type=std_logic lab=wide_mid}
 C {lab_pin.sym} 660 0 0 1 {name=l5034 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 30 0 1 {name=l5035 sig_type=std_logic lab=tail}
-T {eight of 64 fins, K = 64: n VT ln 64 across Rref} 620 45 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 4420 0 0 0 {name=Nwide2 model=nmos_lvt nfin=4 nf=16}
+T {four of 2 units, 8 in all: n VT ln 8 across Rref} 620 45 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 4420 0 0 0 {name=Nwide2 model=nmos_lvt nfin=4 nf=2}
 C {lab_pin.sym} 4400 0 0 0 {name=l5036 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 4440 -30 0 1 {name=l5037 sig_type=std_logic lab=wide_mid}
 C {lab_pin.sym} 4440 0 0 1 {name=l5038 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4440 30 0 1 {name=l5039 sig_type=std_logic lab=tail}
 T {as Nwide1} 4400 45 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 4840 0 0 0 {name=Nwide3 model=nmos_lvt nfin=4 nf=16}
+C {devices/nfet.sym} 4840 0 0 0 {name=Nwide3 model=nmos_lvt nfin=4 nf=2}
 C {lab_pin.sym} 4820 0 0 0 {name=l5040 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 4860 -30 0 1 {name=l5041 sig_type=std_logic lab=wide_mid}
 C {lab_pin.sym} 4860 0 0 1 {name=l5042 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4860 30 0 1 {name=l5043 sig_type=std_logic lab=tail}
 T {as Nwide1} 4820 45 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 5260 0 0 0 {name=Nwide4 model=nmos_lvt nfin=4 nf=16}
+C {devices/nfet.sym} 5260 0 0 0 {name=Nwide4 model=nmos_lvt nfin=4 nf=2}
 C {lab_pin.sym} 5240 0 0 0 {name=l5044 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 5280 -30 0 1 {name=l5045 sig_type=std_logic lab=wide_mid}
 C {lab_pin.sym} 5280 0 0 1 {name=l5046 sig_type=std_logic lab=vss}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1040 0 0 0 {name=l5048 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1080 -30 0 1 {name=l5049 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1080 0 0 1 {name=l5050 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 30 0 1 {name=l5051 sig_type=std_logic lab=wide_mid}
-T {slvt, an eighth of Nwide in all} 1040 45 0 0 0.15 0.15 {}
+T {slvt, twice the width of Nwide} 1040 45 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 5680 0 0 0 {name=Nwide_cascode2 model=nmos_slvt nfin=4 nf=4}
 C {lab_pin.sym} 5660 0 0 0 {name=l5052 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 5700 -30 0 1 {name=l5053 sig_type=std_logic lab=pbias}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 6540 -30 0 1 {name=l5061 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 6540 0 0 1 {name=l5062 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6540 30 0 1 {name=l5063 sig_type=std_logic lab=wide_mid}
 T {as Nwide_cascode1} 6500 45 0 0 0.15 0.15 {}
-C {devices/res.sym} 1480 0 0 0 {name=Rref value=108k}
+C {devices/res.sym} 1480 0 0 0 {name=Rref value=58k}
 C {lab_pin.sym} 1480 -30 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1480 30 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {1 uA at 25 C} 1460 45 0 0 0.15 0.15 {}
@@ -117,7 +117,7 @@ C {lab_pin.sym} -220 260 0 0 {name=l5064 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -180 230 0 1 {name=l5065 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 260 0 1 {name=l5066 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 290 0 1 {name=l5067 sig_type=std_logic lab=mirror_mid}
-T {eight single fins, each its own offset} -220 305 0 0 0.15 0.15 {}
+T {four single fins: weak inversion at 1 uA} -220 305 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1900 260 0 0 {name=Nmirror2 model=pmos_lvt nfin=1 nf=1}
 C {lab_pin.sym} 1880 260 0 0 {name=l5068 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1920 230 0 1 {name=l5069 sig_type=std_logic lab=vdd}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 200 260 0 0 {name=l5080 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 240 230 0 1 {name=l5081 sig_type=std_logic lab=mirror_mid}
 C {lab_pin.sym} 240 260 0 1 {name=l5082 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 290 0 1 {name=l5083 sig_type=std_logic lab=pbias}
-T {slvt, as wide as Nmirror in all} 200 305 0 0 0.15 0.15 {}
+T {slvt, twice the width of Nmirror} 200 305 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 3160 260 0 0 {name=Nmirror_cascode2 model=pmos_slvt nfin=2 nf=1}
 C {lab_pin.sym} 3140 260 0 0 {name=l5084 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 3180 230 0 1 {name=l5085 sig_type=std_logic lab=mirror_mid}
@@ -277,99 +277,3 @@ C {lab_pin.sym} -40 1150 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/wire.sym} 120 1140 0 0 {name=Cw9}
 C {lab_pin.sym} 120 1120 0 1 {name=l77 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 120 1150 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 8200 0 0 0 {name=Nref5 model=nmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 8180 0 0 0 {name=l9001 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 8220 -30 0 1 {name=l9002 sig_type=std_logic lab=ref_mid}
-C {lab_pin.sym} 8220 0 0 1 {name=l9003 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 8220 30 0 1 {name=l9004 sig_type=std_logic lab=vss}
-T {as Nref1} 8180 45 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 9040 0 0 0 {name=Nwide5 model=nmos_lvt nfin=4 nf=16}
-C {lab_pin.sym} 9020 0 0 0 {name=l9005 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 9060 -30 0 1 {name=l9006 sig_type=std_logic lab=wide_mid}
-C {lab_pin.sym} 9060 0 0 1 {name=l9007 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 9060 30 0 1 {name=l9008 sig_type=std_logic lab=tail}
-T {as Nwide1} 9020 45 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 8200 260 0 0 {name=Nmirror5 model=pmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 8180 260 0 0 {name=l9009 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 8220 230 0 1 {name=l9010 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 8220 260 0 1 {name=l9011 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 8220 290 0 1 {name=l9012 sig_type=std_logic lab=mirror_mid}
-T {as Nmirror1} 8180 305 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 9040 260 0 0 {name=Ncopy5 model=pmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 9020 260 0 0 {name=l9013 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 9060 230 0 1 {name=l9014 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 9060 260 0 1 {name=l9015 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 9060 290 0 1 {name=l9016 sig_type=std_logic lab=copy_mid}
-T {as Ncopy1} 9020 305 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 10300 0 0 0 {name=Nref6 model=nmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 10280 0 0 0 {name=l9017 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 10320 -30 0 1 {name=l9018 sig_type=std_logic lab=ref_mid}
-C {lab_pin.sym} 10320 0 0 1 {name=l9019 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 10320 30 0 1 {name=l9020 sig_type=std_logic lab=vss}
-T {as Nref1} 10280 45 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 12820 0 0 0 {name=Nwide6 model=nmos_lvt nfin=4 nf=16}
-C {lab_pin.sym} 12800 0 0 0 {name=l9021 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 12840 -30 0 1 {name=l9022 sig_type=std_logic lab=wide_mid}
-C {lab_pin.sym} 12840 0 0 1 {name=l9023 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 12840 30 0 1 {name=l9024 sig_type=std_logic lab=tail}
-T {as Nwide1} 12800 45 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 10300 260 0 0 {name=Nmirror6 model=pmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 10280 260 0 0 {name=l9025 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 10320 230 0 1 {name=l9026 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10320 260 0 1 {name=l9027 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10320 290 0 1 {name=l9028 sig_type=std_logic lab=mirror_mid}
-T {as Nmirror1} 10280 305 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 12820 260 0 0 {name=Ncopy6 model=pmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 12800 260 0 0 {name=l9029 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 12840 230 0 1 {name=l9030 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 12840 260 0 1 {name=l9031 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 12840 290 0 1 {name=l9032 sig_type=std_logic lab=copy_mid}
-T {as Ncopy1} 12800 305 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 10720 0 0 0 {name=Nref7 model=nmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 10700 0 0 0 {name=l9033 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 10740 -30 0 1 {name=l9034 sig_type=std_logic lab=ref_mid}
-C {lab_pin.sym} 10740 0 0 1 {name=l9035 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 10740 30 0 1 {name=l9036 sig_type=std_logic lab=vss}
-T {as Nref1} 10700 45 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 13240 0 0 0 {name=Nwide7 model=nmos_lvt nfin=4 nf=16}
-C {lab_pin.sym} 13220 0 0 0 {name=l9037 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 13260 -30 0 1 {name=l9038 sig_type=std_logic lab=wide_mid}
-C {lab_pin.sym} 13260 0 0 1 {name=l9039 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 13260 30 0 1 {name=l9040 sig_type=std_logic lab=tail}
-T {as Nwide1} 13220 45 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 10720 260 0 0 {name=Nmirror7 model=pmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 10700 260 0 0 {name=l9041 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 10740 230 0 1 {name=l9042 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10740 260 0 1 {name=l9043 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10740 290 0 1 {name=l9044 sig_type=std_logic lab=mirror_mid}
-T {as Nmirror1} 10700 305 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 13240 260 0 0 {name=Ncopy7 model=pmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 13220 260 0 0 {name=l9045 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 13260 230 0 1 {name=l9046 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 13260 260 0 1 {name=l9047 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 13260 290 0 1 {name=l9048 sig_type=std_logic lab=copy_mid}
-T {as Ncopy1} 13220 305 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 11140 0 0 0 {name=Nref8 model=nmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 11120 0 0 0 {name=l9049 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 11160 -30 0 1 {name=l9050 sig_type=std_logic lab=ref_mid}
-C {lab_pin.sym} 11160 0 0 1 {name=l9051 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 11160 30 0 1 {name=l9052 sig_type=std_logic lab=vss}
-T {as Nref1} 11120 45 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 13660 0 0 0 {name=Nwide8 model=nmos_lvt nfin=4 nf=16}
-C {lab_pin.sym} 13640 0 0 0 {name=l9053 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 13680 -30 0 1 {name=l9054 sig_type=std_logic lab=wide_mid}
-C {lab_pin.sym} 13680 0 0 1 {name=l9055 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 13680 30 0 1 {name=l9056 sig_type=std_logic lab=tail}
-T {as Nwide1} 13640 45 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 11140 260 0 0 {name=Nmirror8 model=pmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 11120 260 0 0 {name=l9057 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 11160 230 0 1 {name=l9058 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 11160 260 0 1 {name=l9059 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 11160 290 0 1 {name=l9060 sig_type=std_logic lab=mirror_mid}
-T {as Nmirror1} 11120 305 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 13660 260 0 0 {name=Ncopy8 model=pmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 13640 260 0 0 {name=l9061 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 13680 230 0 1 {name=l9062 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 13680 260 0 1 {name=l9063 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 13680 290 0 1 {name=l9064 sig_type=std_logic lab=copy_mid}
-T {as Ncopy1} 13640 305 0 0 0.15 0.15 {}

@@ -22,13 +22,13 @@ C {ipin.sym} -500 -40 0 0 {name=p14 lab=pbias}
 C {iopin.sym} -500 -20 0 0 {name=p15 lab=vdd}
 C {iopin.sym} -500 0 0 0 {name=p16 lab=vss}
 T {code leg 0} -300 -110 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -200 0 0 0 {name=Nleg0 model=nmos_lvt nfin=4 nf=2}
+C {devices/nfet.sym} -200 0 0 0 {name=Nleg0 model=nmos_lvt nfin=4 nf=1}
 C {lab_pin.sym} -220 0 0 0 {name=l1 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -180 -30 0 1 {name=l2 sig_type=std_logic lab=leg0_mid}
 C {lab_pin.sym} -180 0 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 30 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {1 bias unit} -220 45 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 220 0 0 0 {name=Nleg0_cascode model=nmos_slvt nfin=4 nf=4}
+C {devices/nfet.sym} 220 0 0 0 {name=Nleg0_cascode model=nmos_slvt nfin=4 nf=2}
 C {lab_pin.sym} 200 0 0 0 {name=l5 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 240 -30 0 1 {name=l6 sig_type=std_logic lab=leg0}
 C {lab_pin.sym} 240 0 0 1 {name=l7 sig_type=std_logic lab=vss}
@@ -41,13 +41,13 @@ C {lab_pin.sym} 660 0 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 30 0 1 {name=l12 sig_type=std_logic lab=leg0}
 T {rvt: low leakage when off at 125 C} 620 45 0 0 0.15 0.15 {}
 T {code leg 1} -300 150 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -200 260 0 0 {name=Nleg1 model=nmos_lvt nfin=4 nf=4}
+C {devices/nfet.sym} -200 260 0 0 {name=Nleg1 model=nmos_lvt nfin=4 nf=2}
 C {lab_pin.sym} -220 260 0 0 {name=l13 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -180 230 0 1 {name=l14 sig_type=std_logic lab=leg1_mid}
 C {lab_pin.sym} -180 260 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 290 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {2 bias units} -220 305 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 220 260 0 0 {name=Nleg1_cascode model=nmos_slvt nfin=4 nf=8}
+C {devices/nfet.sym} 220 260 0 0 {name=Nleg1_cascode model=nmos_slvt nfin=4 nf=4}
 C {lab_pin.sym} 200 260 0 0 {name=l17 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 240 230 0 1 {name=l18 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 240 260 0 1 {name=l19 sig_type=std_logic lab=vss}
@@ -60,13 +60,13 @@ C {lab_pin.sym} 660 260 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 290 0 1 {name=l24 sig_type=std_logic lab=leg1}
 T {rvt: low leakage when off at 125 C} 620 305 0 0 0.15 0.15 {}
 T {code leg 2} -300 410 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -200 520 0 0 {name=Nleg2 model=nmos_lvt nfin=4 nf=8}
+C {devices/nfet.sym} -200 520 0 0 {name=Nleg2 model=nmos_lvt nfin=4 nf=4}
 C {lab_pin.sym} -220 520 0 0 {name=l25 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -180 490 0 1 {name=l26 sig_type=std_logic lab=leg2_mid}
 C {lab_pin.sym} -180 520 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 550 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {4 bias units} -220 565 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 220 520 0 0 {name=Nleg2_cascode model=nmos_slvt nfin=4 nf=16}
+C {devices/nfet.sym} 220 520 0 0 {name=Nleg2_cascode model=nmos_slvt nfin=4 nf=8}
 C {lab_pin.sym} 200 520 0 0 {name=l29 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 240 490 0 1 {name=l30 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} 240 520 0 1 {name=l31 sig_type=std_logic lab=vss}
@@ -79,13 +79,13 @@ C {lab_pin.sym} 660 520 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 550 0 1 {name=l36 sig_type=std_logic lab=leg2}
 T {rvt: low leakage when off at 125 C} 620 565 0 0 0.15 0.15 {}
 T {code leg 3} -300 670 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -200 780 0 0 {name=Nleg3 model=nmos_lvt nfin=4 nf=16}
+C {devices/nfet.sym} -200 780 0 0 {name=Nleg3 model=nmos_lvt nfin=4 nf=8}
 C {lab_pin.sym} -220 780 0 0 {name=l37 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -180 750 0 1 {name=l38 sig_type=std_logic lab=leg3_mid}
 C {lab_pin.sym} -180 780 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 810 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {8 bias units} -220 825 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 220 780 0 0 {name=Nleg3_cascode model=nmos_slvt nfin=4 nf=32}
+C {devices/nfet.sym} 220 780 0 0 {name=Nleg3_cascode model=nmos_slvt nfin=4 nf=16}
 C {lab_pin.sym} 200 780 0 0 {name=l41 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 240 750 0 1 {name=l42 sig_type=std_logic lab=leg3}
 C {lab_pin.sym} 240 780 0 1 {name=l43 sig_type=std_logic lab=vss}
@@ -98,13 +98,13 @@ C {lab_pin.sym} 660 780 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 810 0 1 {name=l48 sig_type=std_logic lab=leg3}
 T {rvt: low leakage when off at 125 C} 620 825 0 0 0.15 0.15 {}
 T {code leg 4} -300 930 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -200 1040 0 0 {name=Nleg4 model=nmos_lvt nfin=4 nf=32}
+C {devices/nfet.sym} -200 1040 0 0 {name=Nleg4 model=nmos_lvt nfin=4 nf=16}
 C {lab_pin.sym} -220 1040 0 0 {name=l49 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -180 1010 0 1 {name=l50 sig_type=std_logic lab=leg4_mid}
 C {lab_pin.sym} -180 1040 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 1070 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {16 bias units} -220 1085 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 220 1040 0 0 {name=Nleg4_cascode model=nmos_slvt nfin=4 nf=64}
+C {devices/nfet.sym} 220 1040 0 0 {name=Nleg4_cascode model=nmos_slvt nfin=4 nf=32}
 C {lab_pin.sym} 200 1040 0 0 {name=l53 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 240 1010 0 1 {name=l54 sig_type=std_logic lab=leg4}
 C {lab_pin.sym} 240 1040 0 1 {name=l55 sig_type=std_logic lab=vss}
@@ -117,13 +117,13 @@ C {lab_pin.sym} 660 1040 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 1070 0 1 {name=l60 sig_type=std_logic lab=leg4}
 T {rvt: low leakage when off at 125 C} 620 1085 0 0 0.15 0.15 {}
 T {code leg 5} -300 1190 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -200 1300 0 0 {name=Nleg5 model=nmos_lvt nfin=4 nf=64}
+C {devices/nfet.sym} -200 1300 0 0 {name=Nleg5 model=nmos_lvt nfin=4 nf=32}
 C {lab_pin.sym} -220 1300 0 0 {name=l61 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -180 1270 0 1 {name=l62 sig_type=std_logic lab=leg5_mid}
 C {lab_pin.sym} -180 1300 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 1330 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {32 bias units} -220 1345 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 220 1300 0 0 {name=Nleg5_cascode model=nmos_slvt nfin=4 nf=128}
+C {devices/nfet.sym} 220 1300 0 0 {name=Nleg5_cascode model=nmos_slvt nfin=4 nf=64}
 C {lab_pin.sym} 200 1300 0 0 {name=l65 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 240 1270 0 1 {name=l66 sig_type=std_logic lab=leg5}
 C {lab_pin.sym} 240 1300 0 1 {name=l67 sig_type=std_logic lab=vss}
@@ -136,27 +136,27 @@ C {lab_pin.sym} 660 1300 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 1330 0 1 {name=l72 sig_type=std_logic lab=leg5}
 T {rvt: low leakage when off at 125 C} 620 1345 0 0 0.15 0.15 {}
 T {source mirror} -300 1450 0 0 0.2 0.2 {}
-C {devices/pfet.sym} -200 1560 0 0 {name=Nsum1 model=pmos_rvt nfin=4 nf=4}
+C {devices/pfet.sym} -200 1560 0 0 {name=Nsum1 model=pmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} -220 1560 0 0 {name=l5000 sig_type=std_logic lab=pref}
-C {lab_pin.sym} -180 1530 0 1 {name=l5001 sig_type=std_logic lab=sum_degen}
+C {lab_pin.sym} -180 1530 0 1 {name=l5001 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 1560 0 1 {name=l5002 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 1590 0 1 {name=l5003 sig_type=std_logic lab=sum_mid}
-T {eight of 4 units, each its own offset; rvt: sums the legs, little leakage hot} -220 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1900 1560 0 0 {name=Nsum2 model=pmos_rvt nfin=4 nf=4}
+T {four of 8 units, each its own offset; rvt: sums the legs, little leakage hot} -220 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1900 1560 0 0 {name=Nsum2 model=pmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 1880 1560 0 0 {name=l5004 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1920 1530 0 1 {name=l5005 sig_type=std_logic lab=sum_degen}
+C {lab_pin.sym} 1920 1530 0 1 {name=l5005 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 1560 0 1 {name=l5006 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 1590 0 1 {name=l5007 sig_type=std_logic lab=sum_mid}
 T {as Nsum1} 1880 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 2320 1560 0 0 {name=Nsum3 model=pmos_rvt nfin=4 nf=4}
+C {devices/pfet.sym} 2320 1560 0 0 {name=Nsum3 model=pmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 2300 1560 0 0 {name=l5008 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 2340 1530 0 1 {name=l5009 sig_type=std_logic lab=sum_degen}
+C {lab_pin.sym} 2340 1530 0 1 {name=l5009 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2340 1560 0 1 {name=l5010 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2340 1590 0 1 {name=l5011 sig_type=std_logic lab=sum_mid}
 T {as Nsum1} 2300 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 2740 1560 0 0 {name=Nsum4 model=pmos_rvt nfin=4 nf=4}
+C {devices/pfet.sym} 2740 1560 0 0 {name=Nsum4 model=pmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 2720 1560 0 0 {name=l5012 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 2760 1530 0 1 {name=l5013 sig_type=std_logic lab=sum_degen}
+C {lab_pin.sym} 2760 1530 0 1 {name=l5013 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2760 1560 0 1 {name=l5014 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2760 1590 0 1 {name=l5015 sig_type=std_logic lab=sum_mid}
 T {as Nsum1} 2720 1605 0 0 0.15 0.15 {}
@@ -184,27 +184,27 @@ C {lab_pin.sym} 4020 1530 0 1 {name=l5029 sig_type=std_logic lab=sum_mid}
 C {lab_pin.sym} 4020 1560 0 1 {name=l5030 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4020 1590 0 1 {name=l5031 sig_type=std_logic lab=pref}
 T {as Nsum_cascode1} 3980 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 640 1560 0 0 {name=Nsource1 model=pmos_rvt nfin=4 nf=4}
+C {devices/pfet.sym} 640 1560 0 0 {name=Nsource1 model=pmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 620 1560 0 0 {name=l5032 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 660 1530 0 1 {name=l5033 sig_type=std_logic lab=source_degen}
+C {lab_pin.sym} 660 1530 0 1 {name=l5033 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1560 0 1 {name=l5034 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1590 0 1 {name=l5035 sig_type=std_logic lab=source_mid}
-T {eight of 4 units, each its own offset; equal to Nsum} 620 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 4420 1560 0 0 {name=Nsource2 model=pmos_rvt nfin=4 nf=4}
+T {four of 8 units, each its own offset; equal to Nsum} 620 1605 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 4420 1560 0 0 {name=Nsource2 model=pmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 4400 1560 0 0 {name=l5036 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 4440 1530 0 1 {name=l5037 sig_type=std_logic lab=source_degen}
+C {lab_pin.sym} 4440 1530 0 1 {name=l5037 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4440 1560 0 1 {name=l5038 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4440 1590 0 1 {name=l5039 sig_type=std_logic lab=source_mid}
 T {as Nsource1} 4400 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 4840 1560 0 0 {name=Nsource3 model=pmos_rvt nfin=4 nf=4}
+C {devices/pfet.sym} 4840 1560 0 0 {name=Nsource3 model=pmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 4820 1560 0 0 {name=l5040 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 4860 1530 0 1 {name=l5041 sig_type=std_logic lab=source_degen}
+C {lab_pin.sym} 4860 1530 0 1 {name=l5041 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4860 1560 0 1 {name=l5042 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4860 1590 0 1 {name=l5043 sig_type=std_logic lab=source_mid}
 T {as Nsource1} 4820 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 5260 1560 0 0 {name=Nsource4 model=pmos_rvt nfin=4 nf=4}
+C {devices/pfet.sym} 5260 1560 0 0 {name=Nsource4 model=pmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 5240 1560 0 0 {name=l5044 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 5280 1530 0 1 {name=l5045 sig_type=std_logic lab=source_degen}
+C {lab_pin.sym} 5280 1530 0 1 {name=l5045 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5280 1560 0 1 {name=l5046 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5280 1590 0 1 {name=l5047 sig_type=std_logic lab=source_mid}
 T {as Nsource1} 5240 1605 0 0 0.15 0.15 {}
@@ -233,27 +233,27 @@ C {lab_pin.sym} 6540 1560 0 1 {name=l5062 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6540 1590 0 1 {name=l5063 sig_type=std_logic lab=psource}
 T {as Nsource_cascode1} 6500 1605 0 0 0.15 0.15 {}
 T {sink mirror} -300 1710 0 0 0.2 0.2 {}
-C {devices/pfet.sym} -200 1820 0 0 {name=Ntransfer1 model=pmos_rvt nfin=4 nf=4}
+C {devices/pfet.sym} -200 1820 0 0 {name=Ntransfer1 model=pmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} -220 1820 0 0 {name=l5064 sig_type=std_logic lab=pref}
-C {lab_pin.sym} -180 1790 0 1 {name=l5065 sig_type=std_logic lab=transfer_degen}
+C {lab_pin.sym} -180 1790 0 1 {name=l5065 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 1820 0 1 {name=l5066 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 1850 0 1 {name=l5067 sig_type=std_logic lab=transfer_mid}
-T {eight of 4 units, each its own offset; equal to Nsum} -220 1865 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1900 1820 0 0 {name=Ntransfer2 model=pmos_rvt nfin=4 nf=4}
+T {four of 8 units, each its own offset; equal to Nsum} -220 1865 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1900 1820 0 0 {name=Ntransfer2 model=pmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 1880 1820 0 0 {name=l5068 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1920 1790 0 1 {name=l5069 sig_type=std_logic lab=transfer_degen}
+C {lab_pin.sym} 1920 1790 0 1 {name=l5069 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 1820 0 1 {name=l5070 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 1850 0 1 {name=l5071 sig_type=std_logic lab=transfer_mid}
 T {as Ntransfer1} 1880 1865 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 2320 1820 0 0 {name=Ntransfer3 model=pmos_rvt nfin=4 nf=4}
+C {devices/pfet.sym} 2320 1820 0 0 {name=Ntransfer3 model=pmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 2300 1820 0 0 {name=l5072 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 2340 1790 0 1 {name=l5073 sig_type=std_logic lab=transfer_degen}
+C {lab_pin.sym} 2340 1790 0 1 {name=l5073 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2340 1820 0 1 {name=l5074 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2340 1850 0 1 {name=l5075 sig_type=std_logic lab=transfer_mid}
 T {as Ntransfer1} 2300 1865 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 2740 1820 0 0 {name=Ntransfer4 model=pmos_rvt nfin=4 nf=4}
+C {devices/pfet.sym} 2740 1820 0 0 {name=Ntransfer4 model=pmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 2720 1820 0 0 {name=l5076 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 2760 1790 0 1 {name=l5077 sig_type=std_logic lab=transfer_degen}
+C {lab_pin.sym} 2760 1790 0 1 {name=l5077 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2760 1820 0 1 {name=l5078 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2760 1850 0 1 {name=l5079 sig_type=std_logic lab=transfer_mid}
 T {as Ntransfer1} 2720 1865 0 0 0.15 0.15 {}
@@ -281,29 +281,29 @@ C {lab_pin.sym} 4020 1790 0 1 {name=l5093 sig_type=std_logic lab=transfer_mid}
 C {lab_pin.sym} 4020 1820 0 1 {name=l5094 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4020 1850 0 1 {name=l5095 sig_type=std_logic lab=nref}
 T {as Ntransfer_cascode1} 3980 1865 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 640 1820 0 0 {name=Nsinkref1 model=nmos_rvt nfin=4 nf=4}
+C {devices/nfet.sym} 640 1820 0 0 {name=Nsinkref1 model=nmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 620 1820 0 0 {name=l5096 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 660 1790 0 1 {name=l5097 sig_type=std_logic lab=sinkref_mid}
 C {lab_pin.sym} 660 1820 0 1 {name=l5098 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 1850 0 1 {name=l5099 sig_type=std_logic lab=sinkref_degen}
-T {eight of 4 units, each its own offset; rvt: weak inversion up to 75 uA} 620 1865 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 4420 1820 0 0 {name=Nsinkref2 model=nmos_rvt nfin=4 nf=4}
+C {lab_pin.sym} 660 1850 0 1 {name=l5099 sig_type=std_logic lab=vss}
+T {four of 8 units, each its own offset; rvt: weak inversion up to 75 uA} 620 1865 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 4420 1820 0 0 {name=Nsinkref2 model=nmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 4400 1820 0 0 {name=l5100 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 4440 1790 0 1 {name=l5101 sig_type=std_logic lab=sinkref_mid}
 C {lab_pin.sym} 4440 1820 0 1 {name=l5102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4440 1850 0 1 {name=l5103 sig_type=std_logic lab=sinkref_degen}
+C {lab_pin.sym} 4440 1850 0 1 {name=l5103 sig_type=std_logic lab=vss}
 T {as Nsinkref1} 4400 1865 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 4840 1820 0 0 {name=Nsinkref3 model=nmos_rvt nfin=4 nf=4}
+C {devices/nfet.sym} 4840 1820 0 0 {name=Nsinkref3 model=nmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 4820 1820 0 0 {name=l5104 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 4860 1790 0 1 {name=l5105 sig_type=std_logic lab=sinkref_mid}
 C {lab_pin.sym} 4860 1820 0 1 {name=l5106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4860 1850 0 1 {name=l5107 sig_type=std_logic lab=sinkref_degen}
+C {lab_pin.sym} 4860 1850 0 1 {name=l5107 sig_type=std_logic lab=vss}
 T {as Nsinkref1} 4820 1865 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 5260 1820 0 0 {name=Nsinkref4 model=nmos_rvt nfin=4 nf=4}
+C {devices/nfet.sym} 5260 1820 0 0 {name=Nsinkref4 model=nmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 5240 1820 0 0 {name=l5108 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 5280 1790 0 1 {name=l5109 sig_type=std_logic lab=sinkref_mid}
 C {lab_pin.sym} 5280 1820 0 1 {name=l5110 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5280 1850 0 1 {name=l5111 sig_type=std_logic lab=sinkref_degen}
+C {lab_pin.sym} 5280 1850 0 1 {name=l5111 sig_type=std_logic lab=vss}
 T {as Nsinkref1} 5240 1865 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1060 1820 0 0 {name=Nsinkref_cascode1 model=nmos_slvt nfin=4 nf=4}
 C {lab_pin.sym} 1040 1820 0 0 {name=l5112 sig_type=std_logic lab=nref}
@@ -330,29 +330,29 @@ C {lab_pin.sym} 6540 1820 0 1 {name=l5126 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6540 1850 0 1 {name=l5127 sig_type=std_logic lab=sinkref_mid}
 T {as Nsinkref_cascode1} 6500 1865 0 0 0.15 0.15 {}
 T {sink} -300 1970 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -200 2080 0 0 {name=Nsink1 model=nmos_rvt nfin=4 nf=4}
+C {devices/nfet.sym} -200 2080 0 0 {name=Nsink1 model=nmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} -220 2080 0 0 {name=l5128 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -180 2050 0 1 {name=l5129 sig_type=std_logic lab=sink_mid}
 C {lab_pin.sym} -180 2080 0 1 {name=l5130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -180 2110 0 1 {name=l5131 sig_type=std_logic lab=sink_degen}
-T {eight of 4 units, each its own offset; equal to Nsinkref} -220 2125 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1900 2080 0 0 {name=Nsink2 model=nmos_rvt nfin=4 nf=4}
+C {lab_pin.sym} -180 2110 0 1 {name=l5131 sig_type=std_logic lab=vss}
+T {four of 8 units, each its own offset; equal to Nsinkref} -220 2125 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1900 2080 0 0 {name=Nsink2 model=nmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 1880 2080 0 0 {name=l5132 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1920 2050 0 1 {name=l5133 sig_type=std_logic lab=sink_mid}
 C {lab_pin.sym} 1920 2080 0 1 {name=l5134 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1920 2110 0 1 {name=l5135 sig_type=std_logic lab=sink_degen}
+C {lab_pin.sym} 1920 2110 0 1 {name=l5135 sig_type=std_logic lab=vss}
 T {as Nsink1} 1880 2125 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 2320 2080 0 0 {name=Nsink3 model=nmos_rvt nfin=4 nf=4}
+C {devices/nfet.sym} 2320 2080 0 0 {name=Nsink3 model=nmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 2300 2080 0 0 {name=l5136 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2340 2050 0 1 {name=l5137 sig_type=std_logic lab=sink_mid}
 C {lab_pin.sym} 2340 2080 0 1 {name=l5138 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2340 2110 0 1 {name=l5139 sig_type=std_logic lab=sink_degen}
+C {lab_pin.sym} 2340 2110 0 1 {name=l5139 sig_type=std_logic lab=vss}
 T {as Nsink1} 2300 2125 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 2740 2080 0 0 {name=Nsink4 model=nmos_rvt nfin=4 nf=4}
+C {devices/nfet.sym} 2740 2080 0 0 {name=Nsink4 model=nmos_rvt nfin=4 nf=8}
 C {lab_pin.sym} 2720 2080 0 0 {name=l5140 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2760 2050 0 1 {name=l5141 sig_type=std_logic lab=sink_mid}
 C {lab_pin.sym} 2760 2080 0 1 {name=l5142 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2760 2110 0 1 {name=l5143 sig_type=std_logic lab=sink_degen}
+C {lab_pin.sym} 2760 2110 0 1 {name=l5143 sig_type=std_logic lab=vss}
 T {as Nsink1} 2720 2125 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 220 2080 0 0 {name=Nsink_cascode1 model=nmos_slvt nfin=4 nf=4}
 C {lab_pin.sym} 200 2080 0 0 {name=l5144 sig_type=std_logic lab=nref}
@@ -502,159 +502,3 @@ C {lab_pin.sym} 440 2910 0 1 {name=l218 sig_type=std_logic lab=vss}
 C {devices/wire.sym} 600 2900 0 0 {name=Cw24}
 C {lab_pin.sym} 600 2880 0 1 {name=l219 sig_type=std_logic lab=up_late}
 C {lab_pin.sym} 600 2910 0 1 {name=l220 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 8200 1560 0 0 {name=Nsum5 model=pmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 8180 1560 0 0 {name=l9065 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 8220 1530 0 1 {name=l9066 sig_type=std_logic lab=sum_degen}
-C {lab_pin.sym} 8220 1560 0 1 {name=l9067 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 8220 1590 0 1 {name=l9068 sig_type=std_logic lab=sum_mid}
-T {as Nsum1} 8180 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 10300 1560 0 0 {name=Nsum6 model=pmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 10280 1560 0 0 {name=l9069 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 10320 1530 0 1 {name=l9070 sig_type=std_logic lab=sum_degen}
-C {lab_pin.sym} 10320 1560 0 1 {name=l9071 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10320 1590 0 1 {name=l9072 sig_type=std_logic lab=sum_mid}
-T {as Nsum1} 10280 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 10720 1560 0 0 {name=Nsum7 model=pmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 10700 1560 0 0 {name=l9073 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 10740 1530 0 1 {name=l9074 sig_type=std_logic lab=sum_degen}
-C {lab_pin.sym} 10740 1560 0 1 {name=l9075 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10740 1590 0 1 {name=l9076 sig_type=std_logic lab=sum_mid}
-T {as Nsum1} 10700 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 11140 1560 0 0 {name=Nsum8 model=pmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 11120 1560 0 0 {name=l9077 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 11160 1530 0 1 {name=l9078 sig_type=std_logic lab=sum_degen}
-C {lab_pin.sym} 11160 1560 0 1 {name=l9079 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 11160 1590 0 1 {name=l9080 sig_type=std_logic lab=sum_mid}
-T {as Nsum1} 11120 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 9040 1560 0 0 {name=Nsource5 model=pmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 9020 1560 0 0 {name=l9081 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 9060 1530 0 1 {name=l9082 sig_type=std_logic lab=source_degen}
-C {lab_pin.sym} 9060 1560 0 1 {name=l9083 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 9060 1590 0 1 {name=l9084 sig_type=std_logic lab=source_mid}
-T {as Nsource1} 9020 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 12820 1560 0 0 {name=Nsource6 model=pmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 12800 1560 0 0 {name=l9085 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 12840 1530 0 1 {name=l9086 sig_type=std_logic lab=source_degen}
-C {lab_pin.sym} 12840 1560 0 1 {name=l9087 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 12840 1590 0 1 {name=l9088 sig_type=std_logic lab=source_mid}
-T {as Nsource1} 12800 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 13240 1560 0 0 {name=Nsource7 model=pmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 13220 1560 0 0 {name=l9089 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 13260 1530 0 1 {name=l9090 sig_type=std_logic lab=source_degen}
-C {lab_pin.sym} 13260 1560 0 1 {name=l9091 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 13260 1590 0 1 {name=l9092 sig_type=std_logic lab=source_mid}
-T {as Nsource1} 13220 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 13660 1560 0 0 {name=Nsource8 model=pmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 13640 1560 0 0 {name=l9093 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 13680 1530 0 1 {name=l9094 sig_type=std_logic lab=source_degen}
-C {lab_pin.sym} 13680 1560 0 1 {name=l9095 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 13680 1590 0 1 {name=l9096 sig_type=std_logic lab=source_mid}
-T {as Nsource1} 13640 1605 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 8200 1820 0 0 {name=Ntransfer5 model=pmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 8180 1820 0 0 {name=l9097 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 8220 1790 0 1 {name=l9098 sig_type=std_logic lab=transfer_degen}
-C {lab_pin.sym} 8220 1820 0 1 {name=l9099 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 8220 1850 0 1 {name=l9100 sig_type=std_logic lab=transfer_mid}
-T {as Ntransfer1} 8180 1865 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 10300 1820 0 0 {name=Ntransfer6 model=pmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 10280 1820 0 0 {name=l9101 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 10320 1790 0 1 {name=l9102 sig_type=std_logic lab=transfer_degen}
-C {lab_pin.sym} 10320 1820 0 1 {name=l9103 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10320 1850 0 1 {name=l9104 sig_type=std_logic lab=transfer_mid}
-T {as Ntransfer1} 10280 1865 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 10720 1820 0 0 {name=Ntransfer7 model=pmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 10700 1820 0 0 {name=l9105 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 10740 1790 0 1 {name=l9106 sig_type=std_logic lab=transfer_degen}
-C {lab_pin.sym} 10740 1820 0 1 {name=l9107 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10740 1850 0 1 {name=l9108 sig_type=std_logic lab=transfer_mid}
-T {as Ntransfer1} 10700 1865 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 11140 1820 0 0 {name=Ntransfer8 model=pmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 11120 1820 0 0 {name=l9109 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 11160 1790 0 1 {name=l9110 sig_type=std_logic lab=transfer_degen}
-C {lab_pin.sym} 11160 1820 0 1 {name=l9111 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 11160 1850 0 1 {name=l9112 sig_type=std_logic lab=transfer_mid}
-T {as Ntransfer1} 11120 1865 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 9040 1820 0 0 {name=Nsinkref5 model=nmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 9020 1820 0 0 {name=l9113 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 9060 1790 0 1 {name=l9114 sig_type=std_logic lab=sinkref_mid}
-C {lab_pin.sym} 9060 1820 0 1 {name=l9115 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 9060 1850 0 1 {name=l9116 sig_type=std_logic lab=sinkref_degen}
-T {as Nsinkref1} 9020 1865 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 12820 1820 0 0 {name=Nsinkref6 model=nmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 12800 1820 0 0 {name=l9117 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 12840 1790 0 1 {name=l9118 sig_type=std_logic lab=sinkref_mid}
-C {lab_pin.sym} 12840 1820 0 1 {name=l9119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 12840 1850 0 1 {name=l9120 sig_type=std_logic lab=sinkref_degen}
-T {as Nsinkref1} 12800 1865 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 13240 1820 0 0 {name=Nsinkref7 model=nmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 13220 1820 0 0 {name=l9121 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 13260 1790 0 1 {name=l9122 sig_type=std_logic lab=sinkref_mid}
-C {lab_pin.sym} 13260 1820 0 1 {name=l9123 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 13260 1850 0 1 {name=l9124 sig_type=std_logic lab=sinkref_degen}
-T {as Nsinkref1} 13220 1865 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 13660 1820 0 0 {name=Nsinkref8 model=nmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 13640 1820 0 0 {name=l9125 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 13680 1790 0 1 {name=l9126 sig_type=std_logic lab=sinkref_mid}
-C {lab_pin.sym} 13680 1820 0 1 {name=l9127 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 13680 1850 0 1 {name=l9128 sig_type=std_logic lab=sinkref_degen}
-T {as Nsinkref1} 13640 1865 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 8200 2080 0 0 {name=Nsink5 model=nmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 8180 2080 0 0 {name=l9129 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 8220 2050 0 1 {name=l9130 sig_type=std_logic lab=sink_mid}
-C {lab_pin.sym} 8220 2080 0 1 {name=l9131 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 8220 2110 0 1 {name=l9132 sig_type=std_logic lab=sink_degen}
-T {as Nsink1} 8180 2125 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 10300 2080 0 0 {name=Nsink6 model=nmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 10280 2080 0 0 {name=l9133 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 10320 2050 0 1 {name=l9134 sig_type=std_logic lab=sink_mid}
-C {lab_pin.sym} 10320 2080 0 1 {name=l9135 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 10320 2110 0 1 {name=l9136 sig_type=std_logic lab=sink_degen}
-T {as Nsink1} 10280 2125 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 10720 2080 0 0 {name=Nsink7 model=nmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 10700 2080 0 0 {name=l9137 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 10740 2050 0 1 {name=l9138 sig_type=std_logic lab=sink_mid}
-C {lab_pin.sym} 10740 2080 0 1 {name=l9139 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 10740 2110 0 1 {name=l9140 sig_type=std_logic lab=sink_degen}
-T {as Nsink1} 10700 2125 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 11140 2080 0 0 {name=Nsink8 model=nmos_rvt nfin=4 nf=4}
-C {lab_pin.sym} 11120 2080 0 0 {name=l9141 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 11160 2050 0 1 {name=l9142 sig_type=std_logic lab=sink_mid}
-C {lab_pin.sym} 11160 2080 0 1 {name=l9143 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 11160 2110 0 1 {name=l9144 sig_type=std_logic lab=sink_degen}
-T {as Nsink1} 11120 2125 0 0 0.15 0.15 {}
-T {degeneration} -300 2890 0 0 0.2 0.2 {}
-C {devices/res.sym} -200 3260 0 0 {name=Rsum value=1k}
-C {lab_pin.sym} -200 3230 0 1 {name=l9145 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -200 3290 0 1 {name=l9146 sig_type=std_logic lab=sum_degen}
-T {20 mV at code 20; more costs compliance at code 63} -220 3305 0 0 0.15 0.15 {}
-C {devices/res.sym} 220 3260 0 0 {name=Rsource value=1k}
-C {lab_pin.sym} 220 3230 0 1 {name=l9147 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 3290 0 1 {name=l9148 sig_type=std_logic lab=source_degen}
-T {equal to Rsum} 200 3305 0 0 0.15 0.15 {}
-C {devices/res.sym} 640 3260 0 0 {name=Rtransfer value=1k}
-C {lab_pin.sym} 640 3230 0 1 {name=l9149 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 640 3290 0 1 {name=l9150 sig_type=std_logic lab=transfer_degen}
-T {equal to Rsum} 620 3305 0 0 0.15 0.15 {}
-C {devices/res.sym} 1060 3260 0 0 {name=Rsinkref value=1k}
-C {lab_pin.sym} 1060 3230 0 1 {name=l9151 sig_type=std_logic lab=sinkref_degen}
-C {lab_pin.sym} 1060 3290 0 1 {name=l9152 sig_type=std_logic lab=vss}
-T {equal to Rsum} 1040 3305 0 0 0.15 0.15 {}
-C {devices/res.sym} 1480 3260 0 0 {name=Rsink value=1k}
-C {lab_pin.sym} 1480 3230 0 1 {name=l9153 sig_type=std_logic lab=sink_degen}
-C {lab_pin.sym} 1480 3290 0 1 {name=l9154 sig_type=std_logic lab=vss}
-T {equal to Rsum} 1460 3305 0 0 0.15 0.15 {}
-C {devices/wire.sym} -200 3460 0 0 {name=Cw25}
-C {lab_pin.sym} -200 3440 0 1 {name=l9155 sig_type=std_logic lab=sum_degen}
-C {lab_pin.sym} -200 3470 0 1 {name=l9156 sig_type=std_logic lab=vss}
-C {devices/wire.sym} -40 3460 0 0 {name=Cw26}
-C {lab_pin.sym} -40 3440 0 1 {name=l9157 sig_type=std_logic lab=source_degen}
-C {lab_pin.sym} -40 3470 0 1 {name=l9158 sig_type=std_logic lab=vss}
-C {devices/wire.sym} 120 3460 0 0 {name=Cw27}
-C {lab_pin.sym} 120 3440 0 1 {name=l9159 sig_type=std_logic lab=transfer_degen}
-C {lab_pin.sym} 120 3470 0 1 {name=l9160 sig_type=std_logic lab=vss}
-C {devices/wire.sym} 280 3460 0 0 {name=Cw28}
-C {lab_pin.sym} 280 3440 0 1 {name=l9161 sig_type=std_logic lab=sinkref_degen}
-C {lab_pin.sym} 280 3470 0 1 {name=l9162 sig_type=std_logic lab=vss}
-C {devices/wire.sym} 440 3460 0 0 {name=Cw29}
-C {lab_pin.sym} 440 3440 0 1 {name=l9163 sig_type=std_logic lab=sink_degen}
-C {lab_pin.sym} 440 3470 0 1 {name=l9164 sig_type=std_logic lab=vss}

@@ -95,7 +95,7 @@ C {lab_pin.sym} 5700 -30 0 1 {name=l5053 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5700 0 0 1 {name=l5054 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5700 30 0 1 {name=l5055 sig_type=std_logic lab=drive}
 T {as Nload1} 5660 45 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1480 0 0 0 {name=Ntail model=nmos_lvt nfin=4 nf=8}
+C {devices/nfet.sym} 1480 0 0 0 {name=Ntail model=nmos_lvt nfin=4 nf=4}
 C {lab_pin.sym} 1460 0 0 0 {name=l17 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1500 -30 0 1 {name=l18 sig_type=std_logic lab=common}
 C {lab_pin.sym} 1500 0 0 1 {name=l19 sig_type=std_logic lab=vss}
@@ -108,7 +108,7 @@ C {lab_pin.sym} -180 230 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 260 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 290 0 1 {name=l24 sig_type=std_logic lab=out}
 T {sources Nsink plus 63 uA at vdd - 0.2 V} -220 305 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 220 260 0 0 {name=Nsink model=nmos_lvt nfin=4 nf=200}
+C {devices/nfet.sym} 220 260 0 0 {name=Nsink model=nmos_lvt nfin=4 nf=100}
 C {lab_pin.sym} 200 260 0 0 {name=l25 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 240 230 0 1 {name=l26 sig_type=std_logic lab=out}
 C {lab_pin.sym} 240 260 0 1 {name=l27 sig_type=std_logic lab=vss}
@@ -134,4 +134,3 @@ C {lab_pin.sym} 120 530 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/wire.sym} 280 520 0 0 {name=Cw4}
 C {lab_pin.sym} 280 500 0 1 {name=l39 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 280 530 0 1 {name=l40 sig_type=std_logic lab=vss}
-

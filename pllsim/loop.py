@@ -31,7 +31,8 @@ TRANSISTOR_STEP = 3e-12
 
 # the settling run, long enough for the step to settle within a picosecond
 SETTLING_STOP = 1e-6
-SETTLING_STEP = 20e-12
+SETTLING_STEP = 50e-12
+SETTLING_RETRY_STEP = 5e-12
 SETTLING_FINE_CYCLES = 30
 
 # The trim holds code times gain at 40 uA times 4 GHz/V, the product that the filter is scaled for.
