@@ -177,11 +177,11 @@ bench that now covers each case. Figures are from the clean-clone CI run named i
        at the trimmed code spread from 4 to 59 µA over 20 seeds at ff, and the bandwidth from 1.3
        to 18 MHz.
      - bandwidth, phase margin, lock
-     - The bias's ratio K went from 8 to 64 (Rref 108 kΩ, 102 mV across it at tt), its pair and
-       mirrors and the pump's five lower mirror devices are eight repeated instances each, and the
-       pump mirrors have 1 kΩ source resistors. That roughly halved the spread. A design with
-       source resistors in the bias as well measured better but lost its operating point in the
-       benches' decks, so it was not kept (three attempts in doc/notes/charge_pump.md).
+     - Every matched device of bias, pump and amplifier is four repeated instances. A bias with
+       K = 64, eight-instance devices and 1 kΩ source resistors in the pump mirrors halved the
+       spread, but with it the loop's settling run stopped on a short time step at ff and the
+       model's pump deck lost its operating point at tt, so it was taken out
+       (doc/notes/charge_pump.md). Not fixed.
      - model bench over the same 20 seeds (rows bandwidth_seeds_low, bandwidth_seeds_high,
        phase_margin_seeds) and the offset bench over seeds. Missed and listed in signoff/pending.
    * - 4

@@ -1,8 +1,8 @@
 # Charge pump, dummy-branch buffer and bias
 
-The bias is a beta multiplier in weak inversion. Its unit branch (Nref) and the 64-unit branch (Nwide, over Rref = 108 kΩ) run at about 1 µA, so the drop across Rref is n VT ln 64 and follows absolute temperature. The pump sums six binary-weighted copies of the unit device into one PMOS diode (Nsum), which feeds the source and, through Ntransfer and Nsinkref, the sink. Four steering devices send the source and sink currents either to out or to dummy, and cp_amp holds dummy at out. Every mirror device is a self-cascode, an lvt or rvt device at the rail under an slvt device of twice the width with the gates tied, because a single 20 nm device moves its weak-inversion current by about 15% between 0.2 V and 0.45 V of drain voltage.
+The bias is a beta multiplier in weak inversion. Its unit branch (Nref) and the eight-unit branch (Nwide, over Rref = 58 kΩ) run at 1 µA, so the drop across Rref is n VT ln 8 and follows absolute temperature. The pump sums six binary-weighted copies of the unit device into one PMOS diode (Nsum), which feeds the source and, through Ntransfer and Nsinkref, the sink. Four steering devices send the source and sink currents either to out or to dummy, and cp_amp holds dummy at out. Every mirror device is a self-cascode, an lvt or rvt device at the rail under an slvt device of twice the width with the gates tied, because a single 20 nm device moves its weak-inversion current by about 15% between 0.2 V and 0.45 V of drain voltage.
 
-A third device in series in each of the five pump mirrors lowers the code-20 mismatch to 0.9%, 1.9% and 0.8% (tt, ss, ff) in scratch runs. We left it out because it costs five transistors, and the cells then held 53 in all (bias 14, cp 32, cp_amp 7). With the idle delay and the repeated instances below, the cells held 121 (bias 38, cp 66, cp_amp 17), and with the matching changes of the section on seeds below they hold 157 (bias 54, cp 86, cp_amp 17).
+A third device in series in each of the five pump mirrors lowers the code-20 mismatch to 0.9%, 1.9% and 0.8% (tt, ss, ff) in scratch runs. We left it out because it costs five transistors, and the cells then held 53 in all (bias 14, cp 32, cp_amp 7). With the idle delay and the repeated instances below, the cells now hold 121 (bias 38, cp 66, cp_amp 17).
 
 ## Matched devices
 
@@ -10,16 +10,14 @@ Every device instance takes its own threshold offset in the mismatch runs, so a 
 
 | Cell | Devices, size of one instance | Instances |
 |---|---|---|
-| bias | Nref, Nmirror, Ncopy (1 fin each) | 8 |
-| bias | their cascodes (2 fins each) | 4 |
-| bias | Nwide (4 fins, 16 fingers) | 8 |
-| bias | its cascode (4 fins, 4 fingers) | 4 |
-| cp | Nsum, Nsource, Ntransfer, Nsinkref, Nsink (4 fins, 4 fingers each) | 8 |
+| bias | Nref, Nmirror, Ncopy (1 fin each), their cascodes (2 fins each) | 4 |
+| bias | Nwide (4 fins, 2 fingers), its cascode (4 fins, 4 fingers) | 4 |
+| cp | Nsum, Nsource, Ntransfer, Nsinkref, Nsink (4 fins, 8 fingers each) | 4 |
 | cp | their cascodes (4 fins, 4 fingers each) | 4 |
 | cp_amp | Ninput, Nfeedback (4 fins each) | 4 |
 | cp_amp | Nmirror, Nload (1 fin each) | 3 |
 
-The code legs were left as one instance a bit. They set the absolute current of each code but not the ratio of up to down. The unit is now eight fins (Nref), so the legs, Ntail and Nsink of cp_amp are twice as wide as before for the same currents. The nominal figures did not move: a scratch run of the cp and bias benches at tt with the split cells gave 2.04% of code-20 mismatch, 20.94 µA and 1.015 µA, as before, and the offset bench at ff gave 2.56 ps at code 21 against 2.59 ps before (the difference is the bench's new step control, below).
+The code legs were left as one instance a bit. They set the absolute current of each code but not the ratio of up to down. The nominal figures did not move: a scratch run of the cp and bias benches at tt with the split cells gave 2.04% of code-20 mismatch, 20.94 µA and 1.015 µA, as before, and the offset bench at ff gave 2.56 ps at code 21 against 2.59 ps before (the difference is the bench's new step control, below).
 
 ## Static phase offset
 
@@ -97,15 +95,15 @@ We made three attempts. The figures are the sigma over seeds 1 to 20 of the mean
 | before | four instances, K = 8 | 48.3%, 33.9% (80%) | 33.5%, 24.5% (56%) | 62.2%, 43.2% (103%) | |
 | 1 | source resistors of 60 mV at 1 µA under Nref and each code leg (scaled by its weight), 100 mV under Nmirror and Ncopy, 60 mV at code 21 under the five pump mirrors, K = 32 | 19.9%, 11.9% (30%) | 13.9%, 8.7% (21%) | 26.0%, 15.5% (40%) | not kept, code 63 lost 29% at the window ends at ss, and at ff its operating point warned of a singular matrix |
 | 2 | eight instances of Nref, Nwide, Nmirror, Ncopy and the five lower pump devices, K = 64, 40 mV under Nref and the legs, 100 mV under Nmirror and Ncopy, 1 kΩ under the pump mirrors | 16.7%, 14.5% (28%) | 12.0%, 10.2% (21%) | 21.3%, 18.7% (35%) | not kept, see below |
-| 3 | attempt 2 without the resistors in the bias, the legs and cp_amp | 31.8%, 14.4% (30%) | 22.3%, 9.8% (22%) | 40.9%, 18.7% (38%) | kept |
+| 3 | attempt 2 without the resistors in the bias, the legs and cp_amp | 31.8%, 14.4% (30%) | 22.3%, 9.8% (22%) | 40.9%, 18.7% (38%) | put in the cells, then taken out (see below) |
 
-The unit current (drop across Rref) spreads by 6.8%, 5.0% and 8.6% in attempt 3, against 20.5%, 14.2% and 27.1% before. A pump resistor of 2 kΩ instead of 1 kΩ lost 21% of the code-63 current at the window ends at ss, which is why the kept pump has 1 kΩ (20 mV at code 20).
+The unit current (drop across Rref) spreads by 6.8%, 5.0% and 8.6% in attempt 3, against 20.5%, 14.2% and 27.1% before. A pump resistor of 2 kΩ instead of 1 kΩ lost 21% of the code-63 current at the window ends at ss, which is why attempt 3 had 1 kΩ (20 mV at code 20).
 
 Attempt 2 is the better design, but it does not start reliably from the nodesets of the cp bench and the loop (nbias 0.22 V, pbias 0.48 V). A source resistor leaves the node between the rail and Nref, Nmirror or Ncopy at 0 V at the start of the operating-point search, so every device on it is off. The first Newton step then warned of a singular matrix at xbias.copy_mid in the offset bench's trim point at tt, and at the thermal node of Nref or Nmirror in the cp bench at tt and ff with other instance orders. Gmin stepping found the operating point each time, but the benches fail on the warning. Nodesets for the new nodes, tried in scratch copies of those decks, did not remove it at tt and ff. Attempt 2 therefore waits for a sturdier start of the operating point in the benches and the loop.
 
-### Offset bench with the kept cells
+### Offset bench with attempt 3
 
-The offset bench ran on the kept cells at tt, ss and ff. The tt run is the bench script run directly on the same schematic netlists with the corner's settings, before the warm-up change above (six warm-up cycles for a code, ten for a seed). The ss and ff runs are `signoff sim signoff/pll.toml offset` (build/mirrors_offset_ss2 and build/mirrors_offset_ff) with ten warm-up cycles for both.
+The offset bench ran on the cells of attempt 3 at tt, ss and ff. The tt run is the bench script run directly on the same schematic netlists with the corner's settings, before the warm-up change above (six warm-up cycles for a code, ten for a seed). The ss and ff runs are `signoff sim signoff/pll.toml offset` (build/mirrors_offset_ss2 and build/mirrors_offset_ff) with ten warm-up cycles for both.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -119,9 +117,22 @@ The offset bench ran on the kept cells at tt, ss and ff. The tt run is the bench
 
 Before the change the ff seed run gave a margin of -15.4 ps. The row offset_seed_margin is now met at tt and ss and still missed at ff, by seed 6 alone (26.0 ps against a 24.0 ps lag threshold, the next is seed 18 at 12.0 ps). Seed 6 is the seed whose pump current is lowest at every corner (8.5 µA at ff in the DC deck, mean of up and down), so its fixed charge costs the most time. Attempt 2 would raise it to 13.5 µA, but was not run in the offset bench. The row static_offset is still missed at ff, at code 18 (3.40 ps against 3.53 ps before), because the fixed charge of the steering switches did not change.
 
-## Measured figures
+### Attempt 3 taken out again
 
-The bias and cp rows come from `signoff sim signoff/pll.toml bias` and `... cp` at each corner with the present cells (attempt 3 of the matching, build/mirrors_bias_CORNER and build/mirrors_cp_CORNER), on the schematic netlists. Out was held by a source at seven points from 0.2 V to vdd - 0.2 V, and the pump drove cp_amp on dummy. The column before gives tt from the cells before the matching change.
+With attempt 3 in the cells the loop bench failed at two corners (signoff sim of the loop bench on
+those netlists). At ff the settling run stopped with "Timestep too small" 75 ps after a reference edge
+at 224 ns, with a 50 ps or a 20 ps largest step and with gear integration alike, and a run at a 5 ps
+step was too slow to serve. At tt the model's pump deck at the trimmed code alone warned of a
+singular matrix at the amplifier's feedback device. The cells are therefore back to four instances
+for each matched device and K = 8, the version with which the loop bench ran at all three corners.
+The seed rows (offset_seed_margin and the model's bandwidth and phase margin over seeds) stay
+missed with those cells and are listed in signoff/pending. Matching that holds needs a bias and pump
+whose operating point the benches find from their nodesets at every corner, which attempts 2 and 3
+did not give.
+
+## Measured figures with attempt 3
+
+The bias and cp rows come from `signoff sim signoff/pll.toml bias` and `... cp` at each corner with the cells of attempt 3 (build/mirrors_bias_CORNER and build/mirrors_cp_CORNER), on the schematic netlists. Out was held by a source at seven points from 0.2 V to vdd - 0.2 V, and the pump drove cp_amp on dummy. The column before gives tt from the cells before the matching change.
 
 | Figure | before (tt) | tt | ss | ff |
 |---|---|---|---|---|

@@ -234,20 +234,8 @@ and the alignment run takes its probes where div16 is expected. The next run at 
 begin with the first.
 
 With the bias and pump mirrors rebuilt from eight instances and 1 kOhm source resistors, the settling
-run at ff stopped once more, at 224 ns, 30 ps after a reference edge, with steps of up to 50 ps
-between the windows. Rerun to 300 ns from the same deck, both a 20 ps largest step (trapezoidal) and
-gear integration at 50 ps got past it, and their per-cycle errors over the last 12 cycles differed by
-at most 2.4 ps while the step was still settling (scratch runs at ff). The settling run now takes at
-most 20 ps, and if ngspice still stops on a short step it is repeated once with gear integration,
-which the bench reports as settling_gear = 1.
-
-### The filter nodes move at the start
-
-Started with vctrl and C1 at the same voltage, the transistor runs showed C1 0.13 mV lower and vctrl
-0.11 mV higher within 100 ps, after which vctrl relaxed into C1 with R C2 (11 ns). The operating
-point solves only the analog blocks, and the charges of the devices that it leaves out settle in
-that first 100 ps. The first lock run took its start voltage from the alignment run's frequency as
-if vctrl had stayed put, began 60 µV short of the lock voltage and read 55.7 ppm over its window
-(scratch run at tt, 21 cycles). The move is the same in every run from the same point, so the
-alignment run now records it at 0.5 ns and the lock run starts that far the other way, with the
-secant step taken from the vctrl at which the frequency was measured.
+run at ff stopped once more, at 224 ns, 75 ps after a reference edge. A 20 ps largest step and gear
+integration stopped there or earlier too, and a 5 ps step was slow enough to cost about 45 minutes
+a corner, so those cells were taken out again (doc/notes/charge_pump.md). The settling run keeps its
+50 ps steps between the windows. If ngspice still stops on a short step, the bench repeats the run
+once at a 5 ps largest step and reports settling_retry = 1.
