@@ -192,7 +192,9 @@ stayed within 1.1 ps of a 1 ps step on every cycle's phase error, for 10 s of CP
 | CPU of the bench without the noise budget (s) | 518 | 487 | 579 |
 
 Each column is one run of the model bench (`signoff sim signoff/pll.toml model --corner tt`, and
-likewise at ss and ff) on the schematic netlists of that time, with the eight-point ring fit.
+likewise at ss and ff) on the schematic netlists of that time, with the eight-point ring fit. Some of
+these runs had the eight-instance bias and pump that were later taken out (doc/notes/charge_pump.md),
+so the README's figures from the clean-clone CI run stand for the cells as they are.
 At tt the noise budget then gave jitter_ps = 1.46, and the bench took 818 s of CPU in all.
 Calibration takes 774 reference cycles at every corner, because pll_ctrl counts fixed windows and
 the loop was inside its lock window from the first cycle of the lock step.
