@@ -66,6 +66,11 @@ def lock(folder, out):
         step_edges, step_errors = read_errors(step_file)
         bottom.plot((step_edges - start["release_s"]) * 1e9, step_errors * 1e12, marker="o", markersize=3,
                     linestyle="none", label="step run, transistors")
+        model_file = folder / "model_step.csv"
+        if model_file.is_file():
+            model_edges, model_errors = read_errors(model_file)
+            bottom.plot((model_edges - start["release_s"]) * 1e9, model_errors * 1e12, marker="x", markersize=4,
+                        linestyle="none", label="step run, model")
         bottom.legend()
     bottom.set_xlabel("time after the release (ns)")
     bottom.set_ylabel("divider - reference (ps)")
