@@ -23,79 +23,158 @@ so it sets how much the feed-forward path speeds each edge.
 
 ## Results
 
-Every figure is from the schematic netlists, in the whole sign-off that `.ci/run` made on a clean
-clone of this project (`signoff run signoff/pll.toml`, verdict SIGNOFF OPEN, 4,423 s on 8 cores).
-No random jitter or phase noise is quoted yet, because the noise budget is not built.
+Every figure below comes from the whole sign-off that `.ci/run` made on a clean clone of this project
+(`signoff run signoff/pll.toml`, commit 47e771d, verdict SIGNOFF OPEN, 3,759 s on 8 cores). The Source
+column says where each figure comes from: the schematic netlists on transistors, the behavioural
+model (fitted to the schematic netlists at the same corner by the same bench), or the RTL. Random
+jitter is an estimate from simulated sensitivities and device noise.
 
-| Figure | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Band margin (%) | at least 5 | 11.5 | 13.6 | 15.9 | ring |
-| Band overlap (%) | at least 5 | 41.3 | 36.7 | 43.8 | ring |
-| FFNSD speed-up over NSD, code 16 (stretch) | at least 1.3 | 1.31 | 1.33 | 1.30 | ring |
-| Band picked, f at mid control (GHz) | | 14, 3.94 | 2, 4.05 | 31, 4.10 | ring |
-| Duty cycle, 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.5 | 49.2 to 51.4 | buffer |
-| Lock phase error, last 20 cycles (ps) | at most 10 | 2.28 | 0.68 | 2.37 | loop |
-| Least phase_ok level, last 20 cycles (share of vdd) | | 0.946 | 0.945 | 0.946 | loop |
-| Output frequency error (ppm) | at most 100 | 12.4 | 9.4 | 3.8 | loop |
-| Reference spur (dBc) | at most -33 at ss | -87.4 | -86.3 | -98.6 | loop |
-| Supply power in lock (mW) | at most 20 at tt | 3.74 | 2.42 | 5.59 | loop |
-| Pump code, gain at mid (GHz/V) | | 21, 7.6 | 22, 7.4 | 21, 7.7 | loop |
-| Static offset at the trimmed code (ps) | | 0.12 | -1.47 | 2.59 | offset |
-| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 0.85 | 1.79 | **3.56** | offset |
-| Pump up/down mismatch, code 20 (%) | at most 5 (own row) | 2.04 | 4.03 | 1.84 | cp |
-| Preset settling error after 16 cycles (%) | at most 0.2 (own row) | 0.0014 | 0.065 | 0.00004 | preset |
-| CPU of the 500 ns transistor run (s) | | 4,080 | 4,075 | 4,115 | loop |
+| Figure | Limit | tt | ss | ff | Bench, run | Source |
+|---|---|---|---|---|---|---|
+| Band margin (%) | at least 5 | 11.5 | 13.6 | 15.9 | ring | schematic |
+| Band overlap (%) | at least 5 | 41.3 | 36.7 | 43.8 | ring | schematic |
+| FFNSD speed-up over NSD, code 16 (stretch) | at least 1.3 | 1.31 | 1.33 | 1.30 | ring | schematic |
+| Duty cycle over 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.5 | 49.2 to 51.4 | buffer | schematic |
+| Lock phase error, last 20 cycles (ps) | at most 10 | 0.44 | 1.92 | 3.05 | loop, settling run | ring and divider fitted, the rest schematic |
+| Least phase_ok level, last 20 cycles (share of vdd) | at least 0.9 (own row) | 0.946 | 0.945 | 0.947 | loop, settling run | ring and divider fitted, the rest schematic |
+| Output frequency error (ppm) | at most 100 | 9.3 | 15.8 | 23.6 | loop, lock run | schematic |
+| Reference spur (dBc) | at most -33 at ss | -100.4 | -88.6 | -87.9 | loop, lock run | schematic |
+| Supply power in lock (mW) | at most 20 at tt | 3.74 | 2.42 | 5.59 | loop, lock run | schematic |
+| clk_out cycles in every reference cycle | 16 (own row) | 16 | 16 | 16 | loop, lock run | schematic |
+| Correction of a 20 ps offset after 5 cycles (ps) | the right sign (own row) | 4.8 | 5.7 | 5.5 | loop, lock run | schematic |
+| Model against transistors, 25 cycles of the step (% of the step) | at most 20 | 3.2 | 2.3 | 6.9 | loop, step run and its model run | schematic and model |
+| Band, pump code, gain at mid (GHz/V) | | 14, 21, 7.61 | 2, 22, 7.43 | 31, 21, 7.71 | loop, calibration | schematic |
+| Band and pump code that the logic chose | | 14, 20 | 2, 22 | 31, 20 | model | model with the RTL |
+| Lock time from reset release (µs) | at most 5 | 3.107 | 3.107 | 3.107 | model | model with the RTL |
+| Closed-loop bandwidth (MHz) | 4 to 10 | 6.14 | 9.65 | 5.73 | model | model |
+| Phase margin (degrees) | at least 50 | 59.9 | 51.9 | 57.5 | model | model |
+| Bandwidth over 20 mismatch seeds (MHz) | 4 to 10 (own rows) | 1.84 to 13.09 | 3.94 to 13.88 | 1.50 to 16.07 | model | model, pump currents from the schematic |
+| Least phase margin over 20 seeds (degrees) | at least 50 (own row) | 47.6 | 42.7 | 31.3 | model | model, pump currents from the schematic |
+| Random jitter, 1 to 100 MHz (ps rms, estimate) | at most 4 at tt | 1.47 | | | model, noise budget | model and schematic |
+| Static offset at the trimmed code (ps) | | 0.08 | 1.34 | 2.54 | offset | schematic |
+| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 0.82 | 1.68 | 3.54 | offset | schematic |
+| Worst static offset over 20 seeds, and its distance to the lock window's edge (ps) | distance at least 5 (own row) | 28.6, -1.7 | 25.2, 7.8 | stopped at seed 6 (see below) | offset | schematic |
+| Pump up/down mismatch, code 20 (%) | at most 5 (own row) | 2.04 | 4.03 | 1.84 | cp | schematic |
+| Preset settling error after 16 cycles (%) | at most 0.2 (own row) | 0.0014 | 0.065 | 3.8e-05 | preset | schematic |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 17, 0 | | | logic | RTL in Icarus |
 
-The loop locks at every corner and settles the 100 ps reference step to within 2.4 ps over the last
-20 reference cycles of a 500 ns run. The static offset stays under 3 ps at the trimmed code at every
-corner, but at ff it reaches 3.56 ps three codes below it, so that row stands in `signoff/pending`.
-The transistor run took about 68 minutes of CPU a corner with eight bench-corners running side by
-side (3,003 s at tt when run alone), over the 30 minutes after which the specification asks for a
-shorter two-run scheme, which is not built. The rows of the model (bandwidth, phase margin, lock
-time, jitter, model agreement), the logic and its flow are not built yet.
+The loop locks at every corner. In the settling run the 100 ps step settles to within 3.1 ps over
+the last 20 reference cycles, the transistor runs started in lock count 16 output cycles in every
+reference cycle and correct a 20 ps offset the right way, and the model follows the transistor step
+run within 7% of the step. With the control logic deciding every step, the model locks in 3.107 µs
+at every corner and trims to 6.1, 9.7 and 5.7 MHz of bandwidth with at least 51.9 degrees of phase
+margin. The estimated random jitter at tt is 1.47 ps rms.
 
-![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png)
+Still missed and listed in `signoff/pending`: the bandwidth and phase margin over 20 mismatch seeds
+(the pump current spreads about 5 to 1, because the bias and pump mirrors run in weak inversion and
+the trim sees only the oscillator gain), the static offset at ff (3.54 ps at code 18 in that run),
+and the seed margin of the offset bench (-1.7 ps at tt). At ff the offset bench printed its seven
+codes and then stopped at seed 6, whose charge a cycle was still moving after ten warm-up cycles, so
+signoff took no value for either offset row at ff. The figures in the two offset rows at ff above are
+the ones that the bench printed before it stopped.
 
-The tuning plot is the ring bench at tt of that run, and the lock plot its loop bench at tt: vctrl, and the
-divider-to-reference edge error at the PFD pins after the release at 16 ns and the 100 ps step.
+![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png) ![phase noise](doc/plots/phase_noise_tt.png)
 
-## How the loop is closed on transistors
+The tuning plot is the ring bench at tt of that run. The lock plot is its loop bench at tt: vctrl of
+the settling run, and the divider-to-reference edge error at the PFD pins after the release and the
+100 ps step, in the settling run, the transistor step run and the model's repeat of the step run.
+The phase noise plot is the model bench's noise budget at tt (an estimate, with flicker from the
+BSIM-CMG defaults, because the kit's model cards set no flicker parameters).
 
-The loop bench first does what calibration will do at that corner. It finds the band whose loaded
-ring runs nearest 4.0 GHz at mid control by bisection, reads the gain between mid - 0.05 V and
-mid + 0.05 V, and sets the pump code so that code times gain stays at 40 µA times 4 GHz/V, the
-product the filter (2.5 kΩ, 70 pF, 4.4 pF) is scaled for. It finds the lock voltage from the two gain
-points and two secant steps on the loaded ring. It then solves the operating point of the bias, pump,
-filter and preset with vctrl at that voltage, because the whole loop has none that ngspice can find
-(the divider's and PFD's dynamic nodes have no DC path), and starts the transient from it with the
-ring kicked into its intended mode.
+### CPU time
 
-An alignment run holds vctrl at the start voltage with the pump off for five reference cycles and
-finds the divider edge near the fourth. The closed run repeats those cycles exactly, with the
-reference placed on that edge, measures the ring's frequency there (preset_freq_ghz), then turns the
-pump on and moves every later reference edge 100 ps late. It runs 500 ns at a 1 ps maximum step. The
-figures come from the last 20 reference cycles: the largest divider-to-reference edge error at the
-PFD pins, the least phase_ok level, the output frequency from interpolated clk_out crossings, the
-reference-frequency ripple of vctrl with the ring's gain measured again at the lock voltage, and the
-mean supply power. step_ps is the largest step that the run took.
+CPU seconds that each bench printed in that run, for its own ngspice processes. signoff runs up to
+eight bench-corners side by side, and every bench runs one ngspice process at a time.
 
-The reference enters through ref_rx with 20 ps edges from a 200 Ω source, and the divider's output
-passes a copy of ref_rx, so both PFD pins see the same edge. Every control input comes through 200 Ω,
-and clk_out drives 50 fF. No ideal source, switch or amplifier sits inside the loop.
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop (calibration, alignment, settling, step, model and lock runs) | 2417 | 2418 | 2544 |
+| model (block fits, calibration from reset, seeds; noise budget at tt) | 1107 | 637 | 726 |
+| offset (seven codes, 20 seeds) | 1720 | 1634 | stopped at seed 6 |
+| ring (all bands at three control points, NSD ring) | 1448 | 1431 | 1417 |
+| buffer (30 seeds) | 573 | 606 | 638 |
 
-## Static phase offset
+The divider, bias, cp, preset and lock_window benches print no CPU figure. Each is a few short decks.
 
-The offset bench drives two ref_rx cells from one source into the PFD, lock window, bias, pump and
-amplifier, with vctrl held at the lock voltage by a source. It runs the divider input aligned, 10 ps
-late and 10 ps early, and reports the divider delay at which the pump's net charge a cycle is zero,
-at the trimmed code and three codes either side. The first pump left 13 ps at tt and 24 ps at ff. The
-steering devices now have small switch nodes and the up idle switch turns off two inverters after
-up, so the main switch is always on first (doc/notes/charge_pump.md).
+`make loop-full` (the whole transistor loop for 600 ns) has not been run on the present cells. The
+last whole-transistor figures are those of the earlier 500 ns runs in the clean-clone CI run of
+commit f2d5b2a, with the bias and pump before their matched devices were split into repeated
+instances: 2.28, 0.68 and 2.37 ps of lock phase error (tt, ss, ff), for 4,080, 4,075 and 4,115 s of
+CPU.
 
-The loop was closed first on behavioural stand-ins with the same ports (model/blocks/,
-model/behavioural_loop.py), which lock the 100 ps step to 3.1 ps in 500 ns at tt.
-model/swap.py runs that loop with chosen blocks swapped for their transistor cells, although no
-swap run has completed yet (doc/notes/behavioural_loop.md).
+## How the loop is verified
+
+The whole transistor loop needs about 600 ns to settle the 100 ps reference step, about 3,100 s of
+CPU a corner, so the loop bench splits it into runs. Each figure names its run in the bench's log.
+
+| Run | Blocks | Length | Figures |
+|---|---|---|---|
+| settling | ring and divider as one behavioural block fitted to the loaded transistor ring and divider at that corner, every other block on transistors | 1 µs from the 100 ps step | lock_phase_ps, phase_ok_min |
+| lock | all transistors, started in lock | 25 reference cycles, then 5 with the reference 20 ps late | freq_error_ppm, spur_dbc, power_mw, divide_count, correction_ok |
+| step | all transistors, from the 100 ps step | 25 reference cycles | the per-cycle error that the model repeats for model_error_pct |
+
+Before the runs the bench does what calibration does at that corner on the loaded transistor ring:
+the band nearest 4.0 GHz at mid, the gain between the preset's two taps, the pump code that keeps code
+times gain at 40 µA times 4 GHz/V (the product the filter of 2.5 kΩ, 70 pF and 4.4 pF is scaled for),
+and the lock voltage. Every run starts from the operating point of bias, pump, filter and preset at
+that voltage, with a few reference cycles with the pump off that measure the ring's frequency and
+place the reference on the divider's edge. The reference enters through ref_rx with 20 ps edges from
+a 200 Ω source, the divider's output passes a copy of ref_rx, every control input comes through
+200 Ω, and clk_out drives 50 fF. doc/notes/loop.md has the details, including how far the settling
+run's time steps move its figures against a 1 ps step.
+
+The behavioural model (model/) runs the control logic itself. Its oscillator is a phase-domain
+Verilog-A model compiled by OpenVAF, with each band's frequency at eight control voltages fitted on the
+loaded transistor ring at the bench's corner. The PFD, lock window, pump, filter and preset are ngspice
+behavioural blocks whose reset pulse, threshold, pump currents and divider delay are measured on the
+transistor cells by the same bench. pll_ctrl runs in Icarus through d_cosim. The model bench takes the
+loop from reset release through bias, preset, band search, gain counts, trim and acquisition to
+locked, then reports the linear loop's bandwidth and phase margin at the band, code and lock voltage
+that the logic reached, with half a reference period of sampling delay (doc/notes/model.md). At tt it
+runs the noise budget (doc/notes/noise.md).
+
+## Control logic
+
+pll_ctrl (rtl/, SystemVerilog) brings the loop up from reset, picks the band, trims the pump to the
+oscillator gain and reports lock. It runs on the reference clock, except the frequency counter and the
+reference watchdog, which run on div4. `make rtl` lints it with Verilator (-Wall) and reads and
+synthesises it in Yosys. doc/notes/logic.md describes the sequence and the crossings.
+
+| Port | Width | Direction | Function |
+|---|---|---|---|
+| clk_ref | 1 | in | 250 MHz reference from ref_rx |
+| rst_n | 1 | in | asynchronous reset, active low |
+| div4 | 1 | in | divider's div4 output |
+| phase_ok | 1 | in | lock window output |
+| bus_en, bus_we | 1 | in | register access in this cycle, and write rather than read |
+| bus_addr | 3 | in | register address |
+| bus_wdata | 16 | in | write data |
+| bus_rdata | 16 | out | read data |
+| band | 5 | out | capacitor bank code (a higher code is a slower ring) |
+| icp | 6 | out | pump code, 1 µA a step |
+| bias_en | 1 | out | bias on |
+| pump_en | 1 | out | PFD and pump on, from acquisition |
+| hold_low, hold_mid, hold_high | 1 | out | preset of vctrl and C1 to its low tap, vdd/2 or its high tap |
+| locked | 1 | out | lock flag |
+| loss | 1 | out | sticky loss of lock |
+| cal_error | 1 | out | calibration failed |
+| busy | 1 | out | calibration or acquisition in progress |
+
+| Address | Name | Bits | Access |
+|---|---|---|---|
+| 0 | control | 0 restart (write 1, reads 0), 1 manual | read, write |
+| 1 | manual | 4:0 band, 13:8 pump code | read, write |
+| 2 | status | 0 locked, 1 loss (write 1 to clear), 2 cal_error, 3 busy, 11:8 sequencer step | read |
+| 3 | trim | 4:0 band, 13:8 pump code, as driven | read |
+| 4 | gain_low | 11:0 div4 count over 128 cycles at the low tap | read |
+| 5 | gain_high | 11:0 div4 count over 128 cycles at the high tap | read |
+
+The logic bench (benches/logic.py) closes the logic's loops in Icarus around a behavioural loop that
+takes the ring's tuning from the ring bench's tables at each corner (tests/cases/logic/, refreshed
+with `make logic-tables`). Its cases cover lock at each corner, both end bands and one band beyond
+each, calibrations that cannot succeed, the reference stopped for 2 µs, a reset in the band search, a
+restart and manual mode through the registers, and an acquisition with the divider leading. A
+separate testbench holds reset and counts unknown output bits.
 
 ## Running it
 
@@ -103,11 +182,13 @@ Two commands on a fresh machine of the chip image (ngspice 45 with OSDI, xschem,
 `$PDK_ROOT`, and the `signoff` command):
 
 ```
-make loop-tt        # the typical-corner transistor loop; writes doc/plots/lock_tt.png
-make check          # unit tests, then the whole sign-off (the CI job)
+make loop-tt        # the typical-corner loop bench; writes doc/plots/lock_tt.png
+make check          # netlists, OSDI oscillator, RTL lint, unit tests, then the whole sign-off (the CI job)
 ```
 
-`make check` installs nothing. `.ci/run` installs the Python packages of `requirements.txt` (numpy,
+Outside CI, `make loop-full` runs the whole transistor loop for 600 ns at each corner, and
+`make logic-tables RUN=build/signoff/pll` refreshes the logic bench's tuning tables from a sign-off
+run. `make check` installs nothing. `.ci/run` installs the Python packages of `requirements.txt` (numpy,
 scipy, matplotlib, pytest) and then calls it.
 
 The sign-off is the machine's `signoff` command, which the project needs and does not ship. It runs
@@ -121,17 +202,16 @@ rules: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything t
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells (one block a file) and the device symbols in cells/devices/ |
-| spice/ | hand-written levels above the cells: ring, NSD ring, divider, top |
-| benches/ | command benches that signoff runs at each corner |
-| pllsim/ | ngspice runner, measurements, ring and loop decks, plots |
-| model/blocks/ | behavioural stand-ins with the same ports, used to close the loop first |
-| tests/ | unit tests of the measurements and runners, with their inputs in tests/cases/ |
+| spice/ | hand-written levels above the cells: ring, NSD ring, divider, top, and the fitted oscillator of the settling run |
+| rtl/ | pll_ctrl and its modules in SystemVerilog |
+| model/ | the Verilog-A oscillator, behavioural blocks, the d_cosim wrapper, block fits, linear loop and noise budget |
+| benches/ | command benches that signoff runs at each corner, and the logic bench's testbenches |
+| pllsim/ | ngspice runner, measurements, ring and loop decks, mismatch seeds, plots |
+| tests/ | unit tests of the measurements, runners and model, with their inputs in tests/cases/ |
 | doc/ | design review table, design notes, plots |
 
 ## Not built yet
 
-The control logic (pll_ctrl in SystemVerilog with its self-checking bench and Icarus reset test), the
-behavioural model with its Verilog-A oscillator, d_cosim logic and block fits, the noise budget, the
-logic's OpenROAD flow, the four planted faults, the crossings runs, the wire-load study, mismatch runs
-on the bias and pump, and the datasheet are not built yet. Every row that waits on them is listed in
-`signoff/pending`, with its reason, and CI prints that list.
+The logic's OpenROAD flow, the four planted faults, the crossings runs, the wire-load study and the
+datasheet are not built yet. Every row that waits on them, and every row still missed, is listed in
+`signoff/pending` with its figure and reason, and CI prints that list.
