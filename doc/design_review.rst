@@ -161,8 +161,8 @@ bench that now covers each case. Figures are from the clean-clone CI run named i
        charge that is left (about -0.1 fC a cycle) is traced to the first 100 ps of the pulse but
        not removed (doc/notes/charge_pump.md).
      - offset bench at every corner, trimmed code and three codes either side (row static_offset,
-       at most 3 ps). Met at tt and ss, missed at ff at code 18 after three recorded attempts,
-       listed in signoff/pending.
+       at most 3 ps). Met at tt and ss; at ff 3.54 ps at code 18 after three recorded attempts,
+       and the bench then stopped at an unsettled mismatch seed. Listed in signoff/pending.
    * - 2
      - 10 mV of threshold offset on the amplifier's input device moved the net charge by
        0.26 fC, about 23 ps at code 11 (estimate of about 45 ps of offset sigma).

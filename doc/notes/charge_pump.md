@@ -150,6 +150,15 @@ The bias branch runs at 0.95 µA at tt, and a code carries 1.04 µA (1.03 µA be
 
 ## Failures met
 
+**Seed 6 still settling at ff.** In the clean-clone CI run of commit 47e771d the offset bench at ff
+printed its seven codes (3.54 ps at code 18) and stopped at seed 6, because the charge a cycle still
+moved from 0.0148 fC to 0.0031 fC between its last two warm-up cycles (ten of them). Seed 6 has the
+lowest pump current of the 20, so its filter node and the amplifier settle slowest. The bench fails
+rather than report an unsettled seed, so signoff took no value for static_offset and
+offset_seed_margin at ff. More warm-up cycles for the slowest seeds, or a start from each seed's own
+operating point, would mend it; neither was run.
+
+
 **Device names.** Pump and bias devices named P... were rejected by ngspice, because OSDI devices must start with N. Every transistor is now named N..., PMOS included.
 
 **Buffer with positive feedback.** The first cp_amp took its feedback on the input device beside the output of the mirror load, which with the inverting output stage closes a positive loop. Dummy sat at a rail, 480 mV from out. The feedback now goes to the diode side (Nfeedback).
