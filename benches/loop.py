@@ -71,11 +71,7 @@ def settling(corner, calibration, operating_point, fit, folder):
         if late.size:
             raise SystemExit(f"{name} switched at {late[0] * 1e9:.4f} ns, outside the short-step windows")
 
-    reference = reference[reference > release]
-    if reference.size < loop.WINDOW_CYCLES + 1:
-        raise SystemExit(f"the settling run holds {reference.size} reference edges after the release")
-    start = reference[-loop.WINDOW_CYCLES - 1]
-    stop = reference[-1]
+    reference, start, stop = loop.last_window(reference, release, "settling")
     last = measure.edge_errors(reference[-loop.WINDOW_CYCLES:], divider)
     inside = (time >= start) & (time <= stop)
     report("settling_preset_freq_ghz", alignment.frequency / 1e9)

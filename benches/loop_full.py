@@ -37,11 +37,7 @@ def main():
     time = data["time"]
     reference = loop.rising_edges(data, "v(xpll.ref)", vdd)
     divider = loop.rising_edges(data, "v(xpll.div)", vdd)
-    reference = reference[reference > release]
-    if reference.size < loop.WINDOW_CYCLES + 1:
-        raise SystemExit(f"the closed run holds {reference.size} reference edges after the release")
-    start = reference[-loop.WINDOW_CYCLES - 1]
-    stop = reference[-1]
+    reference, start, stop = loop.last_window(reference, release, "closed")
     last = measure.edge_errors(reference[-loop.WINDOW_CYCLES:], divider)
     report("lock_phase_ps", float(np.max(np.abs(last))) * 1e12)
     report("phase_ok_min", loop.least_level(time, data["v(phase_ok)"], start, stop) / vdd)

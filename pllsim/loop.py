@@ -606,6 +606,14 @@ def nearest_errors(reference, divider):
     return np.where(np.abs(after) < np.abs(before), after, before)
 
 
+def last_window(reference, release, run):
+    """Reference edges after the release, and the start and end of the last WINDOW_CYCLES cycles."""
+    reference = reference[reference > release]
+    if reference.size < WINDOW_CYCLES + 1:
+        raise SimulationError(f"the {run} run holds {reference.size} reference edges after the release")
+    return reference, reference[-WINDOW_CYCLES - 1], reference[-1]
+
+
 def largest_step(time):
     """The longest interval between the time points that the simulator accepted. ngspice may write
     a breakpoint twice, so a repeated time is allowed."""

@@ -345,3 +345,18 @@ def test_largest_step_fails_on_too_few_or_unordered_points():
         loop.largest_step([0.0, 2e-12, 1e-12])
     with pytest.raises(SimulationError):
         loop.largest_step([1e-12, 1e-12])
+
+
+# last window of a run
+
+def test_last_window_spans_the_last_twenty_cycles_after_the_release():
+    reference = np.arange(30) * loop.PERIOD
+    edges, start, stop = loop.last_window(reference, 2.5 * loop.PERIOD, "test")
+    assert edges[0] == pytest.approx(3 * loop.PERIOD)
+    assert start == pytest.approx(9 * loop.PERIOD)
+    assert stop == pytest.approx(29 * loop.PERIOD)
+
+
+def test_last_window_with_too_few_edges_fails():
+    with pytest.raises(SimulationError):
+        loop.last_window(np.arange(25) * loop.PERIOD, 5.5 * loop.PERIOD, "test")
