@@ -11,8 +11,18 @@ from .spice import SimulationError, read_wrdata, run_deck
 ROOT = Path(__file__).resolve().parents[1]
 CODES = range(32)
 SETTLE = 1.5e-9
+# Each point runs to SHORT_STOP, 2 ns after SETTLE, which holds 3 to 16 cycles except in the slowest
+# bands at ss; a point with fewer than MIN_RISES rising edges there runs again, in one more deck, to
+# STOP. Over the 96 points of each corner in a sign-off run the 2 ns window read within 1.6e-5 of the
+# 3.5 ns one.
+SHORT_STOP = 3.5e-9
 STOP = 5.0e-9
+MIN_RISES = 3
 STEP = 1e-12
+
+
+class FewCycles(SimulationError):
+    """Too few cycles after the settling time to time the ring."""
 
 # Node k+1 lags node k by 4/7 of a period in the intended mode (about 154 degrees). Through the
 # node k-3 devices alone the ring has a second mode in which node k+1 leads by 1/7 instead.
@@ -45,7 +55,7 @@ def ring_nodes(prefix):
     return [f"{prefix}tap_div", inner[0], inner[1], f"{prefix}tap_out", inner[2], inner[3], inner[4]]
 
 
-def deck(corner, cell, points, tag, start_step=-INTENDED_LAG, loaded=False):
+def deck(corner, cell, points, tag, start_step=-INTENDED_LAG, loaded=False, stop=SHORT_STOP):
     """One deck that runs every (code, vctrl) point in turn and writes one file a point."""
     vdd = corner.vdd
     lines = [f"* ring tuning, {cell}, {tag}", corner.includes(),
@@ -67,7 +77,7 @@ def deck(corner, cell, points, tag, start_step=-INTENDED_LAG, loaded=False):
         for bit, value in enumerate(bits(code)):
             lines.append(f"alter vband{bit} dc={value * vdd}")
         lines.append(f"alter vcontrol dc={vctrl}")
-        lines.append(f"tran {STEP} {STOP} uic")
+        lines.append(f"tran {STEP} {stop} uic")
         lines.append(f"wrdata {tag}_{index}.txt v(tap_div) v(xring.n2) i(vsupply)")
         lines.append("destroy all")
     lines.append("echo DECK-END")
@@ -76,31 +86,46 @@ def deck(corner, cell, points, tag, start_step=-INTENDED_LAG, loaded=False):
     return "\n".join(lines) + "\n"
 
 
-def analyse(path, vdd):
-    data = read_wrdata(path, ["v(tap_div)", "v(xring.n2)", "i(vsupply)"], tstop=STOP)
+def analyse(path, vdd, stop=STOP):
+    """Frequency, supply power over whole cycles and node phase of one point's run."""
+    data = read_wrdata(path, ["v(tap_div)", "v(xring.n2)", "i(vsupply)"], tstop=stop)
     time = data[next(iter(data))]
     window = time >= SETTLE
     try:
         rises = measure.crossings(time[window], data["v(tap_div)"][window], vdd / 2, "rise")
         later = measure.crossings(time[window], data["v(xring.n2)"][window], vdd / 2, "rise")
     except measure.MeasureError as error:
-        raise SimulationError(f"{path}: the ring is not oscillating ({error})") from error
-    if len(rises) < 3 or len(later) < 2:
-        raise SimulationError(f"{path}: the ring is not oscillating")
+        raise FewCycles(f"{path}: the ring is not oscillating ({error})") from error
+    if len(rises) < MIN_RISES or len(later) < 2:
+        raise FewCycles(f"{path}: the ring is not oscillating ({len(rises)} rising edges after {SETTLE:g} s)")
     freq = measure.frequency(rises)
     lag = ((later[0] - rises[0]) * freq) % 1.0
-    current = -np.trapezoid(data["i(vsupply)"][window], time[window]) / (time[window][-1] - time[window][0])
+    cycles = (time >= rises[0]) & (time <= rises[-1])
+    current = -np.trapezoid(data["i(vsupply)"][cycles], time[cycles]) / (time[cycles][-1] - time[cycles][0])
     return freq, current * vdd, lag
 
 
 def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=False):
+    """Every point to SHORT_STOP, and again to STOP those too slow to time there."""
     folder = Path(folder)
     run = run_deck(deck(corner, cell, points, tag, start_step, loaded), folder, tag)
-    results = []
-    for index, (code, vctrl) in enumerate(points):
-        freq, power, lag = analyse(folder / f"{tag}_{index}.txt", corner.vdd)
-        results.append(Point(code, vctrl, freq, power, lag))
-    return results, run.cpu_s
+    cpu = run.cpu_s
+    found = {}
+    slow = []
+    for index in range(len(points)):
+        try:
+            found[index] = analyse(folder / f"{tag}_{index}.txt", corner.vdd, SHORT_STOP)
+        except FewCycles:
+            slow.append(index)
+    if slow:
+        again = f"{tag}_long"
+        run = run_deck(deck(corner, cell, [points[index] for index in slow], again, start_step, loaded, STOP),
+                       folder / "long", again)
+        cpu += run.cpu_s
+        for position, index in enumerate(slow):
+            found[index] = analyse(folder / "long" / f"{again}_{position}.txt", corner.vdd, STOP)
+    results = [Point(code, vctrl, *found[index]) for index, (code, vctrl) in enumerate(points)]
+    return results, cpu
 
 
 def window(vdd):

@@ -84,3 +84,65 @@ def test_logic_source_steps_once_through_its_resistance():
     assert resistor.split()[1:] == ["pump_en_drive", "pump_en", str(loop.SOURCE_OHMS)]
     falling = loop.logic_source("hold_mid", "hold_mid", 1, VDD, at=18e-9, falls=True)
     assert f"pwl(0 {VDD} 1.8e-08 {VDD}" in falling
+
+
+def test_ring_power_is_taken_over_whole_cycles(tmp_path):
+    path = tmp_path / "ring.txt"
+    freq = 3.3e9
+    time = np.arange(0, ring.STOP + 0.25e-12, 0.5e-12)
+    first = VDD / 2 * (1 + np.sin(2 * np.pi * freq * time))
+    second = VDD / 2 * (1 + np.sin(2 * np.pi * freq * (time - (4 / 7) / freq)))
+    current = -1e-3 * (1 + 0.8 * np.sin(2 * np.pi * freq * time))
+    rows = "\n".join(f"{a:.9e} {b:.9e} {c:.9e} {d:.9e}" for a, b, c, d in zip(time, first, second, current))
+    path.write_text("time v(tap_div) v(xring.n2) i(vsupply)\n" + rows + "\n")
+    _, power, _ = ring.analyse(path, VDD)
+    assert power == pytest.approx(1e-3 * VDD, rel=2e-3)
+
+
+def test_a_ring_too_slow_for_the_short_run_reads_as_few_cycles(tmp_path):
+    path = tmp_path / "ring.txt"
+    write_ring_output(path, 0.9e9, 4 / 7, stop=ring.SHORT_STOP)
+    with pytest.raises(ring.FewCycles):
+        ring.analyse(path, VDD, ring.SHORT_STOP)
+
+
+class FakeCorner:
+    vdd = VDD
+
+    def includes(self):
+        return ""
+
+
+def test_sweep_runs_only_the_slow_points_again_to_the_long_stop(tmp_path, monkeypatch):
+    # codes 0 and 1 (0.9 and 1.0 GHz) have two rising edges in the short run's window, too few
+    speed = {0: 0.9e9, 1: 1.0e9, 2: 3e9, 3: 4e9}
+    decks = []
+
+    def fake_run(text, folder, name):
+        stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
+        codes = [int(value) for value in (line.split("=")[1] for line in text.splitlines()
+                                          if line.startswith("* code"))]
+        decks.append((name, stop, codes))
+        folder.mkdir(parents=True, exist_ok=True)
+        for index, code in enumerate(codes):
+            write_ring_output(folder / f"{name}_{index}.txt", speed[code], 4 / 7, stop=stop)
+
+        class Run:
+            cpu_s = 2.0
+        return Run()
+
+    real_deck = ring.deck
+
+    def labelled_deck(corner, cell, points, tag, *args, **kwargs):
+        labels = "\n".join(f"* code={code}" for code, _ in points)
+        return labels + "\n" + real_deck(corner, cell, points, tag, *args, **kwargs)
+
+    monkeypatch.setattr(ring, "run_deck", fake_run)
+    monkeypatch.setattr(ring, "deck", labelled_deck)
+    points = [(code, 0.35) for code in (3, 0, 2, 1)]
+    results, cpu = ring.sweep(FakeCorner(), tmp_path, "ring", points, "mid")
+    assert [(name, stop) for name, stop, _ in decks] == [("mid", ring.SHORT_STOP), ("mid_long", ring.STOP)]
+    assert decks[1][2] == [0, 1]
+    assert [point.code for point in results] == [3, 0, 2, 1]
+    assert [point.freq for point in results] == pytest.approx([4e9, 0.9e9, 3e9, 1e9], rel=1e-4)
+    assert cpu == 4.0

@@ -36,3 +36,16 @@ With the 9.5 fF unit, code 31 at the fast corner still ran at 4.43 GHz at mid co
 benches, ff), so the loop had to pull vctrl far below mid to lock, and the band search had no band
 near 4.0 GHz there. An 11 fF unit brings code 31 at ff to 4.10 GHz at mid while code 0 at ss stays
 at 4.46 GHz (prototype runs of the loaded ring at those two points and at tt code 16, 3.67 GHz).
+
+## Timing window of a tuning point
+
+Each tuning point ran to 5 ns and was timed from 1.5 ns, about 1,450 s of CPU a corner for the ring
+bench. From the wrdata files of the clean-clone CI run of commit 47e771d (96 points a corner, read
+again in a scratch script), a window ending at 3.5 ns gives every frequency within 1.6e-5 of the
+5 ns window, but at ss some of the slowest bands hold only two rising edges there. Each point now
+runs to 3.5 ns, and those with fewer than three rising edges after 1.5 ns run again to 5 ns in one
+more deck (pllsim/ring.py, sweep). The supply power is now taken over whole cycles, from the first to
+the last rising edge. `signoff sim` of the ring bench at ss then gave band_margin_pct 13.606,
+band_overlap_pct 36.724, speedup 1.3305 and mode_ok 1, against 13.606, 36.725, 1.3305 and 1 in that
+CI run, with 8 of the 32 points at the low control voltage run again, for 1,080 s of CPU against
+1,431 s.
