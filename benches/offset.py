@@ -4,17 +4,20 @@ import csv
 import re
 import sys
 from dataclasses import dataclass
+from functools import partial
 
 import numpy as np
 
-from pllsim import loop, measure, mismatch
+from pllsim import loop, measure, mismatch, pool
 from pllsim.corner import from_environment, report
 from pllsim.spice import SimulationError, read_wrdata, run_deck
 
 PERIOD = loop.PERIOD
 START = 1e-9
-WARM_CYCLES = 10
-SEED_WARM_CYCLES = 10
+# Warm-up cycles of a run, and of its one repeat where the charge a cycle had not settled (seed 6 at ff
+# still moved by 0.012 fC between the ninth and tenth cycles).
+WARM_STEPS = (10, 20)
+WARM_CYCLES = WARM_STEPS[0]
 CYCLES = 1
 SKEW = 10e-12
 SPAN = 3
@@ -135,13 +138,19 @@ def charge_per_cycle(time, current, rises):
     return np.array(charges)
 
 
+class SettlingError(SimulationError):
+    """The charge a cycle still moved at the end of the warm-up; cpu_s is what the run took."""
+
+    cpu_s = 0.0
+
+
 def segment_means(charges, warm=WARM_CYCLES):
     """Mean charge of each segment, after the warm-up cycles."""
     if len(charges) != warm + CYCLES * len(SEGMENTS):
         raise SimulationError(f"{len(charges)} cycles of charge, not {warm + CYCLES * len(SEGMENTS)}")
     if abs(charges[warm - 1] - charges[warm - 2]) > SETTLED_FC * 1e-15:
-        raise SimulationError(f"the charge a cycle is still settling: {charges[warm - 2] * 1e15:.4f} fC, "
-                              f"then {charges[warm - 1] * 1e15:.4f} fC")
+        raise SettlingError(f"the charge a cycle is still settling: {charges[warm - 2] * 1e15:.4f} fC, "
+                            f"then {charges[warm - 1] * 1e15:.4f} fC")
     return [float(np.mean(charges[warm + index * CYCLES:warm + (index + 1) * CYCLES]))
             for index in range(len(SEGMENTS))]
 
@@ -189,10 +198,38 @@ def start_voltages(voltages):
     return {name: value for name, value in voltages.items() if name.startswith(PUMP_NODES)}
 
 
-def measure_code(corner, code, vhold, start, folder):
-    tag = f"code{code:02d}"
-    run = run_deck(deck(corner, code, vhold, start, offset_shifts(), tag), folder / tag, tag)
-    return analyse_offset(folder / tag / f"{tag}.txt", code, corner.vdd), run.cpu_s
+def until_settled(attempt, tag, counts=WARM_STEPS):
+    """attempt(warm) -> (result, cpu_s) with more warm-up cycles while the charge a cycle still moves.
+
+    Returns the result, the CPU seconds of every attempt and the warm-up cycles that it took.
+    """
+    cpu = 0.0
+    for index, warm in enumerate(counts):
+        try:
+            result, seconds = attempt(warm)
+            return result, cpu + seconds, warm
+        except SettlingError as error:
+            cpu += error.cpu_s
+            if index == len(counts) - 1:
+                raise
+            print(f"{tag}: {error} after {warm} warm-up cycles; repeated with {counts[index + 1]}", flush=True)
+    raise SimulationError(f"{tag}: no warm-up count to run")
+
+
+def measure_run(corner, code, vhold, start, folder, tag, control=(), check=None):
+    """One deck of aligned, late and early divider edges, repeated with a longer warm-up if unsettled."""
+    def attempt(warm):
+        name = tag if warm == WARM_STEPS[0] else f"{tag}_warm{warm}"
+        run = run_deck(deck(corner, code, vhold, start, offset_shifts(warm), tag, control), folder / name, tag)
+        if check:
+            check(run.log)
+        try:
+            return analyse_offset(folder / name / f"{tag}.txt", code, corner.vdd, warm), run.cpu_s
+        except SettlingError as error:
+            error.cpu_s = run.cpu_s
+            raise
+
+    return until_settled(attempt, tag)
 
 
 # mismatch seeds
@@ -240,18 +277,10 @@ def case_points(log, tags):
     return points
 
 
-def measure_seeds(corner, code, vhold, starts, paths, folder):
-    # One deck a seed, because each starts from its own operating point.
-    results = {}
-    cpu = 0.0
-    for seed in SEEDS:
-        tag = f"seed{seed:02d}"
-        run = run_deck(deck(corner, code, vhold, starts[tag], offset_shifts(SEED_WARM_CYCLES), tag,
-                            mismatch.alter_lines(paths, seed)), folder / tag, tag)
-        mismatch.check_readback(run.log, paths, [seed])
-        results[seed] = analyse_offset(folder / tag / f"{tag}.txt", code, corner.vdd, SEED_WARM_CYCLES)
-        cpu += run.cpu_s
-    return results, cpu
+def seed_job(corner, code, vhold, start, paths, seed, folder):
+    """A seed's run, from its own operating point, reading back every device's offset."""
+    return partial(measure_run, corner, code, vhold, start, folder, f"seed{seed:02d}",
+                   mismatch.alter_lines(paths, seed), lambda log: mismatch.check_readback(log, paths, [seed]))
 
 
 def pin_offset(result):
@@ -359,25 +388,28 @@ def main():
     starts, seconds = operating_points(corner, vhold, folder / "operating_points", cases, pump_paths, nominal)
     cpu += seconds
 
-    results = []
-    for code in codes:
-        result, seconds = measure_code(corner, code, vhold, starts[f"code{code:02d}"], folder)
-        cpu += seconds
-        results.append(result)
-        report(f"charge_code{code}_fc", result.charge_fc)
-        report(f"offset_code{code}_ps", result.offset_ps)
+    # The window sweeps first, then every code and seed on this bench's core and on idle ones.
+    lead, lag, seconds = lock_window(corner, trim, vhold, nominal, folder)
+    cpu += seconds
+    jobs = [partial(measure_run, corner, code, vhold, starts[f"code{code:02d}"], folder, f"code{code:02d}")
+            for code in codes]
+    jobs += [seed_job(corner, trim, vhold, starts[f"seed{seed:02d}"], paths, seed, folder) for seed in SEEDS]
+    measured = pool.run_all(jobs)
+    cpu += sum(seconds for _, seconds, _ in measured)
+    report("warm_cycles_max", max(warm for _, _, warm in measured))
+
+    results = [result for result, _, _ in measured[:len(codes)]]
+    for result in results:
+        report(f"charge_code{result.code}_fc", result.charge_fc)
+        report(f"offset_code{result.code}_ps", result.offset_ps)
     trimmed = next(result for result in results if result.code == trim)
     report("current_ua", trimmed.slope_fc_per_ps * 1e3)
     report("offset_trim_ps", abs(trimmed.offset_ps))
     report("offset_ps", worst_offset(results))
-
-    lead, lag, seconds = lock_window(corner, trim, vhold, nominal, folder)
-    cpu += seconds
     report("window_lead_ps", lead * 1e12)
     report("window_lag_ps", lag * 1e12)
 
-    seeds, seconds = measure_seeds(corner, trim, vhold, starts, paths, folder)
-    cpu += seconds
+    seeds = {seed: result for seed, (result, _, _) in zip(SEEDS, measured[len(codes):])}
     devices = len(paths)
     pins = {seed: pin_offset(result) for seed, result in seeds.items()}
     if np.ptp(list(pins.values())) < LEAST_SPREAD_PS:

@@ -238,3 +238,54 @@ def test_segment_means_take_their_own_warm_up():
     assert offset.segment_means(charges, warm) == pytest.approx([1.0, 3.0, -2.0])
     with pytest.raises(SimulationError):
         offset.segment_means(charges)
+
+
+# repeats of an unsettled run
+
+def settling_attempts(settles_at, seconds=(3.0, 5.0)):
+    calls = []
+
+    def attempt(warm):
+        calls.append(warm)
+        if warm < settles_at:
+            error = offset.SettlingError("the charge a cycle is still settling")
+            error.cpu_s = seconds[0]
+            raise error
+        return f"result at {warm}", seconds[1]
+    return attempt, calls
+
+
+def test_an_unsettled_run_is_repeated_with_more_warm_up_and_its_cpu_counted():
+    attempt, calls = settling_attempts(settles_at=20)
+    result, cpu, warm = offset.until_settled(attempt, "seed06", counts=(10, 20))
+    assert (result, cpu, warm, calls) == ("result at 20", 8.0, 20, [10, 20])
+
+
+def test_a_settled_run_is_not_repeated():
+    attempt, calls = settling_attempts(settles_at=10)
+    assert offset.until_settled(attempt, "code21", counts=(10, 20)) == ("result at 10", 5.0, 10)
+    assert calls == [10]
+
+
+def test_a_run_still_unsettled_after_the_last_repeat_fails():
+    attempt, calls = settling_attempts(settles_at=40)
+    with pytest.raises(offset.SettlingError):
+        offset.until_settled(attempt, "seed06", counts=(10, 20))
+    assert calls == [10, 20]
+
+
+def test_another_failure_is_not_repeated():
+    calls = []
+
+    def attempt(warm):
+        calls.append(warm)
+        raise SimulationError("no simulator output")
+    with pytest.raises(SimulationError, match="no simulator output"):
+        offset.until_settled(attempt, "code18", counts=(10, 20))
+    assert calls == [10]
+
+
+def test_segment_means_raise_a_settling_error_that_can_be_repeated():
+    charges = [0.0] * (offset.WARM_CYCLES - 1) + [0.05e-15, 1.0, 3.0, -2.0]
+    with pytest.raises(offset.SettlingError):
+        offset.segment_means(charges)

@@ -155,8 +155,14 @@ printed its seven codes (3.54 ps at code 18) and stopped at seed 6, because the 
 moved from 0.0148 fC to 0.0031 fC between its last two warm-up cycles (ten of them). Seed 6 has the
 lowest pump current of the 20, so its filter node and the amplifier settle slowest. The bench fails
 rather than report an unsettled seed, so signoff took no value for static_offset and
-offset_seed_margin at ff. More warm-up cycles for the slowest seeds, or a start from each seed's own
-operating point, would mend it; neither was run.
+offset_seed_margin at ff. Each seed already starts from its own operating point. The fix: a run
+whose last two warm-up cycles still differ by more than 0.01 fC runs once more with 20 warm-up
+cycles (benches/offset.py, until_settled), and the bench prints warm_cycles_max, the most that any
+run needed. A run still unsettled after 20 fails as before. In `signoff sim` of the offset bench at
+ff on the present cells, seed 6 was the one run repeated, and with 20 warm-up cycles it read 6.2 ps
+at the PFD pins. The bench then ran to its end: code 18 gives 3.54 ps (static_offset, missed), and
+the worst seed is seed 12 at 53.5 ps against a lag threshold of 24.0 ps, a margin of -29.5 ps
+(offset_seed_margin, missed). Both rows stay in signoff/pending with these figures.
 
 
 **Device names.** Pump and bias devices named P... were rejected by ngspice, because OSDI devices must start with N. Every transistor is now named N..., PMOS included.
