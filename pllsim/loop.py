@@ -271,7 +271,10 @@ def deck(corner, setting, edges, release, tag, start, oscillator=None):
     if oscillator is None:
         lines.append(".ic " + ring_kick(vdd))
     signals = SIGNALS if oscillator is None else SETTLING_SIGNALS
-    lines += [f".options method={setting.method}",
+    # On the whole transistor loop KLU gave the sparse solver's edges to 1e-5 ps in 22% less CPU (10 ns
+    # of the lock run at tt); on the settling run's few transistors it saved nothing.
+    solver = " klu" if oscillator is None else ""
+    lines += [f".options method={setting.method}{solver}",
               ".control",
               f"tran {setting.step} {setting.stop} 0 {setting.step} uic",
               f"wrdata {tag}.txt " + " ".join(signals),

@@ -183,6 +183,14 @@ The loop holds 267 FinFETs and every step is 1 ps, so 400 ns is 400,000 steps at
 milliseconds each. The first runs took 2,570 s of CPU at tt and ss with the earlier 112-device PFD and
 lock window, on a loaded machine. The leaner PFD and lock window (63 devices) came in for that reason.
 
+The runs with every block on transistors (alignments, step, lock and `make loop-full`) now solve with
+KLU in place of ngspice's default sparse solver. On the first 10 ns of the lock run at tt (the deck of
+the clean-clone CI run of commit 47e771d, scratch copies) both solvers took the same 3,383 time
+points, the clk_out and divider edges agreed to 1e-5 ps, and KLU took 41.7 s of CPU against 53.3 s.
+On the settling run, whose ring and divider are behavioural, and on the ring and offset decks, the
+same comparison showed no gain (91.2 against 91.6 s, 56.1 against 56.0 s, 48.5 against 48.9 s), so
+those keep the default solver.
+
 ### A static phase offset of about 11 ps
 
 Started at the lock voltage, the loop at tt overshoots to +25 ps about 150 ns after the step and
