@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists osdi rtl test check signoff loop-tt loop-full logic-tables plots clean
+.PHONY: all netlists osdi rtl test check signoff loop-tt loop-full loop-full-tt loop-full-ss loop-full-ff logic-tables plots clean
 
 all: netlists osdi rtl
 
@@ -44,11 +44,12 @@ loop-tt: netlists
 	$(PYTHON) -m pllsim.plots lock build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
 # the whole transistor loop for 600 ns at every corner, outside CI (about 3,100 s of CPU a corner)
-loop-full: netlists
-	signoff sim signoff/pll.toml loop_full --corner tt --out build/loop_full_tt
-	signoff sim signoff/pll.toml loop_full --corner ss --out build/loop_full_ss
-	signoff sim signoff/pll.toml loop_full --corner ff --out build/loop_full_ff
+# (`make -j3 loop-full` runs the corners side by side, one core each)
+loop-full: loop-full-tt loop-full-ss loop-full-ff
 	$(PYTHON) -m pllsim.plots lock build/loop_full_tt/spec/loop_full/tt doc/plots/lock_full_tt.png
+
+loop-full-tt loop-full-ss loop-full-ff: netlists
+	signoff sim signoff/pll.toml loop_full --corner $(@:loop-full-%=%) --out build/loop_full_$(@:loop-full-%=%)
 
 # the logic bench's tuning tables, from the ring bench of a sign-off run
 RUN ?= build/signoff/pll
