@@ -161,8 +161,9 @@ bench that now covers each case. Figures are from the clean-clone CI run named i
        charge that is left (about -0.1 fC a cycle) is traced to the first 100 ps of the pulse but
        not removed (doc/notes/charge_pump.md).
      - offset bench at every corner, trimmed code and three codes either side (row static_offset,
-       at most 3 ps). Met at tt and ss; at ff 3.54 ps at code 18 after three recorded attempts,
-       and the bench then stopped at an unsettled mismatch seed. Listed in signoff/pending.
+       at most 3 ps). Met at tt and ss; at ff 3.54 ps at code 18 after three recorded attempts.
+       Listed in signoff/pending. An unsettled run now repeats with 20 warm-up cycles, so the
+       bench reaches its end at ff (it had stopped at mismatch seed 6).
    * - 2
      - 10 mV of threshold offset on the amplifier's input device moved the net charge by
        0.26 fC, about 23 ps at code 11 (estimate of about 45 ps of offset sigma).
@@ -171,7 +172,8 @@ bench that now covers each case. Figures are from the clean-clone CI run named i
        repeated instances a side.
      - offset bench over 20 fixed seeds (row offset_seed_margin: the worst seed at least 5 ps
        inside the lock window's threshold on its side). The amplifier's share is under 12 mV of
-       dummy offset over the seeds.
+       dummy offset over the seeds. Missed at tt (-1.7 ps) and at ff (-29.5 ps, seed 12) and
+       listed in signoff/pending.
    * - 3
      - Every mirror was one instance with nf, so each took the whole 10 mV sigma. The pump current
        at the trimmed code spread from 4 to 59 µA over 20 seeds at ff, and the bandwidth from 1.3
