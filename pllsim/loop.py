@@ -33,6 +33,8 @@ TRANSISTOR_STEP = 3e-12
 SETTLING_STOP = 1e-6
 SETTLING_STEP = 50e-12
 SETTLING_RETRY_STEP = 5e-12
+# ohms from every node to ground in the settling run
+SETTLING_RSHUNT = 1e12
 SETTLING_FINE_CYCLES = 30
 
 # The trim holds code times gain at 40 uA times 4 GHz/V, the product that the filter is scaled for.
@@ -272,8 +274,10 @@ def deck(corner, setting, edges, release, tag, start, oscillator=None):
         lines.append(".ic " + ring_kick(vdd))
     signals = SIGNALS if oscillator is None else SETTLING_SIGNALS
     # On the whole transistor loop KLU gave the sparse solver's edges to 1e-5 ps in 22% less CPU (10 ns
-    # of the lock run at tt); on the settling run's few transistors it saved nothing.
-    solver = " klu" if oscillator is None else ""
+    # of the lock run at tt); on the settling run's few transistors it saved nothing. The settling run
+    # puts 1 TOhm from every node to ground, without which it stopped on "Timestep too small" at ff
+    # (doc/notes/loop.md); at most 0.7 pA a node, against the 20 uA pump.
+    solver = " klu" if oscillator is None else f" rshunt={SETTLING_RSHUNT:g}"
     lines += [f".options method={setting.method}{solver}",
               ".control",
               f"tran {setting.step} {setting.stop} 0 {setting.step} uic",

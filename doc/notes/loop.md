@@ -247,3 +247,14 @@ integration stopped there or earlier too, and a 5 ps step was slow enough to cos
 a corner, so those cells were taken out again (doc/notes/charge_pump.md). The settling run keeps its
 50 ps steps between the windows. If ngspice still stops on a short step, the bench repeats the run
 once at a 5 ps largest step and reports settling_retry = 1.
+
+On the present cells, once the ring decks timed each point over 2 ns (doc/notes/ring.md), the
+calibrated start at ff moved by a fraction of a millivolt and the settling run stopped at 224.242 ns
+again (`signoff sim` of the loop bench at ff). The repeat at 5 ps ran through (lock_phase_ps 3.12)
+but took 1,227 s of CPU. The first 230 ns of that deck, run again by hand, stopped at the same
+instant as it was, and with 100 Newton iterations a step (itl4), but ran through with
+`.options rshunt=1e12`, 1 TOhm from every node to ground, which passes at most 0.7 pA a node against
+the 20 uA pump. The whole 1 us decks of the three corners with that option gave lock_phase_ps 0.422,
+1.920 and 3.062 ps (tt, ss, ff), against 0.421 and 1.921 ps without it at tt and ss and 3.124 ps
+from the 5 ps repeat at ff, in 642, 660 and 639 s of CPU. The settling run and its alignment now
+carry the option; the repeat at 5 ps stays as the fallback.
