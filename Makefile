@@ -43,7 +43,7 @@ loop-tt: netlists
 	signoff sim signoff/pll.toml loop --corner tt
 	$(PYTHON) -m pllsim.plots lock build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
-# the whole transistor loop for 600 ns at every corner, outside CI (about 3,100 s of CPU a corner)
+# the whole transistor loop for 600 ns at every corner at a 3 ps largest step, outside CI
 # (`make -j3 loop-full` runs the corners side by side, one core each)
 loop-full: loop-full-tt loop-full-ss loop-full-ff
 	$(PYTHON) -m pllsim.plots lock build/loop_full_tt/spec/loop_full/tt doc/plots/lock_full_tt.png

@@ -9,6 +9,10 @@ from pllsim import loop, measure, ring
 from pllsim.corner import from_environment, report
 
 STOP = 600e-9
+# The lock and step runs' 3 ps largest step, which kept the first 12 cycles after the step within
+# 0.45 ps of a 1 ps run (doc/notes/loop.md). At 1 ps the three corners side by side had not finished
+# 600 ns after 120 minutes.
+STEP = loop.TRANSISTOR_STEP
 
 
 def main():
@@ -18,7 +22,7 @@ def main():
 
     calibration, operating_point, cpu = calibrated_start(corner, folder)
 
-    setting = loop.Setting(calibration.band, calibration.icp, loop.ALIGN_STOP)
+    setting = loop.Setting(calibration.band, calibration.icp, loop.ALIGN_STOP, STEP)
     alignment, result = loop.align(corner, setting, folder / "align", operating_point)
     cpu += result.cpu_s
     report("preset_freq_ghz", alignment.frequency / 1e9)
@@ -28,7 +32,7 @@ def main():
     release = anchor + loop.PERIOD / 2
     edges = loop.reference_edges(anchor - alignment.reference_delay, loop.PRESET_CYCLES, STOP,
                                  step=loop.PHASE_STEP)
-    setting = loop.Setting(calibration.band, calibration.icp, STOP)
+    setting = loop.Setting(calibration.band, calibration.icp, STOP, STEP)
     data, result = loop.run(corner, setting, edges, release, folder / "closed", "closed", operating_point)
     cpu += result.cpu_s
     report("cpu_s", result.cpu_s)
@@ -62,7 +66,7 @@ def main():
     report("total_cpu_s", cpu)
 
     write_errors(folder / "lock.csv", reference, loop.nearest_errors(reference, divider))
-    np.savez_compressed(folder / "vctrl.npz", time=time[::20], vctrl=vctrl[::20], release=release)
+    np.savez_compressed(folder / "vctrl.npz", time=time[::4], vctrl=vctrl[::4], release=release)
     return 0
 
 
