@@ -183,6 +183,11 @@ The loop holds 267 FinFETs and every step is 1 ps, so 400 ns is 400,000 steps at
 milliseconds each. The first runs took 2,570 s of CPU at tt and ss with the earlier 112-device PFD and
 lock window, on a loaded machine. The leaner PFD and lock window (63 devices) came in for that reason.
 
+`make loop-full` at a 1 ps largest step, the three corners side by side with other runs on the
+machine, reached about 590 of its 600 ns and was then stopped by signoff's 120-minute time-out at every
+corner, so it gave no figure (commit e71c125). It now takes the 3 ps largest step of the lock and step
+runs, and its time-out is 180 minutes.
+
 The runs with every block on transistors (alignments, step, lock and `make loop-full`) now solve with
 KLU in place of ngspice's default sparse solver. On the first 10 ns of the lock run at tt (the deck of
 the clean-clone CI run of commit 47e771d, scratch copies) both solvers took the same 3,383 time
