@@ -263,3 +263,10 @@ the 20 uA pump. The whole 1 us decks of the three corners with that option gave 
 1.920 and 3.062 ps (tt, ss, ff), against 0.421 and 1.921 ps without it at tt and ss and 3.124 ps
 from the 5 ps repeat at ff, in 642, 660 and 639 s of CPU. The settling run and its alignment now
 carry the option; the repeat at 5 ps stays as the fallback.
+
+The option did not cure it. In the clean-clone CI run of commit 57601f5 the settling alignment at
+ff, which now carries the option too, placed the reference a little differently, and the settling
+run stopped one reference cycle later, at 228.241 ns, again 75 ps after a reference edge. The repeat
+at 5 ps ran through. The stop follows the exact timing of one cycle, not a node without a DC path.
+What ngspice fails to solve there is not known; the 1,200 s or so of the repeat is the cost of not
+knowing it. Finer marks in the windows around each edge are the next thing to try.
