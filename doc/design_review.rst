@@ -161,7 +161,7 @@ bench that now covers each case. Figures are from the clean-clone CI run named i
        charge that is left (about -0.1 fC a cycle) is traced to the first 100 ps of the pulse but
        not removed (doc/notes/charge_pump.md).
      - offset bench at every corner, trimmed code and three codes either side (row static_offset,
-       at most 3 ps). Met at tt and ss; at ff 3.54 ps at code 18 after three recorded attempts.
+       at most 3 ps). Met at tt and ss; at ff 3.51 ps at code 18 after three recorded attempts.
        Listed in signoff/pending. An unsettled run now repeats with 20 warm-up cycles, so the
        bench reaches its end at ff (it had stopped at mismatch seed 6).
    * - 2
@@ -172,7 +172,7 @@ bench that now covers each case. Figures are from the clean-clone CI run named i
        repeated instances a side.
      - offset bench over 20 fixed seeds (row offset_seed_margin: the worst seed at least 5 ps
        inside the lock window's threshold on its side). The amplifier's share is under 12 mV of
-       dummy offset over the seeds. Missed at tt (-1.7 ps) and at ff (-29.5 ps, seed 12) and
+       dummy offset over the seeds. Missed at tt (-1.6 ps) and at ff (-29.6 ps, seed 12) and
        listed in signoff/pending.
    * - 3
      - Every mirror was one instance with nf, so each took the whole 10 mV sigma. The pump current

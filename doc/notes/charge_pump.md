@@ -162,7 +162,9 @@ run needed. A run still unsettled after 20 fails as before. In `signoff sim` of 
 ff on the present cells, seed 6 was the one run repeated, and with 20 warm-up cycles it read 6.2 ps
 at the PFD pins. The bench then ran to its end: code 18 gives 3.54 ps (static_offset, missed), and
 the worst seed is seed 12 at 53.5 ps against a lag threshold of 24.0 ps, a margin of -29.5 ps
-(offset_seed_margin, missed). Both rows stay in signoff/pending with these figures.
+(offset_seed_margin, missed). In the clean-clone CI run of commit 57601f5 seed 6 at ff was again
+the one run repeated, code 18 gave 3.51 ps and seed 12 53.6 ps, a margin of -29.6 ps. Both rows
+stay in signoff/pending with that run's figures.
 
 
 **Device names.** Pump and bias devices named P... were rejected by ngspice, because OSDI devices must start with N. Every transistor is now named N..., PMOS included.
