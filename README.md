@@ -24,7 +24,7 @@ so it sets how much the feed-forward path speeds each edge.
 ## Results
 
 Every figure below comes from the whole sign-off that `.ci/run` made on a clean clone of this project
-(`signoff run signoff/pll.toml`, commit 47e771d, verdict SIGNOFF OPEN, 3,759 s on 8 cores). The Source
+(`signoff run signoff/pll.toml`, commit 57601f5, verdict SIGNOFF OPEN, 3,816 s on 8 cores). The Source
 column says where each figure comes from: the schematic netlists on transistors, the behavioural
 model (fitted to the schematic netlists at the same corner by the same bench), or the RTL. Random
 jitter is an estimate from simulated sensitivities and device noise.
@@ -32,17 +32,17 @@ jitter is an estimate from simulated sensitivities and device noise.
 | Figure | Limit | tt | ss | ff | Bench, run | Source |
 |---|---|---|---|---|---|---|
 | Band margin (%) | at least 5 | 11.5 | 13.6 | 15.9 | ring | schematic |
-| Band overlap (%) | at least 5 | 41.3 | 36.7 | 43.8 | ring | schematic |
+| Band overlap (%) | at least 5 | 41.4 | 36.7 | 43.8 | ring | schematic |
 | FFNSD speed-up over NSD, code 16 (stretch) | at least 1.3 | 1.31 | 1.33 | 1.30 | ring | schematic |
 | Duty cycle over 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.5 | 49.2 to 51.4 | buffer | schematic |
-| Lock phase error, last 20 cycles (ps) | at most 10 | 0.44 | 1.92 | 3.05 | loop, settling run | ring and divider fitted, the rest schematic |
+| Lock phase error, last 20 cycles (ps) | at most 10 | 0.43 | 1.93 | 3.10 | loop, settling run | ring and divider fitted, the rest schematic |
 | Least phase_ok level, last 20 cycles (share of vdd) | at least 0.9 (own row) | 0.946 | 0.945 | 0.947 | loop, settling run | ring and divider fitted, the rest schematic |
-| Output frequency error (ppm) | at most 100 | 9.3 | 15.8 | 23.6 | loop, lock run | schematic |
-| Reference spur (dBc) | at most -33 at ss | -100.4 | -88.6 | -87.9 | loop, lock run | schematic |
+| Output frequency error (ppm) | at most 100 | 9.5 | 16.0 | 23.6 | loop, lock run | schematic |
+| Reference spur (dBc) | at most -33 at ss | -100.2 | -88.7 | -87.9 | loop, lock run | schematic |
 | Supply power in lock (mW) | at most 20 at tt | 3.74 | 2.42 | 5.59 | loop, lock run | schematic |
 | clk_out cycles in every reference cycle | 16 (own row) | 16 | 16 | 16 | loop, lock run | schematic |
 | Correction of a 20 ps offset after 5 cycles (ps) | the right sign (own row) | 4.8 | 5.7 | 5.5 | loop, lock run | schematic |
-| Model against transistors, 25 cycles of the step (% of the step) | at most 20 | 3.2 | 2.3 | 6.9 | loop, step run and its model run | schematic and model |
+| Model against transistors, 25 cycles of the step (% of the step) | at most 20 | 3.2 | 2.8 | 6.9 | loop, step run and its model run | schematic and model |
 | Band, pump code, gain at mid (GHz/V) | | 14, 21, 7.61 | 2, 22, 7.43 | 31, 21, 7.71 | loop, calibration | schematic |
 | Band and pump code that the logic chose | | 14, 20 | 2, 22 | 31, 20 | model | model with the RTL |
 | Lock time from reset release (µs) | at most 5 | 3.107 | 3.107 | 3.107 | model | model with the RTL |
@@ -51,9 +51,9 @@ jitter is an estimate from simulated sensitivities and device noise.
 | Bandwidth over 20 mismatch seeds (MHz) | 4 to 10 (own rows) | 1.84 to 13.09 | 3.94 to 13.88 | 1.50 to 16.07 | model | model, pump currents from the schematic |
 | Least phase margin over 20 seeds (degrees) | at least 50 (own row) | 47.6 | 42.7 | 31.3 | model | model, pump currents from the schematic |
 | Random jitter, 1 to 100 MHz (ps rms, estimate) | at most 4 at tt | 1.47 | | | model, noise budget | model and schematic |
-| Static offset at the trimmed code (ps) | | 0.08 | 1.34 | 2.54 | offset | schematic |
-| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 0.82 | 1.68 | 3.54 | offset | schematic |
-| Worst static offset over 20 seeds, and its distance to the lock window's edge (ps) | distance at least 5 (own row) | 28.6, -1.7 | 25.2, 7.8 | stopped at seed 6 (see below) | offset | schematic |
+| Static offset at the trimmed code (ps) | | 0.07 | 1.35 | 2.56 | offset | schematic |
+| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 0.82 | 1.68 | 3.51 | offset | schematic |
+| Worst static offset over 20 seeds, and its distance to the lock window's edge (ps) | distance at least 5 (own row) | 28.6, -1.6 | 25.3, 7.8 | 53.6, -29.6 | offset | schematic |
 | Pump up/down mismatch, code 20 (%) | at most 5 (own row) | 2.04 | 4.03 | 1.84 | cp | schematic |
 | Preset settling error after 16 cycles (%) | at most 0.2 (own row) | 0.0014 | 0.065 | 3.8e-05 | preset | schematic |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 17, 0 | | | logic | RTL in Icarus |
@@ -67,11 +67,10 @@ margin. The estimated random jitter at tt is 1.47 ps rms.
 
 Still missed and listed in `signoff/pending`: the bandwidth and phase margin over 20 mismatch seeds
 (the pump current spreads about 5 to 1, because the bias and pump mirrors run in weak inversion and
-the trim sees only the oscillator gain), the static offset at ff (3.54 ps at code 18 in that run),
-and the seed margin of the offset bench (-1.7 ps at tt). At ff the offset bench printed its seven
-codes and then stopped at seed 6, whose charge a cycle was still moving after ten warm-up cycles, so
-signoff took no value for either offset row at ff. The figures in the two offset rows at ff above are
-the ones that the bench printed before it stopped.
+the trim sees only the oscillator gain), the static offset at ff (3.51 ps at code 18), and the
+seed margin of the offset bench (-1.6 ps at tt, -29.6 ps at ff, where seed 12 sits
+53.6 ps from aligned edges against a lag threshold of 24.0 ps). At ff one offset run
+(seed 6) still moved after ten warm-up cycles and was repeated with twenty.
 
 ![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png) ![phase noise](doc/plots/phase_noise_tt.png)
 
@@ -84,23 +83,66 @@ BSIM-CMG defaults, because the kit's model cards set no flicker parameters).
 ### CPU time
 
 CPU seconds that each bench printed in that run, for its own ngspice processes. signoff runs up to
-eight bench-corners side by side, and every bench runs one ngspice process at a time.
+eight bench-corners side by side, one ngspice process each. The offset bench alone runs its codes and
+seeds side by side as well, but starts a further run only while fewer ngspice processes than cores
+run on the machine (pllsim/pool.py), so it fills the cores that the short benches leave near the end
+of a sign-off run. Its rows come first of the project's own in signoff/pll.toml, so signoff starts it
+before the short benches.
+
+The whole `.ci/run` took 3,816 s (64 minutes) on 8 cores, against the 30 minutes that the
+specification aims at. signoff's spec check ran for 3,681 s of it. Every bench-corner but one had ended
+42 minutes into the check; the loop bench at ff, which signoff started 13 minutes in, ended last,
+because its settling run stopped on "Timestep too small" at 228 ns and was repeated at a 5 ps largest
+step (1255 s of CPU for the repeat, doc/notes/loop.md). The bench-corners held
+cores for about 6 hours in all (the wall time of each, and the offset bench's CPU), so with all 8
+cores busy the check could not have ended much before 45 minutes. A CI of 30 minutes needs cheaper
+benches, chiefly the loop, offset and ring benches. After the offset bench had filled idle cores,
+signoff started the last short benches beside it: a count of ngspice processes every 10 s, begun 33
+minutes into the check, found nine on the 8 cores for about six minutes (the time before it was not
+counted).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (calibration, alignment, settling, step, model and lock runs) | 2417 | 2418 | 2544 |
-| model (block fits, calibration from reset, seeds; noise budget at tt) | 1107 | 637 | 726 |
-| offset (seven codes, 20 seeds) | 1720 | 1634 | stopped at seed 6 |
-| ring (all bands at three control points, NSD ring) | 1448 | 1431 | 1417 |
-| buffer (30 seeds) | 573 | 606 | 638 |
+| loop (calibration, alignment, settling, step, model and lock runs) | 2202 | 2243 | 2608 |
+| model (block fits, calibration from reset, seeds; noise budget at tt) | 1169 | 680 | 771 |
+| offset (seven codes, 20 seeds) | 1249 | 1196 | 1518 |
+| ring (all bands at three control points, NSD ring) | 1073 | 1188 | 1107 |
+| buffer (30 seeds) | 544 | 487 | 464 |
 
 The divider, bias, cp, preset and lock_window benches print no CPU figure. Each is a few short decks.
 
-`make loop-full` (the whole transistor loop for 600 ns) has not been run on the present cells. The
-last whole-transistor figures are those of the earlier 500 ns runs in the clean-clone CI run of
-commit f2d5b2a, with the bias and pump before their matched devices were split into repeated
-instances: 2.28, 0.68 and 2.37 ps of lock phase error (tt, ss, ff), for 4,080, 4,075 and 4,115 s of
-CPU.
+### The whole transistor loop (make loop-full)
+
+`make -j3 loop-full` ran once at commit 57601f5, the commit of the CI run above, started in that
+run's last 14 minutes, when only its loop bench at ff was still going: one `signoff sim` of the
+loop_full bench a corner, the three corners side by side. Each is the
+whole PLL on transistors for 600 ns at the transistor runs' 3 ps largest step, from the calibrated
+start, with four reference cycles with the pump off, then the release and the 100 ps reference
+step. Figures are over the last 20 reference cycles (schematic netlists).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Lock phase error (ps) | at most 10 | 1.27 | 0.62 | 1.44 |
+| Least phase_ok level (share of vdd) | at least 0.9 | 0.948 | 0.945 | 0.951 |
+| Output frequency error (ppm) | at most 100 | 8.8 | 9.3 | 1.8 |
+| clk_out cycles in every reference cycle | 16 | 16 | 16 | 16 |
+| Reference spur (dBc) | at most -33 at ss | -91.8 | -86.8 | -91.3 |
+| Supply power (mW) | at most 20 at tt | 3.74 | 2.42 | 5.59 |
+| Largest time step (ps) | | 3.00 | 3.00 | 3.00 |
+| CPU (s) | | 2998 | 2971 | 3080 |
+
+The whole transistor loop locks at every corner, with 0.6 to 1.4 ps of edge error over the last 20
+cycles against the 10 ps of the lock rows, 16 clk_out cycles in every reference cycle and the spur
+below -86 dBc. Its figures differ from the two-run scheme's (the settling run gave 0.43, 1.93 and
+3.10 ps) but stay on the same side of every limit. At tt the transistor ring ran at 3.99944 GHz in
+the cycles with the pump off, 140 ppm under 4.0 GHz, so the step came with a small frequency step:
+the edge error overshoots to about 24 ps near 130 ns after the release, against about 12 ps in the
+settling run, and is still settling at 600 ns.
+
+![lock, whole transistor loop](doc/plots/lock_full_tt.png)
+
+The plot is the tt run of `make loop-full` above: vctrl and the divider-to-reference edge error at
+the PFD pins (schematic).
 
 ## How the loop is verified
 
@@ -186,7 +228,7 @@ make loop-tt        # the typical-corner loop bench; writes doc/plots/lock_tt.pn
 make check          # netlists, OSDI oscillator, RTL lint, unit tests, then the whole sign-off (the CI job)
 ```
 
-Outside CI, `make loop-full` runs the whole transistor loop for 600 ns at each corner, and
+Outside CI, `make -j3 loop-full` runs the whole transistor loop for 600 ns at the three corners side by side, and
 `make logic-tables RUN=build/signoff/pll` refreshes the logic bench's tuning tables from a sign-off
 run. `make check` installs nothing. `.ci/run` installs the Python packages of `requirements.txt` (numpy,
 scipy, matplotlib, pytest) and then calls it.
