@@ -195,6 +195,8 @@ bench that now covers each case. Figures are from the clean-clone CI run named i
        The whole 600 ns transistor run stays as make loop-full.
      - loop bench: lock_phase_ps from the settling run, freq_error_ppm, spur_dbc, power_mw,
        divide_count and correction_ok from the lock run, model_error_pct from the step run.
+       make loop-full at commit 57601f5 (600 ns, 3 ps largest step): 1.27, 0.62 and 1.44 ps over
+       the last 20 cycles at tt, ss and ff, for about 3,000 s of CPU a corner.
    * - 5
      - At 11.5 µA, 7.6 GHz/V and 5 kΩ the filter resistor alone gives about 1.65 ps rms from 1 to
        100 MHz (estimate), and the ring at half its power budget about 3.3 ps.
