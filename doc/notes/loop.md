@@ -186,7 +186,9 @@ lock window, on a loaded machine. The leaner PFD and lock window (63 devices) ca
 `make loop-full` at a 1 ps largest step, the three corners side by side with other runs on the
 machine, reached about 590 of its 600 ns and was then stopped by signoff's 120-minute time-out at every
 corner, so it gave no figure (commit e71c125). It now takes the 3 ps largest step of the lock and step
-runs, and its time-out is 180 minutes.
+runs, and its time-out is 180 minutes. At commit 57601f5 the three corners side by side then took
+2,998, 2,971 and 3,080 s of CPU (tt, ss, ff) and gave 1.27, 0.62 and 1.44 ps over the last 20
+cycles (README).
 
 The runs with every block on transistors (alignments, step, lock and `make loop-full`) now solve with
 KLU in place of ngspice's default sparse solver. On the first 10 ns of the lock run at tt (the deck of
