@@ -5,7 +5,8 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists osdi rtl test check signoff loop-tt loop-full loop-full-tt loop-full-ss loop-full-ff logic-tables plots clean
+.PHONY: all netlists osdi rtl test check signoff loop-tt loop-full loop-full-tt loop-full-ss loop-full-ff logic-tables plots \
+	wire-study crossings clean
 
 all: netlists osdi rtl
 
@@ -60,6 +61,37 @@ logic-tables:
 plots: netlists
 	signoff sim signoff/pll.toml ring --corner tt
 	$(PYTHON) -m pllsim.plots tuning build/signoff/pll.sim.ring/spec/ring/tt doc/plots/tuning_tt.png
+
+# margin studies outside CI: one signoff sim a bench and corner, longest first, so `make -j7 wire-study crossings`
+# keeps the cores full; a run that fails still leaves its log and exit code for the report
+BASE ?= build/signoff/pll
+BASE_SOURCE ?= a sign-off run in $(BASE)
+STUDY_BENCHES := loop_full loop offset ring model buffer preset lock_window divider bias cp
+WIRE_RUNS := $(foreach b,$(STUDY_BENCHES),$(foreach c,tt ss ff,build/wire_study/$(b)-$(c)/rc))
+CROSSING_BENCHES := model ring buffer preset lock_window divider bias cp
+CROSSINGS := cold hot passive_low passive_high
+CROSSING_RUNS := $(foreach b,$(CROSSING_BENCHES),$(foreach x,$(CROSSINGS),build/crossings/$(b)-$(x)/rc))
+CROSSING_AT_cold := --corner ss --at vdd=0.665 --at temp=-40
+CROSSING_AT_hot := --corner ff --at vdd=0.665 --at temp=125
+CROSSING_AT_passive_low := --corner ss --at rscale=0.8 --at cscale=0.8
+CROSSING_AT_passive_high := --corner ff --at rscale=1.2 --at cscale=1.2
+
+wire-study: $(WIRE_RUNS)
+	$(PYTHON) -m pllsim.study wire build/wire_study $(BASE) --source "$(BASE_SOURCE)" --out doc/wire_load_study.rst
+	$(PYTHON) -m pllsim.plots tuning $(wildcard build/wire_study/ring-tt/run/spec/ring/tt*) doc/plots/tuning_wire_tt.png
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) -m pllsim.study crossings build/crossings $(BASE) --source "$(BASE_SOURCE)" --out doc/crossings.rst
+
+build/wire_study/%/rc: $(NETLISTS)
+	@mkdir -p $(@D)
+	-bash -c 'time signoff sim signoff/pll.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+		--at cwire=0.30e-15 --out $(@D)/run' > $(@D)/log 2>&1; echo $$? > $@
+
+build/crossings/%/rc: $(NETLISTS)
+	@mkdir -p $(@D)
+	-bash -c 'time signoff sim signoff/pll.toml $(word 1,$(subst -, ,$*)) $(CROSSING_AT_$(word 2,$(subst -, ,$*))) \
+		--out $(@D)/run' > $(@D)/log 2>&1; echo $$? > $@
 
 clean:
 	rm -rf build
