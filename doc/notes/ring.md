@@ -49,3 +49,82 @@ the last rising edge. `signoff sim` of the ring bench at ss then gave band_margi
 band_overlap_pct 36.724, speedup 1.3305 and mode_ok 1, against 13.606, 36.725, 1.3305 and 1 in that
 CI run, with 8 of the 32 points at the low control voltage run again, for 1,080 s of CPU against
 1,431 s.
+
+## Speedup against the large-signal analysis
+
+Our stage follows the FFNSD stage of "A Large-Signal Analysis of a Ring Oscillator with Feed-Forward
+and Negative Skewed Delay". Its section 2 builds every edge from square-law segments driven by step
+inputs. In the NSD stage the early pull-up fights Mn for the skew time tNSD, which is two stage delays
+(section 2.2, equations 17 to 20), and in the FFNSD stage Mf also discharges the output early (section
+2.3, equations 21 to 23). Section 2.4 adds the edges into the ring frequency (equations 29 and 30).
+With Vth/VDD = 0.3 and one resistance for every device, equation 31 gives 0.45/NRC for the NSD ring
+and 0.67/NRC for the FFNSD ring, a gain of 1.49. The conclusion gives gains of 1.32 (NSD) and 1.93
+(FFNSD) over an inverter ring, 1.46 between the two, and 1.37 and 1.86 (1.36 between them) from the
+paper's own simulation.
+
+We evaluated the same analysis for our sizes with model/speedup_analysis.py. It reads the devices from
+the stage schematic, runs one DC deck of the single devices at tt (0.7 V, 25 °C) and normalizes every
+current to Mn's at full gate and drain voltage, so only the ratios below enter. The threshold is the
+linear extrapolation at the gm peak with 50 mV on the drain. Mf and its footer enter as one device
+that carries the stack's current with Mf's drain at vdd.
+
+| Ratio | Value |
+|---|---|
+| Vth/VDD of Mn (nmos_lvt, 4 fins, 26 fingers) | 0.314 |
+| Vth/VDD of Mp (pmos_lvt, 4 fins, 17 fingers) | 0.305 |
+| Mp current over Mn current | 0.587 |
+
+Equation 31 leaves tNSD open. Section 2.2 sets it to two stage delays, so the script solves tNSD = 2tP
+for each ring. It gives the gain in two forms. The printed closed forms are equations 16, 20 and 23 as
+written, with Mp's resistance for the rise and Mn and Mf in parallel for the fall after t = 0.
+Equations 27 and 29 write the contention time constant Rnp for the rise, but only Mp conducts then.
+The integrated form runs the same segments from the level reached at t = 0 through saturation and the
+triode region, as equations 8 and 12 do from the rail. Before t = 0 Mf discharges the output alone.
+The equation in section 2.3.1 keeps an Mp term there, but Mp shares Mf's gate and is off, as the text
+of that section says.
+
+| vctrl (V) | Mf stack over Mn | Printed closed forms | Segments integrated | Ring bench, code 16 |
+|---|---|---|---|---|
+| 0.2 | 0.006 | 1.15 | 1.01 | 0.997 |
+| 0.35 | 0.186 | 1.31 | 1.23 | 1.3055 |
+| 0.5 | 0.457 | 1.52 | 1.48 | 1.475 |
+
+The measured column is the clean-clone CI run of commit 57601f5 at tt, on the schematic. The 0.35 V
+row is the bench's speedup. The other two rows are that run's code 16 frequencies at 0.2 V and 0.5 V
+from its tuning table over its NSD ring at 2.811 GHz, which does not depend on vctrl because the NSD
+stage's footer drives nothing. The speedup with doubled wire loads and at the crossings is given in
+doc/wire_load_study.rst and doc/crossings.rst.
+
+The paper's 1.49 does not apply to our stage. It takes Mf as strong as Mn and Mp with no footer, while
+our footer holds Mf to 0.19 of Mn at mid control and 0.46 at the top of the window. Equation 31 also
+rests on pre-charge levels that the paper does not give. Solved with tNSD = 2tP for the paper's own
+ratios, the segments give 1.91 (1.98 in the printed forms).
+
+The printed closed forms agree with the bench at mid control only by chance. Equation 23 starts the
+feed-forward fall in the triode region and so drops the saturated part that equation 16 keeps for the
+NSD ring. The printed forms therefore credit the FFNSD ring with 15% at 0.2 V, where Mf carries almost
+no current and the ring measures 0.997. We take the integrated form as the analysis' prediction. It
+matches the bench at both ends of the window (1.01 starved, 1.48 at vdd - 0.2 V) and falls short at
+mid control (1.23 against 1.31). Note that both forms include the slower rise of the faster ring,
+whose shorter skew leaves less time for the pre-charge.
+
+These assumptions of the analysis do not hold for our FinFET stage:
+
+- Step inputs. In the ring node k-1 rises over much of a stage delay, so Mn turns on gradually while
+  Mf's gate is already high, and Mf carries more of the fall than in the analysis. This raises the
+  real gain, most where much of the fall still comes after t = 0 (mid control).
+- A square-law Mf. The starved stack behaves as a current source. In a DC sweep of its drain at tt and
+  mid control it keeps 88% of its current at 0.2 V, where a square-law device would keep 66%. The foot
+  node, which the footer pulls down while Mf is off, also lets Mf start each fall at full gate drive.
+  Both put the real drive above the DC figure we use, which raises the gain.
+- Long-channel devices. The ASAP7 devices are velocity-saturated, but the analysis is normalized to
+  the measured full-drive currents, so little of this reaches the gain. The constant-current threshold
+  (0.178 V for Mn) instead of the extrapolated one moves the mid prediction by less than 0.005.
+- Equal node load. Mf adds its gate and drain to every node, a few femtofarads next to 256 fF of bank
+  at code 16. This costs the FFNSD ring about 1%, which is the difference at 0.2 V (0.997 against
+  1.01).
+- Mf fully on. The paper's Mf has no footer. Ours is never fully on inside the window, which bounds
+  the gain at about 1.48 at vdd - 0.2 V.
+
+We have not separated the first two effects in simulation. They are the likely reason why the ring
+beats the analysis at mid control.
