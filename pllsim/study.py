@@ -161,8 +161,9 @@ def read_run(folder):
     printed = {}
     for command_log in sorted((folder / "run" / "spec" / bench).glob("*/command.log")):
         printed.update(read_printed(command_log))
+    # signoff sim also exits non-zero when a row is missed, so only a run without figures failed
     error = ""
-    if exit_code != 0:
+    if exit_code != 0 and not values:
         lines = [line for line in log.read_text().splitlines() if line.strip() and not TIME.match(line.strip())]
         error = lines[-1] if lines else "no output"
     return Run(bench, case, exit_code, wall, cpu, values, printed, error)
@@ -272,7 +273,7 @@ def study_rows(limits, base, study, cases, departs_from, skipped):
                 if base_value is None and value is None and run is not None and run.exit_code == 0:
                     continue
                 figure = number(value) if value is not None else (
-                    "no run" if run is None else f"failed (exit {run.exit_code})" if run.exit_code else "not printed")
+                    "no run" if run is None else f"failed (exit {run.exit_code})" if run.error else "not printed")
                 name = limit.name if bench == limit.bench else f"{limit.name} ({bench})"
                 lines.append([name, limit_text(limit), case,
                               number(base_value) if base_value is not None else "",
@@ -304,7 +305,9 @@ def read_base(base_run, full_base=None):
 def run_table(study):
     rows = []
     for (bench, case), run in sorted(study.items()):
-        rows.append([bench, case, "0" if run.exit_code == 0 else f"{run.exit_code}: {run.error}",
+        status = f"{run.exit_code}: {run.error}" if run.error else f"{run.exit_code}, a row missed" \
+            if run.exit_code else "0"
+        rows.append([bench, case, status,
                      f"{run.wall_s:,.0f}", f"{run.cpu_s:,.0f}"])
     total = sum(run.cpu_s for run in study.values())
     return table(["Bench", "Case", "Exit", "Wall (s)", "CPU (s)"], rows), total

@@ -48,6 +48,13 @@ def test_run_reads_figures_times_and_printed_lines():
     assert run.cpu_s == pytest.approx(1199.5)
 
 
+def test_run_with_a_missed_row_keeps_its_figures():
+    run = study.read_run(CASES / "wire" / "model-ss")
+    assert run.exit_code == 1
+    assert run.values == {"bandwidth": 10.5, "phase_margin": 50.5}
+    assert run.error == ""
+
+
 def test_failed_run_keeps_its_error_line():
     run = study.read_run(CASES / "wire" / "cp-ff")
     assert run.exit_code == 1
@@ -83,8 +90,8 @@ def test_garbled_or_missing_values_fail(tmp_path):
 
 
 def test_successful_run_without_figures_fails(tmp_path):
-    folder = tmp_path / "model-ss"
-    shutil.copytree(CASES / "wire" / "model-ss", folder)
+    folder = tmp_path / "ring-tt"
+    shutil.copytree(CASES / "wire" / "ring-tt", folder)
     (folder / "run" / "spec" / "values.csv").unlink()
     with pytest.raises(study.StudyError, match="missing"):
         study.read_run(folder)
@@ -117,6 +124,7 @@ def test_wire_document_lists_figures_misses_and_failures():
     assert "- ring_mode at tt (ring): 0" in text
     assert "1: cp: ngspice stopped: timestep too small" in text
     assert "failed (exit 1)" in text
+    assert "1, a row missed" in text
 
 
 def test_command_line_fails_on_a_missing_study(tmp_path, capsys):
