@@ -218,7 +218,7 @@ def margin_text(limit, value):
     for _, margin, percent in margins(limit, value):
         text = f"{number(margin)}"
         if percent is not None:
-            text += f" ({percent:+.0f}%)"
+            text += f" ({percent:+.1f}%)" if abs(percent) < 10 else f" ({percent:+.0f}%)"
         parts.append(text)
     return " / ".join(parts)
 
@@ -241,10 +241,10 @@ def limit_text(limit):
 
 
 def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0] or ' '}")
-        lines += [f"     - {cell or ' '}" for cell in row[1:]]
+    def cell(text):
+        return '"' + (text or "").replace('"', '""') + '"'
+    lines = [".. csv-table::", "   :header: " + ", ".join(cell(text) for text in header), ""]
+    lines += ["   " + ", ".join(cell(text) for text in row) for row in rows]
     return lines + [""]
 
 
@@ -270,7 +270,8 @@ def study_rows(limits, base, study, cases, departs_from, skipped):
                 run = study.get((bench, case))
                 base_value = base.get((bench, limit.name, corner))
                 value = row_value(run, limit)
-                if base_value is None and value is None and run is not None and run.exit_code == 0:
+                if base_value is None and value is None and run is not None and not run.error and \
+                        (corner not in limit.corners or bench == FULL_RUN):
                     continue
                 figure = number(value) if value is not None else (
                     "no run" if run is None else f"failed (exit {run.exit_code})" if run.error else "not printed")
@@ -302,9 +303,17 @@ def read_base(base_run, full_base=None):
     return base
 
 
+CASE_ORDER = CORNERS + tuple(CROSSINGS)
+
+
+def order(item):
+    (bench, case), _ = item
+    return bench, CASE_ORDER.index(case) if case in CASE_ORDER else len(CASE_ORDER), case
+
+
 def run_table(study):
     rows = []
-    for (bench, case), run in sorted(study.items()):
+    for (bench, case), run in sorted(study.items(), key=order):
         status = f"{run.exit_code}: {run.error}" if run.error else f"{run.exit_code}, a row missed" \
             if run.exit_code else "0"
         rows.append([bench, case, status,
@@ -319,7 +328,7 @@ def misses(limits, study, cases, departs_from):
     for limit in limits:
         if limit.stretch:
             continue
-        for (bench, case), run in sorted(study.items()):
+        for (bench, case), run in sorted(study.items(), key=order):
             if bench not in (limit.bench, FULL_RUN if limit.bench == FULL_RUN_ROWS else None):
                 continue
             if departs_from(case) not in limit.corners:
@@ -438,7 +447,7 @@ def main(argv=None):
                 if limit.name in worst:
                     margin, percent, where = worst[limit.name]
                     text = ("met" if margin >= 0 else "missed") if is_flag(limit) else (
-                        f"{number(margin)}" + (f" ({percent:+.0f}%)" if percent is not None else ""))
+                        f"{number(margin)}" + (f" ({percent:+.1f}%)" if percent is not None else ""))
                     print(f"{limit.name}\t{text}\t{where}")
             return 0
         study_folder, base_run = arguments.folders
