@@ -147,11 +147,11 @@ C {devices/pfet.sym} 840 250 0 0 {name=Nwrite_p2 model=pmos_lvt nfin=3 nf=1}
 C {lab_pin.sym} 820 250 0 0 {name=l85 sig_type=std_logic lab=sample_b}
 C {lab_pin.sym} 860 220 0 1 {name=l86 sig_type=std_logic lab=write_up}
 C {lab_pin.sym} 860 250 0 1 {name=l87 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 280 0 1 {name=l88 sig_type=std_logic lab=phase_ok}
+C {lab_pin.sym} 860 280 0 1 {name=l88 sig_type=std_logic lab=state}
 T {three fins: wins over the keeper} 820 295 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1100 250 0 0 {name=Nwrite_n1 model=nmos_lvt nfin=2 nf=1}
 C {lab_pin.sym} 1080 250 0 0 {name=l89 sig_type=std_logic lab=sample}
-C {lab_pin.sym} 1120 220 0 1 {name=l90 sig_type=std_logic lab=phase_ok}
+C {lab_pin.sym} 1120 220 0 1 {name=l90 sig_type=std_logic lab=state}
 C {lab_pin.sym} 1120 250 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 280 0 1 {name=l92 sig_type=std_logic lab=write_down}
 T {twice: wins over the keeper} 1080 295 0 0 0.15 0.15 {}
@@ -162,13 +162,13 @@ C {lab_pin.sym} 1380 250 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 280 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {twice: wins over the keeper} 1340 295 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1620 250 0 0 {name=Nhold_inv_p model=pmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 1600 250 0 0 {name=l97 sig_type=std_logic lab=phase_ok}
+C {lab_pin.sym} 1600 250 0 0 {name=l97 sig_type=std_logic lab=state}
 C {lab_pin.sym} 1640 220 0 1 {name=l98 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1640 250 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1640 280 0 1 {name=l100 sig_type=std_logic lab=phase_b}
 T {minimum: feedback only} 1600 295 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1880 250 0 0 {name=Nhold_inv_n model=nmos_lvt nfin=1 nf=1}
-C {lab_pin.sym} 1860 250 0 0 {name=l101 sig_type=std_logic lab=phase_ok}
+C {lab_pin.sym} 1860 250 0 0 {name=l101 sig_type=std_logic lab=state}
 C {lab_pin.sym} 1900 220 0 1 {name=l102 sig_type=std_logic lab=phase_b}
 C {lab_pin.sym} 1900 250 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 280 0 1 {name=l104 sig_type=std_logic lab=vss}
@@ -177,11 +177,11 @@ C {devices/pfet.sym} 2140 250 0 0 {name=Nkeep_p model=pmos_rvt nfin=1 nf=1}
 C {lab_pin.sym} 2120 250 0 0 {name=l105 sig_type=std_logic lab=phase_b}
 C {lab_pin.sym} 2160 220 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2160 250 0 1 {name=l107 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2160 280 0 1 {name=l108 sig_type=std_logic lab=phase_ok}
+C {lab_pin.sym} 2160 280 0 1 {name=l108 sig_type=std_logic lab=state}
 T {rvt: weak keeper} 2120 295 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 2400 250 0 0 {name=Nkeep_n model=nmos_rvt nfin=1 nf=1}
 C {lab_pin.sym} 2380 250 0 0 {name=l109 sig_type=std_logic lab=phase_b}
-C {lab_pin.sym} 2420 220 0 1 {name=l110 sig_type=std_logic lab=phase_ok}
+C {lab_pin.sym} 2420 220 0 1 {name=l110 sig_type=std_logic lab=state}
 C {lab_pin.sym} 2420 250 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 280 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {rvt: weak keeper} 2380 295 0 0 0.15 0.15 {}
@@ -231,3 +231,17 @@ C {lab_pin.sym} 1360 430 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {devices/wire.sym} 1480 420 0 0 {name=Cw15}
 C {lab_pin.sym} 1480 400 0 1 {name=l141 sig_type=std_logic lab=write_up}
 C {lab_pin.sym} 1480 430 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 2660 250 0 0 {name=Nout_p model=pmos_lvt nfin=2 nf=1}
+C {lab_pin.sym} 2640 250 0 0 {name=l143 sig_type=std_logic lab=phase_b}
+C {lab_pin.sym} 2680 220 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 250 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 280 0 1 {name=l146 sig_type=std_logic lab=phase_ok}
+T {output inverter: the write's charge sharing on state stays off phase_ok} 2640 295 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 2920 250 0 0 {name=Nout_n model=nmos_lvt nfin=1 nf=1}
+C {lab_pin.sym} 2900 250 0 0 {name=l147 sig_type=std_logic lab=phase_b}
+C {lab_pin.sym} 2940 220 0 1 {name=l148 sig_type=std_logic lab=phase_ok}
+C {lab_pin.sym} 2940 250 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2940 280 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {devices/wire.sym} 1600 420 0 0 {name=Cw16}
+C {lab_pin.sym} 1600 400 0 1 {name=l151 sig_type=std_logic lab=state}
+C {lab_pin.sym} 1600 430 0 1 {name=l152 sig_type=std_logic lab=vss}
