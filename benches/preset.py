@@ -38,7 +38,7 @@ LEAK_MAX_NA = 5.0
 
 # The leakage is taken from the charge on the filter capacitors, so these must follow loop_filter.
 C1_FARADS = 70e-12
-C2_FARADS = 4.4e-12
+C2_FARADS = 3e-12
 
 
 class MeasurementError(RuntimeError):

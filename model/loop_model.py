@@ -366,9 +366,9 @@ def fixed_run(blocks, folder, band, icp, vctrl_start, c1_start, reference_edges,
 
 # linear loop at the calibrated point
 
-FILTER_R = 2.5e3
+FILTER_R = 2.2e3
 FILTER_C1 = 70e-12
-FILTER_C2 = 4.4e-12
+FILTER_C2 = 3e-12
 
 
 def linear_loop(blocks, band, icp, vlock):

@@ -80,9 +80,29 @@ def test_linear_loop_takes_gain_at_the_lock_voltage_and_mean_current():
     # the points either side of mid lie equally far from it, so the slope there is the chord between them
     assert loop.kvco == pytest.approx((4.13e9 - 3.715e9) * 1.1 / (16.05 / 220.1 * 0.7), rel=1e-3)
     assert loop.icp == pytest.approx(40.4e-6)
-    assert loop.r == pytest.approx(2.5e3) and loop.c1 == pytest.approx(70e-12)
+    assert loop.r == pytest.approx(2.2e3) and loop.c1 == pytest.approx(70e-12)
     spread = loop_model.linear_loop(blocks(rscale=1.2, cscale=0.8), 10, 40, 0.35)
-    assert spread.r == pytest.approx(3e3) and spread.c2 == pytest.approx(3.52e-12)
+    assert spread.r == pytest.approx(2.64e3) and spread.c2 == pytest.approx(2.4e-12)
+
+
+def test_filter_values_follow_the_cell():
+    import re
+    from pathlib import Path
+    from benches import preset
+    root = Path(__file__).resolve().parents[1]
+    units = {"k": 1e3, "p": 1e-12}
+    schematic = (root / "cells" / "loop_filter.sch").read_text()
+    cell = {name: float(number) * units[unit] for name, number, unit in
+            re.findall(r"name=(R1|C1|C2) value=([\d.]+)([kp])", schematic)}
+    assert set(cell) == {"R1", "C1", "C2"}
+    assert (loop_model.FILTER_R, loop_model.FILTER_C1, loop_model.FILTER_C2) == \
+        pytest.approx((cell["R1"], cell["C1"], cell["C2"]), rel=1e-9, abs=0)
+    assert (preset.C1_FARADS, preset.C2_FARADS) == pytest.approx((cell["C1"], cell["C2"]), rel=1e-9, abs=0)
+    for block in ("blocks", "blocks_model"):
+        text = (root / "model" / block / "loop_filter.spice").read_text().lower()
+        values = dict(re.findall(r"^([rc][12]) \S+ \S+ \{([\d.]+[kp])\*", text, re.M))
+        assert {name.upper(): float(v[:-1]) * units[v[-1]] for name, v in values.items()} == \
+            pytest.approx(cell, rel=1e-9, abs=0), block
 
 
 # the oscillator and the d_cosim path in ngspice
