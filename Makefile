@@ -85,11 +85,13 @@ crossings: $(CROSSING_RUNS)
 
 build/wire_study/%/rc: $(NETLISTS)
 	@mkdir -p $(@D)
+	git describe --always --dirty > $(@D)/commit
 	-bash -c 'time signoff sim signoff/pll.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
 		--at cwire=0.30e-15 --out $(@D)/run' > $(@D)/log 2>&1; echo $$? > $@
 
 build/crossings/%/rc: $(NETLISTS)
 	@mkdir -p $(@D)
+	git describe --always --dirty > $(@D)/commit
 	-bash -c 'time signoff sim signoff/pll.toml $(word 1,$(subst -, ,$*)) $(CROSSING_AT_$(word 2,$(subst -, ,$*))) \
 		--out $(@D)/run' > $(@D)/log 2>&1; echo $$? > $@
 

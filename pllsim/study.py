@@ -133,6 +133,7 @@ class Run:
     bench: str
     case: str
     exit_code: int
+    commit: str
     wall_s: float
     cpu_s: float
     values: dict
@@ -153,6 +154,9 @@ def read_run(folder):
         exit_code = int(rc.read_text().strip())
     except ValueError:
         raise StudyError(f"{rc} holds no exit code") from None
+    commit = folder / "commit"
+    if not commit.is_file() or not commit.read_text().strip():
+        raise StudyError(f"{folder} does not name the commit it ran")
     wall, cpu = read_times(log)
     values = {}
     table = folder / "run" / "spec" / "values.csv"
@@ -166,7 +170,7 @@ def read_run(folder):
     if exit_code != 0 and not values:
         lines = [line for line in log.read_text().splitlines() if line.strip() and not TIME.match(line.strip())]
         error = lines[-1] if lines else "no output"
-    return Run(bench, case, exit_code, wall, cpu, values, printed, error)
+    return Run(bench, case, exit_code, commit.read_text().strip(), wall, cpu, values, printed, error)
 
 
 def read_study(folder):
@@ -316,10 +320,9 @@ def run_table(study):
     for (bench, case), run in sorted(study.items(), key=order):
         status = f"{run.exit_code}: {run.error}" if run.error else f"{run.exit_code}, a row missed" \
             if run.exit_code else "0"
-        rows.append([bench, case, status,
-                     f"{run.wall_s:,.0f}", f"{run.cpu_s:,.0f}"])
+        rows.append([bench, case, run.commit, status, f"{run.wall_s:,.0f}", f"{run.cpu_s:,.0f}"])
     total = sum(run.cpu_s for run in study.values())
-    return table(["Bench", "Case", "Exit", "Wall (s)", "CPU (s)"], rows), total
+    return table(["Bench", "Case", "Commit", "Exit", "Wall (s)", "CPU (s)"], rows), total
 
 
 def misses(limits, study, cases, departs_from):

@@ -44,6 +44,7 @@ def test_run_reads_figures_times_and_printed_lines():
     assert (run.bench, run.case, run.exit_code) == ("ring", "tt", 0)
     assert run.values == {"band_margin": 9.25, "ring_mode": 0.0}
     assert run.printed == {"speedup": 1.29, "mode_ok": 0.0}
+    assert run.commit == "abc1234"
     assert run.wall_s == pytest.approx(1201.5)
     assert run.cpu_s == pytest.approx(1199.5)
 
@@ -67,6 +68,14 @@ def test_run_without_exit_code_fails(tmp_path):
     shutil.copytree(CASES / "wire" / "ring-tt", folder)
     (folder / "rc").unlink()
     with pytest.raises(study.StudyError, match="did not finish"):
+        study.read_run(folder)
+
+
+def test_run_without_its_commit_fails(tmp_path):
+    folder = tmp_path / "ring-tt"
+    shutil.copytree(CASES / "wire" / "ring-tt", folder)
+    (folder / "commit").write_text("\n")
+    with pytest.raises(study.StudyError, match="commit"):
         study.read_run(folder)
 
 
@@ -100,8 +109,8 @@ def test_successful_run_without_figures_fails(tmp_path):
 def test_worst_margin_is_found_in_either_order():
     limits = [row("phase_margin")]
     base = {("model", "phase_margin", "ss"): 51.9}
-    low = study.Run("model", "ss", 0, 1, 1, {"phase_margin": 50.5}, {})
-    high = study.Run("model", "ff", 0, 1, 1, {"phase_margin": 57.0}, {})
+    low = study.Run("model", "ss", 0, "abc1234", 1, 1, {"phase_margin": 50.5}, {})
+    high = study.Run("model", "ff", 0, "abc1234", 1, 1, {"phase_margin": 57.0}, {})
     for wire in ({("model", "ss"): low, ("model", "ff"): high}, {("model", "ff"): high, ("model", "ss"): low}):
         margin, percent, where = study.worst_margins(limits, base, wire, {})["phase_margin"]
         assert margin == pytest.approx(0.5)
@@ -110,8 +119,8 @@ def test_worst_margin_is_found_in_either_order():
 
 def test_crossing_is_judged_at_its_ci_corner_only():
     limits = [row("spur")]
-    hot = study.Run("loop", "hot", 0, 1, 1, {"spur": -20.0}, {})
-    cold = study.Run("loop", "cold", 0, 1, 1, {"spur": -80.0}, {})
+    hot = study.Run("loop", "hot", 0, "abc1234", 1, 1, {"spur": -20.0}, {})
+    cold = study.Run("loop", "cold", 0, "abc1234", 1, 1, {"spur": -80.0}, {})
     worst = study.worst_margins(limits, {}, {}, {("loop", "hot"): hot, ("loop", "cold"): cold})
     assert worst["spur"][2] == "crossing cold"
 
@@ -119,10 +128,10 @@ def test_crossing_is_judged_at_its_ci_corner_only():
 def test_wire_document_lists_figures_misses_and_failures():
     base = study.read_base(CASES / "base")
     text = study.wire_document(study.read_study(CASES / "wire"), base, "the test base", "cases")
-    assert "     - 11.54\n     - 6.54 (+131%)\n     - 9.25\n     - 4.25 (+85%)" in text
+    assert '"band_margin", "≥ 5 %", "tt", "11.54", "6.54 (+131%)", "9.25", "4.25 (+85%)"' in text
     assert "- bandwidth at ss (model): 10.5 MHz" in text
     assert "- ring_mode at tt (ring): 0" in text
-    assert "1: cp: ngspice stopped: timestep too small" in text
+    assert '"1: cp: ngspice stopped: timestep too small"' in text
     assert "failed (exit 1)" in text
     assert "1, a row missed" in text
 
