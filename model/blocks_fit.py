@@ -647,22 +647,26 @@ def case_results(log, tags):
 def pump_seeds(corner, folder, code, seeds):
     """Up and down current at one code for each mismatch seed: {seed: (up, down)} and the CPU time.
 
-    Each switch state first gets its nominal operating point from the loop's nodesets, which then
-    serves as the nodeset of every seed, since gmin stepping from the few loop nodesets can warn of
-    a singular matrix for some seeds.
+    Each switch state first gets its nominal operating point, which then serves as the nodeset of
+    every seed, since gmin stepping from the few loop nodesets can warn of a singular matrix for some
+    seeds. The up state starts from the loop's nodesets and the down state from the up state's
+    operating point, because at ss, 0.665 V and -40 °C the loop's nodesets alone left the bias
+    mirror without current at the start of the down state's search.
     """
     from pllsim import mismatch
     folder = Path(folder)
     texts = [corner.netlist.read_text(), pump_wrapper()]
     paths = mismatch.paths(texts, PUMP_CELLS)
     loop_nodeset = dict(item.split("=") for item in loop.ANALOG_NODESETS.replace("v(", "").replace(")", "").split())
+    start = {key: float(value) for key, value in loop_nodeset.items()}
     currents = {seed: [None, None] for seed in seeds}
     cpu = 0.0
     for index, (name, up) in enumerate((("up", True), ("down", False))):
-        run = run_deck(pump_op_deck(corner, code, up, {key: float(value) for key, value in loop_nodeset.items()},
-                                    [("nominal", [])]), folder / f"{name}_nominal", "nominal")
+        run = run_deck(pump_op_deck(corner, code, up, start, [("nominal", [])]), folder / f"{name}_nominal",
+                       "nominal")
         cpu += run.cpu_s
         voltages, _ = case_results(run.log, ["nominal"])["nominal"]
+        start = voltages
         cases = [(f"seed{seed:02d}", mismatch.alter_lines(paths, seed)) for seed in seeds]
         run = run_deck(pump_op_deck(corner, code, up, voltages, cases), folder / name, "seeds")
         cpu += run.cpu_s
