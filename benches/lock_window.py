@@ -14,6 +14,10 @@ SOURCE_OHMS = 200
 PUMP_LOAD = 2e-15
 LOGIC_LOAD = 0.5e-15
 SKEW_TOLERANCE = 1.5e-12
+STEP = 1e-12
+# At ss, 0.665 V and -40 °C the window run stopped on "Timestep too small" at 13 ns with a 1 ps step
+# (trap and gear alike) and ran through with 2 ps.
+RETRY_STEP = 2e-12
 
 # (name, divider edge minus reference edge at the PFD inputs, cycles, pump enabled)
 SEGMENTS = [
@@ -36,7 +40,7 @@ def clock_pwl(rises, vdd):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
-def deck(corner, reference_rises, divider_rises, enable_at, tstop):
+def deck(corner, reference_rises, divider_rises, enable_at, tstop, step=STEP):
     vdd = corner.vdd
     saves = " ".join(f"v({name})" for name in SIGNALS)
     return f"""* lock window bench
@@ -63,7 +67,7 @@ cphase phase_ok 0 {{{LOGIC_LOAD}*cscale}}
 
 .control
 save {saves}
-tran 1p {tstop:.6e} 0 1p uic
+tran {step:g} {tstop:.6e} 0 {step:g} uic
 wrdata waves.txt {saves}
 echo DECK-END
 .endc
@@ -142,8 +146,19 @@ def main():
             cycles.append((name, offset, rise))
             k += 1
     tstop = START + k * PERIOD
-    run_deck(deck(corner, reference_rises, divider_rises, enable_at, tstop), folder / "window", "window")
-    time, waves = read_waves(folder / "window" / "waves.txt", tstop)
+    window = folder / "window"
+    try:
+        run_deck(deck(corner, reference_rises, divider_rises, enable_at, tstop), window, "window")
+        report("window_retry", 0)
+    except SimulationError:
+        log = window / "window.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
+            raise
+        print("run window: ngspice stopped on a short time step, repeated at a 2 ps largest step", flush=True)
+        window = folder / "window_retry"
+        run_deck(deck(corner, reference_rises, divider_rises, enable_at, tstop, RETRY_STEP), window, "window")
+        report("window_retry", 1)
+    time, waves = read_waves(window / "waves.txt", tstop)
 
     # The first cycle after enable starts from the cleared state, so the overlap is read after it.
     lock_start = min(rise for name, _, rise in cycles if name == "lock")

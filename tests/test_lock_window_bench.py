@@ -71,3 +71,15 @@ def test_overlap_either_order():
         a = pulse_in(time, first, 0.35, 0, 1e-9)
         b = pulse_in(time, second, 0.35, 0, 1e-9)
         assert min(a[1], b[1]) - max(a[0], b[0]) == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_window_deck_takes_the_retry_step():
+    from pathlib import Path
+    from benches import lock_window
+    from pllsim.corner import Corner
+    corner = Corner("ss", "ss", 0.665, -40.0, 1.2, 1.2, 0.15e-15, "0", Path("header.spice"),
+                    Path("cells.spice"), Path("."))
+    first = lock_window.deck(corner, [1e-9], [1e-9], 0.5e-9, 5e-9)
+    retry = lock_window.deck(corner, [1e-9], [1e-9], 0.5e-9, 5e-9, lock_window.RETRY_STEP)
+    assert "tran 1e-12 5.000000e-09 0 1e-12 uic" in first
+    assert "tran 2e-12 5.000000e-09 0 2e-12 uic" in retry

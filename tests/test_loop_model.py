@@ -98,6 +98,10 @@ def test_filter_values_follow_the_cell():
     assert (loop_model.FILTER_R, loop_model.FILTER_C1, loop_model.FILTER_C2) == \
         pytest.approx((cell["R1"], cell["C1"], cell["C2"]), rel=1e-9, abs=0)
     assert (preset.C1_FARADS, preset.C2_FARADS) == pytest.approx((cell["C1"], cell["C2"]), rel=1e-9, abs=0)
+    logic_model = (root / "benches" / "logic" / "pll_analog_model.sv").read_text()
+    logic = {name: float(value) for name, value in
+             re.findall(r"^\s*(resistor|c1|c2) = ([\d.e-]+) \* [rc]scale;", logic_model, re.M)}
+    assert logic == pytest.approx({"resistor": cell["R1"], "c1": cell["C1"], "c2": cell["C2"]}, rel=1e-9, abs=0)
     for block in ("blocks", "blocks_model"):
         text = (root / "model" / block / "loop_filter.spice").read_text().lower()
         values = dict(re.findall(r"^([rc][12]) \S+ \S+ \{([\d.]+[kp])\*", text, re.M))

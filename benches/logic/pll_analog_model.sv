@@ -106,9 +106,9 @@ module pll_analog_model #(
             f_high[i] = high;
         end
         $fclose(fd);
-        resistor = 2.5e3 * rscale;
+        resistor = 2.2e3 * rscale;
         c1 = 70e-12 * cscale;
-        c2 = 4.4e-12 * cscale;
+        c2 = 3e-12 * cscale;
         vctrl = vdd / 2.0;
         vc1 = vdd / 2.0;
         phase = 0.0;

@@ -153,6 +153,45 @@ reference after 25 cycles because its ring started 740 ppm slow (3.99703 GHz at 
 start), so the phase step comes with a frequency step. In the settling runs the step had settled
 by 1 µs at every corner, apart from the shift at ff described above.
 
+## Filter for the corners and crossings
+
+The trim picks the pump code from the oscillator gain alone, so after trim the loop gain still follows
+the pump's unit current, which the beta multiplier makes proportional to absolute temperature. With
+the first scaled filter (2.5 kΩ, 70 pF, 4.4 pF) the model bench gave 9.65 MHz and 51.9 degrees at ss
+(125 °C), the least margins of any rows that were met, and 5.24 MHz at the passive_high crossing.
+The filter is now 2.2 kΩ, 70 pF and 3 pF. The lower resistor brings the bandwidth down by about 12%
+everywhere, which centres the range over the corners and crossings in the 4 to 10 MHz window, and the
+smaller ripple capacitor moves the pole from 15 to 25 MHz, well above the unity-gain frequency, which
+lifts the phase margin at ss. C1 stays at 70 pF, because at 83 pF (the same zero with the lower
+resistor) the preset's C1 time constant at ss reached 10.08 ns against the preset bench's 10 ns.
+
+We chose the values with model/linear_loop.py from the oscillator gain and pump current that each
+model run printed (the CI run of commit 57601f5, make wire-study and make crossings at commit
+866e02c). The new columns are computed, not run. At the cold crossing the run printed its nominal
+figures and then stopped in its mismatch stage (doc/crossings.rst).
+
+| Case | Gain (GHz/V) | Pump (µA) | Bandwidth, first filter (MHz) | Phase margin, first filter (deg) | Bandwidth, new filter (MHz) | Phase margin, new filter (deg) |
+|---|---|---|---|---|---|---|
+| tt | 7.73 | 21.0 | 6.14 | 59.9 | 5.26 | 63.1 |
+| ss | 8.34 | 26.7 | 9.65 | 51.9 | 8.99 | 61.3 |
+| ff | 9.06 | 20.4 | 5.73 | 57.5 | 5.13 | 57.3 |
+| tt, 0.30 fF | 7.64 | 22.1 | 6.39 | 59.8 | 5.47 | 63.3 |
+| ss, 0.30 fF | 8.27 | 26.7 | 9.58 | 52.1 | 8.90 | 61.4 |
+| ff, 0.30 fF | 8.99 | 20.4 | 5.69 | 57.5 | 5.10 | 57.2 |
+| cold | 12.01 | 10.1 | 5.42 | 59.6 | 4.62 | 64.7 |
+| hot | 5.37 | 51.7 | 8.59 | 58.7 | 7.41 | 61.1 |
+| passive_low | 6.26 | 44.2 | 8.55 | 58.8 | 7.38 | 61.1 |
+| passive_high | 8.66 | 13.5 | 5.24 | 59.8 | 4.47 | 64.6 |
+
+The least bandwidth margin goes from 3.5% (ss) to 10% (ss), with 12% at the low end
+(passive_high), and the least phase margin from 1.9 to 7.3 degrees (ff). The change costs no devices
+or power and 1.4 pF less capacitance. It does not help the seed rows, which stay missed because the
+pump current spreads about 5 to 1 over the seeds. Computed the same way from the CI run's seeds, the
+bandwidth over seeds becomes 1.75 to 12.07, 3.40 to 14.47 and 1.48 to 14.15 MHz (tt, ss, ff, against
+1.84 to 13.09, 3.94 to 13.88 and 1.50 to 16.07), and the least phase margin over seeds 44.8, 53.9
+and 28.7 degrees (against 47.6, 42.7 and 31.3). It falls at tt and ff because the seeds with the
+least current cross over closer to the zero, which the lower resistor moves up by 14%.
+
 ## Design failures
 
 ### A frequency error at release settles with R C1
