@@ -66,6 +66,7 @@ plots: netlists
 # keeps the cores full; a run that fails still leaves its log and exit code for the report
 BASE ?= build/signoff/pll
 BASE_SOURCE ?= a sign-off run in $(BASE)
+FULL_BASE ?= build
 STUDY_BENCHES := loop_full loop offset ring model buffer preset lock_window divider bias cp
 WIRE_RUNS := $(foreach b,$(STUDY_BENCHES),$(foreach c,tt ss ff,build/wire_study/$(b)-$(c)/rc))
 CROSSING_BENCHES := model ring buffer preset lock_window divider bias cp
@@ -77,7 +78,8 @@ CROSSING_AT_passive_low := --corner ss --at rscale=0.8 --at cscale=0.8
 CROSSING_AT_passive_high := --corner ff --at rscale=1.2 --at cscale=1.2
 
 wire-study: $(WIRE_RUNS)
-	$(PYTHON) -m pllsim.study wire build/wire_study $(BASE) --source "$(BASE_SOURCE)" --out doc/wire_load_study.rst
+	$(PYTHON) -m pllsim.study wire build/wire_study $(BASE) --full-base $(FULL_BASE) --source "$(BASE_SOURCE)" \
+		--out doc/wire_load_study.rst
 	$(PYTHON) -m pllsim.plots tuning $(wildcard build/wire_study/ring-tt/run/spec/ring/tt*) doc/plots/tuning_wire_tt.png
 
 crossings: $(CROSSING_RUNS)
