@@ -315,6 +315,12 @@ def order(item):
     return bench, CASE_ORDER.index(case) if case in CASE_ORDER else len(CASE_ORDER), case
 
 
+def commits(study):
+    """The commits of a study's runs, as the report names them."""
+    names = sorted({run.commit for run in study.values()})
+    return names[0] if len(names) == 1 else "that the table names for each (" + ", ".join(names) + ")"
+
+
 def run_table(study):
     rows = []
     for (bench, case), run in sorted(study.items(), key=order):
@@ -367,8 +373,8 @@ def wire_document(study, base, source, study_name):
     lines += [f"- {bench}: {reason}." for bench, reason in NOT_AT_WIRES.items()]
     runs, total = run_table(study)
     lines += ["", "Runs", "----", "",
-              f"Each run is one `signoff sim` of one bench at one corner. CPU is the user and system time "
-              f"of that command and its simulators, {total:,.0f} s in all.", ""] + runs
+              f"Each run is one `signoff sim` of one bench at one corner, at the commit {commits(study)}. CPU "
+              f"is the user and system time of that command and its simulators, {total:,.0f} s in all.", ""] + runs
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -403,8 +409,9 @@ def crossing_document(study, base, source, study_name):
         lines.append(f"- {bench} ({names}): {reason}.")
     runs, total = run_table(study)
     lines += ["", "Runs", "----", "",
-              f"Each run is one `signoff sim` of one bench at one crossing. CPU is the user and system time "
-              f"of that command and its simulators, {total:,.0f} s in all.", ""] + runs
+              f"Each run is one `signoff sim` of one bench at one crossing, at the commit {commits(study)}. "
+              f"CPU is the user and system time of that command and its simulators, {total:,.0f} s in all.",
+              ""] + runs
     return "\n".join(lines).rstrip() + "\n"
 
 
