@@ -432,10 +432,10 @@ def worst_margins(limits, base, wire, crossings):
             consider(limit, base.get((limit.bench, limit.name, corner)), f"{corner}, 0.15 fF")
         for (bench, case), run in wire.items():
             if bench == limit.bench and case in limit.corners:
-                consider(limit, row_value(run, limit), f"{case}, 0.30 fF")
+                consider(limit, row_value(run, limit), f"{case}, 0.30 fF, {run.commit}")
         for (bench, case), run in crossings.items():
             if bench == limit.bench and CROSSINGS[case][0] in limit.corners:
-                consider(limit, row_value(run, limit), f"crossing {case}")
+                consider(limit, row_value(run, limit), f"crossing {case}, {run.commit}")
     return {name: item[:3] for name, item in worst.items()}
 
 

@@ -114,7 +114,7 @@ def test_worst_margin_is_found_in_either_order():
     for wire in ({("model", "ss"): low, ("model", "ff"): high}, {("model", "ff"): high, ("model", "ss"): low}):
         margin, percent, where = study.worst_margins(limits, base, wire, {})["phase_margin"]
         assert margin == pytest.approx(0.5)
-        assert where == "ss, 0.30 fF"
+        assert where == "ss, 0.30 fF, abc1234"
 
 
 def test_crossing_is_judged_at_its_ci_corner_only():
@@ -122,7 +122,7 @@ def test_crossing_is_judged_at_its_ci_corner_only():
     hot = study.Run("loop", "hot", 0, "abc1234", 1, 1, {"spur": -20.0}, {})
     cold = study.Run("loop", "cold", 0, "abc1234", 1, 1, {"spur": -80.0}, {})
     worst = study.worst_margins(limits, {}, {}, {("loop", "hot"): hot, ("loop", "cold"): cold})
-    assert worst["spur"][2] == "crossing cold"
+    assert worst["spur"][2] == "crossing cold, abc1234"
 
 
 def test_wire_document_lists_figures_misses_and_failures():

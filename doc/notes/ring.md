@@ -92,8 +92,27 @@ of that section says.
 The measured column is the clean-clone CI run of commit 57601f5 at tt, on the schematic. The 0.35 V
 row is the bench's speedup. The other two rows are that run's code 16 frequencies at 0.2 V and 0.5 V
 from its tuning table over its NSD ring at 2.811 GHz, which does not depend on vctrl because the NSD
-stage's footer drives nothing. The speedup with doubled wire loads and at the crossings is given in
-doc/wire_load_study.rst and doc/crossings.rst.
+stage's footer drives nothing.
+
+The ring bench's speedup at code 16 and mid control (schematic, make wire-study and make crossings at
+commit 866e02c) holds near 1.3 with doubled wire loads and at three of the four crossings, and falls
+to 1.21 in the cold crossing:
+
+| Case | Speedup |
+|---|---|
+| tt, ss, ff at 0.15 fF (CI run of 57601f5; ss and ff printed, the row holds at tt) | 1.3056, 1.3305, 1.3044 |
+| tt, ss, ff at 0.30 fF | 1.3057, 1.3305, 1.3045 |
+| ss at 0.665 V and -40 °C (cold) | 1.2051 |
+| ff at 0.665 V and 125 °C (hot) | 1.3425 |
+| ss with rscale and cscale at 0.8 (passive_low) | 1.3211 |
+| ff with rscale and cscale at 1.2 (passive_high) | 1.3163 |
+
+The wire loads move it by less than 0.001, because the extra 0.15 fF a node is small next to the bank
+and both rings carry it. The cold crossing fits the analysis above. Mid control is 0.33 V there while
+the slow devices at -40 °C have their highest thresholds, so we expect the footer to give Mf a smaller
+share of Mn's drive, as it does nearer the starved end of the window at tt. This was not checked with
+a DC deck at that crossing. The row is a stretch row held at
+tt, so the cold figure gates nothing, and the band margin there is 17.4%.
 
 The paper's 1.49 does not apply to our stage. It takes Mf as strong as Mn and Mp with no footer, while
 our footer holds Mf to 0.19 of Mn at mid control and 0.46 at the top of the window. Equation 31 also
