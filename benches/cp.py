@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Pump current, compliance and up/down mismatch over the control window."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -21,7 +22,31 @@ def window(vdd):
     return np.linspace(WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V, POINTS)
 
 
-def deck(corner):
+# the bias also has a zero-current state, so DC starts near the running one
+BIAS_NODESET = {"nbias": 0.22, "pbias": 0.48, "xbias.enb": 0.0, "xbias.kick": 0.0}
+PUMP_NODESET = {"xpump.pref": 0.4, "xpump.nref": 0.27}
+BIAS_LINE = re.compile(r"^\s*(nbias|pbias|xbias\.enb|xbias\.kick)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def nodeset_line(values):
+    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in values.items())
+
+
+def bias_deck(corner):
+    return "\n".join(["* bias operating point", corner.includes(), f"vsupply vdd 0 {corner.vdd}", "vground vss 0 0",
+                      "xbias vdd nbias pbias vdd vss bias", nodeset_line(BIAS_NODESET), ".control", "op",
+                      "print nbias pbias xbias.enb xbias.kick", "echo DECK-END", ".endc", ".end", ""])
+
+
+def bias_point(log):
+    """nbias, pbias and the bias cell's start-up nodes from the bias deck's printout."""
+    values = {name.lower(): float(value) for name, value in BIAS_LINE.findall(log)}
+    if set(values) != set(BIAS_NODESET):
+        raise SimulationError(f"the bias operating point printed {sorted(values)}, not {sorted(BIAS_NODESET)}")
+    return values
+
+
+def deck(corner, bias=None):
     low, high = window(corner.vdd)[[0, -1]]
     step = (high - low) / (POINTS - 1)
     lines = [
@@ -35,8 +60,7 @@ def deck(corner):
         "xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vctrl dummy nbias pbias vdd vss cp",
         "xbuffer vctrl dummy nbias vdd vss cp_amp",
         f"vctrl vctrl 0 {low}",
-        "* the bias also has a zero-current state, so DC starts near the running one",
-        ".nodeset v(nbias)=0.22 v(pbias)=0.48 v(xbias.enb)=0 v(xbias.kick)=0 v(xpump.pref)=0.4 v(xpump.nref)=0.27",
+        nodeset_line({**(bias or BIAS_NODESET), **PUMP_NODESET}),
         ".control",
     ]
     for code in CODES:
@@ -82,8 +106,11 @@ def droop_pct(current):
 
 def main():
     corner = from_environment()
+    # At ss, 0.665 V and -40 °C the fixed nodesets left the first operating point with a singular-matrix
+    # warning, so the sweeps start from the bias cell's own operating point.
+    bias = bias_point(run_deck(bias_deck(corner), corner.folder / "bias", "bias").log)
     folder = corner.folder / "window"
-    run_deck(deck(corner), folder)
+    run_deck(deck(corner, bias), folder)
 
     middle = POINTS // 2
     droop = 0.0

@@ -106,3 +106,19 @@ def test_window_spans_the_control_range():
     assert points[0] == pytest.approx(0.2)
     assert points[-1] == pytest.approx(0.465)
     assert points[len(points) // 2] == pytest.approx(0.3325)
+
+
+def test_bias_point_reads_the_four_nodes():
+    from benches.cp import bias_point
+    log = "nbias = 2.482603e-01\npbias = 4.095607e-01\nxbias.enb = 1.285729e-08\nxbias.kick = 5.367443e-03\n"
+    values = bias_point(log)
+    assert values["nbias"] == pytest.approx(0.2482603)
+    assert values["pbias"] == pytest.approx(0.4095607)
+    assert values["xbias.kick"] == pytest.approx(5.367443e-3)
+
+
+def test_bias_point_without_a_node_fails():
+    from benches.cp import bias_point
+    from pllsim.spice import SimulationError
+    with pytest.raises(SimulationError, match="printed"):
+        bias_point("nbias = 2.48e-01\npbias = garbled\nxbias.enb = 0\n")
