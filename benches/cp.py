@@ -108,7 +108,10 @@ def main():
     corner = from_environment()
     # At ss, 0.665 V and -40 °C the fixed nodesets left the first operating point with a singular-matrix
     # warning, so the sweeps start from the bias cell's own operating point.
-    bias = bias_point(run_deck(bias_deck(corner), corner.folder / "bias", "bias").log)
+    # Only the two bias lines are carried over. Near-zero nodesets on the start-up nodes made gmin stepping
+    # warn again at that crossing, for some values and not others.
+    point = bias_point(run_deck(bias_deck(corner), corner.folder / "bias", "bias").log)
+    bias = {name: point[name] for name in ("nbias", "pbias")}
     folder = corner.folder / "window"
     run_deck(deck(corner, bias), folder)
 
