@@ -225,3 +225,64 @@ bench that now covers each case. Figures are from the clean-clone CI run named i
      - band at ff
      - The neighbour step saturates at 31.
      - logic bench case search_ends_at_31.
+
+Margins at doubled wire loads and at the crossings
+--------------------------------------------------
+
+The wire-load study (doc/wire_load_study.rst) and the crossings (doc/crossings.rst) were read for
+every row's least margin over the CI corners, the crossings and 0.30 fF of wire load. The runs that
+found each case are named in those documents. The changes below were rerun at the three CI corners
+in the clean-clone CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Least margin of the rows that were met: bandwidth 9.65 MHz against at most 10 and phase
+       margin 51.9 degrees against at least 50, both at ss (model), because the trim sees the
+       oscillator gain alone and the pump's unit current follows absolute temperature.
+     - bandwidth, phase margin
+     - Filter at 2.2 kΩ, 70 pF and 3 pF: the bandwidth is about 12% lower everywhere and the
+       pole moves from 15 to 25 MHz (doc/notes/loop.md). No devices or power; 1.4 pF less
+       capacitance. The least phase margin over the seeds falls at tt and ff.
+     - model bench at every corner and, at the commits named there, at the four crossings and at
+       0.30 fF.
+   * - 2
+     - lock_flag 0.934 of vdd at ss with 0.30 fF (0.945 at 0.15 fF): phase_ok was the latch node
+       and dipped by 45 mV at every write.
+     - lock flag
+     - phase_ok from an output inverter on phase_b; the latch node is internal
+       (doc/notes/pfd.md). Two devices.
+     - loop bench lock_flag at every corner, lock_window bench.
+   * - 3
+     - pump_mismatch 5.22% at the passive_low crossing (ss with rscale and cscale at 0.8), where the
+       bias current follows 1/rscale and code 20 runs at 36.8 µA, so the up source loses 5% at
+       vdd - 0.2 V.
+     - pump matching at the window edge
+     - Not fixed. A third series device in each pump mirror lowered the code-20 mismatch to about
+       half in earlier scratch runs, for five more devices (doc/notes/charge_pump.md), and has not
+       been run with the present cells. Listed in signoff/pending.
+     - cp bench at the crossing (make crossings).
+   * - 4
+     - At ss, 0.665 V and -40 °C the model bench's pump deck and the cp bench stopped on a
+       singular-matrix warning during gmin stepping, and the lock_window bench's window run on
+       "Timestep too small" with a 1 ps step.
+     - benches that stop where the circuit works
+     - The pump's down state starts from the up state's operating point, the cp bench starts from
+       the bias cell's own operating point, and the window run is repeated at 2 ps when it stops on a
+       short step (window_retry).
+     - model, cp and lock_window benches at the cold crossing (make crossings).
+   * - 5
+     - The least margins of all are the seed rows and the static offset at ff, which were missed
+       before this study and stay missed (doc/wire_load_study.rst gives them at 0.30 fF).
+     - bandwidth, phase margin and lock over mismatch
+     - None in this change. They have three recorded attempts each (doc/notes/charge_pump.md); the
+       matching that holds needs a bias and pump whose operating point the benches find at every
+       corner, and the nodeset changes in row 4 are a first step toward that.
+     - offset and model benches over 20 seeds; listed in signoff/pending.
