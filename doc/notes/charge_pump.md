@@ -186,3 +186,11 @@ stay in signoff/pending with that run's figures.
 **Enable edge with a long time step.** A transient with a 1 ns step limit aborted with "Timestep too small" at ff when en rose with the supply already up. A 0.1 ns limit runs cleanly, and the bias bench uses it.
 
 **Figure names.** Printing `bias.start_ok` made signoff report that no figure was printed. The benches print bare names (`start_ok`), which signoff files under the bench's name.
+
+## The cp bench stopped at the cold crossing
+
+At ss, 0.665 V and -40 °C (make crossings) the first operating point of the cp bench, from its fixed nodesets (nbias 0.22 V, pbias 0.48 V), warned of a singular matrix during gmin stepping, and the bench failed on that warning. Its sweeps had been written and gave 0.89% of code-20 mismatch. The bench now finds the bias cell's operating point alone first (nbias 0.248 V and pbias 0.410 V there) and starts the sweeps from those two voltages. Carrying the start-up nodes over as well (enb and kick, both near zero) brought the warning back for some values and not others in scratch runs, so only the two bias lines are carried. The bench then gave 0.89% at the cold crossing and 2.04%, 4.03% and 1.84% at tt, ss and ff, as before.
+
+## Mismatch at the passive_low crossing
+
+At ss with rscale and cscale at 0.8 the bias current rises with 1/rscale, so code 20 runs at 36.8 µA against 24.1 µA at ss. The up source then loses 5% of its current at vdd - 0.2 V (35.36 µA against 37.26 µA down), and pump_mismatch reads 5.22% against 5%. It is listed in signoff/pending. The third series device described at the top of this note is the change we would try first.

@@ -65,7 +65,7 @@ count of code 1 from the last trial.
 
 The trim computes icp = round(2048 / (count_high - count_low)), clipped to 1 to 63, bit by bit in six
 cycles. At 4 GHz/V the two counts differ by 51.2, which gives code 40, so code times gain stays at
-40 µA times 4 GHz/V, the product the filter (2.5 kΩ, 70 pF, 4.4 pF) is scaled for.
+40 µA times 4 GHz/V, the product the filter (2.2 kΩ, 70 pF, 3 pF) is designed for.
 
 ## Calibration check
 
@@ -133,8 +133,8 @@ The logic bench (benches/logic.py) compiles rtl/ with a testbench in Icarus and 
 simulation. The behavioural loop (benches/logic/pll_analog_model.sv) takes the ring's frequency from
 the ring bench's tuning tables, a quadratic through the points at 0.2 V, mid and vdd - 0.2 V, and
 straight beyond them. A hold pulls vctrl and C1 to its level with a 5 ns time constant. The PFD is
-tri-state, its pump current flows into R = 2.5 kΩ × rscale in series with C1 = 70 pF × cscale, and
-C2 = 4.4 pF × cscale, with N = 16. phase_ok goes low when a PFD pulse outlasts 25 ps. The model
+tri-state, its pump current flows into R = 2.2 kΩ × rscale in series with C1 = 70 pF × cscale, and
+C2 = 3 pF × cscale, with N = 16. phase_ok goes low when a PFD pulse outlasts 25 ps. The model
 steps at 20 ps and places every divider edge inside its step by interpolating the ring phase.
 
 The tables (tests/cases/logic/tuning_*.csv) are the ring bench's from a sign-off run, copied by

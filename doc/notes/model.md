@@ -70,7 +70,7 @@ The blocks are in `model/blocks_model/`, one a file.
 | PFD (`model_pfd`) | two master-slave latches of B sources on 3 fF, cleared through a lossless line | reset_pulse |
 | Lock window (`model_lock_window`) | the ORed PFD outputs sampled by their own rising edge, delayed by reset_pulse + threshold | reset_pulse, threshold |
 | Pump (`model_pump`) | up and down currents by code, `pump_up(code)` and `pump_down(code)` as pwl tables | 64 + 64 currents |
-| Filter (`model_loop_filter`) | 2.5 kΩ × rscale, 70 pF × cscale, 4.4 pF × cscale | |
+| Filter (`model_loop_filter`) | 2.2 kΩ × rscale, 70 pF × cscale, 3 pF × cscale | |
 | Preset (`model_preset`) | vctrl and C1 through 100 Ω to mid - s, mid or mid + s, with s = 16.05 / 220.1 · vdd (the ladder's tap) | |
 
 With aligned inputs the model PFD gives up and dn pulses of exactly reset_pulse. The line in its
@@ -264,3 +264,5 @@ Against the run at ss with 50 ps edges and ideal sources, the frequencies moved 
 **The first PFD pulse was 8 ps short.** The reset line was first shortened by a guessed latch
 delay of 8.6 ps. Aligned inputs then gave 22 ps for a 30 ps reset pulse. The measured latch delay is
 0.9 ps.
+
+**The pump deck stopped at the cold crossing.** At ss, 0.665 V and -40 °C (make crossings) the nominal operating point of the pump's down state warned of a singular matrix at the bias mirror during gmin stepping, and the bench fails on that warning. The up state had solved from the same nodesets. The down state now starts from the up state's operating point. In a scratch copy of the failing deck this gave the same down current (-9.98446 µA against -9.98448 µA) with no warning, and the model bench then ran through at that crossing.
