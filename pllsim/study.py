@@ -2,7 +2,7 @@
 
 Usage: python3 -m pllsim.study wire STUDY_FOLDER BASE_RUN --source TEXT --out FILE.rst
        python3 -m pllsim.study crossings STUDY_FOLDER BASE_RUN --source TEXT --out FILE.rst
-       python3 -m pllsim.study margins BASE_RUN WIRE_FOLDER CROSSING_FOLDER
+       python3 -m pllsim.study margins BASE_RUN WIRE_FOLDER CROSSING_FOLDER [--source BASE_LABEL]
 """
 
 import argparse
@@ -415,7 +415,7 @@ def crossing_document(study, base, source, study_name):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def worst_margins(limits, base, wire, crossings):
+def worst_margins(limits, base, wire, crossings, base_label=None):
     """{row: (margin, percent, where)} of the least margin over the corners, wires and crossings."""
     worst = {}
 
@@ -429,7 +429,8 @@ def worst_margins(limits, base, wire, crossings):
 
     for limit in limits:
         for corner in limit.corners:
-            consider(limit, base.get((limit.bench, limit.name, corner)), f"{corner}, 0.15 fF")
+            consider(limit, base.get((limit.bench, limit.name, corner)),
+                     f"{corner}, 0.15 fF" + (f", {base_label}" if base_label else ""))
         for (bench, case), run in wire.items():
             if bench == limit.bench and case in limit.corners:
                 consider(limit, row_value(run, limit), f"{case}, 0.30 fF, {run.commit}")
@@ -452,7 +453,7 @@ def main(argv=None):
             base_run, wire_folder, crossing_folder = arguments.folders
             limits = read_limits()
             worst = worst_margins(limits, read_base(base_run), read_study(wire_folder),
-                                  read_study(crossing_folder))
+                                  read_study(crossing_folder), arguments.source)
             for limit in limits:
                 if limit.name in worst:
                     margin, percent, where = worst[limit.name]
