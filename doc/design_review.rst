@@ -139,7 +139,7 @@ The first loop that closed on transistors was read the same way, with a clean-cl
 linear model of the loop as built and short probe decks of the project's own cells. The probes
 drive two ref_rx cells from one source, so both PFD pins see identical edges, into the PFD, lock
 window, bias, pump and amplifier, with vctrl held at the lock voltage. The last column gives the
-bench that now covers each case. Figures are from the clean-clone CI run named in the README.
+bench that now covers each case. Figures are from the clean-clone CI run of commit 57601f5, before the changes of the next section.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +232,8 @@ Margins at doubled wire loads and at the crossings
 The wire-load study (doc/wire_load_study.rst) and the crossings (doc/crossings.rst) were read for
 every row's least margin over the CI corners, the crossings and 0.30 fF of wire load. The runs that
 found each case are named in those documents. The changes below were rerun at the three CI corners
-in the clean-clone CI run named in the README.
+in the clean-clone CI run of commit 0e6a7a0 (README): bandwidth 5.26, 8.99 and 5.13 MHz, phase margin
+63.1, 61.3 and 57.3 degrees, lock_flag 0.9998 of vdd or more at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1

@@ -24,52 +24,52 @@ so it sets how much the feed-forward path speeds each edge.
 ## Results
 
 Every figure below comes from the whole sign-off that `.ci/run` made on a clean clone of this project
-(`signoff run signoff/pll.toml`, commit 57601f5, verdict SIGNOFF OPEN, 3,816 s on 8 cores). The Source
+(`signoff run signoff/pll.toml`, commit 0e6a7a0, verdict SIGNOFF OPEN, 3,370 s on 8 cores). The Source
 column says where each figure comes from: the schematic netlists on transistors, the behavioural
 model (fitted to the schematic netlists at the same corner by the same bench), or the RTL. Random
 jitter is an estimate from simulated sensitivities and device noise.
 
-| Figure | Limit | tt | ss | ff | Bench, run | Source |
-|---|---|---|---|---|---|---|
-| Band margin (%) | at least 5 | 11.5 | 13.6 | 15.9 | ring | schematic |
-| Band overlap (%) | at least 5 | 41.4 | 36.7 | 43.8 | ring | schematic |
-| FFNSD speed-up over NSD, code 16 (stretch) | at least 1.3 | 1.31 | 1.33 | 1.30 | ring | schematic |
-| Duty cycle over 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.5 | 49.2 to 51.4 | buffer | schematic |
-| Lock phase error, last 20 cycles (ps) | at most 10 | 0.43 | 1.93 | 3.10 | loop, settling run | ring and divider fitted, the rest schematic |
-| Least phase_ok level, last 20 cycles (share of vdd) | at least 0.9 (own row) | 0.946 | 0.945 | 0.947 | loop, settling run | ring and divider fitted, the rest schematic |
-| Output frequency error (ppm) | at most 100 | 9.5 | 16.0 | 23.6 | loop, lock run | schematic |
-| Reference spur (dBc) | at most -33 at ss | -100.2 | -88.7 | -87.9 | loop, lock run | schematic |
-| Supply power in lock (mW) | at most 20 at tt | 3.74 | 2.42 | 5.59 | loop, lock run | schematic |
-| clk_out cycles in every reference cycle | 16 (own row) | 16 | 16 | 16 | loop, lock run | schematic |
-| Correction of a 20 ps offset after 5 cycles (ps) | the right sign (own row) | 4.8 | 5.7 | 5.5 | loop, lock run | schematic |
-| Model against transistors, 25 cycles of the step (% of the step) | at most 20 | 3.2 | 2.8 | 6.9 | loop, step run and its model run | schematic and model |
-| Band, pump code, gain at mid (GHz/V) | | 14, 21, 7.61 | 2, 22, 7.43 | 31, 21, 7.71 | loop, calibration | schematic |
-| Band and pump code that the logic chose | | 14, 20 | 2, 22 | 31, 20 | model | model with the RTL |
-| Lock time from reset release (µs) | at most 5 | 3.107 | 3.107 | 3.107 | model | model with the RTL |
-| Closed-loop bandwidth (MHz) | 4 to 10 | 6.14 | 9.65 | 5.73 | model | model |
-| Phase margin (degrees) | at least 50 | 59.9 | 51.9 | 57.5 | model | model |
-| Bandwidth over 20 mismatch seeds (MHz) | 4 to 10 (own rows) | 1.84 to 13.09 | 3.94 to 13.88 | 1.50 to 16.07 | model | model, pump currents from the schematic |
-| Least phase margin over 20 seeds (degrees) | at least 50 (own row) | 47.6 | 42.7 | 31.3 | model | model, pump currents from the schematic |
-| Random jitter, 1 to 100 MHz (ps rms, estimate) | at most 4 at tt | 1.47 | | | model, noise budget | model and schematic |
-| Static offset at the trimmed code (ps) | | 0.07 | 1.35 | 2.56 | offset | schematic |
-| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 0.82 | 1.68 | 3.51 | offset | schematic |
-| Worst static offset over 20 seeds, and its distance to the lock window's edge (ps) | distance at least 5 (own row) | 28.6, -1.6 | 25.3, 7.8 | 53.6, -29.6 | offset | schematic |
-| Pump up/down mismatch, code 20 (%) | at most 5 (own row) | 2.04 | 4.03 | 1.84 | cp | schematic |
-| Preset settling error after 16 cycles (%) | at most 0.2 (own row) | 0.0014 | 0.065 | 3.8e-05 | preset | schematic |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 17, 0 | | | logic | RTL in Icarus |
+| Figure | Limit | tt | ss | ff | Least margin (where, run) | Bench, run | Source |
+|---|---|---|---|---|---|---|---|
+| Band margin (%) | at least 5 | 11.5 | 13.6 | 15.9 | +63.0% (crossing hot, 866e02c) | ring | schematic |
+| Band overlap (%) | at least 5 | 41.4 | 36.7 | 43.8 | +620.4% (crossing hot, 866e02c) | ring | schematic |
+| FFNSD speed-up over NSD, code 16 (stretch) | at least 1.3 | 1.31 | 1.33 | 1.30 | +0.4% (tt, 0.15 fF, 0e6a7a0) | ring | schematic |
+| Duty cycle over 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.5 | 49.2 to 51.4 | +5.5% (crossing cold, 866e02c) | buffer | schematic |
+| Lock phase error, last 20 cycles (ps) | at most 10 | 0.40 | 1.91 | 3.04 | +69.6% (ff, 0.15 fF, 0e6a7a0) | loop, settling run | ring and divider fitted, the rest schematic |
+| Least phase_ok level, last 20 cycles (share of vdd) | at least 0.9 (own row) | 1.000 | 1.000 | 1.000 | +4.1% (tt, 0.30 fF, 866e02c) | loop, settling run | ring and divider fitted, the rest schematic |
+| Output frequency error (ppm) | at most 100 | 8.1 | 16.9 | 21.7 | +68.6% (ff, 0.30 fF, 866e02c) | loop, lock run | schematic |
+| Reference spur (dBc) | at most -33 at ss | -93.2 | -85.7 | -85.0 | +156.0% (ss, 0.30 fF, 1f97946) | loop, lock run | schematic |
+| Supply power in lock (mW) | at most 20 at tt | 3.74 | 2.42 | 5.59 | +81.3% (tt, 0.30 fF, 866e02c) | loop, lock run | schematic |
+| clk_out cycles in every reference cycle | 16 (own row) | 16 | 16 | 16 | met | loop, lock run | schematic |
+| Correction of a 20 ps offset after 5 cycles (ps) | the right sign (own row) | 5.3 | 6.7 | 5.9 | met | loop, lock run | schematic |
+| Model against transistors, 25 cycles of the step (% of the step) | at most 20 | 4.7 | 3.6 | 10.4 | +48.2% (ff, 0.15 fF, 0e6a7a0) | loop, step run and its model run | schematic and model |
+| Band, pump code, gain at mid (GHz/V) | | 14, 21, 7.61 | 2, 22, 7.43 | 31, 21, 7.71  |  | loop, calibration | schematic |
+| Band and pump code that the logic chose | | 14, 20 | 2, 22 | 31, 20  |  | model | model with the RTL |
+| Lock time from reset release (µs) | at most 5 | 3.107 | 3.107 | 3.107 | +37.9% (tt, 0.15 fF, 0e6a7a0) | model | model with the RTL |
+| Closed-loop bandwidth (MHz) | 4 to 10 | 5.26 | 8.99 | 5.13 | +10.1% (ss, 0.15 fF, 0e6a7a0) | model | model |
+| Phase margin (degrees) | at least 50 | 63.1 | 61.3 | 57.3 | +14.4% (ff, 0.30 fF, 1f97946) | model | model |
+| Bandwidth over 20 mismatch seeds (MHz) | 4 to 10 (own rows) | 1.75 to 12.07 | 3.40 to 14.47 | 1.48 to 14.15 | -77.6% (crossing cold, 948b627) | model | model, pump currents from the schematic |
+| Least phase margin over 20 seeds (degrees) | at least 50 (own row) | 44.8 | 53.9 | 28.7 | -42.8% (ff, 0.30 fF, 1f97946) | model | model, pump currents from the schematic |
+| Random jitter, 1 to 100 MHz (ps rms, estimate) | at most 4 at tt | 1.46 | |  | +63.4% (tt, 0.15 fF, 0e6a7a0) | model, noise budget | model and schematic |
+| Static offset at the trimmed code (ps) | | 0.09 | 1.34 | 2.57  |  | offset | schematic |
+| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 0.83 | 1.69 | 3.53 | -17.7% (ff, 0.15 fF, 0e6a7a0) | offset | schematic |
+| Worst static offset over 20 seeds, and its distance to the lock window's edge (ps) | distance at least 5 (own row) | 28.6, -1.6 | 25.3, 6.7 | 53.2, -30.2 | -703.8% (ff, 0.15 fF, 0e6a7a0) | offset | schematic |
+| Pump up/down mismatch, code 20 (%) | at most 5 (own row) | 2.04 | 4.03 | 1.84 | -4.4% (crossing passive_low, d3a8021) | cp | schematic |
+| Preset settling error after 16 cycles (%) | at most 0.2 (own row) | 0.0011 | 0.056 | 3.7e-05 | +64.6% (crossing cold, 948b627) | preset | schematic |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 17, 0 | |  | +183.3% (tt, 0.15 fF, 0e6a7a0) | logic | RTL in Icarus |
 
-The loop locks at every corner. In the settling run the 100 ps step settles to within 3.1 ps over
+The loop locks at every corner. In the settling run the 100 ps step settles to within 3.0 ps over
 the last 20 reference cycles, the transistor runs started in lock count 16 output cycles in every
 reference cycle and correct a 20 ps offset the right way, and the model follows the transistor step
-run within 7% of the step. With the control logic deciding every step, the model locks in 3.107 µs
-at every corner and trims to 6.1, 9.7 and 5.7 MHz of bandwidth with at least 51.9 degrees of phase
-margin. The estimated random jitter at tt is 1.47 ps rms.
+run within 10% of the step. With the control logic deciding every step, the model locks in 3.107 µs
+at every corner and trims to 5.3, 9.0 and 5.1 MHz of bandwidth with at least 57.3 degrees of phase
+margin. The estimated random jitter at tt is 1.46 ps rms.
 
 Still missed and listed in `signoff/pending`: the bandwidth and phase margin over 20 mismatch seeds
 (the pump current spreads about 5 to 1, because the bias and pump mirrors run in weak inversion and
-the trim sees only the oscillator gain), the static offset at ff (3.51 ps at code 18), and the
-seed margin of the offset bench (-1.6 ps at tt, -29.6 ps at ff, where seed 12 sits
-53.6 ps from aligned edges against a lag threshold of 24.0 ps). At ff one offset run
+the trim sees only the oscillator gain), the static offset at ff (3.53 ps at code 18), and the
+seed margin of the offset bench (-1.6 ps at tt, -30.2 ps at ff, where seed 12 sits
+53.2 ps from aligned edges against a lag threshold of 23.0 ps). At ff one offset run
 (seed 6) still moved after ten warm-up cycles and was repeated with twenty.
 
 ![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png) ![phase noise](doc/plots/phase_noise_tt.png)
@@ -80,6 +80,42 @@ the settling run, and the divider-to-reference edge error at the PFD pins after 
 The phase noise plot is the model bench's noise budget at tt (an estimate, with flicker from the
 BSIM-CMG defaults, because the kit's model cards set no flicker parameters).
 
+### Margins over wire loads and crossings
+
+The Least margin column is the smallest distance to the limit, as a share of the limit, over the three
+corners of the CI run above, the wire-load study and the crossings. The study runs are named by their
+commit. `make wire-study` reran every bench at tt, ss and ff with 0.30 fF on every local net in place
+of 0.15 fF (doc/wire_load_study.rst, commit 866e02c against the CI run of 57601f5, before the two
+changes below). `make crossings` ran each block's shortest bench and the model bench at ss with
+0.665 V and -40 °C, ff with 0.665 V and 125 °C, and with the passive spread reversed
+(doc/crossings.rst). The model, preset, lock_window and cp runs of the crossings, and the model,
+preset and lock_window runs at 0.30 fF, were repeated after the changes, at the commits that the
+documents name. The loop bench at 0.30 fF was repeated at ss alone (commit 1f97946, lock_flag 0.9999
+of vdd), so the least margin of lock_flag still comes from tt at 0.30 fF before the output inverter.
+
+Doubling the wire loads moves one row across its limit at one corner: the offset bench's seed
+margin at ss falls from 7.8 to 2.7 ps against at least 5 (the row is missed at tt and ff in any case).
+The ring slows by 0.1% to 0.25% a band, the loop's figures move by a few picoseconds and ppm, and the
+other missed rows stay missed. At the crossings the ring still holds
+4.0 GHz with 8.2% of band margin (hot) and the duty cycle stays within 48.4% to 52.0%. The
+pump's up/down mismatch reaches 5.22% at ss with the passive spread at 0.8, where the bias current
+rises with 1/rscale, and is listed in `signoff/pending`. At the cold crossing three benches first
+stopped on solver warnings where the circuit works (doc/notes/pfd.md, model.md and charge_pump.md);
+they now run through there.
+
+The rows with the least margin that were met before the study got design changes. The loop filter is
+now 2.2 kΩ, 70 pF and 3 pF (from 2.5 kΩ, 70 pF and 4.4 pF), which brings the least bandwidth margin
+from 3.5% to 10.1% and the least phase margin from 51.9 to 57.2 degrees
+(doc/notes/loop.md). phase_ok now comes from an output inverter, so it no longer dips by 45 mV at
+every write of the lock window's latch (doc/notes/pfd.md). The rows with the least margin of all,
+the seed rows and the static offset at ff, were missed before the study, have three recorded attempts
+each and had no change here.
+
+![tuning at 0.15 fF](doc/plots/tuning_tt.png) ![tuning at 0.30 fF](doc/plots/tuning_wire_tt.png)
+
+The two tuning plots are the ring bench at tt with 0.15 fF (the CI run above) and with 0.30 fF
+(make wire-study).
+
 ### CPU time
 
 CPU seconds that each bench printed in that run, for its own ngspice processes. signoff runs up to
@@ -89,33 +125,31 @@ run on the machine (pllsim/pool.py), so it fills the cores that the short benche
 of a sign-off run. Its rows come first of the project's own in signoff/pll.toml, so signoff starts it
 before the short benches.
 
-The whole `.ci/run` took 3,816 s (64 minutes) on 8 cores, against the 30 minutes that the
-specification aims at. signoff's spec check ran for 3,681 s of it. Every bench-corner but one had ended
-42 minutes into the check; the loop bench at ff, which signoff started 13 minutes in, ended last,
-because its settling run stopped on "Timestep too small" at 228 ns and was repeated at a 5 ps largest
-step (1255 s of CPU for the repeat, doc/notes/loop.md). The bench-corners held
-cores for about 6 hours in all (the wall time of each, and the offset bench's CPU), so with all 8
+The whole `.ci/run` took 3,370 s (56 minutes) on 8 cores, against the 30 minutes that the
+specification aims at. signoff's spec check ran for 3,258 s of it. Every bench-corner but one had ended
+47 minutes into the check; the loop bench at ff, which signoff started 12 minutes in, ended last,
+after 2,563 s. No settling run stopped on a short time step in this run, so none took the 5 ps
+repeat (doc/notes/loop.md). The bench-corners held cores for about 6 hours in all, so with all 8
 cores busy the check could not have ended much before 45 minutes. A CI of 30 minutes needs cheaper
-benches, chiefly the loop, offset and ring benches. After the offset bench had filled idle cores,
-signoff started the last short benches beside it: a count of ngspice processes every 10 s, begun 33
-minutes into the check, found nine on the 8 cores for about six minutes (the time before it was not
-counted).
+benches, chiefly the loop, offset and ring benches. The processes on the machine were not counted in
+this run.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (calibration, alignment, settling, step, model and lock runs) | 2202 | 2243 | 2608 |
-| model (block fits, calibration from reset, seeds; noise budget at tt) | 1169 | 680 | 771 |
-| offset (seven codes, 20 seeds) | 1249 | 1196 | 1518 |
-| ring (all bands at three control points, NSD ring) | 1073 | 1188 | 1107 |
-| buffer (30 seeds) | 544 | 487 | 464 |
+| loop (calibration, alignment, settling, step, model and lock runs) | 2295 | 2296 | 2305 |
+| model (block fits, calibration from reset, seeds; noise budget at tt) | 1057 | 607 | 690 |
+| offset (seven codes, 20 seeds) | 1583 | 1449 | 1708 |
+| ring (all bands at three control points, NSD ring) | 960 | 1071 | 991 |
+| buffer (30 seeds) | 551 | 554 | 573 |
 
 The divider, bias, cp, preset and lock_window benches print no CPU figure. Each is a few short decks.
 
 ### The whole transistor loop (make loop-full)
 
-`make -j3 loop-full` ran once at commit 57601f5, the commit of the CI run above, started in that
-run's last 14 minutes, when only its loop bench at ff was still going: one `signoff sim` of the
-loop_full bench a corner, the three corners side by side. Each is the
+`make -j3 loop-full` ran at commit 57601f5, before the filter and lock flag changes, started in the
+last 14 minutes of that commit's CI run: one `signoff sim` of the loop_full bench a corner, the three
+corners side by side. It was not run again after the changes. The wire-load study ran it at 0.30 fF
+at commit 866e02c, which has the same circuits as 57601f5 (doc/wire_load_study.rst). Each is the
 whole PLL on transistors for 600 ns at the transistor runs' 3 ps largest step, from the calibrated
 start, with four reference cycles with the pump off, then the release and the 100 ps reference
 step. Figures are over the last 20 reference cycles (schematic netlists).
@@ -157,7 +191,7 @@ CPU a corner, so the loop bench splits it into runs. Each figure names its run i
 
 Before the runs the bench does what calibration does at that corner on the loaded transistor ring:
 the band nearest 4.0 GHz at mid, the gain between the preset's two taps, the pump code that keeps code
-times gain at 40 µA times 4 GHz/V (the product the filter of 2.5 kΩ, 70 pF and 4.4 pF is scaled for),
+times gain at 40 µA times 4 GHz/V (the product the filter of 2.2 kΩ, 70 pF and 3 pF is designed for),
 and the lock voltage. Every run starts from the operating point of bias, pump, filter and preset at
 that voltage, with a few reference cycles with the pump off that measure the ring's frequency and
 place the reference on the divider's edge. The reference enters through ref_rx with 20 ps edges from
@@ -228,7 +262,11 @@ make loop-tt        # the typical-corner loop bench; writes doc/plots/lock_tt.pn
 make check          # netlists, OSDI oscillator, RTL lint, unit tests, then the whole sign-off (the CI job)
 ```
 
-Outside CI, `make -j3 loop-full` runs the whole transistor loop for 600 ns at the three corners side by side, and
+Outside CI, `make -j3 loop-full` runs the whole transistor loop for 600 ns at the three corners side by side,
+`make -j7 wire-study crossings` runs the margin studies (every bench at 0.30 fF of wire load, and each
+block's shortest bench and the model at the four crossings, one `signoff sim` a bench and case) and
+writes doc/wire_load_study.rst and doc/crossings.rst against the sign-off run in `BASE` (default
+build/signoff/pll) and the loop-full runs in `FULL_BASE` (default build), and
 `make logic-tables RUN=build/signoff/pll` refreshes the logic bench's tuning tables from a sign-off
 run. `make check` installs nothing. `.ci/run` installs the Python packages of `requirements.txt` (numpy,
 scipy, matplotlib, pytest) and then calls it.
@@ -254,6 +292,5 @@ rules: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything t
 
 ## Not built yet
 
-The logic's OpenROAD flow, the four planted faults, the crossings runs, the wire-load study and the
-datasheet are not built yet. Every row that waits on them, and every row still missed, is listed in
+The logic's OpenROAD flow, the four planted faults and the datasheet are not built yet. Every row that waits on them, and every row still missed, is listed in
 `signoff/pending` with its figure and reason, and CI prints that list.
