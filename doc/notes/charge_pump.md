@@ -193,4 +193,17 @@ At ss, 0.665 V and -40 °C (make crossings) the first operating point of the cp 
 
 ## Mismatch at the passive_low crossing
 
-At ss with rscale and cscale at 0.8 the bias current rises with 1/rscale, so code 20 runs at 36.8 µA against 24.1 µA at ss. The up source then loses 5% of its current at vdd - 0.2 V (35.36 µA against 37.26 µA down), and pump_mismatch reads 5.22% against 5%. It is listed in signoff/pending. The third series device described at the top of this note is the change we would try first.
+At ss with rscale and cscale at 0.8 the bias current rises with 1/rscale, so code 20 runs at 36.8 µA against 24.1 µA at ss. The up source then loses 5% of its current at vdd - 0.2 V (35.36 µA against 37.26 µA down), and pump_mismatch reads 5.22% against 5%. It is listed in signoff/pending.
+
+A third series device, as described at the top of this note, costs headroom, and the loss here is one of headroom, so we first tried wider cascodes in scratch copies of the cp netlist (cp bench through `signoff sim`, schematic, at the commit of the CI run in the README):
+
+| Attempt | passive_low | ss | tt | ff | Result |
+|---|---|---|---|---|---|
+| present cells | 5.22% | 4.03% | 2.04% | 1.84% | |
+| Nsum, Nsource and Ntransfer at twice the fingers | 6.01% | 4.85% | 2.40% | not run | worse |
+| their cascodes at twice the fingers | 4.00% | 3.26% | 1.81% | 1.77% | met at passive_low, but see below |
+| both | 3.88% | 3.35% | 1.91% | 1.88% | |
+| the source cascode alone at twice the fingers | 7.55% | 6.15% | 3.68% | 3.03% | the mirror ratio moves |
+| the sum and transfer cascodes alone | 10.97% | 9.12% | 5.14% | 4.36% | the mirror ratio moves |
+
+Doubling the three PMOS cascodes together lifts the least margin of pump_mismatch from -4.4% to +20%. The source cascode also loads psource, though, and the offset bench at ff with that netlist gave static_offset 3.81 ps (against 3.53 ps) and offset_seed_margin -36.5 ps (against -30.2 ps), both rows already missed. We have not put it in the cells, because it trades one crossing's mismatch for more static offset at a CI corner, and the loop was not run with it.
