@@ -266,9 +266,9 @@ in the clean-clone CI run of commit 0e6a7a0 (README): bandwidth 5.26, 8.99 and 5
        bias current follows 1/rscale and code 20 runs at 36.8 µA, so the up source loses 5% at
        vdd - 0.2 V.
      - pump matching at the window edge
-     - Not fixed. A third series device in each pump mirror lowered the code-20 mismatch to about
-       half in earlier scratch runs, for five more devices (doc/notes/charge_pump.md), and has not
-       been run with the present cells. Listed in signoff/pending.
+     - Not fixed. The three PMOS cascodes at twice the fingers gave 4.00% there in a scratch
+       netlist, but raised the static offset at ff from 3.53 to 3.81 ps, so they were not put in
+       the cells (doc/notes/charge_pump.md). Listed in signoff/pending.
      - cp bench at the crossing (make crossings).
    * - 4
      - At ss, 0.665 V and -40 °C the model bench's pump deck and the cp bench stopped on a
