@@ -36,13 +36,13 @@ jitter is an estimate from simulated sensitivities and device noise.
 | FFNSD speed-up over NSD, code 16 (stretch) | at least 1.3 | 1.31 | 1.33 | 1.30 | +0.4% (tt, 0.15 fF, 0e6a7a0) | ring | schematic |
 | Duty cycle over 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.5 | 49.2 to 51.4 | +5.5% (crossing cold, 866e02c) | buffer | schematic |
 | Lock phase error, last 20 cycles (ps) | at most 10 | 0.40 | 1.91 | 3.04 | +69.6% (ff, 0.15 fF, 0e6a7a0) | loop, settling run | ring and divider fitted, the rest schematic |
-| Least phase_ok level, last 20 cycles (share of vdd) | at least 0.9 (own row) | 1.000 | 1.000 | 1.000 | +4.1% (tt, 0.30 fF, 866e02c) | loop, settling run | ring and divider fitted, the rest schematic |
-| Output frequency error (ppm) | at most 100 | 8.1 | 16.9 | 21.7 | +68.6% (ff, 0.30 fF, 866e02c) | loop, lock run | schematic |
+| Least phase_ok level, last 20 cycles (share of vdd) | at least 0.9 (own row) | 1.000 | 1.000 | 1.000 | +11.1% (ff, 0.15 fF, 0e6a7a0) | loop, settling run | ring and divider fitted, the rest schematic |
+| Output frequency error (ppm) | at most 100 | 8.1 | 16.9 | 21.7 | +70.4% (ff, 0.30 fF, 1f97946) | loop, lock run | schematic |
 | Reference spur (dBc) | at most -33 at ss | -93.2 | -85.7 | -85.0 | +156.0% (ss, 0.30 fF, 1f97946) | loop, lock run | schematic |
-| Supply power in lock (mW) | at most 20 at tt | 3.74 | 2.42 | 5.59 | +81.3% (tt, 0.30 fF, 866e02c) | loop, lock run | schematic |
+| Supply power in lock (mW) | at most 20 at tt | 3.74 | 2.42 | 5.59 | +81.3% (tt, 0.30 fF, 1f97946) | loop, lock run | schematic |
 | clk_out cycles in every reference cycle | 16 (own row) | 16 | 16 | 16 | met | loop, lock run | schematic |
 | Correction of a 20 ps offset after 5 cycles (ps) | the right sign (own row) | 5.3 | 6.7 | 5.9 | met | loop, lock run | schematic |
-| Model against transistors, 25 cycles of the step (% of the step) | at most 20 | 4.7 | 3.6 | 10.4 | +48.2% (ff, 0.15 fF, 0e6a7a0) | loop, step run and its model run | schematic and model |
+| Model against transistors, 25 cycles of the step (% of the step) | at most 20 | 4.7 | 3.6 | 10.4 | +32.7% (ff, 0.30 fF, 1f97946) | loop, step run and its model run | schematic and model |
 | Band, pump code, gain at mid (GHz/V) | | 14, 21, 7.61 | 2, 22, 7.43 | 31, 21, 7.71  |  | loop, calibration | schematic |
 | Band and pump code that the logic chose | | 14, 20 | 2, 22 | 31, 20  |  | model | model with the RTL |
 | Lock time from reset release (µs) | at most 5 | 3.107 | 3.107 | 3.107 | +37.9% (tt, 0.15 fF, 0e6a7a0) | model | model with the RTL |
@@ -90,8 +90,9 @@ changes below). `make crossings` ran each block's shortest bench and the model b
 0.665 V and -40 °C, ff with 0.665 V and 125 °C, and with the passive spread reversed
 (doc/crossings.rst). The model, preset, lock_window and cp runs of the crossings, and the model,
 preset and lock_window runs at 0.30 fF, were repeated after the changes, at the commits that the
-documents name. The loop bench at 0.30 fF was repeated at ss alone (commit 1f97946, lock_flag 0.9999
-of vdd), so the least margin of lock_flag still comes from tt at 0.30 fF before the output inverter.
+documents name. The loop bench at 0.30 fF was repeated at all three corners after the changes (commit 1f97946,
+which has the circuits of the CI run): lock_flag 0.9998 of vdd or more, lock_phase 0.71, 2.34 and
+2.12 ps, and model_error 6.3, 4.4 and 13.5% at tt, ss and ff.
 
 Doubling the wire loads moves one row across its limit at one corner: the offset bench's seed
 margin at ss falls from 7.8 to 2.7 ps against at least 5 (the row is missed at tt and ff in any case).
@@ -107,7 +108,8 @@ The rows with the least margin that were met before the study got design changes
 now 2.2 kΩ, 70 pF and 3 pF (from 2.5 kΩ, 70 pF and 4.4 pF), which brings the least bandwidth margin
 from 3.5% to 10.1% and the least phase margin from 51.9 to 57.2 degrees
 (doc/notes/loop.md). phase_ok now comes from an output inverter, so it no longer dips by 45 mV at
-every write of the lock window's latch (doc/notes/pfd.md). The rows with the least margin of all,
+every write of the lock window's latch, which brings the least margin of lock_flag from 3.8% to
+11.1% (doc/notes/pfd.md). The rows with the least margin of all,
 the seed rows and the static offset at ff, were missed before the study, have three recorded attempts
 each and had no change here.
 

@@ -50,7 +50,7 @@ With the inputs aligned at vdd/2, dn rises about 3.5 ps after up at tt. The divi
 
 ## phase_ok dipped at every write
 
-phase_ok was the latch node itself. At every sample edge the clocked inverter connects it for a moment to its own stack node, which the pulse of that cycle has discharged, and the keeper then pulls it back. In lock the flag dipped by 45 mV about 140 ps after each reference edge, so the loop bench's lock_flag read 0.946, 0.945 and 0.947 of vdd at tt, ss and ff in the clean-clone CI run of commit 57601f5, and 0.934 to 0.937 with 0.30 fF wire loads (doc/wire_load_study.rst). The latch node is now internal (state) and phase_ok comes from an output inverter on phase_b, a 2-fin PMOS and a 1-fin NMOS. In the lock_window bench at tt, the least high level of phase_ok over the skew run rose from 0.657 V to 0.6998 V, and the window rows hold at tt, ss and ff. The change costs two devices and one wire load, and adds about one gate delay to the flag, which the logic samples on the reference clock.
+phase_ok was the latch node itself. At every sample edge the clocked inverter connects it for a moment to its own stack node, which the pulse of that cycle has discharged, and the keeper then pulls it back. In lock the flag dipped by 45 mV about 140 ps after each reference edge, so the loop bench's lock_flag read 0.946, 0.945 and 0.947 of vdd at tt, ss and ff in the clean-clone CI run of commit 57601f5, and 0.934 to 0.937 with 0.30 fF wire loads (doc/wire_load_study.rst). The latch node is now internal (state) and phase_ok comes from an output inverter on phase_b, a 2-fin PMOS and a 1-fin NMOS. In the lock_window bench at tt, the least high level of phase_ok over the skew run rose from 0.657 V to 0.6998 V, and the window rows hold at tt, ss and ff. The loop bench then gave lock_flag 0.9998 of vdd or more at tt, ss and ff, in the clean-clone CI run of commit 0e6a7a0 and with 0.30 fF of wire load (commit 1f97946). The change costs two devices and one wire load, and adds about one gate delay to the flag, which the logic samples on the reference clock.
 
 ## The window run stopped at the cold crossing
 
