@@ -88,10 +88,11 @@ commit. `make wire-study` reran every bench at tt, ss and ff with 0.30 fF on eve
 of 0.15 fF (doc/wire_load_study.rst, commit 866e02c against the CI run of 57601f5, before the two
 changes below). `make crossings` ran each block's shortest bench and the model bench at ss with
 0.665 V and -40 °C, ff with 0.665 V and 125 °C, and with the passive spread reversed
-(doc/crossings.rst). The model, preset, lock_window and cp runs of the crossings, and the model,
-preset and lock_window runs at 0.30 fF, were repeated after the changes, at the commits that the
-documents name. The loop bench at 0.30 fF was repeated at all three corners after the changes (commit 1f97946,
-which has the circuits of the CI run): lock_flag 0.9998 of vdd or more, lock_phase 0.71, 2.34 and
+(doc/crossings.rst). The model, preset, lock_window and cp runs of the crossings were repeated
+after the changes, at the commits that doc/crossings.rst names. The model, preset, lock_window and
+loop runs at 0.30 fF were repeated as well, at the commits that the Least margin column names;
+doc/wire_load_study.rst keeps the runs before the changes. The loop bench at 0.30 fF after the changes (commit 1f97946, which has the circuits of the CI
+run) gave lock_flag 0.9998 of vdd or more, lock_phase 0.71, 2.34 and
 2.12 ps, and model_error 6.3, 4.4 and 13.5% at tt, ss and ff.
 
 Doubling the wire loads moves one row across its limit at one corner: the offset bench's seed
