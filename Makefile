@@ -85,17 +85,19 @@ wire-study: $(WIRE_RUNS)
 crossings: $(CROSSING_RUNS)
 	$(PYTHON) -m pllsim.study crossings build/crossings $(BASE) --source "$(BASE_SOURCE)" --out doc/crossings.rst
 
+# one run of the bench named by the stem's first word, with the options $(1) of its case
+define study_run
+@mkdir -p $(@D)
+git describe --always --dirty > $(@D)/commit
+-bash -c 'time signoff sim signoff/pll.toml $(word 1,$(subst -, ,$*)) $(1) --out $(@D)/run' > $(@D)/log 2>&1; \
+	echo $$? > $@
+endef
+
 build/wire_study/%/rc: $(NETLISTS)
-	@mkdir -p $(@D)
-	git describe --always --dirty > $(@D)/commit
-	-bash -c 'time signoff sim signoff/pll.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
-		--at cwire=0.30e-15 --out $(@D)/run' > $(@D)/log 2>&1; echo $$? > $@
+	$(call study_run,--corner $(word 2,$(subst -, ,$*)) --at cwire=0.30e-15)
 
 build/crossings/%/rc: $(NETLISTS)
-	@mkdir -p $(@D)
-	git describe --always --dirty > $(@D)/commit
-	-bash -c 'time signoff sim signoff/pll.toml $(word 1,$(subst -, ,$*)) $(CROSSING_AT_$(word 2,$(subst -, ,$*))) \
-		--out $(@D)/run' > $(@D)/log 2>&1; echo $$? > $@
+	$(call study_run,$(CROSSING_AT_$(word 2,$(subst -, ,$*))))
 
 clean:
 	rm -rf build

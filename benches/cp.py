@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pllsim.corner import from_environment, report  # noqa: E402
-from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
+from pllsim.spice import SimulationError, nodeset_line, read_wrdata, run_deck  # noqa: E402
 
 CODES = (1, 20, 63)
 NOMINAL_CODE = 20
@@ -26,10 +26,6 @@ def window(vdd):
 BIAS_NODESET = {"nbias": 0.22, "pbias": 0.48, "xbias.enb": 0.0, "xbias.kick": 0.0}
 PUMP_NODESET = {"xpump.pref": 0.4, "xpump.nref": 0.27}
 BIAS_LINE = re.compile(r"^\s*(nbias|pbias|xbias\.enb|xbias\.kick)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
-
-
-def nodeset_line(values):
-    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in values.items())
 
 
 def bias_deck(corner):
@@ -107,9 +103,9 @@ def droop_pct(current):
 def main():
     corner = from_environment()
     # At ss, 0.665 V and -40 °C the fixed nodesets left the first operating point with a singular-matrix
-    # warning, so the sweeps start from the bias cell's own operating point.
-    # Only the two bias lines are carried over. Near-zero nodesets on the start-up nodes made gmin stepping
-    # warn again at that crossing, for some values and not others.
+    # warning, so the sweeps start from the bias cell's own operating point. Only the two bias lines are
+    # carried over, because near-zero nodesets on the start-up nodes made gmin stepping warn again there
+    # for some values and not others.
     point = bias_point(run_deck(bias_deck(corner), corner.folder / "bias", "bias").log)
     bias = {name: point[name] for name in ("nbias", "pbias")}
     folder = corner.folder / "window"

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from pllsim.corner import from_environment, report
-from pllsim.spice import SimulationError, read_wrdata, run_deck
+from pllsim.spice import SimulationError, read_wrdata, run_deck, stopped_on_short_step
 
 PERIOD = 4e-9
 EDGE = 20e-12
@@ -151,8 +151,7 @@ def main():
         run_deck(deck(corner, reference_rises, divider_rises, enable_at, tstop), window, "window")
         report("window_retry", 0)
     except SimulationError:
-        log = window / "window.log"
-        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
+        if not stopped_on_short_step(window / "window.log"):
             raise
         print("run window: ngspice stopped on a short time step, repeated at a 2 ps largest step", flush=True)
         window = folder / "window_retry"

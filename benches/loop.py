@@ -10,7 +10,7 @@ import numpy as np
 from model import blocks_fit, loop_model
 from pllsim import loop, measure, ring
 from pllsim.corner import from_environment, report
-from pllsim.spice import SimulationError
+from pllsim.spice import SimulationError, stopped_on_short_step
 
 # The model's comparison run keeps within about 1 ps of a 1 ps step at 5 ps (doc/notes/model.md).
 MODEL_STEP = 5e-12
@@ -49,8 +49,7 @@ def settling(corner, calibration, operating_point, fit, folder):
         report("settling_retry", 0)
     except SimulationError:
         # ngspice can stop on "timestep too small" shortly after a PFD edge; a short step throughout gets past it
-        log = folder / "settling" / "settling.log"
-        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
+        if not stopped_on_short_step(folder / "settling" / "settling.log"):
             raise
         print("run settling: ngspice stopped on a short time step, repeated at a 5 ps largest step", flush=True)
         setting = dataclasses.replace(setting, step=loop.SETTLING_RETRY_STEP)

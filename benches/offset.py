@@ -10,7 +10,7 @@ import numpy as np
 
 from pllsim import loop, measure, mismatch, pool
 from pllsim.corner import from_environment, report
-from pllsim.spice import SimulationError, read_wrdata, run_deck
+from pllsim.spice import SimulationError, nodeset_line, read_wrdata, run_deck
 
 PERIOD = loop.PERIOD
 START = 1e-9
@@ -249,7 +249,7 @@ def operating_points(corner, vhold, folder, cases, paths, nominal):
              f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}", f"vstart vctrl 0 {vhold}"]
     lines += [f"vicp{bit} icp{bit} 0 0" for bit in range(6)]
     lines += ["xpll bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 pll_analog",
-              ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nominal.items()), ".control"]
+              nodeset_line(nominal), ".control"]
     seeds = []
     for tag, code, seed in cases:
         lines += [f"alter vicp{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(6)]

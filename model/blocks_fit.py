@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from pllsim import loop, measure, ring
-from pllsim.spice import read_wrdata, run_deck
+from pllsim.spice import nodeset_line, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = 64
@@ -617,7 +617,7 @@ def pump_op_deck(corner, code, up, nodeset, cases):
              f"vdn dn 0 {vdd * (not up)}", f"vdnb dnb 0 {vdd * up}",
              *(f"vicp{bit} icp{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6)),
              f"xpll {PUMP_PORTS.replace('vss', '0')} pll_analog",
-             ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodeset.items()),
+             nodeset_line(nodeset),
              ".control"]
     for tag, control in cases:
         lines += [*control, f"echo CASE {tag} START", "op", "print all", "let current = i(vctrl)",

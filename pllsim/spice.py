@@ -91,6 +91,18 @@ def run_deck(text, folder, name="deck"):
     return Run(folder, log, cpu, parse_measures(log))
 
 
+
+def stopped_on_short_step(log_path):
+    """Whether ngspice ended a run on "Timestep too small", as its log shows."""
+    log_path = Path(log_path)
+    return log_path.is_file() and "Timestep too small" in log_path.read_text(errors="replace")
+
+
+def nodeset_line(values):
+    """A .nodeset line from {node: volts}."""
+    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in values.items())
+
+
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)\b", re.MULTILINE)
 
 

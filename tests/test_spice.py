@@ -108,3 +108,18 @@ def test_deck_without_its_end_marker_raises(tmp_path):
 def test_deck_that_quits_early_raises(tmp_path):
     with pytest.raises(SimulationError, match="before its control block ended"):
         run_deck(DIVIDER.format(ending="quit\necho DECK-END"), tmp_path)
+
+
+def test_nodeset_line_keeps_the_order_and_six_digits():
+    from pllsim.spice import nodeset_line
+    assert nodeset_line({"nbias": 0.2482603, "xbias.enb": 0.0}) == ".nodeset v(nbias)=0.24826 v(xbias.enb)=0"
+
+
+def test_short_step_stop_is_read_from_the_log(tmp_path):
+    from pllsim.spice import stopped_on_short_step
+    log = tmp_path / "run.log"
+    log.write_text('doAnalyses: TRAN:  Timestep too small; time = 1.3e-08\n')
+    assert stopped_on_short_step(log)
+    log.write_text("Error: no such vector v(div)\n")
+    assert not stopped_on_short_step(log)
+    assert not stopped_on_short_step(tmp_path / "missing.log")
