@@ -47,10 +47,18 @@ def run(corner):
         report(f"{name}_cpu_s", seconds)
 
     calibration = loop_model.calibrate(blocks, folder / "calibration")
-    loop = loop_model.linear_loop(blocks, calibration.band, calibration.icp, calibration.lock_vctrl)
-    report("lock_time_us", calibration.lock_time * 1e6)
+    report("locked", 0 if calibration.failure else 1)
     report("band", calibration.band)
     report("icp_code", calibration.icp)
+    if calibration.failure:
+        print(f"the model did not lock ({calibration.failure}), so its lock time, linear loop, seeds and noise "
+              "budget are not reported", file=sys.stderr)
+        report("model_cpu_s", calibration.cpu_s)
+        report("cpu_s", cpu_seconds())
+        return
+
+    loop = loop_model.linear_loop(blocks, calibration.band, calibration.icp, calibration.lock_vctrl)
+    report("lock_time_us", calibration.lock_time * 1e6)
     report("lock_vctrl_mv", calibration.lock_vctrl * 1e3)
     report("kvco_ghz_per_v", loop.kvco / 1e9)
     report("icp_ua", loop.icp * 1e6)

@@ -14,17 +14,23 @@ def main():
     folder = corner.folder
     low, mid, high = ring.window(corner.vdd)
 
+    # Start in the slower mode at the fastest band, where it would do most harm. A ring that does not
+    # come out of it, or does not run at all, has no tuning curves worth the sweep.
+    other, cpu = ring.sweep(corner, folder / "mode", "ring", [(0, mid)], "mode", start_step=ring.OTHER_STEP,
+                            loaded=True, stopped_ok=True)
+    if not other[0].intended:
+        return stopped(other, cpu)
+
     # One run at a time, since signoff already runs eight bench-corners side by side.
     settings = (("low", low), ("mid", mid), ("high", high))
-    results = {tag: ring.sweep(corner, folder / tag, "ring", [(code, vctrl) for code in ring.CODES], tag,
-                               loaded=True)
-               for tag, vctrl in settings}
-    curves = {tag: points for tag, (points, _) in results.items()}
-    cpu = sum(seconds for _, seconds in results.values())
+    curves = {}
     for tag, vctrl in settings:
-        for point in curves[tag]:
-            if abs(point.lag - ring.INTENDED_LAG) > 0.05:
-                raise SystemExit(f"code {point.code} at {vctrl} V runs in the wrong mode (lag {point.lag:.3f})")
+        curves[tag], seconds = ring.sweep(corner, folder / tag, "ring", [(code, vctrl) for code in ring.CODES], tag,
+                                          loaded=True, stopped_ok=True)
+        cpu += seconds
+    wrong = [point for points in curves.values() for point in points if not point.intended]
+    if wrong:
+        return stopped(wrong, cpu)
 
     bands = [(code, curves["low"][code].freq, curves["mid"][code].freq, curves["high"][code].freq)
              for code in ring.CODES]
@@ -36,6 +42,7 @@ def main():
 
     picked = measure.picked_band(bands, TARGET)
     code = picked[0]
+    report("mode_ok", 1)
     report("picked_code", code)
     report("f_mid_ghz", picked[2] / 1e9)
     report("band_margin_pct", measure.band_margin_pct(bands, TARGET))
@@ -47,12 +54,16 @@ def main():
     nsd, seconds = ring.sweep(corner, folder / "nsd", "ring_nsd", [(16, mid)], "nsd", loaded=True)
     cpu += seconds
     report("speedup", curves["mid"][16].freq / nsd[0].freq)
+    report("cpu_s", cpu)
+    return 0
 
-    # start in the slower mode at the fastest band, where it would do most harm
-    other, seconds = ring.sweep(corner, folder / "mode", "ring", [(0, mid)], "mode",
-                                start_step=ring.OTHER_STEP, loaded=True)
-    cpu += seconds
-    report("mode_ok", 1 if abs(other[0].lag - ring.INTENDED_LAG) < 0.05 else 0)
+
+def stopped(points, cpu):
+    """mode_ok = 0 for a ring that stops or runs in the wrong mode; the tuning figures are left out."""
+    for point in points:
+        state = "does not oscillate" if point.lag is None else f"runs in the wrong mode (lag {point.lag:.3f})"
+        print(f"code {point.code} at {point.vctrl:.3f} V {state}", file=sys.stderr)
+    report("mode_ok", 0)
     report("cpu_s", cpu)
     return 0
 

@@ -254,11 +254,26 @@ def check_cosim(log):
 
 @dataclass
 class Calibration:
-    lock_time: float
+    """Where the logic left the loop. lock_time and lock_vctrl are None, and failure says why, where
+    locked never rose or cal_error did; band and icp are then the codes at the end of the run."""
+    lock_time: float | None
     band: int
     icp: int
-    lock_vctrl: float
+    lock_vctrl: float | None
     cpu_s: float
+    failure: str = ""
+
+
+def lock_outcome(changes, stop):
+    """The first rise of locked after the reset release, or None and the reason. A rise of cal_error
+    counts as no lock, before or after locked."""
+    error = first_rise(changes, "cal_error", RELEASE)
+    locked = first_rise(changes, "locked", RELEASE)
+    if error is not None:
+        return None, f"cal_error rose at {error * 1e6:.4g} us"
+    if locked is None:
+        return None, f"locked never rose within {(stop - RELEASE) * 1e6:.3g} us of the reset release"
+    return locked, ""
 
 
 def calibrate(blocks, folder, vvp=None, stop=CALIBRATION_STOP):
@@ -277,12 +292,10 @@ def calibrate(blocks, folder, vvp=None, stop=CALIBRATION_STOP):
     if not any(changes[name] and changes[name][-1][0] > 0 for name in ("busy", "bias_en", "hold_mid")):
         raise ModelError("d_cosim never reported a change of pll_ctrl's outputs")
 
-    error = first_rise(changes, "cal_error", RELEASE)
-    if error is not None:
-        raise ModelError(f"cal_error rose at {error * 1e6:.4g} us")
-    locked = first_rise(changes, "locked", RELEASE)
+    locked, failure = lock_outcome(changes, stop)
     if locked is None:
-        raise ModelError(f"locked never rose within {(stop - RELEASE) * 1e6:.3g} us of the reset release")
+        return Calibration(None, word_at(changes, STATUS[0:5], stop), word_at(changes, STATUS[5:11], stop), None,
+                           result.cpu_s, failure)
     for name in STATUS:
         if value_at(changes, name, locked) not in "01":
             raise ModelError(f"{name} is unknown when locked rises")

@@ -38,6 +38,11 @@ class Point:
     power: float
     lag: float
 
+    @property
+    def intended(self):
+        """Oscillating, with node k+1 lagging node k as in the intended mode."""
+        return self.lag is not None and abs(self.lag - INTENDED_LAG) < 0.05
+
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
@@ -105,8 +110,12 @@ def analyse(path, vdd, stop=STOP):
     return freq, current * vdd, lag
 
 
-def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=False):
-    """Every point to SHORT_STOP, and again to STOP those too slow to time there."""
+def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=False, stopped_ok=False):
+    """Every point to SHORT_STOP, and again to STOP those too slow to time there.
+
+    A point that is still not oscillating at STOP raises FewCycles, or with stopped_ok comes back with
+    freq, power and lag set to None.
+    """
     folder = Path(folder)
     run = run_deck(deck(corner, cell, points, tag, start_step, loaded), folder, tag)
     cpu = run.cpu_s
@@ -123,7 +132,12 @@ def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=Fa
                        folder / "long", again)
         cpu += run.cpu_s
         for position, index in enumerate(slow):
-            found[index] = analyse(folder / "long" / f"{again}_{position}.txt", corner.vdd, STOP)
+            try:
+                found[index] = analyse(folder / "long" / f"{again}_{position}.txt", corner.vdd, STOP)
+            except FewCycles:
+                if not stopped_ok:
+                    raise
+                found[index] = (None, None, None)
     results = [Point(code, vctrl, *found[index]) for index, (code, vctrl) in enumerate(points)]
     return results, cpu
 

@@ -208,3 +208,41 @@ def test_cosim_warnings_fail():
     with pytest.raises(loop_model.ModelError, match="co-simulator"):
         loop_model.check_cosim(log)
     loop_model.check_cosim("Initial Transient Solution\nDECK-END\n")
+
+
+# lock outcome from the status dump
+
+def status(locked=None, cal_error=None):
+    changes = {"locked": [(0.0, "0")], "cal_error": [(0.0, "0")]}
+    if locked is not None:
+        changes["locked"].append((locked, "1"))
+    if cal_error is not None:
+        changes["cal_error"].append((cal_error, "1"))
+    return changes
+
+
+def test_lock_outcome_reads_the_first_rise_of_locked():
+    locked, failure = loop_model.lock_outcome(status(locked=3.117e-6), 6e-6)
+    assert locked == pytest.approx(3.117e-6) and failure == ""
+
+
+@pytest.mark.parametrize("locked, cal_error", [(3e-6, 2e-6), (2e-6, 3e-6), (None, 2e-6)])
+def test_cal_error_before_or_after_locked_is_no_lock(locked, cal_error):
+    time, failure = loop_model.lock_outcome(status(locked=locked, cal_error=cal_error), 6e-6)
+    assert time is None and failure == f"cal_error rose at {cal_error * 1e6:.4g} us"
+
+
+def test_a_lock_flag_that_never_rises_is_no_lock():
+    time, failure = loop_model.lock_outcome(status(), 6e-6)
+    assert time is None and "never rose within 5.99 us" in failure
+
+
+def test_a_lock_flag_high_before_the_release_does_not_count():
+    changes = status()
+    changes["locked"] = [(0.0, "1"), (loop_model.RELEASE / 2, "0")]
+    assert loop_model.lock_outcome(changes, 6e-6)[0] is None
+
+
+def test_lock_outcome_without_its_signals_fails():
+    with pytest.raises(loop_model.ModelError, match="no signal cal_error"):
+        loop_model.lock_outcome({"locked": [(0.0, "0")]}, 6e-6)

@@ -113,9 +113,8 @@ class FakeCorner:
         return ""
 
 
-def test_sweep_runs_only_the_slow_points_again_to_the_long_stop(tmp_path, monkeypatch):
-    # codes 0 and 1 (0.9 and 1.0 GHz) have two rising edges in the short run's window, too few
-    speed = {0: 0.9e9, 1: 1.0e9, 2: 3e9, 3: 4e9}
+def fake_sweeps(monkeypatch, speed, lags=None):
+    """ring.sweep on written outputs: speed and lag by code; returns the (name, stop, codes) of each deck."""
     decks = []
 
     def fake_run(text, folder, name):
@@ -125,7 +124,7 @@ def test_sweep_runs_only_the_slow_points_again_to_the_long_stop(tmp_path, monkey
         decks.append((name, stop, codes))
         folder.mkdir(parents=True, exist_ok=True)
         for index, code in enumerate(codes):
-            write_ring_output(folder / f"{name}_{index}.txt", speed[code], 4 / 7, stop=stop)
+            write_ring_output(folder / f"{name}_{index}.txt", speed[code], (lags or {}).get(code, 4 / 7), stop=stop)
 
         class Run:
             cpu_s = 2.0
@@ -139,10 +138,43 @@ def test_sweep_runs_only_the_slow_points_again_to_the_long_stop(tmp_path, monkey
 
     monkeypatch.setattr(ring, "run_deck", fake_run)
     monkeypatch.setattr(ring, "deck", labelled_deck)
+    return decks
+
+
+def test_sweep_runs_only_the_slow_points_again_to_the_long_stop(tmp_path, monkeypatch):
+    # codes 0 and 1 (0.9 and 1.0 GHz) have two rising edges in the short run's window, too few
+    decks = fake_sweeps(monkeypatch, {0: 0.9e9, 1: 1.0e9, 2: 3e9, 3: 4e9})
     points = [(code, 0.35) for code in (3, 0, 2, 1)]
     results, cpu = ring.sweep(FakeCorner(), tmp_path, "ring", points, "mid")
     assert [(name, stop) for name, stop, _ in decks] == [("mid", ring.SHORT_STOP), ("mid_long", ring.STOP)]
     assert decks[1][2] == [0, 1]
     assert [point.code for point in results] == [3, 0, 2, 1]
     assert [point.freq for point in results] == pytest.approx([4e9, 0.9e9, 3e9, 1e9], rel=1e-4)
+    assert all(point.intended for point in results)
     assert cpu == 4.0
+
+
+def test_a_stopped_point_fails_the_sweep_unless_the_caller_takes_it(tmp_path, monkeypatch):
+    # code 5 at 0.2 GHz has no rising edge after the settling time even in the long run
+    fake_sweeps(monkeypatch, {4: 4e9, 5: 0.2e9})
+    points = [(5, 0.35), (4, 0.35)]
+    with pytest.raises(ring.FewCycles):
+        ring.sweep(FakeCorner(), tmp_path / "strict", "ring", points, "mid")
+    results, _ = ring.sweep(FakeCorner(), tmp_path / "taken", "ring", points, "mid", stopped_ok=True)
+    assert (results[0].freq, results[0].power, results[0].lag) == (None, None, None)
+    assert not results[0].intended
+    assert results[1].freq == pytest.approx(4e9, rel=1e-4)
+    assert results[1].intended
+
+
+@pytest.mark.parametrize("lag, intended", [(4 / 7, True), (4 / 7 + 0.04, True), (1 / 7, False), (3 / 7, False),
+                                           (None, False)])
+def test_the_intended_mode_is_read_from_the_node_lag(lag, intended):
+    assert ring.Point(0, 0.35, None if lag is None else 4e9, 0.0, lag).intended is intended
+
+
+def test_a_sweep_in_the_other_mode_reads_as_not_intended(tmp_path, monkeypatch):
+    fake_sweeps(monkeypatch, {0: 5e9, 1: 4.5e9}, lags={0: 1 / 7})
+    results, _ = ring.sweep(FakeCorner(), tmp_path, "ring", [(1, 0.35), (0, 0.35)], "mode", stopped_ok=True)
+    assert [point.intended for point in results] == [True, False]
+    assert results[1].lag == pytest.approx(1 / 7, abs=2e-3)
