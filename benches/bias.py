@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim.corner import from_environment, report  # noqa: E402
+from pllsim.corner import cpu_seconds, from_environment, report  # noqa: E402
 from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
 
 RAMP_S = 100e-9
@@ -77,6 +77,7 @@ def main():
     report("start_ok", 1 if settled else 0)
     report("unit_current_ua", final * 1e6)
     report("current_r_mv", final * run.measures["rref"] * 1e3)
+    report("cpu_s", cpu_seconds())
     if not settled:
         print(f"bias did not settle to {final * 1e6:.3g} uA within {SETTLE_TOLERANCE:.0%} by "
               f"{SETTLE_BY_S * 1e6:.3g} us", file=sys.stderr)

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim.corner import from_environment, report  # noqa: E402
+from pllsim.corner import cpu_seconds, from_environment, report  # noqa: E402
 from pllsim.spice import SimulationError, nodeset_line, read_wrdata, run_deck  # noqa: E402
 
 CODES = (1, 20, 63)
@@ -133,6 +133,7 @@ def main():
     report("mismatch_pct", mismatch_pct(up, down))
     report("droop_pct", droop)
     report("buffer_offset_mv", offset * 1e3)
+    report("cpu_s", cpu_seconds())
     return 0
 
 

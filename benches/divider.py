@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pllsim.corner import from_environment, report  # noqa: E402
+from pllsim.corner import cpu_seconds, from_environment, report  # noqa: E402
 from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
 
 RATIO = 16
@@ -154,6 +154,7 @@ def main():
     report("power_uw", nominal["power"] * 1e6)
     report("clk_cap_ff", nominal["clock_cap"] * 1e15)
     report("hold_droop_mv", slow["droop"] * 1e3)
+    report("cpu_s", cpu_seconds())
 
     failures = [clock for clock, result in results.items() if np.any(result["counts"] != RATIO)]
     for clock in failures:

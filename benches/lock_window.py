@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from pllsim.corner import from_environment, report
+from pllsim.corner import cpu_seconds, from_environment, report
 from pllsim.spice import SimulationError, read_wrdata, run_deck, stopped_on_short_step
 
 PERIOD = 4e-9
@@ -223,6 +223,7 @@ def main():
         failures.append("phase_ok is not high in lock")
     if np.ptp(overlaps) > 1e-12:
         failures.append("the overlap in lock changes from cycle to cycle")
+    report("cpu_s", cpu_seconds())
 
     if failures:
         for failure in failures:

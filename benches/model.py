@@ -1,24 +1,17 @@
 """Model bench: the blocks measured at the corner, then the behavioural loop from reset to lock with
 pll_ctrl deciding every step, and the linear loop where it locked."""
 
-import resource
 import sys
 from dataclasses import replace
 
 from model import loop_model
 from model.blocks_fit import FitError, measure_blocks, pump_seeds
 from model.linear_loop import LoopError
-from pllsim.corner import CornerError, from_environment, report
+from pllsim.corner import CornerError, cpu_seconds, from_environment, report
 from pllsim.measure import MeasureError
 from pllsim.spice import SimulationError
 
 SEEDS = range(1, 21)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def noise_estimate(corner, folder, calibration, loop):

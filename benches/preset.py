@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pllsim.corner import from_environment, report  # noqa: E402
+from pllsim.corner import cpu_seconds, from_environment, report  # noqa: E402
 from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
 
 STEP = 0.1
@@ -211,6 +211,7 @@ def main():
     leak_na = 1e9 * abs(charge) / LEAK_TIME
     report("leak_drift_mv", 1e3 * abs(vctrl_drift))
     report("leak_na", leak_na)
+    report("cpu_s", cpu_seconds())
     if leak_na > LEAK_MAX_NA:
         failures.append(f"leakage {leak_na:.3f} nA with no hold asserted")
 

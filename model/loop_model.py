@@ -14,7 +14,7 @@ from pllsim.spice import read_wrdata, run_deck
 from .blocks_fit import Blocks
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ROOT / "model" / "blocks_model"
+BLOCKS = ROOT / "model" / "blocks"
 OSCILLATOR = ROOT / "model" / "oscillator.va"
 WRAPPER = ROOT / "model" / "pll_ctrl_cosim.sv"
 RTL = ROOT / "rtl"
@@ -111,7 +111,8 @@ def analog_lines(blocks, offset=0.0, phase_start=0.0):
     return [
         f".param rscale={blocks.rscale:.6g} cscale={blocks.cscale:.6g}",
         ".options method=trap",
-        *(f".include {BLOCKS / name}.spice" for name in ("pfd", "lock_window", "pump", "loop_filter", "preset")),
+        *(f".include {BLOCKS / name}.spice" for name in
+          ("model_pfd", "model_lock_window", "model_pump", "model_loop_filter", "model_preset")),
         pump_functions(blocks),
         f"vsupply vdd 0 {vdd:.6g}",
         "nosc vctrl band0 band1 band2 band3 band4 div4 div16 phase model_oscillator",
@@ -387,7 +388,7 @@ FILTER_C2 = 3e-12
 def linear_loop(blocks, band, icp, vlock):
     """LinearLoop with the band's gain at the lock voltage and the mean pump current at the code.
 
-    The filter values must match model/blocks_model/loop_filter.spice and the loop_filter cell.
+    The filter values must match model/blocks/model_loop_filter.spice and the loop_filter cell.
     """
     from .linear_loop import LinearLoop
     gain = blocks.gain(band, vlock)

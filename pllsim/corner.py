@@ -1,6 +1,7 @@
 """The corner that signoff hands a command bench, read from its environment."""
 
 import os
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -59,3 +60,10 @@ def from_environment():
 def report(name, value):
     """Print one figure the way signoff reads it."""
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_seconds():
+    """CPU time of this bench and the simulators it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

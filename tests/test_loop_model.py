@@ -102,8 +102,8 @@ def test_filter_values_follow_the_cell():
     logic = {name: float(value) for name, value in
              re.findall(r"^\s*(resistor|c1|c2) = ([\d.e-]+) \* [rc]scale;", logic_model, re.M)}
     assert logic == pytest.approx({"resistor": cell["R1"], "c1": cell["C1"], "c2": cell["C2"]}, rel=1e-9, abs=0)
-    for block in ("blocks", "blocks_model"):
-        text = (root / "model" / block / "loop_filter.spice").read_text().lower()
+    for block in ("loop_filter", "model_loop_filter"):
+        text = (root / "model" / "blocks" / f"{block}.spice").read_text().lower()
         values = dict(re.findall(r"^([rc][12]) \S+ \S+ \{([\d.]+[kp])\*", text, re.M))
         assert {name.upper(): float(v[:-1]) * units[v[-1]] for name, v in values.items()} == \
             pytest.approx(cell, rel=1e-9, abs=0), block

@@ -9,13 +9,13 @@ sys.path.insert(0, str(ROOT))
 from pllsim import measure  # noqa: E402
 from pllsim.spice import read_wrdata, run_deck  # noqa: E402
 
-BLOCKS = ROOT / "model" / "blocks_model"
+BLOCKS = ROOT / "model" / "blocks"
 
 
 def detector_run(folder, skew, reset_pulse=40e-12, threshold=25e-12):
     """The model PFD and lock window with the divider `skew` after the reference, three cycles."""
     lines = ["* model PFD and lock window",
-             f".include {BLOCKS / 'pfd.spice'}", f".include {BLOCKS / 'lock_window.spice'}",
+             f".include {BLOCKS / 'model_pfd.spice'}", f".include {BLOCKS / 'model_lock_window.spice'}",
              "vdd vdd 0 0.7", "ven en 0 0.7",
              "vref ref 0 pulse(0 0.7 1n 20p 20p 1.98n 4n)",
              f"vdiv div 0 pulse(0 0.7 {1e-9 + skew:.6g} 20p 20p 1.98n 4n)",

@@ -1,6 +1,6 @@
 # Behavioural loop
 
-The behavioural blocks in model/blocks/ stand in for the transistor cells one for one, with the same ports, instance names and net names as spice/pll.spice, so a transistor block can replace its stand-in by swapping one `.include`. The ring is a phase-domain oscillator. Its frequency is `ring_f0 * (1 + ring_step)^(16 - code) + ring_kvco * (vctrl - vdd/2)`, so a higher band code is slower, as a larger bank capacitance makes it. The phase is integrated on a capacitor and both taps are `vdd/2 * (1 - tanh(4 cos(2 pi phase)))`. A `.param ring_f0=...` (or ring_kvco, ring_step) placed after the include overrides the defaults, because ngspice keeps the last definition. The divider, PFD and lock window are continuous-time master-slave latches (B sources charging 3 fF nodes), and their delays are lossless transmission lines. The PFD's shorter output pulse is 50 ps wide at its outputs.
+The behavioural blocks in model/blocks/ named after the cells (the model's own blocks there start with model_) stand in for the transistor cells one for one, with the same ports, instance names and net names as spice/pll.spice, so a transistor block can replace its stand-in by swapping one `.include`. The ring is a phase-domain oscillator. Its frequency is `ring_f0 * (1 + ring_step)^(16 - code) + ring_kvco * (vctrl - vdd/2)`, so a higher band code is slower, as a larger bank capacitance makes it. The phase is integrated on a capacitor and both taps are `vdd/2 * (1 - tanh(4 cos(2 pi phase)))`. A `.param ring_f0=...` (or ring_kvco, ring_step) placed after the include overrides the defaults, because ngspice keeps the last definition. The divider, PFD and lock window are continuous-time master-slave latches (B sources charging 3 fF nodes), and their delays are lossless transmission lines. The PFD's shorter output pulse is 50 ps wide at its outputs.
 
 model/behavioural_loop.sp runs the typical corner, and model/behavioural_loop.py runs it through run_deck and prints the figures. The reference is placed on the divider's first edge, the preset holds mid for four reference cycles, and the release comes half a cycle later with every following reference edge 100 ps late.
 

@@ -50,6 +50,18 @@ band_overlap_pct 36.724, speedup 1.3305 and mode_ok 1, against 13.606, 36.725, 1
 CI run, with 8 of the 32 points at the low control voltage run again, for 1,080 s of CPU against
 1,431 s.
 
+## A stopped ring crashed the ring bench
+
+With the planted fault that wires one stage's Mp and Mf to node k-2, the ring does not oscillate at
+all (at tt, code 0 to 3 at 0.2 V and code 0 at mid, in a scratch copy with the patch applied). The
+ring bench then ran every point twice, to the short and the long stop, and stopped with an exception
+on the first point that had no edges, which the sign-off counts as a crash rather than a caught fault.
+The bench now runs the slower-mode start at code 0 first. A ring that does not oscillate there, or
+that ends in the wrong mode, reports mode_ok = 0 after that one point (19 s of CPU at tt) and leaves
+the tuning figures out. A sweep point that does not oscillate, or runs in the wrong mode, does the
+same after the sweeps. The figures of a working ring are unchanged, because each sweep is its own
+deck.
+
 ## Speedup against the large-signal analysis
 
 Our stage follows the FFNSD stage of "A Large-Signal Analysis of a Ring Oscillator with Feed-Forward
