@@ -269,8 +269,9 @@ delay of 8.6 ps. Aligned inputs then gave 22 ps for a 30 ps reset pulse. The mea
 **The pump deck stopped at the cold crossing.** At ss, 0.665 V and -40 °C (make crossings) the nominal operating point of the pump's down state warned of a singular matrix at the bias mirror during gmin stepping, and the bench fails on that warning. The up state had solved from the same nodesets. The down state now starts from the up state's operating point. In a scratch copy of the failing deck this gave the same down current (-9.98446 µA against -9.98448 µA) with no warning, and the model bench then ran through at that crossing.
 
 **A loop that never locked crashed the model bench.** With the planted fault that draws the pump's
-source mirror at half size, the up current is half the down current, and the loop settles about one
-reset pulse (49 ps at tt) away from aligned edges, outside the lock window. locked never rose, and
+source mirror at half size, the up current is half the down current, so the charge of a cycle
+balances only about one reset pulse (46 ps at tt) away from aligned edges, outside the lock window's
+27 ps. locked never rose in the 5 µs of the run at tt, and
 the calibration stopped with an exception, which the sign-off counts as a crash rather than a
 caught fault. The bench now reports locked = 0, with the band and code where the logic left the
 loop, and leaves out the lock time, the linear loop, the seeds and the noise budget, which need a
