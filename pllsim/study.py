@@ -56,6 +56,7 @@ class Limit:
     unit: str
     corners: tuple
     stretch: bool
+    about: str = ""
 
 
 def read_limits(config=CONFIG):
@@ -72,7 +73,8 @@ def read_limits(config=CONFIG):
             raise StudyError(f"row {row.get('name')} of {config} has no limit")
         bench, figure = row["figure"].split(".", 1)
         limits.append(Limit(row["name"], bench, figure, row.get("min"), row.get("max"), row.get("unit", ""),
-                            tuple(row.get("corners", CORNERS)), bool(row.get("stretch", False))))
+                            tuple(row.get("corners", CORNERS)), bool(row.get("stretch", False)),
+                            row.get("about", "")))
     return limits
 
 
@@ -87,6 +89,8 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise StudyError(f"{path} has no row, where and value columns")
         for line in reader:
+            if None in line or not line["row"] or not line["where"]:
+                raise StudyError(f"{path}: unreadable line {reader.line_num}")
             try:
                 value = float(line["value"])
             except (TypeError, ValueError):
@@ -98,6 +102,11 @@ def read_values(path):
 
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+def command_logs(spec_folder, bench):
+    """{corner folder: command.log} of one bench in a signoff spec folder."""
+    return {path.parent.name: path for path in sorted((Path(spec_folder) / bench).glob("*/command.log"))}
 
 
 def read_printed(log):
@@ -163,7 +172,7 @@ def read_run(folder):
     if exit_code == 0 or table.is_file():
         values = {row: value for (row, _), value in read_values(table).items()}
     printed = {}
-    for command_log in sorted((folder / "run" / "spec" / bench).glob("*/command.log")):
+    for command_log in command_logs(folder / "run" / "spec", bench).values():
         printed.update(read_printed(command_log))
     # signoff sim also exits non-zero when a row is missed, so only a run without figures failed
     error = ""
@@ -244,6 +253,33 @@ def limit_text(limit):
     return text
 
 
+def read_tables(path):
+    """[(header, rows)] of every csv-table in a document that this module wrote, each row a list of cells."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no study document {path}")
+    lines = path.read_text().splitlines()
+    tables = []
+    for start, line in enumerate(lines):
+        if line.strip() != ".. csv-table::":
+            continue
+        if start + 1 >= len(lines) or not lines[start + 1].strip().startswith(":header:"):
+            raise StudyError(f"{path}: the table at line {start + 1} has no header")
+        header = next(csv.reader([lines[start + 1].strip()[len(":header:"):]], skipinitialspace=True))
+        rows = []
+        for line_number, text in enumerate(lines[start + 3:], start + 4):
+            if not text.startswith("   "):
+                break
+            row = next(csv.reader([text.strip()], skipinitialspace=True))
+            if len(row) != len(header):
+                raise StudyError(f"{path}: line {line_number} has {len(row)} cells, not {len(header)}")
+            rows.append(row)
+        tables.append((header, rows))
+    if not tables:
+        raise StudyError(f"{path} holds no table")
+    return tables
+
+
 def table(header, rows):
     def cell(text):
         return '"' + (text or "").replace('"', '""') + '"'
@@ -297,7 +333,7 @@ def read_base(base_run, full_base=None):
             base[(benches[row], row, corner)] = value
     if full_base is not None:
         for corner in CORNERS:
-            logs = sorted((Path(full_base) / f"loop_full_{corner}" / "spec" / FULL_RUN).glob("*/command.log"))
+            logs = list(command_logs(Path(full_base) / f"loop_full_{corner}" / "spec", FULL_RUN).values())
             if not logs:
                 raise StudyError(f"no loop_full run at {corner} under {full_base}")
             printed = read_printed(logs[0])
