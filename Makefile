@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlists osdi rtl test check signoff loop-tt loop-full loop-full-tt loop-full-ss loop-full-ff logic-tables plots \
-	wire-study crossings clean
+	wire-study crossings datasheet clean
 
 all: netlists osdi rtl
 
@@ -57,6 +57,11 @@ RUN ?= build/signoff/pll
 SOURCE ?= a sign-off run in $(RUN)
 logic-tables:
 	$(PYTHON) benches/logic/tables.py $(RUN) --source "$(SOURCE)"
+
+# the datasheet, from a whole sign-off run and the two study documents
+PLOTS_SOURCE ?= $(SOURCE)
+datasheet:
+	$(PYTHON) -m pllsim.datasheet $(RUN) --source "$(SOURCE)" --plots-source "$(PLOTS_SOURCE)" --out doc/datasheet.rst
 
 plots: netlists
 	signoff sim signoff/pll.toml ring --corner tt
