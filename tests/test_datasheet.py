@@ -1,0 +1,174 @@
+import csv
+import shutil
+from pathlib import Path
+
+import pytest
+
+from pllsim import datasheet
+from pllsim.study import StudyError
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+WIRE = CASES / "wire.rst"
+CROSSINGS = CASES / "crossings.rst"
+
+
+def write(run=CASES / "run", wire=WIRE, crossings=CROSSINGS):
+    return datasheet.datasheet(run, "the test run", wire=wire, crossings=crossings)
+
+
+def rows(text, first):
+    """The csv-table rows of the document whose first cell is first."""
+    lines = [line.strip() for line in text.splitlines() if line.startswith(f'   "{first}"')]
+    return [next(csv.reader([line], skipinitialspace=True)) for line in lines]
+
+
+@pytest.fixture
+def run(tmp_path):
+    copy = tmp_path / "run"
+    shutil.copytree(CASES / "run", copy)
+    return copy
+
+
+def test_first_line_says_it_is_generated():
+    assert write().splitlines()[0] == datasheet.FIRST_LINE
+
+
+def test_rows_keep_their_corners_in_order():
+    (row,) = rows(write(), "band_margin")[:1]
+    assert row[3:7] == ["11.5", "13.5", "15.5", "yes"]
+    (offset,) = rows(write(), "static_offset")[:1]
+    assert offset[3:7] == ["0.75", "1.5", "3.5", "no, at ff"]
+
+
+def test_corner_outside_a_row_shows_the_printed_figure_without_limit():
+    (spur,) = rows(write(), "spur")[:1]
+    assert spur[3:6] == ["-93.5 (no limit)", "-85.5", "-84.5 (no limit)"]
+    (jitter,) = rows(write(), "jitter")[:1]
+    assert jitter[3:6] == ["1.5", "no limit", "no limit"]
+    assert "estimate" in jitter[8]
+
+
+def test_stretch_row_is_marked():
+    (speedup,) = rows(write(), "ffnsd_speedup")[:1]
+    assert speedup[6] == "no, at tt (stretch)"
+
+
+def test_row_without_figures_is_not_measured_with_its_reason():
+    text = write()
+    (slack,) = rows(text, "setup_slack_slow")[:1]
+    assert slack[3] == "not measured"
+    assert "- setup_slack_slow: the logic's OpenROAD flow script is not built yet." in text
+
+
+def test_power_by_block_in_milliwatts_and_the_rest_as_a_difference():
+    text = write()
+    assert rows(text, "Divider")[0][1:4] == ["0.25", "0.125", "0.5"]
+    assert rows(text, "Ring")[0][1:4] == ["1.25", "0.75", "2"]
+    assert rows(text, "Rest of the PLL")[0][1:4] == ["2", "1.375", "2.5"]
+    assert rows(text, "Total")[0][1:4] == ["4", "2.5", "6"]
+
+
+def test_cpu_takes_the_total_where_printed_and_sums_the_benches():
+    text = write()
+    assert rows(text, "model")[-1][1:5] == ["80", "40", "30", "150"]
+    assert rows(text, "loop")[-1][1:5] == ["1,000", "2,000", "3,000", "6,000"]
+    assert rows(text, "Sum")[0][1:5] == ["1,180", "2,240", "3,330", "6,750"]
+    assert "The offset, divider, bias, cp, preset, lock_window, logic and buffer benches print no CPU figure" in text
+    assert "verdict is OPEN" in text
+
+
+def test_lock_time_from_the_run():
+    assert "measured 3.1, 3.2 and 3.3 µs from reset release to locked at tt, ss and ff" in write()
+
+
+def test_start_up_steps_begin_where_the_previous_ends():
+    steps = {row[0]: row for row in rows(write(), "Gain high") + rows(write(), "Track")}
+    assert steps["Gain high"][2:4] == ["340", "1,360"]
+    assert steps["Track"][2] == "742"
+
+
+def test_pins_join_the_analog_top_and_the_logic():
+    text = write()
+    assert rows(text, "band[4:0]")[0][1:4] == ["pll_ctrl", "pll", "5"]
+    assert rows(text, "div4")[0][1:3] == ["pll", "pll_ctrl"]
+    assert rows(text, "ref_in")[0][1:3] == ["pll", "in"]
+
+
+def test_study_figures_and_their_commits():
+    text = write()
+    wire, crossing = rows(text, "band_margin")[1:]
+    assert wire[2:6] == ["11.25", "13.25", "15.25", "bbb2222"]
+    assert crossing[2:7] == ["17.5", "8.5", "9.5", "13.75", "ddd4444, eee5555"]
+    assert rows(text, "power (loop_full)")[0][2:5] == ["4.125", "2.625", "6.125"]
+    assert rows(text, "ffnsd_speedup")[1][2] == "not in the study"
+    assert rows(text, "static_offset")[2][2] == "not run"
+    assert "beside the CI run of commit aaa1111" in text
+
+
+def test_missing_values_fail(run):
+    (run / "spec" / "values.csv").unlink()
+    with pytest.raises(StudyError, match="values.csv is missing"):
+        write(run)
+
+
+def test_missing_log_fails(run):
+    shutil.rmtree(run / "spec" / "divider" / "ss")
+    with pytest.raises(StudyError, match="no command.log of the divider bench at ss"):
+        write(run)
+
+
+def test_power_figure_missing_at_tt_fails(run):
+    (run / "spec" / "divider" / "tt" / "command.log").write_text("ratio_fast = 16\n")
+    with pytest.raises(StudyError, match="divider bench printed no power_uw at tt"):
+        write(run)
+
+
+def test_row_missing_at_a_corner_fails(run):
+    table = run / "spec" / "values.csv"
+    table.write_text(table.read_text().replace("band_margin,ss,13.5,%,configured\n", ""))
+    with pytest.raises(StudyError, match="band_margin at tt, ff but not at ss"):
+        write(run)
+
+
+def test_garbled_value_fails(run):
+    table = run / "spec" / "values.csv"
+    table.write_text(table.read_text().replace("13.5,%", "13..5,%"))
+    with pytest.raises(StudyError, match="unreadable value"):
+        write(run)
+
+
+def test_unread_line_fails(run):
+    table = run / "spec" / "values.csv"
+    table.write_text(table.read_text() + "lock_time,tt,3.1,us,configured,extra\n")
+    with pytest.raises(StudyError, match="unreadable line"):
+        write(run)
+
+
+def test_garbled_printed_figure_fails(run):
+    (run / "spec" / "ring" / "ss" / "command.log").write_text("power_mw = 0.7x5\n")
+    with pytest.raises(StudyError, match="unreadable figure"):
+        write(run)
+
+
+def test_missing_verdict_fails(run):
+    (run / "report.json").write_text('{"name": "pll"}')
+    with pytest.raises(StudyError, match="no verdict"):
+        write(run)
+
+
+def test_study_row_missing_at_a_corner_fails(tmp_path):
+    wire = tmp_path / "wire.rst"
+    lines = WIRE.read_text().splitlines(True)
+    wire.write_text("".join(line for line in lines if '"band_margin", "≥ 5 %", "ss"' not in line))
+    with pytest.raises(StudyError, match="band_margin but not at ss"):
+        write(wire=wire)
+
+
+def test_missing_study_fails(tmp_path):
+    with pytest.raises(StudyError, match="no study document"):
+        write(crossings=tmp_path / "crossings.rst")
+
+
+def test_command_line_exits_non_zero_with_a_message(tmp_path, capsys):
+    assert datasheet.main([str(tmp_path / "nothing"), "--source", "nowhere"]) == 1
+    assert "no run folder" in capsys.readouterr().err
