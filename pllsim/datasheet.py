@@ -575,12 +575,12 @@ def power(logs, source):
     total = [printed_figure(logs, TOTAL_POWER[0], corner, TOTAL_POWER[1]) for corner in corners]
     rest = [whole - sum(column) for whole, *column in zip(total, *blocks.values())]
 
-    rows = [[name, *(f"{value:.3g}" for value in blocks[name]), f"{bench}.{figure}", about]
+    rows = [[name, *(number(value) for value in blocks[name]), f"{bench}.{figure}", about]
             for name, bench, figure, _, about in POWER]
-    rows.append(["Rest of the PLL", *(f"{value:.3g}" for value in rest), "difference",
+    rows.append(["Rest of the PLL", *(number(value) for value in rest), "difference",
                  "PFD, lock window, receivers, pump, amplifier, bias and preset, as the total less the three "
                  "blocks above"])
-    rows.append(["Total", *(f"{value:.3g}" for value in total), f"{TOTAL_POWER[0]}.{TOTAL_POWER[1]}",
+    rows.append(["Total", *(number(value) for value in total), f"{TOTAL_POWER[0]}.{TOTAL_POWER[1]}",
                  "the transistor loop in lock (lock run)"])
 
     lines = heading("Power", "-")
