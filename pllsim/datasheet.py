@@ -13,7 +13,7 @@ from pathlib import Path
 
 from .loop import FREF
 from .study import (CONFIG, CORNERS, CROSSINGS, FULL_RUN, NOT_AT_CROSSINGS, NOT_AT_WIRES, StudyError, command_logs,
-                    limit_text, margins, number, read_limits, read_printed, read_tables, read_values, table)
+                    emit, limit_text, margins, number, read_limits, read_printed, read_tables, read_values, table)
 
 README = Path("README.md")
 LOGIC_NOTES = Path("doc/notes/logic.md")
@@ -672,10 +672,7 @@ def main(argv=None):
     except StudyError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    if arguments.out:
-        Path(arguments.out).write_text(text)
-    else:
-        print(text, end="")
+    emit(text, arguments.out)
     return 0
 
 

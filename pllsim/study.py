@@ -476,6 +476,14 @@ def worst_margins(limits, base, wire, crossings, base_label=None):
     return {name: item[:3] for name, item in worst.items()}
 
 
+def emit(text, out=None):
+    """A generated document into its file, or to standard output without one."""
+    if out:
+        Path(out).write_text(text)
+    else:
+        print(text, end="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("kind", choices=("wire", "crossings", "margins"))
@@ -507,10 +515,7 @@ def main(argv=None):
     except StudyError as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
-    if arguments.out:
-        Path(arguments.out).write_text(text)
-    else:
-        print(text, end="")
+    emit(text, arguments.out)
     return 0
 
 

@@ -105,54 +105,37 @@ def test_study_figures_and_their_commits():
     assert "beside the CI run of commit aaa1111" in text
 
 
-def test_missing_values_fail(run):
-    (run / "spec" / "values.csv").unlink()
-    with pytest.raises(StudyError, match="values.csv is missing"):
-        write(run)
-
-
-def test_missing_log_fails(run):
-    shutil.rmtree(run / "spec" / "divider" / "ss")
-    with pytest.raises(StudyError, match="no command.log of the divider bench at ss"):
-        write(run)
-
-
-def test_power_figure_missing_at_tt_fails(run):
-    (run / "spec" / "divider" / "tt" / "command.log").write_text("ratio_fast = 16\n")
-    with pytest.raises(StudyError, match="divider bench printed no power_uw at tt"):
-        write(run)
-
-
-def test_row_missing_at_a_corner_fails(run):
+def replace_value(run, old, new):
     table = run / "spec" / "values.csv"
-    table.write_text(table.read_text().replace("band_margin,ss,13.5,%,configured\n", ""))
-    with pytest.raises(StudyError, match="band_margin at tt, ff but not at ss"):
-        write(run)
+    table.write_text(table.read_text().replace(old, new))
 
 
-def test_garbled_value_fails(run):
-    table = run / "spec" / "values.csv"
-    table.write_text(table.read_text().replace("13.5,%", "13..5,%"))
-    with pytest.raises(StudyError, match="unreadable value"):
-        write(run)
+def replace_log(run, bench, corner, text):
+    (run / "spec" / bench / corner / "command.log").write_text(text)
 
 
-def test_unread_line_fails(run):
-    table = run / "spec" / "values.csv"
-    table.write_text(table.read_text() + "lock_time,tt,3.1,us,configured,extra\n")
-    with pytest.raises(StudyError, match="unreadable line"):
-        write(run)
+BROKEN_RUNS = {
+    "missing values": (lambda run: (run / "spec" / "values.csv").unlink(), "values.csv is missing"),
+    "missing log": (lambda run: shutil.rmtree(run / "spec" / "divider" / "ss"),
+                    "no command.log of the divider bench at ss"),
+    "no power at tt": (lambda run: replace_log(run, "divider", "tt", "ratio_fast = 16\n"),
+                       "divider bench printed no power_uw at tt"),
+    "row missing at a corner": (lambda run: replace_value(run, "band_margin,ss,13.5,%,configured\n", ""),
+                                "band_margin at tt, ff but not at ss"),
+    "garbled value": (lambda run: replace_value(run, "13.5,%", "13..5,%"), "unreadable value"),
+    "unread line": (lambda run: replace_value(run, "3.1,us,configured", "3.1,us,configured,extra"),
+                    "unreadable line"),
+    "garbled printed figure": (lambda run: replace_log(run, "ring", "ss", "power_mw = 0.7x5\n"),
+                               "unreadable figure"),
+    "no verdict": (lambda run: (run / "report.json").write_text('{"name": "pll"}'), "no verdict"),
+}
 
 
-def test_garbled_printed_figure_fails(run):
-    (run / "spec" / "ring" / "ss" / "command.log").write_text("power_mw = 0.7x5\n")
-    with pytest.raises(StudyError, match="unreadable figure"):
-        write(run)
-
-
-def test_missing_verdict_fails(run):
-    (run / "report.json").write_text('{"name": "pll"}')
-    with pytest.raises(StudyError, match="no verdict"):
+@pytest.mark.parametrize("case", BROKEN_RUNS)
+def test_broken_run_fails(run, case):
+    breaking, message = BROKEN_RUNS[case]
+    breaking(run)
+    with pytest.raises(StudyError, match=message):
         write(run)
 
 
