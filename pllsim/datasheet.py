@@ -537,8 +537,9 @@ def studies(limits, source, wire_path=WIRE_STUDY, crossing_path=CROSSING_STUDY):
     lines += paragraph(
         "Two studies outside CI repeat the rows away from the three corners, and their figures below are taken "
         "from their own documents.",
-        f"Their runs are older than {source}, because each ran a commit before its document was committed and "
-        "that run's checkout holds both documents, so a design change made since those commits is not in them.",
+        f"Their runs are older than {source}, because each study ran before its document was committed and that "
+        "run's checkout already holds both documents.",
+        "A design change made after a study's commits is therefore not in its figures.",
         "Figures come from the schematic netlists, except the model bench's rows, which come from the "
         "behavioural model fitted at the same conditions by the same bench.")
     lines += heading("Doubled wire loads", "~")
