@@ -153,6 +153,40 @@ reference after 25 cycles because its ring started 740 ppm slow (3.99703 GHz at 
 start), so the phase step comes with a frequency step. In the settling runs the step had settled
 by 1 µs at every corner, apart from the shift at ff described above.
 
+## Whole transistor loop (make loop-full)
+
+`make -j3 loop-full` ran at commit 57601f5, before the filter and lock flag changes, started in the
+last 14 minutes of that commit's CI run: one `signoff sim` of the loop_full bench a corner, the three
+corners side by side. It was not run again after the changes. The wire-load study ran it at 0.30 fF
+at commit 866e02c, which has the same circuits as 57601f5 (doc/wire_load_study.rst). Each is the
+whole PLL on transistors for 600 ns at the transistor runs' 3 ps largest step, from the calibrated
+start, with four reference cycles with the pump off, then the release and the 100 ps reference
+step. Figures are over the last 20 reference cycles (schematic netlists).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Lock phase error (ps) | at most 10 | 1.27 | 0.62 | 1.44 |
+| Least phase_ok level (share of vdd) | at least 0.9 | 0.948 | 0.945 | 0.951 |
+| Output frequency error (ppm) | at most 100 | 8.8 | 9.3 | 1.8 |
+| clk_out cycles in every reference cycle | 16 | 16 | 16 | 16 |
+| Reference spur (dBc) | at most -33 at ss | -91.8 | -86.8 | -91.3 |
+| Supply power (mW) | at most 20 at tt | 3.74 | 2.42 | 5.59 |
+| Largest time step (ps) | | 3.00 | 3.00 | 3.00 |
+| CPU (s) | | 2998 | 2971 | 3080 |
+
+The whole transistor loop locks at every corner, with 0.6 to 1.4 ps of edge error over the last 20
+cycles against the 10 ps of the lock rows, 16 clk_out cycles in every reference cycle and the spur
+below -86 dBc. Its figures differ from the two-run scheme's (the settling run gave 0.43, 1.93 and
+3.10 ps) but stay on the same side of every limit. At tt the transistor ring ran at 3.99944 GHz in
+the cycles with the pump off, 140 ppm under 4.0 GHz, so the step came with a small frequency step:
+the edge error overshoots to about 24 ps near 130 ns after the release, against about 12 ps in the
+settling run, and is still settling at 600 ns.
+
+![lock, whole transistor loop](../plots/lock_full_tt.png)
+
+The plot is the tt run of `make loop-full` above: vctrl and the divider-to-reference edge error at
+the PFD pins (schematic).
+
 ## Filter for the corners and crossings
 
 The trim picks the pump code from the oscillator gain alone, so after trim the loop gain still follows
