@@ -1,0 +1,34 @@
+# Control logic, stock ORFS flow on asap7
+
+export PLATFORM = asap7
+export DESIGN_NAME = pll_ctrl
+export DESIGN_NICKNAME = pll_ctrl
+
+export PROJECT_DIR = $(abspath $(DESIGN_DIR)/..)
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export SDC_FILE = $(DESIGN_DIR)/pll_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# The platform maps adders to ripple chains of its half and full adders, which ABC cannot restructure.
+# The 12-bit counter on div4 needs a faster one.
+export ADDER_MAP_FILE =
+
+# corners
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# floorplan
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 1
+export PLACE_DENSITY = 0.60
+
+# hold repair margin, in ps
+export HOLD_SLACK_MARGIN = 20
+
+# per-corner slacks and the derate read back, after the final report
+export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/flow.tcl
+
+export NUM_CORES = 1
