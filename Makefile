@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlists osdi rtl test check signoff loop-tt loop-full loop-full-tt loop-full-ss loop-full-ff logic-tables plots \
-	wire-study crossings clean
+	flow wire-study crossings clean
 
 all: netlists osdi rtl
 
@@ -61,6 +61,11 @@ logic-tables:
 plots: netlists
 	signoff sim signoff/pll.toml ring --corner tt
 	$(PYTHON) -m pllsim.plots tuning build/signoff/pll.sim.ring/spec/ring/tt doc/plots/tuning_tt.png
+
+# the control logic's stock OpenROAD flow into build/flow, and a plot of its routed layout
+flow:
+	$(PYTHON) -m benches.flow
+	$(PYTHON) flow/plot_layout.py build/flow doc/plots/logic_layout.png
 
 # margin studies outside CI: one signoff sim a bench and corner, longest first, so `make -j7 wire-study crossings`
 # keeps the cores full; a run that fails still leaves its log and exit code for the report
