@@ -9,6 +9,7 @@ import klayout.lay as lay
 
 STAGE = Path("asap7") / "pll_ctrl" / "base"
 LAYERS = Path("platforms") / "asap7" / "KLayout" / "asap7.lyp"
+METALS = {19: 0xc8c8c8, 20: 0x4f7fc0, 30: 0x4aa05a, 40: 0xd05040, 50: 0x9050b0}
 
 
 def main():
@@ -29,6 +30,19 @@ def main():
     view.load_layout(str(gds), True)
     view.load_layer_props(str(Path(flow_home) / LAYERS))
     view.max_hier()
+
+    # drawn metal only, M1 to M5; the cells' lower layers hide the routing at this size
+    layer = view.begin_layers()
+    while not layer.at_end():
+        properties = layer.current().dup()
+        color = METALS.get(properties.source_layer)
+        properties.visible = color is not None and properties.source_datatype == 0
+        if properties.visible:
+            properties.fill_color = properties.frame_color = color
+            properties.dither_pattern = 0
+        view.set_layer_properties(layer, properties)
+        layer.next()
+
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
