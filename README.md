@@ -217,7 +217,8 @@ runs the noise budget (doc/notes/noise.md).
 pll_ctrl (rtl/, SystemVerilog) brings the loop up from reset, picks the band, trims the pump to the
 oscillator gain and reports lock. It runs on the reference clock, except the frequency counter and the
 reference watchdog, which run on div4. `make rtl` lints it with Verilator (-Wall) and reads and
-synthesises it in Yosys. doc/notes/logic.md describes the sequence and the crossings.
+synthesises it in Yosys. doc/notes/logic.md describes the sequence and the crossings. The flow bench
+takes it through the stock OpenROAD flow for ASAP7 to a routed layout (`make flow`, doc/notes/flow.md).
 
 | Port | Width | Direction | Function |
 |---|---|---|---|
@@ -295,5 +296,5 @@ rules: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything t
 
 ## Not built yet
 
-The logic's OpenROAD flow, the four planted faults and the datasheet are not built yet. Every row that waits on them, and every row still missed, is listed in
+Three of the four planted faults and the datasheet are not built yet. Every row that waits on them, and every row still missed, is listed in
 `signoff/pending` with its figure and reason, and CI prints that list.

@@ -1,0 +1,147 @@
+# Control logic flow
+
+pll_ctrl goes from rtl/*.sv to a routed layout through the stock OpenROAD flow scripts (ORFS) for
+ASAP7. The flow is `flow/flow.tcl`, with the ORFS design configuration in `flow/config.mk` and the
+constraints in `flow/pll_ctrl.sdc`, in ps and fF as the asap7 libraries. The script runs ORFS from
+`$FLOW_HOME` up to `finish` with every output under the work folder that it is given, and ORFS sources
+the same script again at the end of its final report, where it writes our corner report
+(`reports/asap7/pll_ctrl/base/6_corners.rpt`). The flow bench (`benches/flow.py`) runs the script in
+`$SIGNOFF_DIR`, or in build/flow when it is run by hand, and reads its figures from that report and
+from the flow's logs. `make flow` runs the bench into build/flow and draws doc/plots/logic_layout.png
+from 6_final.gds.
+
+![layout](../plots/logic_layout.png)
+
+The plot shows metal 1 to metal 5 of the routed block, about 28 by 28 µm.
+
+## Constraints
+
+| Item | Value | Reason |
+|---|---|---|
+| clk_ref | 4000 ps | the 250 MHz reference |
+| div4 | 500 ps | 1 GHz in lock, but see below |
+| Derate | 0.95 early, 1.05 late, on cell and net delays | the same at both corners |
+| Inputs | 2000 ps max, 50 ps min, to clk_ref, driven by BUFx2 | half the reference period outside the block |
+| Outputs | 2000 ps max, 0 ps min, to clk_ref, 2 fF | half the reference period outside the block |
+| clk_ref to div4 | datapath-only max delay of 500 ps, no hold check | synchronized crossings |
+| div4 to clk_ref | datapath-only max delay of 1000 ps, no hold check | still count and ref_lost |
+| div4 to loss | max delay of 3000 ps less the 2000 ps output delay | ref_lost leaves unsynchronized |
+| rst_n | datapath-only max delay of 1000 ps, no hold check | asynchronous reset into synchronizers |
+
+div4 runs at 1 GHz in lock, but the band search runs the ring at other bands. At ff its first trial
+(code 16) runs at 6.3 GHz at mid, and the divider bench verifies the divider up to 8 GHz at ff, so we
+time div4 at 8 GHz / 4 = 2 GHz. A band written by hand can run the ring faster than that (code 0 at ff
+reaches 12.0 GHz at mid and 13.9 GHz at the top of the tuning window). Neither the divider nor the
+logic is verified there. We tried 288 ps (13.9 GHz / 4) first, see below.
+
+No crossing is cut. The counter's gate and the watchdog's marker enter div4 through two-flop
+synchronizers, and the counter's asynchronous clear releases only while the gate is low, so one div4
+period bounds them. The count is sampled in clk_ref after it has been still for several div4 cycles,
+ref_lost enters the watchdog's reset synchronizer, and the status read of loss samples ref_lost as it
+is. A quarter of the reference period keeps these well inside the count's still time. freq_counter.sv
+and doc/notes/logic.md call the capture a false path, but we keep a bound on it, so a count that
+arrives late is still seen. OpenSTA takes a
+port's output delay off a max delay that ends at that port, so the bound on ref_lost to loss adds the
+output delay back.
+
+## Settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog, and Yosys here has read_slang built in |
+| CORNER | WC | synthesis at the slow corner (the platform's default is the fast one) |
+| CORNERS | slow fast | the flow repairs both corners |
+| SLOW_LIB_FILES, FAST_LIB_FILES | $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | |
+| HOLD_SLACK_MARGIN | 20 ps | hold repair aims 20 ps past zero |
+| ADDER_MAP_FILE | empty | see the counter below |
+| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | |
+| NUM_CORES | 1 | signoff runs benches side by side |
+| POST_FINAL_REPORT_TCL | flow/flow.tcl | the corner report |
+
+The script sets TMPDIR to /tmp for yosys-abc. Port budgets count from the clock ports, not from the
+mean clock arrival at the registers, because signoff does not time this block. So the flow keeps its
+own timing repair after clock tree synthesis, and no POST_CTS_TCL sources the SDC again.
+
+## Corner report
+
+The report holds the worst slack of every path group at each corner, for setup and for hold, from
+report_checks in the final session with the extracted parasitics. The bench takes the worst group of
+each and converts it from the report's time unit (ps) to ns.
+
+The derate is read back from the timer, not from the SDC. The script reports the worst register path
+at slow for setup and at fast for hold, then unsets the derate and reports the same paths again. The
+bench adds up the delays of cell arcs and of net arcs on each, and derate_pct is the least of the
+four ratios (late and early, cells and nets), rounded to 0.01%. A path that changes between the two reports fails the
+bench.
+
+## Results
+
+These figures come from `signoff sim signoff/pll.toml flow --corner tt` at commit 0e6e9d7, the routed
+layout of the stock ORFS flow.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Setup slack, slow (ns) | at least 0 | 0.0176 |
+| Hold slack, slow (ns) | at least 0 | 0.0357 |
+| Setup slack, fast (ns) | at least 0 | 0.2821 |
+| Hold slack, fast (ns) | at least 0 | 0.0244 |
+| Derate, read back (%) | at least 5 | 5 |
+| Detailed-route violations | 0 | 0 |
+| Cells, without fill and tap cells | | 2434 |
+| Design area (µm²) | | 301 (44% of the core) |
+| CPU of the flow (s) | | 791 |
+| Wall time of the bench (s) | | 791 |
+
+The worst setup path is the 12-bit counter on div4 at slow. Of the 2434 cells, 190 are flip-flops and
+195 are tie cells. The asap7 flip-flop with an asynchronous reset also has a set pin, so each one needs
+its own tie. Detailed routing takes about 9 of the 13 minutes (six iterations down to 0 violations).
+
+A copy of the project with the planted fault `tests/faults/period_units.patch` (clk_ref at 4.0 in the
+ps constraints) ran the same bench to the end and exited 0 with a setup slack of -1.310 ns at slow
+(-0.602 ns at fast). It took 1000 s of CPU and 999 s of wall time against 791 s. Repair after clock
+tree synthesis took 93 s instead of 19 s and global routing with its repair 196 s instead of 67 s, and
+the repairs left 6816 cells on 385 µm². The stock repair stopped on its own limits, so the flow
+needed no setting to bound it.
+
+## Design failures met
+
+### No RTL in synthesis
+
+slang stopped with an elaboration error and no message. The file list in config.mk was built from
+DESIGN_DIR with `:=`, before ORFS sets DESIGN_DIR, so VERILOG_FILES was empty. The paths are now
+expanded when they are used.
+
+### ABC's target read from the SDC
+
+ORFS takes ABC's clock period from the first `-period` in the SDC. With `-period $ref_period` it wrote
+the variable's name to clock_period.txt. The clocks now have literal periods, and div4 comes first so
+that ABC aims at the faster clock.
+
+### Ripple counter on div4
+
+The platform maps adders to chains of its half adders, which ABC cannot restructure. The counter's
+path took 582 ps at the floorplan against a 288 ps clock. With ADDER_MAP_FILE empty, Yosys maps the
+adder to gates and ABC restructures it, and the same path took 500 ps.
+
+### div4 at 13.9 GHz / 4
+
+At 288 ps the counter still missed by 246 ps at slow. The async-reset flip-flop alone takes 107 ps from
+clock to output and 34 ps of setup, which leaves 147 ps for a 12-bit increment at 0.63 V and 100 °C.
+The divider is verified only up to 8 GHz, so div4 is now timed at 500 ps, which the flow meets with
+17.6 ps to spare.
+
+### loss missed by 1.9 ns
+
+The first bound on div4 to clk_ref also covered ref_lost to the loss port, where OpenSTA subtracted
+the 2000 ps output delay from the 288 ps bound. The crossing back now has its own bound, and the one to
+loss adds the output delay back.
+
+### No per-corner worst slack
+
+report_worst_slack in this OpenROAD takes no corner. The report uses report_checks with `-scenes` and
+the slack_only format, which gives every path group at one corner.
+
+### Derate path not found
+
+The pins of a timing path come endpoint first, so the first attempt reported a path from the endpoint
+and found none. The script now reports through the start register's output pin to the endpoint.
