@@ -96,12 +96,14 @@ The worst setup path is the 12-bit counter on div4 at slow. Of the 2434 cells, 1
 195 are tie cells. The asap7 flip-flop with an asynchronous reset also has a set pin, so each one needs
 its own tie. Detailed routing takes about 9 of the 13 minutes (six iterations down to 0 violations).
 
-A copy of the project with the planted fault `tests/faults/period_units.patch` (clk_ref at 4.0 in the
-ps constraints) ran the same bench to the end and exited 0 with a setup slack of -1.310 ns at slow
-(-0.602 ns at fast). It took 1000 s of CPU and 999 s of wall time against 791 s. Repair after clock
-tree synthesis took 93 s instead of 19 s and global routing with its repair 196 s instead of 67 s, and
-the repairs left 6816 cells on 385 µm². The stock repair stopped on its own limits, so the flow
-needed no setting to bound it.
+The planted fault `tests/faults/period_units.patch` writes the period of clk_ref as 4.0 in the ps
+constraints. A copy of commit 9888e15 with the patch applied ran `signoff sim signoff/pll.toml flow
+--corner tt` to the end. The bench exited 0 with a setup slack of -1.310 ns at slow (-0.602 ns at
+fast), and signoff marked the four slack rows missed. The faulted flow took 928 s of CPU and 928 s of
+wall time against 791 s. Repair after clock tree synthesis took 68 s instead of 19 s, and global
+routing with its repair 174 s instead of 67 s, while detailed routing took the same 9 minutes. The
+repairs left 3289 cells (995 of them repair buffers) on 385 µm². The stock repair stopped on its own
+limits, so the flow needed no setting to bound it.
 
 ## Design failures met
 
