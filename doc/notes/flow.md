@@ -39,10 +39,9 @@ synchronizers, and the counter's asynchronous clear releases only while the gate
 period bounds them. The count is sampled in clk_ref after it has been still for several div4 cycles,
 ref_lost enters the watchdog's reset synchronizer, and the status read of loss samples ref_lost as it
 is. A quarter of the reference period keeps these well inside the count's still time. freq_counter.sv
-and doc/notes/logic.md call the capture a false path, but we keep a bound on it, so a count that
-arrives late is still seen. OpenSTA takes a
-port's output delay off a max delay that ends at that port, so the bound on ref_lost to loss adds the
-output delay back.
+and doc/notes/logic.md call the capture a false path, but we keep a bound on it, so the timer still
+checks that the count settles in time. OpenSTA takes a port's output delay off a max delay that ends
+at that port, so the bound on ref_lost to loss adds the output delay back.
 
 ## Settings
 
