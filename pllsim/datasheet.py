@@ -635,7 +635,7 @@ def plots(source):
     return lines
 
 
-def datasheet(run, source, plots_source=None, wire=WIRE_STUDY, crossings=CROSSING_STUDY):
+def datasheet(run, source, plots_source=None, wire=WIRE_STUDY, crossings=CROSSING_STUDY, pending=PENDING):
     run = Path(run)
     if not run.is_dir():
         raise StudyError(f"no run folder {run}")
@@ -647,7 +647,7 @@ def datasheet(run, source, plots_source=None, wire=WIRE_STUDY, crossings=CROSSIN
     logs = read_logs(run, benches)
     verdict = read_verdict(run)
     notes = need(LOGIC_NOTES)
-    pending = read_pending()
+    pending = read_pending(pending)
 
     lines = introduction(README)
     lines += pins(notes)

@@ -10,10 +10,11 @@ from pllsim.study import StudyError
 CASES = Path(__file__).parent / "cases" / "datasheet"
 WIRE = CASES / "wire.rst"
 CROSSINGS = CASES / "crossings.rst"
+PENDING = CASES / "pending"
 
 
 def write(run=CASES / "run", wire=WIRE, crossings=CROSSINGS):
-    return datasheet.datasheet(run, "the test run", wire=wire, crossings=crossings)
+    return datasheet.datasheet(run, "the test run", wire=wire, crossings=crossings, pending=PENDING)
 
 
 def rows(text, first):
@@ -57,7 +58,8 @@ def test_row_without_figures_is_not_measured_with_its_reason():
     text = write()
     (slack,) = rows(text, "setup_slack_slow")[:1]
     assert slack[3] == "not measured"
-    assert "- setup_slack_slow: the logic's OpenROAD flow script is not built yet." in text
+    assert "- setup_slack_slow: the flow bench stopped before routing." in text
+    assert "- hold_slack_slow: no figure in this run, and the row is not listed as pending." in text
 
 
 def test_power_by_block_in_milliwatts_and_the_rest_as_a_difference():
@@ -72,7 +74,8 @@ def test_cpu_takes_the_total_where_printed_and_sums_the_benches():
     text = write()
     assert rows(text, "model")[-1][1:5] == ["80", "40", "30", "150"]
     assert rows(text, "loop")[-1][1:5] == ["1,000", "2,000", "3,000", "6,000"]
-    assert rows(text, "Sum")[0][1:5] == ["1,180", "2,240", "3,330", "6,750"]
+    assert rows(text, "flow")[-1][1:5] == ["791", "no corner", "no corner", "791"]
+    assert rows(text, "Sum")[0][1:5] == ["1,971", "2,240", "3,330", "7,541"]
     assert "The offset, divider, bias, cp, preset, lock_window, logic and buffer benches print no CPU figure" in text
     assert "verdict is OPEN" in text
 
