@@ -255,8 +255,17 @@ def bench_of(limit):
     return f"{limit.bench}, {run}" if run else limit.bench
 
 
+# the flow's rows carry no about text in the locked limits
+FLOW_FIGURES = {
+    "setup_slack_slow_ns": "worst setup slack of the routed logic at the slow corner, 5% derate",
+    "hold_slack_slow_ns": "worst hold slack of the routed logic at the slow corner, 5% derate",
+    "setup_slack_fast_ns": "worst setup slack of the routed logic at the fast corner, 5% derate",
+    "hold_slack_fast_ns": "worst hold slack of the routed logic at the fast corner, 5% derate",
+}
+
+
 def row_label(limit):
-    text = limit.about or f"{limit.bench}.{limit.figure}"
+    text = limit.about or FLOW_FIGURES.get(limit.figure) or f"{limit.bench}.{limit.figure}"
     if limit.figure == "jitter_ps" and "estimate" not in text:
         text += " (an estimate)"
     return text
@@ -537,9 +546,8 @@ def studies(limits, source, wire_path=WIRE_STUDY, crossing_path=CROSSING_STUDY):
     lines += paragraph(
         "Two studies outside CI repeat the rows away from the three corners, and their figures below are taken "
         "from their own documents.",
-        f"Their runs are older than {source}, because each study ran before its document was committed and that "
-        "run's checkout already holds both documents.",
-        "A design change made after a study's commits is therefore not in its figures.",
+        f"Both ran at the older commits named below, not at that of {source}, so a design change made after a "
+        "study's commit is not in its figures.",
         "Figures come from the schematic netlists, except the model bench's rows, which come from the "
         "behavioural model fitted at the same conditions by the same bench.")
     lines += heading("Doubled wire loads", "~")

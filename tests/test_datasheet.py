@@ -58,6 +58,7 @@ def test_row_without_figures_is_not_measured_with_its_reason():
     text = write()
     (slack,) = rows(text, "setup_slack_slow")[:1]
     assert slack[3] == "not measured"
+    assert slack[1] == "worst setup slack of the routed logic at the slow corner, 5% derate"
     assert "- setup_slack_slow: the flow bench stopped before routing." in text
     assert "- hold_slack_slow: no figure in this run, and the row is not listed as pending." in text
 

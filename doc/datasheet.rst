@@ -1,0 +1,330 @@
+.. written by pllsim/datasheet.py (make datasheet); do not edit
+
+4.0 GHz FFNSD ring PLL
+======================
+
+This IP is the forwarded-clock PLL of a chiplet die-to-die link on the ASAP7 predictive FinFET models. It multiplies a 250 MHz reference by 16 in an integer-N charge-pump loop and drives a 4.0 GHz clock into 50 fF, from 0.7 V ±5% over -40 to 125 °C. The oscillator is a ring of seven feed-forward negative-skewed-delay (FFNSD) stages, with a 5-bit capacitor bank on every node for the band and vctrl tuning the feed-forward path. The control logic pll_ctrl brings the loop up from reset, picks the band, trims the pump current to the oscillator's gain and reports lock, and a small register bus reaches it.
+
+Nothing analog is drawn yet, so the analog figures below come from schematic netlists or from the behavioural model, and the Source column of every table says which.
+
+::
+
+    ref_in ─► ref_rx ─► PFD ──► CP (+ unity-gain dummy buffer) ──► vctrl ──► FFNSD ring ──► out_buffer ─► clk_out, 50 fF
+                         ▲   │                              filter │   ▲ band[4:0]   │
+                         │   └► lock_window ► phase_ok  preset ────┘   │             ▼
+                         └──────────────── div16 ◄── TSPC ÷2 ×4 ◄──────┼──────── ring tap
+                                             div4 │                    │
+      bias (weak-inversion beta multiplier) ─► CP, amp                 │
+                          pll_ctrl (SystemVerilog, on ref) ── band, icp[5:0], preset, pump_en
+
+Pins
+----
+
+The IP is the analog top pll (spice/pll.spice) and the control logic pll_ctrl (rtl/pll_ctrl.sv). The pins below are those the integrating design connects.
+
+.. csv-table::
+   :header: "Pin", "Block", "Direction", "Width", "Function"
+
+   "ref_in", "pll", "in", "1", "250 MHz reference, into ref_rx"
+   "clk_out", "pll", "out", "1", "4.0 GHz clock into 50 fF"
+   "vdd", "pll", "supply", "1", "0.7 V ±5%"
+   "vss", "pll", "ground", "1", "ground"
+   "clk_ref", "pll_ctrl", "in", "1", "250 MHz reference from ref_rx"
+   "rst_n", "pll_ctrl", "in", "1", "asynchronous reset, active low"
+   "bus_en, bus_we", "pll_ctrl", "in", "1", "register access in this cycle, and write rather than read"
+   "bus_addr[2:0]", "pll_ctrl", "in", "3", "register address"
+   "bus_wdata[15:0]", "pll_ctrl", "in", "16", "write data"
+   "bus_rdata[15:0]", "pll_ctrl", "out", "16", "read data, registered, held until the next read"
+   "locked", "pll_ctrl", "out", "1", "lock flag"
+   "loss", "pll_ctrl", "out", "1", "sticky loss of lock"
+   "cal_error", "pll_ctrl", "out", "1", "calibration failed, the loop stays parked at mid"
+   "busy", "pll_ctrl", "out", "1", "calibration or acquisition in progress"
+
+The signals below join the analog top to the logic inside the IP and are not brought out.
+
+.. csv-table::
+   :header: "Signal", "From", "To", "Width", "Function"
+
+   "div4", "pll", "pll_ctrl", "1", "divider's div4 output"
+   "phase_ok", "pll", "pll_ctrl", "1", "lock window output, settled before each reference rising edge"
+   "band[4:0]", "pll_ctrl", "pll", "5", "capacitor bank code (a higher code is a slower ring)"
+   "icp[5:0]", "pll_ctrl", "pll", "6", "pump code, 1 µA a step"
+   "bias_en", "pll_ctrl", "pll", "1", "bias on, from the first step after reset"
+   "pump_en", "pll_ctrl", "pll", "1", "PFD and pump on, from acquisition"
+   "hold_low, hold_mid, hold_high", "pll_ctrl", "pll", "1", "preset of vctrl and C1 to mid - 0.05 V, vdd/2, mid + 0.05 V"
+
+Note that clk_ref is a pin of its own. The logic runs on the reference after ref_rx, but the analog top does not bring ref_rx's output out, so the reference must reach clk_ref as well as ref_in.
+
+Registers
+---------
+
+The registers are 16 bits wide and sit on the reference clock. A write takes bus_en and bus_we high for one cycle with bus_addr and bus_wdata, and a read takes bus_en alone, after which bus_rdata holds the register until the next read. The bus answers from the third reference edge after rst_n rises. Addresses 6 and 7 read zero, and writes to read-only registers are ignored.
+
+.. csv-table::
+   :header: "Address", "Name", "Bits", "Access"
+
+   "0", "control", "0 restart (write 1, reads 0), 1 manual", "read, write"
+   "1", "manual", "4:0 band, 13:8 pump code", "read, write"
+   "2", "status", "0 locked, 1 loss (write 1 to clear), 2 cal_error, 3 busy, 11:8 sequencer step", "read"
+   "3", "trim", "4:0 band, 13:8 pump code, as driven", "read"
+   "4", "gain_low", "11:0 count at mid - 0.05 V", "read"
+   "5", "gain_high", "11:0 count at mid + 0.05 V", "read"
+
+A restart returns the sequencer to its bias step from any step. With manual set, the sequencer goes from the preset straight to acquisition with the band and pump code of the manual register, without the search, the trim or the calibration check. Manual mode is entered by writing the manual register and then 3 (restart and manual) to control.
+
+Start-up
+--------
+
+After rst_n rises, the reset synchronizer releases the logic two reference edges later. The sequencer then runs the steps below, each of a fixed number of reference cycles, so a calibration from reset always takes the same time. Every output is registered, so the outputs of a step change together on its first edge.
+
+.. csv-table::
+   :header: "Step", "Cycles", "Starts at cycle", "Starts at (ns)", "Outputs", "Action"
+
+   "Bias", "16", "0", "0", "bias_en, hold_mid", ""
+   "Preset settle", "32", "16", "64", "hold_mid", ""
+   "Band search", "5 × 24", "48", "192", "hold_mid", "one trial a step, MSB first"
+   "Neighbour", "24", "168", "672", "hold_mid", "count the next code up"
+   "Gain low", "16 + 132", "192", "768", "hold_low", "count over 128 cycles"
+   "Gain high", "16 + 132", "340", "1,360", "hold_high", "count over 128 cycles"
+   "Trim", "16 + 8", "488", "1,952", "hold_mid", "pump code and the calibration check"
+   "Acquire", "230", "512", "2,048", "pump_en", "both holds released"
+   "Track", "open-ended", "742", "2,968", "pump_en", "lock detector enabled"
+
+In the track step the lock detector raises locked after 32 consecutive cycles of phase_ok, so locked rises at the earliest 774 cycles (3.10 µs) after the bias step begins. A failed calibration check parks the loop at mid with cal_error high instead of acquiring. Once locked, phase_ok low in 4 of 8 cycles drops locked and sets the sticky loss bit.
+
+The model bench, which runs pll_ctrl in the behavioural loop, measured 3.107, 3.107 and 3.107 µs from reset release to locked at tt, ss and ff (model with the RTL, the clean-clone CI run of commit f09ea88).
+
+Specification
+-------------
+
+Every figure in the table comes from the clean-clone CI run of commit f09ea88 (`signoff run signoff/pll.toml`), whose verdict is OPEN. The rows are those of the specification and then the project's own, in the order of the sign-off configuration, and the Bench column names the bench of that run and, for the loop and model benches, the run within it. Rows marked stretch are printed but gate nothing. A corner marked no limit is one at which the row does not hold, and the figure there, where the bench printed one, is given for reference. Random jitter is an estimate from simulated sensitivities and device noise.
+
+.. csv-table::
+   :header: "Row", "Figure", "Limit", "tt", "ss", "ff", "Met", "Bench", "Source"
+
+   "band_margin", "4.0 GHz inside the tuning range of the band nearest 4.0 GHz at mid control, which the search picks, as a share of 4.0 GHz", "≥ 5 %", "11.54", "13.61", "15.86", "yes", "ring", "schematic"
+   "band_overlap", "least overlap of adjacent bands, as a share of the faster band's lower edge", "≥ 5 %", "41.35", "36.72", "43.78", "yes", "ring", "schematic"
+   "ffnsd_speedup", "FFNSD ring frequency over the same ring with its feed-forward devices removed", "≥ 1.3 x at tt (stretch)", "1.306", "1.33 (no limit)", "1.304 (no limit)", "yes (stretch)", "ring", "schematic"
+   "bandwidth", "closed-loop -3 dB bandwidth after pump trim", "≥ 4, ≤ 10 MHz", "5.264", "8.989", "5.131", "yes", "model", "model"
+   "phase_margin", "open-loop phase margin after pump trim", "≥ 50 deg", "63.14", "61.34", "57.31", "yes", "model", "model"
+   "lock_time", "reset release to lock flag, through band search and pump trim", "≤ 5 us", "3.107", "3.107", "3.107", "yes", "model", "model with the RTL"
+   "jitter", "estimated random jitter integrated from 1 to 100 MHz, from the model and noise budget", "≤ 4 ps at tt", "1.464", "no limit", "no limit", "yes", "model, noise budget", "model and schematic, an estimate"
+   "lock_typical", "largest divider-to-reference edge error over the last 20 reference cycles", "≤ 10 ps at tt", "0.4022", "1.927 (no limit)", "3.043 (no limit)", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "lock", "largest divider-to-reference edge error over the last 20 reference cycles, every corner", "≤ 10 ps", "0.4022", "1.927", "3.043", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "lock_frequency", "magnitude of the output frequency error from interpolated crossings over the last 20 reference cycles, every corner", "≤ 100 ppm", "8.148", "16.86", "21.66", "yes", "loop, lock run", "schematic"
+   "model_agreement", "largest model-to-transistor difference of the phase-step response, as a share of the step", "≤ 20 %", "4.741", "3.556", "10.36", "yes", "loop, step run and its model run", "schematic and model"
+   "spur", "from the reference-frequency ripple of the control voltage over the last 20 reference cycles", "≤ -33 dBc at ss", "-93.23 (no limit)", "-85.67", "-84.95 (no limit)", "yes", "loop, lock run", "schematic"
+   "power", "supply power of the transistor loop in lock", "≤ 20 mW at tt", "3.741", "2.418 (no limit)", "5.591 (no limit)", "yes", "loop, lock run", "schematic"
+   "duty_low", "lowest output duty cycle over the mismatch seeds", "≥ 45 %", "49", "49.02", "49.17", "yes", "buffer", "schematic"
+   "duty_high", "highest output duty cycle over the mismatch seeds", "≤ 55 %", "51.3", "51.54", "51.44", "yes", "buffer", "schematic"
+   "logic_bench", "failed checks of the self-checking bench", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
+   "logic_cases", "bench cases run: lock from a fast and a slow start, lock at both end codes, calibration that cannot succeed, loss of lock and relock with the reference stopped, reset during calibration, register access", "≥ 6 at tt", "17", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
+   "logic_reset", "outputs unknown after reset in Icarus", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
+   "setup_slack_slow", "worst setup slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.01759", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "hold_slack_slow", "worst hold slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.03568", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "setup_slack_fast", "worst setup slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.2821", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "hold_slack_fast", "worst hold slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.02445", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "flow_derate", "timing derate applied to cells and nets, as read back from the timer", "≥ 5 % at tt", "5", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "route_violations", "detailed-route violations after the final check", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "static_offset", "largest static phase offset at the trimmed pump code and three codes either side, identical edges at both PFD pins", "≤ 3 ps", "0.8174", "1.692", "3.533", "no, at ff", "offset", "schematic"
+   "offset_seed_margin", "least distance over 20 fixed mismatch seeds at the trimmed code from the static offset to the lock window's threshold on its side, threshold measured in the same bench", "≥ 5 ps", "-1.537", "6.71", "-30.85", "no, at tt, ff", "offset", "schematic"
+   "ring_mode", "every band at the three control points oscillates in the intended mode, and the ring started in its slower mode at code 0 ends in it", "≥ 1", "1", "1", "1", "yes", "ring", "schematic"
+   "divider_fast", "division ratio at the corner's highest ring frequency (8 GHz at ff)", "exactly 16", "16", "16", "16", "yes", "divider", "schematic"
+   "divider_slow", "division ratio at the corner's lowest ring frequency (2 GHz at ss), dynamic nodes holding", "exactly 16", "16", "16", "16", "yes", "divider", "schematic"
+   "bias_start", "the bias settles within 10% by 1 us from a 100 ns supply ramp", "≥ 1", "1", "1", "1", "yes", "bias", "schematic"
+   "pump_mismatch", "worst up/down current mismatch at code 20 over the control window", "≤ 5 %", "2.042", "4.034", "1.843", "yes", "cp", "schematic"
+   "preset_settle", "error left on C1 of a 0.1 V step after 16 reference cycles", "≤ 0.2 %", "0.001145", "0.05616", "3.7e-05", "yes", "preset", "schematic"
+   "window_lead_10ps", "phase_ok reads in lock with the divider leading by 10 ps", "≥ 1", "1", "1", "1", "yes", "lock_window", "schematic"
+   "window_lead_50ps", "phase_ok reads out of lock with the divider leading by 50 ps", "≥ 1", "1", "1", "1", "yes", "lock_window", "schematic"
+   "window_lag_10ps", "phase_ok reads in lock with the divider lagging by 10 ps", "≥ 1", "1", "1", "1", "yes", "lock_window", "schematic"
+   "window_lag_50ps", "phase_ok reads out of lock with the divider lagging by 50 ps", "≥ 1", "1", "1", "1", "yes", "lock_window", "schematic"
+   "lock_flag", "least phase_ok level over the last 20 reference cycles of the settling run, as a share of vdd", "≥ 0.9", "0.9998", "0.9998", "0.9998", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "divide_count", "clk_out cycles in every reference cycle of the transistor run started in lock", "exactly 16", "16", "16", "16", "yes", "loop, lock run", "schematic"
+   "correction_sign", "the transistor loop started in lock corrects a 20 ps reference offset in the right direction", "≥ 1", "1", "1", "1", "yes", "loop, lock run", "schematic"
+   "model_lock", "the control logic in the model raises locked, and never cal_error, from reset release through band search, trim and acquisition", "≥ 1", "1", "1", "1", "yes", "model", "model with the RTL"
+   "bandwidth_seeds_low", "least closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 4 MHz", "1.75", "3.398", "1.482", "no, at tt, ss, ff", "model", "model, pump currents from the schematic"
+   "bandwidth_seeds_high", "largest closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≤ 10 MHz", "12.07", "14.47", "14.15", "no, at tt, ss, ff", "model", "model, pump currents from the schematic"
+   "phase_margin_seeds", "least phase margin after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 50 deg", "44.82", "53.91", "28.68", "no, at tt, ff", "model", "model, pump currents from the schematic"
+
+Margins over wire loads and crossings
+-------------------------------------
+
+Two studies outside CI repeat the rows away from the three corners, and their figures below are taken from their own documents. Both ran at the older commits named below, not at that of the clean-clone CI run of commit f09ea88, so a design change made after a study's commit is not in its figures. Figures come from the schematic netlists, except the model bench's rows, which come from the behavioural model fitted at the same conditions by the same bench.
+
+Doubled wire loads
+~~~~~~~~~~~~~~~~~~
+
+Every local net of the schematics carries 0.15 fF of wire at the CI corners. The wire-load study (`make wire-study`) ran every bench at tt, ss and ff with 0.30 fF at commit 866e02c, and its document sets each row beside the clean-clone CI run of commit 57601f5, whose circuits and benches the study's commit shares. A row marked loop_full is the whole transistor loop of 600 ns, held to the loop bench's row of the same figure.
+
+.. csv-table::
+   :header: "Row", "Limit", "tt", "ss", "ff", "Commit", "Source"
+
+   "band_margin", "≥ 5 %", "11.33", "13.44", "15.62", "866e02c", "schematic"
+   "band_overlap", "≥ 5 %", "41.31", "36.69", "43.73", "866e02c", "schematic"
+   "ffnsd_speedup", "≥ 1.3 x at tt (stretch)", "1.306", "1.331", "1.304", "866e02c", "schematic"
+   "bandwidth", "≥ 4, ≤ 10 MHz", "6.39", "9.582", "5.691", "866e02c", "model"
+   "phase_margin", "≥ 50 deg", "59.8", "52.08", "57.46", "866e02c", "model"
+   "lock_time", "≤ 5 us", "3.107", "3.107", "3.107", "866e02c", "model with the RTL"
+   "jitter", "≤ 4 ps at tt", "1.438", "no limit", "no limit", "866e02c", "model and schematic, an estimate"
+   "lock_typical", "≤ 10 ps at tt", "0.7066", "2.304", "2.241", "866e02c", "ring and divider fitted, the rest schematic"
+   "lock_typical (loop_full)", "≤ 10 ps at tt", "0.8559", "0.6177", "2.229", "866e02c", "schematic, whole transistor loop"
+   "lock", "≤ 10 ps", "0.7066", "2.304", "2.241", "866e02c", "ring and divider fitted, the rest schematic"
+   "lock (loop_full)", "≤ 10 ps", "0.8559", "0.6177", "2.229", "866e02c", "schematic, whole transistor loop"
+   "lock_frequency", "≤ 100 ppm", "1.356", "4.891", "31.35", "866e02c", "schematic"
+   "lock_frequency (loop_full)", "≤ 100 ppm", "6.803", "9.775", "4.084", "866e02c", "schematic, whole transistor loop"
+   "model_agreement", "≤ 20 %", "4.277", "2.965", "9.029", "866e02c", "schematic and model"
+   "spur", "≤ -33 dBc at ss", "-95.46", "-87.91", "-86.47", "866e02c", "schematic"
+   "spur (loop_full)", "≤ -33 dBc at ss", "-91.67", "-86.14", "-91.66", "866e02c", "schematic, whole transistor loop"
+   "power", "≤ 20 mW at tt", "3.749", "2.424", "5.603", "866e02c", "schematic"
+   "power (loop_full)", "≤ 20 mW at tt", "3.749", "2.424", "5.603", "866e02c", "schematic, whole transistor loop"
+   "duty_low", "≥ 45 %", "48.98", "48.94", "49.2", "866e02c", "schematic"
+   "duty_high", "≤ 55 %", "51.32", "51.54", "51.47", "866e02c", "schematic"
+   "logic_bench", "≤ 0 at tt", "not run", "not run", "not run", "none", "RTL in Icarus"
+   "logic_cases", "≥ 6 at tt", "not run", "not run", "not run", "none", "RTL in Icarus"
+   "logic_reset", "≤ 0 at tt", "not run", "not run", "not run", "none", "RTL in Icarus"
+   "setup_slack_slow", "≥ 0 ns at tt", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "hold_slack_slow", "≥ 0 ns at tt", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "setup_slack_fast", "≥ 0 ns at tt", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "hold_slack_fast", "≥ 0 ns at tt", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "flow_derate", "≥ 5 % at tt", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "route_violations", "≤ 0 at tt", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "static_offset", "≤ 3 ps", "1.038", "2.123", "3.231", "866e02c", "schematic"
+   "offset_seed_margin", "≥ 5 ps", "-3.286", "2.748", "-30.03", "866e02c", "schematic"
+   "ring_mode", "≥ 1", "1", "1", "1", "866e02c", "schematic"
+   "divider_fast", "exactly 16", "16", "16", "16", "866e02c", "schematic"
+   "divider_slow", "exactly 16", "16", "16", "16", "866e02c", "schematic"
+   "bias_start", "≥ 1", "1", "1", "1", "866e02c", "schematic"
+   "pump_mismatch", "≤ 5 %", "2.042", "4.034", "1.844", "866e02c", "schematic"
+   "preset_settle", "≤ 0.2 %", "0.001448", "0.06546", "3.8e-05", "866e02c", "schematic"
+   "window_lead_10ps", "≥ 1", "1", "1", "1", "866e02c", "schematic"
+   "window_lead_50ps", "≥ 1", "1", "1", "1", "866e02c", "schematic"
+   "window_lag_10ps", "≥ 1", "1", "1", "1", "866e02c", "schematic"
+   "window_lag_50ps", "≥ 1", "1", "1", "1", "866e02c", "schematic"
+   "lock_flag", "≥ 0.9", "0.9365", "0.9342", "0.9367", "866e02c", "ring and divider fitted, the rest schematic"
+   "lock_flag (loop_full)", "≥ 0.9", "0.937", "0.9348", "0.94", "866e02c", "schematic, whole transistor loop"
+   "divide_count", "exactly 16", "16", "16", "16", "866e02c", "schematic"
+   "divide_count (loop_full)", "exactly 16", "16", "16", "16", "866e02c", "schematic, whole transistor loop"
+   "correction_sign", "≥ 1", "1", "1", "1", "866e02c", "schematic"
+   "model_lock", "≥ 1", "not in the study", "not in the study", "not in the study", "none", "model with the RTL"
+   "bandwidth_seeds_low", "≥ 4 MHz", "1.896", "3.906", "1.495", "866e02c", "model, pump currents from the schematic"
+   "bandwidth_seeds_high", "≤ 10 MHz", "13.41", "13.79", "15.95", "866e02c", "model, pump currents from the schematic"
+   "phase_margin_seeds", "≥ 50 deg", "48.35", "42.84", "31.24", "866e02c", "model, pump currents from the schematic"
+
+- logic was not run: an RTL simulation that no wire load bears on.
+
+Corner crossings
+~~~~~~~~~~~~~~~~
+
+The CI corners pair slow devices with the hot end and low supply, and fast devices with the cold end and high supply. The crossing study (`make crossings`) ran each block's shortest bench and the model bench at the other ends at commits 0ddc7b2, 687f965, 866e02c, 948b627, b76b746, d3a8021, and its document sets each row beside the clean-clone CI run of commit 0e6a7a0. The crossings are cold (ss at 0.665 V and -40 °C), hot (ff at 0.665 V and 125 °C), passive_low (ss devices with rscale and cscale at 0.8), passive_high (ff devices with rscale and cscale at 1.2).
+
+.. csv-table::
+   :header: "Row", "Limit", "cold", "hot", "passive_low", "passive_high", "Commit", "Source"
+
+   "band_margin", "≥ 5 %", "17.36", "8.151", "9.333", "13.82", "866e02c", "schematic"
+   "band_overlap", "≥ 5 %", "41.45", "36.02", "36.91", "43.78", "866e02c", "schematic"
+   "ffnsd_speedup", "≥ 1.3 x at tt (stretch)", "1.205", "1.343", "1.321", "1.316", "866e02c", "schematic"
+   "bandwidth", "≥ 4, ≤ 10 MHz", "4.622", "7.411", "7.38", "4.465", "0ddc7b2, 687f965, 948b627", "model"
+   "phase_margin", "≥ 50 deg", "64.66", "61.09", "61.06", "64.63", "0ddc7b2, 687f965, 948b627", "model"
+   "lock_time", "≤ 5 us", "3.107", "3.107", "3.107", "3.107", "0ddc7b2, 687f965, 948b627", "model with the RTL"
+   "jitter", "≤ 4 ps at tt", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model and schematic, an estimate"
+   "lock_typical", "≤ 10 ps at tt", "not run", "not run", "not run", "not run", "none", "ring and divider fitted, the rest schematic"
+   "lock", "≤ 10 ps", "not run", "not run", "not run", "not run", "none", "ring and divider fitted, the rest schematic"
+   "lock_frequency", "≤ 100 ppm", "not run", "not run", "not run", "not run", "none", "schematic"
+   "model_agreement", "≤ 20 %", "not run", "not run", "not run", "not run", "none", "schematic and model"
+   "spur", "≤ -33 dBc at ss", "not run", "not run", "not run", "not run", "none", "schematic"
+   "power", "≤ 20 mW at tt", "not run", "not run", "not run", "not run", "none", "schematic"
+   "duty_low", "≥ 45 %", "49.99", "48.92", "48.39", "49.25", "866e02c", "schematic"
+   "duty_high", "≤ 55 %", "51.97", "51.54", "51.39", "51.2", "866e02c", "schematic"
+   "logic_bench", "≤ 0 at tt", "not run", "not run", "not run", "not run", "none", "RTL in Icarus"
+   "logic_cases", "≥ 6 at tt", "not run", "not run", "not run", "not run", "none", "RTL in Icarus"
+   "logic_reset", "≤ 0 at tt", "not run", "not run", "not run", "not run", "none", "RTL in Icarus"
+   "setup_slack_slow", "≥ 0 ns at tt", "no run", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "hold_slack_slow", "≥ 0 ns at tt", "no run", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "setup_slack_fast", "≥ 0 ns at tt", "no run", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "hold_slack_fast", "≥ 0 ns at tt", "no run", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "flow_derate", "≥ 5 % at tt", "no run", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "route_violations", "≤ 0 at tt", "no run", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "static_offset", "≤ 3 ps", "not run", "not run", "not run", "not run", "none", "schematic"
+   "offset_seed_margin", "≥ 5 ps", "not run", "not run", "not run", "not run", "none", "schematic"
+   "ring_mode", "≥ 1", "1", "1", "1", "1", "866e02c", "schematic"
+   "divider_fast", "exactly 16", "16", "16", "16", "16", "866e02c", "schematic"
+   "divider_slow", "exactly 16", "16", "16", "16", "16", "866e02c", "schematic"
+   "bias_start", "≥ 1", "1", "1", "1", "1", "866e02c", "schematic"
+   "pump_mismatch", "≤ 5 %", "0.8879", "4.786", "5.218", "1.928", "d3a8021", "schematic"
+   "preset_settle", "≤ 0.2 %", "0.07079", "3e-05", "7.2e-05", "0.01115", "0ddc7b2, 687f965, 948b627, d3a8021", "schematic"
+   "window_lead_10ps", "≥ 1", "1", "1", "1", "1", "687f965, 948b627, b76b746", "schematic"
+   "window_lead_50ps", "≥ 1", "1", "1", "1", "1", "687f965, 948b627, b76b746", "schematic"
+   "window_lag_10ps", "≥ 1", "1", "1", "1", "1", "687f965, 948b627, b76b746", "schematic"
+   "window_lag_50ps", "≥ 1", "1", "1", "1", "1", "687f965, 948b627, b76b746", "schematic"
+   "lock_flag", "≥ 0.9", "not run", "not run", "not run", "not run", "none", "ring and divider fitted, the rest schematic"
+   "divide_count", "exactly 16", "not run", "not run", "not run", "not run", "none", "schematic"
+   "correction_sign", "≥ 1", "not run", "not run", "not run", "not run", "none", "schematic"
+   "model_lock", "≥ 1", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model with the RTL"
+   "bandwidth_seeds_low", "≥ 4 MHz", "0.8976", "3.215", "3.214", "0.9936", "0ddc7b2, 687f965, 948b627", "model, pump currents from the schematic"
+   "bandwidth_seeds_high", "≤ 10 MHz", "16.57", "12.78", "12.77", "13.57", "0ddc7b2, 687f965, 948b627", "model, pump currents from the schematic"
+   "phase_margin_seeds", "≥ 50 deg", "37.02", "48.18", "48.17", "39.75", "0ddc7b2, 687f965, 948b627", "model, pump currents from the schematic"
+
+- loop was not run: the whole PLL, not a block's bench; lock, bandwidth and phase margin at the crossings come from the model bench, which fits the ring, pump and filter at the crossing.
+- offset was not run: ref_rx, PFD and pump together over 20 seeds, not a block's shortest bench; the pump's (cp) and the PFD's (lock_window) shortest benches run there.
+- loop_full was not run: the whole PLL on transistors for 600 ns, outside CI and not a block's bench.
+- logic was not run: an RTL simulation that no corner bears on.
+
+Power
+-----
+
+Supply power in mW by block, from the benches of the clean-clone CI run of commit f09ea88 (schematic netlists). The rest of the PLL is not measured on its own but is the difference between the loop's total and the three blocks that their own benches measure, so it also carries any difference in operating point between those benches and the loop.
+
+.. csv-table::
+   :header: "Block", "tt", "ss", "ff", "Figure", "What"
+
+   "Ring", "3.399", "2.129", "5.344", "ring.power_mw", "the ring alone at the band nearest 4.0 GHz, control at mid (its divider stage and buffer run from a supply of their own in that bench)"
+   "Output buffer", "0.1424", "0.1302", "0.1705", "buffer.power_mw", "into 50 fF, without mismatch"
+   "Divider", "0.007334", "0.006576", "0.008532", "divider.power_uw", "div16 clocked at 4.0 GHz"
+   "Rest of the PLL", "0.1921", "0.1528", "0.06826", "difference", "PFD, lock window, receivers, pump, amplifier, bias and preset, as the total less the three blocks above"
+   "Total", "3.741", "2.418", "5.591", "loop.power_mw", "the transistor loop in lock (lock run)"
+
+CPU time
+--------
+
+CPU seconds that each bench of the clean-clone CI run of commit f09ea88 printed for its own processes (total_cpu_s where the bench prints one, which the loop bench and the model bench's noise budget do, and cpu_s otherwise). The run's verdict is OPEN.
+
+.. csv-table::
+   :header: "Bench", "tt", "ss", "ff", "Sum"
+
+   "offset", "582", "540", "640", "1,762"
+   "ring", "470", "506", "453", "1,429"
+   "divider", "22", "57", "30", "108"
+   "bias", "29", "30", "30", "89"
+   "cp", "1", "1", "2", "4"
+   "preset", "82", "83", "82", "247"
+   "lock_window", "47", "48", "47", "142"
+   "loop", "890", "886", "845", "2,621"
+   "model", "494", "302", "326", "1,121"
+   "flow", "546", "no corner", "no corner", "546"
+   "buffer", "237", "221", "229", "686"
+   "Sum", "3,400", "2,673", "2,683", "8,755"
+
+The logic bench prints no CPU figure, so the sums leave them out.
+
+Plots
+-----
+
+.. figure:: plots/tuning_tt.png
+   :alt: tuning curves
+
+   Tuning curves of every band, the ring bench at tt (schematic), from the clean-clone CI run of commit f09ea88.
+
+.. figure:: plots/lock_tt.png
+   :alt: lock transient
+
+   Lock transient, the loop bench at tt: vctrl of the settling run, and the divider-to-reference edge error at the PFD pins after the release and the 100 ps step, in the settling run, the transistor step run and the model's repeat of the step run (model over transistors), from the clean-clone CI run of commit f09ea88.
+
+.. figure:: plots/phase_noise_tt.png
+   :alt: phase noise by source
+
+   Phase noise by source, the model bench's noise budget at tt (an estimate from the model and the schematic's device noise), from the clean-clone CI run of commit f09ea88.
+
+.. figure:: plots/logic_layout.png
+   :alt: routed layout of the logic
+
+   Routed layout of pll_ctrl, the flow bench (routed layout of the logic), from the clean-clone CI run of commit f09ea88.
