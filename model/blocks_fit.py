@@ -286,7 +286,7 @@ def ring_frequencies(path, schedule, v_points, vdd):
                                   [(start, stop) for *_, start, stop in schedule])
     frequencies = [None] * BANDS
     for (code, index, _, _), (freq, lag) in zip(schedule, results):
-        if abs(lag - ring.INTENDED_LAG) > 0.05:
+        if not ring.in_intended_mode(lag):
             raise FitError(f"band {code} at {v_points[index]:.3f} V runs in the wrong mode (lag {lag:.3f})")
         if frequencies[code] is None:
             frequencies[code] = [0.0] * len(v_points)

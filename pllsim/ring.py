@@ -41,7 +41,12 @@ class Point:
     @property
     def intended(self):
         """Oscillating, with node k+1 lagging node k as in the intended mode."""
-        return self.lag is not None and abs(self.lag - INTENDED_LAG) < 0.05
+        return self.lag is not None and in_intended_mode(self.lag)
+
+
+def in_intended_mode(lag):
+    """A node phase, in periods, within 0.05 of the intended mode's."""
+    return abs(lag - INTENDED_LAG) <= 0.05
 
 
 def bits(code):
