@@ -20,6 +20,10 @@ WARM_STEPS = (10, 20)
 WARM_CYCLES = WARM_STEPS[0]
 CYCLES = 1
 SKEW = 10e-12
+# The bracket of three skews moves to each new estimate of the zero of charge until it holds it. The
+# seeds furthest out at ff (near 43 to 69 ps) took two moves, so four leave room.
+RECENTRES = 4
+SKEW_LIMIT = 150e-12
 SPAN = 3
 SEEDS = range(1, 21)
 SIGNALS = ["i(vhold)", "v(ref)", "v(div)", "v(phase_ok)"]
@@ -53,6 +57,15 @@ class Offset:
     slope_fc_per_ps: float
     offset_ps: float
     input_skew_ps: float = 0.0
+    runs: int = 1
+
+
+@dataclass
+class Bracket:
+    """Charges a cycle with the divider at the centre, late and early, and the skew that the receivers add."""
+
+    charges: tuple
+    input_skew: float
 
 
 # stimulus
@@ -63,8 +76,8 @@ def schedule(shifts):
     return reference, [rise + shift for rise, shift in zip(reference, shifts)]
 
 
-def offset_shifts(warm=WARM_CYCLES):
-    return [0.0] * warm + [skew for skew in SEGMENTS for _ in range(CYCLES)]
+def offset_shifts(warm=WARM_CYCLES, centre=0.0):
+    return [centre] * warm + [centre + skew for skew in SEGMENTS for _ in range(CYCLES)]
 
 
 def reference_rises():
@@ -162,12 +175,75 @@ def worst_offset(results):
     return max(abs(result.offset_ps) for result in results)
 
 
-def offset_from_charges(charge_aligned, charge_late, charge_early, skew):
-    """Divider delay at which the net charge a cycle is zero, from three skews."""
-    slope = (charge_late - charge_early) / (2 * skew)
+POLARITY = "the pump charge does not rise as the divider lags: wrong polarity or no pump"
+
+
+def bracket_zero(centre, charges, skew=SKEW):
+    """(zero, slope) from the segment of the bracket that holds the zero of charge, or None outside it.
+
+    The charge rises as the divider lags, so a negative charge at the centre puts the zero on the
+    late side. The two sides have different slopes (up or down current alone beyond the reset
+    overlap), so the zero comes from its own segment and not from the mean slope.
+    """
+    aligned, late, early = charges
+    if aligned <= 0:
+        if late < 0:
+            return None
+        if late <= aligned:
+            raise SimulationError(POLARITY)
+        slope = (late - aligned) / skew
+    else:
+        if early > 0:
+            return None
+        slope = (aligned - early) / skew
+    return centre - aligned / slope, slope
+
+
+def next_centre(points, limit=SKEW_LIMIT):
+    """Estimate of the zero from every (skew, charge) measured so far, none of whose brackets held it.
+
+    Between two points of opposite sign the estimate interpolates, and beyond the last point it
+    extrapolates the outermost segment towards the zero.
+    """
+    points = sorted(points)
+    for (skew, charge), (next_skew, next_charge) in zip(points, points[1:]):
+        if charge <= 0 <= next_charge and next_charge > charge and next_skew > skew:
+            return skew + (next_skew - skew) * -charge / (next_charge - charge)
+    charges = [charge for _, charge in points]
+    if all(charge < 0 for charge in charges):
+        (skew, charge), (outer, outer_charge) = points[-2:]
+    elif all(charge > 0 for charge in charges):
+        (outer, outer_charge), (skew, charge) = points[:2]
+    else:
+        raise SimulationError(POLARITY)
+    slope = (outer_charge - charge) / (outer - skew)
     if slope <= 0:
-        raise SimulationError("the pump charge does not rise as the divider lags: wrong polarity or no pump")
-    return -charge_aligned / slope, slope
+        raise SimulationError(f"the charge a cycle does not cross zero: it stops rising towards zero "
+                              f"between {skew * 1e12:.1f} and {outer * 1e12:.1f} ps")
+    estimate = outer - outer_charge / slope
+    if abs(estimate) > limit:
+        raise SimulationError(f"the charge a cycle does not cross zero within ±{limit * 1e12:.0f} ps "
+                              f"(extrapolated to {estimate * 1e12:.1f} ps)")
+    return estimate
+
+
+def find_zero(bracket, tag, recentres=RECENTRES, skew=SKEW, limit=SKEW_LIMIT):
+    """Divider delay at which the charge a cycle is zero, moving the bracket until it holds the zero.
+
+    bracket(centre) gives the charges with the divider at centre, centre + skew and centre - skew.
+    Returns the zero, the slope of its segment and the number of brackets run.
+    """
+    points = []
+    centre = 0.0
+    for run in range(recentres + 1):
+        charges = bracket(centre)
+        found = bracket_zero(centre, charges, skew)
+        if found is not None:
+            return found[0], found[1], run + 1
+        points += zip((centre, centre + skew, centre - skew), charges)
+        centre = next_centre(points, limit)
+    raise SimulationError(f"{tag}: the zero of charge lies outside the bracket after {recentres} re-centrings "
+                          f"(next estimate {centre * 1e12:.1f} ps)")
 
 
 def input_skew(time, reference, divider, level, rise):
@@ -183,15 +259,14 @@ def input_skew(time, reference, divider, level, rise):
     return float(edges[1] - edges[0])
 
 
-def analyse_offset(path, code, vdd, warm=WARM_CYCLES):
-    reference, _ = schedule(offset_shifts(warm))
+def analyse_bracket(path, vdd, warm=WARM_CYCLES, centre=0.0):
+    reference, _ = schedule(offset_shifts(warm, centre))
     data = read_wrdata(path, SIGNALS, tstop=stop_time(reference))
     time = data["time"]
     # vhold takes the up current into its positive node
     means = segment_means(charge_per_cycle(time, data["i(vhold)"], reference), warm)
-    offset, slope = offset_from_charges(*means, SKEW)
     skew = input_skew(time, data["v(ref)"], data["v(div)"], vdd / 2, reference[warm])
-    return Offset(code, means[0] * 1e15, slope * 1e15 * 1e-12, offset * 1e12, skew * 1e12)
+    return Bracket(tuple(means), skew - centre)
 
 
 def start_voltages(voltages):
@@ -216,20 +291,42 @@ def until_settled(attempt, tag, counts=WARM_STEPS):
     raise SimulationError(f"{tag}: no warm-up count to run")
 
 
-def measure_run(corner, code, vhold, start, folder, tag, control=(), check=None):
-    """One deck of aligned, late and early divider edges, repeated with a longer warm-up if unsettled."""
+def measure_run(corner, code, vhold, start, folder, tag, control=(), check=None, centre=0.0, label=None):
+    """One deck of divider edges at the centre, late and early, repeated with a longer warm-up if unsettled."""
+    label = label or tag
+
     def attempt(warm):
-        name = tag if warm == WARM_STEPS[0] else f"{tag}_warm{warm}"
-        run = run_deck(deck(corner, code, vhold, start, offset_shifts(warm), tag, control), folder / name, tag)
+        name = label if warm == WARM_STEPS[0] else f"{label}_warm{warm}"
+        shifts = offset_shifts(warm, centre)
+        run = run_deck(deck(corner, code, vhold, start, shifts, tag, control), folder / name, tag)
         if check:
             check(run.log)
         try:
-            return analyse_offset(folder / name / f"{tag}.txt", code, corner.vdd, warm), run.cpu_s
+            return analyse_bracket(folder / name / f"{tag}.txt", corner.vdd, warm, centre), run.cpu_s
         except SettlingError as error:
             error.cpu_s = run.cpu_s
             raise
 
-    return until_settled(attempt, tag)
+    return until_settled(attempt, label)
+
+
+def measure_offset(corner, code, vhold, start, folder, tag, control=(), check=None):
+    """Offset of one code or seed, each bracket from the same operating point and with its own warm-up.
+
+    Returns the offset, the CPU seconds of every run and the most warm-up cycles that a run took.
+    """
+    runs = []
+
+    def bracket(centre):
+        label = tag if not runs else f"{tag}_run{len(runs) + 1}"
+        runs.append(measure_run(corner, code, vhold, start, folder, tag, control, check, centre, label))
+        return runs[-1][0].charges
+
+    zero, slope, count = find_zero(bracket, tag)
+    first, last = runs[0][0], runs[-1][0]
+    result = Offset(code, first.charges[0] * 1e15, slope * 1e15 * 1e-12, zero * 1e12, last.input_skew * 1e12,
+                    count)
+    return result, sum(seconds for _, seconds, _ in runs), max(warm for _, _, warm in runs)
 
 
 # mismatch seeds
@@ -279,7 +376,7 @@ def case_points(log, tags):
 
 def seed_job(corner, code, vhold, start, paths, seed, folder):
     """A seed's run, from its own operating point, reading back every device's offset."""
-    return partial(measure_run, corner, code, vhold, start, folder, f"seed{seed:02d}",
+    return partial(measure_offset, corner, code, vhold, start, folder, f"seed{seed:02d}",
                    mismatch.alter_lines(paths, seed), lambda log: mismatch.check_readback(log, paths, [seed]))
 
 
@@ -391,7 +488,7 @@ def main():
     # The window sweeps first, then every code and seed on this bench's core and on idle ones.
     lead, lag, seconds = lock_window(corner, trim, vhold, nominal, folder)
     cpu += seconds
-    jobs = [partial(measure_run, corner, code, vhold, starts[f"code{code:02d}"], folder, f"code{code:02d}")
+    jobs = [partial(measure_offset, corner, code, vhold, starts[f"code{code:02d}"], folder, f"code{code:02d}")
             for code in codes]
     jobs += [seed_job(corner, trim, vhold, starts[f"seed{seed:02d}"], paths, seed, folder) for seed in SEEDS]
     measured = pool.run_all(jobs)
@@ -402,6 +499,7 @@ def main():
     for result in results:
         report(f"charge_code{result.code}_fc", result.charge_fc)
         report(f"offset_code{result.code}_ps", result.offset_ps)
+        report(f"runs_code{result.code}", result.runs)
     trimmed = next(result for result in results if result.code == trim)
     report("current_ua", trimmed.slope_fc_per_ps * 1e3)
     report("offset_trim_ps", abs(trimmed.offset_ps))
@@ -417,12 +515,13 @@ def main():
                               f"{LEAST_SPREAD_PS} ps, so the device offsets had no effect")
     with open(folder / "seeds.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["seed", "offset_pins_ps", "offset_sources_ps", "input_skew_ps", "current_ua"])
+        writer.writerow(["seed", "offset_pins_ps", "offset_sources_ps", "input_skew_ps", "current_ua", "runs"])
         for seed, result in seeds.items():
             writer.writerow([seed, pins[seed], result.offset_ps, result.input_skew_ps,
-                             result.slope_fc_per_ps * 1e3])
+                             result.slope_fc_per_ps * 1e3, result.runs])
     for seed, value in pins.items():
         report(f"offset_seed{seed:02d}_ps", value)
+        report(f"runs_seed{seed:02d}", seeds[seed].runs)
     report("mismatch_devices", devices)
     report("offset_seed_sigma_ps", float(np.std(list(pins.values()))))
     report("offset_seed_max_ps", max(abs(value) for value in pins.values()))

@@ -40,32 +40,121 @@ def test_charge_a_cycle_fails_on_a_cycle_outside_the_trace():
 
 # offset from three skews
 
+def bracket_of(curve, skew=offset.SKEW):
+    """A bracket search's charges from a curve of charge against divider delay, recording each centre."""
+    centres = []
+
+    def bracket(centre):
+        centres.append(centre)
+        return tuple(curve(centre + value) for value in (0.0, skew, -skew))
+    return bracket, centres
+
+
+def kinked(zero, kink, lead_slope, lag_slope):
+    """Charge that crosses zero at `zero`, with one slope below `kink` and another above it."""
+    def curve(skew):
+        at_kink = (lead_slope if kink >= zero else lag_slope) * (kink - zero)
+        return at_kink + (lag_slope if skew >= kink else lead_slope) * (skew - kink)
+    return curve
+
+
 def test_offset_is_where_the_charge_crosses_zero():
     # a pump that balances with the divider 4 ps late: Q(skew) = I (skew - 4 ps)
-    skew = 10e-12
-    charges = [CURRENT * (value - 4e-12) for value in (0.0, skew, -skew)]
-    result, slope = offset.offset_from_charges(*charges, skew)
-    assert result == pytest.approx(4e-12, rel=1e-9)
+    bracket, centres = bracket_of(lambda skew: CURRENT * (skew - 4e-12))
+    zero, slope, runs = offset.find_zero(bracket, "code21")
+    assert zero == pytest.approx(4e-12, rel=1e-9)
     assert slope == pytest.approx(CURRENT, rel=1e-9)
+    assert (runs, centres) == (1, [0.0])
 
 
 def test_offset_keeps_its_sign_for_a_leading_balance():
-    skew = 10e-12
-    charges = [CURRENT * (value + 6e-12) for value in (0.0, skew, -skew)]
-    result, _ = offset.offset_from_charges(*charges, skew)
-    assert result == pytest.approx(-6e-12, rel=1e-9)
+    bracket, _ = bracket_of(lambda skew: CURRENT * (skew + 6e-12))
+    zero, _, _ = offset.find_zero(bracket, "code21")
+    assert zero == pytest.approx(-6e-12, rel=1e-9)
 
 
 def test_offset_fails_when_the_charge_falls_as_the_divider_lags():
-    skew = 10e-12
-    charges = [-CURRENT * value for value in (0.0, skew, -skew)]
-    with pytest.raises(SimulationError):
-        offset.offset_from_charges(*charges, skew)
+    bracket, _ = bracket_of(lambda skew: -CURRENT * skew)
+    with pytest.raises(SimulationError, match="polarity"):
+        offset.find_zero(bracket, "code21")
 
 
 def test_offset_fails_without_a_pump():
+    bracket, _ = bracket_of(lambda skew: 0.0)
+    with pytest.raises(SimulationError, match="polarity"):
+        offset.find_zero(bracket, "code21")
+
+
+# zero from the segment that holds it
+
+@pytest.mark.parametrize("zero, lead, lag", [(3e-12, 30e-6, 10e-6), (-3e-12, 10e-6, 30e-6)])
+def test_zero_near_the_centre_comes_from_its_own_segment(zero, lead, lag):
+    # up and down differ 3:1 with the kink at aligned edges; the mean slope would halve the offset
+    bracket, _ = bracket_of(kinked(zero, 0.0, lead, lag))
+    found, slope, runs = offset.find_zero(bracket, "seed16")
+    assert found == pytest.approx(zero, abs=1e-15)
+    assert slope == pytest.approx(lag if zero > 0 else lead, rel=1e-9)
+    assert runs == 1
+
+
+@pytest.mark.parametrize("lead, lag", [(10e-6, 30e-6), (30e-6, 10e-6)])
+def test_a_zero_far_on_the_lag_side_is_bracketed_and_found(lead, lag):
+    # 10 uA on one side of the zero at 60 ps and 30 uA on the other
+    bracket, centres = bracket_of(kinked(60e-12, 60e-12, lead, lag))
+    zero, slope, runs = offset.find_zero(bracket, "seed16")
+    assert zero == pytest.approx(60e-12, abs=0.01e-12)
+    assert runs == len(centres) == 2
+    assert centres[-1] == pytest.approx(60e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("lead, lag", [(10e-6, 30e-6), (30e-6, 10e-6)])
+def test_a_zero_far_beyond_unequal_currents_is_not_read_from_the_mean_slope(lead, lag):
+    # the kink at aligned edges and the zero at 60 ps: the mean slope over the first bracket misreads it
+    bracket, _ = bracket_of(kinked(60e-12, 0.0, lead, lag))
+    zero, slope, runs = offset.find_zero(bracket, "seed16")
+    assert zero == pytest.approx(60e-12, abs=0.01e-12)
+    assert slope == pytest.approx(lag, rel=1e-6)
+    assert runs == 2
+
+
+@pytest.mark.parametrize("lead, lag", [(10e-6, 30e-6), (30e-6, 10e-6)])
+def test_a_zero_far_on_the_lead_side_is_found_with_its_sign(lead, lag):
+    bracket, centres = bracket_of(kinked(-45e-12, 0.0, lead, lag))
+    zero, slope, runs = offset.find_zero(bracket, "seed04")
+    assert zero == pytest.approx(-45e-12, abs=0.01e-12)
+    assert slope == pytest.approx(lead, rel=1e-6)
+    assert centres[-1] < -35e-12
+
+
+def test_an_overshoot_is_bracketed_from_the_runs_before():
+    # the lag side steepens beyond 20 ps, so the first extrapolation lands past the zero
+    def curve(skew):
+        return CURRENT * (skew - 20e-12) if skew < 20e-12 else 3 * CURRENT * (skew - 20e-12)
+    shifted = lambda skew: curve(skew) - 3 * CURRENT * 15e-12
+    bracket, centres = bracket_of(shifted)
+    zero, _, runs = offset.find_zero(bracket, "seed19")
+    assert shifted(zero) == pytest.approx(0.0, abs=1e-21)
+    assert zero == pytest.approx(35e-12, abs=0.01e-12)
+    assert centres[1] > 60e-12 and runs >= 3
+
+
+def test_a_zero_beyond_the_skew_limit_fails():
+    bracket, _ = bracket_of(lambda skew: 1e-6 * (skew - 400e-12))
+    with pytest.raises(SimulationError, match="within"):
+        offset.find_zero(bracket, "seed11")
+
+
+def test_a_charge_that_flattens_below_zero_fails():
+    bracket, _ = bracket_of(lambda skew: -0.5e-15 - 0.3e-15 * np.exp(-skew / 20e-12))
     with pytest.raises(SimulationError):
-        offset.offset_from_charges(0.0, 0.0, 0.0, 10e-12)
+        offset.find_zero(bracket, "seed11")
+
+
+def test_a_zero_not_bracketed_within_the_count_fails():
+    bracket, centres = bracket_of(lambda skew: CURRENT * (skew - 60e-12))
+    with pytest.raises(SimulationError, match="re-centrings"):
+        offset.find_zero(bracket, "seed16", recentres=0)
+    assert centres == [0.0]
 
 
 # worst over the codes
@@ -91,6 +180,12 @@ def test_divider_follows_the_segments():
     assert shifts[warm:warm + cycles] == pytest.approx([0.0] * cycles)
     assert shifts[warm + cycles:warm + 2 * cycles] == pytest.approx([offset.SKEW] * cycles)
     assert shifts[warm + 2 * cycles:] == pytest.approx([-offset.SKEW] * cycles)
+
+
+def test_a_recentred_run_warms_up_and_brackets_around_its_centre():
+    shifts = offset.offset_shifts(12, centre=-40e-12)
+    assert shifts[:12] == pytest.approx([-40e-12] * 12)
+    assert shifts[12:] == pytest.approx([-40e-12, -30e-12, -50e-12])
 
 
 # segments
