@@ -79,7 +79,7 @@ BASE_SOURCE ?= a sign-off run in $(BASE)
 FULL_BASE ?= build
 STUDY_BENCHES := loop_full loop offset ring model buffer preset lock_window divider bias cp
 WIRE_RUNS := $(foreach b,$(STUDY_BENCHES),$(foreach c,tt ss ff,build/wire_study/$(b)-$(c)/rc))
-CROSSING_BENCHES := model ring buffer preset lock_window divider bias cp
+CROSSING_BENCHES := model offset ring buffer preset lock_window divider bias cp
 CROSSINGS := cold hot passive_low passive_high
 CROSSING_RUNS := $(foreach b,$(CROSSING_BENCHES),$(foreach x,$(CROSSINGS),build/crossings/$(b)-$(x)/rc))
 CROSSING_AT_cold := --corner ss --at vdd=0.665 --at temp=-40

@@ -563,8 +563,9 @@ def studies(limits, source, wire_path=WIRE_STUDY, crossing_path=CROSSING_STUDY):
     lines += paragraph(
         "The CI corners pair slow devices with the hot end and low supply, and fast devices with the cold end "
         "and high supply.",
-        f"The crossing study (`make crossings`) ran each block's shortest bench and the model bench at the other "
-        f"ends at {commit_list(crossing_commits)}, and its document sets each row beside {crossing_base}.",
+        f"The crossing study (`make crossings`) ran each block's shortest bench, the offset bench and the model "
+        f"bench at the other ends at {commit_list(crossing_commits)}, and its document sets each row beside "
+        f"{crossing_base}.",
         "The crossings are " + ", ".join(f"{case} ({about})" for case, (_, about) in CROSSINGS.items()) + ".")
     lines += table(["Row", "Limit", *CROSSINGS, "Commit", "Source"], crossing_rows)
     lines += [f"- {bench} was not run: {reason}." for bench, reason in NOT_AT_CROSSINGS.items()] + [""]

@@ -28,8 +28,6 @@ CROSSINGS = {
 NOT_AT_CROSSINGS = {
     "loop": "the whole PLL, not a block's bench; lock, bandwidth and phase margin at the crossings come from "
             "the model bench, which fits the ring, pump and filter at the crossing",
-    "offset": "ref_rx, PFD and pump together over 20 seeds, not a block's shortest bench; the pump's (cp) and "
-              "the PFD's (lock_window) shortest benches run there",
     "loop_full": "the whole PLL on transistors for 600 ns, outside CI and not a block's bench",
     "logic": "an RTL simulation that no corner bears on",
 }
@@ -421,8 +419,8 @@ def crossing_document(study, base, source, study_name):
              "Corner crossings", "================", "",
              "The CI corners pair slow devices with the hot end and low supply, and fast devices with the "
              "cold end and high supply. The crossings below are the other ends that the specification's "
-             "ranges allow, run outside CI with each block's shortest bench and with the model bench "
-             f"(`make crossings`, runs in {study_name}). Each is set beside its CI corner from {source}.", "",
+             "ranges allow, run outside CI with each block's shortest bench, the offset bench and the model "
+             f"bench (`make crossings`, runs in {study_name}). Each is set beside its CI corner from {source}.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Conditions",
              "     - CI corner"]
     for case in cases:

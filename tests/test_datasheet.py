@@ -105,7 +105,8 @@ def test_study_figures_and_their_commits():
     assert crossing[2:7] == ["17.5", "8.5", "9.5", "13.75", "ddd4444, eee5555"]
     assert rows(text, "power (loop_full)")[0][2:5] == ["4.125", "2.625", "6.125"]
     assert rows(text, "ffnsd_speedup")[1][2] == "not in the study"
-    assert rows(text, "static_offset")[2][2] == "not run"
+    assert rows(text, "static_offset")[2][2] == "not in the study"
+    assert rows(text, "spur")[2][2] == "not run"
     assert "beside the CI run of commit aaa1111" in text
 
 

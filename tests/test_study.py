@@ -139,3 +139,22 @@ def test_wire_document_lists_figures_misses_and_failures():
 def test_command_line_fails_on_a_missing_study(tmp_path, capsys):
     assert study.main(["wire", str(tmp_path / "none"), str(CASES / "base")]) == 1
     assert "study:" in capsys.readouterr().err
+
+
+def test_crossing_document_holds_the_offset_rows():
+    base = {("offset", "static_offset", "ff"): 3.53, ("offset", "offset_seed_margin", "ff"): -30.8}
+    text = study.crossing_document(study.read_study(CASES / "crossings"), base, "the test base", "cases")
+    assert '"static_offset", "≤ 3 ps", "hot", "3.53", "-0.53 (-18%)", "3.75", "-0.75 (-25%)"' in text
+    assert '"offset_seed_margin", "≥ 5 ps", "hot", "-30.8", "-35.8 (-716%)", "-36.5", "-41.5 (-830%)"' in text
+    assert "- static_offset at hot (offset): 3.75 ps" in text
+    assert "- offset_seed_margin at hot (offset): -36.5 ps" in text
+    assert "- offset (" not in text
+
+
+def test_offset_rows_at_a_crossing_judge_the_worst_margin():
+    limits = [row("offset_seed_margin")]
+    base = {("offset", "offset_seed_margin", "ff"): -30.8}
+    crossings = study.read_study(CASES / "crossings")
+    margin, _, where = study.worst_margins(limits, base, {}, crossings)["offset_seed_margin"]
+    assert margin == pytest.approx(-41.5)
+    assert where == "crossing hot, fff6666"
