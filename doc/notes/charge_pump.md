@@ -54,6 +54,42 @@ Neither was kept, because 0.26 ps does not bring code 18 under 3 ps with margin 
 
 Each run now has warm-up cycles and then one cycle at each skew, because a settled cycle repeats to within 0.0002 fC. From the idle operating point the charge settles by about a third a cycle at ss and faster at ff. With some seeds it settles only by half a cycle (seed 1 at tt and ss was still moving by 0.02 fC a cycle after six), and after the matching change so does code 19 at ss with nominal devices (0.039 fC, then 0.023 fC in the fifth and sixth cycles), so every run now has ten warm-up cycles. The bench fails if the last two warm-up cycles differ by more than 0.01 fC. It sets chgtol to 1e-18 with a 10 ps largest step. The default charge tolerance (1e-14 C) is far above the 0.05 fC that matters here, so without it only a 1 ps step limit kept the pulses accurate. A 5 ps or 10 ps limit with the default tolerance moved the charge by 0.05 fC, and 20 ps stopped with "Timestep too small" on the receiver input. With chgtol at 1e-18, code 21 at ff gave -0.0558 fC against -0.0566 fC with the 1 ps step, and took 20 s of CPU instead of 147 s. At ss, code 22 gave -2.437 ps against -2.441 ps with the 1 ps step (both with three warm-up cycles, so neither had settled). The enable of the PFD now rises 0.5 ns before the first edge. Its old PWL had times out of order.
 
+### Zero of charge outside the bracket
+
+The bench used to divide the charge with aligned edges by the mean slope over ±10 ps. Beyond the reset overlap only one of up and dn grows with the skew, so the slope on the lag side is the up current alone and on the lead side the down current alone. Where a seed's up and down currents differ and its zero lies outside ±10 ps, the mean slope misplaces the zero. Seed 16 at ff, with up about a third of down, read 30.4 ps, while its charge crosses zero at 62.8 ps.
+
+The bench now moves its bracket to the zero. A run warms up with the divider at a centre c and then takes one cycle each at c, c + 10 ps and c - 10 ps, from the same operating point and with the same warm-up rule as before (a repeat with 20 warm-up cycles while the charge still moves). The first run is centred on aligned edges. While the three charges have one sign, the next centre is the zero extrapolated along the outermost segment on the side of the zero, or interpolated between two earlier points of opposite sign. Once the bracket holds the zero, the offset comes from the segment that holds it, between the centre and the side the zero lies on, and the current (current_ua, and the seed table's column) is that segment's slope. After four re-centrings, or where the charge stops rising towards zero or its zero lies beyond ±150 ps, the run fails. The bench prints the runs of every code and seed (runs_codeNN, runs_seedNN), and seeds.csv has them as a column.
+
+The offset bench was rerun on the present cells (`signoff sim signoff/pll.toml offset --corner ff --out build/offset_ff_zero`, and the same at tt and ss into build/offset_tt_zero and build/offset_ss_zero, schematic, commit 1b5eb79 on the cells of f09ea88). The older figures come from the clean-clone CI run of commit f09ea88. Offsets are at the PFD pins.
+
+| Corner | Seed | Before (ps) | Zero of charge (ps) | Current at the zero (µA) | Re-centrings |
+|---|---|---|---|---|---|
+| ff | 12 | 53.85 | 68.43 | 3.20 | 2 |
+| ff | 16 | 30.42 | 63.10 | 10.26 | 2 |
+| ff | 19 | 24.02 | 43.46 | 15.02 | 2 |
+| ff | 11 | 26.04 | 43.14 | 9.52 | 2 |
+| ff | 4 | -17.49 | -24.08 | 7.85 | 1 |
+| tt | 16 | 28.53 | 48.16 | 12.33 | 2 |
+| tt | 19 | 23.69 | 36.90 | 15.31 | 1 |
+| tt | 12 | 25.48 | 30.10 | 5.06 | 1 |
+| tt | 11 | 21.55 | 30.02 | 11.32 | 1 |
+| tt | 4 | -22.15 | -28.06 | 10.26 | 1 |
+| ss | 16 | 25.30 | 34.63 | 16.13 | 1 |
+| ss | 19 | 22.93 | 30.11 | 20.27 | 1 |
+| ss | 4 | -25.03 | -29.14 | 15.88 | 1 |
+
+| Figure | ff before | ff | tt before | tt | ss before | ss |
+|---|---|---|---|---|---|---|
+| offset_seed_max_ps | 53.85 (seed 12) | 68.43 (seed 12) | 28.53 (seed 16) | 48.16 (seed 16) | 25.30 (seed 16) | 34.63 (seed 16) |
+| offset_seed_margin_ps | -30.85 | -45.42 | -1.54 | -21.16 | 6.71 | -2.62 |
+| offset_seed_sigma_ps | 15.53 | 23.22 | 13.01 | 17.73 | 12.28 | 14.62 |
+| seeds re-centred once, twice | | 8, 4 | | 9, 1 | | 9, 0 |
+| offset_ps (code 18 at ff and tt, 25 at ss) | 3.53 | 3.57 | 0.82 | 0.82 | 1.69 | 1.68 |
+| current_ua (trimmed code) | 21.86 | 21.67 | 22.46 | 22.29 | 27.37 | 27.60 |
+| cpu_s | 640 | 1031 | 582 | 892 | 540 | 818 |
+
+The worst seed at ff is still seed 12, now 45.4 ps past the 23.0 ps lag threshold. Seeds 16, 19 and 11 lie past the lag threshold too, and seed 4 lies 2.1 ps past the lead threshold (22.0 ps). At tt the worst seed is seed 16, 21.2 ps past the 27.0 ps lag threshold, with seeds 19, 12 and 11 past it and seed 4 past the lead threshold (26.0 ps). At ss seed 16 lies 2.6 ps past the 32.0 ps lag threshold, so offset_seed_margin, met there before, is now missed at every corner. The window thresholds are those of the CI run. The nominal codes stay inside their first bracket, and their offsets move by under 0.04 ps because the slope is now that of one segment (lag at ff and tt, lead at ss). Seeds whose zero lies within ±10 ps move by at most 1.1 ps for the same reason. The extra runs cost 61% more CPU at ff, 53% more at tt and 52% more at ss.
+
 ### Mismatch seeds
 
 The offset bench also runs 20 fixed seeds at the trimmed code. Each seed sets a 10 mV sigma delvtrand on every device of both receivers, the PFD, the lock window, the bias, the pump and the amplifier (192 devices), and each value is read back from ngspice. Each seed starts from its own operating point of the bias, pump and amplifier, and its offset is taken at the PFD pins, so it includes what the two receivers add. The lock window's threshold is measured in the same bench with nominal devices, by sweeping the skew one cycle a step (6 ps steps, then 1 ps steps inside the bracket) with a leading and a lagging divider. Note that phase_ok holds out of lock down to a smaller skew than the one that took it out (at ff it read out of lock at 24 ps after 24 ps of lead, and in lock at 24 ps when the skew rose from 20 ps), so the sweep starts each side from aligned edges. The margin is the least distance, over the seeds, from a seed's offset to the window edge on its own side.
