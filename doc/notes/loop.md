@@ -31,7 +31,8 @@ reaches the PFD pin on the divider's edge. The pump turns on half a cycle before
 
 The bench prints each run's CPU (settling_cpu_s, step_cpu_s, lock_cpu_s and so on) and the largest
 step that it took, read from the run's own time points (settling_step_ps, step_step_ps,
-lock_step_ps).
+lock_step_ps). At the end it prints the sum of the runs' CPU (total_cpu_s) and its own wall time from
+start to end (wall_s).
 
 ## Settling run
 
@@ -118,6 +119,65 @@ pulls vctrl down, and the divider's edge moves later towards the reference. corr
 far the divider-to-reference error moved the way of the offset from the first edge after it to the
 fifth, and correction_ok is 1 when that is at least a tenth of the offset. A pump wired backwards
 moves the error the other way and reads 0, and so does a pump that does nothing.
+
+## Runs side by side
+
+Calibration runs its ring decks in turn, because each picks the next control point, and the operating
+point needs its result. After that the runs wait on one another only in a few places, so the bench
+goes through three more steps and runs everything within a step side by side through pllsim.pool:
+
+| Step | Side by side | Needs |
+|---|---|---|
+| alignment | the alignment run | the operating point |
+| spur decks | the loaded ring 10 mV either side of the lock voltage (spur_low, spur_high) | the lock voltage, from the alignment |
+| main runs | settling (divider deck, settling alignment, settling run), step (step run, model block fits, model run) and lock (lock alignment, lock run) | the ring fit and the gain at the lock voltage, from the spur decks |
+
+The runs of one job go in turn, since each needs the one before it (the model repeats the step run's
+start). The settling job comes first. It is about as long as the step job at tt and ss, and at ff it
+may repeat at a 5 ps step, which took about 1,200 s of CPU there. The pool starts its first job at
+once and the others only while fewer ngspice processes than cores run on the machine. With every
+core busy the jobs therefore run in turn as before, and in a sign-off run the loop's side runs wait
+until the short benches have ended.
+
+Each run keeps its figures in a log of its own, and the bench prints the logs in the order of the
+table, each under its `run ...` line, once the runs of its step have ended, so the log reads the
+same whichever run ends first. A run that fails still fails the bench. The pool raises the first
+error in job order once the runs that had started have ended, and the bench prints what every run had
+reported before it exits non-zero. tests/test_loop_bench.py checks the order of the logs with runs
+that end in reverse order, the CPU sum, the spur gain with either ring deck ending first, and a
+failure in each job and in a spur deck.
+
+We ran the bench through `signoff sim signoff/pll.toml loop --corner X --out build/NAME` on the
+schematic netlists, once from a copy of the version that ran everything in turn (commit e2cebc0) and
+once with the runs side by side. Other simulations shared the 8 cores throughout. The older version
+prints no wall_s, so its wall time is the elapsed time of `signoff sim`, which runs about 2 s longer
+than the bench.
+
+| Corner, case | In turn: CPU (s) | In turn: wall (s) | Side by side: CPU (s) | Side by side: wall (s) |
+|---|---|---|---|---|
+| tt, one after the other | 841.0 | 849 | 1,007.0 | 620.3 |
+| tt, both at once | 876.0 | 1,003 | 889.2 | 943.1 |
+| ss | 885.7 | 941 | 941.5 | 755.4 |
+
+The ss run in turn is the loop bench of the clean-clone CI run of commit f09ea88, which is the same
+bench, with its wall time from the times of its run folder's files. Every other figure (36 a corner,
+among them lock_phase_ps, freq_error_ppm, spur_dbc, power_mw, model_error_pct and correction_ps) was
+equal to the last printed digit at tt in all four runs and at ss against the CI run, and every loop
+row was met at ss. So the change moves only the times.
+
+The CPU follows the load on the machine rather than the split. The load average rose from 1 to 10
+during the first tt run in turn, and 4 to 23 ngspice processes ran on the machine during the others.
+Calibration runs alone in both versions, yet in the first tt pair it took 34.2 s before and 42.2 s
+after, 23% more, against 20% more for the whole bench. Run at the same time, the two versions
+differed by 1.5%.
+
+The wall time depends on idle cores. In the first tt pair the three main jobs ran side by side for
+430 of the bench's 620 s and the wall time fell by 27%. In the second the machine held 8 or more
+ngspice processes nearly throughout, the pool gave the bench a second core for only about 95 s, and
+the wall time fell by 6%. At ss two jobs ran side by side for 386 s while the third waited for a
+core. With every core free the bench would take about 340 s at tt: calibration, alignment and spur
+decks, then the longest job (about 270 s, the step run with the model), estimated from the CPU
+figures of the run in turn.
 
 ## Results and CPU
 
