@@ -21,6 +21,8 @@ WINDOW_EDGE = 0.2
 PRESET_STEP = 0.05
 COLUMNS = ["code", "f_low_hz", "f_mid_hz", "f_high_hz"]
 CODES = 32
+# the trim's highest code, as in rtl/pump_trim.sv and pllsim.loop
+CODE_CEILING = 26
 
 
 class LogicBenchError(RuntimeError):
@@ -91,7 +93,7 @@ def nearest_band(rows):
 def trim_code(row, vdd):
     """round(2048 / count difference) for the gain counts of one band."""
     difference = 128 * (ring_ghz(row, vdd / 2 + PRESET_STEP, vdd) - ring_ghz(row, vdd / 2 - PRESET_STEP, vdd))
-    return min(63, max(1, round(2048 / difference)))
+    return min(CODE_CEILING, max(1, round(2048 / difference)))
 
 
 def corners():
@@ -133,6 +135,7 @@ def cases():
         Case("band_11111", "tt", placed(tt, 31, 2, TARGET_GHZ), options={"expect_band": 31}),
         Case("beyond_00000", "tt", placed(tt, 0, 3, TARGET_GHZ / step_low), expect="cal_error"),
         Case("beyond_11111", "tt", placed(tt, 31, 1, TARGET_GHZ * step_high), expect="cal_error"),
+        Case("trim_ceiling", "tt", flattened(tt, 0.7)),
         Case("flat_gain", "tt", scaled(flattened(tt, 0.05), TARGET_GHZ / between), expect="cal_error"),
         Case("reversed_gain", "tt", reversed_gain(tt), expect="cal_error"),
         Case("search_ends_at_31", "tt", placed(tt, 31, 2, TARGET_GHZ * 1.03), options={"expect_band": 31}),

@@ -2,10 +2,13 @@
 
 // Pump trim. The two gain counts (div4 over 128 reference cycles at mid - 0.05 V
 // and mid + 0.05 V) differ by 51.2 at 4 GHz/V, so code = round(2048 / difference)
-// holds code times gain at 40 uA times 4 GHz/V. The code is found bit by bit in
-// six cycles. cal_fail is raised when the gain is not positive or the lock
+// holds code times gain at 40 uA times 4 GHz/V, up to CODE_CEILING, the highest
+// code whose up and down currents still match over the control window at ss. The
+// code is found bit by bit in six cycles. cal_fail is raised when the gain is not positive or the lock
 // voltage projected from the counts lies outside mid +/- 0.12 V.
-module pump_trim (
+module pump_trim #(
+    parameter logic [5:0] CODE_CEILING = 6'd26
+) (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        low_end,
@@ -66,7 +69,7 @@ module pump_trim (
                 bit_index <= 3'd5;
                 running   <= 1'b1;
             end else if (running) begin
-                if (product <= 20'(bound)) code <= trial;
+                if (product <= 20'(bound) && trial <= CODE_CEILING) code <= trial;
                 if (bit_index == 3'd0) running   <= 1'b0;
                 else                   bit_index <= bit_index - 3'd1;
             end

@@ -265,11 +265,11 @@ module tb_pll_ctrl;
         difference = int'(gain_high) - int'(gain_low);
         if (difference > 0) begin
             code = (4096 + difference) / (2 * difference);
-            if (code > 63) code = 63;
+            if (code > 26) code = 26;
             if (code < 1) code = 1;
             check(icp == code, $sformatf("icp %0d, round(2048 / %0d) is %0d", icp, difference, code));
             gain = (ideal_high - ideal_low) / 12.8;
-            if (2048.0 / (ideal_high - ideal_low) >= 1.0 && 2048.0 / (ideal_high - ideal_low) <= 63.0)
+            if (2048.0 / (ideal_high - ideal_low) >= 1.0 && 2048.0 / (ideal_high - ideal_low) <= 26.0)
                 check(icp * gain >= 144.0 && icp * gain <= 176.0,
                       $sformatf("icp %0d times gain %.2f GHz/V is not within 10%% of 160", icp, gain));
         end

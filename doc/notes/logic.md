@@ -63,8 +63,11 @@ keeps whichever of the two counts lies nearer 64 (c on a tie). Note that when no
 has never been counted, so in that case the neighbour step counts code 0 and compares it with the
 count of code 1 from the last trial.
 
-The trim computes icp = round(2048 / (count_high - count_low)), clipped to 1 to 63, bit by bit in six
-cycles. At 4 GHz/V the two counts differ by 51.2, which gives code 40, so code times gain stays at
+The trim computes icp = round(2048 / (count_high - count_low)), clipped to 1 to 26, bit by bit in six
+cycles. Code 26 is the highest whose up and down currents still match within 5% over the control
+window at ss (doc/notes/charge_pump.md), and the bit search keeps a trial bit only while the trial code
+stays at or below it, so it ends on the lesser of the rounded code and 26 (logic bench case
+trim_ceiling, a gain of 0.7 times tt's that rounds to code 30). At 4 GHz/V the two counts differ by 51.2, which gives code 40, so code times gain stays at
 40 µA times 4 GHz/V, the product the filter (2.2 kΩ, 70 pF, 3 pF) is designed for.
 
 ## Calibration check
