@@ -28,6 +28,8 @@ FATAL_PATTERNS = [
     r"no such vector",
     r"measure .* failed",
     r"is not a valid",
+    # a start value that names no node of the deck is dropped with only a warning
+    r"on non-existent node",
 ]
 
 
@@ -58,8 +60,12 @@ class Run:
     measures: dict = field(default_factory=dict)
 
 
-def run_deck(text, folder, name="deck"):
-    """Write and run one deck; fail on any sign of a bad run. Returns the log and CPU time."""
+def run_deck(text, folder, name="deck", fatal=FATAL_PATTERNS):
+    """Write and run one deck; fail on any sign of a bad run. Returns the log and CPU time.
+
+    fatal: the log patterns that fail the run. Only an operating-point solve that judges its point by
+    its own figures passes fewer (pllsim.operating_point).
+    """
     folder = Path(folder)
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
@@ -79,7 +85,7 @@ def run_deck(text, folder, name="deck"):
     cpu = usage.ru_utime + usage.ru_stime
     if returncode != 0:
         raise SimulationError(f"{deck} exited {returncode}; see {log_path}")
-    for pattern in FATAL_PATTERNS:
+    for pattern in fatal:
         match = re.search(pattern, log, re.MULTILINE | re.IGNORECASE)
         if match:
             start = log.rfind("\n", 0, match.start()) + 1

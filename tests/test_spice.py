@@ -123,3 +123,9 @@ def test_short_step_stop_is_read_from_the_log(tmp_path):
     log.write_text("Error: no such vector v(div)\n")
     assert not stopped_on_short_step(log)
     assert not stopped_on_short_step(tmp_path / "missing.log")
+
+
+def test_a_start_value_on_a_missing_node_fails(tmp_path):
+    text = "start on a missing node\nr1 a 0 1k\n.ic v(b)=0.1\n.control\ntran 1p 2p uic\necho DECK-END\n.endc\n.end\n"
+    with pytest.raises(SimulationError, match="non-existent node"):
+        run_deck(text, tmp_path)

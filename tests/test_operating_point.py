@@ -1,0 +1,137 @@
+from pathlib import Path
+
+import pytest
+
+from pllsim import operating_point
+from pllsim.operating_point import NOMINAL, SEEDS, Limits, figures, solve
+from pllsim.spice import SimulationError, run_deck
+
+CASES = Path(__file__).parent / "cases"
+VDD = 0.7
+
+
+def circuit(name):
+    return ["* operating point case", *(CASES / name).read_text().splitlines()]
+
+
+# solving
+
+def test_a_point_that_warns_during_gmin_stepping_is_found_with_its_voltages(tmp_path):
+    point = solve(circuit("operating_point_gmin.spice"), tmp_path, VDD)
+    log = (tmp_path / "operating_point.log").read_text()
+    assert "singular matrix" in log and "gmin stepping completed" in log
+    assert point.voltages == pytest.approx({"nbias": 0.25, "pbias": 0.45, "vdd": 0.7, "xbias.tail": 0.1},
+                                           abs=1e-6)
+    assert point.unit_current == pytest.approx(1e-6, rel=1e-4)
+    assert point.nbias == pytest.approx(0.25, abs=1e-6)
+    assert point.pbias == pytest.approx(0.45, abs=1e-6)
+
+
+def test_the_same_warning_still_fails_an_ordinary_deck(tmp_path):
+    text = "\n".join(circuit("operating_point_gmin.spice") + [".control", "op", "echo DECK-END", ".endc", ".end"])
+    with pytest.raises(SimulationError, match="singular matrix"):
+        run_deck(text + "\n", tmp_path)
+
+
+def test_a_point_with_no_solution_fails(tmp_path):
+    with pytest.raises(SimulationError, match="source stepping failed"):
+        solve(circuit("operating_point_no_solution.spice"), tmp_path, VDD)
+
+
+def test_a_point_outside_its_ranges_fails_after_solving(tmp_path):
+    narrow = Limits(unit_current=(1.1e-6, 2e-6), nbias=NOMINAL.nbias, pbias_drop=NOMINAL.pbias_drop)
+    with pytest.raises(SimulationError, match="unit current is 1 uA"):
+        solve(circuit("operating_point_gmin.spice"), tmp_path, VDD, limits=narrow)
+
+
+def test_cases_are_solved_in_one_deck_from_a_start(tmp_path):
+    cases = [("nominal", []), ("stronger", ["alter @r.xbias.rref[resistance]=50k"])]
+    points = solve(circuit("operating_point_gmin.spice"), tmp_path, VDD, start={"nbias": 0.25, "pbias": 0.45},
+                   cases=cases)
+    # 1 uA over 50 kOhm, and the cubic element's 0.15 V above it
+    assert points["stronger"].voltages["xbias.tail"] == pytest.approx(0.05, abs=2e-4)
+    assert points["stronger"].nbias == pytest.approx(0.20, abs=2e-4)
+    assert points["nominal"].nbias == pytest.approx(0.25, abs=1e-6)
+    assert ".nodeset v(nbias)=0.25 v(pbias)=0.45" in (tmp_path / "operating_point.sp").read_text()
+
+
+def test_a_case_that_printed_nothing_fails():
+    log = "CASE nominal START\nnbias = 0.25\npbias = 0.45\nunit_current = 1e-06\nCASE nominal END\n"
+    with pytest.raises(SimulationError, match="seed01: the operating point printed nothing"):
+        operating_point.read_points(log, ["nominal", "seed01"], "xbias", VDD, NOMINAL)
+
+
+# judging
+
+GOOD = {"unit_current": 1.0e-6, "nbias": 0.22, "pbias": 0.48, "xbias.tail": 0.059, "vdd#branch": -2e-6,
+        "n.xbias.nref1#t": 0.61}
+
+
+def judged(limits=NOMINAL, **changes):
+    return figures({**GOOD, **changes}, "xbias", VDD, limits)
+
+
+def test_a_good_point_keeps_its_nodes_and_drops_branch_currents():
+    point = judged()
+    assert point.voltages == {"nbias": 0.22, "pbias": 0.48, "xbias.tail": 0.059}
+    assert point.unit_current == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("changes, figure", [
+    ({"unit_current": 0.3e-6}, "unit current"),
+    ({"unit_current": 3e-6}, "unit current"),
+    ({"unit_current": 2e-9}, "unit current"),
+    ({"nbias": 0.05}, "nbias"),
+    ({"nbias": 0.6}, "nbias"),
+    ({"pbias": 0.65}, "vdd - pbias"),
+    ({"pbias": 0.2}, "vdd - pbias"),
+])
+def test_a_figure_outside_its_range_fails_on_either_side(changes, figure):
+    with pytest.raises(SimulationError, match=figure):
+        judged(**changes)
+
+
+def test_the_zero_current_state_fails():
+    # the bias disabled at tt: 2.4 nA, both gates at their rails
+    with pytest.raises(SimulationError):
+        judged(unit_current=2.4e-9, nbias=0.0, pbias=VDD)
+
+
+def test_the_current_is_read_as_a_magnitude():
+    assert judged(unit_current=-1.2e-6).unit_current == pytest.approx(1.2e-6)
+
+
+def test_seed_ranges_hold_a_point_the_nominal_ranges_refuse():
+    with pytest.raises(SimulationError):
+        judged(unit_current=0.3e-6)
+    assert judged(SEEDS, unit_current=0.3e-6).unit_current == pytest.approx(0.3e-6)
+
+
+@pytest.mark.parametrize("missing", ["unit_current", "nbias", "pbias"])
+def test_a_missing_figure_fails(missing):
+    values = {key: value for key, value in GOOD.items() if key != missing}
+    with pytest.raises(SimulationError, match=f"no figure for {missing}"):
+        figures(values, "xbias", VDD, NOMINAL)
+
+
+def test_the_figures_follow_the_bias_instance_path():
+    values = {"unit_current": 1e-6, "xpll.nbias": 0.22, "xpll.pbias": 0.48, "nbias": 0.0, "pbias": VDD}
+    point = figures(values, "xpll.xbias", VDD, NOMINAL)
+    assert (point.nbias, point.pbias) == (0.22, 0.48)
+
+
+# renaming
+
+def test_prefixes_map_every_node_and_drop_the_rest():
+    point = figures({"unit_current": 1e-6, "xpll.nbias": 0.22, "xpll.pbias": 0.48, "xpll.xbias.tail": 0.059,
+                     "xpll.xcp.pref": 0.4, "xpll.xcp_amp.tail": 0.1, "vctrl": 0.35}, "xpll.xbias", VDD, NOMINAL)
+    renamed = point.renamed({"xpll.xcp.": "xpump.", "xpll.xcp_amp.": "xbuffer.", "xpll.": ""})
+    assert renamed == {"nbias": 0.22, "pbias": 0.48, "xbias.tail": 0.059, "xpump.pref": 0.4, "xbuffer.tail": 0.1}
+    assert point.renamed()["vctrl"] == 0.35
+    assert point.ic_line({"xpll.xcp.": "xpump."}) == ".ic v(xpump.pref)=0.4"
+    assert point.nodeset_line({"xpll.n": "n"}) == ".nodeset v(nbias)=0.22"
+
+
+def test_a_mapping_that_keeps_no_node_fails():
+    with pytest.raises(SimulationError):
+        judged().ic_line({"xpll.": ""})
