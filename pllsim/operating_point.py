@@ -125,8 +125,9 @@ def solve(circuit, folder, vdd, bias="xbias", start=None, limits=NOMINAL, cases=
     circuit: the deck's lines up to .control (title, includes, sources and instances).
     bias: the bias instance's path, whose Rref, nbias and pbias are judged.
     start: a .nodeset line, or {node: volts}, to begin the search from.
-    cases: (tag, control lines) pairs, each solved in turn in the same deck after its lines, such
-    as mismatch seeds; without them the circuit is solved as it stands.
+    cases: (tag, control lines) or (tag, control lines, limits), each solved in turn in the same deck
+    after its lines, such as pump codes and mismatch seeds; without them the circuit is solved as it
+    stands. A case without limits of its own is judged by `limits`.
     Returns a Point, or {tag: Point} with cases, each Point carrying the deck's CPU time.
     """
     lines = list(circuit)
@@ -135,23 +136,25 @@ def solve(circuit, folder, vdd, bias="xbias", start=None, limits=NOMINAL, cases=
     elif start:
         lines.append(start)
     lines.append(".control")
-    tags = []
-    for tag, control in cases or [("nominal", [])]:
-        tags.append(tag)
+    judges = {}
+    for case in cases or [("nominal", [])]:
+        tag, control = case[:2]
+        judges[tag] = case[2] if len(case) > 2 else limits
         lines += [*control, f"echo CASE {tag} START", *solve_lines(bias), f"echo CASE {tag} END", "destroy all"]
     lines += ["echo DECK-END", ".endc", ".end"]
     run = run_deck("\n".join(lines) + "\n", folder, name, fatal=SOLVE_FATAL)
-    points = read_points(run.log, tags, bias, vdd, limits)
+    points = read_points(run.log, judges, bias, vdd)
     for point in points.values():
         point.cpu_s = run.cpu_s
     return points if cases else points["nominal"]
 
 
-def read_points(log, tags, bias, vdd, limits):
-    """{tag: Point} from a solve deck's log; a case that printed nothing fails."""
+def read_points(log, judges, bias, vdd):
+    """{tag: Point} from a solve deck's log, each judged by its limits in judges {tag: Limits}; a case
+    that printed nothing fails."""
     blocks = dict(CASE_BLOCK.findall(NOTE.sub("", log)))
     points = {}
-    for tag in tags:
+    for tag, limits in judges.items():
         if tag not in blocks:
             raise SimulationError(f"{tag}: the operating point printed nothing")
         values = {key.lower(): float(value) for key, value in VALUE_LINE.findall(blocks[tag])}

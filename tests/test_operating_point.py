@@ -45,7 +45,7 @@ def test_a_point_outside_its_ranges_fails_after_solving(tmp_path):
 
 
 def test_cases_are_solved_in_one_deck_from_a_start(tmp_path):
-    cases = [("nominal", []), ("stronger", ["alter @r.xbias.rref[resistance]=50k"])]
+    cases = [("nominal", []), ("stronger", ["alter @r.xbias.rref[resistance]=50k"], SEEDS)]
     points = solve(circuit("operating_point_gmin.spice"), tmp_path, VDD, start={"nbias": 0.25, "pbias": 0.45},
                    cases=cases)
     # 1 uA over 50 kOhm, and the cubic element's 0.15 V above it
@@ -55,10 +55,19 @@ def test_cases_are_solved_in_one_deck_from_a_start(tmp_path):
     assert ".nodeset v(nbias)=0.25 v(pbias)=0.45" in (tmp_path / "operating_point.sp").read_text()
 
 
+def test_each_case_is_judged_by_its_own_limits(tmp_path):
+    # 2 uA at 50 kOhm: inside the nominal range, outside a case's own
+    narrow = Limits(unit_current=(0.5e-6, 1.5e-6), nbias=NOMINAL.nbias, pbias_drop=NOMINAL.pbias_drop)
+    cases = [("nominal", []), ("stronger", ["alter @r.xbias.rref[resistance]=50k", "alter @i.xbias.ipull[dc]=2u"],
+                                            narrow)]
+    with pytest.raises(SimulationError, match="stronger: unit current is 2 uA"):
+        solve(circuit("operating_point_gmin.spice"), tmp_path, VDD, cases=cases)
+
+
 def test_a_case_that_printed_nothing_fails():
     log = "CASE nominal START\nnbias = 0.25\npbias = 0.45\nunit_current = 1e-06\nCASE nominal END\n"
     with pytest.raises(SimulationError, match="seed01: the operating point printed nothing"):
-        operating_point.read_points(log, ["nominal", "seed01"], "xbias", VDD, NOMINAL)
+        operating_point.read_points(log, {"nominal": NOMINAL, "seed01": SEEDS}, "xbias", VDD)
 
 
 # judging
