@@ -37,12 +37,15 @@ SEEDS = Limits(unit_current=(0.15e-6, 5e-6), nbias=(0.08, 0.5), pbias_drop=(0.08
 CASE_BLOCK = re.compile(r"^CASE (\w+) START$(.*?)^CASE \1 END$", re.MULTILINE | re.DOTALL)
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.#]*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 UNIT_CURRENT = "unit_current"
+BRANCH = "#branch"
 
 
 @dataclass
 class Point:
-    """One solved operating point: every node voltage that print all gave, names in lower case."""
+    """One solved operating point: every node voltage and source current that print all gave (currents
+    by source name, into its positive node), names in lower case."""
     voltages: dict
+    currents: dict
     unit_current: float
     nbias: float
     pbias: float
@@ -111,7 +114,8 @@ def figures(values, bias, vdd, limits, tag="operating point"):
     # cannot address those nodes.
     voltages = {name: value for name, value in values.items()
                 if name != UNIT_CURRENT and "#" not in name}
-    return Point(voltages, unit_current, nbias, pbias, vdd)
+    currents = {name[:-len(BRANCH)]: value for name, value in values.items() if name.endswith(BRANCH)}
+    return Point(voltages, currents, unit_current, nbias, pbias, vdd)
 
 
 def solve_lines(bias):

@@ -18,6 +18,8 @@ def circuit(name):
 
 def test_a_point_that_warns_during_gmin_stepping_is_found_with_its_voltages(tmp_path):
     point = solve(circuit("operating_point_gmin.spice"), tmp_path, VDD)
+    # 1 uA into each branch, drawn from the supply
+    assert point.currents == pytest.approx({"vsupply": -2e-6}, rel=1e-4)
     log = (tmp_path / "operating_point.log").read_text()
     assert "singular matrix" in log and "gmin stepping completed" in log
     assert point.voltages == pytest.approx({"nbias": 0.25, "pbias": 0.45, "vdd": 0.7, "xbias.tail": 0.1},
@@ -80,9 +82,10 @@ def judged(limits=NOMINAL, **changes):
     return figures({**GOOD, **changes}, "xbias", VDD, limits)
 
 
-def test_a_good_point_keeps_its_nodes_and_drops_branch_currents():
+def test_a_good_point_keeps_its_nodes_and_source_currents_apart():
     point = judged()
     assert point.voltages == {"nbias": 0.22, "pbias": 0.48, "xbias.tail": 0.059}
+    assert point.currents == {"vdd": -2e-6}
     assert point.unit_current == pytest.approx(1e-6)
 
 
