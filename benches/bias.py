@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from pllsim import operating_point  # noqa: E402
 from pllsim.corner import cpu_seconds, from_environment, report  # noqa: E402
 from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
 
@@ -23,19 +24,24 @@ LEAST_RUNNING_A = 0.3e-6
 NOMINAL_CODE = 20
 
 
-def deck(corner):
+def circuit(corner, supply, vctrl):
     code = " ".join("vdd" if NOMINAL_CODE >> bit & 1 else "vss" for bit in range(6))
     return f"""* bias start-up from a supply ramp
 {corner.includes()}
-vsupply vdd 0 pwl(0 0 {RAMP_S} {corner.vdd})
+vsupply vdd 0 {supply}
 vground vss 0 0
 xbias vdd nbias pbias vdd vss bias
 
 * pump at the nominal code, both currents idle into the buffer
 xpump vss vdd vss vdd {code} vctrl dummy nbias pbias vdd vss cp
 xbuffer vctrl dummy nbias vdd vss cp_amp
-vctrl vctrl 0 pwl(0 0 {RAMP_S} {corner.vdd / 2})
+vctrl vctrl 0 {vctrl}
+"""
 
+
+def deck(corner):
+    ramp = f"pwl(0 0 {RAMP_S} {corner.vdd})"
+    return circuit(corner, ramp, f"pwl(0 0 {RAMP_S} {corner.vdd / 2})") + f"""
 .control
 tran 0.1n {STOP_S}
 wrdata startup.txt v(xbias.tail)
@@ -64,6 +70,13 @@ def settling(time, current, settle_by=SETTLE_BY_S, final_window=FINAL_WINDOW_S,
 
 def main():
     corner = from_environment()
+
+    # The start-up must end on the operating point of the same circuit at full supply. The ramp
+    # itself starts from 0 V on every node, since the start-up is what this bench measures.
+    running = operating_point.solve(circuit(corner, corner.vdd, corner.vdd / 2).splitlines(),
+                                    corner.folder / "operating_point", corner.vdd,
+                                    start={"nbias": 0.22, "pbias": 0.48})
+
     folder = corner.folder / "startup"
     run = run_deck(deck(corner), folder)
     if run.measures.get("rref", 0) <= 0:
@@ -73,14 +86,20 @@ def main():
     # Rref returns to vss, so the voltage across it is the unit current times its value
     drop = data["v(xbias.tail)"]
     final, settled = settling(time, drop / run.measures["rref"])
+    reached = abs(final - running.unit_current) <= SETTLE_TOLERANCE * running.unit_current
 
-    report("start_ok", 1 if settled else 0)
+    report("start_ok", 1 if settled and reached else 0)
     report("unit_current_ua", final * 1e6)
+    report("operating_point_current_ua", running.unit_current * 1e6)
     report("current_r_mv", final * run.measures["rref"] * 1e3)
     report("cpu_s", cpu_seconds())
     if not settled:
         print(f"bias did not settle to {final * 1e6:.3g} uA within {SETTLE_TOLERANCE:.0%} by "
               f"{SETTLE_BY_S * 1e6:.3g} us", file=sys.stderr)
+        return 1
+    if not reached:
+        print(f"bias settled at {final * 1e6:.3g} uA, not within {SETTLE_TOLERANCE:.0%} of its operating "
+              f"point's {running.unit_current * 1e6:.3g} uA", file=sys.stderr)
         return 1
     return 0
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Pump current, compliance and up/down mismatch over the control window."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -9,8 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from pllsim import operating_point  # noqa: E402
 from pllsim.corner import cpu_seconds, from_environment, report  # noqa: E402
-from pllsim.spice import SimulationError, nodeset_line, read_wrdata, run_deck  # noqa: E402
+from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
 
 CODES = (1, 20, 63)
 NOMINAL_CODE = 20
@@ -22,43 +22,40 @@ def window(vdd):
     return np.linspace(WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V, POINTS)
 
 
-# the bias also has a zero-current state, so DC starts near the running one
+# the bias also has a zero-current state, so the operating point's search starts near the running one
 BIAS_NODESET = {"nbias": 0.22, "pbias": 0.48, "xbias.enb": 0.0, "xbias.kick": 0.0}
 PUMP_NODESET = {"xpump.pref": 0.4, "xpump.nref": 0.27}
-BIAS_LINE = re.compile(r"^\s*(nbias|pbias|xbias\.enb|xbias\.kick)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+# every node of the bias, pump and amplifier, whose voltages start each sweep
+BLOCK_NODES = {name: name for name in ("nbias", "pbias", "dummy", "xbias.", "xpump.", "xbuffer.")}
 
 
-def bias_deck(corner):
-    return "\n".join(["* bias operating point", corner.includes(), f"vsupply vdd 0 {corner.vdd}", "vground vss 0 0",
-                      "xbias vdd nbias pbias vdd vss bias", nodeset_line(BIAS_NODESET), ".control", "op",
-                      "print nbias pbias xbias.enb xbias.kick", "echo DECK-END", ".endc", ".end", ""])
-
-
-def bias_point(log):
-    """nbias, pbias and the bias cell's start-up nodes from the bias deck's printout."""
-    values = {name.lower(): float(value) for name, value in BIAS_LINE.findall(log)}
-    if set(values) != set(BIAS_NODESET):
-        raise SimulationError(f"the bias operating point printed {sorted(values)}, not {sorted(BIAS_NODESET)}")
-    return values
-
-
-def deck(corner, bias=None):
-    low, high = window(corner.vdd)[[0, -1]]
-    step = (high - low) / (POINTS - 1)
-    lines = [
+def circuit(corner, code=NOMINAL_CODE):
+    """Bias, pump and amplifier with the pump steering up at `code` and vctrl at mid-window."""
+    vdd = corner.vdd
+    return [
         "* pump current over the control window",
         corner.includes(),
-        f"vsupply vdd 0 {corner.vdd}",
+        f"vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "xbias vdd nbias pbias vdd vss bias",
-        "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0",
-        *(f"vicp{bit} icp{bit} 0 0" for bit in range(6)),
+        f"vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+        *(f"vicp{bit} icp{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6)),
         "xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vctrl dummy nbias pbias vdd vss cp",
         "xbuffer vctrl dummy nbias vdd vss cp_amp",
-        f"vctrl vctrl 0 {low}",
-        nodeset_line({**(bias or BIAS_NODESET), **PUMP_NODESET}),
-        ".control",
+        f"vctrl vctrl 0 {vdd / 2}",
     ]
+
+
+def nominal_point(corner, folder):
+    """The operating point at the nominal code, found from the hand nodesets and judged by the bias."""
+    return operating_point.solve(circuit(corner), folder, corner.vdd, start={**BIAS_NODESET, **PUMP_NODESET})
+
+
+def deck(corner, start):
+    """The window sweeps, every one starting from `start`, a .nodeset line."""
+    low, high = window(corner.vdd)[[0, -1]]
+    step = (high - low) / (POINTS - 1)
+    lines = [*circuit(corner), start, ".control"]
     for code in CODES:
         lines += [f"alter vicp{bit} dc = {corner.vdd if code >> bit & 1 else 0}" for bit in range(6)]
         for direction in ("up", "down"):
@@ -102,14 +99,9 @@ def droop_pct(current):
 
 def main():
     corner = from_environment()
-    # At ss, 0.665 V and -40 °C the fixed nodesets left the first operating point with a singular-matrix
-    # warning, so the sweeps start from the bias cell's own operating point. Only the two bias lines are
-    # carried over, because near-zero nodesets on the start-up nodes made gmin stepping warn again there
-    # for some values and not others.
-    point = bias_point(run_deck(bias_deck(corner), corner.folder / "bias", "bias").log)
-    bias = {name: point[name] for name in ("nbias", "pbias")}
+    point = nominal_point(corner, corner.folder / "operating_point")
     folder = corner.folder / "window"
-    run_deck(deck(corner, bias), folder)
+    run_deck(deck(corner, point.nodeset_line(BLOCK_NODES)), folder)
 
     middle = POINTS // 2
     droop = 0.0

@@ -1,16 +1,16 @@
 """Static phase offset of receiver, PFD, pump and amplifier with identical edges at both PFD pins."""
 
 import csv
-import re
 import sys
 from dataclasses import dataclass
 from functools import partial
+from pathlib import Path
 
 import numpy as np
 
-from pllsim import loop, measure, mismatch, pool
+from pllsim import loop, measure, mismatch, operating_point, pool
 from pllsim.corner import from_environment, report
-from pllsim.spice import SimulationError, nodeset_line, read_wrdata, run_deck
+from pllsim.spice import SimulationError, read_wrdata, run_deck
 
 PERIOD = loop.PERIOD
 START = 1e-9
@@ -234,47 +234,36 @@ def measure_run(corner, code, vhold, start, folder, tag, control=(), check=None)
 
 # mismatch seeds
 
-OP_BLOCK = re.compile(r"^CASE (\w+) START$(.*?)^CASE \1 END$", re.MULTILINE | re.DOTALL)
-OP_LINE = re.compile(r"^\s*(xpll\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
-
-
 def operating_points(corner, vhold, folder, cases, paths, nominal):
     """Operating points of the idle pump blocks for (tag, code, seed) cases, from one deck.
 
-    The nominal operating point at the trimmed code is the nodeset, because from the loop's few
-    nodesets gmin stepping warns of a singular matrix for some codes and seeds.
+    Every case starts from the nominal operating point at the trimmed code and is judged by the bias
+    cell's figures, a seed by the ranges that hold for the seeds.
     """
     vdd = corner.vdd
     lines = ["* analog operating points over codes and mismatch seeds", corner.includes(), PUMP_IDLE,
              f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}", f"vstart vctrl 0 {vhold}"]
     lines += [f"vicp{bit} icp{bit} 0 0" for bit in range(6)]
-    lines += ["xpll bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 pll_analog",
-              nodeset_line(nominal), ".control"]
-    seeds = []
+    lines.append("xpll bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 pll_analog")
+    solves = []
     for tag, code, seed in cases:
-        lines += [f"alter vicp{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(6)]
-        lines += mismatch.alter_lines(paths, seed)
-        seeds.append(seed)
-        lines += [f"echo CASE {tag} START", "op", "print all", f"echo CASE {tag} END", "destroy all"]
-    lines += ["echo DECK-END", ".endc", ".end"]
-    run = run_deck("\n".join(lines) + "\n", folder, "analog_op")
-    mismatch.check_readback(run.log, paths, seeds)
-    return case_points(run.log, [tag for tag, _, _ in cases]), run.cpu_s
+        control = [f"alter vicp{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(6)]
+        control += mismatch.alter_lines(paths, seed)
+        solves.append((tag, control, operating_point.SEEDS if seed else operating_point.NOMINAL))
+    points = operating_point.solve(lines, folder, vdd, bias="xpll.xbias", start=nominal, cases=solves,
+                                   name="analog_op")
+    mismatch.check_readback((Path(folder) / "analog_op.log").read_text(), paths,
+                            [seed for _, _, seed in cases])
+    return case_starts(points), next(iter(points.values())).cpu_s
 
 
-def case_points(log, tags):
-    """Start voltages of each case from the blocks that the operating point deck printed."""
-    blocks = dict(OP_BLOCK.findall(mismatch.NOTE.sub("", log)))
-    points = {}
-    for tag in tags:
-        if tag not in blocks:
-            raise SimulationError(f"{tag}: the operating point printed nothing")
-        voltages = {name.lower(): float(value) for name, value in OP_LINE.findall(blocks[tag])}
-        for needed in ("xpll.nbias", "xpll.dummy"):
-            if needed not in voltages:
-                raise SimulationError(f"{tag}: the operating point printed no voltage for {needed}")
-        points[tag] = start_voltages(voltages)
-    return points
+def case_starts(points):
+    """Start voltages of the pump blocks from each case's operating point."""
+    starts = {tag: start_voltages(point.voltages) for tag, point in points.items()}
+    for tag, start in starts.items():
+        if "xpll.dummy" not in start:
+            raise SimulationError(f"{tag}: the operating point printed no voltage for xpll.dummy")
+    return starts
 
 
 def seed_job(corner, code, vhold, start, paths, seed, folder):

@@ -1,13 +1,12 @@
 """Block parameters of the behavioural model, measured on the transistor cells at the bench's corner."""
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from pllsim import loop, measure, ring
-from pllsim.spice import nodeset_line, read_wrdata, run_deck
+from pllsim import loop, measure, operating_point, ring
+from pllsim.spice import read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = 64
@@ -319,11 +318,11 @@ def pump_schedule(codes=range(CODES)):
     return cases
 
 
-def pump_deck(corner, extra="", codes=range(CODES)):
+def pump_circuit(corner, extra="", codes=range(CODES)):
     """Bias, pump and amplifier with vctrl held at mid, every code with up on and then down on.
 
-    The instances sit in a pll_analog wrapper so that the loop's own nodesets apply. `extra` holds
-    further deck lines, such as mismatch parameters.
+    The instances sit in a pll_analog wrapper under the loop's instance names. `extra` holds further
+    deck lines, such as mismatch parameters. Returns the deck's lines up to .control and the stop.
     """
     vdd = corner.vdd
     cases = pump_schedule(codes)
@@ -344,13 +343,19 @@ def pump_deck(corner, extra="", codes=range(CODES)):
              f"vdn dn 0 {wave([int(not up) for *_, up in cases])}",
              f"vdnb dnb 0 {wave([int(up) for *_, up in cases])}",
              *(f"vicp{bit} icp{bit} 0 {wave([(code >> bit) & 1 for _, _, code, _ in cases])}" for bit in range(6)),
-             f"xpll {PUMP_PORTS.replace('vss', '0')} pll_analog",
-             f".nodeset {loop.ANALOG_NODESETS}",
-             ".options method=trap",
-             ".control",
-             f"tran 1p {stop:.6g} 0 20p",
-             "wrdata pump.txt i(vctrl)",
-             "echo DECK-END", ".endc", ".end"]
+             f"xpll {PUMP_PORTS.replace('vss', '0')} pll_analog"]
+    return lines, stop
+
+
+def pump_deck(corner, start, extra="", codes=range(CODES)):
+    """The pump currents' transient, started with uic from `start`, a .ic line of its first case."""
+    lines, stop = pump_circuit(corner, extra, codes)
+    lines += [start,
+              ".options method=trap",
+              ".control",
+              f"tran 1p {stop:.6g} 0 20p uic",
+              "wrdata pump.txt i(vctrl)",
+              "echo DECK-END", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
@@ -377,13 +382,19 @@ def pump_currents(time, current, codes=range(CODES)):
 
 
 def fit_pump(corner, folder, extra="", codes=range(CODES)):
+    """Up and down currents by code, from the operating point of the first case on."""
     if not codes:
         raise FitError("no pump code to measure")
-    text, stop = pump_deck(corner, extra, codes)
+    folder = Path(folder)
+    # the sources' values at time zero are the first case, so the circuit's own operating point is its start
+    lines, _ = pump_circuit(corner, extra, codes)
+    point = operating_point.solve(lines, folder / "operating_point", corner.vdd, bias="xpll.xbias",
+                                  start=f".nodeset {loop.ANALOG_NODESETS}")
+    text, stop = pump_deck(corner, point.ic_line({"xpll.": "xpll."}), extra, codes)
     run = run_deck(text, folder, "pump")
-    data = read_wrdata(Path(folder) / "pump.txt", ["i(vctrl)"], tstop=stop)
+    data = read_wrdata(folder / "pump.txt", ["i(vctrl)"], tstop=stop)
     up, down = pump_currents(data["time"], data["i(vctrl)"], codes)
-    return up, down, run.cpu_s
+    return up, down, point.cpu_s + run.cpu_s
 
 
 # PFD and lock window
@@ -599,82 +610,63 @@ def measure_blocks(corner, folder, bands=None, codes=None):
 # pump over mismatch seeds
 
 PUMP_CELLS = [("xpll.xbias", "bias"), ("xpll.xcp", "cp"), ("xpll.xcp_amp", "cp_amp")]
-CASE_BLOCK = re.compile(r"^CASE (\w+) START$(.*?)^CASE \1 END$", re.MULTILINE | re.DOTALL)
-NODE_LINE = re.compile(r"^\s*(xpll\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
-CURRENT_LINE = re.compile(r"^\s*current\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 def pump_wrapper():
     return f".subckt pll_analog {PUMP_PORTS}\n{loop.pump_blocks('up upb dn dnb').rstrip()}\n.ends pll_analog"
 
 
-def pump_op_deck(corner, code, up, nodeset, cases):
-    """Operating points of the pump at one code and switch state, one for each (tag, control lines)."""
+def pump_op_circuit(corner, code, up):
+    """The pump at one code and switch state, vctrl at mid, as deck lines up to .control."""
     vdd = corner.vdd
-    lines = ["* pump current at one code over mismatch seeds", corner.includes(), pump_wrapper(),
-             f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}", f"vctrl vctrl 0 {vdd / 2}",
-             f"vup up 0 {vdd * up}", f"vupb upb 0 {vdd * (not up)}",
-             f"vdn dn 0 {vdd * (not up)}", f"vdnb dnb 0 {vdd * up}",
-             *(f"vicp{bit} icp{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6)),
-             f"xpll {PUMP_PORTS.replace('vss', '0')} pll_analog",
-             nodeset_line(nodeset),
-             ".control"]
-    for tag, control in cases:
-        lines += [*control, f"echo CASE {tag} START", "op", "print all", "let current = i(vctrl)",
-                  "print current", f"echo CASE {tag} END", "destroy all"]
-    lines += ["echo DECK-END", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return ["* pump current at one code over mismatch seeds", corner.includes(), pump_wrapper(),
+            f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}", f"vctrl vctrl 0 {vdd / 2}",
+            f"vup up 0 {vdd * up}", f"vupb upb 0 {vdd * (not up)}",
+            f"vdn dn 0 {vdd * (not up)}", f"vdnb dnb 0 {vdd * up}",
+            *(f"vicp{bit} icp{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6)),
+            f"xpll {PUMP_PORTS.replace('vss', '0')} pll_analog"]
 
 
-def case_results(log, tags):
-    """Node voltages and the vctrl source current of each case that the deck printed."""
-    from pllsim.mismatch import NOTE
-    blocks = dict(CASE_BLOCK.findall(NOTE.sub("", log)))
-    results = {}
-    for tag in tags:
-        if tag not in blocks:
-            raise FitError(f"{tag}: the operating point printed nothing")
-        currents = CURRENT_LINE.findall(blocks[tag])
-        if len(currents) != 1:
+def case_currents(points, up):
+    """Pump current of each case's operating point, positive when the pump works."""
+    currents = {}
+    for tag, point in points.items():
+        if "vctrl" not in point.currents:
             raise FitError(f"{tag}: the operating point printed no pump current")
-        voltages = {name.lower(): float(value) for name, value in NODE_LINE.findall(blocks[tag])}
-        if "xpll.nbias" not in voltages:
-            raise FitError(f"{tag}: the operating point printed no voltage for xpll.nbias")
-        results[tag] = (voltages, float(currents[0]))
-    return results
+        # vctrl takes the up current into its positive node; the down current leaves it
+        currents[tag] = point.currents["vctrl"] * (1 if up else -1)
+    return currents
 
 
 def pump_seeds(corner, folder, code, seeds):
     """Up and down current at one code for each mismatch seed: {seed: (up, down)} and the CPU time.
 
-    Each switch state first gets its nominal operating point, which then serves as the nodeset of
-    every seed, since gmin stepping from the few loop nodesets can warn of a singular matrix for some
-    seeds. The up state starts from the loop's nodesets and the down state from the up state's
-    operating point, because at ss, 0.665 V and -40 °C the loop's nodesets alone left the bias
-    mirror without current at the start of the down state's search.
+    Each switch state first gets its nominal operating point, which then starts every seed. The up
+    state starts from the loop's nodesets and the down state from the up state's operating point,
+    because at ss, 0.665 V and -40 °C the loop's nodesets alone left the bias mirror without current
+    at the start of the down state's search.
     """
     from pllsim import mismatch
     folder = Path(folder)
     texts = [corner.netlist.read_text(), pump_wrapper()]
     paths = mismatch.paths(texts, PUMP_CELLS)
-    loop_nodeset = dict(item.split("=") for item in loop.ANALOG_NODESETS.replace("v(", "").replace(")", "").split())
-    start = {key: float(value) for key, value in loop_nodeset.items()}
+    start = f".nodeset {loop.ANALOG_NODESETS}"
     currents = {seed: [None, None] for seed in seeds}
     cpu = 0.0
     for index, (name, up) in enumerate((("up", True), ("down", False))):
-        run = run_deck(pump_op_deck(corner, code, up, start, [("nominal", [])]), folder / f"{name}_nominal",
-                       "nominal")
-        cpu += run.cpu_s
-        voltages, _ = case_results(run.log, ["nominal"])["nominal"]
-        start = voltages
+        circuit = pump_op_circuit(corner, code, up)
+        nominal = operating_point.solve(circuit, folder / f"{name}_nominal", corner.vdd, bias="xpll.xbias",
+                                        start=start, name="nominal")
+        cpu += nominal.cpu_s
+        start = nominal.nodeset_line()
         cases = [(f"seed{seed:02d}", mismatch.alter_lines(paths, seed)) for seed in seeds]
-        run = run_deck(pump_op_deck(corner, code, up, voltages, cases), folder / name, "seeds")
-        cpu += run.cpu_s
-        mismatch.check_readback(run.log, paths, list(seeds))
-        results = case_results(run.log, [tag for tag, _ in cases])
+        points = operating_point.solve(circuit, folder / name, corner.vdd, bias="xpll.xbias", start=start,
+                                       limits=operating_point.SEEDS, cases=cases, name="seeds")
+        cpu += next(iter(points.values())).cpu_s
+        mismatch.check_readback((folder / name / "seeds.log").read_text(), paths, list(seeds))
+        results = case_currents(points, up)
         for seed in seeds:
-            # vctrl takes the up current into its positive node; the down current leaves it
-            current = results[f"seed{seed:02d}"][1] * (1 if up else -1)
+            current = results[f"seed{seed:02d}"]
             if current <= 0:
                 raise FitError(f"seed {seed}: the {name} current at code {code} is zero or flows the wrong way")
             currents[seed][index] = current

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from pllsim import loop as transistor_loop
-from pllsim import measure, ring
+from pllsim import measure, operating_point, ring
 from pllsim.spice import SimulationError, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -542,8 +542,8 @@ def on_time(corner, folder, icp, vlock):
     return float(np.mean(widths)), widths, run.cpu_s
 
 
-def pump_noise_deck(corner, icp, vlock, devices):
-    """Bias, pump and amplifier with both switches held on, and the current noise into vctrl."""
+def pump_noise_circuit(corner, icp, vlock):
+    """Bias, pump and amplifier with both switches held on, as deck lines up to .control."""
     vdd = corner.vdd
     lines = [f"* pump output noise, code {icp}", corner.includes(),
              # KLU gives wrong .noise results
@@ -555,8 +555,14 @@ def pump_noise_deck(corner, icp, vlock, devices):
     lines += [pump_subckt(),
               f"xpll {PUMP_PORTS} bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 pump",
               f"vhold vctrl 0 {vlock}",
-              "hmeter meter 0 vhold 1",
-              f".nodeset {transistor_loop.ANALOG_NODESETS}",
+              "hmeter meter 0 vhold 1"]
+    return lines
+
+
+def pump_noise_deck(corner, icp, vlock, devices, start):
+    """The current noise into vctrl, its operating point started from `start`, a .nodeset line."""
+    lines = pump_noise_circuit(corner, icp, vlock)
+    lines += [start,
               ".control",
               f"noise v(meter) vsupply {NOISE_SWEEP} 1",
               "setplot noise1",
@@ -581,7 +587,10 @@ def pump_vectors(devices):
 def pump_noise(corner, folder, icp, vlock):
     """White and flicker parts of the pump's and the bias's output current noise (A^2/Hz) on OFFSETS_HZ."""
     devices = cell_devices(corner.netlist, [cell for cell, _ in PUMP_INSTANCES])
-    run = run_deck(pump_noise_deck(corner, icp, vlock, devices), folder, "pump_noise")
+    point = operating_point.solve(pump_noise_circuit(corner, icp, vlock), Path(folder) / "operating_point",
+                                  corner.vdd, bias="xpll.xbias", start=f".nodeset {transistor_loop.ANALOG_NODESETS}")
+    run = run_deck(pump_noise_deck(corner, icp, vlock, devices, point.nodeset_line({"xpll.": "xpll."})), folder,
+                   "pump_noise")
     names = ["onoise_spectrum"] + pump_vectors(devices)
     frequency, squared = read_noise(Path(folder) / "pump_noise.txt", names)
 
@@ -601,7 +610,7 @@ def pump_noise(corner, folder, icp, vlock):
     if np.any(pump_whole < pump_flicker * (1 - 1e-6)) or np.any(bias_whole < bias_flicker * (1 - 1e-6)):
         raise SimulationError("the pump noise is less than its own flicker part")
     noise = {"pump": (pump_whole - pump_flicker, pump_flicker), "bias": (bias_whole - bias_flicker, bias_flicker)}
-    return noise, run.cpu_s
+    return noise, point.cpu_s + run.cpu_s
 
 
 def switched(white, flicker, duty):

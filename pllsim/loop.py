@@ -1,12 +1,11 @@
 """The closed transistor loop: deck, reference timing and the figures taken from it."""
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, ring
+from . import measure, operating_point, ring
 from .spice import SimulationError, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -206,31 +205,33 @@ def analog_subckt(more=""):
 
 ANALOG = analog_subckt("xfilter vctrl c1 vss loop_filter\nxpreset vctrl c1 vss vss vss vdd vss vctrl_preset\n")
 
-# The bias and pump nodes of the loop start from this operating point. The whole loop has none
-# that ngspice can find, because the divider's and PFD's dynamic nodes have no DC path.
+# The whole loop has no operating point that ngspice can find, because the divider's and PFD's
+# dynamic nodes have no DC path, so its bias and pump nodes start from that of the analog blocks.
+# These nodesets serve only to find that point with nominal devices.
 ANALOG_NODESETS = ("v(xpll.nbias)=0.22 v(xpll.pbias)=0.48 v(xpll.xbias.enb)=0 v(xpll.xbias.kick)=0 "
                    "v(xpll.xcp.pref)=0.4 v(xpll.xcp.nref)=0.27")
-OP_LINE = re.compile(r"^\s*(xpll\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def analog_circuit(corner, icp, vstart, analog=ANALOG):
+    """Deck lines of the analog blocks under xpll with the pump off and vctrl forced to its start."""
+    vdd = corner.vdd
+    lines = ["* analog operating point", corner.includes(), analog,
+             f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}", f"vstart vctrl 0 {vstart}"]
+    lines += [f"vicp{bit} icp{bit} 0 {((icp >> bit) & 1) * vdd}" for bit in range(6)]
+    lines.append("xpll bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 pll_analog")
+    return lines
 
 
 def analog_operating_point(corner, icp, vstart, folder, analog=ANALOG, needed=("xpll.c1", "xpll.nbias")):
-    """Node voltages of bias, pump, filter and preset with the pump off and vctrl at its start.
+    """Node voltages under xpll of bias, pump, filter and preset with the pump off and vctrl at its start.
 
     vctrl is forced by a source in this deck alone, since with the preset open the filter has no DC path.
     `analog` may hold another pll_analog with the same ports and instance names, and `needed` the
-    nodes that it must print.
+    nodes that it must print. The point is judged by the bias cell's figures.
     """
-    vdd = corner.vdd
-    icp_levels = " ".join(str(((icp >> bit) & 1) * vdd) for bit in range(6))
-    lines = [f"* analog operating point", corner.includes(), analog,
-             f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}", f"vstart vctrl 0 {vstart}"]
-    for bit, level in enumerate(icp_levels.split()):
-        lines.append(f"vicp{bit} icp{bit} 0 {level}")
-    lines += ["xpll bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 pll_analog",
-              f".nodeset {ANALOG_NODESETS}",
-              ".control", "op", "print all", "echo DECK-END", ".endc", ".end"]
-    result = run_deck("\n".join(lines) + "\n", folder, "analog_op")
-    voltages = {name.lower(): float(value) for name, value in OP_LINE.findall(result.log)}
+    point = operating_point.solve(analog_circuit(corner, icp, vstart, analog), folder, corner.vdd,
+                                  bias="xpll.xbias", start=f".nodeset {ANALOG_NODESETS}", name="analog_op")
+    voltages = point.renamed({"xpll.": "xpll."})
     voltages["xpll.vctrl"] = vstart
     missing = [name for name in needed if name not in voltages]
     if missing:

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import blocks_fit  # noqa: E402
 from model.blocks_fit import Blocks, FitError  # noqa: E402
+from pllsim import operating_point  # noqa: E402
 from pllsim.spice import SimulationError  # noqa: E402
 
 CASES = Path(__file__).with_name("cases")
@@ -360,16 +361,23 @@ def test_divider_of_the_wrong_ratio_fails():
 
 # operating points over seeds
 
-def test_case_results_by_tag():
-    log = (CASES / "model_pump_ops.log").read_text()
-    results = blocks_fit.case_results(log, ["seed01", "seed02"])
-    assert results["seed01"][1] == pytest.approx(32.65012e-6)
-    assert results["seed02"][1] == pytest.approx(-31.02e-6)
-    assert results["seed01"][0]["xpll.pbias"] == pytest.approx(0.4795524)
+def pump_points(name, tags):
+    judges = {tag: operating_point.SEEDS for tag in tags}
+    return operating_point.read_points((CASES / name).read_text(), judges, "xpll.xbias", 0.7)
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_case_currents_by_tag(up):
+    points = pump_points("model_pump_ops.log", ["seed01", "seed02"])
+    currents = blocks_fit.case_currents(points, up)
+    sign = 1 if up else -1
+    assert currents["seed01"] == pytest.approx(sign * 32.65012e-6)
+    assert currents["seed02"] == pytest.approx(-sign * 31.02e-6)
+    assert points["seed01"].voltages["xpll.pbias"] == pytest.approx(0.4795524)
 
 
 def test_case_without_current_or_block_fails():
     with pytest.raises(FitError):
-        blocks_fit.case_results((CASES / "model_pump_ops_no_current.log").read_text(), ["seed01"])
-    with pytest.raises(FitError):
-        blocks_fit.case_results((CASES / "model_pump_ops.log").read_text(), ["seed03"])
+        blocks_fit.case_currents(pump_points("model_pump_ops_no_current.log", ["seed01"]), True)
+    with pytest.raises(SimulationError):
+        pump_points("model_pump_ops.log", ["seed03"])

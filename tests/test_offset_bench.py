@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import offset
-from pllsim import loop
+from pllsim import loop, operating_point
 from pllsim.spice import SimulationError
 
 PERIOD = offset.PERIOD
@@ -159,17 +159,24 @@ def test_seed_margin_fails_without_seeds():
         offset.seed_margin([], 20.0, 20.0)
 
 
-def test_case_points_read_each_block():
-    points = offset.case_points((CASES / "offset_seed_op.log").read_text(), ["seed01", "seed02"])
-    assert points["seed01"]["xpll.dummy"] == pytest.approx(0.355977)
-    assert points["seed02"]["xpll.dummy"] == pytest.approx(0.35712)
-    assert "vctrl" not in points["seed01"]
+def case_starts(name, tags):
+    judges = {tag: operating_point.SEEDS for tag in tags}
+    points = operating_point.read_points((CASES / name).read_text(), judges, "xpll.xbias", 0.7)
+    return offset.case_starts(points)
 
 
-@pytest.mark.parametrize("tags", [["seed01", "seed02"], ["seed03"]])
-def test_case_points_fail_on_a_garbled_or_missing_block(tags):
+def test_case_starts_read_each_block():
+    starts = case_starts("offset_seed_op.log", ["seed01", "seed02"])
+    assert starts["seed01"]["xpll.dummy"] == pytest.approx(0.355977)
+    assert starts["seed02"]["xpll.dummy"] == pytest.approx(0.35712)
+    assert starts["seed01"]["xpll.xcp.pref"] == pytest.approx(0.4012)
+    assert "vctrl" not in starts["seed01"]
+
+
+@pytest.mark.parametrize("tags", [["seed01", "seed02"], ["seed01"], ["seed03"]])
+def test_case_starts_fail_on_a_garbled_or_missing_block(tags):
     with pytest.raises(SimulationError):
-        offset.case_points((CASES / "offset_seed_op_garbled.log").read_text(), tags)
+        case_starts("offset_seed_op_garbled.log", tags)
 
 
 # lock window

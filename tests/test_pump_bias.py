@@ -108,17 +108,28 @@ def test_window_spans_the_control_range():
     assert points[len(points) // 2] == pytest.approx(0.3325)
 
 
-def test_bias_point_reads_the_four_nodes():
-    from benches.cp import bias_point
-    log = "nbias = 2.482603e-01\npbias = 4.095607e-01\nxbias.enb = 1.285729e-08\nxbias.kick = 5.367443e-03\n"
-    values = bias_point(log)
-    assert values["nbias"] == pytest.approx(0.2482603)
-    assert values["pbias"] == pytest.approx(0.4095607)
-    assert values["xbias.kick"] == pytest.approx(5.367443e-3)
+class Corner:
+    vdd = 0.7
+
+    def includes(self):
+        return ".include header.spice\n.include cells.spice\n"
 
 
-def test_bias_point_without_a_node_fails():
-    from benches.cp import bias_point
-    from pllsim.spice import SimulationError
-    with pytest.raises(SimulationError, match="printed"):
-        bias_point("nbias = 2.48e-01\npbias = garbled\nxbias.enb = 0\n")
+def test_window_sweeps_start_from_every_node_of_the_blocks():
+    from pllsim import operating_point
+    values = {"unit_current": 1e-6, "nbias": 0.22, "pbias": 0.48, "dummy": 0.35, "xbias.tail": 0.059,
+              "xpump.pref": 0.41, "xbuffer.tail": 0.12, "vctrl": 0.35, "up": 0.7}
+    point = operating_point.figures(values, "xbias", 0.7, operating_point.NOMINAL)
+    lines = cp.deck(Corner(), point.nodeset_line(cp.BLOCK_NODES)).splitlines()
+    nodesets = [line for line in lines if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(nbias)=0.22 v(pbias)=0.48 v(dummy)=0.35 v(xbias.tail)=0.059 "
+                        "v(xpump.pref)=0.41 v(xbuffer.tail)=0.12"]
+    assert lines.index(nodesets[0]) < lines.index(".control")
+    assert sum(line.startswith("dc vctrl") for line in lines) == 2 * len(cp.CODES)
+
+
+def test_the_nominal_point_is_found_at_the_nominal_code_steering_up():
+    lines = cp.circuit(Corner())
+    assert "vup up 0 0.7" in lines and "vdn dn 0 0" in lines
+    codes = [line for line in lines if line.startswith("vicp")]
+    assert sum((line.split()[-1] == "0.7") << bit for bit, line in enumerate(codes)) == cp.NOMINAL_CODE
