@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pllsim import operating_point  # noqa: E402
 from pllsim.corner import cpu_seconds, from_environment, report  # noqa: E402
-from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
+from pllsim.spice import SimulationError, deck_time, read_wrdata, run_deck  # noqa: E402
 
 RAMP_S = 100e-9
 SETTLE_BY_S = 1e-6
@@ -43,7 +43,7 @@ def deck(corner):
     ramp = f"pwl(0 0 {RAMP_S} {corner.vdd})"
     return circuit(corner, ramp, f"pwl(0 0 {RAMP_S} {corner.vdd / 2})") + f"""
 .control
-tran 0.1n {STOP_S}
+tran 0.1n {deck_time(STOP_S)[0]}
 wrdata startup.txt v(xbias.tail)
 let rref = @r.xbias.rref[resistance]
 print rref
@@ -81,7 +81,7 @@ def main():
     run = run_deck(deck(corner), folder)
     if run.measures.get("rref", 0) <= 0:
         raise SimulationError("the deck did not report the value of Rref")
-    data = read_wrdata(folder / "startup.txt", ["v(xbias.tail)"], tstop=STOP_S)
+    data = read_wrdata(folder / "startup.txt", ["v(xbias.tail)"], tstop=deck_time(STOP_S)[1])
     time = data["time"]
     # Rref returns to vss, so the voltage across it is the unit current times its value
     drop = data["v(xbias.tail)"]

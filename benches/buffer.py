@@ -8,7 +8,7 @@ import numpy as np
 
 from pllsim import measure, mismatch, ring
 from pllsim.corner import from_environment, report
-from pllsim.spice import SimulationError, read_wrdata, run_deck
+from pllsim.spice import SimulationError, deck_time, read_wrdata, run_deck
 
 TARGET = 4.0e9
 
@@ -52,7 +52,7 @@ def deck(corner, code, paths, seeds):
     lines.append(".control")
     for seed in seeds:
         lines += mismatch.alter_lines(paths, seed)
-        lines.append(f"tran {STEP} {STOP} uic")
+        lines.append(f"tran {STEP} {deck_time(STOP)[0]} uic")
         lines.append(f"wrdata seed_{seed:02d}.txt {' '.join(COLUMNS)}")
         lines.append("destroy all")
     lines.append("echo DECK-END")
@@ -62,7 +62,7 @@ def deck(corner, code, paths, seeds):
 
 
 def analyse(path, vdd):
-    data = read_wrdata(path, COLUMNS, tstop=STOP)
+    data = read_wrdata(path, COLUMNS, tstop=deck_time(STOP)[1])
     time = data["time"]
     duty = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, SETTLE, STOP)
 

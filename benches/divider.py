@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pllsim.corner import cpu_seconds, from_environment, report  # noqa: E402
-from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
+from pllsim.spice import SimulationError, deck_time, read_wrdata, run_deck  # noqa: E402
 
 RATIO = 16
 NOMINAL_HZ = 4.0e9
@@ -26,7 +26,7 @@ COLUMNS = ["time", "v(source)", "v(clk)", "v(div2)", "v(div4)", "v(div8)", "v(di
 def deck(corner, clock_hz):
     period = 1.0 / clock_hz
     width = period / 2 - EDGE_S
-    tstop = RATIO * period * (SETTLE_PERIODS + COUNT_PERIODS + 1.5)
+    tstop_text, tstop = deck_time(RATIO * period * (SETTLE_PERIODS + COUNT_PERIODS + 1.5))
     probes = " ".join(COLUMNS[1:])
     text = f"""* divider at {clock_hz / 1e9:g} GHz, corner {corner.name}
 {corner.includes()}.include {ROOT / 'spice' / 'divider.spice'}
@@ -44,7 +44,7 @@ Cdiv4 div4 0 {LOAD_F}
 Cdiv16 div16 0 {LOAD_F}
 
 .control
-tran 1p {tstop} 0 1p uic
+tran 1p {tstop_text} 0 1p uic
 wrdata divider.txt {probes}
 echo DECK-END
 .endc

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from pllsim.corner import cpu_seconds, from_environment, report
-from pllsim.spice import SimulationError, read_wrdata, run_deck, stopped_on_short_step
+from pllsim.spice import SimulationError, deck_time, read_wrdata, run_deck, stopped_on_short_step
 
 PERIOD = 4e-9
 EDGE = 20e-12
@@ -67,7 +67,7 @@ cphase phase_ok 0 {{{LOGIC_LOAD}*cscale}}
 
 .control
 save {saves}
-tran {step:g} {tstop:.6e} 0 {step:g} uic
+tran {step:g} {deck_time(tstop)[0]} 0 {step:g} uic
 wrdata waves.txt {saves}
 echo DECK-END
 .endc
@@ -113,7 +113,7 @@ def read_waves(path, tstop):
 def input_skew(corner, folder):
     """Divider-minus-reference delay at the PFD inputs for sources switched together."""
     rises = [START + k * PERIOD for k in range(2)]
-    tstop = START + 2 * PERIOD
+    _, tstop = deck_time(START + 2 * PERIOD)
     run_deck(deck(corner, rises, rises, START / 2, tstop), folder / "skew", "skew")
     time, waves = read_waves(folder / "skew" / "waves.txt", tstop)
     level = corner.vdd / 2
@@ -145,7 +145,7 @@ def main():
             divider_rises.append(rise + offset - skew)
             cycles.append((name, offset, rise))
             k += 1
-    tstop = START + k * PERIOD
+    _, tstop = deck_time(START + k * PERIOD)
     window = folder / "window"
     try:
         run_deck(deck(corner, reference_rises, divider_rises, enable_at, tstop), window, "window")

@@ -10,7 +10,7 @@ import numpy as np
 
 from pllsim import loop, measure, mismatch, operating_point, pool
 from pllsim.corner import from_environment, report
-from pllsim.spice import SimulationError, read_wrdata, run_deck
+from pllsim.spice import SimulationError, deck_time, read_wrdata, run_deck
 
 PERIOD = loop.PERIOD
 START = 1e-9
@@ -76,7 +76,8 @@ def divider_rises():
 
 
 def stop_time(rises):
-    return rises[-1] + PERIOD * 3 / 4
+    """The deck's stop as it prints it, three quarters of a period after the last edge."""
+    return deck_time(rises[-1] + PERIOD * 3 / 4)[1]
 
 
 # the instance names of the loop's analog blocks, so their operating point applies here
@@ -119,7 +120,7 @@ def deck(corner, code, vhold, start, shifts, tag, control=()):
               ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in start.items()),
               ".control",
               *control,
-              f"tran 1e-12 {stop:.6e} 0 {MAX_STEP} uic",
+              f"tran 1e-12 {deck_time(stop)[0]} 0 {MAX_STEP} uic",
               f"wrdata {tag}.txt " + " ".join(SIGNALS),
               "echo DECK-END", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pllsim.corner import cpu_seconds, from_environment, report  # noqa: E402
-from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
+from pllsim.spice import SimulationError, deck_time, read_wrdata, run_deck  # noqa: E402
 
 STEP = 0.1
 SETTLE_TIME = 64e-9
@@ -141,7 +141,7 @@ echo DECK-END
 def _transient_body(start_voltage, step, stop):
     return f""".ic v(vctrl)={start_voltage:.6f} v(c1)={start_voltage:.6f}
 .control
-tran {step} {stop:.4g} 0 {step}
+tran {step} {deck_time(stop)[0]} 0 {step}
 wrdata wave.txt v(c1) v(vctrl)
 echo DECK-END
 .endc"""
@@ -183,7 +183,7 @@ def main():
     for index, (level, start) in enumerate(STEPS):
         final = levels[level]
         run = run_deck(step_deck(corner, level, final + start), corner.folder / f"step_{index}", "step")
-        stop = HOLD_EDGE_TIME + HOLD_WIDTH + RELEASE_WAIT
+        _, stop = deck_time(HOLD_EDGE_TIME + HOLD_WIDTH + RELEASE_WAIT)
         wave = read_wrdata(run.folder / "wave.txt", ["time", "v(c1)", "v(vctrl)"], tstop=stop)
         time = wave["time"]
         settle = max(settle, settle_error_pct(time, wave["v(c1)"], final, HOLD_EDGE_TIME, STEP, SETTLE_TIME))
@@ -204,7 +204,7 @@ def main():
     # Charge from both capacitors gives the leakage current, since vctrl alone only shows
     # how it splits through R
     run = run_deck(leak_deck(corner), corner.folder / "leak", "leak")
-    wave = read_wrdata(run.folder / "wave.txt", ["time", "v(c1)", "v(vctrl)"], tstop=LEAK_TIME)
+    wave = read_wrdata(run.folder / "wave.txt", ["time", "v(c1)", "v(vctrl)"], tstop=deck_time(LEAK_TIME)[1])
     vctrl_drift = drift(wave["time"], wave["v(vctrl)"], 0.0, LEAK_TIME)
     c1_drift = drift(wave["time"], wave["v(c1)"], 0.0, LEAK_TIME)
     charge = corner.cscale * (C2_FARADS * vctrl_drift + C1_FARADS * c1_drift)

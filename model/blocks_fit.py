@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from pllsim import loop, measure, operating_point, ring
-from pllsim.spice import read_wrdata, run_deck
+from pllsim.spice import deck_time, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = 64
@@ -207,7 +207,7 @@ def ring_deck(corner, points, max_step):
     the few cycles that the ring takes to follow a new load or control voltage.
     """
     vdd = corner.vdd
-    stop = points[-1][3]
+    stop_text, stop = deck_time(points[-1][3])
     starts = [start for _, _, start, _ in points]
     lines = [f"* loaded ring, {len(points)} points of band and control", corner.includes(),
              f".include {ROOT}/spice/ring.spice",
@@ -228,7 +228,7 @@ def ring_deck(corner, points, max_step):
               "cload clk_out 0 50f",
               f".ic {ring.initial_pattern(vdd, -ring.INTENDED_LAG)}",
               ".control",
-              f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g} uic",
+              f"tran {max_step:.6g} {stop_text} 0 {max_step:.6g} uic",
               "wrdata ring.txt v(tap_div) v(xring.n2)",
               "echo DECK-END",
               ".endc", ".end"]
@@ -272,15 +272,15 @@ def fit_oscillator(corner, folder, bands=range(BANDS)):
     if not schedule:
         raise FitError("no band to measure")
     points = [(code, v_points[index], start, stop) for code, index, start, stop in schedule]
-    text, _ = ring_deck(corner, points, RING_STEP)
+    text, stop = ring_deck(corner, points, RING_STEP)
     run = run_deck(text, folder, "ring")
-    return v_points, ring_frequencies(Path(folder) / "ring.txt", schedule, v_points, corner.vdd), run.cpu_s
+    return v_points, ring_frequencies(Path(folder) / "ring.txt", schedule, v_points, corner.vdd, stop), run.cpu_s
 
 
-def ring_frequencies(path, schedule, v_points, vdd):
+def ring_frequencies(path, schedule, v_points, vdd, stop):
     """Frequencies by band at every control point from the ring deck's output, None where a band was
-    not measured."""
-    data = read_wrdata(path, ["v(tap_div)", "v(xring.n2)"], tstop=schedule[-1][3])
+    not measured. stop is the deck's stop as printed."""
+    data = read_wrdata(path, ["v(tap_div)", "v(xring.n2)"], tstop=stop)
     results = segment_frequencies(data["time"], data["v(tap_div)"], data["v(xring.n2)"], vdd,
                                   [(start, stop) for *_, start, stop in schedule])
     frequencies = [None] * BANDS
@@ -326,7 +326,7 @@ def pump_circuit(corner, extra="", codes=range(CODES)):
     """
     vdd = corner.vdd
     cases = pump_schedule(codes)
-    stop = cases[-1][1]
+    _, stop = deck_time(cases[-1][1])
 
     def wave(levels):
         points = [(0.0, levels[0])]
@@ -353,7 +353,7 @@ def pump_deck(corner, start, extra="", codes=range(CODES)):
     lines += [start,
               ".options method=trap",
               ".control",
-              f"tran 1p {stop:.6g} 0 20p uic",
+              f"tran 1p {deck_time(stop)[0]} 0 20p uic",
               "wrdata pump.txt i(vctrl)",
               "echo DECK-END", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
@@ -428,7 +428,7 @@ def pfd_deck(corner):
     pump's switch gates."""
     vdd = corner.vdd
     rises, offsets = pfd_schedule()
-    stop = rises[-1] + PFD_PERIOD
+    stop_text, stop = deck_time(rises[-1] + PFD_PERIOD)
     lines = ["* PFD reset pulse and lock window threshold", corner.includes(),
              ".options method=trap",
              f"vsupply vdd 0 {vdd}",
@@ -444,7 +444,7 @@ def pfd_deck(corner):
              *(f"c{name} {name} 0 {{2f*cscale}}" for name in ("up", "upb", "dn", "dnb")),
              "cphase phase_ok 0 {0.5f*cscale}",
              ".control",
-             f"tran 1p {stop:.6e} 0 1p uic",
+             f"tran 1p {stop_text} 0 1p uic",
              "wrdata pfd.txt v(ref) v(div) v(up) v(dn) v(phase_ok)",
              "echo DECK-END", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
@@ -532,7 +532,7 @@ def divider_deck(corner):
     receiver, as in the loop."""
     vdd = corner.vdd
     period = 1 / DIVIDER_CLOCK
-    stop = (DIVIDER_EDGES + 1.5) * 16 * period
+    stop_text, stop = deck_time((DIVIDER_EDGES + 1.5) * 16 * period)
     lines = ["* divider delay to the PFD pin", corner.includes(),
              f".include {ROOT}/spice/divider.spice",
              ".options method=trap",
@@ -545,7 +545,7 @@ def divider_deck(corner):
              "cdiv4 div4 0 {1f*cscale}",
              "cdiv div 0 {1f*cscale}",
              ".control",
-             f"tran 1p {stop:.6e} 0 2p uic",
+             f"tran 1p {stop_text} 0 2p uic",
              "wrdata divider.txt v(source) v(div)",
              "echo DECK-END", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop

@@ -9,7 +9,7 @@ import numpy as np
 
 from pllsim import loop as transistor_loop
 from pllsim import measure
-from pllsim.spice import read_wrdata, run_deck
+from pllsim.spice import deck_time, read_wrdata, run_deck
 
 from .blocks_fit import Blocks
 
@@ -145,7 +145,7 @@ def calibration_deck(blocks, osdi, vvp, stop=CALIBRATION_STOP):
         f".model model_dac dac_bridge out_low=0 out_high={vdd:.6g} out_undef=0 t_rise=20p t_fall=20p",
         ".control",
         f"pre_osdi {osdi}",
-        f"tran 1p {stop:.12g} 0 {MAX_STEP:.6g}",
+        f"tran 1p {deck_time(stop)[0]} 0 {MAX_STEP:.6g}",
         f"eprvcd {digital_out} > status.vcd",
         "wrdata calibration.txt v(vctrl) v(c1)",
         "echo DECK-END",
@@ -303,7 +303,7 @@ def calibrate(blocks, folder, vvp=None, stop=CALIBRATION_STOP):
 
     band = word_at(changes, STATUS[0:5], locked)
     icp = word_at(changes, STATUS[5:11], locked)
-    data = read_wrdata(folder / "calibration.txt", ["v(vctrl)"], tstop=stop)
+    data = read_wrdata(folder / "calibration.txt", ["v(vctrl)"], tstop=deck_time(stop)[1])
     time = data["time"]
     window = (time >= locked - 8 * PERIOD) & (time <= locked)
     if np.count_nonzero(window) < 2:
@@ -364,14 +364,14 @@ def fixed_run(blocks, folder, band, icp, vctrl_start, c1_start, reference_edges,
         f".ic v(vctrl)={vctrl_start:.9g} v(c1)={c1_start:.9g}",
         ".control",
         f"pre_osdi {osdi}",
-        f"tran 1p {stop:.12g} 0 {max_step:.6g}",
+        f"tran 1p {deck_time(stop)[0]} 0 {max_step:.6g}",
         "wrdata fixed.txt v(ref) v(div16) v(vctrl)",
         "echo DECK-END",
         ".endc",
         ".end",
     ]
     result = run_deck("\n".join(lines) + "\n", folder, "fixed")
-    data = read_wrdata(folder / "fixed.txt", ["v(ref)", "v(div16)", "v(vctrl)"], tstop=stop)
+    data = read_wrdata(folder / "fixed.txt", ["v(ref)", "v(div16)", "v(vctrl)"], tstop=deck_time(stop)[1])
     time = data["time"]
     divider = measure.crossings(time, data["v(div16)"], vdd / 2, "rise")
     reference = measure.crossings(time, data["v(ref)"], vdd / 2, "rise")

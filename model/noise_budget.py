@@ -10,7 +10,7 @@ import numpy as np
 
 from pllsim import loop as transistor_loop
 from pllsim import measure, operating_point, ring
-from pllsim.spice import SimulationError, read_wrdata, run_deck
+from pllsim.spice import SimulationError, deck_time, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 4.0e9
@@ -182,7 +182,7 @@ def ring_kick_deck(corner, band, vlock, kicks, stop):
         lines.append(kick_source(f"ikick{index}", node, [kick for kick in kicks if kick.node == index]))
     lines += [f".ic {ring.initial_pattern(vdd, -ring.INTENDED_LAG)}",
               ".control",
-              f"tran {RING_STEP} {stop:.6e} 0 {RING_STEP} uic",
+              f"tran {RING_STEP} {deck_time(stop)[0]} 0 {RING_STEP} uic",
               "wrdata kicks.txt " + " ".join(f"v({node})" for node in nodes),
               "echo DECK-END", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -285,7 +285,7 @@ def isf_from_steps(kicks, steps, period, rising_firsts, shifts):
 def measure_isf(corner, folder, band, vlock):
     start = 0.0
     kicks = kick_plan(start)
-    stop = kicks[-1].time + (KICK_SPACING + 1) * PERIOD
+    _, stop = deck_time(kicks[-1].time + (KICK_SPACING + 1) * PERIOD)
     run = run_deck(ring_kick_deck(corner, band, vlock, kicks, stop), folder, "kicks")
     names = [f"v({node})" for node in ring.ring_nodes("")]
     data = read_wrdata(Path(folder) / "kicks.txt", names, tstop=stop)
@@ -481,7 +481,7 @@ def on_time_deck(corner, icp, vlock, start):
     """Receiver, PFD and pump with the same edge at both PFD pins, vctrl held at the lock voltage."""
     vdd = corner.vdd
     edges = pump_edges()
-    stop = edges[-1] + transistor_loop.PERIOD / 2
+    stop_text, stop = deck_time(edges[-1] + transistor_loop.PERIOD / 2)
     wave = transistor_loop.reference_pwl(vdd, edges, stop)
     ohms = f"{{{transistor_loop.SOURCE_OHMS}*rscale}}"
     lines = [f"* pump on-time, code {icp}", corner.includes(),
@@ -505,7 +505,7 @@ def on_time_deck(corner, icp, vlock, start):
               f"vhold vctrl 0 {vlock}",
               ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in start.items()),
               ".control",
-              f"tran {transistor_loop.STEP} {stop:.6e} 0 {transistor_loop.STEP} uic",
+              f"tran {transistor_loop.STEP} {stop_text} 0 {transistor_loop.STEP} uic",
               "wrdata on_time.txt v(up) v(dn)",
               "echo DECK-END", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop

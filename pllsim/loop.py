@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, operating_point, ring
-from .spice import SimulationError, read_wrdata, run_deck
+from .spice import SimulationError, deck_time, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 250e6
@@ -282,7 +282,7 @@ def deck(corner, setting, edges, release, tag, start, oscillator=None):
     solver = " klu" if oscillator is None else f" rshunt={SETTLING_RSHUNT:g}"
     lines += [f".options method={setting.method}{solver}",
               ".control",
-              f"tran {setting.step} {setting.stop} 0 {setting.step} uic",
+              f"tran {setting.step} {deck_time(setting.stop)[0]} 0 {setting.step} uic",
               f"wrdata {tag}.txt " + " ".join(signals),
               "echo DECK-END",
               ".endc", ".end"]
@@ -297,7 +297,7 @@ def ring_kick(vdd):
 def run(corner, setting, edges, release, folder, tag, start, oscillator=None):
     result = run_deck(deck(corner, setting, edges, release, tag, start, oscillator), folder, tag)
     signals = SIGNALS if oscillator is None else SETTLING_SIGNALS
-    data = read_wrdata(Path(folder) / f"{tag}.txt", signals, tstop=setting.stop)
+    data = read_wrdata(Path(folder) / f"{tag}.txt", signals, tstop=deck_time(setting.stop)[1])
     return data, result
 
 
@@ -422,7 +422,7 @@ def divider_deck(corner, freq, stop):
         "xdiv_rx div16 div vdd 0 ref_rx",
         "cdiv4 div4 0 1f",
         ".control",
-        f"tran {STEP} {stop:.6g} 0 {STEP} uic",
+        f"tran {STEP} {deck_time(stop)[0]} 0 {STEP} uic",
         "wrdata divider.txt " + " ".join(DIVIDER_SIGNALS),
         "echo DECK-END", ".endc", ".end"]) + "\n"
 
@@ -430,7 +430,7 @@ def divider_deck(corner, freq, stop):
 def divider_timing(corner, folder, freq):
     """Delay from a clock rise at the divider's input to div16's rise, and div16's 10-90% rise time,
     on the transistor divider loaded by its receiver copy. Returns (delay, rise, cpu)."""
-    stop = 3.5 * N / freq
+    _, stop = deck_time(3.5 * N / freq)
     result = run_deck(divider_deck(corner, freq, stop), folder, "divider")
     data = read_wrdata(Path(folder) / "divider.txt", DIVIDER_SIGNALS, tstop=stop)
     delay, rise = clock_to_output(data["time"], data["v(clk)"], data["v(div16)"], corner.vdd, 1.5 * N / freq)

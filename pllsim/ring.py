@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .spice import SimulationError, read_wrdata, run_deck
+from .spice import SimulationError, deck_time, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = range(32)
@@ -89,7 +89,7 @@ def deck(corner, cell, points, tag, start_step=-INTENDED_LAG, loaded=False, stop
         for bit, value in enumerate(bits(code)):
             lines.append(f"alter vband{bit} dc={value * vdd}")
         lines.append(f"alter vcontrol dc={vctrl}")
-        lines.append(f"tran {STEP} {stop} uic")
+        lines.append(f"tran {STEP} {deck_time(stop)[0]} uic")
         lines.append(f"wrdata {tag}_{index}.txt v(tap_div) v(xring.n2) i(vsupply)")
         lines.append("destroy all")
     lines.append("echo DECK-END")
@@ -100,7 +100,7 @@ def deck(corner, cell, points, tag, start_step=-INTENDED_LAG, loaded=False, stop
 
 def analyse(path, vdd, stop=STOP):
     """Frequency, supply power over whole cycles and node phase of one point's run."""
-    data = read_wrdata(path, ["v(tap_div)", "v(xring.n2)", "i(vsupply)"], tstop=stop)
+    data = read_wrdata(path, ["v(tap_div)", "v(xring.n2)", "i(vsupply)"], tstop=deck_time(stop)[1])
     time = data[next(iter(data))]
     window = time >= SETTLE
     try:

@@ -104,6 +104,16 @@ def stopped_on_short_step(log_path):
     return log_path.is_file() and "Timestep too small" in log_path.read_text(errors="replace")
 
 
+def deck_time(seconds):
+    """A time as decks print it, with the value that the printed text holds.
+
+    A transient's stop and the check that its data reach that stop both take the value, so the
+    rounding of the text can never leave a run short of what its reader asks for.
+    """
+    text = f"{seconds:.6e}"
+    return text, float(text)
+
+
 def nodeset_line(values):
     """A .nodeset line from {node: volts}."""
     return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in values.items())

@@ -232,7 +232,7 @@ def test_ring_output_gives_each_band_at_each_point(tmp_path):
     schedule = blocks_fit.ring_schedule(points, [14])
     truth = [3.0e9 + 0.2e9 * index for _, index, _, _ in schedule]
     write_ring_output(tmp_path / "ring.txt", schedule, truth)
-    frequencies = blocks_fit.ring_frequencies(tmp_path / "ring.txt", schedule, points, 0.7)
+    frequencies = blocks_fit.ring_frequencies(tmp_path / "ring.txt", schedule, points, 0.7, schedule[-1][3])
     assert frequencies[14] == pytest.approx([3.0e9 + 0.2e9 * index for index in range(len(points))], rel=2e-4)
     assert all(row is None for band, row in enumerate(frequencies) if band != 14)
 
@@ -241,15 +241,15 @@ def test_ring_output_missing_garbled_short_or_in_the_wrong_mode_fails(tmp_path):
     points = blocks_fit.control_points(0.7)
     schedule = blocks_fit.ring_schedule(points, [14])
     with pytest.raises(SimulationError):
-        blocks_fit.ring_frequencies(tmp_path / "none.txt", schedule, points, 0.7)
+        blocks_fit.ring_frequencies(tmp_path / "none.txt", schedule, points, 0.7, schedule[-1][3])
     with pytest.raises(SimulationError):
-        blocks_fit.ring_frequencies(CASES / "model_ring_garbled.txt", schedule, points, 0.7)
+        blocks_fit.ring_frequencies(CASES / "model_ring_garbled.txt", schedule, points, 0.7, schedule[-1][3])
     write_ring_output(tmp_path / "short.txt", schedule, [4e9] * len(schedule), stop=schedule[-1][3] * 0.8)
     with pytest.raises(SimulationError):
-        blocks_fit.ring_frequencies(tmp_path / "short.txt", schedule, points, 0.7)
+        blocks_fit.ring_frequencies(tmp_path / "short.txt", schedule, points, 0.7, schedule[-1][3])
     write_ring_output(tmp_path / "mode.txt", schedule, [4e9] * len(schedule), lag=1 / 7)
     with pytest.raises(FitError, match="wrong mode"):
-        blocks_fit.ring_frequencies(tmp_path / "mode.txt", schedule, points, 0.7)
+        blocks_fit.ring_frequencies(tmp_path / "mode.txt", schedule, points, 0.7, schedule[-1][3])
 
 
 # pump

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pllsim.spice import SimulationError, parse_measures, read_wrdata, run_deck
+from pllsim.spice import SimulationError, deck_time, parse_measures, read_wrdata, run_deck
 
 CASES = Path(__file__).parent / "cases"
 
@@ -129,3 +129,34 @@ def test_a_start_value_on_a_missing_node_fails(tmp_path):
     text = "start on a missing node\nr1 a 0 1k\n.ic v(b)=0.1\n.control\ntran 1p 2p uic\necho DECK-END\n.endc\n.end\n"
     with pytest.raises(SimulationError, match="non-existent node"):
         run_deck(text, tmp_path)
+
+
+# stop times
+
+ROUNDING = [(1.54749940e-08, "down"), (1.54749960e-08, "up")]
+
+
+@pytest.mark.parametrize("stop, direction", ROUNDING)
+def test_a_rounded_stop_is_read_back_at_the_value_the_deck_printed(tmp_path, stop, direction):
+    text, value = deck_time(stop)
+    assert (value < stop) if direction == "down" else (value > stop)
+    deck = DIVIDER.replace("tran 1p 2n", f"tran 1p {text}").format(ending="echo DECK-END")
+    run_deck(deck, tmp_path)
+    columns = read_wrdata(tmp_path / "out.txt", names=["v(out)"], tstop=value)
+    assert columns["time"][-1] == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("stop, direction", ROUNDING)
+def test_the_read_still_fails_a_run_that_ends_before_the_printed_stop(tmp_path, stop, direction):
+    text, value = deck_time(stop)
+    deck = DIVIDER.replace("tran 1p 2n", f"tran 1p {value * 0.999:.6e}").format(ending="echo DECK-END")
+    run_deck(deck, tmp_path)
+    with pytest.raises(SimulationError, match="before"):
+        read_wrdata(tmp_path / "out.txt", names=["v(out)"], tstop=value)
+
+
+def test_a_printed_stop_prints_the_same_again_and_moves_by_at_most_half_a_unit():
+    for stop in np.geomspace(1e-10, 1e-5, 997):
+        text, value = deck_time(stop)
+        assert deck_time(value) == (text, value)
+        assert abs(value - stop) <= 5e-7 * stop
