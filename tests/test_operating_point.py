@@ -96,7 +96,7 @@ def test_a_good_point_keeps_its_nodes_and_source_currents_apart():
     ({"nbias": 0.05}, "nbias"),
     ({"nbias": 0.6}, "nbias"),
     ({"pbias": 0.65}, "vdd - pbias"),
-    ({"pbias": 0.2}, "vdd - pbias"),
+    ({"pbias": 0.15}, "vdd - pbias"),
 ])
 def test_a_figure_outside_its_range_fails_on_either_side(changes, figure):
     with pytest.raises(SimulationError, match=figure):
