@@ -27,46 +27,62 @@ BIAS_NODESET = {"nbias": 0.22, "pbias": 0.48, "xbias.enb": 0.0, "xbias.kick": 0.
 PUMP_NODESET = {"xpump.pref": 0.4, "xpump.nref": 0.27}
 # every node of the bias, pump and amplifier, whose voltages start each sweep
 BLOCK_NODES = {name: name for name in ("nbias", "pbias", "dummy", "xbias.", "xpump.", "xbuffer.")}
+CASES = [(code, direction) for code in CODES for direction in ("up", "down")]
 
 
-def circuit(corner, code=NOMINAL_CODE):
-    """Bias, pump and amplifier with the pump steering up at `code` and vctrl at mid-window."""
+def switch_levels(vdd, code, up):
+    """Source levels of the code bits and steering switches, by source name."""
+    levels = {f"vicp{bit}": vdd if code >> bit & 1 else 0 for bit in range(6)}
+    levels.update(vup=vdd if up else 0, vupb=0 if up else vdd, vdn=0 if up else vdd, vdnb=vdd if up else 0)
+    return levels
+
+
+def circuit(corner, code=NOMINAL_CODE, up=True, vctrl=None):
+    """Bias, pump and amplifier with the pump steering one way at `code`, vctrl at mid-window unless given."""
     vdd = corner.vdd
+    levels = switch_levels(vdd, code, up)
     return [
         "* pump current over the control window",
         corner.includes(),
         f"vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "xbias vdd nbias pbias vdd vss bias",
-        f"vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
-        *(f"vicp{bit} icp{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6)),
+        *(f"{name} {name[1:]} 0 {level}" for name, level in levels.items()),
         "xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vctrl dummy nbias pbias vdd vss cp",
         "xbuffer vctrl dummy nbias vdd vss cp_amp",
-        f"vctrl vctrl 0 {vdd / 2}",
+        f"vctrl vctrl 0 {vdd / 2 if vctrl is None else vctrl}",
     ]
 
 
-def nominal_point(corner, folder):
-    """The operating point at the nominal code, found from the hand nodesets and judged by the bias."""
-    return operating_point.solve(circuit(corner), folder, corner.vdd, start={**BIAS_NODESET, **PUMP_NODESET})
+def case_points(corner, folder):
+    """The operating point at the start of every sweep, each judged by the bias cell's figures.
+
+    The nominal code steering up is found from the hand nodesets, and every sweep's first point from
+    that one. A sweep started from another case's point warned of a singular matrix at a device's
+    internal node at ss, 0.665 V and -40 °C.
+    """
+    nominal = operating_point.solve(circuit(corner), folder / "nominal", corner.vdd,
+                                    start={**BIAS_NODESET, **PUMP_NODESET})
+    low = window(corner.vdd)[0]
+    cases = []
+    for code, direction in CASES:
+        levels = switch_levels(corner.vdd, code, direction == "up")
+        cases.append((f"{direction}{code}", [f"alter {name} dc = {level}" for name, level in levels.items()]
+                      + [f"alter vctrl dc = {low}"]))
+    return operating_point.solve(circuit(corner), folder / "cases", corner.vdd, start=nominal.nodeset_line(),
+                                 cases=cases)
 
 
-def deck(corner, start):
-    """The window sweeps, every one starting from `start`, a .nodeset line."""
+def deck(corner, code, direction, start):
+    """One window sweep, starting from `start`, a .nodeset line."""
     low, high = window(corner.vdd)[[0, -1]]
     step = (high - low) / (POINTS - 1)
-    lines = [*circuit(corner), start, ".control"]
-    for code in CODES:
-        lines += [f"alter vicp{bit} dc = {corner.vdd if code >> bit & 1 else 0}" for bit in range(6)]
-        for direction in ("up", "down"):
-            up = direction == "up"
-            lines += [f"alter vup dc = {corner.vdd if up else 0}", f"alter vupb dc = {0 if up else corner.vdd}",
-                      f"alter vdn dc = {0 if up else corner.vdd}", f"alter vdnb dc = {corner.vdd if up else 0}"]
-            # the stop is nudged past the last point so the sweep always ends on it
-            lines.append(f"dc vctrl {low:.6f} {high + step / 100:.6f} {step:.6f}")
-            lines.append(f"wrdata {direction}{code}.txt i(vctrl) v(dummy)")
-    lines += ["echo DECK-END", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join([
+        *circuit(corner, code, direction == "up", low), start, ".control",
+        # the stop is nudged past the last point so the sweep always ends on it
+        f"dc vctrl {low:.6f} {high + step / 100:.6f} {step:.6f}",
+        f"wrdata {direction}{code}.txt i(vctrl) v(dummy)",
+        "echo DECK-END", ".endc", ".end", ""])
 
 
 def read_case(path, vdd):
@@ -99,17 +115,19 @@ def droop_pct(current):
 
 def main():
     corner = from_environment()
-    point = nominal_point(corner, corner.folder / "operating_point")
+    points = case_points(corner, corner.folder / "operating_point")
     folder = corner.folder / "window"
-    run_deck(deck(corner, point.nodeset_line(BLOCK_NODES)), folder)
+    for code, direction in CASES:
+        tag = f"{direction}{code}"
+        run_deck(deck(corner, code, direction, points[tag].nodeset_line(BLOCK_NODES)), folder / tag, tag)
 
     middle = POINTS // 2
     droop = 0.0
     offset = 0.0
     currents = {}
     for code in CODES:
-        up = read_case(folder / f"up{code}.txt", corner.vdd)
-        down = read_case(folder / f"down{code}.txt", corner.vdd)
+        up = read_case(folder / f"up{code}" / f"up{code}.txt", corner.vdd)
+        down = read_case(folder / f"down{code}" / f"down{code}.txt", corner.vdd)
         # vctrl takes the up current into its positive node; the down current leaves it
         currents[code] = (up["i(vctrl)"], -down["i(vctrl)"])
         mismatch_pct(*currents[code])

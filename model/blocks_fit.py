@@ -348,12 +348,12 @@ def pump_circuit(corner, extra="", codes=range(CODES)):
 
 
 def pump_deck(corner, start, extra="", codes=range(CODES)):
-    """The pump currents' transient, started with uic from `start`, a .ic line of its first case."""
+    """The pump currents' transient, whose operating point starts from `start`, a .nodeset line."""
     lines, stop = pump_circuit(corner, extra, codes)
     lines += [start,
               ".options method=trap",
               ".control",
-              f"tran 1p {deck_time(stop)[0]} 0 20p uic",
+              f"tran 1p {deck_time(stop)[0]} 0 20p",
               "wrdata pump.txt i(vctrl)",
               "echo DECK-END", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
@@ -386,11 +386,13 @@ def fit_pump(corner, folder, extra="", codes=range(CODES)):
     if not codes:
         raise FitError("no pump code to measure")
     folder = Path(folder)
-    # the sources' values at time zero are the first case, so the circuit's own operating point is its start
+    # The sources' values at time zero are the first case, so the circuit's own operating point starts
+    # the transient's. A start with uic and .ic instead left the devices' internal nodes at 0 V, and
+    # the kick at time zero left code 1 without current at tt.
     lines, _ = pump_circuit(corner, extra, codes)
     point = operating_point.solve(lines, folder / "operating_point", corner.vdd, bias="xpll.xbias",
                                   start=f".nodeset {loop.ANALOG_NODESETS}")
-    text, stop = pump_deck(corner, point.ic_line({"xpll.": "xpll."}), extra, codes)
+    text, stop = pump_deck(corner, point.nodeset_line({"xpll.": "xpll."}), extra, codes)
     run = run_deck(text, folder, "pump")
     data = read_wrdata(folder / "pump.txt", ["i(vctrl)"], tstop=stop)
     up, down = pump_currents(data["time"], data["i(vctrl)"], codes)

@@ -12,7 +12,7 @@ import re
 
 import numpy as np
 
-from .spice import SimulationError
+from .spice import NOTE, SimulationError
 
 SIGMA_V = 0.010
 
@@ -84,9 +84,6 @@ def alter_lines(device_paths, seed):
 
 
 READBACK = re.compile(r"^@(\S+)\[delvtrand\]\s*=\s*(\S+)", re.MULTILINE)
-
-# ngspice writes its notes to stderr unbuffered, so one can land inside a printed line of the log
-NOTE = re.compile(r"Note: [^\n]*\n")
 
 
 def check_readback(log, device_paths, seeds):

@@ -1,9 +1,10 @@
 """Operating point of the bias and the blocks around it, judged by the bias cell's own figures."""
 
-import re
 from dataclasses import dataclass
+from pathlib import Path
 
-from .mismatch import NOTE
+import numpy as np
+
 from .spice import FATAL_PATTERNS, SimulationError, run_deck
 
 # A degenerated mirror leaves the node between the rail and its source resistor at 0 V at the start
@@ -35,8 +36,6 @@ class Limits:
 NOMINAL = Limits(unit_current=(0.4e-6, 2.5e-6), nbias=(0.12, 0.5), pbias_drop=(0.12, 0.5))
 SEEDS = Limits(unit_current=(0.15e-6, 5e-6), nbias=(0.08, 0.55), pbias_drop=(0.08, 0.55))
 
-CASE_BLOCK = re.compile(r"^CASE (\w+) START$(.*?)^CASE \1 END$", re.MULTILINE | re.DOTALL)
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.#]*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 UNIT_CURRENT = "unit_current"
 BRANCH = "#branch"
 
@@ -118,9 +117,13 @@ def figures(values, bias, vdd, limits, tag="operating point"):
     return Point(voltages, currents, unit_current, nbias, pbias, vdd)
 
 
-def solve_lines(bias):
-    """Control lines that solve the point and print every node and the unit current."""
-    return ["op", "print all", f"let {UNIT_CURRENT} = @r.{bias}.rref[i]", f"print {UNIT_CURRENT}"]
+def solve_lines(bias, tag):
+    """Control lines that solve the point and write every node and the unit current to tag.txt.
+
+    The values go to a file of their own, because ngspice's notes and warnings reach the log
+    unbuffered and can split a printed line.
+    """
+    return ["op", f"let {UNIT_CURRENT} = @r.{bias}.rref[i]", f"wrdata {tag}.txt all"]
 
 
 def solve(circuit, folder, vdd, bias="xbias", start=None, limits=NOMINAL, cases=None, name="operating_point"):
@@ -134,6 +137,7 @@ def solve(circuit, folder, vdd, bias="xbias", start=None, limits=NOMINAL, cases=
     stands. A case without limits of its own is judged by `limits`.
     Returns a Point, or {tag: Point} with cases, each Point carrying the deck's CPU time.
     """
+    folder = Path(folder)
     lines = list(circuit)
     if isinstance(start, dict):
         lines.append(".nodeset " + node_list(start))
@@ -144,23 +148,35 @@ def solve(circuit, folder, vdd, bias="xbias", start=None, limits=NOMINAL, cases=
     for case in cases or [("nominal", [])]:
         tag, control = case[:2]
         judges[tag] = case[2] if len(case) > 2 else limits
-        lines += [*control, f"echo CASE {tag} START", *solve_lines(bias), f"echo CASE {tag} END", "destroy all"]
+        (folder / f"{tag}.txt").unlink(missing_ok=True)
+        lines += [*control, *solve_lines(bias, tag), "destroy all"]
     lines += ["echo DECK-END", ".endc", ".end"]
     run = run_deck("\n".join(lines) + "\n", folder, name, fatal=SOLVE_FATAL)
-    points = read_points(run.log, judges, bias, vdd)
+    points = read_points(folder, judges, bias, vdd)
     for point in points.values():
         point.cpu_s = run.cpu_s
     return points if cases else points["nominal"]
 
 
-def read_points(log, judges, bias, vdd):
-    """{tag: Point} from a solve deck's log, each judged by its limits in judges {tag: Limits}; a case
-    that printed nothing fails."""
-    blocks = dict(CASE_BLOCK.findall(NOTE.sub("", log)))
-    points = {}
-    for tag, limits in judges.items():
-        if tag not in blocks:
-            raise SimulationError(f"{tag}: the operating point printed nothing")
-        values = {key.lower(): float(value) for key, value in VALUE_LINE.findall(blocks[tag])}
-        points[tag] = figures(values, bias, vdd, limits, tag)
-    return points
+def read_values(path):
+    """{name: value} from a wrdata file of one operating point: a header of names and one row."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path.stem}: the operating point wrote nothing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
+        raise SimulationError(f"{path} does not hold one row under its names")
+    try:
+        values = [float(value) for value in rows[1]]
+    except ValueError as error:
+        raise SimulationError(f"{path} has a garbled value: {error}") from error
+    if not np.all(np.isfinite(values)):
+        raise SimulationError(f"{path.stem}: the operating point holds values that are not finite")
+    return {name.lower(): value for name, value in zip(rows[0], values)}
+
+
+def read_points(folder, judges, bias, vdd):
+    """{tag: Point} from the files that a solve deck wrote, each judged by its limits in judges
+    {tag: Limits}."""
+    return {tag: figures(read_values(Path(folder) / f"{tag}.txt"), bias, vdd, limits, tag)
+            for tag, limits in judges.items()}

@@ -119,16 +119,22 @@ def nodeset_line(values):
     return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in values.items())
 
 
+# ngspice writes its notes to stderr unbuffered, so one can land inside a printed line of the log
+NOTE = re.compile(r"Note: [^\n]*\n")
+
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)\b", re.MULTILINE)
 
 
 def parse_measures(log):
     """name = value lines of .meas and print; a failed measure raises."""
     values = {}
-    for name, value in MEASURE_LINE.findall(log):
+    for name, value in MEASURE_LINE.findall(NOTE.sub("", log)):
         if value == "failed":
             raise SimulationError(f"measure {name} failed")
-        values[name.lower()] = float(value)
+        try:
+            values[name.lower()] = float(value)
+        except ValueError as error:
+            raise SimulationError(f"{name} printed as {value!r}") from error
     return values
 
 

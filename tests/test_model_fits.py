@@ -363,12 +363,12 @@ def test_divider_of_the_wrong_ratio_fails():
 
 def pump_points(name, tags):
     judges = {tag: operating_point.SEEDS for tag in tags}
-    return operating_point.read_points((CASES / name).read_text(), judges, "xpll.xbias", 0.7)
+    return operating_point.read_points(CASES / name, judges, "xpll.xbias", 0.7)
 
 
 @pytest.mark.parametrize("up", [True, False])
 def test_case_currents_by_tag(up):
-    points = pump_points("model_pump_ops.log", ["seed01", "seed02"])
+    points = pump_points("model_pump_ops", ["seed01", "seed02"])
     currents = blocks_fit.case_currents(points, up)
     sign = 1 if up else -1
     assert currents["seed01"] == pytest.approx(sign * 32.65012e-6)
@@ -378,6 +378,6 @@ def test_case_currents_by_tag(up):
 
 def test_case_without_current_or_block_fails():
     with pytest.raises(FitError):
-        blocks_fit.case_currents(pump_points("model_pump_ops_no_current.log", ["seed01"]), True)
+        blocks_fit.case_currents(pump_points("model_pump_ops_no_current", ["seed01"]), True)
     with pytest.raises(SimulationError):
-        pump_points("model_pump_ops.log", ["seed03"])
+        pump_points("model_pump_ops", ["seed03"])

@@ -161,22 +161,27 @@ def test_seed_margin_fails_without_seeds():
 
 def case_starts(name, tags):
     judges = {tag: operating_point.SEEDS for tag in tags}
-    points = operating_point.read_points((CASES / name).read_text(), judges, "xpll.xbias", 0.7)
+    points = operating_point.read_points(CASES / name, judges, "xpll.xbias", 0.7)
     return offset.case_starts(points)
 
 
-def test_case_starts_read_each_block():
-    starts = case_starts("offset_seed_op.log", ["seed01", "seed02"])
+def test_case_starts_read_each_case():
+    starts = case_starts("offset_seed_op", ["seed01", "seed02"])
     assert starts["seed01"]["xpll.dummy"] == pytest.approx(0.355977)
     assert starts["seed02"]["xpll.dummy"] == pytest.approx(0.35712)
     assert starts["seed01"]["xpll.xcp.pref"] == pytest.approx(0.4012)
     assert "vctrl" not in starts["seed01"]
 
 
-@pytest.mark.parametrize("tags", [["seed01", "seed02"], ["seed01"], ["seed03"]])
-def test_case_starts_fail_on_a_garbled_or_missing_block(tags):
+def test_case_starts_keep_the_blocks_nodes_alone():
+    start = case_starts("offset_seed_op", ["seed01"])["seed01"]
+    assert sorted(start) == ["xpll.dummy", "xpll.nbias", "xpll.pbias", "xpll.xcp.pref"]
+
+
+@pytest.mark.parametrize("tags", [["seed01"], ["seed02"], ["seed03"]])
+def test_case_starts_fail_on_a_value_that_is_not_finite_a_missing_case_or_node(tags):
     with pytest.raises(SimulationError):
-        case_starts("offset_seed_op_garbled.log", tags)
+        case_starts("offset_seed_op_garbled", tags)
 
 
 # lock window

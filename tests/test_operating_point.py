@@ -66,10 +66,31 @@ def test_each_case_is_judged_by_its_own_limits(tmp_path):
         solve(circuit("operating_point_gmin.spice"), tmp_path, VDD, cases=cases)
 
 
-def test_a_case_that_printed_nothing_fails():
-    log = "CASE nominal START\nnbias = 0.25\npbias = 0.45\nunit_current = 1e-06\nCASE nominal END\n"
-    with pytest.raises(SimulationError, match="seed01: the operating point printed nothing"):
-        operating_point.read_points(log, {"nominal": NOMINAL, "seed01": SEEDS}, "xbias", VDD)
+def write_case(folder, tag, names, values):
+    (folder / f"{tag}.txt").write_text(" ".join(names) + "\n" + " ".join(values) + "\n")
+
+
+NAMES = ["nbias", "pbias", "unit_current", "xbias.tail"]
+
+
+def test_cases_are_read_from_their_files(tmp_path):
+    write_case(tmp_path, "seed01", NAMES, ["2.5e-01", "4.5e-01", "1.0e-06", "1.0e-01"])
+    points = operating_point.read_points(tmp_path, {"seed01": SEEDS}, "xbias", VDD)
+    assert points["seed01"].voltages == {"nbias": 0.25, "pbias": 0.45, "xbias.tail": 0.1}
+
+
+@pytest.mark.parametrize("values, message", [
+    (None, "seed01: the operating point wrote nothing"),
+    (["2.5e-01", "4.5e-01", "1.0e-06"], "one row"),
+    (["2.5e-01", "4.5e-01", "1.0e-06", "1.0e-"], "garbled"),
+    (["2.5e-01", "4.5e-01", "1.0e-06", "nan"], "not finite"),
+])
+def test_a_case_missing_short_garbled_or_not_finite_fails(tmp_path, values, message):
+    write_case(tmp_path, "nominal", NAMES, ["2.5e-01", "4.5e-01", "1.0e-06", "1.0e-01"])
+    if values is not None:
+        write_case(tmp_path, "seed01", NAMES, values)
+    with pytest.raises(SimulationError, match=message):
+        operating_point.read_points(tmp_path, {"nominal": NOMINAL, "seed01": SEEDS}, "xbias", VDD)
 
 
 # judging

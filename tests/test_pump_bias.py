@@ -115,21 +115,26 @@ class Corner:
         return ".include header.spice\n.include cells.spice\n"
 
 
-def test_window_sweeps_start_from_every_node_of_the_blocks():
+def test_a_window_sweep_starts_from_every_node_of_the_blocks():
     from pllsim import operating_point
     values = {"unit_current": 1e-6, "nbias": 0.22, "pbias": 0.48, "dummy": 0.35, "xbias.tail": 0.059,
               "xpump.pref": 0.41, "xbuffer.tail": 0.12, "vctrl": 0.35, "up": 0.7}
     point = operating_point.figures(values, "xbias", 0.7, operating_point.NOMINAL)
-    lines = cp.deck(Corner(), point.nodeset_line(cp.BLOCK_NODES)).splitlines()
+    lines = cp.deck(Corner(), 63, "down", point.nodeset_line(cp.BLOCK_NODES)).splitlines()
     nodesets = [line for line in lines if line.startswith(".nodeset")]
     assert nodesets == [".nodeset v(nbias)=0.22 v(pbias)=0.48 v(dummy)=0.35 v(xbias.tail)=0.059 "
                         "v(xpump.pref)=0.41 v(xbuffer.tail)=0.12"]
     assert lines.index(nodesets[0]) < lines.index(".control")
-    assert sum(line.startswith("dc vctrl") for line in lines) == 2 * len(cp.CODES)
+    assert [line for line in lines if line.startswith("dc ")] == ["dc vctrl 0.200000 0.500500 0.050000"]
+    # code 63 steering down, vctrl at the window's low end where the sweep starts
+    assert {"vicp0 icp0 0 0.7", "vicp5 icp5 0 0.7", "vup up 0 0", "vdn dn 0 0.7", "vctrl vctrl 0 0.2"} <= set(lines)
 
 
-def test_the_nominal_point_is_found_at_the_nominal_code_steering_up():
-    lines = cp.circuit(Corner())
-    assert "vup up 0 0.7" in lines and "vdn dn 0 0" in lines
-    codes = [line for line in lines if line.startswith("vicp")]
-    assert sum((line.split()[-1] == "0.7") << bit for bit, line in enumerate(codes)) == cp.NOMINAL_CODE
+@pytest.mark.parametrize("code, up", [(20, True), (1, False)])
+def test_the_circuit_holds_the_code_and_the_steering(code, up):
+    lines = cp.circuit(Corner(), code, up)
+    levels = {line.split()[0]: float(line.split()[-1]) for line in lines if line.startswith("v")}
+    assert sum((levels[f"vicp{bit}"] > 0) << bit for bit in range(6)) == code
+    assert (levels["vup"], levels["vupb"], levels["vdn"], levels["vdnb"]) == ((0.7, 0, 0, 0.7) if up else
+                                                                            (0, 0.7, 0.7, 0))
+    assert levels["vctrl"] == pytest.approx(0.35)

@@ -160,3 +160,13 @@ def test_a_printed_stop_prints_the_same_again_and_moves_by_at_most_half_a_unit()
         text, value = deck_time(stop)
         assert deck_time(value) == (text, value)
         assert abs(value - stop) <= 5e-7 * stop
+
+
+def test_a_note_inside_a_printed_line_is_taken_out_before_parsing():
+    log = "rref = 5.8000Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n00e+04\n"
+    assert parse_measures(log) == {"rref": pytest.approx(58000.0)}
+
+
+def test_a_printed_value_cut_short_fails():
+    with pytest.raises(SimulationError, match="rref"):
+        parse_measures("rref = 5.8e-\n")
