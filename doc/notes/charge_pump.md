@@ -189,7 +189,7 @@ stay in signoff/pending with that run's figures.
 
 ## The cp bench stopped at the cold crossing
 
-At ss, 0.665 V and -40 °C (make crossings) the first operating point of the cp bench, from its fixed nodesets (nbias 0.22 V, pbias 0.48 V), warned of a singular matrix during gmin stepping, and the bench failed on that warning. Its sweeps had been written and gave 0.89% of code-20 mismatch. The bench now finds the bias cell's operating point alone first (nbias 0.248 V and pbias 0.410 V there) and starts the sweeps from those two voltages. Carrying the start-up nodes over as well (enb and kick, both near zero) brought the warning back for some values and not others in scratch runs, so only the two bias lines are carried. The bench then gave 0.89% at the cold crossing and 2.04%, 4.03% and 1.84% at tt, ss and ff, as before.
+At ss, 0.665 V and -40 °C (make crossings) the first operating point of the cp bench, from its fixed nodesets (nbias 0.22 V, pbias 0.48 V), warned of a singular matrix during gmin stepping, and the bench failed on that warning. Its sweeps had been written and gave 0.89% of code-20 mismatch. The bench now finds the bias cell's operating point alone first (nbias 0.248 V and pbias 0.410 V there) and starts the sweeps from those two voltages. Carrying the start-up nodes over as well (enb and kick, both near zero) brought the warning back for some values and not others in scratch runs, so only the two bias lines are carried. The bench then gave 0.89% at the cold crossing and 2.04%, 4.03% and 1.84% at tt, ss and ff, as before. That start has since given way to the solved operating point below.
 
 ## Mismatch at the passive_low crossing
 
@@ -207,3 +207,23 @@ A third series device, as described at the top of this note, costs headroom, and
 | the sum and transfer cascodes alone | 10.97% | 9.12% | 5.14% | 4.36% | the mirror ratio moves |
 
 Doubling the three PMOS cascodes together lifts the least margin of pump_mismatch from -4.4% to +20%. The source cascode also loads psource, though, and the offset bench at ff with that netlist gave static_offset 3.81 ps (against 3.53 ps) and offset_seed_margin -36.5 ps (against -30.2 ps), both rows already missed. We have not put it in the cells, because it trades one crossing's mismatch for more static offset at a CI corner, and the loop was not run with it.
+
+## Operating points from a solved start
+
+Every deck that holds the bias now starts from an operating point that the same bench solves first with nominal devices (pllsim/operating_point.py). The solve begins from the hand nodesets (cp.BIAS_NODESET and PUMP_NODESET, loop.ANALOG_NODESETS), which serve only this first search. It accepts a singular-matrix warning printed before gmin or source stepping completes, and it judges the point it found by the bias cell's own figures instead: the current through Rref, nbias, and pbias below vdd. An op that fails, gmin and source stepping that both fail, a missing figure or a figure outside its range still fails the bench. The later decks start from every circuit node of that point, with a .nodeset for DC, op and noise decks and for transients that solve their own operating point, and with a .ic for transients that run with uic. A mismatch seed solves its own point from the nominal one, is judged by the seed ranges, and its transient starts from its own point.
+
+| Figure | Range, nominal devices | Range, seeds | Found, nominal devices | Found, 20 seeds |
+|---|---|---|---|---|
+| current through Rref | 0.4 to 2.5 µA | 0.15 to 5 µA | 0.65 to 1.77 µA | 0.31 to 2.25 µA |
+| nbias | 0.12 to 0.5 V | 0.08 to 0.55 V | 0.16 to 0.26 V | 0.13 to 0.28 V |
+| vdd - pbias | 0.12 to 0.5 V | 0.08 to 0.55 V | 0.15 to 0.27 V | 0.13 to 0.29 V |
+
+The found values are the loop's analog blocks (code 21, vctrl at vdd/2) at tt and at the 16 crossings of ss and ff with 0.665 and 0.735 V, -40 and 125 °C and rscale 0.8 and 1.2, solved by a scratch script around `operating_point.solve` on the schematic netlists. The disabled bias carries 0.04 to 95 nA with both gates at their rails, so the zero-current state and a rail-stuck gate fall outside every range.
+
+A scratch copy of the bias with 40 kΩ under Nref, 100 kΩ under Nmirror and Ncopy and Rref at 98 kΩ (about 40 mV and 100 mV of degeneration at 1 µA) reproduced the start that took attempts 2 and 3 out. Through the plain run check, the loop's analog operating point warned of a singular matrix at Nmirror1's internal node at tt and at ss, 0.665 V, -40 °C, and at mirror_mid at ff, 0.665 V, -40 °C, at each of codes 1, 20, 21, 33 and 63. The solve found and passed every one of those points (nbias 0.258 V at tt), and the 20 seeds started from the nominal point solved without a warning. Over the same corners and crossings that copy gave 0.64 to 1.73 µA, nbias 0.21 to 0.29 V and pbias 0.28 to 0.35 V below vdd with nominal devices, and 0.41 to 2.16 µA, 0.18 to 0.33 V and 0.24 to 0.41 V over the seeds, which set the upper ends of the gate ranges.
+
+**Device internal nodes take no start value.** print all lists the BSIM-CMG devices' internal nodes (such as n.xbias.nref2#t), but .nodeset and .ic on them are ignored with a warning. A solution therefore carries the circuit nodes alone, and every deck now fails on a start value that names no node.
+
+**The cp bench's sweeps from one start.** With the six window sweeps in one deck, all started from the nominal code's point, the fourth sweep (code 20, down) warned of a singular matrix at n.xbias.nref2#t during gmin stepping at ss, 0.665 V and -40 °C (`signoff sim signoff/pll.toml cp --corner ss --at vdd=0.665 --at temp=-40`). Each sweep now runs in a deck of its own from its own case, whose point (code and steering at the window's low end) is solved from the nominal one in a single deck. The bench then ran clean at that crossing with 0.889% of code-20 mismatch (0.888% before).
+
+**Notes inside printed values.** ngspice writes its notes unbuffered, and the note of the next case's gmin stepping landed inside a value that print all had written (`5.533194e-Note: Starting dynamic gmin stepping`). The solve now writes each point with wrdata to a file of its own, and the run check takes notes out before it reads printed measures.

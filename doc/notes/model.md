@@ -268,6 +268,10 @@ delay of 8.6 ps. Aligned inputs then gave 22 ps for a 30 ps reset pulse. The mea
 
 **The pump deck stopped at the cold crossing.** At ss, 0.665 V and -40 °C (make crossings) the nominal operating point of the pump's down state warned of a singular matrix at the bias mirror during gmin stepping, and the bench fails on that warning. The up state had solved from the same nodesets. The down state now starts from the up state's operating point. In a scratch copy of the failing deck this gave the same down current (-9.98446 µA against -9.98448 µA) with no warning, and the model bench then ran through at that crossing.
 
+**The ring fit ended short of its stop.** The ring deck printed its stop with six significant digits, while the check that the data reach the stop took the unrounded value and allowed 1e-6 of it. A loop bench at a crossing stopped on "ring.txt ends at 1.547e-08 s, before 1.547e-08 s". Every transient deck now prints its stop through `spice.deck_time`, which gives the text and the value it holds, and its reader checks that value.
+
+**The pump transient started with uic lost the bias.** Started with uic from a .ic of every circuit node of the solved operating point, the pump's transient began with the devices' internal nodes at 0 V, which no .ic can reach, and code 1 then read no current at tt. The transient now solves its own operating point from a .nodeset of every node of the solved one, which at tt converged without gmin stepping.
+
 **A loop that never locked crashed the model bench.** With the planted fault that draws the pump's
 source mirror at half size, the up current is half the down current, so the charge of a cycle
 balances only about one reset pulse (46 ps at tt) away from aligned edges, outside the lock window's
