@@ -68,6 +68,13 @@ def settling(time, current, settle_by=SETTLE_BY_S, final_window=FINAL_WINDOW_S,
     return final, settled
 
 
+def on_operating_point(final, running, tolerance=SETTLE_TOLERANCE):
+    """Whether the start-up's final current lies within tolerance of the operating point's."""
+    if not running > 0:
+        raise SimulationError("the operating point carries no unit current")
+    return abs(final - running) <= tolerance * running
+
+
 def main():
     corner = from_environment()
 
@@ -86,7 +93,7 @@ def main():
     # Rref returns to vss, so the voltage across it is the unit current times its value
     drop = data["v(xbias.tail)"]
     final, settled = settling(time, drop / run.measures["rref"])
-    reached = abs(final - running.unit_current) <= SETTLE_TOLERANCE * running.unit_current
+    reached = on_operating_point(final, running.unit_current)
 
     report("start_ok", 1 if settled and reached else 0)
     report("unit_current_ua", final * 1e6)

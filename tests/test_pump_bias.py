@@ -108,6 +108,19 @@ def test_window_spans_the_control_range():
     assert points[len(points) // 2] == pytest.approx(0.3325)
 
 
+@pytest.mark.parametrize("final, running, reached", [
+    (1.05e-6, 1.0e-6, True), (0.95e-6, 1.0e-6, True), (1.15e-6, 1.0e-6, False), (0.85e-6, 1.0e-6, False),
+    (1.0e-6, 1.15e-6, False), (0.5e-6, 1.0e-6, False), (1.0e-6, 0.5e-6, False),
+])
+def test_the_start_up_must_end_on_its_operating_point(final, running, reached):
+    assert bias.on_operating_point(final, running) == reached
+
+
+def test_an_operating_point_without_current_fails():
+    with pytest.raises(SimulationError):
+        bias.on_operating_point(1e-6, 0.0)
+
+
 class Corner:
     vdd = 0.7
 
