@@ -222,6 +222,17 @@ The found values are the loop's analog blocks (code 21, vctrl at vdd/2) at tt an
 
 A scratch copy of the bias with 40 kΩ under Nref, 100 kΩ under Nmirror and Ncopy and Rref at 98 kΩ (about 40 mV and 100 mV of degeneration at 1 µA) reproduced the start that took attempts 2 and 3 out. Through the plain run check, the loop's analog operating point warned of a singular matrix at Nmirror1's internal node at tt and at ss, 0.665 V, -40 °C, and at mirror_mid at ff, 0.665 V, -40 °C, at each of codes 1, 20, 21, 33 and 63. The solve found and passed every one of those points (nbias 0.258 V at tt), and the 20 seeds started from the nominal point solved without a warning. Over the same corners and crossings that copy gave 0.64 to 1.73 µA, nbias 0.21 to 0.29 V and pbias 0.28 to 0.35 V below vdd with nominal devices, and 0.41 to 2.16 µA, 0.18 to 0.33 V and 0.24 to 0.41 V over the seeds, which set the upper ends of the gate ranges.
 
+The cells are unchanged, so the benches' figures should move by no more than the solver's tolerance. We ran `signoff sim signoff/pll.toml BENCH --corner tt --out build/NAME` (schematic) on the commit before this change and on this one:
+
+| Bench | Figures, before | Figures, after | CPU (s), before and after |
+|---|---|---|---|
+| bias | start_ok 1, 1.015 µA, 58.869 mV | the same | 30.2, 39.6 |
+| cp | 20.94 µA, 2.0422%, droop 2.4299%, 1.8229 mV | 20.94 µA, 2.0422%, droop 2.4300%, 1.8229 mV | 1.4, 2.3 |
+| model | 5.2641 MHz, 63.139°, seeds 1.7505 to 12.075 MHz and 44.818°, 1.4639 ps | the same | 433, 498 (total) |
+| offset | trimmed 0.067 ps, worst 0.817 ps, 22.457 µA, seeds 28.53 ps, margin -1.537 ps | 0.058 ps, 0.819 ps, 22.489 µA, 28.51 ps, -1.513 ps | 594, 682 |
+
+The offset bench's charges start from a point that now differs in its last digits, and they settle to 0.01 fC a cycle (its settling check), which is about 0.0003 fC here. The ring deck of the model bench, which did not change, took 166 s and then 199 s, so the CPU figures of the two runs differ mostly by the machine's load. The loop bench at tt ran through after the change with the figures of the README's tt column (0.40 ps, 8.1 ppm, -93.2 dBc, 3.74 mW, 4.7%), and the model bench ran through at ss, 0.665 V and -40 °C.
+
 **Device internal nodes take no start value.** print all lists the BSIM-CMG devices' internal nodes (such as n.xbias.nref2#t), but .nodeset and .ic on them are ignored with a warning. A solution therefore carries the circuit nodes alone, and every deck now fails on a start value that names no node.
 
 **The cp bench's sweeps from one start.** With the six window sweeps in one deck, all started from the nominal code's point, the fourth sweep (code 20, down) warned of a singular matrix at n.xbias.nref2#t during gmin stepping at ss, 0.665 V and -40 °C (`signoff sim signoff/pll.toml cp --corner ss --at vdd=0.665 --at temp=-40`). Each sweep now runs in a deck of its own from its own case, whose point (code and steering at the window's low end) is solved from the nominal one in a single deck. The bench then ran clean at that crossing with 0.889% of code-20 mismatch (0.888% before).
