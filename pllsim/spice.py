@@ -28,6 +28,8 @@ FATAL_PATTERNS = [
     r"no such vector",
     r"measure .* failed",
     r"is not a valid",
+    # a start value that names no node of the deck is dropped with only a warning
+    r"on non-existent node",
 ]
 
 
@@ -58,8 +60,12 @@ class Run:
     measures: dict = field(default_factory=dict)
 
 
-def run_deck(text, folder, name="deck"):
-    """Write and run one deck; fail on any sign of a bad run. Returns the log and CPU time."""
+def run_deck(text, folder, name="deck", fatal=FATAL_PATTERNS):
+    """Write and run one deck; fail on any sign of a bad run. Returns the log and CPU time.
+
+    fatal: the log patterns that fail the run. Only an operating-point solve that judges its point by
+    its own figures passes fewer (pllsim.operating_point).
+    """
     folder = Path(folder)
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
@@ -79,7 +85,7 @@ def run_deck(text, folder, name="deck"):
     cpu = usage.ru_utime + usage.ru_stime
     if returncode != 0:
         raise SimulationError(f"{deck} exited {returncode}; see {log_path}")
-    for pattern in FATAL_PATTERNS:
+    for pattern in fatal:
         match = re.search(pattern, log, re.MULTILINE | re.IGNORECASE)
         if match:
             start = log.rfind("\n", 0, match.start()) + 1
@@ -98,10 +104,23 @@ def stopped_on_short_step(log_path):
     return log_path.is_file() and "Timestep too small" in log_path.read_text(errors="replace")
 
 
+def deck_time(seconds):
+    """A time as decks print it, with the value that the printed text holds.
+
+    A transient's stop and the check that its data reach that stop both take the value, so the
+    rounding of the text can never leave a run short of what its reader asks for.
+    """
+    text = f"{seconds:.6e}"
+    return text, float(text)
+
+
 def nodeset_line(values):
     """A .nodeset line from {node: volts}."""
     return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in values.items())
 
+
+# ngspice writes its notes to stderr unbuffered, so one can land inside a printed line of the log
+NOTE = re.compile(r"Note: [^\n]*\n")
 
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)\b", re.MULTILINE)
 
@@ -109,10 +128,13 @@ MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)\b",
 def parse_measures(log):
     """name = value lines of .meas and print; a failed measure raises."""
     values = {}
-    for name, value in MEASURE_LINE.findall(log):
+    for name, value in MEASURE_LINE.findall(NOTE.sub("", log)):
         if value == "failed":
             raise SimulationError(f"measure {name} failed")
-        values[name.lower()] = float(value)
+        try:
+            values[name.lower()] = float(value)
+        except ValueError as error:
+            raise SimulationError(f"{name} printed as {value!r}") from error
     return values
 
 

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import blocks_fit  # noqa: E402
 from model.blocks_fit import Blocks, FitError  # noqa: E402
+from pllsim import operating_point  # noqa: E402
 from pllsim.spice import SimulationError  # noqa: E402
 
 CASES = Path(__file__).with_name("cases")
@@ -231,7 +232,7 @@ def test_ring_output_gives_each_band_at_each_point(tmp_path):
     schedule = blocks_fit.ring_schedule(points, [14])
     truth = [3.0e9 + 0.2e9 * index for _, index, _, _ in schedule]
     write_ring_output(tmp_path / "ring.txt", schedule, truth)
-    frequencies = blocks_fit.ring_frequencies(tmp_path / "ring.txt", schedule, points, 0.7)
+    frequencies = blocks_fit.ring_frequencies(tmp_path / "ring.txt", schedule, points, 0.7, schedule[-1][3])
     assert frequencies[14] == pytest.approx([3.0e9 + 0.2e9 * index for index in range(len(points))], rel=2e-4)
     assert all(row is None for band, row in enumerate(frequencies) if band != 14)
 
@@ -240,15 +241,15 @@ def test_ring_output_missing_garbled_short_or_in_the_wrong_mode_fails(tmp_path):
     points = blocks_fit.control_points(0.7)
     schedule = blocks_fit.ring_schedule(points, [14])
     with pytest.raises(SimulationError):
-        blocks_fit.ring_frequencies(tmp_path / "none.txt", schedule, points, 0.7)
+        blocks_fit.ring_frequencies(tmp_path / "none.txt", schedule, points, 0.7, schedule[-1][3])
     with pytest.raises(SimulationError):
-        blocks_fit.ring_frequencies(CASES / "model_ring_garbled.txt", schedule, points, 0.7)
+        blocks_fit.ring_frequencies(CASES / "model_ring_garbled.txt", schedule, points, 0.7, schedule[-1][3])
     write_ring_output(tmp_path / "short.txt", schedule, [4e9] * len(schedule), stop=schedule[-1][3] * 0.8)
     with pytest.raises(SimulationError):
-        blocks_fit.ring_frequencies(tmp_path / "short.txt", schedule, points, 0.7)
+        blocks_fit.ring_frequencies(tmp_path / "short.txt", schedule, points, 0.7, schedule[-1][3])
     write_ring_output(tmp_path / "mode.txt", schedule, [4e9] * len(schedule), lag=1 / 7)
     with pytest.raises(FitError, match="wrong mode"):
-        blocks_fit.ring_frequencies(tmp_path / "mode.txt", schedule, points, 0.7)
+        blocks_fit.ring_frequencies(tmp_path / "mode.txt", schedule, points, 0.7, schedule[-1][3])
 
 
 # pump
@@ -360,16 +361,23 @@ def test_divider_of_the_wrong_ratio_fails():
 
 # operating points over seeds
 
-def test_case_results_by_tag():
-    log = (CASES / "model_pump_ops.log").read_text()
-    results = blocks_fit.case_results(log, ["seed01", "seed02"])
-    assert results["seed01"][1] == pytest.approx(32.65012e-6)
-    assert results["seed02"][1] == pytest.approx(-31.02e-6)
-    assert results["seed01"][0]["xpll.pbias"] == pytest.approx(0.4795524)
+def pump_points(name, tags):
+    judges = {tag: operating_point.SEEDS for tag in tags}
+    return operating_point.read_points(CASES / name, judges, "xpll.xbias", 0.7)
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_case_currents_by_tag(up):
+    points = pump_points("model_pump_ops", ["seed01", "seed02"])
+    currents = blocks_fit.case_currents(points, up)
+    sign = 1 if up else -1
+    assert currents["seed01"] == pytest.approx(sign * 32.65012e-6)
+    assert currents["seed02"] == pytest.approx(-sign * 31.02e-6)
+    assert points["seed01"].voltages["xpll.pbias"] == pytest.approx(0.4795524)
 
 
 def test_case_without_current_or_block_fails():
     with pytest.raises(FitError):
-        blocks_fit.case_results((CASES / "model_pump_ops_no_current.log").read_text(), ["seed01"])
-    with pytest.raises(FitError):
-        blocks_fit.case_results((CASES / "model_pump_ops.log").read_text(), ["seed03"])
+        blocks_fit.case_currents(pump_points("model_pump_ops_no_current", ["seed01"]), True)
+    with pytest.raises(SimulationError):
+        pump_points("model_pump_ops", ["seed03"])

@@ -108,17 +108,46 @@ def test_window_spans_the_control_range():
     assert points[len(points) // 2] == pytest.approx(0.3325)
 
 
-def test_bias_point_reads_the_four_nodes():
-    from benches.cp import bias_point
-    log = "nbias = 2.482603e-01\npbias = 4.095607e-01\nxbias.enb = 1.285729e-08\nxbias.kick = 5.367443e-03\n"
-    values = bias_point(log)
-    assert values["nbias"] == pytest.approx(0.2482603)
-    assert values["pbias"] == pytest.approx(0.4095607)
-    assert values["xbias.kick"] == pytest.approx(5.367443e-3)
+@pytest.mark.parametrize("final, running, reached", [
+    (1.05e-6, 1.0e-6, True), (0.95e-6, 1.0e-6, True), (1.15e-6, 1.0e-6, False), (0.85e-6, 1.0e-6, False),
+    (1.0e-6, 1.15e-6, False), (0.5e-6, 1.0e-6, False), (1.0e-6, 0.5e-6, False),
+])
+def test_the_start_up_must_end_on_its_operating_point(final, running, reached):
+    assert bias.on_operating_point(final, running) == reached
 
 
-def test_bias_point_without_a_node_fails():
-    from benches.cp import bias_point
-    from pllsim.spice import SimulationError
-    with pytest.raises(SimulationError, match="printed"):
-        bias_point("nbias = 2.48e-01\npbias = garbled\nxbias.enb = 0\n")
+def test_an_operating_point_without_current_fails():
+    with pytest.raises(SimulationError):
+        bias.on_operating_point(1e-6, 0.0)
+
+
+class Corner:
+    vdd = 0.7
+
+    def includes(self):
+        return ".include header.spice\n.include cells.spice\n"
+
+
+def test_a_window_sweep_starts_from_every_node_of_the_blocks():
+    from pllsim import operating_point
+    values = {"unit_current": 1e-6, "nbias": 0.22, "pbias": 0.48, "dummy": 0.35, "xbias.tail": 0.059,
+              "xpump.pref": 0.41, "xbuffer.tail": 0.12, "vctrl": 0.35, "up": 0.7}
+    point = operating_point.figures(values, "xbias", 0.7, operating_point.NOMINAL)
+    lines = cp.deck(Corner(), 63, "down", point.nodeset_line(cp.BLOCK_NODES)).splitlines()
+    nodesets = [line for line in lines if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(nbias)=0.22 v(pbias)=0.48 v(dummy)=0.35 v(xbias.tail)=0.059 "
+                        "v(xpump.pref)=0.41 v(xbuffer.tail)=0.12"]
+    assert lines.index(nodesets[0]) < lines.index(".control")
+    assert [line for line in lines if line.startswith("dc ")] == ["dc vctrl 0.200000 0.500500 0.050000"]
+    # code 63 steering down, vctrl at the window's low end where the sweep starts
+    assert {"vicp0 icp0 0 0.7", "vicp5 icp5 0 0.7", "vup up 0 0", "vdn dn 0 0.7", "vctrl vctrl 0 0.2"} <= set(lines)
+
+
+@pytest.mark.parametrize("code, up", [(20, True), (1, False)])
+def test_the_circuit_holds_the_code_and_the_steering(code, up):
+    lines = cp.circuit(Corner(), code, up)
+    levels = {line.split()[0]: float(line.split()[-1]) for line in lines if line.startswith("v")}
+    assert sum((levels[f"vicp{bit}"] > 0) << bit for bit in range(6)) == code
+    assert (levels["vup"], levels["vupb"], levels["vdn"], levels["vdnb"]) == ((0.7, 0, 0, 0.7) if up else
+                                                                            (0, 0.7, 0.7, 0))
+    assert levels["vctrl"] == pytest.approx(0.35)
