@@ -105,9 +105,12 @@ def test_nearest_band_either_side():
 
 
 def test_trim_code_holds_code_times_gain():
-    # 4 GHz/V straight through mid gives a count difference of 51.2, so code 40
+    # 4 GHz/V straight through mid gives a count difference of 51.2, so code 40, held at the ceiling
     rows = [(code, 3.4, 4.0, 4.6) for code in range(32)]
-    assert logic.trim_code(rows[0], 0.7) == 40
+    assert logic.trim_code(rows[0], 0.7) == logic.CODE_CEILING == 26
+    # 5.33 GHz/V rounds to code 30, also held at 26
+    thirty = [(code, 3.2, 4.0, 4.8) for code in range(32)]
+    assert logic.trim_code(thirty[0], 0.7) == 26
     steep = [(code, 2.8, 4.0, 5.2) for code in range(32)]
     assert logic.trim_code(steep[0], 0.7) == 20
 
