@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Pump current, compliance and up/down mismatch over the control window."""
+"""Pump current, compliance and up/down mismatch over the control window, and their spread over the
+mismatch seeds."""
 
 import sys
 from pathlib import Path
@@ -8,12 +9,21 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import operating_point  # noqa: E402
+from pllsim import loop, mismatch, operating_point  # noqa: E402
 from pllsim.corner import cpu_seconds, from_environment, report  # noqa: E402
 from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
 
-CODES = (1, 20, 63)
 NOMINAL_CODE = 20
+CODES = (1, NOMINAL_CODE, loop.ICP_CEILING)
+# codes whose up/down mismatch is held: the nominal one and the highest the trim may choose
+MISMATCH_CODES = (NOMINAL_CODE, loop.ICP_CEILING)
+
+# The seeds run at the code that calibration chooses (21 at tt and ff, 22 at ss in the offset bench),
+# held fixed here, since calibration takes about 40 s of CPU at tt on the ring's cells.
+SPREAD_CODE = 21
+SEEDS = range(1, 21)
+# in the offset bench's order, so every device takes the same draw as there
+MISMATCH_CELLS = [("xbias", "bias"), ("xpump", "cp"), ("xbuffer", "cp_amp")]
 WINDOW_MARGIN_V = 0.2
 POINTS = 7
 
@@ -25,7 +35,7 @@ def window(vdd):
 # the bias also has a zero-current state, so the operating point's search starts near the running one
 BIAS_NODESET = {"nbias": 0.22, "pbias": 0.48, "xbias.enb": 0.0, "xbias.kick": 0.0}
 PUMP_NODESET = {"xpump.pref": 0.4, "xpump.nref": 0.27}
-# every node of the bias, pump and amplifier, whose voltages start each sweep
+# every node of the bias, pump and amplifier, whose voltages start every other point
 BLOCK_NODES = {name: name for name in ("nbias", "pbias", "dummy", "xbias.", "xpump.", "xbuffer.")}
 
 
@@ -46,27 +56,37 @@ def circuit(corner, code=NOMINAL_CODE):
     ]
 
 
-def nominal_point(corner, folder):
-    """The operating point at the nominal code, found from the hand nodesets and judged by the bias."""
-    return operating_point.solve(circuit(corner), folder, corner.vdd, start={**BIAS_NODESET, **PUMP_NODESET})
+def nominal_point(corner, folder, code=NOMINAL_CODE):
+    """The operating point at `code`, found from the hand nodesets and judged by the bias."""
+    return operating_point.solve(circuit(corner, code), folder, corner.vdd, start={**BIAS_NODESET, **PUMP_NODESET})
 
 
-def deck(corner, start):
-    """The window sweeps, every one starting from `start`, a .nodeset line."""
+def steering(direction, vdd):
+    """Control lines that steer both pump currents up (source into vctrl) or down."""
+    up = direction == "up"
+    return [f"alter vup dc = {vdd if up else 0}", f"alter vupb dc = {0 if up else vdd}",
+            f"alter vdn dc = {0 if up else vdd}", f"alter vdnb dc = {vdd if up else 0}"]
+
+
+def sweep_starts(vdd):
+    """Operating point cases at the low end of the window, one for each code and direction."""
+    cases = []
+    for code in CODES:
+        bits = [f"alter vicp{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
+        for direction in ("up", "down"):
+            cases.append((f"{direction}{code}", bits + steering(direction, vdd)
+                          + [f"alter vctrl dc = {WINDOW_MARGIN_V:.6f}"]))
+    return cases
+
+
+def sweep_deck(corner, tag, control, start):
+    """One sweep over the window from `start`, the .nodeset line of its own first point."""
     low, high = window(corner.vdd)[[0, -1]]
     step = (high - low) / (POINTS - 1)
-    lines = [*circuit(corner), start, ".control"]
-    for code in CODES:
-        lines += [f"alter vicp{bit} dc = {corner.vdd if code >> bit & 1 else 0}" for bit in range(6)]
-        for direction in ("up", "down"):
-            up = direction == "up"
-            lines += [f"alter vup dc = {corner.vdd if up else 0}", f"alter vupb dc = {0 if up else corner.vdd}",
-                      f"alter vdn dc = {0 if up else corner.vdd}", f"alter vdnb dc = {corner.vdd if up else 0}"]
-            # the stop is nudged past the last point so the sweep always ends on it
-            lines.append(f"dc vctrl {low:.6f} {high + step / 100:.6f} {step:.6f}")
-            lines.append(f"wrdata {direction}{code}.txt i(vctrl) v(dummy)")
-    lines += ["echo DECK-END", ".endc", ".end", ""]
-    return "\n".join(lines)
+    # the stop is nudged past the last point so the sweep always ends on it
+    return "\n".join([*circuit(corner), start, ".control", *control,
+                      f"dc vctrl {low:.6f} {high + step / 100:.6f} {step:.6f}",
+                      f"wrdata {tag}.txt i(vctrl) v(dummy)", "echo DECK-END", ".endc", ".end", ""])
 
 
 def read_case(path, vdd):
@@ -75,6 +95,28 @@ def read_case(path, vdd):
     if sweep.size != POINTS or not np.allclose(sweep, window(vdd), atol=1e-4):
         raise SimulationError(f"{path} does not hold the {POINTS} window points")
     return data
+
+
+def window_sweeps(corner, folder, start):
+    """{code: (up, down)} currents over the window and the worst |dummy - vctrl|.
+
+    A sweep whose first point lay far from its start failed to converge there at ff (code 1 at the
+    low end against the nominal point), and lone operating points at ss sometimes settled on a pump
+    current 9% off its neighbours. So each sweep's first point is solved and judged on its own, and
+    the sweep then starts from every node of that point and follows it over the window.
+    """
+    cases = sweep_starts(corner.vdd)
+    points = operating_point.solve(circuit(corner), folder / "starts", corner.vdd, start=start, cases=cases,
+                                   name="starts")
+    currents = {}
+    offset = 0.0
+    for tag, control in cases:
+        run_deck(sweep_deck(corner, tag, control, points[tag].nodeset_line(BLOCK_NODES)), folder / tag)
+        data = read_case(folder / tag / f"{tag}.txt", corner.vdd)
+        currents[tag] = data["i(vctrl)"]
+        offset = max(offset, float(np.max(np.abs(data["v(dummy)"] - data["v-sweep"]))))
+    # vctrl takes the up current into its positive node; the down current leaves it
+    return {code: (currents[f"up{code}"], -currents[f"down{code}"]) for code in CODES}, offset
 
 
 def mismatch_pct(up, down):
@@ -86,6 +128,66 @@ def mismatch_pct(up, down):
     if np.any(up <= 0) or np.any(down <= 0):
         raise SimulationError("a pump current is zero or flows the wrong way")
     return float(np.max(200 * np.abs(up - down) / (up + down)))
+
+
+def seed_currents(up, down):
+    """Up and down currents of the seeds as arrays, refused unless both are positive for every seed."""
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.ndim != 1 or up.shape != down.shape or up.size < 2:
+        raise SimulationError("the seeds' up and down currents do not pair up")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise SimulationError("a seed's pump current is not finite")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise SimulationError("a seed's pump current is zero or flows the wrong way")
+    return up, down
+
+
+def current_spread_pct(up, down):
+    """Sigma over the seeds of ln I, I the mean of up and down, in percent."""
+    up, down = seed_currents(up, down)
+    return float(np.std(np.log((up + down) / 2)) * 100)
+
+
+def ratios(up, down):
+    """(up - down) / their mean, seed by seed."""
+    up, down = seed_currents(up, down)
+    return 2 * (up - down) / (up + down)
+
+
+def ratio_spread_pct(up, down):
+    """Sigma over the seeds of (up - down) / their mean, in percent."""
+    return float(np.std(ratios(up, down)) * 100)
+
+
+def seed_cases(paths, vdd):
+    """Operating point cases of every seed, steering up and then down; offsets are set once a seed."""
+    cases = []
+    for seed in SEEDS:
+        for direction in ("up", "down"):
+            up = direction == "up"
+            control = (mismatch.alter_lines(paths, seed) if up else []) + steering(direction, vdd)
+            cases.append((f"seed{seed:02d}_{direction}", control, operating_point.SEEDS))
+    return cases
+
+
+def seed_spread(corner, folder, start):
+    """Up and down currents at SPREAD_CODE with vctrl at mid-window, seed by seed, every device's offset
+    read back."""
+    texts = [corner.netlist.read_text()]
+    paths = mismatch.paths(texts, MISMATCH_CELLS)
+    points = operating_point.solve(circuit(corner, SPREAD_CODE), folder, corner.vdd, start=start,
+                                   cases=seed_cases(paths, corner.vdd), name="seeds")
+    mismatch.check_readback((Path(folder) / "seeds.log").read_text(), paths, list(SEEDS))
+    up, down = [], []
+    for seed in SEEDS:
+        for direction, values in (("up", up), ("down", down)):
+            currents = points[f"seed{seed:02d}_{direction}"].currents
+            if "vctrl" not in currents:
+                raise SimulationError(f"seed {seed}: no current through vctrl")
+            values.append(currents["vctrl"])
+    # vctrl takes the up current into its positive node; the down current leaves it
+    return np.array(up), -np.array(down), len(paths)
 
 
 def droop_pct(current):
@@ -100,31 +202,40 @@ def droop_pct(current):
 def main():
     corner = from_environment()
     point = nominal_point(corner, corner.folder / "operating_point")
-    folder = corner.folder / "window"
-    run_deck(deck(corner, point.nodeset_line(BLOCK_NODES)), folder)
+    start = point.nodeset_line(BLOCK_NODES)
+    currents, offset = window_sweeps(corner, corner.folder / "window", start)
 
     middle = POINTS // 2
     droop = 0.0
-    offset = 0.0
-    currents = {}
     for code in CODES:
-        up = read_case(folder / f"up{code}.txt", corner.vdd)
-        down = read_case(folder / f"down{code}.txt", corner.vdd)
-        # vctrl takes the up current into its positive node; the down current leaves it
-        currents[code] = (up["i(vctrl)"], -down["i(vctrl)"])
         mismatch_pct(*currents[code])
         droop = max(droop, droop_pct(currents[code][0]), droop_pct(currents[code][1]))
-        for case in (up, down):
-            offset = max(offset, float(np.max(np.abs(case["v(dummy)"] - case["v-sweep"]))))
         for label, index in (("low", 0), ("mid", middle), ("high", POINTS - 1)):
             report(f"icp{code}_up_{label}_ua", currents[code][0][index] * 1e6)
             report(f"icp{code}_down_{label}_ua", currents[code][1][index] * 1e6)
 
     up, down = currents[NOMINAL_CODE]
     report("icp20_ua", (up[middle] + down[middle]) / 2 * 1e6)
-    report("mismatch_pct", mismatch_pct(up, down))
+    for code in CODES:
+        report(f"mismatch_code{code}_pct", mismatch_pct(*currents[code]))
+    report("mismatch_pct", max(mismatch_pct(*currents[code]) for code in MISMATCH_CODES))
     report("droop_pct", droop)
     report("buffer_offset_mv", offset * 1e3)
+
+    # seeds at the trimmed code, each from the nominal point at that code
+    start = nominal_point(corner, corner.folder / "spread_point", SPREAD_CODE).nodeset_line(BLOCK_NODES)
+    up, down, devices = seed_spread(corner, corner.folder / "seeds", start)
+    for seed, up_a, down_a in zip(SEEDS, up, down):
+        report(f"seed{seed:02d}_up_ua", up_a * 1e6)
+        report(f"seed{seed:02d}_down_ua", down_a * 1e6)
+    mean = (up + down) / 2
+    worst = ratios(up, down)[np.argmax(np.abs(ratios(up, down)))]
+    report("mismatch_devices", devices)
+    report("seed_current_min_ua", mean.min() * 1e6)
+    report("seed_current_max_ua", mean.max() * 1e6)
+    report("seed_ratio_worst_pct", abs(worst) * 100)
+    report("current_spread_pct", current_spread_pct(up, down))
+    report("ratio_spread_pct", ratio_spread_pct(up, down))
     report("cpu_s", cpu_seconds())
     return 0
 

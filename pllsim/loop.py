@@ -39,6 +39,9 @@ SETTLING_FINE_CYCLES = 30
 # The trim holds code times gain at 40 uA times 4 GHz/V, the product that the filter is scaled for.
 NOMINAL_ICP_UA = 40
 NOMINAL_KVCO = 4e9
+# Above this code the up current loses its headroom at ss, 0.665 V and the top of the control window,
+# where the pump's source resistors take part of it, so the trim stops here.
+ICP_CEILING = 26
 SIGNALS = ["v(xpll.vctrl)", "v(xpll.c1)", "v(xpll.ref)", "v(xpll.div)", "v(clk_out)", "v(phase_ok)",
            "i(vsupply)"]
 SETTLING_SIGNALS = ["v(xpll.vctrl)", "v(xpll.c1)", "v(xpll.ref)", "v(xpll.div)", "v(phase_ok)"]
@@ -89,7 +92,7 @@ def calibrate(corner, folder):
     gain = (f_high - f_low) / 0.1
     if gain <= 0:
         raise SimulationError(f"band {band} does not speed up with vctrl")
-    icp = int(np.clip(round(NOMINAL_ICP_UA * NOMINAL_KVCO / gain), 1, 63))
+    icp = int(np.clip(round(NOMINAL_ICP_UA * NOMINAL_KVCO / gain), 1, ICP_CEILING))
 
     low, _, high = ring.window(vdd)
     projected = mid + 0.1 * (TARGET - (f_low + f_high) / 2) / (f_high - f_low)

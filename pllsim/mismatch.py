@@ -85,8 +85,8 @@ def alter_lines(device_paths, seed):
 
 READBACK = re.compile(r"^@(\S+)\[delvtrand\]\s*=\s*(\S+)", re.MULTILINE)
 
-# ngspice writes its notes to stderr unbuffered, so one can land inside a printed line of the log
-NOTE = re.compile(r"Note: [^\n]*\n")
+# ngspice writes its notes and warnings to stderr unbuffered, so one can land inside a printed line of the log
+NOTE = re.compile(r"(?:Note|Warning): [^\n]*\n")
 
 
 def check_readback(log, device_paths, seeds):

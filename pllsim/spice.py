@@ -121,11 +121,14 @@ def nodeset_line(values):
 
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)\b", re.MULTILINE)
 
+# ngspice writes its notes and warnings to stderr unbuffered, so one can land inside a printed line of the log
+NOTE = re.compile(r"(?:Note|Warning): [^\n]*\n")
+
 
 def parse_measures(log):
     """name = value lines of .meas and print; a failed measure raises."""
     values = {}
-    for name, value in MEASURE_LINE.findall(log):
+    for name, value in MEASURE_LINE.findall(NOTE.sub("", log)):
         if value == "failed":
             raise SimulationError(f"measure {name} failed")
         values[name.lower()] = float(value)

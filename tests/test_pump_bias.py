@@ -115,21 +115,112 @@ class Corner:
         return ".include header.spice\n.include cells.spice\n"
 
 
-def test_window_sweeps_start_from_every_node_of_the_blocks():
-    from pllsim import operating_point
-    values = {"unit_current": 1e-6, "nbias": 0.22, "pbias": 0.48, "dummy": 0.35, "xbias.tail": 0.059,
-              "xpump.pref": 0.41, "xbuffer.tail": 0.12, "vctrl": 0.35, "up": 0.7}
-    point = operating_point.figures(values, "xbias", 0.7, operating_point.NOMINAL)
-    lines = cp.deck(Corner(), point.nodeset_line(cp.BLOCK_NODES)).splitlines()
-    nodesets = [line for line in lines if line.startswith(".nodeset")]
-    assert nodesets == [".nodeset v(nbias)=0.22 v(pbias)=0.48 v(dummy)=0.35 v(xbias.tail)=0.059 "
-                        "v(xpump.pref)=0.41 v(xbuffer.tail)=0.12"]
-    assert lines.index(nodesets[0]) < lines.index(".control")
-    assert sum(line.startswith("dc vctrl") for line in lines) == 2 * len(cp.CODES)
-
-
 def test_the_nominal_point_is_found_at_the_nominal_code_steering_up():
     lines = cp.circuit(Corner())
     assert "vup up 0 0.7" in lines and "vdn dn 0 0" in lines
     codes = [line for line in lines if line.startswith("vicp")]
     assert sum((line.split()[-1] == "0.7") << bit for bit, line in enumerate(codes)) == cp.NOMINAL_CODE
+
+
+# spread over the seeds
+
+# twenty values with a mean of zero and a population sigma of exactly one
+UNIT_SPREAD = np.tile([1.0, -1.0], 10)
+
+
+def test_current_spread_of_known_lognormal_currents():
+    mean = 20e-6 * np.exp(0.2 * UNIT_SPREAD)
+    assert cp.current_spread_pct(mean, mean) == pytest.approx(20.0, rel=1e-9)
+    assert cp.current_spread_pct(0.5 * mean, 0.5 * mean) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_current_spread_takes_the_mean_of_up_and_down():
+    # up spread by ln 3 and down fixed: the mean is 1.5 or 1 (times 10 uA), sigma of ln is ln(1.5) / 2
+    up = 10e-6 * np.where(UNIT_SPREAD > 0, 2.0, 1.0)
+    down = np.full(20, 10e-6)
+    assert cp.current_spread_pct(up, down) == pytest.approx(np.log(1.5) / 2 * 100, rel=1e-9)
+
+
+def test_ratio_spread_of_known_ratios():
+    # up and down 5% either side of their mean, the sign alternating from seed to seed
+    mean = np.full(20, 20e-6)
+    up = mean * (1 + 0.05 * UNIT_SPREAD)
+    down = mean * (1 - 0.05 * UNIT_SPREAD)
+    assert cp.ratio_spread_pct(up, down) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_swapped_up_and_down_turns_every_ratio_over():
+    up = np.array([21e-6, 19e-6, 30e-6])
+    down = np.array([19e-6, 21e-6, 20e-6])
+    assert cp.ratios(up, down) == pytest.approx([0.1, -0.1, 0.4])
+    assert cp.ratios(down, up) == pytest.approx([-0.1, 0.1, -0.4])
+    assert cp.ratio_spread_pct(down, up) == pytest.approx(cp.ratio_spread_pct(up, down))
+
+
+def test_a_ratio_common_to_every_seed_is_no_spread():
+    mean = 20e-6 * np.exp(0.1 * UNIT_SPREAD)
+    assert cp.ratio_spread_pct(1.03 * mean, 0.97 * mean) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("up, down", [
+    (np.full(20, 1e-6), np.full(19, 1e-6)),
+    (np.array([1e-6]), np.array([1e-6])),
+    (np.full(20, 1e-6), np.r_[np.full(19, 1e-6), 0.0]),
+    (np.r_[np.full(19, 1e-6), -1e-6], np.full(20, 1e-6)),
+    (np.r_[np.full(19, 1e-6), np.nan], np.full(20, 1e-6)),
+])
+def test_missing_or_reversed_seed_currents_fail(up, down):
+    with pytest.raises(SimulationError):
+        cp.current_spread_pct(up, down)
+    with pytest.raises(SimulationError):
+        cp.ratio_spread_pct(up, down)
+
+
+def test_every_seed_sets_its_offsets_once_and_steers_both_ways():
+    paths = ["n.xbias.nref1", "n.xpump.nsum1"]
+    cases = cp.seed_cases(paths, 0.7)
+    assert [tag for tag, _, _ in cases[:4]] == ["seed01_up", "seed01_down", "seed02_up", "seed02_down"]
+    assert len(cases) == 2 * len(cp.SEEDS)
+    for tag, control, _ in cases:
+        alters = [line for line in control if "delvtrand" in line and line.startswith("alter")]
+        assert len(alters) == (len(paths) if tag.endswith("_up") else 0)
+        assert ("alter vup dc = 0.7" in control) == tag.endswith("_up")
+        assert ("alter vdn dc = 0.7" in control) == tag.endswith("_down")
+
+
+def test_seed_deck_includes_the_offset_benchs_cells_in_its_order():
+    assert [cell for _, cell in cp.MISMATCH_CELLS] == ["bias", "cp", "cp_amp"]
+    assert cp.CODES[-1] == cp.MISMATCH_CODES[-1] == 26
+
+
+# window sweeps
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_every_sweep_starts_at_the_low_end_of_the_window():
+    cases = cp.sweep_starts(0.7)
+    assert [tag for tag, _ in cases] == [f"{direction}{code}" for code in cp.CODES for direction in ("up", "down")]
+    tag, control = cases[0]
+    assert "alter vicp0 dc = 0.7" in control and "alter vicp1 dc = 0" in control
+    assert "alter vup dc = 0.7" in control and "alter vdn dc = 0" in control
+    assert control[-1] == "alter vctrl dc = 0.200000"
+    assert "alter vdn dc = 0.7" in cases[1][1]
+
+
+def test_sweep_deck_starts_from_its_own_point_and_sweeps_the_window():
+    lines = cp.sweep_deck(Corner(), "down33", ["alter vdn dc = 0.7"], ".nodeset v(nbias)=0.24").splitlines()
+    assert lines.index(".nodeset v(nbias)=0.24") < lines.index(".control") < lines.index("alter vdn dc = 0.7")
+    sweep = next(line for line in lines if line.startswith("dc vctrl")).split()
+    assert float(sweep[2]) == pytest.approx(0.2) and float(sweep[3]) > 0.5 > float(sweep[3]) - float(sweep[4])
+    assert "wrdata down33.txt i(vctrl) v(dummy)" in lines
+
+
+def test_window_sweep_with_every_point_is_read():
+    data = cp.read_case(CASES / "cp_window_good.txt", 0.7)
+    assert data["i(vctrl)"][3] == pytest.approx(22.77e-6)
+
+
+def test_window_sweep_that_stopped_early_fails():
+    with pytest.raises(SimulationError, match="window points"):
+        cp.read_case(CASES / "cp_window_short.txt", 0.7)

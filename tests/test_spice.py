@@ -160,3 +160,9 @@ def test_a_printed_stop_prints_the_same_again_and_moves_by_at_most_half_a_unit()
         text, value = deck_time(stop)
         assert deck_time(value) == (text, value)
         assert abs(value - stop) <= 5e-7 * stop
+
+
+def test_measure_split_by_a_note_reads_whole():
+    log = ("xbias.tail = 1.244030e-01Note: Starting dynamic gmin stepping\n\nvmax = 5.25e-01Warning: singular "
+           "matrix:  check node n.xbias.nwide5#t\n\n")
+    assert parse_measures(log) == {"xbias.tail": pytest.approx(0.124403), "vmax": pytest.approx(0.525)}
