@@ -19,7 +19,8 @@ CODES = (1, NOMINAL_CODE, loop.ICP_CEILING)
 MISMATCH_CODES = (NOMINAL_CODE, loop.ICP_CEILING)
 
 # The seeds run at the code that calibration chooses (21 at tt and ff, 22 at ss in the offset bench),
-# held fixed here, since calibration takes about 40 s of CPU at tt on the ring's cells.
+# held fixed here, since calibration takes about 40 s of CPU at tt on the ring's cells, more than this
+# whole bench.
 SPREAD_CODE = 21
 SEEDS = range(1, 21)
 # in the offset bench's order, so every device takes the same draw as there

@@ -1,23 +1,26 @@
 # Charge pump, dummy-branch buffer and bias
 
-The bias is a beta multiplier in weak inversion. Its unit branch (Nref) and the eight-unit branch (Nwide, over Rref = 58 kΩ) run at 1 µA, so the drop across Rref is n VT ln 8 and follows absolute temperature. The pump sums six binary-weighted copies of the unit device into one PMOS diode (Nsum), which feeds the source and, through Ntransfer and Nsinkref, the sink. Four steering devices send the source and sink currents either to out or to dummy, and cp_amp holds dummy at out. Every mirror device is a self-cascode, an lvt or rvt device at the rail under an slvt device of twice the width with the gates tied, because a single 20 nm device moves its weak-inversion current by about 15% between 0.2 V and 0.45 V of drain voltage.
+The bias is a beta multiplier in weak inversion. Its unit branch (Nref, four single fins) and the wide branch (Nwide, 64 units over Rref = 100 kΩ) run at about 1.1 µA, so the drop across Rref is n VT ln 64 and follows absolute temperature. Nmirror and Ncopy, the PMOS pair that closes the loop, each sit over 70 kΩ. The pump does not mirror nbias. A feed of four bias units from pbias (Nfeed, over Rfeed) drives a diode of four leg units (Nlegref, over Rlegref), and its gate node nleg drives the six binary-weighted code legs, each leg unit over its own share of 70 mV. The legs sum into one PMOS diode (Nsum), which feeds the source and, through Ntransfer and Nsinkref, the sink. Those five mirrors sit over 1.2 kΩ each. Four steering devices send the source and sink currents either to out or to dummy, and cp_amp holds dummy at out. Every mirror device is a self-cascode, an lvt or rvt device at the rail under an slvt device of twice the width with the gates tied, because a single 20 nm device moves its weak-inversion current by about 15% between 0.2 V and 0.45 V of drain voltage. The trim may choose codes 1 to 26 (pllsim.loop.ICP_CEILING).
 
-A third device in series in each of the five pump mirrors lowers the code-20 mismatch to 0.9%, 1.9% and 0.8% (tt, ss, ff) in scratch runs. We left it out because it costs five transistors, and the cells then held 53 in all (bias 14, cp 32, cp_amp 7). With the idle delay and the repeated instances below, the cells now hold 121 (bias 38, cp 66, cp_amp 17).
+A third device in series in each of the five pump mirrors lowers the code-20 mismatch to 0.9%, 1.9% and 0.8% (tt, ss, ff) in scratch runs. We left it out because it costs five transistors. The cells now hold 354 transistors (bias 46, cp 291, cp_amp 17).
 
 ## Matched devices
 
-Every device instance takes its own threshold offset in the mismatch runs, so a matched device drawn as one instance with many fingers would take a whole 10 mV sigma. Each matched device is now several identical instances with the same total fins, which brings the composite device to 5 mV sigma for four instances:
+Every device instance takes its own threshold offset in the mismatch runs, so a matched device drawn as one instance with many fingers would take a whole 10 mV sigma. Each matched device is a set of identical unit instances:
 
 | Cell | Devices, size of one instance | Instances |
 |---|---|---|
 | bias | Nref, Nmirror, Ncopy (1 fin each), their cascodes (2 fins each) | 4 |
-| bias | Nwide (4 fins, 2 fingers), its cascode (4 fins, 4 fingers) | 4 |
-| cp | Nsum, Nsource, Ntransfer, Nsinkref, Nsink (4 fins, 8 fingers each) | 4 |
+| bias | Nwide (4 fins, 8 fingers), its cascode (4 fins, 16 fingers) | 8 |
+| cp | Nfeed (1 fin) | 16 |
+| cp | Nfeed cascode (4 fins, 2 fingers), Nlegref (4 fins), its cascode (4 fins, 2 fingers) | 4 |
+| cp | code leg k (4 fins each, one bias unit) | 2^k |
+| cp | Nsum, Nsource, Ntransfer, Nsinkref, Nsink (4 fins each) | 32 |
 | cp | their cascodes (4 fins, 4 fingers each) | 4 |
 | cp_amp | Ninput, Nfeedback (4 fins each) | 4 |
 | cp_amp | Nmirror, Nload (1 fin each) | 3 |
 
-The code legs were left as one instance a bit. They set the absolute current of each code but not the ratio of up to down. The nominal figures did not move: a scratch run of the cp and bias benches at tt with the split cells gave 2.04% of code-20 mismatch, 20.94 µA and 1.015 µA, as before, and the offset bench at ff gave 2.56 ps at code 21 against 2.59 ps before (the difference is the bench's new step control, below).
+The leg cascodes and the code switches stay one instance a leg, since they move the current by under 2% (Review of the loop under mismatch, M1).
 
 ## Static phase offset
 
@@ -129,6 +132,54 @@ The seed rows (offset_seed_margin and the model's bandwidth and phase margin ove
 missed with those cells and are listed in signoff/pending. Matching that holds needs a bias and pump
 whose operating point the benches find from their nodesets at every corner, which attempts 2 and 3
 did not give.
+
+## Matching for 10 mV of threshold mismatch
+
+The cells described at the top replace those of attempt 3. The cp bench now runs the 20 fixed seeds of the offset and model benches (pllsim.mismatch, bias, cp and cp_amp listed first and in that order, so each device takes the same draw), each seed as two operating points at code 21 with vctrl at vdd/2, one steering up and one steering down, every offset read back. Two rows hold the spread: pump_current_spread, the sigma over the seeds of ln I with I the mean of up and down (at most 20%), and pump_ratio_spread, the sigma of (up - down) / I (at most 10%). Code 21 is the code that calibration chooses at tt and ff (22 at ss). The bench holds it fixed, because calibration (pllsim.loop.calibrate) took 40 s of CPU at tt on the ring's cells, against 34 to 36 s for the whole cp bench.
+
+The figures come from `signoff sim signoff/pll.toml cp --corner CORNER --out build/c4_cp_CORNER` on the schematic netlists. The column before is the same bench on the cells of commit e2cebc0, which agrees with the review's probe (52%, 35% and 70% for the current, 33%, 24% and 42% for the ratio).
+
+| Figure | before (tt, ss, ff) | tt | ss | ff |
+|---|---|---|---|---|
+| current_spread_pct | 52.2, 34.8, 70.7 | 6.76 | 4.83 | 8.77 |
+| ratio_spread_pct | 33.0, 23.9, 42.1 | 5.58 | 3.90 | 7.19 |
+| mean of up and down over the seeds (µA) | 5.6 to 47.2, 10.3 to 42.6, 3.4 to 58.1 | 22.6 to 29.6 | 25.4 to 31.2 | 21.9 to 30.5 |
+| worst seed, (up - down) / I | 80%, 56%, 103% | 12.3% | 9.0% | 15.6% |
+| icp20_ua | 20.9, 24.1, 20.4 | 22.89 | 25.49 | 22.38 |
+| mismatch at code 20, worst over the window | 2.04%, 4.03%, 1.84% | 1.24% | 3.39% | 0.95% |
+| mismatch at code 26, worst over the window | 2.12%, 4.64%, 1.81% | 1.36% | 4.62% | 0.87% |
+| droop_pct (codes 1, 20 and 26) | | 1.01 | 3.82 | 0.99 |
+| buffer_offset_mv | | 1.20 | 2.53 | 0.86 |
+
+The geometric mean over the seeds sits 9% (tt), 6% (ss) and 13% (ff) above the nominal current at code 21. Each group of parallel weak-inversion instances conducts the mean of exponentials of its offsets, which is larger than the exponential of their mean, so the mismatched legs run a little strong. The bias bench (`signoff sim signoff/pll.toml bias --corner CORNER --out build/c4_bias_CORNER`) starts at every corner and gives 1.139, 1.268 and 1.114 µA with 113.9, 152.2 and 89.1 mV across Rref at tt, ss and ff. The ratios between corners (1.336 and 0.782) are those of absolute temperature.
+
+### What sets the spread
+
+We sized the cells with the review's DC probes (copied into build/probes and run from the worktree, not part of the project) and the cp bench. With about 100 mV of degeneration under Nref, Nmirror, Ncopy and the legs, and 1.8 kΩ under 16 instances of each pump mirror, the probe split the sigma of ln I at tt into Nmirror with Ncopy 10.2%, Nref 7.7%, Nwide 3.1%, Nsum 3.3% and the other groups under 2% (11.6% in all, 6.7% for the ratio). Nref's offset reaches the legs twice, through the unit current and through nbias, so the legs no longer mirror nbias. They mirror a degenerated diode fed from pbias, and Nref's offset then acts only through the loop of the beta multiplier, divided by n VT ln 64.
+
+In weak inversion a source resistor cuts a device's current offset by 1 + gm R, that is 1 + (I R) / (n VT), so 70 mV cuts it about 3.5 times at tt. The drop grows with absolute temperature and with rscale, to about 150 mV at ss, and that is what bounds it. The pump resistors also take headroom from the up source at the top of the window. The review's headroom probe gave these mismatches at ss on cells with 70 mV drops (both steering pairs on, worst over the window):
+
+| Pump mirrors | code 20 | code 22 | code 24 | code 26 | code 28 |
+|---|---|---|---|---|---|
+| 16 instances over 1.8 kΩ | 3.74% | 4.30% | 4.98% | 5.78% | 6.70% |
+| 32 instances over 1.5 kΩ | 3.52% | 3.97% | 4.50% | 5.12% | 5.84% |
+| 32 instances over 1.2 kΩ (kept) | 3.40% | 3.75% | 4.16% | 4.64% | 5.20% |
+
+With 32 instances over 1.2 kΩ the ratio spread is a little lower than with 16 over 1.8 kΩ (5.6% against 7.9% at tt), and the trim may go to code 26, which leaves four codes above the 22 that calibration chooses at ss. That ceiling is pllsim.loop.ICP_CEILING, where calibrate clamps the code, and the cp bench measures its mismatch and droop at code 26 in place of code 63. The control logic needs the same clamp at 26.
+
+### Passive_low crossing
+
+`signoff sim signoff/pll.toml cp --corner ss --at rscale=0.8 --at cscale=0.8 --out build/c4_cp_passive_low` gives 5.21% at code 20 (5.22% before) and 7.95% at code 26, so pump_mismatch stays missed there. The bias current follows 1/rscale, so code 26 runs at 50 µA, and the up current falls from 49.8 µA at mid-window to 46.4 µA at vdd - 0.2 V. Holding 5% there would need a ceiling below code 20. The spread rows are met at that crossing (4.58% and 3.63%).
+
+### Failures met
+
+**The amplifier on a degenerated nbias.** The first version degenerated Nref as well, which lifts nbias by the drop, to 0.335 V at tt. cp_amp takes its tail and its 400-fin sink from nbias, so their currents rose many times, and dummy fell 59 mV below out at vdd - 0.2 V at every code (cp bench at tt, against 1.8 mV before). Nref is therefore left as it was, and the legs get their own degenerated reference from pbias, which nothing else uses.
+
+**Two operating points of the leg reference at ss.** With 100 mV under Rmirror and the feed, the feed's self-cascode had under 100 mV of drain voltage at ss, where the drops reach 150 mV. Operating points solved one window point at a time then settled at some points on a feed current 9% low (down current 22.9 µA at 0.244 V between 24.7 and 25.1 µA at its neighbours, pump_mismatch 9.29% at code 20), while a DC sweep through the same point gave 25.0 µA. Every drop went from 100 to 70 mV at tt, after which the points at ss agreed with the sweep (3.74% at code 20).
+
+**Window sweeps at ff.** A DC sweep started from the nominal point stopped at its first point at ff ("Timestep too small", trouble at xbias.ref_mid, after gmin and source stepping failed) for code 1 at the low end of the window, and warned of a singular matrix during gmin stepping at ss. The same point solved as an operating point converged. Each sweep's first point is now solved and judged by the bias cell's figures (pllsim.operating_point), and the sweep starts from every node of that point, so it has no search to make.
+
+**Warnings inside printed lines.** ngspice writes its notes and warnings unbuffered, so a warning of gmin stepping could land inside a printed node voltage ("xbias.ref_degen = 1.244030e-01Warning: ..."), and the measure reader failed on the cut number. pllsim.spice and pllsim.mismatch now take notes and warnings out before reading values.
 
 ## Measured figures with attempt 3
 
