@@ -158,7 +158,7 @@ T {as Nwide_cascode1} 2720 565 0 0 0.15 0.15 {}
 C {devices/res.sym} 3160 520 0 0 {name=Rref value=100k}
 C {lab_pin.sym} 3160 490 0 1 {name=l6096 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 3160 550 0 1 {name=l6097 sig_type=std_logic lab=vss}
-T {1 uA at 25 C} 3140 565 0 0 0.15 0.15 {}
+T {1.1 uA at 25 C} 3140 565 0 0 0.15 0.15 {}
 T {current mirror} -300 670 0 0 0.2 0.2 {}
 C {devices/pfet.sym} -200 780 0 0 {name=Nmirror1 model=pmos_lvt nfin=1 nf=1}
 C {lab_pin.sym} -220 780 0 0 {name=l6098 sig_type=std_logic lab=pbias}
