@@ -34,8 +34,8 @@ def window(vdd):
 
 
 # the bias also has a zero-current state, so the operating point's search starts near the running one
-BIAS_NODESET = {"nbias": 0.22, "pbias": 0.48, "xbias.enb": 0.0, "xbias.kick": 0.0}
-PUMP_NODESET = {"xpump.pref": 0.4, "xpump.nref": 0.27}
+BIAS_NODESET = {"nbias": 0.23, "pbias": 0.4, "xbias.enb": 0.0, "xbias.kick": 0.0}
+PUMP_NODESET = {"xpump.pref": 0.41, "xpump.nref": 0.3, "xpump.nleg": 0.3}
 # every node of the bias, pump and amplifier, whose voltages start every other point
 BLOCK_NODES = {name: name for name in ("nbias", "pbias", "dummy", "xbias.", "xpump.", "xbuffer.")}
 

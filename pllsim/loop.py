@@ -210,9 +210,10 @@ ANALOG = analog_subckt("xfilter vctrl c1 vss loop_filter\nxpreset vctrl c1 vss v
 
 # The whole loop has no operating point that ngspice can find, because the divider's and PFD's
 # dynamic nodes have no DC path, so its bias and pump nodes start from that of the analog blocks.
-# These nodesets serve only to find that point with nominal devices.
-ANALOG_NODESETS = ("v(xpll.nbias)=0.22 v(xpll.pbias)=0.48 v(xpll.xbias.enb)=0 v(xpll.xbias.kick)=0 "
-                   "v(xpll.xcp.pref)=0.4 v(xpll.xcp.nref)=0.27")
+# These nodesets serve only to find that point with nominal devices, and sit near it at every corner:
+# with pbias at the 0.48 V of the undegenerated mirror, the pump's point at code 0 failed at ff.
+ANALOG_NODESETS = ("v(xpll.nbias)=0.23 v(xpll.pbias)=0.4 v(xpll.xbias.enb)=0 v(xpll.xbias.kick)=0 "
+                   "v(xpll.xcp.pref)=0.41 v(xpll.xcp.nref)=0.3 v(xpll.xcp.nleg)=0.3")
 
 
 def analog_circuit(corner, icp, vstart, analog=ANALOG):

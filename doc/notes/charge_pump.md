@@ -135,9 +135,9 @@ did not give.
 
 ## Matching for 10 mV of threshold mismatch
 
-The cells described at the top replace those of attempt 3. The cp bench now runs the 20 fixed seeds of the offset and model benches (pllsim.mismatch, bias, cp and cp_amp listed first and in that order, so each device takes the same draw), each seed as two operating points at code 21 with vctrl at vdd/2, one steering up and one steering down, every offset read back. Two rows hold the spread: pump_current_spread, the sigma over the seeds of ln I with I the mean of up and down (at most 20%), and pump_ratio_spread, the sigma of (up - down) / I (at most 10%). Code 21 is the code that calibration chooses at tt and ff (22 at ss). The bench holds it fixed, because calibration (pllsim.loop.calibrate) took 40 s of CPU at tt on the ring's cells, against 34 to 36 s for the whole cp bench.
+The cells described at the top replace those of attempt 3. The cp bench now runs the 20 fixed seeds of the offset and model benches (pllsim.mismatch, bias, cp and cp_amp listed first and in that order, so each device takes the same draw), each seed as two operating points at code 21 with vctrl at vdd/2, one steering up and one steering down, every offset read back. Two rows hold the spread: pump_current_spread, the sigma over the seeds of ln I with I the mean of up and down (at most 20%), and pump_ratio_spread, the sigma of (up - down) / I (at most 10%). Code 21 is the code that calibration chooses at tt and ff (22 at ss). The bench holds it fixed, because calibration (pllsim.loop.calibrate) took 40 s of CPU at tt and 42 s at ff on the ring's cells, against 21 to 36 s for the whole cp bench.
 
-The figures come from `signoff sim signoff/pll.toml cp --corner CORNER --out build/c4_cp_CORNER` on the schematic netlists. The column before is the same bench on the cells of commit e2cebc0, which agrees with the review's probe (52%, 35% and 70% for the current, 33%, 24% and 42% for the ratio).
+The figures come from `signoff sim signoff/pll.toml cp --corner CORNER --out build/c5_cp_CORNER` on the schematic netlists. The column before is the same bench on the cells of commit e2cebc0, which agrees with the review's probe (52%, 35% and 70% for the current, 33%, 24% and 42% for the ratio).
 
 | Figure | before (tt, ss, ff) | tt | ss | ff |
 |---|---|---|---|---|
@@ -170,6 +170,8 @@ With 32 instances over 1.2 kΩ the ratio spread is a little lower than with 16 o
 ### Passive_low crossing
 
 `signoff sim signoff/pll.toml cp --corner ss --at rscale=0.8 --at cscale=0.8 --out build/c4_cp_passive_low` gives 5.21% at code 20 (5.22% before) and 7.95% at code 26, so pump_mismatch stays missed there. The bias current follows 1/rscale, so code 26 runs at 50 µA, and the up current falls from 49.8 µA at mid-window to 46.4 µA at vdd - 0.2 V. Holding 5% there would need a ceiling below code 20. The spread rows are met at that crossing (4.58% and 3.63%).
+
+Two more crossings ran with the same bench: ss at -40 °C (`--corner ss --at temp=-40`) gives 0.48% of mismatch and spreads of 8.77% and 7.23%, and ff at 0.665 V and 125 °C (`--corner ff --at vdd=0.665 --at temp=125`) 4.57%, 4.82% and 3.91%. The other crossings were not run.
 
 ### Failures met
 
