@@ -348,12 +348,17 @@ def pump_circuit(corner, extra="", codes=range(CODES)):
 
 
 def pump_deck(corner, start, extra="", codes=range(CODES)):
-    """The pump currents' transient, started with uic from `start`, a .ic line of its first case."""
+    """The pump currents' transient, started from `start`, a .ic line of its first case.
+
+    The transient solves its own first point with the .ic nodes held, rather than starting with uic.
+    uic leaves the devices' internal nodes at zero, and at ff the kick of that first step drove pref
+    above vdd, where code 0 cannot pull it back, so code 1 read no current.
+    """
     lines, stop = pump_circuit(corner, extra, codes)
     lines += [start,
               ".options method=trap",
               ".control",
-              f"tran 1p {deck_time(stop)[0]} 0 20p uic",
+              f"tran 1p {deck_time(stop)[0]} 0 20p",
               "wrdata pump.txt i(vctrl)",
               "echo DECK-END", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop

@@ -381,3 +381,16 @@ def test_case_without_current_or_block_fails():
         blocks_fit.case_currents(pump_points("model_pump_ops_no_current.log", ["seed01"]), True)
     with pytest.raises(SimulationError):
         pump_points("model_pump_ops.log", ["seed03"])
+
+
+def test_pump_transient_starts_from_its_solved_first_point():
+    class Corner:
+        vdd = 0.7
+
+        def includes(self):
+            return ".include header.spice\n.include cells.spice\n"
+
+    text, _ = blocks_fit.pump_deck(Corner(), ".ic v(xpll.nbias)=0.23", codes=range(2))
+    tran = [line for line in text.splitlines() if line.startswith("tran")]
+    assert len(tran) == 1 and not tran[0].endswith("uic")
+    assert ".ic v(xpll.nbias)=0.23" in text.splitlines()
