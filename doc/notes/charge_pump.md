@@ -169,9 +169,9 @@ With 32 instances over 1.2 kΩ the ratio spread is a little lower than with 16 o
 
 ### Passive_low crossing
 
-`signoff sim signoff/pll.toml cp --corner ss --at rscale=0.8 --at cscale=0.8 --out build/c4_cp_passive_low` gives 5.21% at code 20 (5.22% before) and 7.95% at code 26, so pump_mismatch stays missed there. The bias current follows 1/rscale, so code 26 runs at 50 µA, and the up current falls from 49.8 µA at mid-window to 46.4 µA at vdd - 0.2 V. Holding 5% there would need a ceiling below code 20. The spread rows are met at that crossing (4.58% and 3.63%).
+`signoff sim signoff/pll.toml cp --corner ss --at rscale=0.8 --at cscale=0.8 --out build/c5_cp_passive_low` gives 5.21% at code 20 (5.22% before) and 7.95% at code 26, so pump_mismatch stays missed there. The bias current follows 1/rscale, so code 26 runs at 50 µA, and the up current falls from 49.8 µA at mid-window to 46.4 µA at vdd - 0.2 V. Holding 5% there would need a ceiling below code 20. The spread rows are met at that crossing (4.58% and 3.63%).
 
-Two more crossings ran with the same bench: ss at -40 °C (`--corner ss --at temp=-40`) gives 0.48% of mismatch and spreads of 8.77% and 7.23%, and ff at 0.665 V and 125 °C (`--corner ff --at vdd=0.665 --at temp=125`) 4.57%, 4.82% and 3.91%. The other crossings were not run.
+Two more crossings ran with the same bench: ss at -40 °C (`--corner ss --at temp=-40`) gives 0.48% of mismatch and spreads of 8.77% and 7.23%, and ff at 0.665 V and 125 °C (`--corner ff --at vdd=0.665 --at temp=125`) 4.57%, 4.82% and 3.91%. The other crossings were not run, and neither were the offset and model benches or the loop bench at tt and ss on these cells.
 
 ### Failures met
 
@@ -180,6 +180,8 @@ Two more crossings ran with the same bench: ss at -40 °C (`--corner ss --at tem
 **Two operating points of the leg reference at ss.** With 100 mV under Rmirror and the feed, the feed's self-cascode had under 100 mV of drain voltage at ss, where the drops reach 150 mV. Operating points solved one window point at a time then settled at some points on a feed current 9% low (down current 22.9 µA at 0.244 V between 24.7 and 25.1 µA at its neighbours, pump_mismatch 9.29% at code 20), while a DC sweep through the same point gave 25.0 µA. Every drop went from 100 to 70 mV at tt, after which the points at ss agreed with the sweep (3.74% at code 20).
 
 **Window sweeps at ff.** A DC sweep started from the nominal point stopped at its first point at ff ("Timestep too small", trouble at xbias.ref_mid, after gmin and source stepping failed) for code 1 at the low end of the window, and warned of a singular matrix during gmin stepping at ss. The same point solved as an operating point converged. Each sweep's first point is now solved and judged by the bias cell's figures (pllsim.operating_point), and the sweep starts from every node of that point, so it has no search to make.
+
+**The model's pump fit at ff.** The first loop bench at ff on these cells ran its settling and step runs and then stopped in the model's fit of the pump (model/blocks_fit.py). Its operating point at code 0, started from the hand nodesets of the undegenerated bias (pbias 0.48 V against 0.41 V now), failed after gmin and source stepping with trouble at xbias.ref_mid. With the nodesets moved near the running point (pllsim.loop.ANALOG_NODESETS and the cp bench's own) it converged, but the pump transient, started with uic from that point, drove pref to 1.13 V in its first step, because uic leaves the internal nodes of every device at zero. Code 0 has no current to pull pref back, so code 1 read no current and the fit failed. The transient now solves its first point with the .ic nodes held, and code 1 reads 1.04 µA up and 1.14 µA down in a scratch run of the same deck.
 
 **Warnings inside printed lines.** ngspice writes its notes and warnings unbuffered, so a warning of gmin stepping could land inside a printed node voltage ("xbias.ref_degen = 1.244030e-01Warning: ..."), and the measure reader failed on the cut number. pllsim.spice and pllsim.mismatch now take notes and warnings out before reading values.
 
