@@ -173,6 +173,24 @@ With 32 instances over 1.2 kΩ the ratio spread is a little lower than with 16 o
 
 Two more crossings ran with the same bench: ss at -40 °C (`--corner ss --at temp=-40`) gives 0.48% of mismatch and spreads of 8.77% and 7.23%, and ff at 0.665 V and 125 °C (`--corner ff --at vdd=0.665 --at temp=125`) 4.57%, 4.82% and 3.91%. The other crossings were not run, and neither were the offset and model benches or the loop bench at tt and ss on these cells.
 
+### Loop bench at ff
+
+Attempt 3 stopped the loop's settling run at ff, so the loop bench ran at ff on these cells (`signoff sim signoff/pll.toml loop --corner ff --out build/bias_loop_ff3`, schematic, 1575 s of CPU). It ran through every run and met every row:
+
+| Figure | ff |
+|---|---|
+| band, icp_code | 31, 21 |
+| lock_phase_ps (lock, lock_typical) | 1.85 |
+| phase_ok_min (lock_flag) | 0.9998 |
+| freq_error_ppm (lock_frequency) | 20.4 |
+| model_error_pct (model_agreement) | 10.2 |
+| spur_dbc | -85.2 |
+| power_mw | 5.61 |
+| divide_count, correction_ok | 16, 1 |
+| step_first_error_ps, step_last_error_ps | -96.9, 42.5 |
+
+The settling run took 50 ps steps, with no retry. Two earlier runs of the bench at ff stopped in the model's fit of the pump, as described below.
+
 ### Failures met
 
 **The amplifier on a degenerated nbias.** The first version degenerated Nref as well, which lifts nbias by the drop, to 0.335 V at tt. cp_amp takes its tail and its 400-fin sink from nbias, so their currents rose many times, and dummy fell 59 mV below out at vdd - 0.2 V at every code (cp bench at tt, against 1.8 mV before). Nref is therefore left as it was, and the legs get their own degenerated reference from pbias, which nothing else uses.
