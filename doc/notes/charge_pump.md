@@ -137,7 +137,7 @@ did not give.
 
 The cells described at the top replace those of attempt 3. The cp bench now runs the 20 fixed seeds of the offset and model benches (pllsim.mismatch, bias, cp and cp_amp listed first and in that order, so each device takes the same draw), each seed as two operating points at code 21 with vctrl at vdd/2, one steering up and one steering down, every offset read back. Two rows hold the spread: pump_current_spread, the sigma over the seeds of ln I with I the mean of up and down (at most 20%), and pump_ratio_spread, the sigma of (up - down) / I (at most 10%). Code 21 is the code that calibration chooses at tt and ff (22 at ss). The bench holds it fixed, because calibration (pllsim.loop.calibrate) took 40 s of CPU at tt and 42 s at ff on the ring's cells, against 21 to 36 s for the whole cp bench.
 
-The figures come from `signoff sim signoff/pll.toml cp --corner CORNER --out build/c5_cp_CORNER` on the schematic netlists. The column before is the same bench on the cells of commit e2cebc0, which agrees with that review's probe (52%, 35% and 70% for the current, 33%, 24% and 42% for the ratio).
+The figures come from `signoff sim signoff/pll.toml cp --corner CORNER --out build/c5_cp_CORNER` on the schematic netlists. The column before is the same bench on the cells of commit e2cebc0, which agrees with the DC probe of the Review of the loop under mismatch, M1 (52%, 35% and 70% for the current, 33%, 24% and 42% for the ratio).
 
 | Figure | before (tt, ss, ff) | tt | ss | ff |
 |---|---|---|---|---|
@@ -155,7 +155,7 @@ The geometric mean over the seeds sits 9% (tt), 6% (ss) and 13% (ff) above the n
 
 ### What sets the spread
 
-We sized the cells with the DC probe decks of the Review of the loop under mismatch (scratch copies, not part of the project) and the cp bench. With about 100 mV of degeneration under Nref, Nmirror, Ncopy and the legs, and 1.8 kΩ under 16 instances of each pump mirror, the probe split the sigma of ln I at tt into Nmirror with Ncopy 10.2%, Nref 7.7%, Nwide 3.1%, Nsum 3.3% and the other groups under 2% (11.6% in all, 6.7% for the ratio). Nref's offset reaches the legs twice, through the unit current and through nbias, so the legs no longer mirror nbias. They mirror a degenerated diode fed from pbias, and Nref's offset then acts only through the loop of the beta multiplier, divided by n VT ln 64.
+We sized the cells with that review's probe decks (scratch copies, not part of the project) and the cp bench. With about 100 mV of degeneration under Nref, Nmirror, Ncopy and the legs, and 1.8 kΩ under 16 instances of each pump mirror, the probe split the sigma of ln I at tt into Nmirror with Ncopy 10.2%, Nref 7.7%, Nwide 3.1%, Nsum 3.3% and the other groups under 2% (11.6% in all, 6.7% for the ratio). Nref's offset reaches the legs twice, through the unit current and through nbias, so the legs no longer mirror nbias. They mirror a degenerated diode fed from pbias, and Nref's offset then acts only through the loop of the beta multiplier, divided by n VT ln 64.
 
 In weak inversion a source resistor cuts a device's current offset by 1 + gm R, that is 1 + (I R) / (n VT), so 70 mV cuts it about 3.5 times at tt. The drop grows with absolute temperature and with rscale, to about 150 mV at ss, and that is what bounds it. The pump resistors also take headroom from the up source at the top of the window. The review's headroom probe gave these mismatches at ss on cells with 70 mV drops (both steering pairs on, worst over the window):
 
