@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from pllsim.loop import ICP_CEILING as CODE_CEILING
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TESTBENCH = ROOT / "benches" / "logic"
@@ -21,8 +23,6 @@ WINDOW_EDGE = 0.2
 PRESET_STEP = 0.05
 COLUMNS = ["code", "f_low_hz", "f_mid_hz", "f_high_hz"]
 CODES = 32
-# the trim's highest code, as in rtl/pump_trim.sv and pllsim.loop
-CODE_CEILING = 26
 
 
 class LogicBenchError(RuntimeError):

@@ -39,6 +39,9 @@ SETTLING_FINE_CYCLES = 30
 # The trim holds code times gain at 40 uA times 4 GHz/V, the product that the filter is scaled for.
 NOMINAL_ICP_UA = 40
 NOMINAL_KVCO = 4e9
+# Above this code the up current loses its headroom at ss, 0.665 V and the top of the control window,
+# where the pump's source resistors take part of it, so the trim stops here.
+ICP_CEILING = 26
 SIGNALS = ["v(xpll.vctrl)", "v(xpll.c1)", "v(xpll.ref)", "v(xpll.div)", "v(clk_out)", "v(phase_ok)",
            "i(vsupply)"]
 SETTLING_SIGNALS = ["v(xpll.vctrl)", "v(xpll.c1)", "v(xpll.ref)", "v(xpll.div)", "v(phase_ok)"]
@@ -89,7 +92,7 @@ def calibrate(corner, folder):
     gain = (f_high - f_low) / 0.1
     if gain <= 0:
         raise SimulationError(f"band {band} does not speed up with vctrl")
-    icp = int(np.clip(round(NOMINAL_ICP_UA * NOMINAL_KVCO / gain), 1, 63))
+    icp = int(np.clip(round(NOMINAL_ICP_UA * NOMINAL_KVCO / gain), 1, ICP_CEILING))
 
     low, _, high = ring.window(vdd)
     projected = mid + 0.1 * (TARGET - (f_low + f_high) / 2) / (f_high - f_low)
@@ -207,9 +210,10 @@ ANALOG = analog_subckt("xfilter vctrl c1 vss loop_filter\nxpreset vctrl c1 vss v
 
 # The whole loop has no operating point that ngspice can find, because the divider's and PFD's
 # dynamic nodes have no DC path, so its bias and pump nodes start from that of the analog blocks.
-# These nodesets serve only to find that point with nominal devices.
-ANALOG_NODESETS = ("v(xpll.nbias)=0.22 v(xpll.pbias)=0.48 v(xpll.xbias.enb)=0 v(xpll.xbias.kick)=0 "
-                   "v(xpll.xcp.pref)=0.4 v(xpll.xcp.nref)=0.27")
+# These nodesets serve only to find that point with nominal devices, and sit near it at every corner:
+# with pbias at the 0.48 V of the undegenerated mirror, the pump's point at code 0 failed at ff.
+ANALOG_NODESETS = ("v(xpll.nbias)=0.23 v(xpll.pbias)=0.4 v(xpll.xbias.enb)=0 v(xpll.xbias.kick)=0 "
+                   "v(xpll.xcp.pref)=0.41 v(xpll.xcp.nref)=0.3 v(xpll.xcp.nleg)=0.3")
 
 
 def analog_circuit(corner, icp, vstart, analog=ANALOG):

@@ -119,10 +119,10 @@ def nodeset_line(values):
     return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in values.items())
 
 
-# ngspice writes its notes to stderr unbuffered, so one can land inside a printed line of the log
-NOTE = re.compile(r"Note: [^\n]*\n")
-
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)\b", re.MULTILINE)
+
+# ngspice writes its notes and warnings to stderr unbuffered, so one can land inside a printed line of the log
+NOTE = re.compile(r"(?:Note|Warning): [^\n]*\n")
 
 
 def parse_measures(log):

@@ -150,3 +150,13 @@ def test_bench_without_signoff_dir_fails():
                           env={"PATH": "/usr/bin:/bin:/usr/local/bin"})
     assert done.returncode != 0
     assert "failures" not in done.stdout
+
+
+def test_trim_ceiling_is_the_same_in_the_logic_its_testbench_and_the_loop():
+    import re
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    rtl = re.search(r"CODE_CEILING = 6'd(\d+)", (root / "rtl" / "pump_trim.sv").read_text())
+    testbench = re.search(r"if \(code > (\d+)\) code = \1;", (root / "benches" / "logic" / "tb_pll_ctrl.sv").read_text())
+    assert rtl and testbench
+    assert int(rtl.group(1)) == int(testbench.group(1)) == logic.CODE_CEILING

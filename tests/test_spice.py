@@ -170,3 +170,9 @@ def test_a_note_inside_a_printed_line_is_taken_out_before_parsing():
 def test_a_printed_value_cut_short_fails():
     with pytest.raises(SimulationError, match="rref"):
         parse_measures("rref = 5.8e-\n")
+
+
+def test_measure_split_by_a_note_reads_whole():
+    log = ("xbias.tail = 1.244030e-01Note: Starting dynamic gmin stepping\n\nvmax = 5.25e-01Warning: singular "
+           "matrix:  check node n.xbias.nwide5#t\n\n")
+    assert parse_measures(log) == {"xbias.tail": pytest.approx(0.124403), "vmax": pytest.approx(0.525)}
