@@ -121,8 +121,9 @@ def nodeset_line(values):
 
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)\b", re.MULTILINE)
 
-# ngspice writes its notes and warnings to stderr unbuffered, so one can land inside a printed line of the log
-NOTE = re.compile(r"(?:Note|Warning): [^\n]*\n")
+# ngspice writes its notes and warnings to stderr unbuffered, so one can land inside a printed line of the log.
+# A singular-matrix warning ends in a blank line of its own, which goes with it.
+NOTE = re.compile(r"Warning: singular matrix[^\n]*\n\n|(?:Note|Warning): [^\n]*\n")
 
 
 def parse_measures(log):

@@ -103,3 +103,12 @@ def test_readback_reads_through_a_note_inside_a_line():
     log = (lines[0] + "\n" + lines[1][:split] + "Note: Starting dynamic gmin stepping\n"
            + "Note: Dynamic gmin stepping completed\n" + lines[1][split:])
     mismatch.check_readback(log, PATHS, [1])
+
+
+def test_readback_split_by_a_warning_and_its_blank_line():
+    paths = ["n.xpump.nsinkref16", "n.xpump.nsinkref17"]
+    first, second = mismatch.offsets(3, 2)
+    log = (f"@n.xpump.nsinkref16[delvtrand] = {first:.6e}\n@n.xpump.nsNote: Starting dynamic gmin stepping\n"
+           "Warning: singular matrix:  check node n.xbias.nref3#t\n\nNote: Dynamic gmin stepping completed\n"
+           f"inkref17[delvtrand] = {second:.6e}\n")
+    mismatch.check_readback(log, paths, [3])
