@@ -391,45 +391,45 @@ C {lab_pin.sym} 240 2310 0 1 {name=l118 sig_type=std_logic lab=psource}
 C {lab_pin.sym} 240 2340 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 2370 0 1 {name=l120 sig_type=std_logic lab=dummy}
 T {equal to Nup} 200 2385 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 640 2340 0 0 {name=Ndown model=nmos_slvt nfin=4 nf=4}
+C {devices/nfet.sym} 640 2340 0 0 {name=Ndown model=nmos_slvt nfin=4 nf=2}
 C {lab_pin.sym} 620 2340 0 0 {name=l121 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 660 2310 0 1 {name=l122 sig_type=std_logic lab=out}
 C {lab_pin.sym} 660 2340 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 2370 0 1 {name=l124 sig_type=std_logic lab=nsink}
-T {slvt, 16 fins: conducts early in the gate swing, small switch node} 620 2385 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1060 2340 0 0 {name=Ndownidle model=nmos_slvt nfin=4 nf=4}
+T {slvt, 8 fins: its fixed charge a cycle grows with its width} 620 2385 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1060 2340 0 0 {name=Ndownidle model=nmos_slvt nfin=4 nf=2}
 C {lab_pin.sym} 1040 2340 0 0 {name=l125 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 1080 2310 0 1 {name=l126 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 1080 2340 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 2370 0 1 {name=l128 sig_type=std_logic lab=nsink}
 T {equal to Ndown} 1040 2385 0 0 0.15 0.15 {}
 T {idle delay} -300 2440 0 0 0.2 0.2 {}
-T {The up idle switch turns off two inverters after up, so Nup is on first and psource never floats.
+T {The up idle switch turns off two single-fin inverters after up, so Nup is fully on first and psource never floats.
 dnb already lags dn by one stage on the down side.} -300 2460 0 0 0.15 0.15 {}
-C {devices/pfet.sym} -200 2520 0 0 {name=Nup_delay_p model=pmos_lvt nfin=2 nf=1}
+C {devices/pfet.sym} -200 2520 0 0 {name=Nup_delay_p model=pmos_lvt nfin=1 nf=1}
 C {lab_pin.sym} -220 2520 0 0 {name=l201 sig_type=std_logic lab=up}
 C {lab_pin.sym} -180 2490 0 1 {name=l202 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 2520 0 1 {name=l203 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 2550 0 1 {name=l204 sig_type=std_logic lab=up_delay}
-T {as the PFD's up driver} -220 2565 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 220 2520 0 0 {name=Nup_delay_n model=nmos_lvt nfin=2 nf=1}
+T {one fin: a slow idle edge} -220 2565 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 220 2520 0 0 {name=Nup_delay_n model=nmos_lvt nfin=1 nf=1}
 C {lab_pin.sym} 200 2520 0 0 {name=l205 sig_type=std_logic lab=up}
 C {lab_pin.sym} 240 2490 0 1 {name=l206 sig_type=std_logic lab=up_delay}
 C {lab_pin.sym} 240 2520 0 1 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 2550 0 1 {name=l208 sig_type=std_logic lab=vss}
-T {as the PFD's up driver} 200 2565 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 640 2520 0 0 {name=Nup_late_p model=pmos_lvt nfin=2 nf=1}
+T {one fin: a slow idle edge} 200 2565 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 640 2520 0 0 {name=Nup_late_p model=pmos_lvt nfin=1 nf=1}
 C {lab_pin.sym} 620 2520 0 0 {name=l209 sig_type=std_logic lab=up_delay}
 C {lab_pin.sym} 660 2490 0 1 {name=l210 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 2520 0 1 {name=l211 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 2550 0 1 {name=l212 sig_type=std_logic lab=up_late}
-T {drives the 16-fin idle gate} 620 2565 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1060 2520 0 0 {name=Nup_late_n model=nmos_lvt nfin=2 nf=1}
+T {one fin into the 16-fin idle gate} 620 2565 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1060 2520 0 0 {name=Nup_late_n model=nmos_lvt nfin=1 nf=1}
 C {lab_pin.sym} 1040 2520 0 0 {name=l213 sig_type=std_logic lab=up_delay}
 C {lab_pin.sym} 1080 2490 0 1 {name=l214 sig_type=std_logic lab=up_late}
 C {lab_pin.sym} 1080 2520 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 2550 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {drives the 16-fin idle gate} 1040 2565 0 0 0.15 0.15 {}
+T {one fin into the 16-fin idle gate} 1040 2565 0 0 0.15 0.15 {}
 C {devices/wire.sym} -200 2600 0 0 {name=Cw1}
 C {lab_pin.sym} -200 2580 0 1 {name=l129 sig_type=std_logic lab=leg0_mid}
 C {lab_pin.sym} -200 2610 0 1 {name=l130 sig_type=std_logic lab=vss}

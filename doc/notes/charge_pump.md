@@ -50,6 +50,81 @@ Two variants of the steering devices were run at ff (offset bench's code runs on
 
 Neither was kept, because 0.26 ps does not bring code 18 under 3 ps with margin and the 20-fin variant did not run at every code. The row static_offset stays missed at ff.
 
+### Steering charge and amplifier offset
+
+The fixed charge sits on the down side alone. We put zero-volt sources in series with the drains of Nup, Ndown, Nupidle and Ndownidle (a scratch copy of the cp netlist) and ran the offset bench's code runs at ff with vctrl at 0.356 V, from code 6 to code 52 (6.4 to 53.5 µA) so that the current spans a wide range. The charge that each main switch passes a cycle fits a fixed part and a part that grows with the current:
+
+| Switch | Fixed part (fC) | Part that grows with the current (ps) |
+|---|---|---|
+| Nup, into vctrl | +0.004 | 33.9 |
+| Ndown, out of vctrl | +0.132 | 30.6 |
+
+The time course shows where it arises. Between code 6 and code 52 the edges do not move, so each switch's charge up to a time t splits into F(t) + I G(t) from the two runs. For Nup, F falls to -0.19 fC while upb falls (the gate edge and the channel both draw charge from vctrl) and returns to +0.004 fC when upb rises. For Ndown, F reaches -0.14 fC while dn rises but has relaxed to -0.09 fC by the time the channel has formed, and the turn-off then takes 0.25 fC out of vctrl. The turn-off of Ndown therefore takes 0.13 fC more than its turn-on gave, every cycle and whatever the current. We did not separate the gate coupling from the channel charge, but the fixed part follows the width of Ndown: 0.132 fC at 16 fins, 0.099 fC at 12 fins and 0.064 fC at 8 fins (Ndown and Ndownidle resized together). The three earlier attempts resized Nup and Nupidle, which is why they moved nothing.
+
+The part that grows with the current is up conducting 3.3 ps longer than down. Ndown turns on about 7 ps before Ndownidle turns off, but upb and up_late cross mid-swing within about a picosecond of each other, so Nup is not yet fully on when Nupidle turns off.
+
+We changed two things in cp:
+
+- Ndown and Ndownidle have 8 fins instead of 16, which halves the fixed part.
+- The two inverters that make up_late have one fin instead of two. up_late then crosses mid-swing about 3 ps after upb, and the part that grows with the current falls to 2.1 ps.
+
+The remaining fixed part (0.063 fC on Ndown and 0.016 fC on Nup at ff) and the 2.1 ps of timing now nearly cancel over the trimmed code and three either side. The smaller Ndown costs compliance at the bottom of the window: at ss, code 63 sinks 69.9 µA at vctrl = 0.2 V against 73.1 µA before, which stays inside the droop of the up side at the top of the window (8.9%, as before).
+
+Variants run through the same code runs (scratch netlists) before the choice:
+
+| Variant | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|
+| cells before the change | 0.82 | 1.69 | 3.53 |
+| Ndown and Ndownidle at 8 fins | | | 1.25 |
+| Ndown and Ndownidle at 12 fins | | | 1.64 |
+| all four steering devices at 8 fins | | | 0.97 |
+| 8-fin Ndown, one-fin up_late inverters (kept) | 1.15 | 0.48 | 0.42 |
+| 12-fin Ndown, one-fin delay inverters | 0.90 | 1.02 | 2.53 |
+| all four at 8 fins, one-fin delay inverters | 1.33 | 0.97 | 0.54 |
+
+The figure is the worst over the trimmed code and three either side. The 12-fin Ndown balances tt and ss better but leaves 2.5 ps at ff, and the all-8-fin pump is worse at tt and ss.
+
+The amplifier's offset reaches vctrl through the same switch nodes. With dummy ΔV away from vctrl, psource and nsink move by ΔV whenever the pump steers between out and dummy, and about 10 fF of switch node carries C ΔV into vctrl each cycle. Its offset over the 20 seeds was 7.0 mV sigma with offsets on cp_amp alone, and a fit over the seeds gives 0.97 mV of offset for each mV between the input pair's halves and 0.67 mV for each mV between the mirror's halves. Every instance takes its own 10 mV, whatever its fins, so only more instances lower it. The input pair is now 32 instances of 2 fins a side and the load mirror 20 single fins a side.
+
+The mirror must run at the current density of Npull, or dummy settles away from vctrl even with nominal devices: with 12 mirror fins a side and the old tail of 4 bias units it sat 2.8 mV (tt) and 6.3 mV (ss) from vctrl. The tail therefore has 27 bias units, and Cmiller is 800 fF so that the closed-loop bandwidth stays near twice what it was rather than eight times, without peaking.
+
+With these cells the offset bench gave the following (`signoff sim signoff/pll.toml offset --corner X --out build/amp_offset_X`, schematic). The column before comes from the same code runs on the cells before the change (a scratch script that imports benches.offset and runs measure_run for the codes alone) and agrees with the clean-clone CI run of commit f09ea88 to 0.01 ps.
+
+| Code | tt before | tt after | Code | ss before | ss after | Code | ff before | ff after |
+|---|---|---|---|---|---|---|---|---|
+| 18 | 0.82 | -0.89 | 19 | -0.88 | -0.61 | 18 | 3.53 | 0.35 |
+| 19 | 0.53 | -0.99 | 20 | -1.07 | -0.64 | 19 | 3.18 | 0.21 |
+| 20 | 0.31 | -1.04 | 21 | -1.21 | -0.68 | 20 | 2.87 | 0.06 |
+| 21 (trim) | 0.07 | -1.15 | 22 (trim) | -1.37 | -0.70 | 21 (trim) | 2.56 | -0.04 |
+| 22 | -0.14 | -1.20 | 23 | -1.49 | -0.70 | 22 | 2.30 | -0.15 |
+| 23 | -0.29 | -1.27 | 24 | -1.58 | -0.74 | 23 | 2.06 | -0.25 |
+| 24 | -0.47 | -1.32 | 25 | -1.69 | -0.72 | 24 | 1.83 | -0.35 |
+| static_offset | 0.82 | 1.32 | | 1.69 | 0.74 | | 3.53 | 0.35 |
+
+The offsets are in ps. The row static_offset (at most 3 ps) is now met at every corner, with 1.68 ps of margin at tt, where the timing part is largest.
+
+The amplifier, measured with a scratch DC deck (the offset bench's operating-point deck at the trimmed code and the lock voltage, pump idle, the 20 seeds of pllsim.mismatch on every device of bias, cp and cp_amp, reading dummy against vctrl), a closed-loop AC deck from vctrl to dummy with the idle pump on dummy, and the cp bench (`signoff sim signoff/pll.toml cp --corner X`):
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| offset sigma over seeds 1 to 20 (mV) | 7.16 | 3.82 | 6.98 | 3.95 | 7.31 | 3.89 |
+| the same with offsets on cp_amp alone (mV) | 6.98 | 3.80 | 6.85 | 3.96 | 7.03 | 3.82 |
+| offset of seed 12 (mV) | -7.69 | -4.64 | -7.68 | -5.08 | -7.73 | -4.64 |
+| offset with nominal devices (mV) | -0.27 | -0.27 | -0.39 | -0.40 | -0.17 | -0.17 |
+| closed-loop bandwidth, -3 dB (MHz) | 75 | 150 | 53 | 106 | 112 | 224 |
+| peaking (dB) | 0.00 | 0.04 | 0.00 | 0.02 | 0.00 | 0.04 |
+| cp.buffer_offset_mv | 1.82 | 1.74 | 4.20 | 3.79 | 1.23 | 1.23 |
+
+Over seeds 1 to 200 at ff the sigma is 8.47 mV before and 3.75 mV after, so the 20 fixed seeds read it about right. The cp bench's other figures barely move: cp.mismatch_pct is 1.98%, 3.91% and 1.80% (tt, ss, ff) against 2.04%, 4.03% and 1.84%, and icp20_ua is unchanged. The bias bench gives start_ok = 1 at every corner.
+
+The amplifier grows from 17 to 107 transistors, and the offset bench's mismatch runs from 194 to 284 devices. Each offset run takes about 1.6 times the CPU (36 s against 22 s for code 21 at ff, both run side by side), and the whole bench took 922, 856 and 980 s of CPU at tt, ss and ff with the machine loaded to about 13 on 8 cores.
+
+**Dummy away from vctrl with nominal devices.** The first candidate had 16 single-fin pair devices and 12 single-fin mirror devices a side on the old tail of 4 bias units. Dummy sat 2.8 mV (tt) and 6.3 mV (ss) below vctrl with nominal devices, against 0.3 mV before. The mirror fixes the voltage of drive, and at a quarter of its old current density it no longer gave Npull the current that the output stage needs, so the first stage had to unbalance. The tail now scales with the mirror (27 bias units for 20 fins a side), which keeps the mirror at the density of Npull and brings the nominal offset back to 0.3 mV.
+
+**Pair devices of 4 fins.** With 32 pair devices of 4 fins a side the cp bench's DC sweep at ff warned of a singular matrix at n.xbuffer.nfeedback17#di and failed, and buffer_offset_mv rose to 1.82 (tt) and 4.19 (ss). The pair devices have 2 fins.
+
+**Offset bench stopped at its operating points.** With 24 mirror fins a side and a tail of 32 units, the offset bench at tt stopped in its deck of operating points, on a singular-matrix warning at n.xpll.xcp_amp.nfeedback16#t for code 20 with nominal devices (build/amp_offset_tt of that netlist). From the trimmed code's solution as nodeset, the first Newton step fails for most codes and seeds of that deck, with the old cells as with the new, and gmin stepping then finds the point. Whether that first step also warns depends on the netlist in no way that we could predict. Of nine variants of the amplifier with the same function, run through the bench's operating-point decks alone at tt, ss and ff, four passed at all three corners, and the failures fell on devices of bias, cp and cp_amp alike. We kept one of the four (32 pair devices of 2 fins, 20 mirror fins, 27 tail units), which also ran through the cp, bias, model and loop benches. The cause stays (review item M5), so any later change of bias, cp or cp_amp can bring the warning back until the benches start from a saved solution of every node.
+
 ### Offset bench
 
 Each run now has warm-up cycles and then one cycle at each skew, because a settled cycle repeats to within 0.0002 fC. From the idle operating point the charge settles by about a third a cycle at ss and faster at ff. With some seeds it settles only by half a cycle (seed 1 at tt and ss was still moving by 0.02 fC a cycle after six), and after the matching change so does code 19 at ss with nominal devices (0.039 fC, then 0.023 fC in the fifth and sixth cycles), so every run now has ten warm-up cycles. The bench fails if the last two warm-up cycles differ by more than 0.01 fC. It sets chgtol to 1e-18 with a 10 ps largest step. The default charge tolerance (1e-14 C) is far above the 0.05 fC that matters here, so without it only a 1 ps step limit kept the pulses accurate. A 5 ps or 10 ps limit with the default tolerance moved the charge by 0.05 fC, and 20 ps stopped with "Timestep too small" on the receiver input. With chgtol at 1e-18, code 21 at ff gave -0.0558 fC against -0.0566 fC with the 1 ps step, and took 20 s of CPU instead of 147 s. At ss, code 22 gave -2.437 ps against -2.441 ps with the 1 ps step (both with three warm-up cycles, so neither had settled). The enable of the PFD now rises 0.5 ns before the first edge. Its old PWL had times out of order.
