@@ -61,32 +61,32 @@ The fixed charge sits on the down side alone. We put zero-volt sources in series
 
 The time course shows where it arises. Between code 6 and code 52 the edges do not move, so each switch's charge up to a time t splits into F(t) + I G(t) from the two runs. For Nup, F falls to -0.19 fC while upb falls (the gate edge and the channel both draw charge from vctrl) and returns to +0.004 fC when upb rises. For Ndown, F reaches -0.14 fC while dn rises but has relaxed to -0.09 fC by the time the channel has formed, and the turn-off then takes 0.25 fC out of vctrl. The turn-off of Ndown therefore takes 0.13 fC more than its turn-on gave, every cycle and whatever the current. We did not separate the gate coupling from the channel charge, but the fixed part follows the width of Ndown: 0.132 fC at 16 fins, 0.099 fC at 12 fins and 0.064 fC at 8 fins (Ndown and Ndownidle resized together). The three earlier attempts resized Nup and Nupidle, which is why they moved nothing.
 
-The part that grows with the current is up conducting 3.3 ps longer than down. Ndown turns on about 7 ps before Ndownidle turns off, but upb and up_late cross mid-swing within about a picosecond of each other, so Nup is not yet fully on when Nupidle turns off.
+The part that grows with the current is up conducting 3.3 ps longer than down. Ndown turns on about 8 ps before Ndownidle turns off, but upb and up_late cross mid-swing within about a picosecond of each other, so Nup is not yet fully on when Nupidle turns off.
 
 We changed two things in cp:
 
 - Ndown and Ndownidle have 8 fins instead of 16, which halves the fixed part.
-- The two inverters that make up_late have one fin instead of two. up_late then crosses mid-swing about 3 ps after upb, and the part that grows with the current falls to 2.1 ps.
+- The two inverters that make up_late have one fin instead of two. up_late then crosses mid-swing about 3 ps after upb, and the part that grows with the current falls to 2.3 ps.
 
-The remaining fixed part (0.063 fC on Ndown and 0.016 fC on Nup at ff) and the 2.1 ps of timing now nearly cancel over the trimmed code and three either side. The smaller Ndown costs compliance at the bottom of the window: at ss, code 63 sinks 69.9 µA at vctrl = 0.2 V against 73.1 µA before, which stays inside the droop of the up side at the top of the window (8.9%, as before).
+The remaining fixed part (0.066 fC on Ndown and 0.014 fC on Nup at ff, from the same split on the final cells) and the 2.3 ps of timing now nearly cancel over the trimmed code and three either side. The smaller Ndown costs compliance at the bottom of the window: at ss, code 63 sinks 69.9 µA at vctrl = 0.2 V against 73.1 µA before, which stays inside the droop of the up side at the top of the window (8.9%, as before).
 
 Variants run through the same code runs (scratch netlists) before the choice:
 
 | Variant | tt (ps) | ss (ps) | ff (ps) |
 |---|---|---|---|
 | cells before the change | 0.82 | 1.69 | 3.53 |
-| Ndown and Ndownidle at 8 fins | | | 1.25 |
-| Ndown and Ndownidle at 12 fins | | | 1.64 |
-| all four steering devices at 8 fins | | | 0.97 |
+| Ndown and Ndownidle at 8 fins, two-fin delay inverters | | | 1.25 |
+| Ndown and Ndownidle at 12 fins, two-fin delay inverters | | | 1.64 |
+| all four steering devices at 8 fins, two-fin delay inverters | | | 0.97 |
 | 8-fin Ndown, one-fin up_late inverters (kept) | 1.15 | 0.48 | 0.42 |
 | 12-fin Ndown, one-fin delay inverters | 0.90 | 1.02 | 2.53 |
 | all four at 8 fins, one-fin delay inverters | 1.33 | 0.97 | 0.54 |
 
-The figure is the worst over the trimmed code and three either side. The 12-fin Ndown balances tt and ss better but leaves 2.5 ps at ff, and the all-8-fin pump is worse at tt and ss.
+The figure is the worst over the trimmed code and three either side, with the amplifier before its change, which is why the kept row differs from the bench's figures below by up to 0.26 ps. The 12-fin Ndown is better at tt but leaves 2.5 ps at ff, and the pump with all four at 8 fins is worse at tt and ss.
 
 The amplifier's offset reaches vctrl through the same switch nodes. With dummy ΔV away from vctrl, psource and nsink move by ΔV whenever the pump steers between out and dummy, and about 10 fF of switch node carries C ΔV into vctrl each cycle. Its offset over the 20 seeds was 7.0 mV sigma with offsets on cp_amp alone, and a fit over the seeds gives 0.97 mV of offset for each mV between the input pair's halves and 0.67 mV for each mV between the mirror's halves. Every instance takes its own 10 mV, whatever its fins, so only more instances lower it. The input pair is now 32 instances of 2 fins a side and the load mirror 20 single fins a side.
 
-The mirror must run at the current density of Npull, or dummy settles away from vctrl even with nominal devices: with 12 mirror fins a side and the old tail of 4 bias units it sat 2.8 mV (tt) and 6.3 mV (ss) from vctrl. The tail therefore has 27 bias units, and Cmiller is 800 fF so that the closed-loop bandwidth stays near twice what it was rather than eight times, without peaking.
+The mirror must run at the current density of Npull, or dummy settles away from vctrl even with nominal devices: with 12 mirror fins a side and the old tail of 4 bias units it sat 2.8 mV (tt) and 6.3 mV (ss) from vctrl. The tail therefore has 27 bias units. Its larger current raises the pair's gm about six times, and with the old 200 fF a variant with a 32-unit tail reached 596 MHz of closed-loop bandwidth at tt with 1.6 dB of peaking. Cmiller is now 800 fF, which keeps the bandwidth at about twice what it was and the peaking under 0.1 dB.
 
 With these cells the offset bench gave the following (`signoff sim signoff/pll.toml offset --corner X --out build/amp_offset_X`, schematic). The column before comes from the same code runs on the cells before the change (a scratch script that imports benches.offset and runs measure_run for the codes alone) and agrees with the clean-clone CI run of commit f09ea88 to 0.01 ps.
 
@@ -119,11 +119,27 @@ Over seeds 1 to 200 at ff the sigma is 8.47 mV before and 3.75 mV after, so the 
 
 The amplifier grows from 17 to 107 transistors, and the offset bench's mismatch runs from 194 to 284 devices. Each offset run takes about 1.6 times the CPU (36 s against 22 s for code 21 at ff, both run side by side), and the whole bench took 922, 856 and 980 s of CPU at tt, ss and ff with the machine loaded to about 13 on 8 cores.
 
+The seed runs of the same bench runs give offset_seed_sigma_ps of 12.75, 12.53 and 13.38 ps and offset_seed_margin_ps of -2.54, 3.60 and -8.01 ps at tt, ss and ff, against -1.5, 6.7 and -30.8 ps in the clean-clone CI run of commit f09ea88. The bench draws the offsets in device order, and with 90 more devices in cp_amp every device of the receivers, PFD and lock window takes a new draw. We therefore also ran the 20 seeds through the bench's seed runs (scratch script) on the old cells, and on the new cells with every device outside cp_amp keeping its old draw:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| sigma over the seeds, old cells (ps) | 13.01 | 12.29 | 15.53 |
+| the same, new cells with the old draws outside cp_amp | 12.73 | 12.30 | 13.26 |
+| the same, offset bench | 12.75 | 12.53 | 13.38 |
+| worst seed, old cells (ps) | 28.53 (16) | 25.30 (16) | 53.85 (12) |
+| the same, new cells with the old draws outside cp_amp | 29.61 (16) | 27.04 (16) | 31.16 (16) |
+| the same, offset bench | 29.54 (16) | 28.39 (16) | 31.02 (12) |
+| margin to the window, old cells (ps) | -1.53 | 6.71 | -30.85 |
+| the same, new cells with the old draws outside cp_amp | -2.61 | 4.95 | -8.14 |
+| the same, offset bench | -2.54 | 3.60 | -8.01 |
+
+The old cells reproduce the CI run. With the same draws, seed 12 at ff (the seed with the least current, 3.6 µA) falls from 53.9 to 26.0 ps, because its fixed charge and its amplifier offset were what set it. Seed 16, whose up and down currents differ most, now sets the worst case, and it moves 1.1 ps (tt) and 1.7 ps (ss) the wrong way, since its amplifier offset (5.2 mV at ss before, -0.8 mV after) had partly cancelled its mirror error. At ss the margin loses another 1 ps because window_lead_ps falls from 32.0 to 31.0 ps with the lighter loads on dn, dnb and up (the same window sweep run on both netlists, where tt and ff do not move). The row offset_seed_margin stays missed at tt and ff and is now missed at ss as well (3.60 ps against at least 5). The spread is set by the bias and pump mirrors (review item M1), not by the steering or the amplifier.
+
 **Dummy away from vctrl with nominal devices.** The first candidate had 16 single-fin pair devices and 12 single-fin mirror devices a side on the old tail of 4 bias units. Dummy sat 2.8 mV (tt) and 6.3 mV (ss) below vctrl with nominal devices, against 0.3 mV before. The mirror fixes the voltage of drive, and at a quarter of its old current density it no longer gave Npull the current that the output stage needs, so the first stage had to unbalance. The tail now scales with the mirror (27 bias units for 20 fins a side), which keeps the mirror at the density of Npull and brings the nominal offset back to 0.3 mV.
 
 **Pair devices of 4 fins.** With 32 pair devices of 4 fins a side the cp bench's DC sweep at ff warned of a singular matrix at n.xbuffer.nfeedback17#di and failed, and buffer_offset_mv rose to 1.82 (tt) and 4.19 (ss). The pair devices have 2 fins.
 
-**Offset bench stopped at its operating points.** With 24 mirror fins a side and a tail of 32 units, the offset bench at tt stopped in its deck of operating points, on a singular-matrix warning at n.xpll.xcp_amp.nfeedback16#t for code 20 with nominal devices (build/amp_offset_tt of that netlist). From the trimmed code's solution as nodeset, the first Newton step fails for most codes and seeds of that deck, with the old cells as with the new, and gmin stepping then finds the point. Whether that first step also warns depends on the netlist in no way that we could predict. Of nine variants of the amplifier with the same function, run through the bench's operating-point decks alone at tt, ss and ff, four passed at all three corners, and the failures fell on devices of bias, cp and cp_amp alike. We kept one of the four (32 pair devices of 2 fins, 20 mirror fins, 27 tail units), which also ran through the cp, bias, model and loop benches. The cause stays (review item M5), so any later change of bias, cp or cp_amp can bring the warning back until the benches start from a saved solution of every node.
+**Offset bench stopped at its operating points.** With 24 mirror fins a side and a tail of 32 units, the offset bench at tt stopped in its deck of operating points, on a singular-matrix warning at n.xpll.xcp_amp.nfeedback16#t for code 20 with nominal devices (build/amp_offset_tt of that netlist). From the trimmed code's solution as nodeset, the first Newton step fails for 6 of the 27 codes and seeds of that deck at tt, with the old cells as with the new, and gmin stepping then finds the point. Whether that first step also warns depends on the netlist in no way that we could predict. Of nine variants of the amplifier with the same function, run through the bench's operating-point decks alone at tt, ss and ff, four passed at all three corners, and the failures fell on devices of bias, cp and cp_amp alike. We kept one of the four (32 pair devices of 2 fins, 20 mirror fins, 27 tail units), which also ran through the cp, bias, model and loop benches. The cause stays (review item M5), so any later change of bias, cp or cp_amp can bring the warning back until the benches start from a saved solution of every node.
 
 ### Offset bench
 
