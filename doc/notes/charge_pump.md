@@ -84,7 +84,7 @@ Variants run through the same code runs (scratch netlists) before the choice:
 
 The figure is the worst over the trimmed code and three either side, with the amplifier before its change, which is why the kept row differs from the bench's figures below by up to 0.26 ps. The 12-fin Ndown is better at tt but leaves 2.5 ps at ff, and the pump with all four at 8 fins is worse at tt and ss.
 
-The amplifier's offset reaches vctrl through the same switch nodes. With dummy ΔV away from vctrl, psource and nsink move by ΔV whenever the pump steers between out and dummy, and about 10 fF of switch node carries C ΔV into vctrl each cycle. Its offset over the 20 seeds was 7.0 mV sigma with offsets on cp_amp alone, and a fit over the seeds gives 0.97 mV of offset for each mV between the input pair's halves and 0.67 mV for each mV between the mirror's halves. Every instance takes its own 10 mV, whatever its fins, so only more instances lower it. The input pair is now 32 instances of 2 fins a side and the load mirror 20 single fins a side.
+The amplifier's offset reaches vctrl through the same switch nodes. With dummy ΔV away from vctrl, psource and nsink move by ΔV whenever the pump steers between out and dummy, and about 10 fF of switch node carries C ΔV into vctrl each cycle. Its offset over the 20 seeds was 7.0 mV sigma with offsets on cp_amp alone, and a fit over the seeds gives 0.97 mV of offset for each mV between the input pair's halves and 0.67 mV for each mV between the mirror's halves. Every instance takes its own 10 mV, whatever its fins, so only more instances lower it. The input pair is now 32 instances of 2 fins a side and the load mirror 20 single fins a side, which replaces the cp_amp rows of the table of matched devices above.
 
 The mirror must run at the current density of Npull, or dummy settles away from vctrl even with nominal devices: with 12 mirror fins a side and the old tail of 4 bias units it sat 2.8 mV (tt) and 6.3 mV (ss) from vctrl. The tail therefore has 27 bias units. Its larger current raises the pair's gm about six times, and with the old 200 fF a variant with a 32-unit tail reached 596 MHz of closed-loop bandwidth at tt with 1.6 dB of peaking. Cmiller is now 800 fF, which keeps the bandwidth at about twice what it was and the peaking under 0.1 dB.
 
@@ -134,6 +134,20 @@ The seed runs of the same bench runs give offset_seed_sigma_ps of 12.75, 12.53 a
 | the same, offset bench | -2.54 | 3.60 | -8.01 |
 
 The old cells reproduce the CI run. With the same draws, seed 12 at ff (the seed with the least current, 3.6 µA) falls from 53.9 to 26.0 ps, because its fixed charge and its amplifier offset were what set it. Seed 16, whose up and down currents differ most, now sets the worst case, and it moves 1.1 ps (tt) and 1.7 ps (ss) the wrong way, since its amplifier offset (5.2 mV at ss before, -0.8 mV after) had partly cancelled its mirror error. At ss the margin loses another 1 ps because window_lead_ps falls from 32.0 to 31.0 ps with the lighter loads on dn, dnb and up (the same window sweep run on both netlists, where tt and ff do not move). The row offset_seed_margin stays missed at tt and ff and is now missed at ss as well (3.60 ps against at least 5). The spread is set by the bias and pump mirrors (review item M1), not by the steering or the amplifier.
+
+The loop bench ran on the new cells at tt and ff (`signoff sim signoff/pll.toml loop --corner X --out build/amp_loop_X`, schematic) and, in the same session, on the old cells (build/base_loop_X), which reproduce the CI run's figures. Every row of the loop bench is met with both:
+
+| Figure | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| lock_phase_ps | 0.40 | 2.03 | 3.04 | 0.64 |
+| freq_error_ppm | 8.1 | 7.1 | 21.7 | 6.2 |
+| spur_dbc | -93.2 | -90.6 | -85.0 | -84.8 |
+| power_mw | 3.74 | 3.76 | 5.59 | 5.61 |
+| correction_ps | 5.34 | 5.01 | 5.85 | 4.89 |
+| model_error_pct | 4.74 | 7.75 | 10.36 | 16.15 |
+| CPU of the settling, step and lock runs (s) | 677 | 976 | 690 | 1009 |
+
+The lock phase follows the static offset at each corner. model_error_pct rises at both corners, and at both it is set by the first cycle after the step. There the transistor loop reads within 0.2 ps of its old error (-99.5 against -99.3 ps at tt, -97.1 against -96.9 ps at ff), but the model, which holds no fixed charge or steering timing and starts from the transistor loop's state, reads 2.7 ps (tt) and 5.6 ps (ff) further from it than before. We did not trace this further. The row (at most 20%) keeps 3.8 points of margin at ff. The loop bench at ss was not run to its end before this note was written. The model bench (`signoff sim signoff/pll.toml model --corner X --out build/amp_model_X`) gives the CI run's figures at every corner: bandwidth 5.26, 8.99 and 5.12 MHz, phase margin 63.1, 61.3 and 57.3 degrees, jitter 1.46 ps at tt, and over the seeds 1.75 to 12.06, 3.40 to 14.44 and 1.48 to 14.14 MHz with a least phase margin of 44.8, 54.0 and 28.7 degrees.
 
 **Dummy away from vctrl with nominal devices.** The first candidate had 16 single-fin pair devices and 12 single-fin mirror devices a side on the old tail of 4 bias units. Dummy sat 2.8 mV (tt) and 6.3 mV (ss) below vctrl with nominal devices, against 0.3 mV before. The mirror fixes the voltage of drive, and at a quarter of its old current density it no longer gave Npull the current that the output stage needs, so the first stage had to unbalance. The tail now scales with the mirror (27 bias units for 20 fins a side), which keeps the mirror at the density of Npull and brings the nominal offset back to 0.3 mV.
 
