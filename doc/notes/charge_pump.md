@@ -84,9 +84,9 @@ Variants run through the same code runs (scratch netlists) before the choice:
 
 The figure is the worst over the trimmed code and three either side, with the amplifier before its change, which is why the kept row differs from the bench's figures below by up to 0.26 ps. The 12-fin Ndown is better at tt but leaves 2.5 ps at ff, and the pump with all four at 8 fins is worse at tt and ss.
 
-The amplifier's offset reaches vctrl through the same switch nodes. With dummy ΔV away from vctrl, psource and nsink move by ΔV whenever the pump steers between out and dummy, and about 10 fF of switch node carries C ΔV into vctrl each cycle. Its offset over the 20 seeds was 7.0 mV sigma with offsets on cp_amp alone, and a fit over the seeds gives 0.97 mV of offset for each mV between the input pair's halves and 0.67 mV for each mV between the mirror's halves. Every instance takes its own 10 mV, whatever its fins, so only more instances lower it. The input pair is now 32 instances of 2 fins a side and the load mirror 20 single fins a side, which replaces the cp_amp rows of the table of matched devices above.
+The amplifier's offset reaches vctrl through the same switch nodes. With dummy ΔV away from vctrl, psource and nsink move by ΔV whenever the pump steers between out and dummy, and about 10 fF of switch node carries C ΔV into vctrl each cycle. Its offset over the 20 seeds was about 7 mV sigma at every corner with offsets on cp_amp alone, and a fit over the seeds gives 0.97 mV of offset for each mV between the input pair's halves and 0.67 mV for each mV between the mirror's halves. Every instance takes its own 10 mV, whatever its fins, so only more instances lower it. The input pair is now 32 instances of 2 fins a side and the load mirror 20 single fins a side, which replaces the cp_amp rows of the table of matched devices above.
 
-The mirror must run at the current density of Npull, or dummy settles away from vctrl even with nominal devices: with 12 mirror fins a side and the old tail of 4 bias units it sat 2.8 mV (tt) and 6.3 mV (ss) from vctrl. The tail therefore has 27 bias units. Its larger current raises the pair's gm about six times, and with the old 200 fF a variant with a 32-unit tail reached 596 MHz of closed-loop bandwidth at tt with 1.6 dB of peaking. Cmiller is now 800 fF, which keeps the bandwidth at about twice what it was and the peaking under 0.1 dB.
+The mirror must run at the current density of Npull, or dummy settles away from vctrl even with nominal devices (see the failures below), so the tail has 27 bias units. Its larger current raises the pair's gm about six times, and with the old 200 fF a variant with a 32-unit tail reached 596 MHz of closed-loop bandwidth at tt with 1.6 dB of peaking. Cmiller is now 800 fF, which keeps the bandwidth at about twice what it was and the peaking under 0.1 dB.
 
 With these cells the offset bench gave the following (`signoff sim signoff/pll.toml offset --corner X --out build/amp_offset_X`, schematic). The column before comes from the same code runs on the cells before the change (a scratch script that imports benches.offset and runs measure_run for the codes alone) and agrees with the clean-clone CI run of commit f09ea88 to 0.01 ps.
 
@@ -119,7 +119,7 @@ Over seeds 1 to 200 at ff the sigma is 8.47 mV before and 3.75 mV after, so the 
 
 The amplifier grows from 17 to 107 transistors, and the offset bench's mismatch runs from 194 to 284 devices. Each offset run takes about 1.6 times the CPU (36 s against 22 s for code 21 at ff, both run side by side), and the whole bench took 922, 856 and 980 s of CPU at tt, ss and ff with the machine loaded to about 13 on 8 cores.
 
-The seed runs of the same bench runs give offset_seed_sigma_ps of 12.75, 12.53 and 13.38 ps and offset_seed_margin_ps of -2.54, 3.60 and -8.01 ps at tt, ss and ff, against -1.5, 6.7 and -30.8 ps in the clean-clone CI run of commit f09ea88. The bench draws the offsets in device order, and with 90 more devices in cp_amp every device of the receivers, PFD and lock window takes a new draw. We therefore also ran the 20 seeds through the bench's seed runs (scratch script) on the old cells, and on the new cells with every device outside cp_amp keeping its old draw:
+The same bench runs give offset_seed_sigma_ps of 12.75, 12.53 and 13.38 ps and offset_seed_margin_ps of -2.54, 3.60 and -8.01 ps at tt, ss and ff, against -1.5, 6.7 and -30.8 ps in the clean-clone CI run of commit f09ea88. The bench draws the offsets in device order, and with 90 more devices in cp_amp every device of the receivers, PFD and lock window takes a new draw. We therefore also ran the 20 seeds through the bench's seed runs (scratch script) on the old cells, and on the new cells with every device outside cp_amp keeping its old draw:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -147,13 +147,15 @@ The loop bench ran on the new cells at tt and ff (`signoff sim signoff/pll.toml 
 | model_error_pct | 4.74 | 7.75 | 10.36 | 16.15 |
 | CPU of the settling, step and lock runs (s) | 677 | 976 | 690 | 1009 |
 
+The CPU figures come from runs at a machine load of 9 to 13 on 8 cores, so their ratio (about 1.45) is approximate.
+
 The lock phase follows the static offset at each corner. model_error_pct rises at both corners, and at both it is set by the first cycle after the step. There the transistor loop reads within 0.2 ps of its old error (-99.5 against -99.3 ps at tt, -97.1 against -96.9 ps at ff), but the model, which holds no fixed charge or steering timing and starts from the transistor loop's state, reads 2.7 ps (tt) and 5.6 ps (ff) further from it than before. We did not trace this further. The row (at most 20%) keeps 3.8 points of margin at ff. The loop bench at ss was not run to its end before this note was written. The model bench (`signoff sim signoff/pll.toml model --corner X --out build/amp_model_X`) gives the CI run's figures at every corner: bandwidth 5.26, 8.99 and 5.12 MHz, phase margin 63.1, 61.3 and 57.3 degrees, jitter 1.46 ps at tt, and over the seeds 1.75 to 12.06, 3.40 to 14.44 and 1.48 to 14.14 MHz with a least phase margin of 44.8, 54.0 and 28.7 degrees.
 
 **Dummy away from vctrl with nominal devices.** The first candidate had 16 single-fin pair devices and 12 single-fin mirror devices a side on the old tail of 4 bias units. Dummy sat 2.8 mV (tt) and 6.3 mV (ss) below vctrl with nominal devices, against 0.3 mV before. The mirror fixes the voltage of drive, and at a quarter of its old current density it no longer gave Npull the current that the output stage needs, so the first stage had to unbalance. The tail now scales with the mirror (27 bias units for 20 fins a side), which keeps the mirror at the density of Npull and brings the nominal offset back to 0.3 mV.
 
 **Pair devices of 4 fins.** With 32 pair devices of 4 fins a side the cp bench's DC sweep at ff warned of a singular matrix at n.xbuffer.nfeedback17#di and failed, and buffer_offset_mv rose to 1.82 (tt) and 4.19 (ss). The pair devices have 2 fins.
 
-**Offset bench stopped at its operating points.** With 24 mirror fins a side and a tail of 32 units, the offset bench at tt stopped in its deck of operating points, on a singular-matrix warning at n.xpll.xcp_amp.nfeedback16#t for code 20 with nominal devices (build/amp_offset_tt of that netlist). From the trimmed code's solution as nodeset, the first Newton step fails for 6 of the 27 codes and seeds of that deck at tt, with the old cells as with the new, and gmin stepping then finds the point. Whether that first step also warns depends on the netlist in no way that we could predict. Of nine variants of the amplifier with the same function, run through the bench's operating-point decks alone at tt, ss and ff, four passed at all three corners, and the failures fell on devices of bias, cp and cp_amp alike. We kept one of the four (32 pair devices of 2 fins, 20 mirror fins, 27 tail units), which also ran through the cp, bias, model and loop benches. The cause stays (review item M5), so any later change of bias, cp or cp_amp can bring the warning back until the benches start from a saved solution of every node.
+**Offset bench stopped at its operating points.** With 24 mirror fins a side and a tail of 32 units, the offset bench at tt stopped in its deck of operating points, on a singular-matrix warning at n.xpll.xcp_amp.nfeedback16#t for code 20 with nominal devices (`signoff sim` of the offset bench at tt on that netlist). From the trimmed code's solution as nodeset, the first Newton step fails for 6 of the 27 codes and seeds of that deck at tt, with the old cells as with the new, and gmin stepping then finds the point. Whether that first step also warns depends on the netlist in no way that we could predict. Of nine variants of the amplifier with the same function, run through the bench's operating-point decks alone at tt, ss and ff, four passed at all three corners, and the failures fell on devices of bias, cp and cp_amp alike. We kept one of the four (32 pair devices of 2 fins, 20 mirror fins, 27 tail units), which also ran through the cp, bias, model and loop benches. The cause stays (review item M5), so any later change of bias, cp or cp_amp can bring the warning back until the benches start from a saved solution of every node.
 
 ### Offset bench
 
