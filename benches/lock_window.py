@@ -1,4 +1,4 @@
-"""Receiver, PFD and lock window with the divider leading and lagging the reference."""
+"""Receivers, PFD and lock window with the divider leading and lagging the reference."""
 
 import sys
 
@@ -31,6 +31,10 @@ SEGMENTS = [
 EXPECT_OK = {"lead_10ps": True, "lag_10ps": True, "lead_50ps": False, "lag_50ps": False, "lock": True}
 SIGNALS = ["ref", "div", "up", "upb", "dn", "dnb", "phase_ok"]
 
+# threshold sweep: one cycle a skew, a coarse pass on each side, then 1 ps steps inside its bracket
+COARSE_SKEWS = np.arange(16e-12, 64.1e-12, 4e-12)
+FINE_STEP = 1e-12
+
 
 def clock_pwl(rises, vdd):
     points = [(0.0, 0.0)]
@@ -51,10 +55,11 @@ vsupply vdd 0 {vdd}
 vreference reference_source 0 {clock_pwl(reference_rises, vdd)}
 rreference reference_source ref_in {{{SOURCE_OHMS}*rscale}}
 vdivider divider_source 0 {clock_pwl(divider_rises, vdd)}
-rdivider divider_source div {{{SOURCE_OHMS}*rscale}}
+rdivider divider_source div_in {{{SOURCE_OHMS}*rscale}}
 venable en 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {vdd})
 
 xreceiver ref_in ref vdd 0 ref_rx
+xdivider_receiver div_in div vdd 0 ref_rx
 xdetector ref div en up upb dn dnb vdd 0 pfd
 xwindow up dn phase_ok vdd 0 lock_window
 
@@ -105,9 +110,99 @@ def pulse_in(time, value, level, start, stop):
     return rise, fall
 
 
+def held_level(phase_ok, vdd):
+    """True held high, False held low, None for anything between."""
+    if phase_ok.size < 2:
+        raise SimulationError("no samples of phase_ok in the held part of a cycle")
+    if np.min(phase_ok) > 0.9 * vdd:
+        return True
+    if np.max(phase_ok) < 0.1 * vdd:
+        return False
+    return None
+
+
+def threshold_bracket(skews, levels):
+    """Largest skew read in lock and least skew read out of lock, for skew magnitudes in rising order."""
+    skews = np.asarray(skews, dtype=float)
+    if skews.size != len(levels) or skews.size < 2 or np.any(np.diff(skews) <= 0):
+        raise SimulationError("the threshold sweep needs rising skews, one level each")
+    if any(level is None for level in levels):
+        raise SimulationError("phase_ok is not a held logic level in the threshold sweep")
+    levels = np.asarray(levels, dtype=bool)
+    if not levels[0]:
+        raise SimulationError(f"phase_ok is out of lock already at {skews[0] * 1e12:.1f} ps")
+    if levels[-1]:
+        raise SimulationError(f"phase_ok is still in lock at {skews[-1] * 1e12:.1f} ps")
+    change = int(np.flatnonzero(~levels)[0])
+    if np.any(levels[change:]):
+        raise SimulationError("phase_ok reads in lock again past a skew that it read out of lock")
+    return float(skews[change - 1]), float(skews[change])
+
+
 def read_waves(path, tstop):
     waves = read_wrdata(path, [f"v({name})" for name in SIGNALS], tstop)
     return waves["time"], {name: waves[f"v({name})"] for name in SIGNALS}
+
+
+def run_window(corner, folder, reference_rises, divider_rises, enable_at, tstop):
+    """One window deck, repeated at the retry step if ngspice stops on a short step.
+
+    Returns the folder that holds its waves and whether it was repeated.
+    """
+    try:
+        run_deck(deck(corner, reference_rises, divider_rises, enable_at, tstop), folder, "window")
+        return folder, False
+    except SimulationError:
+        if not stopped_on_short_step(folder / "window.log"):
+            raise
+    print(f"run {folder.name}: ngspice stopped on a short time step, repeated at a 2 ps largest step", flush=True)
+    retry = folder.parent / f"{folder.name}_retry"
+    run_deck(deck(corner, reference_rises, divider_rises, enable_at, tstop, RETRY_STEP), retry, "window")
+    return retry, True
+
+
+def sweep(corner, folder, skew, lead_skews, lag_skews):
+    """phase_ok after each edge for the divider leading by lead_skews, then lagging by lag_skews.
+
+    Returns the pin skew magnitudes and held levels on each side, and whether the run was repeated.
+    """
+    shifts = [0.0] + [-value for value in lead_skews] + [0.0] + list(lag_skews)
+    reference_rises = [START + PERIOD * (index + 1) for index in range(len(shifts))]
+    divider_rises = [rise + shift - skew for rise, shift in zip(reference_rises, shifts)]
+    tstop = reference_rises[-1] + PERIOD
+    waves_folder, retried = run_window(corner, folder, reference_rises, divider_rises, START + PERIOD / 2, tstop)
+    time, waves = read_waves(waves_folder / "waves.txt", tstop)
+    level = corner.vdd / 2
+    reference_edges = crossings(time, waves["ref"], level, True)
+    divider_edges = crossings(time, waves["div"], level, True)
+    pins, levels = [], []
+    for rise in reference_rises:
+        reference_edge = first_in(reference_edges, rise - PERIOD / 4, rise + PERIOD / 2)
+        divider_edge = first_in(divider_edges, rise - PERIOD / 4, rise + PERIOD / 2)
+        if reference_edge is None or divider_edge is None:
+            raise SimulationError(f"threshold sweep: an input edge near {rise:.4g} s is missing")
+        first_edge = min(reference_edge, divider_edge)
+        held = (time > first_edge + PERIOD / 8) & (time < first_edge + PERIOD - 0.1e-9)
+        pins.append(divider_edge - reference_edge)
+        levels.append(held_level(waves["phase_ok"][held], corner.vdd))
+    if levels[0] is not True or levels[len(lead_skews) + 1] is not True:
+        raise SimulationError("threshold sweep: phase_ok is not held high with aligned edges")
+    lead = slice(1, 1 + len(lead_skews))
+    lag = slice(lead.stop + 1, len(shifts))
+    return ([-value for value in pins[lead]], levels[lead]), (pins[lag], levels[lag]), retried
+
+
+def thresholds(corner, folder, skew):
+    """Largest skew at the PFD pins still read in lock with the divider leading and lagging (s)."""
+    lead, lag, coarse_retried = sweep(corner, folder / "threshold_coarse", skew, COARSE_SKEWS, COARSE_SKEWS)
+    brackets = [threshold_bracket(*side) for side in (lead, lag)]
+
+    # the fine pass repeats the bracket's ends, so it must find the change again inside it
+    def fine(bracket):
+        return np.arange(bracket[0], bracket[1] + FINE_STEP / 2, FINE_STEP)
+
+    lead, lag, fine_retried = sweep(corner, folder / "threshold_fine", skew, fine(brackets[0]), fine(brackets[1]))
+    return threshold_bracket(*lead)[0], threshold_bracket(*lag)[0], int(coarse_retried) + int(fine_retried)
 
 
 def input_skew(corner, folder):
@@ -128,7 +223,7 @@ def main():
     corner = from_environment()
     folder = corner.folder
     level = corner.vdd / 2
-    high, low = 0.9 * corner.vdd, 0.1 * corner.vdd
+    low = 0.1 * corner.vdd
 
     skew = input_skew(corner, folder)
 
@@ -146,17 +241,7 @@ def main():
             cycles.append((name, offset, rise))
             k += 1
     tstop = START + k * PERIOD
-    window = folder / "window"
-    try:
-        run_deck(deck(corner, reference_rises, divider_rises, enable_at, tstop), window, "window")
-        report("window_retry", 0)
-    except SimulationError:
-        if not stopped_on_short_step(window / "window.log"):
-            raise
-        print("run window: ngspice stopped on a short time step, repeated at a 2 ps largest step", flush=True)
-        window = folder / "window_retry"
-        run_deck(deck(corner, reference_rises, divider_rises, enable_at, tstop, RETRY_STEP), window, "window")
-        report("window_retry", 1)
+    window, retried = run_window(corner, folder / "window", reference_rises, divider_rises, enable_at, tstop)
     time, waves = read_waves(window / "waves.txt", tstop)
 
     # The first cycle after enable starts from the cleared state, so the overlap is read after it.
@@ -184,14 +269,10 @@ def main():
                 if np.max(waves[output][held]) > low:
                     failures.append(f"{output} pulses while en is low")
             continue
-        phase_ok = waves["phase_ok"][held]
-        if np.min(phase_ok) > high:
-            ok_cycles[name].append(True)
-        elif np.max(phase_ok) < low:
-            ok_cycles[name].append(False)
-        else:
+        state = held_level(waves["phase_ok"][held], corner.vdd)
+        if state is None:
             failures.append(f"{name}: phase_ok is not a held logic level")
-            ok_cycles[name].append(None)
+        ok_cycles[name].append(state)
 
         up = pulse_in(time, waves["up"], level, first_edge - 20e-12, first_edge + PERIOD / 2)
         dn = pulse_in(time, waves["dn"], level, first_edge - 20e-12, first_edge + PERIOD / 2)
@@ -219,6 +300,11 @@ def main():
         if value != 1:
             failures.append(f"{name} is {value}")
     report("reset_pulse_ps", 1e12 * float(np.mean(overlaps)))
+
+    lead, lag, threshold_retries = thresholds(corner, folder, skew)
+    report("threshold_lead_ps", lead * 1e12)
+    report("threshold_lag_ps", lag * 1e12)
+    report("window_retry", int(retried) + threshold_retries)
     if segment_ok("lock") != 1:
         failures.append("phase_ok is not high in lock")
     if np.ptp(overlaps) > 1e-12:

@@ -393,8 +393,9 @@ PFD_PERIOD = 1e-9
 PFD_START = 1e-9
 PFD_EDGE = 20e-12
 ALIGNED_CYCLES = 3
-# the window is near 30 ps at tt and past 36 ps at ss
-WINDOW_OFFSETS = [sign * step * 6e-12 for step in range(2, 11) for sign in (-1, 1)]
+# The window is 35 to 43 ps over the corners and 30 ps at the cold crossing, so 2 ps steps from 20 to
+# 56 ps on each side bracket it to within a picosecond.
+WINDOW_OFFSETS = [sign * step * 2e-12 for step in range(10, 29) for sign in (-1, 1)]
 
 
 def clock_pwl(rises, vdd, edge=PFD_EDGE, period=PFD_PERIOD):

@@ -83,3 +83,124 @@ def test_window_deck_takes_the_retry_step():
     retry = lock_window.deck(corner, [1e-9], [1e-9], 0.5e-9, 5e-9, lock_window.RETRY_STEP)
     assert "tran 1e-12 5.000000e-09 0 1e-12 uic" in first
     assert "tran 2e-12 5.000000e-09 0 2e-12 uic" in retry
+
+
+# threshold figures
+
+def test_held_level_reads_high_low_and_between():
+    from benches.lock_window import held_level
+    assert held_level(np.array([0.69, 0.70, 0.68]), 0.7) is True
+    assert held_level(np.array([0.01, 0.0, 0.02]), 0.7) is False
+    assert held_level(np.array([0.70, 0.40, 0.70]), 0.7) is None
+    assert held_level(np.array([0.0, 0.35, 0.0]), 0.7) is None
+
+
+def test_held_level_without_samples_fails():
+    from benches.lock_window import held_level
+    with pytest.raises(SimulationError):
+        held_level(np.array([0.7]), 0.7)
+
+
+def test_threshold_bracket_at_the_change():
+    from benches.lock_window import threshold_bracket
+    skews = np.array([16, 20, 24, 28, 32, 36, 40]) * 1e-12
+    assert threshold_bracket(skews, [True] * 5 + [False] * 2) == pytest.approx((32e-12, 36e-12))
+    assert threshold_bracket(skews, [True] + [False] * 6) == pytest.approx((16e-12, 20e-12))
+    fine = np.arange(36, 40.5, 1) * 1e-12
+    assert threshold_bracket(fine, [True, True, False, False, False]) == pytest.approx((37e-12, 38e-12))
+
+
+@pytest.mark.parametrize("levels", [[True, True, True, True], [False, False, False, False],
+                                    [True, False, True, False], [True, None, False, False]])
+def test_threshold_bracket_fails_unless_one_clean_change(levels):
+    from benches.lock_window import threshold_bracket
+    with pytest.raises(SimulationError):
+        threshold_bracket(np.array([20, 24, 28, 32]) * 1e-12, levels)
+
+
+def test_threshold_bracket_fails_on_unsorted_or_short_input():
+    from benches.lock_window import threshold_bracket
+    with pytest.raises(SimulationError):
+        threshold_bracket(np.array([24, 20, 28]) * 1e-12, [True, True, False])
+    with pytest.raises(SimulationError):
+        threshold_bracket(np.array([20, 24, 28]) * 1e-12, [True, False])
+    with pytest.raises(SimulationError):
+        threshold_bracket(np.array([20e-12]), [True])
+
+
+def held_waves(path, cycles, vdd=0.7, period=4e-9, start=1e-9, step=2e-12, edge=20e-12):
+    """A waves file for the threshold sweep: (divider minus reference skew, phase_ok held high) a cycle."""
+    from benches import lock_window
+    stop = start + period * (len(cycles) + 1)
+    time = np.arange(0, stop + step, step)
+    columns = {name: np.zeros_like(time) for name in lock_window.SIGNALS}
+    previous = True
+    for index, (skew, ok) in enumerate(cycles):
+        rise = start + period * (index + 1)
+        for name, at in (("ref", rise), ("div", rise + skew)):
+            columns[name] += np.clip((time - at + edge / 2) / edge, 0, 1) * vdd
+            columns[name] -= np.clip((time - at - period / 2 + edge / 2) / edge, 0, 1) * vdd
+        # phase_ok changes 200 ps after the earlier edge
+        change = rise + min(skew, 0) + 200e-12
+        inside = (time >= change) & (time < change + period)
+        columns["phase_ok"][inside] = vdd if ok else 0.0
+        if index == 0:
+            columns["phase_ok"][time < change] = vdd if previous else 0.0
+    lines = ["time " + " ".join(f"v({name})" for name in lock_window.SIGNALS)]
+    lines += [" ".join(f"{value:.6e}" for value in row)
+              for row in zip(time, *(columns[name] for name in lock_window.SIGNALS))]
+    path.mkdir(parents=True, exist_ok=True)
+    (path / "waves.txt").write_text("\n".join(lines) + "\n")
+    return stop
+
+
+def fake_window(monkeypatch, tmp_path, threshold):
+    """sweep() on written waves: the cell reads in lock up to `threshold` of skew on either side."""
+    from benches import lock_window
+
+    def run_window(corner, folder, reference_rises, divider_rises, enable_at, tstop):
+        skews = [divider - reference for reference, divider in zip(reference_rises, divider_rises)]
+        held_waves(folder, [(skew, abs(skew) <= threshold + 1e-15) for skew in skews])
+        return folder, False
+
+    monkeypatch.setattr(lock_window, "run_window", run_window)
+
+
+def test_thresholds_from_a_known_window(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+    from benches import lock_window
+    corner = SimpleNamespace(vdd=0.7)
+    for threshold in (37e-12, 18e-12):
+        fake_window(monkeypatch, tmp_path, threshold)
+        lead, lag, retries = lock_window.thresholds(corner, tmp_path / f"{threshold:g}", 0.0)
+        assert lead == pytest.approx(threshold, abs=1e-13)
+        assert lag == pytest.approx(threshold, abs=1e-13)
+        assert retries == 0
+
+
+def test_thresholds_keep_each_side(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+    from benches import lock_window
+
+    def run_window(corner, folder, reference_rises, divider_rises, enable_at, tstop):
+        skews = [divider - reference for reference, divider in zip(reference_rises, divider_rises)]
+        held_waves(folder, [(skew, -41e-12 - 1e-15 <= skew <= 29e-12 + 1e-15) for skew in skews])
+        return folder, False
+
+    monkeypatch.setattr(lock_window, "run_window", run_window)
+    lead, lag, _ = lock_window.thresholds(SimpleNamespace(vdd=0.7), tmp_path, 0.0)
+    assert lead == pytest.approx(41e-12, abs=1e-13)
+    assert lag == pytest.approx(29e-12, abs=1e-13)
+
+
+def test_thresholds_fail_when_phase_ok_is_low_in_lock(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+    from benches import lock_window
+
+    def run_window(corner, folder, reference_rises, divider_rises, enable_at, tstop):
+        held_waves(folder, [(divider - reference, False) for reference, divider in zip(reference_rises, divider_rises)])
+        return folder, False
+
+    monkeypatch.setattr(lock_window, "run_window", run_window)
+    with pytest.raises(SimulationError, match="aligned edges"):
+        lock_window.thresholds(SimpleNamespace(vdd=0.7), tmp_path, 0.0)

@@ -20,7 +20,7 @@ def detector_run(folder, skew, reset_pulse=40e-12, threshold=25e-12):
              "vref ref 0 pulse(0 0.7 1n 20p 20p 1.98n 4n)",
              f"vdiv div 0 pulse(0 0.7 {1e-9 + skew:.6g} 20p 20p 1.98n 4n)",
              f"xpfd ref div en up dn vdd 0 model_pfd reset_pulse={reset_pulse:.6g}",
-             f"xlock up dn ok vdd 0 model_lock_window reset_pulse={reset_pulse:.6g} threshold={threshold:.6g}",
+             f"xlock up dn ok vdd 0 model_lock_window threshold={threshold:.6g}",
              ".control", "tran 0.2p 12.5n 0 0.5p", "wrdata detector.txt v(up) v(dn) v(ok)", "echo DECK-END",
              ".endc", ".end"]
     run_deck("\n".join(lines) + "\n", folder, "detector")
@@ -51,3 +51,11 @@ def test_leading_divider_widens_dn_by_the_skew(tmp_path):
 @pytest.mark.parametrize("skew, expected", [(-22e-12, True), (22e-12, True), (-28e-12, False), (28e-12, False)])
 def test_lock_window_threshold_on_both_sides(tmp_path, skew, expected):
     assert detector_run(tmp_path, skew, threshold=25e-12)[1] is expected
+
+
+# The window reads the difference of the edges, so a reset pulse longer or shorter than the threshold
+# leaves it where it is.
+@pytest.mark.parametrize("reset_pulse", [25e-12, 70e-12])
+@pytest.mark.parametrize("skew, expected", [(-34e-12, True), (34e-12, True), (-40e-12, False), (40e-12, False)])
+def test_lock_window_threshold_does_not_follow_the_reset_pulse(tmp_path, reset_pulse, skew, expected):
+    assert detector_run(tmp_path, skew, reset_pulse=reset_pulse, threshold=37e-12)[1] is expected

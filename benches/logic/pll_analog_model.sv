@@ -24,7 +24,7 @@ module pll_analog_model #(
     localparam real PRESET_STEP = 0.05;
     localparam real PRESET_TAU = 5.0;
     localparam real UNIT_AMPS = 1e-6;
-    localparam real LOCK_WINDOW = 0.025;
+    localparam real LOCK_WINDOW = 0.037;
     localparam real REF_PERIOD = 4.0;
 
     real vdd = 0.7;
@@ -210,7 +210,7 @@ module pll_analog_model #(
         down = 0;
     end
 
-    // lock window: low when the pulse outlasts 25 ps
+    // lock window: low when the pulse outlasts 37 ps, the cell's threshold at tt (lock_window bench)
     always @(pulse_started) begin
         #(LOCK_WINDOW);
         phase_ok = !(up || down);

@@ -1,18 +1,25 @@
 * Lock window on the PFD outputs
 
-.subckt model_lock_window up dn phase_ok vdd vss reset_pulse=30p threshold=25p
+.subckt model_lock_window up dn phase_ok vdd vss threshold=37p
 .func high(x, level) {0.5*(1 + tanh(40*(x - level)))}
 
-* ORed pulse, and its copy delayed by the reset pulse plus the threshold
-* The extra 1.5 ps is the time the latch needs to see the pulse end before its clock.
-bpulse pulse 0 v = 1 - (1 - high(v(up,vss), 0.5))*(1 - high(v(dn,vss), 0.5))
-tdelay pulse 0 pulse_late 0 z0=1k td={reset_pulse + threshold + 1.5p}
-rdelay pulse_late 0 1k
+* first edge of either output, and the sample clock a threshold later
+bup up_level 0 v = high(v(up,vss)/v(vdd,vss), 0.5)
+bdn dn_level 0 v = high(v(dn,vss)/v(vdd,vss), 0.5)
+beither either 0 v = 1 - (1 - v(up_level))*(1 - v(dn_level))
+tdelay either 0 sample 0 z0=1k td={threshold}
+rdelay sample 0 1k
 
-* flip-flop that samples the inverted pulse on the delayed rising edge
-bmaster 0 master i = 1m*((1 - high(v(pulse_late), 0.45))*(1 - v(pulse) - v(master))
+* both edges arrived: set while up and dn are both high, held until the pulse and its sample have ended,
+* so the end of the reset overlap never reaches the flip-flop
+bboth 0 both i = 10m*(v(up_level)*v(dn_level)*(1 - v(both))
++ - (1 - v(either))*(1 - high(v(sample), 0.5))*v(both))
+cboth both 0 3f
+
+* flip-flop that samples both on the rising sample clock
+bmaster 0 master i = 1m*((1 - high(v(sample), 0.45))*10*(v(both) - v(master))
 + + 0.2*(high(v(master), 0.5) - v(master)))
-bslave 0 slave i = 1m*(high(v(pulse_late), 0.55)*(high(v(master), 0.5) - v(slave))
+bslave 0 slave i = 1m*(high(v(sample), 0.55)*(high(v(master), 0.5) - v(slave))
 + + 0.2*(high(v(slave), 0.5) - v(slave)))
 cmaster master 0 3f
 cslave slave 0 3f

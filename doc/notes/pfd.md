@@ -2,15 +2,23 @@
 
 Each flip-flop of the PFD has an arm node, which is charged while its clock is low and cleared by the reset, and a state node, which a two-high stack of the clock and the arm node pulls low on the rising edge. The state node is pseudo-static. A minimum inverter drives a weak rvt keeper and the upb (or dnb) driver, and up (or dn) is driven straight from the state node. The reset gate takes both state nodes and en, drives a PMOS gate load on clear, and a single inverter gives clear_b to the state pull-ups. The reset ends as soon as one state node is high again. The PFD has 35 devices and the earlier one had 64.
 
-The lock window ORs up and dn in a NOR. A reset path replica (a detect stage that holds until the sample has risen, a clear inverter and a state pull-up stage with a PMOS gate load for the margin) drives the sample clock. A dynamic stage holds the pulse level from the sample edge on, and a clocked inverter writes it into a static latch on phase_ok. The lock window has 28 devices and the earlier one had 48.
+The lock window reads the part of the PFD pulse that only one of up and dn covers, so its threshold is a delay of its own and does not follow the reset overlap. The first edge of up or dn sets an arming latch, and four slvt inverters, each loaded by an NMOS gate of 32 to 38 fins, delay it into the sample clock. up and dn also pass through nine inverters each (the data delay), and the both latch is set once both delayed outputs are high while the cell is armed. A weak rvt keeper holds it until the cell disarms after the sample, so the end of the reset overlap never reaches the flip-flop. A static master-slave flip-flop samples both on the rising sample clock, and phase_ok comes from an output inverter on the slave. The later edge is read in lock if it arrives less than the sample delay minus the data delay after the earlier one. The arming latch releases only after the sample has risen and both PFD outputs have fallen, so a pulse of any length gives a full sample edge. The cell has 91 devices and loads up and dn with one inverter each, one PMOS fin and two NMOS fins, three fins as in the earlier window.
 
-| Corner | reset_pulse_ps | Window threshold, divider leading | Window threshold, divider lagging |
+The threshold is a difference of two delays that move differently over the corners. In scratch runs of inverter chains, an slvt inverter loaded by a 32-fin NMOS gate slowed 1.48 times from ff to ss, an unloaded lvt inverter 1.85 times and an unloaded rvt inverter 1.97 times. A clock delay of the first kind less a data delay of the second therefore moves less than either. Nine data stages, two of them rvt, hold the threshold between 35 ps at ff and 41 ps at ss. The gate loads of the last two clock stages set its level.
+
+| Corner | reset_pulse_ps | threshold_lead_ps | threshold_lag_ps |
 |---|---|---|---|
-| tt | 44.2 | 25 to 30 ps | 25 to 30 ps |
-| ss | 58.0 | 30 to 35 ps | 35 to 40 ps |
-| ff | 34.2 | 20 to 25 ps | 20 to 25 ps |
+| tt | 46.5 | 37 | 36 |
+| ss | 59.9 | 41 | 41 |
+| ff | 36.6 | 35 | 35 |
+| ss, 0.665 V, -40 °C | 51.5 | 30 | 29 |
+| ff, 0.665 V, 125 °C | 47.5 | 40 | 40 |
 
-The thresholds were found by stepping the divider offset in 5 ps steps, one reference cycle per step, with the bench deck.
+The thresholds are the largest skew at the PFD pins that the lock_window bench still reads in lock, in 1 ps steps (a coarse pass in 4 ps steps from 16 to 64 ps, then 1 ps steps inside the bracket, one reference cycle a skew). They are schematic figures from `signoff sim signoff/pll.toml lock_window --corner tt --out build/window_tt` (and `--corner ss`, `--corner ff`), from `--corner ss --at vdd=0.665 --at temp=-40 --out build/window_cold` and from `--corner ff --at vdd=0.665 --at temp=125 --out build/window_hot`, on the cell of this note. All four window rows were met in each of these runs.
+
+The offset bench measures the threshold again in its own deck, with the pump's switches on up and dn. Its window sweep alone (benches.offset.lock_window at code 21 with vctrl held at vdd/2, run from a short script outside signoff) read in lock up to 36, 38 and 43 ps with the divider leading and up to 34, 34 and 38 ps with it lagging, at ff, tt and ss. Its coarse pass (6 to 60 ps) brackets the threshold on both sides at all three corners and every cycle read a held level. The whole offset bench was not run.
+
+The model's window (model/blocks/model_lock_window.spice) samples a latch set by up and dn both high, a threshold after the first edge. The model bench sets the threshold at each corner from the cell, by the midpoint of the last offset read in lock and the first read out of lock in 2 ps steps (model/blocks_fit.py). The behavioural stand-in of the cell (model/blocks/lock_window.spice) and the logic bench's loop model (benches/logic/pll_analog_model.sv) use 37 ps, the cell's threshold at tt.
 
 ## Reset ended before the outputs had risen
 
@@ -24,34 +32,62 @@ With a stacked NMOS pair in the clear inverter the overlap was 31 ps at ff, 41 p
 
 With upb driven by an inverter from up, upb fell 16 ps after up rose, and the pair crossed at 77% and 16% of the supply. upb is now driven from the keeper inverter, and the up driver has one fin less than the upb driver, so the pairs cross at 41% to 61% of the supply at all three corners.
 
-## Sample edge swallowed
-
-Stacked stages with a slow leading edge and a capacitor on the margin node made the delayed pulse shorter at every stage, and in lock it never reached a full sample edge. The first replica stage now holds until the sample has risen (a series NMOS on sample in its pull-down), so the later stages can be as slow as needed.
-
-## Window threshold spread with a capacitor load
-
-A capacitor carries cscale, so the margin stage moved 1.7 times from tt to ss while the PFD overlap moved 1.4 times. The threshold was about 20 ps at tt and 40 to over 45 ps at ss. A PMOS gate load in its place moves about as much as the PFD, which gives the thresholds in the table.
-
-## Held pulse level lost by charge sharing
-
-The held node first had the pulse_b device at the top of its stack. When the pulse ended during the sample, the held node shared charge with the empty stack node and fell from 0.7 V to 0.45 V. The sample_b device is now at the top, so the held node stays isolated while sample_b is low.
-
-## Latch not written high
-
-The one-fin PMOS pair of the write stage could not overcome the rvt NMOS keeper within the sample, and phase_ok stopped at 0.11 V. The write PMOS devices have three fins and the NMOS devices two.
-
 ## Operating point fails at ff
 
 At ff and -40 °C the operating point of the bench did not converge (gmin and source stepping both failed on the latches). The bench starts the transient from zero with uic, and en is held low for the first two reference cycles, which clears both flip-flops before the first compared edge.
 
 ## Static offset from the input edges
 
-With the inputs aligned at vdd/2, dn rises about 3.5 ps after up at tt. The divider input has the 20 ps source edge while the reference input comes through the receiver with a sharper one. The loop will settle with that offset at the PFD inputs. The overlap is read as the time both outputs are above vdd/2.
+With the inputs aligned at vdd/2, dn rose about 3.5 ps after up at tt, because the bench drove the divider input straight from its 20 ps source while the reference came through the receiver. The overlap is read as the time both outputs are above vdd/2. The window's threshold at the pins then differed by about 7 ps between the two sides, while at the cell's own inputs it was the same on both. The bench now passes the divider through a second receiver, as the PLL does, and the two sides read within 1 ps (table above).
 
-## phase_ok dipped at every write
+## Threshold spread with a plain gate delay
+
+The first cut sampled up XOR dn with a flip-flop clocked through lightly loaded inverters after the first edge. Its threshold was about 30 ps at ff and 55 ps at ss (scratch sweeps at a 2 ns reference period), 1.8 times, as every delay in it moved with the gates. The clock delay now sits in large NMOS gate loads and a data delay of lightly loaded inverters is subtracted from it, which gives 35 ps at ff and 41 ps at ss.
+
+## Stack order set the side
+
+The XOR pulled its output low through up over dn in one two-high stack. The later edge is faster through the top device, so the threshold with the divider leading (up last) read 12 ps above that with it lagging, of which the bench's unequal input edges gave about 7 ps. The both node is now pulled low by two stacks in parallel with the order swapped.
+
+## Arming followed the later edge
+
+With one-fin arming PMOS devices against the rvt keeper, armed rose 24 ps after the first edge at ff with a 10 ps skew and 29 ps after it with a 28 ps skew, because the second PMOS helped once the later edge came. The clock then started partly from the later edge. The arming devices have two fins, and armed now rises within a gate delay of the first edge.
+
+## Difference cleared by the end of the overlap
+
+Once the data delay was in place, the XOR still took the inverted inputs without delay for its both-low pull-down. At ss with a 47 ps skew it was pulled low 30 ps after up and dn fell, before the delayed later edge arrived, so the threshold followed the reset overlap again. The XOR gave way to the both node, which only the delayed outputs set and which holds until the cell disarms after the sample.
+
+## rvt data delay at the cold crossing
+
+Nine data stages, seven of them rvt, gave 33 ps at ff and at ss, but less than 23 ps at ss, 0.665 V and -40 °C. Seven rvt stages with lighter clock loads gave 33 ps at ff, 39 ps at ss and 26 ps at the cold crossing. rvt slows most at the cold, low supply, where the gate-loaded slvt clock slows least. Seven lvt and two rvt stages give the figures in the table (scratch sweeps for the variants, the lock_window bench for the cell).
+
+## Slow decision at the threshold
+
+A skew within a picosecond of the threshold leaves the master latch near mid-supply when the sample rises. In a scratch sweep of an earlier variant at ss it took about 70 ps to resolve, and phase_ok changed about 260 ps after the reference edge. The benches read the held level from an eighth of the 4 ns cycle after the edge, and in every run above each cycle read a held level.
+
+## The earlier lock window
+
+The earlier window ORed up and dn in a NOR and sampled the ORed pulse on a replica of the reset path plus a 25 ps margin. Its threshold (about 23 ps at ff, 27 ps at tt and 33 ps at ss, M4 of the review of the loop under mismatch) was shorter than the reset overlap and followed it, so the cell was replaced. The failures met while it was built follow.
+
+### Sample edge swallowed
+
+Stacked stages with a slow leading edge and a capacitor on the margin node made the delayed pulse shorter at every stage, and in lock it never reached a full sample edge. The first replica stage now holds until the sample has risen (a series NMOS on sample in its pull-down), so the later stages can be as slow as needed.
+
+### Window threshold spread with a capacitor load
+
+A capacitor carries cscale, so the margin stage moved 1.7 times from tt to ss while the PFD overlap moved 1.4 times. The threshold was about 20 ps at tt and 40 to over 45 ps at ss. A PMOS gate load in its place moves about as much as the PFD, which gives the thresholds in the table.
+
+### Held pulse level lost by charge sharing
+
+The held node first had the pulse_b device at the top of its stack. When the pulse ended during the sample, the held node shared charge with the empty stack node and fell from 0.7 V to 0.45 V. The sample_b device is now at the top, so the held node stays isolated while sample_b is low.
+
+### Latch not written high
+
+The one-fin PMOS pair of the write stage could not overcome the rvt NMOS keeper within the sample, and phase_ok stopped at 0.11 V. The write PMOS devices have three fins and the NMOS devices two.
+
+### phase_ok dipped at every write
 
 phase_ok was the latch node itself. At every sample edge the clocked inverter connects it for a moment to its own stack node, which the pulse of that cycle has discharged, and the keeper then pulls it back. In lock the flag dipped by 45 mV about 140 ps after each reference edge, so the loop bench's lock_flag read 0.946, 0.945 and 0.947 of vdd at tt, ss and ff in the clean-clone CI run of commit 57601f5, and 0.934 to 0.937 with 0.30 fF wire loads (doc/wire_load_study.rst). The latch node is now internal (state) and phase_ok comes from an output inverter on phase_b, a 2-fin PMOS and a 1-fin NMOS. In the lock_window bench at tt, the least high level of phase_ok over the skew run rose from 0.657 V to 0.6998 V, and the window rows hold at tt, ss and ff. The loop bench then gave lock_flag 0.9998 of vdd or more at tt, ss and ff, in the clean-clone CI run of commit 0e6a7a0 and with 0.30 fF of wire load (commit 1f97946). The change costs two devices and one wire load, and adds about one gate delay to the flag, which the logic samples on the reference clock.
 
 ## The window run stopped at the cold crossing
 
-At ss, 0.665 V and -40 °C (make crossings) the lock_window bench's window run stopped on "Timestep too small" at 13 ns with a 1 ps largest step, with trap and with gear integration alike. With a 2 ps step it ran through. The bench now repeats a window run that stops that way at 2 ps and prints window_retry. At the cold crossing the repeat gave all four window rows met.
+At ss, 0.665 V and -40 °C (make crossings) the lock_window bench's window run on the earlier cells stopped on "Timestep too small" at 13 ns with a 1 ps largest step, with trap and with gear integration alike. With a 2 ps step it ran through. The bench repeats any of its window runs (the rows' run and the two threshold sweeps) that stops that way at 2 ps, and window_retry counts the runs repeated. At the cold crossing the repeat gave all four window rows met. With the present cells no run was repeated at any corner or crossing in the table (window_retry 0).
