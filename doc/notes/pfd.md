@@ -2,21 +2,25 @@
 
 Each flip-flop of the PFD has an arm node, which is charged while its clock is low and cleared by the reset, and a state node, which a two-high stack of the clock and the arm node pulls low on the rising edge. The state node is pseudo-static. A minimum inverter drives a weak rvt keeper and the upb (or dnb) driver, and up (or dn) is driven straight from the state node. The reset gate takes both state nodes and en, drives a PMOS gate load on clear, and a single inverter gives clear_b to the state pull-ups. The reset ends as soon as one state node is high again. The PFD has 35 devices and the earlier one had 64.
 
-The lock window reads the part of the PFD pulse that only one of up and dn covers, so its threshold is a delay of its own and does not follow the reset overlap. The first edge of up or dn sets an arming latch, and four slvt inverters, each loaded by an NMOS gate of 32 to 38 fins, delay it into the sample clock. up and dn also pass through nine inverters each (the data delay), and the both latch is set once both delayed outputs are high while the cell is armed. A weak rvt keeper holds it until the cell disarms after the sample, so the end of the reset overlap never reaches the flip-flop. A static master-slave flip-flop samples both on the rising sample clock, and phase_ok comes from an output inverter on the slave. The later edge is read in lock if it arrives less than the sample delay minus the data delay after the earlier one. The arming latch releases only after the sample has risen and both PFD outputs have fallen, so a pulse of any length gives a full sample edge. The cell has 91 devices and loads up and dn with one inverter each, one PMOS fin and two NMOS fins, three fins as in the earlier window.
+The lock window reads the part of the PFD pulse that only one of up and dn covers, so its threshold is a delay of its own and does not follow the reset overlap. The first edge of up or dn sets an arming latch, and four slvt inverters, each loaded by an NMOS gate of 22 or 32 fins, delay it into the sample clock. up and dn also pass through five inverters each (the data delay), the first of them loaded by 0.6 fF, and the both latch is set once both delayed outputs are high while the cell is armed. A weak rvt keeper holds it until the cell disarms after the sample, so the end of the reset overlap never reaches the flip-flop. A static master-slave flip-flop samples both on the rising sample clock, and phase_ok comes from an output inverter on the slave. The later edge is read in lock if it arrives less than the sample delay minus the data delay after the earlier one. The arming latch releases only after the sample has risen and both PFD outputs have fallen, so a pulse of any length gives a full sample edge. The cell has 75 devices and two capacitors, and loads up and dn with one inverter each, one PMOS fin and two NMOS fins, three fins as in the earlier window.
 
-The threshold is a difference of two delays that move differently over the corners. In scratch runs of inverter chains, an slvt inverter loaded by a 32-fin NMOS gate slowed 1.48 times from ff to ss, an unloaded lvt inverter 1.85 times and an unloaded rvt inverter 1.97 times. A clock delay of the first kind less a data delay of the second therefore moves less than either. Nine data stages, two of them rvt, hold the threshold between 35 ps at ff and 41 ps at ss. The gate loads of the last two clock stages set its level.
+The threshold is a difference of two delays that move differently over the corners. In scratch runs of inverter chains, an slvt inverter loaded by a 32-fin NMOS gate slowed 1.48 times from ff to ss and an unloaded lvt inverter 1.85 times. A capacitor also carries cscale (0.8 at ff, 1.2 at ss), so a stage that charges one slows about three times. A clock delay of the first kind less a data delay of the other two therefore moves less than either. The capacitor and four unloaded stages share the data delay, so that neither the wire loads nor the passive spread moves the threshold far (see the failures below), and the gate loads of the last two clock stages set its level.
 
 | Corner | reset_pulse_ps | threshold_lead_ps | threshold_lag_ps |
 |---|---|---|---|
 | tt | 46.5 | 37 | 36 |
-| ss | 59.9 | 41 | 41 |
-| ff | 36.6 | 35 | 35 |
-| ss, 0.665 V, -40 °C | 51.5 | 30 | 29 |
-| ff, 0.665 V, 125 °C | 47.5 | 40 | 40 |
+| ss | 59.9 | 41 | 40 |
+| ff | 36.6 | 35 | 34 |
+| ss, 0.665 V, -40 °C | 51.5 | 31 | 30 |
+| ff, 0.665 V, 125 °C | 47.5 | 41 | 41 |
+| ss, 0.30 fF wire loads | 73.3 | 32 | 32 |
+| ff, 0.30 fF wire loads | 42.4 | 30 | 30 |
+| ss, rscale and cscale 0.8 | 64.3 | 46 | 45 |
+| ff, rscale and cscale 1.2 | 35.4 | 33 | 32 |
 
-The thresholds are the largest skew at the PFD pins that the lock_window bench still reads in lock, in 1 ps steps (a coarse pass in 4 ps steps from 16 to 64 ps, then 1 ps steps inside the bracket, one reference cycle a skew). They are schematic figures from `signoff sim signoff/pll.toml lock_window --corner tt --out build/window_tt` (and `--corner ss`, `--corner ff`), from `--corner ss --at vdd=0.665 --at temp=-40 --out build/window_cold` and from `--corner ff --at vdd=0.665 --at temp=125 --out build/window_hot`, on the cell of this note. All four window rows were met in each of these runs.
+The thresholds are the largest skew at the PFD pins that the lock_window bench still reads in lock, in 1 ps steps (a coarse pass in 4 ps steps from 16 to 64 ps, then 1 ps steps inside the bracket, one reference cycle a skew). They are schematic figures from `signoff sim signoff/pll.toml lock_window --corner tt --out build/window_tt` (and `--corner ss`, `--corner ff`), from `--corner ss --at vdd=0.665 --at temp=-40 --out build/window_cold`, and from the same command with `--corner ff --at vdd=0.665 --at temp=125`, with `--at cwire=0.30e-15` at ss and ff, and with the passive crossings of make crossings, each with its own --out, on the cell of this note. All four window rows were met in each of these runs, and no run was repeated at the 2 ps step.
 
-The offset bench measures the threshold again in its own deck, with the pump's switches on up and dn. Its window sweep alone (benches.offset.lock_window at code 21 with vctrl held at vdd/2, run from a short script outside signoff) read in lock up to 36, 38 and 43 ps with the divider leading and up to 34, 34 and 38 ps with it lagging, at ff, tt and ss. Its coarse pass (6 to 60 ps) brackets the threshold on both sides at all three corners and every cycle read a held level. The whole offset bench was not run.
+The offset bench measures the threshold again in its own deck, with the pump's switches on up and dn. Its window sweep alone (benches.offset.lock_window at code 21 with vctrl held at vdd/2, run from a short script outside signoff on the cell of this note) read in lock up to 36, 38 and 43 ps with the divider leading and up to 33, 34 and 38 ps with it lagging, at ff, tt and ss. The lagging side reads 1 to 3 ps lower there than in the lock_window bench, whose up and dn drive 2 fF capacitors in place of the pump. The coarse pass (6 to 60 ps) brackets the threshold on both sides at all three corners and every cycle read a held level. The whole offset bench was not run, so offset_seed_margin against this threshold is not measured yet.
 
 The model's window (model/blocks/model_lock_window.spice) samples a latch set by up and dn both high, a threshold after the first edge. The model bench sets the threshold at each corner from the cell, by the midpoint of the last offset read in lock and the first read out of lock in 2 ps steps (model/blocks_fit.py). The behavioural stand-in of the cell (model/blocks/lock_window.spice) and the logic bench's loop model (benches/logic/pll_analog_model.sv) use 37 ps, the cell's threshold at tt.
 
@@ -42,7 +46,7 @@ With the inputs aligned at vdd/2, dn rose about 3.5 ps after up at tt, because t
 
 ## Threshold spread with a plain gate delay
 
-The first cut sampled up XOR dn with a flip-flop clocked through lightly loaded inverters after the first edge. Its threshold was about 30 ps at ff and 55 ps at ss (scratch sweeps at a 2 ns reference period), 1.8 times, as every delay in it moved with the gates. The clock delay now sits in large NMOS gate loads and a data delay of lightly loaded inverters is subtracted from it, which gives 35 ps at ff and 41 ps at ss.
+The first cut sampled up XOR dn with a flip-flop clocked through lightly loaded inverters after the first edge. Its threshold was about 30 ps at ff and 55 ps at ss (scratch sweeps at a 2 ns reference period), 1.8 times, as every delay in it moved with the gates. The clock delay now sits in large NMOS gate loads, and a data delay that slows more (unloaded inverters and a capacitor) is subtracted from it, which gives 34 to 35 ps at ff and 40 to 41 ps at ss.
 
 ## Stack order set the side
 
@@ -58,7 +62,11 @@ Once the data delay was in place, the XOR still took the inverted inputs without
 
 ## rvt data delay at the cold crossing
 
-Nine data stages, seven of them rvt, gave 33 ps at ff and at ss, but less than 23 ps at ss, 0.665 V and -40 °C. Seven rvt stages with lighter clock loads gave 33 ps at ff, 39 ps at ss and 26 ps at the cold crossing. rvt slows most at the cold, low supply, where the gate-loaded slvt clock slows least. Seven lvt and two rvt stages give the figures in the table (scratch sweeps for the variants, the lock_window bench for the cell).
+Nine data stages, seven of them rvt, gave 33 ps at ff and at ss, but less than 23 ps at ss, 0.665 V and -40 °C. Seven rvt stages with lighter clock loads gave 33 ps at ff, 39 ps at ss and 26 ps at the cold crossing. rvt slows most at the cold, low supply, where the gate-loaded slvt clock slows least. Seven lvt and two rvt stages then gave 35 ps at ff, 41 ps at ss and 29 to 30 ps at the cold crossing in the lock_window bench (scratch sweeps for the other variants).
+
+## Wire load on the data delay
+
+With those nine unloaded data stages (commit 78e7f4d) the lock_window bench with 0.30 fF wire loads read 23 ps at ff against 35 ps, and at ss it read the 10 ps skews, and even aligned edges, out of lock. An unloaded stage slows with its wire load while the gate-loaded clock hardly does, and the spread that made the stages useful came largely from the fixed wire capacitance. Three data stages with 0.9 fF on the first moved only 2 ps with 0.30 fF, but at ss with rscale and cscale at 0.8 they read 48 ps, 2 ps from the 50 ps row, since the capacitor loses a third of its delay there (scratch sweeps). Five stages with 0.6 fF share the two sensitivities, and the table shows both margins.
 
 ## Slow decision at the threshold
 
