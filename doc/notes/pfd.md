@@ -20,9 +20,11 @@ The threshold is a difference of two delays that move differently over the corne
 
 The thresholds are the largest skew at the PFD pins that the lock_window bench still reads in lock, in 1 ps steps (a coarse pass in 4 ps steps from 16 to 64 ps, then 1 ps steps inside the bracket, one reference cycle a skew). They are schematic figures from `signoff sim signoff/pll.toml lock_window --corner tt --out build/window_tt` (and `--corner ss`, `--corner ff`), from `--corner ss --at vdd=0.665 --at temp=-40 --out build/window_cold`, and from the same command with `--corner ff --at vdd=0.665 --at temp=125`, with `--at cwire=0.30e-15` at ss and ff, and with the passive crossings of make crossings, each with its own --out, on the cell of this note. All four window rows were met in each of these runs, and no run was repeated at the 2 ps step.
 
+The loop bench at tt on this cell (`signoff sim signoff/pll.toml loop --corner tt --out build/window_loop_tt`) read lock_flag 0.999875 of vdd, the least phase_ok level over the last 20 reference cycles of the settling run, and met its other rows (lock 0.63 ps, lock_frequency 8.9 ppm, model_agreement 4.7%). The loop was not run at ss or ff on this cell.
+
 The offset bench measures the threshold again in its own deck, with the pump's switches on up and dn. Its window sweep alone (benches.offset.lock_window at code 21 with vctrl held at vdd/2, run from a short script outside signoff on the cell of this note) read in lock up to 36, 38 and 43 ps with the divider leading and up to 33, 34 and 38 ps with it lagging, at ff, tt and ss. The lagging side reads 1 to 3 ps lower there than in the lock_window bench, whose up and dn drive 2 fF capacitors in place of the pump. The coarse pass (6 to 60 ps) brackets the threshold on both sides at all three corners and every cycle read a held level. The whole offset bench was not run, so offset_seed_margin against this threshold is not measured yet.
 
-The model's window (model/blocks/model_lock_window.spice) samples a latch set by up and dn both high, a threshold after the first edge. The model bench sets the threshold at each corner from the cell, by the midpoint of the last offset read in lock and the first read out of lock in 2 ps steps (model/blocks_fit.py). The behavioural stand-in of the cell (model/blocks/lock_window.spice) and the logic bench's loop model (benches/logic/pll_analog_model.sv) use 37 ps, the cell's threshold at tt.
+The model's window (model/blocks/model_lock_window.spice) samples a latch set by up and dn both high, a threshold after the first edge. The model bench sets the threshold at each corner from the cell, by the midpoint of the last offset read in lock and the first read out of lock in 2 ps steps (model/blocks_fit.py). The behavioural stand-in of the cell (model/blocks/lock_window.spice) and the logic bench's loop model (benches/logic/pll_analog_model.sv) use 37 ps, the cell's threshold at tt. The model bench at tt on this cell (`signoff sim signoff/pll.toml model --corner tt --out build/window_model_tt`) fitted window_threshold_ps 37, and the model locked (model_lock met). The logic bench (`signoff sim signoff/pll.toml logic --out build/window_logic`) met its rows with the 37 ps window, on the cell of commit 78e7f4d, which has the same model windows. The model bench was not run at ss or ff.
 
 ## Reset ended before the outputs had risen
 
