@@ -136,6 +136,11 @@ def solve(circuit, folder, vdd, bias="xbias", start=None, limits=NOMINAL, cases=
     after its lines, such as pump codes and mismatch seeds; without them the circuit is solved as it
     stands. A case without limits of its own is judged by `limits`.
     Returns a Point, or {tag: Point} with cases, each Point carrying the deck's CPU time.
+
+    A case whose point ngspice does not find from `start` while other cases of the deck solve is
+    solved once more in a deck of its own, from the point of the case before it, after the control
+    lines of every case up to it. A mismatch seed of a faulted pump failed from the nominal start at ff
+    (seed 8 steering down) and solved from the same seed steering up.
     """
     folder = Path(folder)
     lines = list(circuit)
@@ -143,19 +148,44 @@ def solve(circuit, folder, vdd, bias="xbias", start=None, limits=NOMINAL, cases=
         lines.append(".nodeset " + node_list(start))
     elif start:
         lines.append(start)
-    lines.append(".control")
+    cases = list(cases or [])
     judges = {}
+    control = [".control"]
     for case in cases or [("nominal", [])]:
-        tag, control = case[:2]
+        tag, steps = case[:2]
         judges[tag] = case[2] if len(case) > 2 else limits
         (folder / f"{tag}.txt").unlink(missing_ok=True)
-        lines += [*control, *solve_lines(bias, tag), "destroy all"]
-    lines += ["echo DECK-END", ".endc", ".end"]
-    run = run_deck("\n".join(lines) + "\n", folder, name, fatal=SOLVE_FATAL)
+        control += [*steps, *solve_lines(bias, tag), "destroy all"]
+    control += ["echo DECK-END", ".endc", ".end"]
+    try:
+        cpu = run_deck("\n".join(lines + control) + "\n", folder, name, fatal=SOLVE_FATAL).cpu_s
+    except SimulationError as error:
+        missing = [index for index, case in enumerate(cases) if not (folder / f"{case[0]}.txt").is_file()]
+        if not missing or missing[0] == 0 or len(missing) > RETRIES:
+            raise
+        cpu = getattr(error, "cpu_s", 0.0)
+        for index in missing:
+            cpu += retry(list(circuit), cases, index, folder, name, bias, vdd, judges)
     points = read_points(folder, judges, bias, vdd)
     for point in points.values():
-        point.cpu_s = run.cpu_s
+        point.cpu_s = cpu
     return points if cases else points["nominal"]
+
+
+# cases of one deck that may be solved again alone before the deck fails
+RETRIES = 2
+
+
+def retry(circuit, cases, index, folder, name, bias, vdd, judges):
+    """Solve case `index` alone from the point of the case before it; returns the CPU seconds."""
+    before = cases[index - 1][0]
+    start = figures(read_values(Path(folder) / f"{before}.txt"), bias, vdd, judges[before], before)
+    tag = cases[index][0]
+    print(f"operating point {tag}: not found from the deck's start, solved again from {before}", flush=True)
+    steps = [line for case in cases[:index] for line in case[1]]
+    lines = [*circuit, start.nodeset_line(), ".control", *steps, *cases[index][1], *solve_lines(bias, tag),
+             "echo DECK-END", ".endc", ".end"]
+    return run_deck("\n".join(lines) + "\n", folder, f"{name}_{tag}", fatal=SOLVE_FATAL).cpu_s
 
 
 def read_values(path):

@@ -73,12 +73,14 @@ def run_deck(text, folder, name="deck", fatal=FATAL_PATTERNS):
     log_path = folder / f"{name}.log"
     try:
         with open(log_path, "w") as log_file:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
-                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            # ngspice's notes and warnings go to stderr unbuffered, and with a block-buffered stdout
+            # they split printed lines, so stdout is flushed a line at a time
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
+                                       stdout=log_file, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
             # this child's own usage, which stays right when several runs go side by side
             _, status, usage = os.wait4(process.pid, 0)
     except FileNotFoundError as error:
-        raise SimulationError("ngspice is not on PATH") from error
+        raise SimulationError("stdbuf is not on PATH") from error
     returncode = os.waitstatus_to_exitcode(status)
     process.returncode = returncode
     log = log_path.read_text(errors="replace")
@@ -91,10 +93,17 @@ def run_deck(text, folder, name="deck", fatal=FATAL_PATTERNS):
             start = log.rfind("\n", 0, match.start()) + 1
             end = log.find("\n", match.end())
             line = log[start:end if end >= 0 else len(log)]
-            raise SimulationError(f"{deck}: '{line.strip()}'; see {log_path}")
+            raise failed(f"{deck}: '{line.strip()}'; see {log_path}", cpu)
     if "DECK-END" not in log:
-        raise SimulationError(f"{deck} stopped before its control block ended; see {log_path}")
+        raise failed(f"{deck} stopped before its control block ended; see {log_path}", cpu)
     return Run(folder, log, cpu, parse_measures(log))
+
+
+def failed(message, cpu):
+    """A SimulationError that carries the CPU seconds of the run that failed."""
+    error = SimulationError(message)
+    error.cpu_s = cpu
+    return error
 
 
 

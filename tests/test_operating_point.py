@@ -168,3 +168,56 @@ def test_prefixes_map_every_node_and_drop_the_rest():
 def test_a_mapping_that_keeps_no_node_fails():
     with pytest.raises(SimulationError):
         judged().ic_line({"xpll.": ""})
+
+
+# a case not found from the deck's start
+
+class FakeDecks:
+    """Stands in for ngspice: the first deck writes every case but `missing` and fails; a retry writes its
+    case and passes unless `retry_fails`."""
+
+    def __init__(self, missing, retry_fails=False):
+        self.missing = missing
+        self.retry_fails = retry_fails
+        self.decks = []
+
+    def __call__(self, text, folder, name="deck", fatal=None):
+        self.decks.append((name, text))
+        tags = [line.split()[1][:-len(".txt")] for line in text.splitlines() if line.startswith("wrdata ")]
+        values = {"first": "2.5e-01", "middle": "2.4e-01", "last": "2.3e-01"}
+        first_deck = len(self.decks) == 1
+        for tag in tags:
+            if first_deck and tag in self.missing or not first_deck and self.retry_fails:
+                continue
+            write_case(Path(folder), tag, NAMES, [values[tag], "4.5e-01", "1.0e-06", "1.0e-01"])
+        if first_deck or self.retry_fails:
+            error = SimulationError(f"{name}: 'Error: Transient op failed, timestep too small'")
+            error.cpu_s = 2.0
+            raise error
+        return type("Run", (), {"cpu_s": 1.0})()
+
+
+CASES_IN_ORDER = [("first", ["alter vfirst dc=1"]), ("middle", ["alter vmiddle dc=1"]), ("last", ["alter vlast dc=1"])]
+
+
+def test_a_case_not_found_is_solved_again_from_the_case_before_it(tmp_path, monkeypatch):
+    decks = FakeDecks(["middle"])
+    monkeypatch.setattr(operating_point, "run_deck", decks)
+    points = solve(["* circuit", "vdd vdd 0 0.7"], tmp_path, VDD, start={"nbias": 0.2}, cases=CASES_IN_ORDER)
+    assert [name for name, _ in decks.decks] == ["operating_point", "operating_point_middle"]
+    retry = decks.decks[1][1].splitlines()
+    # from the first case's point, with the control lines of every case up to it, solving only it
+    assert any(line.startswith(".nodeset") and "v(nbias)=0.25" in line for line in retry)
+    assert retry.index("alter vfirst dc=1") < retry.index("alter vmiddle dc=1") < retry.index("wrdata middle.txt all")
+    assert "alter vlast dc=1" not in retry and "wrdata first.txt all" not in retry
+    assert points["middle"].nbias == pytest.approx(0.24)
+    assert points["last"].nbias == pytest.approx(0.23)
+    assert points["middle"].cpu_s == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("missing, retry_fails", [(["first"], False), (["middle"], True),
+                                                  (["first", "middle", "last"], False)])
+def test_a_case_still_not_found_or_without_a_case_before_it_fails(tmp_path, monkeypatch, missing, retry_fails):
+    monkeypatch.setattr(operating_point, "run_deck", FakeDecks(missing, retry_fails))
+    with pytest.raises(SimulationError, match="Transient op failed"):
+        solve(["* circuit"], tmp_path, VDD, cases=CASES_IN_ORDER)

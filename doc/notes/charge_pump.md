@@ -2,7 +2,7 @@
 
 The bias is a beta multiplier in weak inversion. Its unit branch (Nref, four single fins) and the wide branch (Nwide, 64 units over Rref = 100 kΩ) run at about 1.1 µA, so the drop across Rref is n VT ln 64 and follows absolute temperature. Nmirror and Ncopy, the PMOS pair that closes the loop, each sit over 70 kΩ. The pump does not mirror nbias. A feed of four bias units from pbias (Nfeed, over Rfeed) drives a diode of four leg units (Nlegref, over Rlegref), and its gate node nleg drives the six binary-weighted code legs, each leg unit over its own share of 70 mV. The legs sum into one PMOS diode (Nsum), which feeds the source and, through Ntransfer and Nsinkref, the sink. Those five mirrors sit over 1.2 kΩ each. Four steering devices send the source and sink currents either to out or to dummy, and cp_amp holds dummy at out. Every mirror device is a self-cascode, an lvt or rvt device at the rail under an slvt device of twice the width with the gates tied, because a single 20 nm device moves its weak-inversion current by about 15% between 0.2 V and 0.45 V of drain voltage. The trim may choose codes 1 to 26 (pllsim.loop.ICP_CEILING).
 
-A third device in series in each of the five pump mirrors lowers the code-20 mismatch to 0.9%, 1.9% and 0.8% (tt, ss, ff) in scratch runs. We left it out because it costs five transistors. The cells now hold 354 transistors (bias 46, cp 291, cp_amp 17).
+A third device in series in each of the five pump mirrors lowers the code-20 mismatch to 0.9%, 1.9% and 0.8% (tt, ss, ff) in scratch runs. We left it out because it costs five transistors. The cells now hold 444 transistors (bias 46, cp 291, cp_amp 107).
 
 ## Matched devices
 
@@ -17,8 +17,8 @@ Every device instance takes its own threshold offset in the mismatch runs, so a 
 | cp | code leg k (4 fins each, one bias unit) | 2^k |
 | cp | Nsum, Nsource, Ntransfer, Nsinkref, Nsink (4 fins each) | 32 |
 | cp | their cascodes (4 fins, 4 fingers each) | 4 |
-| cp_amp | Ninput, Nfeedback (4 fins each) | 4 |
-| cp_amp | Nmirror, Nload (1 fin each) | 3 |
+| cp_amp | Ninput, Nfeedback (2 fins each) | 32 |
+| cp_amp | Nmirror, Nload (1 fin each) | 20 |
 
 The leg cascodes and the code switches stay one instance a leg, since they move the current by under 2% (Review of the loop under mismatch, M1).
 
