@@ -287,3 +287,95 @@ in the clean-clone CI run of commit 0e6a7a0 (README): bandwidth 5.26, 8.99 and 5
        matching that holds needs a bias and pump whose operating point the benches find at every
        corner, and the nodeset changes in row 4 are a first step toward that.
      - offset and model benches over 20 seeds; listed in signoff/pending.
+
+Matching of the bias and pump, and a lock window of its own
+-----------------------------------------------------------
+
+The loop was reviewed once more under the 10 mV sigma threshold mismatch of every device, with probe
+decks of the landed cells at one corner each (the project's 20 seed draws), and the plan was changed
+for the lock window as well (case 11 of the plan review). Each fix below was run in the bench that
+the last column names, at the commits of this change. The figures of the clean-clone CI run are in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Every bias and pump mirror ran in weak inversion. At code 21 over the 20 seeds the mean of up
+       and down spread from 3.4 to 58.1 µA at ff (sigma of ln I 70%), and the up/down ratio had a
+       sigma of 42% (seed 16 at -103%). The reference side set most of the spread, and the 16-unit
+       code leg was one instance.
+     - Bandwidth, phase margin and lock over mismatch
+     - K = 64, Nmirror and Ncopy over 70 kΩ, the code legs on a degenerated leg reference of their
+       own fed from pbias (each leg unit over its share of 70 mV), every leg as 2^k unit
+       instances, and the five pump mirrors as 32 instances over 1.2 kΩ. Nref stays undegenerated,
+       because cp_amp takes its tail from nbias. The trim stops at code 26, the highest whose up and
+       down currents match within 5% over the window at ss (doc/notes/charge_pump.md).
+     - cp bench rows pump_current_spread (6.8, 4.8 and 8.8% at tt, ss and ff) and
+       pump_ratio_spread (5.6, 3.9 and 7.2%); the logic bench case trim_ceiling. pump_mismatch at
+       the passive_low crossing stays missed (7.95% at code 26) and is listed in signoff/pending.
+   * - M2
+     - The worst seed's offset was the steering switches' fixed charge (-0.128 fC a cycle at ff)
+       and the amplifier's offset across the switch node, both over a small current, and the static
+       offset with nominal devices was 3.53 ps at ff.
+     - Static offset, seed margin
+     - The fixed charge was traced to Ndown's turn-off (0.132 fC at 16 fins), so Ndown and
+       Ndownidle went to 8 fins and the up idle delay to one-fin inverters. cp_amp's input pair is
+       32 instances a side and its load mirror 20, which halves its offset sigma to about 3.9 mV.
+     - offset bench rows static_offset and offset_seed_margin at every corner.
+   * - M3
+     - The offset bench took the zero of charge from the mean slope over ±10 ps, so a seed whose up
+       and down currents differ read short: seed 16 at ff read 30.3 ps against a true zero at
+       62.8 ps.
+     - Seed margin reported too good
+     - The bench re-centres its bracket on its estimate until the zero lies inside, and takes it
+       from the segment that holds it. On the old cells the true margin at ff was -45.4 ps, not
+       -30.8 (doc/notes/charge_pump.md).
+     - tests/test_offset_bench.py (a zero at 60 ps with 10 and 30 µA slopes in both orders, a curve
+       with no zero in range); the offset bench prints the runs each seed took.
+   * - M4, 11
+     - The window's threshold (23 to 33 ps) lay below the reset overlap (37 to 67 ps) and copied the
+       reset path, so an up/down ratio r cost about 1.6 to 2 r of it. A fixed threshold on the ORed
+       pulse would never read lock at tt or ss.
+     - False out-of-lock over mismatch, or a lock flag that never rises
+     - The window samples only the part of the pulse that one of up and dn covers: the first edge
+       arms a gate-loaded sample clock, and the later edge through a five-inverter data delay sets
+       a latch that it samples. The threshold is the difference of the two delays, 34 to 35 ps at
+       ff and 40 to 41 ps at ss, independent of the reset pulse (doc/notes/pfd.md). A first
+       version with nine unloaded data inverters lost the window at ss with 0.30 fF of wire load.
+     - lock_window bench rows and its threshold figures at every corner and at the four crossings
+       (make crossings); offset_seed_margin against the new threshold. The logic bench case where
+       phase_ok never rises comes with the acquisition time-out.
+   * - M5
+     - Operating points failed on a singular-matrix warning during gmin stepping, which vetoed the
+       degenerated bias of two earlier attempts, and the same deck warned at a different device
+       from one run to the next.
+     - Benches that stop where the circuit works
+     - pllsim/operating_point.py solves the nominal analog point in the same run from the hand
+       nodesets, accepts warnings when gmin or source stepping completes, and judges the point by
+       the bias cell's unit current, nbias and pbias. Every deck that holds the bias starts from
+       every node of it (.nodeset, or .ic where the transient runs with uic). A case of a seed or
+       code deck not found from that start is solved again alone from the case before it. A point
+       not found still fails.
+     - tests/test_operating_point.py (a deck that warns during gmin stepping and converges, one that
+       does not converge, the ranges on both sides, a case solved again and one that still fails).
+   * - 15
+     - Decks printed their transient stop with six digits while the reader demanded the data within
+       1e-6 of the unrounded stop, so a loop bench at a crossing stopped in the model's ring fit
+       ("ring.txt ends at 1.547e-08 s, before 1.547e-08 s").
+     - Bench stops on a rounding
+     - pllsim.spice.deck_time gives the text a deck prints and the value it holds, and every reader
+       checks that value.
+     - tests/test_spice.py, stops whose rounding goes down and up, through real decks.
+   * - 16
+     - ngspice's notes and warnings reach the log unbuffered and split lines of printed values, so
+       a read-back offset of the cp bench's seeds at ss lost its value and the bench failed.
+     - Bench stops where the circuit works
+     - run_deck starts ngspice under stdbuf -oL, so its printed lines reach the log whole.
+     - tests/test_mismatch.py and tests/test_spice.py (lines split by a note and by a warning).

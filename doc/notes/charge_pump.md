@@ -296,6 +296,26 @@ The figures come from `signoff sim signoff/pll.toml cp --corner CORNER --out bui
 
 The geometric mean over the seeds sits 9% (tt), 6% (ss) and 13% (ff) above the nominal current at code 21. Each group of parallel weak-inversion instances conducts the mean of exponentials of its offsets, which is larger than the exponential of their mean, so the mismatched legs run a little strong. The bias bench (`signoff sim signoff/pll.toml bias --corner CORNER --out build/c4_bias_CORNER`) starts at every corner and gives 1.139, 1.268 and 1.114 µA with 113.9, 152.2 and 89.1 mV across Rref at tt, ss and ff. The ratios between corners (1.336 and 0.782) are those of absolute temperature.
 
+### Offset and seeds on the merged cells
+
+With the rebuilt bias and pump mirrors, the new steering and amplifier and the new lock window together,
+`signoff sim signoff/pll.toml offset --corner CORNER --out build/m_offset_CORNER` (schematic, the
+re-centring bench) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| static offset, worst of the trimmed code and three either side (ps) | 1.32 | 0.90 | 0.39 |
+| window threshold, lead and lag (ps) | 37.0, 35.0 | 42.0, 39.0 | 35.0, 34.0 |
+| offset_seed_sigma_ps | 2.94 | 2.92 | 2.97 |
+| offset_seed_max_ps | 8.49 | 8.95 | 7.09 |
+| offset_seed_margin_ps | 28.5 | 33.1 | 27.9 |
+| CPU of the bench (s) | 2,309 | 1,943 | 2,211 |
+
+Every seed's zero lay inside its first bracket. The seed sigma fell from 12.5 to 13.4 ps on the old
+bias with the new amplifier to under 3 ps, because the seeds' pump current now spreads by under 9%.
+The bench costs about 3.5 times its CPU on the old cells (640 s at ff), since the pump blocks hold 444
+transistors against 121 and a run's cost follows them.
+
 ### What sets the spread
 
 We sized the cells with that review's probe decks (scratch copies, not part of the project) and the cp bench. With about 100 mV of degeneration under Nref, Nmirror, Ncopy and the legs, and 1.8 kΩ under 16 instances of each pump mirror, the probe split the sigma of ln I at tt into Nmirror with Ncopy 10.2%, Nref 7.7%, Nwide 3.1%, Nsum 3.3% and the other groups under 2% (11.6% in all, 6.7% for the ratio). Nref's offset reaches the legs twice, through the unit current and through nbias, so the legs no longer mirror nbias. They mirror a degenerated diode fed from pbias, and Nref's offset then acts only through the loop of the beta multiplier, divided by n VT ln 64.
