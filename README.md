@@ -28,7 +28,7 @@ every corner, crossing and wire load, and the power by block.
 ## Results
 
 Every figure below comes from the whole sign-off that `.ci/run` made on a clean clone of this project
-(`signoff run signoff/pll.toml`, commit f09ea88, verdict SIGNOFF OPEN, 1,976 s on 8 cores). The Source
+(`signoff run signoff/pll.toml`, commit ae026e8, verdict SIGNOFF OPEN, 3,641 s on 8 cores). The Source
 column says where each figure comes from: the schematic netlists on transistors, the behavioural
 model (fitted to the schematic netlists at the same corner by the same bench), the RTL, or the routed
 layout of the logic. Random jitter is an estimate from simulated sensitivities and device noise. The
@@ -41,55 +41,68 @@ datasheet lists every row, the own rows of the divider, bias, preset and lock wi
 | Every band in its intended mode (own row) | 1 | 1 | 1 | 1 | met | ring | schematic |
 | FFNSD speed-up over NSD, code 16 (stretch) | at least 1.3 | 1.31 | 1.33 | 1.30 | +0.4% (tt, 0.15 fF, 0e6a7a0) | ring | schematic |
 | Duty cycle over 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.5 | 49.2 to 51.4 | +5.5% (crossing cold, 866e02c) | buffer | schematic |
-| Lock phase error, last 20 cycles (ps) | at most 10 | 0.40 | 1.93 | 3.04 | +69.6% (ff, 0.15 fF, 0e6a7a0) | loop, settling run | ring and divider fitted, the rest schematic |
-| Least phase_ok level, last 20 cycles (share of vdd) | at least 0.9 (own row) | 1.000 | 1.000 | 1.000 | +11.1% (ff, 0.15 fF, 0e6a7a0) | loop, settling run | ring and divider fitted, the rest schematic |
-| Output frequency error (ppm) | at most 100 | 8.1 | 16.9 | 21.7 | +70.4% (ff, 0.30 fF, 1f97946) | loop, lock run | schematic |
-| Reference spur (dBc) | at most -33 at ss | -93.2 | -85.7 | -85.0 | +156.0% (ss, 0.30 fF, 1f97946) | loop, lock run | schematic |
-| Supply power in lock (mW) | at most 20 at tt | 3.74 | 2.42 | 5.59 | +81.3% (tt, 0.30 fF, 1f97946) | loop, lock run | schematic |
+| Lock phase error, last 20 cycles (ps) | at most 10 | 1.95 | 1.40 | 0.89 | +80.5% (tt, this run) | loop, settling run | ring and divider fitted, the rest schematic |
+| Least phase_ok level, last 20 cycles (share of vdd) | at least 0.9 (own row) | 1.000 | 1.000 | 1.000 | +11.1% (ff, this run) | loop, settling run | ring and divider fitted, the rest schematic |
+| Output frequency error (ppm) | at most 100 | 2.3 | 29.0 | 7.7 | +71.0% (ss, this run) | loop, lock run | schematic |
+| Reference spur (dBc) | at most -33 at ss | -88.9 | -84.5 | -83.9 | +156.0% (ss, this run) | loop, lock run | schematic |
+| Supply power in lock (mW) | at most 20 at tt | 3.78 | 2.46 | 5.63 | +81.1% (tt, this run) | loop, lock run | schematic |
 | clk_out cycles in every reference cycle | 16 (own row) | 16 | 16 | 16 | met | loop, lock run | schematic |
-| Correction of a 20 ps offset after 5 cycles (ps) | the right sign (own row) | 5.3 | 6.7 | 5.9 | met | loop, lock run | schematic |
-| Model against transistors, 25 cycles of the step (% of the step) | at most 20 | 4.7 | 3.6 | 10.4 | +32.7% (ff, 0.30 fF, 1f97946) | loop, step run and its model run | schematic and model |
+| Correction of a 20 ps offset after 5 cycles (ps) | the right sign (own row) | 5.6 | 7.0 | 5.4 | met | loop, lock run | schematic |
+| Model against transistors, 25 cycles of the step (% of the step) | at most 20 | 7.4 | 5.4 | 15.4 | +22.9% (ff, this run) | loop, step run and its model run | schematic and model |
 | Band, pump code, gain at mid (GHz/V) | | 14, 21, 7.61 | 2, 22, 7.43 | 31, 21, 7.71 | | loop, calibration | schematic |
 | Band and pump code that the logic chose | | 14, 20 | 2, 22 | 31, 20 | | model | model with the RTL |
 | The logic raises locked in the model (own row) | 1 | 1 | 1 | 1 | met | model | model with the RTL |
 | Lock time from reset release (µs) | at most 5 | 3.107 | 3.107 | 3.107 | +37.9% (tt, 0.15 fF, 0e6a7a0) | model | model with the RTL |
-| Closed-loop bandwidth (MHz) | 4 to 10 | 5.26 | 8.99 | 5.13 | +10.1% (ss, 0.15 fF, 0e6a7a0) | model | model |
-| Phase margin (degrees) | at least 50 | 63.1 | 61.3 | 57.3 | +14.4% (ff, 0.30 fF, 1f97946) | model | model |
-| Bandwidth over 20 mismatch seeds (MHz) | 4 to 10 (own rows) | 1.75 to 12.07 | 3.40 to 14.47 | 1.48 to 14.15 | -77.6% (crossing cold, 948b627) | model | model, pump currents from the schematic |
-| Least phase margin over 20 seeds (degrees) | at least 50 (own row) | 44.8 | 53.9 | 28.7 | -42.8% (ff, 0.30 fF, 1f97946) | model | model, pump currents from the schematic |
-| Random jitter, 1 to 100 MHz (ps rms, estimate) | at most 4 at tt | 1.46 | | | +63.4% (tt, 0.15 fF, 0e6a7a0) | model, noise budget | model and schematic |
-| Static offset at the trimmed code (ps) | | 0.07 | 1.37 | 2.56 | | offset | schematic |
-| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 0.82 | 1.69 | 3.53 | -17.7% (ff, 0.15 fF, 0e6a7a0) | offset | schematic |
-| Worst static offset over 20 seeds, and its distance to the lock window's edge (ps) | distance at least 5 (own row) | 28.5, -1.5 | 25.3, 6.7 | 53.9, -30.8 | -703.8% (ff, 0.15 fF, 0e6a7a0) | offset | schematic |
-| Pump up/down mismatch, code 20 (%) | at most 5 (own row) | 2.04 | 4.03 | 1.84 | -4.4% (crossing passive_low, d3a8021) | cp | schematic |
+| Closed-loop bandwidth (MHz) | 4 to 10 | 5.73 | 9.47 | 5.55 | +5.3% (ss, this run) | model | model |
+| Phase margin (degrees) | at least 50 | 63.5 | 60.8 | 58.4 | +16.8% (ff, this run) | model | model |
+| Bandwidth over 20 mismatch seeds (MHz) | 4 to 10 (own rows) | 5.38 to 7.13 | 8.92 to 11.04 | 5.22 to 7.08 | -10.4% (ss, this run) | model | model, pump currents from the schematic |
+| Least phase margin over 20 seeds (degrees) | at least 50 (own row) | 63.2 | 58.8 | 57.5 | +15.1% (ff, this run) | model | model, pump currents from the schematic |
+| Random jitter, 1 to 100 MHz (ps rms, estimate) | at most 4 at tt | 1.40 | | | +64.9% (tt, this run) | model, noise budget | model and schematic |
+| Static offset at the trimmed code (ps) | | 1.15 | 0.84 | 0.11 | | offset | schematic |
+| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 1.32 | 0.90 | 0.39 | +56.1% (tt, this run) | offset | schematic |
+| Worst static offset over 20 seeds, and its distance to the lock window's edge (ps) | distance at least 5 (own row) | 8.49, 28.5 | 8.95, 33.1 | 7.09, 27.9 | +459% (ff, this run) | offset | schematic |
+| Pump up/down mismatch, codes 20 and 26 (%) | at most 5 (own row) | 1.32 | 4.54 | 0.93 | +9.3% (ss, this run) | cp | schematic |
+| Pump current spread over 20 seeds, sigma of ln I (%) | at most 20 (own row) | 6.76 | 4.83 | 8.77 | +56.1% (ff, this run) | cp | schematic |
+| Pump up/down spread over 20 seeds, sigma (%) | at most 10 (own row) | 5.58 | 3.89 | 7.19 | +28.1% (ff, this run) | cp | schematic |
+| Lock window threshold, divider leading and lagging (ps) | 10 in, 50 out (own rows) | 37, 36 | 41, 40 | 35, 34 | met | lock_window | schematic |
 | Preset settling error after 16 cycles (%) | at most 0.2 (own row) | 0.0011 | 0.056 | 3.7e-05 | +64.6% (crossing cold, 948b627) | preset | schematic |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 17, 0 | | | +183.3% (tt, 0.15 fF, 0e6a7a0) | logic | RTL in Icarus |
-| Logic setup slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.018, 0.282 | | | met | flow | routed layout of the logic |
-| Logic hold slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.036, 0.024 | | | met | flow | routed layout of the logic |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 18, 0 | | | +183.3% (tt, 0.15 fF, 0e6a7a0) | logic | RTL in Icarus |
+| Logic setup slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.016, 0.282 | | | met | flow | routed layout of the logic |
+| Logic hold slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.034, 0.028 | | | met | flow | routed layout of the logic |
 | Derate read back from the timer (%), detailed-route violations | at least 5, 0 | 5, 0 | | | met | flow | routed layout of the logic |
 
-The loop locks at every corner. In the settling run the 100 ps step settles to within 3.0 ps over
+The loop locks at every corner. In the settling run the 100 ps step settles to within 2.0 ps over
 the last 20 reference cycles, the transistor runs started in lock count 16 output cycles in every
 reference cycle and correct a 20 ps offset the right way, and the model follows the transistor step
-run within 10.4% of the step. With the control logic deciding every step, the model locks in 3.107 µs
-at every corner and trims to 5.3, 9.0 and 5.1 MHz of bandwidth with at least 57.3 degrees of phase
-margin. The estimated random jitter at tt is 1.46 ps rms. The control logic closes timing on its
-routed layout at both corners with 17.6 ps of setup slack at the slow corner (the 12-bit counter on
+run within 15.4% of the step. With the control logic deciding every step, the model locks in 3.107 µs
+at every corner and trims to 5.7, 9.5 and 5.6 MHz of bandwidth with at least 58.4 degrees of phase
+margin. The estimated random jitter at tt is 1.40 ps rms. The control logic closes timing on its
+routed layout at both corners with 15.6 ps of setup slack at the slow corner (the 12-bit counter on
 div4, timed at 2 GHz) and no route violations (doc/notes/flow.md). Its flow and logic bench figures
 are at tt alone because no corner of the analog sign-off bears on them.
 
-Still missed and listed in `signoff/pending`, each with three recorded attempts
-(doc/notes/charge_pump.md): the bandwidth and phase margin over 20 mismatch seeds (the pump current
-spreads about 5 to 1, because the bias and pump mirrors run in weak inversion and the trim sees only
-the oscillator gain), the static offset at ff (3.53 ps at code 18), and the seed margin of the
-offset bench (-1.5 ps at tt, -30.8 ps at ff, where seed 12 sits 53.9 ps from aligned edges against a
-lag threshold of 23.0 ps). The pump's up/down mismatch at the passive_low crossing (5.22%, one
-recorded attempt) is listed there too. At ff one offset run still moved after ten warm-up cycles and was repeated with twenty.
+The bias and pump are built for the specified 10 mV sigma of threshold mismatch on every device. The
+bias runs at K = 64 with degenerated mirrors, the code legs are unit instances on a degenerated
+reference of their own, the five pump mirrors are 32 instances over 1.2 kΩ each, and the amplifier's
+input pair is 32 instances a side (doc/notes/charge_pump.md). Over 20 seeds the pump current at code
+21 spreads by a sigma of 4.8 to 8.8% and its up/down ratio by 3.9 to 7.2%, against 35 to 71% and 24 to
+42% before. The loop's bandwidth then stays within 5.2 to 7.1 MHz over the seeds at tt and ff, and the
+static offset of every seed lies at least 27.9 ps inside the lock window. The window samples only the
+part of the pump pulse that one of up and dn covers, so its threshold (34 to 41 ps over the corners)
+no longer follows the reset overlap (doc/notes/pfd.md). Every bench that holds the bias starts from
+an operating point solved and judged in the same run (pllsim/operating_point.py). The trim stops at
+code 26, the highest whose currents match over the window at ss.
+
+Still missed and listed in `signoff/pending`: the largest bandwidth over the seeds at ss (11.04 MHz
+against at most 10), because the nominal bandwidth at ss is already 9.47 MHz. The pump's unit current
+follows absolute temperature and the trim sees only the oscillator gain, so a trim on the loop gain is
+what closes it. The pump's up/down mismatch at the passive_low crossing (7.95% at code 26, where the
+bias current follows 1/rscale) is listed there too.
 
 ![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png) ![phase noise](doc/plots/phase_noise_tt.png)
 ![logic layout](doc/plots/logic_layout.png)
 
-The tuning plot is the ring bench at tt of that run. The lock plot is its loop bench at tt: vctrl of
+The plots are from that run. The tuning plot is its ring bench at tt. The lock plot is its loop bench at tt: vctrl of
 the settling run, and the divider-to-reference edge error at the PFD pins after the release and the
 100 ps step, in the settling run, the transistor step run and the model's repeat of the step run.
 The phase noise plot is the model bench's noise budget at tt (an estimate, with flicker from the
@@ -104,8 +117,10 @@ reversed, `make crossings`, doc/crossings.rst). Each names its run by commit. Th
 (doc/notes/loop.md) and the lock window's output inverter (doc/notes/pfd.md) were changed after the
 wire-load study to raise the rows with the least margin that were met, and the model, preset,
 lock_window and loop benches were repeated at 0.30 fF after those changes, at the commits that the
-column names. The rows with the least margin of all, the seed rows and the static offset at ff, have
-three recorded attempts each (doc/notes/charge_pump.md).
+column names. Rows marked "this run" come from the three corners of this run alone, because their
+benches run the rebuilt bias, pump, amplifier or lock window, and the wire-load study has not been
+repeated on those cells. The lock window's thresholds at the crossings and at 0.30 fF are in
+doc/notes/pfd.md.
 
 ## Planted faults
 
@@ -114,48 +129,53 @@ passing item into a failing one, and a bench that crashes under it does not coun
 
 | Fault | Patch | Item it fails | Figure with the fault | Bench CPU with the fault (s) |
 |---|---|---|---|---|
-| One ring stage takes Mp and Mf from node k-2 | feedforward_tap.patch (spice/ring.spice) | ring_mode | mode_ok 0 at tt, ss and ff (the ring does not oscillate) | 9, 10, 4 |
-| The pump's source mirror at half size | half_source_mirror.patch (cells/cp.sch) | model_lock | locked 0 at tt, ss and ff | 252, 237, 268 |
-| The band search keeps a bit on the wrong side | search_bit.patch (rtl/band_search.sv) | logic_bench | 12 failures | none printed |
-| The clock period written in ns in the ps constraints | period_units.patch (flow/pll_ctrl.sdc) | setup_slack_slow | -1.310 ns | 694 |
+| One ring stage takes Mp and Mf from node k-2 | feedforward_tap.patch (spice/ring.spice) | ring_mode | mode_ok 0 at tt, ss and ff (the ring does not oscillate) | 11, 13, 4 |
+| The pump's source mirror at half its fins | half_source_mirror.patch (cells/cp.sch) | pump_mismatch | 39.7, 40.3 and 39.6% at tt, ss and ff | 40, 25, 108 |
+| The band search keeps a bit on the wrong side | search_bit.patch (rtl/band_search.sv) | logic_bench | 13 failures | none printed |
+| The clock period written in ns in the ps constraints | period_units.patch (flow/pll_ctrl.sdc) | setup_slack_slow | -1.257 ns | 677 |
 
-In that run every fault turned its item from pass to fail. The faults check took 695 s after the spec
-check. The ring and model benches report a ring that does not oscillate and a loop that never locks
-as failing figures rather than stopping, and they leave out the figures that need a working ring or
-a lock point (doc/notes/ring.md, doc/notes/model.md).
+In that run every fault turned its item from pass to fail, and the faults check took 731 s after the
+spec check. The half-size source mirror is now aimed at the cp bench's up/down mismatch, where the
+rebuilt mirrors, with their source resistors, carry it as an up current of about 0.67 of the down
+current. The model bench was not run with it. The ring and model benches report a ring that does not oscillate and a
+loop that never locks as failing figures rather than stopping, and they leave out the figures that
+need a working ring or a lock point (doc/notes/ring.md, doc/notes/model.md).
 
 ## CPU time
 
-CPU seconds that each bench printed in that run, for its own processes (the loop bench's and the model
-bench's totals where they print one). signoff runs up to eight bench-corners side by side, one
-ngspice process each. The offset bench alone also runs its codes and seeds side by side, but starts
-a further run only while fewer ngspice processes than cores run on the machine (pllsim/pool.py).
+CPU seconds that each bench printed in that run for its own processes (the loop bench's and the model
+bench's totals where they print one), and the wall seconds of each bench-corner from its log's first
+and last writes. signoff runs up to eight bench-corners side by side, one ngspice process each. The
+offset bench runs its codes and seeds side by side, and the loop bench its settling, step and lock
+runs after calibration, but each starts a further run only while fewer ngspice processes than cores
+run on the machine (pllsim/pool.py).
 
-The whole `.ci/run` took 1,976 s on 8 cores (170 minutes of user CPU): 1,231 s for the spec check and
-695 s for the faults, which signoff plants after it and runs side by side, then the rest for the
-build and the unit tests. The earlier clean-clone run of commit 0e6a7a0 took 3,370 s, with
-18,690 s of CPU in the loop, model, offset, ring and buffer benches against 7,619 s here. Their decks
-differ only in the ring's load supply, so the two runs' machines differed in speed, and CPU figures
-compare only within one run. Within this run the flow (546 s) and the faulted benches (1,474 s) add
-2,020 s, 25% on top of the 8,209 s of the simulation benches. The specification asks for both, so
-they stay. The flow of the faulted constraints is the longest of the faults, and the loop bench at
-tt (890 s) takes the most CPU of any bench-corner of the spec check.
+The whole `.ci/run` took 3,641 s on 8 cores: 2,839 s for the spec check and 731 s for the faults,
+which signoff plants after it, then the rest for the build and the 599 unit tests. That is just over
+the hour that the specification allows on 8 cores. The spec check's benches took 22,251 s of CPU
+against 8,758 s in the run of f09ea88 (the same benches and the flow), and the loop bench at tt is
+its critical path (2,258 s of wall). The matched bias, pump and amplifier hold 444 transistors
+against 121 before, and the new lock window 75, and every deck that holds them costs about that much
+more: the loop and offset benches took three times their CPU. Cutting it back is the next piece of
+work, because on a 2-core machine this sign-off would not fit in CI's 120 minutes. The faulted
+benches took 878 s, less than before (1,474 s), because the half-size mirror is now caught by the cp
+bench instead of the model bench.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| loop (calibration, alignment, settling, step, model and lock runs) | 890 | 886 | 845 |
-| offset (seven codes, 20 seeds) | 582 | 540 | 640 |
-| model (block fits, calibration from reset, seeds; noise budget at tt) | 494 | 302 | 326 |
-| ring (all bands at three control points, NSD ring) | 470 | 506 | 453 |
-| buffer (30 seeds) | 237 | 221 | 229 |
-| preset | 82 | 83 | 82 |
-| lock_window | 47 | 48 | 47 |
-| divider | 22 | 57 | 30 |
-| bias | 29 | 30 | 30 |
-| cp | 1 | 1 | 2 |
-| flow (once) | 546 | | |
-| logic (once) | none printed | | |
-| faults: ring, model, flow (logic prints none) | 9 + 252 + 694 | 10 + 237 | 4 + 268 |
+| Bench | CPU tt / ss / ff (s) | Wall tt / ss / ff (s) |
+|---|---|---|
+| loop (calibration, alignment, then settling, step with its model, and lock side by side) | 2,778 / 2,789 / 2,629 | 2,258 / 2,261 / 2,109 |
+| offset (seven codes, 20 seeds, each bracket re-centred until it holds the zero) | 2,345 / 2,160 / 2,609 | 1,909 / 1,838 / 1,885 |
+| model (block fits, calibration from reset, seeds; noise budget at tt) | 820 / 470 / 522 | 953 / 520 / 584 |
+| ring (all bands at three control points, NSD ring) | 497 / 561 / 494 | 538 / 612 / 536 |
+| buffer (30 seeds) | 320 / 318 / 333 | 386 / 384 / 421 |
+| lock_window (fixed skews, then the threshold on each side) | 309 / 318 / 300 | 350 / 347 / 312 |
+| bias (operating point, then the start-up) | 171 / 168 / 151 | 225 / 206 / 193 |
+| preset | 91 / 87 / 89 | 104 / 98 / 109 |
+| divider | 24 / 71 / 43 | 35 / 91 / 55 |
+| cp (window sweeps, 20 seeds) | 41 / 27 / 39 | 52 / 33 / 46 |
+| flow (once) | 677 | 895 |
+| logic (once) | none printed | 54 |
+| faults: ring, cp, flow, logic | 11 + 40 + 677, 13 + 25, 4 + 108 | |
 
 ## Running it
 

@@ -281,3 +281,16 @@ caught fault. The bench now reports locked = 0, with the band and code where the
 loop, and leaves out the lock time, the linear loop, the seeds and the noise budget, which need a
 lock point. A rise of cal_error also reads as locked = 0. The project's own row model_lock holds
 locked to 1.
+
+## The pump fit stopped at the cold crossing
+
+With the rebuilt bias, pump and amplifier, `make crossings` (commit ae026e8) stopped the model bench at
+the cold crossing (ss, 0.665 V, -40 °C). The pump fit solves the operating point of its first case and
+judges it, then starts the transient from a .nodeset of every node of that point. At this crossing the
+transient's own operating point failed from that start: dynamic and true gmin stepping and source
+stepping all failed, and the transient op stopped on "Timestep too small" at xpll.xbias.ref_mid. The
+same deck with .ic in place of .nodeset, which holds every node at the solved values while the first
+point is found, ran through in a scratch copy of the run folder (118 s of CPU). That change to
+pump_deck in model/blocks_fit.py has not been made or run in the benches yet, so the crossing stays
+listed in signoff/pending. The model bench ran through at tt, ss and ff in the clean-clone CI run and
+at the hot and both passive crossings.
