@@ -3,7 +3,7 @@
 Corner crossings
 ================
 
-The CI corners pair slow devices with the hot end and low supply, and fast devices with the cold end and high supply. The crossings below are the other ends that the specification's ranges allow, run outside CI with each block's shortest bench and with the model bench (`make crossings`, runs in build/crossings). Each is set beside its CI corner from the clean-clone CI run of commit 0e6a7a0.
+The CI corners pair slow devices with the hot end and low supply, and fast devices with the cold end and high supply. The crossings below are the other ends that the specification's ranges allow, run outside CI with each block's shortest bench, the offset bench and the model bench (`make crossings`, runs in build/crossings). Each is set beside its CI corner from the clean-clone CI run of commit ae026e8.
 
 .. list-table::
    :header-rows: 1
@@ -41,18 +41,19 @@ Figures come from the schematic netlists, except the model bench's rows, which c
    "ffnsd_speedup", "≥ 1.3 x at tt (stretch)", "hot", "", "", "1.343", "0.04253 (+3.3%)"
    "ffnsd_speedup", "≥ 1.3 x at tt (stretch)", "passive_low", "", "", "1.321", "0.02105 (+1.6%)"
    "ffnsd_speedup", "≥ 1.3 x at tt (stretch)", "passive_high", "", "", "1.316", "0.01634 (+1.3%)"
-   "bandwidth", "≥ 4, ≤ 10 MHz", "cold", "8.989", "4.989 (+125%) / 1.011 (+10%)", "4.622", "0.6217 (+16%) / 5.378 (+54%)"
-   "bandwidth", "≥ 4, ≤ 10 MHz", "hot", "5.131", "1.131 (+28%) / 4.869 (+49%)", "7.411", "3.411 (+85%) / 2.589 (+26%)"
-   "bandwidth", "≥ 4, ≤ 10 MHz", "passive_low", "8.989", "4.989 (+125%) / 1.011 (+10%)", "7.38", "3.38 (+84%) / 2.62 (+26%)"
-   "bandwidth", "≥ 4, ≤ 10 MHz", "passive_high", "5.131", "1.131 (+28%) / 4.869 (+49%)", "4.465", "0.4647 (+12%) / 5.535 (+55%)"
-   "phase_margin", "≥ 50 deg", "cold", "61.34", "11.34 (+23%)", "64.66", "14.66 (+29%)"
-   "phase_margin", "≥ 50 deg", "hot", "57.31", "7.308 (+15%)", "61.09", "11.09 (+22%)"
-   "phase_margin", "≥ 50 deg", "passive_low", "61.34", "11.34 (+23%)", "61.06", "11.06 (+22%)"
-   "phase_margin", "≥ 50 deg", "passive_high", "57.31", "7.308 (+15%)", "64.63", "14.63 (+29%)"
-   "lock_time", "≤ 5 us", "cold", "3.107", "1.893 (+38%)", "3.107", "1.893 (+38%)"
+   "bandwidth", "≥ 4, ≤ 10 MHz", "cold", "9.467", "5.467 (+137%) / 0.5331 (+5.3%)", "failed (exit 1)", ""
+   "bandwidth", "≥ 4, ≤ 10 MHz", "hot", "5.551", "1.551 (+39%) / 4.449 (+44%)", "7.141", "3.141 (+79%) / 2.859 (+29%)"
+   "bandwidth", "≥ 4, ≤ 10 MHz", "passive_low", "9.467", "5.467 (+137%) / 0.5331 (+5.3%)", "7.705", "3.705 (+93%) / 2.295 (+23%)"
+   "bandwidth", "≥ 4, ≤ 10 MHz", "passive_high", "5.551", "1.551 (+39%) / 4.449 (+44%)", "4.903", "0.9031 (+23%) / 5.097 (+51%)"
+   "phase_margin", "≥ 50 deg", "cold", "60.77", "10.77 (+22%)", "failed (exit 1)", ""
+   "phase_margin", "≥ 50 deg", "hot", "58.38", "8.382 (+17%)", "60.85", "10.85 (+22%)"
+   "phase_margin", "≥ 50 deg", "passive_low", "60.77", "10.77 (+22%)", "61.31", "11.31 (+23%)"
+   "phase_margin", "≥ 50 deg", "passive_high", "58.38", "8.382 (+17%)", "64.67", "14.67 (+29%)"
+   "lock_time", "≤ 5 us", "cold", "3.107", "1.893 (+38%)", "failed (exit 1)", ""
    "lock_time", "≤ 5 us", "hot", "3.107", "1.893 (+38%)", "3.107", "1.893 (+38%)"
    "lock_time", "≤ 5 us", "passive_low", "3.107", "1.893 (+38%)", "3.107", "1.893 (+38%)"
    "lock_time", "≤ 5 us", "passive_high", "3.107", "1.893 (+38%)", "3.107", "1.893 (+38%)"
+   "jitter", "≤ 4 ps at tt", "cold", "", "", "failed (exit 1)", ""
    "duty_low", "≥ 45 %", "cold", "49.02", "4.017 (+8.9%)", "49.99", "4.986 (+11%)"
    "duty_low", "≥ 45 %", "hot", "49.17", "4.173 (+9.3%)", "48.92", "3.92 (+8.7%)"
    "duty_low", "≥ 45 %", "passive_low", "49.02", "4.017 (+8.9%)", "48.39", "3.39 (+7.5%)"
@@ -85,6 +86,14 @@ Figures come from the schematic netlists, except the model bench's rows, which c
    "route_violations", "≤ 0 at tt", "hot", "", "", "no run", ""
    "route_violations", "≤ 0 at tt", "passive_low", "", "", "no run", ""
    "route_violations", "≤ 0 at tt", "passive_high", "", "", "no run", ""
+   "static_offset", "≤ 3 ps", "cold", "0.8956", "2.104 (+70%)", "1.424", "1.576 (+53%)"
+   "static_offset", "≤ 3 ps", "hot", "0.3938", "2.606 (+87%)", "0.5872", "2.413 (+80%)"
+   "static_offset", "≤ 3 ps", "passive_low", "0.8956", "2.104 (+70%)", "0.9387", "2.061 (+69%)"
+   "static_offset", "≤ 3 ps", "passive_high", "0.3938", "2.606 (+87%)", "1.592", "1.408 (+47%)"
+   "offset_seed_margin", "≥ 5 ps", "cold", "33.05", "28.05 (+561%)", "18.59", "13.59 (+272%)"
+   "offset_seed_margin", "≥ 5 ps", "hot", "27.94", "22.94 (+459%)", "36.15", "31.15 (+623%)"
+   "offset_seed_margin", "≥ 5 ps", "passive_low", "33.05", "28.05 (+561%)", "39.23", "34.23 (+685%)"
+   "offset_seed_margin", "≥ 5 ps", "passive_high", "27.94", "22.94 (+459%)", "25.62", "20.62 (+412%)"
    "ring_mode", "≥ 1", "cold", "1", "met", "1", "met"
    "ring_mode", "≥ 1", "hot", "1", "met", "1", "met"
    "ring_mode", "≥ 1", "passive_low", "1", "met", "1", "met"
@@ -101,10 +110,18 @@ Figures come from the schematic netlists, except the model bench's rows, which c
    "bias_start", "≥ 1", "hot", "1", "met", "1", "met"
    "bias_start", "≥ 1", "passive_low", "1", "met", "1", "met"
    "bias_start", "≥ 1", "passive_high", "1", "met", "1", "met"
-   "pump_mismatch", "≤ 5 %", "cold", "4.034", "0.966 (+19%)", "0.8879", "4.112 (+82%)"
-   "pump_mismatch", "≤ 5 %", "hot", "1.843", "3.157 (+63%)", "4.786", "0.2138 (+4.3%)"
-   "pump_mismatch", "≤ 5 %", "passive_low", "4.034", "0.966 (+19%)", "5.218", "-0.2179 (-4.4%)"
-   "pump_mismatch", "≤ 5 %", "passive_high", "1.843", "3.157 (+63%)", "1.928", "3.072 (+61%)"
+   "pump_mismatch", "≤ 5 %", "cold", "4.535", "0.4646 (+9.3%)", "0.4778", "4.522 (+90%)"
+   "pump_mismatch", "≤ 5 %", "hot", "0.9307", "4.069 (+81%)", "4.478", "0.5216 (+10%)"
+   "pump_mismatch", "≤ 5 %", "passive_low", "4.535", "0.4646 (+9.3%)", "7.797", "-2.797 (-56%)"
+   "pump_mismatch", "≤ 5 %", "passive_high", "0.9307", "4.069 (+81%)", "0.9404", "4.06 (+81%)"
+   "pump_current_spread", "≤ 20 %", "cold", "4.828", "15.17 (+76%)", "8.772", "11.23 (+56%)"
+   "pump_current_spread", "≤ 20 %", "hot", "8.773", "11.23 (+56%)", "4.813", "15.19 (+76%)"
+   "pump_current_spread", "≤ 20 %", "passive_low", "4.828", "15.17 (+76%)", "4.571", "15.43 (+77%)"
+   "pump_current_spread", "≤ 20 %", "passive_high", "8.773", "11.23 (+56%)", "9.036", "10.96 (+55%)"
+   "pump_ratio_spread", "≤ 10 %", "cold", "3.893", "6.107 (+61%)", "7.225", "2.775 (+28%)"
+   "pump_ratio_spread", "≤ 10 %", "hot", "7.193", "2.807 (+28%)", "3.901", "6.099 (+61%)"
+   "pump_ratio_spread", "≤ 10 %", "passive_low", "3.893", "6.107 (+61%)", "3.609", "6.391 (+64%)"
+   "pump_ratio_spread", "≤ 10 %", "passive_high", "7.193", "2.807 (+28%)", "7.413", "2.587 (+26%)"
    "preset_settle", "≤ 0.2 %", "cold", "0.05616", "0.1438 (+72%)", "0.07079", "0.1292 (+65%)"
    "preset_settle", "≤ 0.2 %", "hot", "3.7e-05", "0.2 (+100%)", "3e-05", "0.2 (+100%)"
    "preset_settle", "≤ 0.2 %", "passive_low", "0.05616", "0.1438 (+72%)", "7.2e-05", "0.1999 (+100%)"
@@ -125,81 +142,76 @@ Figures come from the schematic netlists, except the model bench's rows, which c
    "window_lag_50ps", "≥ 1", "hot", "1", "met", "1", "met"
    "window_lag_50ps", "≥ 1", "passive_low", "1", "met", "1", "met"
    "window_lag_50ps", "≥ 1", "passive_high", "1", "met", "1", "met"
-   "bandwidth_seeds_low", "≥ 4 MHz", "cold", "3.398", "-0.6025 (-15%)", "0.8976", "-3.102 (-78%)"
-   "bandwidth_seeds_low", "≥ 4 MHz", "hot", "1.482", "-2.518 (-63%)", "3.215", "-0.7855 (-20%)"
-   "bandwidth_seeds_low", "≥ 4 MHz", "passive_low", "3.398", "-0.6025 (-15%)", "3.214", "-0.7856 (-20%)"
-   "bandwidth_seeds_low", "≥ 4 MHz", "passive_high", "1.482", "-2.518 (-63%)", "0.9936", "-3.006 (-75%)"
-   "bandwidth_seeds_high", "≤ 10 MHz", "cold", "14.47", "-4.47 (-45%)", "16.57", "-6.566 (-66%)"
-   "bandwidth_seeds_high", "≤ 10 MHz", "hot", "14.15", "-4.151 (-42%)", "12.78", "-2.778 (-28%)"
-   "bandwidth_seeds_high", "≤ 10 MHz", "passive_low", "14.47", "-4.47 (-45%)", "12.77", "-2.767 (-28%)"
-   "bandwidth_seeds_high", "≤ 10 MHz", "passive_high", "14.15", "-4.151 (-42%)", "13.57", "-3.575 (-36%)"
-   "phase_margin_seeds", "≥ 50 deg", "cold", "53.91", "3.915 (+7.8%)", "37.02", "-12.98 (-26%)"
-   "phase_margin_seeds", "≥ 50 deg", "hot", "28.68", "-21.32 (-43%)", "48.18", "-1.825 (-3.6%)"
-   "phase_margin_seeds", "≥ 50 deg", "passive_low", "53.91", "3.915 (+7.8%)", "48.17", "-1.825 (-3.7%)"
-   "phase_margin_seeds", "≥ 50 deg", "passive_high", "28.68", "-21.32 (-43%)", "39.75", "-10.25 (-21%)"
+   "model_lock", "≥ 1", "cold", "1", "met", "failed (exit 1)", ""
+   "model_lock", "≥ 1", "hot", "1", "met", "1", "met"
+   "model_lock", "≥ 1", "passive_low", "1", "met", "1", "met"
+   "model_lock", "≥ 1", "passive_high", "1", "met", "1", "met"
+   "bandwidth_seeds_low", "≥ 4 MHz", "cold", "8.925", "4.925 (+123%)", "failed (exit 1)", ""
+   "bandwidth_seeds_low", "≥ 4 MHz", "hot", "5.216", "1.216 (+30%)", "6.704", "2.704 (+68%)"
+   "bandwidth_seeds_low", "≥ 4 MHz", "passive_low", "8.925", "4.925 (+123%)", "7.246", "3.246 (+81%)"
+   "bandwidth_seeds_low", "≥ 4 MHz", "passive_high", "5.216", "1.216 (+30%)", "4.51", "0.5098 (+13%)"
+   "bandwidth_seeds_high", "≤ 10 MHz", "cold", "11.04", "-1.036 (-10%)", "failed (exit 1)", ""
+   "bandwidth_seeds_high", "≤ 10 MHz", "hot", "7.082", "2.918 (+29%)", "8.25", "1.75 (+17%)"
+   "bandwidth_seeds_high", "≤ 10 MHz", "passive_low", "11.04", "-1.036 (-10%)", "8.939", "1.061 (+11%)"
+   "bandwidth_seeds_high", "≤ 10 MHz", "passive_high", "7.082", "2.918 (+29%)", "6.545", "3.455 (+35%)"
+   "phase_margin_seeds", "≥ 50 deg", "cold", "58.78", "8.776 (+18%)", "failed (exit 1)", ""
+   "phase_margin_seeds", "≥ 50 deg", "hot", "57.55", "7.546 (+15%)", "60.37", "10.37 (+21%)"
+   "phase_margin_seeds", "≥ 50 deg", "passive_low", "58.78", "8.776 (+18%)", "60.95", "10.95 (+22%)"
+   "phase_margin_seeds", "≥ 50 deg", "passive_high", "57.55", "7.546 (+15%)", "63.83", "13.83 (+28%)"
 
 Misses at the crossings
 -----------------------
 
-- pump_mismatch at passive_low (cp): 5.218 %
-- bandwidth_seeds_low at cold (model): 0.8976 MHz
-- bandwidth_seeds_low at hot (model): 3.215 MHz
-- bandwidth_seeds_low at passive_low (model): 3.214 MHz
-- bandwidth_seeds_low at passive_high (model): 0.9936 MHz
-- bandwidth_seeds_high at cold (model): 16.57 MHz
-- bandwidth_seeds_high at hot (model): 12.78 MHz
-- bandwidth_seeds_high at passive_low (model): 12.77 MHz
-- bandwidth_seeds_high at passive_high (model): 13.57 MHz
-- phase_margin_seeds at cold (model): 37.02 deg
-- phase_margin_seeds at hot (model): 48.18 deg
-- phase_margin_seeds at passive_low (model): 48.17 deg
-- phase_margin_seeds at passive_high (model): 39.75 deg
+- pump_mismatch at passive_low (cp): 7.797 %
 
 Benches not run at the crossings
 --------------------------------
 
 - loop (lock_typical, lock, lock_frequency, model_agreement, spur, power, lock_flag, divide_count, correction_sign): the whole PLL, not a block's bench; lock, bandwidth and phase margin at the crossings come from the model bench, which fits the ring, pump and filter at the crossing.
-- offset (static_offset, offset_seed_margin): ref_rx, PFD and pump together over 20 seeds, not a block's shortest bench; the pump's (cp) and the PFD's (lock_window) shortest benches run there.
 - loop_full (no rows): the whole PLL on transistors for 600 ns, outside CI and not a block's bench.
 - logic (logic_bench, logic_cases, logic_reset): an RTL simulation that no corner bears on.
 
 Runs
 ----
 
-Each run is one `signoff sim` of one bench at one crossing, at the commit that the table names for each (0ddc7b2, 687f965, 866e02c, 948b627, b76b746, d3a8021). CPU is the user and system time of that command and its simulators, 11,048 s in all.
+Each run is one `signoff sim` of one bench at one crossing, at the commit that the table names for each (6f4e04e-dirty, ae026e8, ae026e8-dirty). CPU is the user and system time of that command and its simulators, 15,982 s in all.
 
 .. csv-table::
    :header: "Bench", "Case", "Commit", "Exit", "Wall (s)", "CPU (s)"
 
-   "bias", "cold", "866e02c", "0", "120", "85"
-   "bias", "hot", "866e02c", "0", "125", "91"
-   "bias", "passive_low", "866e02c", "0", "115", "85"
-   "bias", "passive_high", "866e02c", "0", "101", "89"
-   "buffer", "cold", "866e02c", "0", "660", "571"
-   "buffer", "hot", "866e02c", "0", "693", "580"
-   "buffer", "passive_low", "866e02c", "0", "659", "563"
-   "buffer", "passive_high", "866e02c", "0", "730", "561"
-   "cp", "cold", "d3a8021", "0", "8", "7"
-   "cp", "hot", "d3a8021", "0", "6", "4"
-   "cp", "passive_low", "d3a8021", "1, a row missed", "6", "5"
-   "cp", "passive_high", "d3a8021", "0", "9", "6"
-   "divider", "cold", "866e02c", "0", "184", "136"
-   "divider", "hot", "866e02c", "0", "102", "81"
-   "divider", "passive_low", "866e02c", "0", "190", "145"
-   "divider", "passive_high", "866e02c", "0", "98", "80"
-   "lock_window", "cold", "948b627", "0", "91", "90"
-   "lock_window", "hot", "948b627", "0", "132", "129"
-   "lock_window", "passive_low", "687f965", "0", "132", "128"
-   "lock_window", "passive_high", "b76b746", "0", "138", "127"
-   "model", "cold", "948b627", "1, a row missed", "671", "627"
-   "model", "hot", "948b627", "1, a row missed", "698", "658"
-   "model", "passive_low", "0ddc7b2", "1, a row missed", "639", "610"
-   "model", "passive_high", "687f965", "1, a row missed", "692", "653"
-   "preset", "cold", "948b627", "0", "221", "217"
-   "preset", "hot", "0ddc7b2", "0", "235", "225"
-   "preset", "passive_low", "687f965", "0", "239", "216"
-   "preset", "passive_high", "d3a8021", "0", "225", "210"
-   "ring", "cold", "866e02c", "0", "1,111", "1,025"
-   "ring", "hot", "866e02c", "0", "1,116", "1,030"
-   "ring", "passive_low", "866e02c", "0", "1,120", "1,037"
-   "ring", "passive_high", "866e02c", "0", "1,162", "976"
+   "bias", "cold", "6f4e04e-dirty", "0", "122", "122"
+   "bias", "hot", "6f4e04e-dirty", "0", "123", "123"
+   "bias", "passive_low", "6f4e04e-dirty", "0", "140", "141"
+   "bias", "passive_high", "6f4e04e-dirty", "0", "146", "147"
+   "buffer", "cold", "6f4e04e-dirty", "0", "262", "240"
+   "buffer", "hot", "6f4e04e-dirty", "0", "248", "230"
+   "buffer", "passive_low", "6f4e04e-dirty", "0", "244", "228"
+   "buffer", "passive_high", "6f4e04e-dirty", "0", "252", "238"
+   "cp", "cold", "6f4e04e-dirty", "0", "115", "115"
+   "cp", "hot", "6f4e04e-dirty", "0", "30", "30"
+   "cp", "passive_low", "6f4e04e-dirty", "1, a row missed", "23", "23"
+   "cp", "passive_high", "6f4e04e-dirty", "0", "50", "50"
+   "divider", "cold", "6f4e04e-dirty", "0", "60", "60"
+   "divider", "hot", "6f4e04e-dirty", "0", "33", "33"
+   "divider", "passive_low", "6f4e04e-dirty", "0", "59", "60"
+   "divider", "passive_high", "6f4e04e-dirty", "0", "34", "35"
+   "lock_window", "cold", "6f4e04e-dirty", "0", "288", "283"
+   "lock_window", "hot", "6f4e04e-dirty", "0", "288", "284"
+   "lock_window", "passive_low", "6f4e04e-dirty", "0", "286", "283"
+   "lock_window", "passive_high", "6f4e04e-dirty", "0", "286", "286"
+   "model", "cold", "ae026e8", "1: Not a sign-off. Schematic of ffnsd_stage, nsd_stage, band_bank, tspc_div2, bias and 8 more; runs in build/crossings/model-cold/run/spec", "198", "198"
+   "model", "hot", "ae026e8", "1, a row missed", "461", "408"
+   "model", "passive_low", "ae026e8", "1, a row missed", "439", "402"
+   "model", "passive_high", "ae026e8", "1, a row missed", "455", "414"
+   "offset", "cold", "ae026e8", "0", "1,764", "2,581"
+   "offset", "hot", "ae026e8", "0", "1,325", "2,239"
+   "offset", "passive_low", "ae026e8", "0", "1,486", "2,105"
+   "offset", "passive_high", "ae026e8-dirty", "0", "1,486", "2,490"
+   "preset", "cold", "6f4e04e-dirty", "0", "104", "99"
+   "preset", "hot", "6f4e04e-dirty", "0", "106", "101"
+   "preset", "passive_low", "6f4e04e-dirty", "0", "104", "97"
+   "preset", "passive_high", "6f4e04e-dirty", "0", "101", "96"
+   "ring", "cold", "ae026e8-dirty", "0", "512", "462"
+   "ring", "hot", "ae026e8-dirty", "0", "505", "462"
+   "ring", "passive_low", "6f4e04e-dirty", "0", "451", "412"
+   "ring", "passive_high", "6f4e04e-dirty", "0", "444", "406"

@@ -92,12 +92,12 @@ After rst_n rises, the reset synchronizer releases the logic two reference edges
 
 In the track step the lock detector raises locked after 32 consecutive cycles of phase_ok, so locked rises at the earliest 774 cycles (3.10 µs) after the bias step begins. A failed calibration check parks the loop at mid with cal_error high instead of acquiring. Once locked, phase_ok low in 4 of 8 cycles drops locked and sets the sticky loss bit.
 
-The model bench, which runs pll_ctrl in the behavioural loop, measured 3.107, 3.107 and 3.107 µs from reset release to locked at tt, ss and ff (model with the RTL, the clean-clone CI run of commit f09ea88).
+The model bench, which runs pll_ctrl in the behavioural loop, measured 3.107, 3.107 and 3.107 µs from reset release to locked at tt, ss and ff (model with the RTL, the clean-clone CI run of commit ae026e8).
 
 Specification
 -------------
 
-Every figure in the table comes from the clean-clone CI run of commit f09ea88 (`signoff run signoff/pll.toml`), whose verdict is OPEN. The rows are those of the specification and then the project's own, in the order of the sign-off configuration, and the Bench column names the bench of that run and, for the loop and model benches, the run within it. Rows marked stretch are printed but gate nothing. A corner marked no limit is one at which the row does not hold, and the figure there, where the bench printed one, is given for reference. Random jitter is an estimate from simulated sensitivities and device noise.
+Every figure in the table comes from the clean-clone CI run of commit ae026e8 (`signoff run signoff/pll.toml`), whose verdict is OPEN. The rows are those of the specification and then the project's own, in the order of the sign-off configuration, and the Bench column names the bench of that run and, for the loop and model benches, the run within it. Rows marked stretch are printed but gate nothing. A corner marked no limit is one at which the row does not hold, and the figure there, where the bench printed one, is given for reference. Random jitter is an estimate from simulated sensitivities and device noise.
 
 .. csv-table::
    :header: "Row", "Figure", "Limit", "tt", "ss", "ff", "Met", "Bench", "Source"
@@ -105,51 +105,53 @@ Every figure in the table comes from the clean-clone CI run of commit f09ea88 (`
    "band_margin", "4.0 GHz inside the tuning range of the band nearest 4.0 GHz at mid control, which the search picks, as a share of 4.0 GHz", "≥ 5 %", "11.54", "13.61", "15.86", "yes", "ring", "schematic"
    "band_overlap", "least overlap of adjacent bands, as a share of the faster band's lower edge", "≥ 5 %", "41.35", "36.72", "43.78", "yes", "ring", "schematic"
    "ffnsd_speedup", "FFNSD ring frequency over the same ring with its feed-forward devices removed", "≥ 1.3 x at tt (stretch)", "1.306", "1.33 (no limit)", "1.304 (no limit)", "yes (stretch)", "ring", "schematic"
-   "bandwidth", "closed-loop -3 dB bandwidth after pump trim", "≥ 4, ≤ 10 MHz", "5.264", "8.989", "5.131", "yes", "model", "model"
-   "phase_margin", "open-loop phase margin after pump trim", "≥ 50 deg", "63.14", "61.34", "57.31", "yes", "model", "model"
+   "bandwidth", "closed-loop -3 dB bandwidth after pump trim", "≥ 4, ≤ 10 MHz", "5.733", "9.467", "5.551", "yes", "model", "model"
+   "phase_margin", "open-loop phase margin after pump trim", "≥ 50 deg", "63.46", "60.77", "58.38", "yes", "model", "model"
    "lock_time", "reset release to lock flag, through band search and pump trim", "≤ 5 us", "3.107", "3.107", "3.107", "yes", "model", "model with the RTL"
-   "jitter", "estimated random jitter integrated from 1 to 100 MHz, from the model and noise budget", "≤ 4 ps at tt", "1.464", "no limit", "no limit", "yes", "model, noise budget", "model and schematic, an estimate"
-   "lock_typical", "largest divider-to-reference edge error over the last 20 reference cycles", "≤ 10 ps at tt", "0.4022", "1.927 (no limit)", "3.043 (no limit)", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
-   "lock", "largest divider-to-reference edge error over the last 20 reference cycles, every corner", "≤ 10 ps", "0.4022", "1.927", "3.043", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
-   "lock_frequency", "magnitude of the output frequency error from interpolated crossings over the last 20 reference cycles, every corner", "≤ 100 ppm", "8.148", "16.86", "21.66", "yes", "loop, lock run", "schematic"
-   "model_agreement", "largest model-to-transistor difference of the phase-step response, as a share of the step", "≤ 20 %", "4.741", "3.556", "10.36", "yes", "loop, step run and its model run", "schematic and model"
-   "spur", "from the reference-frequency ripple of the control voltage over the last 20 reference cycles", "≤ -33 dBc at ss", "-93.23 (no limit)", "-85.67", "-84.95 (no limit)", "yes", "loop, lock run", "schematic"
-   "power", "supply power of the transistor loop in lock", "≤ 20 mW at tt", "3.741", "2.418 (no limit)", "5.591 (no limit)", "yes", "loop, lock run", "schematic"
+   "jitter", "estimated random jitter integrated from 1 to 100 MHz, from the model and noise budget", "≤ 4 ps at tt", "1.405", "no limit", "no limit", "yes", "model, noise budget", "model and schematic, an estimate"
+   "lock_typical", "largest divider-to-reference edge error over the last 20 reference cycles", "≤ 10 ps at tt", "1.945", "1.404 (no limit)", "0.8943 (no limit)", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "lock", "largest divider-to-reference edge error over the last 20 reference cycles, every corner", "≤ 10 ps", "1.945", "1.404", "0.8943", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "lock_frequency", "magnitude of the output frequency error from interpolated crossings over the last 20 reference cycles, every corner", "≤ 100 ppm", "2.317", "28.97", "7.748", "yes", "loop, lock run", "schematic"
+   "model_agreement", "largest model-to-transistor difference of the phase-step response, as a share of the step", "≤ 20 %", "7.449", "5.389", "15.42", "yes", "loop, step run and its model run", "schematic and model"
+   "spur", "from the reference-frequency ripple of the control voltage over the last 20 reference cycles", "≤ -33 dBc at ss", "-88.93 (no limit)", "-84.49", "-83.94 (no limit)", "yes", "loop, lock run", "schematic"
+   "power", "supply power of the transistor loop in lock", "≤ 20 mW at tt", "3.781", "2.457 (no limit)", "5.633 (no limit)", "yes", "loop, lock run", "schematic"
    "duty_low", "lowest output duty cycle over the mismatch seeds", "≥ 45 %", "49", "49.02", "49.17", "yes", "buffer", "schematic"
    "duty_high", "highest output duty cycle over the mismatch seeds", "≤ 55 %", "51.3", "51.54", "51.44", "yes", "buffer", "schematic"
    "logic_bench", "failed checks of the self-checking bench", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
-   "logic_cases", "bench cases run: lock from a fast and a slow start, lock at both end codes, calibration that cannot succeed, loss of lock and relock with the reference stopped, reset during calibration, register access", "≥ 6 at tt", "17", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
+   "logic_cases", "bench cases run: lock from a fast and a slow start, lock at both end codes, calibration that cannot succeed, loss of lock and relock with the reference stopped, reset during calibration, register access", "≥ 6 at tt", "18", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
    "logic_reset", "outputs unknown after reset in Icarus", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
-   "setup_slack_slow", "worst setup slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.01759", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
-   "hold_slack_slow", "worst hold slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.03568", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
-   "setup_slack_fast", "worst setup slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.2821", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
-   "hold_slack_fast", "worst hold slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.02445", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "setup_slack_slow", "worst setup slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.0156", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "hold_slack_slow", "worst hold slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.03442", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "setup_slack_fast", "worst setup slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.2818", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "hold_slack_fast", "worst hold slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.02797", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
    "flow_derate", "timing derate applied to cells and nets, as read back from the timer", "≥ 5 % at tt", "5", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
    "route_violations", "detailed-route violations after the final check", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
-   "static_offset", "largest static phase offset at the trimmed pump code and three codes either side, identical edges at both PFD pins", "≤ 3 ps", "0.8174", "1.692", "3.533", "no, at ff", "offset", "schematic"
-   "offset_seed_margin", "least distance over 20 fixed mismatch seeds at the trimmed code from the static offset to the lock window's threshold on its side, threshold measured in the same bench", "≥ 5 ps", "-1.537", "6.71", "-30.85", "no, at tt, ff", "offset", "schematic"
+   "static_offset", "largest static phase offset at the trimmed pump code and three codes either side, identical edges at both PFD pins", "≤ 3 ps", "1.316", "0.8956", "0.3938", "yes", "offset", "schematic"
+   "offset_seed_margin", "least distance over 20 fixed mismatch seeds at the trimmed code from the static offset to the lock window's threshold on its side, threshold measured in the same bench", "≥ 5 ps", "28.52", "33.05", "27.94", "yes", "offset", "schematic"
    "ring_mode", "every band at the three control points oscillates in the intended mode, and the ring started in its slower mode at code 0 ends in it", "≥ 1", "1", "1", "1", "yes", "ring", "schematic"
    "divider_fast", "division ratio at the corner's highest ring frequency (8 GHz at ff)", "exactly 16", "16", "16", "16", "yes", "divider", "schematic"
    "divider_slow", "division ratio at the corner's lowest ring frequency (2 GHz at ss), dynamic nodes holding", "exactly 16", "16", "16", "16", "yes", "divider", "schematic"
    "bias_start", "the bias settles within 10% by 1 us from a 100 ns supply ramp", "≥ 1", "1", "1", "1", "yes", "bias", "schematic"
-   "pump_mismatch", "worst up/down current mismatch at code 20 over the control window", "≤ 5 %", "2.042", "4.034", "1.843", "yes", "cp", "schematic"
+   "pump_mismatch", "worst up/down current mismatch over the control window, at code 20 and at the highest code the trim may choose", "≤ 5 %", "1.32", "4.535", "0.9307", "yes", "cp", "schematic"
+   "pump_current_spread", "sigma over 20 fixed mismatch seeds of ln I, I the mean of the up and down currents at code 21 with vctrl at vdd/2", "≤ 20 %", "6.756", "4.828", "8.773", "yes", "cp", "schematic"
+   "pump_ratio_spread", "sigma over the same 20 seeds of the up current less the down current, as a share of their mean", "≤ 10 %", "5.58", "3.893", "7.193", "yes", "cp", "schematic"
    "preset_settle", "error left on C1 of a 0.1 V step after 16 reference cycles", "≤ 0.2 %", "0.001145", "0.05616", "3.7e-05", "yes", "preset", "schematic"
    "window_lead_10ps", "phase_ok reads in lock with the divider leading by 10 ps", "≥ 1", "1", "1", "1", "yes", "lock_window", "schematic"
    "window_lead_50ps", "phase_ok reads out of lock with the divider leading by 50 ps", "≥ 1", "1", "1", "1", "yes", "lock_window", "schematic"
    "window_lag_10ps", "phase_ok reads in lock with the divider lagging by 10 ps", "≥ 1", "1", "1", "1", "yes", "lock_window", "schematic"
    "window_lag_50ps", "phase_ok reads out of lock with the divider lagging by 50 ps", "≥ 1", "1", "1", "1", "yes", "lock_window", "schematic"
-   "lock_flag", "least phase_ok level over the last 20 reference cycles of the settling run, as a share of vdd", "≥ 0.9", "0.9998", "0.9998", "0.9998", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "lock_flag", "least phase_ok level over the last 20 reference cycles of the settling run, as a share of vdd", "≥ 0.9", "0.9999", "0.9999", "0.9998", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
    "divide_count", "clk_out cycles in every reference cycle of the transistor run started in lock", "exactly 16", "16", "16", "16", "yes", "loop, lock run", "schematic"
    "correction_sign", "the transistor loop started in lock corrects a 20 ps reference offset in the right direction", "≥ 1", "1", "1", "1", "yes", "loop, lock run", "schematic"
    "model_lock", "the control logic in the model raises locked, and never cal_error, from reset release through band search, trim and acquisition", "≥ 1", "1", "1", "1", "yes", "model", "model with the RTL"
-   "bandwidth_seeds_low", "least closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 4 MHz", "1.75", "3.398", "1.482", "no, at tt, ss, ff", "model", "model, pump currents from the schematic"
-   "bandwidth_seeds_high", "largest closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≤ 10 MHz", "12.07", "14.47", "14.15", "no, at tt, ss, ff", "model", "model, pump currents from the schematic"
-   "phase_margin_seeds", "least phase margin after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 50 deg", "44.82", "53.91", "28.68", "no, at tt, ff", "model", "model, pump currents from the schematic"
+   "bandwidth_seeds_low", "least closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 4 MHz", "5.379", "8.925", "5.216", "yes", "model", "model, pump currents from the schematic"
+   "bandwidth_seeds_high", "largest closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≤ 10 MHz", "7.133", "11.04", "7.082", "no, at ss", "model", "model, pump currents from the schematic"
+   "phase_margin_seeds", "least phase margin after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 50 deg", "63.24", "58.78", "57.55", "yes", "model", "model, pump currents from the schematic"
 
 Margins over wire loads and crossings
 -------------------------------------
 
-Two studies outside CI repeat the rows away from the three corners, and their figures below are taken from their own documents. Both ran at the older commits named below, not at that of the clean-clone CI run of commit f09ea88, so a design change made after a study's commit is not in its figures. Figures come from the schematic netlists, except the model bench's rows, which come from the behavioural model fitted at the same conditions by the same bench.
+Two studies outside CI repeat the rows away from the three corners, and their figures below are taken from their own documents. Both ran at the older commits named below, not at that of the clean-clone CI run of commit ae026e8, so a design change made after a study's commit is not in its figures. Figures come from the schematic netlists, except the model bench's rows, which come from the behavioural model fitted at the same conditions by the same bench.
 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
@@ -195,6 +197,8 @@ Every local net of the schematics carries 0.15 fF of wire at the CI corners. The
    "divider_slow", "exactly 16", "16", "16", "16", "866e02c", "schematic"
    "bias_start", "≥ 1", "1", "1", "1", "866e02c", "schematic"
    "pump_mismatch", "≤ 5 %", "2.042", "4.034", "1.844", "866e02c", "schematic"
+   "pump_current_spread", "≤ 20 %", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "pump_ratio_spread", "≤ 10 %", "not in the study", "not in the study", "not in the study", "none", "schematic"
    "preset_settle", "≤ 0.2 %", "0.001448", "0.06546", "3.8e-05", "866e02c", "schematic"
    "window_lead_10ps", "≥ 1", "1", "1", "1", "866e02c", "schematic"
    "window_lead_50ps", "≥ 1", "1", "1", "1", "866e02c", "schematic"
@@ -215,26 +219,26 @@ Every local net of the schematics carries 0.15 fF of wire at the CI corners. The
 Corner crossings
 ~~~~~~~~~~~~~~~~
 
-The CI corners pair slow devices with the hot end and low supply, and fast devices with the cold end and high supply. The crossing study (`make crossings`) ran each block's shortest bench and the model bench at the other ends at commits 0ddc7b2, 687f965, 866e02c, 948b627, b76b746, d3a8021, and its document sets each row beside the clean-clone CI run of commit 0e6a7a0. The crossings are cold (ss at 0.665 V and -40 °C), hot (ff at 0.665 V and 125 °C), passive_low (ss devices with rscale and cscale at 0.8), passive_high (ff devices with rscale and cscale at 1.2).
+The CI corners pair slow devices with the hot end and low supply, and fast devices with the cold end and high supply. The crossing study (`make crossings`) ran each block's shortest bench, the offset bench and the model bench at the other ends at commits 6f4e04e-dirty, ae026e8, ae026e8-dirty, and its document sets each row beside the clean-clone CI run of commit ae026e8. The crossings are cold (ss at 0.665 V and -40 °C), hot (ff at 0.665 V and 125 °C), passive_low (ss devices with rscale and cscale at 0.8), passive_high (ff devices with rscale and cscale at 1.2).
 
 .. csv-table::
    :header: "Row", "Limit", "cold", "hot", "passive_low", "passive_high", "Commit", "Source"
 
-   "band_margin", "≥ 5 %", "17.36", "8.151", "9.333", "13.82", "866e02c", "schematic"
-   "band_overlap", "≥ 5 %", "41.45", "36.02", "36.91", "43.78", "866e02c", "schematic"
-   "ffnsd_speedup", "≥ 1.3 x at tt (stretch)", "1.205", "1.343", "1.321", "1.316", "866e02c", "schematic"
-   "bandwidth", "≥ 4, ≤ 10 MHz", "4.622", "7.411", "7.38", "4.465", "0ddc7b2, 687f965, 948b627", "model"
-   "phase_margin", "≥ 50 deg", "64.66", "61.09", "61.06", "64.63", "0ddc7b2, 687f965, 948b627", "model"
-   "lock_time", "≤ 5 us", "3.107", "3.107", "3.107", "3.107", "0ddc7b2, 687f965, 948b627", "model with the RTL"
-   "jitter", "≤ 4 ps at tt", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model and schematic, an estimate"
+   "band_margin", "≥ 5 %", "17.36", "8.151", "9.333", "13.82", "6f4e04e-dirty, ae026e8-dirty", "schematic"
+   "band_overlap", "≥ 5 %", "41.45", "36.02", "36.91", "43.78", "6f4e04e-dirty, ae026e8-dirty", "schematic"
+   "ffnsd_speedup", "≥ 1.3 x at tt (stretch)", "1.205", "1.343", "1.321", "1.316", "6f4e04e-dirty, ae026e8-dirty", "schematic"
+   "bandwidth", "≥ 4, ≤ 10 MHz", "failed (exit 1)", "7.141", "7.705", "4.903", "ae026e8", "model"
+   "phase_margin", "≥ 50 deg", "failed (exit 1)", "60.85", "61.31", "64.67", "ae026e8", "model"
+   "lock_time", "≤ 5 us", "failed (exit 1)", "3.107", "3.107", "3.107", "ae026e8", "model with the RTL"
+   "jitter", "≤ 4 ps at tt", "failed (exit 1)", "no limit", "no limit", "no limit", "ae026e8", "model and schematic, an estimate"
    "lock_typical", "≤ 10 ps at tt", "not run", "not run", "not run", "not run", "none", "ring and divider fitted, the rest schematic"
    "lock", "≤ 10 ps", "not run", "not run", "not run", "not run", "none", "ring and divider fitted, the rest schematic"
    "lock_frequency", "≤ 100 ppm", "not run", "not run", "not run", "not run", "none", "schematic"
    "model_agreement", "≤ 20 %", "not run", "not run", "not run", "not run", "none", "schematic and model"
    "spur", "≤ -33 dBc at ss", "not run", "not run", "not run", "not run", "none", "schematic"
    "power", "≤ 20 mW at tt", "not run", "not run", "not run", "not run", "none", "schematic"
-   "duty_low", "≥ 45 %", "49.99", "48.92", "48.39", "49.25", "866e02c", "schematic"
-   "duty_high", "≤ 55 %", "51.97", "51.54", "51.39", "51.2", "866e02c", "schematic"
+   "duty_low", "≥ 45 %", "49.99", "48.92", "48.39", "49.25", "6f4e04e-dirty", "schematic"
+   "duty_high", "≤ 55 %", "51.97", "51.54", "51.39", "51.2", "6f4e04e-dirty", "schematic"
    "logic_bench", "≤ 0 at tt", "not run", "not run", "not run", "not run", "none", "RTL in Icarus"
    "logic_cases", "≥ 6 at tt", "not run", "not run", "not run", "not run", "none", "RTL in Icarus"
    "logic_reset", "≤ 0 at tt", "not run", "not run", "not run", "not run", "none", "RTL in Icarus"
@@ -244,35 +248,36 @@ The CI corners pair slow devices with the hot end and low supply, and fast devic
    "hold_slack_fast", "≥ 0 ns at tt", "no run", "no run", "no run", "no run", "no run", "routed layout of the logic"
    "flow_derate", "≥ 5 % at tt", "no run", "no run", "no run", "no run", "no run", "routed layout of the logic"
    "route_violations", "≤ 0 at tt", "no run", "no run", "no run", "no run", "no run", "routed layout of the logic"
-   "static_offset", "≤ 3 ps", "not run", "not run", "not run", "not run", "none", "schematic"
-   "offset_seed_margin", "≥ 5 ps", "not run", "not run", "not run", "not run", "none", "schematic"
-   "ring_mode", "≥ 1", "1", "1", "1", "1", "866e02c", "schematic"
-   "divider_fast", "exactly 16", "16", "16", "16", "16", "866e02c", "schematic"
-   "divider_slow", "exactly 16", "16", "16", "16", "16", "866e02c", "schematic"
-   "bias_start", "≥ 1", "1", "1", "1", "1", "866e02c", "schematic"
-   "pump_mismatch", "≤ 5 %", "0.8879", "4.786", "5.218", "1.928", "d3a8021", "schematic"
-   "preset_settle", "≤ 0.2 %", "0.07079", "3e-05", "7.2e-05", "0.01115", "0ddc7b2, 687f965, 948b627, d3a8021", "schematic"
-   "window_lead_10ps", "≥ 1", "1", "1", "1", "1", "687f965, 948b627, b76b746", "schematic"
-   "window_lead_50ps", "≥ 1", "1", "1", "1", "1", "687f965, 948b627, b76b746", "schematic"
-   "window_lag_10ps", "≥ 1", "1", "1", "1", "1", "687f965, 948b627, b76b746", "schematic"
-   "window_lag_50ps", "≥ 1", "1", "1", "1", "1", "687f965, 948b627, b76b746", "schematic"
+   "static_offset", "≤ 3 ps", "1.424", "0.5872", "0.9387", "1.592", "ae026e8, ae026e8-dirty", "schematic"
+   "offset_seed_margin", "≥ 5 ps", "18.59", "36.15", "39.23", "25.62", "ae026e8, ae026e8-dirty", "schematic"
+   "ring_mode", "≥ 1", "1", "1", "1", "1", "6f4e04e-dirty, ae026e8-dirty", "schematic"
+   "divider_fast", "exactly 16", "16", "16", "16", "16", "6f4e04e-dirty", "schematic"
+   "divider_slow", "exactly 16", "16", "16", "16", "16", "6f4e04e-dirty", "schematic"
+   "bias_start", "≥ 1", "1", "1", "1", "1", "6f4e04e-dirty", "schematic"
+   "pump_mismatch", "≤ 5 %", "0.4778", "4.478", "7.797", "0.9404", "6f4e04e-dirty", "schematic"
+   "pump_current_spread", "≤ 20 %", "8.772", "4.813", "4.571", "9.036", "6f4e04e-dirty", "schematic"
+   "pump_ratio_spread", "≤ 10 %", "7.225", "3.901", "3.609", "7.413", "6f4e04e-dirty", "schematic"
+   "preset_settle", "≤ 0.2 %", "0.07079", "3e-05", "7.2e-05", "0.01115", "6f4e04e-dirty", "schematic"
+   "window_lead_10ps", "≥ 1", "1", "1", "1", "1", "6f4e04e-dirty", "schematic"
+   "window_lead_50ps", "≥ 1", "1", "1", "1", "1", "6f4e04e-dirty", "schematic"
+   "window_lag_10ps", "≥ 1", "1", "1", "1", "1", "6f4e04e-dirty", "schematic"
+   "window_lag_50ps", "≥ 1", "1", "1", "1", "1", "6f4e04e-dirty", "schematic"
    "lock_flag", "≥ 0.9", "not run", "not run", "not run", "not run", "none", "ring and divider fitted, the rest schematic"
    "divide_count", "exactly 16", "not run", "not run", "not run", "not run", "none", "schematic"
    "correction_sign", "≥ 1", "not run", "not run", "not run", "not run", "none", "schematic"
-   "model_lock", "≥ 1", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model with the RTL"
-   "bandwidth_seeds_low", "≥ 4 MHz", "0.8976", "3.215", "3.214", "0.9936", "0ddc7b2, 687f965, 948b627", "model, pump currents from the schematic"
-   "bandwidth_seeds_high", "≤ 10 MHz", "16.57", "12.78", "12.77", "13.57", "0ddc7b2, 687f965, 948b627", "model, pump currents from the schematic"
-   "phase_margin_seeds", "≥ 50 deg", "37.02", "48.18", "48.17", "39.75", "0ddc7b2, 687f965, 948b627", "model, pump currents from the schematic"
+   "model_lock", "≥ 1", "failed (exit 1)", "1", "1", "1", "ae026e8", "model with the RTL"
+   "bandwidth_seeds_low", "≥ 4 MHz", "failed (exit 1)", "6.704", "7.246", "4.51", "ae026e8", "model, pump currents from the schematic"
+   "bandwidth_seeds_high", "≤ 10 MHz", "failed (exit 1)", "8.25", "8.939", "6.545", "ae026e8", "model, pump currents from the schematic"
+   "phase_margin_seeds", "≥ 50 deg", "failed (exit 1)", "60.37", "60.95", "63.83", "ae026e8", "model, pump currents from the schematic"
 
 - loop was not run: the whole PLL, not a block's bench; lock, bandwidth and phase margin at the crossings come from the model bench, which fits the ring, pump and filter at the crossing.
-- offset was not run: ref_rx, PFD and pump together over 20 seeds, not a block's shortest bench; the pump's (cp) and the PFD's (lock_window) shortest benches run there.
 - loop_full was not run: the whole PLL on transistors for 600 ns, outside CI and not a block's bench.
 - logic was not run: an RTL simulation that no corner bears on.
 
 Power
 -----
 
-Supply power in mW by block, from the benches of the clean-clone CI run of commit f09ea88 (schematic netlists). The rest of the PLL is not measured on its own but is the difference between the loop's total and the three blocks that their own benches measure, so it also carries any difference in operating point between those benches and the loop.
+Supply power in mW by block, from the benches of the clean-clone CI run of commit ae026e8 (schematic netlists). The rest of the PLL is not measured on its own but is the difference between the loop's total and the three blocks that their own benches measure, so it also carries any difference in operating point between those benches and the loop.
 
 .. csv-table::
    :header: "Block", "tt", "ss", "ff", "Figure", "What"
@@ -280,29 +285,29 @@ Supply power in mW by block, from the benches of the clean-clone CI run of commi
    "Ring", "3.399", "2.129", "5.344", "ring.power_mw", "the ring alone at the band nearest 4.0 GHz, control at mid (its divider stage and buffer run from a supply of their own in that bench)"
    "Output buffer", "0.1424", "0.1302", "0.1705", "buffer.power_mw", "into 50 fF, without mismatch"
    "Divider", "0.007334", "0.006576", "0.008532", "divider.power_uw", "div16 clocked at 4.0 GHz"
-   "Rest of the PLL", "0.1921", "0.1528", "0.06826", "difference", "PFD, lock window, receivers, pump, amplifier, bias and preset, as the total less the three blocks above"
-   "Total", "3.741", "2.418", "5.591", "loop.power_mw", "the transistor loop in lock (lock run)"
+   "Rest of the PLL", "0.2325", "0.1915", "0.1105", "difference", "PFD, lock window, receivers, pump, amplifier, bias and preset, as the total less the three blocks above"
+   "Total", "3.781", "2.457", "5.633", "loop.power_mw", "the transistor loop in lock (lock run)"
 
 CPU time
 --------
 
-CPU seconds that each bench of the clean-clone CI run of commit f09ea88 printed for its own processes (total_cpu_s where the bench prints one, which the loop bench and the model bench's noise budget do, and cpu_s otherwise). The run's verdict is OPEN.
+CPU seconds that each bench of the clean-clone CI run of commit ae026e8 printed for its own processes (total_cpu_s where the bench prints one, which the loop bench and the model bench's noise budget do, and cpu_s otherwise). The run's verdict is OPEN.
 
 .. csv-table::
    :header: "Bench", "tt", "ss", "ff", "Sum"
 
-   "offset", "582", "540", "640", "1,762"
-   "ring", "470", "506", "453", "1,429"
-   "divider", "22", "57", "30", "108"
-   "bias", "29", "30", "30", "89"
-   "cp", "1", "1", "2", "4"
-   "preset", "82", "83", "82", "247"
-   "lock_window", "47", "48", "47", "142"
-   "loop", "890", "886", "845", "2,621"
-   "model", "494", "302", "326", "1,121"
-   "flow", "546", "no corner", "no corner", "546"
-   "buffer", "237", "221", "229", "686"
-   "Sum", "3,400", "2,673", "2,683", "8,755"
+   "offset", "2,345", "2,160", "2,609", "7,113"
+   "ring", "497", "561", "494", "1,553"
+   "divider", "24", "71", "43", "138"
+   "bias", "171", "168", "151", "490"
+   "cp", "41", "27", "39", "106"
+   "preset", "91", "87", "89", "268"
+   "lock_window", "309", "318", "300", "927"
+   "loop", "2,778", "2,789", "2,629", "8,196"
+   "model", "820", "470", "522", "1,812"
+   "flow", "677", "no corner", "no corner", "677"
+   "buffer", "320", "318", "333", "972"
+   "Sum", "8,071", "6,970", "7,209", "22,250"
 
 The logic bench prints no CPU figure, so the sums leave them out.
 
@@ -312,19 +317,19 @@ Plots
 .. figure:: plots/tuning_tt.png
    :alt: tuning curves
 
-   Tuning curves of every band, the ring bench at tt (schematic), from the clean-clone CI run of commit f09ea88.
+   Tuning curves of every band, the ring bench at tt (schematic), from the clean-clone CI run of commit ae026e8.
 
 .. figure:: plots/lock_tt.png
    :alt: lock transient
 
-   Lock transient, the loop bench at tt: vctrl of the settling run, and the divider-to-reference edge error at the PFD pins after the release and the 100 ps step, in the settling run, the transistor step run and the model's repeat of the step run (model over transistors), from the clean-clone CI run of commit f09ea88.
+   Lock transient, the loop bench at tt: vctrl of the settling run, and the divider-to-reference edge error at the PFD pins after the release and the 100 ps step, in the settling run, the transistor step run and the model's repeat of the step run (model over transistors), from the clean-clone CI run of commit ae026e8.
 
 .. figure:: plots/phase_noise_tt.png
    :alt: phase noise by source
 
-   Phase noise by source, the model bench's noise budget at tt (an estimate from the model and the schematic's device noise), from the clean-clone CI run of commit f09ea88.
+   Phase noise by source, the model bench's noise budget at tt (an estimate from the model and the schematic's device noise), from the clean-clone CI run of commit ae026e8.
 
 .. figure:: plots/logic_layout.png
    :alt: routed layout of the logic
 
-   Routed layout of pll_ctrl, the flow bench (routed layout of the logic), from the clean-clone CI run of commit f09ea88.
+   Routed layout of pll_ctrl, the flow bench (routed layout of the logic), from the clean-clone CI run of commit ae026e8.

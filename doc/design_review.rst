@@ -319,7 +319,7 @@ the README.
        down currents match within 5% over the window at ss (doc/notes/charge_pump.md).
      - cp bench rows pump_current_spread (6.8, 4.8 and 8.8% at tt, ss and ff) and
        pump_ratio_spread (5.6, 3.9 and 7.2%); the logic bench case trim_ceiling. pump_mismatch at
-       the passive_low crossing stays missed (7.95% at code 26) and is listed in signoff/pending.
+       the passive_low crossing stays missed (7.80% at code 26, doc/crossings.rst) and is listed in signoff/pending.
    * - M2
      - The worst seed's offset was the steering switches' fixed charge (-0.128 fC a cycle at ff)
        and the amplifier's offset across the switch node, both over a small current, and the static

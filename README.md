@@ -53,17 +53,17 @@ datasheet lists every row, the own rows of the divider, bias, preset and lock wi
 | Band and pump code that the logic chose | | 14, 20 | 2, 22 | 31, 20 | | model | model with the RTL |
 | The logic raises locked in the model (own row) | 1 | 1 | 1 | 1 | met | model | model with the RTL |
 | Lock time from reset release (µs) | at most 5 | 3.107 | 3.107 | 3.107 | +37.9% (tt, 0.15 fF, 0e6a7a0) | model | model with the RTL |
-| Closed-loop bandwidth (MHz) | 4 to 10 | 5.73 | 9.47 | 5.55 | +5.3% (ss, this run) | model | model |
+| Closed-loop bandwidth (MHz) | 4 to 10 | 5.73 | 9.47 | 5.55 | +5.3% (ss, this run); the model stopped at the cold crossing | model | model |
 | Phase margin (degrees) | at least 50 | 63.5 | 60.8 | 58.4 | +16.8% (ff, this run) | model | model |
-| Bandwidth over 20 mismatch seeds (MHz) | 4 to 10 (own rows) | 5.38 to 7.13 | 8.92 to 11.04 | 5.22 to 7.08 | -10.4% (ss, this run) | model | model, pump currents from the schematic |
+| Bandwidth over 20 mismatch seeds (MHz) | 4 to 10 (own rows) | 5.38 to 7.13 | 8.92 to 11.04 | 5.22 to 7.08 | -10.4% (ss, this run); the model stopped at the cold crossing | model | model, pump currents from the schematic |
 | Least phase margin over 20 seeds (degrees) | at least 50 (own row) | 63.2 | 58.8 | 57.5 | +15.1% (ff, this run) | model | model, pump currents from the schematic |
 | Random jitter, 1 to 100 MHz (ps rms, estimate) | at most 4 at tt | 1.40 | | | +64.9% (tt, this run) | model, noise budget | model and schematic |
 | Static offset at the trimmed code (ps) | | 1.15 | 0.84 | 0.11 | | offset | schematic |
-| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 1.32 | 0.90 | 0.39 | +56.1% (tt, this run) | offset | schematic |
-| Worst static offset over 20 seeds, and its distance to the lock window's edge (ps) | distance at least 5 (own row) | 8.49, 28.5 | 8.95, 33.1 | 7.09, 27.9 | +459% (ff, this run) | offset | schematic |
-| Pump up/down mismatch, codes 20 and 26 (%) | at most 5 (own row) | 1.32 | 4.54 | 0.93 | +9.3% (ss, this run) | cp | schematic |
-| Pump current spread over 20 seeds, sigma of ln I (%) | at most 20 (own row) | 6.76 | 4.83 | 8.77 | +56.1% (ff, this run) | cp | schematic |
-| Pump up/down spread over 20 seeds, sigma (%) | at most 10 (own row) | 5.58 | 3.89 | 7.19 | +28.1% (ff, this run) | cp | schematic |
+| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 1.32 | 0.90 | 0.39 | +46.9% (crossing passive_high, ae026e8) | offset | schematic |
+| Worst static offset over 20 seeds, and its distance to the lock window's edge (ps) | distance at least 5 (own row) | 8.49, 28.5 | 8.95, 33.1 | 7.09, 27.9 | +272% (crossing cold, ae026e8) | offset | schematic |
+| Pump up/down mismatch, codes 20 and 26 (%) | at most 5 (own row) | 1.32 | 4.54 | 0.93 | -55.9% (crossing passive_low, ae026e8) | cp | schematic |
+| Pump current spread over 20 seeds, sigma of ln I (%) | at most 20 (own row) | 6.76 | 4.83 | 8.77 | +54.8% (crossing passive_high, ae026e8) | cp | schematic |
+| Pump up/down spread over 20 seeds, sigma (%) | at most 10 (own row) | 5.58 | 3.89 | 7.19 | +25.9% (crossing passive_high, ae026e8) | cp | schematic |
 | Lock window threshold, divider leading and lagging (ps) | 10 in, 50 out (own rows) | 37, 36 | 41, 40 | 35, 34 | met | lock_window | schematic |
 | Preset settling error after 16 cycles (%) | at most 0.2 (own row) | 0.0011 | 0.056 | 3.7e-05 | +64.6% (crossing cold, 948b627) | preset | schematic |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 18, 0 | | | +183.3% (tt, 0.15 fF, 0e6a7a0) | logic | RTL in Icarus |
@@ -96,7 +96,7 @@ code 26, the highest whose currents match over the window at ss.
 Still missed and listed in `signoff/pending`: the largest bandwidth over the seeds at ss (11.04 MHz
 against at most 10), because the nominal bandwidth at ss is already 9.47 MHz. The pump's unit current
 follows absolute temperature and the trim sees only the oscillator gain, so a trim on the loop gain is
-what closes it. The pump's up/down mismatch at the passive_low crossing (7.95% at code 26, where the
+what closes it. The pump's up/down mismatch at the passive_low crossing (7.80% at code 26, where the
 bias current follows 1/rscale) is listed there too.
 
 ![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png) ![phase noise](doc/plots/phase_noise_tt.png)
@@ -111,16 +111,18 @@ flow bench's routed pll_ctrl from that run (about 28 by 28 µm, metal 1 to 5).
 
 The Least margin column is the smallest distance to the limit, as a share of the limit, over the
 three corners of a clean-clone CI run, the wire-load study (every bench at 0.30 fF on every local
-net, `make wire-study`, doc/wire_load_study.rst) and the crossings (each block's shortest bench and
-the model at ss with 0.665 V and -40 °C, ff with 0.665 V and 125 °C, and with the passive spread
+net, `make wire-study`, doc/wire_load_study.rst) and the crossings (each block's shortest bench, the
+offset bench and the model at ss with 0.665 V and -40 °C, ff with 0.665 V and 125 °C, and with the passive spread
 reversed, `make crossings`, doc/crossings.rst). Each names its run by commit. The loop filter
 (doc/notes/loop.md) and the lock window's output inverter (doc/notes/pfd.md) were changed after the
 wire-load study to raise the rows with the least margin that were met, and the model, preset,
 lock_window and loop benches were repeated at 0.30 fF after those changes, at the commits that the
-column names. Rows marked "this run" come from the three corners of this run alone, because their
-benches run the rebuilt bias, pump, amplifier or lock window, and the wire-load study has not been
-repeated on those cells. The lock window's thresholds at the crossings and at 0.30 fF are in
-doc/notes/pfd.md.
+column names. Rows marked "this run" or ae026e8 come from this run's corners and the crossings of
+the same cells (`make crossings` from the working tree of ae026e8 and of the next commit, which
+changed only documents and pending, so doc/crossings.rst labels some runs 6f4e04e-dirty). The
+wire-load study has not been repeated on the rebuilt bias, pump, amplifier and lock window. The
+model bench stopped at the cold crossing in its pump fit (doc/notes/model.md, listed in
+signoff/pending).
 
 ## Planted faults
 
