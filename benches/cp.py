@@ -208,8 +208,8 @@ def main():
 
     middle = POINTS // 2
     droop = 0.0
+    mismatches = {code: mismatch_pct(*currents[code]) for code in CODES}
     for code in CODES:
-        mismatch_pct(*currents[code])
         droop = max(droop, droop_pct(currents[code][0]), droop_pct(currents[code][1]))
         for label, index in (("low", 0), ("mid", middle), ("high", POINTS - 1)):
             report(f"icp{code}_up_{label}_ua", currents[code][0][index] * 1e6)
@@ -218,8 +218,8 @@ def main():
     up, down = currents[NOMINAL_CODE]
     report("icp20_ua", (up[middle] + down[middle]) / 2 * 1e6)
     for code in CODES:
-        report(f"mismatch_code{code}_pct", mismatch_pct(*currents[code]))
-    report("mismatch_pct", max(mismatch_pct(*currents[code]) for code in MISMATCH_CODES))
+        report(f"mismatch_code{code}_pct", mismatches[code])
+    report("mismatch_pct", max(mismatches[code] for code in MISMATCH_CODES))
     report("droop_pct", droop)
     report("buffer_offset_mv", offset * 1e3)
 
@@ -230,7 +230,8 @@ def main():
         report(f"seed{seed:02d}_up_ua", up_a * 1e6)
         report(f"seed{seed:02d}_down_ua", down_a * 1e6)
     mean = (up + down) / 2
-    worst = ratios(up, down)[np.argmax(np.abs(ratios(up, down)))]
+    seed_ratios = ratios(up, down)
+    worst = seed_ratios[np.argmax(np.abs(seed_ratios))]
     report("mismatch_devices", devices)
     report("seed_current_min_ua", mean.min() * 1e6)
     report("seed_current_max_ua", mean.max() * 1e6)

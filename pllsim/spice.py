@@ -123,11 +123,6 @@ def deck_time(seconds):
     return text, float(text)
 
 
-def nodeset_line(values):
-    """A .nodeset line from {node: volts}."""
-    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in values.items())
-
-
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)\b", re.MULTILINE)
 
 # ngspice writes its notes and warnings to stderr unbuffered, so one can land inside a printed line of the log.

@@ -110,11 +110,6 @@ def test_deck_that_quits_early_raises(tmp_path):
         run_deck(DIVIDER.format(ending="quit\necho DECK-END"), tmp_path)
 
 
-def test_nodeset_line_keeps_the_order_and_six_digits():
-    from pllsim.spice import nodeset_line
-    assert nodeset_line({"nbias": 0.2482603, "xbias.enb": 0.0}) == ".nodeset v(nbias)=0.24826 v(xbias.enb)=0"
-
-
 def test_short_step_stop_is_read_from_the_log(tmp_path):
     from pllsim.spice import stopped_on_short_step
     log = tmp_path / "run.log"
