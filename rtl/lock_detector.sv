@@ -2,13 +2,15 @@
 
 // Lock detector. good_cycles counts consecutive cycles of phase_ok and stops at
 // 31, and the 32nd raises locked. Once locked, phase_ok low in 4 of the last 8
-// cycles drops it, pulses dropped and starts the count again. rst_n also comes
+// cycles drops it, pulses dropped and starts the count again. A reference fault
+// (clear) starts the count again and drops locked the same way. rst_n also comes
 // from the reference watchdog, which clears the count and locked without a
 // reference edge.
 module lock_detector (
     input  logic clk_ref,
     input  logic rst_n,
     input  logic enable,
+    input  logic clear,
     input  logic phase_ok,
     output logic locked,
     output logic dropped
@@ -40,6 +42,11 @@ module lock_detector (
             history     <= '0;
             locked      <= 1'b0;
             dropped     <= 1'b0;
+        end else if (clear) begin
+            good_cycles <= '0;
+            history     <= '0;
+            locked      <= 1'b0;
+            dropped     <= locked;
         end else begin
             history <= window[6:0];
             dropped <= 1'b0;

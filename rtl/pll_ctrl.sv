@@ -14,7 +14,7 @@ module pll_ctrl (
     output logic [15:0] bus_rdata,
     output logic [4:0]  band,
     output logic [5:0]  icp,
-    output logic        bias_en, pump_en, hold_low, hold_mid, hold_high,
+    output logic        bias_en, pump_en, force_up, force_dn, hold_low, hold_mid, hold_high,
     output logic        locked, loss, cal_error, busy
 );
 
@@ -23,27 +23,39 @@ module pll_ctrl (
     logic        watchdog_clear_n;
     logic        lock_rst_n;
     logic        ref_lost;
+    logic [1:0]  phase;
+    logic        fault_toggle;
+    logic        fault;
+    logic        phase_good;
     logic        restart;
     logic        manual;
     logic [4:0]  manual_band;
     logic [5:0]  manual_icp;
     logic        cal_fail;
     logic [3:0]  state;
-    logic        track;
+    logic        ref_fault;
+    logic [2:0]  faults;
+    logic        detect;
+    logic        lock_clear;
     logic        counter_clear;
     logic        counter_gate;
+    logic        counter_down;
     logic        counter_capture;
     logic        begin_search;
     logic        trial_end;
     logic        neighbour_end;
     logic        low_end;
     logic        high_end;
+    logic        loop_end;
+    logic        probe_load;
     logic        trim_start;
     logic        trim_load;
     logic        manual_load;
     logic [11:0] count;
     logic [11:0] count_low;
     logic [11:0] count_high;
+    logic [11:0] loop_gain;
+    logic [5:0]  ceiling;
     logic        lock_dropped;
 
     // resets
@@ -57,23 +69,31 @@ module pll_ctrl (
 
     ref_watchdog watchdog (
         .clk_ref(clk_ref), .ref_rst_n(ref_rst_n), .div4(div4), .div4_rst_n(div4_rst_n),
-        .ref_lost(ref_lost)
+        .phase(phase), .ref_lost(ref_lost), .fault_toggle(fault_toggle)
     );
+
+    // crossings into the reference domain
+    toggle_sync fault_sync (.clk(clk_ref), .rst_n(ref_rst_n), .toggle(fault_toggle), .pulse(fault));
+    // The lock window's output can change at the reference edge, so it passes
+    // two flops before the detector, at two cycles of latency.
+    sync_bit phase_sync (.clk(clk_ref), .rst_n(ref_rst_n), .d(phase_ok), .q(phase_good));
 
     ctrl_sequencer sequencer (
         .clk_ref(clk_ref), .rst_n(ref_rst_n), .restart(restart), .manual(manual),
-        .cal_fail(cal_fail), .state(state), .bias_en(bias_en), .pump_en(pump_en),
+        .cal_fail(cal_fail), .fault(fault), .locked(locked), .phase(phase), .state(state),
+        .bias_en(bias_en), .pump_en(pump_en), .force_up(force_up), .force_dn(force_dn),
         .hold_low(hold_low), .hold_mid(hold_mid), .hold_high(hold_high), .busy(busy),
-        .cal_error(cal_error), .track(track), .counter_clear(counter_clear),
-        .counter_gate(counter_gate), .counter_capture(counter_capture),
+        .cal_error(cal_error), .ref_fault(ref_fault), .faults(faults), .detect(detect),
+        .lock_clear(lock_clear), .counter_clear(counter_clear), .counter_gate(counter_gate),
+        .counter_down(counter_down), .counter_capture(counter_capture),
         .begin_search(begin_search), .trial_end(trial_end), .neighbour_end(neighbour_end),
-        .low_end(low_end), .high_end(high_end), .trim_start(trim_start), .trim_load(trim_load),
-        .manual_load(manual_load)
+        .low_end(low_end), .high_end(high_end), .loop_end(loop_end), .probe_load(probe_load),
+        .trim_start(trim_start), .trim_load(trim_load), .manual_load(manual_load)
     );
 
     freq_counter counter (
         .clk_ref(clk_ref), .rst_n(ref_rst_n), .div4(div4), .clear(counter_clear),
-        .gate(counter_gate), .capture(counter_capture), .count(count)
+        .gate(counter_gate), .down(counter_down), .capture(counter_capture), .count(count)
     );
 
     band_search search (
@@ -84,23 +104,25 @@ module pll_ctrl (
 
     pump_trim trim (
         .clk_ref(clk_ref), .rst_n(ref_rst_n), .low_end(low_end), .high_end(high_end),
-        .trim_start(trim_start), .trim_load(trim_load), .manual_load(manual_load),
-        .manual_icp(manual_icp), .count(count), .count_low(count_low), .count_high(count_high),
+        .loop_end(loop_end), .probe_load(probe_load), .trim_start(trim_start),
+        .trim_load(trim_load), .manual_load(manual_load), .manual_icp(manual_icp), .count(count),
+        .count_low(count_low), .count_high(count_high), .loop_gain(loop_gain), .ceiling(ceiling),
         .icp(icp), .cal_fail(cal_fail)
     );
 
     lock_detector detector (
-        .clk_ref(clk_ref), .rst_n(lock_rst_n), .enable(track), .phase_ok(phase_ok),
-        .locked(locked), .dropped(lock_dropped)
+        .clk_ref(clk_ref), .rst_n(lock_rst_n), .enable(detect), .clear(lock_clear),
+        .phase_ok(phase_good), .locked(locked), .dropped(lock_dropped)
     );
 
     ctrl_registers registers (
         .clk_ref(clk_ref), .rst_n(ref_rst_n), .bus_en(bus_en), .bus_we(bus_we),
         .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .locked(locked),
-        .cal_error(cal_error), .busy(busy), .state(state), .band(band), .icp(icp),
-        .count_low(count_low), .count_high(count_high), .lock_dropped(lock_dropped),
-        .lock_cleared(!watchdog_clear_n), .ref_lost(ref_lost), .restart(restart), .manual(manual), .manual_band(manual_band),
-        .manual_icp(manual_icp), .loss(loss)
+        .cal_error(cal_error), .busy(busy), .ref_fault(ref_fault), .state(state), .band(band),
+        .icp(icp), .count_low(count_low), .count_high(count_high), .loop_gain(loop_gain),
+        .faults(faults), .ceiling(ceiling), .lock_dropped(lock_dropped),
+        .lock_cleared(!watchdog_clear_n), .ref_lost(ref_lost), .restart(restart), .manual(manual),
+        .manual_band(manual_band), .manual_icp(manual_icp), .loss(loss)
     );
 
 endmodule

@@ -1,24 +1,46 @@
 `timescale 1ns/1ps
 
-// Reference watchdog. A marker that toggles every second reference cycle is
-// synchronized into the div4 domain, and ref_lost rises when it has not moved
-// for LIMIT div4 cycles. The marker's levels last 8 ns, which is 28 div4 cycles
-// for the fastest ring in the tables, so LIMIT never trips on a running reference.
+// Reference watchdog and period check. A marker that toggles every second
+// reference cycle is synchronized into the div4 domain, and ref_lost rises when
+// it has not moved for LIMIT div4 cycles. The marker's levels last 8 ns, which is
+// 28 div4 cycles for the fastest ring in the tables, so LIMIT never trips on a
+// running reference.
+//
+// The period check compares the div4 cycles of each level with those of the
+// last clean level, and a level that runs more than a quarter of that plus 2
+// long or short is a fault. A long level is caught while it still runs, so a
+// gap in the reference is reported within two reference edges of its end,
+// before the step that saw it can commit its count. Each fault flips
+// fault_toggle once, and a level that has faulted (or the level after it, which
+// has no clean level to compare with) raises no second fault, so one gap is one
+// fault even when it also trips ref_lost. No level is compared before the first
+// whole level since reset, so a reference that starts late is not a fault.
 module ref_watchdog #(
     parameter int LIMIT = 64
 ) (
-    input  logic clk_ref,
-    input  logic ref_rst_n,
-    input  logic div4,
-    input  logic div4_rst_n,
-    output logic ref_lost
+    input  logic       clk_ref,
+    input  logic       ref_rst_n,
+    input  logic       div4,
+    input  logic       div4_rst_n,
+    output logic [1:0] phase,
+    output logic       ref_lost,
+    output logic       fault_toggle
 );
 
     localparam int IDLE_BITS = $clog2(LIMIT);
 
-    logic [1:0] phase;
-    logic [2:0] marker;
+    logic [2:0]           marker;
     logic [IDLE_BITS-1:0] idle;
+    logic [IDLE_BITS-1:0] level_last;
+    logic                 have_last;
+    logic                 armed;
+    logic                 faulted;
+    logic                 level_end;
+    logic                 lost_now;
+    logic [IDLE_BITS+1:0] tolerance;
+    logic                 too_long;
+    logic                 too_short;
+    logic                 fault;
 
     // marker, reference domain
     always_ff @(posedge clk_ref or negedge ref_rst_n) begin
@@ -26,21 +48,40 @@ module ref_watchdog #(
         else            phase <= phase + 2'd1;
     end
 
-    // idle count, div4 domain
+    // period check, div4 domain
+    assign level_end = marker[2] != marker[1];
+    assign lost_now  = !level_end && idle == IDLE_BITS'(LIMIT - 1) && !ref_lost;
+    assign tolerance = (IDLE_BITS+2)'(level_last >> 2) + (IDLE_BITS+2)'(2);
+    assign too_long  = (IDLE_BITS+2)'(idle) > (IDLE_BITS+2)'(level_last) + tolerance;
+    assign too_short = (IDLE_BITS+2)'(idle) + tolerance < (IDLE_BITS+2)'(level_last);
+    assign fault     = !faulted && ((have_last && (too_long || (level_end && too_short)))
+                                    || (armed && lost_now));
+
     always_ff @(posedge div4 or negedge div4_rst_n) begin
         if (!div4_rst_n) begin
-            marker   <= '0;
-            idle     <= '0;
-            ref_lost <= 1'b0;
+            marker       <= '0;
+            idle         <= '0;
+            ref_lost     <= 1'b0;
+            level_last   <= '0;
+            have_last    <= 1'b0;
+            armed        <= 1'b0;
+            faulted      <= 1'b0;
+            fault_toggle <= 1'b0;
         end else begin
             marker <= {marker[1:0], phase[1]};
-            if (marker[2] != marker[1]) begin
-                idle     <= '0;
-                ref_lost <= 1'b0;
-            end else if (idle == IDLE_BITS'(LIMIT - 1)) begin
-                ref_lost <= 1'b1;
+            if (fault) fault_toggle <= !fault_toggle;
+
+            if (level_end) begin
+                idle       <= '0;
+                ref_lost   <= 1'b0;
+                level_last <= idle;
+                have_last  <= armed && !faulted && !fault;
+                armed      <= 1'b1;
+                faulted    <= 1'b0;
             end else begin
-                idle <= idle + 1'b1;
+                if (fault) faulted <= 1'b1;
+                if (idle == IDLE_BITS'(LIMIT - 1)) ref_lost <= 1'b1;
+                else                               idle <= idle + 1'b1;
             end
         end
     end
