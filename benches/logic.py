@@ -10,8 +10,6 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from pllsim.loop import ICP_CEILING as CODE_CEILING
-
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TESTBENCH = ROOT / "benches" / "logic"
@@ -21,6 +19,15 @@ LIMITS = ROOT / "signoff" / "pll.limits.toml"
 TARGET_GHZ = 4.0
 WINDOW_EDGE = 0.2
 PRESET_STEP = 0.05
+GAIN_CYCLES = 64
+PROBE_CODE = 16
+TRIM_PRODUCT = 1554
+CEILING_RATIO = 134
+UNIT_AMPS = 1e-6
+FILTER = (2.2e3, 70e-12, 3e-12)
+WINDOW_NS = 256.0
+GAP_NS = (40, 100, 2000)
+GAP_CYCLES = (("search", 82), ("gain_low", 240), ("gain_high", 324), ("loop_gain", 500))
 COLUMNS = ["code", "f_low_hz", "f_mid_hz", "f_high_hz"]
 CODES = 32
 
@@ -90,10 +97,35 @@ def nearest_band(rows):
     return min(rows, key=lambda row: abs(row[2] - TARGET_GHZ))[0]
 
 
-def trim_code(row, vdd):
-    """round(2048 / count difference) for the gain counts of one band."""
-    difference = 128 * (ring_ghz(row, vdd / 2 + PRESET_STEP, vdd) - ring_ghz(row, vdd / 2 - PRESET_STEP, vdd))
-    return min(CODE_CEILING, max(1, round(2048 / difference)))
+def gain_count(row, vdd):
+    """count_high - count_low of one band, unrounded."""
+    return GAIN_CYCLES * (ring_ghz(row, vdd / 2 + PRESET_STEP, vdd) - ring_ghz(row, vdd / 2 - PRESET_STEP, vdd))
+
+
+def loop_gain_count(row, vdd, rscale=1.0, cscale=1.0):
+    """M of one band from the loop model: Kvco at mid times the probe current and R, over four windows that each
+    lose the part of the R step before the counter's window opens (2.5 div4 cycles after the force)."""
+    resistor, c1, c2 = FILTER[0] * rscale, FILTER[1] * cscale, FILTER[2] * cscale
+    _, low, _, high = row
+    kvco = (high - low) / 2 / (vdd / 2 - WINDOW_EDGE) * 1e9
+    share = c1 / (c1 + c2)
+    tau = resistor * c1 * c2 / (c1 + c2) * 1e9
+    lag = 2.5 * 4 / ring_ghz(row, vdd / 2, vdd)
+    window = WINDOW_NS + 2 * tau - 2 * lag - 4 * tau * math.exp(-lag / tau)
+    return kvco * PROBE_CODE * UNIT_AMPS * resistor * share * share * window * 1e-9
+
+
+def trim_code(loop_gain, gain):
+    """The logic's pump code from whole counts M and G: round(TRIM_PRODUCT / M) under the ceiling 4 c M <= 134 G."""
+    if loop_gain <= 0 or gain <= 0:
+        raise ValueError(f"no code for M {loop_gain} and G {gain}")
+    rounded = min(63, (2 * TRIM_PRODUCT + loop_gain) // (2 * loop_gain))
+    ceiling = min(63, CEILING_RATIO * gain // (4 * loop_gain))
+    return max(1, min(rounded, ceiling))
+
+
+def model_code(row, vdd, rscale=1.0, cscale=1.0):
+    return trim_code(round(loop_gain_count(row, vdd, rscale, cscale)), round(gain_count(row, vdd)))
 
 
 def corners():
@@ -127,6 +159,12 @@ def cases():
     between = math.sqrt(tt[14][2] * tt[15][2])
     manual = nearest_band(tt)
 
+    # Gaps start at a step cycle (from the first bias cycle) inside a counting window of each step. A 2 us gap
+    # in the forced windows leaves the pump forced until vctrl reaches a rail, and the ring's return to mid in
+    # the repeated probe preset reads as a second fault.
+    gaps = [(place, cycle, gap_ns, 2 if (place, gap_ns) == ("loop_gain", 2000) else 1)
+            for place, cycle in GAP_CYCLES for gap_ns in GAP_NS]
+
     return [
         Case("lock_tt", "tt", tt),
         Case("lock_ss", "ss", tables["ss"]),
@@ -135,7 +173,10 @@ def cases():
         Case("band_11111", "tt", placed(tt, 31, 2, TARGET_GHZ), options={"expect_band": 31}),
         Case("beyond_00000", "tt", placed(tt, 0, 3, TARGET_GHZ / step_low), expect="cal_error"),
         Case("beyond_11111", "tt", placed(tt, 31, 1, TARGET_GHZ * step_high), expect="cal_error"),
-        Case("trim_ceiling", "tt", flattened(tt, 0.7)),
+        Case("trim_ceiling", "tt", flattened(tt, 0.7), options={"expect_ceiling": 1}),
+        Case("trim_rounded", "tt", flattened(tt, 2.0), options={"expect_ceiling": 0}),
+        Case("pump_up_weak", "tt", tt, options={"up_scale": 0.8, "down_scale": 1.2}),
+        Case("pump_down_weak", "tt", tt, options={"up_scale": 1.2, "down_scale": 0.8}),
         Case("flat_gain", "tt", scaled(flattened(tt, 0.05), TARGET_GHZ / between), expect="cal_error"),
         Case("reversed_gain", "tt", reversed_gain(tt), expect="cal_error"),
         Case("search_ends_at_31", "tt", placed(tt, 31, 2, TARGET_GHZ * 1.03), options={"expect_band": 31}),
@@ -148,14 +189,20 @@ def cases():
         Case("reset_in_search", "tt", tt, scenario="reset_in_search"),
         Case("register_restart", "tt", tt, scenario="register_restart"),
         Case("manual_mode", "tt", tt, scenario="manual",
-             options={"manual_band": manual, "manual_icp": trim_code(tt[manual], vdd_tt)}),
+             options={"manual_band": manual, "manual_icp": model_code(tt[manual], vdd_tt)}),
+        *[Case(f"gap_{gap_ns}ns_{place}", "tt", tt, scenario="gap",
+               options={"gap_ns": gap_ns, "gap_cycle": cycle, "expect_faults": faults})
+          for place, cycle, gap_ns, faults in gaps],
+        Case("gap_every_2us", "tt", tt, scenario="gap_repeat", expect="cal_error", options={"gap_ns": 40}),
+        Case("late_reference", "tt", tt, scenario="late_reference"),
+        Case("no_phase_ok", "tt", tt, scenario="no_phase_ok", expect="cal_error"),
     ]
 
 
 # reports of the testbenches
 
 CASE_LINE = re.compile(r"case (\S+) (PASS|MISS) lock_us=(-?\d+\.\d+) band=(\d+) icp=(\d+) "
-                       r"count_low=(\d+) count_high=(\d+) cal_error=([01])")
+                       r"count_low=(\d+) count_high=(\d+) loop_gain=(-?\d+) faults=(\d+) cal_error=([01])")
 CHECK_LINE = re.compile(r"check (\S+) (\S.*)")
 END_LINE = re.compile(r"end (\S+)")
 RESET_LINE = re.compile(r"reset outputs=(\d+) unknown_still=(\d+) unknown_running=(\d+)")
@@ -170,6 +217,8 @@ class Result:
     icp: int
     count_low: int
     count_high: int
+    loop_gain: int
+    faults: int
     cal_error: int
     checks: list
 
@@ -201,7 +250,7 @@ def parse_case_report(text, name):
             passed = result.group(2) == "PASS"
             if passed == bool(checks):
                 raise LogicBenchError(f"{name}: {result.group(2)} with {len(checks)} failed checks")
-            return Result(name, passed, float(result.group(3)), *(int(result.group(k)) for k in range(4, 9)),
+            return Result(name, passed, float(result.group(3)), *(int(result.group(k)) for k in range(4, 11)),
                           checks)
         raise LogicBenchError(f"{where} not understood: {line!r}")
     raise LogicBenchError(f"{name}: report ends before its end line")
@@ -256,8 +305,9 @@ def simulate(program, folder, name, plusargs):
 def describe(result):
     if result.passed:
         if result.cal_error:
-            return f"PASS {result.name} (cal_error, band {result.band})"
-        return f"PASS {result.name} (lock {result.lock_us:.2f} us, band {result.band}, icp {result.icp})"
+            return f"PASS {result.name} (cal_error, band {result.band}, faults {result.faults})"
+        return (f"PASS {result.name} (lock {result.lock_us:.2f} us, band {result.band}, icp {result.icp}, "
+                f"M {result.loop_gain}, faults {result.faults})")
     return f"MISS {result.name}: " + "; ".join(result.checks)
 
 
@@ -283,7 +333,7 @@ def main():
             table = folder / f"{case.name}.table"
             write_model_table(case.rows, table)
             plusargs = {"case": case.name, "scenario": case.scenario, "expect": case.expect, "table": table,
-                        "vdd": vdd, "rscale": rscale, "cscale": cscale, **case.options}
+                        "vdd": vdd, "rscale": rscale, "cscale": cscale, "expect_faults": 0, **case.options}
             result = parse_case_report(simulate(closed, folder, case.name, plusargs), case.name)
             print(describe(result), flush=True)
             results.append(result)

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import subprocess
 from pathlib import Path
 
@@ -24,20 +25,22 @@ def report(name):
 def test_pass_report_known_answer():
     result = logic.parse_case_report(report("report_pass.txt"), "lock_tt")
     assert result.passed and result.checks == []
-    assert result.lock_us == pytest.approx(3.108)
-    assert (result.band, result.icp, result.count_low, result.count_high, result.cal_error) == (14, 33, 470, 533, 0)
-    assert logic.describe(result) == "PASS lock_tt (lock 3.11 us, band 14, icp 33)"
+    assert result.lock_us == pytest.approx(3.624)
+    assert (result.band, result.icp, result.count_low, result.count_high) == (14, 26, 235, 266)
+    assert (result.loop_gain, result.faults, result.cal_error) == (39, 0, 0)
+    assert logic.describe(result) == "PASS lock_tt (lock 3.62 us, band 14, icp 26, M 39, faults 0)"
 
 
 def test_miss_report_keeps_its_checks_in_order():
     result = logic.parse_case_report(report("report_miss.txt"), "lock_tt")
     assert not result.passed
     assert result.checks == ["band 13, nearest at mid is 14", "edge error 31 ps in lock"]
+    assert (result.loop_gain, result.faults) == (-4, 2)
     assert logic.describe(result).startswith("MISS lock_tt: band 13")
 
 
 @pytest.mark.parametrize("name", ["report_no_end.txt", "report_garbled.txt", "report_pass_with_check.txt",
-                                  "report_other_case.txt", "report_stray_line.txt"])
+                                  "report_other_case.txt", "report_stray_line.txt", "report_no_loop_gain.txt"])
 def test_bad_report_fails(name):
     with pytest.raises(LogicBenchError):
         logic.parse_case_report(report(name), "lock_tt")
@@ -104,15 +107,50 @@ def test_nearest_band_either_side():
     assert logic.nearest_band(below) == 5
 
 
-def test_trim_code_holds_code_times_gain():
-    # 4 GHz/V straight through mid gives a count difference of 51.2, so code 40, held at the ceiling
+def test_trim_code_rounds_under_the_ceiling():
+    # M 40 rounds 1554 / 40 = 38.85 up to 39; G 60 allows 134 x 60 / 160 = 50.25, so the rounded code stands
+    assert logic.trim_code(40, 60) == 39
+    # 1554 / 78 = 19.92 rounds up, 1554 / 84 = 18.5 is a half and rounds up, 1554 / 85 = 18.28 rounds down
+    assert logic.trim_code(78, 200) == 20
+    assert logic.trim_code(84, 200) == 19
+    assert logic.trim_code(85, 200) == 18
+    # 1554 / 37 = 42 exactly
+    assert logic.trim_code(37, 200) == 42
+
+
+def test_trim_code_takes_the_lesser_of_rounding_and_ceiling():
+    # G 31 and M 39: the ceiling 134 x 31 / 156 = 26.6 is under the rounded 40
+    assert logic.trim_code(39, 31) == 26
+    # the same M with twice the gain: ceiling 53, rounded 40
+    assert logic.trim_code(39, 62) == 40
+    # a tiny gain still leaves code 1
+    assert logic.trim_code(1000, 1) == 1
+
+
+@pytest.mark.parametrize("loop_gain, gain", [(0, 30), (-5, 30), (40, 0)])
+def test_trim_code_without_a_positive_count_fails(loop_gain, gain):
+    with pytest.raises(ValueError):
+        logic.trim_code(loop_gain, gain)
+
+
+def test_loop_gain_count_of_a_straight_ring():
+    # 0.6 GHz over mid +/- 0.15 V is 4 GHz/V; 16 uA x 2.2 kOhm x 4 GHz/V x 256 ns less the R step and the C2 share
     rows = [(code, 3.4, 4.0, 4.6) for code in range(32)]
-    assert logic.trim_code(rows[0], 0.7) == logic.CODE_CEILING == 26
-    # 5.33 GHz/V rounds to code 30, also held at 26
-    thirty = [(code, 3.2, 4.0, 4.8) for code in range(32)]
-    assert logic.trim_code(thirty[0], 0.7) == 26
-    steep = [(code, 2.8, 4.0, 5.2) for code in range(32)]
-    assert logic.trim_code(steep[0], 0.7) == 20
+    tau = 2.2e3 * 70e-12 * 3e-12 / 73e-12 * 1e9
+    lag = 2.5
+    window = 256 + 2 * tau - 2 * lag - 4 * tau * math.exp(-lag / tau)
+    expected = 4e9 * 16e-6 * 2.2e3 * (70 / 73) ** 2 * window * 1e-9
+    assert logic.loop_gain_count(rows[0], 0.7) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(140.8 * 0.9195 * 0.2466, rel=2e-3)
+    # rscale doubles R and tau; cscale alone changes only tau
+    assert logic.loop_gain_count(rows[0], 0.7, rscale=2.0) > 1.9 * expected
+    assert logic.loop_gain_count(rows[0], 0.7, cscale=2.0) < expected
+    assert logic.gain_count(rows[0], 0.7) == pytest.approx(64 * 0.4)
+
+
+def test_model_code_at_tt_is_the_ceiling():
+    rows = logic.read_table(CASES / "tuning_tt.csv")
+    assert logic.model_code(rows[14], 0.7) == logic.trim_code(39, 31) == 26
 
 
 def test_placed_and_reversed_tables():
@@ -150,13 +188,3 @@ def test_bench_without_signoff_dir_fails():
                           env={"PATH": "/usr/bin:/bin:/usr/local/bin"})
     assert done.returncode != 0
     assert "failures" not in done.stdout
-
-
-def test_trim_ceiling_is_the_same_in_the_logic_its_testbench_and_the_loop():
-    import re
-    from pathlib import Path
-    root = Path(__file__).resolve().parents[1]
-    rtl = re.search(r"CODE_CEILING = 6'd(\d+)", (root / "rtl" / "pump_trim.sv").read_text())
-    testbench = re.search(r"if \(code > (\d+)\) code = \1;", (root / "benches" / "logic" / "tb_pll_ctrl.sv").read_text())
-    assert rtl and testbench
-    assert int(rtl.group(1)) == int(testbench.group(1)) == logic.CODE_CEILING

@@ -2,7 +2,8 @@
 
 // Behavioural loop around pll_ctrl: the ring from per-band tuning tables, the
 // preset, a tri-state PFD and charge pump into the R-C1 plus C2 filter, the
-// divider and the lock window. Time advances in fixed steps of STEP ns, and
+// pump forced up or down with the filter floating, the divider and the lock
+// window. The up and down currents are the code's times their own factors. Time advances in fixed steps of STEP ns, and
 // every divider edge is placed inside its step by interpolating the ring phase,
 // so edge times resolve to 1 ps whatever the step.
 module pll_analog_model #(
@@ -13,6 +14,8 @@ module pll_analog_model #(
     input  logic [5:0] icp,
     input  logic       bias_en,
     input  logic       pump_en,
+    input  logic       force_up,
+    input  logic       force_dn,
     input  logic       hold_low,
     input  logic       hold_mid,
     input  logic       hold_high,
@@ -30,6 +33,8 @@ module pll_analog_model #(
     real vdd = 0.7;
     real rscale = 1.0;
     real cscale = 1.0;
+    real up_scale = 1.0;
+    real down_scale = 1.0;
     real resistor, c1, c2;
     real f_low[32], f_mid[32], f_high[32];
 
@@ -74,15 +79,20 @@ module pll_analog_model #(
         return vdd / 2.0;
     endfunction
 
+    // net pump current into vctrl
     function automatic real pump_amps();
-        return (bias_en && pump_en) ? UNIT_AMPS * icp : 0.0;
+        real amps;
+        amps = 0.0;
+        if (bias_en && ((pump_en && up) || force_up)) amps = amps + up_scale * UNIT_AMPS * icp;
+        if (bias_en && ((pump_en && down) || force_dn)) amps = amps - down_scale * UNIT_AMPS * icp;
+        return amps;
     endfunction
 
     // pump charge since the last call, in coulombs
     task automatic account();
         real now;
         now = $realtime;
-        charge = charge + pump_amps() * ((up ? 1.0 : 0.0) - (down ? 1.0 : 0.0)) * (now - last_account) * 1e-9;
+        charge = charge + pump_amps() * (now - last_account) * 1e-9;
         last_account = now;
     endtask
 
@@ -95,6 +105,8 @@ module pll_analog_model #(
         void'($value$plusargs("vdd=%f", vdd));
         void'($value$plusargs("rscale=%f", rscale));
         void'($value$plusargs("cscale=%f", cscale));
+        void'($value$plusargs("up_scale=%f", up_scale));
+        void'($value$plusargs("down_scale=%f", down_scale));
         if ($value$plusargs("lead_ps=%f", lead)) align_at_release = 1;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "model: cannot open %s", path);
@@ -124,7 +136,8 @@ module pll_analog_model #(
         #(STEP);
         dt = STEP * 1e-9;
         account();
-        if (hold_low + hold_mid + hold_high > 1 || ((hold_low || hold_mid || hold_high) && pump_en))
+        if (hold_low + hold_mid + hold_high > 1 || ((hold_low || hold_mid || hold_high) && (pump_en || force_up || force_dn))
+            || (force_up && force_dn) || ((force_up || force_dn) && pump_en))
             hold_conflicts++;
         if (hold_low || hold_mid || hold_high) begin
             level = preset_level();

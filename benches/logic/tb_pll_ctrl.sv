@@ -8,7 +8,16 @@ module tb_pll_ctrl;
     localparam real TARGET_GHZ = 4.0;
     localparam real COUNT_GHZ = 0.0625;
     localparam int  CYCLE_LIMIT = 6000;
-    localparam int  SEQUENCE_CYCLES = 520;
+    localparam int  ACQUIRE_START = 748;
+    localparam int  ACQUIRE_CYCLES = 384;
+    localparam int  PROBE_CODE = 16;
+    localparam int  TRIM_PRODUCT = 1554;
+    localparam int  CEILING_RATIO = 134;
+    localparam real WINDOW_NS = 256.0;
+    localparam real UNIT_AMPS = 1e-6;
+    // loop-gain error budget: two counts of quantisation and 4% for curvature and timing
+    localparam real LOOP_GAIN_COUNTS = 2.0;
+    localparam real LOOP_GAIN_SHARE = 0.04;
 
     logic        clk_ref = 0;
     logic        rst_n = 1;
@@ -22,7 +31,7 @@ module tb_pll_ctrl;
     logic [15:0] bus_rdata;
     logic [4:0]  band;
     logic [5:0]  icp;
-    logic        bias_en, pump_en, hold_low, hold_mid, hold_high;
+    logic        bias_en, pump_en, force_up, force_dn, hold_low, hold_mid, hold_high;
     logic        locked, loss, cal_error, busy;
 
     bit  ref_running = 1;
@@ -42,6 +51,15 @@ module tb_pll_ctrl;
     int  step_cycle = -1;
     bit  manual_sequence = 0;
     bit  fail_sequence = 0;
+    bit  timeout_sequence = 0;
+    bit  schedule_off = 0;
+    bit  acquired = 0;
+    int  expect_faults = -1;
+    int  expect_ceiling = -1;
+    real gap_ns = 0.0;
+    int  gap_cycle = -1;
+    real paused_ns = 0.0;
+    int  force_conflicts = 0;
     int  sequence_errors = 0;
     string first_sequence_error = "none";
     int  unknown_samples = 0;
@@ -50,20 +68,19 @@ module tb_pll_ctrl;
     logic busy_before = 0;
     logic bias_before = 0;
     logic locked_before = 0;
-    bit   rearmed = 0;
     int   neighbour_band = -1;
 
     pll_ctrl dut (
         .clk_ref(clk_ref), .rst_n(rst_n), .div4(div4), .phase_ok(phase_ok),
         .bus_en(bus_en), .bus_we(bus_we), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
         .bus_rdata(bus_rdata), .band(band), .icp(icp), .bias_en(bias_en), .pump_en(pump_en),
-        .hold_low(hold_low), .hold_mid(hold_mid), .hold_high(hold_high), .locked(locked),
-        .loss(loss), .cal_error(cal_error), .busy(busy)
+        .force_up(force_up), .force_dn(force_dn), .hold_low(hold_low), .hold_mid(hold_mid),
+        .hold_high(hold_high), .locked(locked), .loss(loss), .cal_error(cal_error), .busy(busy)
     );
 
     pll_analog_model model (
         .clk_ref(clk_ref), .band(band), .icp(icp), .bias_en(bias_en), .pump_en(pump_en),
-        .hold_low(hold_low), .hold_mid(hold_mid), .hold_high(hold_high), .div4(div4),
+        .force_up(force_up), .force_dn(force_dn), .hold_low(hold_low), .hold_mid(hold_mid), .hold_high(hold_high), .div4(div4),
         .phase_ok(model_phase_ok)
     );
 
@@ -89,17 +106,20 @@ module tb_pll_ctrl;
     endtask
 
     task automatic finish_case();
-        int count_low, count_high;
+        int count_low, count_high, loop_gain;
         count_low = dut.count_low;
         count_high = dut.count_high;
-        check(model.hold_conflicts == 0, $sformatf("%0d steps with two holds or a hold with the pump on", model.hold_conflicts));
+        loop_gain = 32'(signed'(dut.loop_gain));
+        check(model.hold_conflicts == 0,
+              $sformatf("%0d steps with two holds or forces, or a hold or force with the pump on", model.hold_conflicts));
+        check(force_conflicts == 0, $sformatf("%0d samples with a force outside the rules", force_conflicts));
         check(sequence_errors == 0, $sformatf("%0d sequence errors, first %s", sequence_errors, first_sequence_error));
         check(unknown_samples == 0, $sformatf("%0d samples with an unknown output", unknown_samples));
         check(bias_drops == 0, "bias_en fell outside reset");
         check(short_locks == 0, $sformatf("%0d lock rises after fewer than 32 good cycles", short_locks));
-        $fdisplay(report_fd, "case %s %s lock_us=%.4f band=%0d icp=%0d count_low=%0d count_high=%0d cal_error=%0d",
+        $fdisplay(report_fd, "case %s %s lock_us=%.4f band=%0d icp=%0d count_low=%0d count_high=%0d loop_gain=%0d faults=%0d cal_error=%0d",
                   name, misses == 0 ? "PASS" : "MISS", lock_time < 0 ? -1.0 : (lock_time - release_time) / 1000.0,
-                  band, icp, count_low, count_high, cal_error);
+                  band, icp, count_low, count_high, loop_gain, dut.faults, cal_error);
         $fdisplay(report_fd, "end %s", name);
         $fclose(report_fd);
         $finish;
@@ -112,42 +132,54 @@ module tb_pll_ctrl;
         end
     end
 
-    // sequence against the step table, from each entry to the bias step
+    // sequence against the step table, from the first cycle of each bias step
 
-    function automatic logic [5:0] expected_outputs(input int k);
-        // bias_en, hold_low, hold_mid, hold_high, pump_en, busy
-        if (k < 48)              return 6'b101001;
-        if (manual_sequence)     return k < 278 ? 6'b100011 : 6'b100010;
-        if (k < 192)             return 6'b101001;
-        if (k < 340)             return 6'b110001;
-        if (k < 488)             return 6'b100101;
-        if (k < 512)             return 6'b101001;
-        if (fail_sequence)       return 6'b101000;
-        if (k < 742)             return 6'b100011;
-        return 6'b100010;
+    function automatic logic [7:0] expected_outputs(input int k);
+        int t;
+        // bias_en, hold_low, hold_mid, hold_high, pump_en, busy, force_up, force_dn
+        if (k < 16)              return 8'b10100100;
+        if (k < 48)              return 8'b10100100;
+        if (manual_sequence)     return acquired ? 8'b10001000 : 8'b10001100;
+        if (k < 192)             return 8'b10100100;
+        if (k < 276)             return 8'b11000100;
+        if (k < 360)             return 8'b10010100;
+        if (k < 376)             return 8'b10100100;
+        if (k < 732) begin
+            t = k - 376;
+            if (t < 32)          return 8'b10000101;
+            if (t >= 352)        return 8'b10100100;
+            return ((t - 32) / 64) % 2 == 0 ? 8'b10000110 : 8'b10000101;
+        end
+        if (k < ACQUIRE_START)   return 8'b10100100;
+        if (fail_sequence)       return 8'b10100000;
+        if (timeout_sequence && k >= ACQUIRE_START + ACQUIRE_CYCLES) return 8'b10100000;
+        return acquired ? 8'b10001000 : 8'b10001100;
     endfunction
 
     always @(negedge clk_ref) begin
-        logic [5:0] seen;
-        logic [43:0] outputs;
+        logic [7:0] seen;
+        logic [45:0] outputs;
         // reduction first, since Icarus misreads $isunknown of a concatenation
-        outputs = {bus_rdata, band, icp, bias_en, pump_en, hold_low, hold_mid, hold_high,
+        outputs = {bus_rdata, band, icp, bias_en, pump_en, force_up, force_dn, hold_low, hold_mid, hold_high,
                    locked, loss, cal_error, busy};
         if ((^outputs) !== 1'b0 && (^outputs) !== 1'b1) unknown_samples++;
         if (rst_n && bias_before && !bias_en) bias_drops++;
-        // a restart enters the bias step on the next edge
-        if (dut.restart) begin
-            step_cycle = -1;
-            rearmed = 1;
-        end else if (rearmed || (busy && !busy_before)) begin
+        if ((force_up && force_dn) || ((force_up || force_dn) && (pump_en || hold_low || hold_mid || hold_high)))
+            force_conflicts++;
+        // a step entered out of turn waits for the watchdog's phase, so the
+        // schedule starts on the first bias cycle that counts
+        if (dut.sequencer.state == 4'd1 && dut.sequencer.timer == 9'd0 && !dut.sequencer.stall) begin
             step_cycle = 0;
-            rearmed = 0;
+            acquired = 0;
+        end else if (dut.sequencer.state == 4'd1 && dut.sequencer.timer == 9'd0) begin
+            step_cycle = -1;
         end else if (step_cycle >= 0) begin
             step_cycle++;
         end
         if (dut.sequencer.state == 4'd4) neighbour_band = band;
-        if (step_cycle >= 0 && step_cycle < SEQUENCE_CYCLES + (fail_sequence ? 80 : 0)) begin
-            seen = {bias_en, hold_low, hold_mid, hold_high, pump_en, busy};
+        if (locked_before && (manual_sequence || step_cycle >= ACQUIRE_START)) acquired = 1;
+        if (step_cycle >= 0 && !schedule_off && step_cycle < ACQUIRE_START + ACQUIRE_CYCLES + 80) begin
+            seen = {bias_en, hold_low, hold_mid, hold_high, pump_en, busy, force_up, force_dn};
             if (seen !== expected_outputs(step_cycle)) begin
                 if (sequence_errors == 0)
                     first_sequence_error = $sformatf("at step cycle %0d: %b, expected %b", step_cycle, seen,
@@ -225,17 +257,48 @@ module tb_pll_ctrl;
         return best;
     endfunction
 
+    // The pump code of the trim arithmetic: 0 the code, 1 the rounded code, 2 the ceiling
+    function automatic int trim_code(input int loop_gain, input int gain, input int which);
+        int rounded, ceiling;
+        rounded = (2 * TRIM_PRODUCT + loop_gain) / (2 * loop_gain);
+        ceiling = CEILING_RATIO * gain / (4 * loop_gain);
+        if (rounded > 63) rounded = 63;
+        if (ceiling > 63) ceiling = 63;
+        if (which == 1) return rounded;
+        if (which == 2) return ceiling;
+        if (rounded > ceiling) rounded = ceiling;
+        return rounded < 1 ? 1 : rounded;
+    endfunction
+
+    // M from the model: Kvco at mid times the mean probe current times R, over
+    // four counted windows that each start on a change of direction. C2 takes
+    // C2 / (C1 + C2) of the step at vctrl, and the counter's window trails the
+    // force by the gate's synchronizer, 2.5 div4 cycles, which shortens the
+    // part of the R step that it misses.
+    function automatic real expected_loop_gain(input int code);
+        real half, kvco, share, tau, lag, window;
+        half = model.vdd / 2.0 - model.WINDOW_EDGE;
+        kvco = (model.f_high[code] - model.f_low[code]) / 2.0 / half * 1e9;
+        share = model.c1 / (model.c1 + model.c2);
+        tau = model.resistor * model.c1 * model.c2 / (model.c1 + model.c2) * 1e9;
+        lag = 2.5 * 4.0 / model.ring_ghz(code, model.vdd / 2.0);
+        window = WINDOW_NS + 2.0 * tau - 2.0 * lag - 4.0 * tau * $exp(-lag / tau);
+        return kvco * PROBE_CODE * UNIT_AMPS * (model.up_scale + model.down_scale) / 2.0 * model.resistor
+               * share * share * window * 1e-9;
+    endfunction
+
     // band, trim and lock after a calibration that should succeed
     task automatic check_lock();
-        logic [15:0] status, trim, gain_low, gain_high;
-        real mid, ideal_low, ideal_high, gain, miss, best_miss;
-        int difference, code;
+        logic [15:0] status, trim, gain_low, gain_high, loop_word, faults_word;
+        real mid, ideal_low, ideal_high, ideal_loop, miss, best_miss;
+        int difference, code, loop_gain, lowest, highest;
         int best, compared, worst_error;
 
         check(locked === 1'b1, "locked did not rise");
         check(cal_error === 1'b0, "cal_error rose");
         if (locked !== 1'b1) return;
-        check(lock_time - release_time <= 5000.0, $sformatf("lock took %.3f us", (lock_time - release_time) / 1000.0));
+        check(lock_time - release_time - paused_ns <= 5000.0,
+              $sformatf("lock took %.3f us with the reference running", (lock_time - release_time - paused_ns) / 1000.0));
 
         // band
         best = nearest_band();
@@ -248,31 +311,50 @@ module tb_pll_ctrl;
         if (expect_band == 31)
             check(neighbour_band == 31, $sformatf("band %0d in the neighbour step", neighbour_band));
 
-        // gain counts and pump code
+        // gain counts, loop-gain count and pump code
         bus_read(3'd2, status);
         bus_read(3'd3, trim);
         bus_read(3'd4, gain_low);
         bus_read(3'd5, gain_high);
-        check(status[3:0] == 4'b0001, $sformatf("status %04h after lock", status));
+        bus_read(3'd6, loop_word);
+        bus_read(3'd7, faults_word);
+        check(status[4:0] == 5'b00001, $sformatf("status %04h after lock", status));
         check(trim[4:0] == band && trim[13:8] == icp, $sformatf("trim register %04h against band %0d icp %0d", trim, band, icp));
         mid = model.vdd / 2.0;
-        ideal_low = 128.0 * model.ring_ghz(band, mid - 0.05);
-        ideal_high = 128.0 * model.ring_ghz(band, mid + 0.05);
+        ideal_low = 64.0 * model.ring_ghz(band, mid - 0.05);
+        ideal_high = 64.0 * model.ring_ghz(band, mid + 0.05);
         check(gain_low >= ideal_low - 2.0 && gain_low <= ideal_low + 2.0,
               $sformatf("count_low %0d, ideal %.1f", gain_low, ideal_low));
         check(gain_high >= ideal_high - 2.0 && gain_high <= ideal_high + 2.0,
               $sformatf("count_high %0d, ideal %.1f", gain_high, ideal_high));
+        loop_gain = 32'(signed'(loop_word));
+        ideal_loop = expected_loop_gain(band);
+        check(loop_gain >= ideal_loop * (1.0 - LOOP_GAIN_SHARE) - LOOP_GAIN_COUNTS
+              && loop_gain <= ideal_loop * (1.0 + LOOP_GAIN_SHARE) + LOOP_GAIN_COUNTS,
+              $sformatf("loop gain %0d, from the model %.1f", loop_gain, ideal_loop));
         difference = int'(gain_high) - int'(gain_low);
-        if (difference > 0) begin
-            code = (4096 + difference) / (2 * difference);
-            if (code > 26) code = 26;
-            if (code < 1) code = 1;
-            check(icp == code, $sformatf("icp %0d, round(2048 / %0d) is %0d", icp, difference, code));
-            gain = (ideal_high - ideal_low) / 12.8;
-            if (2048.0 / (ideal_high - ideal_low) >= 1.0 && 2048.0 / (ideal_high - ideal_low) <= 26.0)
-                check(icp * gain >= 144.0 && icp * gain <= 176.0,
-                      $sformatf("icp %0d times gain %.2f GHz/V is not within 10%% of 160", icp, gain));
+        if (difference > 0 && loop_gain > 0) begin
+            code = trim_code(loop_gain, difference, 0);
+            check(icp == code, $sformatf("icp %0d, the trim of M %0d and G %0d is %0d", icp, loop_gain, difference, code));
+            check(faults_word[13:8] == trim_code(loop_gain, difference, 2),
+                  $sformatf("ceiling %0d, expected %0d", faults_word[13:8], trim_code(loop_gain, difference, 2)));
+            // the code from the model, over the error budget of M and of both gain counts
+            lowest = trim_code(int'($ceil(ideal_loop * (1.0 + LOOP_GAIN_SHARE) + LOOP_GAIN_COUNTS)),
+                               int'($floor(ideal_high - ideal_low)) - 4, 0);
+            highest = trim_code(int'($floor(ideal_loop * (1.0 - LOOP_GAIN_SHARE) - LOOP_GAIN_COUNTS)),
+                                int'($ceil(ideal_high - ideal_low)) + 4, 0);
+            check(icp >= lowest && icp <= highest,
+                  $sformatf("icp %0d, the model gives %0d to %0d", icp, lowest, highest));
+            if (expect_ceiling == 1)
+                check(icp == faults_word[13:8] && trim_code(loop_gain, difference, 1) > icp,
+                      $sformatf("icp %0d is not the ceiling %0d under the rounded code %0d", icp, faults_word[13:8],
+                                trim_code(loop_gain, difference, 1)));
+            if (expect_ceiling == 0)
+                check(icp == trim_code(loop_gain, difference, 1) && icp < faults_word[13:8],
+                      $sformatf("icp %0d is not the rounded code under the ceiling %0d", icp, faults_word[13:8]));
         end
+        if (expect_faults >= 0)
+            check(faults_word[2:0] == expect_faults, $sformatf("%0d faults, expected %0d", faults_word[2:0], expect_faults));
 
         // first PFD comparison after the release, when the case placed it
         if (model.align_at_release)
@@ -294,7 +376,7 @@ module tb_pll_ctrl;
     endtask
 
     task automatic check_failed_calibration();
-        wait_lock(1200);
+        wait_lock(1600);
         check(cal_error === 1'b1, "cal_error did not rise");
         wait_cycles(600);
         check(locked === 1'b0 && lock_time < 0, "locked rose");
@@ -302,7 +384,8 @@ module tb_pll_ctrl;
     endtask
 
     task automatic check_reset_values(input string when);
-        check(bias_en === 0 && pump_en === 0 && hold_low === 0 && hold_mid === 0 && hold_high === 0,
+        check(bias_en === 0 && pump_en === 0 && force_up === 0 && force_dn === 0 && hold_low === 0 && hold_mid === 0
+              && hold_high === 0,
               {"control outputs not at reset values ", when});
         check(locked === 0 && loss === 0 && cal_error === 0 && busy === 0, {"status not at reset values ", when});
         check(band === 5'b10000 && icp === 6'd0 && bus_rdata === 16'd0, {"codes not at reset values ", when});
@@ -322,16 +405,32 @@ module tb_pll_ctrl;
         void'($value$plusargs("expect_band=%d", expect_band));
         void'($value$plusargs("manual_band=%d", manual_band));
         void'($value$plusargs("manual_icp=%d", manual_icp));
+        void'($value$plusargs("expect_faults=%d", expect_faults));
+        void'($value$plusargs("expect_ceiling=%d", expect_ceiling));
+        void'($value$plusargs("gap_ns=%f", gap_ns));
+        void'($value$plusargs("gap_cycle=%d", gap_cycle));
         report_fd = $fopen(report_path, "w");
         if (report_fd == 0) $fatal(1, "cannot write %s", report_path);
-        fail_sequence = expect_result == "cal_error";
+        fail_sequence = expect_result == "cal_error" && scenario == "lock";
+        timeout_sequence = scenario == "no_phase_ok";
+        mask = scenario == "no_phase_ok";
 
         // a falling edge, so that every flop sees the reset
         #(0.5);
         rst_n = 0;
         #(0.5);
         check_reset_values("in reset");
-        release_reset();
+        if (scenario == "late_reference") begin
+            // the reference stays low from here, and the ring runs on
+            ref_running = 0;
+            #(16.0);
+            rst_n = 1;
+            release_time = $realtime;
+            #(300.0);
+            ref_running = 1;
+        end else begin
+            release_reset();
+        end
 
         if (scenario == "lock") begin
             if (expect_result == "cal_error") begin
@@ -379,8 +478,8 @@ module tb_pll_ctrl;
             check(band == manual_band && icp == manual_icp,
                   $sformatf("band %0d icp %0d, manual %0d %0d", band, icp, manual_band, manual_icp));
             check(locked === 1'b1, "locked did not rise in manual mode");
-            check(lock_time - release_time < 4.0 * (48 + 230 + 40),
-                  "manual lock took longer than bias, preset, acquisition and lock");
+            check(lock_time - release_time < 4.0 * (48 + ACQUIRE_CYCLES),
+                  "manual lock took longer than bias, preset and acquisition");
             bus_read(3'd0, data);
             check(data == 16'h0002, $sformatf("control register reads %04h", data));
         end else if (scenario == "ref_stopped") begin
@@ -425,7 +524,8 @@ module tb_pll_ctrl;
             end
             mask = 0;
             last_bad = cycle;
-            wait_cycles(1);
+            // two flops of phase_ok and the detector's register
+            wait_cycles(3);
             check(locked === 0, "4 misses in 8 cycles left locked high");
             check(loss === 1, "4 misses in 8 cycles did not set loss");
             lock_time = -1.0;
@@ -435,6 +535,50 @@ module tb_pll_ctrl;
             check(cycle - last_bad >= 32, $sformatf("locked returned %0d cycles after the last miss", cycle - last_bad));
             bus_write(3'd2, 16'h0002);
             check(loss === 0, "loss did not clear on a write of 1");
+        end else if (scenario == "gap") begin
+            // the reference stopped low for gap_ns from the falling edge of a step cycle
+            wait (step_cycle == gap_cycle);
+            schedule_off = 1;
+            stop_time = $realtime;
+            ref_running = 0;
+            #(gap_ns);
+            ref_running = 1;
+            paused_ns = gap_ns;
+            if (expect_result == "cal_error") begin
+                check_failed_calibration();
+            end else begin
+                wait_lock(2500);
+                check_lock();
+            end
+        end else if (scenario == "gap_repeat") begin
+            schedule_off = 1;
+            fork
+                forever begin
+                    #(release_time + 2000.0 * (1 + int'(($realtime - release_time) / 2000.0)) - $realtime);
+                    @(negedge clk_ref);
+                    ref_running = 0;
+                    #(gap_ns);
+                    ref_running = 1;
+                end
+            join_none
+            wait_cycles(1);
+            while (!cal_error && cycle < CYCLE_LIMIT - 100) @(negedge clk_ref);
+            check(cal_error === 1'b1, "cal_error did not rise");
+            check(busy === 1'b0 && pump_en === 1'b0 && hold_mid === 1'b1 && locked === 1'b0,
+                  "outputs after the fourth fault");
+            wait_cycles(4);
+            bus_read(3'd2, data);
+            check(data[4] == 1'b1 && data[2] == 1'b1, $sformatf("status %04h, ref_fault and cal_error expected", data));
+            bus_read(3'd7, data);
+            check(data[2:0] == 3'd4, $sformatf("%0d faults at the stop", data[2:0]));
+            disable fork;
+        end else if (scenario == "late_reference") begin
+            wait_lock(2500);
+            check_lock();
+            bus_read(3'd2, data);
+            check(data[1] == 1'b0 && loss === 1'b0, $sformatf("status %04h after lock, loss expected clear", data));
+        end else if (scenario == "no_phase_ok") begin
+            check_failed_calibration();
         end else begin
             check(0, {"unknown scenario ", scenario});
         end
