@@ -27,15 +27,17 @@ set_input_delay -clock clk_ref -min 50 $inputs
 set_output_delay -clock clk_ref -max $port_budget $outputs
 set_output_delay -clock clk_ref -min 0 $outputs
 
-# Crossings keep a datapath bound and lose their hold check. The gate and the watchdog's marker enter
-# div4 through two-flop synchronizers, and the counter's clear releases only while the gate is low, so
-# one fastest div4 period is enough for them.
+# Crossings keep a datapath bound and lose their hold check. The counter's gate and direction and the
+# watchdog's marker enter div4 through two-flop synchronizers, and the counter's clear releases only
+# while the gate is low, so one fastest div4 period is enough for them.
 set_max_delay -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks div4] $div4_period
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks div4]
 
-# The count is captured in clk_ref after it has been still for several div4 cycles, ref_lost enters
-# a reset synchronizer, and the status read of loss samples ref_lost as it is. A quarter reference
-# period keeps them well inside the count's still time.
+# The count bus (gain counts and the signed loop-gain count alike) is captured in clk_ref after it has
+# been still for several div4 cycles, so it is a handover of a still value and not a false path. The
+# watchdog's fault toggle enters a two-flop synchronizer, ref_lost enters a reset synchronizer, and the
+# status read of loss samples ref_lost as it is. A quarter reference period keeps them well inside the
+# count's still time. OpenSTA here has no -datapath_only, and -ignore_clock_latency gives the same bound.
 set return_bound [expr {0.25 * $ref_period}]
 set_max_delay -ignore_clock_latency -from [get_clocks div4] -to [get_clocks clk_ref] $return_bound
 set_false_path -hold -from [get_clocks div4] -to [get_clocks clk_ref]

@@ -31,15 +31,17 @@ module ref_watchdog #(
 
     logic [2:0]           marker;
     logic [IDLE_BITS-1:0] idle;
-    logic [IDLE_BITS-1:0] level_last;
+    logic [IDLE_BITS:0]   long_limit;
+    logic [IDLE_BITS-1:0] short_limit;
+    logic [IDLE_BITS:0]   long_next;
+    logic [IDLE_BITS:0]   short_next;
     logic                 have_last;
     logic                 armed;
     logic                 faulted;
     logic                 level_end;
     logic                 lost_now;
-    logic [IDLE_BITS+1:0] tolerance;
-    logic                 too_long;
-    logic                 too_short;
+    logic                 past_long;
+    logic                 past_short;
     logic                 fault;
 
     // marker, reference domain
@@ -48,13 +50,17 @@ module ref_watchdog #(
         else            phase <= phase + 2'd1;
     end
 
+    // Both limits of the next level are registered at the end of this one, and
+    // idle rises by one a cycle, so each limit is passed the cycle after idle
+    // equals it. That keeps an adder and a magnitude compare out of the div4
+    // cycle, which runs at 500 ps in the flow.
+    assign long_next  = (IDLE_BITS+1)'(idle) + (IDLE_BITS+1)'(idle >> 2) + (IDLE_BITS+1)'(2);
+    assign short_next = (IDLE_BITS+1)'(idle) - (IDLE_BITS+1)'(idle >> 2) - (IDLE_BITS+1)'(2);
+
     // period check, div4 domain
     assign level_end = marker[2] != marker[1];
     assign lost_now  = !level_end && idle == IDLE_BITS'(LIMIT - 1) && !ref_lost;
-    assign tolerance = (IDLE_BITS+2)'(level_last >> 2) + (IDLE_BITS+2)'(2);
-    assign too_long  = (IDLE_BITS+2)'(idle) > (IDLE_BITS+2)'(level_last) + tolerance;
-    assign too_short = (IDLE_BITS+2)'(idle) + tolerance < (IDLE_BITS+2)'(level_last);
-    assign fault     = !faulted && ((have_last && (too_long || (level_end && too_short)))
+    assign fault     = !faulted && ((have_last && (past_long || (level_end && !past_short)))
                                     || (armed && lost_now));
 
     always_ff @(posedge div4 or negedge div4_rst_n) begin
@@ -62,7 +68,10 @@ module ref_watchdog #(
             marker       <= '0;
             idle         <= '0;
             ref_lost     <= 1'b0;
-            level_last   <= '0;
+            long_limit   <= '0;
+            short_limit  <= '0;
+            past_long    <= 1'b0;
+            past_short   <= 1'b0;
             have_last    <= 1'b0;
             armed        <= 1'b0;
             faulted      <= 1'b0;
@@ -72,14 +81,19 @@ module ref_watchdog #(
             if (fault) fault_toggle <= !fault_toggle;
 
             if (level_end) begin
-                idle       <= '0;
-                ref_lost   <= 1'b0;
-                level_last <= idle;
-                have_last  <= armed && !faulted && !fault;
-                armed      <= 1'b1;
-                faulted    <= 1'b0;
+                idle        <= '0;
+                ref_lost    <= 1'b0;
+                long_limit  <= long_next;
+                short_limit <= short_next[IDLE_BITS] ? '0 : short_next[IDLE_BITS-1:0];
+                past_long   <= 1'b0;
+                past_short  <= short_next[IDLE_BITS] || short_next == '0;
+                have_last   <= armed && !faulted && !fault;
+                armed       <= 1'b1;
+                faulted     <= 1'b0;
             end else begin
                 if (fault) faulted <= 1'b1;
+                if ((IDLE_BITS+1)'(idle) == long_limit) past_long <= 1'b1;
+                if (idle + 1'b1 == short_limit) past_short <= 1'b1;
                 if (idle == IDLE_BITS'(LIMIT - 1)) ref_lost <= 1'b1;
                 else                               idle <= idle + 1'b1;
             end

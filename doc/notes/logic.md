@@ -1,10 +1,10 @@
 # Control logic
 
-pll_ctrl (rtl/) brings the loop up from reset, picks the band, trims the pump to the oscillator gain
-and reports lock. Almost all of it runs on the 250 MHz reference. Only the frequency counter and the
+pll_ctrl (rtl/) brings the loop up from reset, picks the band, trims the pump on the loop gain and
+reports lock. Almost all of it runs on the 250 MHz reference. Only the frequency counter and the
 reference watchdog run on div4, the divider's divide-by-4 output (1 GHz in lock). One module sits in
 each file: ctrl_sequencer, band_search, pump_trim, freq_counter, lock_detector, ref_watchdog,
-ctrl_registers and reset_sync, under the top pll_ctrl.
+ctrl_registers, reset_sync, sync_bit and toggle_sync, under the top pll_ctrl.
 
 ## Ports
 
@@ -13,48 +13,55 @@ ctrl_registers and reset_sync, under the top pll_ctrl.
 | clk_ref | 1 | in | 250 MHz reference from ref_rx |
 | rst_n | 1 | in | asynchronous reset, active low |
 | div4 | 1 | in | divider's div4 output |
-| phase_ok | 1 | in | lock window output, settled before each reference rising edge |
+| phase_ok | 1 | in | lock window output, taken through two flops |
 | bus_en, bus_we | 1 | in | register access in this cycle, and write rather than read |
 | bus_addr | 3 | in | register address |
 | bus_wdata | 16 | in | write data |
 | bus_rdata | 16 | out | read data, registered, held until the next read |
 | band | 5 | out | capacitor bank code (a higher code is a slower ring) |
-| icp | 6 | out | pump code, 1 µA a step |
+| icp | 6 | out | pump code, 16 in the probe preset and the loop-gain step |
 | bias_en | 1 | out | bias on, from the first step after reset |
 | pump_en | 1 | out | PFD and pump on, from acquisition |
+| force_up, force_dn | 1 | out | pump forced up or down with the filter floating, never both |
 | hold_low, hold_mid, hold_high | 1 | out | preset of vctrl and C1 to mid - 0.05 V, vdd/2, mid + 0.05 V |
 | locked | 1 | out | lock flag |
-| loss | 1 | out | sticky loss of lock |
-| cal_error | 1 | out | calibration failed, the loop stays parked at mid |
+| loss | 1 | out | sticky loss of lock, only after a lock |
+| cal_error | 1 | out | calibration failed or stopped, the loop stays parked at mid |
 | busy | 1 | out | calibration or acquisition in progress |
+
+Every output is a register on clk_ref except loss, which also follows the watchdog at once (see Lock
+and loss). During the forced windows pump_en and every hold are low.
 
 ## Sequence
 
-Each step has a fixed length in reference cycles, so a calibration from reset always takes the same
-time. The counts below are from the first reference cycle after the reset synchronizer releases
-(two edges after rst_n rises).
+The steps below run from the first reference cycle after the reset synchronizer releases (two edges
+after rst_n rises). Every step but acquisition has a fixed length, and the step cycles count from the
+first bias cycle.
 
-| Step | Cycles | Outputs | Action |
-|---|---|---|---|
-| Bias | 16 | bias_en, hold_mid | |
-| Preset settle | 32 | hold_mid | |
-| Band search | 5 × 24 | hold_mid | one trial a step, MSB first |
-| Neighbour | 24 | hold_mid | count the next code up |
-| Gain low | 16 + 132 | hold_low | count over 128 cycles |
-| Gain high | 16 + 132 | hold_high | count over 128 cycles |
-| Trim | 16 + 8 | hold_mid | pump code and the calibration check |
-| Acquire | 230 | pump_en | both holds released |
-| Track | | pump_en | lock detector enabled |
+| Step | Cycles | Step cycles | Outputs | Action |
+|---|---|---|---|---|
+| Bias | 16 | 0 to 15 | bias_en, hold_mid | |
+| Preset | 32 | 16 to 47 | hold_mid | |
+| Band search | 5 × 24 | 48 to 167 | hold_mid | one trial a step, MSB first (4 settle, 16 count, 4 drain) |
+| Neighbour | 24 | 168 to 191 | hold_mid | count the next code up |
+| Gain low | 16 + 64 + 4 | 192 to 275 | hold_low | count over 64 cycles |
+| Gain high | 16 + 64 + 4 | 276 to 359 | hold_high | count over 64 cycles |
+| Probe preset | 16 | 360 to 375 | hold_mid, icp = 16 | both filter nodes to mid at the probe code |
+| Loop gain | 32 + 320 + 4 | 376 to 731 | force_up or force_dn, icp = 16 | forced windows below, then the capture under hold_mid |
+| Trim | 16 | 732 to 747 | hold_mid | code computed and loaded, nodes back to mid |
+| Acquire | up to 384 | from 748 | pump_en | lock detector on from the first cycle |
+| Track | | | pump_en | |
 
-Locked can rise at the earliest 774 cycles (3.10 µs) after the bias step begins. A failed check at
-the end of the trim sends the sequencer to a parked state instead of acquisition, with hold_mid
-high, pump_en low and cal_error high, until a restart or a reset. Every output is registered from
-the next state, so each step's outputs change together on its first edge.
+Acquisition ends on the lock detector, so the lock time is a measurement. The earliest lock is 34
+cycles into acquisition (32 good cycles and the two flops of phase_ok). When locked has not risen
+after 384 cycles, the sequencer parks, with hold_mid high, pump_en low and cal_error high, until a
+restart or a reset. A failed calibration check at the end of the trim parks it the same way. Every
+output is registered from the next state, so each step's outputs change together on its first edge.
 
-In a counting step the counter is cleared until two cycles before its window opens. The window
-(the gate) lasts 16 or 128 cycles after a settling time of 4 or 16 cycles, and the count is taken
-into the reference domain three cycles after the gate falls. One count over 16 cycles is 1/64 of
-4.0 GHz (62.5 MHz), and one count over 128 cycles is 7.8 MHz.
+In a counting step the counter is cleared until two cycles before its window opens. The window (the
+gate) lasts 16 or 64 cycles after a settling time of 4 or 16 cycles, and the count is taken into the
+reference domain three cycles after the gate falls. One count over 16 cycles is 1/64 of 4.0 GHz
+(62.5 MHz), and 4.0 GHz gives 64 over 16 cycles and 256 over 64.
 
 The band search tries one more bit each step, starting from 10000. A trial keeps its bit while the
 count stays above 64, that is while the ring still runs faster than 4.0 GHz at mid. The code c that
@@ -63,22 +70,60 @@ keeps whichever of the two counts lies nearer 64 (c on a tie). Note that when no
 has never been counted, so in that case the neighbour step counts code 0 and compares it with the
 count of code 1 from the last trial.
 
-The trim computes icp = round(2048 / (count_high - count_low)), clipped to 1 to 26, bit by bit in six
-cycles. Code 26 is the highest whose up and down currents still match within 5% over the control
-window at ss (doc/notes/charge_pump.md), and the bit search keeps a trial bit only while the trial code
-stays at or below it, so it ends on the lesser of the rounded code and 26 (logic bench case
-trim_ceiling, a gain of 0.7 times tt's that rounds to code 30). At 4 GHz/V the two counts differ by 51.2, which gives code 40, so code times gain stays at
-40 µA times 4 GHz/V, the product the filter (2.2 kΩ, 70 pF, 3 pF) is designed for.
+### Loop-gain windows
+
+In the loop-gain step the pump is forced at code 16 with both holds off, so the filter floats, and
+the counter adds the div4 edges of the counted up windows and takes off those of the counted down
+windows. The windows are 64 cycles (W = 256 ns) after a half window.
+
+| Window | Loop-gain step cycles | Output | Count | Gate, direction |
+|---|---|---|---|---|
+| 0 | 0 to 31 | force_dn | none | 0, 0 |
+| 1 | 32 to 95 | force_up | added | 1, 0 |
+| 2 | 96 to 159 | force_dn | taken off | 1, 1 |
+| 3 | 160 to 223 | force_up | none | 0, 1 |
+| 4 | 224 to 287 | force_dn | taken off | 1, 1 |
+| 5 | 288 to 351 | force_up | added | 1, 0 |
+| capture | 352 to 355 | hold_mid | held | 0, 0 |
+
+Every counted window starts on a change of direction, so each loses the same part of the R step, and
+the half window first makes the ramp on the capacitors swing evenly about mid. Gate and direction
+never change on the same edge, so the pair that the div4 domain synchronizes moves one bit at a time.
+With the filter at R = 2.2 kΩ × rscale, C1 = 70 pF × cscale and C2 = 3 pF × cscale, the count is
+
+M = Kvco × I16 × R × (C1 / (C1 + C2))² × (W − 2τ),  τ = R C1 C2 / (C1 + C2),
+
+where I16 is the mean of the up and down currents at code 16. That is Kvco × I16 × R × 223.8 ns at tt
+(6.3 ns of τ), 218.6 ns at ss and 227.9 ns at ff. The counter's window trails the force by the gate's
+synchronizer, about 2.5 div4 cycles, which recovers a little of the R step and adds about 1.3% at tt.
+The linear part of the ramp cancels in the sum for unequal up and down currents too. The ring's
+curvature does not, as the pump_down_weak case shows (see Design failures met).
+
+### Pump code
+
+The code holds Kvco × I × R at 4.338e8 Hz, which gives 6.4 MHz at tt with the schematic's 7.73 GHz/V.
+In counts at the probe code that is TRIM_PRODUCT = 16 × 4.338e8 Hz × 223.8 ns = 1554, and the
+rounded code is the largest c with c × 2M ≤ 2 × 1554 + M. The ceiling keeps I × R at the chosen code
+at or under 60 mV. With G = count_high − count_low over 64 cycles, I16 × R = 0.028597 V × M / G,
+so the ceiling is c × M ≤ 33.57 × G, which pump_trim holds in whole numbers as 4 × c × M ≤ 134 × G.
+It sits near code 23 at tt, 17 at ss and 30 at ff with the schematic's pump (1.15, 1.27 and 1.12 µA
+a code). The code loaded is the lesser of the rounded code and the ceiling, and at least 1. Both
+searches run bit by bit in the first six cycles of the trim step, and the code is loaded on its last
+edge.
+
+The logic bench's loop model has 1 µA a code and the ring bench's tuning tables, whose gain at the
+band picked is lower than 7.73 GHz/V, so its rounded codes lie above the ceiling at all three
+corners and its codes differ from the schematic's.
 
 ## Calibration check
 
-The trim step fails the calibration when the gain is not positive (count_high <= count_low), or when
-the lock voltage projected from the two gain counts lies more than 0.12 V from mid. Here the projected
-voltage is mid + 0.1 V × (512 - (count_low + count_high) / 2) / (count_high - count_low), and 512 is
-the count of 4.0 GHz over 128 cycles. The logic does not know the supply, so the half-window is fixed
-at the low supply. At 0.665 V the window is 0.2 V to 0.465 V, and less 10 mV on each side that is
-0.1225 V either side of mid. We round it down to 0.12 V, which makes the test a whole-number compare,
-5 × |1024 - count_low - count_high| <= 12 × (count_high - count_low).
+The trim step fails the calibration when the gain is not positive (count_high ≤ count_low), when M is
+not positive, or when the lock voltage projected from the two gain counts lies more than 0.12 V from
+mid. Here the projected voltage is mid + 0.05 V × (512 − (count_low + count_high)) / (count_high −
+count_low), and 256 is the count of 4.0 GHz over 64 cycles. The logic does not know the supply, so
+the half-window is fixed at the low supply. At 0.665 V the window is 0.2 V to 0.465 V, and less 10 mV
+on each side that is 0.1225 V either side of mid. We round it down to 0.12 V, which makes the test a
+whole-number compare, 5 × |512 − count_low − count_high| ≤ 12 × (count_high − count_low).
 
 The end codes 00000 and 11111 are legal bands. When the search ends at one of them, we decide whether
 4.0 GHz lies beyond it from the same two gain counts. The mid counts alone cannot decide it, because
@@ -87,92 +132,187 @@ step is 2.5% to 5%. With the ff tables, for example, 4.0 GHz sits one whole band
 at mid (4.10 GHz), yet band 31 locks it at 20 mV below mid. What the end code adds is that nothing
 lies beyond it, so a projection outside the window there means the bank cannot reach 4.0 GHz at all.
 
+## Reference faults
+
+A reference fault is either the watchdog's ref_lost or a failed period check. The watchdog counts
+the div4 cycles in each level of its marker (two reference cycles, about 8 at 1 GHz) and compares
+each level with the last clean one. A level that runs more than a quarter of that plus 2 long or
+short is a fault. A long level is flagged while it still runs, so a 40 ns gap (a level of about 48
+against 8) reaches the sequencer two or three reference edges after the reference returns, while
+the step that saw it is still in its drain and has not committed its count. A level that has
+faulted, and the level after it, raise no second fault, so one gap is one fault even when it also
+trips ref_lost. Nothing is compared before the first whole level since reset, so a reference that
+starts late is no fault.
+
+| Step when the fault arrives | Action |
+|---|---|
+| band trial, neighbour, gain low or gain high | the step starts again, and its count and code are not taken |
+| probe preset or loop gain | the whole loop-gain measurement starts again from the probe preset |
+| bias, preset or trim | counted only |
+| acquire or track | the lock detector's count and locked are cleared |
+| any, when it is the fourth | parked with cal_error and the sticky ref_fault status bit |
+
+The fault count saturates at 7. A reset or a restart clears it, and so do 1024 consecutive cycles of
+held lock, so faults in the first 4 µs of lock still count. A reference whose 40 ns gaps recur every
+2 µs therefore ends in cal_error with ref_fault set.
+
+Every step length is a multiple of four, so each step starts on the same phase of the marker and a
+band change falls in the middle of a marker level. That halves the jump in the level counts that the
+band search causes, and an 8-code step at ff would otherwise come near the period check's
+tolerance. A step entered out of turn, after a fault or a restart, waits at its first cycle (up to
+three cycles) until that phase comes round.
+
+A 2 µs gap in the forced windows leaves the pump forced until vctrl reaches a rail. The ring's return
+to mid in the repeated probe preset then changes the level counts quickly enough to read as a second
+fault, so such a gap uses two of the four.
+
 ## Lock and loss
 
-The lock detector counts consecutive cycles of phase_ok, up to 31, and the 32nd raises locked. Once
-locked, phase_ok low in 4 of the last 8 cycles drops locked, sets the sticky loss bit and starts the
-count again, so locked returns only after 32 new good cycles. A restart drops locked without setting
-loss, because it is not a loss of lock.
+phase_ok passes two flops into the reference domain before the lock detector, because the lock
+window's output can change at the reference edge. The lock detector counts consecutive cycles of it,
+up to 31, and the 32nd raises locked. Once locked, phase_ok low in 4 of the last 8 cycles drops
+locked, sets the sticky loss bit and starts the count again, so locked returns only after 32 new good
+cycles. A restart drops locked without setting loss, because it is not a loss of lock.
 
-A stopped reference would freeze all of this with locked high, so a watchdog on div4 watches a marker
-that toggles every second reference cycle. When the marker has not moved for 64 div4 cycles (64 ns in
-lock), ref_lost rises. It clears locked and the detector's count asynchronously through a reset
-synchronizer that releases two reference edges after the reference returns, and the loss output
-follows ref_lost at once. The sticky bit takes over on the first reference edge, while that
-synchronizer is still releasing. The marker's levels last 8 ns, which is 28 div4 cycles for the fastest
-ring in the tables (13.9 GHz, code 0 at ff at the top of the window), so the watchdog never trips while
-the reference runs.
+A stopped reference would freeze all of this with locked high, so the watchdog on div4 raises ref_lost
+when its marker has not moved for 64 div4 cycles (64 ns in lock). It clears locked and the detector's
+count asynchronously through a reset synchronizer that releases two reference edges after the
+reference returns, and the loss output follows ref_lost at once. The sticky bit takes over on the
+first reference edge, while that synchronizer is still releasing. The marker's levels last 8 ns,
+which is 28 div4 cycles for the fastest ring in the tables (13.9 GHz, code 0 at ff at the top of the
+window), so the watchdog never trips while the reference runs.
+
+loss records only a loss after lock. Both the sticky bit and the direct path from ref_lost are
+enabled once locked has risen since the last reset or restart, so a reference that is absent or late
+at start-up leaves loss clear.
 
 ## Registers
 
 | Address | Name | Bits | Access |
 |---|---|---|---|
-| 0 | control | 0 restart (write 1, reads 0), 1 manual | read, write |
-| 1 | manual | 4:0 band, 13:8 pump code | read, write |
-| 2 | status | 0 locked, 1 loss (write 1 to clear), 2 cal_error, 3 busy, 11:8 sequencer step | read |
-| 3 | trim | 4:0 band, 13:8 pump code, as driven | read |
-| 4 | gain_low | 11:0 count at mid - 0.05 V | read |
-| 5 | gain_high | 11:0 count at mid + 0.05 V | read |
+| 0 | CONTROL | 0 restart (write 1, reads 0), 1 manual | read, write |
+| 1 | MANUAL | 4:0 band, 13:8 pump code | read, write |
+| 2 | STATUS | 0 locked, 1 loss (write 1 to clear), 2 cal_error, 3 busy, 4 ref_fault, 11:8 sequencer step | read |
+| 3 | TRIM | 4:0 band, 13:8 pump code, as driven | read |
+| 4 | GAIN_LOW | 11:0 count at mid − 0.05 V over 64 cycles | read |
+| 5 | GAIN_HIGH | 11:0 count at mid + 0.05 V over 64 cycles | read |
+| 6 | LOOP_GAIN | 15:0 M, signed, sign-extended from 12 bits | read |
+| 7 | FAULTS | 2:0 fault count, 13:8 code ceiling | read |
 
-Addresses 6 and 7 read zero, and writes to read-only registers are ignored. The register block is
-held by the reset synchronizer, so the bus answers from the third reference edge after rst_n rises.
-A restart returns the sequencer to the bias step from any step. With manual set, the sequencer goes
-from the preset straight to acquisition with the manual band and pump code, so it skips the search,
-the trim and the calibration check. Manual mode is typically entered with one write of 3 to control.
+Writes to read-only registers are ignored. The sequencer step reads 0 idle, 1 bias, 2 preset, 3 band
+search, 4 neighbour, 5 gain low, 6 gain high, 7 probe preset, 8 loop gain, 9 trim, 10 acquire, 11
+track and 12 parked. The register block is held by the reset synchronizer, so the bus answers from the
+third reference edge after rst_n rises. A restart returns the sequencer to the bias step from any
+step. With manual set, the sequencer goes from the preset straight to acquisition with the manual
+band and pump code, so it skips the search, the trim and the calibration check. Manual mode is
+typically entered with one write of 3 to control.
 
 ## Clock crossings
 
-Two signals cross into div4 and two come back. The counter's clear and gate are registers of the
-reference domain. The gate is synchronized by two flops, and the clear is an asynchronous clear that
-releases only while the gate is low, so the counter sits still at the release. The count is sampled
-by the reference domain without a synchronizer, because by then it has been still for more than three
-div4 cycles at the slowest div4 that calibration meets (about 0.54 GHz, code 16 at ss). Below about
-0.25 GHz the capture could catch a moving count. The flow should treat the
-count as a false path. ref_lost comes back as an asynchronous clear and through the loss output.
+Four signals cross into div4 and three come back, and each is a synchronizer or a handover of a
+still value. The counter's gate and direction are registers of the reference domain, each
+synchronized by two flops, and only one of them changes on any edge. The counter's clear is an
+asynchronous clear that releases only while the gate is low, so the counter sits still at the
+release. The watchdog's marker is synchronized by two flops. The count bus (the gain counts and M
+alike) is sampled by the reference domain without a synchronizer, because by then it has been still
+for more than three div4 cycles at the slowest div4 that calibration meets (about 0.54 GHz, code 16
+at ss). Below about 0.25 GHz the capture could catch a moving count. The flow bounds the count bus
+with a datapath-only maximum delay rather than cutting it. The watchdog's fault toggle flips once a
+fault and at most once in two marker levels, and it enters a two-flop synchronizer with an edge flop,
+so no fault is lost or doubled whatever the clock ratio. ref_lost comes back as an asynchronous clear
+and through the loss output. phase_ok comes from the lock window and enters two flops.
 
 ## Testbench
 
 The logic bench (benches/logic.py) compiles rtl/ with a testbench in Icarus and runs one case a
 simulation. The behavioural loop (benches/logic/pll_analog_model.sv) takes the ring's frequency from
-the ring bench's tuning tables, a quadratic through the points at 0.2 V, mid and vdd - 0.2 V, and
+the ring bench's tuning tables, a quadratic through the points at 0.2 V, mid and vdd − 0.2 V, and
 straight beyond them. A hold pulls vctrl and C1 to its level with a 5 ns time constant. The PFD is
 tri-state, its pump current flows into R = 2.2 kΩ × rscale in series with C1 = 70 pF × cscale, and
-C2 = 3 pF × cscale, with N = 16. phase_ok goes low when a PFD pulse outlasts 25 ps. The model
-steps at 20 ps and places every divider edge inside its step by interpolating the ring phase.
+C2 = 3 pF × cscale, with N = 16. force_up and force_dn drive the pump at the code's current with the
+filter floating. The up and down currents are 1 µA a code times a factor of each case (1 unless
+given). phase_ok goes low when a PFD pulse outlasts 37 ps. The model steps at 20 ps and places every
+divider edge inside its step by interpolating the ring phase.
 
 The tables (tests/cases/logic/tuning_*.csv) are the ring bench's from a sign-off run, copied by
-benches/logic/tables.py. Each case checks the step sequence cycle by cycle, a reset value on every
-output, that locked rises only after 32 good cycles and stays high for 100 more, the band against
-the table's nearest band at mid (one count of slack), both gain counts within 2 of the table, the
-pump code against the counts, and code times gain within 10% of 160 µA·GHz/V.
+benches/logic/tables.py. Each case checks the step sequence cycle by cycle up to acquisition (or to
+the first reference gap), that the forces are never both high nor high with pump_en or a hold, a
+reset value on every output, that locked rises only after 32 good cycles and stays high for 100 more,
+and the lock time, at most 5 µs with the reference running. It checks the band against the table's
+nearest band at mid (one count of slack), both gain counts within 2 of 64 times the table's frequency,
+and the pump code three ways. The code must be the trim arithmetic of the M and G read back, the
+ceiling register must match, and M must lie within the error budget of the model's own M, from
+Kvco at mid, the mean probe current, R, C1 and C2 as in the formula above, with the counter's lag of
+2.5 div4 cycles.
+
+| Error in M | Budget |
+|---|---|
+| quantisation, one div4 edge at each end of the counted windows | 2 counts |
+| the counter's lag, ±0.5 div4 cycle, and τ at 20 ps steps | 0.5% |
+| curvature of the ring over the swing, which cancels for equal currents | 3.5% |
+
+The code must then lie between the codes of M at the ends of its budget, with G within ±4.
 
 | Case | Setting | Result |
 |---|---|---|
-| lock_tt, lock_ss, lock_ff | each corner's tables | lock in 3.11 µs, bands 14, 2, 31, codes 33, 28, 37 |
-| band_00000 | tables scaled so that code 0 runs at 4.0 GHz at mid | band 0 |
-| band_11111 | code 31 at 4.0 GHz at mid | band 31 |
+| lock_tt, lock_ss, lock_ff | each corner's tables | lock in 3.62, 3.56, 3.56 µs, bands 14, 2, 31, codes 26, 23, 32 (all the ceiling), M 39, 50, 29 |
+| band_00000 | tables scaled so that code 0 runs at 4.0 GHz at mid | band 0, lock in 3.56 µs |
+| band_11111 | code 31 at 4.0 GHz at mid | band 31, lock in 3.61 µs |
 | beyond_00000 | top of band 0's range one band step below 4.0 GHz | cal_error |
 | beyond_11111 | bottom of band 31's range one band step above 4.0 GHz | cal_error |
+| trim_ceiling | every band's tuning cut to 0.7 of tt's | code 28, the ceiling, under a rounded 58 |
+| trim_rounded | every band's tuning doubled | code 20, the rounded code, under the ceiling |
+| pump_up_weak | up current 0.8 and down current 1.2 times the code's | M 42, code 24, lock in 3.82 µs |
+| pump_down_weak | up current 1.2 and down current 0.8 times the code's | miss: M 31 against 38.9 |
 | flat_gain | every band's tuning cut to 5%, 4.0 GHz between codes 14 and 15 | cal_error |
-| reversed_gain | frequency falling with vctrl | cal_error |
+| reversed_gain | frequency falling with vctrl | cal_error (M −38) |
 | search_ends_at_31 | code 31 3% fast at mid, so every trial keeps its bit | band 31 through the neighbour step |
-| divider_leading | ring 1.5% fast, first divider edge 1.5 ns ahead | lock |
-| divider_lagging | ring 1.5% slow, first divider edge 40 ps behind | lock |
+| divider_leading | ring 1.5% fast, first divider edge 1.5 ns ahead | lock in 3.38 µs |
+| divider_lagging | ring 1.5% slow, first divider edge 40 ps behind | lock in 3.54 µs |
 | reference_stopped | reference stopped for 2 µs in lock | locked and the count cleared with no edge, relock |
 | loss_rule | phase_ok forced low in 3, then 4 of 8 cycles | stays locked, then drops and sets loss |
-| reset_in_search | rst_n low at cycle 100 of calibration | restarts from the bias step and locks |
-| register_restart | restart written in lock | restarts and locks, loss stays clear |
-| manual_mode | band and pump code written, search skipped | lock in 1.24 µs |
+| reset_in_search | rst_n low at cycle 100 of calibration | restarts from the bias step, lock in 3.55 µs |
+| register_restart | restart written in lock | restarts, lock in 3.40 µs, loss stays clear |
+| manual_mode | band and pump code written, search skipped | lock in 0.81 µs |
+| gap_40ns, gap_100ns and gap_2000ns in search, gain_low, gain_high and loop_gain | reference stopped low from step cycle 82, 240, 324 or 500 | lock on the right band and code, 1 fault (2 for 2 µs in the forced windows) |
+| gap_every_2us | 40 ns gaps every 2 µs from reset release | cal_error with ref_fault, 4 faults |
+| late_reference | reference starts 300 ns after reset release, ring running | lock in 3.91 µs, loss clear, no fault |
+| no_phase_ok | phase_ok never high | cal_error at the acquisition time-out |
 
-All 17 cases pass. A separate testbench (benches/logic/tb_reset.sv) holds every input at a known
-value with rst_n low and counts unknown output bits, first with both clocks still and then running.
-It finds none.
+The gap cases lock in 3.63 to 4.22 µs after 40 and 100 ns gaps and 5.65 to 6.21 µs after 2 µs gaps,
+counted from reset release. One case misses, pump_down_weak, and the bench reports failures = 1 of 36
+cases. The figures are from `signoff sim signoff/pll.toml logic --out build/logic_logic`, the
+behavioural loop model with the RTL. A separate testbench (benches/logic/tb_reset.sv) holds every input
+at a known value with rst_n low and counts unknown output bits, first with both clocks still and then
+running. It finds none.
 
 A divider edge can lag the first reference edge after the release by less than one divider period
 minus one reference period, because the PFD only sees edges after pump_en rises and reads whichever
 comes first as the leader. So the slow start lags by 40 ps, not by nanoseconds.
 
 ## Design failures met
+
+### The loop-gain count follows the ring's slope where the windows sit
+
+With up and down currents unequal, the capacitors' ramp moves by (Iu − Id) × W / (C1 + C2) with each
+pair of windows, so the counted windows sit on average at 3 (Iu − Id) / (2 I) × I W / (C1 + C2) from
+mid, about 34 mV for factors of 1.2 and 0.8 at code 16. The linear part cancels in the sum as
+designed, but the ring's slope there is not its slope at mid. A Python integration of the model's
+filter and band 14 of the tt tables gives M = 38.4 for equal currents, 44.2 for up 0.8 and down 1.2,
+and 31.6 for up 1.2 and down 0.8, against 38.4 for all three with a straight ring. The RTL reads 42
+and 31. Any sequence of windows from a preset walks the same way, because every window's mean is
+(Iu − Id) times the time since the preset, so the window order cannot fix it. It stays open, and
+pump_down_weak stays in as a listed miss. For a seed whose ratio is one sigma (10%) off, the error is
+about a quarter of this, 4% to 5%.
+
+### A band change can read as a reference gap
+
+The period check compares marker levels, and the first trial's step of 8 codes changes the ring's
+frequency by up to 40%. Worked from the tuning tables, a band change on a marker edge makes the next
+level differ from the last by up to 1.23 times the check's tolerance (ff tables), which would repeat
+a trial and spend a fault. Every step length is now a multiple of four so that band changes fall
+mid-level, and a step entered after a fault or a restart waits for the same phase. No case of the
+bench has raised a fault without a gap since.
 
 ### The neighbour of code 0 was never counted
 
