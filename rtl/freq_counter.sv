@@ -1,14 +1,18 @@
 `timescale 1ns/1ps
 
-// Counts div4 edges while the gate is high, up or down as the direction says, so
-// one counter serves the band search, the gain counts and the signed loop-gain
-// count. Gate and direction are each synchronized into the div4 domain, and the
-// sequencer never changes both on one edge, so the pair moves one bit at a time
-// and both ends of every window move by the same latency. The sequencer drops
-// the gate three reference cycles before capture, and the count has been still
-// for at least two div4 cycles when it is sampled here, so the capture needs no
-// synchronizer (a datapath-only bound in timing). clear is a register of the
-// reference domain and releases only while the gate is low.
+// Counts div4 edges while the gate is high, into one of two counters as the
+// direction says, and hands over their difference, so one counter serves the
+// band search, the gain counts and the signed loop-gain count. The div4 side
+// keeps two plain incrementers rather than one up/down adder, because the
+// 12-bit increment alone nearly fills the 500 ps that div4 is timed at, and the
+// subtraction is done in the handover. Gate and direction are each synchronized
+// into the div4 domain, and the sequencer never changes both on one edge, so
+// the pair moves one bit at a time and both ends of every window move by the
+// same latency. The sequencer drops the gate three reference cycles before
+// capture, and both counts have been still for at least two div4 cycles when
+// they are sampled here, so the capture needs no synchronizer (a datapath-only
+// bound in timing). clear is a register of the reference domain and releases
+// only while the gate is low.
 module freq_counter #(
     parameter int WIDTH = 12
 ) (
@@ -24,25 +28,28 @@ module freq_counter #(
 
     logic [1:0]       gate_sync;
     logic [1:0]       down_sync;
-    logic [WIDTH-1:0] edges;
+    logic [WIDTH-1:0] edges_up;
+    logic [WIDTH-1:0] edges_down;
 
     // div4 domain
     always_ff @(posedge div4 or posedge clear) begin
         if (clear) begin
-            gate_sync <= '0;
-            down_sync <= '0;
-            edges     <= '0;
+            gate_sync  <= '0;
+            down_sync  <= '0;
+            edges_up   <= '0;
+            edges_down <= '0;
         end else begin
             gate_sync <= {gate_sync[0], gate};
             down_sync <= {down_sync[0], down};
-            if (gate_sync[1]) edges <= down_sync[1] ? edges - 1'b1 : edges + 1'b1;
+            if (gate_sync[1] && !down_sync[1]) edges_up   <= edges_up + 1'b1;
+            if (gate_sync[1] && down_sync[1])  edges_down <= edges_down + 1'b1;
         end
     end
 
     // handover
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n)       count <= '0;
-        else if (capture) count <= edges;
+        else if (capture) count <= edges_up - edges_down;
     end
 
 endmodule

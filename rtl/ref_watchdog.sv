@@ -31,9 +31,9 @@ module ref_watchdog #(
 
     logic [2:0]           marker;
     logic [IDLE_BITS-1:0] idle;
+    logic [IDLE_BITS-1:0] level_last;
     logic [IDLE_BITS:0]   long_limit;
     logic [IDLE_BITS-1:0] short_limit;
-    logic [IDLE_BITS:0]   long_next;
     logic [IDLE_BITS:0]   short_next;
     logic                 have_last;
     logic                 armed;
@@ -42,6 +42,7 @@ module ref_watchdog #(
     logic                 lost_now;
     logic                 past_long;
     logic                 past_short;
+    logic                 too_short;
     logic                 fault;
 
     // marker, reference domain
@@ -50,17 +51,18 @@ module ref_watchdog #(
         else            phase <= phase + 2'd1;
     end
 
-    // Both limits of the next level are registered at the end of this one, and
-    // idle rises by one a cycle, so each limit is passed the cycle after idle
-    // equals it. That keeps an adder and a magnitude compare out of the div4
-    // cycle, which runs at 500 ps in the flow.
-    assign long_next  = (IDLE_BITS+1)'(idle) + (IDLE_BITS+1)'(idle >> 2) + (IDLE_BITS+1)'(2);
-    assign short_next = (IDLE_BITS+1)'(idle) - (IDLE_BITS+1)'(idle >> 2) - (IDLE_BITS+1)'(2);
+    // The limits follow the last level one div4 cycle late, so their adders
+    // have a cycle of their own. idle rises by one a cycle, so each limit is
+    // passed the cycle after idle equals it, and the check within a div4 cycle
+    // (500 ps in the flow) is two equality compares. In a level's first cycle
+    // the limits are still the old ones, which no compare then can match.
+    assign short_next = (IDLE_BITS+1)'(level_last) - (IDLE_BITS+1)'(level_last >> 2) - (IDLE_BITS+1)'(2);
 
     // period check, div4 domain
     assign level_end = marker[2] != marker[1];
     assign lost_now  = !level_end && idle == IDLE_BITS'(LIMIT - 1) && !ref_lost;
-    assign fault     = !faulted && ((have_last && (past_long || (level_end && !past_short)))
+    assign too_short = short_limit != '0 && !past_short && idle != short_limit;
+    assign fault     = !faulted && ((have_last && (past_long || (level_end && too_short)))
                                     || (armed && lost_now));
 
     always_ff @(posedge div4 or negedge div4_rst_n) begin
@@ -68,6 +70,7 @@ module ref_watchdog #(
             marker       <= '0;
             idle         <= '0;
             ref_lost     <= 1'b0;
+            level_last   <= '0;
             long_limit   <= '0;
             short_limit  <= '0;
             past_long    <= 1'b0;
@@ -77,23 +80,24 @@ module ref_watchdog #(
             faulted      <= 1'b0;
             fault_toggle <= 1'b0;
         end else begin
-            marker <= {marker[1:0], phase[1]};
+            marker      <= {marker[1:0], phase[1]};
+            long_limit  <= (IDLE_BITS+1)'(level_last) + (IDLE_BITS+1)'(level_last >> 2) + (IDLE_BITS+1)'(2);
+            short_limit <= short_next[IDLE_BITS] ? '0 : short_next[IDLE_BITS-1:0];
             if (fault) fault_toggle <= !fault_toggle;
 
             if (level_end) begin
-                idle        <= '0;
-                ref_lost    <= 1'b0;
-                long_limit  <= long_next;
-                short_limit <= short_next[IDLE_BITS] ? '0 : short_next[IDLE_BITS-1:0];
-                past_long   <= 1'b0;
-                past_short  <= short_next[IDLE_BITS] || short_next == '0;
-                have_last   <= armed && !faulted && !fault;
-                armed       <= 1'b1;
-                faulted     <= 1'b0;
+                idle       <= '0;
+                ref_lost   <= 1'b0;
+                level_last <= idle;
+                past_long  <= 1'b0;
+                past_short <= 1'b0;
+                have_last  <= armed && !faulted && !fault;
+                armed      <= 1'b1;
+                faulted    <= 1'b0;
             end else begin
                 if (fault) faulted <= 1'b1;
-                if ((IDLE_BITS+1)'(idle) == long_limit) past_long <= 1'b1;
-                if (idle + 1'b1 == short_limit) past_short <= 1'b1;
+                if ((IDLE_BITS+1)'(idle) == long_limit && idle != '0) past_long <= 1'b1;
+                if (idle == short_limit && idle != '0) past_short <= 1'b1;
                 if (idle == IDLE_BITS'(LIMIT - 1)) ref_lost <= 1'b1;
                 else                               idle <= idle + 1'b1;
             end
