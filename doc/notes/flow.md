@@ -24,7 +24,7 @@ The plot shows metal 1 to metal 5 of the routed block, about 28 by 28 µm.
 | Inputs | 2000 ps max, 50 ps min, to clk_ref, driven by BUFx2 | half the reference period outside the block |
 | Outputs | 2000 ps max, 0 ps min, to clk_ref, 2 fF | half the reference period outside the block |
 | clk_ref to div4 | datapath-only max delay of 500 ps, no hold check | synchronized crossings |
-| div4 to clk_ref | datapath-only max delay of 1000 ps, no hold check | still count and ref_lost |
+| div4 to clk_ref | datapath-only max delay of 1000 ps, no hold check | still count bus, fault toggle and ref_lost |
 | div4 to loss | max delay of 3000 ps less the 2000 ps output delay | ref_lost leaves unsynchronized |
 | rst_n | datapath-only max delay of 1000 ps, no hold check | asynchronous reset into synchronizers |
 
@@ -34,13 +34,15 @@ time div4 at 8 GHz / 4 = 2 GHz. A band written by hand can run the ring faster t
 reaches 12.0 GHz at mid and 13.9 GHz at the top of the tuning window). Neither the divider nor the
 logic is verified there. We tried 288 ps (13.9 GHz / 4) first, see below.
 
-No crossing is cut. The counter's gate and the watchdog's marker enter div4 through two-flop
-synchronizers, and the counter's asynchronous clear releases only while the gate is low, so one div4
-period bounds them. The count is sampled in clk_ref after it has been still for several div4 cycles,
-ref_lost enters the watchdog's reset synchronizer, and the status read of loss samples ref_lost as it
-is. A quarter of the reference period keeps these well inside the count's still time. freq_counter.sv
-and doc/notes/logic.md call the capture a false path, but we keep a bound on it, so the timer still
-checks that the count settles in time. OpenSTA takes a port's output delay off a max delay that ends
+No crossing is cut. The counter's gate and direction and the watchdog's marker enter div4 through
+two-flop synchronizers, and the counter's asynchronous clear releases only while the gate is low, so
+one div4 period bounds them. The count bus (both of the counter's incrementers, through the
+subtraction of the handover) is sampled in clk_ref after it has been still for several div4 cycles,
+the watchdog's fault toggle enters a two-flop synchronizer, ref_lost enters the watchdog's reset
+synchronizer, and the status read of loss samples ref_lost as it is. A quarter of the reference
+period keeps these well inside the count's still time. The bound is set between the clocks, so it
+covers every register of the div4 domain, the counters included. The OpenSTA of this flow has no
+-datapath_only, and -ignore_clock_latency gives the same datapath bound. OpenSTA takes a port's output delay off a max delay that ends
 at that port, so the bound on ref_lost to loss adds the output delay back.
 
 ## Settings

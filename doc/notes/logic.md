@@ -35,8 +35,8 @@ and loss). During the forced windows pump_en and every hold are low.
 ## Sequence
 
 The steps below run from the first reference cycle after the reset synchronizer releases (two edges
-after rst_n rises). Every step but acquisition has a fixed length, and the step cycles count from the
-first bias cycle.
+after rst_n rises). Every step but acquisition has a fixed length, and the step cycles count from
+the first bias cycle.
 
 | Step | Cycles | Step cycles | Outputs | Action |
 |---|---|---|---|---|
@@ -66,15 +66,17 @@ reference domain three cycles after the gate falls. One count over 16 cycles is 
 The band search tries one more bit each step, starting from 10000. A trial keeps its bit while the
 count stays above 64, that is while the ring still runs faster than 4.0 GHz at mid. The code c that
 is left is the slowest band still fast. The neighbour step then counts c + 1, saturating at 31, and
-keeps whichever of the two counts lies nearer 64 (c on a tie). Note that when no bit was kept, code 0
-has never been counted, so in that case the neighbour step counts code 0 and compares it with the
+keeps whichever of the two counts lies nearer 64 (c on a tie). Note that when no bit was kept, code
+0 has never been counted, so in that case the neighbour step counts code 0 and compares it with the
 count of code 1 from the last trial.
 
 ### Loop-gain windows
 
 In the loop-gain step the pump is forced at code 16 with both holds off, so the filter floats, and
 the counter adds the div4 edges of the counted up windows and takes off those of the counted down
-windows. The windows are 64 cycles (W = 256 ns) after a half window.
+windows. On div4 it keeps two plain counters, one for each direction, and the difference is taken as
+the count is handed to the reference domain. The windows are 64 cycles (W = 256 ns) after a half
+window.
 
 | Window | Loop-gain step cycles | Output | Count | Gate, direction |
 |---|---|---|---|---|
@@ -88,26 +90,27 @@ windows. The windows are 64 cycles (W = 256 ns) after a half window.
 
 Every counted window starts on a change of direction, so each loses the same part of the R step, and
 the half window first makes the ramp on the capacitors swing evenly about mid. Gate and direction
-never change on the same edge, so the pair that the div4 domain synchronizes moves one bit at a time.
-With the filter at R = 2.2 kΩ × rscale, C1 = 70 pF × cscale and C2 = 3 pF × cscale, the count is
+never change on the same edge, so the pair that the div4 domain synchronizes moves one bit at a
+time. With the filter at R = 2.2 kΩ × rscale, C1 = 70 pF × cscale and C2 = 3 pF × cscale, the count
+is
 
 M = Kvco × I16 × R × (C1 / (C1 + C2))² × (W − 2τ),  τ = R C1 C2 / (C1 + C2),
 
-where I16 is the mean of the up and down currents at code 16. That is Kvco × I16 × R × 223.8 ns at tt
-(6.3 ns of τ), 218.6 ns at ss and 227.9 ns at ff. The counter's window trails the force by the gate's
-synchronizer, about 2.5 div4 cycles, which recovers a little of the R step and adds about 1.3% at tt.
-The linear part of the ramp cancels in the sum for unequal up and down currents too. The ring's
-curvature does not, as the pump_down_weak case shows (see Design failures met).
+where I16 is the mean of the up and down currents at code 16. That is Kvco × I16 × R × 223.8 ns at
+tt (6.3 ns of τ), 218.6 ns at ss and 227.9 ns at ff. The counter's window trails the force by the
+gate's synchronizer, about 2.5 div4 cycles, which recovers a little of the R step and adds about
+1.3% at tt. The linear part of the ramp cancels in the sum for unequal up and down currents too. The
+ring's curvature does not, as the pump_down_weak case shows (see Design failures met).
 
 ### Pump code
 
-The code holds Kvco × I × R at 4.338e8 Hz, which gives 6.4 MHz at tt with the schematic's 7.73 GHz/V.
-In counts at the probe code that is TRIM_PRODUCT = 16 × 4.338e8 Hz × 223.8 ns = 1554, and the
+The code holds Kvco × I × R at 4.338e8 Hz, which gives 6.4 MHz at tt with the schematic's 7.73
+GHz/V. In counts at the probe code that is TRIM_PRODUCT = 16 × 4.338e8 Hz × 223.8 ns = 1554, and the
 rounded code is the largest c with c × 2M ≤ 2 × 1554 + M. The ceiling keeps I × R at the chosen code
-at or under 60 mV. With G = count_high − count_low over 64 cycles, I16 × R = 0.028597 V × M / G,
-so the ceiling is c × M ≤ 33.57 × G, which pump_trim holds in whole numbers as 4 × c × M ≤ 134 × G.
-It sits near code 23 at tt, 17 at ss and 30 at ff with the schematic's pump (1.15, 1.27 and 1.12 µA
-a code). The code loaded is the lesser of the rounded code and the ceiling, and at least 1. Both
+at or under 60 mV. With G = count_high − count_low over 64 cycles, I16 × R = 0.028597 V × M / G, so
+the ceiling is c × M ≤ 33.57 × G, which pump_trim holds in whole numbers as 4 × c × M ≤ 134 × G. It
+sits near code 23 at tt, 17 at ss and 30 at ff with the schematic's pump (1.15, 1.27 and 1.12 µA a
+code). The code loaded is the lesser of the rounded code and the ceiling, and at least 1. Both
 searches run bit by bit in the first six cycles of the trim step, and the code is loaded on its last
 edge.
 
@@ -117,32 +120,35 @@ corners and its codes differ from the schematic's.
 
 ## Calibration check
 
-The trim step fails the calibration when the gain is not positive (count_high ≤ count_low), when M is
-not positive, or when the lock voltage projected from the two gain counts lies more than 0.12 V from
-mid. Here the projected voltage is mid + 0.05 V × (512 − (count_low + count_high)) / (count_high −
-count_low), and 256 is the count of 4.0 GHz over 64 cycles. The logic does not know the supply, so
-the half-window is fixed at the low supply. At 0.665 V the window is 0.2 V to 0.465 V, and less 10 mV
-on each side that is 0.1225 V either side of mid. We round it down to 0.12 V, which makes the test a
-whole-number compare, 5 × |512 − count_low − count_high| ≤ 12 × (count_high − count_low).
+The trim step fails the calibration when the gain is not positive (count_high ≤ count_low), when M
+is not positive, or when the lock voltage projected from the two gain counts lies more than 0.12 V
+from mid. Here the projected voltage is mid + 0.05 V × (512 − (count_low + count_high)) /
+(count_high − count_low), and 256 is the count of 4.0 GHz over 64 cycles. The logic does not know
+the supply, so the half-window is fixed at the low supply. At 0.665 V the window is 0.2 V to 0.465
+V, and less 10 mV on each side that is 0.1225 V either side of mid. We round it down to 0.12 V,
+which makes the test a whole-number compare, 5 × |512 − count_low − count_high| ≤ 12 × (count_high −
+count_low).
 
-The end codes 00000 and 11111 are legal bands. When the search ends at one of them, we decide whether
-4.0 GHz lies beyond it from the same two gain counts. The mid counts alone cannot decide it, because
-a band reaches from about 23% below its frequency at mid to 13% to 16% above it, while one band
-step is 2.5% to 5%. With the ff tables, for example, 4.0 GHz sits one whole band step below code 31
-at mid (4.10 GHz), yet band 31 locks it at 20 mV below mid. What the end code adds is that nothing
-lies beyond it, so a projection outside the window there means the bank cannot reach 4.0 GHz at all.
+The end codes 00000 and 11111 are legal bands. When the search ends at one of them, we decide
+whether 4.0 GHz lies beyond it from the same two gain counts. The mid counts alone cannot decide it,
+because a band reaches from about 23% below its frequency at mid to 13% to 16% above it, while one
+band step is 2.5% to 5%. With the ff tables, for example, 4.0 GHz sits one whole band step below
+code 31 at mid (4.10 GHz), yet band 31 locks it at 20 mV below mid. What the end code adds is that
+nothing lies beyond it, so a projection outside the window there means the bank cannot reach 4.0 GHz
+at all.
 
 ## Reference faults
 
 A reference fault is either the watchdog's ref_lost or a failed period check. The watchdog counts
 the div4 cycles in each level of its marker (two reference cycles, about 8 at 1 GHz) and compares
 each level with the last clean one. A level that runs more than a quarter of that plus 2 long or
-short is a fault. A long level is flagged while it still runs, so a 40 ns gap (a level of about 48
-against 8) reaches the sequencer two or three reference edges after the reference returns, while
-the step that saw it is still in its drain and has not committed its count. A level that has
-faulted, and the level after it, raise no second fault, so one gap is one fault even when it also
-trips ref_lost. Nothing is compared before the first whole level since reset, so a reference that
-starts late is no fault.
+short is a fault. The two limits are registered from the last level, and since the level's count
+rises by one a cycle, each is passed the cycle after the count equals it. A long level is flagged
+while it still runs, so a 40 ns gap (a level of about 48 against 8) reaches the sequencer two or
+three reference edges after the reference returns, while the step that saw it is still in its drain
+and has not committed its count. A level that has faulted, and the level after it, raise no second
+fault, so one gap is one fault even when it also trips ref_lost. Nothing is compared before the
+first whole level since reset, so a reference that starts late is no fault.
 
 | Step when the fault arrives | Action |
 |---|---|
@@ -162,23 +168,23 @@ band search causes, and an 8-code step at ff would otherwise come near the perio
 tolerance. A step entered out of turn, after a fault or a restart, waits at its first cycle (up to
 three cycles) until that phase comes round.
 
-A 2 µs gap in the forced windows leaves the pump forced until vctrl reaches a rail. The ring's return
-to mid in the repeated probe preset then changes the level counts quickly enough to read as a second
-fault, so such a gap uses two of the four.
+A 2 µs gap in the forced windows leaves the pump forced until vctrl reaches a rail. The ring's
+return to mid in the repeated probe preset then changes the level counts quickly enough to read as a
+second fault, so such a gap uses two of the four.
 
 ## Lock and loss
 
 phase_ok passes two flops into the reference domain before the lock detector, because the lock
 window's output can change at the reference edge. The lock detector counts consecutive cycles of it,
 up to 31, and the 32nd raises locked. Once locked, phase_ok low in 4 of the last 8 cycles drops
-locked, sets the sticky loss bit and starts the count again, so locked returns only after 32 new good
-cycles. A restart drops locked without setting loss, because it is not a loss of lock.
+locked, sets the sticky loss bit and starts the count again, so locked returns only after 32 new
+good cycles. A restart drops locked without setting loss, because it is not a loss of lock.
 
-A stopped reference would freeze all of this with locked high, so the watchdog on div4 raises ref_lost
-when its marker has not moved for 64 div4 cycles (64 ns in lock). It clears locked and the detector's
-count asynchronously through a reset synchronizer that releases two reference edges after the
-reference returns, and the loss output follows ref_lost at once. The sticky bit takes over on the
-first reference edge, while that synchronizer is still releasing. The marker's levels last 8 ns,
+A stopped reference would freeze all of this with locked high, so the watchdog on div4 raises
+ref_lost when its marker has not moved for 64 div4 cycles (64 ns in lock). It clears locked and the
+detector's count asynchronously through a reset synchronizer that releases two reference edges after
+the reference returns, and the loss output follows ref_lost at once. The sticky bit takes over on
+the first reference edge, while that synchronizer is still releasing. The marker's levels last 8 ns,
 which is 28 div4 cycles for the fastest ring in the tables (13.9 GHz, code 0 at ff at the top of the
 window), so the watchdog never trips while the reference runs.
 
@@ -201,11 +207,11 @@ at start-up leaves loss clear.
 
 Writes to read-only registers are ignored. The sequencer step reads 0 idle, 1 bias, 2 preset, 3 band
 search, 4 neighbour, 5 gain low, 6 gain high, 7 probe preset, 8 loop gain, 9 trim, 10 acquire, 11
-track and 12 parked. The register block is held by the reset synchronizer, so the bus answers from the
-third reference edge after rst_n rises. A restart returns the sequencer to the bias step from any
-step. With manual set, the sequencer goes from the preset straight to acquisition with the manual
-band and pump code, so it skips the search, the trim and the calibration check. Manual mode is
-typically entered with one write of 3 to control.
+track and 12 parked. The register block is held by the reset synchronizer, so the bus answers from
+the third reference edge after rst_n rises. A restart returns the sequencer to the bias step from
+any step. With manual set, the sequencer goes from the preset straight to acquisition with the
+manual band and pump code, so it skips the search, the trim and the calibration check. Manual mode
+is typically entered with one write of 3 to control.
 
 ## Clock crossings
 
@@ -214,13 +220,14 @@ still value. The counter's gate and direction are registers of the reference dom
 synchronized by two flops, and only one of them changes on any edge. The counter's clear is an
 asynchronous clear that releases only while the gate is low, so the counter sits still at the
 release. The watchdog's marker is synchronized by two flops. The count bus (the gain counts and M
-alike) is sampled by the reference domain without a synchronizer, because by then it has been still
-for more than three div4 cycles at the slowest div4 that calibration meets (about 0.54 GHz, code 16
-at ss). Below about 0.25 GHz the capture could catch a moving count. The flow bounds the count bus
-with a datapath-only maximum delay rather than cutting it. The watchdog's fault toggle flips once a
-fault and at most once in two marker levels, and it enters a two-flop synchronizer with an edge flop,
-so no fault is lost or doubled whatever the clock ratio. ref_lost comes back as an asynchronous clear
-and through the loss output. phase_ok comes from the lock window and enters two flops.
+alike, two counters and their difference) is sampled by the reference domain without a synchronizer,
+because by then it has been still for more than three div4 cycles at the slowest div4 that
+calibration meets (about 0.54 GHz, code 16 at ss). Below about 0.25 GHz the capture could catch a
+moving count. The flow bounds the count bus with a datapath-only maximum delay rather than cutting
+it. The watchdog's fault toggle flips once a fault and at most once in two marker levels, and it
+enters a two-flop synchronizer with an edge flop, so no fault is lost or doubled whatever the clock
+ratio. ref_lost comes back as an asynchronous clear and through the loss output. phase_ok comes from
+the lock window and enters two flops.
 
 ## Testbench
 
@@ -237,13 +244,13 @@ divider edge inside its step by interpolating the ring phase.
 The tables (tests/cases/logic/tuning_*.csv) are the ring bench's from a sign-off run, copied by
 benches/logic/tables.py. Each case checks the step sequence cycle by cycle up to acquisition (or to
 the first reference gap), that the forces are never both high nor high with pump_en or a hold, a
-reset value on every output, that locked rises only after 32 good cycles and stays high for 100 more,
-and the lock time, at most 5 µs with the reference running. It checks the band against the table's
-nearest band at mid (one count of slack), both gain counts within 2 of 64 times the table's frequency,
-and the pump code three ways. The code must be the trim arithmetic of the M and G read back, the
-ceiling register must match, and M must lie within the error budget of the model's own M, from
-Kvco at mid, the mean probe current, R, C1 and C2 as in the formula above, with the counter's lag of
-2.5 div4 cycles.
+reset value on every output, that locked rises only after 32 good cycles and stays high for 100
+more, and the lock time, at most 5 µs with the reference running. It checks the band against the
+table's nearest band at mid (one count of slack), both gain counts within 2 of 64 times the table's
+frequency, and the pump code three ways. The code must be the trim arithmetic of the M and G read
+back, the ceiling register must match, and M must lie within the error budget of the model's own M,
+from Kvco at mid, the mean probe current, R, C1 and C2 as in the formula above, with the counter's
+lag of 2.5 div4 cycles.
 
 | Error in M | Budget |
 |---|---|
@@ -280,11 +287,11 @@ The code must then lie between the codes of M at the ends of its budget, with G 
 | no_phase_ok | phase_ok never high | cal_error at the acquisition time-out |
 
 The gap cases lock in 3.63 to 4.22 µs after 40 and 100 ns gaps and 5.65 to 6.21 µs after 2 µs gaps,
-counted from reset release. One case misses, pump_down_weak, and the bench reports failures = 1 of 36
-cases. The figures are from `signoff sim signoff/pll.toml logic --out build/logic_logic`, the
-behavioural loop model with the RTL. A separate testbench (benches/logic/tb_reset.sv) holds every input
-at a known value with rst_n low and counts unknown output bits, first with both clocks still and then
-running. It finds none.
+counted from reset release. One case misses, pump_down_weak, and the bench reports failures = 1 of
+36 cases. The figures are from `signoff sim signoff/pll.toml logic --out build/logic_logic`, the
+behavioural loop model with the RTL. A separate testbench (benches/logic/tb_reset.sv) holds every
+input at a known value with rst_n low and counts unknown output bits, first with both clocks still
+and then running. It finds none.
 
 A divider edge can lag the first reference edge after the release by less than one divider period
 minus one reference period, because the PFD only sees edges after pump_en rises and reads whichever
@@ -300,10 +307,20 @@ mid, about 34 mV for factors of 1.2 and 0.8 at code 16. The linear part cancels 
 designed, but the ring's slope there is not its slope at mid. A Python integration of the model's
 filter and band 14 of the tt tables gives M = 38.4 for equal currents, 44.2 for up 0.8 and down 1.2,
 and 31.6 for up 1.2 and down 0.8, against 38.4 for all three with a straight ring. The RTL reads 42
-and 31. Any sequence of windows from a preset walks the same way, because every window's mean is
-(Iu − Id) times the time since the preset, so the window order cannot fix it. It stays open, and
-pump_down_weak stays in as a listed miss. For a seed whose ratio is one sigma (10%) off, the error is
-about a quarter of this, 4% to 5%.
+and 31. Any sequence of windows from a preset walks the same way, because every window's mean is (Iu
+− Id) times the time since the preset, so the window order cannot fix it. It stays open, and
+pump_down_weak stays in as a listed miss. For a seed whose ratio is one sigma (10%) off, the error
+is about a quarter of this, 4% to 5%.
+
+### The new div4 logic missed timing
+
+The first flow run of the new logic (`signoff sim signoff/pll.toml flow --out build/logic_flow`)
+ended with a setup slack of -0.221 ns at slow. The period check added the quarter of the last level
+and compared it with the running count in one div4 cycle, 688 ps of data path against 500 ps. An
+OpenSTA report on the same routed netlist showed the up/down counter 37 ps short as well, since the
+plain 12-bit increment had met the 500 ps with only 17.6 ps to spare. The limits are now registered
+a cycle after each level ends and met by equality compares, and the counter keeps two incrementers
+whose difference is taken in the handover.
 
 ### A band change can read as a reference gap
 
@@ -322,22 +339,22 @@ the count of the last trial. The band_00000 case covers it.
 
 ### Loss bit with both an asynchronous set and reset
 
-The first loss bit was one flop set asynchronously by ref_lost and reset by rst_n. Yosys's SystemVerilog
-reader refuses two asynchronous loads on one flop. The loss output is now the sticky bit ORed with
-ref_lost, and the sticky bit is set synchronously from the watchdog's clear.
+The first loss bit was one flop set asynchronously by ref_lost and reset by rst_n. Yosys's
+SystemVerilog reader refuses two asynchronous loads on one flop. The loss output is now the sticky
+bit ORed with ref_lost, and the sticky bit is set synchronously from the watchdog's clear.
 
 ### Spurious loss after reset
 
 That synchronous set was first taken from the lock detector's reset synchronizer, which was fed by
 rst_n and ref_lost together. At power-up it releases on the same edge as the main reset synchronizer
-only if neither goes metastable, and one cycle apart would set loss. The watchdog's clear now has its
-own synchronizer fed by ref_lost alone, which rst_n already holds low.
+only if neither goes metastable, and one cycle apart would set loss. The watchdog's clear now has
+its own synchronizer fed by ref_lost alone, which rst_n already holds low.
 
 ### Count held at zero in lock
 
 The first lock detector cleared its count when locked rose, so the count was zero in lock and the
-watchdog's asynchronous clear of it could not be seen. The count now stops at 31 while phase_ok stays
-high, and the reference_stopped case checks that it falls from 31 to 0 with no reference edge.
+watchdog's asynchronous clear of it could not be seen. The count now stops at 31 while phase_ok
+stays high, and the reference_stopped case checks that it falls from 31 to 0 with no reference edge.
 
 ### Bench faults
 
