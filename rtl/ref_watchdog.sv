@@ -33,8 +33,8 @@ module ref_watchdog #(
     logic [IDLE_BITS-1:0] idle;
     logic [IDLE_BITS-1:0] level_last;
     logic [IDLE_BITS:0]   long_limit;
-    logic [IDLE_BITS-1:0] short_limit;
-    logic [IDLE_BITS:0]   short_next;
+    logic [IDLE_BITS:0]   short_reach;
+    logic                 short_is_one;
     logic                 have_last;
     logic                 armed;
     logic                 faulted;
@@ -42,7 +42,7 @@ module ref_watchdog #(
     logic                 lost_now;
     logic                 past_long;
     logic                 past_short;
-    logic                 too_short;
+    logic                 short_step;
     logic                 fault;
 
     // marker, reference domain
@@ -52,17 +52,18 @@ module ref_watchdog #(
     end
 
     // The limits follow the last level one div4 cycle late, so their adders
-    // have a cycle of their own. idle rises by one a cycle, so each limit is
-    // passed the cycle after idle equals it, and the check within a div4 cycle
-    // (500 ps in the flow) is two equality compares. In a level's first cycle
-    // the limits are still the old ones, which no compare then can match.
-    assign short_next = (IDLE_BITS+1)'(level_last) - (IDLE_BITS+1)'(level_last >> 2) - (IDLE_BITS+1)'(2);
+    // have a cycle of their own. idle rises by one a cycle, so past_long and
+    // past_short (idle above the long limit, idle at or above the short one)
+    // are set by equality compares, and the check within a div4 cycle (500 ps
+    // in the flow) reads only registers. The short limit is 0 for levels of up
+    // to 2 cycles and 1 for 3 or 4, which the level's end sets directly, since
+    // in a level's first cycle the registered limits are still the old ones.
+    assign short_step = idle == '0 ? short_is_one : (IDLE_BITS+1)'(idle) == short_reach;
 
     // period check, div4 domain
     assign level_end = marker[2] != marker[1];
     assign lost_now  = !level_end && idle == IDLE_BITS'(LIMIT - 1) && !ref_lost;
-    assign too_short = short_limit != '0 && !past_short && idle != short_limit;
-    assign fault     = !faulted && ((have_last && (past_long || (level_end && too_short)))
+    assign fault     = !faulted && ((have_last && (past_long || (level_end && !past_short)))
                                     || (armed && lost_now));
 
     always_ff @(posedge div4 or negedge div4_rst_n) begin
@@ -72,7 +73,8 @@ module ref_watchdog #(
             ref_lost     <= 1'b0;
             level_last   <= '0;
             long_limit   <= '0;
-            short_limit  <= '0;
+            short_reach  <= '0;
+            short_is_one <= 1'b0;
             past_long    <= 1'b0;
             past_short   <= 1'b0;
             have_last    <= 1'b0;
@@ -82,22 +84,23 @@ module ref_watchdog #(
         end else begin
             marker      <= {marker[1:0], phase[1]};
             long_limit  <= (IDLE_BITS+1)'(level_last) + (IDLE_BITS+1)'(level_last >> 2) + (IDLE_BITS+1)'(2);
-            short_limit <= short_next[IDLE_BITS] ? '0 : short_next[IDLE_BITS-1:0];
+            short_reach <= (IDLE_BITS+1)'(level_last) - (IDLE_BITS+1)'(level_last >> 2) - (IDLE_BITS+1)'(3);
             if (fault) fault_toggle <= !fault_toggle;
 
             if (level_end) begin
-                idle       <= '0;
-                ref_lost   <= 1'b0;
-                level_last <= idle;
-                past_long  <= 1'b0;
-                past_short <= 1'b0;
-                have_last  <= armed && !faulted && !fault;
-                armed      <= 1'b1;
-                faulted    <= 1'b0;
+                idle         <= '0;
+                ref_lost     <= 1'b0;
+                level_last   <= idle;
+                short_is_one <= idle == IDLE_BITS'(3) || idle == IDLE_BITS'(4);
+                past_long    <= 1'b0;
+                past_short   <= idle <= IDLE_BITS'(2);
+                have_last    <= armed && !faulted && !fault;
+                armed        <= 1'b1;
+                faulted      <= 1'b0;
             end else begin
                 if (fault) faulted <= 1'b1;
                 if ((IDLE_BITS+1)'(idle) == long_limit && idle != '0) past_long <= 1'b1;
-                if (idle == short_limit && idle != '0) past_short <= 1'b1;
+                if (short_step) past_short <= 1'b1;
                 if (idle == IDLE_BITS'(LIMIT - 1)) ref_lost <= 1'b1;
                 else                               idle <= idle + 1'b1;
             end

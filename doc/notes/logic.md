@@ -4,7 +4,7 @@ pll_ctrl (rtl/) brings the loop up from reset, picks the band, trims the pump on
 reports lock. Almost all of it runs on the 250 MHz reference. Only the frequency counter and the
 reference watchdog run on div4, the divider's divide-by-4 output (1 GHz in lock). One module sits in
 each file: ctrl_sequencer, band_search, pump_trim, freq_counter, lock_detector, ref_watchdog,
-ctrl_registers, reset_sync, sync_bit and toggle_sync, under the top pll_ctrl.
+ctrl_registers, reset_sync, sync_bit, toggle_sync and group_counter, under the top pll_ctrl.
 
 ## Ports
 
@@ -74,8 +74,8 @@ count of code 1 from the last trial.
 
 In the loop-gain step the pump is forced at code 16 with both holds off, so the filter floats, and
 the counter adds the div4 edges of the counted up windows and takes off those of the counted down
-windows. On div4 it keeps two plain counters, one for each direction, and the difference is taken as
-the count is handed to the reference domain. The windows are 64 cycles (W = 256 ns) after a half
+windows. On div4 it keeps two counters that only count up, one for each direction, and the
+difference is taken as the count is handed to the reference domain. The windows are 64 cycles (W = 256 ns) after a half
 window.
 
 | Window | Loop-gain step cycles | Output | Count | Gate, direction |
@@ -143,7 +143,7 @@ A reference fault is either the watchdog's ref_lost or a failed period check. Th
 the div4 cycles in each level of its marker (two reference cycles, about 8 at 1 GHz) and compares
 each level with the last clean one. A level that runs more than a quarter of that plus 2 long or
 short is a fault. The two limits are registered from the last level, and since the level's count
-rises by one a cycle, each is passed the cycle after the count equals it. A long level is flagged
+rises by one a cycle, each is met by an equality compare into a flag. A long level is flagged
 while it still runs, so a 40 ns gap (a level of about 48 against 8) reaches the sequencer two or
 three reference edges after the reference returns, while the step that saw it is still in its drain
 and has not committed its count. A level that has faulted, and the level after it, raise no second
@@ -318,9 +318,14 @@ The first flow run of the new logic (`signoff sim signoff/pll.toml flow --out bu
 ended with a setup slack of -0.221 ns at slow. The period check added the quarter of the last level
 and compared it with the running count in one div4 cycle, 688 ps of data path against 500 ps. An
 OpenSTA report on the same routed netlist showed the up/down counter 37 ps short as well, since the
-plain 12-bit increment had met the 500 ps with only 17.6 ps to spare. The limits are now registered
-a cycle after each level ends and met by equality compares, and the counter keeps two incrementers
-whose difference is taken in the handover.
+plain 12-bit increment had met the 500 ps with only 17.6 ps to spare. Splitting it into two counters
+that only count up was not enough (55 ps short after clock tree synthesis), because synthesis built
+each carry as one chain of OR gates through the enable and all twelve bits. Each counter now steps
+in groups of four bits (group_counter), and a group steps when registered flags say that every
+group below it reads all ones. The watchdog's limits are registered a cycle after each level ends,
+and past_long and past_short are set by equality compares, so the check in the div4 cycle reads only
+registers. After synthesis the worst div4 path has 37 ps to spare before placement (OpenSTA on the
+synthesized netlist with ideal clocks).
 
 ### A band change can read as a reference gap
 
