@@ -77,25 +77,27 @@ bench.
 
 ## Results
 
-These figures come from `signoff sim signoff/pll.toml flow --corner tt` at commit 0e6e9d7, the routed
-layout of the stock ORFS flow.
+These figures come from `signoff sim signoff/pll.toml flow --out build/logic_flow` with the RTL of
+commit 00eee94 (the loop-gain trim and the reference fault handling), the routed layout of the stock
+ORFS flow.
 
 | Figure | Limit | Value |
 |---|---|---|
-| Setup slack, slow (ns) | at least 0 | 0.0176 |
-| Hold slack, slow (ns) | at least 0 | 0.0357 |
-| Setup slack, fast (ns) | at least 0 | 0.2821 |
-| Hold slack, fast (ns) | at least 0 | 0.0244 |
+| Setup slack, slow (ns) | at least 0 | 0.0543 |
+| Hold slack, slow (ns) | at least 0 | 0.0308 |
+| Setup slack, fast (ns) | at least 0 | 0.2955 |
+| Hold slack, fast (ns) | at least 0 | 0.0283 |
 | Derate, read back (%) | at least 5 | 5 |
 | Detailed-route violations | 0 | 0 |
-| Cells, without fill and tap cells | | 2434 |
-| Design area (µm²) | | 301 (44% of the core) |
-| CPU of the flow (s) | | 791 |
-| Wall time of the bench (s) | | 791 |
+| Cells, without fill and tap cells | | 3804 |
+| Design area (µm²) | | 467 (43% of the core) |
+| CPU of the flow (s) | | 867 |
 
-The worst setup path is the 12-bit counter on div4 at slow. Of the 2434 cells, 190 are flip-flops and
-195 are tie cells. The asap7 flip-flop with an asynchronous reset also has a set pin, so each one needs
-its own tie. Detailed routing takes about 9 of the 13 minutes (six iterations down to 0 violations).
+The worst setup path runs on div4 at slow, from the watchdog's level count to its fault toggle. Of the
+3804 cells, 277 are flip-flops and 280 are tie cells. The asap7 flip-flop with an asynchronous reset
+also has a set pin, so each one needs its own tie. Detailed routing takes about 11 of the 14 minutes.
+The figures of the logic before the loop-gain trim (commit 0e6e9d7) were a setup slack of 0.0176 ns
+at slow, 2434 cells and 301 µm².
 
 The planted fault `tests/faults/period_units.patch` writes the period of clk_ref as 4.0 in the ps
 constraints. A copy of commit 9888e15 with the patch applied ran `signoff sim signoff/pll.toml flow
@@ -110,6 +112,16 @@ half, which runs every row of the specification on a clean copy, was stopped unf
 runs every bench at every corner.
 
 ## Design failures met
+
+### Period check and up/down counter over 500 ps
+
+With the loop-gain trim, the first run ended with a setup slack of -0.221 ns at slow, on the
+watchdog's period check, and the counter, then one up/down adder, was 37 ps short as well. A run
+with two counters that only count up was still 55 ps short after clock tree synthesis, because
+Yosys and ABC built each carry as one chain of OR gates through the enable and all twelve bits. The
+counters now step in groups of four bits under registered carry flags, and the period check reads
+only registers, which the flow meets with 54 ps to spare (doc/notes/logic.md has the details).
+
 
 ### No RTL in synthesis
 

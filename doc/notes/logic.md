@@ -324,8 +324,8 @@ each carry as one chain of OR gates through the enable and all twelve bits. Each
 in groups of four bits (group_counter), and a group steps when registered flags say that every
 group below it reads all ones. The watchdog's limits are registered a cycle after each level ends,
 and past_long and past_short are set by equality compares, so the check in the div4 cycle reads only
-registers. After synthesis the worst div4 path has 37 ps to spare before placement (OpenSTA on the
-synthesized netlist with ideal clocks).
+registers. The routed block now meets setup at slow with 0.054 ns to spare (the same command, RTL
+of commit 00eee94), on the path from the watchdog's level count to its fault toggle.
 
 ### A band change can read as a reference gap
 
