@@ -60,7 +60,7 @@ venable en 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {vdd})
 
 xreceiver ref_in ref vdd 0 ref_rx
 xdivider_receiver div_in div vdd 0 ref_rx
-xdetector ref div en up upb dn dnb vdd 0 pfd
+xdetector ref div en 0 0 up upb dn dnb vdd 0 pfd
 xwindow up dn phase_ok vdd 0 lock_window
 
 * pump switch gates and a logic input

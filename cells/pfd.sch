@@ -6,16 +6,20 @@ S {}
 E {}
 T {Tri-state phase-frequency detector} -300 -470 0 0 0.4 0.4 {}
 T {upb and dnb come from the keeper inverter, one stage behind up and dn, whose drivers have a fin less,
-so each pair crosses near mid-swing. The arm nodes are dynamic only while their clock is high.} -300 -425 0 0 0.2 0.2 {}
+so each pair crosses near mid-swing. The arm nodes are dynamic only while their clock is high.
+With en low both flip-flops are cleared and force_up or force_dn turns its pump side on. The force devices
+sit at the rail end of each stack and are on in operation, so the state nodes see the same gates as before.} -300 -425 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -360 0 0 {name=p1 lab=ref}
 C {ipin.sym} -400 -340 0 0 {name=p2 lab=div}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=en}
-C {opin.sym} -400 -300 0 0 {name=p4 lab=up}
-C {opin.sym} -400 -280 0 0 {name=p5 lab=upb}
-C {opin.sym} -400 -260 0 0 {name=p6 lab=dn}
-C {opin.sym} -400 -240 0 0 {name=p7 lab=dnb}
-C {iopin.sym} -400 -220 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 -200 0 0 {name=p9 lab=vss}
+C {ipin.sym} -400 -300 0 0 {name=p10 lab=force_up}
+C {ipin.sym} -400 -280 0 0 {name=p11 lab=force_dn}
+C {opin.sym} -400 -260 0 0 {name=p4 lab=up}
+C {opin.sym} -400 -240 0 0 {name=p5 lab=upb}
+C {opin.sym} -400 -220 0 0 {name=p6 lab=dn}
+C {opin.sym} -400 -200 0 0 {name=p7 lab=dnb}
+C {iopin.sym} -400 -180 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 -160 0 0 {name=p9 lab=vss}
 T {ref flip-flop} -300 -320 0 0 0.25 0.25 {}
 C {devices/pfet.sym} -200 -260 0 0 {name=Nref_arm_p model=pmos_lvt nfin=1 nf=1}
 C {lab_pin.sym} -220 -260 0 0 {name=l1 sig_type=std_logic lab=ref}
@@ -73,29 +77,65 @@ C {lab_pin.sym} 1900 -230 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {twice: upb rises with the falling output} 1860 -215 0 0 0.15 0.15 {}
 T {up drivers} -300 -150 0 0 0.25 0.25 {}
 C {devices/pfet.sym} -200 -90 0 0 {name=Nup_p model=pmos_lvt nfin=2 nf=1}
-C {lab_pin.sym} -220 -90 0 0 {name=l37 sig_type=std_logic lab=ref_state_b}
-C {lab_pin.sym} -180 -120 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -180 -90 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -180 -60 0 1 {name=l40 sig_type=std_logic lab=up}
+C {lab_pin.sym} -220 -90 0 0 {name=l1001 sig_type=std_logic lab=ref_state_b}
+C {lab_pin.sym} -180 -120 0 1 {name=l1002 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 -90 0 1 {name=l1003 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 -60 0 1 {name=l1004 sig_type=std_logic lab=up}
 T {equal to the nfet} -220 -45 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 60 -90 0 0 {name=Nup_n model=nmos_lvt nfin=2 nf=1}
-C {lab_pin.sym} 40 -90 0 0 {name=l41 sig_type=std_logic lab=ref_state_b}
-C {lab_pin.sym} 80 -120 0 1 {name=l42 sig_type=std_logic lab=up}
-C {lab_pin.sym} 80 -90 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 80 -60 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {2 fF of pump switch and the lock window} 40 -45 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 320 -90 0 0 {name=Nupb_p model=pmos_lvt nfin=3 nf=1}
-C {lab_pin.sym} 300 -90 0 0 {name=l45 sig_type=std_logic lab=ref_state}
-C {lab_pin.sym} 340 -120 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 -90 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 -60 0 1 {name=l48 sig_type=std_logic lab=upb}
-T {equal to the nfet} 300 -45 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 580 -90 0 0 {name=Nupb_n model=nmos_lvt nfin=3 nf=1}
-C {lab_pin.sym} 560 -90 0 0 {name=l49 sig_type=std_logic lab=ref_state}
-C {lab_pin.sym} 600 -120 0 1 {name=l50 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 600 -90 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 -60 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {a fin more: catches up one stage} 560 -45 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 60 -90 0 0 {name=Nup_force_p model=pmos_lvt nfin=1 nf=1}
+C {lab_pin.sym} 40 -90 0 0 {name=l1005 sig_type=std_logic lab=force_up_b}
+C {lab_pin.sym} 80 -120 0 1 {name=l1006 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 -90 0 1 {name=l1007 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 -60 0 1 {name=l1008 sig_type=std_logic lab=up}
+T {minimum: static, least drain load} 40 -45 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 320 -90 0 0 {name=Nup_n model=nmos_lvt nfin=2 nf=1}
+C {lab_pin.sym} 300 -90 0 0 {name=l1009 sig_type=std_logic lab=ref_state_b}
+C {lab_pin.sym} 340 -120 0 1 {name=l1010 sig_type=std_logic lab=up}
+C {lab_pin.sym} 340 -90 0 1 {name=l1011 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 -60 0 1 {name=l1012 sig_type=std_logic lab=up_stack}
+T {2 fF of pump switch and the lock window} 300 -45 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 580 -90 0 0 {name=Nup_force_n model=nmos_lvt nfin=12 nf=1}
+C {lab_pin.sym} 560 -90 0 0 {name=l1013 sig_type=std_logic lab=force_up_b}
+C {lab_pin.sym} 600 -120 0 1 {name=l1014 sig_type=std_logic lab=up_stack}
+C {lab_pin.sym} 600 -90 0 1 {name=l1015 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 -60 0 1 {name=l1016 sig_type=std_logic lab=vss}
+T {wide: the stack falls as one nfet} 560 -45 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 840 -90 0 0 {name=Nupb_force_p model=pmos_lvt nfin=12 nf=1}
+C {lab_pin.sym} 820 -90 0 0 {name=l1017 sig_type=std_logic lab=force_up}
+C {lab_pin.sym} 860 -120 0 1 {name=l1018 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 -90 0 1 {name=l1019 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 -60 0 1 {name=l1020 sig_type=std_logic lab=upb_stack}
+T {wide: the stack rises as one pfet} 820 -45 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1100 -90 0 0 {name=Nupb_p model=pmos_lvt nfin=3 nf=1}
+C {lab_pin.sym} 1080 -90 0 0 {name=l1021 sig_type=std_logic lab=ref_state}
+C {lab_pin.sym} 1120 -120 0 1 {name=l1022 sig_type=std_logic lab=upb_stack}
+C {lab_pin.sym} 1120 -90 0 1 {name=l1023 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -60 0 1 {name=l1024 sig_type=std_logic lab=upb}
+T {equal to the nfet} 1080 -45 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1360 -90 0 0 {name=Nupb_n model=nmos_lvt nfin=3 nf=1}
+C {lab_pin.sym} 1340 -90 0 0 {name=l1025 sig_type=std_logic lab=ref_state}
+C {lab_pin.sym} 1380 -120 0 1 {name=l1026 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 1380 -90 0 1 {name=l1027 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 -60 0 1 {name=l1028 sig_type=std_logic lab=vss}
+T {a fin more: catches up one stage} 1340 -45 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1620 -90 0 0 {name=Nupb_force_n model=nmos_lvt nfin=1 nf=1}
+C {lab_pin.sym} 1600 -90 0 0 {name=l1029 sig_type=std_logic lab=force_up}
+C {lab_pin.sym} 1640 -120 0 1 {name=l1030 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 1640 -90 0 1 {name=l1031 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1640 -60 0 1 {name=l1032 sig_type=std_logic lab=vss}
+T {minimum: static, least drain load} 1600 -45 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1880 -90 0 0 {name=Nup_force_inv_p model=pmos_lvt nfin=1 nf=1}
+C {lab_pin.sym} 1860 -90 0 0 {name=l1033 sig_type=std_logic lab=force_up}
+C {lab_pin.sym} 1900 -120 0 1 {name=l1034 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 -90 0 1 {name=l1035 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 -60 0 1 {name=l1036 sig_type=std_logic lab=force_up_b}
+T {minimum: static in operation} 1860 -45 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 2140 -90 0 0 {name=Nup_force_inv_n model=nmos_lvt nfin=1 nf=1}
+C {lab_pin.sym} 2120 -90 0 0 {name=l1037 sig_type=std_logic lab=force_up}
+C {lab_pin.sym} 2160 -120 0 1 {name=l1038 sig_type=std_logic lab=force_up_b}
+C {lab_pin.sym} 2160 -90 0 1 {name=l1039 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2160 -60 0 1 {name=l1040 sig_type=std_logic lab=vss}
+T {minimum: static in operation} 2120 -45 0 0 0.15 0.15 {}
 T {div flip-flop} -300 20 0 0 0.25 0.25 {}
 C {devices/pfet.sym} -200 80 0 0 {name=Ndiv_arm_p model=pmos_lvt nfin=1 nf=1}
 C {lab_pin.sym} -220 80 0 0 {name=l53 sig_type=std_logic lab=div}
@@ -153,29 +193,65 @@ C {lab_pin.sym} 1900 110 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {twice: dnb rises with the falling output} 1860 125 0 0 0.15 0.15 {}
 T {dn drivers} -300 190 0 0 0.25 0.25 {}
 C {devices/pfet.sym} -200 250 0 0 {name=Ndn_p model=pmos_lvt nfin=2 nf=1}
-C {lab_pin.sym} -220 250 0 0 {name=l89 sig_type=std_logic lab=div_state_b}
-C {lab_pin.sym} -180 220 0 1 {name=l90 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -180 250 0 1 {name=l91 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -180 280 0 1 {name=l92 sig_type=std_logic lab=dn}
+C {lab_pin.sym} -220 250 0 0 {name=l1041 sig_type=std_logic lab=div_state_b}
+C {lab_pin.sym} -180 220 0 1 {name=l1042 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 250 0 1 {name=l1043 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 280 0 1 {name=l1044 sig_type=std_logic lab=dn}
 T {equal to the nfet} -220 295 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 60 250 0 0 {name=Ndn_n model=nmos_lvt nfin=2 nf=1}
-C {lab_pin.sym} 40 250 0 0 {name=l93 sig_type=std_logic lab=div_state_b}
-C {lab_pin.sym} 80 220 0 1 {name=l94 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 80 250 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 80 280 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {2 fF of pump switch and the lock window} 40 295 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 320 250 0 0 {name=Ndnb_p model=pmos_lvt nfin=3 nf=1}
-C {lab_pin.sym} 300 250 0 0 {name=l97 sig_type=std_logic lab=div_state}
-C {lab_pin.sym} 340 220 0 1 {name=l98 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 250 0 1 {name=l99 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 280 0 1 {name=l100 sig_type=std_logic lab=dnb}
-T {equal to the nfet} 300 295 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 580 250 0 0 {name=Ndnb_n model=nmos_lvt nfin=3 nf=1}
-C {lab_pin.sym} 560 250 0 0 {name=l101 sig_type=std_logic lab=div_state}
-C {lab_pin.sym} 600 220 0 1 {name=l102 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 600 250 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 280 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {a fin more: catches up one stage} 560 295 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 60 250 0 0 {name=Ndn_force_p model=pmos_lvt nfin=1 nf=1}
+C {lab_pin.sym} 40 250 0 0 {name=l1045 sig_type=std_logic lab=force_dn_b}
+C {lab_pin.sym} 80 220 0 1 {name=l1046 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 250 0 1 {name=l1047 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 280 0 1 {name=l1048 sig_type=std_logic lab=dn}
+T {minimum: static, least drain load} 40 295 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 320 250 0 0 {name=Ndn_n model=nmos_lvt nfin=2 nf=1}
+C {lab_pin.sym} 300 250 0 0 {name=l1049 sig_type=std_logic lab=div_state_b}
+C {lab_pin.sym} 340 220 0 1 {name=l1050 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 340 250 0 1 {name=l1051 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 280 0 1 {name=l1052 sig_type=std_logic lab=dn_stack}
+T {2 fF of pump switch and the lock window} 300 295 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 580 250 0 0 {name=Ndn_force_n model=nmos_lvt nfin=12 nf=1}
+C {lab_pin.sym} 560 250 0 0 {name=l1053 sig_type=std_logic lab=force_dn_b}
+C {lab_pin.sym} 600 220 0 1 {name=l1054 sig_type=std_logic lab=dn_stack}
+C {lab_pin.sym} 600 250 0 1 {name=l1055 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 280 0 1 {name=l1056 sig_type=std_logic lab=vss}
+T {wide: the stack falls as one nfet} 560 295 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 840 250 0 0 {name=Ndnb_force_p model=pmos_lvt nfin=12 nf=1}
+C {lab_pin.sym} 820 250 0 0 {name=l1057 sig_type=std_logic lab=force_dn}
+C {lab_pin.sym} 860 220 0 1 {name=l1058 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 250 0 1 {name=l1059 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 280 0 1 {name=l1060 sig_type=std_logic lab=dnb_stack}
+T {wide: the stack rises as one pfet} 820 295 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1100 250 0 0 {name=Ndnb_p model=pmos_lvt nfin=3 nf=1}
+C {lab_pin.sym} 1080 250 0 0 {name=l1061 sig_type=std_logic lab=div_state}
+C {lab_pin.sym} 1120 220 0 1 {name=l1062 sig_type=std_logic lab=dnb_stack}
+C {lab_pin.sym} 1120 250 0 1 {name=l1063 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 280 0 1 {name=l1064 sig_type=std_logic lab=dnb}
+T {equal to the nfet} 1080 295 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1360 250 0 0 {name=Ndnb_n model=nmos_lvt nfin=3 nf=1}
+C {lab_pin.sym} 1340 250 0 0 {name=l1065 sig_type=std_logic lab=div_state}
+C {lab_pin.sym} 1380 220 0 1 {name=l1066 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 1380 250 0 1 {name=l1067 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 280 0 1 {name=l1068 sig_type=std_logic lab=vss}
+T {a fin more: catches up one stage} 1340 295 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1620 250 0 0 {name=Ndnb_force_n model=nmos_lvt nfin=1 nf=1}
+C {lab_pin.sym} 1600 250 0 0 {name=l1069 sig_type=std_logic lab=force_dn}
+C {lab_pin.sym} 1640 220 0 1 {name=l1070 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 1640 250 0 1 {name=l1071 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1640 280 0 1 {name=l1072 sig_type=std_logic lab=vss}
+T {minimum: static, least drain load} 1600 295 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1880 250 0 0 {name=Ndn_force_inv_p model=pmos_lvt nfin=1 nf=1}
+C {lab_pin.sym} 1860 250 0 0 {name=l1073 sig_type=std_logic lab=force_dn}
+C {lab_pin.sym} 1900 220 0 1 {name=l1074 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 250 0 1 {name=l1075 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 280 0 1 {name=l1076 sig_type=std_logic lab=force_dn_b}
+T {minimum: static in operation} 1860 295 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 2140 250 0 0 {name=Ndn_force_inv_n model=nmos_lvt nfin=1 nf=1}
+C {lab_pin.sym} 2120 250 0 0 {name=l1077 sig_type=std_logic lab=force_dn}
+C {lab_pin.sym} 2160 220 0 1 {name=l1078 sig_type=std_logic lab=force_dn_b}
+C {lab_pin.sym} 2160 250 0 1 {name=l1079 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2160 280 0 1 {name=l1080 sig_type=std_logic lab=vss}
+T {minimum: static in operation} 2120 295 0 0 0.15 0.15 {}
 T {reset detect} -300 360 0 0 0.25 0.25 {}
 C {devices/pfet.sym} -200 420 0 0 {name=Ndetect_p1 model=pmos_lvt nfin=1 nf=1}
 C {lab_pin.sym} -220 420 0 0 {name=l105 sig_type=std_logic lab=ref_state_b}
@@ -281,3 +357,21 @@ C {lab_pin.sym} 1480 770 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {devices/wire.sym} 1600 760 0 0 {name=Cw16}
 C {lab_pin.sym} 1600 740 0 1 {name=l171 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 1600 770 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {devices/wire.sym} 1720 760 0 0 {name=Cw17}
+C {lab_pin.sym} 1720 740 0 1 {name=l1081 sig_type=std_logic lab=force_up_b}
+C {lab_pin.sym} 1720 770 0 1 {name=l1082 sig_type=std_logic lab=vss}
+C {devices/wire.sym} 1840 760 0 0 {name=Cw18}
+C {lab_pin.sym} 1840 740 0 1 {name=l1083 sig_type=std_logic lab=up_stack}
+C {lab_pin.sym} 1840 770 0 1 {name=l1084 sig_type=std_logic lab=vss}
+C {devices/wire.sym} 1960 760 0 0 {name=Cw19}
+C {lab_pin.sym} 1960 740 0 1 {name=l1085 sig_type=std_logic lab=upb_stack}
+C {lab_pin.sym} 1960 770 0 1 {name=l1086 sig_type=std_logic lab=vss}
+C {devices/wire.sym} 2080 760 0 0 {name=Cw20}
+C {lab_pin.sym} 2080 740 0 1 {name=l1087 sig_type=std_logic lab=force_dn_b}
+C {lab_pin.sym} 2080 770 0 1 {name=l1088 sig_type=std_logic lab=vss}
+C {devices/wire.sym} 2200 760 0 0 {name=Cw21}
+C {lab_pin.sym} 2200 740 0 1 {name=l1089 sig_type=std_logic lab=dn_stack}
+C {lab_pin.sym} 2200 770 0 1 {name=l1090 sig_type=std_logic lab=vss}
+C {devices/wire.sym} 2320 760 0 0 {name=Cw22}
+C {lab_pin.sym} 2320 740 0 1 {name=l1091 sig_type=std_logic lab=dnb_stack}
+C {lab_pin.sym} 2320 770 0 1 {name=l1092 sig_type=std_logic lab=vss}

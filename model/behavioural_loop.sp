@@ -22,7 +22,7 @@ Behavioural PLL loop, phase step at the typical corner
 .include blocks/pll_behavioural.spice
 
 xpll ref_in clk_out div4 phase_ok band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5
-+ bias_en pump_en hold_low hold_mid hold_high vdd vss pll
++ bias_en pump_en force_up force_dn hold_low hold_mid hold_high vdd vss pll
 
 * supply
 vsupply vdd 0 {vdd}
@@ -49,6 +49,8 @@ vhold_low hold_low 0 0
 vhold_mid hold_mid 0 pwl(0 {vdd} {release} {vdd} {release + 20p} 0)
 vhold_high hold_high 0 0
 vpump_en pump_en 0 pwl(0 0 {release} 0 {release + 20p} {vdd})
+vforce_up force_up 0 0
+vforce_dn force_dn 0 0
 
 * reference, every edge after the release late by the phase step
 * The switch-over waits a quarter period, when both copies are low.

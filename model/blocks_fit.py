@@ -442,7 +442,7 @@ def pfd_deck(corner):
              f"venable en 0 pwl(0 0 {PFD_START:.6e} 0 {PFD_START + PFD_EDGE:.6e} {vdd})",
              "xreference ref_in ref vdd 0 ref_rx",
              "xdivider div_in div vdd 0 ref_rx",
-             "xdetector ref div en up upb dn dnb vdd 0 pfd",
+             "xdetector ref div en 0 0 up upb dn dnb vdd 0 pfd",
              "xwindow up dn phase_ok vdd 0 lock_window",
              *(f"c{name} {name} 0 {{2f*cscale}}" for name in ("up", "upb", "dn", "dnb")),
              "cphase phase_ok 0 {0.5f*cscale}",

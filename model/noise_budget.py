@@ -497,7 +497,7 @@ def on_time_deck(corner, icp, vlock, start):
         lines.append(transistor_loop.logic_source(f"icp{bit}", f"icp{bit}", (icp >> bit) & 1, vdd))
     lines += ["xref_rx ref_in ref vdd 0 ref_rx",
               "xdiv_rx div_in div vdd 0 ref_rx",
-              "xpfd ref div en up upb dn dnb vdd 0 pfd",
+              "xpfd ref div en 0 0 up upb dn dnb vdd 0 pfd",
               "xlock up dn phase_ok vdd 0 lock_window",
               "cphase phase_ok 0 1f",
               pump_subckt(),

@@ -266,12 +266,14 @@ def deck(corner, setting, edges, release, tag, start, oscillator=None):
               logic_source("hold_high", "hold_high", 0, vdd),
               logic_source("hold_mid", "hold_mid", 0, vdd),
               logic_source("pump_en", "pump_en", 0, vdd, at=release),
+              logic_source("force_up", "force_up", 0, vdd),
+              logic_source("force_dn", "force_dn", 0, vdd),
               "cphase phase_ok 0 1f"]
     if oscillator is None:
         lines += ["cload clk_out 0 50f",
                   "cdiv4 div4 0 1f",
                   "xpll ref_in clk_out div4 phase_ok band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5",
-                  "+ bias_en pump_en hold_low hold_mid hold_high vdd 0 pll"]
+                  "+ bias_en pump_en force_up force_dn hold_low hold_mid hold_high vdd 0 pll"]
     else:
         lines += [f"xpll {SETTLING_PORTS.replace('vss', '0')} pll_settling"]
     lines.append(".ic " + " ".join(f"v({name})={value:.6g}" for name, value in start.items()))
@@ -307,8 +309,8 @@ def run(corner, setting, edges, release, folder, tag, start, oscillator=None):
 
 # settling run: the top level with the ring and divider fitted
 
-SETTLING_PORTS = ("ref_in phase_ok icp0 icp1 icp2 icp3 icp4 icp5 bias_en pump_en hold_low hold_mid hold_high "
-                  "vdd vss")
+SETTLING_PORTS = ("ref_in phase_ok icp0 icp1 icp2 icp3 icp4 icp5 bias_en pump_en force_up force_dn hold_low "
+                  "hold_mid hold_high vdd vss")
 REPLACED = ("xring", "xdivider", "xbuffer")
 
 

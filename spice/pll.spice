@@ -1,13 +1,13 @@
 * 4.0 GHz FFNSD ring PLL, top level
 
 .subckt pll ref_in clk_out div4 phase_ok band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5
-+ bias_en pump_en hold_low hold_mid hold_high vdd vss
++ bias_en pump_en force_up force_dn hold_low hold_mid hold_high vdd vss
 
 * reference path and detector
 * div16 passes a copy of the reference receiver, so both PFD pins see the same edge
 xref_rx ref_in ref vdd vss ref_rx
 xdiv_rx div16 div vdd vss ref_rx
-xpfd ref div pump_en up upb dn dnb vdd vss pfd
+xpfd ref div pump_en force_up force_dn up upb dn dnb vdd vss pfd
 xlock up dn phase_ok vdd vss lock_window
 
 * pump, filter and preset

@@ -1,11 +1,11 @@
 * Behavioural PLL top
 
 .subckt pll ref_in clk_out div4 phase_ok band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5
-+ bias_en pump_en hold_low hold_mid hold_high vdd vss
++ bias_en pump_en force_up force_dn hold_low hold_mid hold_high vdd vss
 
 * reference and phase detection
 xref_rx ref_in ref vdd vss ref_rx
-xpfd ref div16 pump_en up upb dn dnb vdd vss pfd
+xpfd ref div16 pump_en force_up force_dn up upb dn dnb vdd vss pfd
 xlock up dn phase_ok vdd vss lock_window
 
 * pump and filter
