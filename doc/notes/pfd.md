@@ -1,6 +1,6 @@
 # PFD, reference receiver and lock window: failures met
 
-Each flip-flop of the PFD has an arm node, which is charged while its clock is low and cleared by the reset, and a state node, which a two-high stack of the clock and the arm node pulls low on the rising edge. The state node is pseudo-static. A minimum inverter drives a weak rvt keeper and the upb (or dnb) driver, and up (or dn) is driven straight from the state node. The reset gate takes both state nodes and en, drives a PMOS gate load on clear, and a single inverter gives clear_b to the state pull-ups. The reset ends as soon as one state node is high again. The PFD has 35 devices and the earlier one had 64.
+Each flip-flop of the PFD has an arm node, which is charged while its clock is low and cleared by the reset, and a state node, which a two-high stack of the clock and the arm node pulls low on the rising edge. The state node is pseudo-static. A minimum inverter drives a weak rvt keeper and the upb (or dnb) driver, and up (or dn) is driven straight from the state node. The reset gate takes both state nodes and en, drives a PMOS gate load on clear, and a single inverter gives clear_b to the state pull-ups. The reset ends as soon as one state node is high again. The PFD has 47 devices (35 before the force inputs) and the earlier one had 64.
 
 The lock window reads the part of the PFD pulse that only one of up and dn covers, so its threshold is a delay of its own and does not follow the reset overlap. The first edge of up or dn sets an arming latch, and four slvt inverters, each loaded by an NMOS gate of 22 or 32 fins, delay it into the sample clock. up and dn also pass through five inverters each (the data delay), the first of them loaded by 0.6 fF, and the both latch is set once both delayed outputs are high while the cell is armed. A weak rvt keeper holds it until the cell disarms after the sample, so the end of the reset overlap never reaches the flip-flop. A static master-slave flip-flop samples both on the rising sample clock, and phase_ok comes from an output inverter on the slave. The later edge is read in lock if it arrives less than the sample delay minus the data delay after the earlier one. The arming latch releases only after the sample has risen and both PFD outputs have fallen, so a pulse of any length gives a full sample edge. The cell has 75 devices and two capacitors, and loads up and dn with one inverter each, one PMOS fin and two NMOS fins, three fins as in the earlier window.
 
@@ -25,6 +25,48 @@ The loop bench at tt on this cell (`signoff sim signoff/pll.toml loop --corner t
 The offset bench measures the threshold again in its own deck, with the pump's switches on up and dn. Its window sweep alone (benches.offset.lock_window at code 21 with vctrl held at vdd/2, run from a short script outside signoff on the cell of this note) read in lock up to 36, 38 and 43 ps with the divider leading and up to 33, 34 and 38 ps with it lagging, at ff, tt and ss. The lagging side reads 1 to 3 ps lower there than in the lock_window bench, whose up and dn drive 2 fF capacitors in place of the pump. The coarse pass (6 to 60 ps) brackets the threshold on both sides at all three corners and every cycle read a held level. The whole offset bench was not run, so offset_seed_margin against this threshold is not measured yet.
 
 The model's window (model/blocks/model_lock_window.spice) samples a latch set by up and dn both high, a threshold after the first edge. The model bench sets the threshold at each corner from the cell, by the midpoint of the last offset read in lock and the first read out of lock in 2 ps steps (model/blocks_fit.py). The behavioural stand-in of the cell (model/blocks/lock_window.spice) and the logic bench's loop model (benches/logic/pll_analog_model.sv) use 37 ps, the cell's threshold at tt. The model bench at tt on this cell (`signoff sim signoff/pll.toml model --corner tt --out build/window_model_tt`) fitted window_threshold_ps 37, and the model locked (model_lock met). The logic bench (`signoff sim signoff/pll.toml logic --out build/window_logic`) met its rows with the 37 ps window, on the cell of commit 78e7f4d, which has the same model windows. The model bench was not run at ss or ff.
+
+## Force inputs
+
+The trim forces the pump up and down from the logic for windows of 64 reference cycles with the filter floating, so the PFD takes force_up and force_dn, and the pump, its amplifier and its steering are those of the loop. With en low both flip-flops are cleared, and force_up gives up high and upb low (force_dn likewise on the dn side). With both force inputs low the cell behaves as before, and every bench deck ties them low except the cell's own test.
+
+| Port | Direction | Function |
+|---|---|---|
+| force_up | in | with en low, up high and upb low |
+| force_dn | in | with en low, dn high and dnb low |
+
+Each output driver became a two-input gate: up = NAND(ref_state_b, force_up_b) and upb = NOR(ref_state, force_up), and the same on the dn side. A minimum inverter per side gives force_up_b (or force_dn_b). The signal devices keep their sizes, so the state nodes carry the same gates as before. The series force device sits at the rail end of each stack, is on in operation and has 12 fins, so that the stack switches almost as the lone device did. The parallel force devices are minimum, to add little drain load to the outputs. The cell gained 12 devices.
+
+In scratch runs of the cell alone (ref_rx on both inputs, 2 fF on each output and the lock window on up and dn, aligned and ±20 and ±50 ps skews), the edges of the new cell against the cell before the force inputs were as below, in ps after the reference edge at the PFD pin, with aligned inputs. The crossings are the levels, as a share of vdd, at which up and upb cross on the rising and on the falling edge of up.
+
+| Corner | Cell | up rises | upb falls | up falls | upb rises | Overlap | Crossings |
+|---|---|---|---|---|---|---|---|
+| tt | before | 32.2 | 37.8 | 78.8 | 81.3 | 46.5 | 0.614, 0.443 |
+| tt | force inputs | 32.4 | 38.0 | 79.9 | 82.9 | 47.3 | 0.611, 0.437 |
+| ss | before | 45.9 | 51.4 | 106.0 | 111.0 | 59.9 | 0.569, 0.429 |
+| ss | force inputs | 46.2 | 51.6 | 107.4 | 113.9 | 61.1 | 0.567, 0.420 |
+| ff | before | 24.0 | 29.2 | 60.7 | 62.4 | 36.6 | 0.670, 0.434 |
+| ff | force inputs | 24.1 | 29.3 | 61.4 | 63.3 | 37.2 | 0.667, 0.435 |
+
+The falling edge of up and the rising edge of upb now pass a stack and come 1 to 3 ps later, which lengthens the reset overlap by 0.6 to 1.1 ps. The dn side moves by the same amounts to 0.1 ps, and its pair crosses at the same levels.
+
+When forced, up rises 51 ps after force_up at tt (77 ps at ss, 36 ps at ff), since the minimum inverter drives the 12-fin stack device, while upb falls after 33 ps through its parallel device. Both steering inputs are thus low for about 19 ps at the start of a window, and both are high for about 12 ps at its end. These 31 ps are 0.2% of a 16 ns window and the same in every window.
+
+tests/test_pfd_cell.py runs the cell at tt with en low and the force inputs stepped (`python3 -m pytest -q tests/test_pfd_cell.py` after make netlists). force_up gives up above 0.9 vdd, upb below 0.1 vdd and dn low, force_dn likewise, both low give all outputs idle, and the same deck with the two force pins swapped reads the other side.
+
+The benches on this cell, against the cell before the force inputs in parentheses:
+
+| Corner | reset_pulse_ps | threshold_lead_ps | threshold_lag_ps | static_offset (ps) | offset_seed_margin (ps) |
+|---|---|---|---|---|---|
+| tt | 47.3 (46.5) | 37 (37) | 36 (36) | 1.25 (1.32) | 29.5 (28.5) |
+| ss | 61.1 (59.9) | 41 (41) | 40 (40) | 0.88 (0.90) | 33.6 (33.1) |
+| ff | 37.2 (36.6) | 35 (35) | 34 (34) | 0.33 (0.39) | 28.7 (27.9) |
+
+The first three columns come from `signoff sim signoff/pll.toml lock_window --corner tt --out build/pfd_lock_window_tt` (and ss, ff, each with its own --out), which met all four window rows at each corner with no run repeated (window_retry 0), in 300, 353 and 387 s of CPU. The last two come from `signoff sim signoff/pll.toml offset --corner tt --out build/pfd_offset_tt` (and ss, ff), which met both rows at each corner, in 2,819, 2,367 and 2,614 s of CPU. The model bench's PFD fit (model.blocks_fit.fit_pfd at tt, run from `python3 -c` on the lock_window run's header and cells) read a reset pulse of 47.4 ps (46.6 ps before) and a window threshold of 37 ps, in 70 s of CPU. All are schematic figures. The crossings, the wire-load and passive runs in the table at the top of this note, the loop bench and the model bench were not repeated on this cell, so that table still gives the cell before the force inputs.
+
+## Doubled stacks loaded the state nodes
+
+The first cut doubled both devices of each stack (4-fin NMOS pairs under up and dn, 6-fin PMOS pairs over upb and dnb), so that each stack drove as the lone device had. The doubled signal devices loaded the state nodes, and in the scratch runs above at tt up rose 3.5 ps later, upb fell 6.2 ps later, the overlap shrank by 2.1 ps to 44.3 ps and the pairs crossed at 0.66 and 0.39 of vdd. The signal devices now keep their sizes and only the static rail devices are wide. A 4-fin rail device left the overlap 2.8 ps long at tt, 8 fins 1.3 ps and 12 fins 0.8 ps.
 
 ## Reset ended before the outputs had risen
 
