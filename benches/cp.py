@@ -9,14 +9,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import loop, mismatch, operating_point  # noqa: E402
+from pllsim import mismatch, operating_point, trim  # noqa: E402
 from pllsim.corner import cpu_seconds, from_environment, report  # noqa: E402
 from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
 
 NOMINAL_CODE = 20
-CODES = (1, NOMINAL_CODE, loop.ICP_CEILING)
-# codes whose up/down mismatch is held: the nominal one and the highest the trim may choose
-MISMATCH_CODES = (NOMINAL_CODE, loop.ICP_CEILING)
+LOW_CODE = 1
+# codes around the estimated ceiling whose mean current is measured, then more on either side if needed
+CEILING_SPAN = 2
+CEILING_WIDE_SPAN = 6
 
 # The seeds run at the code that calibration chooses (21 at tt and ff, 22 at ss in the offset bench),
 # held fixed here, since calibration takes about 40 s of CPU at tt on the ring's cells, more than this
@@ -69,10 +70,60 @@ def steering(direction, vdd):
             f"alter vdn dc = {0 if up else vdd}", f"alter vdnb dc = {vdd if up else 0}"]
 
 
-def sweep_starts(vdd):
+def codes(ceiling):
+    """The swept codes: the lowest, the nominal and the highest that the trim may choose."""
+    return tuple(sorted({LOW_CODE, NOMINAL_CODE, ceiling}))
+
+
+def mismatch_codes(ceiling):
+    """Codes whose up/down mismatch is held: the nominal one and the highest the trim may choose."""
+    return (NOMINAL_CODE, ceiling)
+
+
+def code_lines(code, vdd):
+    return [f"alter vicp{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
+
+
+def code_cases(candidates, vdd):
+    """Operating point cases with vctrl at mid, each code steering up and then down."""
+    return [(f"{direction}{code}", code_lines(code, vdd) + steering(direction, vdd))
+            for code in candidates for direction in ("up", "down")]
+
+
+def mean_currents(points, candidates):
+    """{code: mean of the up and down currents} from the cases' points."""
+    currents = {}
+    for code in candidates:
+        if "vctrl" not in points[f"up{code}"].currents or "vctrl" not in points[f"down{code}"].currents:
+            raise SimulationError(f"code {code}: no current through vctrl")
+        # vctrl takes the up current into its positive node; the down current leaves it
+        currents[code] = (points[f"up{code}"].currents["vctrl"] - points[f"down{code}"].currents["vctrl"]) / 2
+    return currents
+
+
+def ceiling_search(corner, folder, start, unit):
+    """The highest code whose mean current at vctrl = vdd/2 keeps I R within 60 mV, from codes around
+    the estimate that a unit current `unit` (A a code) gives. Returns (code, {code: current})."""
+    estimate = int(trim.CEILING_VOLTS / (unit * trim.FILTER_R * corner.rscale))
+    measured = {}
+    for attempt, span in enumerate((CEILING_SPAN, CEILING_WIDE_SPAN)):
+        candidates = [code for code in range(max(1, estimate - span), min(63, estimate + span) + 1)
+                      if code not in measured]
+        points = operating_point.solve(circuit(corner), Path(folder) / f"attempt{attempt}", corner.vdd, start=start,
+                                       cases=code_cases(candidates, corner.vdd), name="codes")
+        measured.update(mean_currents(points, candidates))
+        try:
+            return trim.ceiling_code(measured, corner.rscale), measured
+        except trim.TrimError as error:
+            failure = error
+    raise SimulationError(f"the trim's ceiling was not found within codes {min(measured)} to {max(measured)}: "
+                          f"{failure}")
+
+
+def sweep_starts(vdd, swept):
     """Operating point cases at the low end of the window, one for each code and direction."""
     cases = []
-    for code in CODES:
+    for code in swept:
         bits = [f"alter vicp{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
         for direction in ("up", "down"):
             cases.append((f"{direction}{code}", bits + steering(direction, vdd)
@@ -98,7 +149,7 @@ def read_case(path, vdd):
     return data
 
 
-def window_sweeps(corner, folder, start):
+def window_sweeps(corner, folder, start, swept):
     """{code: (up, down)} currents over the window and the worst |dummy - vctrl|.
 
     A sweep whose first point lay far from its start failed to converge there at ff (code 1 at the
@@ -106,7 +157,7 @@ def window_sweeps(corner, folder, start):
     current 9% off its neighbours. So each sweep's first point is solved and judged on its own, and
     the sweep then starts from every node of that point and follows it over the window.
     """
-    cases = sweep_starts(corner.vdd)
+    cases = sweep_starts(corner.vdd, swept)
     points = operating_point.solve(circuit(corner), folder / "starts", corner.vdd, start=start, cases=cases,
                                    name="starts")
     currents = {}
@@ -117,7 +168,7 @@ def window_sweeps(corner, folder, start):
         currents[tag] = data["i(vctrl)"]
         offset = max(offset, float(np.max(np.abs(data["v(dummy)"] - data["v-sweep"]))))
     # vctrl takes the up current into its positive node; the down current leaves it
-    return {code: (currents[f"up{code}"], -currents[f"down{code}"]) for code in CODES}, offset
+    return {code: (currents[f"up{code}"], -currents[f"down{code}"]) for code in swept}, offset
 
 
 def mismatch_pct(up, down):
@@ -204,12 +255,23 @@ def main():
     corner = from_environment()
     point = nominal_point(corner, corner.folder / "operating_point")
     start = point.nodeset_line(BLOCK_NODES)
-    currents, offset = window_sweeps(corner, corner.folder / "window", start)
+
+    # the up current at the nominal code gives the first estimate of the ceiling
+    if point.currents.get("vctrl", 0.0) <= 0:
+        raise SimulationError(f"the nominal point has no up current at code {NOMINAL_CODE}")
+    ceiling, ceiling_currents = ceiling_search(corner, corner.folder / "ceiling", start,
+                                               point.currents["vctrl"] / NOMINAL_CODE)
+    report("ceiling_code", ceiling)
+    report("ceiling_current_ua", ceiling_currents[ceiling] * 1e6)
+    report("ceiling_mv", ceiling_currents[ceiling] * trim.FILTER_R * corner.rscale * 1e3)
+
+    swept = codes(ceiling)
+    currents, offset = window_sweeps(corner, corner.folder / "window", start, swept)
 
     middle = POINTS // 2
     droop = 0.0
-    mismatches = {code: mismatch_pct(*currents[code]) for code in CODES}
-    for code in CODES:
+    mismatches = {code: mismatch_pct(*currents[code]) for code in swept}
+    for code in swept:
         droop = max(droop, droop_pct(currents[code][0]), droop_pct(currents[code][1]))
         for label, index in (("low", 0), ("mid", middle), ("high", POINTS - 1)):
             report(f"icp{code}_up_{label}_ua", currents[code][0][index] * 1e6)
@@ -217,9 +279,9 @@ def main():
 
     up, down = currents[NOMINAL_CODE]
     report("icp20_ua", (up[middle] + down[middle]) / 2 * 1e6)
-    for code in CODES:
+    for code in swept:
         report(f"mismatch_code{code}_pct", mismatches[code])
-    report("mismatch_pct", max(mismatches[code] for code in MISMATCH_CODES))
+    report("mismatch_pct", max(mismatches[code] for code in mismatch_codes(ceiling)))
     report("droop_pct", droop)
     report("buffer_offset_mv", offset * 1e3)
 

@@ -190,7 +190,40 @@ def test_every_seed_sets_its_offsets_once_and_steers_both_ways():
 
 def test_seed_deck_includes_the_offset_benchs_cells_in_its_order():
     assert [cell for _, cell in cp.MISMATCH_CELLS] == ["bias", "cp", "cp_amp"]
-    assert cp.CODES[-1] == cp.MISMATCH_CODES[-1] == 26
+
+
+# the trim's ceiling
+
+def test_swept_and_held_codes_follow_the_ceiling():
+    assert cp.codes(23) == (1, 20, 23) and cp.mismatch_codes(23) == (20, 23)
+    assert cp.codes(17) == (1, 17, 20) and cp.mismatch_codes(17) == (20, 17)
+    assert cp.codes(20) == (1, 20)
+
+
+class Point:
+    def __init__(self, current):
+        self.currents = {} if current is None else {"vctrl": current}
+
+
+def test_code_cases_steer_each_code_both_ways_at_mid():
+    cases = cp.code_cases([22, 23], 0.7)
+    assert [tag for tag, _ in cases] == ["up22", "down22", "up23", "down23"]
+    assert "alter vicp1 dc = 0.7" in cases[0][1] and "alter vicp0 dc = 0" in cases[0][1]
+    assert "alter vicp0 dc = 0.7" in cases[2][1]
+    assert "alter vup dc = 0.7" in cases[0][1] and "alter vdn dc = 0.7" in cases[1][1]
+    assert not any("vctrl" in line for _, control in cases for line in control)
+
+
+@pytest.mark.parametrize("up, down", [(26e-6, 24e-6), (24e-6, 26e-6)])
+def test_mean_current_of_each_code(up, down):
+    # the down current leaves vctrl, so its source reads it negative
+    points = {"up23": Point(up), "down23": Point(-down)}
+    assert cp.mean_currents(points, [23]) == {23: pytest.approx(25e-6)}
+
+
+def test_code_without_its_current_fails():
+    with pytest.raises(SimulationError):
+        cp.mean_currents({"up23": Point(25e-6), "down23": Point(None)}, [23])
 
 
 # window sweeps
@@ -199,8 +232,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_every_sweep_starts_at_the_low_end_of_the_window():
-    cases = cp.sweep_starts(0.7)
-    assert [tag for tag, _ in cases] == [f"{direction}{code}" for code in cp.CODES for direction in ("up", "down")]
+    cases = cp.sweep_starts(0.7, cp.codes(23))
+    assert [tag for tag, _ in cases] == [f"{direction}{code}" for code in (1, 20, 23) for direction in ("up", "down")]
     tag, control = cases[0]
     assert "alter vicp0 dc = 0.7" in control and "alter vicp1 dc = 0" in control
     assert "alter vup dc = 0.7" in control and "alter vdn dc = 0" in control
