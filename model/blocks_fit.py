@@ -348,7 +348,7 @@ def pump_circuit(corner, extra="", codes=range(CODES)):
 
 
 def pump_deck(corner, start, extra="", codes=range(CODES)):
-    """The pump currents' transient, whose operating point starts from `start`, a .nodeset line."""
+    """The pump currents' transient, whose first point is found from `start`, an .ic line."""
     lines, stop = pump_circuit(corner, extra, codes)
     lines += [start,
               ".options method=trap",
@@ -387,12 +387,13 @@ def fit_pump(corner, folder, extra="", codes=range(CODES)):
         raise FitError("no pump code to measure")
     folder = Path(folder)
     # The sources' values at time zero are the first case, so the circuit's own operating point starts
-    # the transient's. A start with uic and .ic instead left the devices' internal nodes at 0 V, and
-    # the kick at time zero left code 1 without current at tt.
+    # the transient's. Its nodes are held there by .ic while the transient finds its first point,
+    # without uic: with uic the devices' internal nodes began at 0 V and code 1 read no current at tt,
+    # and a .nodeset alone lost that point at ss, 0.665 V and -40 C.
     lines, _ = pump_circuit(corner, extra, codes)
     point = operating_point.solve(lines, folder / "operating_point", corner.vdd, bias="xpll.xbias",
                                   start=f".nodeset {loop.ANALOG_NODESETS}")
-    text, stop = pump_deck(corner, point.nodeset_line({"xpll.": "xpll."}), extra, codes)
+    text, stop = pump_deck(corner, point.ic_line({"xpll.": "xpll."}), extra, codes)
     run = run_deck(text, folder, "pump")
     data = read_wrdata(folder / "pump.txt", ["i(vctrl)"], tstop=stop)
     up, down = pump_currents(data["time"], data["i(vctrl)"], codes)

@@ -390,7 +390,31 @@ def test_pump_transient_starts_from_its_solved_first_point():
         def includes(self):
             return ".include header.spice\n.include cells.spice\n"
 
-    text, _ = blocks_fit.pump_deck(Corner(), ".nodeset v(xpll.nbias)=0.23", codes=range(2))
+    text, _ = blocks_fit.pump_deck(Corner(), ".ic v(xpll.nbias)=0.23", codes=range(2))
     tran = [line for line in text.splitlines() if line.startswith("tran")]
     assert len(tran) == 1 and not tran[0].endswith("uic")
-    assert ".nodeset v(xpll.nbias)=0.23" in text.splitlines()
+    assert ".ic v(xpll.nbias)=0.23" in text.splitlines()
+    assert not any(line.startswith(".nodeset") for line in text.splitlines())
+
+
+def test_pump_fit_holds_its_solved_point_with_ic(tmp_path, monkeypatch):
+    class Corner:
+        vdd = 0.7
+
+        def includes(self):
+            return ""
+
+    solved = operating_point.Point({"xpll.nbias": 0.231, "xpll.xbias.ref_mid": 0.12}, {}, 1e-6, 0.231, 0.41, 0.7)
+    decks = []
+    monkeypatch.setattr(blocks_fit.operating_point, "solve", lambda *args, **kwargs: solved)
+
+    def stop_at_deck(text, folder, name):
+        decks.append(text)
+        raise SimulationError("stopped")
+
+    monkeypatch.setattr(blocks_fit, "run_deck", stop_at_deck)
+    with pytest.raises(SimulationError):
+        blocks_fit.fit_pump(Corner(), tmp_path, codes=range(2))
+    lines = decks[0].splitlines()
+    assert ".ic v(xpll.nbias)=0.231 v(xpll.xbias.ref_mid)=0.12" in lines
+    assert not any(line.startswith(".nodeset") for line in lines)
