@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, operating_point, ring
+from . import measure, operating_point, ring, trim
 from .spice import SimulationError, deck_time, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,12 +36,6 @@ SETTLING_RETRY_STEP = 5e-12
 SETTLING_RSHUNT = 1e12
 SETTLING_FINE_CYCLES = 30
 
-# The trim holds code times gain at 40 uA times 4 GHz/V, the product that the filter is scaled for.
-NOMINAL_ICP_UA = 40
-NOMINAL_KVCO = 4e9
-# Above this code the up current loses its headroom at ss, 0.665 V and the top of the control window,
-# where the pump's source resistors take part of it, so the trim stops here.
-ICP_CEILING = 26
 SIGNALS = ["v(xpll.vctrl)", "v(xpll.c1)", "v(xpll.ref)", "v(xpll.div)", "v(clk_out)", "v(phase_ok)",
            "i(vsupply)"]
 SETTLING_SIGNALS = ["v(xpll.vctrl)", "v(xpll.c1)", "v(xpll.ref)", "v(xpll.div)", "v(phase_ok)"]
@@ -55,6 +49,7 @@ class Calibration:
     projected: float
     vstart: float
     points: list = field(default_factory=list)
+    trim: object = None
 
     @property
     def slope(self):
@@ -73,26 +68,60 @@ class Setting:
     method: str = "trap"
 
 
+def probe_currents(corner, folder, code=trim.PROBE_CODE):
+    """Up and down currents of the transistor pump at the trim's probe code with vctrl at mid (A), and
+    the CPU time. The down state starts from the up state's solved point."""
+    # model.blocks_fit imports this module, so its deck is taken here
+    from model.blocks_fit import case_currents, pump_op_circuit
+    folder = Path(folder)
+    start = f".nodeset {ANALOG_NODESETS}"
+    currents = {}
+    cpu = 0.0
+    for name, up in (("up", True), ("down", False)):
+        point = operating_point.solve(pump_op_circuit(corner, code, up), folder / name, corner.vdd,
+                                      bias="xpll.xbias", start=start, name="probe")
+        cpu += point.cpu_s
+        currents.update(case_currents({name: point}, up))
+        start = point.nodeset_line()
+    for name, current in currents.items():
+        if current <= 0:
+            raise SimulationError(f"the pump's {name} current at code {code} is zero or flows the wrong way")
+    return currents["up"], currents["down"], cpu
+
+
 def calibrate(corner, folder):
     """Band, pump code and start voltage as calibration sets them, on the loaded ring.
 
-    The band nearest the target at mid, the gain between mid - 0.05 V and mid + 0.05 V, the code
-    that holds code times gain, and the lock voltage: calibration's projection from the two gain
-    points refined by two secant steps. A frequency error left at the start decays only with R C1
-    (175 ns at tt), far slower than the phase step, so the loop must start within about 0.01% of
+    The band nearest the target at mid, the ring's frequency at mid - 0.05 V and mid + 0.05 V, and the
+    code that pllsim.trim finds from the gain counts and the loop gain count. The count takes the ring
+    as the straight line through those two points, the transistor pump's up and down currents at the
+    probe code and the filter at the corner. The lock voltage is calibration's projection from the two
+    gain points refined by two secant steps. A frequency error left at the start decays only with
+    R C1 (175 ns at tt), far slower than the phase step, so the loop must start within about 0.01% of
     the target.
     """
+    folder = Path(folder)
     vdd = corner.vdd
     mid = vdd / 2
     band, _, cpu = ring.pick_band(corner, folder, TARGET)
-    f_low, seconds = ring.frequency(corner, folder, band, mid - 0.05, "gain_low")
+    f_low, seconds = ring.frequency(corner, folder, band, mid - trim.GAIN_STEP, "gain_low")
     cpu += seconds
-    f_high, seconds = ring.frequency(corner, folder, band, mid + 0.05, "gain_high")
+    f_high, seconds = ring.frequency(corner, folder, band, mid + trim.GAIN_STEP, "gain_high")
     cpu += seconds
-    gain = (f_high - f_low) / 0.1
+    gain = (f_high - f_low) / (2 * trim.GAIN_STEP)
     if gain <= 0:
         raise SimulationError(f"band {band} does not speed up with vctrl")
-    icp = int(np.clip(round(NOMINAL_ICP_UA * NOMINAL_KVCO / gain), 1, ICP_CEILING))
+
+    up, down, seconds = probe_currents(corner, folder / "probe")
+    cpu += seconds
+
+    def secant(vctrl):
+        return f_low + gain * (np.asarray(vctrl, dtype=float) - (mid - trim.GAIN_STEP))
+
+    try:
+        chosen, _ = trim.predict(secant, up, down, vdd, corner.rscale, corner.cscale)
+    except trim.TrimError as error:
+        raise SimulationError(f"the trim fails on band {band}: {error}") from error
 
     low, _, high = ring.window(vdd)
     projected = mid + 0.1 * (TARGET - (f_low + f_high) / 2) / (f_high - f_low)
@@ -105,7 +134,7 @@ def calibrate(corner, folder):
         (v_a, f_a), (v_b, f_b) = sorted(points[-2:], key=lambda point: point[0])
         slope = (f_b - f_a) / (v_b - v_a) if v_b - v_a > 1e-4 else gain
         vstart = float(np.clip(vstart + (TARGET - f_start) / slope, low, high))
-    return Calibration(band, icp, gain, projected, vstart, points), cpu
+    return Calibration(band, chosen.code, gain, projected, vstart, points, chosen), cpu
 
 
 @dataclass

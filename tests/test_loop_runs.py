@@ -360,3 +360,49 @@ def test_last_window_spans_the_last_twenty_cycles_after_the_release():
 def test_last_window_with_too_few_edges_fails():
     with pytest.raises(SimulationError):
         loop.last_window(np.arange(25) * loop.PERIOD, 5.5 * loop.PERIOD, "test")
+
+
+# calibration
+
+class Corner:
+    vdd = VDD
+    rscale = 1.0
+    cscale = 1.0
+
+
+def calibrate_with(monkeypatch, tmp_path, gain, up=18.4e-6, down=18.4e-6, rscale=1.0):
+    from pllsim import ring
+    monkeypatch.setattr(ring, "pick_band", lambda corner, folder, target: (14, None, 1.0))
+    monkeypatch.setattr(ring, "frequency", lambda corner, folder, band, vctrl, tag:
+                        (3.995e9 + gain * (vctrl - VDD / 2), 1.0))
+    monkeypatch.setattr(loop, "probe_currents", lambda corner, folder: (up, down, 1.0))
+    corner = Corner()
+    corner.rscale = rscale
+    return loop.calibrate(corner, tmp_path)
+
+
+def test_calibration_takes_the_code_from_the_loop_gain(monkeypatch, tmp_path):
+    from pllsim import trim
+    calibration, cpu = calibrate_with(monkeypatch, tmp_path, 7.73e9)
+    # 7.73 GHz/V x 18.4 uA x 2.2 kOhm x 223.8 ns is 70 counts, 1554 / 70 rounds to 22
+    assert calibration.trim.loop_gain in range(67, 74)
+    assert calibration.icp == round(trim.TRIM_PRODUCT / calibration.trim.loop_gain)
+    assert calibration.gain == pytest.approx(7.73e9)
+    assert cpu == pytest.approx(6.0)
+
+
+def test_calibration_code_halves_with_twice_the_current(monkeypatch, tmp_path):
+    single, _ = calibrate_with(monkeypatch, tmp_path, 7.73e9)
+    double, _ = calibrate_with(monkeypatch, tmp_path, 7.73e9, up=36.8e-6, down=36.8e-6)
+    assert double.icp == pytest.approx(single.icp / 2, abs=1)
+
+
+def test_calibration_code_stops_at_the_corners_ceiling(monkeypatch, tmp_path):
+    # at twice the resistance 60 mV allows only about 11 x 1.15 uA
+    calibration, _ = calibrate_with(monkeypatch, tmp_path, 3e9, rscale=2.0)
+    assert calibration.trim.rounded > calibration.trim.ceiling == calibration.icp
+
+
+def test_calibration_of_a_reversed_ring_fails(monkeypatch, tmp_path):
+    with pytest.raises(SimulationError):
+        calibrate_with(monkeypatch, tmp_path, -7.73e9)
