@@ -5,8 +5,9 @@ import sys
 from dataclasses import replace
 
 from model import loop_model
-from model.blocks_fit import FitError, measure_blocks, pump_seeds
+from model.blocks_fit import PRESET_STEP, FitError, band_frequency, measure_blocks, pump_seeds
 from model.linear_loop import LoopError
+from pllsim import trim
 from pllsim.corner import CornerError, cpu_seconds, from_environment, report
 from pllsim.measure import MeasureError
 from pllsim.spice import SimulationError
@@ -30,6 +31,39 @@ def noise_estimate(corner, folder, calibration, loop):
                     loop=loop)
 
 
+class Probe:
+    """The trim's inputs on the fitted blocks: the band's curve, the nominal gain counts at the preset's
+    taps and the filter at the corner."""
+
+    def __init__(self, blocks, band):
+        self.blocks = blocks
+        self.band = band
+        self.mid = blocks.vdd / 2
+        self.count_low, self.count_high = trim.gain_counts(self.ring, self.mid, PRESET_STEP * blocks.vdd)
+
+    def ring(self, vctrl):
+        return band_frequency(self.blocks.v_points, self.blocks.curve(self.band), vctrl)
+
+    def code(self, up, down):
+        """The trim of pump currents (A) at the probe code, with the nominal gain counts."""
+        measured = trim.loop_gain_count(self.ring, up, down, self.mid, self.blocks.rscale, self.blocks.cscale)
+        return trim.trim_code(measured.count, self.count_low, self.count_high), measured
+
+
+def seeded_codes(corner, folder, probe):
+    """Each seed's own code from its up and down currents at the probe code, and its currents at that
+    code: {seed: code}, {seed: (up, down)}, the mismatched device count and the CPU time."""
+    at_probe, devices, cpu = pump_seeds(corner, folder / "probe", trim.PROBE_CODE, SEEDS)
+    codes = {seed: probe.code(*at_probe[seed])[0].code for seed in SEEDS}
+    currents = {}
+    for code in sorted(set(codes.values())):
+        chosen = [seed for seed in SEEDS if codes[seed] == code]
+        at_code, _, seconds = pump_seeds(corner, folder / f"code{code}", code, chosen)
+        currents.update(at_code)
+        cpu += seconds
+    return codes, currents, devices, cpu
+
+
 def run(corner):
     folder = corner.folder
     blocks = measure_blocks(corner, folder / "blocks")
@@ -44,6 +78,12 @@ def run(corner):
     report("band", calibration.band)
     report("icp_code", calibration.icp)
     if calibration.failure:
+        try:
+            predicted, _ = Probe(blocks, calibration.band).code(blocks.pump_up[trim.PROBE_CODE],
+                                                                 blocks.pump_down[trim.PROBE_CODE])
+            report("icp_code_predicted", predicted.code)
+        except trim.TrimError as error:
+            print(f"pllsim.trim predicts no code on band {calibration.band}: {error}", file=sys.stderr)
         print(f"the model did not lock ({calibration.failure}), so its lock time, linear loop, seeds and noise "
               "budget are not reported", file=sys.stderr)
         report("model_cpu_s", calibration.cpu_s)
@@ -59,16 +99,30 @@ def run(corner):
     report("phase_margin_deg", loop.phase_margin_deg())
     report("model_cpu_s", calibration.cpu_s)
 
-    # The trim sees only the ring's gain, so every seed keeps the calibrated code.
-    seeds, devices, _ = pump_seeds(corner, folder / "mismatch", calibration.icp, SEEDS)
+    # the code that pllsim.trim predicts for the nominal blocks, beside the one the logic chose
+    probe = Probe(blocks, calibration.band)
+    predicted, measured = probe.code(blocks.pump_up[trim.PROBE_CODE], blocks.pump_down[trim.PROBE_CODE])
+    report("icp_code_predicted", predicted.code)
+    report("loop_gain_count", predicted.loop_gain)
+    report("gain_count_low", predicted.count_low)
+    report("gain_count_high", predicted.count_high)
+    report("code_ceiling", predicted.ceiling)
+    report("probe_swing_mv", measured.excursion * 1e3)
+
+    # every seed trims its own code from its own currents at the probe code
+    codes, currents, devices, seeds_cpu = seeded_codes(corner, folder / "mismatch", probe)
     loops = []
-    for up, down in seeds.values():
+    for seed in SEEDS:
+        code = codes[seed]
         pump_up = list(blocks.pump_up)
         pump_down = list(blocks.pump_down)
-        pump_up[calibration.icp], pump_down[calibration.icp] = up, down
+        pump_up[code], pump_down[code] = currents[seed]
         seeded = replace(blocks, pump_up=pump_up, pump_down=pump_down)
-        loops.append(loop_model.linear_loop(seeded, calibration.band, calibration.icp, calibration.lock_vctrl))
+        loops.append(loop_model.linear_loop(seeded, calibration.band, code, calibration.lock_vctrl))
     bandwidths = [seeded_loop.bandwidth_hz() for seeded_loop in loops]
+    report("icp_seed_min", min(codes.values()))
+    report("icp_seed_max", max(codes.values()))
+    report("seeds_cpu_s", seeds_cpu)
     report("mismatch_devices", devices)
     report("icp_min_ua", min(seeded_loop.icp for seeded_loop in loops) * 1e6)
     report("icp_max_ua", max(seeded_loop.icp for seeded_loop in loops) * 1e6)
@@ -89,7 +143,8 @@ def main():
     corner = from_environment()
     try:
         run(corner)
-    except (CornerError, SimulationError, loop_model.ModelError, FitError, MeasureError, LoopError) as error:
+    except (CornerError, SimulationError, loop_model.ModelError, FitError, MeasureError, LoopError,
+            trim.TrimError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     return 0

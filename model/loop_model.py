@@ -10,6 +10,7 @@ import numpy as np
 from pllsim import loop as transistor_loop
 from pllsim import measure
 from pllsim.spice import deck_time, read_wrdata, run_deck
+from pllsim.trim import FILTER_C1, FILTER_C2, FILTER_R
 
 from .blocks_fit import Blocks
 
@@ -24,7 +25,9 @@ PERIOD = 1 / FREF
 N = 16
 EDGE = 20e-12
 RELEASE = 10e-9
-# 774 cycles of calibration and lock, with room for a slow acquisition, but inside the 5 us limit
+# Calibration takes about 752 reference cycles up to acquisition (bias 16, preset 32, band search 120,
+# neighbour 24, gain counts 2 x 84, probe preset 16, loop gain 352 and a few to capture, trim 16), and
+# acquisition times out after 384 more, so the logic has decided by about 1136 cycles (4.54 us).
 CALIBRATION_STOP = RELEASE + 5.0e-6
 MAX_STEP = 40e-12
 # control points of model/oscillator.va
@@ -33,7 +36,8 @@ OSCILLATOR_POINTS = 8
 # d_cosim vectors, most significant bit first
 CONTROL = ["clk_ref", "rst_n", "div4", "phase_ok"]
 STATUS = (["band4", "band3", "band2", "band1", "band0", "icp5", "icp4", "icp3", "icp2", "icp1", "icp0",
-           "bias_en", "pump_en", "hold_low", "hold_mid", "hold_high", "locked", "loss", "cal_error", "busy"])
+           "bias_en", "pump_en", "hold_low", "hold_mid", "hold_high", "force_up", "force_dn",
+           "locked", "loss", "cal_error", "busy"])
 
 
 class ModelError(RuntimeError):
@@ -106,7 +110,7 @@ def pump_functions(blocks):
 
 
 def analog_lines(blocks, offset=0.0, phase_start=0.0):
-    """The loop around the logic's nets: band0..4, icp0..5, pump_en and the three holds."""
+    """The loop around the logic's nets: band0..4, icp0..5, pump_en, force_up, force_dn and the three holds."""
     vdd = blocks.vdd
     return [
         f".param rscale={blocks.rscale:.6g} cscale={blocks.cscale:.6g}",
@@ -117,7 +121,7 @@ def analog_lines(blocks, offset=0.0, phase_start=0.0):
         f"vsupply vdd 0 {vdd:.6g}",
         "nosc vctrl band0 band1 band2 band3 band4 div4 div16 phase model_oscillator",
         oscillator_card(blocks, offset, phase_start),
-        f"xpfd ref div16 pump_en up dn vdd 0 model_pfd reset_pulse={blocks.reset_pulse:.6g}",
+        f"xpfd ref div16 pump_en force_up force_dn up dn vdd 0 model_pfd reset_pulse={blocks.reset_pulse:.6g}",
         f"xlock up dn phase_ok vdd 0 model_lock_window threshold={blocks.threshold:.6g}",
         "xpump up dn icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 model_pump",
         "xfilter vctrl c1 0 model_loop_filter",
@@ -360,6 +364,7 @@ def fixed_run(blocks, folder, band, icp, vctrl_start, c1_start, reference_edges,
         *(f"vicp{bit} icp{bit} 0 {vdd * ((icp >> bit) & 1):.6g}" for bit in range(6)),
         f"vpump_en pump_en 0 pwl(0 0 {release:.6g} 0 {release + EDGE:.6g} {vdd:.6g})",
         "vhold_low hold_low 0 0", "vhold_mid hold_mid 0 0", "vhold_high hold_high 0 0",
+        "vforce_up force_up 0 0", "vforce_dn force_dn 0 0",
         f".ic v(vctrl)={vctrl_start:.9g} v(c1)={c1_start:.9g}",
         ".control",
         f"pre_osdi {osdi}",
@@ -379,13 +384,19 @@ def fixed_run(blocks, folder, band, icp, vctrl_start, c1_start, reference_edges,
 
 # linear loop at the calibrated point
 
-FILTER_R = 2.2e3
-FILTER_C1 = 70e-12
-FILTER_C2 = 3e-12
+def loop_current(up, down):
+    """The pump's small-signal gain in lock: the weaker side's current.
+
+    With unequal currents the loop settles at a static offset where the weaker side's pulse is the
+    wider, so a small phase error moves only the width that the weaker side drives.
+    """
+    if not (np.isfinite(up) and np.isfinite(down)) or up <= 0 or down <= 0:
+        raise ModelError(f"pump currents of {up!r} A up and {down!r} A down")
+    return min(up, down)
 
 
 def linear_loop(blocks, band, icp, vlock):
-    """LinearLoop with the band's gain at the lock voltage and the mean pump current at the code.
+    """LinearLoop with the band's gain at the lock voltage and the weaker pump side's current at the code.
 
     The filter values must match model/blocks/model_loop_filter.spice and the loop_filter cell.
     """
@@ -393,5 +404,7 @@ def linear_loop(blocks, band, icp, vlock):
     gain = blocks.gain(band, vlock)
     if gain <= 0:
         raise ModelError(f"band {band} does not speed up with vctrl at {vlock:.3f} V")
-    return LinearLoop(gain, blocks.pump_current(icp), FILTER_R * blocks.rscale, FILTER_C1 * blocks.cscale,
+    blocks.pump_current(icp)
+    current = loop_current(blocks.pump_up[icp], blocks.pump_down[icp])
+    return LinearLoop(gain, current, FILTER_R * blocks.rscale, FILTER_C1 * blocks.cscale,
                       FILTER_C2 * blocks.cscale, n=N, fref=FREF)

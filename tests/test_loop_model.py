@@ -75,14 +75,27 @@ def test_pump_tables_hold_every_code():
     assert "63, 6.426e-05)}" in down
 
 
-def test_linear_loop_takes_gain_at_the_lock_voltage_and_mean_current():
+def test_linear_loop_takes_gain_at_the_lock_voltage_and_weaker_current():
     loop = loop_model.linear_loop(blocks(), 10, 40, 0.35)
     # the points either side of mid lie equally far from it, so the slope there is the chord between them
     assert loop.kvco == pytest.approx((4.13e9 - 3.715e9) * 1.1 / (16.05 / 220.1 * 0.7), rel=1e-3)
-    assert loop.icp == pytest.approx(40.4e-6)
+    assert loop.icp == pytest.approx(40e-6)
+    swapped = blocks(pump_up=[1.02e-6 * code for code in range(64)], pump_down=[1e-6 * code for code in range(64)])
+    assert loop_model.linear_loop(swapped, 10, 40, 0.35).icp == pytest.approx(40e-6)
     assert loop.r == pytest.approx(2.2e3) and loop.c1 == pytest.approx(70e-12)
     spread = loop_model.linear_loop(blocks(rscale=1.2, cscale=0.8), 10, 40, 0.35)
     assert spread.r == pytest.approx(2.64e3) and spread.c2 == pytest.approx(2.4e-12)
+
+
+@pytest.mark.parametrize("up, down, weaker", [(18e-6, 22e-6, 18e-6), (22e-6, 18e-6, 18e-6)])
+def test_loop_current_is_the_weaker_side(up, down, weaker):
+    assert loop_model.loop_current(up, down) == pytest.approx(weaker)
+
+
+@pytest.mark.parametrize("up, down", [(0.0, 20e-6), (20e-6, -1e-6), (float("nan"), 20e-6)])
+def test_loop_current_of_a_dead_side_fails(up, down):
+    with pytest.raises(loop_model.ModelError):
+        loop_model.loop_current(up, down)
 
 
 def test_filter_values_follow_the_cell():

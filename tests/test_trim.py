@@ -194,3 +194,48 @@ def test_ceiling_code_from_measured_currents():
         trim.ceiling_code({30: 30 * 1.15e-6, 31: 31 * 1.15e-6})
     with pytest.raises(trim.TrimError):
         trim.ceiling_code({22: 25e-6, 23: float("nan"), 24: 28e-6})
+
+
+# the model bench's trim of each seed
+
+def fitted_blocks():
+    from model.blocks_fit import Blocks, control_points
+    shape = (3.0e9, 3.14e9, 3.48e9, 3.715e9, 3.94e9, 4.13e9, 4.25e9, 4.46e9)
+    return Blocks(0.7, 1.0, 1.0, control_points(0.7), [tuple(freq * (1 + 0.01 * code) for freq in shape)
+                                                       for code in range(32)],
+                  [1.15e-6 * code for code in range(64)], [1.17e-6 * code for code in range(64)], 40e-12, 80e-12)
+
+
+def test_model_bench_trims_from_the_fitted_band():
+    from benches import model as bench
+    probe = bench.Probe(fitted_blocks(), 3)
+    result, measured = probe.code(18.4e-6, 18.7e-6)
+    swapped, _ = probe.code(18.7e-6, 18.4e-6)
+    stronger, _ = probe.code(24e-6, 24.4e-6)
+    # 8.4 GHz/V at mid x 18.55 uA x 2.2 kOhm x 223.8 ns is 76, less what the curve's bend takes
+    assert result.loop_gain == measured.count and 68 <= result.loop_gain <= 76
+    assert result.code == round(trim.TRIM_PRODUCT / result.loop_gain)
+    assert abs(swapped.loop_gain - result.loop_gain) <= 1
+    assert stronger.code < result.code
+    assert (result.count_low, result.count_high) == (probe.count_low, probe.count_high) == (229, 280)
+
+
+def test_each_seed_takes_the_currents_of_its_own_code(monkeypatch, tmp_path):
+    from benches import model as bench
+    calls = []
+
+    def pump_seeds(corner, folder, code, seeds):
+        calls.append((code, list(seeds)))
+        # seeds above 10 run twice as strong, so they trim a lower code
+        return {seed: (code * 1.15e-6 * (2 if seed > 10 else 1),) * 2 for seed in seeds}, 444, 1.0
+
+    monkeypatch.setattr(bench, "pump_seeds", pump_seeds)
+    probe = bench.Probe(fitted_blocks(), 3)
+    codes, currents, devices, cpu = bench.seeded_codes(None, tmp_path, probe)
+    assert calls[0] == (trim.PROBE_CODE, list(bench.SEEDS))
+    weak, strong = probe.code(18.4e-6, 18.4e-6)[0].code, probe.code(36.8e-6, 36.8e-6)[0].code
+    assert strong < weak
+    assert [codes[seed] for seed in bench.SEEDS] == [weak] * 10 + [strong] * 10
+    assert sorted(calls[1:]) == [(strong, list(range(11, 21))), (weak, list(range(1, 11)))]
+    assert currents[1] == pytest.approx((weak * 1.15e-6,) * 2) and currents[20] == pytest.approx((strong * 2.3e-6,) * 2)
+    assert (devices, cpu) == (444, 3.0)
