@@ -141,6 +141,9 @@ def loop_gain_count(frequency, up, down, mid, rscale=1.0, cscale=1.0, phase=0.0,
     starts at `phase` and runs on through every window, and each counted window adds or takes its
     whole div4 edges. `exact` is the same sum without the quantisation, and `excursion` the largest
     |vctrl - mid|.
+
+    The counter takes gate and direction through two div4 flops and counts an edge when the gate was
+    high two edges before, so its count is that of the edges inside the forced window itself.
     """
     up = _current("up", up)
     down = _current("down", down)

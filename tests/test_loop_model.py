@@ -187,7 +187,8 @@ def test_cosim_vectors_map_the_ports_in_order(tmp_path):
     assert loop_model.word_at(changes, loop_model.STATUS[0:5], 50e-12) == 0b11001
     assert loop_model.word_at(changes, loop_model.STATUS[0:5], 250e-12) == 0b11101
     assert [loop_model.value_at(changes, name, 250e-12) for name in
-            ("bias_en", "pump_en", "hold_low", "hold_mid", "hold_high", "locked", "busy")] == list("1010001")
+            ("bias_en", "pump_en", "hold_low", "hold_mid", "hold_high", "force_up", "force_dn", "locked", "busy")] \
+        == list("101000101")
 
 
 def test_fixed_run_aligns_its_divider_and_holds_lock(tmp_path):
