@@ -102,6 +102,8 @@ def run(corner):
     # the code that pllsim.trim predicts for the nominal blocks, beside the one the logic chose
     probe = Probe(blocks, calibration.band)
     predicted, measured = probe.code(blocks.pump_up[trim.PROBE_CODE], blocks.pump_down[trim.PROBE_CODE])
+    report("probe_up_ua", blocks.pump_up[trim.PROBE_CODE] * 1e6)
+    report("probe_down_ua", blocks.pump_down[trim.PROBE_CODE] * 1e6)
     report("icp_code_predicted", predicted.code)
     report("loop_gain_count", predicted.loop_gain)
     report("gain_count_low", predicted.count_low)
