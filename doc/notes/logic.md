@@ -206,3 +206,41 @@ nothing reset until a clock edge. The testbenches now drive rst_n high and then 
 returns 1 from $isunknown of a concatenation, so the checks reduce the vector first. In manual mode
 the testbench first wrote its registers right after rst_n rose, while the register block was still
 held in reset, and the writes were lost. It now waits four cycles.
+
+## Error budget of the loop-gain trim
+
+The trim holds Kvco × I × R at 4.338e8 Hz, which the linear loop turns into 6.4 MHz at tt with
+Kvco 7.73 GHz/V. With the pump forced at code 16 and the filter floating, each counted window
+gains Kvco × I16 × R × (T - 2τ) × (C1 / (C1 + C2))² over 4 of ring phase, with T = 256 ns and
+τ = R C1 C2 / (C1 + C2). The four windows together give M = Kvco × I16 × R × 223.8 ns at tt, and
+16 × 4.338e8 Hz × 223.8 ns is the 1554 of the code's rounding. `pllsim/trim.py` solves the filter
+exactly in every window and counts whole div4 edges, and `tests/test_trim.py` holds it to that
+formula within 0.05 of a count.
+
+What the trim reads and what the loop runs on differ in the following terms.
+
+| Term | Effect on the bandwidth | Where it comes from |
+|---|---|---|
+| Weaker pump side | -4.5%, -6.2% and -7.8% for the worst seed at ss, tt and ff | M counts the mean of up and down, and the loop in lock follows the weaker side (worst up/down ratio 8.9%, 12.3% and 15.6% over 20 seeds, cp bench at code 21) |
+| Window time | -1.8% to +2.3% | τ runs from 4.05 to 9.11 ns for R × C from 0.64 to 1.44, and only the 2τ of tt is folded into 1554 |
+| Quantisation of M | ±2 counts of 56 to 100, ±2% to ±3.6% | six window edges, each in whole div4 edges |
+| Rounding of the code | ±0.5 of codes 17 to 28, ±1.8% to ±2.9% | |
+| Kvco at the lock voltage against the slope that M sees | +1.1% at tt, +13.2% at ss, +16.4% at ff | M averages the ring's slope over the swing of 70 to 80 mV about mid, and the curve flattens away from its peak slope near mid |
+| Ceiling | holds I R at 60 mV | binds only where R is low and the ring slow, for example rscale 0.8 at tt with the slope of tt |
+
+The spread of the pump current over the seeds (22.6 to 29.6 µA at code 21 at tt) does not enter,
+because each part's trim counts its own current. R cancels in the product as well. C moves the
+filter's zero and pole, which keeps the phase margin between 59 and 64 degrees over 0.8 to 1.2.
+
+Together these give a bandwidth of 5.8 to 7.0 MHz at tt, 6.4 to 7.9 MHz at ss and 6.6 to 8.0 MHz at
+ff, with the phase margin at 59.4 degrees or more. We computed the range with a straight ring of the
+slope that M sees at each corner (7.64, 7.37 and 7.79 GHz/V, from the model bench's M and the pump
+fit's current at code 16) and the pump fit's current a code (1.147, 1.279 and 1.120 µA). For every
+rscale and cscale of 0.8, 1 and 1.2, equal currents and the worst seed's ratio either way, and
+16 start phases of the ring, `pllsim.trim.loop_gain_count` gave M and `pllsim.trim.trim_code` the
+code, with the gain counts of the same ring. `model.linear_loop.LinearLoop` then took the gain at the
+lock voltage (7.73, 8.34 and 9.06 GHz/V) and the weaker side's current at that code. The slope that M
+sees was taken at the corner's own passives, so its change with the swing over the passive spread is
+left out. The model bench gave 5.88 to 7.21 MHz at tt, 6.46 to 7.99 MHz at ss and 6.65 to 8.40 MHz at
+ff over its 20 seeds (schematic pump, `signoff sim signoff/pll.toml model --corner tt`, and likewise
+at ss and ff), inside the 4 to 10 MHz of the specification.

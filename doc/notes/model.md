@@ -2,7 +2,7 @@
 
 The model is an ngspice loop in which every analog block is replaced by a few equations fitted at the
 bench's corner, while pll_ctrl itself runs in Icarus through d_cosim. It exists for what the
-transistor loop cannot afford: calibration from reset (about 3.1 µs), the lock flag, and the linear
+transistor loop cannot afford: calibration from reset (about 3.6 µs), the lock flag, and the linear
 loop that gives bandwidth and phase margin at the point where calibration lands. The model bench
 (`benches/model.py`) measures the blocks, runs the model from reset release to locked and prints the
 figures. The loop bench can repeat a fixed-code run of the same model for its comparison with the
@@ -149,18 +149,38 @@ input and one output vector d_cosim maps most significant bit first:
 | Vector | Bits, first to last |
 |---|---|
 | control[3:0] | clk_ref, rst_n, div4, phase_ok |
-| status[19:0] | band[4:0], icp[5:0], bias_en, pump_en, hold_low, hold_mid, hold_high, locked, loss, cal_error, busy |
+| status[21:0] | band[4:0], icp[5:0], bias_en, pump_en, hold_low, hold_mid, hold_high, force_up, force_dn, locked, loss, cal_error, busy |
 
-The register bus is tied off. adc_bridge and dac_bridge have explicit 1 ps and 20 ps delays, and
+The register bus is tied off. force_up and force_dn drive the model PFD's force inputs, so the logic
+forces the pump through the same PFD outputs as in the loop. adc_bridge and dac_bridge have explicit 1 ps and 20 ps delays, and
 d_cosim's output delay is 1 ps. The run goes to 5 µs after the release at a 40 ps maximum step.
+Calibration takes about 752 reference cycles up to acquisition, and acquisition times out after
+384 more, so the logic has decided by 1136 cycles (4.54 µs).
 The latches' edges limit the step near every PFD edge, where it falls to about 1 ps. eprvcd dumps
 the logic's outputs, and the bench reads them back: it fails when cal_error rises, when locked never
 rises, when an output is unknown at lock, or when d_cosim never reported a change.
 
 lock_time_us runs from the release to locked. lock_vctrl_mv is the mean of vctrl over the eight
 reference cycles before locked. LinearLoop (`model/linear_loop.py`) then takes the band's gain at
-that voltage from the fit, the mean of the up and down currents at the code, and the filter at the
-corner, with half a reference period of sampling delay.
+that voltage from the fit, the weaker of the up and down currents at the code, and the filter at the
+corner, with half a reference period of sampling delay. With unequal currents the loop settles at a
+static offset where the weaker side's pulse is the wider one, so a small phase error changes only the
+width that the weaker side drives, and the loop's gain is that side's current, not the mean.
+
+## Trim of each seed
+
+The trim counts the pump's own current, so a part whose pump runs strong picks a lower code. The bench
+gives every mismatch seed its own code. `pump_seeds` first measures each seed's up and down currents
+at the probe code 16 with vctrl at mid. `pllsim/trim.py` then counts M for each seed as the logic
+does, with the band's fitted curve, the corner's R and C and both filter nodes starting at mid, and
+picks the code with the gain counts of the nominal curve at the preset's taps. `pump_seeds` runs
+once more for each code that was chosen, with the seeds that chose it, and each seed's linear loop
+takes the weaker of its own currents at its own code, at the nominal band and lock voltage. The
+seeds cost 20 to 57 s of CPU over the corners, and the bench as a whole stays near its earlier CPU.
+
+The same count on the nominal blocks is printed as icp_code_predicted beside the logic's icp_code.
+The logic's count starts from wherever the ring's phase happens to be, and the prediction from
+phase zero, so M can differ by a count or two and the code by one.
 
 ## Fixed-code runs
 
@@ -175,47 +195,61 @@ stayed within 1.1 ps of a 1 ps step on every cycle's phase error, for 10 s of CP
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_time_us | 3.107 | 3.107 | 3.107 |
+| lock_time_us | 3.599 | 3.595 | 3.395 |
 | band | 14 | 2 | 31 |
-| icp_code | 20 | 22 | 20 |
-| lock_vctrl_mv | 357.2 | 327.1 | 356.3 |
+| icp_code (logic) | 23 | 17 | 28 |
+| icp_code_predicted (`pllsim/trim.py`) | 23 | 18 | 28 |
+| Loop gain count M, predicted | 69 | 87 | 56 |
+| Gain counts, low and high | 222, 272 | 230, 277 | 231, 283 |
+| Code ceiling | 24 | 18 | 31 |
+| Swing of vctrl in the forced windows (mV) | 70.2 | 81.5 | 68.8 |
+| lock_vctrl_mv | 357.3 | 327.0 | 356.3 |
 | Gain at the lock voltage (GHz/V) | 7.73 | 8.34 | 9.06 |
-| Pump current at the code (µA) | 21.1 | 26.5 | 20.8 |
-| bandwidth_mhz | 6.14 | 9.58 | 5.82 |
-| phase_margin_deg | 59.9 | 52.1 | 57.6 |
-| Reset pulse (ps) | 46.3 | 59.7 | 36.4 |
-| Lock window threshold (ps) | 27 | 39 | 27 |
+| Weaker pump current at the code (µA) | 26.3 | 21.6 | 31.3 |
+| bandwidth_mhz | 6.60 | 7.12 | 7.57 |
+| phase_margin_deg | 63.7 | 63.3 | 61.2 |
+| Codes over 20 seeds | 18 to 26 | 15 to 19 | 21 to 35 |
+| Bandwidth over 20 seeds (MHz) | 5.88 to 7.21 | 6.46 to 7.99 | 6.65 to 8.40 |
+| Least phase margin over 20 seeds | 63.5 | 62.5 | 60.3 |
+| Weaker pump current over 20 seeds (µA) | 23.5 to 28.6 | 19.8 to 24.0 | 27.3 to 34.8 |
+| Reset pulse (ps) | 47.4 | 61.1 | 37.3 |
+| Lock window threshold (ps) | 37 | 41 | 35 |
 | Divider delay to the PFD pin (ps) | 84.7 | 114.4 | 64.7 |
-| Bandwidth over 20 seeds (MHz) | 2.96 to 11.4 | 5.91 to 12.9 | 2.72 to 13.2 |
-| Least phase margin over 20 seeds | 54.3 | 44.8 | 45.8 |
-| Pump current over 20 seeds (µA) | 9.8 to 38.9 | 15.8 to 38.8 | 8.2 to 45.8 |
-| CPU of the ring fit (s) | 306 | 314 | 386 |
-| CPU of the bench without the noise budget (s) | 518 | 487 | 579 |
+| CPU of the ring fit, pump fit and seeds (s) | 185, 126, 27 | 181, 121, 20 | 209, 133, 57 |
+| CPU of the bench without the noise budget (s) | 485 | 463 | 532 |
 
 Each column is one run of the model bench (`signoff sim signoff/pll.toml model --corner tt`, and
-likewise at ss and ff) on the schematic netlists of that time, with the eight-point ring fit. Some of
-these runs had the eight-instance bias and pump that were later taken out (doc/notes/charge_pump.md),
-so the README's figures from the clean-clone CI run stand for the cells as they are.
-At tt the noise budget then gave jitter_ps = 1.46, and the bench took 818 s of CPU in all.
-Calibration takes 774 reference cycles at every corner, because pll_ctrl counts fixed windows and
-the loop was inside its lock window from the first cycle of the lock step.
+likewise at ss and ff) on the schematic netlists of commit 4c8b1db, with the logic that trims on the
+loop gain. At tt the noise budget gave jitter_ps = 1.32, and the bench took 778 s of CPU in all. The
+lock time now ends on the lock detector, so it differs by corner. The bandwidth sits above the
+6.4 MHz aim at ss and ff, because M averages the ring's slope over the forced swing about mid, and
+the slope at the lock voltage is 13% and 16% higher there (1% at tt). doc/notes/logic.md gives the
+trim's whole error budget.
 
-The trimmed codes now come within one code of the transistor loop bench's (21, 22 and 21 at tt, ss
-and ff, from gains of about 7.6, 7.4 and 7.7 GHz/V between mid ± 0.05 V). With the quadratic fit the
-model had trimmed codes 32, 30 and 34 from gains of 4.64, 5.78 and 4.75 GHz/V at lock. At tt the
-model's gain at lock, 7.73 GHz/V at 357 mV, matches the loop bench's 7.76 GHz/V at 0.36 V. The gain
-at lock is higher than the gain between the taps at ss, because the loop locks below mid there,
-where the ring is steepest, so the bandwidth at ss sits near the top of its range.
+The bench also ran at the crossings of `make crossings`, one bench a crossing on the schematic
+netlists of commit 6a05aa3:
+
+| Figure | passive_low | passive_high | cold |
+|---|---|---|---|
+| Setting | ss, rscale and cscale 0.8 | ff, rscale and cscale 1.2 | ss, 0.665 V, -40 °C |
+| band, icp_code, icp_code_predicted | 9, 18, 18 | 20, 27, 28 | 3, 19, 19 |
+| Loop gain count M and ceiling, predicted | 75, 18 | 56, 31 | 80, 28 |
+| Swing of vctrl in the forced windows (mV) | 119.7 | 46.8 | 46.9 |
+| lock_time_us | 3.447 | 3.559 | 3.771 |
+| bandwidth_mhz, phase_margin_deg | 5.91, 59.1 | 6.75, 63.7 | 6.63, 63.8 |
+| Bandwidth over 20 seeds (MHz) | 5.20 to 6.25 | 6.01 to 7.72 | 6.38 to 7.45 |
+| Least phase margin over 20 seeds | 57.5 | 62.7 | 63.0 |
+
+At passive_low the bias current follows 1/rscale, so code 16 runs at 31 µA and the ceiling holds
+the code at 18 against the 21 that M alone would give. The swing there, 119.7 mV, passes the 110 mV
+that the forced windows were sized for. The ring's curve still counted M within its range, and the
+code agreed with the logic's.
 
 At tt the band search sits near a tie. Band 13 runs near 4.09 GHz at mid and band 14 near
 3.94 GHz, so over 16 reference cycles they give 65 or 66 and 63 div4 counts against the target of
 64, and the choice between them turns on where the count windows fall against the div4 edges. An
 earlier run with the quadratic fit at a 2 ps step, whose frequencies were a few hundredths of a
 percent higher, picked band 13.
-
-The mismatch figures hold the trimmed code and change only the pump current, which moves the
-bandwidth outside 4 to 10 MHz. The bias and the pump mirrors run in weak inversion, where 10 mV
-moves a device's current by about 30%.
 
 ## Design failures
 
@@ -270,7 +304,7 @@ delay of 8.6 ps. Aligned inputs then gave 22 ps for a 30 ps reset pulse. The mea
 
 **The ring fit ended short of its stop.** The ring deck printed its stop with six significant digits, while the check that the data reach the stop took the unrounded value and allowed 1e-6 of it. A loop bench at a crossing stopped on "ring.txt ends at 1.547e-08 s, before 1.547e-08 s". Every transient deck now prints its stop through `spice.deck_time`, which gives the text and the value it holds, and its reader checks that value.
 
-**The pump transient started with uic lost the bias.** Started with uic from a .ic of every circuit node of the solved operating point, the pump's transient began with the devices' internal nodes at 0 V, which no .ic can reach, and code 1 then read no current at tt. The transient now solves its own operating point from a .nodeset of every node of the solved one, which at tt converged without gmin stepping.
+**The pump transient started with uic lost the bias.** Started with uic from a .ic of every circuit node of the solved operating point, the pump's transient began with the devices' internal nodes at 0 V, which no .ic can reach, and code 1 then read no current at tt. The transient then solved its own operating point from a .nodeset of every node of the solved one, which at tt converged without gmin stepping, until the cold crossing below.
 
 **A loop that never locked crashed the model bench.** With the planted fault that draws the pump's
 source mirror at half size, the up current is half the down current, so the charge of a cycle
@@ -286,11 +320,9 @@ locked to 1.
 
 With the rebuilt bias, pump and amplifier, `make crossings` (commit ae026e8) stopped the model bench at
 the cold crossing (ss, 0.665 V, -40 °C). The pump fit solves the operating point of its first case and
-judges it, then starts the transient from a .nodeset of every node of that point. At this crossing the
+judges it, then started the transient from a .nodeset of every node of that point. At this crossing the
 transient's own operating point failed from that start: dynamic and true gmin stepping and source
 stepping all failed, and the transient op stopped on "Timestep too small" at xpll.xbias.ref_mid. The
-same deck with .ic in place of .nodeset, which holds every node at the solved values while the first
-point is found, ran through in a scratch copy of the run folder (118 s of CPU). That change to
-pump_deck in model/blocks_fit.py has not been made or run in the benches yet, so the crossing stays
-listed in signoff/pending. The model bench ran through at tt, ss and ff in the clean-clone CI run and
-at the hot and both passive crossings.
+pump deck now holds every node at the solved values with .ic while the transient finds its first
+point, without uic. The model bench then ran through at the cold crossing (commit 6a05aa3, figures
+under Results) and at tt, ss, ff and both passive crossings.
