@@ -32,13 +32,16 @@ module ref_watchdog #(
     logic [2:0]           marker;
     logic [IDLE_BITS-1:0] idle;
     logic [IDLE_BITS-1:0] level_last;
+    logic [IDLE_BITS:0]   long_limit;
+    logic [IDLE_BITS-1:0] short_limit;
+    logic [IDLE_BITS:0]   short_next;
     logic                 have_last;
     logic                 armed;
     logic                 faulted;
     logic                 level_end;
     logic                 lost_now;
-    logic [IDLE_BITS+1:0] tolerance;
-    logic                 too_long;
+    logic                 past_long;
+    logic                 past_short;
     logic                 too_short;
     logic                 fault;
 
@@ -48,13 +51,18 @@ module ref_watchdog #(
         else            phase <= phase + 2'd1;
     end
 
+    // The limits follow the last level one div4 cycle late, so their adders
+    // have a cycle of their own. idle rises by one a cycle, so each limit is
+    // passed the cycle after idle equals it, and the check within a div4 cycle
+    // (500 ps in the flow) is two equality compares. In a level's first cycle
+    // the limits are still the old ones, which no compare then can match.
+    assign short_next = (IDLE_BITS+1)'(level_last) - (IDLE_BITS+1)'(level_last >> 2) - (IDLE_BITS+1)'(2);
+
     // period check, div4 domain
     assign level_end = marker[2] != marker[1];
     assign lost_now  = !level_end && idle == IDLE_BITS'(LIMIT - 1) && !ref_lost;
-    assign tolerance = (IDLE_BITS+2)'(level_last >> 2) + (IDLE_BITS+2)'(2);
-    assign too_long  = (IDLE_BITS+2)'(idle) > (IDLE_BITS+2)'(level_last) + tolerance;
-    assign too_short = (IDLE_BITS+2)'(idle) + tolerance < (IDLE_BITS+2)'(level_last);
-    assign fault     = !faulted && ((have_last && (too_long || (level_end && too_short)))
+    assign too_short = short_limit != '0 && !past_short && idle != short_limit;
+    assign fault     = !faulted && ((have_last && (past_long || (level_end && too_short)))
                                     || (armed && lost_now));
 
     always_ff @(posedge div4 or negedge div4_rst_n) begin
@@ -63,23 +71,33 @@ module ref_watchdog #(
             idle         <= '0;
             ref_lost     <= 1'b0;
             level_last   <= '0;
+            long_limit   <= '0;
+            short_limit  <= '0;
+            past_long    <= 1'b0;
+            past_short   <= 1'b0;
             have_last    <= 1'b0;
             armed        <= 1'b0;
             faulted      <= 1'b0;
             fault_toggle <= 1'b0;
         end else begin
-            marker <= {marker[1:0], phase[1]};
+            marker      <= {marker[1:0], phase[1]};
+            long_limit  <= (IDLE_BITS+1)'(level_last) + (IDLE_BITS+1)'(level_last >> 2) + (IDLE_BITS+1)'(2);
+            short_limit <= short_next[IDLE_BITS] ? '0 : short_next[IDLE_BITS-1:0];
             if (fault) fault_toggle <= !fault_toggle;
 
             if (level_end) begin
                 idle       <= '0;
                 ref_lost   <= 1'b0;
                 level_last <= idle;
+                past_long  <= 1'b0;
+                past_short <= 1'b0;
                 have_last  <= armed && !faulted && !fault;
                 armed      <= 1'b1;
                 faulted    <= 1'b0;
             end else begin
                 if (fault) faulted <= 1'b1;
+                if ((IDLE_BITS+1)'(idle) == long_limit && idle != '0) past_long <= 1'b1;
+                if (idle == short_limit && idle != '0) past_short <= 1'b1;
                 if (idle == IDLE_BITS'(LIMIT - 1)) ref_lost <= 1'b1;
                 else                               idle <= idle + 1'b1;
             end
