@@ -349,38 +349,45 @@ held in reset, and the writes were lost. It now waits four cycles.
 
 ## Error budget of the loop-gain trim
 
-The trim holds Kvco × I × R at 4.338e8 Hz, which the linear loop turns into 6.4 MHz at tt with
-Kvco 7.73 GHz/V. With the pump forced at code 16 and the filter floating, each counted window
-gains Kvco × I16 × R × (T - 2τ) × (C1 / (C1 + C2))² over 4 of ring phase, with T = 256 ns and
-τ = R C1 C2 / (C1 + C2). The four windows together give M = Kvco × I16 × R × 223.8 ns at tt, and
-16 × 4.338e8 Hz × 223.8 ns is the 1554 of the code's rounding. `pllsim/trim.py` solves the filter
-exactly in every window and counts whole div4 edges, and `tests/test_trim.py` holds it to that
-formula within 0.05 of a count.
+The trim holds Kvco × I × R at 4.338e8 Hz through M, as set out under Loop-gain windows and Pump code.
+`pllsim/trim.py` repeats it for the benches: it solves the filter exactly in each forced window,
+runs the ring's phase on through every window from both filter nodes at mid, and counts whole div4
+edges inside each forced window. It leaves out the synchronizers' lag, because the counter counts an
+edge when the gate was high two div4 edges before, which changes which edges are counted but not how
+many. `tests/test_trim.py` holds its unquantised count to the window formula within 0.05 of a count
+for a straight ring.
 
-What the trim reads and what the loop runs on differ in the following terms.
+What the trim reads and what the loop runs on differ in the following terms. The seed ratios are the
+worst up/down ratios over 20 seeds at code 21 in the cp bench (8.9%, 12.3% and 15.6% at ss, tt and ff).
 
-| Term | Effect on the bandwidth | Where it comes from |
+| Term | Size | Where it comes from |
 |---|---|---|
-| Weaker pump side | -4.5%, -6.2% and -7.8% for the worst seed at ss, tt and ff | M counts the mean of up and down, and the loop in lock follows the weaker side (worst up/down ratio 8.9%, 12.3% and 15.6% over 20 seeds, cp bench at code 21) |
-| Window time | -1.8% to +2.3% | τ runs from 4.05 to 9.11 ns for R × C from 0.64 to 1.44, and only the 2τ of tt is folded into 1554 |
+| Weaker pump side | loop current 4.5%, 6.2% and 7.8% under the mean for the worst seed at ss, tt and ff | M counts the mean of up and down, and the loop in lock follows the weaker side |
+| Ring curvature with unequal currents | M 7.3%, 11.1% and 17.3% low with up the stronger, and 5.6%, 6.6% and 7.2% high with down the stronger, for the same seeds | the windows drift from mid with (Iu − Id), onto the flatter parts of the curve |
+| Window time | M -2.3% to +1.8% | τ runs from 4.05 to 9.11 ns for R × C from 0.64 to 1.44, and only the 2τ of tt is folded into 1554 |
 | Quantisation of M | ±2 counts of 56 to 100, ±2% to ±3.6% | six window edges, each in whole div4 edges |
 | Rounding of the code | ±0.5 of codes 17 to 28, ±1.8% to ±2.9% | |
-| Kvco at the lock voltage against the slope that M sees | +1.1% at tt, +13.2% at ss, +16.4% at ff | M averages the ring's slope over the swing of 70 to 80 mV about mid, and the curve flattens away from its peak slope near mid |
-| Ceiling | holds I R at 60 mV | binds only where R is low and the ring slow, for example rscale 0.8 at tt with the slope of tt |
+| Kvco at the lock voltage against the slope that M sees | +1.1% at tt, +13.2% at ss, +16.4% at ff | M averages the ring's slope over the swing of 70 to 80 mV about mid, where the curve flattens away from its peak |
+| Ceiling | holds I R at 60 mV | binds at passive_low, where code 18 stands for the 21 of M alone |
 
-The spread of the pump current over the seeds (22.6 to 29.6 µA at code 21 at tt) does not enter,
-because each part's trim counts its own current. R cancels in the product as well. C moves the
-filter's zero and pole, which keeps the phase margin between 59 and 64 degrees over 0.8 to 1.2.
+A seed whose down side is the stronger therefore loses on both counts at once: its code comes out
+6.6% low and its loop runs on the weaker up side, 6.2% under the mean at tt. With the up side
+stronger the two terms partly cancel. The spread of the pump's mean current over the seeds (22.6 to
+29.6 µA at code 21 at tt) does not enter, because each part's trim counts its own current. R cancels
+in the product as well. C moves the filter's zero and pole, which keeps the phase margin between 59
+and 65 degrees over 0.8 to 1.2.
 
-Together these give a bandwidth of 5.8 to 7.0 MHz at tt, 6.4 to 7.9 MHz at ss and 6.6 to 8.0 MHz at
-ff, with the phase margin at 59.4 degrees or more. We computed the range with a straight ring of the
-slope that M sees at each corner (7.64, 7.37 and 7.79 GHz/V, from the model bench's M and the pump
-fit's current at code 16) and the pump fit's current a code (1.147, 1.279 and 1.120 µA). For every
-rscale and cscale of 0.8, 1 and 1.2, equal currents and the worst seed's ratio either way, and
-16 start phases of the ring, `pllsim.trim.loop_gain_count` gave M and `pllsim.trim.trim_code` the
-code, with the gain counts of the same ring. `model.linear_loop.LinearLoop` then took the gain at the
-lock voltage (7.73, 8.34 and 9.06 GHz/V) and the weaker side's current at that code. The slope that M
-sees was taken at the corner's own passives, so its change with the swing over the passive spread is
-left out. The model bench gave 5.88 to 7.21 MHz at tt, 6.46 to 7.99 MHz at ss and 6.65 to 8.40 MHz at
-ff over its 20 seeds (schematic pump, `signoff sim signoff/pll.toml model --corner tt`, and likewise
-at ss and ff), inside the 4 to 10 MHz of the specification.
+Together these give a bandwidth of 5.6 to 7.8 MHz at tt, 6.4 to 8.6 MHz at ss and 6.1 to 8.8 MHz at
+ff, with the phase margin at 59.2 degrees or more. We computed the range on the band that each corner
+picked in the model bench (14, 2 and 31), as fitted there, with the pump fit's current at code 16
+(18.35, 20.46 and 17.93 µA) scaled by the corner's rscale over the case's, since the bias holds
+I × R. For every rscale and cscale of 0.8, 1 and 1.2, equal currents and the worst seed's ratio either
+way, and 16 start phases of the ring, `pllsim.trim.loop_gain_count` gave M and `pllsim.trim.trim_code`
+the code, with the gain counts of the same curve at the preset's taps. `model.linear_loop.LinearLoop`
+then took the curve's gain at the model bench's lock voltage and the weaker side's current at that
+code. The lowest bandwidth comes with down the stronger and cscale 1.2, the highest with up the
+stronger and R and C at 0.8. The model bench gave 5.88 to 7.21 MHz at tt, 6.46 to 7.99 MHz at ss and
+6.65 to 8.40 MHz at ff over its 20 seeds (schematic pump, `signoff sim signoff/pll.toml model
+--corner tt`, and likewise at ss and ff), all inside the 4 to 10 MHz of the specification. At
+passive_low it gave 5.20 to 6.25 MHz, below the range above, because the search picked band 9 there
+(6.26 GHz/V at lock) and the ceiling held the code at 18.
