@@ -227,23 +227,34 @@ the slope at the lock voltage is 13% and 16% higher there (1% at tt). doc/notes/
 trim's whole error budget.
 
 The bench also ran at the crossings of `make crossings`, one bench a crossing on the schematic
-netlists of commit 6a05aa3:
+netlists of commit 6a05aa3 (`signoff sim signoff/pll.toml model --corner ss --at rscale=0.8
+--at cscale=0.8` and so on):
 
-| Figure | passive_low | passive_high | cold |
-|---|---|---|---|
-| Setting | ss, rscale and cscale 0.8 | ff, rscale and cscale 1.2 | ss, 0.665 V, -40 °C |
-| band, icp_code, icp_code_predicted | 9, 18, 18 | 20, 27, 28 | 3, 19, 19 |
-| Loop gain count M and ceiling, predicted | 75, 18 | 56, 31 | 80, 28 |
-| Swing of vctrl in the forced windows (mV) | 119.7 | 46.8 | 46.9 |
-| lock_time_us | 3.447 | 3.559 | 3.771 |
-| bandwidth_mhz, phase_margin_deg | 5.91, 59.1 | 6.75, 63.7 | 6.63, 63.8 |
-| Bandwidth over 20 seeds (MHz) | 5.20 to 6.25 | 6.01 to 7.72 | 6.38 to 7.45 |
-| Least phase margin over 20 seeds | 57.5 | 62.7 | 63.0 |
+| Figure | passive_low | passive_high | cold | hot |
+|---|---|---|---|---|
+| Setting | ss, rscale and cscale 0.8 | ff, rscale and cscale 1.2 | ss, 0.665 V, -40 °C | ff, 0.665 V, 125 °C |
+| band, icp_code, icp_code_predicted | 9, 18, 18 | 20, 27, 28 | 3, 19, 19 | 22, 17, 18 |
+| Loop gain count M and ceiling, predicted | 75, 18 | 56, 31 | 80, 28 | 67, 18 |
+| Pump current at code 16, up and down (µA) | 30.9, 31.1 | 11.8, 11.9 | 11.8, 11.9 | 30.7, 31.0 |
+| Swing of vctrl in the forced windows (mV) | 119.7 | 46.8 | 46.9 | 120.3 |
+| lock_time_us | 3.447 | 3.559 | 3.771 | 3.595 |
+| Gain at the lock voltage (GHz/V) | 6.26 | 8.66 | 12.01 | 5.37 |
+| bandwidth_mhz, phase_margin_deg | 5.91, 59.1 | 6.75, 63.7 | 6.63, 63.8 | 4.90, 56.6 |
+| Bandwidth over 20 seeds (MHz) | 5.20 to 6.25 | 6.01 to 7.72 | 6.38 to 7.45 | 4.55 to 5.54 |
+| Least phase margin over 20 seeds | 57.5 | 62.7 | 63.0 | 55.4 |
 
-At passive_low the bias current follows 1/rscale, so code 16 runs at 31 µA and the ceiling holds
-the code at 18 against the 21 that M alone would give. The swing there, 119.7 mV, passes the 110 mV
-that the forced windows were sized for. The ring's curve still counted M within its range, and the
-code agreed with the logic's.
+At passive_low the bias current follows 1/rscale, and at the hot crossing it follows the absolute
+temperature, so code 16 runs at about 31 µA in both. The ceiling then holds the code at 18, against
+the 21 and 23 that M alone would give, and the hot crossing, whose band has only 5.37 GHz/V at lock,
+keeps the least margin to the 4 MHz floor (4.55 MHz over the seeds). The swing there, about 120 mV,
+passes the 110 mV that the forced windows were sized for. The ring's curve still counted M within
+its range, and the code came within one of the logic's.
+
+With the planted fault tests/faults/half_source_mirror.patch applied to a scratch copy of the
+project, the model bench at tt now locks (model_lock = 1) in 3.655 µs at code 25 (26 predicted),
+because the trim counts the mean of 12.0 µA up and 18.4 µA down at code 16, and the new lock window
+reads 37 ps. The loop runs on the weaker up side, so its bandwidth falls to 5.00 MHz (4.91 to
+5.53 MHz over the seeds). The fault is caught by the cp bench's pump_mismatch, not by a model row.
 
 At tt the band search sits near a tie. Band 13 runs near 4.09 GHz at mid and band 14 near
 3.94 GHz, so over 16 reference cycles they give 65 or 66 and 63 div4 counts against the target of
