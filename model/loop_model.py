@@ -404,6 +404,7 @@ def linear_loop(blocks, band, icp, vlock):
     gain = blocks.gain(band, vlock)
     if gain <= 0:
         raise ModelError(f"band {band} does not speed up with vctrl at {vlock:.3f} V")
+    # refuses a code that was not measured
     blocks.pump_current(icp)
     current = loop_current(blocks.pump_up[icp], blocks.pump_down[icp])
     return LinearLoop(gain, current, FILTER_R * blocks.rscale, FILTER_C1 * blocks.cscale,
