@@ -98,6 +98,9 @@ def run(corner):
     report("bandwidth_mhz", loop.bandwidth_hz() / 1e6)
     report("phase_margin_deg", loop.phase_margin_deg())
     report("model_cpu_s", calibration.cpu_s)
+    offset = loop_model.mismatch_offset(blocks.reset_pulse, blocks.pump_up[calibration.icp],
+                                        blocks.pump_down[calibration.icp])
+    report("mismatch_offset_ps", offset * 1e12)
 
     # the code that pllsim.trim predicts for the nominal blocks, beside the one the logic chose
     probe = Probe(blocks, calibration.band)

@@ -395,6 +395,18 @@ def loop_current(up, down):
     return min(up, down)
 
 
+def mismatch_offset(reset_pulse, up, down):
+    """Static phase offset that unequal pump currents give in lock, in seconds (positive).
+
+    Both sides conduct for the reset pulse, and the weaker side's pulse must be longer by the
+    offset for the charge of a cycle to be zero: offset = reset_pulse x (stronger / weaker - 1).
+    """
+    weaker = loop_current(up, down)
+    if not np.isfinite(reset_pulse) or reset_pulse <= 0:
+        raise ModelError(f"a reset pulse of {reset_pulse!r} s")
+    return float(reset_pulse * (max(up, down) / weaker - 1))
+
+
 def linear_loop(blocks, band, icp, vlock):
     """LinearLoop with the band's gain at the lock voltage and the weaker pump side's current at the code.
 

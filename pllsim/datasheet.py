@@ -384,25 +384,33 @@ def cycles_of(text):
 
 def start_up(notes, values, source):
     header, rows = markdown_table(notes, "## Sequence", LOGIC_NOTES)
-    if header != ["Step", "Cycles", "Outputs", "Action"]:
+    if header != ["Step", "Cycles", "Step cycles", "Outputs", "Action"]:
         raise StudyError(f"{LOGIC_NOTES}: the sequence table has columns {header}")
-    earliest = re.search(r"Locked can rise at the earliest (\d+) cycles", notes)
-    if not earliest:
+    detector = re.search(r"The earliest lock is (\d+)\s+cycles into acquisition", notes)
+    if not detector:
         raise StudyError(f"{LOGIC_NOTES} does not give the earliest lock")
-    earliest = int(earliest.group(1))
+    detector = int(detector.group(1))
 
     period_ns = 1e9 / FREF
-    lines, start = [], 0
-    for step, count, outputs, action in rows:
-        if count:
+    lines, start, acquire, timeout = [], 0, None, None
+    for step, count, _, outputs, action in rows:
+        bounded = re.fullmatch(r"up to (\d+)", count)
+        if bounded:
+            acquire, timeout = start, int(bounded.group(1))
+            lines.append([step, count, str(start), f"{start * period_ns:,.0f}", outputs, action])
+            start += timeout
+        elif count:
             length = cycles_of(count)
             lines.append([step, count, str(start), f"{start * period_ns:,.0f}", outputs, action])
             start += length
+        elif acquire is not None:
+            lines.append([step, "open-ended", "on lock", "", outputs, action])
         else:
             lines.append([step, "open-ended", str(start), f"{start * period_ns:,.0f}", outputs, action])
-    detector = earliest - start
-    if detector <= 0:
-        raise StudyError(f"{LOGIC_NOTES}: the steps take {start} cycles, not fewer than the earliest lock {earliest}")
+    if acquire is None:
+        raise StudyError(f"{LOGIC_NOTES}: the sequence table has no step that ends on the lock detector")
+    earliest = acquire + detector
+    latest = acquire + timeout
 
     lock = [values.get(("lock_time", corner)) for corner in CORNERS]
     if None in lock:
@@ -411,15 +419,18 @@ def start_up(notes, values, source):
     text = heading("Start-up", "-")
     text += paragraph(
         "After rst_n rises, the reset synchronizer releases the logic two reference edges later.",
-        "The sequencer then runs the steps below, each of a fixed number of reference cycles, so a calibration "
-        "from reset always takes the same time.",
+        "The sequencer then runs the steps below. Every step before acquisition has a fixed number of "
+        "reference cycles, unless a reference fault repeats it, and acquisition ends when the lock detector "
+        "raises locked.",
         "Every output is registered, so the outputs of a step change together on its first edge.")
     text += table(["Step", "Cycles", "Starts at cycle", "Starts at (ns)", "Outputs", "Action"], lines)
     text += paragraph(
-        f"In the track step the lock detector raises locked after {detector} consecutive cycles of phase_ok, "
-        f"so locked rises at the earliest {earliest} cycles ({earliest * period_ns / 1e3:.2f} µs) after the "
-        "bias step begins.",
-        "A failed calibration check parks the loop at mid with cal_error high instead of acquiring.",
+        f"The lock detector raises locked after {detector} cycles of phase_ok in a row (32 good cycles and the "
+        f"two flops of phase_ok), so locked rises at the earliest {earliest} cycles "
+        f"({earliest * period_ns / 1e3:.2f} µs) after the bias step begins.",
+        f"When locked has not risen {timeout} cycles into acquisition ({latest * period_ns / 1e3:.2f} µs after "
+        "the bias step begins), the loop parks at mid with cal_error high, and a failed calibration check "
+        "parks it the same way instead of acquiring.",
         "Once locked, phase_ok low in 4 of 8 cycles drops locked and sets the sticky loss bit.")
     text += paragraph(
         f"The model bench, which runs pll_ctrl in the behavioural loop, measured {number(lock[0])}, "

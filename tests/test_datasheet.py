@@ -87,8 +87,8 @@ def test_lock_time_from_the_run():
 
 def test_start_up_steps_begin_where_the_previous_ends():
     steps = {row[0]: row for row in rows(write(), "Gain high") + rows(write(), "Track")}
-    assert steps["Gain high"][2:4] == ["340", "1,360"]
-    assert steps["Track"][2] == "742"
+    assert steps["Gain high"][2:4] == ["276", "1,104"]
+    assert steps["Track"][2] == "on lock"
 
 
 def test_pins_join_the_analog_top_and_the_logic():

@@ -188,3 +188,16 @@ def test_bench_without_signoff_dir_fails():
                           env={"PATH": "/usr/bin:/bin:/usr/local/bin"})
     assert done.returncode != 0
     assert "failures" not in done.stdout
+
+
+def test_listed_miss_is_kept_out_of_failures_in_either_order():
+    passed = logic.Result("a", True, 1.0, 1, 1, 1, 1, 1, 0, 0, [])
+    listed = logic.Result("b", False, 1.0, 1, 1, 1, 1, 1, 0, 0, ["x"])
+    unlisted = logic.Result("c", False, 1.0, 1, 1, 1, 1, 1, 0, 0, ["y"])
+    for results in ([passed, listed, unlisted], [unlisted, listed, passed]):
+        assert logic.failures(results, {"b": "reason"}) == (["c"], ["b"])
+    assert logic.failures([passed, listed], {}) == (["b"], [])
+
+
+def test_listed_misses_name_cases_of_the_bench():
+    assert set(logic.LISTED_MISSES) <= {case.name for case in logic.cases()}

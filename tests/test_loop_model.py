@@ -260,3 +260,18 @@ def test_a_lock_flag_high_before_the_release_does_not_count():
 def test_lock_outcome_without_its_signals_fails():
     with pytest.raises(loop_model.ModelError, match="no signal cal_error"):
         loop_model.lock_outcome({"locked": [(0.0, "0")]}, 6e-6)
+
+
+def test_mismatch_offset_from_the_weaker_side_in_either_order():
+    # 40 ps of reset pulse, up at half the down current: the up pulse lasts 80 ps, 40 ps longer
+    assert loop_model.mismatch_offset(40e-12, 10e-6, 20e-6) == pytest.approx(40e-12)
+    assert loop_model.mismatch_offset(40e-12, 20e-6, 10e-6) == pytest.approx(40e-12)
+    assert loop_model.mismatch_offset(40e-12, 20e-6, 21e-6) == pytest.approx(2e-12)
+    assert loop_model.mismatch_offset(40e-12, 20e-6, 20e-6) == 0
+
+
+@pytest.mark.parametrize("reset_pulse, up, down", [(40e-12, 0.0, 20e-6), (40e-12, 20e-6, -1e-6),
+                                                   (0.0, 20e-6, 20e-6), (float("nan"), 20e-6, 20e-6)])
+def test_mismatch_offset_of_garbled_input_fails(reset_pulse, up, down):
+    with pytest.raises(loop_model.ModelError):
+        loop_model.mismatch_offset(reset_pulse, up, down)
