@@ -20,9 +20,9 @@ TARGET_GHZ = 4.0
 WINDOW_EDGE = 0.2
 PRESET_STEP = 0.05
 GAIN_CYCLES = 64
-PROBE_CODE = 16
-TRIM_PRODUCT = 1554
-CEILING_RATIO = 134
+PROBE_CODE = 14
+TRIM_PRODUCT = 1359
+CEILING_RATIO = 117
 UNIT_AMPS = 1e-6
 FILTER = (2.2e3, 70e-12, 3e-12)
 WINDOW_NS = 256.0
@@ -116,7 +116,7 @@ def loop_gain_count(row, vdd, rscale=1.0, cscale=1.0):
 
 
 def trim_code(loop_gain, gain):
-    """The logic's pump code from whole counts M and G: round(TRIM_PRODUCT / M) under the ceiling 4 c M <= 134 G."""
+    """The logic's pump code from whole counts M and G: round(TRIM_PRODUCT / M) under the ceiling 4 c M <= 117 G."""
     if loop_gain <= 0 or gain <= 0:
         raise ValueError(f"no code for M {loop_gain} and G {gain}")
     rounded = min(63, (2 * TRIM_PRODUCT + loop_gain) // (2 * loop_gain))

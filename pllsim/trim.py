@@ -13,7 +13,7 @@ FILTER_R = 2.2e3
 FILTER_C1 = 70e-12
 FILTER_C2 = 3e-12
 
-PROBE_CODE = 16
+PROBE_CODE = 14
 GAIN_CYCLES = 64
 GAIN_STEP = 0.05
 WINDOW = 64
@@ -27,14 +27,14 @@ FORCED_WINDOWS = (("down", WINDOW // 2, 0), ("up", WINDOW, 1), ("down", WINDOW, 
 TARGET_PRODUCT = 4.338e8
 # M per unit of Kvco x I16 x R at tt: (64 x 4 ns - 2 tau) (C1 / (C1 + C2))^2, tau = 6.33 ns
 WINDOW_SECONDS = 223.8e-9
-# 16 x 4.338e8 Hz x 223.8 ns is 1553.3; the logic holds the next whole count
-TRIM_PRODUCT = 1554
+# 14 x 4.338e8 Hz x 223.8 ns is 1359.2; the logic holds the nearest whole count
+TRIM_PRODUCT = 1359
 
 # The ceiling holds I R at the chosen code to 60 mV. With G the gain count over 64 cycles for 0.1 V,
-# I16 R = M / G x (64 x 4 ns x 0.1 V / 4) / 223.8 ns = 0.028597 M / G, so c M <= 33.57 G, which the
-# logic checks as 4 c M <= 134 G.
+# I14 R = M / G x (64 x 4 ns x 0.1 V / 4) / 223.8 ns = 0.028597 M / G, so c M <= 29.37 G, which the
+# logic checks as 4 c M <= 117 G (59.7 mV).
 CEILING_VOLTS = 0.060
-CEILING_NUMERATOR = 134
+CEILING_NUMERATOR = 117
 CEILING_DENOMINATOR = 4
 
 # cal_fail past 0.12 V of projected lock voltage from mid, checked as 5 |512 - sum| > 12 G
@@ -208,7 +208,7 @@ def largest_code(accepts):
 
 
 def trim_code(loop_gain, count_low, count_high):
-    """The code that pll_ctrl loads: round(1554 / M) bit by bit, at most the ceiling 4 c M <= 134 G,
+    """The code that pll_ctrl loads: round(1359 / M) bit by bit, at most the ceiling 4 c M <= 117 G,
     at least 1. Raises CalibrationFailure where the logic raises cal_fail."""
     loop_gain = _count("M", loop_gain, LOOP_GAIN_BITS, signed=True)
     count_low = _count("count_low", count_low, COUNT_BITS)

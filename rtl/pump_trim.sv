@@ -9,8 +9,8 @@
 // six cycles. cal_fail is raised when the gain or M is not positive, or when the
 // lock voltage projected from the gain counts lies outside mid +/- 0.12 V.
 module pump_trim #(
-    parameter logic [5:0]  PROBE_CODE   = 6'd16,
-    parameter logic [11:0] TRIM_PRODUCT = 12'd1554
+    parameter logic [5:0]  PROBE_CODE   = 6'd14,
+    parameter logic [11:0] TRIM_PRODUCT = 12'd1359
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -33,9 +33,9 @@ module pump_trim #(
 
     // The ceiling keeps I x R at the chosen code at or under 60 mV, where the
     // pump's up and down currents still match over the control window. With
-    // I16 x R = 0.028597 V x M / G, that is c x M <= 33.57 x G, which we hold in
-    // whole numbers as 4 x c x M <= 134 x G.
-    localparam logic [7:0] CEILING_RATIO = 8'd134;
+    // I14 x R = 0.028597 V x M / G, that is c x M <= 29.37 x G, which we hold in
+    // whole numbers as 4 x c x M <= 117 x G.
+    localparam logic [7:0] CEILING_RATIO = 8'd117;
 
     logic [12:0] difference;
     logic [12:0] sum;

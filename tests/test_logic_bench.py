@@ -108,21 +108,21 @@ def test_nearest_band_either_side():
 
 
 def test_trim_code_rounds_under_the_ceiling():
-    # M 40 rounds 1554 / 40 = 38.85 up to 39; G 60 allows 134 x 60 / 160 = 50.25, so the rounded code stands
-    assert logic.trim_code(40, 60) == 39
-    # 1554 / 78 = 19.92 rounds up, 1554 / 84 = 18.5 is a half and rounds up, 1554 / 85 = 18.28 rounds down
-    assert logic.trim_code(78, 200) == 20
-    assert logic.trim_code(84, 200) == 19
-    assert logic.trim_code(85, 200) == 18
-    # 1554 / 37 = 42 exactly
-    assert logic.trim_code(37, 200) == 42
+    # M 40 rounds 1359 / 40 = 33.98 up to 34; G 60 allows 117 x 60 / 160 = 43.9, so the rounded code stands
+    assert logic.trim_code(40, 60) == 34
+    # 1359 / 68 = 19.99 rounds up, 1359 / 302 = 4.5 is a half and rounds up, 1359 / 303 = 4.49 rounds down
+    assert logic.trim_code(68, 200) == 20
+    assert logic.trim_code(302, 200) == 5
+    assert logic.trim_code(303, 200) == 4
+    # 1359 / 151 = 9 exactly
+    assert logic.trim_code(151, 200) == 9
 
 
 def test_trim_code_takes_the_lesser_of_rounding_and_ceiling():
-    # G 31 and M 39: the ceiling 134 x 31 / 156 = 26.6 is under the rounded 40
-    assert logic.trim_code(39, 31) == 26
-    # the same M with twice the gain: ceiling 53, rounded 40
-    assert logic.trim_code(39, 62) == 40
+    # G 31 and M 39: the ceiling 117 x 31 / 156 = 23.25 is under the rounded 35
+    assert logic.trim_code(39, 31) == 23
+    # the same M with twice the gain: ceiling 46, rounded 35
+    assert logic.trim_code(39, 62) == 35
     # a tiny gain still leaves code 1
     assert logic.trim_code(1000, 1) == 1
 
@@ -134,14 +134,14 @@ def test_trim_code_without_a_positive_count_fails(loop_gain, gain):
 
 
 def test_loop_gain_count_of_a_straight_ring():
-    # 0.6 GHz over mid +/- 0.15 V is 4 GHz/V; 16 uA x 2.2 kOhm x 4 GHz/V x 256 ns less the R step and the C2 share
+    # 0.6 GHz over mid +/- 0.15 V is 4 GHz/V; 14 uA x 2.2 kOhm x 4 GHz/V x 256 ns less the R step and the C2 share
     rows = [(code, 3.4, 4.0, 4.6) for code in range(32)]
     tau = 2.2e3 * 70e-12 * 3e-12 / 73e-12 * 1e9
     lag = 2.5
     window = 256 + 2 * tau - 2 * lag - 4 * tau * math.exp(-lag / tau)
-    expected = 4e9 * 16e-6 * 2.2e3 * (70 / 73) ** 2 * window * 1e-9
+    expected = 4e9 * 14e-6 * 2.2e3 * (70 / 73) ** 2 * window * 1e-9
     assert logic.loop_gain_count(rows[0], 0.7) == pytest.approx(expected, rel=1e-9)
-    assert expected == pytest.approx(140.8 * 0.9195 * 0.2466, rel=2e-3)
+    assert expected == pytest.approx(123.2 * 0.9195 * 0.2466, rel=2e-3)
     # rscale doubles R and tau; cscale alone changes only tau
     assert logic.loop_gain_count(rows[0], 0.7, rscale=2.0) > 1.9 * expected
     assert logic.loop_gain_count(rows[0], 0.7, cscale=2.0) < expected
@@ -150,7 +150,7 @@ def test_loop_gain_count_of_a_straight_ring():
 
 def test_model_code_at_tt_is_the_ceiling():
     rows = logic.read_table(CASES / "tuning_tt.csv")
-    assert logic.model_code(rows[14], 0.7) == logic.trim_code(39, 31) == 26
+    assert logic.model_code(rows[14], 0.7) == logic.trim_code(34, 31) == 26
 
 
 def test_placed_and_reversed_tables():

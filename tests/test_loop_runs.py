@@ -384,7 +384,7 @@ def calibrate_with(monkeypatch, tmp_path, gain, up=18.4e-6, down=18.4e-6, rscale
 def test_calibration_takes_the_code_from_the_loop_gain(monkeypatch, tmp_path):
     from pllsim import trim
     calibration, cpu = calibrate_with(monkeypatch, tmp_path, 7.73e9)
-    # 7.73 GHz/V x 18.4 uA x 2.2 kOhm x 223.8 ns is 70 counts, 1554 / 70 rounds to 22
+    # 7.73 GHz/V x 18.4 uA x 2.2 kOhm x 223.8 ns is 70 counts, 1359 / 70 rounds to 19
     assert calibration.trim.loop_gain in range(67, 74)
     assert calibration.icp == round(trim.TRIM_PRODUCT / calibration.trim.loop_gain)
     assert calibration.gain == pytest.approx(7.73e9)

@@ -116,20 +116,20 @@ def test_passives_out_of_range_fail():
 # code
 
 def test_code_rounds_half_up_and_either_side():
-    # 1554 / 84 is 18.5 exactly
-    assert trim.trim_code(84, 230, 330).code == 19
-    assert trim.trim_code(83, 230, 330).code == 19
-    assert trim.trim_code(85, 230, 330).code == 18
-    # 1554 / 74 is 21 exactly
-    assert trim.trim_code(74, 230, 330).code == 21
+    # 1359 / 302 is 4.5 exactly
+    assert trim.trim_code(302, 230, 330).code == 5
+    assert trim.trim_code(301, 230, 330).code == 5
+    assert trim.trim_code(303, 230, 330).code == 4
+    # 1359 / 151 is 9 exactly
+    assert trim.trim_code(151, 230, 330).code == 9
 
 
 def test_ceiling_binds_or_not():
     free = trim.trim_code(70, 216, 296)
-    assert (free.rounded, free.ceiling, free.code) == (22, 38, 22)
-    # 4 c 70 <= 134 x 40 holds up to c = 19
+    assert (free.rounded, free.ceiling, free.code) == (19, 33, 19)
+    # 4 c 70 <= 117 x 40 holds up to c = 16
     bound = trim.trim_code(70, 236, 276)
-    assert (bound.rounded, bound.ceiling, bound.code) == (22, 19, 19)
+    assert (bound.rounded, bound.ceiling, bound.code) == (19, 16, 16)
     assert bound.gain == 40
 
 
@@ -171,7 +171,7 @@ def test_garbled_counts_fail(loop_gain, low, high):
 
 
 def test_numpy_counts_are_whole_numbers():
-    assert trim.trim_code(np.int64(70), np.int32(230), 282).code == 22
+    assert trim.trim_code(np.int64(70), np.int32(230), 282).code == 19
 
 
 # prediction and the ceiling code
@@ -233,7 +233,7 @@ def test_each_seed_takes_the_currents_of_its_own_code(monkeypatch, tmp_path):
     probe = bench.Probe(fitted_blocks(), 3)
     codes, currents, devices, cpu = bench.seeded_codes(None, tmp_path, probe)
     assert calls[0] == (trim.PROBE_CODE, list(bench.SEEDS))
-    weak, strong = probe.code(18.4e-6, 18.4e-6)[0].code, probe.code(36.8e-6, 36.8e-6)[0].code
+    weak, strong = probe.code(16.1e-6, 16.1e-6)[0].code, probe.code(32.2e-6, 32.2e-6)[0].code
     assert strong < weak
     assert [codes[seed] for seed in bench.SEEDS] == [weak] * 10 + [strong] * 10
     assert sorted(calls[1:]) == [(strong, list(range(11, 21))), (weak, list(range(1, 11)))]

@@ -10,9 +10,9 @@ module tb_pll_ctrl;
     localparam int  CYCLE_LIMIT = 6000;
     localparam int  ACQUIRE_START = 748;
     localparam int  ACQUIRE_CYCLES = 384;
-    localparam int  PROBE_CODE = 16;
-    localparam int  TRIM_PRODUCT = 1554;
-    localparam int  CEILING_RATIO = 134;
+    localparam int  PROBE_CODE = 14;
+    localparam int  TRIM_PRODUCT = 1359;
+    localparam int  CEILING_RATIO = 117;
     localparam real WINDOW_NS = 256.0;
     localparam real UNIT_AMPS = 1e-6;
     // loop-gain error budget: two counts of quantisation and 4% for curvature and timing
