@@ -171,7 +171,7 @@ width that the weaker side drives, and the loop's gain is that side's current, n
 
 The trim counts the pump's own current, so a part whose pump runs strong picks a lower code. The bench
 gives every mismatch seed its own code. `pump_seeds` first measures each seed's up and down currents
-at the probe code 16 with vctrl at mid. `pllsim/trim.py` then counts M for each seed as the logic
+at the probe code (14) with vctrl at mid. `pllsim/trim.py` then counts M for each seed as the logic
 does, with the band's fitted curve, the corner's R and C and both filter nodes starting at mid, and
 picks the code with the gain counts of the nominal curve at the preset's taps. `pump_seeds` runs
 once more for each code that was chosen, with the seeds that chose it, and each seed's linear loop
@@ -220,15 +220,20 @@ stayed within 1.1 ps of a 1 ps step on every cycle's phase error, for 10 s of CP
 
 Each column is one run of the model bench (`signoff sim signoff/pll.toml model --corner tt`, and
 likewise at ss and ff) on the schematic netlists of commit 4c8b1db, with the logic that trims on the
-loop gain. At tt the noise budget gave jitter_ps = 1.32, and the bench took 778 s of CPU in all. The
+loop gain at its first probe code, 16. The probe then moved to code 14 (doc/notes/logic.md), and the
+same bench at tt, ss and ff read codes 22, 17 and 28, bandwidths 6.30, 7.12 and 7.57 MHz, seeds from
+5.55 to 8.75 MHz, and lock times of 3.571, 3.507 and 3.427 µs (`--out build/m_tt` and so on, at the
+commit that moved it). The README gives the clean-clone CI run's figures. At tt the noise budget gave jitter_ps = 1.32, and the bench took 778 s of CPU in all. The
 lock time now ends on the lock detector, so it differs by corner. The bandwidth sits above the
 6.4 MHz aim at ss and ff, because M averages the ring's slope over the forced swing about mid, and
 the slope at the lock voltage is 13% and 16% higher there (1% at tt). doc/notes/logic.md gives the
 trim's whole error budget.
 
 The bench also ran at the crossings of `make crossings`, one bench a crossing on the schematic
-netlists of commit 6a05aa3 (`signoff sim signoff/pll.toml model --corner ss --at rscale=0.8
---at cscale=0.8` and so on):
+netlists of commit 6a05aa3, with the probe at code 16 (`signoff sim signoff/pll.toml model --corner ss
+--at rscale=0.8 --at cscale=0.8` and so on). With the probe at code 14, passive_low read code 17,
+5.62 MHz and 4.90 to 6.36 MHz over the seeds, and hot code 17, 4.90 MHz and 4.29 to 5.54 MHz, with
+swings of 105.2 and 105.8 mV:
 
 | Figure | passive_low | passive_high | cold | hot |
 |---|---|---|---|---|
