@@ -316,7 +316,8 @@ the README.
        own fed from pbias (each leg unit over its share of 70 mV), every leg as 2^k unit
        instances, and the five pump mirrors as 32 instances over 1.2 kΩ. Nref stays undegenerated,
        because cp_amp takes its tail from nbias. The trim stops at code 26, the highest whose up and
-       down currents match within 5% over the window at ss (doc/notes/charge_pump.md).
+       down currents match within 5% over the window at ss (doc/notes/charge_pump.md), which later
+       became a ceiling on I × R (case 13 below).
      - cp bench rows pump_current_spread (6.8, 4.8 and 8.8% at tt, ss and ff) and
        pump_ratio_spread (5.6, 3.9 and 7.2%); the logic bench case trim_ceiling. pump_mismatch at
        the passive_low crossing stays missed (7.80% at code 26, doc/crossings.rst) and is listed in signoff/pending.
@@ -350,8 +351,8 @@ the README.
        ff and 40 to 41 ps at ss, independent of the reset pulse (doc/notes/pfd.md). A first
        version with nine unloaded data inverters lost the window at ss with 0.30 fF of wire load.
      - lock_window bench rows and its threshold figures at every corner and at the four crossings
-       (make crossings); offset_seed_margin against the new threshold. The logic bench case where
-       phase_ok never rises comes with the acquisition time-out.
+       (make crossings); offset_seed_margin against the new threshold; the logic bench case
+       no_phase_ok, which ends in the acquisition time-out.
    * - M5
      - Operating points failed on a singular-matrix warning during gmin stepping, which vetoed the
        degenerated bias of two earlier attempts, and the same deck warned at a different device
@@ -379,3 +380,119 @@ the README.
      - Bench stops where the circuit works
      - run_deck starts ngspice under stdbuf -oL, so its printed lines reach the log whole.
      - tests/test_mismatch.py and tests/test_spice.py (lines split by a note and by a warning).
+
+The trim on the loop gain, and a reference that fails
+-----------------------------------------------------
+
+The same review read the control logic against gaps in the reference (L1 to L4), and the plan review
+of the changes after it worked the trim's numbers by hand (cases 12 to 14). The trim now forces the
+pump at a probe code with the filter floating and counts div4 through the R step, the logic counts
+and survives reference faults, and acquisition ends on the lock detector. Each case below was run in
+the bench that the last column names, at the commits of this change. The figures of the clean-clone
+CI run are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The reference stopped for 40 ns, under the 64 ns watchdog, at three points of calibration.
+       The high gain count read 573 against 533 and the trim chose code 20 against 33, and in the
+       first band trial band 17 came in place of 14. cal_error stayed low and locked rose. With a
+       2 µs gap the trim chose code 1, which gives 0.5 MHz at 16.5 degrees.
+     - Wrong code with no error
+     - The watchdog counts the div4 cycles in each level of its marker and flags a level more than
+       a quarter plus 2 off the last clean one, so a 40 ns gap is a fault. A fault while busy
+       repeats the count step that saw it (the whole loop-gain measurement from its probe preset),
+       and in acquisition clears only the lock count (doc/notes/logic.md).
+     - Logic bench cases gap_40ns, gap_100ns and gap_2000ns in the search, both gain counts and the
+       forced windows (12 cases), each ending on the right band and code. gap_100ns_search locks
+       right but is a listed miss on the edge error after lock (see L4).
+   * - 14
+     - Restarting calibration on every fault could livelock: an attempt takes 3 to 3.5 µs, and a
+       40 ns gap every 2 µs would hold busy high with no flag.
+     - Hang with no status
+     - Faults are counted, and the fourth parks the loop with cal_error and a sticky ref_fault bit.
+       The count clears on reset, restart or 1024 cycles of held lock, so faults in the first 4 µs
+       of lock count too.
+     - Logic bench case gap_every_2us (cal_error, ref_fault, 4 faults).
+   * - L2
+     - A reference that started 300 ns after rst_n rose, with the ring running, set the sticky loss
+       bit before the first lock.
+     - Wrong status
+     - loss and its sticky bit are enabled only once locked has risen since the last reset or
+       restart.
+     - Logic bench case late_reference (lock, loss clear, no fault).
+   * - L3
+     - phase_ok fed the lock detector without a synchronizer, and the count bus from the div4
+       domain was a plain false path.
+     - Early lock flag, untimed crossing
+     - phase_ok passes two flops. Every div4-to-reference crossing, the count bus included, keeps a
+       datapath-only maximum delay (set_max_delay -ignore_clock_latency, since this OpenSTA has no
+       -datapath_only) and loses only its hold check.
+     - flow bench rows (setup and hold slack at both corners, routed).
+   * - L4
+     - lock_time was 3.107 µs at every corner, because acquisition was a fixed 230 cycles.
+     - Lock time not measured
+     - Acquisition ends when the lock detector raises locked, with a 384-cycle time-out that parks
+       the loop with cal_error. The logic bench then showed that locked, which needs phase_ok for
+       32 cycles inside the 37 ps window, can rise while the loop still settles: in
+       gap_100ns_search the edge error reached 27 ps after lock against the bench's 25 ps. That case
+       stays open as a listed miss in signoff/pending.
+     - model bench lock_time at every corner and crossing; logic bench case no_phase_ok (time-out).
+   * - 12
+     - The R step of a forced window settles with R C1 C2 / (C1 + C2), 4 to 9 ns over the corners, so
+       windows of four cycles keep 20% to 51% of it, and one 64-cycle window from mid lifts vctrl past
+       the control window at ff.
+     - Bandwidth at ff
+     - Windows of 64 cycles after a half window: down for 32 (not counted), up, down, up (not
+       counted), down, up. Every counted window starts on a change of direction, so each loses the
+       same 2τ, folded into the target at tt. The ramp swings evenly about mid and cancels in the
+       sum for unequal currents too. The probe code is 14, so the swing stays under 110 mV at every
+       corner and crossing (105.8 mV at the hot crossing), about 50 to 80 counts.
+     - model bench bandwidth and seed rows at every corner and crossing; tests/test_trim.py; logic
+       bench cases pump_up_weak and pump_down_weak.
+   * - 13
+     - Holding the old product gave 5.1 MHz at tt, and the trim's own errors reached the 4 MHz floor
+       for a seed with up 19% under down at ss.
+     - Thin bandwidth margin over seeds
+     - The target is Kvco × I × R = 4.338e8 Hz, 6.4 MHz at tt, and the ceiling holds I × R at the
+       chosen code to 60 mV (4 c M ≤ 117 G), which moves with the corner. Each seed trims its own
+       code in the model bench, and the linear loop takes the weaker side's current. The budget
+       is in doc/notes/logic.md.
+     - bandwidth_seeds_low, bandwidth_seeds_high and phase_margin_seeds at every corner and crossing.
+   * - 17
+     - With unequal up and down currents the forced windows drift from mid, so M reads the ring's
+       slope off mid: 20% low for up 1.2 and down 0.8 times the code's at the first probe code 16.
+       No order of windows from a preset removes it.
+     - Bandwidth error over seeds
+     - The probe code went to 14, which shrinks the drift, and the term stands in the trim's budget
+       (4% to 5% for a one-sigma seed).
+     - logic bench case pump_down_weak (M 31 against 34, inside its budget).
+   * - 18
+     - The planted half-size source mirror no longer moved a row of the model once the trim counted
+       the pump's own current: the model locked at 5.0 MHz.
+     - A fault that the model no longer catches
+     - The model bench prints the static offset that the pump's up/down ratio at the chosen code gives
+       over the PFD's reset pulse (model_mismatch_offset, at most 3 ps), and the fault is aimed at it.
+     - [[fault]] half_source_mirror: 20.7 ps at tt against 0.26 ps without it.
+   * - 19
+     - The PFD's force inputs, drawn first with doubled series devices, loaded the state nodes: up
+       rose 3.5 ps later, the reset overlap fell 2.1 ps and the up/upb crossing moved.
+     - Static offset, lock window
+     - The signal devices keep their sizes, and each series force device (12 fins, always on in
+       normal operation) sits at the rail end of its stack (doc/notes/pfd.md).
+     - lock_window and offset bench rows at every corner.
+   * - 20
+     - The new div4 logic missed setup by 0.221 ns at the slow corner, the period check's compare
+       and the up/down counter each taking more than the 500 ps div4 cycle.
+     - Logic timing
+     - Two up-only counters stepping in groups of four bits under registered carries, subtracted at
+       the handover, and the period check's limits registered from the last level so that it is two
+       equality compares (doc/notes/logic.md, doc/notes/flow.md).
+     - flow bench rows.

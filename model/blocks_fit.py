@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from pllsim import loop, measure, operating_point, ring
-from pllsim.spice import deck_time, read_wrdata, run_deck
+from pllsim.spice import SimulationError, deck_time, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = 64
@@ -381,6 +381,22 @@ def pump_currents(time, current, codes=range(CODES)):
     return up, down
 
 
+# The nodesets of loop.ANALOG_NODESETS without the pump's own. With the source mirror at half its fins (the planted
+# fault half_source_mirror) the pump's nodes of the full set left ff without a point at code 0, where
+# no leg carries current, while the bias nodes alone found it.
+BIAS_NODESETS = " ".join(value for value in loop.ANALOG_NODESETS.split() if not value.startswith("v(xpll.xcp."))
+
+
+def pump_point(lines, folder, vdd, solve=operating_point.solve):
+    """The first case's operating point, from the loop's nodesets, or else from those of the bias alone."""
+    try:
+        return solve(lines, folder / "operating_point", vdd, bias="xpll.xbias",
+                     start=f".nodeset {loop.ANALOG_NODESETS}")
+    except SimulationError:
+        return solve(lines, folder / "operating_point_bias", vdd, bias="xpll.xbias",
+                     start=f".nodeset {BIAS_NODESETS}")
+
+
 def fit_pump(corner, folder, extra="", codes=range(CODES)):
     """Up and down currents by code, from the operating point of the first case on."""
     if not codes:
@@ -391,8 +407,7 @@ def fit_pump(corner, folder, extra="", codes=range(CODES)):
     # without uic: with uic the devices' internal nodes began at 0 V and code 1 read no current at tt,
     # and a .nodeset alone lost that point at ss, 0.665 V and -40 C.
     lines, _ = pump_circuit(corner, extra, codes)
-    point = operating_point.solve(lines, folder / "operating_point", corner.vdd, bias="xpll.xbias",
-                                  start=f".nodeset {loop.ANALOG_NODESETS}")
+    point = pump_point(lines, folder, corner.vdd)
     text, stop = pump_deck(corner, point.ic_line({"xpll.": "xpll."}), extra, codes)
     run = run_deck(text, folder, "pump")
     data = read_wrdata(folder / "pump.txt", ["i(vctrl)"], tstop=stop)

@@ -418,3 +418,30 @@ def test_pump_fit_holds_its_solved_point_with_ic(tmp_path, monkeypatch):
     lines = decks[0].splitlines()
     assert ".ic v(xpll.nbias)=0.231 v(xpll.xbias.ref_mid)=0.12" in lines
     assert not any(line.startswith(".nodeset") for line in lines)
+
+
+def test_pump_point_falls_back_to_the_bias_nodesets(tmp_path):
+    from model import blocks_fit
+    from pllsim.spice import SimulationError
+    starts = []
+
+    def solve(lines, folder, vdd, bias, start):
+        starts.append(start)
+        if "xcp." in start:
+            raise SimulationError("no point from the pump's nodesets")
+        return "point"
+
+    assert blocks_fit.pump_point([], tmp_path, 0.7, solve=solve) == "point"
+    assert starts == [f".nodeset {blocks_fit.loop.ANALOG_NODESETS}", f".nodeset {blocks_fit.BIAS_NODESETS}"]
+    assert "xcp." not in blocks_fit.BIAS_NODESETS and "xpll.pbias" in blocks_fit.BIAS_NODESETS
+
+
+def test_pump_point_fails_when_both_starts_fail(tmp_path):
+    from model import blocks_fit
+    from pllsim.spice import SimulationError
+
+    def solve(lines, folder, vdd, bias, start):
+        raise SimulationError("no point")
+
+    with pytest.raises(SimulationError):
+        blocks_fit.pump_point([], tmp_path, 0.7, solve=solve)

@@ -41,63 +41,78 @@ datasheet lists every row, the own rows of the divider, bias, preset and lock wi
 | Every band in its intended mode (own row) | 1 | 1 | 1 | 1 | met | ring | schematic |
 | FFNSD speed-up over NSD, code 16 (stretch) | at least 1.3 | 1.31 | 1.33 | 1.30 | +0.4% (tt, 0.15 fF, 0e6a7a0) | ring | schematic |
 | Duty cycle over 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.5 | 49.2 to 51.4 | +5.5% (crossing cold, 866e02c) | buffer | schematic |
-| Lock phase error, last 20 cycles (ps) | at most 10 | 1.95 | 1.40 | 0.89 | +80.5% (tt, this run) | loop, settling run | ring and divider fitted, the rest schematic |
+| Lock phase error, last 20 cycles (ps) | at most 10 | 1.97 | 1.32 | 1.30 | +80.3% (tt, this run) | loop, settling run | ring and divider fitted, the rest schematic |
 | Least phase_ok level, last 20 cycles (share of vdd) | at least 0.9 (own row) | 1.000 | 1.000 | 1.000 | +11.1% (ff, this run) | loop, settling run | ring and divider fitted, the rest schematic |
-| Output frequency error (ppm) | at most 100 | 2.3 | 29.0 | 7.7 | +71.0% (ss, this run) | loop, lock run | schematic |
-| Reference spur (dBc) | at most -33 at ss | -88.9 | -84.5 | -83.9 | +156.0% (ss, this run) | loop, lock run | schematic |
-| Supply power in lock (mW) | at most 20 at tt | 3.78 | 2.46 | 5.63 | +81.1% (tt, this run) | loop, lock run | schematic |
+| Output frequency error (ppm) | at most 100 | 3.9 | 34.2 | 0.7 | +65.8% (ss, this run) | loop, lock run | schematic |
+| Reference spur (dBc) | at most -33 at ss | -88.0 | -86.3 | -86.3 | +161.5% (ss, this run) | loop, lock run | schematic |
+| Supply power in lock (mW) | at most 20 at tt | 3.79 | 2.44 | 5.65 | +81.1% (tt, this run) | loop, lock run | schematic |
 | clk_out cycles in every reference cycle | 16 (own row) | 16 | 16 | 16 | met | loop, lock run | schematic |
-| Correction of a 20 ps offset after 5 cycles (ps) | the right sign (own row) | 5.6 | 7.0 | 5.4 | met | loop, lock run | schematic |
-| Model against transistors, 25 cycles of the step (% of the step) | at most 20 | 7.4 | 5.4 | 15.4 | +22.9% (ff, this run) | loop, step run and its model run | schematic and model |
-| Band, pump code, gain at mid (GHz/V) | | 14, 21, 7.61 | 2, 22, 7.43 | 31, 21, 7.71 | | loop, calibration | schematic |
-| Band and pump code that the logic chose | | 14, 20 | 2, 22 | 31, 20 | | model | model with the RTL |
+| Correction of a 20 ps offset after 5 cycles (ps) | the right sign (own row) | 6.2 | 5.5 | 7.4 | met | loop, lock run | schematic |
+| Model against transistors, 25 cycles of the step (% of the step) | at most 20 | 6.1 | 4.5 | 13.0 | +35.2% (ff, this run) | loop, step run and its model run | schematic and model |
+| Band and pump code of the loop bench's calibration | | 14, 23 | 2, 17 | 31, 28 | | loop, calibration | schematic, code from pllsim/trim.py |
+| Band, pump code and loop-gain count M that the logic chose and read | | 14, 22, 61 | 2, 17, 76 | 31, 28, 50 | | model | model with the RTL |
 | The logic raises locked in the model (own row) | 1 | 1 | 1 | 1 | met | model | model with the RTL |
-| Lock time from reset release (µs) | at most 5 | 3.107 | 3.107 | 3.107 | +37.9% (tt, 0.15 fF, 0e6a7a0) | model | model with the RTL |
-| Closed-loop bandwidth (MHz) | 4 to 10 | 5.73 | 9.47 | 5.55 | +5.3% (ss, this run); the model stopped at the cold crossing | model | model |
-| Phase margin (degrees) | at least 50 | 63.5 | 60.8 | 58.4 | +16.8% (ff, this run) | model | model |
-| Bandwidth over 20 mismatch seeds (MHz) | 4 to 10 (own rows) | 5.38 to 7.13 | 8.92 to 11.04 | 5.22 to 7.08 | -10.4% (ss, this run); the model stopped at the cold crossing | model | model, pump currents from the schematic |
-| Least phase margin over 20 seeds (degrees) | at least 50 (own row) | 63.2 | 58.8 | 57.5 | +15.1% (ff, this run) | model | model, pump currents from the schematic |
-| Random jitter, 1 to 100 MHz (ps rms, estimate) | at most 4 at tt | 1.40 | | | +64.9% (tt, this run) | model, noise budget | model and schematic |
-| Static offset at the trimmed code (ps) | | 1.15 | 0.84 | 0.11 | | offset | schematic |
-| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 1.32 | 0.90 | 0.39 | +46.9% (crossing passive_high, ae026e8) | offset | schematic |
-| Worst static offset over 20 seeds, and its distance to the lock window's edge (ps) | distance at least 5 (own row) | 8.49, 28.5 | 8.95, 33.1 | 7.09, 27.9 | +272% (crossing cold, ae026e8) | offset | schematic |
-| Pump up/down mismatch, codes 20 and 26 (%) | at most 5 (own row) | 1.32 | 4.54 | 0.93 | -55.9% (crossing passive_low, ae026e8) | cp | schematic |
+| Lock time from reset release (µs) | at most 5 | 3.571 | 3.507 | 3.427 | +27.4% (crossing hot, af58b9b) | model | model with the RTL |
+| Closed-loop bandwidth (MHz) | 4 to 10 | 6.30 | 7.12 | 7.57 | +22.5% (crossing hot, af58b9b) | model | model, linear loop from simulated band, code, lock voltage and pump current |
+| Phase margin (degrees) | at least 50 | 63.7 | 63.3 | 61.2 | +13.2% (crossing hot, af58b9b) | model | model, linear loop from simulated values |
+| Bandwidth over 20 mismatch seeds, each trimmed (MHz) | 4 to 10 (own rows) | 5.55 to 6.96 | 6.46 to 8.26 | 6.65 to 8.75 | +7.3% (crossing hot, af58b9b) | model | model, pump currents from the schematic |
+| Least phase margin over 20 seeds (degrees) | at least 50 (own row) | 63.4 | 62.2 | 60.3 | +8.7% (crossing hot, af58b9b) | model | model, pump currents from the schematic |
+| Random jitter, 1 to 100 MHz (ps rms, estimate) | at most 4 at tt | 1.35 | | | +66.3% (tt, this run) | model, noise budget | model and schematic |
+| Static offset from the pump's up/down ratio at the chosen code (ps) | at most 3 (own row) | 0.26 | 0.71 | 0.02 | +76.5% (ss, this run) | model | model, pump currents from the schematic |
+| Static offset at the trimmed code (ps) | | 1.22 | 0.64 | 0.57 | | offset | schematic |
+| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 1.32 | 0.78 | 0.71 | +56.1% (tt, this run); crossings not rerun | offset | schematic |
+| Worst static offset over 20 seeds, and its distance to the lock window's edge (ps) | distance at least 5 (own row) | 7.24, 29.8 | 8.37, 32.8 | 5.59, 29.4 | +488% (ff, this run); crossings not rerun | offset | schematic |
+| Pump up/down mismatch, code 20 and the trim's ceiling code (%) | at most 5 (own row) | 1.25 | 3.32 | 0.93 | -1.8% (crossing passive_low, cells of this run) | cp | schematic |
+| Trim ceiling, highest code with I × R at most 60 mV | | 23 | 17 | 30 | | cp | schematic |
 | Pump current spread over 20 seeds, sigma of ln I (%) | at most 20 (own row) | 6.76 | 4.83 | 8.77 | +54.8% (crossing passive_high, ae026e8) | cp | schematic |
 | Pump up/down spread over 20 seeds, sigma (%) | at most 10 (own row) | 5.58 | 3.89 | 7.19 | +25.9% (crossing passive_high, ae026e8) | cp | schematic |
 | Lock window threshold, divider leading and lagging (ps) | 10 in, 50 out (own rows) | 37, 36 | 41, 40 | 35, 34 | met | lock_window | schematic |
 | Preset settling error after 16 cycles (%) | at most 0.2 (own row) | 0.0011 | 0.056 | 3.7e-05 | +64.6% (crossing cold, 948b627) | preset | schematic |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 18, 0 | | | +183.3% (tt, 0.15 fF, 0e6a7a0) | logic | RTL in Icarus |
-| Logic setup slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.016, 0.282 | | | met | flow | routed layout of the logic |
-| Logic hold slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.034, 0.028 | | | met | flow | routed layout of the logic |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 36, 0 (one listed miss) | | | +500% (tt, this run) | logic | RTL in Icarus |
+| Logic setup slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.049, 0.294 | | | met | flow | routed layout of the logic |
+| Logic hold slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.039, 0.024 | | | met | flow | routed layout of the logic |
 | Derate read back from the timer (%), detailed-route violations | at least 5, 0 | 5, 0 | | | met | flow | routed layout of the logic |
 
 The loop locks at every corner. In the settling run the 100 ps step settles to within 2.0 ps over
 the last 20 reference cycles, the transistor runs started in lock count 16 output cycles in every
 reference cycle and correct a 20 ps offset the right way, and the model follows the transistor step
-run within 15.4% of the step. With the control logic deciding every step, the model locks in 3.107 µs
-at every corner and trims to 5.7, 9.5 and 5.6 MHz of bandwidth with at least 58.4 degrees of phase
-margin. The estimated random jitter at tt is 1.40 ps rms. The control logic closes timing on its
-routed layout at both corners with 15.6 ps of setup slack at the slow corner (the 12-bit counter on
-div4, timed at 2 GHz) and no route violations (doc/notes/flow.md). Its flow and logic bench figures
-are at tt alone because no corner of the analog sign-off bears on them.
+run within 13.0% of the step. With the control logic deciding every step, the model locks in 3.43 to
+3.57 µs and trims to 6.3, 7.1 and 7.6 MHz of bandwidth with at least 61.2 degrees of phase margin.
+The estimated random jitter at tt is 1.35 ps rms. The control logic closes timing on its routed
+layout at both corners with 49 ps of setup slack at the slow corner (the div4 counters, timed at
+2 GHz) and no route violations (doc/notes/flow.md). Its flow and logic bench figures are at tt alone
+because no corner of the analog sign-off bears on them.
+
+The trim sets what the bandwidth follows, Kvco × Icp × R (doc/notes/logic.md). After the band search
+and two gain counts of 64 cycles, the filter is preset to mid at the probe code 14 and then left
+floating while the logic forces the pump through the PFD's force inputs: down for 32 reference
+cycles, then up, down, up, down and up for 64 each. The div4 edges of the second, third, fifth and
+sixth windows are counted with the sign of their direction, so the count M (about 50 to 80) reads
+the step through R and the capacitors' ramp cancels. The code is round(1359 / M), the one that holds
+Kvco × I × R at 4.338e8 Hz (6.4 MHz at tt), under a ceiling that holds I × R to 60 mV at each
+corner, and acquisition then ends on the lock detector with a time-out of 384 cycles. Each mismatch
+seed trims its own code in the model bench, so the bandwidth over the seeds stays within 5.6 to 8.8
+MHz at the three corners and 4.3 to 7.6 MHz at the four crossings. A reference fault (the
+watchdog, or a period check of the div4 cycles in each two reference cycles, which finds a 40 ns gap)
+repeats the count step that saw it, and the fourth fault parks the loop with cal_error and the
+ref_fault bit. The registers add the loop-gain count M and the fault count with the ceiling (the
+register table is in doc/notes/logic.md and the datasheet).
 
 The bias and pump are built for the specified 10 mV sigma of threshold mismatch on every device. The
 bias runs at K = 64 with degenerated mirrors, the code legs are unit instances on a degenerated
 reference of their own, the five pump mirrors are 32 instances over 1.2 kΩ each, and the amplifier's
 input pair is 32 instances a side (doc/notes/charge_pump.md). Over 20 seeds the pump current at code
-21 spreads by a sigma of 4.8 to 8.8% and its up/down ratio by 3.9 to 7.2%, against 35 to 71% and 24 to
-42% before. The loop's bandwidth then stays within 5.2 to 7.1 MHz over the seeds at tt and ff, and the
-static offset of every seed lies at least 27.9 ps inside the lock window. The window samples only the
-part of the pump pulse that one of up and dn covers, so its threshold (34 to 41 ps over the corners)
-no longer follows the reset overlap (doc/notes/pfd.md). Every bench that holds the bias starts from
-an operating point solved and judged in the same run (pllsim/operating_point.py). The trim stops at
-code 26, the highest whose currents match over the window at ss.
+21 spreads by a sigma of 4.8 to 8.8% and its up/down ratio by 3.9 to 7.2%, and the static offset of
+every seed lies at least 29.4 ps inside the lock window. The window samples only the part of the
+pump pulse that one of up and dn covers, so its threshold (34 to 41 ps over the corners) no longer
+follows the reset overlap (doc/notes/pfd.md). Every bench that holds the bias starts from an
+operating point solved and judged in the same run (pllsim/operating_point.py).
 
-Still missed and listed in `signoff/pending`: the largest bandwidth over the seeds at ss (11.04 MHz
-against at most 10), because the nominal bandwidth at ss is already 9.47 MHz. The pump's unit current
-follows absolute temperature and the trim sees only the oscillator gain, so a trim on the loop gain is
-what closes it. The pump's up/down mismatch at the passive_low crossing (7.80% at code 26, where the
-bias current follows 1/rscale) is listed there too.
+Still missed and listed in `signoff/pending`: the pump's up/down mismatch at code 20 at the
+passive_low crossing (5.09%, where the bias current follows 1/rscale, against 4.15% at the ceiling
+code 17 that the trim may choose there), and one logic bench case, gap_100ns_search, whose loop
+locks on the right band and code but shows 27 ps of edge error after lock against the bench's
+25 ps, because locked may rise anywhere inside the 37 ps window now that acquisition ends on it.
 
 ![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png) ![phase noise](doc/plots/phase_noise_tt.png)
 ![logic layout](doc/plots/logic_layout.png)
@@ -117,12 +132,15 @@ reversed, `make crossings`, doc/crossings.rst). Each names its run by commit. Th
 (doc/notes/loop.md) and the lock window's output inverter (doc/notes/pfd.md) were changed after the
 wire-load study to raise the rows with the least margin that were met, and the model, preset,
 lock_window and loop benches were repeated at 0.30 fF after those changes, at the commits that the
-column names. Rows marked "this run" or ae026e8 come from this run's corners and the crossings of
-the same cells (`make crossings` from the working tree of ae026e8 and of the next commit, which
-changed only documents and pending, so doc/crossings.rst labels some runs 6f4e04e-dirty). The
-wire-load study has not been repeated on the rebuilt bias, pump, amplifier and lock window. The
-model bench stopped at the cold crossing in its pump fit (doc/notes/model.md, listed in
-signoff/pending).
+column names. Rows marked "this run" come from this run's corners. The rows that the trim moved
+(lock time, bandwidth, phase margin, the seed rows and the model's mismatch offset) take their least
+margin over this run and the model bench at the four crossings, run one at a time with `signoff sim`
+on the cells and logic of this run (hot and passive_low at af58b9b, cold and passive_high at its
+next commit, which changed only documents, pending and the logic bench's list of misses; doc/notes/model.md).
+The offset bench was not rerun at the crossings on these cells, and doc/crossings.rst still holds
+the crossings of ae026e8. Rows marked ae026e8 come from those, on cells that this change left as
+they were, except the PFD, whose lock_window and offset rows were rerun at the three corners only.
+The wire-load study has not been repeated on the rebuilt bias, pump, amplifier, lock window and PFD.
 
 ## Planted faults
 

@@ -1,6 +1,6 @@
 # Charge pump, dummy-branch buffer and bias
 
-The bias is a beta multiplier in weak inversion. Its unit branch (Nref, four single fins) and the wide branch (Nwide, 64 units over Rref = 100 kΩ) run at about 1.1 µA, so the drop across Rref is n VT ln 64 and follows absolute temperature. Nmirror and Ncopy, the PMOS pair that closes the loop, each sit over 70 kΩ. The pump does not mirror nbias. A feed of four bias units from pbias (Nfeed, over Rfeed) drives a diode of four leg units (Nlegref, over Rlegref), and its gate node nleg drives the six binary-weighted code legs, each leg unit over its own share of 70 mV. The legs sum into one PMOS diode (Nsum), which feeds the source and, through Ntransfer and Nsinkref, the sink. Those five mirrors sit over 1.2 kΩ each. Four steering devices send the source and sink currents either to out or to dummy, and cp_amp holds dummy at out. Every mirror device is a self-cascode, an lvt or rvt device at the rail under an slvt device of twice the width with the gates tied, because a single 20 nm device moves its weak-inversion current by about 15% between 0.2 V and 0.45 V of drain voltage. The trim may choose codes 1 to 26 (pllsim.loop.ICP_CEILING).
+The bias is a beta multiplier in weak inversion. Its unit branch (Nref, four single fins) and the wide branch (Nwide, 64 units over Rref = 100 kΩ) run at about 1.1 µA, so the drop across Rref is n VT ln 64 and follows absolute temperature. Nmirror and Ncopy, the PMOS pair that closes the loop, each sit over 70 kΩ. The pump does not mirror nbias. A feed of four bias units from pbias (Nfeed, over Rfeed) drives a diode of four leg units (Nlegref, over Rlegref), and its gate node nleg drives the six binary-weighted code legs, each leg unit over its own share of 70 mV. The legs sum into one PMOS diode (Nsum), which feeds the source and, through Ntransfer and Nsinkref, the sink. Those five mirrors sit over 1.2 kΩ each. Four steering devices send the source and sink currents either to out or to dummy, and cp_amp holds dummy at out. Every mirror device is a self-cascode, an lvt or rvt device at the rail under an slvt device of twice the width with the gates tied, because a single 20 nm device moves its weak-inversion current by about 15% between 0.2 V and 0.45 V of drain voltage. The trim may choose any code whose mean current times 2.2 kΩ × rscale stays at or under 60 mV, which the cp bench measures as ceiling_code (23, 17 and 30 at tt, ss and ff, 17 at passive_low) and checks for mismatch together with code 20.
 
 A third device in series in each of the five pump mirrors lowers the code-20 mismatch to 0.9%, 1.9% and 0.8% (tt, ss, ff) in scratch runs. We left it out because it costs five transistors. The cells now hold 444 transistors (bias 46, cp 291, cp_amp 107).
 
@@ -328,11 +328,11 @@ In weak inversion a source resistor cuts a device's current offset by 1 + gm R, 
 | 32 instances over 1.5 kΩ | 3.52% | 3.97% | 4.50% | 5.12% | 5.84% |
 | 32 instances over 1.2 kΩ (kept) | 3.40% | 3.75% | 4.16% | 4.64% | 5.20% |
 
-With 32 instances over 1.2 kΩ the ratio spread is a little lower than with 16 over 1.8 kΩ (5.6% against 7.9% at tt), and the trim may go to code 26, which leaves four codes above the 22 that calibration chooses at ss. That ceiling is pllsim.loop.ICP_CEILING, where calibrate clamps the code, and the cp bench measures its mismatch and droop at code 26 in place of code 63. The control logic needs the same clamp at 26.
+With 32 instances over 1.2 kΩ the ratio spread is a little lower than with 16 over 1.8 kΩ (5.6% against 7.9% at tt), and the trim may go to code 26, which leaves four codes above the 22 that calibration chooses at ss. That ceiling is pllsim.loop.ICP_CEILING, where calibrate clamps the code, and the cp bench measures its mismatch and droop at code 26 in place of code 63. The control logic needs the same clamp at 26. The ceiling later became one on I × R rather than a code (doc/notes/logic.md).
 
 ### Passive_low crossing
 
-`signoff sim signoff/pll.toml cp --corner ss --at rscale=0.8 --at cscale=0.8 --out build/c5_cp_passive_low` gives 5.21% at code 20 (5.22% before) and 7.95% at code 26, so pump_mismatch stays missed there. The bias current follows 1/rscale, so code 26 runs at 50 µA, and the up current falls from 49.8 µA at mid-window to 46.4 µA at vdd - 0.2 V. Holding 5% there would need a ceiling below code 20. The spread rows are met at that crossing (4.58% and 3.63%).
+`signoff sim signoff/pll.toml cp --corner ss --at rscale=0.8 --at cscale=0.8 --out build/c5_cp_passive_low` gives 5.21% at code 20 (5.22% before) and 7.95% at code 26, so pump_mismatch stays missed there. The bias current follows 1/rscale, so code 26 runs at 50 µA, and the up current falls from 49.8 µA at mid-window to 46.4 µA at vdd - 0.2 V. Holding 5% there would need a ceiling below code 20. The ceiling on I × R now stops the trim at code 17 there, where the mismatch is 4.15%, but the row still holds code 20 to 5%, which reads 5.09% (`--out build/trim_cp_passive_low`). The spread rows are met at that crossing (4.58% and 3.63%).
 
 Two more crossings ran with the same bench: ss at -40 °C (`--corner ss --at temp=-40`) gives 0.48% of mismatch and spreads of 8.77% and 7.23%, and ff at 0.665 V and 125 °C (`--corner ff --at vdd=0.665 --at temp=125`) 4.57%, 4.82% and 3.91%. The other crossings were not run, and neither were the offset and model benches or the loop bench at tt and ss on these cells.
 

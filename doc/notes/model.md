@@ -233,7 +233,9 @@ The bench also ran at the crossings of `make crossings`, one bench a crossing on
 netlists of commit 6a05aa3, with the probe at code 16 (`signoff sim signoff/pll.toml model --corner ss
 --at rscale=0.8 --at cscale=0.8` and so on). With the probe at code 14, passive_low read code 17,
 5.62 MHz and 4.90 to 6.36 MHz over the seeds, and hot code 17, 4.90 MHz and 4.29 to 5.54 MHz, with
-swings of 105.2 and 105.8 mV:
+swings of 105.2 and 105.8 mV. Cold read code 19, 6.63 MHz and 5.71 to 7.45 MHz, and passive_high
+code 28, 7.03 MHz and 5.79 to 7.61 MHz (`--out build/m_cold`, `--out build/m_phigh`). The table is
+the probe at code 16:
 
 | Figure | passive_low | passive_high | cold | hot |
 |---|---|---|---|---|
