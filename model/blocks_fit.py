@@ -387,8 +387,9 @@ def pump_currents(time, current, codes=range(CODES)):
 BIAS_NODESETS = " ".join(value for value in loop.ANALOG_NODESETS.split() if not value.startswith("v(xpll.xcp."))
 
 
-def pump_point(lines, folder, vdd, solve=operating_point.solve):
+def pump_point(lines, folder, vdd, solve=None):
     """The first case's operating point, from the loop's nodesets, or else from those of the bias alone."""
+    solve = solve or operating_point.solve
     try:
         return solve(lines, folder / "operating_point", vdd, bias="xpll.xbias",
                      start=f".nodeset {loop.ANALOG_NODESETS}")
