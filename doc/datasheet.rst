@@ -36,8 +36,8 @@ The IP is the analog top pll (spice/pll.spice) and the control logic pll_ctrl (r
    "bus_wdata[15:0]", "pll_ctrl", "in", "16", "write data"
    "bus_rdata[15:0]", "pll_ctrl", "out", "16", "read data, registered, held until the next read"
    "locked", "pll_ctrl", "out", "1", "lock flag"
-   "loss", "pll_ctrl", "out", "1", "sticky loss of lock"
-   "cal_error", "pll_ctrl", "out", "1", "calibration failed, the loop stays parked at mid"
+   "loss", "pll_ctrl", "out", "1", "sticky loss of lock, only after a lock"
+   "cal_error", "pll_ctrl", "out", "1", "calibration failed or stopped, the loop stays parked at mid"
    "busy", "pll_ctrl", "out", "1", "calibration or acquisition in progress"
 
 The signals below join the analog top to the logic inside the IP and are not brought out.
@@ -46,11 +46,12 @@ The signals below join the analog top to the logic inside the IP and are not bro
    :header: "Signal", "From", "To", "Width", "Function"
 
    "div4", "pll", "pll_ctrl", "1", "divider's div4 output"
-   "phase_ok", "pll", "pll_ctrl", "1", "lock window output, settled before each reference rising edge"
+   "phase_ok", "pll", "pll_ctrl", "1", "lock window output, taken through two flops"
    "band[4:0]", "pll_ctrl", "pll", "5", "capacitor bank code (a higher code is a slower ring)"
-   "icp[5:0]", "pll_ctrl", "pll", "6", "pump code, 1 µA a step"
+   "icp[5:0]", "pll_ctrl", "pll", "6", "pump code, 16 in the probe preset and the loop-gain step"
    "bias_en", "pll_ctrl", "pll", "1", "bias on, from the first step after reset"
    "pump_en", "pll_ctrl", "pll", "1", "PFD and pump on, from acquisition"
+   "force_up, force_dn", "pll_ctrl", "pll", "1", "pump forced up or down with the filter floating, never both"
    "hold_low, hold_mid, hold_high", "pll_ctrl", "pll", "1", "preset of vctrl and C1 to mid - 0.05 V, vdd/2, mid + 0.05 V"
 
 Note that clk_ref is a pin of its own. The logic runs on the reference after ref_rx, but the analog top does not bring ref_rx's output out, so the reference must reach clk_ref as well as ref_in.
@@ -63,41 +64,45 @@ The registers are 16 bits wide and sit on the reference clock. A write takes bus
 .. csv-table::
    :header: "Address", "Name", "Bits", "Access"
 
-   "0", "control", "0 restart (write 1, reads 0), 1 manual", "read, write"
-   "1", "manual", "4:0 band, 13:8 pump code", "read, write"
-   "2", "status", "0 locked, 1 loss (write 1 to clear), 2 cal_error, 3 busy, 11:8 sequencer step", "read"
-   "3", "trim", "4:0 band, 13:8 pump code, as driven", "read"
-   "4", "gain_low", "11:0 count at mid - 0.05 V", "read"
-   "5", "gain_high", "11:0 count at mid + 0.05 V", "read"
+   "0", "CONTROL", "0 restart (write 1, reads 0), 1 manual", "read, write"
+   "1", "MANUAL", "4:0 band, 13:8 pump code", "read, write"
+   "2", "STATUS", "0 locked, 1 loss (write 1 to clear), 2 cal_error, 3 busy, 4 ref_fault, 11:8 sequencer step", "read"
+   "3", "TRIM", "4:0 band, 13:8 pump code, as driven", "read"
+   "4", "GAIN_LOW", "11:0 count at mid − 0.05 V over 64 cycles", "read"
+   "5", "GAIN_HIGH", "11:0 count at mid + 0.05 V over 64 cycles", "read"
+   "6", "LOOP_GAIN", "15:0 M, signed, sign-extended from 12 bits", "read"
+   "7", "FAULTS", "2:0 fault count, 13:8 code ceiling", "read"
 
 A restart returns the sequencer to its bias step from any step. With manual set, the sequencer goes from the preset straight to acquisition with the band and pump code of the manual register, without the search, the trim or the calibration check. Manual mode is entered by writing the manual register and then 3 (restart and manual) to control.
 
 Start-up
 --------
 
-After rst_n rises, the reset synchronizer releases the logic two reference edges later. The sequencer then runs the steps below, each of a fixed number of reference cycles, so a calibration from reset always takes the same time. Every output is registered, so the outputs of a step change together on its first edge.
+After rst_n rises, the reset synchronizer releases the logic two reference edges later. The sequencer then runs the steps below. Every step before acquisition has a fixed number of reference cycles, unless a reference fault repeats it, and acquisition ends when the lock detector raises locked. Every output is registered, so the outputs of a step change together on its first edge.
 
 .. csv-table::
    :header: "Step", "Cycles", "Starts at cycle", "Starts at (ns)", "Outputs", "Action"
 
    "Bias", "16", "0", "0", "bias_en, hold_mid", ""
-   "Preset settle", "32", "16", "64", "hold_mid", ""
-   "Band search", "5 × 24", "48", "192", "hold_mid", "one trial a step, MSB first"
+   "Preset", "32", "16", "64", "hold_mid", ""
+   "Band search", "5 × 24", "48", "192", "hold_mid", "one trial a step, MSB first (4 settle, 16 count, 4 drain)"
    "Neighbour", "24", "168", "672", "hold_mid", "count the next code up"
-   "Gain low", "16 + 132", "192", "768", "hold_low", "count over 128 cycles"
-   "Gain high", "16 + 132", "340", "1,360", "hold_high", "count over 128 cycles"
-   "Trim", "16 + 8", "488", "1,952", "hold_mid", "pump code and the calibration check"
-   "Acquire", "230", "512", "2,048", "pump_en", "both holds released"
-   "Track", "open-ended", "742", "2,968", "pump_en", "lock detector enabled"
+   "Gain low", "16 + 64 + 4", "192", "768", "hold_low", "count over 64 cycles"
+   "Gain high", "16 + 64 + 4", "276", "1,104", "hold_high", "count over 64 cycles"
+   "Probe preset", "16", "360", "1,440", "hold_mid, icp = 14", "both filter nodes to mid at the probe code"
+   "Loop gain", "32 + 320 + 4", "376", "1,504", "force_up or force_dn, icp = 14", "forced windows below, then the capture under hold_mid"
+   "Trim", "16", "732", "2,928", "hold_mid", "code computed and loaded, nodes back to mid"
+   "Acquire", "up to 384", "748", "2,992", "pump_en", "lock detector on from the first cycle"
+   "Track", "open-ended", "on lock", "", "pump_en", ""
 
-In the track step the lock detector raises locked after 32 consecutive cycles of phase_ok, so locked rises at the earliest 774 cycles (3.10 µs) after the bias step begins. A failed calibration check parks the loop at mid with cal_error high instead of acquiring. Once locked, phase_ok low in 4 of 8 cycles drops locked and sets the sticky loss bit.
+The lock detector raises locked after 34 cycles of phase_ok in a row (32 good cycles and the two flops of phase_ok), so locked rises at the earliest 782 cycles (3.13 µs) after the bias step begins. When locked has not risen 384 cycles into acquisition (4.53 µs after the bias step begins), the loop parks at mid with cal_error high, and a failed calibration check parks it the same way instead of acquiring. Once locked, phase_ok low in 4 of 8 cycles drops locked and sets the sticky loss bit.
 
-The model bench, which runs pll_ctrl in the behavioural loop, measured 3.107, 3.107 and 3.107 µs from reset release to locked at tt, ss and ff (model with the RTL, the clean-clone CI run of commit ae026e8).
+The model bench, which runs pll_ctrl in the behavioural loop, measured 3.571, 3.507 and 3.427 µs from reset release to locked at tt, ss and ff (model with the RTL, the clean-clone CI run of commit 213b47e).
 
 Specification
 -------------
 
-Every figure in the table comes from the clean-clone CI run of commit ae026e8 (`signoff run signoff/pll.toml`), whose verdict is OPEN. The rows are those of the specification and then the project's own, in the order of the sign-off configuration, and the Bench column names the bench of that run and, for the loop and model benches, the run within it. Rows marked stretch are printed but gate nothing. A corner marked no limit is one at which the row does not hold, and the figure there, where the bench printed one, is given for reference. Random jitter is an estimate from simulated sensitivities and device noise.
+Every figure in the table comes from the clean-clone CI run of commit 213b47e (`signoff run signoff/pll.toml`), whose verdict is PASS. The rows are those of the specification and then the project's own, in the order of the sign-off configuration, and the Bench column names the bench of that run and, for the loop and model benches, the run within it. Rows marked stretch are printed but gate nothing. A corner marked no limit is one at which the row does not hold, and the figure there, where the bench printed one, is given for reference. Random jitter is an estimate from simulated sensitivities and device noise.
 
 .. csv-table::
    :header: "Row", "Figure", "Limit", "tt", "ss", "ff", "Met", "Bench", "Source"
@@ -105,34 +110,34 @@ Every figure in the table comes from the clean-clone CI run of commit ae026e8 (`
    "band_margin", "4.0 GHz inside the tuning range of the band nearest 4.0 GHz at mid control, which the search picks, as a share of 4.0 GHz", "≥ 5 %", "11.54", "13.61", "15.86", "yes", "ring", "schematic"
    "band_overlap", "least overlap of adjacent bands, as a share of the faster band's lower edge", "≥ 5 %", "41.35", "36.72", "43.78", "yes", "ring", "schematic"
    "ffnsd_speedup", "FFNSD ring frequency over the same ring with its feed-forward devices removed", "≥ 1.3 x at tt (stretch)", "1.306", "1.33 (no limit)", "1.304 (no limit)", "yes (stretch)", "ring", "schematic"
-   "bandwidth", "closed-loop -3 dB bandwidth after pump trim", "≥ 4, ≤ 10 MHz", "5.733", "9.467", "5.551", "yes", "model", "model"
-   "phase_margin", "open-loop phase margin after pump trim", "≥ 50 deg", "63.46", "60.77", "58.38", "yes", "model", "model"
-   "lock_time", "reset release to lock flag, through band search and pump trim", "≤ 5 us", "3.107", "3.107", "3.107", "yes", "model", "model with the RTL"
-   "jitter", "estimated random jitter integrated from 1 to 100 MHz, from the model and noise budget", "≤ 4 ps at tt", "1.405", "no limit", "no limit", "yes", "model, noise budget", "model and schematic, an estimate"
-   "lock_typical", "largest divider-to-reference edge error over the last 20 reference cycles", "≤ 10 ps at tt", "1.945", "1.404 (no limit)", "0.8943 (no limit)", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
-   "lock", "largest divider-to-reference edge error over the last 20 reference cycles, every corner", "≤ 10 ps", "1.945", "1.404", "0.8943", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
-   "lock_frequency", "magnitude of the output frequency error from interpolated crossings over the last 20 reference cycles, every corner", "≤ 100 ppm", "2.317", "28.97", "7.748", "yes", "loop, lock run", "schematic"
-   "model_agreement", "largest model-to-transistor difference of the phase-step response, as a share of the step", "≤ 20 %", "7.449", "5.389", "15.42", "yes", "loop, step run and its model run", "schematic and model"
-   "spur", "from the reference-frequency ripple of the control voltage over the last 20 reference cycles", "≤ -33 dBc at ss", "-88.93 (no limit)", "-84.49", "-83.94 (no limit)", "yes", "loop, lock run", "schematic"
-   "power", "supply power of the transistor loop in lock", "≤ 20 mW at tt", "3.781", "2.457 (no limit)", "5.633 (no limit)", "yes", "loop, lock run", "schematic"
+   "bandwidth", "closed-loop -3 dB bandwidth after pump trim", "≥ 4, ≤ 10 MHz", "6.301", "7.118", "7.57", "yes", "model", "model"
+   "phase_margin", "open-loop phase margin after pump trim", "≥ 50 deg", "63.66", "63.33", "61.21", "yes", "model", "model"
+   "lock_time", "reset release to lock flag, through band search and pump trim", "≤ 5 us", "3.571", "3.507", "3.427", "yes", "model", "model with the RTL"
+   "jitter", "estimated random jitter integrated from 1 to 100 MHz, from the model and noise budget", "≤ 4 ps at tt", "1.349", "no limit", "no limit", "yes", "model, noise budget", "model and schematic, an estimate"
+   "lock_typical", "largest divider-to-reference edge error over the last 20 reference cycles", "≤ 10 ps at tt", "1.974", "1.321 (no limit)", "1.3 (no limit)", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "lock", "largest divider-to-reference edge error over the last 20 reference cycles, every corner", "≤ 10 ps", "1.974", "1.321", "1.3", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "lock_frequency", "magnitude of the output frequency error from interpolated crossings over the last 20 reference cycles, every corner", "≤ 100 ppm", "3.929", "34.24", "0.6843", "yes", "loop, lock run", "schematic"
+   "model_agreement", "largest model-to-transistor difference of the phase-step response, as a share of the step", "≤ 20 %", "6.073", "4.468", "12.96", "yes", "loop, step run and its model run", "schematic and model"
+   "spur", "from the reference-frequency ripple of the control voltage over the last 20 reference cycles", "≤ -33 dBc at ss", "-88.01 (no limit)", "-86.31", "-86.28 (no limit)", "yes", "loop, lock run", "schematic"
+   "power", "supply power of the transistor loop in lock", "≤ 20 mW at tt", "3.786", "2.444 (no limit)", "5.651 (no limit)", "yes", "loop, lock run", "schematic"
    "duty_low", "lowest output duty cycle over the mismatch seeds", "≥ 45 %", "49", "49.02", "49.17", "yes", "buffer", "schematic"
    "duty_high", "highest output duty cycle over the mismatch seeds", "≤ 55 %", "51.3", "51.54", "51.44", "yes", "buffer", "schematic"
    "logic_bench", "failed checks of the self-checking bench", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
-   "logic_cases", "bench cases run: lock from a fast and a slow start, lock at both end codes, calibration that cannot succeed, loss of lock and relock with the reference stopped, reset during calibration, register access", "≥ 6 at tt", "18", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
+   "logic_cases", "bench cases run: lock from a fast and a slow start, lock at both end codes, calibration that cannot succeed, loss of lock and relock with the reference stopped, reset during calibration, register access", "≥ 6 at tt", "36", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
    "logic_reset", "outputs unknown after reset in Icarus", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
-   "setup_slack_slow", "worst setup slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.0156", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
-   "hold_slack_slow", "worst hold slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.03442", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
-   "setup_slack_fast", "worst setup slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.2818", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
-   "hold_slack_fast", "worst hold slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.02797", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "setup_slack_slow", "worst setup slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.04918", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "hold_slack_slow", "worst hold slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.03924", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "setup_slack_fast", "worst setup slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.2942", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "hold_slack_fast", "worst hold slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.02372", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
    "flow_derate", "timing derate applied to cells and nets, as read back from the timer", "≥ 5 % at tt", "5", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
    "route_violations", "detailed-route violations after the final check", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
-   "static_offset", "largest static phase offset at the trimmed pump code and three codes either side, identical edges at both PFD pins", "≤ 3 ps", "1.316", "0.8956", "0.3938", "yes", "offset", "schematic"
-   "offset_seed_margin", "least distance over 20 fixed mismatch seeds at the trimmed code from the static offset to the lock window's threshold on its side, threshold measured in the same bench", "≥ 5 ps", "28.52", "33.05", "27.94", "yes", "offset", "schematic"
+   "static_offset", "largest static phase offset at the trimmed pump code and three codes either side, identical edges at both PFD pins", "≤ 3 ps", "1.317", "0.777", "0.7125", "yes", "offset", "schematic"
+   "offset_seed_margin", "least distance over 20 fixed mismatch seeds at the trimmed code from the static offset to the lock window's threshold on its side, threshold measured in the same bench", "≥ 5 ps", "29.77", "32.76", "29.43", "yes", "offset", "schematic"
    "ring_mode", "every band at the three control points oscillates in the intended mode, and the ring started in its slower mode at code 0 ends in it", "≥ 1", "1", "1", "1", "yes", "ring", "schematic"
    "divider_fast", "division ratio at the corner's highest ring frequency (8 GHz at ff)", "exactly 16", "16", "16", "16", "yes", "divider", "schematic"
    "divider_slow", "division ratio at the corner's lowest ring frequency (2 GHz at ss), dynamic nodes holding", "exactly 16", "16", "16", "16", "yes", "divider", "schematic"
    "bias_start", "the bias settles within 10% by 1 us from a 100 ns supply ramp", "≥ 1", "1", "1", "1", "yes", "bias", "schematic"
-   "pump_mismatch", "worst up/down current mismatch over the control window, at code 20 and at the highest code the trim may choose", "≤ 5 %", "1.32", "4.535", "0.9307", "yes", "cp", "schematic"
+   "pump_mismatch", "worst up/down current mismatch over the control window, at code 20 and at the highest code the trim may choose", "≤ 5 %", "1.247", "3.317", "0.9307", "yes", "cp", "schematic"
    "pump_current_spread", "sigma over 20 fixed mismatch seeds of ln I, I the mean of the up and down currents at code 21 with vctrl at vdd/2", "≤ 20 %", "6.756", "4.828", "8.773", "yes", "cp", "schematic"
    "pump_ratio_spread", "sigma over the same 20 seeds of the up current less the down current, as a share of their mean", "≤ 10 %", "5.58", "3.893", "7.193", "yes", "cp", "schematic"
    "preset_settle", "error left on C1 of a 0.1 V step after 16 reference cycles", "≤ 0.2 %", "0.001145", "0.05616", "3.7e-05", "yes", "preset", "schematic"
@@ -144,14 +149,15 @@ Every figure in the table comes from the clean-clone CI run of commit ae026e8 (`
    "divide_count", "clk_out cycles in every reference cycle of the transistor run started in lock", "exactly 16", "16", "16", "16", "yes", "loop, lock run", "schematic"
    "correction_sign", "the transistor loop started in lock corrects a 20 ps reference offset in the right direction", "≥ 1", "1", "1", "1", "yes", "loop, lock run", "schematic"
    "model_lock", "the control logic in the model raises locked, and never cal_error, from reset release through band search, trim and acquisition", "≥ 1", "1", "1", "1", "yes", "model", "model with the RTL"
-   "bandwidth_seeds_low", "least closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 4 MHz", "5.379", "8.925", "5.216", "yes", "model", "model, pump currents from the schematic"
-   "bandwidth_seeds_high", "largest closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≤ 10 MHz", "7.133", "11.04", "7.082", "no, at ss", "model", "model, pump currents from the schematic"
-   "phase_margin_seeds", "least phase margin after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 50 deg", "63.24", "58.78", "57.55", "yes", "model", "model, pump currents from the schematic"
+   "model_mismatch_offset", "static phase offset that the pump's up/down mismatch at the code the logic chose gives over the PFD's reset pulse, from the model's fitted currents", "≤ 3 ps", "0.2555", "0.7058", "0.0161", "yes", "model", "model"
+   "bandwidth_seeds_low", "least closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 4 MHz", "5.55", "6.458", "6.647", "yes", "model", "model, pump currents from the schematic"
+   "bandwidth_seeds_high", "largest closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≤ 10 MHz", "6.961", "8.264", "8.75", "yes", "model", "model, pump currents from the schematic"
+   "phase_margin_seeds", "least phase margin after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 50 deg", "63.36", "62.16", "60.29", "yes", "model", "model, pump currents from the schematic"
 
 Margins over wire loads and crossings
 -------------------------------------
 
-Two studies outside CI repeat the rows away from the three corners, and their figures below are taken from their own documents. Both ran at the older commits named below, not at that of the clean-clone CI run of commit ae026e8, so a design change made after a study's commit is not in its figures. Figures come from the schematic netlists, except the model bench's rows, which come from the behavioural model fitted at the same conditions by the same bench.
+Two studies outside CI repeat the rows away from the three corners, and their figures below are taken from their own documents. Both ran at the older commits named below, not at that of the clean-clone CI run of commit 213b47e, so a design change made after a study's commit is not in its figures. Figures come from the schematic netlists, except the model bench's rows, which come from the behavioural model fitted at the same conditions by the same bench.
 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
@@ -210,6 +216,7 @@ Every local net of the schematics carries 0.15 fF of wire at the CI corners. The
    "divide_count (loop_full)", "exactly 16", "16", "16", "16", "866e02c", "schematic, whole transistor loop"
    "correction_sign", "≥ 1", "1", "1", "1", "866e02c", "schematic"
    "model_lock", "≥ 1", "not in the study", "not in the study", "not in the study", "none", "model with the RTL"
+   "model_mismatch_offset", "≤ 3 ps", "not in the study", "not in the study", "not in the study", "none", "model"
    "bandwidth_seeds_low", "≥ 4 MHz", "1.896", "3.906", "1.495", "866e02c", "model, pump currents from the schematic"
    "bandwidth_seeds_high", "≤ 10 MHz", "13.41", "13.79", "15.95", "866e02c", "model, pump currents from the schematic"
    "phase_margin_seeds", "≥ 50 deg", "48.35", "42.84", "31.24", "866e02c", "model, pump currents from the schematic"
@@ -266,6 +273,7 @@ The CI corners pair slow devices with the hot end and low supply, and fast devic
    "divide_count", "exactly 16", "not run", "not run", "not run", "not run", "none", "schematic"
    "correction_sign", "≥ 1", "not run", "not run", "not run", "not run", "none", "schematic"
    "model_lock", "≥ 1", "failed (exit 1)", "1", "1", "1", "ae026e8", "model with the RTL"
+   "model_mismatch_offset", "≤ 3 ps", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
    "bandwidth_seeds_low", "≥ 4 MHz", "failed (exit 1)", "6.704", "7.246", "4.51", "ae026e8", "model, pump currents from the schematic"
    "bandwidth_seeds_high", "≤ 10 MHz", "failed (exit 1)", "8.25", "8.939", "6.545", "ae026e8", "model, pump currents from the schematic"
    "phase_margin_seeds", "≥ 50 deg", "failed (exit 1)", "60.37", "60.95", "63.83", "ae026e8", "model, pump currents from the schematic"
@@ -277,7 +285,7 @@ The CI corners pair slow devices with the hot end and low supply, and fast devic
 Power
 -----
 
-Supply power in mW by block, from the benches of the clean-clone CI run of commit ae026e8 (schematic netlists). The rest of the PLL is not measured on its own but is the difference between the loop's total and the three blocks that their own benches measure, so it also carries any difference in operating point between those benches and the loop.
+Supply power in mW by block, from the benches of the clean-clone CI run of commit 213b47e (schematic netlists). The rest of the PLL is not measured on its own but is the difference between the loop's total and the three blocks that their own benches measure, so it also carries any difference in operating point between those benches and the loop.
 
 .. csv-table::
    :header: "Block", "tt", "ss", "ff", "Figure", "What"
@@ -285,29 +293,29 @@ Supply power in mW by block, from the benches of the clean-clone CI run of commi
    "Ring", "3.399", "2.129", "5.344", "ring.power_mw", "the ring alone at the band nearest 4.0 GHz, control at mid (its divider stage and buffer run from a supply of their own in that bench)"
    "Output buffer", "0.1424", "0.1302", "0.1705", "buffer.power_mw", "into 50 fF, without mismatch"
    "Divider", "0.007334", "0.006576", "0.008532", "divider.power_uw", "div16 clocked at 4.0 GHz"
-   "Rest of the PLL", "0.2325", "0.1915", "0.1105", "difference", "PFD, lock window, receivers, pump, amplifier, bias and preset, as the total less the three blocks above"
-   "Total", "3.781", "2.457", "5.633", "loop.power_mw", "the transistor loop in lock (lock run)"
+   "Rest of the PLL", "0.2373", "0.1789", "0.1277", "difference", "PFD, lock window, receivers, pump, amplifier, bias and preset, as the total less the three blocks above"
+   "Total", "3.786", "2.444", "5.651", "loop.power_mw", "the transistor loop in lock (lock run)"
 
 CPU time
 --------
 
-CPU seconds that each bench of the clean-clone CI run of commit ae026e8 printed for its own processes (total_cpu_s where the bench prints one, which the loop bench and the model bench's noise budget do, and cpu_s otherwise). The run's verdict is OPEN.
+CPU seconds that each bench of the clean-clone CI run of commit 213b47e printed for its own processes (total_cpu_s where the bench prints one, which the loop bench and the model bench's noise budget do, and cpu_s otherwise). The run's verdict is PASS.
 
 .. csv-table::
    :header: "Bench", "tt", "ss", "ff", "Sum"
 
-   "offset", "2,345", "2,160", "2,609", "7,113"
-   "ring", "497", "561", "494", "1,553"
-   "divider", "24", "71", "43", "138"
-   "bias", "171", "168", "151", "490"
-   "cp", "41", "27", "39", "106"
-   "preset", "91", "87", "89", "268"
-   "lock_window", "309", "318", "300", "927"
-   "loop", "2,778", "2,789", "2,629", "8,196"
-   "model", "820", "470", "522", "1,812"
-   "flow", "677", "no corner", "no corner", "677"
-   "buffer", "320", "318", "333", "972"
-   "Sum", "8,071", "6,970", "7,209", "22,250"
+   "offset", "2,417", "2,281", "2,725", "7,423"
+   "ring", "450", "498", "456", "1,404"
+   "divider", "23", "64", "32", "119"
+   "bias", "138", "131", "149", "418"
+   "cp", "54", "34", "55", "144"
+   "preset", "90", "88", "86", "264"
+   "lock_window", "332", "333", "339", "1,003"
+   "loop", "2,421", "3,477", "2,450", "8,348"
+   "model", "724", "462", "503", "1,688"
+   "flow", "770", "no corner", "no corner", "770"
+   "buffer", "241", "236", "244", "720"
+   "Sum", "7,659", "7,605", "7,038", "22,301"
 
 The logic bench prints no CPU figure, so the sums leave them out.
 
@@ -317,19 +325,19 @@ Plots
 .. figure:: plots/tuning_tt.png
    :alt: tuning curves
 
-   Tuning curves of every band, the ring bench at tt (schematic), from the clean-clone CI run of commit ae026e8.
+   Tuning curves of every band, the ring bench at tt (schematic), from the clean-clone CI run of commit 213b47e.
 
 .. figure:: plots/lock_tt.png
    :alt: lock transient
 
-   Lock transient, the loop bench at tt: vctrl of the settling run, and the divider-to-reference edge error at the PFD pins after the release and the 100 ps step, in the settling run, the transistor step run and the model's repeat of the step run (model over transistors), from the clean-clone CI run of commit ae026e8.
+   Lock transient, the loop bench at tt: vctrl of the settling run, and the divider-to-reference edge error at the PFD pins after the release and the 100 ps step, in the settling run, the transistor step run and the model's repeat of the step run (model over transistors), from the clean-clone CI run of commit 213b47e.
 
 .. figure:: plots/phase_noise_tt.png
    :alt: phase noise by source
 
-   Phase noise by source, the model bench's noise budget at tt (an estimate from the model and the schematic's device noise), from the clean-clone CI run of commit ae026e8.
+   Phase noise by source, the model bench's noise budget at tt (an estimate from the model and the schematic's device noise), from the clean-clone CI run of commit 213b47e.
 
 .. figure:: plots/logic_layout.png
    :alt: routed layout of the logic
 
-   Routed layout of pll_ctrl, the flow bench (routed layout of the logic), from the clean-clone CI run of commit ae026e8.
+   Routed layout of pll_ctrl, the flow bench (routed layout of the logic), from the clean-clone CI run of commit 213b47e.

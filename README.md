@@ -28,7 +28,7 @@ every corner, crossing and wire load, and the power by block.
 ## Results
 
 Every figure below comes from the whole sign-off that `.ci/run` made on a clean clone of this project
-(`signoff run signoff/pll.toml`, commit ae026e8, verdict SIGNOFF OPEN, 3,641 s on 8 cores). The Source
+(`signoff run signoff/pll.toml`, commit 213b47e, verdict SIGNOFF PASS, 4,786 s on 8 cores). The Source
 column says where each figure comes from: the schematic netlists on transistors, the behavioural
 model (fitted to the schematic netlists at the same corner by the same bench), the RTL, or the routed
 layout of the logic. Random jitter is an estimate from simulated sensitivities and device noise. The
@@ -122,7 +122,7 @@ the settling run, and the divider-to-reference edge error at the PFD pins after 
 100 ps step, in the settling run, the transistor step run and the model's repeat of the step run.
 The phase noise plot is the model bench's noise budget at tt (an estimate, with flicker from the
 BSIM-CMG defaults, because the kit's model cards set no flicker parameters). The layout is the
-flow bench's routed pll_ctrl from that run (about 28 by 28 µm, metal 1 to 5).
+flow bench's routed pll_ctrl from that run (metal 1 to 5, 4,086 cells).
 
 The Least margin column is the smallest distance to the limit, as a share of the limit, over the
 three corners of a clean-clone CI run, the wire-load study (every bench at 0.30 fF on every local
@@ -149,15 +149,21 @@ passing item into a failing one, and a bench that crashes under it does not coun
 
 | Fault | Patch | Item it fails | Figure with the fault | Bench CPU with the fault (s) |
 |---|---|---|---|---|
-| One ring stage takes Mp and Mf from node k-2 | feedforward_tap.patch (spice/ring.spice) | ring_mode | mode_ok 0 at tt, ss and ff (the ring does not oscillate) | 11, 13, 4 |
-| The pump's source mirror at half its fins | half_source_mirror.patch (cells/cp.sch) | pump_mismatch | 39.7, 40.3 and 39.6% at tt, ss and ff | 40, 25, 108 |
-| The band search keeps a bit on the wrong side | search_bit.patch (rtl/band_search.sv) | logic_bench | 13 failures | none printed |
-| The clock period written in ns in the ps constraints | period_units.patch (flow/pll_ctrl.sdc) | setup_slack_slow | -1.257 ns | 677 |
+| One ring stage takes Mp and Mf from node k-2 | feedforward_tap.patch (spice/ring.spice) | ring_mode | mode_ok 0 at tt, ss and ff (the ring does not oscillate) | 17, 19, 5 |
+| The pump's source mirror at half its fins | half_source_mirror.patch (cells/cp.sch) | model_mismatch_offset | 20.7, 30.7 and 14.2 ps at tt, ss and ff | 858, 545, 573 |
+| The band search keeps a bit on the wrong side | search_bit.patch (rtl/band_search.sv) | logic_bench | 30 failures | none printed |
+| The clock period written in ns in the ps constraints | period_units.patch (flow/pll_ctrl.sdc) | setup_slack_slow | -1.388 ns | 1,264 |
 
-In that run every fault turned its item from pass to fail, and the faults check took 731 s after the
-spec check. The half-size source mirror is now aimed at the cp bench's up/down mismatch, where the
-rebuilt mirrors, with their source resistors, carry it as an up current of about 0.67 of the down
-current. The model bench was not run with it. The ring and model benches report a ring that does not oscillate and a
+In that run every fault turned its item from pass to fail, and the faults check took 1,268 s after
+the spec check. The specification asks that one circuit fault move a row of the model. Once the trim
+counts the pump's own current, the half-size source mirror (an up current of about two thirds of the
+down current) only raises the code, and the model locked at 5.0 MHz with it. The model bench now
+prints the static offset that the up/down ratio at the chosen code gives over the PFD's reset pulse,
+an own row at most 3 ps like the offset bench's, and the fault is aimed at it. It is still caught by
+the cp bench's pump_mismatch too, which is no longer its target. In the first clean-clone run of this
+change the model bench stopped at ff under the fault, because the pump fit found no point from the
+loop's nodesets. It now falls back on the bias nodesets alone (model/blocks_fit.py), and the run
+named above is the second. The ring and model benches report a ring that does not oscillate and a
 loop that never locks as failing figures rather than stopping, and they leave out the figures that
 need a working ring or a lock point (doc/notes/ring.md, doc/notes/model.md).
 
@@ -170,32 +176,33 @@ offset bench runs its codes and seeds side by side, and the loop bench its settl
 runs after calibration, but each starts a further run only while fewer ngspice processes than cores
 run on the machine (pllsim/pool.py).
 
-The whole `.ci/run` took 3,641 s on 8 cores: 2,839 s for the spec check and 731 s for the faults,
-which signoff plants after it, then the rest for the build and the 599 unit tests. That is just over
-the hour that the specification allows on 8 cores. The spec check's benches took 22,251 s of CPU
-against 8,758 s in the run of f09ea88 (the same benches and the flow), and the loop bench at tt is
-its critical path (2,258 s of wall). The matched bias, pump and amplifier hold 444 transistors
-against 121 before, and the new lock window 75, and every deck that holds them costs about that much
-more: the loop and offset benches took three times their CPU. Cutting it back is the next piece of
-work, because on a 2-core machine this sign-off would not fit in CI's 120 minutes. The faulted
-benches took 878 s, less than before (1,474 s), because the half-size mirror is now caught by the cp
-bench instead of the model bench.
+The whole `.ci/run` took 4,786 s on 8 cores: 3,433 s for the spec check and 1,268 s for the faults,
+which signoff plants after it, then the rest for the build and the 687 unit tests. That is over the
+hour that the specification allows on 8 cores. The spec check's benches printed 22,301 s of CPU against
+22,251 s in the run of ae026e8. The loop bench at ss is the critical path (3,433 s of wall),
+because its settling run stopped on a short time step at the trim's new code and was repeated at a
+5 ps largest step (settling_retry, doc/notes/loop.md), which cost about 700 s of CPU more there.
+Other benches took a little less, so the spec check's total is about the same. The flow grew with
+the new logic (4,086 cells against 2,327), and the model bench's seeds now run the pump at two codes. The faulted benches took 3,281 s against 878 s, because the
+half-size mirror is now caught by the model bench at three corners, where the cp bench caught it
+before (about 170 s). Cutting the CPU back is the next piece of work, because on a 2-core
+machine this sign-off would not fit in CI's 120 minutes.
 
 | Bench | CPU tt / ss / ff (s) | Wall tt / ss / ff (s) |
 |---|---|---|
-| loop (calibration, alignment, then settling, step with its model, and lock side by side) | 2,778 / 2,789 / 2,629 | 2,258 / 2,261 / 2,109 |
-| offset (seven codes, 20 seeds, each bracket re-centred until it holds the zero) | 2,345 / 2,160 / 2,609 | 1,909 / 1,838 / 1,885 |
-| model (block fits, calibration from reset, seeds; noise budget at tt) | 820 / 470 / 522 | 953 / 520 / 584 |
-| ring (all bands at three control points, NSD ring) | 497 / 561 / 494 | 538 / 612 / 536 |
-| buffer (30 seeds) | 320 / 318 / 333 | 386 / 384 / 421 |
-| lock_window (fixed skews, then the threshold on each side) | 309 / 318 / 300 | 350 / 347 / 312 |
-| bias (operating point, then the start-up) | 171 / 168 / 151 | 225 / 206 / 193 |
-| preset | 91 / 87 / 89 | 104 / 98 / 109 |
-| divider | 24 / 71 / 43 | 35 / 91 / 55 |
-| cp (window sweeps, 20 seeds) | 41 / 27 / 39 | 52 / 33 / 46 |
-| flow (once) | 677 | 895 |
-| logic (once) | none printed | 54 |
-| faults: ring, cp, flow, logic | 11 + 40 + 677, 13 + 25, 4 + 108 | |
+| loop (calibration, alignment, then settling, step with its model, and lock side by side) | 2,421 / 3,477 / 2,450 | 1,433 / 3,433 / 2,261 |
+| offset (seven codes, 20 seeds, each bracket re-centred until it holds the zero) | 2,417 / 2,281 / 2,725 | 2,073 / 1,775 / 1,991 |
+| model (block fits, calibration from reset, seeds each trimmed; noise budget at tt) | 724 / 462 / 503 | 856 / 532 / 589 |
+| ring (all bands at three control points, NSD ring) | 450 / 498 / 456 | 511 / 570 / 515 |
+| buffer (30 seeds) | 241 / 236 / 244 | 293 / 290 / 293 |
+| lock_window (fixed skews, then the threshold on each side) | 332 / 333 / 339 | 386 / 383 / 380 |
+| bias (operating point, then the start-up) | 138 / 131 / 149 | 174 / 166 / 181 |
+| preset | 90 / 88 / 86 | 105 / 110 / 104 |
+| divider | 23 / 64 / 32 | 26 / 76 / 38 |
+| cp (window sweeps, the ceiling code, 20 seeds) | 54 / 34 / 55 | 68 / 49 / 66 |
+| flow (once) | 770 | 981 |
+| logic (once) | none printed | 106 |
+| faults: ring, model, flow (the logic bench prints none) | 17 + 858 + 1,264, 19 + 545, 5 + 573 | |
 
 ## Running it
 

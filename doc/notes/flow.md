@@ -12,7 +12,7 @@ from 6_final.gds.
 
 ![layout](../plots/logic_layout.png)
 
-The plot shows metal 1 to metal 5 of the routed block, about 28 by 28 µm.
+The plot shows metal 1 to metal 5 of the routed block.
 
 ## Constraints
 

@@ -11,9 +11,10 @@ figures). The whole transistor run of 600 ns stays outside CI as `make loop-full
 
 The bench first does what calibration will do at that corner, on the loaded ring (first divider
 stage and output buffer into 50 fF) at a 1 ps step. It picks the band nearest 4.0 GHz at mid by
-bisection, reads the gain between mid - 0.05 V and mid + 0.05 V, sets the pump code so that code
-times gain stays at 40 µA times 4 GHz/V, and finds the start voltage from the two gain points and
-two secant steps. It then solves the operating point of bias, pump, filter and preset with vctrl
+bisection, reads the gain between mid - 0.05 V and mid + 0.05 V, measures the transistor pump's up
+and down currents at the probe code 14 with vctrl at mid, and takes the code that the logic would
+load from pllsim/trim.py (the forced windows on the corner's filter, and round(1359 / M) under the
+ceiling). It then finds the start voltage from the two gain points and two secant steps. It then solves the operating point of bias, pump, filter and preset with vctrl
 held at that voltage, because the whole loop has none (the divider's and PFD's dynamic nodes have no
 DC path). Every run starts from that point with `uic`.
 
@@ -249,7 +250,7 @@ the PFD pins (schematic).
 
 ## Filter for the corners and crossings
 
-The trim picks the pump code from the oscillator gain alone, so after trim the loop gain still follows
+The trim first picked the pump code from the oscillator gain alone, so after trim the loop gain still followed
 the pump's unit current, which the beta multiplier makes proportional to absolute temperature. With
 the first scaled filter (2.5 kΩ, 70 pF, 4.4 pF) the model bench gave 9.65 MHz and 51.9 degrees at ss
 (125 °C), the least margins of any rows that were met, and 5.24 MHz at the passive_high crossing.
