@@ -10,6 +10,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from pllsim.trim import (CEILING_DENOMINATOR, CEILING_NUMERATOR, FILTER_C1, FILTER_C2, FILTER_R, GAIN_CYCLES,
+                         PROBE_CODE, TRIM_PRODUCT)
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TESTBENCH = ROOT / "benches" / "logic"
@@ -19,12 +22,8 @@ LIMITS = ROOT / "signoff" / "pll.limits.toml"
 TARGET_GHZ = 4.0
 WINDOW_EDGE = 0.2
 PRESET_STEP = 0.05
-GAIN_CYCLES = 64
-PROBE_CODE = 14
-TRIM_PRODUCT = 1359
-CEILING_RATIO = 117
 UNIT_AMPS = 1e-6
-FILTER = (2.2e3, 70e-12, 3e-12)
+FILTER = (FILTER_R, FILTER_C1, FILTER_C2)
 WINDOW_NS = 256.0
 GAP_NS = (40, 100, 2000)
 GAP_CYCLES = (("search", 82), ("gain_low", 240), ("gain_high", 324), ("loop_gain", 500))
@@ -120,7 +119,7 @@ def trim_code(loop_gain, gain):
     if loop_gain <= 0 or gain <= 0:
         raise ValueError(f"no code for M {loop_gain} and G {gain}")
     rounded = min(63, (2 * TRIM_PRODUCT + loop_gain) // (2 * loop_gain))
-    ceiling = min(63, CEILING_RATIO * gain // (4 * loop_gain))
+    ceiling = min(63, CEILING_NUMERATOR * gain // (CEILING_DENOMINATOR * loop_gain))
     return max(1, min(rounded, ceiling))
 
 
