@@ -1,11 +1,11 @@
 """Independent runs of one bench, side by side on cores that no ngspice process holds.
 
-signoff runs up to eight bench-corners at once on the machine's cores, one ngspice process each,
-so a bench's first run always has a core. A further run starts only while fewer ngspice processes
-than cores run on the whole machine. Each bench counts them under one lock file that every bench
-shares, and holds the lock until its new process shows, so two benches never take the same idle
-core. Late in a sign-off run, when the short benches have ended, the long ones fill the cores that
-they leave.
+signoff runs as many bench-corners at once as its CPU mask holds cores (eight here, two under
+`taskset -c 0,1`), one ngspice process each, so a bench's first run always has a core. A further run
+starts only while fewer ngspice processes than the mask's cores run on the whole machine. Each bench
+counts them under one lock file that every bench shares, and holds the lock until its new process
+shows, so two benches never take the same idle core. Late in a sign-off run, when the short benches
+have ended, the long ones fill the cores that they leave.
 """
 
 import fcntl
@@ -23,6 +23,14 @@ SHOW_POLLS = 300
 POLL_S = 0.01
 # a waiting bench looks for an idle core again after this long, or as soon as one of its own runs ends
 WAIT_S = 1.0
+
+
+def machine_cores():
+    """The cores that this process may run on: its CPU mask (taskset, a container's cpuset), not the machine's count."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
 
 
 def running(program=PROGRAM, proc=Path("/proc")):
@@ -68,7 +76,7 @@ def run_all(jobs, cores=None, count=running, lock=None):
     raised once the runs that had started have ended, and no job starts after an error.
     """
     jobs = list(jobs)
-    cores = cores or os.cpu_count() or 1
+    cores = cores or machine_cores()
     lock = lock or _Lock()
     results = [None] * len(jobs)
     errors = {}

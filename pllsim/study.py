@@ -64,8 +64,9 @@ def read_limits(config=CONFIG):
         raise StudyError(f"no configuration {config}")
     data = tomllib.loads(config.read_text())
     limits = []
-    if "include" in data:
-        limits += read_limits(config.parent.parent / data["include"])
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        limits += read_limits(config.parent.parent / path)
     for row in data.get("spec", []):
         if "min" not in row and "max" not in row:
             raise StudyError(f"row {row.get('name')} of {config} has no limit")

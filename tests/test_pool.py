@@ -89,3 +89,21 @@ def test_running_counts_ngspice_in_a_process_table(tmp_path):
 
 def test_running_is_none_without_a_process_table(tmp_path):
     assert pool.running(proc=tmp_path / "missing") is None
+
+
+def test_the_core_count_follows_the_cpu_mask(monkeypatch):
+    monkeypatch.setattr(pool.os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    monkeypatch.setattr(pool.os, "cpu_count", lambda: 8)
+    assert pool.machine_cores() == 2
+    jobs = Jobs(5, hold=0.03)
+    assert pool.run_all(jobs.jobs(), count=jobs.count, lock=threading.Lock()) == [0, 10, 20, 30, 40]
+    assert jobs.most == 2
+
+
+def test_the_core_count_falls_back_on_the_machine_where_no_mask_is_read(monkeypatch):
+    def unreadable(pid):
+        raise OSError("no mask")
+
+    monkeypatch.setattr(pool.os, "sched_getaffinity", unreadable, raising=False)
+    monkeypatch.setattr(pool.os, "cpu_count", lambda: 3)
+    assert pool.machine_cores() == 3

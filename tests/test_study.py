@@ -158,3 +158,21 @@ def test_offset_rows_at_a_crossing_judge_the_worst_margin():
     margin, _, where = study.worst_margins(limits, base, {}, crossings)["offset_seed_margin"]
     assert margin == pytest.approx(-41.5)
     assert where == "crossing hot, fff6666"
+
+
+def test_limits_come_from_every_included_file_in_order(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "first.toml").write_text('[[spec]]\nname = "a"\nfigure = "ring.x"\nmin = 1\n')
+    (tmp_path / "signoff" / "second.toml").write_text('[[spec]]\nname = "b"\nfigure = "model.y"\nmax = 2\n')
+    config = tmp_path / "signoff" / "top.toml"
+    config.write_text('include = ["signoff/first.toml", "signoff/second.toml"]\n'
+                      '[[spec]]\nname = "c"\nfigure = "loop.z"\nmax = 3\n')
+    assert [limit.name for limit in study.read_limits(config)] == ["a", "b", "c"]
+    config.write_text('include = ["signoff/first.toml", "signoff/missing.toml"]\n')
+    with pytest.raises(study.StudyError):
+        study.read_limits(config)
+
+
+def test_the_project_reads_the_mode_rows_beside_the_specification():
+    names = [limit.name for limit in study.read_limits()]
+    assert "band_margin" in names and "divider_modulus" in names and "ssc_locked" in names
