@@ -31,8 +31,9 @@ rtl:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/yosys.log -p "read_slang rtl/*.sv --top pll_ctrl; hierarchy -check -top pll_ctrl; synth -top pll_ctrl; check -assert"
 
+# one pytest worker a core of the CPU mask
 test: netlists osdi
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $$(nproc) tests
 
 signoff: netlists
 	signoff run signoff/pll.toml

@@ -234,7 +234,7 @@ specification's limits in `signoff/pll.limits.toml` (a locked copy that is never
 the faults. Its last line rules: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which CI prints. `make check` installs
 nothing. `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib,
-pytest) and then calls it.
+pytest, and pytest-xdist, which runs the unit tests on every core of the CPU mask) and then calls it.
 
 Outside CI:
 
