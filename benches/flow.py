@@ -30,10 +30,11 @@ GROUP_LINE = re.compile(r"(\S.*?)\s+(-?\d+\.\d+)")
 PATH_HEAD = re.compile(r"derate path (\S+) (max|min) (derated|unset)")
 POINT_LINE = re.compile(r"\s*(-?\d+\.\d+)\s+(-?\d+\.\d+) [\^v] (\S+) \((\S+)\)")
 ARRIVAL_LINE = re.compile(r"\s*-?\d+\.\d+\s+data arrival time")
+IDEAL_CAPTURE_LINE = re.compile(r"\s+-?\d+\.\d+ [\^v] \S+ \(\S+\)")
 PATH_TEXT = [re.compile(pattern) for pattern in (
     r"(Startpoint|Endpoint|Path Group|Path Type|Corner): \S.*", r"\s+\(.+\)", r"\s*Delay\s+Time\s+Description",
     r"\s*-?\d+\.\d+\s+-?\d+\.\d+\s+[a-z][\w ]*( \((rise|fall) edge\))?", r"\s*-?\d+\.\d+\s+[a-z]+ [a-z ]+",
-    r"\s*-?\d+\.\d+\s+slack \((MET|VIOLATED)\)")]
+    r"\s*-?\d+\.\d+\s+slack \((MET|VIOLATED)\)", r"\s*-?\d+\.\d+\s+-?\d+\.\d+\s+clock network delay \(ideal\)")]
 GROUP_TEXT = [re.compile(r"Group\s+Slack")]
 
 
@@ -72,6 +73,8 @@ def parse_corner_report(text):
                 paths[section[1:]].append((match.group(3), float(match.group(1))))
         elif section and section[0] == "path" and ARRIVAL_LINE.fullmatch(line):
             arrived = True
+        elif section and section[0] == "path" and arrived and IDEAL_CAPTURE_LINE.fullmatch(line):
+            continue
         elif section and section[0] == "path" and any(pattern.fullmatch(line) for pattern in PATH_TEXT):
             continue
         else:
@@ -100,8 +103,9 @@ def arc_sums(points):
     return cell, net
 
 
-def derate_pct(paths):
-    """Least derate, in %, over cells and nets, late at slow and early at fast, from paths with and without it."""
+def derate_pct(paths, arcs=("cell", "net")):
+    """Least derate, in %, over the arcs named (cells and nets), late at slow and early at fast, from paths with
+    and without it."""
     shares = []
     for corner, kind in DERATE_PATHS:
         derated = paths.get((corner, kind, "derated"))
@@ -111,6 +115,8 @@ def derate_pct(paths):
         if [name for name, _ in derated] != [name for name, _ in unset] or len(derated) < 3:
             raise FlowBenchError(f"the {kind} path at corner {corner} is not the same with the derate unset")
         for label, with_derate, without in zip(("cell", "net"), arc_sums(derated), arc_sums(unset)):
+            if label not in arcs:
+                continue
             if without <= 0:
                 raise FlowBenchError(f"the {kind} path at corner {corner} has no {label} delay to compare")
             ratio = with_derate / without
@@ -163,17 +169,31 @@ def read(path):
 
 # flow
 
-def run_flow(work):
-    log = work / "flow.log"
+def run_logged(step, command, log, env=None):
+    """Runs one tool into its log and returns the CPU seconds it took. A tool that is missing or exits non-zero
+    fails the bench."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        result = subprocess.run(["tclsh", str(SCRIPT), str(work)], stdout=handle, stderr=subprocess.STDOUT,
-                                cwd=ROOT)
+        try:
+            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT, env=env)
+        except OSError as error:
+            raise FlowBenchError(f"{step} could not start: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.returncode != 0:
         tail = log.read_text().splitlines()[-20:]
-        raise FlowBenchError(f"the flow failed with exit code {result.returncode} (see {log}):\n" + "\n".join(tail))
+        raise FlowBenchError(f"{step} failed with exit code {result.returncode} (see {log}):\n" + "\n".join(tail))
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def run_flow(work):
+    return run_logged("the flow", ["tclsh", str(SCRIPT), str(work)], work / "flow.log")
+
+
+def report_timing(slacks, derate):
+    for corner in CORNERS:
+        report(f"setup_slack_{corner}_ns", slacks[(corner, "max")])
+        report(f"hold_slack_{corner}_ns", slacks[(corner, "min")])
+    report("derate_pct", round(derate, 2))
 
 
 def main():
@@ -188,10 +208,7 @@ def main():
     except FlowBenchError as error:
         raise SystemExit(f"flow bench: {error}")
 
-    for corner in CORNERS:
-        report(f"setup_slack_{corner}_ns", slacks[(corner, "max")])
-        report(f"hold_slack_{corner}_ns", slacks[(corner, "min")])
-    report("derate_pct", round(derate, 2))
+    report_timing(slacks, derate)
     report("route_violations", violations)
     report("cells", cells)
     report("area_um2", area)
