@@ -40,6 +40,7 @@ SOURCES = {
     "model": "model",
     "logic": "RTL in Icarus",
     "flow": "routed layout of the logic",
+    "synth_timing": "synthesised logic, ideal clocks and no wires",
 }
 FIGURE_SOURCES = {
     "loop.lock_phase_ps": "ring and divider fitted, the rest schematic",

@@ -76,7 +76,8 @@ def test_cpu_takes_the_total_where_printed_and_sums_the_benches():
     assert rows(text, "model")[-1][1:5] == ["80", "40", "30", "150"]
     assert rows(text, "loop")[-1][1:5] == ["1,000", "2,000", "3,000", "6,000"]
     assert rows(text, "flow")[-1][1:5] == ["791", "no corner", "no corner", "791"]
-    assert rows(text, "Sum")[0][1:5] == ["1,971", "2,240", "3,330", "7,541"]
+    assert rows(text, "synth_timing")[-1][1:5] == ["19", "no corner", "no corner", "19"]
+    assert rows(text, "Sum")[0][1:5] == ["1,990", "2,240", "3,330", "7,560"]
     assert "The offset, divider, bias, cp, preset, lock_window, logic and buffer benches print no CPU figure" in text
     assert "verdict is OPEN" in text
 
