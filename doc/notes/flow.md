@@ -178,7 +178,49 @@ Most of the saving is in the steps that repair. Floorplan took 26 s of CPU befor
 clock tree step 134 s and 49 s, and global routing 238 s and 125 s. Detailed routing took 595 s and
 510 s, of which 66 s before was its second pin access.
 
-## Design failures met
+## Synthesis timing bench
+
+The synth_timing bench (`benches/synth_timing.py`) times pll_ctrl right after synthesis, so a broken
+constraint can be caught in seconds rather than after routing. It runs only the flow's own synthesis
+step, the ORFS target `1_2_yosys.v` with `flow/config.mk`, in a work folder of its own (`$SIGNOFF_DIR`,
+or build/synth_timing by hand), so the netlist is the one that the flow goes on to place and route.
+It then asks ORFS for SLOW_LIB_FILES and FAST_LIB_FILES and runs OpenSTA (`sta`) on
+`flow/synth_timing.tcl`, which reads those Liberty files by corner as the flow does, links the netlist,
+reads `flow/pll_ctrl.sdc` with its 5% derate and sources `flow/flow.tcl`, which writes the same corner
+report as in the flow. The bench parses that report with the flow bench's parser, so an unparsed line,
+a missing section, a missing tool or a tool that exits non-zero fails it.
+
+Clocks are ideal and the netlist has no wires, because nothing is placed yet. Every net arc therefore
+has zero delay, and the derate is read back from the cell arcs of the two derate paths alone. The
+timer's log shows 28 warnings that some XOR, XNOR and half-adder arcs of the fast SIMPLE library are
+missing from the slow one. OpenROAD prints the same 28 when it reads these files by corner, as the
+flow does.
+
+The figures below come from `signoff sim signoff/pll.toml synth_timing --corner tt` on commit 36efd76,
+next to the routed flow's figures of README (the clean-clone CI run of commit 8cf283f).
+
+| Figure | Limit | Synthesised netlist | Routed layout |
+|---|---|---|---|
+| Setup slack, slow (ns) | at least 0 | 0.0366 | 0.049 |
+| Hold slack, slow (ns) | at least 0 | 0.0352 | 0.039 |
+| Setup slack, fast (ns) | at least 0 | 0.2814 | 0.294 |
+| Hold slack, fast (ns) | at least 0 | 0.0288 | 0.024 |
+| Derate, read back (%) | | 5 | 5 |
+| CPU (s) | | 18.5 | 722 |
+
+Hold is met at both corners before clock tree synthesis. The worst setup path at slow is on div4, from
+the watchdog's idle count to its fault toggle, with 12 ps less slack than the routed layout's worst
+setup path. We have not compared the two paths cell by cell. Yosys takes about 12 s of the CPU and the timer about 5 s. The signoff
+run took 29 s of wall time at a load average of about 13 on 8 cores, and the bench alone 22 s.
+
+The planted fault `tests/faults/period_units.patch` now fails the row synth_setup_slack_slow. A copy of
+commit 36efd76 with the patch applied, outside the repository, ran the same command. The bench exited
+0 with a setup slack of -1.388 ns at slow and -0.664 ns at fast, both on clk_ref, and signoff marked
+both setup rows missed, while both hold slacks stayed as in the clean run. That run took 18.4 s of CPU
+and 29 s of wall time. Aimed at the flow bench, the same fault cost 810 s of CPU in the CI run of
+commit 8cf283f (setup slack -1.377 ns at slow after routing). `signoff run --only faults` was not run
+with the new target.
+
 
 ### Period check and up/down counter over 500 ps
 
@@ -230,3 +272,16 @@ the slack_only format, which gives every path group at one corner.
 
 The pins of a timing path come endpoint first, so the first attempt reported a path from the endpoint
 and found none. The script now reports through the start register's output pin to the endpoint.
+
+### Ideal clock lines in the corner report
+
+The first synthesis timing run stopped on an unparsed line, `clock network delay (ideal)`, and then on
+the capture flip-flop's clock pin, which an ideal clock prints with a time and no delay. The parser now
+reads both, the pin line only after the data arrival so that it can never stand for a point of the
+launch path.
+
+### No net delay to derate
+
+Without wires every net arc of a derate path is zero, so the ratio with and without the derate has
+nothing to compare and the flow bench's check fails. The synthesis timing bench reads the derate from
+cell arcs alone.
