@@ -221,6 +221,11 @@ and 29 s of wall time. Aimed at the flow bench, the same fault cost 810 s of CPU
 commit 8cf283f (setup slack -1.377 ns at slow after routing). `signoff run --only faults` was not run
 with the new target.
 
+The two benches share the flow bench's parser, its tool runner and its printing of the slacks, and the
+parser now also reads the lines of an ideal clock. The flow bench ran `signoff sim signoff/pll.toml flow
+--corner tt` on commit 226ae9e after this change and printed every figure as in the table of the
+simulation cost below (setup slack 0.049181 ns at slow, 4086 cells), in 686 s of CPU.
+
 
 ### Period check and up/down counter over 500 ps
 
