@@ -38,6 +38,7 @@ SOURCES = {
     "loop": "schematic",
     "loop_full": "schematic, whole transistor loop",
     "model": "model",
+    "pump_fit": "model's pump and PFD fits of the schematic",
     "logic": "RTL in Icarus",
     "flow": "routed layout of the logic",
 }

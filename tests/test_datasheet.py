@@ -77,7 +77,7 @@ def test_cpu_takes_the_total_where_printed_and_sums_the_benches():
     assert rows(text, "loop")[-1][1:5] == ["1,000", "2,000", "3,000", "6,000"]
     assert rows(text, "flow")[-1][1:5] == ["791", "no corner", "no corner", "791"]
     assert rows(text, "Sum")[0][1:5] == ["1,971", "2,240", "3,330", "7,541"]
-    assert "The offset, divider, bias, cp, preset, lock_window, logic and buffer benches print no CPU figure" in text
+    assert "The offset, divider, bias, cp, preset, lock_window, pump_fit, logic and buffer benches print no CPU figure" in text
     assert "verdict is OPEN" in text
 
 
