@@ -361,6 +361,55 @@ deck a 5 ps step moved the window threshold at tt from 37 to 36 ps. The divider 
 moved its delay by 1.2 to 5.4 ps. KLU was not kept, because factoring and solving take 3% of the ring
 deck's run and nearly all the rest is the evaluation of the devices.
 
+## Pump fit bench
+
+The pump fault needs a row of the model to move, and the model bench that held it reran at three
+corners for 650, 283 and 297 s of CPU (tt, ss, ff, with the noise budget and the transient-noise
+check at tt). The pump_fit bench (`benches/pump_fit.py`) runs only the two fits that the offset
+needs, `fit_pump` at every code and `fit_pfd`, with the model bench's own decks and folders, side by
+side through `pllsim.pool`. The ring fit, which costs more than both together, is left out, so the
+bench has no linear loop and no code that the logic chose. It takes the ceiling from
+`pllsim.trim.ceiling_code` on the mean of the fitted up and down currents at each code and the
+corner's rscale (the highest code with I R of at most 60 mV). For every code from 1 to that ceiling
+it computes `loop_model.mismatch_offset` over the reset pulse, and prints the worst, its code, the
+reset pulse, the ceiling and its CPU. Code 1 is the lowest that `pllsim.trim.trim_code` loads, since
+it never goes below 1. The trim reaches code 1 only for a loop gain count M above about 906 or a
+ceiling of 0, against an M of 50 to 76 at the corners and codes of 14 to 36 over the 20 seeds.
+The row fit_mismatch_offset holds the worst to at most 3 ps, like model_mismatch_offset at the
+chosen code, which stays on the model bench.
+
+Each figure below is one run of `signoff sim signoff/pll.toml pump_fit --corner C --out
+build/pf_C` on the schematic netlists of commit 56fdbf4, with the bench of the commit that adds
+it. The reset pulse is the model bench's to the digit (47.49, 61.1839 and 37.4519 ps in its run at
+66f9006, Simulation cost), as are the offsets at the codes that the logic chose there, to the three
+decimals that this bench prints for each code (0.264, 0.712 and 0.013 ps at codes 22, 17 and 28,
+against its 0.2636, 0.7116 and 0.0128 ps).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| reset_pulse_ps | 47.49 | 61.1839 | 37.4519 |
+| code_ceiling | 23 | 17 | 30 |
+| Offset at code 1 (ps), up and down (µA) | 4.044, 1.077 and 1.169 | 2.722, 1.368 and 1.428 | 3.071, 1.053 and 1.139 |
+| Offset at code 2 (ps) | 0.518 | 1.602 | 0.347 |
+| Worst offset over codes 2 to the ceiling (ps) | 0.518 (code 2) | 1.602 (code 2) | 0.347 (code 2) |
+| Offset at the ceiling (ps) | 0.262 | 0.712 | 0.030 |
+| mismatch_offset_ps, mismatch_offset_code | 4.044, 1 | 2.722, 1 | 3.071, 1 |
+| pump_cpu_s, pfd_cpu_s | 38.0, 23.4 | 35.1, 26.2 | 34.8, 23.4 |
+| cpu_s | 62.0 | 61.9 | 58.8 |
+
+The worst falls at code 1 at every corner, and it misses the row at tt and ff. At code 1 the down
+current is 8.5% and 8.2% above the up current at tt and ff (4.4% at ss), while from code 2 on the
+offset stays below 1.7 ps. The row is therefore missed on the present design, and which codes it
+should judge is still open.
+
+With half_source_mirror.patch applied to a copy of the project and `make netlists` there, the same
+bench read a worst of 49.5, 58.4 and 39.2 ps (code 1), and 20.0, 28.7 and 13.5 ps at ceilings of
+27, 21 and 35, so every code fails the row. Its CPU was 62.6, 65.6 and 117.9 s against the model
+bench's 650, 283 and 297 s with the fault in the clean-clone CI run of 8cf283f. At ff the fit's
+first operating point from the loop's nodesets failed under the fault and fell back on the bias
+nodesets, which adds about 62 s that pump_cpu_s does not count. The fault check thus takes 246 s
+in place of 1,230 s, and the clean bench adds 183 s to the spec check, a net cut of about 800 s.
+
 ## Design failures
 
 **d_cosim outputs arrived a nanosecond late.** The first wrapper test saw no output change in a
