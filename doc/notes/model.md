@@ -402,6 +402,21 @@ current is 8.5% and 8.2% above the up current at tt and ff (4.4% at ss), while f
 offset stays below 1.7 ps. The row is therefore missed on the present design, and which codes it
 should judge is still open.
 
+The cp bench's own operating points at code 1 with vctrl at mid disagree with the fit at tt and ff
+(`signoff sim signoff/pll.toml cp --corner C --out build/cp_C`, commit 6f56ffa, schematic):
+
+| Code 1, vctrl at mid | tt | ss | ff |
+|---|---|---|---|
+| Operating point, up and down (µA) | 1.154, 1.170 | 1.373, 1.428 | 1.126, 1.139 |
+| Fit's up current against the operating point | -6.7% | -0.4% | -6.5% |
+| Offset over the reset pulse from the operating points (ps) | 0.654 | 2.435 | 0.435 |
+
+The down currents agree within 0.1%, so the fit's transient reads the up current of code 1 low at
+tt and ff, as the longer holds under Block fits found for codes 1 to 3. With the operating points
+code 1 would meet the row at every corner, and the worst would be 0.654, 2.435 and 0.518 ps (code 1,
+code 1 and code 2). The model bench never uses the currents of code 1 at these corners, since its
+codes lie from 14 to 36.
+
 With half_source_mirror.patch applied to a copy of the project and `make netlists` there, the same
 bench read a worst of 49.5, 58.4 and 39.2 ps (code 1), and 20.0, 28.7 and 13.5 ps at ceilings of
 27, 21 and 35, so every code fails the row. Its CPU was 62.6, 65.6 and 117.9 s against the model
