@@ -413,9 +413,8 @@ The cp bench's own operating points at code 1 with vctrl at mid disagree with th
 
 The down currents agree within 0.1%, so the fit's transient reads the up current of code 1 low at
 tt and ff, as the longer holds under Block fits found for codes 1 to 3. With the operating points
-code 1 would meet the row at every corner, and the worst would be 0.654, 2.435 and 0.518 ps (code 1,
-code 1 and code 2). The model bench never uses the currents of code 1 at these corners, since its
-codes lie from 14 to 36.
+code 1 would meet the row at every corner, and the worst would be 0.654, 2.435 and 0.435 ps, each
+at code 1. The codes that the model bench chose and trimmed for its seeds lie from 14 to 36.
 
 With half_source_mirror.patch applied to a copy of the project and `make netlists` there, the same
 bench read a worst of 49.5, 58.4 and 39.2 ps (code 1), and 20.0, 28.7 and 13.5 ps at ceilings of
