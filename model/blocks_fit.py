@@ -355,6 +355,9 @@ PUMP_PORTS = "bias_en up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd vss"
 # on needs a few nanoseconds to charge its nodes, and the down current settles slowest after the
 # switches change over.
 PUMP_SETTLE = 3e-9
+# Code 1 follows code 0, where no leg carries current, and its up source needs far longer than 3 ns to
+# charge the mirror gates at 1 uA: after 4 ns it read 6.7% low at tt against its operating point.
+PUMP_FIRST_SETTLE = 20e-9
 PUMP_UP = 1e-9
 PUMP_DOWN = 3e-9
 PUMP_AVERAGE = 0.3e-9
@@ -369,9 +372,10 @@ def pump_schedule(codes=range(CODES)):
     cases = []
     time = 0.0
     for code in codes:
-        cases.append((time, time + PUMP_SETTLE + PUMP_UP, code, True))
-        cases.append((time + PUMP_SETTLE + PUMP_UP, time + PUMP_SETTLE + PUMP_UP + PUMP_DOWN, code, False))
-        time += PUMP_SETTLE + PUMP_UP + PUMP_DOWN
+        settle = PUMP_FIRST_SETTLE if code == 1 else PUMP_SETTLE
+        cases.append((time, time + settle + PUMP_UP, code, True))
+        cases.append((time + settle + PUMP_UP, time + settle + PUMP_UP + PUMP_DOWN, code, False))
+        time += settle + PUMP_UP + PUMP_DOWN
     return cases
 
 

@@ -325,6 +325,16 @@ def test_restricted_pump_schedule_holds_each_code_as_the_whole_sweep():
     assert measured_up[0] == pytest.approx(0.0, abs=1e-15) and measured_up[1] is None
 
 
+def test_code_one_settles_from_the_idle_legs_for_longer_than_every_other_code():
+    for codes in (range(64), [0, 1, 2], [1, 5]):
+        schedule = blocks_fit.pump_schedule(codes)
+        up_slots = {code: stop - start for start, stop, code, up in schedule if up}
+        assert up_slots[1] == pytest.approx(20e-9 + blocks_fit.PUMP_UP)
+        assert all(slot == pytest.approx(3e-9 + blocks_fit.PUMP_UP) for code, slot in up_slots.items() if code != 1)
+        starts = [start for start, *_ in schedule]
+        assert starts == sorted(starts) and all(stop > start for start, stop, *_ in schedule)
+
+
 def pump_trace(up, down):
     """A current trace holding each case's value over its schedule slot, as the sweep deck writes it."""
     schedule = blocks_fit.pump_schedule()

@@ -379,50 +379,44 @@ The row fit_mismatch_offset holds the worst to at most 3 ps, like model_mismatch
 chosen code, which stays on the model bench.
 
 Each figure below is one run of `signoff sim signoff/pll.toml pump_fit --corner C --out
-build/pf_C` on the schematic netlists of commit 56fdbf4, with the bench of the commit that adds
-it. The reset pulse is the model bench's to the digit (47.49, 61.1839 and 37.4519 ps in its run at
-66f9006, Simulation cost), as are the offsets at the codes that the logic chose there, to the three
-decimals that this bench prints for each code (0.264, 0.712 and 0.013 ps at codes 22, 17 and 28,
-against its 0.2636, 0.7116 and 0.0128 ps).
+build/pf1_C` on the schematic netlists of commit 56fdbf4, with the bench of the commit that adds
+it and code 1 held for 20 ns (below). The reset pulse is the model bench's to the digit (47.49,
+61.1839 and 37.4519 ps in its run at 66f9006, Simulation cost), as are the offsets at the codes that
+the logic chose there, to the three decimals that this bench prints for each code (0.264, 0.712 and
+0.013 ps at codes 22, 17 and 28, against its 0.2636, 0.7116 and 0.0128 ps).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| reset_pulse_ps | 47.49 | 61.1839 | 37.4519 |
+| reset_pulse_ps | 47.49 | 61.184 | 37.452 |
 | code_ceiling | 23 | 17 | 30 |
-| Offset at code 1 (ps), up and down (µA) | 4.044, 1.077 and 1.169 | 2.722, 1.368 and 1.428 | 3.071, 1.053 and 1.139 |
-| Offset at code 2 (ps) | 0.518 | 1.602 | 0.347 |
-| Worst offset over codes 2 to the ceiling (ps) | 0.518 (code 2) | 1.602 (code 2) | 0.347 (code 2) |
+| mismatch_offset_ps, mismatch_offset_code | 0.671, 1 | 2.457, 1 | 0.440, 1 |
+| Offset at code 2 (ps) | 0.519 | 1.602 | 0.347 |
 | Offset at the ceiling (ps) | 0.262 | 0.712 | 0.030 |
-| mismatch_offset_ps, mismatch_offset_code | 4.044, 1 | 2.722, 1 | 3.071, 1 |
-| pump_cpu_s, pfd_cpu_s | 38.0, 23.4 | 35.1, 26.2 | 34.8, 23.4 |
-| cpu_s | 62.0 | 61.9 | 58.8 |
+| pump_cpu_s, pfd_cpu_s | 38.9, 23.4 | 38.2, 27.5 | 39.0, 24.4 |
+| cpu_s | 62.8 | 66.5 | 64.1 |
 
-The worst falls at code 1 at every corner, and it misses the row at tt and ff. At code 1 the down
-current is 8.5% and 8.2% above the up current at tt and ff (4.4% at ss), while from code 2 on the
-offset stays below 1.7 ps. The row is therefore missed on the present design, and which codes it
-should judge is still open.
+The worst falls at code 1 at every corner, where the down current exceeds the up current by 1.5%,
+4.2% and 1.2% (tt, ss, ff). From code 2 on the offset stays below 1.7 ps.
 
-The cp bench's own operating points at code 1 with vctrl at mid disagree with the fit at tt and ff
-(`signoff sim signoff/pll.toml cp --corner C --out build/cp_C`, commit 6f56ffa, schematic):
-
-| Code 1, vctrl at mid | tt | ss | ff |
-|---|---|---|---|
-| Operating point, up and down (µA) | 1.154, 1.170 | 1.373, 1.428 | 1.126, 1.139 |
-| Fit's up current against the operating point | -6.7% | -0.4% | -6.5% |
-| Offset over the reset pulse from the operating points (ps) | 0.654 | 2.435 | 0.435 |
-
-The down currents agree within 0.1%, so the fit's transient reads the up current of code 1 low at
-tt and ff, as the longer holds under Block fits found for codes 1 to 3. With the operating points
-code 1 would meet the row at every corner, and the worst would be 0.654, 2.435 and 0.435 ps, each
-at code 1. The codes that the model bench chose and trimmed for its seeds lie from 14 to 36.
+The first runs held code 1 for 3 ns like every other code, and read 4.044, 2.722 and 3.071 ps at
+code 1, a miss at tt and ff. The cp bench's operating points at code 1 with vctrl at mid gave an up
+current of 1.154, 1.373 and 1.126 µA against the fit's 1.077, 1.368 and 1.053 µA (`signoff sim
+signoff/pll.toml cp --corner C`, commit 6f56ffa, schematic), while the down currents agreed within
+0.1%. Code 1 follows code 0, where no leg carries current, and the up source at 1 µA had not charged
+its mirror gates in 4 ns. The sweep now holds code 1 for 20 ns before its up window (PUMP_FIRST_SETTLE
+in model/blocks_fit.py). The fit then reads 1.154 and 1.171 µA at tt, as the operating point does, and
+every other code is unchanged in the printed digits (codes 2 to 63 at tt, compared line by line). The
+model bench runs the same sweep, so its pump fit gains 17 ns of deck (about 4% of the sweep) and its
+currents above code 1 stay as they were.
 
 With half_source_mirror.patch applied to a copy of the project and `make netlists` there, the same
-bench read a worst of 49.5, 58.4 and 39.2 ps (code 1), and 20.0, 28.7 and 13.5 ps at ceilings of
-27, 21 and 35, so every code fails the row. Its CPU was 62.6, 65.6 and 117.9 s against the model
-bench's 650, 283 and 297 s with the fault in the clean-clone CI run of 8cf283f. At ff the fit's
-first operating point from the loop's nodesets failed under the fault and fell back on the bias
-nodesets, which adds about 62 s that pump_cpu_s does not count. The fault check thus takes 246 s
-in place of 1,230 s, and the clean bench adds 183 s to the spec check, a net cut of about 800 s.
+bench read a worst of 44.0, 58.1 and 34.7 ps (code 1), at ceilings of 27, 21 and 35, so the row
+fails at every corner (before the 20 ns hold: 49.5, 58.4 and 39.2 ps, and 20.0, 28.7 and 13.5 ps at
+the ceiling). Its CPU was 60.2, 62.6 and 128.5 s against the model bench's 650, 283 and 297 s with
+the fault in the clean-clone CI run of 8cf283f. At ff the fit's first operating point from the
+loop's nodesets failed under the fault and fell back on the bias nodesets, which adds about 62 s.
+The fault check thus takes about 250 s in place of 1,230 s, and the clean bench adds about 190 s to
+the spec check, a net cut of about 790 s.
 
 ## Design failures
 
