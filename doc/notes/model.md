@@ -361,6 +361,63 @@ deck a 5 ps step moved the window threshold at tt from 37 to 36 ps. The divider 
 moved its delay by 1.2 to 5.4 ps. KLU was not kept, because factoring and solving take 3% of the ring
 deck's run and nearly all the rest is the evaluation of the devices.
 
+## Pump fit bench
+
+The pump fault needs a row of the model to move, and the model bench that held it reran at three
+corners for 650, 283 and 297 s of CPU (tt, ss, ff, with the noise budget and the transient-noise
+check at tt). The pump_fit bench (`benches/pump_fit.py`) runs only the two fits that the offset
+needs, `fit_pump` at every code and `fit_pfd`, with the model bench's own decks and folders, side by
+side through `pllsim.pool`. The ring fit, which costs more than both together, is left out, so the
+bench has no linear loop and no code that the logic chose. It takes the ceiling from
+`pllsim.trim.ceiling_code` on the mean of the fitted up and down currents at each code and the
+corner's rscale (the highest code with I R of at most 60 mV). For every code from 1 to that ceiling
+it computes `loop_model.mismatch_offset` over the reset pulse, and prints the worst, its code, the
+reset pulse, the ceiling and its CPU. Code 1 is the lowest that `pllsim.trim.trim_code` loads, since
+it never goes below 1. The trim reaches code 1 only for a loop gain count M above about 906 or a
+ceiling of 0, against an M of 50 to 76 at the corners and codes of 14 to 36 over the 20 seeds.
+The row fit_mismatch_offset holds the worst to at most 3 ps, like model_mismatch_offset at the
+chosen code, which stays on the model bench.
+
+Each figure below is one run of `signoff sim signoff/pll.toml pump_fit --corner C --out
+build/pf1_C` on the schematic netlists of commit 56fdbf4, with the bench of the commit that adds
+it and code 1 held for 20 ns (below). The reset pulse is the model bench's to the digit (47.49,
+61.1839 and 37.4519 ps in its run at 66f9006, Simulation cost), as are the offsets at the codes that
+the logic chose there, to the three decimals that this bench prints for each code (0.264, 0.712 and
+0.013 ps at codes 22, 17 and 28, against its 0.2636, 0.7116 and 0.0128 ps).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| reset_pulse_ps | 47.49 | 61.184 | 37.452 |
+| code_ceiling | 23 | 17 | 30 |
+| mismatch_offset_ps, mismatch_offset_code | 0.671, 1 | 2.457, 1 | 0.440, 1 |
+| Offset at code 2 (ps) | 0.519 | 1.602 | 0.347 |
+| Offset at the ceiling (ps) | 0.262 | 0.712 | 0.030 |
+| pump_cpu_s, pfd_cpu_s | 38.9, 23.4 | 38.2, 27.5 | 39.0, 24.4 |
+| cpu_s | 62.8 | 66.5 | 64.1 |
+
+The worst falls at code 1 at every corner, where the down current exceeds the up current by 1.5%,
+4.2% and 1.2% (tt, ss, ff). From code 2 on the offset stays below 1.7 ps.
+
+The first runs held code 1 for 3 ns like every other code, and read 4.044, 2.722 and 3.071 ps at
+code 1, a miss at tt and ff. The cp bench's operating points at code 1 with vctrl at mid gave an up
+current of 1.154, 1.373 and 1.126 µA against the fit's 1.077, 1.368 and 1.053 µA (`signoff sim
+signoff/pll.toml cp --corner C`, commit 6f56ffa, schematic), while the down currents agreed within
+0.1%. Code 1 follows code 0, where no leg carries current, and the up source at 1 µA had not charged
+its mirror gates in 4 ns. The sweep now holds code 1 for 20 ns before its up window (PUMP_FIRST_SETTLE
+in model/blocks_fit.py). The fit then reads 1.154 and 1.171 µA at tt, as the operating point does, and
+every other code is unchanged in the printed digits (codes 2 to 63 at tt, compared line by line). The
+model bench runs the same sweep, so its pump fit gains 17 ns of deck (about 4% of the sweep) and its
+currents above code 1 stay as they were.
+
+With half_source_mirror.patch applied to a copy of the project and `make netlists` there, the same
+bench read a worst of 44.0, 58.1 and 34.7 ps (code 1), at ceilings of 27, 21 and 35, so the row
+fails at every corner (before the 20 ns hold: 49.5, 58.4 and 39.2 ps, and 20.0, 28.7 and 13.5 ps at
+the ceiling). Its CPU was 60.2, 62.6 and 128.5 s against the model bench's 650, 283 and 297 s with
+the fault in the clean-clone CI run of 8cf283f. At ff the fit's first operating point from the
+loop's nodesets failed under the fault and fell back on the bias nodesets, which adds about 62 s.
+The fault check thus takes about 250 s in place of 1,230 s, and the clean bench adds about 190 s to
+the spec check, a net cut of about 790 s.
+
 ## Design failures
 
 **d_cosim outputs arrived a nanosecond late.** The first wrapper test saw no output change in a
