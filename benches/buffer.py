@@ -19,13 +19,12 @@ BAND_TOLERANCE = 0.15
 SEEDS = range(1, 31)
 SEEDS_PER_DECK = 8
 LOAD_F = 50e-15
-STOP = 4.0e-9
-SETTLE = 2.0e-9
-# The seeds run at 2 ps, which moves their duty by a few hundredths of a point against 1 ps at about
-# half the CPU. Their power moves by up to 2.4% at ff, so the run without mismatch, which gives the
-# printed power, keeps 1 ps.
-STEP = 2e-12
-NOMINAL_STEP = 1e-12
+# The run without mismatch, which gives the printed duty and power, keeps a 1 ps step and the window
+# from 2 ns to 4 ns. The seeds run at 3 ps and are timed from 1.5 ns to 3.5 ns. The bias node still
+# drifts by a few millivolts a nanosecond there, so an earlier window moves the duty (by 0.14 point at
+# ss for 1 ns to 3 ns). The seeds' power is not printed, and it moves by a few percent with the step.
+NOMINAL = (1e-12, 2.0e-9, 4.0e-9)
+SEEDS_TIMING = (3e-12, 1.5e-9, 3.5e-9)
 SETTLED_PCT = 0.5
 MODE_TOLERANCE = 0.10
 LEAST_SPREAD = 0.001
@@ -57,7 +56,8 @@ def deck(corner, code, paths, seeds):
     lines.append(".control")
     for seed in seeds:
         lines += mismatch.alter_lines(paths, seed)
-        lines.append(f"tran {NOMINAL_STEP if seed == 0 else STEP} {deck_time(STOP)[0]} uic")
+        step, _, stop = timing(seed)
+        lines.append(f"tran {step} {deck_time(stop)[0]} uic")
         lines.append(f"wrdata seed_{seed:02d}.txt {' '.join(COLUMNS)}")
         lines.append("destroy all")
     lines.append("echo DECK-END")
@@ -66,23 +66,29 @@ def deck(corner, code, paths, seeds):
     return "\n".join(lines) + "\n"
 
 
-def analyse(path, vdd):
-    data = read_wrdata(path, COLUMNS, tstop=deck_time(STOP)[1])
+def timing(seed):
+    """Step, start and end of the timed window, and stop of one seed's run."""
+    return NOMINAL if seed == 0 else SEEDS_TIMING
+
+
+def analyse(path, vdd, seed=0):
+    _, settle, stop = timing(seed)
+    data = read_wrdata(path, COLUMNS, tstop=deck_time(stop)[1])
     time = data["time"]
-    duty = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, SETTLE, STOP)
+    duty = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, settle, stop)
 
     # the two halves of the window must agree, or the bias has not settled
-    middle = (SETTLE + STOP) / 2
-    early = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, SETTLE, middle)
-    late = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, middle, STOP)
+    middle = (settle + stop) / 2
+    early = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, settle, middle)
+    late = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, middle, stop)
     if abs(early - late) > SETTLED_PCT:
         raise SimulationError(f"{path}: duty moves from {early:.2f}% to {late:.2f}% inside the window")
 
     rises = measure.crossings(time, data["v(clk_out)"], vdd / 2, "rise")
-    rises = rises[(rises >= SETTLE) & (rises <= STOP)]
+    rises = rises[(rises >= settle) & (rises <= stop)]
     inside = (time >= rises[0]) & (time <= rises[-1])
     current = -np.trapezoid(data["i(vbuffer)"][inside], time[inside]) / (rises[-1] - rises[0])
-    tap = measure.duty_cycle(time, data["v(tap_out)"], vdd / 2, SETTLE, STOP)
+    tap = measure.duty_cycle(time, data["v(tap_out)"], vdd / 2, settle, stop)
     return {"duty": duty, "tap": tap, "frequency": measure.frequency(rises), "power": current * vdd}
 
 
@@ -90,13 +96,13 @@ def run_group(corner, code, paths, seeds):
     folder = corner.folder / f"seeds_{seeds[0]:02d}"
     run = run_deck(deck(corner, code, paths, seeds), folder, "buffer")
     mismatch.check_readback(run.log, paths, seeds)
-    return {seed: analyse(folder / f"seed_{seed:02d}.txt", corner.vdd) for seed in seeds}
+    return {seed: analyse(folder / f"seed_{seed:02d}.txt", corner.vdd, seed) for seed in seeds}
 
 
 def main():
     corner = from_environment()
 
-    code, freq, _ = ring.pick_band(corner, corner.folder / "band", TARGET)
+    code, freq, _ = ring.pick_band(corner, corner.folder / "band", TARGET, timed=True)
     if abs(freq - TARGET) > BAND_TOLERANCE * TARGET:
         raise SystemExit(f"band {code} runs at {freq / 1e9:.3f} GHz, more than {BAND_TOLERANCE:.0%} from 4 GHz")
 

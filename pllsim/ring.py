@@ -20,14 +20,17 @@ STOP = 5.0e-9
 MIN_RISES = 3
 STEP = 1e-12
 
-# A point with an estimated period takes STEPS_PER_CYCLE steps a cycle where that is coarser than STEP,
-# and settles and is timed over a set number of cycles where that ends before SHORT_STOP. A point that
-# shows fewer than LEAST_STEPS_PER_CYCLE runs again at STEP. Every tuning point read within 0.03% of
-# its frequency at STEP this way.
+# A point with an estimated period takes STEPS_PER_CYCLE steps a cycle where that is coarser than STEP.
+# It settles over SETTLE_CYCLES, but never past SETTLE, and is timed over TIMED_CYCLES, or up to
+# SHORT_STOP where that leaves at least LEAST_TIMED_CYCLES, and never past STOP. A point that shows
+# fewer than LEAST_STEPS_PER_CYCLE runs again at STEP. Every tuning point read within 0.03% of its
+# frequency at STEP this way. The ring settles within two cycles of its start pattern, so these
+# windows read within 5e-5 of eight cycles' settling and eight timed.
 STEPS_PER_CYCLE = 125
 LEAST_STEPS_PER_CYCLE = 100
-SETTLE_CYCLES = 8
-TIMED_CYCLES = 8
+SETTLE_CYCLES = 3
+TIMED_CYCLES = 6
+LEAST_TIMED_CYCLES = 4
 # From code 0 to code 31 the period grows by 1.86 (ff) to 2.2 times (ss) its own value. A straight line
 # with the lower span comes within 3.5% above and 17% below every period of the tuning curves.
 BANK_SPAN = 1.8
@@ -55,8 +58,8 @@ def timing(period):
     if period is None:
         return Timing()
     settle = min(SETTLE, SETTLE_CYCLES * period)
-    return Timing(float(f"{max(STEP, period / STEPS_PER_CYCLE):.3g}"), settle,
-                  min(SHORT_STOP, settle + TIMED_CYCLES * period))
+    stop = max(min(SHORT_STOP, settle + TIMED_CYCLES * period), settle + LEAST_TIMED_CYCLES * period)
+    return Timing(float(f"{max(STEP, period / STEPS_PER_CYCLE):.3g}"), settle, min(STOP, stop))
 
 
 def band_periods(period, codes):
@@ -157,7 +160,7 @@ def analyse(path, vdd, stop=STOP, settle=SETTLE):
 
 def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=False, stopped_ok=False,
           periods=None):
-    """Every point to SHORT_STOP, and again to STOP those too slow to time there.
+    """Every point to its own stop, and again to STOP those too slow to time there.
 
     periods: an estimate of each point's period, which sets its step and window (see timing). Without
     them every point runs at STEP and is timed from SETTLE. A point that turns out faster than its step
@@ -176,7 +179,12 @@ def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=Fa
         try:
             found[index] = analyse(folder / f"{tag}_{index}.txt", corner.vdd, planned.stop, planned.settle)
         except FewCycles:
-            again[index] = Timing(planned.step, SETTLE, STOP)
+            if planned.stop < STOP:
+                again[index] = Timing(planned.step, SETTLE, STOP)
+                continue
+            if not stopped_ok:
+                raise
+            found[index] = (None, None, None)
             continue
         if planned.step > STEP and found[index][0] * planned.step > 1 / LEAST_STEPS_PER_CYCLE:
             again[index] = Timing(stop=STOP)
@@ -218,21 +226,33 @@ def window(vdd):
     return 0.2, vdd / 2, vdd - 0.2
 
 
-def frequency(corner, folder, code, vctrl, tag):
-    points, seconds = sweep(corner, Path(folder) / tag, "ring", [(code, vctrl)], tag, loaded=True)
+def frequency(corner, folder, code, vctrl, tag, period=None):
+    """Loaded ring frequency at one point; with an estimated period it is timed as the tuning curves are."""
+    points, seconds = sweep(corner, Path(folder) / tag, "ring", [(code, vctrl)], tag, loaded=True,
+                            periods=None if period is None else [period])
     return points[0].freq, seconds
 
 
-def pick_band(corner, folder, target):
-    """The code whose loaded ring runs nearest the target at mid control, by bisection."""
+def pick_band(corner, folder, target, timed=False):
+    """The code whose loaded ring runs nearest the target at mid control, by bisection.
+
+    timed: every probe after the first takes its step and window from a period estimated from the
+    nearest code probed so far, on the bank line (band_periods).
+    """
     mid = corner.vdd / 2
     cpu = 0.0
     seen = {}
 
+    def estimate(code):
+        if not timed or not seen:
+            return None
+        nearest = min(seen, key=lambda probed: abs(probed - code))
+        return band_periods(1 / seen[nearest], [code])[0] / band_periods(1.0, [nearest])[0]
+
     def freq(code):
         nonlocal cpu
         if code not in seen:
-            seen[code], seconds = frequency(corner, folder, code, mid, f"band{code:02d}")
+            seen[code], seconds = frequency(corner, folder, code, mid, f"band{code:02d}", estimate(code))
             cpu += seconds
         return seen[code]
 

@@ -3,7 +3,7 @@ from kit_corner import kit_corner
 
 from benches import buffer
 from pllsim import mismatch
-from pllsim.spice import run_deck
+from pllsim.spice import SimulationError, run_deck
 
 LOADED_RING = ("ffnsd_stage", "nsd_stage", "band_bank", "tspc_div2", "out_buffer")
 
@@ -25,15 +25,23 @@ def test_deck_sets_each_seed_before_its_run():
         assert lines[run - len(block):run] == block
 
 
-def test_the_seeds_read_the_same_duty_at_their_coarser_step(tmp_path):
-    # without offsets, seed 1 is the nominal ring at the seeds' step
+def test_the_seeds_read_the_same_duty_at_their_coarser_step_and_earlier_window(tmp_path):
+    # without offsets, seed 1 is the nominal ring at the seeds' step and window
     corner = kit_corner(tmp_path / "corner", LOADED_RING)
     text = buffer.deck(corner, 14, [], [0, 1])
     runs = [line for line in text.splitlines() if line.startswith("tran ")]
-    assert runs == ["tran 1e-12 4.000000e-09 uic", "tran 2e-12 4.000000e-09 uic"]
+    assert runs == ["tran 1e-12 4.000000e-09 uic", "tran 3e-12 3.500000e-09 uic"]
     run_deck(text, tmp_path, "buffer")
-    fine, coarse = (buffer.analyse(tmp_path / f"seed_{seed:02d}.txt", corner.vdd) for seed in (0, 1))
+    fine, coarse = (buffer.analyse(tmp_path / f"seed_{seed:02d}.txt", corner.vdd, seed) for seed in (0, 1))
     assert fine["duty"] == pytest.approx(50.1, abs=1.0)
-    assert coarse["duty"] == pytest.approx(fine["duty"], abs=0.02)
-    assert coarse["tap"] == pytest.approx(fine["tap"], abs=0.02)
+    assert coarse["duty"] == pytest.approx(fine["duty"], abs=0.05)
+    assert coarse["tap"] == pytest.approx(fine["tap"], abs=0.05)
     assert coarse["frequency"] == pytest.approx(fine["frequency"], rel=5e-4)
+
+
+def test_a_seed_run_cut_short_fails(tmp_path):
+    corner = kit_corner(tmp_path / "corner", LOADED_RING)
+    text = buffer.deck(corner, 14, [], [1]).replace("tran 3e-12 3.500000e-09", "tran 3e-12 3.000000e-09")
+    run_deck(text, tmp_path, "buffer")
+    with pytest.raises(SimulationError):
+        buffer.analyse(tmp_path / "seed_01.txt", corner.vdd, 1)

@@ -199,9 +199,26 @@ def test_a_fast_ring_keeps_the_step_and_a_slow_one_takes_a_coarser_step():
     assert fast.step == ring.STEP
     assert fast.settle == pytest.approx(ring.SETTLE_CYCLES * 72e-12)
     assert fast.stop == pytest.approx((ring.SETTLE_CYCLES + ring.TIMED_CYCLES) * 72e-12)
-    slow = ring.timing(500e-12)
-    assert slow.step == pytest.approx(500e-12 / ring.STEPS_PER_CYCLE)
-    assert (slow.settle, slow.stop) == (ring.SETTLE, ring.SHORT_STOP)
+    slow = ring.timing(450e-12)
+    assert slow.step == pytest.approx(450e-12 / ring.STEPS_PER_CYCLE)
+    assert slow.settle == pytest.approx(ring.SETTLE_CYCLES * 450e-12)
+    assert slow.stop == ring.SHORT_STOP
+    slower = ring.timing(550e-12)
+    assert slower.settle == ring.SETTLE
+    assert slower.stop == pytest.approx(ring.SETTLE + ring.LEAST_TIMED_CYCLES * 550e-12)
+    assert ring.timing(2e-9).stop == ring.STOP
+
+
+def test_a_point_already_run_to_the_long_stop_is_not_run_again(tmp_path, monkeypatch):
+    decks = fake_timed_runs(monkeypatch, {1: 3e9, 31: 0.3e9})
+    points = [(1, 0.35), (31, 0.35)]
+    with pytest.raises(ring.FewCycles):
+        ring.sweep(FakeCorner(), tmp_path / "strict", "ring", points, "mid", periods=[300e-12, 1000e-12])
+    results, _ = ring.sweep(FakeCorner(), tmp_path / "taken", "ring", points, "mid", stopped_ok=True,
+                            periods=[300e-12, 1000e-12])
+    assert [name for name, _, _ in decks] == ["mid", "mid"]
+    assert results[0].freq == pytest.approx(3e9, rel=1e-4)
+    assert (results[1].freq, results[1].power, results[1].lag) == (None, None, None)
 
 
 def recorded_periods():
@@ -255,10 +272,11 @@ def test_each_point_runs_at_its_own_step_and_one_faster_than_its_period_runs_aga
 
 
 def test_a_slow_point_runs_again_to_the_long_stop_at_its_own_step(tmp_path, monkeypatch):
+    # code 31 was put at 300 ps, so its window of 1.8 ns holds only two rising edges at 0.9 GHz
     decks = fake_timed_runs(monkeypatch, {1: 3e9, 31: 0.9e9})
     points = [(1, 0.35), (31, 0.35)]
-    results, _ = ring.sweep(FakeCorner(), tmp_path, "ring", points, "mid", periods=[300e-12, 1000e-12])
-    assert decks[1] == ("mid_long", [31], [8e-12])
+    results, _ = ring.sweep(FakeCorner(), tmp_path, "ring", points, "mid", periods=[300e-12, 300e-12])
+    assert decks[1] == ("mid_long", [31], [2.4e-12])
     assert results[1].freq == pytest.approx(0.9e9, rel=1e-4)
 
 
@@ -301,14 +319,31 @@ def test_the_window_starts_at_the_given_settling_time(tmp_path):
     assert early < 0.98 * freq
 
 
-def test_the_slowest_band_reads_the_same_at_its_coarser_step(tmp_path):
+@pytest.mark.parametrize("code, vctrl, freq, tran", [(31, 0.2, 1.83e9, "tran 4.07e-12 3.536364e-09"),
+                                                     (0, 0.5, 8.34e9, "tran 1e-12 1.125000e-09")])
+def test_a_band_reads_the_same_at_its_coarser_step_and_shorter_window(tmp_path, code, vctrl, freq, tran):
+    # the slow band's period comes from the bank line through code 0 at 5.5 GHz, the fast band's is put
+    # at 125 ps; the fine run keeps 1 ps and the window of 1.5 to 3.5 ns
     corner = kit_corner(tmp_path / "corner", LOADED_RING, vdd=VDD)
-    point = [(31, 0.2)]
+    point = [(code, vctrl)]
     fine, _ = ring.sweep(corner, tmp_path / "fine", "ring", point, "fine", loaded=True)
-    period = ring.band_periods(1 / 5.5e9, [31])
+    period = ring.band_periods(1 / 5.5e9, [31]) if code else [125e-12]
     coarse, _ = ring.sweep(corner, tmp_path / "coarse", "ring", point, "coarse", loaded=True, periods=period)
-    assert "tran 4.07e-12 3.500000e-09" in (tmp_path / "coarse" / "coarse.sp").read_text()
-    assert fine[0].freq == pytest.approx(1.83e9, rel=0.01)
+    assert tran in (tmp_path / "coarse" / "coarse.sp").read_text()
+    assert fine[0].freq == pytest.approx(freq, rel=0.03)
     assert coarse[0].freq == pytest.approx(fine[0].freq, rel=5e-4)
     assert coarse[0].power == pytest.approx(fine[0].power, rel=1e-3)
     assert coarse[0].intended
+
+
+def test_a_timed_band_search_picks_the_bisection_band_with_coarser_probes(tmp_path, monkeypatch):
+    speed = {code: 6e9 / (1 + 2 * code / 31) for code in ring.CODES}
+    decks = fake_timed_runs(monkeypatch, speed)
+    plain = ring.pick_band(FakeCorner(), tmp_path / "plain", 4e9)
+    probes = len(decks)
+    timed = ring.pick_band(FakeCorner(), tmp_path / "timed", 4e9, timed=True)
+    assert plain[0] == timed[0] == 8
+    assert timed[1] == pytest.approx(speed[8], rel=1e-4)
+    assert [codes for _, codes, _ in decks[probes:]] == [codes for _, codes, _ in decks[:probes]]
+    assert decks[probes][2] == [ring.STEP]
+    assert all(steps[0] > ring.STEP for _, _, steps in decks[probes + 1:])
