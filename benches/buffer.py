@@ -20,11 +20,11 @@ SEEDS = range(1, 31)
 SEEDS_PER_DECK = 8
 LOAD_F = 50e-15
 # The run without mismatch, which gives the printed duty and power, keeps a 1 ps step and the window
-# from 2 ns to 4 ns. The seeds run at 3 ps and are timed from 1.5 ns to 3.5 ns. The bias node still
+# from 2 ns to 4 ns. The seeds run at 2.5 ps and are timed from 1.5 ns to 3.5 ns. The bias node still
 # drifts by a few millivolts a nanosecond there, so an earlier window moves the duty (by 0.14 point at
 # ss for 1 ns to 3 ns). The seeds' power is not printed, and it moves by a few percent with the step.
 NOMINAL = (1e-12, 2.0e-9, 4.0e-9)
-SEEDS_TIMING = (3e-12, 1.5e-9, 3.5e-9)
+SEEDS_TIMING = (2.5e-12, 1.5e-9, 3.5e-9)
 SETTLED_PCT = 0.5
 MODE_TOLERANCE = 0.10
 LEAST_SPREAD = 0.001
@@ -37,15 +37,18 @@ def deck(corner, code, paths, seeds):
     vdd = corner.vdd
     lines = [f"* buffer duty, band {code}, seeds {seeds[0]} to {seeds[-1]}", corner.includes(),
              f".include {ring.ROOT / 'spice' / 'ring.spice'}",
-             f".include {ring.ROOT / 'spice' / 'divider.spice'}",
              ".option method=trap",
              f"vsupply vdd 0 {vdd}",
              f"vbuffer vdd_buffer 0 {vdd}",
              f"vcontrol vctrl 0 {vdd / 2}"]
     for bit, value in enumerate(ring.bits(code)):
         lines.append(f"vband{bit} band{bit} 0 {value * vdd}")
+    # The divider's first two stages load the tap as in the loop. The last two, two flip-flops away
+    # from the ring, moved no duty by more than 0.001 point in eight seeds at tt and are left out,
+    # which saves a quarter of each run.
     lines += ["xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring",
-              "xdivider tap_div div2 div4 div8 div16 vdd 0 divider",
+              "xdivider1 tap_div div2 div2b vdd 0 tspc_div2",
+              "xdivider2 div2 div4 div4b vdd 0 tspc_div2",
               "xbuffer tap_out clk_out vdd_buffer 0 out_buffer",
               f"cload clk_out 0 {LOAD_F}",
               "cdiv4 div4 0 1f"]
@@ -106,7 +109,7 @@ def main():
     if abs(freq - TARGET) > BAND_TOLERANCE * TARGET:
         raise SystemExit(f"band {code} runs at {freq / 1e9:.3f} GHz, more than {BAND_TOLERANCE:.0%} from 4 GHz")
 
-    netlists = [corner.netlist, ring.ROOT / "spice" / "ring.spice", ring.ROOT / "spice" / "divider.spice"]
+    netlists = [corner.netlist, ring.ROOT / "spice" / "ring.spice"]
     paths = mismatch.paths([path.read_text() for path in netlists], [("xring", "ring"), ("xbuffer", "out_buffer")])
 
     # seed 0 rides with the first group as the run without mismatch

@@ -21,16 +21,14 @@ MIN_RISES = 3
 STEP = 1e-12
 
 # A point with an estimated period takes STEPS_PER_CYCLE steps a cycle where that is coarser than STEP.
-# It settles over SETTLE_CYCLES, but never past SETTLE, and is timed over TIMED_CYCLES, or up to
-# SHORT_STOP where that leaves at least LEAST_TIMED_CYCLES, and never past STOP. A point that shows
-# fewer than LEAST_STEPS_PER_CYCLE runs again at STEP. Every tuning point read within 0.03% of its
-# frequency at STEP this way. The ring settles within two cycles of its start pattern, so these
-# windows read within 5e-5 of eight cycles' settling and eight timed.
+# It settles over SETTLE_CYCLES, but never past SETTLE, and is timed over TIMED_CYCLES, but never past
+# STOP. A point that shows fewer than LEAST_STEPS_PER_CYCLE runs again at STEP. Every tuning point read
+# within 0.03% of its frequency at STEP this way. The ring settles within two cycles of its start
+# pattern, so this window reads within 7e-5 of one that settles over eight cycles and times eight.
 STEPS_PER_CYCLE = 125
 LEAST_STEPS_PER_CYCLE = 100
 SETTLE_CYCLES = 3
-TIMED_CYCLES = 6
-LEAST_TIMED_CYCLES = 4
+TIMED_CYCLES = 4
 # From code 0 to code 31 the period grows by 1.86 (ff) to 2.2 times (ss) its own value. A straight line
 # with the lower span comes within 3.5% above and 17% below every period of the tuning curves.
 BANK_SPAN = 1.8
@@ -58,8 +56,8 @@ def timing(period):
     if period is None:
         return Timing()
     settle = min(SETTLE, SETTLE_CYCLES * period)
-    stop = max(min(SHORT_STOP, settle + TIMED_CYCLES * period), settle + LEAST_TIMED_CYCLES * period)
-    return Timing(float(f"{max(STEP, period / STEPS_PER_CYCLE):.3g}"), settle, min(STOP, stop))
+    return Timing(float(f"{max(STEP, period / STEPS_PER_CYCLE):.3g}"), settle,
+                  min(STOP, settle + TIMED_CYCLES * period))
 
 
 def band_periods(period, codes):

@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import pytest
 from kit_corner import kit_corner
 
 from benches import buffer
 from pllsim import mismatch
 from pllsim.spice import SimulationError, run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
 
 LOADED_RING = ("ffnsd_stage", "nsd_stage", "band_bank", "tspc_div2", "out_buffer")
 
@@ -30,7 +34,7 @@ def test_the_seeds_read_the_same_duty_at_their_coarser_step_and_earlier_window(t
     corner = kit_corner(tmp_path / "corner", LOADED_RING)
     text = buffer.deck(corner, 14, [], [0, 1])
     runs = [line for line in text.splitlines() if line.startswith("tran ")]
-    assert runs == ["tran 1e-12 4.000000e-09 uic", "tran 3e-12 3.500000e-09 uic"]
+    assert runs == ["tran 1e-12 4.000000e-09 uic", "tran 2.5e-12 3.500000e-09 uic"]
     run_deck(text, tmp_path, "buffer")
     fine, coarse = (buffer.analyse(tmp_path / f"seed_{seed:02d}.txt", corner.vdd, seed) for seed in (0, 1))
     assert fine["duty"] == pytest.approx(50.1, abs=1.0)
@@ -41,7 +45,23 @@ def test_the_seeds_read_the_same_duty_at_their_coarser_step_and_earlier_window(t
 
 def test_a_seed_run_cut_short_fails(tmp_path):
     corner = kit_corner(tmp_path / "corner", LOADED_RING)
-    text = buffer.deck(corner, 14, [], [1]).replace("tran 3e-12 3.500000e-09", "tran 3e-12 3.000000e-09")
+    text = buffer.deck(corner, 14, [], [1]).replace("tran 2.5e-12 3.500000e-09", "tran 2.5e-12 3.000000e-09")
     run_deck(text, tmp_path, "buffer")
     with pytest.raises(SimulationError):
         buffer.analyse(tmp_path / "seed_01.txt", corner.vdd, 1)
+
+
+def test_the_last_two_divider_stages_leave_the_duty_as_it_was(tmp_path):
+    corner = kit_corner(tmp_path / "corner", LOADED_RING)
+    trimmed = buffer.deck(corner, 14, [], [1])
+    stages = "xdivider1 tap_div div2 div2b vdd 0 tspc_div2\nxdivider2 div2 div4 div4b vdd 0 tspc_div2\n"
+    assert stages in trimmed
+    full = trimmed.replace(stages, f".include {ROOT / 'spice' / 'divider.spice'}\n"
+                                   "xdivider tap_div div2 div4 div8 div16 vdd 0 divider\n")
+    results = {}
+    for name, text in (("trimmed", trimmed), ("full", full)):
+        run_deck(text, tmp_path / name, "buffer")
+        results[name] = buffer.analyse(tmp_path / name / "seed_01.txt", corner.vdd, 1)
+    assert results["trimmed"]["duty"] == pytest.approx(results["full"]["duty"], abs=0.002)
+    assert results["trimmed"]["tap"] == pytest.approx(results["full"]["tap"], abs=0.002)
+    assert results["trimmed"]["frequency"] == pytest.approx(results["full"]["frequency"], rel=1e-5)

@@ -199,13 +199,10 @@ def test_a_fast_ring_keeps_the_step_and_a_slow_one_takes_a_coarser_step():
     assert fast.step == ring.STEP
     assert fast.settle == pytest.approx(ring.SETTLE_CYCLES * 72e-12)
     assert fast.stop == pytest.approx((ring.SETTLE_CYCLES + ring.TIMED_CYCLES) * 72e-12)
-    slow = ring.timing(450e-12)
-    assert slow.step == pytest.approx(450e-12 / ring.STEPS_PER_CYCLE)
-    assert slow.settle == pytest.approx(ring.SETTLE_CYCLES * 450e-12)
-    assert slow.stop == ring.SHORT_STOP
-    slower = ring.timing(550e-12)
-    assert slower.settle == ring.SETTLE
-    assert slower.stop == pytest.approx(ring.SETTLE + ring.LEAST_TIMED_CYCLES * 550e-12)
+    slow = ring.timing(550e-12)
+    assert slow.step == pytest.approx(550e-12 / ring.STEPS_PER_CYCLE)
+    assert slow.settle == ring.SETTLE
+    assert slow.stop == pytest.approx(ring.SETTLE + ring.TIMED_CYCLES * 550e-12)
     assert ring.timing(2e-9).stop == ring.STOP
 
 
@@ -272,7 +269,7 @@ def test_each_point_runs_at_its_own_step_and_one_faster_than_its_period_runs_aga
 
 
 def test_a_slow_point_runs_again_to_the_long_stop_at_its_own_step(tmp_path, monkeypatch):
-    # code 31 was put at 300 ps, so its window of 1.8 ns holds only two rising edges at 0.9 GHz
+    # code 31 was put at 300 ps, so its window of 1.2 ns holds at most two rising edges at 0.9 GHz
     decks = fake_timed_runs(monkeypatch, {1: 3e9, 31: 0.9e9})
     points = [(1, 0.35), (31, 0.35)]
     results, _ = ring.sweep(FakeCorner(), tmp_path, "ring", points, "mid", periods=[300e-12, 300e-12])
@@ -320,7 +317,7 @@ def test_the_window_starts_at_the_given_settling_time(tmp_path):
 
 
 @pytest.mark.parametrize("code, vctrl, freq, tran", [(31, 0.2, 1.83e9, "tran 4.07e-12 3.536364e-09"),
-                                                     (0, 0.5, 8.34e9, "tran 1e-12 1.125000e-09")])
+                                                     (0, 0.5, 8.34e9, "tran 1e-12 8.750000e-10")])
 def test_a_band_reads_the_same_at_its_coarser_step_and_shorter_window(tmp_path, code, vctrl, freq, tran):
     # the slow band's period comes from the bank line through code 0 at 5.5 GHz, the fast band's is put
     # at 125 ps; the fine run keeps 1 ps and the window of 1.5 to 3.5 ns
