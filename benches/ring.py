@@ -22,11 +22,12 @@ def main():
         return stopped(other, cpu)
 
     # One run at a time, since signoff already runs eight bench-corners side by side. Code 16 at mid
-    # control runs at the NSD ring's step, so the speed-up compares two runs of equal timing.
+    # control runs at the NSD ring's step, so the speed-up compares two runs of equal timing. The
+    # mode check has run code 0 at mid control, and its period times code 0 of each curve.
     settings = (("low", low, ()), ("mid", mid, (16,)), ("high", high, ()))
     curves = {}
     for tag, vctrl, exact in settings:
-        curves[tag], seconds = ring.curve(corner, folder / tag, "ring", vctrl, tag, exact)
+        curves[tag], seconds = ring.curve(corner, folder / tag, "ring", vctrl, tag, exact, 1 / other[0].freq)
         cpu += seconds
     wrong = [point for points in curves.values() for point in points if not point.intended]
     if wrong:

@@ -27,8 +27,13 @@ STEP = 1e-12
 # pattern, so this window reads within 7e-5 of one that settles over eight cycles and times eight.
 STEPS_PER_CYCLE = 125
 LEAST_STEPS_PER_CYCLE = 100
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 2
 TIMED_CYCLES = 4
+# Code 0 keeps STEP and is timed on the period of the mode check, which runs code 0 at mid control.
+# At the ends of the control window code 0 runs up to 1.35 times slower or 1.2 times faster than
+# that, so its window is wider.
+ANCHOR_SETTLE_CYCLES = 3
+ANCHOR_TIMED_CYCLES = 6
 # From code 0 to code 31 the period grows by 1.86 (ff) to 2.2 times (ss) its own value. A straight line
 # with the lower span comes within 3.5% above and 17% below every period of the tuning curves.
 BANK_SPAN = 1.8
@@ -58,6 +63,12 @@ def timing(period):
     settle = min(SETTLE, SETTLE_CYCLES * period)
     return Timing(float(f"{max(STEP, period / STEPS_PER_CYCLE):.3g}"), settle,
                   min(STOP, settle + TIMED_CYCLES * period))
+
+
+def anchor_timing(period):
+    """STEP, with settling time and stop for code 0 from the period of code 0 at mid control."""
+    settle = min(SETTLE, ANCHOR_SETTLE_CYCLES * period)
+    return Timing(STEP, settle, min(SHORT_STOP, settle + ANCHOR_TIMED_CYCLES * period))
 
 
 def band_periods(period, codes):
@@ -157,18 +168,18 @@ def analyse(path, vdd, stop=STOP, settle=SETTLE):
 
 
 def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=False, stopped_ok=False,
-          periods=None):
+          periods=None, timings=None):
     """Every point to its own stop, and again to STOP those too slow to time there.
 
     periods: an estimate of each point's period, which sets its step and window (see timing). Without
     them every point runs at STEP and is timed from SETTLE. A point that turns out faster than its step
-    allows runs again at STEP.
+    allows runs again at STEP. timings, where given, set each point's run instead.
 
     A point that is still not oscillating at STOP raises FewCycles, or with stopped_ok comes back with
     freq, power and lag set to None.
     """
     folder = Path(folder)
-    timings = [timing(period) for period in (periods or [None] * len(points))]
+    timings = timings or [timing(period) for period in (periods or [None] * len(points))]
     run = run_deck(deck(corner, cell, points, tag, start_step, loaded, timings=timings), folder, tag)
     cpu = run.cpu_s
     found = {}
@@ -202,14 +213,16 @@ def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=Fa
     return results, cpu
 
 
-def curve(corner, folder, cell, vctrl, tag, exact=()):
+def curve(corner, folder, cell, vctrl, tag, exact=(), period=None):
     """Every band at one control voltage, the slower bands at a step sized from code 0's period.
 
-    Code 0 and the codes in exact run at STEP and are timed from SETTLE, as a lone point is.
+    Code 0 and the codes in exact run at STEP and are timed from SETTLE, as a lone point is. With the
+    period of code 0 at mid control, code 0 is timed on it instead (anchor_timing).
     """
     first = sorted({0, *exact})
+    timings = [anchor_timing(period) if code == 0 and period else Timing() for code in first]
     points, cpu = sweep(corner, folder, cell, [(code, vctrl) for code in first], tag, loaded=True,
-                        stopped_ok=True)
+                        stopped_ok=True, timings=timings)
     found = dict(zip(first, points))
     rest = [code for code in CODES if code not in found]
     periods = None if found[0].freq is None else band_periods(1 / found[0].freq, rest)

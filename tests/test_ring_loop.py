@@ -199,11 +199,43 @@ def test_a_fast_ring_keeps_the_step_and_a_slow_one_takes_a_coarser_step():
     assert fast.step == ring.STEP
     assert fast.settle == pytest.approx(ring.SETTLE_CYCLES * 72e-12)
     assert fast.stop == pytest.approx((ring.SETTLE_CYCLES + ring.TIMED_CYCLES) * 72e-12)
-    slow = ring.timing(550e-12)
-    assert slow.step == pytest.approx(550e-12 / ring.STEPS_PER_CYCLE)
+    slow = ring.timing(800e-12)
+    assert slow.step == pytest.approx(800e-12 / ring.STEPS_PER_CYCLE)
     assert slow.settle == ring.SETTLE
-    assert slow.stop == pytest.approx(ring.SETTLE + ring.TIMED_CYCLES * 550e-12)
+    assert slow.stop == pytest.approx(ring.SETTLE + ring.TIMED_CYCLES * 800e-12)
     assert ring.timing(2e-9).stop == ring.STOP
+
+
+def test_code_0_keeps_the_step_and_is_timed_on_the_mode_checks_period():
+    anchor = ring.anchor_timing(200e-12)
+    assert anchor.step == ring.STEP
+    assert anchor.settle == pytest.approx(ring.ANCHOR_SETTLE_CYCLES * 200e-12)
+    assert anchor.stop == pytest.approx((ring.ANCHOR_SETTLE_CYCLES + ring.ANCHOR_TIMED_CYCLES) * 200e-12)
+    assert ring.anchor_timing(600e-12) == ring.Timing()
+
+
+def test_a_curve_given_the_mode_checks_period_times_code_0_on_it(tmp_path, monkeypatch):
+    speed = {code: 5e9 / (1 + 2 * code / 31) for code in ring.CODES}
+    decks = []
+
+    def fake_run(text, folder, name):
+        lines = text.splitlines()
+        stops = [float(line.split()[2]) for line in lines if line.startswith("tran")]
+        codes = [int(line.split("=")[1]) for line in lines if line.startswith("* code")]
+        decks.append((name, codes, stops))
+        folder.mkdir(parents=True, exist_ok=True)
+        for index, (code, stop) in enumerate(zip(codes, stops)):
+            write_ring_output(folder / f"{name}_{index}.txt", speed[code], 4 / 7, stop=stop)
+
+        class Run:
+            cpu_s = 1.0
+        return Run()
+
+    label_decks(monkeypatch, fake_run)
+    results, _ = ring.curve(FakeCorner(), tmp_path, "ring", 0.35, "mid", exact=(16,), period=150e-12)
+    assert decks[0][:2] == ("mid", [0, 16])
+    assert decks[0][2] == pytest.approx([ring.anchor_timing(150e-12).stop, ring.SHORT_STOP])
+    assert [point.freq for point in results] == pytest.approx([speed[code] for code in ring.CODES], rel=1e-4)
 
 
 def test_a_point_already_run_to_the_long_stop_is_not_run_again(tmp_path, monkeypatch):
@@ -316,8 +348,8 @@ def test_the_window_starts_at_the_given_settling_time(tmp_path):
     assert early < 0.98 * freq
 
 
-@pytest.mark.parametrize("code, vctrl, freq, tran", [(31, 0.2, 1.83e9, "tran 4.07e-12 3.536364e-09"),
-                                                     (0, 0.5, 8.34e9, "tran 1e-12 8.750000e-10")])
+@pytest.mark.parametrize("code, vctrl, freq, tran", [(31, 0.2, 1.83e9, "tran 4.07e-12 3.054545e-09"),
+                                                     (0, 0.5, 8.34e9, "tran 1e-12 7.500000e-10")])
 def test_a_band_reads_the_same_at_its_coarser_step_and_shorter_window(tmp_path, code, vctrl, freq, tran):
     # the slow band's period comes from the bank line through code 0 at 5.5 GHz, the fast band's is put
     # at 125 ps; the fine run keeps 1 ps and the window of 1.5 to 3.5 ns
