@@ -11,10 +11,8 @@ from .spice import SimulationError, deck_time, read_wrdata, run_deck
 ROOT = Path(__file__).resolve().parents[1]
 CODES = range(32)
 SETTLE = 1.5e-9
-# Each point runs to SHORT_STOP, 2 ns after SETTLE, which holds 3 to 16 cycles except in the slowest
-# bands at ss; a point with fewer than MIN_RISES rising edges there runs again, in one more deck, to
-# STOP. Over the 96 points of each corner in a sign-off run the 2 ns window read within 1.6e-5 of the
-# 3.5 ns one.
+# A point without an estimated period runs to SHORT_STOP, 2 ns after SETTLE. A point with fewer than
+# MIN_RISES rising edges in its window runs again, in one more deck, to STOP.
 SHORT_STOP = 3.5e-9
 STOP = 5.0e-9
 MIN_RISES = 3

@@ -205,3 +205,56 @@ code 16 at mid read the same to every written digit. Both runs shared the 8 core
 at a load average of 14 to 18, so we compare CPU seconds. The ring bench took 1,317 s of CPU over the
 three corners before and 581 s after, 56% less. ff gains least (43%), since more of its fast bands
 stay at 1 ps.
+
+## Shorter windows for every tuning point
+
+The wrdata files of the ring bench runs below (before), read again in a scratch script, show that the
+ring settles within two cycles of its start pattern. At every point timed from an estimated period,
+a window that starts two estimated periods after the start and times four more reads the frequency
+within 6.5e-5 of the bench's own value (the worst case is at ff). Placed on the measured period, the
+same window reads the power within 2.4e-4. Each such point now settles over two estimated periods,
+never past 1.5 ns, and is timed over four more, never past 5 ns, instead of the eight and eight of
+the section above. A slow point is no longer cut at 3.5 ns, so the 8 slow points at 0.2 V at ss no
+longer run again to 5 ns, and a point that already ran to 5 ns is not run again.
+
+Code 0 keeps its 1 ps step but no longer runs to 3.5 ns. The mode check runs code 0 at mid control
+before the curves and reads the mid curve's code 0 frequency to six digits at every corner (7.2194,
+4.4630 and 12.018 GHz at tt, ss and ff), so its period now times code 0 of all three curves over three
+periods of settling and six timed. Code 0 runs 1.31 to 1.33 times slower at 0.2 V and 1.13 to 1.16
+times faster at vdd - 0.2 V than at mid control, so the low curve still gets more than two cycles of
+settling and four timed. Code 16 at mid control, the NSD ring and the mode check are unchanged, so the
+speed-up reads exactly as before. The band search (pick_band) times its probes in the same way only
+when asked, which the buffer bench does, so the loop bench's search is unchanged.
+
+We hold each band's frequency at the three control voltages within 0.05% of the baseline, each band's
+gain (f_high - f_low) within 0.1%, the mid-control power within 0.05%, margin and overlap within 0.05
+point, and mode_ok, picked_code and speedup exactly. The baseline runs are `signoff sim
+signoff/pll.toml ring --corner C` on commit 56fdbf4, whose benches are those of 8cf283f and whose
+figures match README's. The new runs are the same command on commit 5a457b3. All are on the
+schematic.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| mode_ok | 1 | 1 | 1 | 1 | 1 | 1 |
+| picked_code | 14 | 14 | 2 | 2 | 31 | 31 |
+| f_mid_ghz | 3.94395 | 3.94393 | 4.04491 | 4.04476 | 4.09874 | 4.09878 |
+| band_margin_pct | 11.5244 | 11.5258 | 13.5935 | 13.5878 | 15.8492 | 15.8512 |
+| band_overlap_pct | 41.3631 | 41.359 | 36.732 | 36.7321 | 43.7961 | 43.7951 |
+| kvco_ghz_per_v | 4.87209 | 4.87228 | 5.56703 | 5.56649 | 4.43708 | 4.43707 |
+| power_mw | 3.39901 | 3.39884 | 2.12864 | 2.12843 | 5.34358 | 5.34356 |
+| speedup | 1.30555 | 1.30555 | 1.33048 | 1.33048 | 1.30435 | 1.30435 |
+| cpu_s | 210.1 | 97.1 | 153.0 | 101.7 | 247.7 | 102.2 |
+
+Over the 96 points of each corner the largest change of frequency was 5.9e-5 at tt, 5.4e-5 at ss and
+7.3e-5 at ff, with both signs, the largest change of a band's gain was 1.9e-4, 1.3e-4 and 1.4e-4, and
+the largest change of the mid-control power was 1.6e-4, 1.0e-4 and 1.9e-4. In the clean-clone CI run of
+8cf283f the bench took 214, 167 and 249 s of CPU. The runs here shared the 8 cores with other benches
+at a load average of 12 to 16, so we compare CPU seconds. Against the CI run the bench now takes
+55%, 39% and 59% less CPU at tt, ss and ff, and against the runs above 54%, 34% and 59% less.
+ss gains least, because its slow bands were already cut at 3.5 ns and its lone 1 ps runs (the mode
+check, code 16 and the NSD ring) are a larger share.
+
+With tests/faults/feedforward_tap.patch applied to a scratch copy of commit 5a457b3 outside the
+repository, the bench reported mode_ok = 0 at all three corners after the mode check alone. At tt and
+ss the ring does not oscillate at code 0 at mid control (9.2 and 9.3 s of CPU), and at ff it runs in
+the wrong mode with a node lag of 0.961 of a period (3.9 s). The mode check's deck is unchanged.
