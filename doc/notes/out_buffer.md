@@ -73,4 +73,5 @@ The largest change of one seed's duty was 0.010 point at tt, 0.036 at ss and 0.0
 clean-clone CI run of 8cf283f the bench took 135, 133 and 147 s of CPU. The runs here shared the 8
 cores with other benches at a load average of 12 to 16, so we compare CPU seconds. Against the CI run
 the bench now takes 49%, 45% and 47% less CPU at tt, ss and ff, and against the runs above 50%,
-45% and 46% less.
+45% and 46% less. The doubled wire loads, the crossings and a full sign-off run were not run with these
+changes.

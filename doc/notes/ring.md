@@ -258,3 +258,4 @@ With tests/faults/feedforward_tap.patch applied to a scratch copy of commit 5a45
 repository, the bench reported mode_ok = 0 at all three corners after the mode check alone. At tt and
 ss the ring does not oscillate at code 0 at mid control (9.2 and 9.3 s of CPU), and at ff it runs in
 the wrong mode with a node lag of 0.961 of a period (3.9 s). The mode check's deck is unchanged.
+The doubled wire loads, the crossings and a full sign-off run were not run with these changes.
