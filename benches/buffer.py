@@ -19,13 +19,12 @@ BAND_TOLERANCE = 0.15
 SEEDS = range(1, 31)
 SEEDS_PER_DECK = 8
 LOAD_F = 50e-15
-STOP = 4.0e-9
-SETTLE = 2.0e-9
-# The seeds run at 2 ps, which moves their duty by a few hundredths of a point against 1 ps at about
-# half the CPU. Their power moves by up to 2.4% at ff, so the run without mismatch, which gives the
-# printed power, keeps 1 ps.
-STEP = 2e-12
-NOMINAL_STEP = 1e-12
+# The run without mismatch, which gives the printed duty and power, keeps a 1 ps step and the window
+# from 2 ns to 4 ns. The seeds run at 2.5 ps and are timed from 1.5 ns to 3.5 ns. The bias node still
+# drifts by a few millivolts a nanosecond there, so an earlier window moves the duty (by 0.14 point at
+# ss for 1 ns to 3 ns). The seeds' power is not printed, and it moves by a few percent with the step.
+NOMINAL = (1e-12, 2.0e-9, 4.0e-9)
+SEEDS_TIMING = (2.5e-12, 1.5e-9, 3.5e-9)
 SETTLED_PCT = 0.5
 MODE_TOLERANCE = 0.10
 LEAST_SPREAD = 0.001
@@ -38,15 +37,18 @@ def deck(corner, code, paths, seeds):
     vdd = corner.vdd
     lines = [f"* buffer duty, band {code}, seeds {seeds[0]} to {seeds[-1]}", corner.includes(),
              f".include {ring.ROOT / 'spice' / 'ring.spice'}",
-             f".include {ring.ROOT / 'spice' / 'divider.spice'}",
              ".option method=trap",
              f"vsupply vdd 0 {vdd}",
              f"vbuffer vdd_buffer 0 {vdd}",
              f"vcontrol vctrl 0 {vdd / 2}"]
     for bit, value in enumerate(ring.bits(code)):
         lines.append(f"vband{bit} band{bit} 0 {value * vdd}")
+    # The divider's first two stages load the tap as in the loop. The last two, two flip-flops away
+    # from the ring, moved no duty by more than 0.001 point in eight seeds at tt and are left out,
+    # which saves a quarter of each run.
     lines += ["xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring",
-              "xdivider tap_div div2 div4 div8 div16 vdd 0 divider",
+              "xdivider1 tap_div div2 div2b vdd 0 tspc_div2",
+              "xdivider2 div2 div4 div4b vdd 0 tspc_div2",
               "xbuffer tap_out clk_out vdd_buffer 0 out_buffer",
               f"cload clk_out 0 {LOAD_F}",
               "cdiv4 div4 0 1f"]
@@ -57,7 +59,8 @@ def deck(corner, code, paths, seeds):
     lines.append(".control")
     for seed in seeds:
         lines += mismatch.alter_lines(paths, seed)
-        lines.append(f"tran {NOMINAL_STEP if seed == 0 else STEP} {deck_time(STOP)[0]} uic")
+        step, _, stop = timing(seed)
+        lines.append(f"tran {step} {deck_time(stop)[0]} uic")
         lines.append(f"wrdata seed_{seed:02d}.txt {' '.join(COLUMNS)}")
         lines.append("destroy all")
     lines.append("echo DECK-END")
@@ -66,23 +69,29 @@ def deck(corner, code, paths, seeds):
     return "\n".join(lines) + "\n"
 
 
-def analyse(path, vdd):
-    data = read_wrdata(path, COLUMNS, tstop=deck_time(STOP)[1])
+def timing(seed):
+    """Step, start and end of the timed window, and stop of one seed's run."""
+    return NOMINAL if seed == 0 else SEEDS_TIMING
+
+
+def analyse(path, vdd, seed=0):
+    _, settle, stop = timing(seed)
+    data = read_wrdata(path, COLUMNS, tstop=deck_time(stop)[1])
     time = data["time"]
-    duty = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, SETTLE, STOP)
+    duty = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, settle, stop)
 
     # the two halves of the window must agree, or the bias has not settled
-    middle = (SETTLE + STOP) / 2
-    early = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, SETTLE, middle)
-    late = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, middle, STOP)
+    middle = (settle + stop) / 2
+    early = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, settle, middle)
+    late = measure.duty_cycle(time, data["v(clk_out)"], vdd / 2, middle, stop)
     if abs(early - late) > SETTLED_PCT:
         raise SimulationError(f"{path}: duty moves from {early:.2f}% to {late:.2f}% inside the window")
 
     rises = measure.crossings(time, data["v(clk_out)"], vdd / 2, "rise")
-    rises = rises[(rises >= SETTLE) & (rises <= STOP)]
+    rises = rises[(rises >= settle) & (rises <= stop)]
     inside = (time >= rises[0]) & (time <= rises[-1])
     current = -np.trapezoid(data["i(vbuffer)"][inside], time[inside]) / (rises[-1] - rises[0])
-    tap = measure.duty_cycle(time, data["v(tap_out)"], vdd / 2, SETTLE, STOP)
+    tap = measure.duty_cycle(time, data["v(tap_out)"], vdd / 2, settle, stop)
     return {"duty": duty, "tap": tap, "frequency": measure.frequency(rises), "power": current * vdd}
 
 
@@ -90,17 +99,17 @@ def run_group(corner, code, paths, seeds):
     folder = corner.folder / f"seeds_{seeds[0]:02d}"
     run = run_deck(deck(corner, code, paths, seeds), folder, "buffer")
     mismatch.check_readback(run.log, paths, seeds)
-    return {seed: analyse(folder / f"seed_{seed:02d}.txt", corner.vdd) for seed in seeds}
+    return {seed: analyse(folder / f"seed_{seed:02d}.txt", corner.vdd, seed) for seed in seeds}
 
 
 def main():
     corner = from_environment()
 
-    code, freq, _ = ring.pick_band(corner, corner.folder / "band", TARGET)
+    code, freq, _ = ring.pick_band(corner, corner.folder / "band", TARGET, timed=True)
     if abs(freq - TARGET) > BAND_TOLERANCE * TARGET:
         raise SystemExit(f"band {code} runs at {freq / 1e9:.3f} GHz, more than {BAND_TOLERANCE:.0%} from 4 GHz")
 
-    netlists = [corner.netlist, ring.ROOT / "spice" / "ring.spice", ring.ROOT / "spice" / "divider.spice"]
+    netlists = [corner.netlist, ring.ROOT / "spice" / "ring.spice"]
     paths = mismatch.paths([path.read_text() for path in netlists], [("xring", "ring"), ("xbuffer", "out_buffer")])
 
     # seed 0 rides with the first group as the run without mismatch

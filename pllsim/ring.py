@@ -11,23 +11,27 @@ from .spice import SimulationError, deck_time, read_wrdata, run_deck
 ROOT = Path(__file__).resolve().parents[1]
 CODES = range(32)
 SETTLE = 1.5e-9
-# Each point runs to SHORT_STOP, 2 ns after SETTLE, which holds 3 to 16 cycles except in the slowest
-# bands at ss; a point with fewer than MIN_RISES rising edges there runs again, in one more deck, to
-# STOP. Over the 96 points of each corner in a sign-off run the 2 ns window read within 1.6e-5 of the
-# 3.5 ns one.
+# A point without an estimated period runs to SHORT_STOP, 2 ns after SETTLE. A point with fewer than
+# MIN_RISES rising edges in its window runs again, in one more deck, to STOP.
 SHORT_STOP = 3.5e-9
 STOP = 5.0e-9
 MIN_RISES = 3
 STEP = 1e-12
 
-# A point with an estimated period takes STEPS_PER_CYCLE steps a cycle where that is coarser than STEP,
-# and settles and is timed over a set number of cycles where that ends before SHORT_STOP. A point that
-# shows fewer than LEAST_STEPS_PER_CYCLE runs again at STEP. Every tuning point read within 0.03% of
-# its frequency at STEP this way.
+# A point with an estimated period takes STEPS_PER_CYCLE steps a cycle where that is coarser than STEP.
+# It settles over SETTLE_CYCLES, but never past SETTLE, and is timed over TIMED_CYCLES, but never past
+# STOP. A point that shows fewer than LEAST_STEPS_PER_CYCLE runs again at STEP. Every tuning point read
+# within 0.03% of its frequency at STEP this way. The ring settles within two cycles of its start
+# pattern, so this window reads within 7e-5 of one that settles over eight cycles and times eight.
 STEPS_PER_CYCLE = 125
 LEAST_STEPS_PER_CYCLE = 100
-SETTLE_CYCLES = 8
-TIMED_CYCLES = 8
+SETTLE_CYCLES = 2
+TIMED_CYCLES = 4
+# Code 0 keeps STEP and is timed on the period of the mode check, which runs code 0 at mid control.
+# At the ends of the control window code 0 runs up to 1.35 times slower or 1.2 times faster than
+# that, so its window is wider.
+ANCHOR_SETTLE_CYCLES = 3
+ANCHOR_TIMED_CYCLES = 6
 # From code 0 to code 31 the period grows by 1.86 (ff) to 2.2 times (ss) its own value. A straight line
 # with the lower span comes within 3.5% above and 17% below every period of the tuning curves.
 BANK_SPAN = 1.8
@@ -56,7 +60,13 @@ def timing(period):
         return Timing()
     settle = min(SETTLE, SETTLE_CYCLES * period)
     return Timing(float(f"{max(STEP, period / STEPS_PER_CYCLE):.3g}"), settle,
-                  min(SHORT_STOP, settle + TIMED_CYCLES * period))
+                  min(STOP, settle + TIMED_CYCLES * period))
+
+
+def anchor_timing(period):
+    """STEP, with settling time and stop for code 0 from the period of code 0 at mid control."""
+    settle = min(SETTLE, ANCHOR_SETTLE_CYCLES * period)
+    return Timing(STEP, settle, min(SHORT_STOP, settle + ANCHOR_TIMED_CYCLES * period))
 
 
 def band_periods(period, codes):
@@ -156,18 +166,18 @@ def analyse(path, vdd, stop=STOP, settle=SETTLE):
 
 
 def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=False, stopped_ok=False,
-          periods=None):
-    """Every point to SHORT_STOP, and again to STOP those too slow to time there.
+          periods=None, timings=None):
+    """Every point to its own stop, and again to STOP those too slow to time there.
 
     periods: an estimate of each point's period, which sets its step and window (see timing). Without
     them every point runs at STEP and is timed from SETTLE. A point that turns out faster than its step
-    allows runs again at STEP.
+    allows runs again at STEP. timings, where given, set each point's run instead.
 
     A point that is still not oscillating at STOP raises FewCycles, or with stopped_ok comes back with
     freq, power and lag set to None.
     """
     folder = Path(folder)
-    timings = [timing(period) for period in (periods or [None] * len(points))]
+    timings = timings or [timing(period) for period in (periods or [None] * len(points))]
     run = run_deck(deck(corner, cell, points, tag, start_step, loaded, timings=timings), folder, tag)
     cpu = run.cpu_s
     found = {}
@@ -176,7 +186,12 @@ def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=Fa
         try:
             found[index] = analyse(folder / f"{tag}_{index}.txt", corner.vdd, planned.stop, planned.settle)
         except FewCycles:
-            again[index] = Timing(planned.step, SETTLE, STOP)
+            if planned.stop < STOP:
+                again[index] = Timing(planned.step, SETTLE, STOP)
+                continue
+            if not stopped_ok:
+                raise
+            found[index] = (None, None, None)
             continue
         if planned.step > STEP and found[index][0] * planned.step > 1 / LEAST_STEPS_PER_CYCLE:
             again[index] = Timing(stop=STOP)
@@ -196,14 +211,16 @@ def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=Fa
     return results, cpu
 
 
-def curve(corner, folder, cell, vctrl, tag, exact=()):
+def curve(corner, folder, cell, vctrl, tag, exact=(), period=None):
     """Every band at one control voltage, the slower bands at a step sized from code 0's period.
 
-    Code 0 and the codes in exact run at STEP and are timed from SETTLE, as a lone point is.
+    Code 0 and the codes in exact run at STEP and are timed from SETTLE, as a lone point is. With the
+    period of code 0 at mid control, code 0 is timed on it instead (anchor_timing).
     """
     first = sorted({0, *exact})
+    timings = [anchor_timing(period) if code == 0 and period else Timing() for code in first]
     points, cpu = sweep(corner, folder, cell, [(code, vctrl) for code in first], tag, loaded=True,
-                        stopped_ok=True)
+                        stopped_ok=True, timings=timings)
     found = dict(zip(first, points))
     rest = [code for code in CODES if code not in found]
     periods = None if found[0].freq is None else band_periods(1 / found[0].freq, rest)
@@ -218,21 +235,33 @@ def window(vdd):
     return 0.2, vdd / 2, vdd - 0.2
 
 
-def frequency(corner, folder, code, vctrl, tag):
-    points, seconds = sweep(corner, Path(folder) / tag, "ring", [(code, vctrl)], tag, loaded=True)
+def frequency(corner, folder, code, vctrl, tag, period=None):
+    """Loaded ring frequency at one point; with an estimated period it is timed as the tuning curves are."""
+    points, seconds = sweep(corner, Path(folder) / tag, "ring", [(code, vctrl)], tag, loaded=True,
+                            periods=None if period is None else [period])
     return points[0].freq, seconds
 
 
-def pick_band(corner, folder, target):
-    """The code whose loaded ring runs nearest the target at mid control, by bisection."""
+def pick_band(corner, folder, target, timed=False):
+    """The code whose loaded ring runs nearest the target at mid control, by bisection.
+
+    timed: every probe after the first takes its step and window from a period estimated from the
+    nearest code probed so far, on the bank line (band_periods).
+    """
     mid = corner.vdd / 2
     cpu = 0.0
     seen = {}
 
+    def estimate(code):
+        if not timed or not seen:
+            return None
+        nearest = min(seen, key=lambda probed: abs(probed - code))
+        return band_periods(1 / seen[nearest], [code])[0] / band_periods(1.0, [nearest])[0]
+
     def freq(code):
         nonlocal cpu
         if code not in seen:
-            seen[code], seconds = frequency(corner, folder, code, mid, f"band{code:02d}")
+            seen[code], seconds = frequency(corner, folder, code, mid, f"band{code:02d}", estimate(code))
             cpu += seconds
         return seen[code]
 
