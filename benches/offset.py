@@ -10,18 +10,23 @@ import numpy as np
 
 from pllsim import loop, measure, mismatch, operating_point, pool
 from pllsim.corner import from_environment, report
-from pllsim.spice import SimulationError, deck_time, read_wrdata, run_deck
+from pllsim.spice import FATAL_PATTERNS, SimulationError, deck_time, read_wrdata, run_deck
 
 PERIOD = loop.PERIOD
 START = 1e-9
-# Under uic ngspice starts the charges of the BSIM-CMG devices from zero bias whatever the .ic, so the
-# first step pulls the bias nodes far from their operating point (pbias at tt falls from 0.40 to 0.09 V).
-# Their recovery sets the charge a cycle for about 30 ns at ss, and it takes far fewer steps with the
-# edges held off, so an offset run starts its edges this late.
-QUIET_START = 29e-9
-# warm-up cycles after the quiet start, and of the repeats of a run that has not settled
-WARM_STEPS = (2, 10, 20)
+# An offset run solves its own operating point with the pump nodes held at its case's solved point,
+# so the charge a cycle has settled from the first edges. One warm-up cycle at the centre then goes
+# before the aligned one, and the two make the settling check. Repeats of a run that has not settled
+# take more warm-up cycles.
+WARM_STEPS = (1, 10, 20)
 WARM_CYCLES = WARM_STEPS[0]
+# Where that operating point is not found, the run falls back to uic. ngspice then starts the charges
+# of the BSIM-CMG devices from zero bias whatever the .ic, so the first step pulls the bias nodes far
+# from their operating point (pbias at tt falls from 0.40 to 0.09 V). Their recovery sets the charge
+# a cycle for about 30 ns at ss, and it takes far fewer steps with the edges held off, so such a run
+# starts its edges this late.
+QUIET_START = 29e-9
+QUIET_WARM_STEPS = (2, 10, 20)
 CYCLES = 1
 SKEW = 10e-12
 # The bracket of three skews moves to each new estimate of the zero of charge until it holds it. The
@@ -39,8 +44,16 @@ SIGNALS = ["i(vhold)", "v(ref)", "v(div)", "v(phase_ok)"]
 MAX_STEP = 40e-12
 CHARGE_TOLERANCE = 1e-18
 
-# a run whose last two warm-up cycles differ by more than this is repeated with more of them
+# a run whose last warm-up cycle and aligned cycle differ by more than this is repeated with more warm-up
 SETTLED_FC = 0.01
+
+# The solved start may warn of a singular matrix on a device's internal node before gmin stepping
+# finds it, so that warning is taken only before the initial transient solution, which is then judged
+# against the case's own point (the held pump nodes) and a cleared PFD.
+SOLVED_START_FATAL = [pattern for pattern in FATAL_PATTERNS if pattern != r"singular matrix"] + [
+    r"gmin stepping failed", r"source stepping failed", r"iteration limit", r"no convergence"]
+INITIAL_SOLUTION = "Initial Transient Solution"
+START_TOLERANCE = 1e-3
 
 # divider edge minus reference edge at the sources, one segment each
 SEGMENTS = (0.0, SKEW, -SKEW)
@@ -62,6 +75,7 @@ class Offset:
     offset_ps: float
     input_skew_ps: float = 0.0
     runs: int = 1
+    quiet_starts: int = 0
 
 
 @dataclass
@@ -104,12 +118,19 @@ PUMP = f"\n.subckt pump up upb dn dnb {loop.ANALOG_PORTS}\n{loop.pump_blocks('up
 PUMP_IDLE = loop.analog_subckt()
 PUMP_NODES = ("xpll.nbias", "xpll.pbias", "xpll.dummy", "xpll.xbias.", "xpll.xcp.", "xpll.xcp_amp.")
 
+# receivers, PFD and lock window, with the ports that the offset deck gives them
+DETECTORS = ["xref_rx ref_in ref vdd 0 ref_rx",
+             "xdiv_rx div_in div vdd 0 ref_rx",
+             "xpfd ref div en 0 0 up upb dn dnb vdd 0 pfd",
+             "xlock up dn phase_ok vdd 0 lock_window",
+             "cphase phase_ok 0 1f"]
+
 # (instance, cell) of every device that takes an offset
 DETECTOR_CELLS = [("xref_rx", "ref_rx"), ("xdiv_rx", "ref_rx"), ("xpfd", "pfd"), ("xlock", "lock_window")]
 PUMP_CELLS = [("xpll.xbias", "bias"), ("xpll.xcp", "cp"), ("xpll.xcp_amp", "cp_amp")]
 
 
-def deck(corner, code, vhold, start, shifts, tag, control=(), first=START):
+def deck(corner, code, vhold, start, shifts, tag, control=(), first=START, uic=True):
     vdd = corner.vdd
     reference, divider = schedule(shifts, first)
     stop = stop_time(reference)
@@ -126,18 +147,18 @@ def deck(corner, code, vhold, start, shifts, tag, control=(), first=START):
              loop.logic_source("bias_en", "bias_en", 1, vdd)]
     for bit, value in enumerate(icp):
         lines.append(loop.logic_source(f"icp{bit}", f"icp{bit}", value, vdd))
-    lines += ["xref_rx ref_in ref vdd 0 ref_rx",
-              "xdiv_rx div_in div vdd 0 ref_rx",
-              "xpfd ref div en 0 0 up upb dn dnb vdd 0 pfd",
-              "xlock up dn phase_ok vdd 0 lock_window",
-              "cphase phase_ok 0 1f",
+    held = {name: value for name, value in start.items() if name.startswith(PUMP_NODES)}
+    guess = {name: value for name, value in start.items() if not name.startswith(PUMP_NODES)}
+    lines += [*DETECTORS,
               PUMP,
               "xpll up upb dn dnb bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 pump",
               f"vhold vctrl 0 {vhold}",
-              ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in start.items()),
+              ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in held.items()),
+              *([".nodeset " + operating_point.node_list(guess)] if guess else []),
               ".control",
               *control,
-              f"tran 1e-12 {deck_time(stop)[0]} 0 {MAX_STEP} uic",
+              f"save {' '.join(SIGNALS)}",
+              f"tran 1e-12 {deck_time(stop)[0]} 0 {MAX_STEP}" + (" uic" if uic else ""),
               f"wrdata {tag}.txt " + " ".join(SIGNALS),
               "echo DECK-END", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -163,12 +184,13 @@ class SettlingError(SimulationError):
 
 
 def segment_means(charges, warm=WARM_CYCLES):
-    """Mean charge of each segment, after the warm-up cycles."""
-    if len(charges) != warm + CYCLES * len(SEGMENTS):
-        raise SimulationError(f"{len(charges)} cycles of charge, not {warm + CYCLES * len(SEGMENTS)}")
-    if abs(charges[warm - 1] - charges[warm - 2]) > SETTLED_FC * 1e-15:
-        raise SettlingError(f"the charge a cycle is still settling: {charges[warm - 2] * 1e15:.4f} fC, "
-                            f"then {charges[warm - 1] * 1e15:.4f} fC")
+    """Mean charge of each segment, after the warm-up cycles, the last of which must match the aligned one."""
+    if warm < 1 or len(charges) != warm + CYCLES * len(SEGMENTS):
+        raise SimulationError(f"{len(charges)} cycles of charge after {warm} warm-up, "
+                              f"not {warm + CYCLES * len(SEGMENTS)}")
+    if abs(charges[warm] - charges[warm - 1]) > SETTLED_FC * 1e-15:
+        raise SettlingError(f"the charge a cycle is still settling: {charges[warm - 1] * 1e15:.4f} fC, "
+                            f"then {charges[warm] * 1e15:.4f} fC")
     return [float(np.mean(charges[warm + index * CYCLES:warm + (index + 1) * CYCLES]))
             for index in range(len(SEGMENTS))]
 
@@ -293,26 +315,109 @@ def until_settled(attempt, tag, counts=WARM_STEPS):
             if index == len(counts) - 1:
                 raise
             print(f"{tag}: {error} after {warm} warm-up cycles; repeated with {counts[index + 1]}", flush=True)
+        except SimulationError as error:
+            error.cpu_s = cpu + getattr(error, "cpu_s", 0.0)
+            raise
     raise SimulationError(f"{tag}: no warm-up count to run")
 
 
+def initial_solution(log):
+    """{node: volts} of the initial transient solution that ngspice prints, names in lower case."""
+    if INITIAL_SOLUTION not in log:
+        raise SimulationError("the run printed no initial transient solution")
+    values = {}
+    for line in log.split(INITIAL_SOLUTION, 1)[1].splitlines():
+        fields = line.split()
+        if len(fields) != 2:
+            if values:
+                break
+            continue
+        try:
+            values[fields[0].lower()] = float(fields[1])
+        except ValueError:
+            if values:
+                raise SimulationError(f"unparsed line in the initial transient solution: {line.strip()}")
+    if not values:
+        raise SimulationError("the initial transient solution holds no node")
+    return values
+
+
+def check_cleared(values, vdd, tag):
+    """Fail unless up and dn are low and upb and dnb high."""
+    missing = [name for name in ("up", "upb", "dn", "dnb") if name not in values]
+    if missing:
+        raise SimulationError(f"{tag} has no {', '.join(missing)}")
+    if max(values["up"], values["dn"]) > 0.1 * vdd or min(values["upb"], values["dnb"]) < 0.9 * vdd:
+        raise SimulationError(f"{tag} does not have the PFD cleared")
+
+
+def judge_start(log, start, vdd, tolerance=START_TOLERANCE):
+    """Fail unless the solved start holds the case's pump nodes, has the PFD cleared and warned only before it."""
+    if INITIAL_SOLUTION in log and "singular matrix" in log.split(INITIAL_SOLUTION, 1)[1].lower():
+        raise SimulationError("a singular matrix after the initial transient solution")
+    solution = initial_solution(log)
+    held = {name: value for name, value in start.items() if name.startswith(PUMP_NODES)}
+    missing = [name for name in held if name not in solution]
+    if missing:
+        raise SimulationError(f"the initial transient solution has no {', '.join(missing)}")
+    moved = {name: solution[name] - value for name, value in held.items()
+             if abs(solution[name] - value) > tolerance}
+    if moved:
+        name, error = max(moved.items(), key=lambda item: abs(item[1]))
+        raise SimulationError(f"the solved start leaves {name} {error * 1e3:.3g} mV from its operating point")
+    check_cleared(solution, vdd, "the solved start")
+
+
+def detector_start(corner, folder):
+    """Node voltages of the receivers, PFD and lock window before the first edge, nominal devices.
+
+    They start each offset run's operating point, so that it does not need gmin stepping.
+    """
+    folder = Path(folder)
+    lines = ["* receivers, PFD and lock window before the first edge", corner.includes(),
+             f"vsupply vdd 0 {corner.vdd}", "vreference ref_in 0 0", "vdivider div_in 0 0", "ven en 0 0",
+             *DETECTORS, ".control", "op", "wrdata detectors.txt all", "echo DECK-END", ".endc", ".end"]
+    (folder / "detectors.txt").unlink(missing_ok=True)
+    run = run_deck("\n".join(lines) + "\n", folder, "detectors", SOLVED_START_FATAL)
+    values = operating_point.read_values(folder / "detectors.txt")
+    check_cleared(values, corner.vdd, "the detectors' operating point")
+    driven = ("vdd", "ref_in", "div_in", "en")
+    return {name: value for name, value in values.items() if "#" not in name and name not in driven}, run.cpu_s
+
+
 def measure_run(corner, code, vhold, start, folder, tag, control=(), check=None, centre=0.0, label=None):
-    """One deck of divider edges at the centre, late and early, repeated with a longer warm-up if unsettled."""
+    """One deck of divider edges at the centre, late and early, repeated with a longer warm-up if unsettled.
+
+    Returns the bracket, the CPU seconds, the warm-up cycles and whether it fell back to a quiet start.
+    """
     label = label or tag
 
-    def attempt(warm):
+    def attempt(warm, solved=True):
         name = label if warm == WARM_STEPS[0] else f"{label}_warm{warm}"
+        name = name if solved else f"{name}_quiet"
+        first = START if solved else QUIET_START
         shifts = offset_shifts(warm, centre)
-        run = run_deck(deck(corner, code, vhold, start, shifts, tag, control, QUIET_START), folder / name, tag)
-        if check:
-            check(run.log)
+        text = deck(corner, code, vhold, start, shifts, tag, control, first, uic=not solved)
+        run = run_deck(text, folder / name, tag, SOLVED_START_FATAL if solved else FATAL_PATTERNS)
         try:
-            return analyse_bracket(folder / name / f"{tag}.txt", corner.vdd, warm, centre, QUIET_START), run.cpu_s
-        except SettlingError as error:
+            if solved:
+                judge_start(run.log, start, corner.vdd)
+            if check:
+                check(run.log)
+            return analyse_bracket(folder / name / f"{tag}.txt", corner.vdd, warm, centre, first), run.cpu_s
+        except SimulationError as error:
             error.cpu_s = run.cpu_s
             raise
 
-    return until_settled(attempt, label)
+    try:
+        return (*until_settled(attempt, label), False)
+    except SettlingError:
+        raise
+    except SimulationError as error:
+        print(f"{label}: {error}; run again from a quiet start under uic", flush=True)
+        cpu = getattr(error, "cpu_s", 0.0)
+    result, seconds, warm = until_settled(partial(attempt, solved=False), label, QUIET_WARM_STEPS)
+    return result, cpu + seconds, warm, True
 
 
 def measure_offset(corner, code, vhold, start, folder, tag, control=(), check=None):
@@ -330,8 +435,8 @@ def measure_offset(corner, code, vhold, start, folder, tag, control=(), check=No
     zero, slope, count = find_zero(bracket, tag)
     first, last = runs[0][0], runs[-1][0]
     result = Offset(code, first.charges[0] * 1e15, slope * 1e15 * 1e-12, zero * 1e12, last.input_skew * 1e12,
-                    count)
-    return result, sum(seconds for _, seconds, _ in runs), max(warm for _, _, warm in runs)
+                    count, sum(quiet for *_, quiet in runs))
+    return result, sum(seconds for _, seconds, _, _ in runs), max(warm for _, _, warm, _ in runs)
 
 
 # mismatch seeds
@@ -478,6 +583,9 @@ def main():
     cases = [(f"code{code:02d}", code, 0) for code in codes] + [(f"seed{seed:02d}", trim, seed) for seed in SEEDS]
     starts, seconds = operating_points(corner, vhold, folder / "operating_points", cases, pump_paths, nominal)
     cpu += seconds
+    detectors, seconds = detector_start(corner, folder / "detectors")
+    cpu += seconds
+    starts = {tag: {**detectors, **start} for tag, start in starts.items()}
 
     # the window sweeps, every code and every seed, on this bench's core and on idle ones
     jobs = [partial(lock_window, corner, trim, vhold, nominal, folder)]
@@ -487,6 +595,7 @@ def main():
     (lead, lag, window_cpu), *measured = pool.run_all(jobs)
     cpu += window_cpu + sum(run_cpu for _, run_cpu, _ in measured)
     report("warm_cycles_max", max(warm for _, _, warm in measured))
+    report("quiet_starts", sum(result.quiet_starts for result, _, _ in measured))
 
     results = [result for result, _, _ in measured[:len(codes)]]
     for result in results:

@@ -6,7 +6,7 @@ import pytest
 from benches import offset
 from pllsim import loop, operating_point
 from pllsim.corner import Corner
-from pllsim.spice import SimulationError
+from pllsim.spice import SimulationError, failed
 
 PERIOD = offset.PERIOD
 CURRENT = 20e-6
@@ -192,14 +192,31 @@ def test_a_recentred_run_warms_up_and_brackets_around_its_centre():
 # segments
 
 def test_segment_means_skip_the_warm_cycles():
-    charges = [9e-15] * offset.WARM_CYCLES + [1.0, 3.0, -2.0]
-    assert offset.segment_means(charges) == pytest.approx([1.0, 3.0, -2.0])
+    charges = [9e-15] * (offset.WARM_CYCLES - 1) + [1.004e-15, 1e-15, 3e-15, -2e-15]
+    assert offset.segment_means(charges) == pytest.approx([1e-15, 3e-15, -2e-15])
 
 
 def test_segment_means_fail_while_the_charge_settles():
-    charges = [0.0] * (offset.WARM_CYCLES - 1) + [0.05e-15, 1.0, 3.0, -2.0]
+    charges = [0.0] * offset.WARM_CYCLES + [0.05e-15, 1e-15, -2e-15]
     with pytest.raises(SimulationError):
         offset.segment_means(charges)
+
+
+@pytest.mark.parametrize("moved", [0.02e-15, -0.02e-15])
+def test_the_settling_check_compares_the_last_warm_cycle_with_the_aligned_one(moved):
+    settled = [0.3e-15] * offset.WARM_CYCLES + [0.3e-15, 1e-15, -2e-15]
+    assert offset.segment_means(settled) == pytest.approx([0.3e-15, 1e-15, -2e-15])
+    earlier = [0.3e-15 + moved] + settled[1:]
+    if offset.WARM_CYCLES > 1:
+        assert offset.segment_means(earlier) == pytest.approx([0.3e-15, 1e-15, -2e-15])
+    last = settled[:offset.WARM_CYCLES - 1] + [0.3e-15 + moved] + settled[offset.WARM_CYCLES:]
+    with pytest.raises(offset.SettlingError):
+        offset.segment_means(last)
+
+
+def test_segment_means_need_a_warm_cycle():
+    with pytest.raises(SimulationError):
+        offset.segment_means([1e-15, 3e-15, -2e-15], 0)
 
 
 def test_segment_means_fail_on_a_short_run():
@@ -247,17 +264,26 @@ def pwl_times(deck, source):
     return np.array(values[0::2]), np.array(values[1::2])
 
 
+TT = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1.5e-16, "", Path("header.spice"), Path("cells.spice"), Path("."))
+
+
 @pytest.mark.parametrize("first", [offset.START, offset.QUIET_START])
 def test_the_deck_enables_the_pfd_before_its_first_edge(first):
-    corner = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1.5e-16, "", Path("header.spice"), Path("cells.spice"), Path("."))
     shifts = offset.offset_shifts()
-    deck = offset.deck(corner, 21, 0.35, {"xpll.nbias": 0.22}, shifts, "code21", first=first)
+    deck = offset.deck(TT, 21, 0.35, {"xpll.nbias": 0.22}, shifts, "code21", first=first)
     times, values = pwl_times(deck, "vreference")
     first_rise = times[np.flatnonzero(values > 0)[0]]
     assert first_rise == pytest.approx(first + loop.EDGE / 2)
     enable, _ = pwl_times(deck, "ven")
     assert enable[1] == pytest.approx(first / 2)
     assert f" 0 {offset.MAX_STEP} uic" in deck
+
+
+def test_a_solved_start_holds_the_pump_nodes_without_uic():
+    deck = offset.deck(TT, 21, 0.35, {"xpll.nbias": 0.22}, offset.offset_shifts(), "code21", uic=False)
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert tran.endswith(f" 0 {offset.MAX_STEP}")
+    assert ".ic v(xpll.nbias)=0.22" in deck
 
 
 def write_pump_run(path, rises, charges, vdd=0.7, step=1e-12):
@@ -275,18 +301,19 @@ def write_pump_run(path, rises, charges, vdd=0.7, step=1e-12):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def test_a_run_is_read_at_its_quiet_start(tmp_path):
-    warm = offset.WARM_CYCLES
-    rises, _ = offset.schedule(offset.offset_shifts(warm), offset.QUIET_START)
+@pytest.mark.parametrize("first, other, warm", [(offset.START, offset.QUIET_START, offset.WARM_CYCLES),
+                                                (offset.QUIET_START, offset.START, offset.QUIET_WARM_STEPS[0])])
+def test_a_run_is_read_from_its_own_first_edge(tmp_path, first, other, warm):
+    rises, _ = offset.schedule(offset.offset_shifts(warm), first)
     segments = [0.1e-15, 0.3e-15, -0.2e-15]
     write_pump_run(tmp_path / "run.txt", rises, [0.1e-15] * warm + segments)
-    bracket = offset.analyse_bracket(tmp_path / "run.txt", 0.7, warm, first=offset.QUIET_START)
+    bracket = offset.analyse_bracket(tmp_path / "run.txt", 0.7, warm, first=first)
     assert bracket.charges == pytest.approx(segments, rel=1e-3)
     assert bracket.input_skew == pytest.approx(0.0, abs=0.05e-12)
     with pytest.raises(SimulationError):
-        offset.analyse_bracket(tmp_path / "run.txt", 0.7, warm + 1, first=offset.QUIET_START)
+        offset.analyse_bracket(tmp_path / "run.txt", 0.7, warm + 1, first=first)
     with pytest.raises(SimulationError):
-        offset.analyse_bracket(tmp_path / "run.txt", 0.7, warm, first=offset.START)
+        offset.analyse_bracket(tmp_path / "run.txt", 0.7, warm, first=other)
 
 
 # seeds
@@ -399,8 +426,8 @@ def test_least_level_fails_on_an_empty_window():
 
 def test_segment_means_take_their_own_warm_up():
     warm = offset.WARM_CYCLES + 2
-    charges = [0.0] * warm + [1.0, 3.0, -2.0]
-    assert offset.segment_means(charges, warm) == pytest.approx([1.0, 3.0, -2.0])
+    charges = [1e-15] * warm + [1e-15, 3e-15, -2e-15]
+    assert offset.segment_means(charges, warm) == pytest.approx([1e-15, 3e-15, -2e-15])
     with pytest.raises(SimulationError):
         offset.segment_means(charges)
 
@@ -451,6 +478,131 @@ def test_another_failure_is_not_repeated():
 
 
 def test_segment_means_raise_a_settling_error_that_can_be_repeated():
-    charges = [0.0] * (offset.WARM_CYCLES - 1) + [0.05e-15, 1.0, 3.0, -2.0]
+    charges = [0.0] * offset.WARM_CYCLES + [0.05e-15, 1e-15, -2e-15]
     with pytest.raises(offset.SettlingError):
         offset.segment_means(charges)
+
+
+# solved start
+
+def start_log(values, before="", after=""):
+    """A run log with ngspice's initial transient solution table of the given nodes."""
+    rows = "\n".join(f"{name:<38}{value:>12g}" for name, value in values.items())
+    return (f"Using SPARSE 1.3 as Direct Linear Solver\n{before}\nInitial Transient Solution\n"
+            f"--------------------------\n\nNode                                   Voltage\n"
+            f"----                                   -------\n{rows}\n\n{after}No. of Data Rows : 1862\nDECK-END\n")
+
+
+PUMP_START = {"xpll.nbias": 0.2216, "xpll.pbias": 0.3959, "xpll.dummy": 0.3568}
+CLEARED = {"up": 1.7e-6, "upb": 0.699998, "dn": 1.7e-6, "dnb": 0.699998}
+
+
+def test_initial_solution_reads_every_node():
+    values = offset.initial_solution(start_log({**CLEARED, **PUMP_START, "vsupply#branch": -3.3e-4}))
+    assert values["xpll.pbias"] == pytest.approx(0.3959)
+    assert values["vsupply#branch"] == pytest.approx(-3.3e-4)
+    assert len(values) == 8
+
+
+@pytest.mark.parametrize("log", ["Using SPARSE 1.3\nDECK-END\n",
+                                 "Initial Transient Solution\n-----\n\nDECK-END\n",
+                                 "Initial Transient Solution\nup 1e-6\nupb 0.7x\n"])
+def test_initial_solution_fails_when_missing_empty_or_garbled(log):
+    with pytest.raises(SimulationError):
+        offset.initial_solution(log)
+
+
+def test_a_start_at_the_cases_point_with_the_pfd_cleared_passes():
+    warned = "Warning: singular matrix:  check node n.xlock.nload2#di\nNote: Dynamic gmin stepping completed\n"
+    offset.judge_start(start_log({**CLEARED, **PUMP_START}, before=warned), PUMP_START, 0.7)
+
+
+@pytest.mark.parametrize("node, error", [("xpll.pbias", 2e-3), ("xpll.dummy", -2e-3)])
+def test_a_start_away_from_the_cases_point_fails(node, error):
+    moved = {**PUMP_START, node: PUMP_START[node] + error}
+    with pytest.raises(SimulationError, match=node):
+        offset.judge_start(start_log({**CLEARED, **moved}), PUMP_START, 0.7)
+
+
+@pytest.mark.parametrize("pin, level", [("up", 0.7), ("dn", 0.4), ("upb", 0.0), ("dnb", 0.3)])
+def test_a_start_without_the_pfd_cleared_fails(pin, level):
+    with pytest.raises(SimulationError, match="PFD"):
+        offset.judge_start(start_log({**CLEARED, pin: level, **PUMP_START}), PUMP_START, 0.7)
+
+
+def test_a_start_missing_a_node_or_warning_after_it_fails():
+    with pytest.raises(SimulationError, match="xpll.dummy"):
+        offset.judge_start(start_log({**CLEARED, "xpll.nbias": 0.2216, "xpll.pbias": 0.3959}), PUMP_START, 0.7)
+    late = "Warning: singular matrix:  check node n.xpll.xcp.nup#t\n"
+    with pytest.raises(SimulationError, match="singular"):
+        offset.judge_start(start_log({**CLEARED, **PUMP_START}, after=late), PUMP_START, 0.7)
+
+
+class FakeRun:
+    def __init__(self, log, cpu_s):
+        self.log = log
+        self.cpu_s = cpu_s
+
+
+def fake_runs(monkeypatch, solved_fails, unsettled=()):
+    """run_deck and analyse_bracket stand-ins; returns the (uic, warm, first) of every deck run."""
+    calls = []
+
+    def run_deck(text, folder, tag, fatal):
+        uic = next(line for line in text.splitlines() if line.startswith("tran ")).endswith(" uic")
+        calls.append([uic, None, None])
+        if solved_fails and not uic:
+            raise failed("gmin stepping failed", 4.0)
+        return FakeRun(start_log({**CLEARED, **PUMP_START}), 10.0)
+
+    def analyse_bracket(path, vdd, warm, centre, first):
+        calls[-1][1:] = [warm, first]
+        if warm in unsettled:
+            raise offset.SettlingError("still settling")
+        return offset.Bracket((0.1e-15, 0.3e-15, -0.1e-15), 0.0)
+
+    monkeypatch.setattr(offset, "run_deck", run_deck)
+    monkeypatch.setattr(offset, "analyse_bracket", analyse_bracket)
+    return calls
+
+
+def test_a_run_starts_from_its_solved_point(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, solved_fails=False)
+    bracket, cpu, warm, quiet = offset.measure_run(TT, 21, 0.35, PUMP_START, tmp_path, "code21")
+    assert calls == [[False, offset.WARM_CYCLES, offset.START]]
+    assert (cpu, warm, quiet) == (10.0, offset.WARM_CYCLES, False)
+
+
+def test_a_run_whose_start_is_not_found_falls_back_to_a_quiet_start(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, solved_fails=True)
+    bracket, cpu, warm, quiet = offset.measure_run(TT, 21, 0.35, PUMP_START, tmp_path, "seed06")
+    assert calls == [[False, None, None], [True, offset.QUIET_WARM_STEPS[0], offset.QUIET_START]]
+    assert (cpu, warm, quiet) == (14.0, offset.QUIET_WARM_STEPS[0], True)
+
+
+def test_an_unsettled_solved_run_takes_more_warm_up_and_does_not_fall_back(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, solved_fails=False, unsettled=(offset.WARM_STEPS[0],))
+    _, cpu, warm, quiet = offset.measure_run(TT, 21, 0.35, PUMP_START, tmp_path, "seed01")
+    assert [call[0] for call in calls] == [False, False]
+    assert (cpu, warm, quiet) == (20.0, offset.WARM_STEPS[1], False)
+
+
+def test_pump_nodes_are_held_and_the_others_only_guessed():
+    start = {**PUMP_START, "xpfd.clear": 0.7, "phase_ok": 0.0}
+    deck = offset.deck(TT, 21, 0.35, start, offset.offset_shifts(), "code21", uic=False)
+    lines = deck.splitlines()
+    held = next(line for line in lines if line.startswith(".ic "))
+    guessed = next(line for line in lines if line.startswith(".nodeset "))
+    assert all(f"v({name})" in held for name in PUMP_START) and "xpfd" not in held
+    assert "v(xpfd.clear)=0.7" in guessed and "v(phase_ok)=0" in guessed and "xpll" not in guessed
+    assert lines.index(f"save {' '.join(offset.SIGNALS)}") == lines.index(next(line for line in lines
+                                                                              if line.startswith("tran "))) - 1
+
+
+def test_the_detectors_start_cleared_at_tt(tmp_path):
+    from kit_corner import kit_corner
+    corner = kit_corner(tmp_path / "kit", ("ref_rx", "pfd", "lock_window"))
+    values, cpu = offset.detector_start(corner, tmp_path / "detectors")
+    assert max(values["up"], values["dn"]) < 0.07 and min(values["upb"], values["dnb"]) > 0.63
+    assert "xpfd.clear" in values and "phase_ok" in values and cpu > 0
+    assert not any("#" in name or name in ("vdd", "en", "ref_in", "div_in") for name in values)
