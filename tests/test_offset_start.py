@@ -1,4 +1,5 @@
 import numpy as np
+import pytest
 from kit_corner import kit_corner
 
 from benches import offset
@@ -40,3 +41,24 @@ def test_the_bias_leaves_its_start_and_is_back_before_the_first_cycle(tmp_path):
     first_cycle = time >= offset.QUIET_START - offset.PERIOD / 4
     for name, error in errors.items():
         assert np.max(np.abs(error[first_cycle])) < 0.1e-3, name
+
+
+def test_a_solved_start_reads_the_offset_of_the_quiet_start(tmp_path):
+    """Code 23 at tt, the trimmed code and lock voltage of the bench there, both ways."""
+    code, vctrl = 23, 0.357062
+    corner = kit_corner(tmp_path / "kit", ("ref_rx", "pfd", "lock_window", "bias", "cp", "cp_amp"))
+    start = offset.start_voltages(loop.analog_operating_point(corner, code, vctrl, tmp_path / "op", offset.PUMP_IDLE,
+                                                              needed=("xpll.pbias", "xpll.dummy")))
+    detectors, _ = offset.detector_start(corner, tmp_path / "detectors")
+    solved, _, warm, quiet = offset.measure_run(corner, code, vctrl, {**detectors, **start}, tmp_path, "solved")
+    assert (warm, quiet) == (offset.WARM_CYCLES, False)
+
+    warm = offset.QUIET_WARM_STEPS[0]
+    deck = offset.deck(corner, code, vctrl, start, offset.offset_shifts(warm), "quiet", first=offset.QUIET_START)
+    run_deck(deck, tmp_path / "quiet", "quiet")
+    before = offset.analyse_bracket(tmp_path / "quiet" / "quiet.txt", corner.vdd, warm, first=offset.QUIET_START)
+
+    zero_solved, slope_solved = offset.bracket_zero(0.0, solved.charges)
+    zero_before, slope_before = offset.bracket_zero(0.0, before.charges)
+    assert abs(zero_solved - zero_before) < 0.05e-12
+    assert slope_solved == pytest.approx(slope_before, rel=0.005)
