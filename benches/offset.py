@@ -374,14 +374,21 @@ def detector_start(corner, folder):
     They start each offset run's operating point, so that it does not need gmin stepping.
     """
     folder = Path(folder)
+    # The inputs go through the offset deck's source resistors, since at ff and -40 C no point was
+    # found with ref_in and div_in tied straight to a 0 V source.
     lines = ["* receivers, PFD and lock window before the first edge", corner.includes(),
-             f"vsupply vdd 0 {corner.vdd}", "vreference ref_in 0 0", "vdivider div_in 0 0", "ven en 0 0",
+             f"vsupply vdd 0 {corner.vdd}",
+             "vreference reference_source 0 0",
+             f"rreference reference_source ref_in {{{loop.SOURCE_OHMS}*rscale}}",
+             "vdivider divider_source 0 0",
+             f"rdivider divider_source div_in {{{loop.SOURCE_OHMS}*rscale}}",
+             loop.logic_source("en", "en", 0, corner.vdd),
              *DETECTORS, ".control", "op", "wrdata detectors.txt all", "echo DECK-END", ".endc", ".end"]
     (folder / "detectors.txt").unlink(missing_ok=True)
     run = run_deck("\n".join(lines) + "\n", folder, "detectors", SOLVED_START_FATAL)
     values = operating_point.read_values(folder / "detectors.txt")
     check_cleared(values, corner.vdd, "the detectors' operating point")
-    driven = ("vdd", "ref_in", "div_in", "en")
+    driven = ("vdd", "reference_source", "divider_source", "en_drive")
     return {name: value for name, value in values.items() if "#" not in name and name not in driven}, run.cpu_s
 
 
@@ -583,7 +590,12 @@ def main():
     cases = [(f"code{code:02d}", code, 0) for code in codes] + [(f"seed{seed:02d}", trim, seed) for seed in SEEDS]
     starts, seconds = operating_points(corner, vhold, folder / "operating_points", cases, pump_paths, nominal)
     cpu += seconds
-    detectors, seconds = detector_start(corner, folder / "detectors")
+    try:
+        detectors, seconds = detector_start(corner, folder / "detectors")
+    except SimulationError as error:
+        # only a start value is lost: every run then finds its point by gmin stepping, or falls back
+        print(f"detectors' operating point: {error}; the runs start without it", flush=True)
+        detectors, seconds = {}, getattr(error, "cpu_s", 0.0)
     cpu += seconds
     starts = {tag: {**detectors, **start} for tag, start in starts.items()}
 

@@ -605,4 +605,5 @@ def test_the_detectors_start_cleared_at_tt(tmp_path):
     values, cpu = offset.detector_start(corner, tmp_path / "detectors")
     assert max(values["up"], values["dn"]) < 0.07 and min(values["upb"], values["dnb"]) > 0.63
     assert "xpfd.clear" in values and "phase_ok" in values and cpu > 0
-    assert not any("#" in name or name in ("vdd", "en", "ref_in", "div_in") for name in values)
+    assert not any("#" in name or name in ("vdd", "reference_source", "divider_source", "en_drive") for name in values)
+    assert "ref_in" in values and "en" in values
