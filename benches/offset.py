@@ -47,11 +47,11 @@ CHARGE_TOLERANCE = 1e-18
 # a run whose last warm-up cycle and aligned cycle differ by more than this is repeated with more warm-up
 SETTLED_FC = 0.01
 
-# The solved start may warn of a singular matrix on a device's internal node before gmin stepping
-# finds it, so that warning is taken only before the initial transient solution, which is then judged
-# against the case's own point (the held pump nodes) and a cleared PFD.
-SOLVED_START_FATAL = [pattern for pattern in FATAL_PATTERNS if pattern != r"singular matrix"] + [
-    r"gmin stepping failed", r"source stepping failed", r"iteration limit", r"no convergence"]
+# The solved start may warn of a singular matrix on a device's internal node, or fail in dynamic gmin
+# stepping, before true gmin or source stepping finds it. So the warning is taken only before the
+# initial transient solution, which is then judged against the case's own point (the held pump
+# nodes) and a cleared PFD.
+SOLVED_START_FATAL = operating_point.SOLVE_FATAL
 INITIAL_SOLUTION = "Initial Transient Solution"
 START_TOLERANCE = 1e-3
 

@@ -559,4 +559,38 @@ Every compared figure lies inside its tolerance. The largest moves are 0.023 ps 
 
 ### Tried and dropped
 
-We also tried a transient that solves its own operating point (no uic, the same .ic on the pump nodes). The charge a cycle was settled from the first cycle (0.0323 fC within 0.0002 fC for code 23 at tt, 27 s of CPU with four warm-up cycles). But the operating point of the whole deck failed for seed 6 at ff, where gmin and source stepping both failed, and it warned of a singular matrix at internal nodes of the lock window for code 14 and seed 1 at ss, so it was dropped. KLU took 6% more CPU than the sparse solver on one run and moved the zero by 0.015 ps. A 100 ps step limit took more CPU than 40 ps. Starting each code and seed from the trimmed code's settled state gains nothing, for the reason given above.
+We also tried a transient that solves its own operating point (no uic, the same .ic on the pump nodes). The charge a cycle was settled from the first cycle (0.0323 fC within 0.0002 fC for code 23 at tt, 27 s of CPU with four warm-up cycles). But the operating point of the whole deck failed for seed 6 at ff, where gmin and source stepping both failed, and it warned of a singular matrix at internal nodes of the lock window for code 14 and seed 1 at ss, so it was dropped then. It is now the normal start, with a start value for every node of the receivers, PFD and lock window, a judge of the point it finds and the quiet start kept for a point that is not found (next section). KLU took 6% more CPU than the sparse solver on one run and moved the zero by 0.015 ps. A 100 ps step limit took more CPU than 40 ps. Starting each code and seed from the trimmed code's settled state gains nothing, for the reason given above.
+
+## Offset runs from a solved start
+
+Each code and seed run now finds its own operating point at the start of the transient instead of running under uic. The pump nodes (bias, cp and cp_amp under xpll) are held by .ic at the case's point from the bench's deck of operating points, so the bias starts where it belongs and the devices' charges agree with it. The receivers, PFD and lock window take a .nodeset from one operating point of those cells alone, with nominal devices, both inputs low and the PFD disabled, which the bench solves once (detector_start, about 0.3 s of CPU). Without that nodeset each run warned of a singular matrix at internal nodes of the lock window and of the pump's up delay and went through gmin stepping, which took about 1 s at tt. With it no offset run at tt, ss or ff needed gmin stepping.
+
+The first edges come at 1 ns, as in the window sweeps. One warm-up cycle at the centre goes before the aligned cycle, and the settling check now compares those two, which see the same skew, against the same 0.01 fC. Before, it compared two warm-up cycles and read the aligned cycle after them. A run that still moves is repeated with 10 and then 20 warm-up cycles, as before. Every deck now saves only the four signals that the bench reads. That took about 4% off a run and left its charges the same in every printed digit.
+
+The point that ngspice finds is judged before the run is read. A singular-matrix warning passes only before the initial transient solution. That table must hold every held pump node within 1 mV of the case's point, with up and dn low and upb and dnb high. A run whose point is not found, or that fails the judge, prints a line and runs again from the quiet start under uic with two warm-up cycles, exactly as before this change. The bench prints how many runs did so (quiet_starts). No run did at any corner.
+
+These single runs of code 20 at tt come from a scratch script around benches.offset (deck, run_deck and the charge a cycle), started from the deck and point of the bench's run, on the schematic netlists and a machine loaded to 10 to 15 on its 8 cores:
+
+| Run of code 20 at tt | Time points | CPU (s) | Charge a cycle, from the first (fC) |
+|---|---|---|---|
+| quiet start under uic, two warm-up cycles (before) | 2,676 | 28.2 | 0.02567, 0.02478, then 0.02449 aligned |
+| solved start, two warm-up cycles | 1,862 | 22.5 | 0.02502, 0.02480, then 0.02481 aligned |
+| solved start, one warm-up cycle | 1,525 | 17.1 | 0.02502, then 0.02480 aligned |
+| the same, saving four signals | 1,525 | 16.6 | the same |
+| the same with the detectors' nodeset (run beside the row above, which took 17.7 s then) | 1,520 | 15.5 | 0.02473, then 0.02457 aligned |
+
+The start under uic was still falling by 0.0003 fC a cycle when it read the aligned cycle, while the solved start had settled within 0.00001 fC after its first cycle. The window sweeps keep their start under uic. From a solved start the coarse sweep at tt took 8,775 time points against 8,880 and the same CPU, so only the saved signals changed there. A 3e-18 C charge tolerance would have cut the coarse sweep by 17%, but it moved a pin skew by 0.05 ps and the charges by up to 0.0007 fC from one cycle to the next, so it was not taken. Larger step limits (80 and 200 ps) on the solved start cut the time points but not the CPU, and made the charge scatter more.
+
+### Tolerance
+
+Every offset that the bench prints (each code, the trimmed code, the worst code, each seed at the PFD pins and the worst seed) may move by at most 0.05 ps, as in the change before. The window thresholds may move by at most 0.05 ps, offset_seed_margin_ps by 0.1 ps and offset_seed_sigma_ps by 0.02 ps. current_ua may move by 0.5% and a printed charge by 0.002 fC. The counts (trimmed code, runs of each code and seed, mismatch devices) and vctrl_mv must not move, and warm_cycles_max reads 1 where it read 2. tests/test_offset_start.py runs code 23 at tt both ways and holds the offset to 0.05 ps and the current to 0.5%.
+
+### Bench figures before and after
+
+The figures before come from `signoff sim signoff/pll.toml offset --corner tt --out build/base_tt` (and ss, ff) on commit 56fdbf4, whose bench and cells are those of the clean-clone CI run of 8cf283f. Its tt run printed exactly the figures of the note's table above and of README. The figures after come from `signoff sim signoff/pll.toml offset --corner tt --out build/offset_tt2` (and build/offset_ss, build/offset_ff) at commit 8f42c36. All are schematic figures, and the runs went two at a time beside the other benches of the machine, at a load of 8 to 15 on its 8 cores.
+
+FIGURES_TABLE
+
+CODES_TABLE
+
+CPU_TEXT
