@@ -75,6 +75,7 @@ class Offset:
     offset_ps: float
     input_skew_ps: float = 0.0
     runs: int = 1
+    held_starts: int = 0
     quiet_starts: int = 0
 
 
@@ -130,7 +131,7 @@ DETECTOR_CELLS = [("xref_rx", "ref_rx"), ("xdiv_rx", "ref_rx"), ("xpfd", "pfd"),
 PUMP_CELLS = [("xpll.xbias", "bias"), ("xpll.xcp", "cp"), ("xpll.xcp_amp", "cp_amp")]
 
 
-def deck(corner, code, vhold, start, shifts, tag, control=(), first=START, uic=True):
+def deck(corner, code, vhold, start, shifts, tag, control=(), first=START, uic=True, hold=False):
     vdd = corner.vdd
     reference, divider = schedule(shifts, first)
     stop = stop_time(reference)
@@ -147,8 +148,8 @@ def deck(corner, code, vhold, start, shifts, tag, control=(), first=START, uic=T
              loop.logic_source("bias_en", "bias_en", 1, vdd)]
     for bit, value in enumerate(icp):
         lines.append(loop.logic_source(f"icp{bit}", f"icp{bit}", value, vdd))
-    held = {name: value for name, value in start.items() if name.startswith(PUMP_NODES)}
-    guess = {name: value for name, value in start.items() if not name.startswith(PUMP_NODES)}
+    held = {name: value for name, value in start.items() if hold or name.startswith(PUMP_NODES)}
+    guess = {name: value for name, value in start.items() if name not in held}
     lines += [*DETECTORS,
               PUMP,
               "xpll up upb dn dnb bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 pump",
@@ -392,22 +393,29 @@ def detector_start(corner, folder):
     return {name: value for name, value in values.items() if "#" not in name and name not in driven}, run.cpu_s
 
 
+# ways to start a run, in the order they are tried: the detectors' nodes guessed, then held, then uic
+SOLVED, HELD, QUIET = "solved", "held", "quiet"
+FALLBACKS = {SOLVED: (HELD, "with the detectors' nodes held"), HELD: (QUIET, "from a quiet start under uic")}
+
+
 def measure_run(corner, code, vhold, start, folder, tag, control=(), check=None, centre=0.0, label=None):
     """One deck of divider edges at the centre, late and early, repeated with a longer warm-up if unsettled.
 
-    Returns the bracket, the CPU seconds, the warm-up cycles and whether it fell back to a quiet start.
+    A seed whose lock window has no operating point that ngspice finds from the guessed start (seed 5
+    at ff) is run again with every detector node held at its nominal point through the search, and
+    then from the quiet start. Returns the bracket, the CPU seconds, the warm-up cycles and the start.
     """
     label = label or tag
 
-    def attempt(warm, solved=True):
+    def attempt(warm, way=SOLVED):
         name = label if warm == WARM_STEPS[0] else f"{label}_warm{warm}"
-        name = name if solved else f"{name}_quiet"
-        first = START if solved else QUIET_START
+        name = name if way == SOLVED else f"{name}_{way}"
+        first = QUIET_START if way == QUIET else START
         shifts = offset_shifts(warm, centre)
-        text = deck(corner, code, vhold, start, shifts, tag, control, first, uic=not solved)
-        run = run_deck(text, folder / name, tag, SOLVED_START_FATAL if solved else FATAL_PATTERNS)
+        text = deck(corner, code, vhold, start, shifts, tag, control, first, uic=way == QUIET, hold=way == HELD)
+        run = run_deck(text, folder / name, tag, FATAL_PATTERNS if way == QUIET else SOLVED_START_FATAL)
         try:
-            if solved:
+            if way != QUIET:
                 judge_start(run.log, start, corner.vdd)
             if check:
                 check(run.log)
@@ -416,15 +424,21 @@ def measure_run(corner, code, vhold, start, folder, tag, control=(), check=None,
             error.cpu_s = run.cpu_s
             raise
 
-    try:
-        return (*until_settled(attempt, label), False)
-    except SettlingError:
-        raise
-    except SimulationError as error:
-        print(f"{label}: {error}; run again from a quiet start under uic", flush=True)
-        cpu = getattr(error, "cpu_s", 0.0)
-    result, seconds, warm = until_settled(partial(attempt, solved=False), label, QUIET_WARM_STEPS)
-    return result, cpu + seconds, warm, True
+    cpu = 0.0
+    way = SOLVED
+    while True:
+        counts = QUIET_WARM_STEPS if way == QUIET else WARM_STEPS
+        try:
+            result, seconds, warm = until_settled(partial(attempt, way=way), label, counts)
+            return result, cpu + seconds, warm, way
+        except SettlingError:
+            raise
+        except SimulationError as error:
+            if way not in FALLBACKS:
+                raise
+            way, how = FALLBACKS[way]
+            print(f"{label}: {error}; run again {how}", flush=True)
+            cpu += getattr(error, "cpu_s", 0.0)
 
 
 def measure_offset(corner, code, vhold, start, folder, tag, control=(), check=None):
@@ -442,7 +456,7 @@ def measure_offset(corner, code, vhold, start, folder, tag, control=(), check=No
     zero, slope, count = find_zero(bracket, tag)
     first, last = runs[0][0], runs[-1][0]
     result = Offset(code, first.charges[0] * 1e15, slope * 1e15 * 1e-12, zero * 1e12, last.input_skew * 1e12,
-                    count, sum(quiet for *_, quiet in runs))
+                    count, sum(way == HELD for *_, way in runs), sum(way == QUIET for *_, way in runs))
     return result, sum(seconds for _, seconds, _, _ in runs), max(warm for _, _, warm, _ in runs)
 
 
@@ -607,6 +621,7 @@ def main():
     (lead, lag, window_cpu), *measured = pool.run_all(jobs)
     cpu += window_cpu + sum(run_cpu for _, run_cpu, _ in measured)
     report("warm_cycles_max", max(warm for _, _, warm in measured))
+    report("held_starts", sum(result.held_starts for result, _, _ in measured))
     report("quiet_starts", sum(result.quiet_starts for result, _, _ in measured))
 
     results = [result for result, _, _ in measured[:len(codes)]]

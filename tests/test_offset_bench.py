@@ -544,20 +544,29 @@ class FakeRun:
         self.cpu_s = cpu_s
 
 
-def fake_runs(monkeypatch, solved_fails, unsettled=()):
-    """run_deck and analyse_bracket stand-ins; returns the (uic, warm, first) of every deck run."""
+def fake_runs(monkeypatch, failing=()):
+    """run_deck and analyse_bracket stand-ins; returns [way, warm, first] of every deck run.
+
+    failing: the ways of starting whose operating point is not found, or warm-up counts that leave
+    the charge settling.
+    """
     calls = []
 
     def run_deck(text, folder, tag, fatal):
-        uic = next(line for line in text.splitlines() if line.startswith("tran ")).endswith(" uic")
-        calls.append([uic, None, None])
-        if solved_fails and not uic:
+        lines = text.splitlines()
+        held = next(line for line in lines if line.startswith(".ic "))
+        if next(line for line in lines if line.startswith("tran ")).endswith(" uic"):
+            way = offset.QUIET
+        else:
+            way = offset.HELD if "xpfd.clear" in held else offset.SOLVED
+        calls.append([way, None, None])
+        if way in failing:
             raise failed("gmin stepping failed", 4.0)
         return FakeRun(start_log({**CLEARED, **PUMP_START}), 10.0)
 
     def analyse_bracket(path, vdd, warm, centre, first):
         calls[-1][1:] = [warm, first]
-        if warm in unsettled:
+        if warm in failing:
             raise offset.SettlingError("still settling")
         return offset.Bracket((0.1e-15, 0.3e-15, -0.1e-15), 0.0)
 
@@ -566,25 +575,49 @@ def fake_runs(monkeypatch, solved_fails, unsettled=()):
     return calls
 
 
+WHOLE_START = {**PUMP_START, "xpfd.clear": 0.7}
+
+
 def test_a_run_starts_from_its_solved_point(monkeypatch, tmp_path):
-    calls = fake_runs(monkeypatch, solved_fails=False)
-    bracket, cpu, warm, quiet = offset.measure_run(TT, 21, 0.35, PUMP_START, tmp_path, "code21")
-    assert calls == [[False, offset.WARM_CYCLES, offset.START]]
-    assert (cpu, warm, quiet) == (10.0, offset.WARM_CYCLES, False)
+    calls = fake_runs(monkeypatch)
+    bracket, cpu, warm, way = offset.measure_run(TT, 21, 0.35, WHOLE_START, tmp_path, "code21")
+    assert calls == [[offset.SOLVED, offset.WARM_CYCLES, offset.START]]
+    assert (cpu, warm, way) == (10.0, offset.WARM_CYCLES, offset.SOLVED)
 
 
-def test_a_run_whose_start_is_not_found_falls_back_to_a_quiet_start(monkeypatch, tmp_path):
-    calls = fake_runs(monkeypatch, solved_fails=True)
-    bracket, cpu, warm, quiet = offset.measure_run(TT, 21, 0.35, PUMP_START, tmp_path, "seed06")
-    assert calls == [[False, None, None], [True, offset.QUIET_WARM_STEPS[0], offset.QUIET_START]]
-    assert (cpu, warm, quiet) == (14.0, offset.QUIET_WARM_STEPS[0], True)
+def test_a_run_whose_start_is_not_found_holds_the_detectors(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, failing=(offset.SOLVED,))
+    bracket, cpu, warm, way = offset.measure_run(TT, 21, 0.35, WHOLE_START, tmp_path, "seed05")
+    assert calls == [[offset.SOLVED, None, None], [offset.HELD, offset.WARM_CYCLES, offset.START]]
+    assert (cpu, warm, way) == (14.0, offset.WARM_CYCLES, offset.HELD)
+
+
+def test_a_run_found_neither_way_falls_back_to_a_quiet_start(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, failing=(offset.SOLVED, offset.HELD))
+    bracket, cpu, warm, way = offset.measure_run(TT, 21, 0.35, WHOLE_START, tmp_path, "seed05")
+    assert [call[0] for call in calls] == [offset.SOLVED, offset.HELD, offset.QUIET]
+    assert calls[-1][1:] == [offset.QUIET_WARM_STEPS[0], offset.QUIET_START]
+    assert (cpu, warm, way) == (18.0, offset.QUIET_WARM_STEPS[0], offset.QUIET)
+
+
+def test_a_run_found_no_way_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, failing=(offset.SOLVED, offset.HELD, offset.QUIET))
+    with pytest.raises(SimulationError, match="gmin"):
+        offset.measure_run(TT, 21, 0.35, WHOLE_START, tmp_path, "seed05")
 
 
 def test_an_unsettled_solved_run_takes_more_warm_up_and_does_not_fall_back(monkeypatch, tmp_path):
-    calls = fake_runs(monkeypatch, solved_fails=False, unsettled=(offset.WARM_STEPS[0],))
-    _, cpu, warm, quiet = offset.measure_run(TT, 21, 0.35, PUMP_START, tmp_path, "seed01")
-    assert [call[0] for call in calls] == [False, False]
-    assert (cpu, warm, quiet) == (20.0, offset.WARM_STEPS[1], False)
+    calls = fake_runs(monkeypatch, failing=(offset.WARM_STEPS[0],))
+    _, cpu, warm, way = offset.measure_run(TT, 21, 0.35, WHOLE_START, tmp_path, "seed01")
+    assert [call[0] for call in calls] == [offset.SOLVED, offset.SOLVED]
+    assert (cpu, warm, way) == (20.0, offset.WARM_STEPS[1], offset.SOLVED)
+
+
+def test_a_held_start_holds_every_node():
+    deck = offset.deck(TT, 21, 0.35, WHOLE_START, offset.offset_shifts(), "seed05", uic=False, hold=True)
+    held = next(line for line in deck.splitlines() if line.startswith(".ic "))
+    assert "v(xpfd.clear)=0.7" in held and "v(xpll.dummy)=0.3568" in held
+    assert ".nodeset" not in deck
 
 
 def test_pump_nodes_are_held_and_the_others_only_guessed():
