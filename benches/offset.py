@@ -607,7 +607,7 @@ def main():
     try:
         detectors, seconds = detector_start(corner, folder / "detectors")
     except SimulationError as error:
-        # only a start value is lost: every run then finds its point by gmin stepping, or falls back
+        # Only a start value is lost, so every run then finds its point by gmin stepping or falls back.
         print(f"detectors' operating point: {error}; the runs start without it", flush=True)
         detectors, seconds = {}, getattr(error, "cpu_s", 0.0)
     cpu += seconds

@@ -50,8 +50,8 @@ def test_a_solved_start_reads_the_offset_of_the_quiet_start(tmp_path):
     start = offset.start_voltages(loop.analog_operating_point(corner, code, vctrl, tmp_path / "op", offset.PUMP_IDLE,
                                                               needed=("xpll.pbias", "xpll.dummy")))
     detectors, _ = offset.detector_start(corner, tmp_path / "detectors")
-    solved, _, warm, quiet = offset.measure_run(corner, code, vctrl, {**detectors, **start}, tmp_path, "solved")
-    assert (warm, quiet) == (offset.WARM_CYCLES, False)
+    solved, _, warm, way = offset.measure_run(corner, code, vctrl, {**detectors, **start}, tmp_path, "solved")
+    assert (warm, way) == (offset.WARM_CYCLES, offset.SOLVED)
 
     warm = offset.QUIET_WARM_STEPS[0]
     deck = offset.deck(corner, code, vctrl, start, offset.offset_shifts(warm), "quiet", first=offset.QUIET_START)

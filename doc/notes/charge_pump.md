@@ -563,11 +563,11 @@ We also tried a transient that solves its own operating point (no uic, the same 
 
 ## Offset runs from a solved start
 
-Each code and seed run now finds its own operating point at the start of the transient instead of running under uic. The pump nodes (bias, cp and cp_amp under xpll) are held by .ic at the case's point from the bench's deck of operating points, so the bias starts where it belongs and the devices' charges agree with it. The receivers, PFD and lock window take a .nodeset from one operating point of those cells alone, with nominal devices, both inputs low and the PFD disabled, which the bench solves once (detector_start, about 0.3 s of CPU). Without that nodeset each run warned of a singular matrix at internal nodes of the lock window and of the pump's up delay and went through gmin stepping, which took about 1 s at tt. With it no offset run at tt, ss or ff needed gmin stepping.
+Each code and seed run now finds its own operating point at the start of the transient instead of running under uic. The pump nodes (bias, cp and cp_amp under xpll) are held by .ic at the case's point from the bench's deck of operating points, so the bias starts where it belongs and the devices' charges agree with it. The receivers, PFD and lock window take a .nodeset from one operating point of those cells alone, with nominal devices, both inputs low and the PFD disabled, which the bench solves once (detector_start, 0.2 to 1.4 s of CPU). Without that nodeset each run warned of a singular matrix at internal nodes of the lock window and of the pump's up delay and went through gmin stepping, about 1 s at tt. With it no code or seed at tt or ss needed gmin stepping, nor any at ff but seeds 2, 5 and 6.
 
-The first edges come at 1 ns, as in the window sweeps. One warm-up cycle at the centre goes before the aligned cycle, and the settling check now compares those two, which see the same skew, against the same 0.01 fC. Before, it compared two warm-up cycles and read the aligned cycle after them. A run that still moves is repeated with 10 and then 20 warm-up cycles, as before. Every deck now saves only the four signals that the bench reads. That took about 4% off a run and left its charges the same in every printed digit.
+The first edges come at 1 ns, as in the window sweeps. One warm-up cycle at the centre goes before the aligned cycle, and the settling check now compares those two, which see the same skew, against the same 0.01 fC. Before, it compared two warm-up cycles and read the aligned cycle after them. A run that still moves is repeated with 10 and then 20 warm-up cycles, as before. Every deck of the bench now saves only the four signals that it reads, which took about 4% off a run and left its charges the same in every printed digit.
 
-The point that ngspice finds is judged before the run is read. A singular-matrix warning passes only before the initial transient solution. That table must hold every held pump node within 1 mV of the case's point, with up and dn low and upb and dnb high. A run whose point is not found, or that fails the judge, prints a line and runs again from the quiet start under uic with two warm-up cycles, exactly as before this change. The bench prints how many runs did so (quiet_starts). No run did at any corner.
+The point that ngspice finds is judged before the run is read. A singular-matrix warning, or a failed dynamic gmin stepping that true gmin or source stepping then completes, passes only before the initial transient solution. That table must hold every held pump node within 1 mV of the case's point, with up and dn low and upb and dnb high. A run whose point is not found, or that fails the judge, prints a line and is run again with every node of the receivers, PFD and lock window held by .ic as well, and if that fails too, from the quiet start under uic with two warm-up cycles, exactly as before this change. The bench prints how many runs took each (held_starts, quiet_starts).
 
 These single runs of code 20 at tt come from a scratch script around benches.offset (deck, run_deck and the charge a cycle), started from the deck and point of the bench's run, on the schematic netlists and a machine loaded to 10 to 15 on its 8 cores:
 
@@ -579,18 +579,72 @@ These single runs of code 20 at tt come from a scratch script around benches.off
 | the same, saving four signals | 1,525 | 16.6 | the same |
 | the same with the detectors' nodeset (run beside the row above, which took 17.7 s then) | 1,520 | 15.5 | 0.02473, then 0.02457 aligned |
 
-The start under uic was still falling by 0.0003 fC a cycle when it read the aligned cycle, while the solved start had settled within 0.00001 fC after its first cycle. The window sweeps keep their start under uic. From a solved start the coarse sweep at tt took 8,775 time points against 8,880 and the same CPU, so only the saved signals changed there. A 3e-18 C charge tolerance would have cut the coarse sweep by 17%, but it moved a pin skew by 0.05 ps and the charges by up to 0.0007 fC from one cycle to the next, so it was not taken. Larger step limits (80 and 200 ps) on the solved start cut the time points but not the CPU, and made the charge scatter more.
+The start under uic was still falling by 0.0003 fC a cycle when it read the aligned cycle, while the solved start had settled within 0.00001 fC after its first cycle. Its first cycle, 0.0002 fC away from the rest, is why one warm-up cycle stays. The window sweeps keep their start under uic. From a solved start the coarse sweep at tt took 8,775 time points against 8,880 and the same CPU, so only the saved signals changed there. A 3e-18 C charge tolerance would have cut the coarse sweep by 17%, but it moved a pin skew by 0.05 ps and the charges by up to 0.0007 fC from one cycle to the next, so it was not taken. Larger step limits (80 and 200 ps) on the solved start cut the time points but not the CPU, and made the charge scatter more.
+
+### Failures met
+
+**Detectors' point at ff.** With ref_in and div_in tied straight to a 0 V source, the detectors' operating point at ff (-40 °C) failed in every stepping method, with the receiver's mid node at fault, and the bench stopped. Through the offset deck's own 200 Ω × rscale source resistors it solves at every corner, in 0.5 s at tt and 1.4 s at ff. A bench whose detectors' point is still not found prints a line and runs on without that nodeset.
+
+**Seeds 5 and 6 at ff.** At ff ngspice finds no operating point for seed 5 from the guessed start, with or without the detectors' nodeset (gmin, true gmin and source stepping all fail, with a singular matrix at n.xlock.nload4), much as seed 6 failed when this start was first tried. Held by .ic at the nominal detectors' point through the search, it solves at once. Its offset at the PFD pins read -5.577 ps in the bench run below, against -5.591 ps from the quiet start (in the ff run of commit 57ad3ab, build/offset_ff) and -5.605 ps before this change. Seed 6 missed in dynamic gmin stepping and was found by true gmin stepping, which the first version of the start rejected. It is now judged like any other found point, as the operating-point solve of pllsim.operating_point does.
 
 ### Tolerance
 
-Every offset that the bench prints (each code, the trimmed code, the worst code, each seed at the PFD pins and the worst seed) may move by at most 0.05 ps, as in the change before. The window thresholds may move by at most 0.05 ps, offset_seed_margin_ps by 0.1 ps and offset_seed_sigma_ps by 0.02 ps. current_ua may move by 0.5% and a printed charge by 0.002 fC. The counts (trimmed code, runs of each code and seed, mismatch devices) and vctrl_mv must not move, and warm_cycles_max reads 1 where it read 2. tests/test_offset_start.py runs code 23 at tt both ways and holds the offset to 0.05 ps and the current to 0.5%.
+Every offset that the bench prints (each code, the trimmed code, the worst code, each seed at the PFD pins and the worst seed) may move by at most 0.05 ps, as in the change before. The window thresholds may move by at most 0.05 ps, offset_seed_margin_ps by 0.1 ps and offset_seed_sigma_ps by 0.02 ps. current_ua may move by 0.5% and a printed charge by 0.002 fC. The counts (trimmed code, runs of each code and seed, mismatch devices) and vctrl_mv must not move, and warm_cycles_max reads 1 where it read 2. tests/test_offset_start.py runs code 23 at tt both ways and holds the offset to 0.05 ps and the current to 0.5%. The solved start reads a cycle of code 21 at tt 0.0007 fC apart (0.02 ps) when only the detectors' start values change in their last digits, which is the scatter that step control leaves from one run to the next.
 
 ### Bench figures before and after
 
-The figures before come from `signoff sim signoff/pll.toml offset --corner tt --out build/base_tt` (and ss, ff) on commit 56fdbf4, whose bench and cells are those of the clean-clone CI run of 8cf283f. Its tt run printed exactly the figures of the note's table above and of README. The figures after come from `signoff sim signoff/pll.toml offset --corner tt --out build/offset_tt2` (and build/offset_ss, build/offset_ff) at commit 8f42c36. All are schematic figures, and the runs went two at a time beside the other benches of the machine, at a load of 8 to 15 on its 8 cores.
+The figures before come from `signoff sim signoff/pll.toml offset --corner tt --out build/base_tt` (and ss, ff) on commit 56fdbf4, whose bench and cells are those of the clean-clone CI run of 8cf283f. They reproduce the figures of the table of the change before and of README in every printed digit. The figures after come from `signoff sim signoff/pll.toml offset --corner tt --out build/offset_tt3` at commit 57ad3ab, `--corner ss --out build/offset_ss3` at f1b27d0 and `--corner ff --out build/offset_ff4` at 1e224f7. The commits after 57ad3ab change only what a run does once its solved start fails, and no run at tt or ss failed it. All are schematic figures. The runs went two at a time beside the other benches of the machine, at a load of 7 to 15 on its 8 cores.
 
-FIGURES_TABLE
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| offset_trim_ps | 1.2196 | 1.2196 | 0.6566 | 0.6482 | 0.5834 | 0.5719 |
+| offset_ps (static_offset) | 1.3219 | 1.3151 | 0.7798 | 0.7805 | 0.7037 | 0.7197 |
+| window_lead_ps | 37.0411 | 37.0411 | 42.0139 | 42.0139 | 35.0057 | 35.0057 |
+| window_lag_ps | 35.0385 | 35.0385 | 39.0168 | 39.0168 | 34.0132 | 34.0132 |
+| current_ua | 26.53 | 26.53 | 22.01 | 21.98 | 31.53 | 31.42 |
+| offset_seed_sigma_ps | 2.9037 | 2.9017 | 3.4225 | 3.4199 | 2.5445 | 2.5423 |
+| offset_seed_max_ps | 7.2426 | 7.2388 | 8.3675 | 8.3535 | 5.6051 | 5.5771 |
+| offset_seed_margin_ps | 29.7986 | 29.8023 | 32.7772 | 32.7753 | 29.4007 | 29.4286 |
+| warm_cycles_max | 2 | 1 | 2 | 1 | 2 | 1 |
+| runs with a held start, a quiet start |  | 0, 0 |  | 0, 0 |  | 1, 0 |
+| runs of every code and seed | 1 | 1 | 1 | 1 | 1 | 1 |
 
-CODES_TABLE
+| Corner | Largest move of a code's offset (ps) | Largest move of a seed's offset at the pins (ps) | Largest move of a printed charge (fC) | Move of current_ua |
+|---|---|---|---|---|
+| tt | +0.0142 (code 22) | +0.0233 (seed 14) | -0.00042 (code 22) | -0.01% |
+| ss | -0.0274 (code 16) | +0.0252 (seed 10) | +0.00061 (code 16) | -0.13% |
+| ff | -0.0160 (code 31) | -0.0372 (seed 18) | +0.00054 (code 31) | -0.36% |
 
-CPU_TEXT
+| Corner | Code | Offset before (ps) | Offset after (ps) | Change (ps) |
+|---|---|---|---|---|
+| tt | 20 | -1.0640 | -1.0691 | -0.0051 |
+| tt | 21 | -1.1193 | -1.1270 | -0.0077 |
+| tt | 22 | -1.1898 | -1.1756 | +0.0142 |
+| tt | 23 | -1.2196 | -1.2196 | +0.0000 |
+| tt | 24 | -1.2576 | -1.2541 | +0.0035 |
+| tt | 25 | -1.2990 | -1.2871 | +0.0119 |
+| tt | 26 | -1.3219 | -1.3151 | +0.0068 |
+| ss | 14 | -0.4318 | -0.4285 | +0.0034 |
+| ss | 15 | -0.5192 | -0.5272 | -0.0080 |
+| ss | 16 | -0.5798 | -0.6072 | -0.0274 |
+| ss | 17 | -0.6566 | -0.6482 | +0.0083 |
+| ss | 18 | -0.7044 | -0.7011 | +0.0033 |
+| ss | 19 | -0.7332 | -0.7444 | -0.0112 |
+| ss | 20 | -0.7798 | -0.7805 | -0.0007 |
+| ff | 25 | -0.3891 | -0.3867 | +0.0024 |
+| ff | 26 | -0.4486 | -0.4513 | -0.0027 |
+| ff | 27 | -0.5137 | -0.5102 | +0.0034 |
+| ff | 28 | -0.5834 | -0.5719 | +0.0115 |
+| ff | 29 | -0.6158 | -0.6149 | +0.0009 |
+| ff | 30 | -0.6792 | -0.6652 | +0.0140 |
+| ff | 31 | -0.7037 | -0.7197 | -0.0160 |
+
+Every compared figure lies inside its tolerance. The largest moves are 0.037 ps on a seed's offset (seed 18 at ff), 0.027 ps on a code's offset (code 16 at ss), 0.0006 fC on a printed charge, 0.36% on current_ua, 0.028 ps on offset_seed_margin_ps and 0.003 ps on offset_seed_sigma_ps. The window thresholds did not move in any printed digit, since the sweeps changed only in the signals they save. Every code and seed still took one bracket. The earlier runs of the same start at commit 8f42c36 (build/offset_tt2 and build/offset_ss, whose detectors' deck tied the inputs to 0 V) gave 0.029 ps as the largest move at tt and 0.027 ps at ss.
+
+| Corner | CPU before, CI run of 8cf283f (s) | CPU before, rerun here (s) | CPU after (s) | Less than the CI run | Less than the rerun |
+|---|---|---|---|---|---|
+| tt | 942 | 956 | 655 | 30.5% | 31.5% |
+| ss | 870 | 761 | 570 | 34.5% | 25.2% |
+| ff | 1,079 | 992 | 806 | 25.3% | 18.8% |
+
+The runs of 8f42c36 printed 643 s at tt and 541 s at ss, so the same bench read 2% and 5% apart from one run to the next here. A code or seed run fell from about 2,680, 2,500 and 2,930 time points to 1,515, 1,385 and 1,710 at tt, ss and ff, and at ff from about 30 s to 20 s of wall time. The parts that did not change now weigh more: the two window sweeps took about 195 s at ff (9,887 and 7,291 time points), calibration about 50 s and the operating points about 8 s, a quarter of the bench before and nearly a third after. At ff seed 5 also spent 18 s on the start that was not found before its held start. So ff stays short of a third less CPU. Each window cycle at ff spends about 86 of its 440 time points on the falling edges of the two sources, which the PFD ignores, but that stimulus is the loop's own (pllsim.loop.reference_pwl) and was not changed here. The crossings and the wire-load runs of the offset bench were not repeated.
