@@ -647,4 +647,4 @@ Every compared figure lies inside its tolerance. The largest moves are 0.037 ps 
 | ss | 870 | 761 | 570 | 34.5% | 25.2% |
 | ff | 1,079 | 992 | 806 | 25.3% | 18.8% |
 
-The runs of 8f42c36 printed 643 s at tt and 541 s at ss, so the same bench read 2% and 5% apart from one run to the next here. A code or seed run fell from about 2,680, 2,500 and 2,930 time points to 1,515, 1,385 and 1,710 at tt, ss and ff, and at ff from about 30 s to 20 s of wall time. The parts that did not change now weigh more: the two window sweeps took about 195 s at ff (9,887 and 7,291 time points), calibration about 50 s and the operating points about 8 s, a quarter of the bench before and nearly a third after. At ff seed 5 also spent 18 s on the start that was not found before its held start. So ff stays short of a third less CPU. Each window cycle at ff spends about 86 of its 440 time points on the falling edges of the two sources, which the PFD ignores, but that stimulus is the loop's own (pllsim.loop.reference_pwl) and was not changed here. The crossings and the wire-load runs of the offset bench were not repeated.
+The runs of 8f42c36 printed 643 s at tt and 541 s at ss, so the same bench read 2% and 5% apart from one run to the next here. A code or seed run fell from about 2,680, 2,500 and 2,930 time points to 1,515, 1,385 and 1,710 at tt, ss and ff, and at ff from about 30 s to 20 s of wall time. The parts that did not change now weigh more. The two window sweeps took about 195 s at ff (9,887 and 7,291 time points), calibration about 50 s and the operating points about 8 s, a quarter of the bench before and nearly a third after. At ff seed 5 also spent 18 s on the start that was not found before its held start. So ff stays short of 30% less CPU against both figures before, and ss reaches it only against the CI run. Each window cycle at ff spends about 86 of its 440 time points on the falling edges of the two sources, which the PFD ignores, but that stimulus is the loop's own (pllsim.loop.reference_pwl) and was not changed here. The crossings and the wire-load runs of the offset bench were not repeated.
