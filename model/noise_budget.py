@@ -22,7 +22,9 @@ BOLTZMANN = 1.380649e-23
 # ring kicks
 KICK_CHARGE = 2e-15
 KICK_HALF_WIDTH = 1e-12
-RING_STEP = 1e-12
+# Against a 1 ps step, 1.5 ps reads the pooled sensitivity's rms within 0.01% and its mean within
+# 0.2%, and the ring's white and flicker parts within 0.01%, for two thirds of the CPU.
+RING_STEP = 1.5e-12
 SETTLE_CYCLES = 10
 KICK_SPACING = 4
 KICK_SKIP = 2
@@ -37,6 +39,11 @@ NOISE_SWEEP = "dec 5 1e5 1e10"
 # pump on-time run
 PUMP_CYCLES = 3
 PUMP_START = 1e-9
+# A chgtol of 1e-18 C lets the truncation error set short steps through the edges, and between them
+# the step grows to ON_TIME_STEP. Against 1 ps steps throughout, the mean pulse width at tt moved by
+# -0.03 ps of 51.46 ps for a quarter of the CPU.
+ON_TIME_STEP = 20e-12
+ON_TIME_CHGTOL = 1e-18
 
 # The reference path, PFD and divider are a hand estimate of thermal edge jitter, not a simulation.
 # Every logic stage that an edge passes adds 2 gamma k T C / I^2 of timing variance, with C the
@@ -356,41 +363,59 @@ def node_instances():
     return [(stages[node], banks[node]) for node in local]
 
 
-def flicker_vectors(node, devices):
+def node_vectors(node, devices, generator=""):
+    """Noise vectors of the devices of the stage that drives a ring node and of the bank on it, or of one
+    generator of their MOS devices."""
     stage, bank = node_instances()[node]
-    return ([noise_vector(f"xring.{stage}", device, "1overf") for device in devices["ffnsd_stage"]
-             if device[0] == "n"]
-            + [noise_vector(f"xring.{bank}", device, "1overf") for device in devices["band_bank"]
-               if device[0] == "n"])
+    pairs = [(stage, device) for device in devices["ffnsd_stage"]] + [(bank, device) for device in devices["band_bank"]]
+    if generator:
+        pairs = [(instance, device) for instance, device in pairs if device[0] == "n"]
+    return [noise_vector(f"xring.{instance}", device, generator) for instance, device in pairs]
+
+
+def flicker_vectors(node, devices):
+    return node_vectors(node, devices, "1overf")
+
+
+# The op of every noise run takes some 700 Newton iterations, because the cap nodes behind the open
+# band switches float but for leakage. With the default limit of 100, direct Newton gave up and
+# gmin and source stepping failed, and ngspice fell back on its transient op. itl1 of 1000 lets
+# direct Newton finish.
+OP_ITERATIONS = 1000
 
 
 def ring_noise_deck(corner, band, vlock, bias, devices):
-    """The bare ring with its nodes forced to each bias point, and the noise current of every node.
+    """The bare ring with its nodes forced to each bias point, and the noise current of every device.
 
-    The divider and buffer are left out, because their dynamic nodes have no operating point, and
-    they load the taps through gates alone.
+    One run a point reads the sum of the seven node currents through a chain of 1 ohm meters, and
+    each device's own part of it. A device's channel noise reaches only the node that it drives,
+    because every other node is held, so its part of the sum is its part of that node. The divider
+    and buffer are left out, because their dynamic nodes have no operating point, and they load the
+    taps through gates alone.
     """
     vdd = corner.vdd
     nodes = ring.ring_nodes("")
+    vectors = [name for index in range(len(nodes)) for name in node_vectors(index, devices)
+               + flicker_vectors(index, devices)]
     lines = [f"* ring noise at the cycle's bias points, band {band}", corner.includes(),
              f".include {ROOT}/spice/ring.spice",
              # KLU gives wrong .noise results
-             ".options sparse",
+             f".options sparse itl1={OP_ITERATIONS}",
              f"vsupply vdd 0 dc {vdd} ac 1",
              f"vcontrol vctrl 0 {vlock}"]
     lines += band_sources(band, vdd)
     lines.append("xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring")
     for index, node in enumerate(nodes):
-        lines += [f"vforce{index} {node} 0 {bias[0][index]:.6f}", f"hmeter{index} meter{index} 0 vforce{index} 1"]
-    lines.append(".control")
+        lines += [f"vforce{index} {node} 0 {bias[0][index]:.6f}",
+                  f"hmeter{index} meter{index + 1} meter{index} vforce{index} 1"]
+    lines += ["vground meter0 0 0", ".control"]
     for point, voltages in enumerate(bias):
         for index, voltage in enumerate(voltages):
             lines.append(f"alter vforce{index} dc={voltage:.6f}")
-        for index in range(len(nodes)):
-            lines += [f"noise v(meter{index}) vsupply {NOISE_SWEEP} 1",
-                      "setplot noise1",
-                      f"wrdata noise_{point}_{index}.txt onoise_spectrum " + " ".join(flicker_vectors(index, devices)),
-                      "destroy all"]
+        lines += [f"noise v(meter{len(nodes)}) vsupply {NOISE_SWEEP} 1",
+                  "setplot noise1",
+                  f"wrdata noise_{point}.txt " + " ".join(vectors),
+                  "destroy all"]
     lines += ["echo DECK-END", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -406,22 +431,25 @@ def read_noise(path, names):
 
 
 def ring_noise(corner, folder, band, vlock, bias):
-    """White level at F0 and flicker spectra of each node and device at every bias point."""
+    """White level at F0 and flicker spectra of each node and device at every bias point.
+
+    A node's white level is the noise of its stage's and bank's devices at F0 less their flicker parts.
+    """
     devices = cell_devices(corner.netlist, ("ffnsd_stage", "band_bank"))
     run = run_deck(ring_noise_deck(corner, band, vlock, bias, devices), folder, "ring_noise")
     white = np.zeros((len(bias), 7))
     flicker = None
     for point in range(len(bias)):
+        names = [name for node in range(7) for name in node_vectors(node, devices) + flicker_vectors(node, devices)]
+        frequency, squared = read_noise(Path(folder) / f"noise_{point}.txt", names)
         for node in range(7):
-            names = flicker_vectors(node, devices)
-            frequency, squared = read_noise(Path(folder) / f"noise_{point}_{node}.txt",
-                                            ["onoise_spectrum"] + names)
+            parts = flicker_vectors(node, devices)
             if flicker is None:
-                flicker = np.zeros((len(bias), 7, len(names), OFFSETS_HZ.size))
-            total_f0 = log_interp(F0, frequency, squared["onoise_spectrum"])
-            parts_f0 = sum(log_interp(F0, frequency, squared[name]) for name in names)
+                flicker = np.zeros((len(bias), 7, len(parts), OFFSETS_HZ.size))
+            total_f0 = sum(log_interp(F0, frequency, squared[name]) for name in node_vectors(node, devices))
+            parts_f0 = sum(log_interp(F0, frequency, squared[name]) for name in parts)
             white[point, node] = total_f0 - parts_f0
-            for device, name in enumerate(names):
+            for device, name in enumerate(parts):
                 flicker[point, node, device] = log_interp(OFFSETS_HZ, frequency, squared[name])
     if np.any(white <= 0):
         raise SimulationError("a ring node's noise at F0 is no more than its flicker part")
@@ -486,7 +514,7 @@ def on_time_deck(corner, icp, vlock, start):
     wave = transistor_loop.reference_pwl(vdd, edges, stop)
     ohms = f"{{{transistor_loop.SOURCE_OHMS}*rscale}}"
     lines = [f"* pump on-time, code {icp}", corner.includes(),
-             ".options method=trap",
+             f".options method=trap chgtol={ON_TIME_CHGTOL:g}",
              f"vsupply vdd 0 {vdd}",
              f"vreference reference_source 0 pwl({wave})",
              f"rreference reference_source ref_in {ohms}",
@@ -506,7 +534,7 @@ def on_time_deck(corner, icp, vlock, start):
               f"vhold vctrl 0 {vlock}",
               ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in start.items()),
               ".control",
-              f"tran {transistor_loop.STEP} {stop_text} 0 {transistor_loop.STEP} uic",
+              f"tran {transistor_loop.STEP} {stop_text} 0 {ON_TIME_STEP:g} uic",
               "wrdata on_time.txt v(up) v(dn)",
               "echo DECK-END", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop

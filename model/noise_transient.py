@@ -211,6 +211,14 @@ def device_bias(corner, folder, band, vlock, bias, devices, netlist_text):
     return voltages, currents, run.cpu_s
 
 
+# The white level needs only the two points of the budget's sweep on either side of F0, and the
+# flicker level and its slope only 100 kHz and 1 MHz, so the device noise runs those four points of
+# it in two sweeps. Each sweep writes every vector of its plot, because naming 3024 of them to wrdata
+# took longer than the noise analysis.
+WHITE_SWEEP = f"dec 5 {10 ** 9.6:.9e} {10 ** 9.8:.9e}"
+FLICKER_SWEEP = f"dec 1 {FLICKER_REFERENCE_HZ / 10:g} {FLICKER_REFERENCE_HZ:g}"
+
+
 def device_noise_deck(corner, devices, voltages):
     """Every device alone at every point, its terminals forced, and one meter chain through all drains."""
     lines = ["* own noise of each ring device at the cycle's points", corner.includes(),
@@ -228,46 +236,35 @@ def device_noise_deck(corner, devices, voltages):
                       f"n{tag} drain_{tag} gate_{tag} source_{tag} bulk_{tag} {device.model}",
                       f"hmeter_{tag} meter_{count + 1} meter_{count} vdrain_{tag} 1"]
             count += 1
-    lines.append("vground meter_0 0 0")
-    lines += [".control",
-              f"noise v(meter_{count}) vinput {budget.NOISE_SWEEP} 1",
-              "setplot noise1"]
-    vectors = []
-    for point in range(voltages.shape[0]):
-        for index in range(len(devices)):
-            vectors += [f"onoise_n{point}_{index}", f"onoise_n{point}_{index}_1overf"]
-    for start in range(0, len(vectors), 200):
-        lines.append(f"wrdata device_noise_{start // 200}.txt " + " ".join(vectors[start:start + 200]))
+    lines += ["vground meter_0 0 0", ".control"]
+    for kind, sweep in (("flicker", FLICKER_SWEEP), ("white", WHITE_SWEEP)):
+        lines += [f"noise v(meter_{count}) vinput {sweep} 1", "setplot noise1", f"wrdata device_{kind}.txt all",
+                  "destroy all"]
     lines += ["echo DECK-END", ".endc", ".end"]
-    return "\n".join(lines) + "\n", vectors
+    return "\n".join(lines) + "\n"
 
 
 def device_noise(corner, folder, devices, voltages):
     """White level at F0 and flicker level times frequency at FLICKER_REFERENCE_HZ, in A^2/Hz and A^2."""
-    text, vectors = device_noise_deck(corner, devices, voltages)
-    run = run_deck(text, folder, "device_noise")
-    squared = {}
-    frequency = None
-    for start in range(0, len(vectors), 200):
-        names = vectors[start:start + 200]
-        part_frequency, part = budget.read_noise(Path(folder) / f"device_noise_{start // 200}.txt", names)
-        if frequency is None:
-            frequency = part_frequency
-        squared.update(part)
+    run = run_deck(device_noise_deck(corner, devices, voltages), folder, "device_noise")
     points, count = voltages.shape[0], len(devices)
+    parts = [f"onoise_n{point}_{index}_1overf" for point in range(points) for index in range(count)]
+    wholes = [f"onoise_n{point}_{index}" for point in range(points) for index in range(count)]
+    low_frequency, low = budget.read_noise(Path(folder) / "device_flicker.txt", parts)
+    high_frequency, high = budget.read_noise(Path(folder) / "device_white.txt", wholes + parts)
     white = np.zeros((points, count))
     flicker = np.zeros((points, count))
     slope = np.zeros((points, count))
     for point in range(points):
         for index in range(count):
-            total = squared[f"onoise_n{point}_{index}"]
-            part = squared[f"onoise_n{point}_{index}_1overf"]
-            white[point, index] = (budget.log_interp(budget.F0, frequency, total)
-                                   - budget.log_interp(budget.F0, frequency, part))
-            low, high = budget.log_interp(np.array([FLICKER_REFERENCE_HZ / 10, FLICKER_REFERENCE_HZ]),
-                                          frequency, part)
-            flicker[point, index] = high * FLICKER_REFERENCE_HZ
-            slope[point, index] = np.log10(high / low) if low > 0 and high > 0 else np.nan
+            total = high[f"onoise_n{point}_{index}"]
+            part = high[f"onoise_n{point}_{index}_1overf"]
+            white[point, index] = (budget.log_interp(budget.F0, high_frequency, total)
+                                   - budget.log_interp(budget.F0, high_frequency, part))
+            below, at = budget.log_interp(np.array([FLICKER_REFERENCE_HZ / 10, FLICKER_REFERENCE_HZ]),
+                                          low_frequency, low[f"onoise_n{point}_{index}_1overf"])
+            flicker[point, index] = at * FLICKER_REFERENCE_HZ
+            slope[point, index] = np.log10(at / below) if below > 0 and at > 0 else np.nan
     return white, flicker, slope, run.cpu_s
 
 
@@ -442,26 +439,38 @@ def fit_error(fit, drive, spread, level, share=0.05):
     return float(np.max(np.abs(fit(drive[counted], spread[counted]) / level[counted] - 1)))
 
 
-def source_lines(device, white_fit, flicker_fit, white, flicker, folder):
+def source_lines(device, white_fit, flicker_fit, white, flicker, folder, held=None, current=True):
     """Deck lines of one device's noise inside its own subcircuit copy, with local node names.
 
     `white` is a unit Gaussian sequence at WHITE_STEP, scaled so that its density is the fit's at the
-    present bias, and `flicker` a 1/f sequence at FLICKER_STEP scaled from the flicker fit.
+    present bias, and `flicker` a 1/f sequence at FLICKER_STEP scaled from the flicker fit. `held` maps
+    the testbench nets that ideal sources hold (rails, control, band) to their values, which go into
+    the expression as numbers. Without `current` only the sequences' file sources are placed.
     """
     name = device.name
     tag = f"{device.instance}_{name}"
-    drain, gate, source = (f"v({device.terminals[key]})" for key in ("drain", "gate", "source"))
+    held = held or {}
+    drain, gate, source = (held[net] if net in held else f"v({device.terminals[key]})"
+                           for key, net in (("drain", device.drain), ("gate", device.gate), ("source", device.source)))
     if is_pmos(device.model):
         drive, spread = f"max({drain}, {source})-{gate}", f"abs({drain}-{source})"
     else:
         drive, spread = f"{gate}-min({drain}, {source})", f"abs({drain}-{source})"
     lines = sequence_lines(f"white_{tag}", f"white_{name}", white, WHITE_STEP, folder)
-    current = f"exp(0.5*({white_fit.expression(drive, spread, 1 / (2 * WHITE_STEP))}))*v(white_{name})"
+    expression = f"exp(0.5*({white_fit.expression(drive, spread, 1 / (2 * WHITE_STEP))}))*v(white_{name})"
     if flicker is not None and flicker_fit is not None:
         lines += sequence_lines(f"flicker_{tag}", f"flicker_{name}", flicker, FLICKER_STEP, folder)
-        current += f" + exp(0.5*({flicker_fit.expression(drive, spread)}))*v(flicker_{name})"
-    lines.append(f"bnoise_{name} {device.terminals['drain']} {device.terminals['source']} i = {current}")
+        expression += f" + exp(0.5*({flicker_fit.expression(drive, spread)}))*v(flicker_{name})"
+    if current:
+        lines.append(f"bnoise_{name} {device.terminals['drain']} {device.terminals['source']} i = {expression}")
     return lines
+
+
+def held_nets(corner, band, vlock):
+    """Values of the nets that transient_deck holds with ideal sources, as that deck prints them."""
+    held = {"0": "0", "vdd": f"{corner.vdd}", "vctrl": f"{vlock}"}
+    held.update({f"band{bit}": f"{((band >> bit) & 1) * corner.vdd}" for bit in range(5)})
+    return held
 
 
 def transient_deck(corner, band, vlock, cells_text, cycles, seed, node):
@@ -491,8 +500,9 @@ def run_transient(corner, folder, band, vlock, netlist_text, devices, fits, cycl
                   flicker=False):
     """Rising edge times of the first ring node, and the run's CPU seconds.
 
-    Without white, the white sources stay in the deck at zero size, so a floor run takes the same
-    time points as a noisy one.
+    Without white or flicker, the white sequences stay in the deck at zero size, so a floor run takes
+    the same time points as a noisy one, and the current sources, which would be zero, are left out.
+    They cost half of the run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -500,11 +510,13 @@ def run_transient(corner, folder, band, vlock, netlist_text, devices, fits, cycl
     flicker_count = int(2 ** np.ceil(np.log2(length / FLICKER_STEP + 2)))
     white_count = int(np.ceil(length / WHITE_STEP)) + 2
     sources = {}
+    held = held_nets(corner, band, vlock)
     for index, device in enumerate(devices):
         generator = np.random.default_rng((seed, index))
         sequence = generator.standard_normal(white_count) * (1.0 if white else 0.0)
         slow = flicker_sequence((seed, index, 1), flicker_count, FLICKER_STEP) if flicker else None
-        sources[device.path] = source_lines(device, *fits[device.path], sequence, slow, folder)
+        sources[device.path] = source_lines(device, *fits[device.path], sequence, slow, folder, held,
+                                            current=white or flicker)
     cells_text = noisy_ring(netlist_text, devices, sources)
     node = ring.ring_nodes("")[0]
     text, stop = transient_deck(corner, band, vlock, cells_text, cycles, seed, node)
