@@ -9,6 +9,7 @@ from pllsim.measure import MeasureError
 from pllsim.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
 OFFSETS = np.logspace(5, 9, 41)
 
 
@@ -294,3 +295,69 @@ def test_phase_noise_table_round_trip_and_bad_tables(tmp_path):
     _, again, levels = budget.read_csv(path)
     assert again == pytest.approx(OFFSETS)
     assert levels["total"] == pytest.approx(np.full(OFFSETS.size, 1e-13), rel=1e-3)
+
+
+# ring noise through the meter chain, against one run a node, on the cells at tt
+
+# two of the cycle's bias points of band 14 at 0.3573 V (tt), nodes in ring order
+BIAS = np.array([[0.350064, 0.396585, 0.082841, 0.634878, 0.013759, 0.598701, 0.107837],
+                 [0.518759, 0.037208, 0.647896, 0.027266, 0.524559, 0.208724, 0.24216]])
+
+
+def test_ring_noise_deck_runs_one_analysis_a_point_through_chained_meters():
+    class Corner:
+        vdd = 0.7
+
+        def includes(self):
+            return ".include header.spice\n"
+
+    devices = {"ffnsd_stage": ["nmp", "nmn", "nmf", "nfv"], "band_bank": ["ns0", "ns1", "ns2", "ns3", "ns4"]}
+    lines = budget.ring_noise_deck(Corner(), 14, 0.357, BIAS, devices).splitlines()
+    assert sum(line.startswith("noise v(meter7) vsupply") for line in lines) == 2
+    meters = [line.split()[1:4] for line in lines if line.startswith("hmeter")]
+    assert meters == [[f"meter{index + 1}", f"meter{index}", f"vforce{index}"] for index in range(7)]
+    assert "vground meter0 0 0" in lines
+
+
+def one_run_a_node(corner, band, vlock, bias, devices):
+    """The ring noise deck as it was: every node read alone through its own meter."""
+    lines = budget.ring_noise_deck(corner, band, vlock, bias, devices).splitlines()
+    control = lines.index(".control")
+    head = [line for line in lines[:control] if not line.startswith(("hmeter", "vground"))]
+    head += [f"hmeter{index} meter{index} 0 vforce{index} 1" for index in range(7)]
+    body = []
+    for point, voltages in enumerate(bias):
+        body += [f"alter vforce{index} dc={voltage:.6f}" for index, voltage in enumerate(voltages)]
+        for node in range(7):
+            body += [f"noise v(meter{node}) vsupply {budget.NOISE_SWEEP} 1", "setplot noise1",
+                     f"wrdata alone_{point}_{node}.txt onoise_spectrum "
+                     + " ".join(budget.flicker_vectors(node, devices)), "destroy all"]
+    return "\n".join(head + [".control"] + body + ["echo DECK-END", ".endc", ".end"]) + "\n"
+
+
+def test_chained_meters_read_the_noise_of_one_run_a_node(tmp_path):
+    from kit_corner import kit_corner
+    from pllsim.spice import run_deck
+
+    corner = kit_corner(tmp_path / "corner", ("ffnsd_stage", "band_bank"))
+    # the budget reads the devices from the cell netlist itself, as signoff writes it
+    corner.netlist.write_text("".join((ROOT / "build" / f"{cell}.spice").read_text()
+                                      for cell in ("ffnsd_stage", "band_bank")))
+    white, flicker, _ = budget.ring_noise(corner, tmp_path / "chain", 14, 0.3573, BIAS)
+    devices = budget.cell_devices(corner.netlist, ("ffnsd_stage", "band_bank"))
+    run_deck(one_run_a_node(corner, 14, 0.3573, BIAS, devices), tmp_path / "alone", "alone")
+    for point in range(len(BIAS)):
+        for node in range(7):
+            names = budget.flicker_vectors(node, devices)
+            frequency, squared = budget.read_noise(tmp_path / "alone" / f"alone_{point}_{node}.txt",
+                                                   ["onoise_spectrum"] + names)
+            alone = (budget.log_interp(budget.F0, frequency, squared["onoise_spectrum"])
+                     - sum(budget.log_interp(budget.F0, frequency, squared[name]) for name in names))
+            # the other nodes' devices reach a held node only through gate noise, some 3e-5 of it
+            assert white[point, node] == pytest.approx(alone, rel=2e-4)
+            largest = flicker[point, node].max()
+            for device, name in enumerate(names):
+                level = budget.log_interp(budget.OFFSETS_HZ, frequency, squared[name])
+                assert flicker[point, node, device] == pytest.approx(level, rel=1e-4, abs=1e-6 * largest)
+    # a ring node carries some 1e-22 A^2/Hz of white noise at 4 GHz
+    assert 1e-23 < white.min() and white.max() < 1e-20

@@ -199,3 +199,99 @@ def test_noisy_ring_gives_each_instance_its_own_cell():
 def test_a_missing_cell_fails():
     with pytest.raises(transient.NoiseRunError):
         transient.ring_devices(".subckt ffnsd_stage in1 in3 out vctrl vdd vss\n.ends\n")
+
+
+# the cheaper decks against the ones they replace, on the cells at tt
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    from kit_corner import kit_corner
+    cells = ("ffnsd_stage", "band_bank", "tspc_div2", "out_buffer")
+    corner = kit_corner(tmp_path_factory.mktemp("typical"), cells)
+    # the transient-noise run reads its devices from the cell netlist itself, as signoff writes it
+    corner.netlist.write_text("".join((ROOT / "build" / f"{cell}.spice").read_text() for cell in cells))
+    return corner
+
+
+def test_four_frequencies_read_the_device_noise_of_the_whole_sweep(typical, tmp_path):
+    devices = transient.ring_devices(typical.netlist.read_text())
+    chosen = [device for device in devices if device.path in ("xring.xs1.nmp", "xring.xs1.nmn", "xring.xb1.ns3")]
+    # terminals (drain, gate, source, bulk) of the pull-up, pull-down and an on switch at two points
+    voltages = np.array([[[0.35, 0.05, 0.7, 0.7], [0.35, 0.6, 0.0, 0.0], [0.36, 0.7, 0.35, 0.0]],
+                         [[0.65, 0.6, 0.7, 0.7], [0.05, 0.7, 0.0, 0.0], [0.06, 0.7, 0.05, 0.0]]])
+    white, flicker, slope, _ = transient.device_noise(typical, tmp_path / "four", chosen, voltages)
+
+    # the whole sweep in one analysis, as the deck ran before
+    lines = transient.device_noise_deck(typical, chosen, voltages).splitlines()
+    control = lines.index(".control")
+    whole = lines[:control] + [".control", f"noise v(meter_6) vinput {transient.budget.NOISE_SWEEP} 1",
+                                "setplot noise1", "wrdata whole.txt all", "echo DECK-END", ".endc", ".end"]
+    transient.run_deck("\n".join(whole) + "\n", tmp_path / "whole", "whole")
+    names = [f"onoise_n{point}_{index}{part}" for point in range(2) for index in range(3) for part in ("", "_1overf")]
+    frequency, squared = transient.budget.read_noise(tmp_path / "whole" / "whole.txt", names)
+    for point in range(2):
+        for index in range(3):
+            total, part = squared[f"onoise_n{point}_{index}"], squared[f"onoise_n{point}_{index}_1overf"]
+            expected = (transient.budget.log_interp(F0, frequency, total)
+                        - transient.budget.log_interp(F0, frequency, part))
+            assert white[point, index] == pytest.approx(expected, rel=1e-6)
+            level = transient.budget.log_interp(1e6, frequency, part) * 1e6
+            assert flicker[point, index] == pytest.approx(level, rel=1e-6)
+    assert np.all(np.abs(slope + 1) < 0.05)
+    assert np.all(white > 0)
+
+
+def test_a_missing_device_noise_file_fails(typical, tmp_path, monkeypatch):
+    devices = transient.ring_devices(typical.netlist.read_text())[:1]
+    voltages = np.array([[[0.35, 0.05, 0.7, 0.7]]])
+    deck = transient.device_noise_deck
+
+    def without_white(*args):
+        return deck(*args).replace("wrdata device_white.txt all", "")
+
+    monkeypatch.setattr(transient, "device_noise_deck", without_white)
+    with pytest.raises(transient.SimulationError):
+        transient.device_noise(typical, tmp_path, devices, voltages)
+
+
+def flat_fits(devices):
+    """A white level of 1e-23 A^2/Hz on every device, whatever its bias."""
+    level = np.log(1e-23)
+    fit = transient.LevelFit(np.full(transient.GATE_KNOTS.size, level), np.zeros(transient.DRAIN_KNOTS.size),
+                             (0.0, 0.75), (0.0, 0.75), level + 1)
+    return {device.path: (fit, None) for device in devices}
+
+
+def short_record(corner, folder, white, monkeypatch, **changes):
+    monkeypatch.setattr(transient, "SETTLE_CYCLES", 4)
+    for name, value in changes.items():
+        monkeypatch.setattr(transient, name, value)
+    text = corner.netlist.read_text()
+    devices = transient.ring_devices(text)
+    edges, _ = transient.run_transient(corner, folder, 14, 0.3573, text, devices, flat_fits(devices), 6, 1,
+                                       white=white)
+    return edges, (Path(folder) / "transient.sp").read_text()
+
+
+def test_the_floor_without_its_zero_sources_keeps_its_edges(typical, tmp_path, monkeypatch):
+    lines = transient.source_lines
+
+    def with_sources(*args, **kwargs):
+        return lines(*args, **{**kwargs, "current": True})
+
+    edges, text = short_record(typical, tmp_path / "without", False, monkeypatch)
+    assert "bnoise_" not in text and text.count("filesource") == 63
+    kept, text = short_record(typical, tmp_path / "with", False, monkeypatch, source_lines=with_sources)
+    assert text.count("bnoise_") == 63
+    assert edges == pytest.approx(kept, abs=1e-18, rel=0)
+
+
+def test_held_nets_as_numbers_keep_the_noisy_edges(typical, tmp_path, monkeypatch):
+    edges, text = short_record(typical, tmp_path / "numbers", True, monkeypatch)
+    assert "v(vdd)" not in text and "v(vctrl)" not in text and "max(v(out), 0.7)" in text
+    nodes, text = short_record(typical, tmp_path / "nodes", True, monkeypatch, held_nets=lambda *args: {})
+    assert "v(vdd)" in text
+    assert edges == pytest.approx(nodes, abs=1e-18, rel=0)
+    # the noise moves the edges by far more than the two decks differ
+    quiet, _ = short_record(typical, tmp_path / "quiet", False, monkeypatch)
+    assert np.max(np.abs(edges - quiet)) > 1e-15
