@@ -41,8 +41,8 @@ PUMP_CYCLES = 3
 PUMP_START = 1e-9
 # A chgtol of 1e-18 C lets the truncation error set short steps through the edges, and between them
 # the step grows to ON_TIME_STEP. Against 1 ps steps throughout, the mean pulse width at tt moved by
-# -0.03 ps of 51.46 ps for a quarter of the CPU.
-ON_TIME_STEP = 20e-12
+# -0.04 ps of 51.46 ps for a fifth of the CPU.
+ON_TIME_STEP = 50e-12
 ON_TIME_CHGTOL = 1e-18
 
 # The reference path, PFD and divider are a hand estimate of thermal edge jitter, not a simulation.

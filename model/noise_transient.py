@@ -299,7 +299,9 @@ def sequence_lines(name, node, values, step, folder):
     """
     path = Path(folder) / f"{name}.txt"
     times = np.arange(len(values)) * step
-    np.savetxt(path, np.column_stack([times, values]), fmt="%.6e")
+    # the text of np.savetxt(fmt="%.6e"), formatted in one operation for a third of its time
+    pairs = np.column_stack([times, values]).ravel().tolist()
+    path.write_text(("%.6e %.6e\n" * len(values)) % tuple(pairs))
     return [f"a{name} %v([{node}]) {name}_file",
             f".model {name}_file filesource (file=\"{path}\" amploffset=[0] amplscale=[1] timeoffset=0 "
             "timescale=1 timerelative=false amplstep=false)"]

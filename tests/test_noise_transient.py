@@ -295,3 +295,12 @@ def test_held_nets_as_numbers_keep_the_noisy_edges(typical, tmp_path, monkeypatc
     # the noise moves the edges by far more than the two decks differ
     quiet, _ = short_record(typical, tmp_path / "quiet", False, monkeypatch)
     assert np.max(np.abs(edges - quiet)) > 1e-15
+
+
+def test_sequence_file_holds_the_text_of_savetxt(tmp_path):
+    values = np.random.default_rng(3).standard_normal(50) * 1e-3
+    values[:3] = [0.0, -1.0, 123456.789]
+    lines = transient.sequence_lines("white_x", "white", values, 1e-12, tmp_path)
+    np.savetxt(tmp_path / "expected.txt", np.column_stack([np.arange(50) * 1e-12, values]), fmt="%.6e")
+    assert (tmp_path / "white_x.txt").read_text() == (tmp_path / "expected.txt").read_text()
+    assert lines[0] == "awhite_x %v([white]) white_x_file"
