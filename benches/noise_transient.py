@@ -29,7 +29,8 @@ def run(corner, band, vlock, cycles, seeds):
     estimate_white, estimate_flicker = transient.estimate_parts(isf, white, flicker)
     report("estimate_cpu_s", cpu + seconds)
 
-    netlist_text, devices, fits, worst, seconds = transient.prepare(corner, folder, band, vlock, bias)
+    solved = budget.solved_points(folder / "ring_noise", len(bias))
+    netlist_text, devices, fits, worst, seconds = transient.prepare(corner, folder, band, vlock, bias, solved)
     report("devices", len(devices))
     report("white_fit_error_pct", worst["white"][0] * 100)
     report("flicker_fit_error_pct", worst["flicker"][0] * 100)

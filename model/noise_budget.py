@@ -389,7 +389,8 @@ def ring_noise_deck(corner, band, vlock, bias, devices):
 
     One run a point reads the sum of the seven node currents through a chain of 1 ohm meters, and
     each device's own part of it. A device's channel noise reaches only the node that it drives,
-    because every other node is held, so its part of the sum is its part of that node. The divider
+    because every other node is held, so its part of the sum is its part of that node. Each point's
+    operating point is written whole first, for the transient-noise check's devices. The divider
     and buffer are left out, because their dynamic nodes have no operating point, and they load the
     taps through gates alone.
     """
@@ -412,7 +413,8 @@ def ring_noise_deck(corner, band, vlock, bias, devices):
     for point, voltages in enumerate(bias):
         for index, voltage in enumerate(voltages):
             lines.append(f"alter vforce{index} dc={voltage:.6f}")
-        lines += [f"noise v(meter{len(nodes)}) vsupply {NOISE_SWEEP} 1",
+        lines += ["op", f"wrdata bias_{point}.txt all", "destroy all",
+                  f"noise v(meter{len(nodes)}) vsupply {NOISE_SWEEP} 1",
                   "setplot noise1",
                   f"wrdata noise_{point}.txt " + " ".join(vectors),
                   "destroy all"]
@@ -454,6 +456,11 @@ def ring_noise(corner, folder, band, vlock, bias):
     if np.any(white <= 0):
         raise SimulationError("a ring node's noise at F0 is no more than its flicker part")
     return white, flicker, run.cpu_s
+
+
+def solved_points(folder, count):
+    """Every node voltage of the ring noise run's operating point at each bias point: [{node: volts}]."""
+    return [operating_point.read_values(Path(folder) / f"bias_{point}.txt") for point in range(count)]
 
 
 def log_interp(x, xp, fp):
@@ -729,7 +736,8 @@ def estimate(corner, folder, band, icp, vlock, loop):
               f"run: {describe_folder(folder)}, {details['kicks']} ring kicks, .noise at {BIAS_POINTS} bias points",
               "flicker from the BSIM-CMG defaults, reference path from a hand estimate"]
     write_csv(path, header, OFFSETS_HZ, phase_noise)
-    ring_parts = {"isf": isf, "bias": bias, "white": white, "flicker": flicker}
+    ring_parts = {"isf": isf, "bias": bias, "white": white, "flicker": flicker,
+                  "solved": solved_points(folder / "ring_noise", len(bias))}
     return Budget(OFFSETS_HZ, phase_noise, jitter, source_jitter, cpu, path, details, ring_parts)
 
 

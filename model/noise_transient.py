@@ -717,15 +717,36 @@ def white_phase_noise(records, floor, offsets=OFFSETS_HZ):
     return white_fm_phase_noise(level, 1 / period, offsets), level, 1 / period, variance, floor_variance
 
 
-def prepare(corner, folder, band, vlock, bias):
-    """The ring's devices, their noise fits along the cycle, the fits' worst errors and the CPU time."""
+def terminal_voltages(devices, solved):
+    """Terminal voltages (points x devices x 4) from solved operating points [{node: volts}]."""
+    voltages = np.zeros((len(solved), len(devices), 4))
+    for point, values in enumerate(solved):
+        level = {"0": 0.0, **values}
+        try:
+            for index, device in enumerate(devices):
+                voltages[point, index] = [level[net] for net in (device.drain, device.gate, device.source,
+                                                                 device.bulk)]
+        except KeyError as error:
+            raise NoiseRunError(f"operating point {point} of the ring has no node {error}") from error
+    return voltages
+
+
+def prepare(corner, folder, band, vlock, bias, solved=None):
+    """The ring's devices, their noise fits along the cycle, the fits' worst errors and the CPU time.
+
+    solved: the operating points of the bare ring at the bias points, as the estimate's ring noise run
+    wrote them (model.noise_budget.solved_points). Without them the points are solved here.
+    """
     folder = Path(folder)
     try:
         netlist_text = Path(corner.netlist).read_text()
     except OSError as error:
         raise NoiseRunError(f"cannot read the cell netlist {corner.netlist}: {error}") from error
     devices = ring_devices(netlist_text)
-    voltages, _, cpu = device_bias(corner, folder / "device_bias", band, vlock, bias, devices, netlist_text)
+    if solved is None:
+        voltages, _, cpu = device_bias(corner, folder / "device_bias", band, vlock, bias, devices, netlist_text)
+    else:
+        voltages, cpu = terminal_voltages(devices, solved), 0.0
     white, flicker, slope, seconds = device_noise(corner, folder / "device_noise", devices, voltages)
     cpu += seconds
     counted = flicker >= 0.05 * flicker.max()
@@ -760,10 +781,10 @@ class ShortResult:
     cpu_s: float
 
 
-def short_run(corner, folder, band, vlock, bias, estimate_white):
+def short_run(corner, folder, band, vlock, bias, estimate_white, solved=None):
     """White noise alone for SHORT_CYCLES at one seed, and its L(f) against the estimate's white part."""
     folder = Path(folder)
-    netlist_text, devices, fits, worst, cpu = prepare(corner, folder, band, vlock, bias)
+    netlist_text, devices, fits, worst, cpu = prepare(corner, folder, band, vlock, bias, solved)
     floor = record(corner, folder / "floor", band, vlock, netlist_text, devices, fits, SHORT_FLOOR_CYCLES, SHORT_SEED,
                    white=False, flicker=False)
     noisy = record(corner, folder / "white", band, vlock, netlist_text, devices, fits, SHORT_CYCLES, SHORT_SEED,

@@ -314,6 +314,8 @@ def test_ring_noise_deck_runs_one_analysis_a_point_through_chained_meters():
     devices = {"ffnsd_stage": ["nmp", "nmn", "nmf", "nfv"], "band_bank": ["ns0", "ns1", "ns2", "ns3", "ns4"]}
     lines = budget.ring_noise_deck(Corner(), 14, 0.357, BIAS, devices).splitlines()
     assert sum(line.startswith("noise v(meter7) vsupply") for line in lines) == 2
+    assert [line for line in lines if line.startswith("wrdata bias_")] == ["wrdata bias_0.txt all",
+                                                                          "wrdata bias_1.txt all"]
     meters = [line.split()[1:4] for line in lines if line.startswith("hmeter")]
     assert meters == [[f"meter{index + 1}", f"meter{index}", f"vforce{index}"] for index in range(7)]
     assert "vground meter0 0 0" in lines
@@ -361,3 +363,11 @@ def test_chained_meters_read_the_noise_of_one_run_a_node(tmp_path):
                 assert flicker[point, node, device] == pytest.approx(level, rel=1e-4, abs=1e-6 * largest)
     # a ring node carries some 1e-22 A^2/Hz of white noise at 4 GHz
     assert 1e-23 < white.min() and white.max() < 1e-20
+
+    # the operating points written for the transient-noise check hold the forced nodes and the inner ones
+    solved = budget.solved_points(tmp_path / "chain", len(BIAS))
+    for point, values in enumerate(solved):
+        assert [values[node] for node in budget.ring.ring_nodes("")] == pytest.approx(BIAS[point], abs=1e-9)
+        assert 0.0 < values["xring.xs1.foot"] < 0.7
+    with pytest.raises(SimulationError):
+        budget.solved_points(tmp_path / "chain", len(BIAS) + 1)

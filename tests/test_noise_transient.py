@@ -304,3 +304,19 @@ def test_sequence_file_holds_the_text_of_savetxt(tmp_path):
     np.savetxt(tmp_path / "expected.txt", np.column_stack([np.arange(50) * 1e-12, values]), fmt="%.6e")
     assert (tmp_path / "white_x.txt").read_text() == (tmp_path / "expected.txt").read_text()
     assert lines[0] == "awhite_x %v([white]) white_x_file"
+
+
+def test_terminal_voltages_come_from_the_solved_points_and_a_missing_node_fails():
+    devices = transient.ring_devices(cell_text())
+    nets = transient.nets_of(devices)
+    solved = [{net: 0.1 + 0.001 * index for index, net in enumerate(nets)},
+              {net: 0.6 - 0.001 * index for index, net in enumerate(nets)}]
+    voltages = transient.terminal_voltages(devices, solved)
+    by_path = {device.path: index for index, device in enumerate(devices)}
+    pull_down = by_path["xring.xs1.nmn"]
+    drain, gate = nets.index("tap_div"), nets.index("xring.n7")
+    assert voltages[0, pull_down] == pytest.approx([0.1 + 0.001 * drain, 0.1 + 0.001 * gate, 0.0, 0.0])
+    assert voltages[1, pull_down] == pytest.approx([0.6 - 0.001 * drain, 0.6 - 0.001 * gate, 0.0, 0.0])
+    del solved[1]["xring.xs4.foot"]
+    with pytest.raises(transient.NoiseRunError):
+        transient.terminal_voltages(devices, solved)

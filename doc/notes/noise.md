@@ -16,7 +16,7 @@ The kit's model cards set no flicker parameters, so every flicker figure below c
 
 Every transfer is computed by the linear loop from the band, code, lock voltage and pump current that the model bench simulates at the corner.
 
-**Ring.** One transient of the loaded ring (ring, first divider stage and out_buffer into 50 fF) at the band and lock voltage carries 48 kicks, each a triangular current pulse of 2 ps at a different phase of a different cycle, four cycles apart. 42 kicks of 2 fC cover six phases on each of the seven nodes. Six more repeat some of them at 4 fC, to check that the phase shift stays linear in the charge. The phase shift of each kick comes from a least-squares fit of all 14 edge kinds (each node, rising and falling), with one period and one phase for each window between kicks. Edges less than two cycles after a kick are left out. The nodes are alike, so we pool the samples by their phase after their own node's rising edge into one sensitivity Γ(x) in rad/C. The device noise comes from the bare ring (the divider's dynamic nodes have no operating point, and the loads touch the taps only through gates) with all seven nodes forced by sources to their voltages at 24 instants of one settled cycle. Each run reads the noise current of one node through a 1 Ω current-controlled meter, split into each device's flicker part and the white rest at 4 GHz. The noise runs use the sparse solver, because KLU gives wrong .noise results. We combine them as in the impulse sensitivity theory of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators", its section on phase noise from white, 1/f and cyclostationary sources). The white noise adds over nodes as mean(Γ² S) / 2Δω². The flicker of each device adds as mean(Γ √S)² / 2Δω², which treats it as one slow source whose level follows the bias point.
+**Ring.** One transient of the loaded ring (ring, first divider stage and out_buffer into 50 fF) at the band and lock voltage, at a 1.5 ps step, carries 48 kicks, each a triangular current pulse of 2 ps at a different phase of a different cycle, four cycles apart. 42 kicks of 2 fC cover six phases on each of the seven nodes. Six more repeat some of them at 4 fC, to check that the phase shift stays linear in the charge. The phase shift of each kick comes from a least-squares fit of all 14 edge kinds (each node, rising and falling), with one period and one phase for each window between kicks. Edges less than two cycles after a kick are left out. The nodes are alike, so we pool the samples by their phase after their own node's rising edge into one sensitivity Γ(x) in rad/C. The device noise comes from the bare ring (the divider's dynamic nodes have no operating point, and the loads touch the taps only through gates) with all seven nodes forced by sources to their voltages at 24 instants of one settled cycle. One .noise run a bias point reads the sum of the seven node currents through a chain of 1 Ω current-controlled meters, and each device's own part of that sum. A device's channel noise can only reach the node that its stage or bank drives, because every other node is held, so a node's noise is the sum of its own devices' parts, split into their flicker parts and the white rest at 4 GHz. The other devices reach a held node only through gate noise, about 3 × 10⁻⁵ of its level. The noise runs use the sparse solver, because KLU gives wrong .noise results, and give direct Newton 1000 iterations for the operating point (Problems met). We combine them as in the impulse sensitivity theory of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators", its section on phase noise from white, 1/f and cyclostationary sources). The white noise adds over nodes as mean(Γ² S) / 2Δω². The flicker of each device adds as mean(Γ √S)² / 2Δω², which treats it as one slow source whose level follows the bias point.
 
 **Pump and bias.** A short transient of two ref_rx cells, the PFD, the lock window and the pump with identical edges at both PFD pins and vctrl held at the lock voltage gives the up and dn pulse widths in lock. Their mean over the reference period is the share of time that the pump's noise reaches vctrl. The rest of the time the sources steer into dummy. We weight the white part by that share, which is exact for a 0/1 window, and the flicker part by its square, which holds for noise far slower than the reference. The bias noise reaches vctrl only through the pump currents, so it takes the same weights.
 
@@ -48,19 +48,21 @@ A kick close to an edge can push its node back across vdd/2, so that node crosse
 
 The first linearity check compared each 4 fC kick with the 2 fC kick of the same node and nominal phase and read 0.55. The ring runs at 249.9 ps and not at the nominal 250 ps, so after some 200 cycles the repeats landed 0.1 of a period away from their partners. Each repeat is now compared with the pooled sensitivity at its own measured phase, which gives 1.02.
 
-The first kick run used a 0.25 ps step and cost 625 s of CPU. A 1 ps step gives the same sensitivity rms within 0.3% with a 4 fs edge-fit residual, and costs about 100 s.
+The first kick run used a 0.25 ps step and cost 625 s of CPU. A 1 ps step gives the same sensitivity rms within 0.3% with a 4 fs edge-fit residual, and costs about 100 s. A 1.5 ps step (Simulation cost) keeps the rms within 0.01% and the residual at 4.1 fs. A 2 ps step kept the rms within 0.03% too, but moved single samples by up to 1.7% of the largest, and the linearity check read 0.93 against 1.02, too close to its limit of 0.9.
+
+The operating points of the ring noise runs did not converge. The cap nodes behind the open band switches float but for leakage, so direct Newton needs some 700 iterations there, against its default limit of 100. Gmin and source stepping then failed in 77 of the 168 runs at tt, and ngspice fell back on its transient op, which found a point each time and printed only notes, so the runs passed. Those ops also took most of the 100 s of the ring noise deck. The deck now sets itl1 to 1000, and every point converges by direct Newton or dynamic gmin stepping. The node noise moved by 0.08% at most and the ring's white part by 0.03%. The transient-noise check's device bias deck shows the same fallback in 12 of its 24 points. A larger itl1 saved no time there, so it was left as it is, and its floating cap nodes can differ by 70 mV from the bare ring's without a visible change in the devices that carry noise.
 
 ## Transient-noise check of the ring
 
 The ring's estimate combines the impulse sensitivity with device noise, and its white part lands close to the ideal ring's floor. So we check it with a second method that makes no use of the sensitivity. A transient of the same loaded ring as the kick run (ring, first divider stage and out_buffer into 50 fF, at the band and control voltage of the lock point) carries a noise current on every device of the seven ffnsd_stage and seven band_bank instances, 63 in all. The divider, out_buffer and load carry none, because the estimate leaves their noise out as well, and the capacitors are noiseless. `model/noise_transient.py` holds the method. The model bench runs a short white-only version at tt after the noise budget, and `make noise-transient` runs a long one with flicker outside CI.
 
-**Device noise.** We take the 24 bias points of the estimate's noise runs and solve the bare ring forced to each of them, which gives every device's four terminal voltages and its drain current. Then each device is placed alone, 24 times, with its terminals forced to those voltages, and one .noise run reads the drain current noise of all 1512 copies through a chain of 1 Ω meters. The white level is the device's noise at 4 GHz less its 1overf part, and the flicker level is the 1overf part times the frequency at 1 MHz. The run checks that the flicker falls as 1/f there within 5%.
+**Device noise.** We take the 24 bias points of the estimate's noise runs and solve the bare ring forced to each of them, which gives every device's four terminal voltages and its drain current. Then each device is placed alone, 24 times, with its terminals forced to those voltages, and .noise reads the drain current noise of all 1512 copies through a chain of 1 Ω meters, at 100 kHz and 1 MHz in one sweep and at the two points of the estimate's sweep on either side of 4 GHz in another. The white level is the device's noise at 4 GHz less its 1overf part, and the flicker level is the 1overf part times the frequency at 1 MHz. The run checks that the flicker falls as 1/f there within 5%.
 
 **Following the bias.** The noise is cyclostationary, so each source must follow its device through the cycle. For every device we fit the log of each level as a sum of two piecewise-linear parts, one in the gate drive and one in the drain-source voltage, to its own 24 points by weighted least squares with a light penalty on curvature. We did not use a level in |Id| alone, because some devices are noisiest when they carry no current. The foot device (nfv) sits at a fixed gate voltage and its white noise is largest in triode at a few microvolts of drain voltage, and the band switches carry no DC current at all. A fit made along one path through the cycle says nothing away from it, so both voltages are held inside the ranges that the device's points span, and the level below 1.5 times its largest point. The worst fit errors, over the points above 5% of a device's largest level and the devices above 5% of the largest of all, are 2.2% white (xs2.nmp) and 9.7% flicker (xs2.nfv).
 
 **Sources.** Each device's copy of its cell has a behavioural current source in parallel with the channel whose value is exp(fit / 2) times a unit sequence. The white sequence is a Gaussian sequence from numpy, seeded with the run's seed and the device's index, at 1 ps samples. Its one-sided density is 2σ²TS below 1/(2TS), so we scale it by sqrt(S / 2TS). Linear interpolation between the samples lowers the density by 3% at 40 GHz. The flicker sequence is Gaussian noise shaped to a 1/f density in frequency, at 100 ps samples, with bins from the inverse of its own length up to 5 GHz. XSPICE file sources play both, because a pwl or trrandom source puts a breakpoint at every sample. Two runs at the same seed give identical edges.
 
-**Measurement.** We take the rising vdd/2 crossings of tap_div, interpolated between time points, after ten cycles of settling. The divider loads that node differently on alternate cycles, so in a noiseless run single periods alternate by 35 fs. Jitter is therefore read across two cycles. For white FM the variance across two cycles is 2cT, and L(f) = f0² c / f². A run of the same deck with the white sequences at zero gives the solver's own jitter, which is taken out of the variance. For the flicker part the long run fits the variance across lags of 2 to N/8 cycles as a times the estimate's white shape plus b times its flicker shape. The flicker shape sums the sources' own 1/f bins, since they hold no noise below their lowest bin. The long run also takes a periodogram of the phase where the record holds at least two bins within 30% of an offset.
+**Measurement.** We take the rising vdd/2 crossings of tap_div, interpolated between time points, after ten cycles of settling. The divider loads that node differently on alternate cycles, so in a noiseless run single periods alternate by 35 fs. Jitter is therefore read across two cycles. For white FM the variance across two cycles is 2cT, and L(f) = f0² c / f². A run of the same deck with the white sequences at zero gives the solver's own jitter, which is taken out of the variance. It leaves out the noise current sources, which are zero there, and keeps the file sources, so it takes the same time points. For the flicker part the long run fits the variance across lags of 2 to N/8 cycles as a times the estimate's white shape plus b times its flicker shape. The flicker shape sums the sources' own 1/f bins, since they hold no noise below their lowest bin. The long run also takes a periodogram of the phase where the record holds at least two bins within 30% of an offset.
 
 ### Results at tt
 
