@@ -163,8 +163,8 @@ def noise_check(corner, folder, calibration, noise, loop):
     before = cpu_seconds()
     ring = noise.ring
     estimate_white, _ = noise_transient.estimate_parts(ring["isf"], ring["white"], ring["flicker"])
-    result = noise_transient.short_run(corner, folder, calibration.band, calibration.lock_vctrl, ring["bias"],
-                                       estimate_white, ring["solved"])
+    result = noise_transient.short_run(corner, folder, calibration.band, calibration.lock_vctrl, ring["solved"],
+                                       estimate_white)
     report("noise_floor_fs", result.floor_fs)
     report("noise_jitter_fs", result.jitter_fs)
     report("noise_fit_error_pct", result.worst_white_fit * 100)

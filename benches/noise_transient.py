@@ -30,7 +30,7 @@ def run(corner, band, vlock, cycles, seeds):
     report("estimate_cpu_s", cpu + seconds)
 
     solved = budget.solved_points(folder / "ring_noise", len(bias))
-    netlist_text, devices, fits, worst, seconds = transient.prepare(corner, folder, band, vlock, bias, solved)
+    netlist_text, devices, fits, worst, seconds = transient.prepare(corner, folder, solved)
     report("devices", len(devices))
     report("white_fit_error_pct", worst["white"][0] * 100)
     report("flicker_fit_error_pct", worst["flicker"][0] * 100)

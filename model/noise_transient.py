@@ -148,68 +148,7 @@ def noisy_ring(netlist_text, devices, sources):
     return "\n".join(lines) + "\n"
 
 
-def sense_vector(device):
-    return f"i(v.xring.{device.instance}.vsense_{device.name})"
-
-
 # device bias and noise at the cycle's points
-
-def nets_of(devices):
-    nets = []
-    for device in devices:
-        for net in (device.drain, device.gate, device.source, device.bulk):
-            if net != "0" and net not in nets:
-                nets.append(net)
-    return nets
-
-
-def bias_deck(corner, band, vlock, bias, devices, netlist_text):
-    """The bare ring with its nodes forced to each bias point, printing every net and device current."""
-    vdd = corner.vdd
-    nodes = ring.ring_nodes("")
-    nets = nets_of(devices)
-    lines = [f"* ring device bias at the cycle's points, band {band}", corner.includes(),
-             noisy_ring(netlist_text, devices, {}),
-             f"vsupply vdd 0 {vdd}",
-             f"vcontrol vctrl 0 {vlock}"]
-    lines += budget.band_sources(band, vdd)
-    lines.append("xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring_noisy")
-    for index, node in enumerate(nodes):
-        lines.append(f"vforce{index} {node} 0 {bias[0][index]:.6f}")
-    lines.append(".control")
-    for point, voltages in enumerate(bias):
-        for index, voltage in enumerate(voltages):
-            lines.append(f"alter vforce{index} dc={voltage:.6f}")
-        lines.append("op")
-        for index, net in enumerate(nets):
-            lines += [f"let net_{point}_{index} = v({net})", f"print net_{point}_{index}"]
-        for index, device in enumerate(devices):
-            lines += [f"let current_{point}_{index} = {sense_vector(device)}", f"print current_{point}_{index}"]
-        lines.append("destroy all")
-    lines += ["echo DECK-END", ".endc", ".end"]
-    return "\n".join(lines) + "\n", nets
-
-
-def device_bias(corner, folder, band, vlock, bias, devices, netlist_text):
-    """Terminal voltages (points x devices x 4: drain, gate, source, bulk) and drain currents."""
-    text, nets = bias_deck(corner, band, vlock, bias, devices, netlist_text)
-    run = run_deck(text, folder, "device_bias")
-    values = run.measures
-    points = len(bias)
-    voltages = np.zeros((points, len(devices), 4))
-    currents = np.zeros((points, len(devices)))
-    try:
-        for point in range(points):
-            level = {"0": 0.0}
-            level.update({net: values[f"net_{point}_{index}"] for index, net in enumerate(nets)})
-            for index, device in enumerate(devices):
-                voltages[point, index] = [level[net] for net in
-                                          (device.drain, device.gate, device.source, device.bulk)]
-                currents[point, index] = values[f"current_{point}_{index}"]
-    except KeyError as error:
-        raise NoiseRunError(f"the bias run printed no {error}; see {folder}") from error
-    return voltages, currents, run.cpu_s
-
 
 # The white level needs only the two points of the budget's sweep on either side of F0, and the
 # flicker level and its slope only 100 kHz and 1 MHz, so the device noise runs those four points of
@@ -731,11 +670,11 @@ def terminal_voltages(devices, solved):
     return voltages
 
 
-def prepare(corner, folder, band, vlock, bias, solved=None):
+def prepare(corner, folder, solved):
     """The ring's devices, their noise fits along the cycle, the fits' worst errors and the CPU time.
 
     solved: the operating points of the bare ring at the bias points, as the estimate's ring noise run
-    wrote them (model.noise_budget.solved_points). Without them the points are solved here.
+    wrote them (model.noise_budget.solved_points).
     """
     folder = Path(folder)
     try:
@@ -743,12 +682,8 @@ def prepare(corner, folder, band, vlock, bias, solved=None):
     except OSError as error:
         raise NoiseRunError(f"cannot read the cell netlist {corner.netlist}: {error}") from error
     devices = ring_devices(netlist_text)
-    if solved is None:
-        voltages, _, cpu = device_bias(corner, folder / "device_bias", band, vlock, bias, devices, netlist_text)
-    else:
-        voltages, cpu = terminal_voltages(devices, solved), 0.0
-    white, flicker, slope, seconds = device_noise(corner, folder / "device_noise", devices, voltages)
-    cpu += seconds
+    voltages = terminal_voltages(devices, solved)
+    white, flicker, slope, cpu = device_noise(corner, folder / "device_noise", devices, voltages)
     counted = flicker >= 0.05 * flicker.max()
     if np.any(np.abs(slope[counted] + 1) > 0.05):
         raise NoiseRunError("a device's flicker does not fall as 1/f near the reference frequency")
@@ -781,10 +716,10 @@ class ShortResult:
     cpu_s: float
 
 
-def short_run(corner, folder, band, vlock, bias, estimate_white, solved=None):
+def short_run(corner, folder, band, vlock, solved, estimate_white):
     """White noise alone for SHORT_CYCLES at one seed, and its L(f) against the estimate's white part."""
     folder = Path(folder)
-    netlist_text, devices, fits, worst, cpu = prepare(corner, folder, band, vlock, bias, solved)
+    netlist_text, devices, fits, worst, cpu = prepare(corner, folder, solved)
     floor = record(corner, folder / "floor", band, vlock, netlist_text, devices, fits, SHORT_FLOOR_CYCLES, SHORT_SEED,
                    white=False, flicker=False)
     noisy = record(corner, folder / "white", band, vlock, netlist_text, devices, fits, SHORT_CYCLES, SHORT_SEED,

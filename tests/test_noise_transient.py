@@ -308,7 +308,7 @@ def test_sequence_file_holds_the_text_of_savetxt(tmp_path):
 
 def test_terminal_voltages_come_from_the_solved_points_and_a_missing_node_fails():
     devices = transient.ring_devices(cell_text())
-    nets = transient.nets_of(devices)
+    nets = sorted({net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)} - {"0"})
     solved = [{net: 0.1 + 0.001 * index for index, net in enumerate(nets)},
               {net: 0.6 - 0.001 * index for index, net in enumerate(nets)}]
     voltages = transient.terminal_voltages(devices, solved)

@@ -24,7 +24,7 @@ Every transfer is computed by the linear loop from the band, code, lock voltage 
 
 ## Result at tt
 
-These figures come from the model bench at tt in the clean-clone CI run of commit 8cf283f (`signoff run signoff/pll.toml`), on the schematic netlists. The logic chose band 14 and pump code 22, and the loop locked at 0.3573 V. The linear loop there has 7.74 GHz/V, 25.1 µA and the present filter of 2.2 kΩ, 70 pF and 3 pF, which gives 6.31 MHz of bandwidth and 63.7° of phase margin. The noise budget took 225 s of CPU and the transient-noise check 174 s.
+These figures come from the model bench at tt in the clean-clone CI run of commit 8cf283f (`signoff run signoff/pll.toml`), on the schematic netlists. The logic chose band 14 and pump code 22, and the loop locked at 0.3573 V. The linear loop there has 7.74 GHz/V, 25.1 µA and the present filter of 2.2 kΩ, 70 pF and 3 pF, which gives 6.31 MHz of bandwidth and 63.7° of phase margin. The noise budget took 225 s of CPU and the transient-noise check 174 s. The cheaper decks of Simulation cost give the same figures within 0.1% (the noise ratio 1.1406 and jitter_transient_ps 1.367) for 71 s and 114 s, in a run of the bench alone, not yet in a CI run.
 
 | Source | Method | Jitter, 1 to 100 MHz (ps rms) |
 |---|---|---|
@@ -109,3 +109,37 @@ BSIM-CMG gives no channel noise at exactly 0 V across the device, while at a mic
 The first fits in the two voltages were free away from the device's own points and reached 10⁴³ times the device's largest level at the initial condition, which stopped the run on its first step. The inputs are now held inside the ranges that the points span, and the level below 1.5 times the largest point.
 
 A noiseless run showed single periods of tap_div alternating by 35 fs, which the divider causes. Jitter read from single periods would count it as noise, so it is read across two cycles.
+
+## Simulation cost
+
+The noise budget and the short transient-noise check run in the model bench at tt alone, and in the clean-clone CI run of commit 8cf283f they took 225 s and 174 s of its 673 s of CPU. Every change below keeps the 48 kicks, the 24 bias points, the 63 noisy devices, the 200 cycles at seed 1 and the floor's 30 cycles. The decks give the same figures within the tolerances of the second table, and `tests/test_noise_budget.py` and `tests/test_noise_transient.py` run the changed decks of the ring noise, the device noise, the floor and the held nets against the ones they replace.
+
+| Deck | Change | CPU before, after (s) |
+|---|---|---|
+| Ring noise | one .noise run a bias point through the meter chain instead of one a node, direct Newton to 1000 iterations, and the whole operating point written at each point | 91, 16 |
+| Device bias of the transient check | taken from the ring noise run's operating points | 13.5, 0 |
+| Pump on-time | chgtol of 1e-18 C and a 50 ps largest step, from 1 ps throughout (1,039 time points against 11,048) | about 60, 12 |
+| Ring kicks | 1.5 ps step, from 1 ps | about 60, 40 |
+| Device noise | 100 kHz and 1 MHz, and the two points around 4 GHz, instead of the whole sweep, and every vector written at once | 9.1, 4.1 |
+| Floor | the noise current sources, zero there, left out (the same 10,518 time points) | 23, 12 |
+| White record | rails, control and band written as numbers in the source expressions | 103, 96 |
+| Noise sequences | written in one format operation, the same text | 6.5, 2.5 (Python) |
+
+The CPU of each deck is that of a run alone on this machine beside the team's other runs, at a load of 9 to 13 on its 8 cores. The ring noise deck took 91 s before, 8 s as a chain and 16 s with the operating points written.
+
+| Figure at tt | Tolerance | Before | After |
+|---|---|---|---|
+| jitter_ps | 1% | 1.34898 | 1.34893 |
+| jitter_ring_ps, jitter_pump_ps, jitter_bias_ps | 1% | 0.67601, 0.225721, 0.000923419 | 0.67594, 0.225636, 0.00092307 |
+| jitter_resistor_ps, jitter_reference_ps | unchanged | 1.14082, 0.100329 | 1.14082, 0.100329 |
+| ring_free_white_1mhz_dbc, ring_free_flicker_1mhz_dbc | 0.05 dB | -96.2281, -95.6606 | -96.2293, -95.6604 |
+| ring_free_jitter_ps | 1% | 1.08543 | 1.08534 |
+| isf_rms_rad_per_fc, isf_mean_rad_per_fc | 0.5%, 1% | 0.00384627, -0.000174099 | 0.0038461, -0.000174404 |
+| pump_on_time_ps | 0.2 ps | 51.4612 | 51.4224 |
+| noise_jitter_fs, noise_floor_fs | 1%, 5% | 65.0669, 0.0599564 | 65.086, 0.059962 |
+| noise_ratio | 1% | 1.1396 | 1.14058 |
+| jitter_transient_ps | 1% | 1.36726 | 1.36733 |
+
+Before is `signoff sim signoff/pll.toml model --corner tt --out build/base_tt` at commit 56fdbf4, whose decks are those of 8cf283f, and it printed every figure of the CI run of 8cf283f to its last digit. After is the same command at commit da60f9e (`--out build/final2_tt`), on the schematic netlists. The noise budget took 230.8 s before and 71.1 s after, and the transient-noise check 158.1 s and 114.1 s, 203.7 s less in all.
+
+The white record is the same sequence at the same time points, so the noise ratio moves only through the device fits. Those follow the bias points of the 1.5 ps kick run and the operating points of the ring noise run, whose cap nodes behind open switches can sit some 70 mV from those of the old device bias deck, on devices that carry almost no noise. The kick step moves the pooled sensitivity's mean by 0.18%, and the flicker part that it sets by less than 0.01%.
