@@ -370,24 +370,24 @@ Newton given enough iterations that no operating point falls back on the transie
 on-time at a 50 ps largest step with chgtol, the kick run at 1.5 ps, the device noise at the four
 frequencies that it reads, the floor without its zero current sources, and the transient check's
 device bias taken from the ring noise run's operating points. The decks of the block fits, the
-calibration and the seeds are unchanged, so the bench at ss and ff runs the same decks as before, and
-the pump and PFD fits stay those of the pump_fit bench.
+calibration and the seeds are unchanged, so the bench at ss and ff runs the same decks as before.
 
 | Corner | CPU in the CI run of 8cf283f (s) | Before, this machine (s) | After, this machine (s) | Of which noise budget and check, before and after (s) |
 |---|---|---|---|---|
-| tt | 673 | 658.5 | 449.4 | 388.9, 185.2 |
+| tt | 673 | 658.5 | 445.7 | 388.9, 195.8 |
 | ss | 301 | 279.5 | 283.2 | none |
 | ff | 233 | 217.3 | 219.4 | none |
 
 Before is `signoff sim signoff/pll.toml model --corner C --out build/base_C` at commit 56fdbf4, whose
-decks are those of 8cf283f. After is the same at commit da60f9e for tt (`build/final2_tt`) and at
+decks are those of 8cf283f. After is the same at commit 9573054 for tt (`build/final3_tt`) and at
 61a05ae for ss and ff (`build/new_ss`, `build/new_ff`), all on the schematic netlists. The runs shared
 the machine with the team's other runs at a load of 4 to 13 on its 8 cores, and the unchanged decks
 moved by up to 22% between runs (the pump fit at tt read 45.4, 35.5, 46.8 and 39.2 s in four runs), so
-the totals carry that spread. The tt bench at the two commits before da60f9e printed 432.5 and 484.5 s.
-Counted on the noise budget and check alone, the cut at tt is 203.7 s, 30% of the CI run's 673 s and
-31% of this machine's 658.5 s, and the planted fault half_source_mirror, under which the model
-locks, runs the same noise decks at tt.
+the totals carry that spread. The tt bench at commit da60f9e, with the same decks, printed 449.4 s
+(185.2 s in the noise budget and check), and at the two commits before it 432.5 and 484.5 s. The
+whole bench at tt took 32% less than before on this machine. Counted on the noise budget and check
+alone, the cut is 193 to 204 s, 29% to 30% of the CI run's 673 s. The planted fault
+half_source_mirror, under which the model locks, runs the same noise decks at tt.
 
 At ss and ff every printed figure is unchanged to its last digit. At tt every figure of the blocks,
 the calibration, the linear loop and the seeds is unchanged to its last digit, and the noise figures
@@ -395,10 +395,10 @@ move by 0.18% at most (isf_mean_rad_per_fc), jitter_ps by 0.004%, noise_ratio by
 jitter_transient_ps by 0.005% (doc/notes/noise.md). The tolerances there are 1% on every jitter,
 noise ratio and sensitivity figure, 0.2 ps on the pump's on-time and 0.05 dB on the ring's levels.
 
-We found nothing to take from the ss and ff runs here. The ring sweep's step and holds were set at ss
-(above), the pump and PFD decks are those of the pump_fit bench, and starting each seed code's
-nominal pump point from the probe code's point instead of the loop's nodesets took as long (0.85 to
-1.45 s against 1.0 s a point). The divider deck with chgtol and a 10 or 20 ps largest step took
+We found no cut at ss and ff. The ring sweep's step and holds were set at ss (above), and the pump
+and PFD decks were left as they are. Starting each seed code's nominal pump point from the probe
+code's point instead of the loop's nodesets took as long (1.0 s a point, against 0.85 s up and
+1.45 s down from the nodesets). The divider deck with chgtol and a 10 or 20 ps largest step took
 more CPU than at 2 ps, because its clock edges hold the step short anyway.
 
 ## Design failures

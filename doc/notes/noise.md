@@ -24,7 +24,7 @@ Every transfer is computed by the linear loop from the band, code, lock voltage 
 
 ## Result at tt
 
-These figures come from the model bench at tt in the clean-clone CI run of commit 8cf283f (`signoff run signoff/pll.toml`), on the schematic netlists. The logic chose band 14 and pump code 22, and the loop locked at 0.3573 V. The linear loop there has 7.74 GHz/V, 25.1 µA and the present filter of 2.2 kΩ, 70 pF and 3 pF, which gives 6.31 MHz of bandwidth and 63.7° of phase margin. The noise budget took 225 s of CPU and the transient-noise check 174 s. The cheaper decks of Simulation cost give the same figures within 0.1% (the noise ratio 1.1406 and jitter_transient_ps 1.367) for 71 s and 114 s, in a run of the bench alone, not yet in a CI run.
+These figures come from the model bench at tt in the clean-clone CI run of commit 8cf283f (`signoff run signoff/pll.toml`), on the schematic netlists. The logic chose band 14 and pump code 22, and the loop locked at 0.3573 V. The linear loop there has 7.74 GHz/V, 25.1 µA and the present filter of 2.2 kΩ, 70 pF and 3 pF, which gives 6.31 MHz of bandwidth and 63.7° of phase margin. The noise budget took 225 s of CPU and the transient-noise check 174 s. The cheaper decks of Simulation cost give the same figures within 0.1% (the noise ratio 1.1406 and jitter_transient_ps 1.367) for 77 s and 118 s, in a run of the bench alone, not yet in a CI run.
 
 | Source | Method | Jitter, 1 to 100 MHz (ps rms) |
 |---|---|---|
@@ -50,13 +50,13 @@ The first linearity check compared each 4 fC kick with the 2 fC kick of the same
 
 The first kick run used a 0.25 ps step and cost 625 s of CPU. A 1 ps step gives the same sensitivity rms within 0.3% with a 4 fs edge-fit residual, and costs about 100 s. A 1.5 ps step (Simulation cost) keeps the rms within 0.01% and the residual at 4.1 fs. A 2 ps step kept the rms within 0.03% too, but moved single samples by up to 1.7% of the largest, and the linearity check read 0.93 against 1.02, too close to its limit of 0.9.
 
-The operating points of the ring noise runs did not converge. The cap nodes behind the open band switches float but for leakage, so direct Newton needs some 700 iterations there, against its default limit of 100. Gmin and source stepping then failed in 77 of the 168 runs at tt, and ngspice fell back on its transient op, which found a point each time and printed only notes, so the runs passed. Those ops also took most of the 100 s of the ring noise deck. The deck now sets itl1 to 1000, and every point converges by direct Newton or dynamic gmin stepping. The node noise moved by 0.08% at most and the ring's white part by 0.03%. The transient-noise check's device bias deck shows the same fallback in 12 of its 24 points. A larger itl1 saved no time there, so it was left as it is, and its floating cap nodes can differ by 70 mV from the bare ring's without a visible change in the devices that carry noise.
+The operating points of the ring noise runs did not converge. The cap nodes behind the open band switches float but for leakage, so direct Newton needs some 700 iterations there, against its default limit of 100. Gmin and source stepping then failed in 77 of the 168 runs at tt, and ngspice fell back on its transient op, which found a point each time and printed only warnings and notes, so the runs passed. Those ops also took most of the 100 s of the ring noise deck. The deck now sets itl1 to 1000, and every point converges by direct Newton or dynamic gmin stepping. The node noise moved by 0.08% at most and the ring's white part by 0.03%. The transient-noise check's own device bias deck showed the same fallback in 8 to 12 of its 24 points, and a larger itl1 saved no time there. That deck has gone, and the check takes its terminal voltages from the ring noise run's operating points. The cap nodes behind the open switches can sit 70 mV from where that deck put them, on devices that carry almost no noise.
 
 ## Transient-noise check of the ring
 
 The ring's estimate combines the impulse sensitivity with device noise, and its white part lands close to the ideal ring's floor. So we check it with a second method that makes no use of the sensitivity. A transient of the same loaded ring as the kick run (ring, first divider stage and out_buffer into 50 fF, at the band and control voltage of the lock point) carries a noise current on every device of the seven ffnsd_stage and seven band_bank instances, 63 in all. The divider, out_buffer and load carry none, because the estimate leaves their noise out as well, and the capacitors are noiseless. `model/noise_transient.py` holds the method. The model bench runs a short white-only version at tt after the noise budget, and `make noise-transient` runs a long one with flicker outside CI.
 
-**Device noise.** We take the 24 bias points of the estimate's noise runs and solve the bare ring forced to each of them, which gives every device's four terminal voltages and its drain current. Then each device is placed alone, 24 times, with its terminals forced to those voltages, and .noise reads the drain current noise of all 1512 copies through a chain of 1 Ω meters, at 100 kHz and 1 MHz in one sweep and at the two points of the estimate's sweep on either side of 4 GHz in another. The white level is the device's noise at 4 GHz less its 1overf part, and the flicker level is the 1overf part times the frequency at 1 MHz. The run checks that the flicker falls as 1/f there within 5%.
+**Device noise.** The estimate's ring noise run solves the bare ring forced to each of the 24 bias points and writes the whole operating point, which gives every device's four terminal voltages. Then each device is placed alone, 24 times, with its terminals forced to those voltages, and .noise reads the drain current noise of all 1512 copies through a chain of 1 Ω meters, at 100 kHz and 1 MHz in one sweep and at the two points of the estimate's sweep on either side of 4 GHz in another. The white level is the device's noise at 4 GHz less its 1overf part, and the flicker level is the 1overf part times the frequency at 1 MHz. The run checks that the flicker falls as 1/f there within 5%.
 
 **Following the bias.** The noise is cyclostationary, so each source must follow its device through the cycle. For every device we fit the log of each level as a sum of two piecewise-linear parts, one in the gate drive and one in the drain-source voltage, to its own 24 points by weighted least squares with a light penalty on curvature. We did not use a level in |Id| alone, because some devices are noisiest when they carry no current. The foot device (nfv) sits at a fixed gate voltage and its white noise is largest in triode at a few microvolts of drain voltage, and the band switches carry no DC current at all. A fit made along one path through the cycle says nothing away from it, so both voltages are held inside the ranges that the device's points span, and the level below 1.5 times its largest point. The worst fit errors, over the points above 5% of a device's largest level and the devices above 5% of the largest of all, are 2.2% white (xs2.nmp) and 9.7% flicker (xs2.nfv).
 
@@ -123,9 +123,9 @@ The noise budget and the short transient-noise check run in the model bench at t
 | Device noise | 100 kHz and 1 MHz, and the two points around 4 GHz, instead of the whole sweep, and every vector written at once | 9.1, 4.1 |
 | Floor | the noise current sources, zero there, left out (the same 10,518 time points) | 23, 12 |
 | White record | rails, control and band written as numbers in the source expressions | 103, 96 |
-| Noise sequences | written in one format operation, the same text | 6.5, 2.5 (Python) |
+| Noise sequences | written in one format operation, the same text | 6.5, 3 (Python) |
 
-The CPU of each deck is that of a run alone on this machine beside the team's other runs, at a load of 9 to 13 on its 8 cores. The ring noise deck took 91 s before, 8 s as a chain and 16 s with the operating points written.
+The CPU of each deck is that of a run of the bench's deck alone on this machine beside the team's other runs, at a load of 9 to 13 on its 8 cores, except the before figures of the on-time and kick decks, which are their wall times in the bench run. The ring noise deck took 91 s before, 8 s as a chain and 16 s with the operating points written.
 
 | Figure at tt | Tolerance | Before | After |
 |---|---|---|---|
@@ -140,6 +140,6 @@ The CPU of each deck is that of a run alone on this machine beside the team's ot
 | noise_ratio | 1% | 1.1396 | 1.14058 |
 | jitter_transient_ps | 1% | 1.36726 | 1.36733 |
 
-Before is `signoff sim signoff/pll.toml model --corner tt --out build/base_tt` at commit 56fdbf4, whose decks are those of 8cf283f, and it printed every figure of the CI run of 8cf283f to its last digit. After is the same command at commit da60f9e (`--out build/final2_tt`), on the schematic netlists. The noise budget took 230.8 s before and 71.1 s after, and the transient-noise check 158.1 s and 114.1 s, 203.7 s less in all.
+Before is `signoff sim signoff/pll.toml model --corner tt --out build/base_tt` at commit 56fdbf4, whose decks are those of 8cf283f, and its figures round to those of the CI run of 8cf283f. After is the same command at commit 9573054 (`--out build/final3_tt`), on the schematic netlists, and commit da60f9e, with the same decks, printed the same figures. The noise budget took 230.8 s before and 77.3 s after (71.1 s at da60f9e), and the transient-noise check 158.1 s and 118.4 s (114.1 s), 193 to 204 s less in all.
 
 The white record is the same sequence at the same time points, so the noise ratio moves only through the device fits. Those follow the bias points of the 1.5 ps kick run and the operating points of the ring noise run, whose cap nodes behind open switches can sit some 70 mV from those of the old device bias deck, on devices that carry almost no noise. The kick step moves the pooled sensitivity's mean by 0.18%, and the flicker part that it sets by less than 0.01%.
