@@ -142,4 +142,6 @@ The CPU of each deck is that of a run of the bench's deck alone on this machine 
 
 Before is `signoff sim signoff/pll.toml model --corner tt --out build/base_tt` at commit 56fdbf4, whose decks are those of 8cf283f, and its figures round to those of the CI run of 8cf283f. After is the same command at commit 9573054 (`--out build/final3_tt`), on the schematic netlists, and commit da60f9e, with the same decks, printed the same figures. The noise budget took 230.8 s before and 77.3 s after (71.1 s at da60f9e), and the transient-noise check 158.1 s and 118.4 s (114.1 s), 193 to 204 s less in all.
 
+Not run after these changes: a CI run, the model bench under the planted fault, and the long run of `make noise-transient`, whose bench now takes its device bias from the ring noise run in the same way.
+
 The white record is the same sequence at the same time points, so the noise ratio moves only through the device fits. Those follow the bias points of the 1.5 ps kick run and the operating points of the ring noise run, whose cap nodes behind open switches can sit some 70 mV from those of the old device bias deck, on devices that carry almost no noise. The kick step moves the pooled sensitivity's mean by 0.18%, and the flicker part that it sets by less than 0.01%.
