@@ -37,6 +37,9 @@ SETTLING_REPEATS = (("gear", 50e-12), ("trap", 20e-12), ("trap", 5e-12))
 # ohms from every node to ground in the settling run
 SETTLING_RSHUNT = 1e12
 SETTLING_FINE_CYCLES = 30
+# short-step windows of the settling run around the rising (before, after) and falling reference edges
+SETTLING_RISE_WINDOW = (150e-12, 400e-12)
+SETTLING_FALL_WINDOW = (150e-12, 150e-12)
 
 SIGNALS = ["v(xpll.vctrl)", "v(xpll.c1)", "v(xpll.ref)", "v(xpll.div)", "v(clk_out)", "v(phase_ok)",
            "i(vsupply)"]
@@ -195,11 +198,14 @@ def reference_pwl(vdd, edges, stop, pace=None):
 
 
 def settling_pace(stop):
-    """Short steps from 150 ps before to 300 ps after every rising edge of the reference source and
+    """Short steps from 150 ps before to 400 ps after every rising edge of the reference source and
     150 ps either side of every falling edge, where the receivers, PFD, pump and lock window switch
     (the lock window's sampling ends about 190 ps after the edge at tt). Steps stay under 5 ps there,
-    and under 2 ps over the first nanosecond and the last 30 cycles, which hold the figures."""
-    return Pace((150e-12, 300e-12), (150e-12, 150e-12), 12e-12, 5e-12, stop - SETTLING_FINE_CYCLES * PERIOD)
+    and under 2 ps over the first nanosecond and the last 30 cycles, which hold the figures. The
+    windows reach 100 ps past the lock window's sampling because trap at 50 ps stopped at ss 332 ps
+    after a rising edge, where the steps grew again."""
+    return Pace(SETTLING_RISE_WINDOW, SETTLING_FALL_WINDOW, 12e-12, 5e-12,
+                stop - SETTLING_FINE_CYCLES * PERIOD)
 
 
 def outside(times, windows):
