@@ -256,6 +256,27 @@ def test_pace_keeps_the_waveform_and_adds_points_in_the_windows():
     assert np.max(late) == pytest.approx(5e-12, rel=0.01)
 
 
+def test_settling_windows_reach_past_the_ss_stop():
+    # trap at 50 ps stopped at ss 332 ps after a rising edge, 32 ps past windows that ended at 300 ps
+    edges = loop.reference_edges(16e-9, 4, 200e-9, step=100e-12)
+    pace = loop.settling_pace(200e-9)
+    text = loop.reference_pwl(VDD, edges, 200e-9, pace).split()
+    time = np.array([float(x) for x in text[0::2]])
+    windows = pace.windows(edges)
+    for edge in (edges[2], edges[10]):
+        assert loop.outside([edge + 332e-12, edge + 395e-12], windows).size == 0
+        assert loop.outside([edge - 155e-12, edge + 410e-12], windows).size == 2
+        after = time[(time > edge + 30e-12) & (time < edge + 400e-12)]
+        assert after[-1] > edge + 385e-12
+        assert np.max(np.diff(after)) == pytest.approx(12e-12, rel=0.01)
+        # nothing between the end of the window and the falling edge's window
+        assert np.count_nonzero((time > edge + 401e-12) & (time < edge + PERIOD / 2 - 151e-12)) == 0
+    fine = edges[-3]
+    after = time[(time > fine + 30e-12) & (time < fine + 400e-12)]
+    assert after[-1] > fine + 390e-12
+    assert np.max(np.diff(after)) == pytest.approx(5e-12, rel=0.01)
+
+
 def test_outside_names_what_misses_every_window():
     windows = [(1e-9, 2e-9), (5e-9, 6e-9)]
     assert list(loop.outside([0.5e-9, 1.5e-9, 3e-9, 5.5e-9], windows)) == [0.5e-9, 3e-9]
