@@ -183,8 +183,12 @@ def step_run(corner, calibration, operating_point, alignment, folder, log):
 def model_step(corner, folder, transistor_errors, log):
     """The behavioural model repeats the step run from its start, for model_error_pct."""
     start = json.loads((folder / "step_start.json").read_text())
-    # Every pump code, because a lone code started from the operating point can lose the bias's solution.
-    blocks = blocks_fit.measure_blocks(corner, folder / "model_blocks", bands=[start["band"]])
+    # The pump sweep runs from code 0, because a lone code started from the operating point can lose the
+    # bias's solution. It ends one code past the run's, so the model's current table is the same as
+    # after the whole sweep around that code. The run reads no lock window, so the PFD deck leaves it out.
+    codes = range(min(start["icp"] + 2, blocks_fit.CODES))
+    blocks = blocks_fit.measure_blocks(corner, folder / "model_blocks", bands=[start["band"]], codes=codes,
+                                       window=False)
     for name, seconds in blocks.cpu_s.items():
         log.report(f"model_{name}_cpu_s", seconds)
 

@@ -496,18 +496,19 @@ def clock_pwl(rises, vdd, edge=PFD_EDGE, period=PFD_PERIOD):
     return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
 
 
-def pfd_schedule():
-    """Reference rises and divider offsets: aligned cycles, then the divider leading and lagging."""
-    offsets = [0.0] * ALIGNED_CYCLES + WINDOW_OFFSETS
+def pfd_schedule(window=True):
+    """Reference rises and divider offsets: aligned cycles, then the divider leading and lagging
+    unless the lock window is left out."""
+    offsets = [0.0] * ALIGNED_CYCLES + (WINDOW_OFFSETS if window else [])
     rises = [PFD_START + PFD_PERIOD * (cycle + 1) for cycle in range(len(offsets))]
     return rises, offsets
 
 
-def pfd_deck(corner):
+def pfd_deck(corner, window=True):
     """Two reference receivers from sources 200 ohm away, into the PFD and lock window, loaded by the
     pump's switch gates."""
     vdd = corner.vdd
-    rises, offsets = pfd_schedule()
+    rises, offsets = pfd_schedule(window)
     stop_text, stop = deck_time(rises[-1] + PFD_PERIOD)
     lines = ["* PFD reset pulse and lock window threshold", corner.includes(),
              ".options method=trap",
@@ -560,11 +561,12 @@ def window_threshold(offsets, in_lock):
     return sum(sides) / 2
 
 
-def pfd_figures(data, vdd):
-    """Reset pulse (mean up and dn width with aligned inputs, s) and lock window threshold (s)."""
+def pfd_figures(data, vdd, window=True):
+    """Reset pulse (mean up and dn width with aligned inputs, s) and lock window threshold (s, None
+    without the window's cycles)."""
     time = data["time"]
     level = vdd / 2
-    rises, offsets = pfd_schedule()
+    rises, offsets = pfd_schedule(window)
     reference = measure.crossings(time, data["v(ref)"], level, "rise")
     divider = measure.crossings(time, data["v(div)"], level, "rise")
     widths, measured, in_lock = [], [], []
@@ -589,15 +591,15 @@ def pfd_figures(data, vdd):
         in_lock.append(bool(held > vdd / 2))
     if not widths:
         raise FitError("no aligned cycle to time the reset pulse")
-    return float(np.mean(widths)), window_threshold(measured, in_lock)
+    return float(np.mean(widths)), window_threshold(measured, in_lock) if window else None
 
 
-def fit_pfd(corner, folder):
-    text, stop = pfd_deck(corner)
+def fit_pfd(corner, folder, window=True):
+    text, stop = pfd_deck(corner, window)
     run = run_deck(text, folder, "pfd")
     data = read_wrdata(Path(folder) / "pfd.txt", ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(phase_ok)"],
                        tstop=stop)
-    reset_pulse, threshold = pfd_figures(data, corner.vdd)
+    reset_pulse, threshold = pfd_figures(data, corner.vdd, window)
     return reset_pulse, threshold, run.cpu_s
 
 
@@ -659,11 +661,13 @@ def fit_divider(corner, folder):
 
 # all blocks
 
-def measure_blocks(corner, folder, bands=None, codes=None):
+def measure_blocks(corner, folder, bands=None, codes=None, window=True):
     """Every block of the model at the corner, each from its own deck.
 
     bands: band codes at which the ring is measured, every band when None.
     codes: pump codes at which the pump is measured, every code when None.
+    window: False leaves out the PFD deck's lock window cycles, so the Blocks keeps its default
+    threshold. The reset pulse comes from the aligned cycles, which run first either way.
     A run restricted to one band and one code costs a small share of the whole ring and pump sweeps.
     Each point and code keeps the hold of the whole sweep, but starts from another history, so the
     figures can differ slightly from the whole sweep's. The first point, which starts the ring, keeps
@@ -682,14 +686,15 @@ def measure_blocks(corner, folder, bands=None, codes=None):
     # longest first, the others on idle cores
     oscillator, pump, pfd, divider = pool.run_all([partial(fit_oscillator, corner, folder / "ring", bands),
                                                    partial(fit_pump, corner, folder / "pump", codes=codes),
-                                                   partial(fit_pfd, corner, folder / "pfd"),
+                                                   partial(fit_pfd, corner, folder / "pfd", window),
                                                    partial(fit_divider, corner, folder / "divider")])
     v_points, frequencies, ring_cpu = oscillator
     pump_up, pump_down, pump_cpu = pump
     reset_pulse, threshold, pfd_cpu = pfd
     delay, divider_cpu = divider
+    measured = {} if threshold is None else {"threshold": threshold}
     return Blocks(corner.vdd, corner.rscale, corner.cscale, v_points, frequencies, pump_up, pump_down,
-                  reset_pulse, delay, threshold,
+                  reset_pulse, delay, **measured,
                   cpu_s={"ring": ring_cpu, "pump": pump_cpu, "pfd": pfd_cpu, "divider": divider_cpu})
 
 

@@ -274,3 +274,23 @@ def test_another_failure_or_a_stop_at_the_last_try_fails_the_bench(tmp_path, sto
 def test_the_bench_tries_trap_first_then_gear_and_ends_at_five_picoseconds():
     assert bench.loop.SETTLING_REPEATS[0] == GEAR and bench.loop.SETTLING_REPEATS[-1] == TRAP_5
     assert bench.loop.Setting(0, 0, 1e-6, bench.loop.SETTLING_STEP).method == "trap"
+
+
+class Measured(Exception):
+    pass
+
+
+@pytest.mark.parametrize("icp, last", [(21, 22), (1, 2), (62, 63), (63, 63)])
+def test_the_model_fits_the_pump_from_code_0_to_one_past_the_runs(tmp_path, monkeypatch, icp, last):
+    (tmp_path / "step_start.json").write_text(f'{{"band": 14, "icp": {icp}}}')
+    asked = {}
+
+    def measure_blocks(corner, folder, **kwargs):
+        asked.update(kwargs)
+        raise Measured
+
+    monkeypatch.setattr(bench.blocks_fit, "measure_blocks", measure_blocks)
+    with pytest.raises(Measured):
+        bench.model_step(SimpleNamespace(vdd=0.7), tmp_path, [], bench.Log())
+    assert list(asked["codes"]) == list(range(last + 1))
+    assert asked["bands"] == [14] and asked["window"] is False

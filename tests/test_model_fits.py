@@ -566,3 +566,37 @@ def test_pfd_step_reads_the_reset_pulse_and_window_of_a_1_ps_step(typical, tmp_p
     assert figures["coarse"][0] == pytest.approx(figures["fine"][0], abs=0.2e-12, rel=0)
     assert figures["coarse"][1] == pytest.approx(figures["fine"][1], abs=0.01e-12, rel=0)
     assert figures["fine"][1] == pytest.approx(35e-12, abs=0.1e-12, rel=0)
+
+
+def test_pfd_deck_without_the_window_is_the_aligned_cycles_of_the_whole_deck(typical):
+    rises, offsets = blocks_fit.pfd_schedule(window=False)
+    whole_rises, whole_offsets = blocks_fit.pfd_schedule()
+    assert offsets == [0.0] * blocks_fit.ALIGNED_CYCLES
+    assert rises == whole_rises[:blocks_fit.ALIGNED_CYCLES]
+    assert whole_offsets[blocks_fit.ALIGNED_CYCLES:] == blocks_fit.WINDOW_OFFSETS
+    short, stop = blocks_fit.pfd_deck(typical, window=False)
+    whole, whole_stop = blocks_fit.pfd_deck(typical)
+    assert stop == pytest.approx(rises[-1] + blocks_fit.PFD_PERIOD)
+    assert stop < whole_stop / 5
+    for source in ("vreference", "vdivider"):
+        line = next(text for text in short.splitlines() if text.startswith(source))
+        whole_line = next(text for text in whole.splitlines() if text.startswith(source))
+        assert whole_line.startswith(line[:-1])
+
+
+def test_the_reset_pulse_without_the_window_equals_the_whole_deck(typical, tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks_fit, "ALIGNED_CYCLES", 2)
+    monkeypatch.setattr(blocks_fit, "WINDOW_OFFSETS", [-20e-12, 20e-12, -50e-12, 50e-12])
+    reset_pulse, threshold, _ = blocks_fit.fit_pfd(typical, tmp_path / "whole")
+    alone, none, _ = blocks_fit.fit_pfd(typical, tmp_path / "aligned", window=False)
+    assert threshold == pytest.approx(35e-12, abs=1e-12, rel=0)
+    assert none is None
+    assert alone == reset_pulse
+    assert 10e-12 < alone < 100e-12
+
+
+def test_a_pump_sweep_cut_after_a_code_reads_it_as_the_longer_sweep(typical, tmp_path):
+    short = blocks_fit.fit_pump(typical, tmp_path / "short", codes=range(4))
+    longer = blocks_fit.fit_pump(typical, tmp_path / "longer", codes=range(6))
+    assert short[0][:4] == longer[0][:4] and short[1][:4] == longer[1][:4]
+    assert short[0][4] is None and longer[0][5] > longer[0][3] > longer[0][1] > 0
