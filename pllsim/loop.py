@@ -108,7 +108,7 @@ def calibrate(corner, folder):
     folder = Path(folder)
     vdd = corner.vdd
     mid = vdd / 2
-    band, _, cpu = ring.pick_band(corner, folder, TARGET)
+    band, _, cpu = ring.pick_band(corner, folder, TARGET, ring.SEARCH_STEP)
     f_low, seconds = ring.frequency(corner, folder, band, mid - trim.GAIN_STEP, "gain_low")
     cpu += seconds
     f_high, seconds = ring.frequency(corner, folder, band, mid + trim.GAIN_STEP, "gain_high")

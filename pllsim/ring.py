@@ -31,6 +31,11 @@ TIMED_CYCLES = 8
 # From code 0 to code 31 the period grows by 1.86 (ff) to 2.2 times (ss) its own value. A straight line
 # with the lower span comes within 3.5% above and 17% below every period of the tuning curves.
 BANK_SPAN = 1.8
+# The loop's band search only compares bands with the target, so it may read them at 2 ps, which at tt
+# reads the loaded ring about 0.02% slow near 4 GHz. The two bands that end the search are read again at
+# STEP if their distances from the target differ by less than SEARCH_TIE of it.
+SEARCH_STEP = 2e-12
+SEARCH_TIE = 2e-3
 
 
 class FewCycles(SimulationError):
@@ -156,18 +161,21 @@ def analyse(path, vdd, stop=STOP, settle=SETTLE):
 
 
 def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=False, stopped_ok=False,
-          periods=None):
+          periods=None, step=None):
     """Every point to SHORT_STOP, and again to STOP those too slow to time there.
 
     periods: an estimate of each point's period, which sets its step and window (see timing). Without
     them every point runs at STEP and is timed from SETTLE. A point that turns out faster than its step
     allows runs again at STEP.
+    step: every point at this step and timed from SETTLE, however fast it turns out.
 
     A point that is still not oscillating at STOP raises FewCycles, or with stopped_ok comes back with
     freq, power and lag set to None.
     """
     folder = Path(folder)
     timings = [timing(period) for period in (periods or [None] * len(points))]
+    if step is not None:
+        timings = [Timing(step=step)] * len(points)
     run = run_deck(deck(corner, cell, points, tag, start_step, loaded, timings=timings), folder, tag)
     cpu = run.cpu_s
     found = {}
@@ -178,7 +186,7 @@ def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=Fa
         except FewCycles:
             again[index] = Timing(planned.step, SETTLE, STOP)
             continue
-        if planned.step > STEP and found[index][0] * planned.step > 1 / LEAST_STEPS_PER_CYCLE:
+        if step is None and planned.step > STEP and found[index][0] * planned.step > 1 / LEAST_STEPS_PER_CYCLE:
             again[index] = Timing(stop=STOP)
     if again:
         name = f"{tag}_long"
@@ -218,13 +226,16 @@ def window(vdd):
     return 0.2, vdd / 2, vdd - 0.2
 
 
-def frequency(corner, folder, code, vctrl, tag):
-    points, seconds = sweep(corner, Path(folder) / tag, "ring", [(code, vctrl)], tag, loaded=True)
+def frequency(corner, folder, code, vctrl, tag, step=None):
+    points, seconds = sweep(corner, Path(folder) / tag, "ring", [(code, vctrl)], tag, loaded=True, step=step)
     return points[0].freq, seconds
 
 
-def pick_band(corner, folder, target):
-    """The code whose loaded ring runs nearest the target at mid control, by bisection."""
+def pick_band(corner, folder, target, step=None):
+    """The code whose loaded ring runs nearest the target at mid control, by bisection.
+
+    With a step the search reads every band at that step, and the frequency returned is read at it too.
+    """
     mid = corner.vdd / 2
     cpu = 0.0
     seen = {}
@@ -232,7 +243,7 @@ def pick_band(corner, folder, target):
     def freq(code):
         nonlocal cpu
         if code not in seen:
-            seen[code], seconds = frequency(corner, folder, code, mid, f"band{code:02d}")
+            seen[code], seconds = frequency(corner, folder, code, mid, f"band{code:02d}", step)
             cpu += seconds
         return seen[code]
 
@@ -244,4 +255,10 @@ def pick_band(corner, folder, target):
         else:
             high = middle
     best = min((low, high), key=lambda code: abs(freq(code) - target))
+    if step is not None and abs(abs(freq(low) - target) - abs(freq(high) - target)) < SEARCH_TIE * target:
+        exact = {}
+        for code in (low, high):
+            exact[code], seconds = frequency(corner, folder, code, mid, f"band{code:02d}_exact")
+            cpu += seconds
+        best = min((low, high), key=lambda code: abs(exact[code] - target))
     return best, seen[best], cpu

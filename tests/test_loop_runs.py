@@ -426,7 +426,7 @@ class Corner:
 
 def calibrate_with(monkeypatch, tmp_path, gain, up=18.4e-6, down=18.4e-6, rscale=1.0):
     from pllsim import ring
-    monkeypatch.setattr(ring, "pick_band", lambda corner, folder, target: (14, None, 1.0))
+    monkeypatch.setattr(ring, "pick_band", lambda corner, folder, target, step=None: (14, None, 1.0))
     monkeypatch.setattr(ring, "frequency", lambda corner, folder, band, vctrl, tag:
                         (3.995e9 + gain * (vctrl - VDD / 2), 1.0))
     monkeypatch.setattr(loop, "probe_currents", lambda corner, folder: (up, down, 1.0))
@@ -460,3 +460,13 @@ def test_calibration_code_stops_at_the_corners_ceiling(monkeypatch, tmp_path):
 def test_calibration_of_a_reversed_ring_fails(monkeypatch, tmp_path):
     with pytest.raises(SimulationError):
         calibrate_with(monkeypatch, tmp_path, -7.73e9)
+
+
+def test_calibration_searches_the_band_at_the_search_step(monkeypatch, tmp_path):
+    from pllsim import ring
+    steps = []
+    calibrate_with(monkeypatch, tmp_path, 7.73e9)
+    monkeypatch.setattr(ring, "pick_band", lambda corner, folder, target, step=None:
+                        (steps.append(step) or 14, None, 1.0))
+    loop.calibrate(Corner(), tmp_path)
+    assert steps == [ring.SEARCH_STEP] and ring.SEARCH_STEP == 2e-12

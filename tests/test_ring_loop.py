@@ -312,3 +312,63 @@ def test_the_slowest_band_reads_the_same_at_its_coarser_step(tmp_path):
     assert coarse[0].freq == pytest.approx(fine[0].freq, rel=5e-4)
     assert coarse[0].power == pytest.approx(fine[0].power, rel=1e-3)
     assert coarse[0].intended
+
+
+# band search at a coarser step
+
+def test_a_search_step_runs_every_point_at_it_without_a_second_run(tmp_path, monkeypatch):
+    # code 1 runs at 6 GHz, 83 steps a cycle at 2 ps, which a period estimate would run again at STEP
+    decks = fake_timed_runs(monkeypatch, {1: 6e9, 14: 4e9})
+    points = [(1, 0.35), (14, 0.35)]
+    results, _ = ring.sweep(FakeCorner(), tmp_path, "ring", points, "mid", step=ring.SEARCH_STEP)
+    assert decks == [("mid", [1, 14], [ring.SEARCH_STEP, ring.SEARCH_STEP])]
+    assert [point.freq for point in results] == pytest.approx([6e9, 4e9], rel=1e-4)
+
+
+def search_with(monkeypatch, near, far, slow=3e-4):
+    """pick_band on a fake ring whose bands 14 and 15 run at near and far times the target, and which
+    reads `slow` low at the search step. Returns the band and the (code, step) of every read."""
+    target = 4e9
+
+    def true_frequency(code):
+        if code <= 14:
+            return target * (near + 0.02 * (14 - code))
+        return target * (far - 0.02 * (code - 15))
+
+    reads = []
+
+    def fake_frequency(corner, folder, code, vctrl, tag, step=None):
+        reads.append((code, step))
+        return true_frequency(code) * (1 - slow if step else 1), 1.0
+
+    monkeypatch.setattr(ring, "frequency", fake_frequency)
+    band, _, cpu = ring.pick_band(FakeCorner(), Path("unused"), target, ring.SEARCH_STEP)
+    assert cpu == len(reads)
+    return band, reads
+
+
+def test_the_search_step_keeps_a_clear_choice_without_reading_again(monkeypatch):
+    band, reads = search_with(monkeypatch, 1.005, 0.985)
+    assert band == 14
+    assert {step for _, step in reads} == {ring.SEARCH_STEP}
+    band, reads = search_with(monkeypatch, 1.015, 0.995)
+    assert band == 15
+    assert {step for _, step in reads} == {ring.SEARCH_STEP}
+
+
+@pytest.mark.parametrize("near, far, nearest", [(1.0101, 0.9900, 15), (1.0100, 0.9899, 14)])
+def test_a_close_choice_is_read_again_at_the_step(monkeypatch, near, far, nearest):
+    # 0.03% slow at the search step alone would pick band 14 in the first case
+    band, reads = search_with(monkeypatch, near, far)
+    assert band == nearest
+    assert reads[-2:] == [(14, None), (15, None)]
+    assert all(step == ring.SEARCH_STEP for _, step in reads[:-2])
+
+
+def test_the_search_runs_at_step_only_when_asked(monkeypatch):
+    _, reads = search_with(monkeypatch, 1.005, 0.985, slow=0.0)
+    monkeypatch.setattr(ring, "frequency", lambda corner, folder, code, vctrl, tag, step=None:
+                        (reads.append((code, step)) or 4e9 * (1.25 - 0.02 * code), 1.0))
+    reads.clear()
+    ring.pick_band(FakeCorner(), Path("unused"), 4e9)
+    assert reads and {step for _, step in reads} == {None}
