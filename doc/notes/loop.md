@@ -14,7 +14,9 @@ stage and output buffer into 50 fF) at a 1 ps step. It picks the band nearest 4.
 bisection, reads the gain between mid - 0.05 V and mid + 0.05 V, measures the transistor pump's up
 and down currents at the probe code 14 with vctrl at mid, and takes the code that the logic would
 load from pllsim/trim.py (the forced windows on the corner's filter, and round(1359 / M) under the
-ceiling). It then finds the start voltage from the two gain points and two secant steps. It then solves the operating point of bias, pump, filter and preset with vctrl
+ceiling). It then finds the start voltage from the two gain points and two secant steps. The band
+search alone runs at a 2 ps step, since it only compares bands with the target (see Simulation
+cost). It then solves the operating point of bias, pump, filter and preset with vctrl
 held at that voltage, because the whole loop has none (the divider's and PFD's dynamic nodes have no
 DC path). Every run starts from that point with `uic`.
 
@@ -53,8 +55,10 @@ loop_filter and vctrl_preset. Between edges nothing switches and the steps may r
 PFD, pump and lock window need short steps. ngspice has no maximum step that varies with time, so
 the reference source carries extra flat points (its waveform is unchanged), and ngspice stops at
 each and goes on with a tenth of its last step. The points are 12 ps apart from 150 ps before to
-300 ps after every rising edge and 150 ps either side of every falling edge, and 5 ps apart over the
-first nanosecond and the last 30 cycles, which hold the figures. The settling run's alignment run
+400 ps after every rising edge and 150 ps either side of every falling edge, and 5 ps apart over the
+first nanosecond and the last 30 cycles, which hold the figures. The lock window's sampling ends
+about 190 ps after the edge, but with windows that ended at 300 ps trap stopped at ss 332 ps after an
+edge, where the steps grew again (see Simulation cost). The settling run's alignment run
 places its reference where the fitted div16 will rise, so its divider edges fall in the windows
 too. The bench fails if a divider edge or a phase_ok change of the settling run falls outside them.
 
@@ -93,6 +97,14 @@ voltages after the start, the ring's measured frequency and the vctrl it was mea
 divider edge, the release and the reference edges at the pin) to step_start.json. model_error_pct
 is the largest difference between the model's per-cycle error and the transistors', as a share of
 the step (pllsim.loop.model_error_pct).
+
+The model's blocks are fitted at the corner by the model bench's own decks, with the ring at the
+step run's band alone. The pump sweep runs from code 0 up to one code past the run's, because the
+sweep carries the bias's solution from code to code and the model interpolates the current between
+neighbouring codes. Each code's current is then the same to the last bit as in the whole 64-code
+sweep. The PFD deck runs its three aligned cycles and leaves out the 38 offsets that find the lock
+window's threshold, since the model run reads no phase_ok. The reset pulse comes from the aligned
+cycles, which run first either way, so it too is the same to the last bit.
 
 The transistor runs take at most 3 ps a step, against 1 ps in the old closed run. A coarser step
 slows the ring itself: at tt the loaded ring gives 4.0016 GHz at 1 ps, 4.0009 GHz at 2 ps and
@@ -292,14 +304,50 @@ The ss stop lies 32 ps past the end of a rising edge's window, where the steps g
 windows carried to 400 ps after every rising edge, the same ss deck ran through on trap at 50 ps
 (113,410 points, lock_phase_ps 1.369, phase_ok_min 1.000, 863 s of CPU at a load of about 10 to
 18). That is 16% more points than a trap run that does not stop, and 58% of the stopped run and
-gear repeat together, so it is the next thing to try. It changes the first run at every corner,
-and it was not run at tt and ff, so the bench keeps the 300 ps windows for now.
+gear repeat together.
 
 The transistor runs take their 3 ps largest step throughout (6,400 points in 19 ns of alignment),
 and 92% of their CPU is the device load, so only fewer steps or fewer devices would make them
 cheaper. A bounded step inside the settling run's windows without a mark at every 12 ps, where
 ngspice cuts each step to a tenth, would roughly halve that run, but it needs a way to pace ngspice
 that we have not found.
+
+### Windows to 400 ps after the rising edge
+
+The settling run's windows now reach 400 ps after every rising reference edge, and its alignment
+run takes the same points. We ran `signoff sim signoff/pll.toml loop --corner X --out build/loop_X`
+at commit dedfa6c, the three corners side by side on the schematic netlists, while other work held
+the load at 8 to 15 on the 8 cores. Before is the loop bench of the clean-clone CI run of commit
+8cf283f (README), which ran eight bench-corners side by side. The settling figures are from the
+ring and divider fitted and the rest on transistors, every other figure from the transistor runs.
+
+| Figure | Run | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|---|
+| lock_phase_ps | settling | 1.97 | 1.95 | 1.44 | 1.37 | 1.30 | 1.46 |
+| phase_ok_min | settling | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| settling_retry | settling | 0 | 0 | 1 | 0 | 0 | 0 |
+| freq_error_ppm | lock | 3.9 | 3.9 | 34.2 | 34.2 | 0.7 | 0.7 |
+| spur_dbc | lock | -88.0 | -88.0 | -86.3 | -86.3 | -86.3 | -86.3 |
+| power_mw | lock | 3.79 | 3.79 | 2.44 | 2.44 | 5.65 | 5.65 |
+| divide_count | lock | 16 | 16 | 16 | 16 | 16 | 16 |
+| correction_ps | lock | 6.2 | 6.2 | 5.5 | 5.5 | 7.4 | 7.4 |
+| model_error_pct | step, model | 6.1 | 6.1 | 4.5 | 4.5 | 12.9 | 12.9 |
+| settling time points | settling | | 113,816 | | 113,400 | | 113,729 |
+| settling_cpu_s | settling | | 882 | | 896 | | 879 |
+| total_cpu_s | bench | 2,179 | 2,151 | 2,826 | 2,211 | 2,089 | 2,219 |
+| wall_s | bench | 1,855 | 2,574 | 1,965 | 2,025 | 1,815 | 2,495 |
+
+The settling run ran through on trap at 50 ps at every corner. We hold lock_phase_ps to 0.3 ps and
+phase_ok_min to 0.01 of a run at a 5 ps largest step. Only ss has one on these cells (1.32 ps, the
+CI run of commit 213b47e), and 1.37 ps is 0.05 ps from it. At tt and ff the figures are held against
+the CI run's trap run with 300 ps windows and stay within 0.02 and 0.16 ps of it. Every figure of
+the step and lock runs is equal to the printed digit, as it must be, since those decks did not
+change. At ss the bench no longer pays for a stopped run (746 s in the CI run) and a gear repeat,
+and its total fell by 615 s (22%). At tt and ff the settling run takes about 16% more points than
+before, which by the ss hand runs is about 120 s of CPU a corner. The printed totals moved by -28 and
++130 s there (-1% and +6%), which is within what the load moves them (in Runs side by side the same
+calibration took 20% more CPU at a higher load). The wall times are longer than in the CI run because the bench's pool found few idle cores and ran
+its jobs mostly in turn.
 
 ## Whole transistor loop (make loop-full)
 
@@ -505,4 +553,5 @@ With gear on every settling run and its alignment, the ff run of the loop bench 
 52.3113 ns, 5 ps after a mark inside a rising edge's window, at a 50 ps and again at a 20 ps
 largest step ("cause unrecorded"), while trap runs through that deck. Each stop met so far belongs
 to one method and one step, so the repeats change the method first and shorten the step after
-(see Simulation cost).
+(see Simulation cost). The ss stop came 32 ps after the end of a rising edge's window, so the windows
+now reach 400 ps after the edge, and the first settling run of each corner runs through on trap.
