@@ -349,6 +349,40 @@ before, which by the ss hand runs is about 120 s of CPU a corner. The printed to
 calibration took 20% more CPU at a higher load). The wall times are longer than in the CI run because the bench's pool found few idle cores and ran
 its jobs mostly in turn.
 
+### Shorter model fits and a coarser band search
+
+Two smaller cuts keep every figure to the last printed digit. The step job's model fits now run the
+pump sweep from code 0 to one code past the run's and the PFD deck's aligned cycles alone (see Step
+run). Before the change these fits took 31 to 37 s (pump) and 21 to 24 s (PFD) a corner. The band
+search of calibration reads its bands at a 2 ps step. That reads the loaded ring 136 to 208 ppm slow
+near 4 GHz, and up to 470 ppm slow at 6.5 GHz (ff, band 15), against band steps of several percent.
+A band within that error of the target is the nearest one, so the pair that ends the search still
+holds the nearest band, and if the two bands' distances from the target differ by less than 0.2% of it, both are read again at
+1 ps. tests/test_ring_loop.py has a pair that the 2 ps reading alone would pick wrongly.
+
+We ran both on scratch decks of the runs above at every corner first: the pump currents at every
+code of the shorter sweep and the reset pulse were equal to the bit to those of the whole decks,
+and the search ended on the same band. We then ran `signoff sim signoff/pll.toml loop --corner X
+--out build/loop2_X` at commit 39e4275, the three corners side by side at a load of about 9, with
+ss started when the run above ended there and tt and ff 10 minutes later. Every figure (51 a corner)
+equals the run at commit dedfa6c to its six printed digits, settling_retry included, apart from
+the CPU and wall times.
+
+| CPU (s) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| calibration_cpu_s | 41.2 | 28.1 | 41.3 | 27.1 | 47.3 | 33.0 |
+| model_pump_cpu_s | 37.3 | 16.6 | 32.1 | 9.6 | 30.8 | 15.2 |
+| model_pfd_cpu_s | 21.4 | 2.3 | 23.9 | 2.7 | 22.3 | 2.3 |
+| these three | 99.9 | 47.0 | 97.3 | 39.4 | 100.4 | 50.5 |
+| settling_cpu_s | 882 | 895 | 896 | 880 | 879 | 885 |
+| total_cpu_s | 2,151 | 2,173 | 2,211 | 2,064 | 2,219 | 2,198 |
+| wall_s | 2,574 | 1,138 | 2,025 | 1,185 | 2,495 | 1,151 |
+
+The three changed parts cost 50 to 58 s less a corner, about 2.5% of the bench. The totals move
+less cleanly, because the unchanged runs moved by up to 50 s each with the load (lock_cpu_s 515
+against 564 s at tt). With fewer other runs on the machine the pool ran the three main jobs side by
+side, and each bench took about 19 minutes of wall.
+
 ## Whole transistor loop (make loop-full)
 
 `make -j3 loop-full` ran at commit 57601f5, before the filter and lock flag changes, started in the
