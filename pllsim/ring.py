@@ -31,9 +31,9 @@ TIMED_CYCLES = 8
 # From code 0 to code 31 the period grows by 1.86 (ff) to 2.2 times (ss) its own value. A straight line
 # with the lower span comes within 3.5% above and 17% below every period of the tuning curves.
 BANK_SPAN = 1.8
-# The loop's band search only compares bands with the target, so it may read them at 2 ps, which at tt
-# reads the loaded ring about 0.02% slow near 4 GHz. The two bands that end the search are read again at
-# STEP if their distances from the target differ by less than SEARCH_TIE of it.
+# The loop's band search only compares bands with the target, so it may read them at 2 ps, which reads
+# the loaded ring 0.014 to 0.021% slow near 4 GHz at the three corners. The two bands that end the
+# search are read again at STEP if their distances from the target differ by less than SEARCH_TIE of it.
 SEARCH_STEP = 2e-12
 SEARCH_TIE = 2e-3
 
