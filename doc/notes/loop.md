@@ -338,9 +338,24 @@ ring and divider fitted and the rest on transistors, every other figure from the
 | wall_s | bench | 1,855 | 2,574 | 1,965 | 2,025 | 1,815 | 2,495 |
 
 The settling run ran through on trap at 50 ps at every corner. We hold lock_phase_ps to 0.3 ps and
-phase_ok_min to 0.01 of a run at a 5 ps largest step. Only ss has one on these cells (1.32 ps, the
-CI run of commit 213b47e), and 1.37 ps is 0.05 ps from it. At tt and ff the figures are held against
-the CI run's trap run with 300 ps windows and stay within 0.02 and 0.16 ps of it. Every figure of
+phase_ok_min to 0.01 of a run at a 5 ps largest step. At ss that run is the CI run of commit 213b47e
+(1.32 ps), and 1.37 ps is 0.05 ps from it. At tt and ff we ran the settling decks of these runs once
+more by hand with only the largest step changed to 5 ps (scratch copies, both side by side at a
+load of about 5, 263,125 and 263,077 points, 1,684 and 1,665 s of CPU):
+
+| Settling run | tt lock_phase_ps | tt phase_ok_min | ff lock_phase_ps | ff phase_ok_min |
+|---|---|---|---|---|
+| 5 ps largest step, 400 ps windows | 1.435 | 0.99988 | 1.485 | 0.99982 |
+| trap at 50 ps, 400 ps windows (bench) | 1.952 | 0.99987 | 1.464 | 0.99981 |
+| trap at 50 ps, 300 ps windows (CI run) | 1.97 | 1.000 | 1.30 | 1.000 |
+
+At ff the bench's run is 0.02 ps from the 5 ps run. At tt it reads 0.52 ps above it, and the CI
+run with 300 ps windows read 0.53 ps above, so the 50 ps runs at tt already missed the 0.3 ps that
+we hold a repeat to before this change, which moved tt by 0.02 ps. That is within the 0.67 ps that
+the 12 ps marks gave up against a 1 ps step on the 60 ns check (see Settling run), but it is more
+than we had taken the run to give up over its last 20 cycles. The lock rows allow 10 ps, so no row
+changes, but the tolerance that this note states for the settling figures holds at ss and ff only.
+Every figure of
 the step and lock runs is equal to the printed digit, as it must be, since those decks did not
 change. At ss the bench no longer pays for a stopped run (746 s in the CI run) and a gear repeat,
 and its total fell by 615 s (22%). At tt and ff the settling run takes about 16% more points than
