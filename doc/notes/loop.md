@@ -349,20 +349,19 @@ load of about 5, 263,125 and 263,077 points, 1,684 and 1,665 s of CPU):
 | trap at 50 ps, 400 ps windows (bench) | 1.952 | 0.99987 | 1.464 | 0.99981 |
 | trap at 50 ps, 300 ps windows (CI run) | 1.97 | 1.000 | 1.30 | 1.000 |
 
-At ff the bench's run is 0.02 ps from the 5 ps run. At tt it reads 0.52 ps above it, and the CI
-run with 300 ps windows read 0.53 ps above, so the 50 ps runs at tt already missed the 0.3 ps that
-we hold a repeat to before this change, which moved tt by 0.02 ps. That is within the 0.67 ps that
-the 12 ps marks gave up against a 1 ps step on the 60 ns check (see Settling run), but it is more
-than we had taken the run to give up over its last 20 cycles. The lock rows allow 10 ps, so no row
+At ff the bench's run is 0.02 ps from the 5 ps run. At tt it reads 0.52 ps above it, and the CI run
+with 300 ps windows read 0.53 ps above, so the 50 ps runs at tt already missed the 0.3 ps that we
+hold a repeat to before this change, which moved tt by 0.02 ps. That is within the 0.67 ps that the
+12 ps marks gave up against a 1 ps step on the 60 ns check (see Settling run), but it is more than
+we had taken the run to give up over its last 20 cycles. The lock rows allow 10 ps, so no row
 changes, but the tolerance that this note states for the settling figures holds at ss and ff only.
-Every figure of
-the step and lock runs is equal to the printed digit, as it must be, since those decks did not
-change. At ss the bench no longer pays for a stopped run (746 s in the CI run) and a gear repeat,
-and its total fell by 615 s (22%). At tt and ff the settling run takes about 16% more points than
-before, which by the ss hand runs is about 120 s of CPU a corner. The printed totals moved by -28 and
-+130 s there (-1% and +6%), which is within what the load moves them (in Runs side by side the same
-calibration took 20% more CPU at a higher load). The wall times are longer than in the CI run because the bench's pool found few idle cores and ran
-its jobs mostly in turn.
+Every figure of the step and lock runs is equal to the printed digit, as it must be, since those
+decks did not change. At ss the bench no longer pays for a stopped run (746 s in the CI run) and a
+gear repeat, and its total fell by 615 s (22%). At tt and ff the settling run takes about 16% more
+points than before, which by the ss hand runs is about 120 s of CPU a corner. The printed totals
+moved by -28 and +130 s there (-1% and +6%), which is within what the load moves them (in Runs side
+by side the same calibration took 23% more CPU at a higher load). The wall times are longer than in
+the CI run because the bench's pool found few idle cores and ran its jobs mostly in turn.
 
 ### Shorter model fits and a coarser band search
 
@@ -372,8 +371,9 @@ run). Before the change these fits took 31 to 37 s (pump) and 21 to 24 s (PFD) a
 search of calibration reads its bands at a 2 ps step. That reads the loaded ring 136 to 208 ppm slow
 near 4 GHz, and up to 470 ppm slow at 6.5 GHz (ff, band 15), against band steps of several percent.
 A band within that error of the target is the nearest one, so the pair that ends the search still
-holds the nearest band, and if the two bands' distances from the target differ by less than 0.2% of it, both are read again at
-1 ps. tests/test_ring_loop.py has a pair that the 2 ps reading alone would pick wrongly.
+holds the nearest band, and if the two bands' distances from the target differ by less than 0.2% of
+it, both are read again at 1 ps. tests/test_ring_loop.py has a pair that the 2 ps reading alone
+would pick wrongly.
 
 We ran both on scratch decks of the runs above at every corner first: the pump currents at every
 code of the shorter sweep and the reset pulse were equal to the bit to those of the whole decks,
