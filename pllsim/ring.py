@@ -35,6 +35,11 @@ ANCHOR_TIMED_CYCLES = 6
 # From code 0 to code 31 the period grows by 1.86 (ff) to 2.2 times (ss) its own value. A straight line
 # with the lower span comes within 3.5% above and 17% below every period of the tuning curves.
 BANK_SPAN = 1.8
+# The loop's band search only compares bands with the target, so it may read them at 2 ps, which reads
+# the loaded ring 0.014 to 0.021% slow near 4 GHz at the three corners. The two bands that end the
+# search are read again at STEP if their distances from the target differ by less than SEARCH_TIE of it.
+SEARCH_STEP = 2e-12
+SEARCH_TIE = 2e-3
 
 
 class FewCycles(SimulationError):
@@ -166,18 +171,21 @@ def analyse(path, vdd, stop=STOP, settle=SETTLE):
 
 
 def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=False, stopped_ok=False,
-          periods=None, timings=None):
+          periods=None, timings=None, step=None):
     """Every point to its own stop, and again to STOP those too slow to time there.
 
     periods: an estimate of each point's period, which sets its step and window (see timing). Without
     them every point runs at STEP and is timed from SETTLE. A point that turns out faster than its step
     allows runs again at STEP. timings, where given, set each point's run instead.
+    step: every point at this step and timed from SETTLE, however fast it turns out.
 
     A point that is still not oscillating at STOP raises FewCycles, or with stopped_ok comes back with
     freq, power and lag set to None.
     """
     folder = Path(folder)
     timings = timings or [timing(period) for period in (periods or [None] * len(points))]
+    if step is not None:
+        timings = [Timing(step=step)] * len(points)
     run = run_deck(deck(corner, cell, points, tag, start_step, loaded, timings=timings), folder, tag)
     cpu = run.cpu_s
     found = {}
@@ -193,7 +201,7 @@ def sweep(corner, folder, cell, points, tag, start_step=-INTENDED_LAG, loaded=Fa
                 raise
             found[index] = (None, None, None)
             continue
-        if planned.step > STEP and found[index][0] * planned.step > 1 / LEAST_STEPS_PER_CYCLE:
+        if step is None and planned.step > STEP and found[index][0] * planned.step > 1 / LEAST_STEPS_PER_CYCLE:
             again[index] = Timing(stop=STOP)
     if again:
         name = f"{tag}_long"
@@ -235,18 +243,20 @@ def window(vdd):
     return 0.2, vdd / 2, vdd - 0.2
 
 
-def frequency(corner, folder, code, vctrl, tag, period=None):
-    """Loaded ring frequency at one point; with an estimated period it is timed as the tuning curves are."""
+def frequency(corner, folder, code, vctrl, tag, period=None, step=None):
+    """Loaded ring frequency at one point; with an estimated period it is timed as the tuning curves are,
+    and with a step it runs at that step throughout."""
     points, seconds = sweep(corner, Path(folder) / tag, "ring", [(code, vctrl)], tag, loaded=True,
-                            periods=None if period is None else [period])
+                            periods=None if period is None else [period], step=step)
     return points[0].freq, seconds
 
 
-def pick_band(corner, folder, target, timed=False):
+def pick_band(corner, folder, target, timed=False, step=None):
     """The code whose loaded ring runs nearest the target at mid control, by bisection.
 
     timed: every probe after the first takes its step and window from a period estimated from the
     nearest code probed so far, on the bank line (band_periods).
+    step: the search reads every band at that step, and the frequency returned is read at it too.
     """
     mid = corner.vdd / 2
     cpu = 0.0
@@ -261,7 +271,7 @@ def pick_band(corner, folder, target, timed=False):
     def freq(code):
         nonlocal cpu
         if code not in seen:
-            seen[code], seconds = frequency(corner, folder, code, mid, f"band{code:02d}", estimate(code))
+            seen[code], seconds = frequency(corner, folder, code, mid, f"band{code:02d}", period=estimate(code), step=step)
             cpu += seconds
         return seen[code]
 
@@ -273,4 +283,10 @@ def pick_band(corner, folder, target, timed=False):
         else:
             high = middle
     best = min((low, high), key=lambda code: abs(freq(code) - target))
+    if step is not None and abs(abs(freq(low) - target) - abs(freq(high) - target)) < SEARCH_TIE * target:
+        exact = {}
+        for code in (low, high):
+            exact[code], seconds = frequency(corner, folder, code, mid, f"band{code:02d}_exact")
+            cpu += seconds
+        best = min((low, high), key=lambda code: abs(exact[code] - target))
     return best, seen[best], cpu
