@@ -97,31 +97,31 @@ After rst_n rises, the reset synchronizer releases the logic two reference edges
 
 The lock detector raises locked after 34 cycles of phase_ok in a row (32 good cycles and the two flops of phase_ok), so locked rises at the earliest 782 cycles (3.13 µs) after the bias step begins. When locked has not risen 384 cycles into acquisition (4.53 µs after the bias step begins), the loop parks at mid with cal_error high, and a failed calibration check parks it the same way instead of acquiring. Once locked, phase_ok low in 4 of 8 cycles drops locked and sets the sticky loss bit.
 
-The model bench, which runs pll_ctrl in the behavioural loop, measured 3.571, 3.515 and 3.431 µs from reset release to locked at tt, ss and ff (model with the RTL, the clean-clone CI run of commit 8cf283f).
+The model bench, which runs pll_ctrl in the behavioural loop, measured 3.571, 3.515 and 3.431 µs from reset release to locked at tt, ss and ff (model with the RTL, the clean-clone CI run of commit 0bbd138 under taskset -c 0,1 (2 cores)).
 
 Specification
 -------------
 
-Every figure in the table comes from the clean-clone CI run of commit 8cf283f (`signoff run signoff/pll.toml`), whose verdict is PASS. The rows are those of the specification and then the project's own, in the order of the sign-off configuration, and the Bench column names the bench of that run and, for the loop and model benches, the run within it. Rows marked stretch are printed but gate nothing. A corner marked no limit is one at which the row does not hold, and the figure there, where the bench printed one, is given for reference. Random jitter is an estimate from simulated sensitivities and device noise.
+Every figure in the table comes from the clean-clone CI run of commit 0bbd138 under taskset -c 0,1 (2 cores) (`signoff run signoff/pll.toml`), whose verdict is OPEN. The rows are those of the specification and then the project's own, in the order of the sign-off configuration, and the Bench column names the bench of that run and, for the loop and model benches, the run within it. Rows marked stretch are printed but gate nothing. A corner marked no limit is one at which the row does not hold, and the figure there, where the bench printed one, is given for reference. Random jitter is an estimate from simulated sensitivities and device noise.
 
 .. csv-table::
    :header: "Row", "Figure", "Limit", "tt", "ss", "ff", "Met", "Bench", "Source"
 
-   "band_margin", "4.0 GHz inside the tuning range of the band nearest 4.0 GHz at mid control, which the search picks, as a share of 4.0 GHz", "≥ 5 %", "11.52", "13.59", "15.85", "yes", "ring", "schematic"
+   "band_margin", "4.0 GHz inside the tuning range of the band nearest 4.0 GHz at mid control, which the search picks, as a share of 4.0 GHz", "≥ 5 %", "11.53", "13.59", "15.85", "yes", "ring", "schematic"
    "band_overlap", "least overlap of adjacent bands, as a share of the faster band's lower edge", "≥ 5 %", "41.36", "36.73", "43.8", "yes", "ring", "schematic"
    "ffnsd_speedup", "FFNSD ring frequency over the same ring with its feed-forward devices removed", "≥ 1.3 x at tt (stretch)", "1.306", "1.33 (no limit)", "1.304 (no limit)", "yes (stretch)", "ring", "schematic"
-   "bandwidth", "closed-loop -3 dB bandwidth after pump trim", "≥ 4, ≤ 10 MHz", "6.308", "7.119", "7.562", "yes", "model", "linear loop from simulated band, code, lock voltage and pump current"
+   "bandwidth", "closed-loop -3 dB bandwidth after pump trim", "≥ 4, ≤ 10 MHz", "6.308", "7.118", "7.562", "yes", "model", "linear loop from simulated band, code, lock voltage and pump current"
    "phase_margin", "open-loop phase margin after pump trim", "≥ 50 deg", "63.66", "63.33", "61.21", "yes", "model", "linear loop from simulated band, code, lock voltage and pump current"
    "lock_time", "reset release to lock flag, through band search and pump trim", "≤ 5 us", "3.571", "3.515", "3.431", "yes", "model", "model with the RTL"
    "jitter", "estimated random jitter integrated from 1 to 100 MHz, from the model and noise budget", "≤ 4 ps at tt", "1.349", "no limit", "no limit", "yes", "model, noise budget", "noise budget from schematic device noise through the linear loop, reference path by hand, an estimate"
-   "lock_typical", "largest divider-to-reference edge error over the last 20 reference cycles", "≤ 10 ps at tt", "1.974", "1.443 (no limit)", "1.3 (no limit)", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
-   "lock", "largest divider-to-reference edge error over the last 20 reference cycles, every corner", "≤ 10 ps", "1.974", "1.443", "1.3", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "lock_typical", "largest divider-to-reference edge error over the last 20 reference cycles", "≤ 10 ps at tt", "1.952", "1.369 (no limit)", "1.464 (no limit)", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "lock", "largest divider-to-reference edge error over the last 20 reference cycles, every corner", "≤ 10 ps", "1.952", "1.369", "1.464", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
    "lock_frequency", "magnitude of the output frequency error from interpolated crossings over the last 20 reference cycles, every corner", "≤ 100 ppm", "3.929", "34.24", "0.6843", "yes", "loop, lock run", "schematic"
    "model_agreement", "largest model-to-transistor difference of the phase-step response, as a share of the step", "≤ 20 %", "6.082", "4.468", "12.94", "yes", "loop, step run and its model run", "schematic and model"
    "spur", "from the reference-frequency ripple of the control voltage over the last 20 reference cycles", "≤ -33 dBc at ss", "-88.01 (no limit)", "-86.31", "-86.28 (no limit)", "yes", "loop, lock run", "schematic"
    "power", "supply power of the transistor loop in lock", "≤ 20 mW at tt", "3.786", "2.444 (no limit)", "5.651 (no limit)", "yes", "loop, lock run", "schematic"
-   "duty_low", "lowest output duty cycle over the mismatch seeds", "≥ 45 %", "48.99", "49.02", "49.16", "yes", "buffer", "schematic"
-   "duty_high", "highest output duty cycle over the mismatch seeds", "≤ 55 %", "51.29", "51.54", "51.43", "yes", "buffer", "schematic"
+   "duty_low", "lowest output duty cycle over the mismatch seeds", "≥ 45 %", "48.99", "49.04", "49.15", "yes", "buffer", "schematic"
+   "duty_high", "highest output duty cycle over the mismatch seeds", "≤ 55 %", "51.3", "51.57", "51.42", "yes", "buffer", "schematic"
    "logic_bench", "failed checks of the self-checking bench", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
    "logic_cases", "bench cases run: lock from a fast and a slow start, lock at both end codes, calibration that cannot succeed, loss of lock and relock with the reference stopped, reset during calibration, register access", "≥ 6 at tt", "36", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
    "logic_reset", "outputs unknown after reset in Icarus", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
@@ -131,8 +131,26 @@ Every figure in the table comes from the clean-clone CI run of commit 8cf283f (`
    "hold_slack_fast", "worst hold slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.02372", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
    "flow_derate", "timing derate applied to cells and nets, as read back from the timer", "≥ 5 % at tt", "5", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
    "route_violations", "detailed-route violations after the final check", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
-   "static_offset", "largest static phase offset at the trimmed pump code and three codes either side, identical edges at both PFD pins", "≤ 3 ps", "1.322", "0.7798", "0.7037", "yes", "offset", "schematic"
-   "offset_seed_margin", "least distance over 20 fixed mismatch seeds at the trimmed code from the static offset to the lock window's threshold on its side, threshold measured in the same bench", "≥ 5 ps", "29.8", "32.78", "29.4", "yes", "offset", "schematic"
+   "divider_modulus", "output periods of the modulus divider that differ from their word, over every word 8 to 31 and a recorded modulator sequence through the 15/16 boundary, at the highest ring frequency that any mode locks to at that corner", "≤ 0 periods", "not measured", "not measured", "not measured", "not measured", "divider", "schematic"
+   "divider_speed", "highest frequency at which the first divide-by-2/3 cell divides right with its modulus control toggling, over the highest ring frequency that the loop can present at that corner in any mode (the fastest band the search visits at mid for N.F 14 to 18, and the picked bands at the top of the control window), less one", "≥ 10 %", "not measured", "not measured", "not measured", "not measured", "divider", "schematic"
+   "divider_delay_spread", "spread of the delay from a ring edge to the divider's output edge over words 11 to 22 and a recorded modulator sequence", "≤ 1 ps", "not measured", "not measured", "not measured", "not measured", "divider", "schematic"
+   "band_margin_3g5", "3.5 GHz inside the tuning range of the band nearest 3.5 GHz at mid control, as a share of 3.5 GHz", "≥ 5 %", "not measured", "not measured", "not measured", "not measured", "ring", "schematic"
+   "band_margin_4g5", "4.5 GHz inside the tuning range of the band nearest 4.5 GHz at mid control, as a share of 4.5 GHz", "≥ 5 %", "not measured", "not measured", "not measured", "not measured", "ring", "schematic"
+   "range_locked", "the model locks from reset at N = 14 and at N = 18 (1 when both do)", "≥ 1", "not measured", "not measured", "not measured", "not measured", "model", "model"
+   "range_bandwidth_low", "the lower closed-loop -3 dB bandwidth after trim of the runs at N = 14 and N = 18", "≥ 4 MHz", "not measured", "not measured", "not measured", "not measured", "model", "model"
+   "range_bandwidth_high", "the higher closed-loop -3 dB bandwidth after trim of the runs at N = 14 and N = 18", "≤ 10 MHz", "not measured", "not measured", "not measured", "not measured", "model", "model"
+   "range_phase_margin", "the lower phase margin after trim of the runs at N = 14 and N = 18", "≥ 50 deg", "not measured", "not measured", "not measured", "not measured", "model", "model"
+   "range_lock_time", "the longer reset-to-lock time of the runs at N = 14 and N = 18", "≤ 5 us", "not measured", "not measured", "not measured", "not measured", "model", "model"
+   "relock_time", "wake from standby to the lock flag with the kept band and code, no search or trim", "≤ 1.5 us", "not measured", "not measured", "not measured", "not measured", "model", "model"
+   "frac_lock_time", "reset release to lock flag in fractional mode at N.F = 16.2, through band search and pump trim", "≤ 5 us", "not measured", "not measured", "not measured", "not measured", "model", "model"
+   "frac_phase_margin", "open-loop phase margin after pump trim in fractional mode, with the filter's fractional-mode pole", "≥ 50 deg", "not measured", "not measured", "not measured", "not measured", "model", "model"
+   "frac_jitter", "estimated random jitter over 1 to 100 MHz in fractional mode at N.F = 16.2, with the modulator's quantisation noise from its own output sequence and the pump's noise over its on-time with the offset", "≤ 4 ps at tt", "not measured", "no limit", "no limit", "not measured", "model", "model"
+   "frac_spur", "reference spur from the control-voltage ripple over the last 20 reference cycles of 25 transistor cycles in fractional mode with the modulator's sequence and the pump offset, with the ring bench's gain", "≤ -33 dBc at ss", "no limit", "not measured", "no limit", "not measured", "loop, lock run", "schematic"
+   "ssc_depth", "peak-to-peak down-spread of the output frequency, averaged over 1 us windows, as a share of the unspread frequency", "≥ 0.45, ≤ 0.55 %", "not measured", "not measured", "not measured", "not measured", "model", "model"
+   "ssc_rate", "repetition rate of the spread profile, from the output frequency", "≥ 30, ≤ 33 kHz", "not measured", "not measured", "not measured", "not measured", "model", "model"
+   "ssc_locked", "the lock flag stays high through one whole spread period after lock (1 when it does)", "≥ 1", "not measured", "not measured", "not measured", "not measured", "model", "model"
+   "static_offset", "largest static phase offset at the trimmed pump code and three codes either side, identical edges at both PFD pins", "≤ 3 ps", "1.315", "0.7805", "0.7197", "yes", "offset", "schematic"
+   "offset_seed_margin", "least distance over 20 fixed mismatch seeds at the trimmed code from the static offset to the lock window's threshold on its side, threshold measured in the same bench", "≥ 5 ps", "29.8", "32.78", "29.43", "yes", "offset", "schematic"
    "ring_mode", "every band at the three control points oscillates in the intended mode, and the ring started in its slower mode at code 0 ends in it", "≥ 1", "1", "1", "1", "yes", "ring", "schematic"
    "divider_fast", "division ratio at the corner's highest ring frequency (8 GHz at ff)", "exactly 16", "16", "16", "16", "yes", "divider", "schematic"
    "divider_slow", "division ratio at the corner's lowest ring frequency (2 GHz at ss), dynamic nodes holding", "exactly 16", "16", "16", "16", "yes", "divider", "schematic"
@@ -148,17 +166,43 @@ Every figure in the table comes from the clean-clone CI run of commit 8cf283f (`
    "lock_flag", "least phase_ok level over the last 20 reference cycles of the settling run, as a share of vdd", "≥ 0.9", "0.9999", "0.9999", "0.9998", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
    "divide_count", "clk_out cycles in every reference cycle of the transistor run started in lock", "exactly 16", "16", "16", "16", "yes", "loop, lock run", "schematic"
    "correction_sign", "the transistor loop started in lock corrects a 20 ps reference offset in the right direction", "≥ 1", "1", "1", "1", "yes", "loop, lock run", "schematic"
-   "noise_transient_ratio", "white phase noise of a seeded 200-cycle transient-noise run of the free-running ring against the impulse-sensitivity estimate's white part, as a ratio of L(f) averaged over 1, 3 and 10 MHz", "≥ 0.5, ≤ 2 at tt", "1.14", "no limit", "no limit", "yes", "model, noise budget and transient-noise check", "schematic transient-noise run against the estimate, both estimates"
+   "noise_transient_ratio", "white phase noise of a seeded 200-cycle transient-noise run of the free-running ring against the impulse-sensitivity estimate's white part, as a ratio of L(f) averaged over 1, 3 and 10 MHz", "≥ 0.5, ≤ 2 at tt", "1.141", "no limit", "no limit", "yes", "model, noise budget and transient-noise check", "schematic transient-noise run against the estimate, both estimates"
    "model_lock", "the control logic in the model raises locked, and never cal_error, from reset release through band search, trim and acquisition", "≥ 1", "1", "1", "1", "yes", "model", "model with the RTL"
-   "model_mismatch_offset", "static phase offset that the pump's up/down mismatch at the code the logic chose gives over the PFD's reset pulse, from the model's fitted currents", "≤ 3 ps", "0.2636", "0.7116", "0.01277", "yes", "model", "model"
-   "bandwidth_seeds_low", "least closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 4 MHz", "5.557", "6.46", "6.64", "yes", "model", "model, pump currents from the schematic"
+   "model_mismatch_offset", "static phase offset that the pump's up/down mismatch at the code the logic chose gives over the PFD's reset pulse, from the model's fitted currents", "≤ 3 ps", "0.2636", "0.7117", "0.01279", "yes", "model", "model"
+   "fit_mismatch_offset", "largest static phase offset that the pump's up/down ratio gives over the PFD's reset pulse, at every code from 1 to the ceiling that the trim may load at the corner (I R of at most 60 mV), from the model's fitted currents and reset pulse", "≤ 3 ps", "0.6711", "2.457", "0.44", "yes", "pump_fit", "model's pump and PFD fits of the schematic"
+   "bandwidth_seeds_low", "least closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 4 MHz", "5.557", "6.459", "6.64", "yes", "model", "model, pump currents from the schematic"
    "bandwidth_seeds_high", "largest closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≤ 10 MHz", "6.97", "8.265", "8.739", "yes", "model", "model, pump currents from the schematic"
    "phase_margin_seeds", "least phase margin after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 50 deg", "63.36", "62.16", "60.28", "yes", "model", "model, pump currents from the schematic"
+   "synth_setup_slack_slow", "worst setup slack of the synthesised logic at the slow corner, ideal clocks and no wires, 5% derate", "≥ 0 ns at tt", "0.03664", "no limit", "no limit", "yes", "synth_timing", "synthesised logic, ideal clocks and no wires"
+   "synth_hold_slack_slow", "worst hold slack of the synthesised logic at the slow corner, ideal clocks and no wires, 5% derate", "≥ 0 ns at tt", "0.03519", "no limit", "no limit", "yes", "synth_timing", "synthesised logic, ideal clocks and no wires"
+   "synth_setup_slack_fast", "worst setup slack of the synthesised logic at the fast corner, ideal clocks and no wires, 5% derate", "≥ 0 ns at tt", "0.2814", "no limit", "no limit", "yes", "synth_timing", "synthesised logic, ideal clocks and no wires"
+   "synth_hold_slack_fast", "worst hold slack of the synthesised logic at the fast corner, ideal clocks and no wires, 5% derate", "≥ 0 ns at tt", "0.02883", "no limit", "no limit", "yes", "synth_timing", "synthesised logic, ideal clocks and no wires"
+
+The rows below were not measured in this run, for the reasons that signoff/pending records:
+
+- divider_modulus: mode row of integer N 14 to 18, which is not built yet: its bench prints no such figure.
+- divider_speed: mode row of integer N 14 to 18, which is not built yet: its bench prints no such figure.
+- divider_delay_spread: mode row of integer N 14 to 18, which is not built yet: its bench prints no such figure.
+- band_margin_3g5: mode row of integer N 14 to 18, which is not built yet: its bench prints no such figure.
+- band_margin_4g5: mode row of integer N 14 to 18, which is not built yet: its bench prints no such figure.
+- range_locked: mode row of integer N 14 to 18, which is not built yet: its bench prints no such figure.
+- range_bandwidth_low: mode row of integer N 14 to 18, which is not built yet: its bench prints no such figure.
+- range_bandwidth_high: mode row of integer N 14 to 18, which is not built yet: its bench prints no such figure.
+- range_phase_margin: mode row of integer N 14 to 18, which is not built yet: its bench prints no such figure.
+- range_lock_time: mode row of integer N 14 to 18, which is not built yet: its bench prints no such figure.
+- relock_time: mode row of fast relock from standby, which is not built yet: its bench prints no such figure.
+- frac_lock_time: mode row of fractional N, which is not built yet: its bench prints no such figure.
+- frac_phase_margin: mode row of fractional N, which is not built yet: its bench prints no such figure.
+- frac_jitter: mode row of fractional N, which is not built yet: its bench prints no such figure.
+- frac_spur: mode row of fractional N, which is not built yet: its bench prints no such figure.
+- ssc_depth: mode row of spread spectrum, which is not built yet: its bench prints no such figure.
+- ssc_rate: mode row of spread spectrum, which is not built yet: its bench prints no such figure.
+- ssc_locked: mode row of spread spectrum, which is not built yet: its bench prints no such figure.
 
 Margins over wire loads and crossings
 -------------------------------------
 
-Two studies outside CI repeat the rows away from the three corners, and their figures below are taken from their own documents. Both ran at the older commits named below, not at that of the clean-clone CI run of commit 8cf283f, so a design change made after a study's commit is not in its figures. Figures come from the schematic netlists, except the model bench's rows, which come from the behavioural model fitted at the same conditions by the same bench.
+Two studies outside CI repeat the rows away from the three corners, and their figures below are taken from their own documents. Both ran at the older commits named below, not at that of the clean-clone CI run of commit 0bbd138 under taskset -c 0,1 (2 cores), so a design change made after a study's commit is not in its figures. Figures come from the schematic netlists, except the model bench's rows, which come from the behavioural model fitted at the same conditions by the same bench.
 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
@@ -197,6 +241,24 @@ Every local net of the schematics carries 0.15 fF of wire at the CI corners. The
    "hold_slack_fast", "≥ 0 ns at tt", "no run", "no run", "no run", "no run", "routed layout of the logic"
    "flow_derate", "≥ 5 % at tt", "no run", "no run", "no run", "no run", "routed layout of the logic"
    "route_violations", "≤ 0 at tt", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "divider_modulus", "≤ 0 periods", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "divider_speed", "≥ 10 %", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "divider_delay_spread", "≤ 1 ps", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "band_margin_3g5", "≥ 5 %", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "band_margin_4g5", "≥ 5 %", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "range_locked", "≥ 1", "not in the study", "not in the study", "not in the study", "none", "model"
+   "range_bandwidth_low", "≥ 4 MHz", "not in the study", "not in the study", "not in the study", "none", "model"
+   "range_bandwidth_high", "≤ 10 MHz", "not in the study", "not in the study", "not in the study", "none", "model"
+   "range_phase_margin", "≥ 50 deg", "not in the study", "not in the study", "not in the study", "none", "model"
+   "range_lock_time", "≤ 5 us", "not in the study", "not in the study", "not in the study", "none", "model"
+   "relock_time", "≤ 1.5 us", "not in the study", "not in the study", "not in the study", "none", "model"
+   "frac_lock_time", "≤ 5 us", "not in the study", "not in the study", "not in the study", "none", "model"
+   "frac_phase_margin", "≥ 50 deg", "not in the study", "not in the study", "not in the study", "none", "model"
+   "frac_jitter", "≤ 4 ps at tt", "not in the study", "not in the study", "not in the study", "none", "model"
+   "frac_spur", "≤ -33 dBc at ss", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "ssc_depth", "≥ 0.45, ≤ 0.55 %", "not in the study", "not in the study", "not in the study", "none", "model"
+   "ssc_rate", "≥ 30, ≤ 33 kHz", "not in the study", "not in the study", "not in the study", "none", "model"
+   "ssc_locked", "≥ 1", "not in the study", "not in the study", "not in the study", "none", "model"
    "static_offset", "≤ 3 ps", "1.038", "2.123", "3.231", "866e02c", "schematic"
    "offset_seed_margin", "≥ 5 ps", "-3.286", "2.748", "-30.03", "866e02c", "schematic"
    "ring_mode", "≥ 1", "1", "1", "1", "866e02c", "schematic"
@@ -219,9 +281,14 @@ Every local net of the schematics carries 0.15 fF of wire at the CI corners. The
    "noise_transient_ratio", "≥ 0.5, ≤ 2 at tt", "not in the study", "not in the study", "not in the study", "none", "schematic transient-noise run against the estimate, both estimates"
    "model_lock", "≥ 1", "not in the study", "not in the study", "not in the study", "none", "model with the RTL"
    "model_mismatch_offset", "≤ 3 ps", "not in the study", "not in the study", "not in the study", "none", "model"
+   "fit_mismatch_offset", "≤ 3 ps", "not in the study", "not in the study", "not in the study", "none", "model's pump and PFD fits of the schematic"
    "bandwidth_seeds_low", "≥ 4 MHz", "1.896", "3.906", "1.495", "866e02c", "model, pump currents from the schematic"
    "bandwidth_seeds_high", "≤ 10 MHz", "13.41", "13.79", "15.95", "866e02c", "model, pump currents from the schematic"
    "phase_margin_seeds", "≥ 50 deg", "48.35", "42.84", "31.24", "866e02c", "model, pump currents from the schematic"
+   "synth_setup_slack_slow", "≥ 0 ns at tt", "not in the study", "not in the study", "not in the study", "none", "synthesised logic, ideal clocks and no wires"
+   "synth_hold_slack_slow", "≥ 0 ns at tt", "not in the study", "not in the study", "not in the study", "none", "synthesised logic, ideal clocks and no wires"
+   "synth_setup_slack_fast", "≥ 0 ns at tt", "not in the study", "not in the study", "not in the study", "none", "synthesised logic, ideal clocks and no wires"
+   "synth_hold_slack_fast", "≥ 0 ns at tt", "not in the study", "not in the study", "not in the study", "none", "synthesised logic, ideal clocks and no wires"
 
 - logic was not run: an RTL simulation that no wire load bears on.
 
@@ -257,6 +324,24 @@ The CI corners pair slow devices with the hot end and low supply, and fast devic
    "hold_slack_fast", "≥ 0 ns at tt", "no run", "no run", "no run", "no run", "no run", "routed layout of the logic"
    "flow_derate", "≥ 5 % at tt", "no run", "no run", "no run", "no run", "no run", "routed layout of the logic"
    "route_violations", "≤ 0 at tt", "no run", "no run", "no run", "no run", "no run", "routed layout of the logic"
+   "divider_modulus", "≤ 0 periods", "not in the study", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "divider_speed", "≥ 10 %", "not in the study", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "divider_delay_spread", "≤ 1 ps", "not in the study", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "band_margin_3g5", "≥ 5 %", "not in the study", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "band_margin_4g5", "≥ 5 %", "not in the study", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "range_locked", "≥ 1", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
+   "range_bandwidth_low", "≥ 4 MHz", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
+   "range_bandwidth_high", "≤ 10 MHz", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
+   "range_phase_margin", "≥ 50 deg", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
+   "range_lock_time", "≤ 5 us", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
+   "relock_time", "≤ 1.5 us", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
+   "frac_lock_time", "≤ 5 us", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
+   "frac_phase_margin", "≥ 50 deg", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
+   "frac_jitter", "≤ 4 ps at tt", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
+   "frac_spur", "≤ -33 dBc at ss", "not run", "not run", "not run", "not run", "none", "schematic"
+   "ssc_depth", "≥ 0.45, ≤ 0.55 %", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
+   "ssc_rate", "≥ 30, ≤ 33 kHz", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
+   "ssc_locked", "≥ 1", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
    "static_offset", "≤ 3 ps", "1.424", "0.5872", "0.9387", "1.592", "ae026e8, ae026e8-dirty", "schematic"
    "offset_seed_margin", "≥ 5 ps", "18.59", "36.15", "39.23", "25.62", "ae026e8, ae026e8-dirty", "schematic"
    "ring_mode", "≥ 1", "1", "1", "1", "1", "6f4e04e-dirty, ae026e8-dirty", "schematic"
@@ -277,9 +362,14 @@ The CI corners pair slow devices with the hot end and low supply, and fast devic
    "noise_transient_ratio", "≥ 0.5, ≤ 2 at tt", "not in the study", "not in the study", "not in the study", "not in the study", "none", "schematic transient-noise run against the estimate, both estimates"
    "model_lock", "≥ 1", "failed (exit 1)", "1", "1", "1", "ae026e8", "model with the RTL"
    "model_mismatch_offset", "≤ 3 ps", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model"
+   "fit_mismatch_offset", "≤ 3 ps", "not in the study", "not in the study", "not in the study", "not in the study", "none", "model's pump and PFD fits of the schematic"
    "bandwidth_seeds_low", "≥ 4 MHz", "failed (exit 1)", "6.704", "7.246", "4.51", "ae026e8", "model, pump currents from the schematic"
    "bandwidth_seeds_high", "≤ 10 MHz", "failed (exit 1)", "8.25", "8.939", "6.545", "ae026e8", "model, pump currents from the schematic"
    "phase_margin_seeds", "≥ 50 deg", "failed (exit 1)", "60.37", "60.95", "63.83", "ae026e8", "model, pump currents from the schematic"
+   "synth_setup_slack_slow", "≥ 0 ns at tt", "not in the study", "not in the study", "not in the study", "not in the study", "none", "synthesised logic, ideal clocks and no wires"
+   "synth_hold_slack_slow", "≥ 0 ns at tt", "not in the study", "not in the study", "not in the study", "not in the study", "none", "synthesised logic, ideal clocks and no wires"
+   "synth_setup_slack_fast", "≥ 0 ns at tt", "not in the study", "not in the study", "not in the study", "not in the study", "none", "synthesised logic, ideal clocks and no wires"
+   "synth_hold_slack_fast", "≥ 0 ns at tt", "not in the study", "not in the study", "not in the study", "not in the study", "none", "synthesised logic, ideal clocks and no wires"
 
 - loop was not run: the whole PLL, not a block's bench; lock, bandwidth and phase margin at the crossings come from the model bench, which fits the ring, pump and filter at the crossing.
 - loop_full was not run: the whole PLL on transistors for 600 ns, outside CI and not a block's bench.
@@ -288,27 +378,27 @@ The CI corners pair slow devices with the hot end and low supply, and fast devic
 Power
 -----
 
-Supply power in mW by block, from the benches of the clean-clone CI run of commit 8cf283f (schematic netlists). The rest of the PLL is not measured on its own but is the difference between the loop's total and the three blocks that their own benches measure, so it also carries any difference in operating point between those benches and the loop.
+Supply power in mW by block, from the benches of the clean-clone CI run of commit 0bbd138 under taskset -c 0,1 (2 cores) (schematic netlists). The rest of the PLL is not measured on its own but is the difference between the loop's total and the three blocks that their own benches measure, so it also carries any difference in operating point between those benches and the loop.
 
 .. csv-table::
    :header: "Block", "tt", "ss", "ff", "Figure", "What"
 
-   "Ring", "3.399", "2.129", "5.344", "ring.power_mw", "the ring alone at the band nearest 4.0 GHz, control at mid (its divider stage and buffer run from a supply of their own in that bench)"
+   "Ring", "3.399", "2.128", "5.344", "ring.power_mw", "the ring alone at the band nearest 4.0 GHz, control at mid (its divider stage and buffer run from a supply of their own in that bench)"
    "Output buffer", "0.1424", "0.1302", "0.1705", "buffer.power_mw", "into 50 fF, without mismatch"
    "Divider", "0.007334", "0.006576", "0.008532", "divider.power_uw", "div16 clocked at 4.0 GHz"
-   "Rest of the PLL", "0.2374", "0.1789", "0.1278", "difference", "PFD, lock window, receivers, pump, amplifier, bias and preset, as the total less the three blocks above"
+   "Rest of the PLL", "0.2376", "0.1792", "0.1279", "difference", "PFD, lock window, receivers, pump, amplifier, bias and preset, as the total less the three blocks above"
    "Total", "3.786", "2.444", "5.651", "loop.power_mw", "the transistor loop in lock (lock run)"
 
 Random jitter
 -------------
 
-Random jitter at tt in ps rms from 1 to 100 MHz, from the model bench of the clean-clone CI run of commit 8cf283f. Both totals are estimates. ngspice has no periodic noise analysis, so the first takes the ring's phase noise from its impulse sensitivity and the devices' .noise, and every source through its own transfer of the linear loop. The second replaces the ring's white part by that of a seeded 200-cycle transient-noise run of the free-running ring with a noise source on every ring device, which read 1.14 times the first method's white level (the row noise_transient_ratio). The ring's flicker part is the first method's in both, because a record of a few thousand cycles cannot resolve it (doc/notes/noise.md).
+Random jitter at tt in ps rms from 1 to 100 MHz, from the model bench of the clean-clone CI run of commit 0bbd138 under taskset -c 0,1 (2 cores). Both totals are estimates. ngspice has no periodic noise analysis, so the first takes the ring's phase noise from its impulse sensitivity and the devices' .noise, and every source through its own transfer of the linear loop. The second replaces the ring's white part by that of a seeded 200-cycle transient-noise run of the free-running ring with a noise source on every ring device, which read 1.14 times the first method's white level (the row noise_transient_ratio). The ring's flicker part is the first method's in both, because a record of a few thousand cycles cannot resolve it (doc/notes/noise.md).
 
 .. csv-table::
    :header: "Source", "Jitter (ps)", "Method"
 
-   "Ring, through 1 - H", "0.676", "impulse sensitivity from 48 charge kicks, device noise from .noise at 24 bias points"
-   "Pump", "0.2257", ".noise of the pump in lock, weighted by its on-time"
+   "Ring, through 1 - H", "0.6759", "impulse sensitivity from 48 charge kicks, device noise from .noise at 24 bias points"
+   "Pump", "0.2256", ".noise of the pump in lock, weighted by its on-time"
    "Bias", "0.000923", "the bias devices' share of the same run"
    "Filter resistor", "1.141", "4kTR through the linear loop"
    "Reference path, PFD, divider", "0.1003", "estimated by hand"
@@ -318,23 +408,25 @@ Random jitter at tt in ps rms from 1 to 100 MHz, from the model bench of the cle
 CPU time
 --------
 
-CPU seconds that each bench of the clean-clone CI run of commit 8cf283f printed for its own processes (total_cpu_s where the bench prints one, which the loop bench and the model bench's noise budget do, and cpu_s otherwise). The run's verdict is PASS.
+CPU seconds that each bench of the clean-clone CI run of commit 0bbd138 under taskset -c 0,1 (2 cores) printed for its own processes (total_cpu_s where the bench prints one, which the loop bench and the model bench's noise budget do, and cpu_s otherwise). The run's verdict is OPEN.
 
 .. csv-table::
    :header: "Bench", "tt", "ss", "ff", "Sum"
 
-   "offset", "942", "870", "1,079", "2,892"
-   "ring", "214", "167", "249", "631"
-   "divider", "19", "53", "33", "105"
-   "bias", "8", "8", "8", "24"
-   "cp", "62", "37", "59", "158"
-   "preset", "3", "2", "3", "8"
-   "lock_window", "62", "64", "61", "187"
-   "loop", "2,179", "2,826", "2,089", "7,095"
-   "model", "673", "301", "233", "1,207"
-   "flow", "722", "no corner", "no corner", "722"
-   "buffer", "135", "133", "147", "415"
-   "Sum", "5,019", "4,462", "3,961", "13,442"
+   "offset", "569", "506", "665", "1,740"
+   "ring", "101", "103", "101", "305"
+   "divider", "22", "55", "29", "105"
+   "bias", "7", "7", "7", "21"
+   "cp", "45", "28", "48", "121"
+   "preset", "3", "2", "2", "7"
+   "lock_window", "50", "47", "57", "153"
+   "loop", "1,936", "1,930", "1,997", "5,863"
+   "model", "434", "271", "220", "925"
+   "pump_fit", "56", "50", "50", "156"
+   "flow", "653", "no corner", "no corner", "653"
+   "synth_timing", "17", "no corner", "no corner", "17"
+   "buffer", "75", "79", "76", "230"
+   "Sum", "3,966", "3,079", "3,252", "10,297"
 
 The logic bench prints no CPU figure, so the sums leave them out.
 

@@ -496,3 +496,65 @@ CI run are in the README.
        the handover, and the period check's limits registered from the last level so that it is two
        equality compares (doc/notes/logic.md, doc/notes/flow.md).
      - flow bench rows.
+
+Sign-off on a machine of two cores
+----------------------------------
+
+A machine of this project may have only two cores, and CI then has 120 minutes on them. A
+clean-clone run under ``taskset -c 0,1`` of the sign-off before this change took 7,070 s, so the
+benches were read once more for work that repeats itself or reads nothing. Each case below was
+found in the bench that the last column names, at the commits of this change. The CPU figures are
+in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - pllsim.pool counted the machine's cores with os.cpu_count(), which ignores a CPU mask. Under
+       ``taskset -c 0,1`` every bench started side runs for eight cores on two.
+     - CI time
+     - The pool counts the cores of the process's CPU mask, as signoff does.
+     - tests/test_pool.py, the mask test with two cores of eight.
+   * - C2
+     - The constraint fault reran the whole routed flow (810 s of CPU) and the pump fault the whole
+       model bench at three corners (1,230 s), each for one row.
+     - CI time
+     - The constraint fault fails synth_setup_slack_slow of a timing bench on the flow's own
+       synthesised netlist (synth_timing, 18 s), and the pump fault fails fit_mismatch_offset of a
+       bench with the model's pump and PFD fits alone (pump_fit, about 60 s a corner).
+     - [[fault]] period_units and half_source_mirror.
+   * - C3
+     - The model's pump sweep read the up current of code 1 6.7% low at tt and 6.5% low at ff,
+       because code 1 follows the idle code 0 and its mirror gates had not charged in 4 ns. Over
+       every code from 1 to the ceiling that gave a static offset of 4.0 ps at tt against 3.
+     - A wrong figure at a code the trim may load
+     - Code 1 is held for 20 ns, after which it reads the cp bench's operating point; the other
+       codes are unchanged.
+     - pump_fit at every corner; tests/test_model_fits.py.
+   * - C4
+     - 77 of the 168 ring noise runs at tt found no operating point by Newton, gmin or source
+       stepping, and ngspice fell back on a transient operating point with only warnings.
+     - A silent fallback in the noise budget
+     - One noise run a bias point with 1000 Newton iterations, where every point converges; the
+       transient-noise check takes its bias from those points.
+     - tests/test_noise_budget.py and test_noise_transient.py; model bench at tt.
+   * - C5
+     - The settling run at ss stopped on a short step 332 ps after a rising reference edge, 32 ps
+       past its short-step window, and its gear repeat doubled its CPU.
+     - CI time
+     - The short-step windows reach 400 ps after every rising edge; the run goes through on trap
+       at every corner.
+     - tests/test_loop_runs.py (a 300 ps window fails); loop bench at three corners.
+   * - C6
+     - Offset runs that solve their own start found no point at ff for the detectors with their
+       inputs tied to 0 V, nor for seed 5 from the guessed start.
+     - A bench that stops
+     - The detectors are solved through the deck's own source resistors, and a start not found is
+       tried with the detectors held, then with the quiet start under uic.
+     - tests/test_offset_bench.py; offset bench at three corners.

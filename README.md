@@ -28,7 +28,8 @@ every corner, crossing and wire load, and the power by block.
 ## Results
 
 Every figure below comes from the whole sign-off that `.ci/run` made on a clean clone of this project
-(`signoff run signoff/pll.toml`, commit 8cf283f, verdict SIGNOFF PASS, 2,962 s on 8 cores). The Source
+(`signoff run signoff/pll.toml`, commit 0bbd138, 5,545 s under `taskset -c 0,1`). Its verdict is SIGNOFF
+OPEN only because the rows of the modes beyond the specification are not built yet (below). The Source
 column says where each figure comes from: the schematic netlists on transistors, the behavioural
 model (fitted to the schematic netlists at the same corner by the same bench), the linear loop computed
 from simulated values, the RTL, or the routed layout of the logic. Random jitter is an estimate from
@@ -41,8 +42,8 @@ datasheet lists every row, the own rows of the divider, bias, preset and lock wi
 | Band overlap (%) | at least 5 | 41.4 | 36.7 | 43.8 | +620.4% (crossing hot, 866e02c) | ring | schematic |
 | Every band in its intended mode (own row) | 1 | 1 | 1 | 1 | met | ring | schematic |
 | FFNSD speed-up over NSD, code 16 (stretch) | at least 1.3 | 1.31 | 1.33 | 1.30 | +0.4% (tt, 0.15 fF, 0e6a7a0) | ring | schematic |
-| Duty cycle over 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.5 | 49.2 to 51.4 | +5.5% (crossing cold, 866e02c) | buffer | schematic |
-| Lock phase error, last 20 cycles (ps) | at most 10 | 1.97 | 1.44 | 1.30 | +80.3% (tt, this run) | loop, settling run | ring and divider fitted, the rest schematic |
+| Duty cycle over 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.6 | 49.2 to 51.4 | +5.5% (crossing cold, 866e02c) | buffer | schematic |
+| Lock phase error, last 20 cycles (ps) | at most 10 | 1.95 | 1.37 | 1.46 | +80.5% (tt, this run) | loop, settling run | ring and divider fitted, the rest schematic |
 | Least phase_ok level, last 20 cycles (share of vdd) | at least 0.9 (own row) | 1.000 | 1.000 | 1.000 | +11.1% (ff, this run) | loop, settling run | ring and divider fitted, the rest schematic |
 | Output frequency error (ppm) | at most 100 | 3.9 | 34.2 | 0.7 | +65.8% (ss, this run) | loop, lock run | schematic |
 | Reference spur (dBc) | at most -33 at ss | -88.0 | -86.3 | -86.3 | +161.5% (ss, this run) | loop, lock run | schematic |
@@ -62,9 +63,10 @@ datasheet lists every row, the own rows of the divider, bias, preset and lock wi
 | The same with the ring's white part from the transient-noise run (ps rms, estimate) | | 1.37 | | | | model, noise budget and transient-noise check | as above, ring white part from a seeded transient of the schematic ring |
 | Ring white phase noise, transient-noise run against the estimate | 0.5 to 2 at tt (own row) | 1.14 | | | +43.0% (tt, this run) | model, transient-noise check | schematic, both estimates |
 | Static offset from the pump's up/down ratio at the chosen code (ps) | at most 3 (own row) | 0.26 | 0.71 | 0.01 | +76.3% (ss, this run) | model | model, pump currents from the schematic |
-| Static offset at the trimmed code (ps) | | 1.22 | 0.66 | 0.58 | | offset | schematic |
-| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 1.32 | 0.78 | 0.70 | +56.0% (tt, this run); crossings not rerun | offset | schematic |
-| Worst static offset over 20 seeds, and its distance to the lock window's edge (ps) | distance at least 5 (own row) | 7.24, 29.8 | 8.37, 32.8 | 5.61, 29.4 | +488% (ff, this run); crossings not rerun | offset | schematic |
+| Static offset from the nominal pump's up/down ratio, worst over codes 1 to the trim's ceiling (ps) | at most 3 (own row) | 0.67 | 2.46 | 0.44 | +18.1% (ss, this run) | pump_fit | model's pump and PFD fits |
+| Static offset at the trimmed code (ps) | | 1.22 | 0.65 | 0.57 | | offset | schematic |
+| Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 1.32 | 0.78 | 0.72 | +56.2% (tt, this run); crossings not rerun | offset | schematic |
+| Worst static offset over 20 seeds, and its distance to the lock window's edge (ps) | distance at least 5 (own row) | 7.24, 29.8 | 8.35, 32.8 | 5.58, 29.4 | +488% (ff, this run); crossings not rerun | offset | schematic |
 | Pump up/down mismatch, code 20 and the trim's ceiling code (%) | at most 5 (own row) | 1.25 | 3.32 | 0.93 | -1.8% (crossing passive_low, cells of this run) | cp | schematic |
 | Trim ceiling, highest code with I × R at most 60 mV | | 23 | 17 | 30 | | cp | schematic |
 | Pump current spread over 20 seeds, sigma of ln I (%) | at most 20 (own row) | 6.76 | 4.83 | 8.77 | +54.8% (crossing passive_high, ae026e8) | cp | schematic |
@@ -74,6 +76,7 @@ datasheet lists every row, the own rows of the divider, bias, preset and lock wi
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 36, 0 (one listed miss) | | | +500% (tt, this run) | logic | RTL in Icarus |
 | Logic setup slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.049, 0.294 | | | met | flow | routed layout of the logic |
 | Logic hold slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.039, 0.024 | | | met | flow | routed layout of the logic |
+| Logic setup and hold slack of the synthesised netlist, slow and fast corners, 5% derate, ideal clocks (ns) | at least 0 (own rows) | 0.037, 0.282; 0.035, 0.029 | | | met | synth_timing | synthesised logic, no wires |
 | Derate read back from the timer (%), detailed-route violations | at least 5, 0 | 5, 0 | | | met | flow | routed layout of the logic |
 
 The loop locks at every corner. In the settling run the 100 ps step settles to within 2.0 ps over
@@ -120,10 +123,16 @@ code 17 that the trim may choose there), and one logic bench case, gap_100ns_sea
 locks on the right band and code but shows 27 ps of edge error after lock against the bench's
 25 ps, because locked may rise anywhere inside the 37 ps window now that acquisition ends on it.
 
+Integer N = 16 is the specified mode. The modes beyond it (integer N 14 to 18, fractional N,
+spread spectrum and fast relock from standby) have their limits in `signoff/modes.limits.toml`, a
+locked copy that `signoff/pll.toml` includes beside the specification's. None of them is built yet,
+so each of their 20 rows stands in `signoff/pending` and the sign-off ends OPEN, not PASS.
+
 ![tuning](doc/plots/tuning_tt.png) ![lock](doc/plots/lock_tt.png) ![phase noise](doc/plots/phase_noise_tt.png)
 ![logic layout](doc/plots/logic_layout.png)
 
-The plots are from that run. The tuning plot is its ring bench at tt. The lock plot is its loop bench at tt: vctrl of
+The plots are from the clean-clone CI run of commit 8cf283f, whose figures this run repeats within the
+tolerances that the notes state. The tuning plot is its ring bench at tt. The lock plot is its loop bench at tt: vctrl of
 the settling run, and the divider-to-reference edge error at the PFD pins after the release and the
 100 ps step, in the settling run, the transistor step run and the model's repeat of the step run.
 The phase noise plot is the model bench's noise budget at tt (an estimate, with flicker from the
@@ -150,7 +159,8 @@ The wire-load study has not been repeated on the rebuilt bias, pump, amplifier, 
 The crossings and the wire-load study ran on the decks before this run's cheaper ones (CPU time,
 below). Of those, the lock_window, bias and preset benches were rerun at the four crossings with the new
 decks and met their rows there, and the ring at the cold crossing; the others were compared at the three
-corners only.
+corners only. The ring, buffer, offset, model and loop decks changed again for the two-core
+sign-off (CPU time, below), and the crossings and the wire-load study were not rerun with them.
 
 ## Planted faults
 
@@ -159,64 +169,79 @@ passing item into a failing one, and a bench that crashes under it does not coun
 
 | Fault | Patch | Item it fails | Figure with the fault | Bench CPU with the fault (s) |
 |---|---|---|---|---|
-| One ring stage takes Mp and Mf from node k-2 | feedforward_tap.patch (spice/ring.spice) | ring_mode | mode_ok 0 at tt, ss and ff (the ring does not oscillate) | 9, 10, 4 |
-| The pump's source mirror at half its fins | half_source_mirror.patch (cells/cp.sch) | model_mismatch_offset | 21.2, 30.7 and 14.2 ps at tt, ss and ff | 650, 283, 297 |
+| One ring stage takes Mp and Mf from node k-2 | feedforward_tap.patch (spice/ring.spice) | ring_mode | mode_ok 0 at tt, ss and ff (no oscillation at tt and ss, the wrong mode at ff) | 9, 9, 4 |
+| The pump's source mirror at half its fins | half_source_mirror.patch (cells/cp.sch) | fit_mismatch_offset | 44.0, 58.1 and 34.7 ps at tt, ss and ff | 49, 49, 108 |
 | The band search keeps a bit on the wrong side | search_bit.patch (rtl/band_search.sv) | logic_bench | 30 failures | none printed |
-| The clock period written in ns in the ps constraints | period_units.patch (flow/pll_ctrl.sdc) | setup_slack_slow | -1.377 ns | 810 |
+| The clock period written in ns in the ps constraints | period_units.patch (flow/pll_ctrl.sdc) | synth_setup_slack_slow | -1.388 ns | 16 |
 
-In that run every fault turned its item from pass to fail, and the faults check took 816 s after
-the spec check. The specification asks that one circuit fault move a row of the model. Once the trim
-counts the pump's own current, the half-size source mirror (an up current of about two thirds of the
-down current) only raises the code, and the model locked at 5.0 MHz with it. The model bench now
-prints the static offset that the up/down ratio at the chosen code gives over the PFD's reset pulse,
-an own row at most 3 ps like the offset bench's, and the fault is aimed at it. It is still caught by
-the cp bench's pump_mismatch too, which is no longer its target. The model bench once stopped at ff under the fault, because the pump fit found no point from the
-loop's nodesets, and it now falls back on the bias nodesets alone (model/blocks_fit.py). The ring and model benches report a ring that does not oscillate and a
-loop that never locks as failing figures rather than stopping, and they leave out the figures that
-need a working ring or a lock point (doc/notes/ring.md, doc/notes/model.md).
+In the two-core run every fault turned its item from pass to fail, and the faults check took 170 s
+after the spec check (975 s before). Each fault is aimed at the shortest bench that holds a row it
+must fail. The specification asks that one circuit fault move a row of the model. Once the trim
+counts the pump's own current, the half-size source mirror (an up current of about two thirds of
+the down current) only raises the code, and the model locked at 5.0 MHz with it. The pump_fit bench
+runs the model's own pump and PFD fits alone and prints the static offset that the nominal pump's
+up/down ratio gives over the PFD's reset pulse at every code from 1 to the trim's ceiling, an own
+row at most 3 ps, and the fault is aimed at it. The model bench keeps its own row at the code that
+the logic chose (model_mismatch_offset, 20.7 ps at tt under the fault in an earlier run), and the cp
+bench's pump_mismatch catches the fault too. Under the fault at ff the pump fit finds no point from
+the loop's nodesets and falls back on the bias nodesets alone (model/blocks_fit.py). The
+constraint fault is aimed at synth_timing, which times the flow's own synthesised netlist with the
+same constraints and derate, so it no longer reruns the routed flow (doc/notes/flow.md). The ring
+and model benches report a ring that does not oscillate and a loop that never locks as failing
+figures rather than stopping, and they leave out the figures that need a working ring or a lock
+point (doc/notes/ring.md, doc/notes/model.md).
 
 ## CPU time
 
+A machine of this project may have only two cores, and CI has 120 minutes on it. The sign-off was
+timed in two clean-clone runs of `.ci/run` of commit 0bbd138, each with an empty HOME and nothing else
+running on the machine (8 cores, AMD EPYC, one thread a core): one under `taskset -c 0,1` and one on
+all cores. signoff runs as many bench-corners side by side as its CPU mask holds cores, and the loop,
+offset, model and buffer benches start further runs only while fewer ngspice processes than those
+cores run (pllsim/pool.py, which now counts the cores of the mask). The unit tests run one pytest
+worker a core of the mask. Both runs gave the same figure for every row to the last printed digit.
+
+| Run | Commit | `.ci/run` (s) | Spec check (s) | Faults (s) | Tests and build (s) |
+|---|---|---|---|---|---|
+| 2 cores, before | 56fdbf4 | 7,070 | 5,976 | 975 | about 120 |
+| 2 cores, after | 0bbd138 | 5,545 | 5,219 | 170 | 156 |
+| 8 cores, before | 8cf283f | 2,962 | 2,008 | 816 | about 140 |
+| 8 cores, after | 0bbd138 | 1,760 | 1,584 | 115 | 61 |
+
+The two-core run before was made in an earlier session while other simulations ran on four of the
+other cores. The two-core run after takes 92 minutes, inside CI's 120 but not inside the 80 minutes
+that leave the modes about 25, so that aim is not met. Its spec check holds 10,300 s of benches' CPU,
+and the loop bench is 57% of it. The critical path on 8 cores is the loop bench at ss (1,584 s of
+wall), and on 2 cores the sum of the CPU, since the two cores are busy throughout.
+
 The table gives the CPU seconds that each bench printed for its own processes (total_cpu_s where it
-prints one, which the loop bench and the model bench at tt do, and cpu_s otherwise) and the wall seconds of
-each bench-corner from its log's first and last writes. After is the clean-clone CI run of commit
-8cf283f on a machine of 8 cores (AMD EPYC, one thread a core). Before is the clean-clone CI run of commit
-213b47e, made in an earlier session on an 8-core machine of the same kind, whose benches are those of
-f3bc08d, the commit before these changes. A run of f3bc08d on this machine shared it with development runs
-at a load of 20 to 29 and timed out in the loop, offset and flow benches and in the model bench's noise
-budget at tt. The benches that it finished (ring, buffer, lock_window, bias, preset, cp, divider, and
-the model at ss and ff) printed 4,973 s of CPU there against 5,038 s in the run of 213b47e, so the two
-machines agree within 1.3% on that part. signoff runs up to eight bench-corners side by side, and the
-offset, loop, model and buffer benches start further runs only while fewer ngspice processes than cores
-run on the machine (pllsim/pool.py).
+prints one, which the loop bench and the model bench at tt do, and cpu_s otherwise) and the wall seconds
+of each bench-corner from the first and last writes in its run folder. Before is the 8-core clean-clone
+run of 8cf283f, whose benches are those of 56fdbf4. Every change holds its bench's printed figures to
+a tolerance that the bench's note states, with the figures before and after (doc/notes/loop.md,
+charge_pump.md, model.md, noise.md, ring.md, out_buffer.md and flow.md). No row, seed, code, band,
+skew or corner was removed.
 
-The spec check's benches printed 13,441 s of CPU against 22,301 s (40% less), and the faults 2,063 s
-against 3,281 s, so the sign-off took 15,504 s against 25,582 s (39% less). The spec check took 2,008 s
-of wall against 3,433 s, and the whole `.ci/run` 2,962 s against 4,786 s. The critical path is now the
-loop bench at ss (1,965 s of wall), with tt and ff close behind. On a 2-core machine, whose 120 minutes
-of CI hold about 200 CPU-minutes with the build, this sign-off's 258 CPU-minutes would still not fit,
-and the loop bench is 46% of them.
+| Bench | CPU before, 8 cores, tt / ss / ff (s) | CPU, 2 cores (s) | Wall, 2 cores (s) | CPU, 8 cores (s) | Wall, 8 cores (s) | What changed |
+|---|---|---|---|---|---|---|
+| loop | 2,179 / 2,826 / 2,089 | 1,936 / 1,930 / 1,997 | 1,530 / 2,128 / 1,925 | 1,843 / 1,791 / 1,919 | 1,166 / 1,584 / 1,159 | The settling run's short-step windows reach 400 ps after each rising edge, so it runs through on trap at ss instead of stopping and repeating with gear (about 16% more points at tt and ff); the model run's pump fit stops one code past its own and its PFD deck runs the aligned cycles alone; calibration's band search reads at 2 ps and reads a close pair again at 1 ps |
+| offset | 942 / 870 / 1,079 | 569 / 506 / 665 | 542 / 535 / 588 | 569 / 506 / 686 | 746 / 695 / 778 | Each run starts from its own solved operating point (the detectors solved once a bench) instead of a 29 ns quiet start under uic, with one warm-up cycle, and saves only the signals it reads |
+| model | 673 / 301 / 233 | 434 / 271 / 220 | 453 / 231 / 230 | 404 / 257 / 202 | 563 / 275 / 179 | At tt, one ring noise run a bias point instead of one a node, the transient-noise check on those operating points, and shorter pump on-time and kick decks; ss and ff unchanged |
+| ring | 214 / 167 / 249 | 101 / 103 / 101 | 101 / 103 / 124 | 92 / 94 / 90 | 109 / 106 / 98 | Points settle over 2 estimated periods and are timed over 4 (from 8 and 8), slow points run to 5 ns at once, code 0 is timed on the mode check's period |
+| buffer | 135 / 133 / 147 | 75 / 79 / 76 | 67 / 160 / 154 | 68 / 65 / 72 | 76 / 72 / 72 | Seeds at 2.5 ps, timed from 1.5 to 3.5 ns; the decks keep the divider's first two stages; the band search's later probes are timed from the bank line |
+| lock_window; bias; preset; cp; divider | 62 / 64 / 61; 8; 3; 62 / 37 / 59; 19 / 53 / 33 | 50 / 47 / 57; 7; 2 to 3; 45 / 28 / 48; 22 / 55 / 29 | 56 / 60 / 65; 7; 4 to 5; 53 / 28 / 57; 22 / 55 / 29 | 53 / 51 / 57; 7; 2; 50 / 31 / 47; 19 / 51 / 29 | 70 / 76 / 72; 9 to 10; 2 to 3; 72 / 50 / 59; 27 / 71 / 42 | none |
+| pump_fit (new) | | 56 / 50 / 50 | 39 / 36 / 66 | 57 / 54 / 53 | 68 / 41 / 65 | The model's pump and PFD fits alone, for the pump fault's row |
+| flow (once) | 722 | 653 | 726 | 623 | 891 | none |
+| synth_timing (new, once) | | 17 | 34 | 17 | 21 | The flow's synthesis step and OpenSTA, for the constraint fault's rows |
+| logic (once) | none printed | none printed | 163 | none printed | 102 | none |
+| faults: ring, pump, constraint | 23, 1,230 (model), 810 (flow) | 22, 206 (pump_fit), 16 (synth_timing) | | 22, 210, 17 | | Each fault aimed at the shortest bench that holds a row it must fail |
 
-Every change below holds its bench's printed figures to a tolerance that the bench's note states, with
-the figures before and after (doc/notes/loop.md, charge_pump.md, model.md, ring.md, out_buffer.md,
-pfd.md, preset.md and flow.md), and a unit test runs the changed deck both ways where a short run can
-show it. No seed, code, band, skew or corner was removed.
-
-| Bench | CPU before, tt / ss / ff (s) | CPU after, tt / ss / ff (s) | Wall after, tt / ss / ff (s) | What changed |
-|---|---|---|---|---|
-| loop | 2,421 / 3,477 / 2,450 | 2,179 / 2,826 / 2,089 | 1,855 / 1,965 / 1,815 | A settling run that stops on a short step is repeated with gear at 50 ps (then trap at 20 ps, then 5 ps) instead of trap at 5 ps; at ss it stopped and the gear repeat ran through, and the stopped run's 746 s now count. The block fits come from the model's cheaper fits |
-| offset | 2,417 / 2,281 / 2,725 | 942 / 870 / 1,079 | 1,076 / 969 / 1,030 | The edges start at 29 ns, once the bias has recovered from the uic start in a few long steps, with 2 warm-up cycles instead of 10; at most 40 ps between edges instead of 10 ps |
-| model | 724 / 462 / 503 | 673 / 301 / 233 | 741 / 316 / 247 | Ring holds follow the probed period (tt, ff); pump sweep at 100 ps, PFD deck at 3 ps; a seed that trims to the probe code keeps its currents. At tt the transient-noise check adds 174 s |
-| ring | 450 / 498 / 456 | 214 / 167 / 249 | 238 / 193 / 277 | Every code but 0 runs at 125 steps a cycle of the period that code 0 predicts, settled over 8 cycles and timed over 8 |
-| buffer | 241 / 236 / 244 | 135 / 133 / 147 | 165 / 158 / 178 | The 30 seeds at a 2 ps step (the nominal ring, which gives the power, at 1 ps), decks side by side |
-| lock_window | 332 / 333 / 339 | 62 / 64 / 61 | 82 / 84 / 76 | chgtol of 1e-18 C, so the truncation error sets short steps through the edges, and a 20 ps largest step |
-| bias | 138 / 131 / 149 | 8 / 8 / 8 | 12 / 10 / 10 | The same chgtol, and a 2 ns largest step in the start-up |
-| preset | 90 / 88 / 86 | 3 / 2 / 3 | 3 / 3 / 4 | The same chgtol, a 50 ps largest step in the step runs and 1 ns in the leakage run |
-| cp | 54 / 34 / 55 | 62 / 37 / 59 | 88 / 48 / 82 | none (operating points and DC sweeps) |
-| divider | 23 / 64 / 32 | 19 / 53 / 33 | 27 / 69 / 40 | none |
-| flow (once) | 770 | 722 | 981 | Detailed routing without a second pin access, which leaves the routed layout the same |
-| logic (once) | none printed | none printed | 123 | none |
-| faults: ring, model, flow | 41, 1,976, 1,264 | 23, 1,230, 810 | | Timing repair bounded at 100 iterations, which only the fault's broken constraint reaches |
+The 80 minutes need about 1,500 s less CPU on two cores, nearly all of it in the loop bench. Its
+settling run takes about 890 s a corner and its transistor runs about 900 s (alignment, step and lock
+at a 3 ps largest step, where the devices' evaluation is 92% of the CPU). The settling run's short
+steps come from marks every 12 ps of the reference source, after each of which ngspice cuts its step
+to a tenth; a step control without those cuts would roughly halve that run (doc/notes/loop.md). That
+was not tried here.
 
 ## Running it
 
