@@ -26,7 +26,8 @@ WAIT_S = 1.0
 
 
 def machine_cores():
-    """The cores that this process may run on: its CPU mask (taskset, a container's cpuset), not the machine's count."""
+    """The cores that this process may run on: its CPU mask (taskset, a container's cpuset), not the
+    machine's count."""
     try:
         return len(os.sched_getaffinity(0)) or 1
     except (AttributeError, OSError):

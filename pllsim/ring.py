@@ -271,7 +271,8 @@ def pick_band(corner, folder, target, timed=False, step=None):
     def freq(code):
         nonlocal cpu
         if code not in seen:
-            seen[code], seconds = frequency(corner, folder, code, mid, f"band{code:02d}", period=estimate(code), step=step)
+            seen[code], seconds = frequency(corner, folder, code, mid, f"band{code:02d}", period=estimate(code),
+                                            step=step)
             cpu += seconds
         return seen[code]
 
