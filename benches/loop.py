@@ -276,7 +276,7 @@ def calibrated_start(corner, folder):
     report("start_vctrl_mv", calibration.vstart * 1e3)
     report("calibration_cpu_s", cpu)
     operating_point = loop.analog_operating_point(corner, calibration.icp, calibration.vstart,
-                                                  folder / "operating_point")
+                                                  folder / "operating_point", merged=True)
     return calibration, operating_point, cpu
 
 

@@ -558,3 +558,14 @@ in the README.
      - The detectors are solved through the deck's own source resistors, and a start not found is
        tried with the detectors held, then with the quiet start under uic.
      - tests/test_offset_bench.py; offset bench at three corners.
+   * - C7
+     - Every transistor deck evaluated each unit instance of the wide devices on its own: the pump,
+       amplifier and bias hold 444 transistors, mostly in groups of identical parallel instances
+       drawn for the mismatch decks. The device evaluation is most of a transistor run's CPU.
+     - CI time
+     - Decks that alter no instance (the loop bench, and the pump sweep of the model, pump_fit and
+       loop benches) include the cells with each group written as one instance with m=N
+       (pllsim/netlist.py), 627 instances to 244. Mismatch and noise decks, and the whole offset
+       bench, keep the cells as drawn. The loop bench's CPU fell by 52 to 56%.
+     - tests/test_netlist.py (ngspice on both netlists); loop bench at three corners
+       (doc/notes/loop.md).

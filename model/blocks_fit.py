@@ -396,7 +396,7 @@ def pump_circuit(corner, extra="", codes=range(CODES)):
         points.append((stop, levels[-1]))
         return "pwl(" + " ".join(f"{time:.6e} {vdd * level:.4g}" for time, level in points) + ")"
 
-    lines = ["* pump currents at every code, vctrl at mid", corner.includes(), extra,
+    lines = ["* pump currents at every code, vctrl at mid", corner.includes(merged=not extra), extra,
              f".subckt pll_analog {PUMP_PORTS}", loop.pump_blocks("up upb dn dnb").rstrip(), ".ends pll_analog",
              f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}", f"vctrl vctrl 0 {vdd / 2}",
              f"vup up 0 {wave([int(up) for *_, up in cases])}",

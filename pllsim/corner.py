@@ -5,6 +5,8 @@ import resource
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import netlist as cell_netlist
+
 
 class CornerError(RuntimeError):
     pass
@@ -24,9 +26,11 @@ class Corner:
     netlist: Path
     folder: Path
 
-    def includes(self):
-        """The kit models, corner parameters and leaf cells, as deck lines."""
-        return f".include {self.header}\n.include {self.netlist}\n"
+    def includes(self, merged=False):
+        """The kit models, corner parameters and leaf cells, as deck lines. With merged, the cells come
+        with identical parallel transistors merged (pllsim.netlist), for decks that alter no instance."""
+        cells = cell_netlist.merged(self.netlist, self.folder) if merged else self.netlist
+        return f".include {self.header}\n.include {cells}\n"
 
 
 def _need(name):

@@ -253,24 +253,26 @@ ANALOG_NODESETS = ("v(xpll.nbias)=0.23 v(xpll.pbias)=0.4 v(xpll.xbias.enb)=0 v(x
                    "v(xpll.xcp.pref)=0.41 v(xpll.xcp.nref)=0.3 v(xpll.xcp.nleg)=0.3")
 
 
-def analog_circuit(corner, icp, vstart, analog=ANALOG):
-    """Deck lines of the analog blocks under xpll with the pump off and vctrl forced to its start."""
+def analog_circuit(corner, icp, vstart, analog=ANALOG, merged=False):
+    """Deck lines of the analog blocks under xpll with the pump off and vctrl forced to its start, on
+    the cells as drawn or with their parallel transistors merged (pllsim.netlist)."""
     vdd = corner.vdd
-    lines = ["* analog operating point", corner.includes(), analog,
+    lines = ["* analog operating point", corner.includes(merged=merged), analog,
              f"vsupply vdd 0 {vdd}", f"ven bias_en 0 {vdd}", f"vstart vctrl 0 {vstart}"]
     lines += [f"vicp{bit} icp{bit} 0 {((icp >> bit) & 1) * vdd}" for bit in range(6)]
     lines.append("xpll bias_en icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 pll_analog")
     return lines
 
 
-def analog_operating_point(corner, icp, vstart, folder, analog=ANALOG, needed=("xpll.c1", "xpll.nbias")):
+def analog_operating_point(corner, icp, vstart, folder, analog=ANALOG, needed=("xpll.c1", "xpll.nbias"),
+                           merged=False):
     """Node voltages under xpll of bias, pump, filter and preset with the pump off and vctrl at its start.
 
     vctrl is forced by a source in this deck alone, since with the preset open the filter has no DC path.
     `analog` may hold another pll_analog with the same ports and instance names, and `needed` the
     nodes that it must print. The point is judged by the bias cell's figures.
     """
-    point = operating_point.solve(analog_circuit(corner, icp, vstart, analog), folder, corner.vdd,
+    point = operating_point.solve(analog_circuit(corner, icp, vstart, analog, merged), folder, corner.vdd,
                                   bias="xpll.xbias", start=f".nodeset {ANALOG_NODESETS}", name="analog_op")
     voltages = point.renamed({"xpll.": "xpll."})
     voltages["xpll.vctrl"] = vstart
@@ -284,7 +286,7 @@ def deck(corner, setting, edges, release, tag, start, oscillator=None):
     """The loop deck: the whole top level on transistors, or with `oscillator` in place of ring and divider."""
     vdd = corner.vdd
     icp_bits = [(setting.icp >> bit) & 1 for bit in range(6)]
-    lines = [f"* closed loop, {tag}", corner.includes()]
+    lines = [f"* closed loop, {tag}", corner.includes(merged=True)]
     if oscillator is None:
         lines += [f".include {ROOT}/spice/ring.spice", f".include {ROOT}/spice/divider.spice",
                   f".include {ROOT}/spice/pll.spice"]
@@ -455,7 +457,7 @@ def divider_deck(corner, freq, stop):
     vdd = corner.vdd
     period = 1 / freq
     return "\n".join([
-        f"* divider timing at {freq / 1e9:.6g} GHz", corner.includes(),
+        f"* divider timing at {freq / 1e9:.6g} GHz", corner.includes(merged=True),
         f".include {ROOT}/spice/divider.spice",
         f"vsupply vdd 0 {vdd}",
         f"vclock clock_drive 0 pulse(0 {vdd} {period / 4:.6g} {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})",

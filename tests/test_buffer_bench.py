@@ -15,7 +15,7 @@ LOADED_RING = ("ffnsd_stage", "nsd_stage", "band_bank", "tspc_div2", "out_buffer
 class Corner:
     vdd = 0.7
 
-    def includes(self):
+    def includes(self, merged=False):
         return ".include header.spice\n.include cells.spice\n"
 
 

@@ -456,7 +456,7 @@ def test_pump_transient_starts_from_its_solved_first_point():
     class Corner:
         vdd = 0.7
 
-        def includes(self):
+        def includes(self, merged=False):
             return ".include header.spice\n.include cells.spice\n"
 
     text, _ = blocks_fit.pump_deck(Corner(), ".ic v(xpll.nbias)=0.23", codes=range(2))
@@ -470,7 +470,7 @@ def test_pump_fit_holds_its_solved_point_with_ic(tmp_path, monkeypatch):
     class Corner:
         vdd = 0.7
 
-        def includes(self):
+        def includes(self, merged=False):
             return ""
 
     solved = operating_point.Point({"xpll.nbias": 0.231, "xpll.xbias.ref_mid": 0.12}, {}, 1e-6, 0.231, 0.41, 0.7)

@@ -308,7 +308,7 @@ def test_ring_noise_deck_runs_one_analysis_a_point_through_chained_meters():
     class Corner:
         vdd = 0.7
 
-        def includes(self):
+        def includes(self, merged=False):
             return ".include header.spice\n"
 
     devices = {"ffnsd_stage": ["nmp", "nmn", "nmf", "nfv"], "band_bank": ["ns0", "ns1", "ns2", "ns3", "ns4"]}

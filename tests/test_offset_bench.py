@@ -1,3 +1,4 @@
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -264,7 +265,20 @@ def pwl_times(deck, source):
     return np.array(values[0::2]), np.array(values[1::2])
 
 
-TT = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1.5e-16, "", Path("header.spice"), Path("cells.spice"), Path("."))
+KIT = Path(tempfile.mkdtemp(prefix="offset_bench_"))
+(KIT / "header.spice").write_text("* tt\n")
+(KIT / "cells.spice").write_text(".subckt unit a b\nN1 a b 0 0 nmos_lvt l=20n\nN2 a b 0 0 nmos_lvt l=20n\n.ends unit\n")
+TT = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1.5e-16, "", KIT / "header.spice", KIT / "cells.spice", KIT)
+
+
+def test_code_and_seed_decks_take_the_cells_as_drawn():
+    """Seeds alter every instance, and the bench compares them with its codes and windows, so all of
+    its decks take the one netlist that the seeds need."""
+    code = offset.deck(TT, 21, 0.35, {"xpll.nbias": 0.22}, offset.offset_shifts(), "code21")
+    seed = offset.deck(TT, 21, 0.35, {"xpll.nbias": 0.22}, offset.offset_shifts(), "seed01",
+                       control=["alter @n.xpll.xcp.nfeed1[delvtrand]=1e-3"])
+    for text in (code, seed):
+        assert f".include {KIT / 'cells.spice'}" in text and "cells_merged" not in text
 
 
 @pytest.mark.parametrize("first", [offset.START, offset.QUIET_START])

@@ -142,7 +142,7 @@ def test_window_spans_the_control_range():
 class Corner:
     vdd = 0.7
 
-    def includes(self):
+    def includes(self, merged=False):
         return ".include header.spice\n.include cells.spice\n"
 
 

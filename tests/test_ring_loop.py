@@ -115,7 +115,7 @@ def test_a_ring_too_slow_for_the_short_run_reads_as_few_cycles(tmp_path):
 class FakeCorner:
     vdd = VDD
 
-    def includes(self):
+    def includes(self, merged=False):
         return ""
 
 

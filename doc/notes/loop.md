@@ -398,6 +398,61 @@ less cleanly, because the unchanged runs moved by up to 50 s each with the load 
 against 564 s at tt). With fewer other runs on the machine the pool ran the three main jobs side by
 side, and each bench took about 19 minutes of wall.
 
+### Parallel transistors merged
+
+The cells draw a wide device as unit instances side by side, so that the mismatch decks can give
+each its own offset: the pump's feed mirror is sixteen instances with the same four nodes, and the
+pump, amplifier and bias hold 444 transistors, most of them in such groups. Every deck of this bench
+alters no instance, so it now includes the cells with each group of identical parallel transistors
+(same model, nodes and parameters) written as one instance with m=N (pllsim/netlist.py, the
+netlist that signoff hands the bench, merged once a bench-corner into its folder). N instances in
+parallel carry exactly N times the current and charge of one, which is what m=N gives in ngspice's
+OSDI devices. The cells go from 627 instances to 244, the settling deck from 598 transistors to
+215, and the device evaluation was 92% of a transistor run's CPU. Mismatch decks (offset seeds, the
+buffer and cp benches' seeds, the model's seeds) and the noise decks, which list each device's
+noise, keep the cells as drawn. So does the offset bench as a whole, whose codes and windows are
+compared with its seeds, and the analog operating point that it shares with the noise budget
+(pllsim.loop.analog_operating_point takes the drawn cells unless a deck asks).
+
+tests/test_netlist.py merges three parallel transistors in a made-up cell and runs both netlists in
+ngspice: the load voltage and the supply current agree within 1e-6 of their largest value, and a
+merge that dropped one instance fails. On 60 ns of the tt settling deck of the two-core CI run of 0bbd138 (a
+scratch copy with only the include changed), both netlists wrote 7,012 time points, the divider's 15
+rising edges agreed within 5 fs and vctrl within 0.7 µV, in 15.5 s of CPU against 54.9 s.
+
+The tolerance for this change is that of a run on the same circuit: every figure of the transistor
+runs within 0.01% or 0.001 ps, and the settling figures within the 0.3 ps and 0.01 that this note
+holds a repeat of the settling run to. Before is the two-core clean-clone CI run of commit 0bbd138
+(README); after is `signoff sim signoff/pll.toml loop --corner X --out build/mg_loop` (tt) and
+`build/mg_loop_X` (ss, ff) on this change, schematic netlists, with the offset, model and pump_fit
+benches beside them on the 8 cores. The CPU before was measured two bench-corners to two cores, so
+it reads a few percent above an 8-core run (1,843, 1,791 and 1,919 s in the 8-core CI run).
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| lock_phase_ps | 1.95245 | 1.96633 | 1.36897 | 1.36896 | 1.46384 | 1.46381 |
+| phase_ok_min | 0.999874 | 0.999874 | 0.999896 | 0.999896 | 0.999808 | 0.999813 |
+| freq_error_ppm | 3.92947 | 3.92956 | 34.2386 | 34.2394 | 0.684293 | 0.684222 |
+| spur_dbc | -88.0105 | -88.0105 | -86.3066 | -86.3067 | -86.2788 | -86.2788 |
+| power_mw | 3.78617 | 3.78617 | 2.44437 | 2.44437 | 5.6505 | 5.6505 |
+| divide_count | 16 | 16 | 16 | 16 | 16 | 16 |
+| correction_ps | 6.19973 | 6.19978 | 5.49268 | 5.49264 | 7.36341 | 7.36339 |
+| model_error_pct | 6.08169 | 6.08169 | 4.46784 | 4.46785 | 12.9412 | 12.9412 |
+| settling time points | 113,816 | 113,810 | 113,400 | 113,370 | 113,729 | 113,644 |
+| settling_cpu_s | 785 | 282 | 796 | 310 | 788 | 308 |
+| step_cpu_s | 463 | 209 | 438 | 230 | 460 | 244 |
+| lock_cpu_s | 482 | 223 | 483 | 249 | 522 | 254 |
+| align_cpu_s, lock_align_cpu_s | 67, 36 | 36, 20 | 77, 43 | 42, 19 | 80, 40 | 49, 21 |
+| total_cpu_s | 1,936 | 850 | 1,930 | 937 | 1,997 | 966 |
+| wall_s | 1,530 | 376 | 2,128 | 424 | 1,924 | 442 |
+
+Band, code, calibration voltages and every count are unchanged. The largest move is lock_phase_ps at
+tt, +0.014 ps, and every figure of the step and lock runs moved by less than 0.01%. The settling
+run ran through on trap at every corner (settling_retry 0). The bench's CPU fell by 52 to 56%.
+Calibration (the ring decks and the pump's probe point) and the model run's ring, PFD and divider
+fits keep the drawn cells, whose instances there have little or nothing to merge; the model run's
+pump sweep takes the merged cells (doc/notes/model.md).
+
 ## Whole transistor loop (make loop-full)
 
 `make -j3 loop-full` ran at commit 57601f5, before the filter and lock flag changes, started in the

@@ -458,6 +458,30 @@ loop's nodesets failed under the fault and fell back on the bias nodesets, which
 The fault check thus takes about 250 s in place of 1,230 s, and the clean bench adds about 190 s to
 the spec check, a net cut of about 790 s.
 
+## Pump sweep on the merged cells
+
+The pump sweep (`fit_pump`, which the model, pump_fit and loop benches run) includes the cells with
+each group of identical parallel transistors written as one instance with m=N (pllsim/netlist.py,
+doc/notes/loop.md). Its seeds, which alter every instance, and the noise decks keep the cells as
+drawn. The sweep took 37, 33 and 38 s of CPU at tt, ss and ff in the model bench of the two-core CI
+run of commit 0bbd138 (README) and takes 4.9, 7.0 and 5.9 s in `signoff sim signoff/pll.toml model
+--corner C --out build/mg_model` (tt) and `build/mg_model_C` (ss, ff) on this change (schematic,
+with the loop and offset benches beside it on the 8 cores). Against the tolerances of Simulation
+cost, every code, count and band is unchanged at every corner, and the largest moves are:
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| lock_time_us | 3.571 | 3.571 | 3.515 | 3.523 | 3.431 | 3.431 |
+| bandwidth_mhz | 6.30825 | 6.30821 | 7.11827 | 7.12016 | 7.56201 | 7.56087 |
+| phase_margin_deg | 63.6573 | 63.6573 | 63.3285 | 63.3268 | 61.206 | 61.2051 |
+| mismatch_offset_ps | 0.263605 | 0.253975 | 0.711661 | 0.706686 | 0.0127891 | 0.0185794 |
+| probe_down_ua | 16.1103 | 16.1078 | 18.0457 | 18.0455 | 15.7168 | 15.7152 |
+
+mismatch_offset_ps moved by 0.0096 ps at tt, just inside its 0.01 ps. The pump_fit bench's
+fit_mismatch_offset read 0.67134, 2.45675 and 0.441378 ps against 0.671058, 2.4574 and 0.440012 ps
+(`build/mg_pump_fit`, `build/mg_pump_fit_C`), and its CPU fell from 56, 50 and 50 s to 29, 34 and
+34 s. The jitter figures at tt moved by under 0.1% (jitter_ps 1.34893 to 1.34892).
+
 ## Design failures
 
 **d_cosim outputs arrived a nanosecond late.** The first wrapper test saw no output change in a
