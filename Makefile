@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlists osdi rtl test check signoff loop-tt loop-full loop-full-tt loop-full-ss loop-full-ff logic-tables plots \
-	flow wire-study crossings datasheet noise-transient clean
+	flow wire-study crossings yield datasheet noise-transient clean
 
 all: netlists osdi rtl
 
@@ -108,7 +108,7 @@ crossings: $(CROSSING_RUNS)
 define study_run
 @mkdir -p $(@D)
 git describe --always --dirty > $(@D)/commit
--bash -c 'time signoff sim signoff/pll.toml $(word 1,$(subst -, ,$*)) $(1) --out $(@D)/run' > $(@D)/log 2>&1; \
+-bash -c '$(2) time signoff sim signoff/pll.toml $(word 1,$(subst -, ,$*)) $(1) --out $(@D)/run' > $(@D)/log 2>&1; \
 	echo $$? > $@
 endef
 
@@ -117,6 +117,18 @@ build/wire_study/%/rc: $(NETLISTS)
 
 build/crossings/%/rc: $(NETLISTS)
 	$(call study_run,$(CROSSING_AT_$(word 2,$(subst -, ,$*))))
+
+# yield over mismatch, outside CI: the seed parts of four benches over many seeds (PLL_SEEDS), one
+# signoff sim a bench and corner, the offset bench first since its seeds cost most: `make -j8 yield`
+YIELD_SEEDS ?= 1-200
+YIELD_OFFSET_SEEDS ?= 1-60
+YIELD_RUNS := $(foreach b,offset model cp buffer,$(foreach c,tt ss ff,build/yield/$(b)-$(c)/rc))
+
+yield: $(YIELD_RUNS)
+	$(PYTHON) -m pllsim.yield_study build/yield --out doc/notes/yield.md --plot doc/plots/yield_bandwidth.png
+
+build/yield/%/rc: $(NETLISTS)
+	$(call study_run,--corner $(word 2,$(subst -, ,$*)),export PLL_SEEDS=$(if $(filter offset-%,$*),$(YIELD_OFFSET_SEEDS),$(YIELD_SEEDS));)
 
 clean:
 	rm -rf build

@@ -16,7 +16,8 @@ TARGET = 4.0e9
 # At ff even the slowest band runs about 11% fast at mid control, so this bound only catches
 # a ring with no band anywhere near the target.
 BAND_TOLERANCE = 0.15
-SEEDS = range(1, 31)
+# the CI's fixed seeds; a yield run names others in PLL_SEEDS (pllsim.mismatch)
+SEEDS = mismatch.bench_seeds(range(1, 31))
 SEEDS_PER_DECK = 8
 LOAD_F = 50e-15
 # The run without mismatch, which gives the printed duty and power, keeps a 1 ps step and the window

@@ -2,6 +2,7 @@
 """Pump current, compliance and up/down mismatch over the control window, and their spread over the
 mismatch seeds."""
 
+import csv
 import sys
 from pathlib import Path
 
@@ -23,7 +24,8 @@ CEILING_WIDE_SPAN = 6
 # held fixed here, since calibration takes about 40 s of CPU at tt on the ring's cells, more than this
 # whole bench.
 SPREAD_CODE = 21
-SEEDS = range(1, 21)
+# the CI's fixed seeds; a yield run names others in PLL_SEEDS (pllsim.mismatch)
+SEEDS = mismatch.bench_seeds(range(1, 21))
 # in the offset bench's order, so every device takes the same draw as there
 MISMATCH_CELLS = [("xbias", "bias"), ("xpump", "cp"), ("xbuffer", "cp_amp")]
 WINDOW_MARGIN_V = 0.2
@@ -288,6 +290,10 @@ def main():
     # seeds at the trimmed code, each from the nominal point at that code
     start = nominal_point(corner, corner.folder / "spread_point", SPREAD_CODE).nodeset_line(BLOCK_NODES)
     up, down, devices = seed_spread(corner, corner.folder / "seeds", start)
+    with open(corner.folder / "seeds.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["seed", "up_ua", "down_ua"])
+        writer.writerows([seed, up_a * 1e6, down_a * 1e6] for seed, up_a, down_a in zip(SEEDS, up, down))
     for seed, up_a, down_a in zip(SEEDS, up, down):
         report(f"seed{seed:02d}_up_ua", up_a * 1e6)
         report(f"seed{seed:02d}_down_ua", down_a * 1e6)

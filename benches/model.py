@@ -1,6 +1,7 @@
 """Model bench: the blocks measured at the corner, then the behavioural loop from reset to lock with
 pll_ctrl deciding every step, and the linear loop where it locked."""
 
+import csv
 import sys
 from dataclasses import replace
 from functools import partial
@@ -10,12 +11,13 @@ import numpy as np
 from model import loop_model
 from model.blocks_fit import PRESET_STEP, FitError, band_frequency, measure_blocks, pump_seeds
 from model.linear_loop import LoopError
-from pllsim import pool, trim
+from pllsim import mismatch, pool, trim
 from pllsim.corner import CornerError, cpu_seconds, from_environment, report
 from pllsim.measure import MeasureError
 from pllsim.spice import SimulationError
 
-SEEDS = range(1, 21)
+# the CI's fixed seeds; a yield run names others in PLL_SEEDS (pllsim.mismatch)
+SEEDS = mismatch.bench_seeds(range(1, 21))
 
 
 def noise_estimate(corner, folder, calibration, loop):
@@ -67,6 +69,17 @@ def seeded_codes(corner, folder, probe):
         currents.update(at_code)
         cpu += seconds
     return codes, currents, devices, cpu
+
+
+def write_seeds(path, codes, currents, loops):
+    """Each seed's code, its currents there and its trimmed loop, one row a seed."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["seed", "code", "up_ua", "down_ua", "icp_ua", "bandwidth_mhz", "phase_margin_deg"])
+        for seed, seeded_loop in zip(SEEDS, loops):
+            up, down = currents[seed]
+            writer.writerow([seed, codes[seed], up * 1e6, down * 1e6, seeded_loop.icp * 1e6,
+                             seeded_loop.bandwidth_hz() / 1e6, seeded_loop.phase_margin_deg()])
 
 
 def run(corner):
@@ -130,6 +143,7 @@ def run(corner):
         seeded = replace(blocks, pump_up=pump_up, pump_down=pump_down)
         loops.append(loop_model.linear_loop(seeded, calibration.band, code, calibration.lock_vctrl))
     bandwidths = [seeded_loop.bandwidth_hz() for seeded_loop in loops]
+    write_seeds(folder / "seeds.csv", codes, currents, loops)
     report("icp_seed_min", min(codes.values()))
     report("icp_seed_max", max(codes.values()))
     report("seeds_cpu_s", seeds_cpu)

@@ -34,7 +34,8 @@ SKEW = 10e-12
 RECENTRES = 4
 SKEW_LIMIT = 150e-12
 SPAN = 3
-SEEDS = range(1, 21)
+# the CI's fixed seeds; a yield run names others in PLL_SEEDS (pllsim.mismatch)
+SEEDS = mismatch.bench_seeds(range(1, 21))
 SIGNALS = ["i(vhold)", "v(ref)", "v(div)", "v(phase_ok)"]
 
 # A charge tolerance far below the default lets the step control follow the pump pulses, so the

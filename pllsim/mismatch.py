@@ -8,6 +8,7 @@ that lists them first (the offset bench lists bias, cp and cp_amp first, under x
 xpll.xcp and xpll.xcp_amp).
 """
 
+import os
 import re
 
 import numpy as np
@@ -15,6 +16,34 @@ import numpy as np
 from .spice import NOTE, SimulationError
 
 SIGMA_V = 0.010
+# names the seeds of a yield run (make yield); CI leaves it unset and every bench keeps its own seeds
+SEEDS_VARIABLE = "PLL_SEEDS"
+
+
+def parse_seeds(text):
+    """Seeds from a list such as "1-200" or "3,7,21-40": ascending, each once, each at least 1."""
+    seeds = []
+    for part in text.split(","):
+        part = part.strip()
+        try:
+            if "-" in part:
+                first, last = (int(word) for word in part.split("-"))
+                if last < first:
+                    raise ValueError
+                seeds += range(first, last + 1)
+            else:
+                seeds.append(int(part))
+        except ValueError as error:
+            raise SimulationError(f"{SEEDS_VARIABLE}: {part!r} is not a seed or a range of seeds") from error
+    if not seeds or min(seeds) < 1 or len(set(seeds)) != len(seeds) or seeds != sorted(seeds):
+        raise SimulationError(f"{SEEDS_VARIABLE}: {text!r} must name ascending seeds from 1, each once")
+    return seeds
+
+
+def bench_seeds(default):
+    """A bench's mismatch seeds: its own, or those that PLL_SEEDS names for a yield run."""
+    text = os.environ.get(SEEDS_VARIABLE, "").strip()
+    return parse_seeds(text) if text else list(default)
 
 
 def offsets(seed, count):

@@ -1,0 +1,219 @@
+"""Yield over mismatch: the seed figures of the cp, model, offset and buffer benches over many seeds.
+
+`make yield` runs each of those benches at tt, ss and ff through `signoff sim` with PLL_SEEDS naming
+seeds 1 to 200 (1 to 60 for the offset bench), one folder a bench and corner under build/yield, and
+then this module reads each run's table of seeds and writes every figure's distribution (mean,
+sigma, least, greatest, mean - 3 sigma and mean + 3 sigma) to doc/notes/yield.md, with a plot of the
+trimmed bandwidth at each corner.
+
+Usage: python3 -m pllsim.yield_study build/yield --out doc/notes/yield.md --plot doc/plots/yield_bandwidth.png
+"""
+
+import argparse
+import csv
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+CORNERS = ("tt", "ss", "ff")
+BENCHES = ("model", "cp", "offset", "buffer")
+# the bandwidth's aim over the seeds, and the phase margin's least mean - 3 sigma
+BANDWIDTH_AIM_MHZ = (4.5, 9.0)
+PHASE_MARGIN_AIM_DEG = 55.0
+
+# (bench, table in the bench's folder, figure, column or function of a row, unit)
+FIGURES = [
+    ("model", "seeds.csv", "trimmed pump code", lambda row: float(row["code"]), ""),
+    ("model", "seeds.csv", "pump current at the trimmed code", lambda row: float(row["icp_ua"]), "µA"),
+    ("model", "seeds.csv", "closed-loop bandwidth", lambda row: float(row["bandwidth_mhz"]), "MHz"),
+    ("model", "seeds.csv", "phase margin", lambda row: float(row["phase_margin_deg"]), "degrees"),
+    ("cp", "seeds.csv", "pump current at code 21, mean of up and down",
+     lambda row: (float(row["up_ua"]) + float(row["down_ua"])) / 2, "µA"),
+    ("cp", "seeds.csv", "pump up/down difference over their mean",
+     lambda row: 200 * (float(row["up_ua"]) - float(row["down_ua"])) / (float(row["up_ua"]) + float(row["down_ua"])),
+     "%"),
+    ("offset", "seeds.csv", "static offset at the PFD pins", lambda row: float(row["offset_pins_ps"]), "ps"),
+    ("buffer", "duty.csv", "clk_out duty cycle", lambda row: float(row["duty_pct"]), "%"),
+]
+
+
+class YieldError(Exception):
+    pass
+
+
+@dataclass
+class Distribution:
+    count: int
+    mean: float
+    sigma: float
+    least: float
+    greatest: float
+
+    @property
+    def low(self):
+        return self.mean - 3 * self.sigma
+
+    @property
+    def high(self):
+        return self.mean + 3 * self.sigma
+
+
+def distribution(values):
+    """Mean, sample sigma, least and greatest of at least two values."""
+    values = [float(value) for value in values]
+    if len(values) < 2:
+        raise YieldError(f"a distribution needs at least two values, not {len(values)}")
+    if any(not math.isfinite(value) for value in values):
+        raise YieldError("a value is not a finite number")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return Distribution(len(values), mean, sigma, min(values), max(values))
+
+
+def read_table(path):
+    """Rows of a bench's seed table, without seed 0 (the run without mismatch)."""
+    path = Path(path)
+    if not path.is_file():
+        raise YieldError(f"{path} does not exist")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or "seed" not in rows[0]:
+        raise YieldError(f"{path} has no seed column")
+    try:
+        return [row for row in rows if int(row["seed"]) != 0]
+    except (TypeError, ValueError) as error:
+        raise YieldError(f"{path}: a seed is not a number") from error
+
+
+def run_folder(study, bench, corner):
+    """The bench-corner's folder of `signoff sim` under the study, and what made it."""
+    case = Path(study) / f"{bench}-{corner}"
+    rc = case / "rc"
+    if not rc.is_file():
+        raise YieldError(f"{case} holds no exit code: the run was not made")
+    return case / "run" / "spec" / bench / corner, rc.read_text().strip(), case
+
+
+def last_error(case):
+    """The last line of a run's log that names an error, for a run that did not end."""
+    log = case / "log"
+    lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
+    found = [line for line in lines if "rror" in line or "stopped" in line or "failed" in line]
+    return (found or lines or ["no log"])[-1].strip()
+
+
+def collect(study):
+    """{(bench, corner): (rows or None, note)} and the commits that the runs name."""
+    results = {}
+    commits = set()
+    for bench in BENCHES:
+        for corner in CORNERS:
+            folder, code, case = run_folder(study, bench, corner)
+            commit_file = case / "commit"
+            if commit_file.is_file():
+                commits.add(commit_file.read_text().strip())
+            table = {"buffer": "duty.csv"}.get(bench, "seeds.csv")
+            if code != "0":
+                results[(bench, corner)] = (None, f"the run exited {code}: {last_error(case)}")
+                continue
+            results[(bench, corner)] = (read_table(folder / table), "")
+    return results, sorted(commits)
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def figure_table(results):
+    lines = ["| Bench | Figure | Corner | Seeds | Mean | Sigma | Least | Greatest | Mean - 3 sigma | Mean + 3 sigma |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for bench, _, name, value, unit in FIGURES:
+        for corner in CORNERS:
+            rows, note = results[(bench, corner)]
+            label = f"{name} ({unit})" if unit else name
+            if rows is None:
+                lines.append(f"| {bench} | {label} | {corner} | none | {note} | | | | | |")
+                continue
+            spread = distribution([value(row) for row in rows])
+            lines.append(f"| {bench} | {label} | {corner} | {spread.count} | {number(spread.mean)} | "
+                         f"{number(spread.sigma)} | {number(spread.least)} | {number(spread.greatest)} | "
+                         f"{number(spread.low)} | {number(spread.high)} |")
+    return lines
+
+
+def aims(results):
+    """Lines on the bandwidth's and the phase margin's aims, corner by corner."""
+    lines = []
+    for corner in CORNERS:
+        rows, note = results[("model", corner)]
+        if rows is None:
+            lines.append(f"- {corner}: the model bench gave no seeds ({note}).")
+            continue
+        bandwidth = distribution([float(row["bandwidth_mhz"]) for row in rows])
+        margin = distribution([float(row["phase_margin_deg"]) for row in rows])
+        inside = BANDWIDTH_AIM_MHZ[0] <= bandwidth.low and bandwidth.high <= BANDWIDTH_AIM_MHZ[1]
+        lines.append(f"- {corner}: bandwidth mean ± 3 sigma {bandwidth.low:.2f} to {bandwidth.high:.2f} MHz, "
+                     f"{'inside' if inside else 'not inside'} {BANDWIDTH_AIM_MHZ[0]} to {BANDWIDTH_AIM_MHZ[1]} MHz; "
+                     f"phase margin mean - 3 sigma {margin.low:.1f} degrees, "
+                     f"{'at least' if margin.low >= PHASE_MARGIN_AIM_DEG else 'below'} {PHASE_MARGIN_AIM_DEG:g}.")
+    return lines
+
+
+def document(results, commits, command):
+    missing = [f"- {bench} at {corner}: {note}" for (bench, corner), (rows, note) in results.items() if rows is None]
+    lines = ["# Yield over mismatch seeds", "",
+             f"Generated by pllsim/yield_study.py from the runs of `{command}` (commit "
+             f"{', '.join(commits) or 'not recorded'}). Every figure comes from the bench named, on the "
+             "schematic netlists, with the model bench's loop computed from the pump currents that each seed "
+             "gives at its own trimmed code. Sigma is the sample standard deviation over the seeds, and mean ± "
+             "3 sigma is where a normal distribution of that mean and sigma puts its 3-sigma points; it is an "
+             "extrapolation, not a seed that was run.", "",
+             "Seeds are drawn as in CI (pllsim.mismatch), so seeds 1 to 20 (1 to 30 for the buffer bench) are "
+             "the sign-off's own.", "",
+             "## Aims", "", *aims(results), "",
+             "## Distributions", "", *figure_table(results), "",
+             "## Runs that gave no figure", ""]
+    lines += missing or ["None: every bench-corner ran through and solved every seed."]
+    return "\n".join(lines) + "\n"
+
+
+def plot(results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 2.6), sharex=True)
+    for axis, corner in zip(axes, CORNERS):
+        rows, _ = results[("model", corner)]
+        if rows:
+            axis.hist([float(row["bandwidth_mhz"]) for row in rows], bins=20, color="tab:blue")
+        for edge in BANDWIDTH_AIM_MHZ:
+            axis.axvline(edge, color="tab:red", linestyle="--", linewidth=1)
+        axis.set_title(corner)
+        axis.set_xlabel("bandwidth after trim (MHz)")
+    axes[0].set_ylabel("seeds")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("study")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--plot", required=True)
+    parser.add_argument("--command", default="make yield")
+    args = parser.parse_args(argv)
+    try:
+        results, commits = collect(args.study)
+        text = document(results, commits, args.command)
+    except YieldError as error:
+        print(f"yield study: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(text)
+    plot(results, args.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
