@@ -97,12 +97,12 @@ After rst_n rises, the reset synchronizer releases the logic two reference edges
 
 The lock detector raises locked after 34 cycles of phase_ok in a row (32 good cycles and the two flops of phase_ok), so locked rises at the earliest 782 cycles (3.13 µs) after the bias step begins. When locked has not risen 384 cycles into acquisition (4.53 µs after the bias step begins), the loop parks at mid with cal_error high, and a failed calibration check parks it the same way instead of acquiring. Once locked, phase_ok low in 4 of 8 cycles drops locked and sets the sticky loss bit.
 
-The model bench, which runs pll_ctrl in the behavioural loop, measured 3.571, 3.515 and 3.431 µs from reset release to locked at tt, ss and ff (model with the RTL, the clean-clone CI run of commit 0bbd138 under taskset -c 0,1 (2 cores)).
+The model bench, which runs pll_ctrl in the behavioural loop, measured 3.571, 3.523 and 3.431 µs from reset release to locked at tt, ss and ff (model with the RTL, the clean-clone CI run of commit b2eb63a under taskset -c 0,1 (2 cores)).
 
 Specification
 -------------
 
-Every figure in the table comes from the clean-clone CI run of commit 0bbd138 under taskset -c 0,1 (2 cores) (`signoff run signoff/pll.toml`), whose verdict is OPEN. The rows are those of the specification and then the project's own, in the order of the sign-off configuration, and the Bench column names the bench of that run and, for the loop and model benches, the run within it. Rows marked stretch are printed but gate nothing. A corner marked no limit is one at which the row does not hold, and the figure there, where the bench printed one, is given for reference. Random jitter is an estimate from simulated sensitivities and device noise.
+Every figure in the table comes from the clean-clone CI run of commit b2eb63a under taskset -c 0,1 (2 cores) (`signoff run signoff/pll.toml`), whose verdict is OPEN. The rows are those of the specification and then the project's own, in the order of the sign-off configuration, and the Bench column names the bench of that run and, for the loop and model benches, the run within it. Rows marked stretch are printed but gate nothing. A corner marked no limit is one at which the row does not hold, and the figure there, where the bench printed one, is given for reference. Random jitter is an estimate from simulated sensitivities and device noise.
 
 .. csv-table::
    :header: "Row", "Figure", "Limit", "tt", "ss", "ff", "Met", "Bench", "Source"
@@ -110,13 +110,13 @@ Every figure in the table comes from the clean-clone CI run of commit 0bbd138 un
    "band_margin", "4.0 GHz inside the tuning range of the band nearest 4.0 GHz at mid control, which the search picks, as a share of 4.0 GHz", "≥ 5 %", "11.53", "13.59", "15.85", "yes", "ring", "schematic"
    "band_overlap", "least overlap of adjacent bands, as a share of the faster band's lower edge", "≥ 5 %", "41.36", "36.73", "43.8", "yes", "ring", "schematic"
    "ffnsd_speedup", "FFNSD ring frequency over the same ring with its feed-forward devices removed", "≥ 1.3 x at tt (stretch)", "1.306", "1.33 (no limit)", "1.304 (no limit)", "yes (stretch)", "ring", "schematic"
-   "bandwidth", "closed-loop -3 dB bandwidth after pump trim", "≥ 4, ≤ 10 MHz", "6.308", "7.118", "7.562", "yes", "model", "linear loop from simulated band, code, lock voltage and pump current"
+   "bandwidth", "closed-loop -3 dB bandwidth after pump trim", "≥ 4, ≤ 10 MHz", "6.308", "7.12", "7.561", "yes", "model", "linear loop from simulated band, code, lock voltage and pump current"
    "phase_margin", "open-loop phase margin after pump trim", "≥ 50 deg", "63.66", "63.33", "61.21", "yes", "model", "linear loop from simulated band, code, lock voltage and pump current"
-   "lock_time", "reset release to lock flag, through band search and pump trim", "≤ 5 us", "3.571", "3.515", "3.431", "yes", "model", "model with the RTL"
+   "lock_time", "reset release to lock flag, through band search and pump trim", "≤ 5 us", "3.571", "3.523", "3.431", "yes", "model", "model with the RTL"
    "jitter", "estimated random jitter integrated from 1 to 100 MHz, from the model and noise budget", "≤ 4 ps at tt", "1.349", "no limit", "no limit", "yes", "model, noise budget", "noise budget from schematic device noise through the linear loop, reference path by hand, an estimate"
-   "lock_typical", "largest divider-to-reference edge error over the last 20 reference cycles", "≤ 10 ps at tt", "1.952", "1.369 (no limit)", "1.464 (no limit)", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
-   "lock", "largest divider-to-reference edge error over the last 20 reference cycles, every corner", "≤ 10 ps", "1.952", "1.369", "1.464", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
-   "lock_frequency", "magnitude of the output frequency error from interpolated crossings over the last 20 reference cycles, every corner", "≤ 100 ppm", "3.929", "34.24", "0.6843", "yes", "loop, lock run", "schematic"
+   "lock_typical", "largest divider-to-reference edge error over the last 20 reference cycles", "≤ 10 ps at tt", "1.966", "1.369 (no limit)", "1.464 (no limit)", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "lock", "largest divider-to-reference edge error over the last 20 reference cycles, every corner", "≤ 10 ps", "1.966", "1.369", "1.464", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "lock_frequency", "magnitude of the output frequency error from interpolated crossings over the last 20 reference cycles, every corner", "≤ 100 ppm", "3.93", "34.24", "0.6842", "yes", "loop, lock run", "schematic"
    "model_agreement", "largest model-to-transistor difference of the phase-step response, as a share of the step", "≤ 20 %", "6.082", "4.468", "12.94", "yes", "loop, step run and its model run", "schematic and model"
    "spur", "from the reference-frequency ripple of the control voltage over the last 20 reference cycles", "≤ -33 dBc at ss", "-88.01 (no limit)", "-86.31", "-86.28 (no limit)", "yes", "loop, lock run", "schematic"
    "power", "supply power of the transistor loop in lock", "≤ 20 mW at tt", "3.786", "2.444 (no limit)", "5.651 (no limit)", "yes", "loop, lock run", "schematic"
@@ -166,13 +166,13 @@ Every figure in the table comes from the clean-clone CI run of commit 0bbd138 un
    "lock_flag", "least phase_ok level over the last 20 reference cycles of the settling run, as a share of vdd", "≥ 0.9", "0.9999", "0.9999", "0.9998", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
    "divide_count", "clk_out cycles in every reference cycle of the transistor run started in lock", "exactly 16", "16", "16", "16", "yes", "loop, lock run", "schematic"
    "correction_sign", "the transistor loop started in lock corrects a 20 ps reference offset in the right direction", "≥ 1", "1", "1", "1", "yes", "loop, lock run", "schematic"
-   "noise_transient_ratio", "white phase noise of a seeded 200-cycle transient-noise run of the free-running ring against the impulse-sensitivity estimate's white part, as a ratio of L(f) averaged over 1, 3 and 10 MHz", "≥ 0.5, ≤ 2 at tt", "1.141", "no limit", "no limit", "yes", "model, noise budget and transient-noise check", "schematic transient-noise run against the estimate, both estimates"
+   "noise_transient_ratio", "white phase noise of a seeded 200-cycle transient-noise run of the free-running ring against the impulse-sensitivity estimate's white part, as a ratio of L(f) averaged over 1, 3 and 10 MHz", "≥ 0.5, ≤ 2 at tt", "1.14", "no limit", "no limit", "yes", "model, noise budget and transient-noise check", "schematic transient-noise run against the estimate, both estimates"
    "model_lock", "the control logic in the model raises locked, and never cal_error, from reset release through band search, trim and acquisition", "≥ 1", "1", "1", "1", "yes", "model", "model with the RTL"
-   "model_mismatch_offset", "static phase offset that the pump's up/down mismatch at the code the logic chose gives over the PFD's reset pulse, from the model's fitted currents", "≤ 3 ps", "0.2636", "0.7117", "0.01279", "yes", "model", "model"
-   "fit_mismatch_offset", "largest static phase offset that the pump's up/down ratio gives over the PFD's reset pulse, at every code from 1 to the ceiling that the trim may load at the corner (I R of at most 60 mV), from the model's fitted currents and reset pulse", "≤ 3 ps", "0.6711", "2.457", "0.44", "yes", "pump_fit", "model's pump and PFD fits of the schematic"
-   "bandwidth_seeds_low", "least closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 4 MHz", "5.557", "6.459", "6.64", "yes", "model", "model, pump currents from the schematic"
-   "bandwidth_seeds_high", "largest closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≤ 10 MHz", "6.97", "8.265", "8.739", "yes", "model", "model, pump currents from the schematic"
-   "phase_margin_seeds", "least phase margin after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 50 deg", "63.36", "62.16", "60.28", "yes", "model", "model, pump currents from the schematic"
+   "model_mismatch_offset", "static phase offset that the pump's up/down mismatch at the code the logic chose gives over the PFD's reset pulse, from the model's fitted currents", "≤ 3 ps", "0.254", "0.7067", "0.01858", "yes", "model", "model"
+   "fit_mismatch_offset", "largest static phase offset that the pump's up/down ratio gives over the PFD's reset pulse, at every code from 1 to the ceiling that the trim may load at the corner (I R of at most 60 mV), from the model's fitted currents and reset pulse", "≤ 3 ps", "0.6713", "2.457", "0.4414", "yes", "pump_fit", "model's pump and PFD fits of the schematic"
+   "bandwidth_seeds_low", "least closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 4 MHz", "5.557", "6.461", "6.64", "yes", "model", "model, pump currents from the schematic"
+   "bandwidth_seeds_high", "largest closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≤ 10 MHz", "6.97", "8.267", "8.739", "yes", "model", "model, pump currents from the schematic"
+   "phase_margin_seeds", "least phase margin after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 50 deg", "63.36", "62.16", "60.29", "yes", "model", "model, pump currents from the schematic"
    "synth_setup_slack_slow", "worst setup slack of the synthesised logic at the slow corner, ideal clocks and no wires, 5% derate", "≥ 0 ns at tt", "0.03664", "no limit", "no limit", "yes", "synth_timing", "synthesised logic, ideal clocks and no wires"
    "synth_hold_slack_slow", "worst hold slack of the synthesised logic at the slow corner, ideal clocks and no wires, 5% derate", "≥ 0 ns at tt", "0.03519", "no limit", "no limit", "yes", "synth_timing", "synthesised logic, ideal clocks and no wires"
    "synth_setup_slack_fast", "worst setup slack of the synthesised logic at the fast corner, ideal clocks and no wires, 5% derate", "≥ 0 ns at tt", "0.2814", "no limit", "no limit", "yes", "synth_timing", "synthesised logic, ideal clocks and no wires"
@@ -202,7 +202,7 @@ The rows below were not measured in this run, for the reasons that signoff/pendi
 Margins over wire loads and crossings
 -------------------------------------
 
-Two studies outside CI repeat the rows away from the three corners, and their figures below are taken from their own documents. Both ran at the older commits named below, not at that of the clean-clone CI run of commit 0bbd138 under taskset -c 0,1 (2 cores), so a design change made after a study's commit is not in its figures. Figures come from the schematic netlists, except the model bench's rows, which come from the behavioural model fitted at the same conditions by the same bench.
+Two studies outside CI repeat the rows away from the three corners, and their figures below are taken from their own documents. Both ran at the older commits named below, not at that of the clean-clone CI run of commit b2eb63a under taskset -c 0,1 (2 cores), so a design change made after a study's commit is not in its figures. Figures come from the schematic netlists, except the model bench's rows, which come from the behavioural model fitted at the same conditions by the same bench.
 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
@@ -378,7 +378,7 @@ The CI corners pair slow devices with the hot end and low supply, and fast devic
 Power
 -----
 
-Supply power in mW by block, from the benches of the clean-clone CI run of commit 0bbd138 under taskset -c 0,1 (2 cores) (schematic netlists). The rest of the PLL is not measured on its own but is the difference between the loop's total and the three blocks that their own benches measure, so it also carries any difference in operating point between those benches and the loop.
+Supply power in mW by block, from the benches of the clean-clone CI run of commit b2eb63a under taskset -c 0,1 (2 cores) (schematic netlists). The rest of the PLL is not measured on its own but is the difference between the loop's total and the three blocks that their own benches measure, so it also carries any difference in operating point between those benches and the loop.
 
 .. csv-table::
    :header: "Block", "tt", "ss", "ff", "Figure", "What"
@@ -392,7 +392,7 @@ Supply power in mW by block, from the benches of the clean-clone CI run of commi
 Random jitter
 -------------
 
-Random jitter at tt in ps rms from 1 to 100 MHz, from the model bench of the clean-clone CI run of commit 0bbd138 under taskset -c 0,1 (2 cores). Both totals are estimates. ngspice has no periodic noise analysis, so the first takes the ring's phase noise from its impulse sensitivity and the devices' .noise, and every source through its own transfer of the linear loop. The second replaces the ring's white part by that of a seeded 200-cycle transient-noise run of the free-running ring with a noise source on every ring device, which read 1.14 times the first method's white level (the row noise_transient_ratio). The ring's flicker part is the first method's in both, because a record of a few thousand cycles cannot resolve it (doc/notes/noise.md).
+Random jitter at tt in ps rms from 1 to 100 MHz, from the model bench of the clean-clone CI run of commit b2eb63a under taskset -c 0,1 (2 cores). Both totals are estimates. ngspice has no periodic noise analysis, so the first takes the ring's phase noise from its impulse sensitivity and the devices' .noise, and every source through its own transfer of the linear loop. The second replaces the ring's white part by that of a seeded 200-cycle transient-noise run of the free-running ring with a noise source on every ring device, which read 1.14 times the first method's white level (the row noise_transient_ratio). The ring's flicker part is the first method's in both, because a record of a few thousand cycles cannot resolve it (doc/notes/noise.md).
 
 .. csv-table::
    :header: "Source", "Jitter (ps)", "Method"
@@ -408,25 +408,25 @@ Random jitter at tt in ps rms from 1 to 100 MHz, from the model bench of the cle
 CPU time
 --------
 
-CPU seconds that each bench of the clean-clone CI run of commit 0bbd138 under taskset -c 0,1 (2 cores) printed for its own processes (total_cpu_s where the bench prints one, which the loop bench and the model bench's noise budget do, and cpu_s otherwise). The run's verdict is OPEN.
+CPU seconds that each bench of the clean-clone CI run of commit b2eb63a under taskset -c 0,1 (2 cores) printed for its own processes (total_cpu_s where the bench prints one, which the loop bench and the model bench's noise budget do, and cpu_s otherwise). The run's verdict is OPEN.
 
 .. csv-table::
    :header: "Bench", "tt", "ss", "ff", "Sum"
 
-   "offset", "569", "506", "665", "1,740"
-   "ring", "101", "103", "101", "305"
-   "divider", "22", "55", "29", "105"
+   "offset", "590", "512", "691", "1,792"
+   "ring", "95", "97", "121", "313"
+   "divider", "22", "55", "38", "115"
    "bias", "7", "7", "7", "21"
-   "cp", "45", "28", "48", "121"
-   "preset", "3", "2", "2", "7"
-   "lock_window", "50", "47", "57", "153"
-   "loop", "1,936", "1,930", "1,997", "5,863"
-   "model", "434", "271", "220", "925"
-   "pump_fit", "56", "50", "50", "156"
-   "flow", "653", "no corner", "no corner", "653"
-   "synth_timing", "17", "no corner", "no corner", "17"
-   "buffer", "75", "79", "76", "230"
-   "Sum", "3,966", "3,079", "3,252", "10,297"
+   "cp", "47", "30", "48", "124"
+   "preset", "2", "3", "2", "7"
+   "lock_window", "51", "49", "57", "157"
+   "loop", "984", "961", "924", "2,868"
+   "model", "443", "273", "217", "933"
+   "pump_fit", "26", "28", "27", "80"
+   "flow", "656", "no corner", "no corner", "656"
+   "synth_timing", "18", "no corner", "no corner", "18"
+   "buffer", "88", "78", "80", "246"
+   "Sum", "3,029", "2,091", "2,213", "7,332"
 
 The logic bench prints no CPU figure, so the sums leave them out.
 

@@ -28,7 +28,7 @@ every corner, crossing and wire load, and the power by block.
 ## Results
 
 Every figure below comes from the whole sign-off that `.ci/run` made on a clean clone of this project
-(`signoff run signoff/pll.toml`, commit 0bbd138, 5,545 s under `taskset -c 0,1`). Its verdict is SIGNOFF
+(`signoff run signoff/pll.toml`, commit b2eb63a, 3,977 s under `taskset -c 0,1`). Its verdict is SIGNOFF
 OPEN only because the rows of the modes beyond the specification are not built yet (below). The Source
 column says where each figure comes from: the schematic netlists on transistors, the behavioural
 model (fitted to the schematic netlists at the same corner by the same bench), the linear loop computed
@@ -43,7 +43,7 @@ datasheet lists every row, the own rows of the divider, bias, preset and lock wi
 | Every band in its intended mode (own row) | 1 | 1 | 1 | 1 | met | ring | schematic |
 | FFNSD speed-up over NSD, code 16 (stretch) | at least 1.3 | 1.31 | 1.33 | 1.30 | +0.4% (tt, 0.15 fF, 0e6a7a0) | ring | schematic |
 | Duty cycle over 30 mismatch seeds (%) | 45 to 55 | 49.0 to 51.3 | 49.0 to 51.6 | 49.2 to 51.4 | +5.5% (crossing cold, 866e02c) | buffer | schematic |
-| Lock phase error, last 20 cycles (ps) | at most 10 | 1.95 | 1.37 | 1.46 | +80.5% (tt, this run) | loop, settling run | ring and divider fitted, the rest schematic |
+| Lock phase error, last 20 cycles (ps) | at most 10 | 1.97 | 1.37 | 1.46 | +80.3% (tt, this run) | loop, settling run | ring and divider fitted, the rest schematic |
 | Least phase_ok level, last 20 cycles (share of vdd) | at least 0.9 (own row) | 1.000 | 1.000 | 1.000 | +11.1% (ff, this run) | loop, settling run | ring and divider fitted, the rest schematic |
 | Output frequency error (ppm) | at most 100 | 3.9 | 34.2 | 0.7 | +65.8% (ss, this run) | loop, lock run | schematic |
 | Reference spur (dBc) | at most -33 at ss | -88.0 | -86.3 | -86.3 | +161.5% (ss, this run) | loop, lock run | schematic |
@@ -54,7 +54,7 @@ datasheet lists every row, the own rows of the divider, bias, preset and lock wi
 | Band and pump code of the loop bench's calibration | | 14, 23 | 2, 17 | 31, 28 | | loop, calibration | schematic, code from pllsim/trim.py |
 | Band, pump code and loop-gain count M that the logic chose and read | | 14, 22, 61 | 2, 17, 76 | 31, 28, 50 | | model | model with the RTL |
 | The logic raises locked in the model (own row) | 1 | 1 | 1 | 1 | met | model | model with the RTL |
-| Lock time from reset release (µs) | at most 5 | 3.571 | 3.515 | 3.431 | +27.4% (crossing hot, af58b9b) | model | model with the RTL |
+| Lock time from reset release (µs) | at most 5 | 3.571 | 3.523 | 3.431 | +27.4% (crossing hot, af58b9b) | model | model with the RTL |
 | Closed-loop bandwidth (MHz) | 4 to 10 | 6.31 | 7.12 | 7.56 | +22.5% (crossing hot, af58b9b) | model | model, linear loop from simulated band, code, lock voltage and pump current |
 | Phase margin (degrees) | at least 50 | 63.7 | 63.3 | 61.2 | +13.2% (crossing hot, af58b9b) | model | model, linear loop from simulated values |
 | Bandwidth over 20 mismatch seeds, each trimmed (MHz) | 4 to 10 (own rows) | 5.56 to 6.97 | 6.46 to 8.27 | 6.64 to 8.74 | +7.3% (crossing hot, af58b9b) | model | model, pump currents from the schematic |
@@ -62,7 +62,7 @@ datasheet lists every row, the own rows of the divider, bias, preset and lock wi
 | Random jitter, 1 to 100 MHz (ps rms, estimate) | at most 4 at tt | 1.35 | | | +66.3% (tt, this run) | model, noise budget | schematic device noise (ring by impulse sensitivity) through the linear loop, reference path by hand |
 | The same with the ring's white part from the transient-noise run (ps rms, estimate) | | 1.37 | | | | model, noise budget and transient-noise check | as above, ring white part from a seeded transient of the schematic ring |
 | Ring white phase noise, transient-noise run against the estimate | 0.5 to 2 at tt (own row) | 1.14 | | | +43.0% (tt, this run) | model, transient-noise check | schematic, both estimates |
-| Static offset from the pump's up/down ratio at the chosen code (ps) | at most 3 (own row) | 0.26 | 0.71 | 0.01 | +76.3% (ss, this run) | model | model, pump currents from the schematic |
+| Static offset from the pump's up/down ratio at the chosen code (ps) | at most 3 (own row) | 0.25 | 0.71 | 0.02 | +76.4% (ss, this run) | model | model, pump currents from the schematic |
 | Static offset from the nominal pump's up/down ratio, worst over codes 1 to the trim's ceiling (ps) | at most 3 (own row) | 0.67 | 2.46 | 0.44 | +18.1% (ss, this run) | pump_fit | model's pump and PFD fits |
 | Static offset at the trimmed code (ps) | | 1.22 | 0.65 | 0.57 | | offset | schematic |
 | Static offset, worst of the trimmed code and three either side (ps) | at most 3 (own row) | 1.32 | 0.78 | 0.72 | +56.2% (tt, this run); crossings not rerun | offset | schematic |
@@ -194,54 +194,53 @@ point (doc/notes/ring.md, doc/notes/model.md).
 ## CPU time
 
 A machine of this project may have only two cores, and CI has 120 minutes on it. The sign-off was
-timed in two clean-clone runs of `.ci/run` of commit 0bbd138, each with an empty HOME and nothing else
-running on the machine (8 cores, AMD EPYC, one thread a core): one under `taskset -c 0,1` and one on
-all cores. signoff runs as many bench-corners side by side as its CPU mask holds cores, and the loop,
-offset, model and buffer benches start further runs only while fewer ngspice processes than those
-cores run (pllsim/pool.py, which now counts the cores of the mask). The unit tests run one pytest
-worker a core of the mask. Both runs gave the same figure for every row to the last printed digit.
+timed in clean-clone runs of `.ci/run`, each with an empty HOME and nothing else running on the
+machine (8 cores, AMD EPYC, one thread a core): under `taskset -c 0,1` and on all cores. signoff runs
+as many bench-corners side by side as its CPU mask holds cores, and the loop, offset, model and buffer
+benches start further runs only while fewer ngspice processes than those cores run (pllsim/pool.py,
+which counts the cores of the mask). The unit tests run one pytest worker a core of the mask. The two
+runs of each commit gave the same figure for every row to the last printed digit.
 
 | Run | Commit | `.ci/run` (s) | Spec check (s) | Faults (s) | Tests and build (s) |
 |---|---|---|---|---|---|
-| 2 cores, before | 56fdbf4 | 7,070 | 5,976 | 975 | about 120 |
-| 2 cores, after | 0bbd138 | 5,545 | 5,219 | 170 | 156 |
-| 8 cores, before | 8cf283f | 2,962 | 2,008 | 816 | about 140 |
-| 8 cores, after | 0bbd138 | 1,760 | 1,584 | 115 | 61 |
+| 2 cores, first | 56fdbf4 | 7,070 | 5,976 | 975 | about 120 |
+| 2 cores | 0bbd138 | 5,545 | 5,219 | 170 | 156 |
+| 2 cores, now | b2eb63a | 3,977 | 3,728 | 97 | 152 |
+| 8 cores, first | 8cf283f | 2,962 | 2,008 | 816 | about 140 |
+| 8 cores | 0bbd138 | 1,760 | 1,584 | 115 | 61 |
+| 8 cores, now | b2eb63a | 1,245 | 1,101 | 84 | 60 |
 
-The two-core run before was made in an earlier session while other simulations ran on four of the
-other cores. The two-core run after takes 92 minutes, inside CI's 120 but not inside the 80 minutes
-that leave the modes about 25, so that aim is not met. Its spec check holds 10,300 s of benches' CPU,
-and the loop bench is 57% of it. The critical path on 8 cores is the loop bench at ss (1,584 s of
-wall), and on 2 cores the sum of the CPU, since the two cores are busy throughout.
+The first two-core run was made in an earlier session while other simulations ran on four of the
+other cores. The two-core run of b2eb63a takes 66 minutes, 14 inside the 80 that leave the modes
+about 25. Its spec check holds about 7,400 s of benches' CPU, the loop bench 39% of it, and on 2 cores
+it lasts about half that sum, since both cores are busy throughout. The critical path on 8 cores is
+the loop bench at ff (989 s of wall). b2eb63a and 0bbd138 differ in the loop bench and the pump
+sweeps alone, whose decks now merge identical parallel transistors into one instance with m=N
+(doc/notes/loop.md, Parallel transistors merged). Its figures moved within the tolerances that
+doc/notes/loop.md and doc/notes/model.md state (the largest, lock_phase_ps at tt, by +0.014 ps); every
+other bench's figures are the same to the last digit.
 
 The table gives the CPU seconds that each bench printed for its own processes (total_cpu_s where it
 prints one, which the loop bench and the model bench at tt do, and cpu_s otherwise) and the wall seconds
-of each bench-corner from the first and last writes in its run folder. Before is the 8-core clean-clone
-run of 8cf283f, whose benches are those of 56fdbf4. Every change holds its bench's printed figures to
-a tolerance that the bench's note states, with the figures before and after (doc/notes/loop.md,
-charge_pump.md, model.md, noise.md, ring.md, out_buffer.md and flow.md). No row, seed, code, band,
-skew or corner was removed.
+of each bench-corner from the first and last writes in its run folder. The first column is the 8-core
+clean-clone run of 8cf283f, whose benches are those of 56fdbf4. Every change holds its bench's printed
+figures to a tolerance that the bench's note states, with the figures before and after
+(doc/notes/loop.md, charge_pump.md, model.md, noise.md, ring.md, out_buffer.md and flow.md). No row,
+seed, code, band, skew or corner was removed.
 
-| Bench | CPU before, 8 cores, tt / ss / ff (s) | CPU, 2 cores (s) | Wall, 2 cores (s) | CPU, 8 cores (s) | Wall, 8 cores (s) | What changed |
-|---|---|---|---|---|---|---|
-| loop | 2,179 / 2,826 / 2,089 | 1,936 / 1,930 / 1,997 | 1,530 / 2,128 / 1,925 | 1,843 / 1,791 / 1,919 | 1,166 / 1,584 / 1,159 | The settling run's short-step windows reach 400 ps after each rising edge, so it runs through on trap at ss instead of stopping and repeating with gear (about 16% more points at tt and ff); the model run's pump fit stops one code past its own and its PFD deck runs the aligned cycles alone; calibration's band search reads at 2 ps and reads a close pair again at 1 ps |
-| offset | 942 / 870 / 1,079 | 569 / 506 / 665 | 542 / 535 / 588 | 569 / 506 / 686 | 746 / 695 / 778 | Each run starts from its own solved operating point (the detectors solved once a bench) instead of a 29 ns quiet start under uic, with one warm-up cycle, and saves only the signals it reads |
-| model | 673 / 301 / 233 | 434 / 271 / 220 | 453 / 231 / 230 | 404 / 257 / 202 | 563 / 275 / 179 | At tt, one ring noise run a bias point instead of one a node, the transient-noise check on those operating points, and shorter pump on-time and kick decks; ss and ff unchanged |
-| ring | 214 / 167 / 249 | 101 / 103 / 101 | 101 / 103 / 124 | 92 / 94 / 90 | 109 / 106 / 98 | Points settle over 2 estimated periods and are timed over 4 (from 8 and 8), slow points run to 5 ns at once, code 0 is timed on the mode check's period |
-| buffer | 135 / 133 / 147 | 75 / 79 / 76 | 67 / 160 / 154 | 68 / 65 / 72 | 76 / 72 / 72 | Seeds at 2.5 ps, timed from 1.5 to 3.5 ns; the decks keep the divider's first two stages; the band search's later probes are timed from the bank line |
-| lock_window; bias; preset; cp; divider | 62 / 64 / 61; 8; 3; 62 / 37 / 59; 19 / 53 / 33 | 50 / 47 / 57; 7; 2 to 3; 45 / 28 / 48; 22 / 55 / 29 | 56 / 60 / 65; 7; 4 to 5; 53 / 28 / 57; 22 / 55 / 29 | 53 / 51 / 57; 7; 2; 50 / 31 / 47; 19 / 51 / 29 | 70 / 76 / 72; 9 to 10; 2 to 3; 72 / 50 / 59; 27 / 71 / 42 | none |
-| pump_fit (new) | | 56 / 50 / 50 | 39 / 36 / 66 | 57 / 54 / 53 | 68 / 41 / 65 | The model's pump and PFD fits alone, for the pump fault's row |
-| flow (once) | 722 | 653 | 726 | 623 | 891 | none |
-| synth_timing (new, once) | | 17 | 34 | 17 | 21 | The flow's synthesis step and OpenSTA, for the constraint fault's rows |
-| logic (once) | none printed | none printed | 163 | none printed | 102 | none |
-| faults: ring, pump, constraint | 23, 1,230 (model), 810 (flow) | 22, 206 (pump_fit), 16 (synth_timing) | | 22, 210, 17 | | Each fault aimed at the shortest bench that holds a row it must fail |
-
-The 80 minutes need about 1,500 s less CPU on two cores, nearly all of it in the loop bench. Its
-settling run takes about 890 s a corner and its transistor runs about 900 s (alignment, step and lock
-at a 3 ps largest step, where the devices' evaluation is 92% of the CPU). The settling run's short
-steps come from marks every 12 ps of the reference source, after each of which ngspice cuts its step
-to a tenth; a step control without those cuts would roughly halve that run (doc/notes/loop.md). That
-was not tried here.
+| Bench | CPU 8cf283f, 8 cores (s) | CPU 0bbd138, 2 cores (s) | CPU b2eb63a, 2 cores (s) | Wall b2eb63a, 2 cores (s) | CPU b2eb63a, 8 cores (s) | Wall b2eb63a, 8 cores (s) | What changed |
+|---|---|---|---|---|---|---|---|
+| loop, tt / ss / ff | 2,179 / 2,826 / 2,089 | 1,936 / 1,930 / 1,997 | 984 / 961 / 924 | 797 / 994 / 921 | 906 / 911 / 963 | 658 / 561 / 989 | 0bbd138: the settling run's windows reach 400 ps after each rising edge, so it runs through on trap at ss; shorter model-run fits; the band search reads at 2 ps. b2eb63a: every deck merges identical parallel transistors (598 transistors to 215 in the settling deck), 52 to 56% less CPU |
+| offset | 942 / 870 / 1,079 | 569 / 506 / 665 | 590 / 512 / 691 | 423 / 359 / 555 | 692 / 652 / 891 | 586 / 559 / 561 | 0bbd138: each run starts from its own solved operating point, one warm-up cycle, four saved signals. b2eb63a: none (the bench keeps the cells as drawn, for its seeds) |
+| model | 673 / 301 / 233 | 434 / 271 / 220 | 443 / 273 / 217 | 460 / 259 / 247 | 422 / 263 / 190 | 519 / 286 / 204 | 0bbd138: at tt one ring noise run a bias point and shorter pump decks. b2eb63a: the pump sweep merges parallel transistors (37 s to 5 s) |
+| ring | 214 / 167 / 249 | 101 / 103 / 101 | 95 / 97 / 121 | 95 / 97 / 122 | 97 / 100 / 98 | 104 / 109 / 107 | 0bbd138: points settle over 2 estimated periods and are timed over 4 |
+| buffer | 135 / 133 / 147 | 75 / 79 / 76 | 88 / 78 / 80 | 178 / 112 / 104 | 73 / 74 / 87 | 67 / 65 / 127 | 0bbd138: seeds at 2.5 ps, timed from 1.5 to 3.5 ns, shorter decks |
+| lock_window; bias; preset; cp; divider | 62 / 64 / 61; 8; 3; 62 / 37 / 59; 19 / 53 / 33 | 50 / 47 / 57; 7; 2 to 3; 45 / 28 / 48; 22 / 55 / 29 | 51 / 49 / 57; 7; 2 to 3; 47 / 30 / 48; 22 / 55 / 38 | 71 / 68 / 78; 7; 5; 59 / 30 / 67; 22 / 55 / 38 | 77 / 68 / 73; 7; 2; 52 / 34 / 68; 22 / 60 / 32 | 89 / 85 / 89; 7 to 9; 3 to 4; 61 / 39 / 82; 30 / 99 / 42 | none |
+| pump_fit | | 56 / 50 / 50 | 26 / 28 / 27 | 23 / 45 / 30 | 31 / 28 / 28 | 35 / 38 / 36 | 0bbd138: new, the model's pump and PFD fits alone for the pump fault. b2eb63a: its pump sweep merges parallel transistors |
+| flow (once) | 722 | 653 | 656 | 985 | 723 | 897 | none |
+| synth_timing (once) | | 17 | 18 | 35 | 20 | 29 | 0bbd138: new, for the constraint fault's rows |
+| logic (once) | none printed | none printed | none printed | 78 | none printed | 125 | none |
+| faults: ring, pump, constraint | 23, 1,230 (model), 810 (flow) | 22, 206 (pump_fit), 16 | 23, 84, 17 | | 25, 94, 19 | | 0bbd138: each fault aimed at the shortest bench that holds a row it must fail |
 
 ## Running it
 

@@ -480,7 +480,10 @@ cost, every code, count and band is unchanged at every corner, and the largest m
 mismatch_offset_ps moved by 0.0096 ps at tt, just inside its 0.01 ps. The pump_fit bench's
 fit_mismatch_offset read 0.67134, 2.45675 and 0.441378 ps against 0.671058, 2.4574 and 0.440012 ps
 (`build/mg_pump_fit`, `build/mg_pump_fit_C`), and its CPU fell from 56, 50 and 50 s to 29, 34 and
-34 s. The jitter figures at tt moved by under 0.1% (jitter_ps 1.34893 to 1.34892).
+34 s. The jitter figures at tt moved by under 0.1% (jitter_ps 1.34893 to 1.34892), through the lock
+voltage's 1 µV, and the transient-noise check's noise_floor_fs by 1.0% (0.059962 to 0.060581 fs) and
+noise_ratio from 1.14058 to 1.13968. The clean-clone CI runs of commit b2eb63a (README) gave the
+same figures as these runs in every printed digit.
 
 ## Design failures
 
