@@ -483,7 +483,10 @@ fit_mismatch_offset read 0.67134, 2.45675 and 0.441378 ps against 0.671058, 2.45
 34 s. The jitter figures at tt moved by under 0.1% (jitter_ps 1.34893 to 1.34892), through the lock
 voltage's 1 µV, and the transient-noise check's noise_floor_fs by 1.0% (0.059962 to 0.060581 fs) and
 noise_ratio from 1.14058 to 1.13968. The clean-clone CI runs of commit b2eb63a (README) gave the
-same figures as these runs in every printed digit.
+same figures as these runs in every printed digit but four of the noise budget at tt. In the run
+at tt above the pump noise decks took their start from the merged cells, which the commit no longer
+does, and the CI runs read jitter_pump_ps 0.225626 (0.225636 before), pump_on_time_ps 51.4183
+(51.4224), jitter_bias_ps 0.000923015 and jitter_transient_ps 1.3672.
 
 ## Design failures
 
