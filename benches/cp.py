@@ -4,13 +4,14 @@ mismatch seeds."""
 
 import csv
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllsim import mismatch, operating_point, trim  # noqa: E402
+from pllsim import mismatch, operating_point, pool, trim  # noqa: E402
 from pllsim.corner import cpu_seconds, from_environment, report  # noqa: E402
 from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
 
@@ -30,6 +31,7 @@ SEEDS = mismatch.bench_seeds(range(1, 21))
 MISMATCH_CELLS = [("xbias", "bias"), ("xpump", "cp"), ("xbuffer", "cp_amp")]
 WINDOW_MARGIN_V = 0.2
 POINTS = 7
+DIRECTIONS = ("up", "down")
 
 
 def window(vdd):
@@ -214,25 +216,34 @@ def ratio_spread_pct(up, down):
     return float(np.std(ratios(up, down)) * 100)
 
 
-def seed_cases(paths, vdd):
-    """Operating point cases of every seed, steering up and then down; offsets are set once a seed."""
-    cases = []
-    for seed in SEEDS:
-        for direction in ("up", "down"):
-            up = direction == "up"
-            control = (mismatch.alter_lines(paths, seed) if up else []) + steering(direction, vdd)
-            cases.append((f"seed{seed:02d}_{direction}", control, operating_point.SEEDS))
-    return cases
+def seed_cases(paths, vdd, direction):
+    """Operating point cases of every seed steering one way, each setting its own offsets."""
+    return [(f"seed{seed:02d}_{direction}", mismatch.alter_lines(paths, seed) + steering(direction, vdd),
+             operating_point.SEEDS) for seed in SEEDS]
 
 
-def seed_spread(corner, folder, start):
+def direction_starts(corner, folder, code=SPREAD_CODE):
+    """Nodesets of the nominal point at `code` steering up and steering down. Each direction's seeds
+    start from their own: from the up point, the down cases of seeds 31, 54, 80, 107 and 175 at ff
+    found no operating point by gmin or source stepping, and from the down point all of them did."""
+    points = operating_point.solve(circuit(corner, code), folder, corner.vdd, start={**BIAS_NODESET, **PUMP_NODESET},
+                                   cases=[(direction, steering(direction, corner.vdd)) for direction in DIRECTIONS])
+    return {direction: points[direction].nodeset_line(BLOCK_NODES) for direction in DIRECTIONS}
+
+
+def seed_spread(corner, folder, starts):
     """Up and down currents at SPREAD_CODE with vctrl at mid-window, seed by seed, every device's offset
-    read back."""
+    read back. The seeds steering up and those steering down are two decks, each from its own start."""
     texts = [corner.netlist.read_text()]
     paths = mismatch.paths(texts, MISMATCH_CELLS)
-    points = operating_point.solve(circuit(corner, SPREAD_CODE), folder, corner.vdd, start=start,
-                                   cases=seed_cases(paths, corner.vdd), name="seeds")
-    mismatch.check_readback((Path(folder) / "seeds.log").read_text(), paths, list(SEEDS))
+    folder = Path(folder)
+    jobs = [partial(operating_point.solve, circuit(corner, SPREAD_CODE), folder / direction, corner.vdd,
+                    start=starts[direction], cases=seed_cases(paths, corner.vdd, direction), name="seeds")
+            for direction in DIRECTIONS]
+    points = {}
+    for direction, found in zip(DIRECTIONS, pool.run_all(jobs)):
+        mismatch.check_readback((folder / direction / "seeds.log").read_text(), paths, list(SEEDS))
+        points.update(found)
     up, down = [], []
     for seed in SEEDS:
         for direction, values in (("up", up), ("down", down)):
@@ -288,8 +299,8 @@ def main():
     report("buffer_offset_mv", offset * 1e3)
 
     # seeds at the trimmed code, each from the nominal point at that code
-    start = nominal_point(corner, corner.folder / "spread_point", SPREAD_CODE).nodeset_line(BLOCK_NODES)
-    up, down, devices = seed_spread(corner, corner.folder / "seeds", start)
+    starts = direction_starts(corner, corner.folder / "spread_point")
+    up, down, devices = seed_spread(corner, corner.folder / "seeds", starts)
     with open(corner.folder / "seeds.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["seed", "up_ua", "down_ua"])

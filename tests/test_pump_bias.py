@@ -6,6 +6,10 @@ import pytest
 
 from pllsim.spice import SimulationError
 
+from kit_corner import kit_corner
+
+ROOT = Path(__file__).resolve().parents[1]
+
 
 def load(name):
     spec = importlib.util.spec_from_file_location(
@@ -207,16 +211,19 @@ def test_missing_or_reversed_seed_currents_fail(up, down):
         cp.ratio_spread_pct(up, down)
 
 
-def test_every_seed_sets_its_offsets_once_and_steers_both_ways():
+def test_every_seed_sets_its_offsets_in_each_direction_and_steers_that_way():
     paths = ["n.xbias.nref1", "n.xpump.nsum1"]
-    cases = cp.seed_cases(paths, 0.7)
-    assert [tag for tag, _, _ in cases[:4]] == ["seed01_up", "seed01_down", "seed02_up", "seed02_down"]
-    assert len(cases) == 2 * len(cp.SEEDS)
-    for tag, control, _ in cases:
-        alters = [line for line in control if "delvtrand" in line and line.startswith("alter")]
-        assert len(alters) == (len(paths) if tag.endswith("_up") else 0)
-        assert ("alter vup dc = 0.7" in control) == tag.endswith("_up")
-        assert ("alter vdn dc = 0.7" in control) == tag.endswith("_down")
+    for direction in ("up", "down"):
+        cases = cp.seed_cases(paths, 0.7, direction)
+        assert [tag for tag, _, _ in cases[:2]] == [f"seed01_{direction}", f"seed02_{direction}"]
+        assert len(cases) == len(cp.SEEDS)
+        for tag, control, _ in cases:
+            alters = [line for line in control if "delvtrand" in line and line.startswith("alter")]
+            assert len(alters) == len(paths)
+            assert ("alter vup dc = 0.7" in control) == (direction == "up")
+            assert ("alter vdn dc = 0.7" in control) == (direction == "down")
+    # a seed draws the same offsets in both directions
+    assert cp.seed_cases(paths, 0.7, "up")[3][1][:2] == cp.seed_cases(paths, 0.7, "down")[3][1][:2]
 
 
 def test_seed_deck_includes_the_offset_benchs_cells_in_its_order():
@@ -288,3 +295,17 @@ def test_window_sweep_with_every_point_is_read():
 def test_window_sweep_that_stopped_early_fails():
     with pytest.raises(SimulationError, match="window points"):
         cp.read_case(CASES / "cp_window_short.txt", 0.7)
+
+
+def test_seed_31_steering_down_at_ff_solves_from_the_down_start(tmp_path, monkeypatch):
+    """At ff (0.735 V, -40 C, R and C at 0.8) seed 31's down case found no operating point from the up
+    point in a yield run of 200 seeds; each direction now starts from its own nominal point."""
+    cells = ("bias", "cp", "cp_amp")
+    corner = kit_corner(tmp_path / "kit", cells, process="ff", vdd=0.735, temp=-40.0, rscale=0.8, cscale=0.8)
+    corner.netlist.write_text("".join((ROOT / "build" / f"{cell}.spice").read_text() for cell in cells))
+    monkeypatch.setattr(cp, "SEEDS", [31])
+    starts = cp.direction_starts(corner, tmp_path / "start")
+    up, down, devices = cp.seed_spread(corner, tmp_path / "seeds", starts)
+    assert devices > 400
+    # about 23 uA each way at code 21 at ff
+    assert 15e-6 < up[0] < 35e-6 and 15e-6 < down[0] < 35e-6

@@ -60,8 +60,9 @@ def test_a_study_reads_every_table_and_names_a_failed_run(tmp_path):
     assert commits == ["abc1234"]
     # the buffer's seed 0 is the run without mismatch and stays out
     assert [row["seed"] for row in results[("buffer", "tt")][0]] == ["1", "2"]
+    assert results[("cp", "ff")][0] is None
     text = yield_study.document(results, commits, "make yield")
-    assert "cp at ff: the run exited 1: SimulationError: stopped" in text
+    assert "cp at ff: the run exited 1 with no table of seeds: SimulationError: stopped" in text
     assert "| model | closed-loop bandwidth (MHz) | tt | 2 | 6.5 |" in text
     assert "bandwidth mean ± 3 sigma" in text
 
@@ -90,3 +91,24 @@ def test_benches_keep_their_seeds_without_the_variable(monkeypatch):
     assert mismatch.bench_seeds(range(1, 21)) == list(range(1, 21))
     monkeypatch.setenv(mismatch.SEEDS_VARIABLE, "1-200")
     assert mismatch.bench_seeds(range(1, 21)) == list(range(1, 201))
+
+
+def test_a_run_that_missed_a_row_keeps_its_table(tmp_path):
+    for bench in yield_study.BENCHES:
+        for corner in yield_study.CORNERS:
+            missed = (bench, corner) == ("model", "ff")
+            log = "row bandwidth_seeds_high, missed on the schematic: 10.1 MHz (at most 10) at ff\n" if missed else ""
+            write_case(tmp_path, bench, corner, 1 if missed else 0, TABLES[bench], log)
+    results, _ = yield_study.collect(tmp_path)
+    rows, note = results[("model", "ff")]
+    assert len(rows) == 2
+    assert note == "row bandwidth_seeds_high, missed on the schematic: 10.1 MHz (at most 10) at ff"
+
+
+def test_correlation_known_answers_and_garbled_input():
+    assert yield_study.correlation([1, 2, 3, 4], [2, 4, 6, 8]) == pytest.approx(1.0)
+    assert yield_study.correlation([1, 2, 3, 4], [8, 6, 4, 2]) == pytest.approx(-1.0)
+    assert yield_study.correlation([1, 2, 3, 4], [1, 3, 2, 4]) == pytest.approx(0.8)
+    for xs, ys in (([1, 2], [1, 2]), ([1, 2, 3], [1, 2]), ([1, 1, 1], [1, 2, 3])):
+        with pytest.raises(yield_study.YieldError):
+            yield_study.correlation(xs, ys)
