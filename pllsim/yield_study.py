@@ -140,13 +140,17 @@ def run_folder(study, bench, corner):
     return case / "run" / "spec" / bench / corner, rc.read_text().strip(), case
 
 
-def run_notes(case):
-    """The rows that a run missed and the last line that names an error, from its log."""
+def run_notes(case, folder):
+    """The rows that a run missed, from its log, and the bench's last words, from its command.log
+    (where a bench that stopped prints its error) or else the log's last line that names an error."""
     log = case / "log"
     lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
     missed = [line.strip() for line in lines if line.startswith("row ") and ", missed " in line]
+    command = folder / "command.log"
+    own = [line.strip() for line in command.read_text(errors="replace").splitlines()
+           if line.strip()] if command.is_file() else []
     errors = [line.strip() for line in lines if "rror" in line or "stopped" in line or "failed" in line]
-    return missed, (errors or lines or ["no log"])[-1].strip()
+    return missed, (own or errors or ["no log"])[-1]
 
 
 def collect(study):
@@ -161,7 +165,7 @@ def collect(study):
             if commit_file.is_file():
                 commits.add(commit_file.read_text().strip())
             table = folder / {"buffer": "duty.csv"}.get(bench, "seeds.csv")
-            missed, error = run_notes(case)
+            missed, error = run_notes(case, folder)
             if not table.is_file():
                 results[(bench, corner)] = (None, f"the run exited {code} with no table of seeds: {error}")
                 continue

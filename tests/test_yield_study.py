@@ -53,7 +53,9 @@ def test_a_study_reads_every_table_and_names_a_failed_run(tmp_path):
     for bench in yield_study.BENCHES:
         for corner in yield_study.CORNERS:
             if (bench, corner) == ("cp", "ff"):
-                write_case(tmp_path, bench, corner, 1, log="seed 7: no operating point found\nSimulationError: stopped\n")
+                write_case(tmp_path, bench, corner, 1, log="row x, not measured\nreal 1m\nsys 0m6s\n")
+                (tmp_path / "cp-ff" / "run" / "spec" / "cp" / "ff" / "command.log").write_text(
+                    "Traceback (most recent call last):\npllsim.spice.SimulationError: seeds.sp exited 1\n")
             else:
                 write_case(tmp_path, bench, corner, 0, TABLES[bench])
     results, commits = yield_study.collect(tmp_path)
@@ -62,7 +64,7 @@ def test_a_study_reads_every_table_and_names_a_failed_run(tmp_path):
     assert [row["seed"] for row in results[("buffer", "tt")][0]] == ["1", "2"]
     assert results[("cp", "ff")][0] is None
     text = yield_study.document(results, commits, "make yield")
-    assert "cp at ff: the run exited 1 with no table of seeds: SimulationError: stopped" in text
+    assert "cp at ff: the run exited 1 with no table of seeds: pllsim.spice.SimulationError: seeds.sp exited 1" in text
     assert "| model | closed-loop bandwidth (MHz) | tt | 2 | 6.5 |" in text
     assert "bandwidth mean ± 3 sigma" in text
 

@@ -270,6 +270,7 @@ Outside CI:
 | `make -j3 loop-full` | the whole transistor loop for 600 ns at the three corners side by side (doc/notes/loop.md) |
 | `make -j7 wire-study crossings` | the margin studies, one `signoff sim` a bench and case, against the sign-off run in `BASE` |
 | `make logic-tables RUN=...` | the logic bench's tuning tables from a sign-off run's ring bench |
+| `make -j8 yield` | the cp, model, buffer (seeds 1 to 200) and offset (1 to 60) benches at the three corners, and their seed distributions in doc/notes/yield.md (generated) |
 
 ## Layout of the project
 

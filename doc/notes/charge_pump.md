@@ -648,3 +648,25 @@ Every compared figure lies inside its tolerance. The largest moves are 0.037 ps 
 | ff | 1,079 | 992 | 806 | 25.3% | 18.8% |
 
 The runs of 8f42c36 printed 643 s at tt and 541 s at ss, so the same bench read 2% and 5% apart from one run to the next here. A code or seed run fell from about 2,680, 2,500 and 2,930 time points to 1,515, 1,385 and 1,710 at tt, ss and ff, and at ff from about 30 s to 20 s of wall time. The parts that did not change now weigh more. The two window sweeps took about 195 s at ff (9,887 and 7,291 time points), calibration about 50 s and the operating points about 8 s, a quarter of the bench before and nearly a third after. At ff seed 5 also spent 18 s on the start that was not found before its held start. So ff stays short of 30% less CPU against both figures before, and ss reaches it only against the CI run. Each window cycle at ff spends about 86 of its 440 time points on the falling edges of the two sources, which the PFD ignores, but that stimulus is the loop's own (pllsim.loop.reference_pwl) and was not changed here. The crossings and the wire-load runs of the offset bench were not repeated.
+
+## Seeds of the cp bench from the start of their own direction
+
+In a yield run of the cp bench over seeds 1 to 200 at ff (`make yield`, commit 60a44ed, schematic),
+the down cases of seeds 31, 54, 80, 107 and 175 found no operating point ("Transient op failed,
+timestep too small" after gmin and source stepping), and the bench stopped with no figure. Every up
+case solved. One deck solved every seed's up case and then its down case, all from the nodeset of
+the nominal point steering up, and the down state lies far from it: the switches flip and the pump's
+output branches trade places. From the nodeset of the nominal point steering down the five failing
+cases all solved (scratch script on that run's netlists, 20 to 24 µA down at code 21).
+
+The bench now solves the nominal point at code 21 in both directions (direction_starts) and runs the
+seeds as two decks side by side, the up cases from the up point and the down cases from the down
+point, each case setting its seed's offsets. tests/test_pump_bias.py runs seed 31 steering down at
+ff from the down point; from the up point that deck exits 1.
+
+The tolerance for this change is the operating point's own: each seed's currents within 0.1%, and
+the spread rows within 0.01 of a percentage point. `signoff sim signoff/pll.toml cp --corner C --out
+build/cpfix_C` (commit 9958a0d, schematic) against the clean-clone CI run of b2eb63a (README): every
+up current is unchanged in its printed digits, the down currents moved by at most 0.06% (seed 1 at
+tt, 26.4011 to 26.4168 µA), current_spread_pct by at most 0.0002 and ratio_spread_pct by at most
+0.0005 (3.89253 to 3.89302% at ss). The ceiling, window sweeps and mismatch rows did not change.
