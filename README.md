@@ -206,12 +206,18 @@ runs of each commit gave the same figure for every row to the last printed digit
 | 2 cores, first | 56fdbf4 | 7,070 | 5,976 | 975 | about 120 |
 | 2 cores | 0bbd138 | 5,545 | 5,219 | 170 | 156 |
 | 2 cores, now | b2eb63a | 3,977 | 3,728 | 97 | 152 |
+| 2 cores, with make yield and the cp seeds' start | 898b33e | 4,148 | 3,912 | 101 | 135 |
 | 8 cores, first | 8cf283f | 2,962 | 2,008 | 816 | about 140 |
 | 8 cores | 0bbd138 | 1,760 | 1,584 | 115 | 61 |
 | 8 cores, now | b2eb63a | 1,245 | 1,101 | 84 | 60 |
 
 The first two-core run was made in an earlier session while other simulations ran on four of the
-other cores. The two-core run of b2eb63a takes 66 minutes, 14 inside the 80 that leave the modes
+other cores. The run of 898b33e, which adds `make yield` and starts the cp bench's seeds from the
+point of their own direction (doc/notes/charge_pump.md), gave the same figures as b2eb63a but for
+pump_current_spread and pump_ratio_spread at ff (8.77261% and 7.19277%, from 8.77253% and
+7.19272%). The bench-corners of over 100 s of CPU read 3% less to 14% more than in the run of
+b2eb63a, the shorter ones moved more either way, the cp bench read 39% less, and the run took 69
+minutes. The table below is that of b2eb63a. The two-core run of b2eb63a takes 66 minutes, 14 inside the 80 that leave the modes
 about 25. Its spec check holds about 7,400 s of benches' CPU, the loop bench 39% of it, and on 2 cores
 it lasts about half that sum, since both cores are busy throughout. The critical path on 8 cores is
 the loop bench at ff (989 s of wall). b2eb63a and 0bbd138 differ in the loop bench and the pump
