@@ -16,25 +16,29 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .study import number
+
 CORNERS = ("tt", "ss", "ff")
-BENCHES = ("model", "cp", "offset", "buffer")
+# each bench and the table of seeds that it writes in its folder
+TABLES = {"model": "seeds.csv", "cp": "seeds.csv", "offset": "seeds.csv", "buffer": "duty.csv"}
+BENCHES = tuple(TABLES)
 # the bandwidth's aim over the seeds, and the phase margin's least mean - 3 sigma
 BANDWIDTH_AIM_MHZ = (4.5, 9.0)
 PHASE_MARGIN_AIM_DEG = 55.0
 
-# (bench, table in the bench's folder, figure, column or function of a row, unit)
+# (bench, figure, function of a row of its table, unit)
 FIGURES = [
-    ("model", "seeds.csv", "trimmed pump code", lambda row: float(row["code"]), ""),
-    ("model", "seeds.csv", "pump current at the trimmed code", lambda row: float(row["icp_ua"]), "µA"),
-    ("model", "seeds.csv", "closed-loop bandwidth", lambda row: float(row["bandwidth_mhz"]), "MHz"),
-    ("model", "seeds.csv", "phase margin", lambda row: float(row["phase_margin_deg"]), "degrees"),
-    ("cp", "seeds.csv", "pump current at code 21, mean of up and down",
+    ("model", "trimmed pump code", lambda row: float(row["code"]), ""),
+    ("model", "pump current at the trimmed code", lambda row: float(row["icp_ua"]), "µA"),
+    ("model", "closed-loop bandwidth", lambda row: float(row["bandwidth_mhz"]), "MHz"),
+    ("model", "phase margin", lambda row: float(row["phase_margin_deg"]), "degrees"),
+    ("cp", "pump current at code 21, mean of up and down",
      lambda row: (float(row["up_ua"]) + float(row["down_ua"])) / 2, "µA"),
-    ("cp", "seeds.csv", "pump up/down difference over their mean",
+    ("cp", "pump up/down difference over their mean",
      lambda row: 200 * (float(row["up_ua"]) - float(row["down_ua"])) / (float(row["up_ua"]) + float(row["down_ua"])),
      "%"),
-    ("offset", "seeds.csv", "static offset at the PFD pins", lambda row: float(row["offset_pins_ps"]), "ps"),
-    ("buffer", "duty.csv", "clk_out duty cycle", lambda row: float(row["duty_pct"]), "%"),
+    ("offset", "static offset at the PFD pins", lambda row: float(row["offset_pins_ps"]), "ps"),
+    ("buffer", "clk_out duty cycle", lambda row: float(row["duty_pct"]), "%"),
 ]
 
 
@@ -164,7 +168,7 @@ def collect(study):
             commit_file = case / "commit"
             if commit_file.is_file():
                 commits.add(commit_file.read_text().strip())
-            table = folder / {"buffer": "duty.csv"}.get(bench, "seeds.csv")
+            table = folder / TABLES[bench]
             missed, error = run_notes(case, folder)
             if not table.is_file():
                 results[(bench, corner)] = (None, f"the run exited {code} with no table of seeds: {error}")
@@ -174,14 +178,10 @@ def collect(study):
     return results, sorted(commits)
 
 
-def number(value):
-    return f"{value:.4g}"
-
-
 def figure_table(results):
     lines = ["| Bench | Figure | Corner | Seeds | Mean | Sigma | Least | Greatest | Mean - 3 sigma | Mean + 3 sigma |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    for bench, _, name, value, unit in FIGURES:
+    for bench, name, value, unit in FIGURES:
         for corner in CORNERS:
             rows, note = results[(bench, corner)]
             label = f"{name} ({unit})" if unit else name

@@ -37,8 +37,7 @@ def write_case(study, bench, corner, rc, table=None, log=""):
     (case / "commit").write_text("abc1234\n")
     (case / "log").write_text(log)
     if table is not None:
-        name = "duty.csv" if bench == "buffer" else "seeds.csv"
-        (folder / name).write_text(table)
+        (folder / yield_study.TABLES[bench]).write_text(table)
 
 
 TABLES = {
