@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pllsim.trim import (CEILING_DENOMINATOR, CEILING_NUMERATOR, FILTER_C1, FILTER_C2, FILTER_R, GAIN_CYCLES,
-                         PROBE_CODE, TRIM_PRODUCT)
+                         PROBE_CODE, fitting_step, rounded_code)
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -115,12 +115,13 @@ def loop_gain_count(row, vdd, rscale=1.0, cscale=1.0):
 
 
 def trim_code(loop_gain, gain):
-    """The logic's pump code from whole counts M and G: round(TRIM_PRODUCT / M) under the ceiling 4 c M <= 117 G."""
+    """The logic's pump code and resistor step from whole counts M and G: the ceiling 4 c M <= 117 G, the
+    smallest step whose code round(TRIM_PRODUCT (14 - s) / (14 M)) fits under it, and that code."""
     if loop_gain <= 0 or gain <= 0:
         raise ValueError(f"no code for M {loop_gain} and G {gain}")
-    rounded = min(63, (2 * TRIM_PRODUCT + loop_gain) // (2 * loop_gain))
     ceiling = min(63, CEILING_NUMERATOR * gain // (CEILING_DENOMINATOR * loop_gain))
-    return max(1, min(rounded, ceiling))
+    step = fitting_step(loop_gain, ceiling)
+    return max(1, min(rounded_code(loop_gain, step), ceiling)), step
 
 
 def model_code(row, vdd, rscale=1.0, cscale=1.0):
@@ -157,6 +158,7 @@ def cases():
     step_high = tt[30][2] / tt[31][2]
     between = math.sqrt(tt[14][2] * tt[15][2])
     manual = nearest_band(tt)
+    manual_code, manual_step = model_code(tt[manual], vdd_tt)
 
     # Gaps start at a step cycle (from the first bias cycle) inside a counting window of each step. A 2 us gap
     # in the forced windows leaves the pump forced until vctrl reaches a rail, and the ring's return to mid in
@@ -172,7 +174,8 @@ def cases():
         Case("band_11111", "tt", placed(tt, 31, 2, TARGET_GHZ), options={"expect_band": 31}),
         Case("beyond_00000", "tt", placed(tt, 0, 3, TARGET_GHZ / step_low), expect="cal_error"),
         Case("beyond_11111", "tt", placed(tt, 31, 1, TARGET_GHZ * step_high), expect="cal_error"),
-        Case("trim_ceiling", "tt", flattened(tt, 0.7), options={"expect_ceiling": 1}),
+        Case("trim_ceiling", "tt", flattened(tt, 0.9), options={"expect_ceiling": 1}),
+        Case("trim_ceiling_last_step", "tt", flattened(tt, 0.6), options={"expect_ceiling": 2}),
         Case("trim_rounded", "tt", flattened(tt, 2.0), options={"expect_ceiling": 0}),
         Case("pump_up_weak", "tt", tt, options={"up_scale": 0.8, "down_scale": 1.2}),
         Case("pump_down_weak", "tt", tt, options={"up_scale": 1.2, "down_scale": 0.8}),
@@ -188,7 +191,7 @@ def cases():
         Case("reset_in_search", "tt", tt, scenario="reset_in_search"),
         Case("register_restart", "tt", tt, scenario="register_restart"),
         Case("manual_mode", "tt", tt, scenario="manual",
-             options={"manual_band": manual, "manual_icp": model_code(tt[manual], vdd_tt)}),
+             options={"manual_band": manual, "manual_icp": manual_code, "manual_rstep": manual_step}),
         *[Case(f"gap_{gap_ns}ns_{place}", "tt", tt, scenario="gap",
                options={"gap_ns": gap_ns, "gap_cycle": cycle, "expect_faults": faults})
           for place, cycle, gap_ns, faults in gaps],
@@ -200,7 +203,7 @@ def cases():
 
 # reports of the testbenches
 
-CASE_LINE = re.compile(r"case (\S+) (PASS|MISS) lock_us=(-?\d+\.\d+) band=(\d+) icp=(\d+) "
+CASE_LINE = re.compile(r"case (\S+) (PASS|MISS) lock_us=(-?\d+\.\d+) band=(\d+) icp=(\d+) rstep=(\d+) "
                        r"count_low=(\d+) count_high=(\d+) loop_gain=(-?\d+) faults=(\d+) cal_error=([01])")
 CHECK_LINE = re.compile(r"check (\S+) (\S.*)")
 END_LINE = re.compile(r"end (\S+)")
@@ -214,6 +217,7 @@ class Result:
     lock_us: float
     band: int
     icp: int
+    rstep: int
     count_low: int
     count_high: int
     loop_gain: int
@@ -249,7 +253,7 @@ def parse_case_report(text, name):
             passed = result.group(2) == "PASS"
             if passed == bool(checks):
                 raise LogicBenchError(f"{name}: {result.group(2)} with {len(checks)} failed checks")
-            return Result(name, passed, float(result.group(3)), *(int(result.group(k)) for k in range(4, 11)),
+            return Result(name, passed, float(result.group(3)), *(int(result.group(k)) for k in range(4, 12)),
                           checks)
         raise LogicBenchError(f"{where} not understood: {line!r}")
     raise LogicBenchError(f"{name}: report ends before its end line")
@@ -303,11 +307,7 @@ def simulate(program, folder, name, plusargs):
 
 # Cases that miss for a known cause of the design. Each prints as a listed miss, stays out of the
 # failures figure and stands in signoff/pending with its reason.
-LISTED_MISSES = {
-    "gap_100ns_search": "the edge error reached 27 ps in the 100 cycles after locked rose, against the bench's "
-                        "25 ps; locked rises once phase_ok has held for 32 cycles, which allows up to the 37 ps "
-                        "window, and acquisition now ends on it (doc/notes/logic.md)",
-}
+LISTED_MISSES = {}
 
 
 def failures(results, listed=LISTED_MISSES):
@@ -322,7 +322,7 @@ def describe(result):
         if result.cal_error:
             return f"PASS {result.name} (cal_error, band {result.band}, faults {result.faults})"
         return (f"PASS {result.name} (lock {result.lock_us:.2f} us, band {result.band}, icp {result.icp}, "
-                f"M {result.loop_gain}, faults {result.faults})")
+                f"rstep {result.rstep}, M {result.loop_gain}, faults {result.faults})")
     listed = " (listed: " + LISTED_MISSES[result.name] + ")" if result.name in LISTED_MISSES else ""
     return f"MISS {result.name}{listed}: " + "; ".join(result.checks)
 

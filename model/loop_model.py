@@ -10,7 +10,7 @@ import numpy as np
 from pllsim import loop as transistor_loop
 from pllsim import measure
 from pllsim.spice import deck_time, read_wrdata, run_deck
-from pllsim.trim import FILTER_C1, FILTER_C2, FILTER_R
+from pllsim.trim import filter_values
 
 from .blocks_fit import Blocks
 
@@ -36,7 +36,7 @@ OSCILLATOR_POINTS = 8
 # d_cosim vectors, most significant bit first
 CONTROL = ["clk_ref", "rst_n", "div4", "phase_ok"]
 STATUS = (["band4", "band3", "band2", "band1", "band0", "icp5", "icp4", "icp3", "icp2", "icp1", "icp0",
-           "bias_en", "pump_en", "hold_low", "hold_mid", "hold_high", "force_up", "force_dn",
+           "rstep2", "rstep1", "rstep0", "bias_en", "pump_en", "hold_low", "hold_mid", "hold_high", "force_up", "force_dn",
            "locked", "loss", "cal_error", "busy"])
 
 
@@ -110,7 +110,8 @@ def pump_functions(blocks):
 
 
 def analog_lines(blocks, offset=0.0, phase_start=0.0):
-    """The loop around the logic's nets: band0..4, icp0..5, pump_en, force_up, force_dn and the three holds."""
+    """The loop around the logic's nets: band0..4, icp0..5, rstep0..2, pump_en, force_up, force_dn and the three
+    holds."""
     vdd = blocks.vdd
     return [
         f".param rscale={blocks.rscale:.6g} cscale={blocks.cscale:.6g}",
@@ -124,7 +125,7 @@ def analog_lines(blocks, offset=0.0, phase_start=0.0):
         f"xpfd ref div16 pump_en force_up force_dn up dn vdd 0 model_pfd reset_pulse={blocks.reset_pulse:.6g}",
         f"xlock up dn phase_ok vdd 0 model_lock_window threshold={blocks.threshold:.6g}",
         "xpump up dn icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 model_pump",
-        "xfilter vctrl c1 0 model_loop_filter",
+        "xfilter vctrl c1 rstep0 rstep1 rstep2 vdd 0 model_loop_filter",
         "xpreset vctrl c1 hold_low hold_mid hold_high vdd 0 model_preset",
     ]
 
@@ -259,13 +260,14 @@ def check_cosim(log):
 @dataclass
 class Calibration:
     """Where the logic left the loop. lock_time and lock_vctrl are None, and failure says why, where
-    locked never rose or cal_error did; band and icp are then the codes at the end of the run."""
+    locked never rose or cal_error did; band, icp and rstep are then the codes at the end of the run."""
     lock_time: float | None
     band: int
     icp: int
     lock_vctrl: float | None
     cpu_s: float
     failure: str = ""
+    rstep: int = 0
 
 
 def lock_outcome(changes, stop):
@@ -299,24 +301,25 @@ def calibrate(blocks, folder, vvp=None, stop=CALIBRATION_STOP):
     locked, failure = lock_outcome(changes, stop)
     if locked is None:
         return Calibration(None, word_at(changes, STATUS[0:5], stop), word_at(changes, STATUS[5:11], stop), None,
-                           result.cpu_s, failure)
+                           result.cpu_s, failure, word_at(changes, STATUS[11:14], stop))
     for name in STATUS:
         if value_at(changes, name, locked) not in "01":
             raise ModelError(f"{name} is unknown when locked rises")
 
     band = word_at(changes, STATUS[0:5], locked)
     icp = word_at(changes, STATUS[5:11], locked)
+    rstep = word_at(changes, STATUS[11:14], locked)
     data = read_wrdata(folder / "calibration.txt", ["v(vctrl)"], tstop=deck_time(stop)[1])
     time = data["time"]
     window = (time >= locked - 8 * PERIOD) & (time <= locked)
     if np.count_nonzero(window) < 2:
         raise ModelError("too few samples of vctrl before lock")
     lock_vctrl = float(np.trapezoid(data["v(vctrl)"][window], time[window]) / (time[window][-1] - time[window][0]))
-    return Calibration(locked - RELEASE, band, icp, lock_vctrl, result.cpu_s)
+    return Calibration(locked - RELEASE, band, icp, lock_vctrl, result.cpu_s, rstep=rstep)
 
 
 def fixed_run(blocks, folder, band, icp, vctrl_start, c1_start, reference_edges, release, stop,
-              first_divider_edge, frequency_hz=None, offset_hz=0.0, max_step=1e-12):
+              first_divider_edge, frequency_hz=None, offset_hz=0.0, max_step=1e-12, rstep=0):
     """Repeat a run of the loop at a fixed band and pump code, as the loop bench runs its transistors.
 
     blocks: the Blocks fitted at the corner (model.blocks_fit.measure_blocks), which may be restricted
@@ -332,13 +335,14 @@ def fixed_run(blocks, folder, band, icp, vctrl_start, c1_start, reference_edges,
         replaces offset_hz with the difference from the band's fit.
     offset_hz: frequency offset added to the fit (Hz).
     max_step: the largest time step (s).
+    rstep: the filter resistor's step (0 to 7), held for the whole run.
 
     Returns (divider_edges, reference_edges, cpu_s): rising vdd/2 crossings of the divider and the
     reference at the PFD pins, as arrays of seconds, and the CPU time of the run.
     """
     folder = Path(folder)
-    if not 0 <= band <= 31 or not 1 <= icp <= 63:
-        raise ModelError(f"band {band} or pump code {icp} is out of range")
+    if not 0 <= band <= 31 or not 1 <= icp <= 63 or not 0 <= rstep <= 7:
+        raise ModelError(f"band {band}, pump code {icp} or resistor step {rstep} is out of range")
     if band not in blocks.bands or icp not in blocks.codes:
         raise ModelError(f"band {band} or pump code {icp} was not measured")
     if not 0 < first_divider_edge < stop or not 0 < release < stop:
@@ -362,6 +366,7 @@ def fixed_run(blocks, folder, band, icp, vctrl_start, c1_start, reference_edges,
         f"vref ref 0 pwl({transistor_loop.reference_pwl(vdd, edges, stop)})",
         *(f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1):.6g}" for bit in range(5)),
         *(f"vicp{bit} icp{bit} 0 {vdd * ((icp >> bit) & 1):.6g}" for bit in range(6)),
+        *(f"vrstep{bit} rstep{bit} 0 {vdd * ((rstep >> bit) & 1):.6g}" for bit in range(3)),
         f"vpump_en pump_en 0 pwl(0 0 {release:.6g} 0 {release + EDGE:.6g} {vdd:.6g})",
         "vhold_low hold_low 0 0", "vhold_mid hold_mid 0 0", "vhold_high hold_high 0 0",
         "vforce_up force_up 0 0", "vforce_dn force_dn 0 0",
@@ -407,8 +412,9 @@ def mismatch_offset(reset_pulse, up, down):
     return float(reset_pulse * (max(up, down) / weaker - 1))
 
 
-def linear_loop(blocks, band, icp, vlock):
-    """LinearLoop with the band's gain at the lock voltage and the weaker pump side's current at the code.
+def linear_loop(blocks, band, icp, vlock, rstep=0):
+    """LinearLoop with the band's gain at the lock voltage, the weaker pump side's current at the code and
+    the filter resistor at its step.
 
     The filter values must match model/blocks/model_loop_filter.spice and the loop_filter cell.
     """
@@ -419,5 +425,5 @@ def linear_loop(blocks, band, icp, vlock):
     # refuses a code that was not measured
     blocks.pump_current(icp)
     current = loop_current(blocks.pump_up[icp], blocks.pump_down[icp])
-    return LinearLoop(gain, current, FILTER_R * blocks.rscale, FILTER_C1 * blocks.cscale,
-                      FILTER_C2 * blocks.cscale, n=N, fref=FREF)
+    resistor, c1, c2 = filter_values(blocks.rscale, blocks.cscale, rstep)
+    return LinearLoop(gain, current, resistor, c1, c2, n=N, fref=FREF)

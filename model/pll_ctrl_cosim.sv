@@ -3,7 +3,7 @@
 
 module pll_ctrl_cosim (
     input  logic [3:0]  control,
-    output logic [21:0] status
+    output logic [24:0] status
 );
     logic [15:0] bus_rdata;
 
@@ -11,7 +11,7 @@ module pll_ctrl_cosim (
     pll_ctrl core (
         .clk_ref(control[3]), .rst_n(control[2]), .div4(control[1]), .phase_ok(control[0]),
         .bus_en(1'b0), .bus_we(1'b0), .bus_addr(3'd0), .bus_wdata(16'd0), .bus_rdata(bus_rdata),
-        .band(status[21:17]), .icp(status[16:11]),
+        .band(status[24:20]), .icp(status[19:14]), .rstep(status[13:11]),
         .bias_en(status[10]), .pump_en(status[9]),
         .hold_low(status[8]), .hold_mid(status[7]), .hold_high(status[6]),
         .force_up(status[5]), .force_dn(status[4]),

@@ -13,6 +13,11 @@ FILTER_R = 2.2e3
 FILTER_C1 = 70e-12
 FILTER_C2 = 3e-12
 
+# The filter's branches are binary in conductance with half of 1 / R always in, so step s of the
+# resistor trim gives R x 14 / (14 - s)
+STEP_SHARES = 14
+STEP_BITS = 3
+
 PROBE_CODE = 14
 GAIN_CYCLES = 64
 GAIN_STEP = 0.05
@@ -53,12 +58,19 @@ class CalibrationFailure(TrimError):
     """The logic raises cal_fail."""
 
 
-def filter_values(rscale=1.0, cscale=1.0):
-    """(R, C1, C2) of the loop filter at a corner's passive spread."""
+def resistance_ratio(step):
+    """R at a step of the resistor trim over R at step 0."""
+    if isinstance(step, bool) or not isinstance(step, Integral) or not 0 <= step < 1 << STEP_BITS:
+        raise TrimError(f"the resistor step must be a whole number from 0 to {(1 << STEP_BITS) - 1}, not {step!r}")
+    return STEP_SHARES / (STEP_SHARES - step)
+
+
+def filter_values(rscale=1.0, cscale=1.0, step=0):
+    """(R, C1, C2) of the loop filter at a corner's passive spread and a step of the resistor trim."""
     for name, value in (("rscale", rscale), ("cscale", cscale)):
         if not np.isfinite(value) or value <= 0:
             raise TrimError(f"{name} must be a positive number, not {value!r}")
-    return FILTER_R * rscale, FILTER_C1 * cscale, FILTER_C2 * cscale
+    return FILTER_R * rscale * resistance_ratio(step), FILTER_C1 * cscale, FILTER_C2 * cscale
 
 
 def settling_time(rscale=1.0, cscale=1.0):
@@ -186,6 +198,7 @@ class Trim:
     loop_gain: int
     count_low: int
     count_high: int
+    step: int = 0
 
     @property
     def gain(self):
@@ -207,9 +220,25 @@ def largest_code(accepts):
     return code
 
 
+def rounded_code(loop_gain, step=0):
+    """round(1359 (14 - s) / (14 M)) bit by bit, as the logic finds it at resistor step s."""
+    shares = STEP_SHARES - step
+    return largest_code(lambda code: code * 2 * STEP_SHARES * loop_gain <= 2 * TRIM_PRODUCT * shares
+                        + STEP_SHARES * loop_gain)
+
+
+def fitting_step(loop_gain, ceiling):
+    """The smallest resistor step whose rounded code is at most the ceiling, or the last step."""
+    for step in range(1 << STEP_BITS):
+        if 2 * TRIM_PRODUCT * (STEP_SHARES - step) <= (2 * ceiling + 1) * STEP_SHARES * loop_gain:
+            return step
+    return (1 << STEP_BITS) - 1
+
+
 def trim_code(loop_gain, count_low, count_high):
-    """The code that pll_ctrl loads: round(1359 / M) bit by bit, at most the ceiling 4 c M <= 117 G,
-    at least 1. Raises CalibrationFailure where the logic raises cal_fail."""
+    """The code and resistor step that pll_ctrl loads: the ceiling 4 c M <= 117 G, then the smallest step
+    whose code round(1359 (14 - s) / (14 M)) fits under it, then that code, at most the ceiling and at
+    least 1. Raises CalibrationFailure where the logic raises cal_fail."""
     loop_gain = _count("M", loop_gain, LOOP_GAIN_BITS, signed=True)
     count_low = _count("count_low", count_low, COUNT_BITS)
     count_high = _count("count_high", count_high, COUNT_BITS)
@@ -222,9 +251,10 @@ def trim_code(loop_gain, count_low, count_high):
     if loop_gain <= 0:
         raise CalibrationFailure(f"the loop gain count M is {loop_gain}")
 
-    rounded = largest_code(lambda code: code * 2 * loop_gain <= 2 * TRIM_PRODUCT + loop_gain)
     ceiling = largest_code(lambda code: CEILING_DENOMINATOR * code * loop_gain <= CEILING_NUMERATOR * gain)
-    return Trim(max(1, min(rounded, ceiling)), rounded, ceiling, loop_gain, count_low, count_high)
+    step = fitting_step(loop_gain, ceiling)
+    rounded = rounded_code(loop_gain, step)
+    return Trim(max(1, min(rounded, ceiling)), rounded, ceiling, loop_gain, count_low, count_high, step)
 
 
 def predict(frequency, up, down, vdd, rscale=1.0, cscale=1.0, gain_step=GAIN_STEP, phase=0.0):

@@ -22,6 +22,7 @@ module ctrl_registers (
     input  logic [3:0]  state,
     input  logic [4:0]  band,
     input  logic [5:0]  icp,
+    input  logic [2:0]  rstep,
     input  logic [11:0] count_low,
     input  logic [11:0] count_high,
     input  logic [11:0] loop_gain,
@@ -34,6 +35,7 @@ module ctrl_registers (
     output logic        manual,
     output logic [4:0]  manual_band,
     output logic [5:0]  manual_icp,
+    output logic [2:0]  manual_rstep,
     output logic        loss
 );
 
@@ -55,7 +57,7 @@ module ctrl_registers (
 
     assign write      = bus_en && bus_we;
     assign clear_loss = write && bus_addr == STATUS && bus_wdata[1];
-    assign unused_write_bits = ^{bus_wdata[15:14], bus_wdata[7:5]};
+    assign unused_write_bits = ^bus_wdata[15:14];
 
     // writable fields
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -64,12 +66,14 @@ module ctrl_registers (
             manual      <= 1'b0;
             manual_band <= '0;
             manual_icp  <= '0;
+            manual_rstep <= '0;
         end else begin
             restart <= write && bus_addr == CONTROL && bus_wdata[0];
             if (write && bus_addr == CONTROL) manual <= bus_wdata[1];
             if (write && bus_addr == MANUAL) begin
-                manual_band <= bus_wdata[4:0];
-                manual_icp  <= bus_wdata[13:8];
+                manual_band  <= bus_wdata[4:0];
+                manual_rstep <= bus_wdata[7:5];
+                manual_icp   <= bus_wdata[13:8];
             end
         end
     end
@@ -94,9 +98,9 @@ module ctrl_registers (
     always_comb begin
         case (bus_addr)
             CONTROL:   read_value = {14'd0, manual, 1'b0};
-            MANUAL:    read_value = {2'd0, manual_icp, 3'd0, manual_band};
+            MANUAL:    read_value = {2'd0, manual_icp, manual_rstep, manual_band};
             STATUS:    read_value = {4'd0, state, 3'd0, ref_fault, busy, cal_error, loss, locked};
-            TRIM:      read_value = {2'd0, icp, 3'd0, band};
+            TRIM:      read_value = {2'd0, icp, rstep, band};
             GAIN_LOW:  read_value = {4'd0, count_low};
             GAIN_HIGH: read_value = {4'd0, count_high};
             LOOP_GAIN: read_value = {{4{loop_gain[11]}}, loop_gain};

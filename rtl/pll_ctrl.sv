@@ -14,6 +14,7 @@ module pll_ctrl (
     output logic [15:0] bus_rdata,
     output logic [4:0]  band,
     output logic [5:0]  icp,
+    output logic [2:0]  rstep,
     output logic        bias_en, pump_en, force_up, force_dn, hold_low, hold_mid, hold_high,
     output logic        locked, loss, cal_error, busy
 );
@@ -31,6 +32,7 @@ module pll_ctrl (
     logic        manual;
     logic [4:0]  manual_band;
     logic [5:0]  manual_icp;
+    logic [2:0]  manual_rstep;
     logic        cal_fail;
     logic [3:0]  state;
     logic        ref_fault;
@@ -105,9 +107,9 @@ module pll_ctrl (
     pump_trim trim (
         .clk_ref(clk_ref), .rst_n(ref_rst_n), .low_end(low_end), .high_end(high_end),
         .loop_end(loop_end), .probe_load(probe_load), .trim_start(trim_start),
-        .trim_load(trim_load), .manual_load(manual_load), .manual_icp(manual_icp), .count(count),
+        .trim_load(trim_load), .manual_load(manual_load), .manual_icp(manual_icp), .manual_rstep(manual_rstep), .count(count),
         .count_low(count_low), .count_high(count_high), .loop_gain(loop_gain), .ceiling(ceiling),
-        .icp(icp), .cal_fail(cal_fail)
+        .icp(icp), .rstep(rstep), .cal_fail(cal_fail)
     );
 
     lock_detector detector (
@@ -119,10 +121,10 @@ module pll_ctrl (
         .clk_ref(clk_ref), .rst_n(ref_rst_n), .bus_en(bus_en), .bus_we(bus_we),
         .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .locked(locked),
         .cal_error(cal_error), .busy(busy), .ref_fault(ref_fault), .state(state), .band(band),
-        .icp(icp), .count_low(count_low), .count_high(count_high), .loop_gain(loop_gain),
+        .icp(icp), .rstep(rstep), .count_low(count_low), .count_high(count_high), .loop_gain(loop_gain),
         .faults(faults), .ceiling(ceiling), .lock_dropped(lock_dropped),
         .lock_cleared(!watchdog_clear_n), .ref_lost(ref_lost), .restart(restart), .manual(manual),
-        .manual_band(manual_band), .manual_icp(manual_icp), .loss(loss)
+        .manual_band(manual_band), .manual_icp(manual_icp), .manual_rstep(manual_rstep), .loss(loss)
     );
 
 endmodule

@@ -26,9 +26,9 @@ def test_pass_report_known_answer():
     result = logic.parse_case_report(report("report_pass.txt"), "lock_tt")
     assert result.passed and result.checks == []
     assert result.lock_us == pytest.approx(3.624)
-    assert (result.band, result.icp, result.count_low, result.count_high) == (14, 26, 235, 266)
+    assert (result.band, result.icp, result.rstep, result.count_low, result.count_high) == (14, 26, 5, 235, 266)
     assert (result.loop_gain, result.faults, result.cal_error) == (39, 0, 0)
-    assert logic.describe(result) == "PASS lock_tt (lock 3.62 us, band 14, icp 26, M 39, faults 0)"
+    assert logic.describe(result) == "PASS lock_tt (lock 3.62 us, band 14, icp 26, rstep 5, M 39, faults 0)"
 
 
 def test_miss_report_keeps_its_checks_in_order():
@@ -109,22 +109,23 @@ def test_nearest_band_either_side():
 
 def test_trim_code_rounds_under_the_ceiling():
     # M 40 rounds 1359 / 40 = 33.98 up to 34; G 60 allows 117 x 60 / 160 = 43.9, so the rounded code stands
-    assert logic.trim_code(40, 60) == 34
+    assert logic.trim_code(40, 60) == (34, 0)
     # 1359 / 68 = 19.99 rounds up, 1359 / 302 = 4.5 is a half and rounds up, 1359 / 303 = 4.49 rounds down
-    assert logic.trim_code(68, 200) == 20
-    assert logic.trim_code(302, 200) == 5
-    assert logic.trim_code(303, 200) == 4
+    assert logic.trim_code(68, 200) == (20, 0)
+    assert logic.trim_code(302, 200) == (5, 0)
+    assert logic.trim_code(303, 200) == (4, 0)
     # 1359 / 151 = 9 exactly
-    assert logic.trim_code(151, 200) == 9
+    assert logic.trim_code(151, 200) == (9, 0)
 
 
-def test_trim_code_takes_the_lesser_of_rounding_and_ceiling():
-    # G 31 and M 39: the ceiling 117 x 31 / 156 = 23.25 is under the rounded 35
-    assert logic.trim_code(39, 31) == 23
+def test_trim_code_steps_the_resistor_where_the_ceiling_binds():
+    # G 31 and M 39: the ceiling 117 x 31 / 156 = 23.25 is under the rounded 35; step 4 still rounds
+    # 34.85 x 10 / 14 to 25, step 5 gives 34.85 x 9 / 14 = 22.4, so 22 at R x 14 / 9
+    assert logic.trim_code(39, 31) == (22, 5)
     # the same M with twice the gain: ceiling 46, rounded 35
-    assert logic.trim_code(39, 62) == 35
-    # a tiny gain still leaves code 1
-    assert logic.trim_code(1000, 1) == 1
+    assert logic.trim_code(39, 62) == (35, 0)
+    # a tiny gain takes the last step and still leaves code 1
+    assert logic.trim_code(1000, 1) == (1, 7)
 
 
 @pytest.mark.parametrize("loop_gain, gain", [(0, 30), (-5, 30), (40, 0)])
@@ -148,9 +149,10 @@ def test_loop_gain_count_of_a_straight_ring():
     assert logic.gain_count(rows[0], 0.7) == pytest.approx(64 * 0.4)
 
 
-def test_model_code_at_tt_is_the_ceiling():
+def test_model_code_at_tt_steps_the_resistor():
+    # ceiling 117 x 31 / 136 = 26; the rounded 40 needs step 5, 39.97 x 9 / 14 = 25.7
     rows = logic.read_table(CASES / "tuning_tt.csv")
-    assert logic.model_code(rows[14], 0.7) == logic.trim_code(34, 31) == 26
+    assert logic.model_code(rows[14], 0.7) == logic.trim_code(34, 31) == (26, 5)
 
 
 def test_placed_and_reversed_tables():
@@ -191,9 +193,9 @@ def test_bench_without_signoff_dir_fails():
 
 
 def test_listed_miss_is_kept_out_of_failures_in_either_order():
-    passed = logic.Result("a", True, 1.0, 1, 1, 1, 1, 1, 0, 0, [])
-    listed = logic.Result("b", False, 1.0, 1, 1, 1, 1, 1, 0, 0, ["x"])
-    unlisted = logic.Result("c", False, 1.0, 1, 1, 1, 1, 1, 0, 0, ["y"])
+    passed = logic.Result("a", True, 1.0, 1, 1, 0, 1, 1, 1, 0, 0, [])
+    listed = logic.Result("b", False, 1.0, 1, 1, 0, 1, 1, 1, 0, 0, ["x"])
+    unlisted = logic.Result("c", False, 1.0, 1, 1, 0, 1, 1, 1, 0, 0, ["y"])
     for results in ([passed, listed, unlisted], [unlisted, listed, passed]):
         assert logic.failures(results, {"b": "reason"}) == (["c"], ["b"])
     assert logic.failures([passed, listed], {}) == (["b"], [])

@@ -126,11 +126,41 @@ def test_code_rounds_half_up_and_either_side():
 
 def test_ceiling_binds_or_not():
     free = trim.trim_code(70, 216, 296)
-    assert (free.rounded, free.ceiling, free.code) == (19, 33, 19)
-    # 4 c 70 <= 117 x 40 holds up to c = 16
+    assert (free.rounded, free.ceiling, free.code, free.step) == (19, 33, 19, 0)
+    # 4 c 70 <= 117 x 40 holds up to c = 16, under the rounded 19.41; step 2 still rounds 19.41 x 12 / 14
+    # to 17, step 3 gives 19.41 x 11 / 14 = 15.25
     bound = trim.trim_code(70, 236, 276)
-    assert (bound.rounded, bound.ceiling, bound.code) == (19, 16, 16)
+    assert (bound.rounded, bound.ceiling, bound.code, bound.step) == (15, 16, 15, 3)
     assert bound.gain == 40
+
+
+def test_step_is_the_smallest_that_fits():
+    # 1359 / 70 = 19.41: rounded codes 19, 18, 17, 15 at steps 0 to 3
+    assert [trim.rounded_code(70, step) for step in range(4)] == [19, 18, 17, 15]
+    assert [trim.fitting_step(70, ceiling) for ceiling in (19, 18, 17, 16, 15)] == [0, 1, 2, 3, 3]
+    # half the count: 38.8 at step 0 and 19.4 at step 7, so a ceiling of 19 is the last step's, and 18 fits none
+    assert trim.fitting_step(35, 19) == 7
+    assert trim.fitting_step(35, 18) == 7
+    assert trim.rounded_code(35, 7) == 19
+
+
+def test_last_step_runs_at_the_ceiling():
+    # M 35 wants 38.8 at step 0 and 19.4 at step 7; a gain of 20 allows 117 x 20 / 140 = 16.7
+    result = trim.trim_code(35, 246, 266)
+    assert (result.ceiling, result.step, result.rounded, result.code) == (16, 7, 19, 16)
+
+
+def test_resistance_ratio_and_filter_values():
+    assert [trim.resistance_ratio(step) for step in (0, 1, 7)] == pytest.approx([1.0, 14 / 13, 2.0])
+    r, c1, c2 = trim.filter_values(0.8, 1.2, 7)
+    assert (r, c1, c2) == pytest.approx((2.2e3 * 0.8 * 2.0, 70e-12 * 1.2, 3e-12 * 1.2))
+    assert trim.filter_values(1.0, 1.0)[0] == pytest.approx(2.2e3)
+
+
+@pytest.mark.parametrize("step", [-1, 8, 2.0, True, "3", None])
+def test_resistance_ratio_refuses_a_step_out_of_range(step):
+    with pytest.raises(trim.TrimError):
+        trim.resistance_ratio(step)
 
 
 def test_code_is_at_least_one():

@@ -12,6 +12,7 @@ module pll_analog_model #(
     input  logic       clk_ref,
     input  logic [4:0] band,
     input  logic [5:0] icp,
+    input  logic [2:0] rstep,
     input  logic       bias_en,
     input  logic       pump_en,
     input  logic       force_up,
@@ -29,6 +30,7 @@ module pll_analog_model #(
     localparam real UNIT_AMPS = 1e-6;
     localparam real LOCK_WINDOW = 0.037;
     localparam real REF_PERIOD = 4.0;
+    localparam real STEP_SHARES = 14.0;
 
     real vdd = 0.7;
     real rscale = 1.0;
@@ -77,6 +79,11 @@ module pll_analog_model #(
         if (hold_low)  return vdd / 2.0 - PRESET_STEP;
         if (hold_high) return vdd / 2.0 + PRESET_STEP;
         return vdd / 2.0;
+    endfunction
+
+    // filter resistor at the trim's step; resistor holds step 0
+    function automatic real resistance();
+        return resistor * STEP_SHARES / (STEP_SHARES - rstep);
     endfunction
 
     // net pump current into vctrl
@@ -144,7 +151,7 @@ module pll_analog_model #(
             vctrl = vctrl + (level - vctrl) * STEP / PRESET_TAU;
             vc1 = vc1 + (level - vc1) * STEP / PRESET_TAU;
         end else begin
-            through_r = (vctrl - vc1) / resistor;
+            through_r = (vctrl - vc1) / resistance();
             vctrl = vctrl + (charge - through_r * dt) / c2;
             vc1 = vc1 + through_r * dt / c1;
         end

@@ -13,6 +13,7 @@ module tb_pll_ctrl;
     localparam int  PROBE_CODE = 14;
     localparam int  TRIM_PRODUCT = 1359;
     localparam int  CEILING_RATIO = 117;
+    localparam int  STEP_SHARES = 14;
     localparam real WINDOW_NS = 256.0;
     localparam real UNIT_AMPS = 1e-6;
     // loop-gain error budget: two counts of quantisation and 4% for curvature and timing
@@ -31,6 +32,7 @@ module tb_pll_ctrl;
     logic [15:0] bus_rdata;
     logic [4:0]  band;
     logic [5:0]  icp;
+    logic [2:0]  rstep;
     logic        bias_en, pump_en, force_up, force_dn, hold_low, hold_mid, hold_high;
     logic        locked, loss, cal_error, busy;
 
@@ -46,6 +48,7 @@ module tb_pll_ctrl;
     int  expect_band = -1;
     int  manual_band = 0;
     int  manual_icp = 0;
+    int  manual_rstep = 0;
     real release_time = 0.0;
     real lock_time = -1.0;
     int  step_cycle = -1;
@@ -73,13 +76,13 @@ module tb_pll_ctrl;
     pll_ctrl dut (
         .clk_ref(clk_ref), .rst_n(rst_n), .div4(div4), .phase_ok(phase_ok),
         .bus_en(bus_en), .bus_we(bus_we), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
-        .bus_rdata(bus_rdata), .band(band), .icp(icp), .bias_en(bias_en), .pump_en(pump_en),
+        .bus_rdata(bus_rdata), .band(band), .icp(icp), .rstep(rstep), .bias_en(bias_en), .pump_en(pump_en),
         .force_up(force_up), .force_dn(force_dn), .hold_low(hold_low), .hold_mid(hold_mid),
         .hold_high(hold_high), .locked(locked), .loss(loss), .cal_error(cal_error), .busy(busy)
     );
 
     pll_analog_model model (
-        .clk_ref(clk_ref), .band(band), .icp(icp), .bias_en(bias_en), .pump_en(pump_en),
+        .clk_ref(clk_ref), .band(band), .icp(icp), .rstep(rstep), .bias_en(bias_en), .pump_en(pump_en),
         .force_up(force_up), .force_dn(force_dn), .hold_low(hold_low), .hold_mid(hold_mid), .hold_high(hold_high), .div4(div4),
         .phase_ok(model_phase_ok)
     );
@@ -117,9 +120,9 @@ module tb_pll_ctrl;
         check(unknown_samples == 0, $sformatf("%0d samples with an unknown output", unknown_samples));
         check(bias_drops == 0, "bias_en fell outside reset");
         check(short_locks == 0, $sformatf("%0d lock rises after fewer than 32 good cycles", short_locks));
-        $fdisplay(report_fd, "case %s %s lock_us=%.4f band=%0d icp=%0d count_low=%0d count_high=%0d loop_gain=%0d faults=%0d cal_error=%0d",
+        $fdisplay(report_fd, "case %s %s lock_us=%.4f band=%0d icp=%0d rstep=%0d count_low=%0d count_high=%0d loop_gain=%0d faults=%0d cal_error=%0d",
                   name, misses == 0 ? "PASS" : "MISS", lock_time < 0 ? -1.0 : (lock_time - release_time) / 1000.0,
-                  band, icp, count_low, count_high, loop_gain, dut.faults, cal_error);
+                  band, icp, rstep, count_low, count_high, loop_gain, dut.faults, cal_error);
         $fdisplay(report_fd, "end %s", name);
         $fclose(report_fd);
         $finish;
@@ -158,9 +161,9 @@ module tb_pll_ctrl;
 
     always @(negedge clk_ref) begin
         logic [7:0] seen;
-        logic [45:0] outputs;
+        logic [48:0] outputs;
         // reduction first, since Icarus misreads $isunknown of a concatenation
-        outputs = {bus_rdata, band, icp, bias_en, pump_en, force_up, force_dn, hold_low, hold_mid, hold_high,
+        outputs = {bus_rdata, band, icp, rstep, bias_en, pump_en, force_up, force_dn, hold_low, hold_mid, hold_high,
                    locked, loss, cal_error, busy};
         if ((^outputs) !== 1'b0 && (^outputs) !== 1'b1) unknown_samples++;
         if (rst_n && bias_before && !bias_en) bias_drops++;
@@ -257,17 +260,33 @@ module tb_pll_ctrl;
         return best;
     endfunction
 
-    // The pump code of the trim arithmetic: 0 the code, 1 the rounded code, 2 the ceiling
+    // round(TRIM_PRODUCT (14 - step) / (14 M)), at most 63
+    function automatic int rounded_code(input int loop_gain, input int step);
+        int rounded;
+        rounded = (2 * TRIM_PRODUCT * (STEP_SHARES - step) + STEP_SHARES * loop_gain) / (2 * STEP_SHARES * loop_gain);
+        return rounded > 63 ? 63 : rounded;
+    endfunction
+
+    // The trim arithmetic: 0 the code, 1 the rounded code at step 0, 2 the ceiling, 3 the resistor step,
+    // the smallest whose rounded code is at most the ceiling, or 7 where none is
     function automatic int trim_code(input int loop_gain, input int gain, input int which);
-        int rounded, ceiling;
-        rounded = (2 * TRIM_PRODUCT + loop_gain) / (2 * loop_gain);
+        int rounded, ceiling, step;
         ceiling = CEILING_RATIO * gain / (4 * loop_gain);
-        if (rounded > 63) rounded = 63;
         if (ceiling > 63) ceiling = 63;
-        if (which == 1) return rounded;
+        step = 7;
+        for (int s = 7; s >= 0; s--)
+            if (rounded_code(loop_gain, s) <= ceiling) step = s;
+        rounded = rounded_code(loop_gain, step);
+        if (which == 1) return rounded_code(loop_gain, 0);
         if (which == 2) return ceiling;
+        if (which == 3) return step;
         if (rounded > ceiling) rounded = ceiling;
         return rounded < 1 ? 1 : rounded;
+    endfunction
+
+    // code times the resistor's ratio at its step: what the trim holds at TRIM_PRODUCT / M
+    function automatic real trimmed_product(input int code, input int step);
+        return code * real'(STEP_SHARES) / (STEP_SHARES - step);
     endfunction
 
     // M from the model: Kvco at mid times the mean probe current times R, over
@@ -291,7 +310,7 @@ module tb_pll_ctrl;
     task automatic check_lock();
         logic [15:0] status, trim, gain_low, gain_high, loop_word, faults_word;
         real mid, ideal_low, ideal_high, ideal_loop, miss, best_miss;
-        int difference, code, loop_gain, lowest, highest;
+        int difference, code, loop_gain, lowest, highest, lowest_step, highest_step;
         int best, compared, worst_error;
 
         check(locked === 1'b1, "locked did not rise");
@@ -319,7 +338,8 @@ module tb_pll_ctrl;
         bus_read(3'd6, loop_word);
         bus_read(3'd7, faults_word);
         check(status[4:0] == 5'b00001, $sformatf("status %04h after lock", status));
-        check(trim[4:0] == band && trim[13:8] == icp, $sformatf("trim register %04h against band %0d icp %0d", trim, band, icp));
+        check(trim[4:0] == band && trim[13:8] == icp && trim[7:5] == rstep,
+              $sformatf("trim register %04h against band %0d icp %0d rstep %0d", trim, band, icp, rstep));
         mid = model.vdd / 2.0;
         ideal_low = 64.0 * model.ring_ghz(band, mid - 0.05);
         ideal_high = 64.0 * model.ring_ghz(band, mid + 0.05);
@@ -336,6 +356,9 @@ module tb_pll_ctrl;
         if (difference > 0 && loop_gain > 0) begin
             code = trim_code(loop_gain, difference, 0);
             check(icp == code, $sformatf("icp %0d, the trim of M %0d and G %0d is %0d", icp, loop_gain, difference, code));
+            check(rstep == trim_code(loop_gain, difference, 3),
+                  $sformatf("rstep %0d, the trim of M %0d and G %0d is %0d", rstep, loop_gain, difference,
+                            trim_code(loop_gain, difference, 3)));
             check(faults_word[13:8] == trim_code(loop_gain, difference, 2),
                   $sformatf("ceiling %0d, expected %0d", faults_word[13:8], trim_code(loop_gain, difference, 2)));
             // the code from the model, over the error budget of M and of both gain counts
@@ -343,15 +366,29 @@ module tb_pll_ctrl;
                                int'($floor(ideal_high - ideal_low)) - 4, 0);
             highest = trim_code(int'($floor(ideal_loop * (1.0 - LOOP_GAIN_SHARE) - LOOP_GAIN_COUNTS)),
                                 int'($ceil(ideal_high - ideal_low)) + 4, 0);
-            check(icp >= lowest && icp <= highest,
-                  $sformatf("icp %0d, the model gives %0d to %0d", icp, lowest, highest));
+            lowest_step = trim_code(int'($ceil(ideal_loop * (1.0 + LOOP_GAIN_SHARE) + LOOP_GAIN_COUNTS)),
+                                    int'($floor(ideal_high - ideal_low)) - 4, 3);
+            highest_step = trim_code(int'($floor(ideal_loop * (1.0 - LOOP_GAIN_SHARE) - LOOP_GAIN_COUNTS)),
+                                     int'($ceil(ideal_high - ideal_low)) + 4, 3);
+            check(trimmed_product(icp, rstep) >= trimmed_product(lowest, lowest_step) - 1e-9
+                  && trimmed_product(icp, rstep) <= trimmed_product(highest, highest_step) + 1e-9,
+                  $sformatf("icp %0d at rstep %0d, the model gives %0d at %0d to %0d at %0d", icp, rstep, lowest,
+                            lowest_step, highest, highest_step));
+            // 1: the ceiling binds at step 0 and a resistor step brings the code under it;
+            // 2: it binds at every step, so the last step runs at the ceiling
             if (expect_ceiling == 1)
-                check(icp == faults_word[13:8] && trim_code(loop_gain, difference, 1) > icp,
-                      $sformatf("icp %0d is not the ceiling %0d under the rounded code %0d", icp, faults_word[13:8],
-                                trim_code(loop_gain, difference, 1)));
+                check(rstep > 0 && rstep < 7 && icp <= faults_word[13:8]
+                      && trim_code(loop_gain, difference, 1) > faults_word[13:8],
+                      $sformatf("rstep %0d, icp %0d, ceiling %0d, rounded code at step 0 %0d", rstep, icp,
+                                faults_word[13:8], trim_code(loop_gain, difference, 1)));
+            if (expect_ceiling == 2)
+                check(rstep == 7 && icp == faults_word[13:8] && rounded_code(loop_gain, 7) > icp,
+                      $sformatf("rstep %0d, icp %0d, ceiling %0d, rounded code at step 7 %0d", rstep, icp,
+                                faults_word[13:8], rounded_code(loop_gain, 7)));
             if (expect_ceiling == 0)
-                check(icp == trim_code(loop_gain, difference, 1) && icp < faults_word[13:8],
-                      $sformatf("icp %0d is not the rounded code under the ceiling %0d", icp, faults_word[13:8]));
+                check(rstep == 0 && icp == trim_code(loop_gain, difference, 1) && icp < faults_word[13:8],
+                      $sformatf("icp %0d at rstep %0d is not the rounded code under the ceiling %0d", icp, rstep,
+                                faults_word[13:8]));
         end
         if (expect_faults >= 0)
             check(faults_word[2:0] == expect_faults, $sformatf("%0d faults, expected %0d", faults_word[2:0], expect_faults));
@@ -388,7 +425,8 @@ module tb_pll_ctrl;
               && hold_high === 0,
               {"control outputs not at reset values ", when});
         check(locked === 0 && loss === 0 && cal_error === 0 && busy === 0, {"status not at reset values ", when});
-        check(band === 5'b10000 && icp === 6'd0 && bus_rdata === 16'd0, {"codes not at reset values ", when});
+        check(band === 5'b10000 && icp === 6'd0 && rstep === 3'd0 && bus_rdata === 16'd0,
+              {"codes not at reset values ", when});
     endtask
 
     // cases
@@ -405,6 +443,7 @@ module tb_pll_ctrl;
         void'($value$plusargs("expect_band=%d", expect_band));
         void'($value$plusargs("manual_band=%d", manual_band));
         void'($value$plusargs("manual_icp=%d", manual_icp));
+        void'($value$plusargs("manual_rstep=%d", manual_rstep));
         void'($value$plusargs("expect_faults=%d", expect_faults));
         void'($value$plusargs("expect_ceiling=%d", expect_ceiling));
         void'($value$plusargs("gap_ns=%f", gap_ns));
@@ -453,9 +492,9 @@ module tb_pll_ctrl;
         end else if (scenario == "register_restart") begin
             wait_lock(1500);
             check_lock();
-            bus_write(3'd1, 16'h2a15);
+            bus_write(3'd1, 16'h2ab5);
             bus_read(3'd1, data);
-            check(data == 16'h2a15, $sformatf("manual register reads %04h", data));
+            check(data == 16'h2ab5, $sformatf("manual register reads %04h", data));
             bus_read(3'd0, data);
             check(data == 16'h0000, $sformatf("control register reads %04h", data));
             bus_write(3'd0, 16'h0001);
@@ -471,12 +510,13 @@ module tb_pll_ctrl;
         end else if (scenario == "manual") begin
             manual_sequence = 1;
             wait_cycles(4);
-            bus_write(3'd1, 16'((manual_icp << 8) | manual_band));
+            bus_write(3'd1, 16'((manual_icp << 8) | (manual_rstep << 5) | manual_band));
             bus_write(3'd0, 16'h0003);
             release_time = $realtime;
             wait_lock(1500);
-            check(band == manual_band && icp == manual_icp,
-                  $sformatf("band %0d icp %0d, manual %0d %0d", band, icp, manual_band, manual_icp));
+            check(band == manual_band && icp == manual_icp && rstep == manual_rstep,
+                  $sformatf("band %0d icp %0d rstep %0d, manual %0d %0d %0d", band, icp, rstep, manual_band,
+                            manual_icp, manual_rstep));
             check(locked === 1'b1, "locked did not rise in manual mode");
             check(lock_time - release_time < 4.0 * (48 + ACQUIRE_CYCLES),
                   "manual lock took longer than bias, preset and acquisition");

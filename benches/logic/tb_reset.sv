@@ -15,25 +15,26 @@ module tb_reset;
     logic [15:0] bus_rdata;
     logic [4:0]  band;
     logic [5:0]  icp;
+    logic [2:0]  rstep;
     logic        bias_en, pump_en, force_up, force_dn, hold_low, hold_mid, hold_high;
     logic        locked, loss, cal_error, busy;
 
     pll_ctrl dut (
         .clk_ref(clk_ref), .rst_n(rst_n), .div4(div4), .phase_ok(phase_ok),
         .bus_en(bus_en), .bus_we(bus_we), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
-        .bus_rdata(bus_rdata), .band(band), .icp(icp), .bias_en(bias_en), .pump_en(pump_en),
+        .bus_rdata(bus_rdata), .band(band), .icp(icp), .rstep(rstep), .bias_en(bias_en), .pump_en(pump_en),
         .force_up(force_up), .force_dn(force_dn), .hold_low(hold_low), .hold_mid(hold_mid), .hold_high(hold_high), .locked(locked),
         .loss(loss), .cal_error(cal_error), .busy(busy)
     );
 
     function automatic int unknown_bits();
-        logic [45:0] outputs;
+        logic [48:0] outputs;
         int count;
-        outputs = {bus_rdata, band, icp, bias_en, pump_en, force_up, force_dn, hold_low, hold_mid, hold_high,
+        outputs = {bus_rdata, band, icp, rstep, bias_en, pump_en, force_up, force_dn, hold_low, hold_mid, hold_high,
                    locked, loss, cal_error, busy};
         count = 0;
         // bit by bit, since Icarus misreads $isunknown of a concatenation
-        for (int i = 0; i < 46; i++)
+        for (int i = 0; i < 49; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
         return count;
     endfunction
@@ -62,7 +63,7 @@ module tb_reset;
         #(1.0);
         running = unknown_bits();
 
-        $fdisplay(fd, "reset outputs=46 unknown_still=%0d unknown_running=%0d", still, running);
+        $fdisplay(fd, "reset outputs=49 unknown_still=%0d unknown_running=%0d", still, running);
         $fdisplay(fd, "end reset");
         $fclose(fd);
         $finish;
