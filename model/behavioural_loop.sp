@@ -22,7 +22,7 @@ Behavioural PLL loop, phase step at the typical corner
 .include blocks/pll_behavioural.spice
 
 xpll ref_in clk_out div4 phase_ok band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5
-+ bias_en pump_en force_up force_dn hold_low hold_mid hold_high vdd vss pll
++ rstep0 rstep1 rstep2 bias_en pump_en force_up force_dn hold_low hold_mid hold_high vdd vss pll
 
 * supply
 vsupply vdd 0 {vdd}
@@ -42,6 +42,11 @@ vicp2 icp2 0 0
 vicp3 icp3 0 {vdd}
 vicp4 icp4 0 0
 vicp5 icp5 0 {vdd}
+
+* filter resistor trim at step 0
+vrstep0 rstep0 0 0
+vrstep1 rstep1 0 0
+vrstep2 rstep2 0 0
 
 * preset at mid, then release with the pump on
 vbias_en bias_en 0 {vdd}

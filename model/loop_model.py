@@ -124,7 +124,8 @@ def analog_lines(blocks, offset=0.0, phase_start=0.0):
         f"xpfd ref div16 pump_en force_up force_dn up dn vdd 0 model_pfd reset_pulse={blocks.reset_pulse:.6g}",
         f"xlock up dn phase_ok vdd 0 model_lock_window threshold={blocks.threshold:.6g}",
         "xpump up dn icp0 icp1 icp2 icp3 icp4 icp5 vctrl vdd 0 model_pump",
-        "xfilter vctrl c1 0 model_loop_filter",
+        # the filter's resistor trim at step 0
+        "xfilter vctrl c1 0 0 0 vdd 0 model_loop_filter",
         "xpreset vctrl c1 hold_low hold_mid hold_high vdd 0 model_preset",
     ]
 

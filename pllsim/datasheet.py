@@ -75,6 +75,9 @@ JITTER_FIGURES = ("jitter_ps", "jitter_transient_ps", "noise_ratio", "jitter_rin
 ANALOG_PINS = {
     "ref_in": ("in", "250 MHz reference, into ref_rx"),
     "clk_out": ("out", "4.0 GHz clock into 50 fF"),
+    "rstep0": ("in", "filter resistor trim, bit 0 (doc/notes/filter.md); tied to vss, step 0, until the logic drives it"),
+    "rstep1": ("in", "filter resistor trim, bit 1; tied to vss, step 0, until the logic drives it"),
+    "rstep2": ("in", "filter resistor trim, bit 2; tied to vss, step 0, until the logic drives it"),
     "vdd": ("supply", "0.7 V ±5%"),
     "vss": ("ground", "ground"),
 }

@@ -243,7 +243,8 @@ def analog_subckt(more=""):
     return f"\n.subckt pll_analog {ANALOG_PORTS}\n{pump_blocks(IDLE_SWITCHES)}{more}.ends pll_analog\n"
 
 
-ANALOG = analog_subckt("xfilter vctrl c1 vss loop_filter\nxpreset vctrl c1 vss vss vss vdd vss vctrl_preset\n")
+# the filter at trim step 0, its bits on vss
+ANALOG = analog_subckt("xfilter vctrl c1 vss vss vss vdd vss loop_filter\nxpreset vctrl c1 vss vss vss vdd vss vctrl_preset\n")
 
 # The whole loop has no operating point that ngspice can find, because the divider's and PFD's
 # dynamic nodes have no DC path, so its bias and pump nodes start from that of the analog blocks.
@@ -300,6 +301,9 @@ def deck(corner, setting, edges, release, tag, start, oscillator=None):
             lines.append(logic_source(f"band{bit}", f"band{bit}", (setting.band >> bit) & 1, vdd))
     for bit, value in enumerate(icp_bits):
         lines.append(logic_source(f"icp{bit}", f"icp{bit}", value, vdd))
+    # the filter's resistor trim at step 0
+    for bit in range(3):
+        lines.append(logic_source(f"rstep{bit}", f"rstep{bit}", 0, vdd))
     lines += [logic_source("bias_en", "bias_en", 1, vdd),
               logic_source("hold_low", "hold_low", 0, vdd),
               logic_source("hold_high", "hold_high", 0, vdd),
@@ -312,7 +316,7 @@ def deck(corner, setting, edges, release, tag, start, oscillator=None):
         lines += ["cload clk_out 0 50f",
                   "cdiv4 div4 0 1f",
                   "xpll ref_in clk_out div4 phase_ok band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5",
-                  "+ bias_en pump_en force_up force_dn hold_low hold_mid hold_high vdd 0 pll"]
+                  "+ rstep0 rstep1 rstep2 bias_en pump_en force_up force_dn hold_low hold_mid hold_high vdd 0 pll"]
     else:
         lines += [f"xpll {SETTLING_PORTS.replace('vss', '0')} pll_settling"]
     lines.append(".ic " + " ".join(f"v({name})={value:.6g}" for name, value in start.items()))
@@ -347,8 +351,8 @@ def run(corner, setting, edges, release, folder, tag, start, oscillator=None):
 
 # settling run: the top level with the ring and divider fitted
 
-SETTLING_PORTS = ("ref_in phase_ok icp0 icp1 icp2 icp3 icp4 icp5 bias_en pump_en force_up force_dn hold_low "
-                  "hold_mid hold_high vdd vss")
+SETTLING_PORTS = ("ref_in phase_ok icp0 icp1 icp2 icp3 icp4 icp5 rstep0 rstep1 rstep2 bias_en pump_en force_up "
+                  "force_dn hold_low hold_mid hold_high vdd vss")
 REPLACED = ("xring", "xdivider", "xbuffer")
 
 

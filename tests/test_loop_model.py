@@ -104,21 +104,39 @@ def test_filter_values_follow_the_cell():
     from benches import preset
     root = Path(__file__).resolve().parents[1]
     units = {"k": 1e3, "p": 1e-12}
+    names = ("Rmain", "Rb0", "Rb1", "Rb2", "C1", "C2")
     schematic = (root / "cells" / "loop_filter.sch").read_text()
     cell = {name: float(number) * units[unit] for name, number, unit in
-            re.findall(r"name=(R1|C1|C2) value=([\d.]+)([kp])", schematic)}
-    assert set(cell) == {"R1", "C1", "C2"}
-    assert (loop_model.FILTER_R, loop_model.FILTER_C1, loop_model.FILTER_C2) == \
-        pytest.approx((cell["R1"], cell["C1"], cell["C2"]), rel=1e-9, abs=0)
+            re.findall(r"name=(Rmain|Rb0|Rb1|Rb2|C1|C2) value=([\d.]+)([kp])", schematic)}
+    assert set(cell) == set(names)
+
+    def resistance(values, step):
+        """R of the trim at a step: the main resistor and every branch whose bit is 0, switches ideal."""
+        conductance = 1 / values["Rmain"] + sum(1 / values[f"Rb{bit}"] for bit in range(3) if not (step >> bit) & 1)
+        return 1 / conductance
+
+    # the trim's law, R(step) = R(0) x 14 / (14 - step), and the filter's R at step 0
+    for step in range(8):
+        assert resistance(cell, step) == pytest.approx(loop_model.FILTER_R * 14 / (14 - step), rel=1e-9, abs=0)
+    assert preset.FILTER_R_STEP0 == pytest.approx(resistance(cell, 0), rel=1e-9, abs=0)
+    assert (loop_model.FILTER_C1, loop_model.FILTER_C2) == \
+        pytest.approx((cell["C1"], cell["C2"]), rel=1e-9, abs=0)
     assert (preset.C1_FARADS, preset.C2_FARADS) == pytest.approx((cell["C1"], cell["C2"]), rel=1e-9, abs=0)
     logic_model = (root / "benches" / "logic" / "pll_analog_model.sv").read_text()
     logic = {name: float(value) for name, value in
              re.findall(r"^\s*(resistor|c1|c2) = ([\d.e-]+) \* [rc]scale;", logic_model, re.M)}
-    assert logic == pytest.approx({"resistor": cell["R1"], "c1": cell["C1"], "c2": cell["C2"]}, rel=1e-9, abs=0)
+    assert logic == pytest.approx({"resistor": resistance(cell, 0), "c1": cell["C1"], "c2": cell["C2"]},
+                                  rel=1e-9, abs=0)
     for block in ("loop_filter", "model_loop_filter"):
         text = (root / "model" / "blocks" / f"{block}.spice").read_text().lower()
-        values = dict(re.findall(r"^([rc][12]) \S+ \S+ \{([\d.]+[kp])\*", text, re.M))
-        assert {name.upper(): float(v[:-1]) * units[v[-1]] for name, v in values.items()} == \
+        assert re.search(rf"^\.subckt {block} vctrl c1 rstep0 rstep1 rstep2 vdd vss$", text, re.M), block
+        fixed = dict(re.findall(r"^(rmain|c1|c2) \S+ \S+ \{([\d.]+[kp])\*[rc]scale\}", text, re.M))
+        # each branch is its bit's comparison over the value, in bit order
+        branches = re.findall(r"\(v\(rstep(\d),vss\) < v\(vdd,vss\)/2\) / \(\{([\d.]+k)\*rscale\}\)", text)
+        model = {"Rmain": fixed["rmain"], "C1": fixed["c1"], "C2": fixed["c2"]}
+        model.update({f"Rb{bit}": value for bit, value in branches})
+        assert [bit for bit, _ in branches] == ["0", "1", "2"], block
+        assert {name: float(v[:-1]) * units[v[-1]] for name, v in model.items()} == \
             pytest.approx(cell, rel=1e-9, abs=0), block
 
 

@@ -1,7 +1,7 @@
 * Behavioural PLL top
 
 .subckt pll ref_in clk_out div4 phase_ok band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5
-+ bias_en pump_en force_up force_dn hold_low hold_mid hold_high vdd vss
++ rstep0 rstep1 rstep2 bias_en pump_en force_up force_dn hold_low hold_mid hold_high vdd vss
 
 * reference and phase detection
 xref_rx ref_in ref vdd vss ref_rx
@@ -12,7 +12,7 @@ xlock up dn phase_ok vdd vss lock_window
 xbias bias_en nbias pbias vdd vss bias
 xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 vctrl dummy nbias pbias vdd vss cp
 xcp_amp vctrl dummy nbias vdd vss cp_amp
-xfilter vctrl c1 vss loop_filter
+xfilter vctrl c1 rstep0 rstep1 rstep2 vdd vss loop_filter
 xpreset vctrl c1 hold_low hold_mid hold_high vdd vss vctrl_preset
 
 * oscillator, divider and output

@@ -71,7 +71,7 @@ folder holds the stand-ins of the first behavioural loop, which carry the cells'
 | PFD (`model_pfd`) | two master-slave latches of B sources on 3 fF, cleared through a lossless line | reset_pulse |
 | Lock window (`model_lock_window`) | the ORed PFD outputs sampled by their own rising edge, delayed by reset_pulse + threshold | reset_pulse, threshold |
 | Pump (`model_pump`) | up and down currents by code, `pump_up(code)` and `pump_down(code)` as pwl tables | 64 + 64 currents |
-| Filter (`model_loop_filter`) | 2.2 kΩ × rscale, 70 pF × cscale, 3 pF × cscale | |
+| Filter (`model_loop_filter`) | 2.2 kΩ × rscale × 14 / (14 - step) for the trim bits rstep[2:0] (4.4 kΩ and a B-source conductance for the branches whose bit is below vdd/2, switches ideal; step 0, 2.2 kΩ, in the model deck), 70 pF × cscale, 3 pF × cscale | |
 | Preset (`model_preset`) | vctrl and C1 through 100 Ω to mid - s, mid or mid + s, with s = 16.05 / 220.1 · vdd (the ladder's tap) | |
 
 With aligned inputs the model PFD gives up and dn pulses of exactly reset_pulse. The line in its
