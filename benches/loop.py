@@ -94,7 +94,7 @@ def settling(corner, calibration, operating_point, fit, folder, log):
     log.report("fit_cpu_s", cpu)
 
     setting = loop.Setting(calibration.band, calibration.icp, loop.SETTLING_STOP, loop.SETTLING_STEP,
-                           loop.settling_pace(loop.SETTLING_STOP))
+                           loop.settling_pace(loop.SETTLING_STOP), rstep=calibration.rstep)
     probes = oscillator.divider_edges(calibration.vstart, loop.PRESET_CYCLES)
     alignment, result = loop.align(corner, setting, folder / "settling_align", operating_point, oscillator,
                                    probes=probes)
@@ -153,7 +153,8 @@ def step_run(corner, calibration, operating_point, alignment, folder, log):
     stop = anchor + (loop.RUN_CYCLES + 0.5) * loop.PERIOD
     edges = loop.reference_edges(anchor - alignment.reference_delay, loop.PRESET_CYCLES, stop,
                                  step=loop.PHASE_STEP)
-    setting = loop.Setting(calibration.band, calibration.icp, stop, loop.TRANSISTOR_STEP)
+    setting = loop.Setting(calibration.band, calibration.icp, stop, loop.TRANSISTOR_STEP,
+                           rstep=calibration.rstep)
     data, result = loop.run(corner, setting, edges, release, folder / "step", "step", operating_point)
 
     reference = loop.rising_edges(data, "v(xpll.ref)", vdd)
@@ -169,7 +170,7 @@ def step_run(corner, calibration, operating_point, alignment, folder, log):
 
     # the per-cycle record that the model repeats from the same start
     write_errors(folder / "step.csv", reference, errors)
-    start = {"band": calibration.band, "icp": calibration.icp,
+    start = {"band": calibration.band, "icp": calibration.icp, "rstep": calibration.rstep,
              "vctrl_start_v": operating_point["xpll.vctrl"] + alignment.jumps["xpll.vctrl"],
              "c1_start_v": operating_point["xpll.c1"] + alignment.jumps["xpll.c1"], "start_s": loop.JUMP_TIME,
              "preset_freq_hz": alignment.frequency, "preset_vctrl_v": alignment.vctrl,
@@ -198,7 +199,7 @@ def model_step(corner, folder, transistor_errors, log):
     divider, reference, cpu = loop_model.fixed_run(
         blocks, folder / "model_step", start["band"], start["icp"], start["vctrl_start_v"], start["c1_start_v"],
         start["reference_edges_at_pin_s"], start["release_s"], start["stop_s"], start["first_divider_edge_s"],
-        offset_hz=offset, max_step=MODEL_STEP)
+        offset_hz=offset, max_step=MODEL_STEP, rstep=start["rstep"])
     reference = reference[reference > start["release_s"]]
     if reference.size != start["cycles"]:
         raise SystemExit(f"the model's step run holds {reference.size} reference edges after the release, "
@@ -214,7 +215,8 @@ def model_step(corner, folder, transistor_errors, log):
 def lock_run(corner, calibration, start, kvco_lock, folder, log):
     """All transistors, started in lock: 25 reference cycles, then a 20 ps reference offset."""
     vdd = corner.vdd
-    setting = loop.Setting(calibration.band, calibration.icp, 0.0, loop.TRANSISTOR_STEP)
+    setting = loop.Setting(calibration.band, calibration.icp, 0.0, loop.TRANSISTOR_STEP,
+                           rstep=calibration.rstep)
     alignment, result = loop.align(corner, setting, folder / "lock_align", start,
                                    stop=(loop.LOCK_PRESET_CYCLES + 0.75) * loop.PERIOD)
     log.report("lock_preset_freq_ghz", alignment.frequency / 1e9)
@@ -226,7 +228,8 @@ def lock_run(corner, calibration, start, kvco_lock, folder, log):
     stop = anchor + (loop.RUN_CYCLES + loop.OFFSET_CYCLES + 0.5) * loop.PERIOD
     edges = loop.reference_edges(anchor - alignment.reference_delay, loop.LOCK_PRESET_CYCLES, stop,
                                  offset=loop.OFFSET, offset_cycle=loop.RUN_CYCLES + 1)
-    setting = loop.Setting(calibration.band, calibration.icp, stop, loop.TRANSISTOR_STEP)
+    setting = loop.Setting(calibration.band, calibration.icp, stop, loop.TRANSISTOR_STEP,
+                           rstep=calibration.rstep)
     data, result = loop.run(corner, setting, edges, release, folder / "lock", "lock", start)
 
     time = data["time"]
@@ -271,6 +274,7 @@ def calibrated_start(corner, folder):
     calibration, cpu = loop.calibrate(corner, folder)
     report("band", calibration.band)
     report("icp_code", calibration.icp)
+    report("rstep", calibration.rstep)
     report("kvco_ghz_per_v", calibration.gain / 1e9)
     report("projected_vctrl_mv", calibration.projected * 1e3)
     report("start_vctrl_mv", calibration.vstart * 1e3)
@@ -283,7 +287,8 @@ def calibrated_start(corner, folder):
 def calibrated_runs(corner, calibration, operating_point, folder, logs):
     """Every run after calibration, those that need no other's result side by side. Returns their CPU."""
     log = logs["align"]
-    setting = loop.Setting(calibration.band, calibration.icp, loop.ALIGN_STOP, loop.TRANSISTOR_STEP)
+    setting = loop.Setting(calibration.band, calibration.icp, loop.ALIGN_STOP, loop.TRANSISTOR_STEP,
+                           rstep=calibration.rstep)
     alignment, result = loop.align(corner, setting, folder / "align", operating_point)
     cpu = result.cpu_s
     log.report("preset_freq_ghz", alignment.frequency / 1e9)

@@ -22,7 +22,7 @@ def main():
 
     calibration, operating_point, cpu = calibrated_start(corner, folder)
 
-    setting = loop.Setting(calibration.band, calibration.icp, loop.ALIGN_STOP, STEP)
+    setting = loop.Setting(calibration.band, calibration.icp, loop.ALIGN_STOP, STEP, rstep=calibration.rstep)
     alignment, result = loop.align(corner, setting, folder / "align", operating_point)
     cpu += result.cpu_s
     report("preset_freq_ghz", alignment.frequency / 1e9)
@@ -32,7 +32,7 @@ def main():
     release = anchor + loop.PERIOD / 2
     edges = loop.reference_edges(anchor - alignment.reference_delay, loop.PRESET_CYCLES, STOP,
                                  step=loop.PHASE_STEP)
-    setting = loop.Setting(calibration.band, calibration.icp, STOP, STEP)
+    setting = loop.Setting(calibration.band, calibration.icp, STOP, STEP, rstep=calibration.rstep)
     data, result = loop.run(corner, setting, edges, release, folder / "closed", "closed", operating_point)
     cpu += result.cpu_s
     report("cpu_s", result.cpu_s)

@@ -56,10 +56,13 @@ class Probe:
 
 
 def seeded_codes(corner, folder, probe):
-    """Each seed's own code from its up and down currents at the probe code, and its currents at that
-    code: {seed: code}, {seed: (up, down)}, the mismatched device count and the CPU time."""
+    """Each seed's own code and resistor step from its up and down currents at the probe code, and its
+    currents at that code: {seed: code}, {seed: step}, {seed: (up, down)}, the mismatched device count
+    and the CPU time."""
     at_probe, devices, cpu = pump_seeds(corner, folder / "probe", trim.PROBE_CODE, SEEDS)
-    codes = {seed: probe.code(*at_probe[seed])[0].code for seed in SEEDS}
+    trims = {seed: probe.code(*at_probe[seed])[0] for seed in SEEDS}
+    codes = {seed: trims[seed].code for seed in SEEDS}
+    steps = {seed: trims[seed].step for seed in SEEDS}
     # a seed that trims to the probe code keeps the currents measured there
     currents = {seed: at_probe[seed] for seed in SEEDS if codes[seed] == trim.PROBE_CODE}
     chosen = {code: [seed for seed in SEEDS if codes[seed] == code]
@@ -68,17 +71,18 @@ def seeded_codes(corner, folder, probe):
     for at_code, _, seconds in pool.run_all(jobs):
         currents.update(at_code)
         cpu += seconds
-    return codes, currents, devices, cpu
+    return codes, steps, currents, devices, cpu
 
 
-def write_seeds(path, codes, currents, loops):
-    """Each seed's code, its currents there and its trimmed loop, one row a seed."""
+def write_seeds(path, codes, steps, currents, loops):
+    """Each seed's code and resistor step, its currents there and its trimmed loop, one row a seed."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["seed", "code", "up_ua", "down_ua", "icp_ua", "bandwidth_mhz", "phase_margin_deg"])
+        writer.writerow(["seed", "code", "rstep", "up_ua", "down_ua", "icp_ua", "bandwidth_mhz",
+                         "phase_margin_deg"])
         for seed, seeded_loop in zip(SEEDS, loops):
             up, down = currents[seed]
-            writer.writerow([seed, codes[seed], up * 1e6, down * 1e6, seeded_loop.icp * 1e6,
+            writer.writerow([seed, codes[seed], steps[seed], up * 1e6, down * 1e6, seeded_loop.icp * 1e6,
                              seeded_loop.bandwidth_hz() / 1e6, seeded_loop.phase_margin_deg()])
 
 
@@ -95,6 +99,7 @@ def run(corner):
     report("locked", 0 if calibration.failure else 1)
     report("band", calibration.band)
     report("icp_code", calibration.icp)
+    report("rstep", calibration.rstep)
     if calibration.failure:
         try:
             predicted, _ = Probe(blocks, calibration.band).code(blocks.pump_up[trim.PROBE_CODE],
@@ -108,7 +113,8 @@ def run(corner):
         report("cpu_s", cpu_seconds())
         return
 
-    loop = loop_model.linear_loop(blocks, calibration.band, calibration.icp, calibration.lock_vctrl)
+    loop = loop_model.linear_loop(blocks, calibration.band, calibration.icp, calibration.lock_vctrl,
+                                  calibration.rstep)
     report("lock_time_us", calibration.lock_time * 1e6)
     report("lock_vctrl_mv", calibration.lock_vctrl * 1e3)
     report("kvco_ghz_per_v", loop.kvco / 1e9)
@@ -126,6 +132,7 @@ def run(corner):
     report("probe_up_ua", blocks.pump_up[trim.PROBE_CODE] * 1e6)
     report("probe_down_ua", blocks.pump_down[trim.PROBE_CODE] * 1e6)
     report("icp_code_predicted", predicted.code)
+    report("rstep_predicted", predicted.step)
     report("loop_gain_count", predicted.loop_gain)
     report("gain_count_low", predicted.count_low)
     report("gain_count_high", predicted.count_high)
@@ -133,7 +140,7 @@ def run(corner):
     report("probe_swing_mv", measured.excursion * 1e3)
 
     # every seed trims its own code from its own currents at the probe code
-    codes, currents, devices, seeds_cpu = seeded_codes(corner, folder / "mismatch", probe)
+    codes, steps, currents, devices, seeds_cpu = seeded_codes(corner, folder / "mismatch", probe)
     loops = []
     for seed in SEEDS:
         code = codes[seed]
@@ -141,11 +148,13 @@ def run(corner):
         pump_down = list(blocks.pump_down)
         pump_up[code], pump_down[code] = currents[seed]
         seeded = replace(blocks, pump_up=pump_up, pump_down=pump_down)
-        loops.append(loop_model.linear_loop(seeded, calibration.band, code, calibration.lock_vctrl))
+        loops.append(loop_model.linear_loop(seeded, calibration.band, code, calibration.lock_vctrl, steps[seed]))
     bandwidths = [seeded_loop.bandwidth_hz() for seeded_loop in loops]
-    write_seeds(folder / "seeds.csv", codes, currents, loops)
+    write_seeds(folder / "seeds.csv", codes, steps, currents, loops)
     report("icp_seed_min", min(codes.values()))
     report("icp_seed_max", max(codes.values()))
+    report("rstep_seed_min", min(steps.values()))
+    report("rstep_seed_max", max(steps.values()))
     report("seeds_cpu_s", seeds_cpu)
     report("mismatch_devices", devices)
     report("icp_min_ua", min(seeded_loop.icp for seeded_loop in loops) * 1e6)

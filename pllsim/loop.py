@@ -55,6 +55,7 @@ class Calibration:
     vstart: float
     points: list = field(default_factory=list)
     trim: object = None
+    rstep: int = 0
 
     @property
     def slope(self):
@@ -71,6 +72,7 @@ class Setting:
     step: float = STEP
     pace: object = None
     method: str = "trap"
+    rstep: int = 0
 
 
 def probe_currents(corner, folder, code=trim.PROBE_CODE):
@@ -139,7 +141,7 @@ def calibrate(corner, folder):
         (v_a, f_a), (v_b, f_b) = sorted(points[-2:], key=lambda point: point[0])
         slope = (f_b - f_a) / (v_b - v_a) if v_b - v_a > 1e-4 else gain
         vstart = float(np.clip(vstart + (TARGET - f_start) / slope, low, high))
-    return Calibration(band, chosen.code, gain, projected, vstart, points, chosen), cpu
+    return Calibration(band, chosen.code, gain, projected, vstart, points, chosen, chosen.step), cpu
 
 
 @dataclass
@@ -301,9 +303,8 @@ def deck(corner, setting, edges, release, tag, start, oscillator=None):
             lines.append(logic_source(f"band{bit}", f"band{bit}", (setting.band >> bit) & 1, vdd))
     for bit, value in enumerate(icp_bits):
         lines.append(logic_source(f"icp{bit}", f"icp{bit}", value, vdd))
-    # the filter's resistor trim at step 0
     for bit in range(3):
-        lines.append(logic_source(f"rstep{bit}", f"rstep{bit}", 0, vdd))
+        lines.append(logic_source(f"rstep{bit}", f"rstep{bit}", (setting.rstep >> bit) & 1, vdd))
     lines += [logic_source("bias_en", "bias_en", 1, vdd),
               logic_source("hold_low", "hold_low", 0, vdd),
               logic_source("hold_high", "hold_high", 0, vdd),
@@ -538,7 +539,7 @@ def align(corner, setting, folder, start, oscillator=None, stop=ALIGN_STOP, prob
     """Pump off and vctrl held by the filter: where the divider's edges reach the PFD pin, how long the
     reference takes from its source to the other pin, the ring's frequency over the last two cycles
     and vctrl meanwhile, and how far the filter nodes moved at the start. Returns (alignment, run)."""
-    setting = Setting(setting.band, setting.icp, stop, setting.step, setting.pace, setting.method)
+    setting = Setting(setting.band, setting.icp, stop, setting.step, setting.pace, setting.method, setting.rstep)
     edges = [edge for edge in probes if edge < stop - PERIOD / 4]
     data, result = run(corner, setting, edges, 10.0, folder, "align", start, oscillator)
     vdd = corner.vdd

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import loop_model  # noqa: E402
 from model.blocks_fit import Blocks, control_points  # noqa: E402
+from pllsim import trim  # noqa: E402
 from pllsim.spice import read_wrdata, run_deck  # noqa: E402
 
 CASES = Path(__file__).with_name("cases")
@@ -117,9 +118,9 @@ def test_filter_values_follow_the_cell():
 
     # the trim's law, R(step) = R(0) x 14 / (14 - step), and the filter's R at step 0
     for step in range(8):
-        assert resistance(cell, step) == pytest.approx(loop_model.FILTER_R * 14 / (14 - step), rel=1e-9, abs=0)
+        assert resistance(cell, step) == pytest.approx(trim.FILTER_R * 14 / (14 - step), rel=1e-9, abs=0)
     assert preset.FILTER_R_STEP0 == pytest.approx(resistance(cell, 0), rel=1e-9, abs=0)
-    assert (loop_model.FILTER_C1, loop_model.FILTER_C2) == \
+    assert (trim.FILTER_C1, trim.FILTER_C2) == \
         pytest.approx((cell["C1"], cell["C2"]), rel=1e-9, abs=0)
     assert (preset.C1_FARADS, preset.C2_FARADS) == pytest.approx((cell["C1"], cell["C2"]), rel=1e-9, abs=0)
     logic_model = (root / "benches" / "logic" / "pll_analog_model.sv").read_text()
@@ -207,6 +208,7 @@ def test_cosim_vectors_map_the_ports_in_order(tmp_path):
     assert [loop_model.value_at(changes, name, 250e-12) for name in
             ("bias_en", "pump_en", "hold_low", "hold_mid", "hold_high", "force_up", "force_dn", "locked", "busy")] \
         == list("101000101")
+    assert loop_model.word_at(changes, loop_model.STATUS[11:14], 250e-12) == 0b101
 
 
 def test_fixed_run_aligns_its_divider_and_holds_lock(tmp_path):

@@ -261,9 +261,11 @@ def test_each_seed_takes_the_currents_of_its_own_code(monkeypatch, tmp_path):
 
     monkeypatch.setattr(bench, "pump_seeds", pump_seeds)
     probe = bench.Probe(fitted_blocks(), 3)
-    codes, currents, devices, cpu = bench.seeded_codes(None, tmp_path, probe)
+    codes, steps, currents, devices, cpu = bench.seeded_codes(None, tmp_path, probe)
     assert calls[0] == (trim.PROBE_CODE, list(bench.SEEDS))
-    weak, strong = probe.code(16.1e-6, 16.1e-6)[0].code, probe.code(32.2e-6, 32.2e-6)[0].code
+    weak, strong = probe.code(16.1e-6, 16.1e-6)[0], probe.code(32.2e-6, 32.2e-6)[0]
+    assert [steps[seed] for seed in bench.SEEDS] == [weak.step] * 10 + [strong.step] * 10
+    weak, strong = weak.code, strong.code
     assert strong < weak
     assert [codes[seed] for seed in bench.SEEDS] == [weak] * 10 + [strong] * 10
     assert sorted(calls[1:]) == [(strong, list(range(11, 21))), (weak, list(range(1, 11)))]
@@ -286,7 +288,7 @@ def test_seeds_that_trim_to_the_probe_code_keep_their_probe_currents(monkeypatch
     assert strong < weak
     monkeypatch.setattr(bench, "pump_seeds", pump_seeds)
     monkeypatch.setattr(trim, "PROBE_CODE", weak)
-    codes, currents, _, cpu = bench.seeded_codes(None, tmp_path, probe)
+    codes, _, currents, _, cpu = bench.seeded_codes(None, tmp_path, probe)
     assert [codes[seed] for seed in bench.SEEDS] == [weak] * 10 + [strong] * 10
     assert calls == [(weak, list(bench.SEEDS)), (strong, list(range(11, 21)))]
     assert currents[1] == pytest.approx((16.1e-6 + weak * 1e-9,) * 2, rel=1e-12)
