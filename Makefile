@@ -41,9 +41,13 @@ signoff: netlists
 # the CI job: build, unit tests, then the whole sign-off
 check: all test signoff
 
+# the spec check, then the lock plot from its loop bench at tt
+# signoff sim fails a bench on the mode rows that signoff/pending lists, so this takes the spec check of
+# signoff run, which reads that list. --only can't narrow it to one bench or corner, and --out keeps the
+# whole sign-off in build/signoff/pll from being emptied.
 loop-tt: netlists
-	signoff sim signoff/pll.toml loop --corner tt
-	$(PYTHON) -m pllsim.plots lock build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	signoff run signoff/pll.toml --only spec --out build/spec_check
+	$(PYTHON) -m pllsim.plots lock build/spec_check/spec/loop/tt doc/plots/lock_tt.png
 
 # the whole transistor loop for 600 ns at every corner at a 3 ps largest step, outside CI
 # (`make -j3 loop-full` runs the corners side by side, one core each)

@@ -318,7 +318,7 @@ The settling run's windows now reach 400 ps after every rising reference edge, a
 run takes the same points. We ran `signoff sim signoff/pll.toml loop --corner X --out build/loop_X`
 at commit dedfa6c, the three corners side by side on the schematic netlists, while other work held
 the load at 8 to 15 on the 8 cores. Before is the loop bench of the clean-clone CI run of commit
-8cf283f (README), which ran eight bench-corners side by side. The settling figures are from the
+8cf283f (doc/notes/cpu.md), which ran eight bench-corners side by side. The settling figures are from the
 ring and divider fitted and the rest on transistors, every other figure from the transistor runs.
 
 | Figure | Run | tt before | tt after | ss before | ss after | ff before | ff after |
@@ -423,7 +423,7 @@ rising edges agreed within 5 fs and vctrl within 0.7 µV, in 15.5 s of CPU again
 The tolerance for this change is that of a run on the same circuit: every figure of the transistor
 runs within 0.01% or 0.001 ps, and the settling figures within the 0.3 ps and 0.01 that this note
 holds a repeat of the settling run to. Before is the two-core clean-clone CI run of commit 0bbd138
-(README); after is `signoff sim signoff/pll.toml loop --corner X --out build/mg_loop` (tt) and
+(doc/notes/cpu.md); after is `signoff sim signoff/pll.toml loop --corner X --out build/mg_loop` (tt) and
 `build/mg_loop_X` (ss, ff) on this change, schematic netlists, with the offset, model and pump_fit
 benches beside them on the 8 cores. The CPU before was measured two bench-corners to two cores, so
 it reads a few percent above an 8-core run (1,843, 1,791 and 1,919 s in the 8-core CI run).

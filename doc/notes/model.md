@@ -464,7 +464,7 @@ The pump sweep (`fit_pump`, which the model, pump_fit and loop benches run) incl
 each group of identical parallel transistors written as one instance with m=N (pllsim/netlist.py,
 doc/notes/loop.md). Its seeds, which alter every instance, and the noise decks keep the cells as
 drawn. The sweep took 37, 33 and 38 s of CPU at tt, ss and ff in the model bench of the two-core CI
-run of commit 0bbd138 (README) and takes 4.9, 7.0 and 5.9 s in `signoff sim signoff/pll.toml model
+run of commit 0bbd138 (doc/notes/cpu.md) and takes 4.9, 7.0 and 5.9 s in `signoff sim signoff/pll.toml model
 --corner C --out build/mg_model` (tt) and `build/mg_model_C` (ss, ff) on this change (schematic,
 with the loop and offset benches beside it on the 8 cores). Against the tolerances of Simulation
 cost, every code, count and band is unchanged at every corner, and the largest moves are:
