@@ -123,16 +123,18 @@ build/crossings/%/rc: $(NETLISTS)
 	$(call study_run,$(CROSSING_AT_$(word 2,$(subst -, ,$*))))
 
 # yield over mismatch, outside CI: the seed parts of four benches over many seeds (PLL_SEEDS), one
-# signoff sim a bench and corner, the offset bench first since its seeds cost most: `make -j8 yield`
+# signoff sim a bench and corner, the offset bench first since its seeds cost most, and the model
+# bench at the crossings as well: `make -j8 yield`
 YIELD_SEEDS ?= 1-200
 YIELD_OFFSET_SEEDS ?= 1-60
-YIELD_RUNS := $(foreach b,offset model cp buffer,$(foreach c,tt ss ff,build/yield/$(b)-$(c)/rc))
+YIELD_RUNS := $(foreach b,offset model cp buffer,$(foreach c,tt ss ff,build/yield/$(b)-$(c)/rc)) \
+	$(foreach x,$(CROSSINGS),build/yield/model-$(x)/rc)
 
 yield: $(YIELD_RUNS)
 	$(PYTHON) -m pllsim.yield_study build/yield --out doc/notes/yield.md --plot doc/plots/yield_bandwidth.png
 
 build/yield/%/rc: $(NETLISTS)
-	$(call study_run,--corner $(word 2,$(subst -, ,$*)),export PLL_SEEDS=$(if $(filter offset-%,$*),$(YIELD_OFFSET_SEEDS),$(YIELD_SEEDS));)
+	$(call study_run,$(or $(CROSSING_AT_$(word 2,$(subst -, ,$*))),--corner $(word 2,$(subst -, ,$*))),export PLL_SEEDS=$(if $(filter offset-%,$*),$(YIELD_OFFSET_SEEDS),$(YIELD_SEEDS));)
 
 clean:
 	rm -rf build

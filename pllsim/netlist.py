@@ -1,17 +1,4 @@
-"""The leaf cells' netlist with identical parallel transistors merged, for decks that alter no instance.
-
-The schematics draw a wide device as many unit instances side by side (the pump's feed mirror is
-sixteen, its amplifier's pair is tens), so that the mismatch decks can give each its own delvtrand.
-A deck that alters no instance gains nothing from them: N instances of one model, with the same four
-terminals and the same parameters, carry exactly N times the current and charge of one, which is what
-one instance with m=N gives. ngspice then evaluates one device where it evaluated N, and the device
-evaluation is most of the CPU of every transistor deck here.
-
-Only transistor lines inside a subcircuit are merged, and only those that end on their own line and
-carry no multiplier of their own. The merged instance keeps the first one's name and place. The
-instances that it stands for are gone from this netlist, so a deck that alters them must take the
-netlist as drawn.
-"""
+"""The leaf cells' netlist with identical parallel transistors merged, for decks that alter no instance."""
 
 import hashlib
 import os

@@ -1,13 +1,4 @@
-"""Yield over mismatch: the seed figures of the cp, model, offset and buffer benches over many seeds.
-
-`make yield` runs each of those benches at tt, ss and ff through `signoff sim` with PLL_SEEDS naming
-seeds 1 to 200 (1 to 60 for the offset bench), one folder a bench and corner under build/yield, and
-then this module reads each run's table of seeds and writes every figure's distribution (mean,
-sigma, least, greatest, mean - 3 sigma and mean + 3 sigma) to doc/notes/yield.md, with a plot of the
-trimmed bandwidth at each corner.
-
-Usage: python3 -m pllsim.yield_study build/yield --out doc/notes/yield.md --plot doc/plots/yield_bandwidth.png
-"""
+"""Yield over mismatch: each seed figure's distribution over many seeds, from the runs of `make yield`."""
 
 import argparse
 import csv
@@ -19,9 +10,12 @@ from pathlib import Path
 from .study import number
 
 CORNERS = ("tt", "ss", "ff")
+# the model bench runs at the crossings too, since the trim's weakest places lie there
+CROSSINGS = ("cold", "hot", "passive_low", "passive_high")
 # each bench and the table of seeds that it writes in its folder
 TABLES = {"model": "seeds.csv", "cp": "seeds.csv", "offset": "seeds.csv", "buffer": "duty.csv"}
 BENCHES = tuple(TABLES)
+PLACES = {bench: CORNERS + CROSSINGS if bench == "model" else CORNERS for bench in BENCHES}
 # the bandwidth's aim over the seeds, and the phase margin's least mean - 3 sigma
 BANDWIDTH_AIM_MHZ = (4.5, 9.0)
 PHASE_MARGIN_AIM_DEG = 55.0
@@ -29,6 +23,7 @@ PHASE_MARGIN_AIM_DEG = 55.0
 # (bench, figure, function of a row of its table, unit)
 FIGURES = [
     ("model", "trimmed pump code", lambda row: float(row["code"]), ""),
+    ("model", "filter resistor step", lambda row: float(row["rstep"]), ""),
     ("model", "pump current at the trimmed code", lambda row: float(row["icp_ua"]), "µA"),
     ("model", "closed-loop bandwidth", lambda row: float(row["bandwidth_mhz"]), "MHz"),
     ("model", "phase margin", lambda row: float(row["phase_margin_deg"]), "degrees"),
@@ -104,7 +99,7 @@ def causes(results):
     """Lines of the correlation of the trimmed bandwidth with each cause, corner by corner."""
     lines = ["| Corner | " + " | ".join(name for name, _ in CAUSES) + " |",
              "|---|" + "---|" * len(CAUSES)]
-    for corner in CORNERS:
+    for corner in PLACES["model"]:
         rows, _ = results[("model", corner)]
         if not rows:
             lines.append(f"| {corner} | " + " | ".join("none" for _ in CAUSES) + " |")
@@ -136,12 +131,18 @@ def read_table(path):
 
 
 def run_folder(study, bench, corner):
-    """The bench-corner's folder of `signoff sim` under the study, and what made it."""
+    """The bench-corner's folder of `signoff sim` under the study, and what made it. A crossing's folder
+    is named by signoff after its settings, so it must be the only one the run made."""
     case = Path(study) / f"{bench}-{corner}"
     rc = case / "rc"
     if not rc.is_file():
         raise YieldError(f"{case} holds no exit code: the run was not made")
-    return case / "run" / "spec" / bench / corner, rc.read_text().strip(), case
+    if corner in CORNERS:
+        return case / "run" / "spec" / bench / corner, rc.read_text().strip(), case
+    folders = sorted(path for path in (case / "run" / "spec" / bench).glob("*") if path.is_dir())
+    if len(folders) != 1:
+        raise YieldError(f"{case} holds {len(folders)} run folders of {bench}, not one")
+    return folders[0], rc.read_text().strip(), case
 
 
 def run_notes(case, folder):
@@ -163,7 +164,7 @@ def collect(study):
     results = {}
     commits = set()
     for bench in BENCHES:
-        for corner in CORNERS:
+        for corner in PLACES[bench]:
             folder, code, case = run_folder(study, bench, corner)
             commit_file = case / "commit"
             if commit_file.is_file():
@@ -182,7 +183,7 @@ def figure_table(results):
     lines = ["| Bench | Figure | Corner | Seeds | Mean | Sigma | Least | Greatest | Mean - 3 sigma | Mean + 3 sigma |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for bench, name, value, unit in FIGURES:
-        for corner in CORNERS:
+        for corner in PLACES[bench]:
             rows, note = results[(bench, corner)]
             label = f"{name} ({unit})" if unit else name
             if rows is None:
@@ -198,7 +199,7 @@ def figure_table(results):
 def aims(results):
     """Lines on the bandwidth's and the phase margin's aims, corner by corner."""
     lines = []
-    for corner in CORNERS:
+    for corner in PLACES["model"]:
         rows, note = results[("model", corner)]
         if rows is None:
             lines.append(f"- {corner}: the model bench gave no seeds ({note}).")
@@ -242,15 +243,16 @@ def plot(results, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 2.6), sharex=True)
-    for axis, corner in zip(axes, CORNERS):
+    places = PLACES["model"]
+    figure, axes = plt.subplots(1, len(places), figsize=(2.2 * len(places), 2.6), sharex=True)
+    for axis, corner in zip(axes, places):
         rows, _ = results[("model", corner)]
         if rows:
             axis.hist([float(row["bandwidth_mhz"]) for row in rows], bins=20, color="tab:blue")
         for edge in BANDWIDTH_AIM_MHZ:
             axis.axvline(edge, color="tab:red", linestyle="--", linewidth=1)
         axis.set_title(corner)
-        axis.set_xlabel("bandwidth after trim (MHz)")
+        axis.set_xlabel("bandwidth (MHz)")
     axes[0].set_ylabel("seeds")
     figure.tight_layout()
     figure.savefig(path, dpi=80)

@@ -29,9 +29,14 @@ def test_too_few_or_garbled_values_fail(values):
         yield_study.distribution(values)
 
 
+# signoff names a crossing's run folder after its settings
+FOLDERS = {"cold": "ss_temp_-40.0_vdd_0.665", "hot": "ff_temp_125.0_vdd_0.665", "passive_low": "ss_cscale_0.8_rscale_0.8",
+           "passive_high": "ff_cscale_1.2_rscale_1.2"}
+
+
 def write_case(study, bench, corner, rc, table=None, log=""):
     case = study / f"{bench}-{corner}"
-    folder = case / "run" / "spec" / bench / corner
+    folder = case / "run" / "spec" / bench / FOLDERS.get(corner, corner)
     folder.mkdir(parents=True)
     (case / "rc").write_text(f"{rc}\n")
     (case / "commit").write_text("abc1234\n")
@@ -41,7 +46,7 @@ def write_case(study, bench, corner, rc, table=None, log=""):
 
 
 TABLES = {
-    "model": "seed,code,up_ua,down_ua,icp_ua,bandwidth_mhz,phase_margin_deg\n1,20,20,21,20,6.0,62\n2,24,22,23,22,7.0,63\n",
+    "model": "seed,code,rstep,up_ua,down_ua,icp_ua,bandwidth_mhz,phase_margin_deg\n1,20,0,20,21,20,6.0,62\n2,24,3,22,23,22,7.0,63\n",
     "cp": "seed,up_ua,down_ua\n1,20,21\n2,22,21\n",
     "offset": "seed,offset_pins_ps,offset_sources_ps,input_skew_ps,current_ua,runs\n1,-1.0,0,0,20,1\n2,2.0,0,0,20,1\n",
     "buffer": "seed,duty_pct,tap_duty_pct,frequency_hz,buffer_power_w\n0,50,50,4e9,1e-3\n1,49,50,4e9,1e-3\n2,51,50,4e9,1e-3\n",
@@ -50,7 +55,7 @@ TABLES = {
 
 def test_a_study_reads_every_table_and_names_a_failed_run(tmp_path):
     for bench in yield_study.BENCHES:
-        for corner in yield_study.CORNERS:
+        for corner in yield_study.PLACES[bench]:
             if (bench, corner) == ("cp", "ff"):
                 write_case(tmp_path, bench, corner, 1, log="row x, not measured\nreal 1m\nsys 0m6s\n")
                 (tmp_path / "cp-ff" / "run" / "spec" / "cp" / "ff" / "command.log").write_text(
@@ -65,7 +70,17 @@ def test_a_study_reads_every_table_and_names_a_failed_run(tmp_path):
     text = yield_study.document(results, commits, "make yield")
     assert "cp at ff: the run exited 1 with no table of seeds: pllsim.spice.SimulationError: seeds.sp exited 1" in text
     assert "| model | closed-loop bandwidth (MHz) | tt | 2 | 6.5 |" in text
-    assert "bandwidth mean ± 3 sigma" in text
+    assert "| model | closed-loop bandwidth (MHz) | hot | 2 | 6.5 |" in text
+    assert "| model | filter resistor step | passive_low | 2 | 1.5 |" in text
+    assert "- cold: bandwidth mean ± 3 sigma" in text
+    assert ("cp", "hot") not in results
+
+
+def test_a_crossing_with_two_run_folders_fails(tmp_path):
+    write_case(tmp_path, "model", "hot", 0, TABLES["model"])
+    (tmp_path / "model-hot" / "run" / "spec" / "model" / "ff_temp_125.0_vdd_0.7").mkdir()
+    with pytest.raises(yield_study.YieldError):
+        yield_study.run_folder(tmp_path, "model", "hot")
 
 
 def test_a_missing_run_or_table_fails(tmp_path):
@@ -96,7 +111,7 @@ def test_benches_keep_their_seeds_without_the_variable(monkeypatch):
 
 def test_a_run_that_missed_a_row_keeps_its_table(tmp_path):
     for bench in yield_study.BENCHES:
-        for corner in yield_study.CORNERS:
+        for corner in yield_study.PLACES[bench]:
             missed = (bench, corner) == ("model", "ff")
             log = "row bandwidth_seeds_high, missed on the schematic: 10.1 MHz (at most 10) at ff\n" if missed else ""
             write_case(tmp_path, bench, corner, 1 if missed else 0, TABLES[bench], log)

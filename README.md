@@ -156,9 +156,8 @@ operating point solved and judged in the same run (pllsim/operating_point.py).
 
 Still missed and listed in `signoff/pending`: the pump's up/down mismatch at code 20 at the
 passive_low crossing (5.09%, where the bias current follows 1/rscale, against 4.15% at the ceiling
-code 17 that the trim may choose there), and one logic bench case, gap_100ns_search, whose loop
-locks on the right band and code but shows 27 ps of edge error after lock against the bench's
-25 ps, because locked may rise anywhere inside the 37 ps window now that acquisition ends on it.
+code 17 that the trim may choose there). The logic bench case gap_100ns_search, a listed miss
+before the filter resistor trim, now passes (doc/notes/logic.md).
 
 Integer N = 16 is the specified mode. The modes beyond it (integer N 14 to 18, fractional N,
 spread spectrum and fast relock from standby) have their limits in `signoff/modes.limits.toml`, a

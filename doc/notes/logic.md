@@ -19,7 +19,8 @@ ctrl_registers, reset_sync, sync_bit, toggle_sync and group_counter, under the t
 | bus_wdata | 16 | in | write data |
 | bus_rdata | 16 | out | read data, registered, held until the next read |
 | band | 5 | out | capacitor bank code (a higher code is a slower ring) |
-| icp | 6 | out | pump code, 16 in the probe preset and the loop-gain step |
+| icp | 6 | out | pump code, 14 in the probe preset and the loop-gain step |
+| rstep | 3 | out | filter resistor step, R = 2.2 kΩ × 14 / (14 − rstep), 0 from reset through the loop-gain step |
 | bias_en | 1 | out | bias on, from the first step after reset |
 | pump_en | 1 | out | PFD and pump on, from acquisition |
 | force_up, force_dn | 1 | out | pump forced up or down with the filter floating, never both |
@@ -111,13 +112,33 @@ at or under 60 mV. With G = count_high − count_low over 64 cycles, I14 × R = 
 the ceiling is c × M ≤ 29.37 × G, which pump_trim holds in whole numbers as 4 × c × M ≤ 117 × G
 (59.7 mV). It
 sits near code 23 at tt, 17 at ss and 30 at ff with the schematic's pump (1.15, 1.27 and 1.12 µA a
-code). The code loaded is the lesser of the rounded code and the ceiling, and at least 1. Both
-searches run bit by bit in the first six cycles of the trim step, and the code is loaded on its last
-edge.
+code).
+
+The ceiling is the pump's headroom. Its five mirrors each sit over 1.2 kΩ × rscale, so the drop
+that the up source must hold below vdd − 0.2 V follows I × R as well. Where Kvco is low the code
+that holds the product lies above the ceiling, which happened at the hot crossing (ff, 0.665 V,
+125 °C), where the part locked at 4.9 MHz with code 17 against the 21 to 23 that M alone asked for.
+So the filter resistor has a trim of its own (doc/notes/filter.md). Three branches of 30.8, 15.4 and
+7.7 kΩ sit beside an always-on 4.4 kΩ, binary in conductance, and step s switches off the branches of
+its set bits, so R = 2.2 kΩ × 14 / (14 − s), from 1 to 2 times R0 in eight steps of 7.7% to 14%. The
+whole calibration, the count of M included, runs at step 0. The trim then takes the smallest step
+whose rounded code fits under the ceiling,
+
+2 × 1359 × (14 − s) ≤ (2 × ceiling + 1) × 14 × M,
+
+with step 7 where none does, and the code at that step, the largest c with c × 28 M ≤ 2 × 1359 ×
+(14 − s) + 14 M, so that c × 14 / (14 − s) is the nearest whole code to 1359 / M. At step 0 this
+is the rounding above, so a part whose code fits under its ceiling trims exactly as before. The
+ceiling stays one on I × R0, because the branches change only the filter. The code loaded is the
+lesser of that code and the ceiling, and at least 1. The ceiling is found bit by bit in the first
+six cycles of the trim step, the step in the seventh, and the code at that step in the next six, and
+both are loaded on the step's last edge. The loop-gain step's probe preset puts step 0 back, so a
+restart counts M on the specified filter again.
 
 The logic bench's loop model has 1 µA a code and the ring bench's tuning tables, whose gain at the
 band picked is lower than 7.73 GHz/V, so its rounded codes lie above the ceiling at all three
-corners and its codes differ from the schematic's.
+corners. It therefore takes resistor steps 5, 4 and 6 at tt, ss and ff, and its codes differ from
+the schematic's.
 
 ## Calibration check
 
@@ -198,9 +219,9 @@ at start-up leaves loss clear.
 | Address | Name | Bits | Access |
 |---|---|---|---|
 | 0 | CONTROL | 0 restart (write 1, reads 0), 1 manual | read, write |
-| 1 | MANUAL | 4:0 band, 13:8 pump code | read, write |
+| 1 | MANUAL | 4:0 band, 7:5 resistor step, 13:8 pump code | read, write |
 | 2 | STATUS | 0 locked, 1 loss (write 1 to clear), 2 cal_error, 3 busy, 4 ref_fault, 11:8 sequencer step | read |
-| 3 | TRIM | 4:0 band, 13:8 pump code, as driven | read |
+| 3 | TRIM | 4:0 band, 7:5 resistor step, 13:8 pump code, as driven | read |
 | 4 | GAIN_LOW | 11:0 count at mid − 0.05 V over 64 cycles | read |
 | 5 | GAIN_HIGH | 11:0 count at mid + 0.05 V over 64 cycles | read |
 | 6 | LOOP_GAIN | 15:0 M, signed, sign-extended from 12 bits | read |
@@ -211,7 +232,7 @@ search, 4 neighbour, 5 gain low, 6 gain high, 7 probe preset, 8 loop gain, 9 tri
 track and 12 parked. The register block is held by the reset synchronizer, so the bus answers from
 the third reference edge after rst_n rises. A restart returns the sequencer to the bias step from
 any step. With manual set, the sequencer goes from the preset straight to acquisition with the
-manual band and pump code, so it skips the search, the trim and the calibration check. Manual mode
+manual band, resistor step and pump code, so it skips the search, the trim and the calibration check. Manual mode
 is typically entered with one write of 3 to control.
 
 ## Clock crossings
@@ -263,15 +284,16 @@ The code must then lie between the codes of M at the ends of its budget, with G 
 
 | Case | Setting | Result |
 |---|---|---|
-| lock_tt, lock_ss, lock_ff | each corner's tables | lock in 3.63, 3.47, 3.72 µs, bands 14, 2, 31, codes 27, 22, 30 (all the ceiling), M 33, 45, 27 |
+| lock_tt, lock_ss, lock_ff | each corner's tables | lock in 3.88, 3.51, 3.34 µs, bands 14, 2, 31, codes 26, 22, 29 at resistor steps 5, 4 and 6 (the rounded codes at step 0 lie above the ceiling), M 33, 45, 27 |
 | band_00000 | tables scaled so that code 0 runs at 4.0 GHz at mid | band 0, lock in 3.60 µs |
 | band_11111 | code 31 at 4.0 GHz at mid | band 31, lock in 3.62 µs |
 | beyond_00000 | top of band 0's range one band step below 4.0 GHz | cal_error |
 | beyond_11111 | bottom of band 31's range one band step above 4.0 GHz | cal_error |
-| trim_ceiling | every band's tuning cut to 0.7 of tt's | code 28, the ceiling (M 24, rounded 57) |
-| trim_rounded | every band's tuning doubled | code 20, the rounded code, under the ceiling (M 67) |
-| pump_up_weak | up current 0.8 and down current 1.2 times the code's | M 37, code 24, lock in 3.88 µs |
-| pump_down_weak | up current 1.2 and down current 0.8 times the code's | M 31, code 29, lock in 3.61 µs, inside the bench's budget |
+| trim_ceiling | every band's tuning cut to 0.9 of tt's | the rounded code at step 0 above the ceiling, step 6 brings code 26 under it (M 30) |
+| trim_ceiling_last_step | every band's tuning cut to 0.6 of tt's | the rounded code lies above the ceiling even at step 7, so step 7 with code 26, the ceiling (M 21) |
+| trim_rounded | every band's tuning doubled | code 20 at step 0, the rounded code, under the ceiling (M 67) |
+| pump_up_weak | up current 0.8 and down current 1.2 times the code's | M 37, code 24 at step 5, lock in 3.91 µs |
+| pump_down_weak | up current 1.2 and down current 0.8 times the code's | M 31, code 28 at step 5, lock in 3.81 µs, inside the bench's budget |
 | flat_gain | every band's tuning cut to 5%, 4.0 GHz between codes 14 and 15 | cal_error |
 | reversed_gain | frequency falling with vctrl | cal_error (M −38) |
 | search_ends_at_31 | code 31 3% fast at mid, so every trial keeps its bit | band 31 through the neighbour step |
@@ -281,21 +303,22 @@ The code must then lie between the codes of M at the ends of its budget, with G 
 | loss_rule | phase_ok forced low in 3, then 4 of 8 cycles | stays locked, then drops and sets loss |
 | reset_in_search | rst_n low at cycle 100 of calibration | restarts from the bias step, lock in 3.50 µs |
 | register_restart | restart written in lock | restarts, lock in 3.41 µs, loss stays clear |
-| manual_mode | band and pump code written, search skipped | lock in 0.81 µs |
-| gap_40ns, gap_100ns and gap_2000ns in search, gain_low, gain_high and loop_gain | reference stopped low from step cycle 82, 240, 324 or 500 | lock on the right band and code, 1 fault (2 for 2 µs in the forced windows); gap_100ns_search is a listed miss |
+| manual_mode | band, resistor step and pump code written, search skipped | lock in 1.04 µs |
+| gap_40ns, gap_100ns and gap_2000ns in search, gain_low, gain_high and loop_gain | reference stopped low from step cycle 82, 240, 324 or 500 | lock on the right band and code, 1 fault (2 for 2 µs in the forced windows) |
 | gap_every_2us | 40 ns gaps every 2 µs from reset release | cal_error with ref_fault, 4 faults |
 | late_reference | reference starts 300 ns after reset release, ring running | lock in 3.92 µs, loss clear, no fault |
 | no_phase_ok | phase_ok never high | cal_error at the acquisition time-out |
 
-The gap cases lock in 3.74 to 4.29 µs after 40 and 100 ns gaps and 5.67 to 6.21 µs after 2 µs gaps,
-counted from reset release. One case misses. In gap_100ns_search the band and code are right and
-locked rises, but the edge error reaches 27 ps in the 100 cycles after it, against the bench's 25 ps.
-Locked rises once phase_ok has held for 32 cycles, which allows any error inside the 37 ps window, and
-acquisition now ends on it, so the check after lock sees the end of the settling. The case stays in
-as a listed miss (benches/logic.py, LISTED_MISSES), which prints as a miss with its reason and stands
-in signoff/pending, and the bench reports failures = 0 and listed_misses = 1 of 36 cases. The figures
-are from `signoff sim signoff/pll.toml logic --out build/m_logic2`, the behavioural loop model with
-the RTL at the probe code 14. A separate testbench (benches/logic/tb_reset.sv) holds every
+The gap cases lock in 3.89 to 4.52 µs after 40 and 100 ns gaps and 5.90 to 6.44 µs after 2 µs gaps,
+counted from reset release. Every case passes, and the bench reports failures = 0 and listed_misses
+= 0 of 37 cases. The figures are from `signoff sim signoff/pll.toml logic --out build/logic1`, the
+behavioural loop model with the RTL of the resistor trim. Before the trim, gap_100ns_search was a
+listed miss. Its band and code were right and locked rose, but the edge error reached 27 ps in the
+100 cycles after lock against the bench's 25 ps, because locked may rise anywhere inside the 37 ps
+window. With the model's 1 µA a code the code sat at the ceiling, about a fifth under the aim. Now
+the resistor step brings the loop gain to the aim, the loop settles faster, and the same case keeps
+its error under 25 ps, so it is no longer listed. The mechanism for listed misses stays in
+benches/logic.py (LISTED_MISSES, empty now). A separate testbench (benches/logic/tb_reset.sv) holds every
 input at a known value with rst_n low and counts unknown output bits, first with both clocks still
 and then running. It finds none.
 

@@ -414,6 +414,11 @@ noise, keep the cells as drawn. So does the offset bench as a whole, whose codes
 compared with its seeds, and the analog operating point that it shares with the noise budget
 (pllsim.loop.analog_operating_point takes the drawn cells unless a deck asks).
 
+Only transistor lines inside a subcircuit are merged, and only those that end on their own line and
+carry no multiplier of their own. The merged instance keeps the first one's name and place, and the
+instances that it stands for are gone from the merged netlist, so a deck that alters them must take
+the netlist as drawn.
+
 tests/test_netlist.py merges three parallel transistors in a made-up cell and runs both netlists in
 ngspice: the load voltage and the supply current agree within 1e-6 of their largest value, and a
 merge that dropped one instance fails. On 60 ns of the tt settling deck of the two-core CI run of 0bbd138 (a
