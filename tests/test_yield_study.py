@@ -128,3 +128,17 @@ def test_correlation_known_answers_and_garbled_input():
     for xs, ys in (([1, 2], [1, 2]), ([1, 2, 3], [1, 2]), ([1, 1, 1], [1, 2, 3])):
         with pytest.raises(yield_study.YieldError):
             yield_study.correlation(xs, ys)
+
+
+def test_a_study_of_the_model_bench_alone_says_so(tmp_path):
+    for corner in yield_study.PLACES["model"]:
+        write_case(tmp_path, "model", corner, 0, TABLES["model"])
+    results, _ = yield_study.collect(tmp_path, ("model",))
+    text = yield_study.document(results, ["abc1234"], "make yield")
+    assert "did not include the cp, offset, buffer benches" in text
+    assert "| model | closed-loop bandwidth (MHz) | passive_high | 2 | 6.5 |" in text
+    assert "| cp |" not in text
+    with pytest.raises(yield_study.YieldError):
+        yield_study.collect(tmp_path)
+    assert yield_study.main([str(tmp_path), "--out", str(tmp_path / "a.md"), "--plot", str(tmp_path / "a.png"),
+                             "--benches", "cp"]) == 1

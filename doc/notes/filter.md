@@ -1,10 +1,10 @@
 # Loop filter resistor trim
 
-The proposal of a filter-resistor trim chosen by the pump trim (the hot crossing, where the pump's
-ceiling stops the code at 16 to 17) needs a filter whose zero resistor the logic can raise. This note
-covers the analog block alone: the cell, its measurement and its rows. The trim's logic (pump_trim
-picking the step) is not built yet, so every instance ties the bits to vss, which is step 0, the
-specified 2.2 kΩ filter.
+The loop filter's zero resistor has a trim of three bits, so that the pump trim can raise the loop
+gain where the pump's ceiling on I × R0 stops the code (the hot crossing, where Kvco falls to about
+5.4 GHz/V). The logic picks the step (doc/notes/logic.md, Pump code). Calibration counts M at step 0,
+and every bench that runs the filter at a fixed point drives the step that the trim chose there. At
+step 0 it is the specified 2.2 kΩ filter.
 
 ## Design
 
@@ -158,9 +158,7 @@ behavioural block at rscale 0.8 and 1.2 (error under 1e-4%), on that block with 
 doubled (100%), and on the cell at tt (both rows met). tests/test_loop_model.py now checks the cell's
 four resistors against the law and against the behavioural blocks' values, bit by bit.
 
-## Not done
+## Not run
 
-The pump_trim logic, its registers and the bits' wiring from pll_ctrl are not built. pll's pins
-rstep0 to rstep2 are tied to vss in every deck. The loop, model and offset benches were not rerun
-(the brief asked for the ring-free part only), nor were the wire-load study and make yield. The logic
-bench's analog model (benches/logic/pll_analog_model.sv) keeps a fixed 2.2 kΩ × rscale, which is step 0.
+The offset bench and the wire-load study were not rerun on the new cell. The offset bench holds its
+filter at step 0, which is the step that the trim chooses at every CI corner for the nominal part.

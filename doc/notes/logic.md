@@ -455,3 +455,39 @@ stronger and R and C at 0.8. The model bench gave 5.88 to 7.21 MHz at tt, 6.46 t
 --corner tt`, and likewise at ss and ff), all inside the 4 to 10 MHz of the specification. At
 passive_low it gave 5.20 to 6.25 MHz, below the range above, because the search picked band 9 there
 (6.26 GHz/V at lock) and the ceiling held the code at 18.
+
+### With the resistor trim
+
+The resistor trim removes the ceiling term from the budget wherever one of its eight steps brings
+the code under the ceiling. The step's own error is that of the branch network, at most 0.38% of R
+over every step, level, corner and crossing (doc/notes/filter.md), and its quantisation adds nothing,
+since the code is rounded at the chosen step. Every other term above stands. The table gives the
+model bench's nominal part on the RTL of the resistor trim, one `signoff sim signoff/pll.toml model`
+a column (`--out build/m_tt` and so on, commit 31cd6bc with the loop and model benches' step plumbing
+of the next commit).
+
+| | tt | ss | ff | cold | hot | passive_low |
+|---|---|---|---|---|---|---|
+| band, code, resistor step | 14, 22, 0 | 2, 17, 0 | 31, 28, 0 | 3, 19, 0 | 22, 16, 4 | 9, 17, 2 |
+| M, ceiling | 61, 23 | 76, 18 | 50, 30 | 70, 28 | 63, 16 | 69, 17 |
+| Kvco at lock (GHz/V) | 7.73 | 8.34 | 9.05 | 12.01 | 5.38 | 6.27 |
+| Bandwidth (MHz), phase margin (degrees) | 6.31, 63.7 | 7.12, 63.3 | 7.56, 61.2 | 6.63, 63.8 | 6.03, 62.9 | 6.35, 61.7 |
+| Before the resistor trim | same | same | same | same | 4.90, 56.6 (code 17) | 5.62 (code 17) |
+| Over 20 seeds (MHz), least phase margin | 5.56 to 6.97, 63.4 | 6.94 to 8.26, 62.1 | 6.64 to 8.74, 60.3 | 5.71 to 7.44, 63.0 | 5.09 to 7.00, 61.4 | 5.84 to 7.27, 61.0 |
+| Kvco may fall to | 0.47 | 0.48 | 0.45 | 0.34 | 0.65 | 0.56 |
+| The same at N = 18 | 0.53 | 0.54 | 0.50 | 0.38 | 0.74 | 0.63 |
+
+At the three corners and the cold crossing the code fits under the ceiling at step 0, so those parts
+trim exactly as before. At the hot crossing the part now takes step 4 (R × 1.4) with code 16, and
+its bandwidth rises from 4.90 to 6.03 MHz with 62.9 degrees, because the larger R also moves the
+filter's zero down towards the loop's crossover. Its 20 seeds take steps 3 and 4.
+
+The last two rows say how far Kvco may fall, as a share of today's at each place, before the aim is
+lost. The aim holds while the code at step 7 (R × 2) fits under the ceiling, 1359 / (2 M) ≤ ceiling
++ 1/2. The ceiling is I14 × R0 in whole codes, so it does not move with Kvco, and M does, so Kvco may
+fall to 1359 / ((2 × ceiling + 1) × M) of today's. An aim that holds 18/16 of the loop gain at N = 18
+takes 16/18 of that room. The hot crossing has the least. There the trim holds the aim at N = 18
+down to 0.74 of today's Kvco, so a current-set ring (about 0.57 to 0.6 of today's Kvco, the plan's
+section on supply rejection) would leave the hot crossing about a fifth under the aim at N = 18 unless
+the trim's range grows once more (a fourth resistor bit, or a pump with more headroom). The passive_high
+crossing was run in the yield run only (doc/notes/yield.md).
