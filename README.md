@@ -58,11 +58,11 @@ bias, preset and lock window benches among them.
 | Band and pump code of the loop bench's calibration | | 14, 23 | 2, 17 | 31, 28 | | loop, calibration | schematic, code from pllsim/trim.py |
 | Band, pump code and loop-gain count M that the logic chose and read | | 14, 22, 61 | 2, 17, 76 | 31, 28, 50 | | model | model with the RTL |
 | The logic raises locked in the model (own row) | 1 | 1 | 1 | 1 | met | model | model with the RTL |
-| Lock time from reset release (µs) | at most 5 | 3.571 | 3.523 | 3.431 | +27.4% (crossing hot, af58b9b) | model | model with the RTL |
-| Closed-loop bandwidth (MHz) | 4 to 10 | 6.31 | 7.12 | 7.56 | +22.5% (crossing hot, af58b9b) | model | model, linear loop from simulated band, code, lock voltage and pump current |
-| Phase margin (degrees) | at least 50 | 63.7 | 63.3 | 61.2 | +13.2% (crossing hot, af58b9b) | model | model, linear loop from simulated values |
-| Bandwidth over 20 mismatch seeds, each trimmed (MHz) | 4 to 10 (own rows) | 5.56 to 6.97 | 6.46 to 8.27 | 6.64 to 8.74 | +7.3% (crossing hot, af58b9b) | model | model, pump currents from the schematic |
-| Least phase margin over 20 seeds (degrees) | at least 50 (own row) | 63.4 | 62.2 | 60.3 | +8.7% (crossing hot, af58b9b) | model | model, pump currents from the schematic |
+| Lock time from reset release (µs) | at most 5 | 3.571 | 3.499 | 3.431 | +27.1% (crossing cold, bf98ed7) | model | model with the RTL |
+| Closed-loop bandwidth (MHz) | 4 to 10 | 6.31 | 7.12 | 7.56 | +24.4% (ff, bf98ed7); 6.03 at the hot crossing | model | model, linear loop from simulated band, code, resistor step, lock voltage and pump current |
+| Phase margin (degrees) | at least 50 | 63.7 | 63.3 | 61.2 | +22.4% (ff, bf98ed7) | model | model, linear loop from simulated values |
+| Bandwidth over 20 mismatch seeds, each trimmed (MHz) | 4 to 10 (own rows) | 5.56 to 6.97 | 6.94 to 8.26 | 6.64 to 8.74 | +12.6% (ff, bf98ed7); 5.09 at the hot crossing | model | model, pump currents from the schematic |
+| Least phase margin over 20 seeds (degrees) | at least 50 (own row) | 63.4 | 62.1 | 60.3 | +20.6% (ff, bf98ed7) | model | model, pump currents from the schematic |
 | Random jitter, 1 to 100 MHz (ps rms, estimate) | at most 4 at tt | 1.35 | | | +66.3% (tt, this run) | model, noise budget | schematic device noise (ring by impulse sensitivity) through the linear loop, reference path by hand |
 | The same with the ring's white part from the transient-noise run (ps rms, estimate) | | 1.37 | | | | model, noise budget and transient-noise check | as above, ring white part from a seeded transient of the schematic ring |
 | Ring white phase noise, transient-noise run against the estimate | 0.5 to 2 at tt (own row) | 1.14 | | | +43.0% (tt, this run) | model, transient-noise check | schematic, both estimates |
@@ -77,7 +77,8 @@ bias, preset and lock window benches among them.
 | Pump up/down spread over 20 seeds, sigma (%) | at most 10 (own row) | 5.58 | 3.89 | 7.19 | +25.9% (crossing passive_high, ae026e8) | cp | schematic |
 | Lock window threshold, divider leading and lagging (ps) | 10 in, 50 out (own rows) | 37, 36 | 41, 40 | 35, 34 | met | lock_window | schematic |
 | Preset settling error after 16 cycles (%) | at most 0.2 (own row) | 0.0011 | 0.056 | 3.7e-05 | +64.6% (crossing cold, 948b627) | preset | schematic |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 36, 0 (one listed miss) | | | +500% (tt, this run) | logic | RTL in Icarus |
+| Filter resistor error over its eight steps, and leakage of its off branches into C1 (%, nA) | at most 0.5, at most 1 (own rows) | 0.23, 0.44 | 0.25, 0.28 | 0.22, 0.77 | +22.7% (ff, e72d7d5) | preset | schematic |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 37, 0 | | | +517% (tt, 31cd6bc) | logic | RTL in Icarus |
 | Logic setup slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.049, 0.294 | | | met | flow | routed layout of the logic |
 | Logic hold slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.039, 0.024 | | | met | flow | routed layout of the logic |
 | Logic setup and hold slack of the synthesised netlist, slow and fast corners, 5% derate, ideal clocks (ns) | at least 0 (own rows) | 0.037, 0.282; 0.035, 0.029 | | | met | synth_timing | synthesised logic, no wires |
@@ -133,14 +134,22 @@ floating while the logic forces the pump through the PFD's force inputs: down fo
 cycles, then up, down, up, down and up for 64 each. The div4 edges of the second, third, fifth and
 sixth windows are counted with the sign of their direction, so the count M (about 50 to 80) reads
 the step through R and the capacitors' ramp cancels. The code is round(1359 / M), the one that holds
-Kvco × I × R at 4.338e8 Hz (6.4 MHz at tt), under a ceiling that holds I × R to 60 mV at each
-corner, and acquisition then ends on the lock detector with a time-out of 384 cycles. Each mismatch
-seed trims its own code in the model bench, so the bandwidth over the seeds stays within 5.6 to 8.8
-MHz at the three corners and 4.3 to 7.6 MHz at the four crossings. A reference fault (the
+Kvco × I × R at 4.338e8 Hz (6.4 MHz at tt), under a ceiling that holds I × R0 to 60 mV, the pump's
+headroom. Where that ceiling binds, the filter resistor takes the smallest of eight steps (R0 × 14 /
+(14 − s), up to twice R0) whose rounded code fits under it (doc/notes/filter.md). At the three
+corners and the cold crossing the nominal part stays at step 0. At the hot crossing (Kvco 5.4 GHz/V
+at lock) it takes step 4 with code 16 and locks at 6.03 MHz and 62.9 degrees, against 4.90 MHz and
+56.6 degrees at code 17 before, and at passive_low step 2 with 6.35 MHz (model bench, one run a
+crossing at bf98ed7). Acquisition then ends on the lock detector with a time-out of 384 cycles. Each
+mismatch seed trims its own code and step in the model bench. Over seeds 1 to 200 the bandwidth's
+mean ± 3 sigma lies inside 4.5 to 9 MHz at tt, ss and the four crossings (4.55 to 7.46 MHz at the
+hot crossing), but not at ff, where it reaches 9.59 MHz and seed 144 trims to 10.11 MHz, because the
+count's windows drift with the pump's up/down difference onto the flatter part of the ring's curve
+(doc/notes/yield.md, doc/notes/logic.md). A reference fault (the
 watchdog, or a period check of the div4 cycles in each two reference cycles, which finds a 40 ns gap)
 repeats the count step that saw it, and the fourth fault parks the loop with cal_error and the
-ref_fault bit. The registers add the loop-gain count M and the fault count with the ceiling (the
-register table is in doc/notes/logic.md and the datasheet).
+ref_fault bit. The registers add the loop-gain count M, the resistor step and the fault count with
+the ceiling (the register table is in doc/notes/logic.md and the datasheet).
 
 The bias and pump are built for the specified 10 mV sigma of threshold mismatch on every device. The
 bias runs at K = 64 with degenerated mirrors, the code legs are unit instances on a degenerated
