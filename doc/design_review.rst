@@ -569,3 +569,66 @@ in the README.
        bench, keep the cells as drawn. The loop bench's CPU fell by 52 to 56%.
      - tests/test_netlist.py (ngspice on both netlists); loop bench at three corners
        (doc/notes/loop.md).
+
+Filter resistor trim
+--------------------
+
+The resistor trim was read before its circuit work by one reviewer with no part in it, who had the
+specification, the plan's sections on the loop, the yield study and supply rejection, the trim's
+notes and logic, and a page on the change. The reviewer ran pump_trim alone in Icarus over 274,298
+trims (M from 1 to 2047, G from 1 to 400 in steps of 3) against a model of its rules, with no
+mismatch, and worked the loop with the project's linear model. Nothing analog was simulated in the
+review. With today's ring every corner and crossing stays at 6.0 to 7.7 MHz and at least 61.2
+degrees at N = 16 and N = 18, the jitter at tt at N = 18 reads about 1.40 ps, and the reference spur
+at ss moves by 0.02 dB. Note that the ceiling binds, and the step is chosen, by the gain count G
+alone (the ceiling binds where G < 46.5 × N / 16), since M cancels between the ceiling and the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R1
+     - A ring whose edges are set by a current (Kvco about 0.57 of today's) needs 2.37 times the
+       loop gain at the hot crossing at N = 16 and 2.67 at N = 18, and 2.14 and 2.41 at
+       passive_low. At step 7 (R × 2) the hot crossing reads 5.12 and 4.54 MHz, about 3.6 MHz at
+       mean - 3 sigma at N = 18.
+     - High if that ring is chosen
+     - Not fixed, because the ring stays voltage-set for now. doc/notes/logic.md gives how far Kvco
+       may fall at each corner and crossing before the aim is lost (0.65 of today's at the hot
+       crossing, 0.74 at N = 18). A wider range (an always-in part of 6.6 kΩ, R0 × 10.5 / (10.5 -
+       s), or a fourth bit) waits for the choice of the supply rejection.
+     - Model bench at the hot crossing over 200 seeds (doc/notes/yield.md).
+   * - R2
+     - At ss, step 7 with N = 18 and a current-set ring gives 55.6 degrees, about 52.9 degrees at
+       mean - 3 sigma, under the 55 degree aim (the specification's 50 still holds).
+     - Medium, with R1
+     - Not fixed. Switching a part of C2 with the same bits would hold R × C2. With today's ring
+       ss stays at step 0 or 1 (62.0 degrees or more over 200 seeds).
+     - Model bench at ss over 200 seeds.
+   * - R3
+     - The reviewer read the working tree while the ports were being carried through: the model's
+       calibration deck called the behavioural filter with seven nodes while it still had three,
+       and a test read a constant that had moved. At ss, G = 47 sits 1.2% above the ceiling's
+       threshold, so a part at G = 46 trims to step 1, and a transistor run at step 0 would then
+       differ from the model.
+     - High for CI
+     - Every filter instance takes the new ports, and the loop bench's transistor runs and the
+       model's step run take the step that the trim chose there.
+     - Unit tests (tests/test_loop_model.py, test_trim.py, test_preset.py); loop and model benches.
+   * - R4
+     - A restart does not put step 0 out at once. rstep keeps the old step until the probe preset,
+       and the trim register reads it until then.
+     - Low
+     - None needed. The holds force both filter nodes until the probe preset, and M is counted at
+       step 0. doc/notes/logic.md says when step 0 returns.
+     - Logic bench register_restart.
+
+Not checked in the review: lock time with the lower zero (the model bench reads 3.54 µs at the hot
+crossing), the seeds' spread at the crossings (since run, doc/notes/yield.md), the fractional mode's
+third pole, keeping the step through standby, and the timing slack of the wider compares (the flow
+bench in CI times them).
