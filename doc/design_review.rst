@@ -608,7 +608,7 @@ alone (the ceiling binds where G < 46.5 × N / 16), since M cancels between the 
        mean - 3 sigma, under the 55 degree aim (the specification's 50 still holds).
      - Medium, with R1
      - Not fixed. Switching a part of C2 with the same bits would hold R × C2. With today's ring
-       ss stays at step 0 or 1 (62.0 degrees or more over 200 seeds).
+       ss stays at step 0 or 1 (61.6 degrees or more over 200 seeds).
      - Model bench at ss over 200 seeds.
    * - R3
      - The reviewer read the working tree while the ports were being carried through: the model's
