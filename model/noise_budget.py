@@ -20,17 +20,24 @@ OFFSETS_HZ = np.logspace(5, 9, 41)
 BOLTZMANN = 1.380649e-23
 
 # ring kicks
-KICK_CHARGE = 2e-15
+# At 2 fC a repeat on the steep side of the sensitivity read 8% short of its partners and at 4 fC 12%,
+# against 4% at 1 fC, where the smallest kick that the check compares still moves the phase by
+# some 50 fs against a fit residual of 1.3 fs.
+KICK_CHARGE = 1e-15
 KICK_HALF_WIDTH = 1e-12
 # Against a 1 ps step, 1.5 ps reads the pooled sensitivity's rms within 0.01% and its mean within
 # 0.2%, and the ring's white and flicker parts within 0.01%, for two thirds of the CPU.
 RING_STEP = 1.5e-12
 SETTLE_CYCLES = 10
-KICK_SPACING = 4
+# Once the edge fit takes out the divider's alternation, a kick's shift is settled one cycle after it,
+# so three cycles a kick leave a cycle of settled edges past the two that are skipped.
+KICK_SPACING = 3
 KICK_SKIP = 2
 PHASES_PER_NODE = 6
 # (node, phase slot) of the kicks repeated at twice the charge, to check that the shift is linear
 REPEATS = ((0, 1), (1, 3), (2, 5), (3, 0), (4, 2), (5, 4))
+# farthest that a repeat's partners may lie from its phase, in periods
+PARTNER_SPAN = 0.5 / (7 * PHASES_PER_NODE)
 
 # ring bias points, a number prime to the seven nodes so every node is sampled at other phases
 BIAS_POINTS = 24
@@ -61,6 +68,7 @@ class Kick:
     node: int
     time: float
     charge: float
+    pooled: bool = True
 
 
 @dataclass
@@ -143,19 +151,22 @@ def dbc(phase_noise):
 # ring impulse sensitivity
 
 def kick_plan(start):
-    """Kick times and charges: six phases a node, then the repeats at twice the charge.
+    """Kick times and charges: six phases a node, then each repeat at twice the charge between two
+    single kicks of its own node and phase, which stay out of the pooled sensitivity.
 
-    Every kick is 4 nominal cycles after the last and its node's phase steps by 1/42 of a period
+    Every kick is 3 nominal cycles after the last and its node's phase steps by 1/42 of a period
     between kicks, so the pooled sensitivity is sampled on an even grid of phases.
     """
     lag = -ring.INTENDED_LAG
-    plan = [(node, slot, KICK_CHARGE) for slot in range(PHASES_PER_NODE) for node in range(7)]
-    plan += [(node, slot, 2 * KICK_CHARGE) for node, slot in REPEATS]
+    plan = [(node, slot, KICK_CHARGE, True) for slot in range(PHASES_PER_NODE) for node in range(7)]
+    for node, slot in REPEATS:
+        plan += [(node, slot, KICK_CHARGE, False), (node, slot, 2 * KICK_CHARGE, False),
+                 (node, slot, KICK_CHARGE, False)]
     kicks = []
-    for index, (node, slot, charge) in enumerate(plan):
+    for index, (node, slot, charge, pooled) in enumerate(plan):
         phase = (slot * 7 + node) / (7 * PHASES_PER_NODE) - node * lag
         cycle = SETTLE_CYCLES + index * KICK_SPACING
-        kicks.append(Kick(node, start + (cycle + phase % 1.0) * PERIOD, charge))
+        kicks.append(Kick(node, start + (cycle + phase % 1.0) * PERIOD, charge, pooled))
     return kicks
 
 
@@ -201,8 +212,9 @@ def phase_steps(edges, kick_times, skip, guard):
 
     edges holds one increasing array of crossing times for each kind of edge (a node and a
     direction). Crossings from `guard` before a kick to `skip` after it are left out, because the
-    ring is still settling there. Returns the steps (positive when later edges come late), the
-    period, the time of each kind's first edge, the shift of every window and the rms residual.
+    ring is still settling there. Each kind also has its own offset on alternate cycles.
+    Returns the steps (positive when later edges come late), the period, the time of each kind's
+    first edge, the shift of every window and the rms residual.
     """
     kick_times = np.asarray(kick_times, dtype=float)
     if kick_times.size == 0 or np.any(np.diff(kick_times) <= 0):
@@ -210,14 +222,20 @@ def phase_steps(edges, kick_times, skip, guard):
     rows, times = [], []
     kinds = len(edges)
     windows = kick_times.size + 1
+    spacings = []
     for kind, crossings in enumerate(edges):
         crossings = np.asarray(crossings, dtype=float)
         if crossings.size < 3 or np.any(np.diff(crossings) <= 0):
             raise SimulationError(f"edge kind {kind} has too few or unordered crossings")
+        spacings.append(np.median(np.diff(crossings)))
+    if max(spacings) > 1.2 * min(spacings):
+        raise SimulationError(f"edge kinds repeat every {min(spacings):.4g} to {max(spacings):.4g} s")
+    for kind, crossings in enumerate(edges):
+        crossings = np.asarray(crossings, dtype=float)
 
         # A kick close to an edge can make its node cross twice, so cycles are counted from the
         # first edge and those crossings fall in the part that is left out.
-        counts = np.round((crossings - crossings[0]) / np.median(np.diff(crossings))).astype(int)
+        counts = np.round((crossings - crossings[0]) / spacings[kind]).astype(int)
         window = np.searchsorted(kick_times, crossings, side="right")
         since = crossings - np.where(window > 0, kick_times[np.maximum(window - 1, 0)], -np.inf)
         until = np.where(window < kick_times.size, kick_times[np.minimum(window, kick_times.size - 1)],
@@ -225,25 +243,32 @@ def phase_steps(edges, kick_times, skip, guard):
         keep = (since > skip) & (until > guard)
         if np.unique(counts[keep]).size != np.count_nonzero(keep):
             raise SimulationError(f"edge kind {kind} skips or repeats a cycle away from the kicks")
+        if np.unique(counts[keep] % 2).size < 2:
+            raise SimulationError(f"edge kind {kind} keeps edges of one cycle parity only")
+
+        # The divider loads its tap differently on alternate cycles, which moves every kind's edges
+        # by a few fs either way. Left out of the fit, it reached each window's shift through the
+        # parity mix of its edges and moved single kicks by up to 8 fs.
         for index, (time, where) in enumerate(zip(crossings, window)):
             if keep[index]:
-                row = np.zeros(kinds + 1 + windows - 1)
+                row = np.zeros(2 * kinds + 1 + windows - 1)
                 row[kind] = 1.0
-                row[kinds] = counts[index]
+                row[kinds + kind] = 0.5 if counts[index] % 2 else -0.5
+                row[2 * kinds] = counts[index]
                 if where > 0:
-                    row[kinds + where] = 1.0
+                    row[2 * kinds + where] = 1.0
                 rows.append(row)
                 times.append(time)
     matrix = np.array(rows)
     if matrix.size == 0:
         raise SimulationError("no edges are left to fit the phase")
-    used = np.count_nonzero(matrix[:, kinds + 1:], axis=0)
+    used = np.count_nonzero(matrix[:, 2 * kinds + 1:], axis=0)
     if np.any(used == 0):
         raise SimulationError(f"{np.count_nonzero(used == 0)} windows between kicks hold no settled edge")
     solution, *_ = np.linalg.lstsq(matrix, np.array(times), rcond=None)
     firsts = solution[:kinds]
-    period = solution[kinds]
-    shifts = np.concatenate([[0.0], solution[kinds + 1:]])
+    period = solution[2 * kinds]
+    shifts = np.concatenate([[0.0], solution[2 * kinds + 1:]])
     residual = np.array(times) - matrix @ solution
     return np.diff(shifts), period, firsts, shifts, float(np.sqrt(np.mean(residual ** 2)))
 
@@ -261,10 +286,11 @@ def node_edges(time, waves, vdd):
 
 
 def isf_from_steps(kicks, steps, period, rising_firsts, shifts):
-    """The single kicks' sensitivity in rad/C against the phase after their node's rising edge.
+    """The pooled kicks' sensitivity in rad/C against the phase after their node's rising edge.
 
     Its linearity is the repeat, among those where the sensitivity is not small, whose value lies
-    farthest from the single kicks' sensitivity at the same phase, as a ratio to it.
+    farthest from that of its two partners (the single kicks on either side of it) at its own
+    phase, as a ratio to it.
     """
     phases, values = [], []
     for index, (kick, step) in enumerate(zip(kicks, steps)):
@@ -273,17 +299,37 @@ def isf_from_steps(kicks, steps, period, rising_firsts, shifts):
         values.append(-2 * np.pi * step / period / kick.charge)
     phases = np.array(phases)
     values = np.array(values)
-    single = np.array([kick.charge == KICK_CHARGE for kick in kicks])
-    isf = Isf(phases[single], values[single], period, linearity=np.nan)
+    pooled = np.array([kick.pooled for kick in kicks])
+    if np.count_nonzero(pooled) < 2:
+        raise SimulationError("fewer than two kicks to pool into a sensitivity")
+    isf = Isf(phases[pooled], values[pooled], period, linearity=np.nan)
 
-    # The period drifts the repeats off their single kick's phase, so each repeat is compared with
-    # the sensitivity of the single kicks at its own phase.
+    # Each repeat is held against its own node's single kicks, because on its steep parts the
+    # pooled curve, which mixes nodes that are loaded differently, lay up to 6% from a node's own
+    # kicks at every charge. The period and the kicks move the partners up to about 0.005 of a
+    # period off the repeat's phase, so the two are interpolated to it.
     ratios = []
     largest = np.max(np.abs(isf.value))
-    for phase, value in zip(phases[~single], values[~single]):
-        expected = isf.at(phase)
+    for index, kick in enumerate(kicks):
+        if kick.pooled or kick.charge == KICK_CHARGE:
+            continue
+        partners = [index - 1, index + 1]
+        if (index == 0 or index + 1 >= len(kicks) or kick.charge != 2 * KICK_CHARGE
+                or any(kicks[other].pooled or kicks[other].node != kick.node or kicks[other].charge != KICK_CHARGE
+                       for other in partners)):
+            raise SimulationError(f"the repeated kick at {kick.time:.6g} s has no single kick of its own node "
+                                  "on either side")
+        offsets = np.array([(phases[other] - phases[index] + 0.5) % 1.0 - 0.5 for other in partners])
+        if np.any(np.abs(offsets) > PARTNER_SPAN):
+            raise SimulationError(f"the partners of the repeated kick at {kick.time:.6g} s lie "
+                                  f"{np.max(np.abs(offsets)):.4f} of a period from its phase")
+        low, high = values[partners]
+        if abs(offsets[1] - offsets[0]) < 1e-9:
+            expected = (low + high) / 2
+        else:
+            expected = low + (high - low) * (0 - offsets[0]) / (offsets[1] - offsets[0])
         if abs(expected) > 0.2 * largest:
-            ratios.append(value / expected)
+            ratios.append(values[index] / expected)
     if not ratios:
         raise SimulationError("no repeated kick landed where the sensitivity is large enough to compare")
     isf.linearity = float(max(ratios, key=lambda ratio: abs(ratio - 1)))

@@ -54,16 +54,23 @@ def isf_shape(phase):
     return 5e12 * np.sin(2 * np.pi * phase) + 1e12
 
 
-def synthetic_ring(period, gain=None):
-    """Edges of a seven-node ring whose kicks shift it by a known sensitivity, and those shifts."""
-    kicks = budget.kick_plan(0.0)
+def synthetic_ring(period, gain=None, node_gain=None, alternation=None, kicks=None):
+    """Edges of a seven-node ring whose kicks shift it by a known sensitivity, and those shifts.
+
+    gain scales single kicks by index and node_gain every kick of a node. alternation gives each
+    edge kind an offset of plus or minus half its value on alternate cycles.
+    """
+    kicks = kicks or budget.kick_plan(0.0)
     delays = (np.arange(7) * budget.ring.INTENDED_LAG) % 1.0
     rises = 10e-12 + delays * period
     gain = gain or {}
+    node_gain = node_gain or {}
+    alternation = np.zeros(14) if alternation is None else alternation
     shift, steps, phases = 0.0, [], []
     for index, kick in enumerate(kicks):
         phase = ((kick.time - rises[kick.node] - shift) / period) % 1.0
-        step = -isf_shape(phase) * kick.charge * period / (2 * np.pi) * gain.get(index, 1.0)
+        step = (-isf_shape(phase) * kick.charge * period / (2 * np.pi) * gain.get(index, 1.0)
+                * node_gain.get(kick.node, 1.0))
         phases.append(phase)
         steps.append(step)
         shift += step
@@ -74,7 +81,8 @@ def synthetic_ring(period, gain=None):
     for node in range(7):
         for half in (0.0, 0.5):
             base = rises[node] + (half + np.arange(cycles)) * period
-            edges.append(base + cumulative[np.searchsorted(kick_times, base)])
+            wobble = alternation[len(edges)] * np.where(np.arange(cycles) % 2, 0.5, -0.5)
+            edges.append(base + cumulative[np.searchsorted(kick_times, base)] + wobble)
     return kicks, edges, np.array(steps), np.array(phases), rises
 
 
@@ -95,11 +103,12 @@ def test_isf_samples_have_the_known_value_and_sign():
     found, fitted, firsts, shifts, _ = budget.phase_steps(
         edges, [kick.time for kick in kicks], 2 * period, 0.1 * period)
     isf = budget.isf_from_steps(kicks, found, fitted, firsts[0::2], shifts)
-    single = [kick.charge == budget.KICK_CHARGE for kick in kicks]
-    assert isf.phase == pytest.approx(phases[single], abs=1e-6)
+    pooled = [kick.pooled for kick in kicks]
+    assert isf.phase.size == 7 * budget.PHASES_PER_NODE
+    assert isf.phase == pytest.approx(phases[pooled], abs=1e-6)
     assert isf.value == pytest.approx(isf_shape(isf.phase), rel=1e-4, abs=1e8)
-    # the repeats fall between samples, where the sine is interpolated
-    assert isf.linearity == pytest.approx(1.0, abs=1e-2)
+    # each repeat lies between its partners, a few thousandths of a period away
+    assert isf.linearity == pytest.approx(1.0, abs=1e-3)
 
     # sqrt(a^2 / 2 + b^2) and b of a sin + b
     assert isf.rms() == pytest.approx(np.sqrt(5e12 ** 2 / 2 + 1e12 ** 2), rel=1e-2)
@@ -119,6 +128,84 @@ def test_linearity_reports_the_repeat_farthest_from_one(first, second):
         edges, [kick.time for kick in kicks], 2 * period, 0.1 * period)
     isf = budget.isf_from_steps(kicks, found, fitted, firsts[0::2], shifts)
     assert isf.linearity == pytest.approx(1.3, rel=1e-2)
+
+
+def test_phase_steps_take_out_each_kinds_alternation():
+    # the divider's few fs on alternate cycles, unequal over the kinds and of both signs
+    period = 249.9e-12
+    alternation = np.linspace(-16e-15, 9e-15, 14)
+    kicks, edges, steps, _, _ = synthetic_ring(period, alternation=alternation)
+    found, fitted, _, _, residual = budget.phase_steps(
+        edges, [kick.time for kick in kicks], 2 * period, 0.1 * period)
+    assert found == pytest.approx(steps, abs=1e-17)
+    assert fitted == pytest.approx(period, rel=1e-9)
+    assert residual < 1e-17
+
+
+def test_edges_of_one_parity_or_a_missing_half_raise():
+    period = 249.9e-12
+    kicks, edges, _, _, _ = synthetic_ring(period)
+    times = [kick.time for kick in kicks]
+
+    # every settled edge of one kind on even cycles only
+    crossings = edges[3]
+    since = crossings - np.array([max([time for time in times if time < edge], default=-1.0) for edge in crossings])
+    counts = np.arange(crossings.size)
+    garbled = list(edges)
+    garbled[3] = crossings[(counts % 2 == 0) | (since < 2 * period)]
+    with pytest.raises(SimulationError, match="parity"):
+        budget.phase_steps(garbled, times, 2 * period, 0.1 * period)
+
+    # one kind missing every other edge
+    garbled = list(edges)
+    garbled[5] = edges[5][::2]
+    with pytest.raises(SimulationError, match="repeat every"):
+        budget.phase_steps(garbled, times, 2 * period, 0.1 * period)
+
+
+def linearity_of(period, **ring_options):
+    kicks, edges, _, _, _ = synthetic_ring(period, **ring_options)
+    found, fitted, firsts, shifts, _ = budget.phase_steps(
+        edges, [kick.time for kick in kicks], 2 * period, 0.1 * period)
+    return budget.isf_from_steps(kicks, found, fitted, firsts[0::2], shifts)
+
+
+def test_linearity_holds_a_repeat_against_its_own_nodes_kicks():
+    # one node 20% less sensitive than the pool still reads linear
+    period = 249.9e-12
+    for node in range(6):
+        assert linearity_of(period, node_gain={node: 0.8}).linearity == pytest.approx(1.0, abs=1e-3)
+
+    # a repeat that moves the phase half as far as twice a single kick reads 0.5
+    kicks, _, _, phases, _ = synthetic_ring(period)
+    repeats = [index for index, kick in enumerate(kicks) if kick.charge > budget.KICK_CHARGE]
+    large = [index for index in repeats if abs(isf_shape(phases[index])) > 0.3 * 6e12]
+    assert linearity_of(period, gain={large[0]: 0.5}).linearity == pytest.approx(0.5, abs=2e-3)
+    assert linearity_of(period, gain={large[0]: 2.0}).linearity == pytest.approx(2.0, abs=4e-3)
+
+
+def test_a_repeat_without_its_partners_raises():
+    period = 249.9e-12
+    plan = budget.kick_plan(0.0)
+    repeat = next(index for index, kick in enumerate(plan) if kick.charge > budget.KICK_CHARGE)
+
+    # a partner dropped
+    kicks = plan[:repeat + 1] + plan[repeat + 2:]
+    with pytest.raises(SimulationError, match="either side"):
+        linearity_of(period, kicks=kicks)
+
+    # a partner on another node
+    kicks = list(plan)
+    kicks[repeat - 1] = budget.Kick((plan[repeat].node + 1) % 7, plan[repeat - 1].time, budget.KICK_CHARGE, False)
+    with pytest.raises(SimulationError, match="either side"):
+        linearity_of(period, kicks=kicks)
+
+    # partners a tenth of a period off the repeat's phase
+    kicks = list(plan)
+    for other in (repeat - 1, repeat + 1):
+        kicks[other] = budget.Kick(plan[other].node, plan[other].time + 0.1 * period, budget.KICK_CHARGE, False)
+    with pytest.raises(SimulationError, match="of a period from its phase"):
+        linearity_of(period, kicks=kicks)
 
 
 def test_a_window_without_settled_edges_raises():
