@@ -163,7 +163,7 @@ def run(corner):
             for name, value in noise.source_jitter_ps.items():
                 report(f"jitter_{name}_ps", value)
             for name in ("ring_free_white_1mhz_dbc", "ring_free_flicker_1mhz_dbc", "ring_free_jitter_ps",
-                         "isf_rms_rad_per_fc", "isf_mean_rad_per_fc", "pump_on_time_ps"):
+                         "isf_rms_rad_per_fc", "isf_mean_rad_per_fc", "kick_linearity", "pump_on_time_ps"):
                 report(name, noise.details[name])
             report("noise_budget_cpu_s", noise.cpu_s)
             noise_check(corner, folder / "noise_transient", calibration, noise, loop)
