@@ -25,8 +25,8 @@ BOLTZMANN = 1.380649e-23
 # some 50 fs against a fit residual of 1.3 fs.
 KICK_CHARGE = 1e-15
 KICK_HALF_WIDTH = 1e-12
-# Against a 1 ps step, 1.5 ps reads the pooled sensitivity's rms within 0.01% and its mean within
-# 0.2%, and the ring's white and flicker parts within 0.01%, for two thirds of the CPU.
+# Against a 1 ps step, 1.5 ps reads the pooled sensitivity's rms within 0.02% and its mean within 9%
+# (a fortieth of the rms) for less than half the CPU.
 RING_STEP = 1.5e-12
 SETTLE_CYCLES = 10
 # Once the edge fit takes out the divider's alternation, a kick's shift is settled one cycle after it,
@@ -247,7 +247,7 @@ def phase_steps(edges, kick_times, skip, guard):
             raise SimulationError(f"edge kind {kind} keeps edges of one cycle parity only")
 
         # The divider loads its tap differently on alternate cycles, which moves every kind's edges
-        # by a few fs either way. Left out of the fit, it reached each window's shift through the
+        # by up to 9 fs either way. Left out of the fit, it reached each window's shift through the
         # parity mix of its edges and moved single kicks by up to 8 fs.
         for index, (time, where) in enumerate(zip(crossings, window)):
             if keep[index]:

@@ -16,7 +16,7 @@ The kit's model cards set no flicker parameters, so every flicker figure below c
 
 Every transfer is computed by the linear loop from the band, code, lock voltage and pump current that the model bench simulates at the corner.
 
-**Ring.** One transient of the loaded ring (ring, first divider stage and out_buffer into 50 fF) at the band and lock voltage, at a 1.5 ps step, carries 48 kicks, each a triangular current pulse of 2 ps at a different phase of a different cycle, four cycles apart. 42 kicks of 2 fC cover six phases on each of the seven nodes. Six more repeat some of them at 4 fC, to check that the phase shift stays linear in the charge. The phase shift of each kick comes from a least-squares fit of all 14 edge kinds (each node, rising and falling), with one period and one phase for each window between kicks. Edges less than two cycles after a kick are left out. The nodes are alike, so we pool the samples by their phase after their own node's rising edge into one sensitivity Γ(x) in rad/C. The device noise comes from the bare ring (the divider's dynamic nodes have no operating point, and the loads touch the taps only through gates) with all seven nodes forced by sources to their voltages at 24 instants of one settled cycle. One .noise run a bias point reads the sum of the seven node currents through a chain of 1 Ω current-controlled meters, and each device's own part of that sum. A device's channel noise can only reach the node that its stage or bank drives, because every other node is held, so a node's noise is the sum of its own devices' parts, split into their flicker parts and the white rest at 4 GHz. The other devices reach a held node only through gate noise, about 3 × 10⁻⁵ of its level. The noise runs use the sparse solver, because KLU gives wrong .noise results, and give direct Newton 1000 iterations for the operating point (Problems met). We combine them as in the impulse sensitivity theory of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators", its section on phase noise from white, 1/f and cyclostationary sources). The white noise adds over nodes as mean(Γ² S) / 2Δω². The flicker of each device adds as mean(Γ √S)² / 2Δω², which treats it as one slow source whose level follows the bias point.
+**Ring.** One transient of the loaded ring (ring, first divider stage and out_buffer into 50 fF) at the band and lock voltage, at a 1.5 ps step, carries 60 kicks, each a triangular current pulse of 2 ps at a different phase of a different cycle, three cycles apart. 42 kicks of 1 fC cover six phases on each of the seven nodes. Six of them are repeated at 2 fC, each between two more 1 fC kicks of its own node and phase, to check that the phase shift stays linear in the charge (Kick linearity at doubled wire loads). The phase shift of each kick comes from a least-squares fit of all 14 edge kinds (each node, rising and falling), with one period, one phase for each window between kicks, and for each kind an offset on alternate cycles, which the divider causes. Edges less than two cycles after a kick are left out. The nodes are alike, so we pool the samples by their phase after their own node's rising edge into one sensitivity Γ(x) in rad/C. The device noise comes from the bare ring (the divider's dynamic nodes have no operating point, and the loads touch the taps only through gates) with all seven nodes forced by sources to their voltages at 24 instants of one settled cycle. One .noise run a bias point reads the sum of the seven node currents through a chain of 1 Ω current-controlled meters, and each device's own part of that sum. A device's channel noise can only reach the node that its stage or bank drives, because every other node is held, so a node's noise is the sum of its own devices' parts, split into their flicker parts and the white rest at 4 GHz. The other devices reach a held node only through gate noise, about 3 × 10⁻⁵ of its level. The noise runs use the sparse solver, because KLU gives wrong .noise results, and give direct Newton 1000 iterations for the operating point (Problems met). We combine them as in the impulse sensitivity theory of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators", its section on phase noise from white, 1/f and cyclostationary sources). The white noise adds over nodes as mean(Γ² S) / 2Δω². The flicker of each device adds as mean(Γ √S)² / 2Δω², which treats it as one slow source whose level follows the bias point.
 
 **Pump and bias.** A short transient of two ref_rx cells, the PFD, the lock window and the pump with identical edges at both PFD pins and vctrl held at the lock voltage gives the up and dn pulse widths in lock. Their mean over the reference period is the share of time that the pump's noise reaches vctrl. The rest of the time the sources steer into dummy. We weight the white part by that share, which is exact for a 0/1 window, and the flicker part by its square, which holds for noise far slower than the reference. The bias noise reaches vctrl only through the pump currents, so it takes the same weights.
 
@@ -36,7 +36,7 @@ These figures come from the model bench at tt in the clean-clone CI run of commi
 | Total (jitter_ps) | | 1.35 |
 | Total with the ring's white part from the transient-noise run (jitter_transient_ps) | | 1.37 |
 
-Both totals are estimates. The specification's limit is 4 ps, so the first leaves a factor of 3.0. The free-running ring gives -96.2 dBc/Hz white and -95.7 dBc/Hz flicker at 1 MHz, -92.9 dBc/Hz in all, and 1.09 ps from 1 to 100 MHz on its own. At the 3.40 mW that the ring bench of the same run reads at this band, that is a figure of merit of -159.7 dB, and -163.0 dB for the white part alone, 2.2 dB from the ideal ring's floor of -165.2 dB. The pooled sensitivity has an rms of 0.0038 rad/fC and a mean of -0.00017 rad/fC. The pump's pulses are 51.5 ps wide on average, 1.3% of the reference period.
+Both totals are estimates. The specification's limit is 4 ps, so the first leaves a factor of 3.0. The free-running ring gives -96.2 dBc/Hz white and -95.7 dBc/Hz flicker at 1 MHz, -92.9 dBc/Hz in all, and 1.09 ps from 1 to 100 MHz on its own. At the 3.40 mW that the ring bench of the same run reads at this band, that is a figure of merit of -159.7 dB, and -163.0 dB for the white part alone, 2.2 dB from the ideal ring's floor of -165.2 dB. The pooled sensitivity has an rms of 0.0038 rad/fC and a mean of -0.00017 rad/fC (-0.00010 rad/fC since the edge fit takes out the divider's alternation, Kick linearity at doubled wire loads). The pump's pulses are 51.5 ps wide on average, 1.3% of the reference period.
 
 The filter resistor dominates. Above the filter zero its noise reaches the output like a pump current noise of 4kT/R, so it falls as the square root of the pump current when the filter is scaled with it. Scaling once more for twice the current (half the resistor, twice both capacitors) would take it to about 0.81 ps. Because the ring comes second and goes through 1 - H, it moves mainly with the bandwidth and with its own power or figure of merit. The transient-noise run reads the ring's white level 1.14 times the estimate's (0.57 dB), which moves the total from 1.35 to 1.37 ps.
 
@@ -46,9 +46,11 @@ The estimate leaves out supply and substrate noise, the output buffer's own jitt
 
 A kick close to an edge can push its node back across vdd/2, so that node crossed twice and a strict count of its edges failed. Cycles are now counted by rounding the time since the first edge to whole periods, and the doubled crossing falls in the two cycles after the kick that the fit leaves out.
 
-The first linearity check compared each 4 fC kick with the 2 fC kick of the same node and nominal phase and read 0.55. The ring runs at 249.9 ps and not at the nominal 250 ps, so after some 200 cycles the repeats landed 0.1 of a period away from their partners. Each repeat is now compared with the pooled sensitivity at its own measured phase, which gives 1.02.
+The first linearity check compared each 4 fC kick with the 2 fC kick of the same node and nominal phase and read 0.55. The ring runs at 249.9 ps and not at the nominal 250 ps, so after some 200 cycles the repeats landed 0.1 of a period away from their partners. Each repeat was then compared with the pooled sensitivity at its own measured phase, which gave 1.02, until the wire loads were doubled (below).
 
 The first kick run used a 0.25 ps step and cost 625 s of CPU. A 1 ps step gives the same sensitivity rms within 0.3% with a 4 fs edge-fit residual, and costs about 100 s. A 1.5 ps step (Simulation cost) keeps the rms within 0.01% and the residual at 4.1 fs. A 2 ps step kept the rms within 0.03% too, but moved single samples by up to 1.7% of the largest, and the linearity check read 0.93 against 1.02, too close to its limit of 0.9.
+
+With every wire load doubled, the noise budget stopped on its own linearity check, which read 0.893 against its limit of 0.9. Three things added up. The divider's alternation reached every window's phase through the parity mix of its edges, the pooled curve that the repeats were held against mixes nodes that differ on its steep parts, and at 2 fC the shift is no longer linear there. The edge fit now takes out the alternation, each repeat is held against its own node's kicks on either side of it, and the kicks are 1 fC (Kick linearity at doubled wire loads).
 
 The operating points of the ring noise runs did not converge. The cap nodes behind the open band switches float but for leakage, so direct Newton needs some 700 iterations there, against its default limit of 100. Gmin and source stepping then failed in 77 of the 168 runs at tt, and ngspice fell back on its transient op, which found a point each time and printed only warnings and notes, so the runs passed. Those ops also took most of the 100 s of the ring noise deck. The deck now sets itl1 to 1000, and every point converges by direct Newton or dynamic gmin stepping. The node noise moved by 0.08% at most and the ring's white part by 0.03%. The transient-noise check's own device bias deck showed the same fallback in 8 to 12 of its 24 points, and a larger itl1 saved no time there. That deck has gone, and the check takes its terminal voltages from the ring noise run's operating points. The cap nodes behind the open switches can sit 70 mV from where that deck put them, on devices that carry almost no noise.
 
@@ -90,7 +92,7 @@ The two methods agree in the white part. The white-only short run reads 1.14 tim
 
 The flicker part is not resolved. The four long records give 1.01 times the estimate's flicker, but with a spread of 1.46 from seed to seed, and the two short records gave 9.3 and 0.56. The estimate's flicker adds about a tenth of the white part's variance at a lag of 100 cycles and grows with the lag, where records of a few thousand cycles hold few independent windows, so they cannot separate the two. The periodogram supports 10 MHz only, where the long run's -116.3 dBc/Hz lies 0.6 dB under the estimate's total of white and flicker. Its bins are 2 MHz apart in a 500 ns record, so 1 MHz needs about 4 µs (16,000 cycles) a seed to hold two bins within 30%.
 
-If the flicker part does disagree, the estimate's fragile point is where we would look first. Flicker reaches the phase through the mean of the sensitivity weighted by the device's modulated noise, which is a small difference of large positive and negative areas (the pooled sensitivity has a mean of -0.00017 against an rms of 0.0038 rad/fC). A small error in its shape or in its phase against the bias points moves the flicker part a lot and the white part hardly at all. Through 1 - H of the present loop (2.2 kΩ, 70 pF, 3 pF, 6.3 MHz) the ring gives 0.68 ps, and a flicker part 9.3 times the estimate's, the worst of the records, with the white part 1.14 times would give 1.16 ps and a total near 1.6 ps, against the 4 ps limit.
+If the flicker part does disagree, the estimate's fragile point is where we would look first. Flicker reaches the phase through the mean of the sensitivity weighted by the device's modulated noise, which is a small difference of large positive and negative areas (the pooled sensitivity has a mean of -0.00010 against an rms of 0.0038 rad/fC, and it read -0.00017 before the edge fit took out the divider's alternation). A small error in its shape or in its phase against the bias points moves the flicker part a lot and the white part hardly at all. Through 1 - H of the present loop (2.2 kΩ, 70 pF, 3 pF, 6.3 MHz) the ring gives 0.68 ps, and a flicker part 9.3 times the estimate's, the worst of the records, with the white part 1.14 times would give 1.16 ps and a total near 1.6 ps, against the 4 ps limit.
 
 The two methods share the device noise and the bias points, so this check covers the impulse-sensitivity arithmetic and the folding of cyclostationary noise into phase, and not the noise models. That the white part lies close to the ideal ring's floor must come from what both methods share. Those are the BSIM-CMG noise of these devices at these points (the kit's cards set no flicker parameters at all) and the loads' noise, which neither method carries.
 
@@ -145,3 +147,64 @@ Before is `signoff sim signoff/pll.toml model --corner tt --out build/base_tt` a
 Not run after these changes: a CI run, the model bench under the planted fault, and the long run of `make noise-transient`, whose bench now takes its device bias from the ring noise run in the same way.
 
 The white record is the same sequence at the same time points, so the noise ratio moves only through the device fits. Those follow the bias points of the 1.5 ps kick run and the operating points of the ring noise run, whose cap nodes behind open switches can sit some 70 mV from those of the old device bias deck, on devices that carry almost no noise. The kick step moves the pooled sensitivity's mean by 0.18%, and the flicker part that it sets by less than 0.01%.
+
+## Kick linearity at doubled wire loads
+
+With every local net at 0.30 fF (`signoff sim signoff/pll.toml model --corner tt --at cwire=0.30e-15 --out build/m_wire_tt`, commit 3c8d048, schematic) the noise budget stopped with no figure, because a repeat of 4 fC moved the phase 0.893 times as far as twice the pooled 2 fC sensitivity at its phase. The limit is 0.9, and a ratio outside 0.9 to 1.1 stops the budget. At the normal loads the same commit read 1.023 (`--out build/m_tt`), but only because the repeat that failed at 0.30 fF fell just below the check's threshold of 0.2 of the largest sample there and read 0.906 uncounted. The repeat sits on the steep side of the sensitivity, 0.06 to 0.09 of a period after its node's rising edge (node n2), and the period's drift decides which side of the threshold it lands on.
+
+We found three causes, and the time step is none of them (with a 1 ps step the same repeat read 0.855).
+
+- The divider loads tap_div differently on alternate cycles, and each edge kind's crossings differ by up to 18 fs between alternate cycles. With one phase a window of one or two cycles of edges, the parity mix of each window reached its shift, and single kicks moved by up to 7.8 fs (5.4 fs rms) of shifts near 100 fs. The fit's residual was 3.9 to 4.1 fs and is 1.3 fs with the alternation taken out. It also made the sensitivity's mean depend on where the fit starts. On the kick run of the tt bench at 3c8d048, skipping 1.5, 2, 2.5 and 3 cycles after each kick gave a mean of -0.000145, -0.000175, -0.000102 and -0.000014 rad/fC, and with the alternation taken out -0.000106, -0.000110, -0.000115 and -0.000113. The rms moved by under 0.1% either way.
+- The repeat was held against the pooled curve, whose neighbouring samples come from other nodes. On the steep side the n2 repeat's own neighbours lie up to 6% below the pooled curve, at every charge.
+- On the steep side the shift is not linear at 2 fC. Held against its own node's kicks on either side, the n2 repeat read 0.960, 0.924 and 0.883 with kicks of 1, 2 and 4 fC (repeats of 2, 4 and 8 fC) at 0.30 fF, a shortfall roughly in proportion to the charge. The other repeats read within 2.5% of 1 at every charge.
+
+The kick run now has these changes:
+
+- The edge fit gives each of the 14 edge kinds its own offset on alternate cycles. A kind whose kept edges fall on one parity only, or whose edges repeat at another spacing than the other kinds, fails the run.
+- Each repeat sits between two single kicks of its own node and phase, one each side, which stay out of the pooled sensitivity. The check interpolates the two to the repeat's measured phase, up to 0.004 of a period away, and holds the repeat against that. Partners more than 0.012 of a period from the repeat fail the run. The threshold, the limit of 0.9 and the failure are as before.
+- The kicks are 1 fC and the repeats 2 fC. A kick at the threshold moves the phase by about 50 fs against the fit's 1.3 fs residual.
+- The kicks are three cycles apart instead of four, and the fit still skips two cycles after each. With the alternation taken out, a kick's shift has settled a cycle after it. At four cycles apart the mean read -0.000091 to -0.000106 rad/fC for 1 to 3 cycles of skip and the rms stayed within 0.02%, so one cycle of settled edges a window is enough. The 12 partner kicks take 36 cycles, and the run is 192 cycles long instead of 204.
+
+The step stays at 1.5 ps. The new kick run at 1 ps alone (at 0.15 fF, code of 7fbb720) read the rms 0.02% higher, the mean at -0.000113 against -0.000104 rad/fC and the check at 0.967 against 0.954, with a residual of 0.6 fs, for 129 s of CPU against about 55 s, though it ran while another sign-off run loaded the machine (a load of 9 to 11 on its 8 cores). So the mean carries some 10% of uncertainty, a fortieth of the rms.
+
+The check's figure, with the figure of the n2 repeat on the steep side where the check does not count it:
+
+| Kick run | 0.30 fF | 0.15 fF |
+|---|---|---|
+| Before (2 fC, four cycles apart, pooled curve, one phase a window) | 0.893 | 1.023 (n2 0.906) |
+| The same run, alternation taken out | 0.906 | 1.020 (n2 0.883) |
+| Partners, 2 fC, four cycles apart | 0.924 | 1.019 (n2 0.919) |
+| Partners, 1 fC, four cycles apart | 1.008 (n2 0.960) | 1.014 (n2 0.948) |
+| After (partners, 1 fC, three cycles apart) | 0.980 | 0.954 |
+
+The first and last rows are the model bench's own runs at 3c8d048 and 7fbb720, on the schematic. The bench now prints kick_linearity. Before, it printed none, so the first row at 0.15 fF is the bench's kick run read by the code of 3c8d048, and at 0.30 fF it is the figure of the stopping message. The other rows come from the bench's kick deck run alone, by calling `measure_isf` with the row's constants and comparison on the code between 3c8d048 and fc7507f, at the same band (14) and lock voltage (0.35726 V at 0.15 fF, 0.35820 V at 0.30 fF). The second row is the first run's own data fitted again. After the change every one of the six repeats reads 0.954 to 1.019 at 0.15 fF and 0.980 to 1.015 at 0.30 fF, whether the check counts it or not. The lowest is the n2 repeat each time, at 1 fC the nonlinearity of the steep side.
+
+### Figures at tt
+
+Before is `signoff sim signoff/pll.toml model --corner tt --out build/m_tt` at commit 3c8d048, after is the same at commit 7fbb720 (`--out build/m_tt_after`), both on the schematic netlists. Commit fc7507f, which differs only in not printing kick_linearity, gave the same figures. Every figure of the blocks, the calibration, the linear loop and the seeds is unchanged to its last digit, and so are the pump, bias, resistor and reference parts and the transient-noise floor. The tolerances are those of Simulation cost.
+
+| Figure at tt | Tolerance | Before | After |
+|---|---|---|---|
+| jitter_ps | 1% | 1.34892 | 1.3487 |
+| jitter_ring_ps | 1% | 0.675932 | 0.675491 |
+| ring_free_white_1mhz_dbc | 0.05 dB | -96.2293 | -96.2671 |
+| ring_free_flicker_1mhz_dbc | 0.05 dB | -95.661 | -95.5556 |
+| ring_free_jitter_ps | 1% | 1.08531 | 1.0872 |
+| isf_rms_rad_per_fc | 0.5% | 0.0038461 | 0.00383481 |
+| isf_mean_rad_per_fc | 1% | -0.00017466 | -0.00010377 |
+| kick_linearity | | 1.023 | 0.954297 |
+| noise_jitter_fs, noise_floor_fs | 1%, 5% | 65.0601, 0.060581 | 65.0619, 0.060581 |
+| noise_ratio | 1% | 1.13968 | 1.14971 |
+| jitter_transient_ps | 1% | 1.3672 | 1.36812 |
+
+The sensitivity's mean moved by 41% and the ring's flicker level by 0.11 dB, outside their tolerances. The old mean was set in large part by the divider's alternation (above), and the new one agrees with the mean that the old run itself gives once the alternation is taken out (-0.000110 rad/fC). The flicker part follows the sensitivity weighted by each device's noise over the cycle, so it moves with the mean. The rms, the white level and every jitter figure stay inside their tolerances, and jitter_ps moves by 0.02%.
+
+At 0.30 fF the same bench at 7fbb720 (`--out build/m_wire_tt`) read jitter_ps 1.37498, jitter_ring_ps 0.693883, jitter_pump_ps 0.244873, jitter_bias_ps 0.000940066, jitter_resistor_ps 1.1573, jitter_reference_ps 0.0974835, ring_free_white_1mhz_dbc -96.2773, ring_free_flicker_1mhz_dbc -95.5368, ring_free_jitter_ps 1.08728, isf_rms_rad_per_fc 0.00382998, isf_mean_rad_per_fc -0.0000903524, pump_on_time_ps 60.1265, noise_ratio 1.12011 and jitter_transient_ps 1.39096. Its figures up to the noise budget, but for the CPU, are those of the 3c8d048 run to the last digit. All are estimates, on the schematic.
+
+### Cost
+
+The kick deck of the tt bench took 59.5 and 56.0 s of CPU before and 54.5 and 52.4 s after, each pair run side by side on two cores of this machine with the cores swapped, so the change saves about 4 s. The larger edge fit adds no measurable time. The whole bench at tt took 621.5 s of CPU before and 578.1 and 630.8 s in the two runs after (noise budget 101.9, then 105.1 and 101.6 s). That spread is the machine's, since the unchanged ring sweep read 176.7, 157.7 and 180.2 s in the same runs. This machine ran the bench some 40% slower than the runs of Simulation cost.
+
+The model bench at ss and ff with 0.30 fF (`signoff sim signoff/pll.toml model --corner ss --at cwire=0.30e-15 --out build/m_wire_ss`, and ff likewise, commit 7fbb720), which runs no noise budget, met every row that it holds.
+
+Not run after this change: a CI run, the model bench under the planted fault, `make noise-transient` (whose bench uses the same kick run), and the wire-load study, which still holds the failed model run at 0.30 fF.
