@@ -206,6 +206,11 @@ thread a core, an empty HOME and nothing else running. The later two-core run of
 processes and the wall seconds of each bench-corner. doc/notes/cpu.md has how they were taken, the
 earlier runs and what changed in each bench.
 
+The filter resistor trim adds about 2 s of CPU a corner to the preset bench and one case to the logic
+bench, and changes no other bench's decks at the CI corners, where every nominal part trims to step 0.
+A clean-clone `.ci/run` of c80a9e6 on all eight cores passed its unit tests (935) and ran its spec
+check beside other simulations on the same machine; its two-core time was not measured.
+
 | Bench | CPU, 2 cores (s) | Wall, 2 cores (s) | CPU, 8 cores (s) | Wall, 8 cores (s) |
 |---|---|---|---|---|
 | loop, tt / ss / ff | 984 / 961 / 924 | 797 / 994 / 921 | 906 / 911 / 963 | 658 / 561 / 989 |
