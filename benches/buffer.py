@@ -44,11 +44,12 @@ def deck(corner, code, paths, seeds):
              f"vcontrol vctrl 0 {vdd / 2}"]
     for bit, value in enumerate(ring.bits(code)):
         lines.append(f"vband{bit} band{bit} 0 {value * vdd}")
-    # The divider's first two stages load the tap as in the loop. The last two, two flip-flops away
-    # from the ring, moved no duty by more than 0.001 point in eight seeds at tt and are left out,
-    # which saves a quarter of each run.
+    # The divider's clock buffer and first two stages load the tap as in the loop. The last two, two
+    # flip-flops away from the ring, moved no duty by more than 0.001 point in eight seeds at tt and
+    # are left out, which saves a quarter of each run.
     lines += ["xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring",
-              "xdivider1 tap_div div2 div2b vdd 0 tspc_div2",
+              "xdivider_buffer tap_div divider_clock vdd 0 divider_buffer",
+              "xdivider1 divider_clock div2 div2b vdd 0 tspc_div2",
               "xdivider2 div2 div4 div4b vdd 0 tspc_div2",
               "xbuffer tap_out clk_out vdd_buffer 0 out_buffer",
               f"cload clk_out 0 {LOAD_F}",

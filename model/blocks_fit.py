@@ -258,7 +258,8 @@ def ring_deck(corner, points, max_step, name="ring"):
               "rcontrol control_source vctrl 10",
               "ccontrol vctrl 0 1p"]
     lines += ["xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring",
-              "xdivider tap_div div2 div2b vdd 0 tspc_div2",
+              "xdivider_buffer tap_div divider_clock vdd 0 divider_buffer",
+              "xdivider divider_clock div2 div2b vdd 0 tspc_div2",
               "xbuffer tap_out clk_out vdd 0 out_buffer",
               "cload clk_out 0 50f",
               f".ic {ring.initial_pattern(vdd, -ring.INTENDED_LAG)}",

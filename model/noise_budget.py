@@ -55,8 +55,9 @@ ON_TIME_CHGTOL = 1e-18
 # The reference path, PFD and divider are a hand estimate of thermal edge jitter, not a simulation.
 # Every logic stage that an edge passes adds 2 gamma k T C / I^2 of timing variance, with C the
 # node it switches and I the mean drive during the edge. The values are on the pessimistic side
-# of the cells: ref_rx 2 stages, div_rx 2, the PFD 3 a side and each TSPC stage 3.
-LOGIC_STAGES = 2 + 2 + 2 * 3 + 4 * 3
+# of the cells: ref_rx 2 stages, div_rx 2, the PFD 3 a side, the divider's clock buffer 2 and each
+# TSPC stage 3.
+LOGIC_STAGES = 2 + 2 + 2 * 3 + 2 + 4 * 3
 LOGIC_NODE_F = 1.5e-15
 LOGIC_DRIVE_A = 50e-6
 LOGIC_GAMMA = 1.5
@@ -194,7 +195,8 @@ def ring_kick_deck(corner, band, vlock, kicks, stop):
              f"vcontrol vctrl 0 {vlock}"]
     lines += band_sources(band, vdd)
     lines += ["xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring",
-              "xdivider tap_div div2 div2b vdd 0 tspc_div2",
+              "xdivider_buffer tap_div divider_clock vdd 0 divider_buffer",
+              "xdivider divider_clock div2 div2b vdd 0 tspc_div2",
               "xbuffer tap_out clk_out vdd 0 out_buffer",
               "cload clk_out 0 50f"]
     for index, node in enumerate(nodes):

@@ -21,7 +21,7 @@ from pllsim.spice import SimulationError, read_wrdata, run_deck  # noqa: E402
 # transistor netlists of each block: leaf cells from build/, levels above from spice/
 TRANSISTORS = {
     "ring": ["build/ffnsd_stage.spice", "build/nsd_stage.spice", "build/band_bank.spice", "spice/ring.spice"],
-    "divider": ["build/tspc_div2.spice", "spice/divider.spice"],
+    "divider": ["build/divider_buffer.spice", "build/tspc_div2.spice", "spice/divider.spice"],
 }
 MODELS = "/asap7/models/ngspice/7nm_TT.pm"
 

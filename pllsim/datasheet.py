@@ -29,6 +29,7 @@ FIRST_LINE = ".. written by pllsim/datasheet.py (make datasheet); do not edit"
 SOURCES = {
     "ring": "schematic",
     "divider": "schematic",
+    "ring_divider": "schematic",
     "bias": "schematic",
     "cp": "schematic",
     "preset": "schematic",
@@ -85,10 +86,10 @@ ANALOG_PINS = {
 # block, bench, figure, factor to mW, what the bench measures
 POWER = [
     ("Ring", "ring", "power_mw", 1.0,
-     "the ring alone at the band nearest 4.0 GHz, control at mid (its divider stage and buffer run from a "
-     "supply of their own in that bench)"),
+     "the ring alone at the band nearest 4.0 GHz, control at mid (the divider's clock buffer and first stage "
+     "and the output buffer run from a supply of their own in that bench)"),
     ("Output buffer", "buffer", "power_mw", 1.0, "into 50 fF, without mismatch"),
-    ("Divider", "divider", "power_uw", 1e-3, "div16 clocked at 4.0 GHz"),
+    ("Divider", "divider", "power_uw", 1e-3, "clock buffer and div16, clocked at 4.0 GHz"),
 ]
 TOTAL_POWER = ("loop", "power_mw")
 
@@ -196,9 +197,12 @@ def read_benches(config=CONFIG):
 
 
 def find_log(run, bench, corner):
-    """RUN/spec/BENCH/CORNER/command.log; the folder's name starts with its corner."""
-    logs = [path for name, path in command_logs(Path(run) / "spec", bench).items()
-            if re.split(r"[_ ]", name)[0] == corner]
+    """RUN/spec/BENCH/CORNER/command.log; the folder's name starts with its corner. A row's `at` adds
+    folders that start with the corner too, so a folder named by the corner alone comes first."""
+    folders = command_logs(Path(run) / "spec", bench)
+    if corner in folders:
+        return folders[corner]
+    logs = [path for name, path in folders.items() if re.split(r"[_ ]", name)[0] == corner]
     if len(logs) != 1:
         found = "no" if not logs else f"{len(logs)}"
         raise StudyError(f"{run}: {found} command.log of the {bench} bench at {corner}")

@@ -130,10 +130,11 @@ def deck(corner, cell, points, tag, start_step=-INTENDED_LAG, loaded=False, stop
         lines.append(f"vband{bit} band{bit} 0 0")
     lines.append(f"xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 {cell}")
     if loaded:
-        # The first divider stage and the output buffer load the taps as in the loop. They run from a
-        # supply of their own, so the power figure is the ring's alone.
+        # The divider's clock buffer with its first stage, and the output buffer, load the taps as in
+        # the loop. They run from a supply of their own, so the power figure is the ring's alone.
         lines += [f"vload vdd_load 0 {vdd}",
-                  "xdivider tap_div div2 div2b vdd_load 0 tspc_div2",
+                  "xdivider_buffer tap_div divider_clock vdd_load 0 divider_buffer",
+                  "xdivider divider_clock div2 div2b vdd_load 0 tspc_div2",
                   "xbuffer tap_out clk_out vdd_load 0 out_buffer",
                   "cload clk_out 0 50f"]
     lines.append(f".ic {initial_pattern(vdd, start_step)}")

@@ -9,7 +9,7 @@ from pllsim.spice import SimulationError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 
-LOADED_RING = ("ffnsd_stage", "nsd_stage", "band_bank", "tspc_div2", "out_buffer")
+LOADED_RING = ("ffnsd_stage", "nsd_stage", "band_bank", "divider_buffer", "tspc_div2", "out_buffer")
 
 
 class Corner:
@@ -54,7 +54,8 @@ def test_a_seed_run_cut_short_fails(tmp_path):
 def test_the_last_two_divider_stages_leave_the_duty_as_it_was(tmp_path):
     corner = kit_corner(tmp_path / "corner", LOADED_RING)
     trimmed = buffer.deck(corner, 14, [], [1])
-    stages = "xdivider1 tap_div div2 div2b vdd 0 tspc_div2\nxdivider2 div2 div4 div4b vdd 0 tspc_div2\n"
+    stages = ("xdivider_buffer tap_div divider_clock vdd 0 divider_buffer\n"
+              "xdivider1 divider_clock div2 div2b vdd 0 tspc_div2\nxdivider2 div2 div4 div4b vdd 0 tspc_div2\n")
     assert stages in trimmed
     full = trimmed.replace(stages, f".include {ROOT / 'spice' / 'divider.spice'}\n"
                                    "xdivider tap_div div2 div4 div8 div16 vdd 0 divider\n")

@@ -77,9 +77,16 @@ def test_cpu_takes_the_total_where_printed_and_sums_the_benches():
     assert rows(text, "loop")[-1][1:5] == ["1,000", "2,000", "3,000", "6,000"]
     assert rows(text, "flow")[-1][1:5] == ["791", "no corner", "no corner", "791"]
     assert rows(text, "synth_timing")[-1][1:5] == ["19", "no corner", "no corner", "19"]
-    assert rows(text, "Sum")[0][1:5] == ["1,990", "2,240", "3,330", "7,560"]
+    assert rows(text, "Sum")[0][1:5] == ["2,020", "2,270", "3,360", "7,650"]
     assert "The offset, divider, bias, cp, preset, lock_window, pump_fit, logic and buffer benches print no CPU figure" in text
     assert "verdict is OPEN" in text
+
+
+def test_a_row_at_a_crossing_keeps_the_corner_run_apart():
+    text = write()
+    assert rows(text, "ring_divider")[-1][1:5] == ["30", "30", "30", "90"]
+    (hot,) = rows(text, "ring_divider_bands_hot")[:1]
+    assert hot[3:7] == ["0 (no limit)", "0 (no limit)", "1", "no, at ff"]
 
 
 def test_lock_time_from_the_run():

@@ -206,7 +206,7 @@ def test_a_missing_cell_fails():
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
     from kit_corner import kit_corner
-    cells = ("ffnsd_stage", "band_bank", "tspc_div2", "out_buffer")
+    cells = ("ffnsd_stage", "band_bank", "divider_buffer", "tspc_div2", "out_buffer")
     corner = kit_corner(tmp_path_factory.mktemp("typical"), cells)
     # the transient-noise run reads its devices from the cell netlist itself, as signoff writes it
     corner.netlist.write_text("".join((ROOT / "build" / f"{cell}.spice").read_text() for cell in cells))

@@ -10,7 +10,7 @@ from pllsim.spice import SimulationError
 CASES = Path(__file__).parent / "cases"
 
 VDD = 0.7
-LOADED_RING = ("ffnsd_stage", "nsd_stage", "band_bank", "tspc_div2", "out_buffer")
+LOADED_RING = ("ffnsd_stage", "nsd_stage", "band_bank", "divider_buffer", "tspc_div2", "out_buffer")
 
 
 def write_ring_output(path, freq, lag, stop=ring.STOP, current=-1e-3, columns=None):
