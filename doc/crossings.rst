@@ -3,7 +3,7 @@
 Corner crossings
 ================
 
-The CI corners pair slow devices with the hot end and low supply, and fast devices with the cold end and high supply. The crossings below are the other ends that the specification's ranges allow, run outside CI with each block's shortest bench, the offset bench and the model bench (`make crossings`, runs in build/crossings). Each is set beside its CI corner from the clean-clone CI run of commit ae026e8.
+The CI corners pair slow devices with the hot end and low supply, and fast devices with the cold end and high supply. The crossings below are the other ends that the specification's ranges allow, run outside CI with each block's shortest bench, the offset bench and the model bench (`make crossings`, runs in build/crossings). Each is set beside its CI corner from the clean-clone CI run of commit ae026e8. Its figures are of commit ae026e8, before the filter resistor trim, and doc/notes/yield.md gives the model bench at the crossings for the present design.
 
 .. list-table::
    :header-rows: 1

@@ -448,7 +448,13 @@ def start_up(notes, values, source):
         f"When locked has not risen {timeout} cycles into acquisition ({latest * period_ns / 1e3:.2f} µs after "
         "the bias step begins), the loop parks at mid with cal_error high, and a failed calibration check "
         "parks it the same way instead of acquiring.",
-        "Once locked, phase_ok low in 4 of 8 cycles drops locked and sets the sticky loss bit.")
+        "Once locked, phase_ok low in 4 of 8 cycles drops locked and sets the sticky loss bit.",
+        "The band, pump code and resistor step suit the supply and temperature at which the calibration ran, "
+        "and the sequencer does not calibrate again in track.",
+        "A later change of temperature or supply can take 4.0 GHz outside the held band or move the bandwidth "
+        "and phase margin away from their trim, so the system should write restart after such a change, or "
+        "when loss sets.",
+        "The specification's rows hold for a calibration made at the conditions of operation.")
     text += paragraph(
         f"The model bench, which runs pll_ctrl in the behavioural loop, measured {number(lock[0])}, "
         f"{number(lock[1])} and {number(lock[2])} µs from reset release to locked at tt, ss and ff (model with "

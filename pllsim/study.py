@@ -413,6 +413,12 @@ def wire_document(study, base, source, study_name):
     return "\n".join(lines).rstrip() + "\n"
 
 
+# The committed crossing runs predate the filter resistor trim, so this sentence goes with them and must
+# change when the study runs again.
+CROSSING_DESIGN = ("Its figures are of commit ae026e8, before the filter resistor trim, and doc/notes/yield.md "
+                   "gives the model bench at the crossings for the present design.")
+
+
 def crossing_document(study, base, source, study_name):
     limits = read_limits()
     cases = [case for case in CROSSINGS if any(key[1] == case for key in study)]
@@ -421,7 +427,8 @@ def crossing_document(study, base, source, study_name):
              "The CI corners pair slow devices with the hot end and low supply, and fast devices with the "
              "cold end and high supply. The crossings below are the other ends that the specification's "
              "ranges allow, run outside CI with each block's shortest bench, the offset bench and the model "
-             f"bench (`make crossings`, runs in {study_name}). Each is set beside its CI corner from {source}.", "",
+             f"bench (`make crossings`, runs in {study_name}). Each is set beside its CI corner from {source}. "
+             f"{CROSSING_DESIGN}", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Conditions",
              "     - CI corner"]
     for case in cases:
