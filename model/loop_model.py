@@ -24,6 +24,8 @@ FREF = 250e6
 PERIOD = 1 / FREF
 N = 16
 EDGE = 20e-12
+# the largest miss of fixed_run's aligned divider edge that it leaves for a second run
+ALIGN_TOLERANCE = 0.1e-12
 RELEASE = 10e-9
 # Calibration takes about 752 reference cycles up to acquisition (bias 16, preset 32, band search 120,
 # neighbour 24, gain counts 2 x 84, probe preset 16, loop gain 352 and a few to capture, trim 16), and
@@ -330,7 +332,7 @@ def fixed_run(blocks, folder, band, icp, vctrl_start, c1_start, reference_edges,
     release: time at which pump_en rises (s); the pump is off before it.
     stop: end of the run (s).
     first_divider_edge: time at which a divider edge must cross vdd/2 at the PFD (s); the edges before
-        it follow at the start frequency.
+        it follow the model's own frequency.
     frequency_hz: the oscillator frequency at vctrl_start, as measured on transistors. When given, it
         replaces offset_hz with the difference from the band's fit.
     offset_hz: frequency offset added to the fit (Hz).
@@ -355,14 +357,41 @@ def fixed_run(blocks, folder, band, icp, vctrl_start, c1_start, reference_edges,
 
     # phase at t = 0 that puts a delayed-phase multiple of 16 on the aligned divider edge
     phase_start = -f_start * (first_divider_edge - blocks.divider_delay)
-    phase_start = float(np.mod(phase_start, N))
-
-    vdd = blocks.vdd
     osdi = compile_oscillator(folder)
     edges = [edge for edge in reference_edges if edge > EDGE]
+
+    # Where the filter nodes start apart, vctrl settles towards C1 after t = 0 and the ring runs off
+    # f_start meanwhile, so the first run's edge misses its time. The pump is off before the release,
+    # so a second run with the phase moved by that miss lands the edge.
+    divider, reference, cpu = _fixed_deck(blocks, folder, osdi, band, icp, rstep, vctrl_start, c1_start, edges,
+                                          release, stop, offset_hz, phase_start, max_step)
+    miss, local = _alignment_miss(divider, first_divider_edge, f_start)
+    if abs(miss) > ALIGN_TOLERANCE:
+        divider, reference, seconds = _fixed_deck(blocks, folder, osdi, band, icp, rstep, vctrl_start, c1_start,
+                                                  edges, release, stop, offset_hz, phase_start + local * miss,
+                                                  max_step)
+        cpu += seconds
+        miss, _ = _alignment_miss(divider, first_divider_edge, f_start)
+        if abs(miss) > 10 * ALIGN_TOLERANCE:
+            raise ModelError(f"the aligned divider edge still misses its time by {miss * 1e12:.3g} ps")
+    return divider, reference, cpu
+
+
+def _alignment_miss(divider, target, f_start):
+    """The nearest divider edge less its target time, and the ring's frequency over the cycle before it."""
+    if divider.size == 0:
+        raise ModelError("the model's divider never rose")
+    nearest = int(np.argmin(np.abs(divider - target)))
+    local = N / (divider[nearest] - divider[nearest - 1]) if nearest > 0 else f_start
+    return float(divider[nearest] - target), float(local)
+
+
+def _fixed_deck(blocks, folder, osdi, band, icp, rstep, vctrl_start, c1_start, edges, release, stop, offset_hz,
+                phase_start, max_step):
+    vdd = blocks.vdd
     lines = [
         "* behavioural PLL at a fixed band and pump code",
-        *analog_lines(blocks, offset_hz, phase_start),
+        *analog_lines(blocks, offset_hz, float(np.mod(phase_start, N))),
         f"vref ref 0 pwl({transistor_loop.reference_pwl(vdd, edges, stop)})",
         *(f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1):.6g}" for bit in range(5)),
         *(f"vicp{bit} icp{bit} 0 {vdd * ((icp >> bit) & 1):.6g}" for bit in range(6)),

@@ -152,7 +152,7 @@ The loop bench ran on the new cells at every corner (`signoff sim signoff/pll.to
 
 The CPU figures come from runs at a machine load of 9 to 13 on 8 cores, so their ratio (about 1.45) is approximate.
 
-The lock phase follows the static offset at each corner. model_error_pct rises at both corners, and at both it is set by the first cycle after the step. There the transistor loop reads within 0.2 ps of its old error (-99.5 against -99.3 ps at tt, -97.1 against -96.9 ps at ff), but the model, which holds no fixed charge or steering timing and starts from the transistor loop's state, reads 2.7 ps (tt) and 5.6 ps (ff) further from it than before. We did not trace this further. The row (at most 20%) keeps 3.8 points of margin at ff. At ss the loop bench ran on the new cells only, and every row is met: lock_phase_ps 1.27, freq_error_ppm 23.2, spur_dbc -84.0, power_mw 2.44, correction_ps 6.74 and model_error_pct 5.52, against 1.93, 16.9, -85.7, 2.42, 6.7 and 3.6 in the clean-clone CI run of commit f09ea88. The model bench (`signoff sim signoff/pll.toml model --corner X --out build/amp_model_X`) gives the CI run's figures at every corner: bandwidth 5.26, 8.99 and 5.12 MHz, phase margin 63.1, 61.3 and 57.3 degrees, jitter 1.46 ps at tt, and over the seeds 1.75 to 12.06, 3.40 to 14.44 and 1.48 to 14.14 MHz with a least phase margin of 44.8, 54.0 and 28.7 degrees.
+The lock phase follows the static offset at each corner. model_error_pct rises at both corners, and at both it is set by the first cycle after the step. There the transistor loop reads within 0.2 ps of its old error (-99.5 against -99.3 ps at tt, -97.1 against -96.9 ps at ff), but the model, which holds no fixed charge or steering timing and starts from the transistor loop's state, reads 2.7 ps (tt) and 5.6 ps (ff) further from it than before. That was the model's miss of its aligned divider edge, since mended (doc/notes/loop.md, The model's aligned divider edge missed its time). The row (at most 20%) keeps 3.8 points of margin at ff. At ss the loop bench ran on the new cells only, and every row is met: lock_phase_ps 1.27, freq_error_ppm 23.2, spur_dbc -84.0, power_mw 2.44, correction_ps 6.74 and model_error_pct 5.52, against 1.93, 16.9, -85.7, 2.42, 6.7 and 3.6 in the clean-clone CI run of commit f09ea88. The model bench (`signoff sim signoff/pll.toml model --corner X --out build/amp_model_X`) gives the CI run's figures at every corner: bandwidth 5.26, 8.99 and 5.12 MHz, phase margin 63.1, 61.3 and 57.3 degrees, jitter 1.46 ps at tt, and over the seeds 1.75 to 12.06, 3.40 to 14.44 and 1.48 to 14.14 MHz with a least phase margin of 44.8, 54.0 and 28.7 degrees.
 
 **Dummy away from vctrl with nominal devices.** The first candidate had 16 single-fin pair devices and 12 single-fin mirror devices a side on the old tail of 4 bias units. Dummy sat 2.8 mV (tt) and 6.3 mV (ss) below vctrl with nominal devices, against 0.3 mV before. The mirror fixes the voltage of drive, and at a quarter of its old current density it no longer gave Npull the current that the output stage needs, so the first stage had to unbalance. The tail now scales with the mirror (27 bias units for 20 fins a side), which keeps the mirror at the density of Npull and brings the nominal offset back to 0.3 mV.
 

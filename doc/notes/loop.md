@@ -664,3 +664,20 @@ largest step ("cause unrecorded"), while trap runs through that deck. Each stop 
 to one method and one step, so the repeats change the method first and shorten the step after
 (see Simulation cost). The ss stop came 32 ps after the end of a rising edge's window, so the windows
 now reach 400 ps after the edge, and the first settling run of each corner runs through on trap.
+
+### The model's aligned divider edge missed its time
+
+model_error_pct was the model's miss of the aligned divider edge, not a difference of step
+responses. The model run started its phase so that the ring, running at its start frequency from
+t = 0, would put a divider edge on the transistors' first divider edge. But vctrl starts a fraction of
+a millivolt above C1 and settles towards it, so the ring ran slower than that frequency, and the edge
+landed 16.0 ps late at ff and 7.7 ps late at tt (loop bench of 28a366f). Each cycle after the step then
+carried that error until the loop took it out, and the row read the first cycle's difference, 16.0%
+and 7.8%. The clock buffer before the divider moved the first edge about 2.5 ns later at ff, so the
+miss grew to 19.9 ps and the row to 19.98% against at most 20 (clean-clone CI run of 38fe7bc).
+
+The model now runs twice. The second run moves its start phase by the first run's miss, which is
+exact because the pump is off before the release, and a miss left over 1 ps fails the run. With it
+the row reads 1.60, 1.03 and 2.44% at tt, ss and ff (`signoff sim signoff/pll.toml loop` at each
+corner on the working tree of this change, schematic and model), and the model run costs a few
+seconds more.
