@@ -632,3 +632,24 @@ Not checked in the review: lock time with the lower zero (the model bench reads 
 crossing), the seeds' spread at the crossings (since run, doc/notes/yield.md), the fractional mode's
 third pole, keeping the step through standby, and the timing slack of the wider compares (the flow
 bench in CI times them).
+
+The divider on the ring's node
+------------------------------
+
+A bench found this case, not a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ss the first TSPC stage followed the ring's slow, short-swing node at bands 15 to 31, so
+       the band search read twice the frequency.
+     - Wrong lock frequency
+     - Two-inverter clock buffer, divider_buffer, before it.
+     - ring_divider bench, corners and hot crossing.

@@ -16,7 +16,7 @@ so it sets how much the feed-forward path speeds each edge.
  ref_in ─► ref_rx ─► PFD ──► CP (+ unity-gain dummy buffer) ──► vctrl ──► FFNSD ring ──► out_buffer ─► clk_out, 50 fF
                       ▲   │                              filter │   ▲ band[4:0]   │
                       │   └► lock_window ► phase_ok  preset ────┘   │             ▼
-                      └──────────────── div16 ◄── TSPC ÷2 ×4 ◄──────┼──────── ring tap
+                      └──────────────── div16 ◄── TSPC ÷2 ×4 ◄──────┼── buffer ◄── ring tap
                                           div4 │                    │
    bias (weak-inversion beta multiplier) ─► CP, amp                 │
                        pll_ctrl (SystemVerilog, on ref) ── band, icp[5:0], preset, pump_en

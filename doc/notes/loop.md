@@ -679,5 +679,5 @@ miss grew to 19.9 ps and the row to 19.98% against at most 20 (clean-clone CI ru
 The model now runs twice. The second run moves its start phase by the first run's miss, which is
 exact because the pump is off before the release, and a miss left over 1 ps fails the run. With it
 the row reads 1.60, 1.03 and 2.44% at tt, ss and ff (`signoff sim signoff/pll.toml loop` at each
-corner on the working tree of this change, schematic and model), and the model run costs a few
+corner on the tree of de918a3, schematic and model), and the model run costs a few
 seconds more.
