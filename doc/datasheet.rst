@@ -12,7 +12,7 @@ Nothing analog is drawn yet, so the analog figures below come from schematic net
     ref_in ─► ref_rx ─► PFD ──► CP (+ unity-gain dummy buffer) ──► vctrl ──► FFNSD ring ──► out_buffer ─► clk_out, 50 fF
                          ▲   │                              filter │   ▲ band[4:0]   │
                          │   └► lock_window ► phase_ok  preset ────┘   │             ▼
-                         └──────────────── div16 ◄── TSPC ÷2 ×4 ◄──────┼──────── ring tap
+                         └──────────────── div16 ◄── TSPC ÷2 ×4 ◄──────┼── buffer ◄── ring tap
                                              div4 │                    │
       bias (weak-inversion beta multiplier) ─► CP, amp                 │
                           pll_ctrl (SystemVerilog, on ref) ── band, icp[5:0], preset, pump_en
@@ -48,7 +48,8 @@ The signals below join the analog top to the logic inside the IP and are not bro
    "div4", "pll", "pll_ctrl", "1", "divider's div4 output"
    "phase_ok", "pll", "pll_ctrl", "1", "lock window output, taken through two flops"
    "band[4:0]", "pll_ctrl", "pll", "5", "capacitor bank code (a higher code is a slower ring)"
-   "icp[5:0]", "pll_ctrl", "pll", "6", "pump code, 16 in the probe preset and the loop-gain step"
+   "icp[5:0]", "pll_ctrl", "pll", "6", "pump code, 14 in the probe preset and the loop-gain step"
+   "rstep[2:0]", "pll_ctrl", "pll", "3", "filter resistor step, R = 2.2 kΩ × 14 / (14 − rstep), 0 from reset through the loop-gain step"
    "bias_en", "pll_ctrl", "pll", "1", "bias on, from the first step after reset"
    "pump_en", "pll_ctrl", "pll", "1", "PFD and pump on, from acquisition"
    "force_up, force_dn", "pll_ctrl", "pll", "1", "pump forced up or down with the filter floating, never both"
@@ -65,9 +66,9 @@ The registers are 16 bits wide and sit on the reference clock. A write takes bus
    :header: "Address", "Name", "Bits", "Access"
 
    "0", "CONTROL", "0 restart (write 1, reads 0), 1 manual", "read, write"
-   "1", "MANUAL", "4:0 band, 13:8 pump code", "read, write"
+   "1", "MANUAL", "4:0 band, 7:5 resistor step, 13:8 pump code", "read, write"
    "2", "STATUS", "0 locked, 1 loss (write 1 to clear), 2 cal_error, 3 busy, 4 ref_fault, 11:8 sequencer step", "read"
-   "3", "TRIM", "4:0 band, 13:8 pump code, as driven", "read"
+   "3", "TRIM", "4:0 band, 7:5 resistor step, 13:8 pump code, as driven", "read"
    "4", "GAIN_LOW", "11:0 count at mid − 0.05 V over 64 cycles", "read"
    "5", "GAIN_HIGH", "11:0 count at mid + 0.05 V over 64 cycles", "read"
    "6", "LOOP_GAIN", "15:0 M, signed, sign-extended from 12 bits", "read"
@@ -95,40 +96,40 @@ After rst_n rises, the reset synchronizer releases the logic two reference edges
    "Acquire", "up to 384", "748", "2,992", "pump_en", "lock detector on from the first cycle"
    "Track", "open-ended", "on lock", "", "pump_en", ""
 
-The lock detector raises locked after 34 cycles of phase_ok in a row (32 good cycles and the two flops of phase_ok), so locked rises at the earliest 782 cycles (3.13 µs) after the bias step begins. When locked has not risen 384 cycles into acquisition (4.53 µs after the bias step begins), the loop parks at mid with cal_error high, and a failed calibration check parks it the same way instead of acquiring. Once locked, phase_ok low in 4 of 8 cycles drops locked and sets the sticky loss bit.
+The lock detector raises locked after 34 cycles of phase_ok in a row (32 good cycles and the two flops of phase_ok), so locked rises at the earliest 782 cycles (3.13 µs) after the bias step begins. When locked has not risen 384 cycles into acquisition (4.53 µs after the bias step begins), the loop parks at mid with cal_error high, and a failed calibration check parks it the same way instead of acquiring. Once locked, phase_ok low in 4 of 8 cycles drops locked and sets the sticky loss bit. The band, pump code and resistor step suit the supply and temperature at which the calibration ran, and the sequencer does not calibrate again in track. A later change of temperature or supply can take 4.0 GHz outside the held band or move the bandwidth and phase margin away from their trim, so the system should write restart after such a change, or when loss sets. The specification's rows hold for a calibration made at the conditions of operation.
 
-The model bench, which runs pll_ctrl in the behavioural loop, measured 3.571, 3.523 and 3.431 µs from reset release to locked at tt, ss and ff (model with the RTL, the clean-clone CI run of commit b2eb63a under taskset -c 0,1 (2 cores)).
+The model bench, which runs pll_ctrl in the behavioural loop, measured 3.559, 3.555 and 3.427 µs from reset release to locked at tt, ss and ff (model with the RTL, the clean-clone CI run of commit f4b1295 under taskset -c 0,1 (2 cores)).
 
 Specification
 -------------
 
-Every figure in the table comes from the clean-clone CI run of commit b2eb63a under taskset -c 0,1 (2 cores) (`signoff run signoff/pll.toml`), whose verdict is OPEN. The rows are those of the specification and then the project's own, in the order of the sign-off configuration, and the Bench column names the bench of that run and, for the loop and model benches, the run within it. Rows marked stretch are printed but gate nothing. A corner marked no limit is one at which the row does not hold, and the figure there, where the bench printed one, is given for reference. Random jitter is an estimate from simulated sensitivities and device noise.
+Every figure in the table comes from the clean-clone CI run of commit f4b1295 under taskset -c 0,1 (2 cores) (`signoff run signoff/pll.toml`), whose verdict is OPEN. The rows are those of the specification and then the project's own, in the order of the sign-off configuration, and the Bench column names the bench of that run and, for the loop and model benches, the run within it. Rows marked stretch are printed but gate nothing. A corner marked no limit is one at which the row does not hold, and the figure there, where the bench printed one, is given for reference. Random jitter is an estimate from simulated sensitivities and device noise.
 
 .. csv-table::
    :header: "Row", "Figure", "Limit", "tt", "ss", "ff", "Met", "Bench", "Source"
 
-   "band_margin", "4.0 GHz inside the tuning range of the band nearest 4.0 GHz at mid control, which the search picks, as a share of 4.0 GHz", "≥ 5 %", "11.53", "13.59", "15.85", "yes", "ring", "schematic"
-   "band_overlap", "least overlap of adjacent bands, as a share of the faster band's lower edge", "≥ 5 %", "41.36", "36.73", "43.8", "yes", "ring", "schematic"
+   "band_margin", "4.0 GHz inside the tuning range of the band nearest 4.0 GHz at mid control, which the search picks, as a share of 4.0 GHz", "≥ 5 %", "11.51", "13.58", "15.84", "yes", "ring", "schematic"
+   "band_overlap", "least overlap of adjacent bands, as a share of the faster band's lower edge", "≥ 5 %", "41.36", "36.73", "43.79", "yes", "ring", "schematic"
    "ffnsd_speedup", "FFNSD ring frequency over the same ring with its feed-forward devices removed", "≥ 1.3 x at tt (stretch)", "1.306", "1.33 (no limit)", "1.304 (no limit)", "yes (stretch)", "ring", "schematic"
-   "bandwidth", "closed-loop -3 dB bandwidth after pump trim", "≥ 4, ≤ 10 MHz", "6.308", "7.12", "7.561", "yes", "model", "linear loop from simulated band, code, lock voltage and pump current"
-   "phase_margin", "open-loop phase margin after pump trim", "≥ 50 deg", "63.66", "63.33", "61.21", "yes", "model", "linear loop from simulated band, code, lock voltage and pump current"
-   "lock_time", "reset release to lock flag, through band search and pump trim", "≤ 5 us", "3.571", "3.523", "3.431", "yes", "model", "model with the RTL"
-   "jitter", "estimated random jitter integrated from 1 to 100 MHz, from the model and noise budget", "≤ 4 ps at tt", "1.349", "no limit", "no limit", "yes", "model, noise budget", "noise budget from schematic device noise through the linear loop, reference path by hand, an estimate"
-   "lock_typical", "largest divider-to-reference edge error over the last 20 reference cycles", "≤ 10 ps at tt", "1.966", "1.369 (no limit)", "1.464 (no limit)", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
-   "lock", "largest divider-to-reference edge error over the last 20 reference cycles, every corner", "≤ 10 ps", "1.966", "1.369", "1.464", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
-   "lock_frequency", "magnitude of the output frequency error from interpolated crossings over the last 20 reference cycles, every corner", "≤ 100 ppm", "3.93", "34.24", "0.6842", "yes", "loop, lock run", "schematic"
-   "model_agreement", "largest model-to-transistor difference of the phase-step response, as a share of the step", "≤ 20 %", "6.082", "4.468", "12.94", "yes", "loop, step run and its model run", "schematic and model"
-   "spur", "from the reference-frequency ripple of the control voltage over the last 20 reference cycles", "≤ -33 dBc at ss", "-88.01 (no limit)", "-86.31", "-86.28 (no limit)", "yes", "loop, lock run", "schematic"
-   "power", "supply power of the transistor loop in lock", "≤ 20 mW at tt", "3.786", "2.444 (no limit)", "5.651 (no limit)", "yes", "loop, lock run", "schematic"
+   "bandwidth", "closed-loop -3 dB bandwidth after pump trim", "≥ 4, ≤ 10 MHz", "6.291", "7.24", "7.305", "yes", "model", "linear loop from simulated band, code, lock voltage and pump current"
+   "phase_margin", "open-loop phase margin after pump trim", "≥ 50 deg", "63.65", "62.86", "61", "yes", "model", "linear loop from simulated band, code, lock voltage and pump current"
+   "lock_time", "reset release to lock flag, through band search and pump trim", "≤ 5 us", "3.559", "3.555", "3.427", "yes", "model", "model with the RTL"
+   "jitter", "estimated random jitter integrated from 1 to 100 MHz, from the model and noise budget", "≤ 4 ps at tt", "1.348", "no limit", "no limit", "yes", "model, noise budget", "noise budget from schematic device noise through the linear loop, reference path by hand, an estimate"
+   "lock_typical", "largest divider-to-reference edge error over the last 20 reference cycles", "≤ 10 ps at tt", "1.999", "1.266 (no limit)", "1.49 (no limit)", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "lock", "largest divider-to-reference edge error over the last 20 reference cycles, every corner", "≤ 10 ps", "1.999", "1.266", "1.49", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
+   "lock_frequency", "magnitude of the output frequency error from interpolated crossings over the last 20 reference cycles, every corner", "≤ 100 ppm", "3.877", "31.32", "1.281", "yes", "loop, lock run", "schematic"
+   "model_agreement", "largest model-to-transistor difference of the phase-step response, as a share of the step", "≤ 20 %", "1.602", "1.026", "2.441", "yes", "loop, step run and its model run", "schematic and model"
+   "spur", "from the reference-frequency ripple of the control voltage over the last 20 reference cycles", "≤ -33 dBc at ss", "-88.56 (no limit)", "-85.9", "-84.95 (no limit)", "yes", "loop, lock run", "schematic"
+   "power", "supply power of the transistor loop in lock", "≤ 20 mW at tt", "3.791", "2.449 (no limit)", "5.657 (no limit)", "yes", "loop, lock run", "schematic"
    "duty_low", "lowest output duty cycle over the mismatch seeds", "≥ 45 %", "48.99", "49.04", "49.15", "yes", "buffer", "schematic"
    "duty_high", "highest output duty cycle over the mismatch seeds", "≤ 55 %", "51.3", "51.57", "51.42", "yes", "buffer", "schematic"
    "logic_bench", "failed checks of the self-checking bench", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
-   "logic_cases", "bench cases run: lock from a fast and a slow start, lock at both end codes, calibration that cannot succeed, loss of lock and relock with the reference stopped, reset during calibration, register access", "≥ 6 at tt", "36", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
+   "logic_cases", "bench cases run: lock from a fast and a slow start, lock at both end codes, calibration that cannot succeed, loss of lock and relock with the reference stopped, reset during calibration, register access", "≥ 6 at tt", "37", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
    "logic_reset", "outputs unknown after reset in Icarus", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "logic", "RTL in Icarus"
-   "setup_slack_slow", "worst setup slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.04918", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
-   "hold_slack_slow", "worst hold slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.03924", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
-   "setup_slack_fast", "worst setup slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.2942", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
-   "hold_slack_fast", "worst hold slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.02372", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "setup_slack_slow", "worst setup slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.05171", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "hold_slack_slow", "worst hold slack of the routed logic at the slow corner, 5% derate", "≥ 0 ns at tt", "0.04157", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "setup_slack_fast", "worst setup slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.2957", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
+   "hold_slack_fast", "worst hold slack of the routed logic at the fast corner, 5% derate", "≥ 0 ns at tt", "0.02812", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
    "flow_derate", "timing derate applied to cells and nets, as read back from the timer", "≥ 5 % at tt", "5", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
    "route_violations", "detailed-route violations after the final check", "≤ 0 at tt", "0", "no limit", "no limit", "yes", "flow", "routed layout of the logic"
    "divider_modulus", "output periods of the modulus divider that differ from their word, over every word 8 to 31 and a recorded modulator sequence through the 15/16 boundary, at the highest ring frequency that any mode locks to at that corner", "≤ 0 periods", "not measured", "not measured", "not measured", "not measured", "divider", "schematic"
@@ -149,16 +150,20 @@ Every figure in the table comes from the clean-clone CI run of commit b2eb63a un
    "ssc_depth", "peak-to-peak down-spread of the output frequency, averaged over 1 us windows, as a share of the unspread frequency", "≥ 0.45, ≤ 0.55 %", "not measured", "not measured", "not measured", "not measured", "model", "model"
    "ssc_rate", "repetition rate of the spread profile, from the output frequency", "≥ 30, ≤ 33 kHz", "not measured", "not measured", "not measured", "not measured", "model", "model"
    "ssc_locked", "the lock flag stays high through one whole spread period after lock (1 when it does)", "≥ 1", "not measured", "not measured", "not measured", "not measured", "model", "model"
-   "static_offset", "largest static phase offset at the trimmed pump code and three codes either side, identical edges at both PFD pins", "≤ 3 ps", "1.315", "0.7805", "0.7197", "yes", "offset", "schematic"
-   "offset_seed_margin", "least distance over 20 fixed mismatch seeds at the trimmed code from the static offset to the lock window's threshold on its side, threshold measured in the same bench", "≥ 5 ps", "29.8", "32.78", "29.43", "yes", "offset", "schematic"
+   "static_offset", "largest static phase offset at the trimmed pump code and three codes either side, identical edges at both PFD pins", "≤ 3 ps", "1.322", "0.7799", "0.715", "yes", "offset", "schematic"
+   "offset_seed_margin", "least distance over 20 fixed mismatch seeds at the trimmed code from the static offset to the lock window's threshold on its side, threshold measured in the same bench", "≥ 5 ps", "29.8", "32.76", "29.44", "yes", "offset", "schematic"
    "ring_mode", "every band at the three control points oscillates in the intended mode, and the ring started in its slower mode at code 0 ends in it", "≥ 1", "1", "1", "1", "yes", "ring", "schematic"
    "divider_fast", "division ratio at the corner's highest ring frequency (8 GHz at ff)", "exactly 16", "16", "16", "16", "yes", "divider", "schematic"
    "divider_slow", "division ratio at the corner's lowest ring frequency (2 GHz at ss), dynamic nodes holding", "exactly 16", "16", "16", "16", "yes", "divider", "schematic"
+   "ring_divider_bands", "bands whose first divider stage does not halve the ring, every band with vctrl at vdd/2 from a supply ramp, the divider on tap_div and out_buffer with 50 fF on tap_out", "≤ 0", "0", "0", "0", "yes", "ring_divider", "schematic"
+   "ring_divider_bands_hot", "the same count at the hot crossing, ff devices at 0.665 V and 125 C", "≤ 0 at ff", "0 (no limit)", "0 (no limit)", "0", "yes", "ring_divider", "schematic"
    "bias_start", "the bias settles within 10% by 1 us from a 100 ns supply ramp", "≥ 1", "1", "1", "1", "yes", "bias", "schematic"
    "pump_mismatch", "worst up/down current mismatch over the control window, at code 20 and at the highest code the trim may choose", "≤ 5 %", "1.247", "3.317", "0.9307", "yes", "cp", "schematic"
    "pump_current_spread", "sigma over 20 fixed mismatch seeds of ln I, I the mean of the up and down currents at code 21 with vctrl at vdd/2", "≤ 20 %", "6.756", "4.828", "8.773", "yes", "cp", "schematic"
    "pump_ratio_spread", "sigma over the same 20 seeds of the up current less the down current, as a share of their mean", "≤ 10 %", "5.58", "3.893", "7.193", "yes", "cp", "schematic"
-   "preset_settle", "error left on C1 of a 0.1 V step after 16 reference cycles", "≤ 0.2 %", "0.001145", "0.05616", "3.7e-05", "yes", "preset", "schematic"
+   "preset_settle", "error left on C1 of a 0.1 V step after 16 reference cycles", "≤ 0.2 %", "0.001181", "0.05658", "4.4e-05", "yes", "preset", "schematic"
+   "filter_r_error", "worst distance of the filter's R from 2.2 kOhm x rscale x 14 / (14 - step) over the 8 trim steps, with c1 at 0.2 V, vdd/2 and vdd - 0.2 V, from a 1 uA current forced each way between vctrl and c1", "≤ 0.5 %", "0.2296", "0.2513", "0.2169", "yes", "preset", "schematic"
+   "filter_leak", "worst current that the filter's off branches take from c1, every trim bit high, vctrl and c1 held together at 0.2 V, vdd/2 and vdd - 0.2 V", "≤ 1 nA", "0.4384", "0.2747", "0.7731", "yes", "preset", "schematic"
    "window_lead_10ps", "phase_ok reads in lock with the divider leading by 10 ps", "≥ 1", "1", "1", "1", "yes", "lock_window", "schematic"
    "window_lead_50ps", "phase_ok reads out of lock with the divider leading by 50 ps", "≥ 1", "1", "1", "1", "yes", "lock_window", "schematic"
    "window_lag_10ps", "phase_ok reads in lock with the divider lagging by 10 ps", "≥ 1", "1", "1", "1", "yes", "lock_window", "schematic"
@@ -166,14 +171,14 @@ Every figure in the table comes from the clean-clone CI run of commit b2eb63a un
    "lock_flag", "least phase_ok level over the last 20 reference cycles of the settling run, as a share of vdd", "≥ 0.9", "0.9999", "0.9999", "0.9998", "yes", "loop, settling run", "ring and divider fitted, the rest schematic"
    "divide_count", "clk_out cycles in every reference cycle of the transistor run started in lock", "exactly 16", "16", "16", "16", "yes", "loop, lock run", "schematic"
    "correction_sign", "the transistor loop started in lock corrects a 20 ps reference offset in the right direction", "≥ 1", "1", "1", "1", "yes", "loop, lock run", "schematic"
-   "noise_transient_ratio", "white phase noise of a seeded 200-cycle transient-noise run of the free-running ring against the impulse-sensitivity estimate's white part, as a ratio of L(f) averaged over 1, 3 and 10 MHz", "≥ 0.5, ≤ 2 at tt", "1.14", "no limit", "no limit", "yes", "model, noise budget and transient-noise check", "schematic transient-noise run against the estimate, both estimates"
+   "noise_transient_ratio", "white phase noise of a seeded 200-cycle transient-noise run of the free-running ring against the impulse-sensitivity estimate's white part, as a ratio of L(f) averaged over 1, 3 and 10 MHz", "≥ 0.5, ≤ 2 at tt", "1.146", "no limit", "no limit", "yes", "model, noise budget and transient-noise check", "schematic transient-noise run against the estimate, both estimates"
    "model_lock", "the control logic in the model raises locked, and never cal_error, from reset release through band search, trim and acquisition", "≥ 1", "1", "1", "1", "yes", "model", "model with the RTL"
-   "model_mismatch_offset", "static phase offset that the pump's up/down mismatch at the code the logic chose gives over the PFD's reset pulse, from the model's fitted currents", "≤ 3 ps", "0.254", "0.7067", "0.01858", "yes", "model", "model"
+   "model_mismatch_offset", "static phase offset that the pump's up/down mismatch at the code the logic chose gives over the PFD's reset pulse, from the model's fitted currents", "≤ 3 ps", "0.254", "0.7404", "0.01594", "yes", "model", "model"
    "fit_mismatch_offset", "largest static phase offset that the pump's up/down ratio gives over the PFD's reset pulse, at every code from 1 to the ceiling that the trim may load at the corner (I R of at most 60 mV), from the model's fitted currents and reset pulse", "≤ 3 ps", "0.6713", "2.457", "0.4414", "yes", "pump_fit", "model's pump and PFD fits of the schematic"
-   "bandwidth_seeds_low", "least closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 4 MHz", "5.557", "6.461", "6.64", "yes", "model", "model, pump currents from the schematic"
-   "bandwidth_seeds_high", "largest closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≤ 10 MHz", "6.97", "8.267", "8.739", "yes", "model", "model, pump currents from the schematic"
-   "phase_margin_seeds", "least phase margin after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 50 deg", "63.36", "62.16", "60.29", "yes", "model", "model, pump currents from the schematic"
-   "synth_setup_slack_slow", "worst setup slack of the synthesised logic at the slow corner, ideal clocks and no wires, 5% derate", "≥ 0 ns at tt", "0.03664", "no limit", "no limit", "yes", "synth_timing", "synthesised logic, ideal clocks and no wires"
+   "bandwidth_seeds_low", "least closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 4 MHz", "5.542", "6.944", "6.645", "yes", "model", "model, pump currents from the schematic"
+   "bandwidth_seeds_high", "largest closed-loop bandwidth after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≤ 10 MHz", "6.95", "7.941", "8.746", "yes", "model", "model, pump currents from the schematic"
+   "phase_margin_seeds", "least phase margin after trim over 20 fixed mismatch seeds on bias, pump and amplifier", "≥ 50 deg", "63.35", "62.06", "60.29", "yes", "model", "model, pump currents from the schematic"
+   "synth_setup_slack_slow", "worst setup slack of the synthesised logic at the slow corner, ideal clocks and no wires, 5% derate", "≥ 0 ns at tt", "0.03659", "no limit", "no limit", "yes", "synth_timing", "synthesised logic, ideal clocks and no wires"
    "synth_hold_slack_slow", "worst hold slack of the synthesised logic at the slow corner, ideal clocks and no wires, 5% derate", "≥ 0 ns at tt", "0.03519", "no limit", "no limit", "yes", "synth_timing", "synthesised logic, ideal clocks and no wires"
    "synth_setup_slack_fast", "worst setup slack of the synthesised logic at the fast corner, ideal clocks and no wires, 5% derate", "≥ 0 ns at tt", "0.2814", "no limit", "no limit", "yes", "synth_timing", "synthesised logic, ideal clocks and no wires"
    "synth_hold_slack_fast", "worst hold slack of the synthesised logic at the fast corner, ideal clocks and no wires, 5% derate", "≥ 0 ns at tt", "0.02883", "no limit", "no limit", "yes", "synth_timing", "synthesised logic, ideal clocks and no wires"
@@ -202,7 +207,7 @@ The rows below were not measured in this run, for the reasons that signoff/pendi
 Margins over wire loads and crossings
 -------------------------------------
 
-Two studies outside CI repeat the rows away from the three corners, and their figures below are taken from their own documents. Both ran at the older commits named below, not at that of the clean-clone CI run of commit b2eb63a under taskset -c 0,1 (2 cores), so a design change made after a study's commit is not in its figures. Figures come from the schematic netlists, except the model bench's rows, which come from the behavioural model fitted at the same conditions by the same bench.
+Two studies outside CI repeat the rows away from the three corners, and their figures below are taken from their own documents. Both ran at the older commits named below, not at that of the clean-clone CI run of commit f4b1295 under taskset -c 0,1 (2 cores), so a design change made after a study's commit is not in its figures. Figures come from the schematic netlists, except the model bench's rows, which come from the behavioural model fitted at the same conditions by the same bench.
 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
@@ -264,11 +269,15 @@ Every local net of the schematics carries 0.15 fF of wire at the CI corners. The
    "ring_mode", "≥ 1", "1", "1", "1", "866e02c", "schematic"
    "divider_fast", "exactly 16", "16", "16", "16", "866e02c", "schematic"
    "divider_slow", "exactly 16", "16", "16", "16", "866e02c", "schematic"
+   "ring_divider_bands", "≤ 0", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "ring_divider_bands_hot", "≤ 0 at ff", "not in the study", "not in the study", "not in the study", "none", "schematic"
    "bias_start", "≥ 1", "1", "1", "1", "866e02c", "schematic"
    "pump_mismatch", "≤ 5 %", "2.042", "4.034", "1.844", "866e02c", "schematic"
    "pump_current_spread", "≤ 20 %", "not in the study", "not in the study", "not in the study", "none", "schematic"
    "pump_ratio_spread", "≤ 10 %", "not in the study", "not in the study", "not in the study", "none", "schematic"
    "preset_settle", "≤ 0.2 %", "0.001448", "0.06546", "3.8e-05", "866e02c", "schematic"
+   "filter_r_error", "≤ 0.5 %", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "filter_leak", "≤ 1 nA", "not in the study", "not in the study", "not in the study", "none", "schematic"
    "window_lead_10ps", "≥ 1", "1", "1", "1", "866e02c", "schematic"
    "window_lead_50ps", "≥ 1", "1", "1", "1", "866e02c", "schematic"
    "window_lag_10ps", "≥ 1", "1", "1", "1", "866e02c", "schematic"
@@ -347,11 +356,15 @@ The CI corners pair slow devices with the hot end and low supply, and fast devic
    "ring_mode", "≥ 1", "1", "1", "1", "1", "6f4e04e-dirty, ae026e8-dirty", "schematic"
    "divider_fast", "exactly 16", "16", "16", "16", "16", "6f4e04e-dirty", "schematic"
    "divider_slow", "exactly 16", "16", "16", "16", "16", "6f4e04e-dirty", "schematic"
+   "ring_divider_bands", "≤ 0", "not in the study", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "ring_divider_bands_hot", "≤ 0 at ff", "not in the study", "not in the study", "not in the study", "not in the study", "none", "schematic"
    "bias_start", "≥ 1", "1", "1", "1", "1", "6f4e04e-dirty", "schematic"
    "pump_mismatch", "≤ 5 %", "0.4778", "4.478", "7.797", "0.9404", "6f4e04e-dirty", "schematic"
    "pump_current_spread", "≤ 20 %", "8.772", "4.813", "4.571", "9.036", "6f4e04e-dirty", "schematic"
    "pump_ratio_spread", "≤ 10 %", "7.225", "3.901", "3.609", "7.413", "6f4e04e-dirty", "schematic"
    "preset_settle", "≤ 0.2 %", "0.07079", "3e-05", "7.2e-05", "0.01115", "6f4e04e-dirty", "schematic"
+   "filter_r_error", "≤ 0.5 %", "not in the study", "not in the study", "not in the study", "not in the study", "none", "schematic"
+   "filter_leak", "≤ 1 nA", "not in the study", "not in the study", "not in the study", "not in the study", "none", "schematic"
    "window_lead_10ps", "≥ 1", "1", "1", "1", "1", "6f4e04e-dirty", "schematic"
    "window_lead_50ps", "≥ 1", "1", "1", "1", "1", "6f4e04e-dirty", "schematic"
    "window_lag_10ps", "≥ 1", "1", "1", "1", "1", "6f4e04e-dirty", "schematic"
@@ -378,55 +391,56 @@ The CI corners pair slow devices with the hot end and low supply, and fast devic
 Power
 -----
 
-Supply power in mW by block, from the benches of the clean-clone CI run of commit b2eb63a under taskset -c 0,1 (2 cores) (schematic netlists). The rest of the PLL is not measured on its own but is the difference between the loop's total and the three blocks that their own benches measure, so it also carries any difference in operating point between those benches and the loop.
+Supply power in mW by block, from the benches of the clean-clone CI run of commit f4b1295 under taskset -c 0,1 (2 cores) (schematic netlists). The rest of the PLL is not measured on its own but is the difference between the loop's total and the three blocks that their own benches measure, so it also carries any difference in operating point between those benches and the loop.
 
 .. csv-table::
    :header: "Block", "tt", "ss", "ff", "Figure", "What"
 
-   "Ring", "3.399", "2.128", "5.344", "ring.power_mw", "the ring alone at the band nearest 4.0 GHz, control at mid (its divider stage and buffer run from a supply of their own in that bench)"
-   "Output buffer", "0.1424", "0.1302", "0.1705", "buffer.power_mw", "into 50 fF, without mismatch"
-   "Divider", "0.007334", "0.006576", "0.008532", "divider.power_uw", "div16 clocked at 4.0 GHz"
-   "Rest of the PLL", "0.2376", "0.1792", "0.1279", "difference", "PFD, lock window, receivers, pump, amplifier, bias and preset, as the total less the three blocks above"
-   "Total", "3.786", "2.444", "5.651", "loop.power_mw", "the transistor loop in lock (lock run)"
+   "Ring", "3.399", "2.128", "5.344", "ring.power_mw", "the ring alone at the band nearest 4.0 GHz, control at mid (the divider's clock buffer and first stage and the output buffer run from a supply of their own in that bench)"
+   "Output buffer", "0.143", "0.1297", "0.1692", "buffer.power_mw", "into 50 fF, without mismatch"
+   "Divider", "0.01113", "0.009868", "0.01313", "divider.power_uw", "clock buffer and div16, clocked at 4.0 GHz"
+   "Rest of the PLL", "0.2382", "0.1807", "0.1311", "difference", "PFD, lock window, receivers, pump, amplifier, bias and preset, as the total less the three blocks above"
+   "Total", "3.791", "2.449", "5.657", "loop.power_mw", "the transistor loop in lock (lock run)"
 
 Random jitter
 -------------
 
-Random jitter at tt in ps rms from 1 to 100 MHz, from the model bench of the clean-clone CI run of commit b2eb63a under taskset -c 0,1 (2 cores). Both totals are estimates. ngspice has no periodic noise analysis, so the first takes the ring's phase noise from its impulse sensitivity and the devices' .noise, and every source through its own transfer of the linear loop. The second replaces the ring's white part by that of a seeded 200-cycle transient-noise run of the free-running ring with a noise source on every ring device, which read 1.14 times the first method's white level (the row noise_transient_ratio). The ring's flicker part is the first method's in both, because a record of a few thousand cycles cannot resolve it (doc/notes/noise.md).
+Random jitter at tt in ps rms from 1 to 100 MHz, from the model bench of the clean-clone CI run of commit f4b1295 under taskset -c 0,1 (2 cores). Both totals are estimates. ngspice has no periodic noise analysis, so the first takes the ring's phase noise from its impulse sensitivity and the devices' .noise, and every source through its own transfer of the linear loop. The second replaces the ring's white part by that of a seeded 200-cycle transient-noise run of the free-running ring with a noise source on every ring device, which read 1.15 times the first method's white level (the row noise_transient_ratio). The ring's flicker part is the first method's in both, because a record of a few thousand cycles cannot resolve it (doc/notes/noise.md).
 
 .. csv-table::
    :header: "Source", "Jitter (ps)", "Method"
 
-   "Ring, through 1 - H", "0.6759", "impulse sensitivity from 48 charge kicks, device noise from .noise at 24 bias points"
-   "Pump", "0.2256", ".noise of the pump in lock, weighted by its on-time"
-   "Bias", "0.000923", "the bias devices' share of the same run"
-   "Filter resistor", "1.141", "4kTR through the linear loop"
-   "Reference path, PFD, divider", "0.1003", "estimated by hand"
-   "Total, impulse-sensitivity method", "1.349", "model.jitter_ps"
-   "Total, ring white part from the transient-noise run", "1.367", "model.jitter_transient_ps, the ring's white part times 1.14"
+   "Ring, through 1 - H", "0.6765", "impulse sensitivity from 48 charge kicks, device noise from .noise at 24 bias points"
+   "Pump", "0.2253", ".noise of the pump in lock, weighted by its on-time"
+   "Bias", "0.00092", "the bias devices' share of the same run"
+   "Filter resistor", "1.139", "4kTR through the linear loop"
+   "Reference path, PFD, divider", "0.1047", "estimated by hand"
+   "Total, impulse-sensitivity method", "1.348", "model.jitter_ps"
+   "Total, ring white part from the transient-noise run", "1.367", "model.jitter_transient_ps, the ring's white part times 1.15"
 
 CPU time
 --------
 
-CPU seconds that each bench of the clean-clone CI run of commit b2eb63a under taskset -c 0,1 (2 cores) printed for its own processes (total_cpu_s where the bench prints one, which the loop bench and the model bench's noise budget do, and cpu_s otherwise). The run's verdict is OPEN.
+CPU seconds that each bench of the clean-clone CI run of commit f4b1295 under taskset -c 0,1 (2 cores) printed for its own processes (total_cpu_s where the bench prints one, which the loop bench and the model bench's noise budget do, and cpu_s otherwise). The run's verdict is OPEN.
 
 .. csv-table::
    :header: "Bench", "tt", "ss", "ff", "Sum"
 
-   "offset", "590", "512", "691", "1,792"
-   "ring", "95", "97", "121", "313"
-   "divider", "22", "55", "38", "115"
-   "bias", "7", "7", "7", "21"
-   "cp", "47", "30", "48", "124"
-   "preset", "2", "3", "2", "7"
-   "lock_window", "51", "49", "57", "157"
-   "loop", "984", "961", "924", "2,868"
-   "model", "443", "273", "217", "933"
-   "pump_fit", "26", "28", "27", "80"
-   "flow", "656", "no corner", "no corner", "656"
-   "synth_timing", "18", "no corner", "no corner", "18"
-   "buffer", "88", "78", "80", "246"
-   "Sum", "3,029", "2,091", "2,213", "7,332"
+   "offset", "610", "572", "748", "1,931"
+   "ring", "106", "110", "98", "314"
+   "divider", "21", "57", "30", "108"
+   "ring_divider", "157", "163", "146", "465"
+   "bias", "13", "9", "12", "34"
+   "cp", "27", "22", "32", "81"
+   "preset", "5", "4", "4", "12"
+   "lock_window", "60", "54", "64", "179"
+   "loop", "874", "903", "1,273", "3,050"
+   "model", "397", "257", "183", "837"
+   "pump_fit", "34", "28", "27", "89"
+   "flow", "982", "no corner", "no corner", "982"
+   "synth_timing", "23", "no corner", "no corner", "23"
+   "buffer", "77", "75", "80", "232"
+   "Sum", "3,384", "2,255", "2,698", "8,336"
 
 The logic bench prints no CPU figure, so the sums leave them out.
 

@@ -14,11 +14,13 @@ runs of each commit gave the same figure for every row to the last printed digit
 |---|---|---|---|---|---|
 | 2 cores, first | 56fdbf4 | 7,070 | 5,976 | 975 | about 120 |
 | 2 cores | 0bbd138 | 5,545 | 5,219 | 170 | 156 |
-| 2 cores, now | b2eb63a | 3,977 | 3,728 | 97 | 152 |
+| 2 cores | b2eb63a | 3,977 | 3,728 | 97 | 152 |
 | 2 cores, with make yield and the cp seeds' start | 898b33e | 4,148 | 3,912 | 101 | 135 |
+| 2 cores, with the ring divider bench and the divider's clock buffer | f4b1295 | 4,559 | 4,314 | 108 | 137 |
 | 8 cores, first | 8cf283f | 2,962 | 2,008 | 816 | about 140 |
 | 8 cores | 0bbd138 | 1,760 | 1,584 | 115 | 61 |
-| 8 cores, now | b2eb63a | 1,245 | 1,101 | 84 | 60 |
+| 8 cores | b2eb63a | 1,245 | 1,101 | 84 | 60 |
+| 8 cores, with the ring divider bench and the divider's clock buffer | 38fe7bc | 1,685 | 1,548 | 68 | about 70 |
 
 The first two-core run was made in an earlier session while other simulations ran on four of the
 other cores.
@@ -38,6 +40,13 @@ pump_current_spread and pump_ratio_spread at ff (8.77261% and 7.19277%, from 8.7
 7.19272%). The bench-corners of over 100 s of CPU read 3% less to 14% more than in the run of
 b2eb63a, the shorter ones moved more either way, the cp bench read 39% less, and the run took 69
 minutes. Its bench table was not written down, so the one below stops at b2eb63a.
+
+The run of f4b1295 takes 76 minutes on two cores. Against 898b33e it adds the ring divider bench
+(615 s of CPU over its four runs), a flow bench that grew with the filter resistor trim (982 s of CPU
+against 656 s in the run of b2eb63a) and a second model run in the loop bench's model step. The run of
+38fe7bc on eight cores differs from it only in that model step, and its critical path is again the
+loop bench at ff (1,045 s of wall). Every row's figure of the two runs is the same to the last printed
+digit, except model_agreement, which the second model run moved.
 
 ## By bench
 

@@ -29,3 +29,5 @@ load. The decks that load tap_div with the divider's input alone (ring tuning, t
 the noise runs and the buffer bench) take the buffer and the first stage. With it no band fails at
 tt, ss, ff, the hot and cold crossings or either passive crossing (`signoff sim` of the ring_divider
 bench, one run a case, schematic, on the cells and decks of 38fe7bc).
+With doubled wire loads (0.30 fF on every local net) no band fails at ss either (the same bench with
+`--at cwire=0.30e-15`).

@@ -9,8 +9,8 @@ figures). The whole transistor run of 600 ns stays outside CI as `make loop-full
 
 ## Calibration and start
 
-The bench first does what calibration will do at that corner, on the loaded ring (first divider
-stage and output buffer into 50 fF) at a 1 ps step. It picks the band nearest 4.0 GHz at mid by
+The bench first does what calibration will do at that corner, on the loaded ring (the divider's
+clock buffer and first stage, and the output buffer into 50 fF) at a 1 ps step. It picks the band nearest 4.0 GHz at mid by
 bisection, reads the gain between mid - 0.05 V and mid + 0.05 V, measures the transistor pump's up
 and down currents at the probe code 14 with vctrl at mid, and takes the code that the logic would
 load from pllsim/trim.py (the forced windows on the corner's filter, and round(1359 / M) under the

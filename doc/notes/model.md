@@ -89,7 +89,7 @@ through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Nothing is cached or shared with a
 
 | Parameter | Deck | CPU at tt (s) |
 |---|---|---|
-| Band frequencies | the loaded ring (first divider stage, output buffer into 50 fF) held at each of the 256 points in one transient at 3 ps, timed over the last 69% of each hold, after a probe run of four points that sets the holds | 127 |
+| Band frequencies | the loaded ring (the divider's clock buffer and first stage, output buffer into 50 fF) held at each of the 256 points in one transient at 3 ps, timed over the last 69% of each hold, after a probe run of four points that sets the holds | 127 |
 | Pump currents | bias, cp and cp_amp with vctrl at mid and static switches, each code held 3 ns steering up, then 1 ns up and 3 ns down, the mean of the last 0.3 ns, at a 100 ps step | 43 |
 | Reset pulse, window threshold | two ref_rx from sources 200 Ω away into pfd and lock_window, at 1 GHz, aligned cycles and then the divider leading and lagging by 20 to 56 ps in 2 ps steps, at a 3 ps step | 24 |
 | Divider delay | the divider clocked at 4 GHz through 200 Ω, then a copy of ref_rx, from the clock's rise to the output's, at 2 ps | 7 |

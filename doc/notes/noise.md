@@ -16,11 +16,11 @@ The kit's model cards set no flicker parameters, so every flicker figure below c
 
 Every transfer is computed by the linear loop from the band, code, lock voltage and pump current that the model bench simulates at the corner.
 
-**Ring.** One transient of the loaded ring (ring, first divider stage and out_buffer into 50 fF) at the band and lock voltage, at a 1.5 ps step, carries 60 kicks, each a triangular current pulse of 2 ps at a different phase of a different cycle, three cycles apart. 42 kicks of 1 fC cover six phases on each of the seven nodes. Six of them are repeated at 2 fC, each between two more 1 fC kicks of its own node and phase, to check that the phase shift stays linear in the charge (Kick linearity at doubled wire loads). The phase shift of each kick comes from a least-squares fit of all 14 edge kinds (each node, rising and falling), with one period, one phase for each window between kicks, and for each kind an offset on alternate cycles, which the divider causes. Edges less than two cycles after a kick are left out. The nodes are alike, so we pool the samples by their phase after their own node's rising edge into one sensitivity Γ(x) in rad/C. The device noise comes from the bare ring (the divider's dynamic nodes have no operating point, and the loads touch the taps only through gates) with all seven nodes forced by sources to their voltages at 24 instants of one settled cycle. One .noise run a bias point reads the sum of the seven node currents through a chain of 1 Ω current-controlled meters, and each device's own part of that sum. A device's channel noise can only reach the node that its stage or bank drives, because every other node is held, so a node's noise is the sum of its own devices' parts, split into their flicker parts and the white rest at 4 GHz. The other devices reach a held node only through gate noise, about 3 × 10⁻⁵ of its level. The noise runs use the sparse solver, because KLU gives wrong .noise results, and give direct Newton 1000 iterations for the operating point (Problems met). We combine them as in the impulse sensitivity theory of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators", its section on phase noise from white, 1/f and cyclostationary sources). The white noise adds over nodes as mean(Γ² S) / 2Δω². The flicker of each device adds as mean(Γ √S)² / 2Δω², which treats it as one slow source whose level follows the bias point.
+**Ring.** One transient of the loaded ring (ring, the divider's clock buffer and first stage, and out_buffer into 50 fF) at the band and lock voltage, at a 1.5 ps step, carries 60 kicks, each a triangular current pulse of 2 ps at a different phase of a different cycle, three cycles apart. 42 kicks of 1 fC cover six phases on each of the seven nodes. Six of them are repeated at 2 fC, each between two more 1 fC kicks of its own node and phase, to check that the phase shift stays linear in the charge (Kick linearity at doubled wire loads). The phase shift of each kick comes from a least-squares fit of all 14 edge kinds (each node, rising and falling), with one period, one phase for each window between kicks, and for each kind an offset on alternate cycles, which the divider causes. Edges less than two cycles after a kick are left out. The nodes are alike, so we pool the samples by their phase after their own node's rising edge into one sensitivity Γ(x) in rad/C. The device noise comes from the bare ring (the divider's dynamic nodes have no operating point, and the loads touch the taps only through gates) with all seven nodes forced by sources to their voltages at 24 instants of one settled cycle. One .noise run a bias point reads the sum of the seven node currents through a chain of 1 Ω current-controlled meters, and each device's own part of that sum. A device's channel noise can only reach the node that its stage or bank drives, because every other node is held, so a node's noise is the sum of its own devices' parts, split into their flicker parts and the white rest at 4 GHz. The other devices reach a held node only through gate noise, about 3 × 10⁻⁵ of its level. The noise runs use the sparse solver, because KLU gives wrong .noise results, and give direct Newton 1000 iterations for the operating point (Problems met). We combine them as in the impulse sensitivity theory of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators", its section on phase noise from white, 1/f and cyclostationary sources). The white noise adds over nodes as mean(Γ² S) / 2Δω². The flicker of each device adds as mean(Γ √S)² / 2Δω², which treats it as one slow source whose level follows the bias point.
 
 **Pump and bias.** A short transient of two ref_rx cells, the PFD, the lock window and the pump with identical edges at both PFD pins and vctrl held at the lock voltage gives the up and dn pulse widths in lock. Their mean over the reference period is the share of time that the pump's noise reaches vctrl. The rest of the time the sources steer into dummy. We weight the white part by that share, which is exact for a 0/1 window, and the flicker part by its square, which holds for noise far slower than the reference. The bias noise reaches vctrl only through the pump currents, so it takes the same weights.
 
-**Reference path, PFD and divider.** We did not simulate these. Each logic stage that an edge passes adds 2γkTC / I² of timing variance, and we take 22 stages (ref_rx 2, div_rx 2, the PFD 3 a side, the TSPC stages 3 each), C = 1.5 fF, I = 50 µA and γ = 1.5, which are pessimistic for these cells. That gives 0.40 ps rms for a comparison, sampled once a reference period. Logic flicker is left out. By the same arithmetic it adds less than 2% at 1 MHz offset.
+**Reference path, PFD and divider.** We did not simulate these. Each logic stage that an edge passes adds 2γkTC / I² of timing variance, and we take 24 stages (ref_rx 2, div_rx 2, the PFD 3 a side, the divider's clock buffer 2, the TSPC stages 3 each), C = 1.5 fF, I = 50 µA and γ = 1.5, which are pessimistic for these cells. That gives 0.42 ps rms for a comparison, sampled once a reference period. Logic flicker is left out. By the same arithmetic it adds less than 2% at 1 MHz offset.
 
 ## Result at tt
 

@@ -8,7 +8,7 @@ of the limit, over the three corners of a clean-clone CI run, the wire-load stud
 block's shortest bench, the offset bench and the model at ss with 0.665 V and -40 °C, ff with 0.665 V
 and 125 °C, and with the passive spread reversed, `make crossings`, doc/crossings.rst). Each entry
 names its run by commit, and rows marked "this run" come from the corners of the sign-off run of
-b2eb63a that the table is taken from.
+f4b1295 that the table is taken from.
 
 The loop filter (doc/notes/loop.md) and the lock window's output inverter (doc/notes/pfd.md) were
 changed after the wire-load study to raise the rows with the least margin that were met. The model,
@@ -16,8 +16,8 @@ preset, lock_window and loop benches were then repeated at 0.30 fF, at the commi
 names.
 
 The rows that the trim moved (lock time, bandwidth, phase margin, the seed rows and the model's
-mismatch offset) take their least margin over the run of b2eb63a and the model bench at the four
-crossings. The crossings were run one at a time with `signoff sim` on the cells and logic of that
+mismatch offset) take their least margin over the run of f4b1295 and the model bench at the four
+crossings, at the commits that the column names, which came before the divider's clock buffer. The crossings were run one at a time with `signoff sim` on the cells and logic of that
 run: hot and passive_low at af58b9b, cold and passive_high at its next commit, which changed only
 documents, pending and the logic bench's list of misses (doc/notes/model.md).
 
@@ -34,6 +34,9 @@ Not every study was repeated on the latest circuits and decks:
   others were compared at the three corners only.
 - The ring, buffer, offset, model and loop decks changed again for the two-core sign-off, and the
   crossings and the wire-load study were not rerun with them.
+- Of the benches that the divider's clock buffer moves, only the ring divider bench ran at the
+  crossings and at 0.30 fF (ss) on the new cells (doc/notes/divider.md). The ring, buffer, model and
+  loop benches ran at the three corners alone.
 
 ## Planted faults
 
