@@ -76,7 +76,7 @@ def halving(time, tap, divided, vdd, start):
 
 
 def run(corner, folder, codes, stops, tag):
-    result = run_deck(deck(corner, codes, stops, tag), folder, tag)
+    run_deck(deck(corner, codes, stops, tag), folder, tag)
     found = {}
     for code, stop in zip(codes, stops):
         data = read_wrdata(folder / f"{tag}_{code:02d}.txt", COLUMNS, tstop=deck_time(stop)[1])

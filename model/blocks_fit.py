@@ -258,10 +258,7 @@ def ring_deck(corner, points, max_step, name="ring"):
               "rcontrol control_source vctrl 10",
               "ccontrol vctrl 0 1p"]
     lines += ["xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring",
-              "xdivider_buffer tap_div divider_clock vdd 0 divider_buffer",
-              "xdivider divider_clock div2 div2b vdd 0 tspc_div2",
-              "xbuffer tap_out clk_out vdd 0 out_buffer",
-              "cload clk_out 0 50f",
+              *ring.tap_loads(),
               f".ic {ring.initial_pattern(vdd, -ring.INTENDED_LAG)}",
               ".control",
               f"tran {max_step:.6g} {stop_text} 0 {max_step:.6g} uic",

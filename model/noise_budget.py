@@ -194,11 +194,7 @@ def ring_kick_deck(corner, band, vlock, kicks, stop):
              f"vsupply vdd 0 {vdd}",
              f"vcontrol vctrl 0 {vlock}"]
     lines += band_sources(band, vdd)
-    lines += ["xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring",
-              "xdivider_buffer tap_div divider_clock vdd 0 divider_buffer",
-              "xdivider divider_clock div2 div2b vdd 0 tspc_div2",
-              "xbuffer tap_out clk_out vdd 0 out_buffer",
-              "cload clk_out 0 50f"]
+    lines += ["xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring", *ring.tap_loads()]
     for index, node in enumerate(nodes):
         lines.append(kick_source(f"ikick{index}", node, [kick for kick in kicks if kick.node == index]))
     lines += [f".ic {ring.initial_pattern(vdd, -ring.INTENDED_LAG)}",

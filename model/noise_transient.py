@@ -426,10 +426,7 @@ def transient_deck(corner, band, vlock, cells_text, cycles, seed, node):
              f"vcontrol vctrl 0 {vlock}"]
     lines += budget.band_sources(band, vdd)
     lines += ["xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 ring_noisy",
-              "xdivider_buffer tap_div divider_clock vdd 0 divider_buffer",
-              "xdivider divider_clock div2 div2b vdd 0 tspc_div2",
-              "xbuffer tap_out clk_out vdd 0 out_buffer",
-              "cload clk_out 0 50f",
+              *ring.tap_loads(),
               f".ic {ring.initial_pattern(vdd, -ring.INTENDED_LAG)}",
               ".control",
               f"tran {TRAN_STEP} {deck_time(stop)[0]} 0 {TRAN_STEP} uic",

@@ -114,6 +114,15 @@ def ring_nodes(prefix):
     return [f"{prefix}tap_div", inner[0], inner[1], f"{prefix}tap_out", inner[2], inner[3], inner[4]]
 
 
+def tap_loads(supply="vdd"):
+    """Deck lines that load the taps as in the loop: the divider's clock buffer and first stage on
+    tap_div, and the output buffer into 50 fF on tap_out."""
+    return [f"xdivider_buffer tap_div divider_clock {supply} 0 divider_buffer",
+            f"xdivider divider_clock div2 div2b {supply} 0 tspc_div2",
+            f"xbuffer tap_out clk_out {supply} 0 out_buffer",
+            "cload clk_out 0 50f"]
+
+
 def deck(corner, cell, points, tag, start_step=-INTENDED_LAG, loaded=False, stop=SHORT_STOP, timings=None):
     """One deck that runs every (code, vctrl) point in turn and writes one file a point.
 
@@ -130,13 +139,8 @@ def deck(corner, cell, points, tag, start_step=-INTENDED_LAG, loaded=False, stop
         lines.append(f"vband{bit} band{bit} 0 0")
     lines.append(f"xring vctrl band0 band1 band2 band3 band4 tap_div tap_out vdd 0 {cell}")
     if loaded:
-        # The divider's clock buffer with its first stage, and the output buffer, load the taps as in
-        # the loop. They run from a supply of their own, so the power figure is the ring's alone.
-        lines += [f"vload vdd_load 0 {vdd}",
-                  "xdivider_buffer tap_div divider_clock vdd_load 0 divider_buffer",
-                  "xdivider divider_clock div2 div2b vdd_load 0 tspc_div2",
-                  "xbuffer tap_out clk_out vdd_load 0 out_buffer",
-                  "cload clk_out 0 50f"]
+        # The loads run from a supply of their own, so the power figure is the ring's alone.
+        lines += [f"vload vdd_load 0 {vdd}", *tap_loads("vdd_load")]
     lines.append(f".ic {initial_pattern(vdd, start_step)}")
     lines.append(".control")
     for index, (code, vctrl) in enumerate(points):

@@ -229,7 +229,7 @@ def test_fixed_run_aligns_its_divider_with_the_filter_nodes_apart(tmp_path):
     fitted = blocks()
     anchor = 14e-9
     edges = [anchor + 4e-9 * cycle for cycle in range(-3, 3)]
-    # vctrl settles 2 mV lower, about 2.4 ps of phase a cycle at 4 GHz/V
+    # vctrl settles 2 mV lower, so the ring runs slow of its start frequency until then
     divider, _, _ = loop_model.fixed_run(fitted, tmp_path, 8, 30, 0.352, 0.35, edges, anchor + 2e-9, 20e-9,
                                          anchor, frequency_hz=4.0e9, max_step=5e-12)
     assert np.min(np.abs(divider - anchor)) < 0.5e-12
